@@ -161,7 +161,7 @@ library (lurdet_hv_typ_3p30V_25C) {
     }
   }
   cell (hvtap) {
-    area : 4.4352;
+    area : 6.6528;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;

@@ -29,11 +29,15 @@ def table():
         ("device zones", f"N+ Activ y {z['nmos_activ'][0]:.2f}-{z['nmos_activ'][1]:.2f} um, "
                          f"P+ Activ y {z['pmos_activ'][0]:.2f}-{z['pmos_activ'][1]:.2f} um, "
                          f"NWell and pSD from y {z['nwell_y']:.2f} um"),
+        ("cell edges", f"every cell (logic, tap, fill) draws NWell and pSD over its whole upper "
+                       f"zone, side to side, ThickGateOx and DigiBnd over the whole cell: any two "
+                       f"cells abut in R0, MY, MX and R180, diagonal corners included"),
         ("thick oxide", f"ThickGateOx over every cell, {r['layers']['thick_oxide_overhang']:.2f} um "
                         f"past its sides; DigiBnd over every cell (the kit's .dig NWell rules)"),
         ("tap policy", f"cells are tapless; `{r['tap']['cell']}` at most {tech.tap_distance():.2f} um "
                        f"apart in a row (2 x min(LU.a, LU.b) = "
                        f"{2 * min(tech.rule(n) for n in r['tap']['rule']):.0f} um, less two sites)"),
+        ("row ends", f"every row begins and ends with `{r['tap']['row_ends']}`"),
     ]
     for key, c in r["corners"].items():
         rows.append((f"corner {key}", f"`{c['name']}`: {c['models']}, {c['vdd']:.2f} V, {c['temp']} C"))

@@ -44,6 +44,7 @@ class CellBuilder:
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.pins = {}
+        self.cuts = {}      # layer -> boxes taken out of that layer when the cell is merged
 
     def L(self, name):
         ln, dt = LAYERS[name]
@@ -88,6 +89,11 @@ class CellBuilder:
         placed.sd.sort()
         return placed
 
+    def cut(self, layer, x1, y1, x2, y2):
+        """Take a box out of a drawing layer (applied when the cell is merged), e.g. the pSD hole
+        around the tap's NWell tie."""
+        self.cuts.setdefault(layer, []).append(box(x1, y1, x2, y2))
+
     def pin(self, name, x1, y1, x2, y2, use="SIGNAL", direction="INPUT"):
         """A pin: Metal1 shape, Metal1.pin shape and a label on Metal1.text (read by the kit LVS)."""
         self.rect("Metal1", x1, y1, x2, y2)
@@ -96,19 +102,21 @@ class CellBuilder:
         self.top.shapes(self.L("Metal1.text")).insert(t)
         self.pins[name] = (use, direction)
 
-    def finish(self, nwell=True, psd=True):
-        """Rails, wells, implants, thick oxide, DigiBnd and boundary: the row, drawn the same in
-        every cell so that cells abut."""
+    def finish(self):
+        """Rails, wells, implants, thick oxide, DigiBnd and boundary: the row's edges, drawn the
+        same in every cell (logic, tap and fill alike) so that any two cells abut in any
+        orientation, side by side and across either rail, diagonal corners included: NWell and
+        pSD over the whole upper zone from side to side and up to the top edge, ThickGateOx over
+        the whole cell and past its sides, DigiBnd over the whole cell.  A cell may take holes
+        out of these (cut) only away from its edges (tech/row.yaml edges)."""
         r = self.row
         W, H = self.W, self.H
         hw = r["rails"]["width"] / 2
         z = r["zones"]
         self.pin(r["rails"]["vss"], 0, -hw, W, hw, use="GROUND", direction="INOUT")
         self.pin(r["rails"]["vdd"], 0, H - hw, W, H + hw, use="POWER", direction="INOUT")
-        if nwell:
-            self.rect("NWell", 0, z["nwell_y"], W, H)
-        if psd:
-            self.rect("pSD", 0, z["nwell_y"], W, H)
+        self.rect("NWell", 0, z["nwell_y"], W, H)
+        self.rect("pSD", 0, z["nwell_y"], W, H)
         ov = r["layers"]["thick_oxide_overhang"]
         self.rect("ThickGateOx", -ov, 0, W + ov, H)
         if r["layers"]["digibnd"]:
@@ -125,6 +133,8 @@ class CellBuilder:
             li = self.L(lname)
             reg = db.Region(self.top.shapes(li))
             reg.merge()
+            if lname in self.cuts:
+                reg -= db.Region(self.cuts[lname])
             self.top.shapes(li).clear()
             self.top.shapes(li).insert(reg)
 

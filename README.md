@@ -39,8 +39,10 @@ Single cells: `make build/gds/hvinv_1.gds`, `make build/pex/hvinv_1.spice`.
 | rails | Metal1, 0.44 um wide, VSS centred on y = 0, VDD on y = 4.62 um; rows flipped, rails shared |
 | pins | Metal1, named by text on Metal1.text |
 | device zones | N+ Activ y 0.34-1.70 um, P+ Activ y 2.50-4.22 um, NWell and pSD from y 2.10 um |
+| cell edges | every cell (logic, tap, fill) draws NWell and pSD over its whole upper zone, side to side, ThickGateOx and DigiBnd over the whole cell: any two cells abut in R0, MY, MX and R180, diagonal corners included |
 | thick oxide | ThickGateOx over every cell, 0.19 um past its sides; DigiBnd over every cell (the kit's .dig NWell rules) |
 | tap policy | cells are tapless; `hvtap` at most 38.88 um apart in a row (2 x min(LU.a, LU.b) = 40 um, less two sites) |
+| row ends | every row begins and ends with `hvtap` |
 | corner typ | `typ_3p30V_25C`: mos_tt, 3.30 V, 25 C |
 | corner slow | `slow_3p00V_125C`: mos_ss, 3.00 V, 125 C |
 
@@ -52,7 +54,7 @@ Why 4.62 um: 3.78 um (9 tracks) fits an hv inverter with Wn+Wp <= 1.8 um.  The h
 | cell | what | sites |
 |---|---|---|
 | hvinv_1 | inverter, Wn 0.74 / L 0.45 um, Wp 1.50 / L 0.40 um | 3 |
-| hvtap | substrate tie (VSS) and NWell tie (VDD) | 2 |
+| hvtap | substrate tie (VSS) and NWell tie (VDD, in a hole of the row's pSD) | 3 |
 | hvfill_1 | filler | 1 |
 
 ## Layout of the repository
