@@ -182,4 +182,210 @@ library (lurdet_hv_slow_3p00V_125C) {
       voltage_name : VSS;
     }
   }
+  cell (hvnand2_1) {
+    area : 11.088;
+    cell_leakage_power : 61.995;
+    leakage_power () {
+      value : 8.2539;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 30.9;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 25.223;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 183.6;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0070284;
+      rise_capacitance : 0.0069783;
+      rise_capacitance_range (0.0059417, 0.0077012);
+      fall_capacitance : 0.0070785;
+      fall_capacitance_range (0.0062849, 0.0077039);
+      max_transition : 2.5;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0069338;
+      rise_capacitance : 0.0070767;
+      rise_capacitance_range (0.0066246, 0.0073561);
+      fall_capacitance : 0.0067908;
+      fall_capacitance_range (0.0061874, 0.0073046);
+      max_transition : 2.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.1;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.071412, 0.1039, 0.18067, 0.36512, 0.80194", \
+            "0.11037, 0.14953, 0.2256, 0.40964, 0.84739", \
+            "0.17554, 0.23238, 0.34096, 0.54318, 0.97641", \
+            "0.2804, 0.36333, 0.51661, 0.79454, 1.2859", \
+            "0.3747, 0.47811, 0.66803, 1.0051, 1.593" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.052145, 0.094089, 0.19901, 0.46138, 1.0911", \
+            "0.079872, 0.11254, 0.20332, 0.46138, 1.0911", \
+            "0.13398, 0.18094, 0.2783, 0.49417, 1.0911", \
+            "0.22993, 0.29683, 0.42091, 0.66641, 1.1855", \
+            "0.31704, 0.40235, 0.55497, 0.8341, 1.3718" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.062946, 0.090142, 0.15508, 0.31319, 0.68957", \
+            "0.086937, 0.1238, 0.1934, 0.35068, 0.72698", \
+            "0.10865, 0.16454, 0.26952, 0.46099, 0.8345", \
+            "0.11448, 0.19608, 0.34748, 0.61825, 1.0848", \
+            "0.099367, 0.20059, 0.38801, 0.72066, 1.2861" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.046229, 0.081021, 0.16781, 0.38459, 0.90478", \
+            "0.075666, 0.10685, 0.17717, 0.38459, 0.90478", \
+            "0.13438, 0.17734, 0.26158, 0.43632, 0.90899", \
+            "0.23867, 0.30297, 0.41761, 0.62912, 1.0485", \
+            "0.33474, 0.41795, 0.56293, 0.81346, 1.2731" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.09243, 0.12359, 0.19841, 0.38143, 0.8176", \
+            "0.13916, 0.17222, 0.24553, 0.42784, 0.86391", \
+            "0.22682, 0.27388, 0.3717, 0.56441, 0.99536", \
+            "0.37547, 0.4412, 0.57388, 0.83255, 1.3093", \
+            "0.51498, 0.59561, 0.75694, 1.0641, 1.6285" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.078176, 0.12038, 0.22554, 0.48812, 1.1181", \
+            "0.099277, 0.13375, 0.22851, 0.48812, 1.1181", \
+            "0.15964, 0.20395, 0.29755, 0.51777, 1.1181", \
+            "0.2616, 0.32162, 0.4408, 0.68372, 1.208", \
+            "0.35528, 0.43057, 0.57345, 0.84875, 1.3872" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.072767, 0.099936, 0.16464, 0.32249, 0.69872", \
+            "0.086465, 0.11996, 0.18896, 0.34693, 0.72355", \
+            "0.090042, 0.13941, 0.23387, 0.41609, 0.79278", \
+            "0.062631, 0.13343, 0.26765, 0.51154, 0.95215", \
+            "0.012091, 0.0994, 0.26495, 0.56267, 1.078" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.046474, 0.081053, 0.16781, 0.38459, 0.90478", \
+            "0.07122, 0.10031, 0.17522, 0.38463, 0.90478", \
+            "0.1378, 0.16998, 0.24409, 0.42496, 0.91066", \
+            "0.25248, 0.29885, 0.39216, 0.58414, 1.0174", \
+            "0.3556, 0.41515, 0.5317, 0.75138, 1.1956" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.057366, 0.059626, 0.06238, 0.064389, 0.0654", \
+            "0.060829, 0.060626, 0.06127, 0.06294, 0.064545", \
+            "0.08118, 0.078308, 0.074249, 0.070281, 0.067974", \
+            "0.13318, 0.12793, 0.1187, 0.10563, 0.091707", \
+            "0.19275, 0.1862, 0.17385, 0.15422, 0.12979" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "-0.012093, -0.010605, -0.0089789, -0.0078546, -0.0072924", \
+            "-0.0083095, -0.0086674, -0.008551, -0.0079662, -0.0074277", \
+            "0.012399, 0.0095144, 0.0053207, 0.00096233, -0.0023426", \
+            "0.064698, 0.059652, 0.050569, 0.037351, 0.02315", \
+            "0.12444, 0.11822, 0.1063, 0.086765, 0.062169" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.07895, 0.079666, 0.080498, 0.08112, 0.081441", \
+            "0.081768, 0.08125, 0.080897, 0.080955, 0.081171", \
+            "0.10234, 0.099655, 0.095306, 0.090228, 0.08622", \
+            "0.15664, 0.15196, 0.14291, 0.12874, 0.11269", \
+            "0.21937, 0.21361, 0.20188, 0.18131, 0.15401" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "-0.012311, -0.010844, -0.0093704, -0.0084169, -0.007955", \
+            "-0.010818, -0.010646, -0.0099677, -0.0090051, -0.0082919", \
+            "0.0088691, 0.0063722, 0.0029081, -0.00059357, -0.0033312", \
+            "0.063657, 0.058566, 0.049518, 0.0367, 0.023125", \
+            "0.12682, 0.12044, 0.10823, 0.088469, 0.064039" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -182,4 +182,210 @@ library (lurdet_hv_typ_3p30V_25C) {
       voltage_name : VSS;
     }
   }
+  cell (hvnand2_1) {
+    area : 11.088;
+    cell_leakage_power : 0.88097;
+    leakage_power () {
+      value : 0.10809;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 0.50184;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 0.37672;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 2.5372;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0074327;
+      rise_capacitance : 0.0074022;
+      rise_capacitance_range (0.0061919, 0.0079912);
+      fall_capacitance : 0.0074633;
+      fall_capacitance_range (0.0065462, 0.0079935);
+      max_transition : 2.5;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0072923;
+      rise_capacitance : 0.007427;
+      rise_capacitance_range (0.0069299, 0.0076531);
+      fall_capacitance : 0.0071576;
+      fall_capacitance_range (0.0064405, 0.0076036);
+      max_transition : 2.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.1;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.051934, 0.07227, 0.12162, 0.24069, 0.52173", \
+            "0.088644, 0.11676, 0.17138, 0.28797, 0.5684", \
+            "0.15629, 0.1989, 0.27812, 0.42591, 0.70525", \
+            "0.2738, 0.33718, 0.45298, 0.65747, 1.0161", \
+            "0.38696, 0.46632, 0.6111, 0.86395, 1.2914" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.033792, 0.059443, 0.12603, 0.29249, 0.69203", \
+            "0.060653, 0.085895, 0.13882, 0.29276, 0.69203", \
+            "0.11093, 0.14516, 0.2123, 0.34962, 0.7029", \
+            "0.19628, 0.24873, 0.34209, 0.51258, 0.84492", \
+            "0.27463, 0.34213, 0.46115, 0.66484, 1.0384" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.044327, 0.061689, 0.10386, 0.20692, 0.45208", \
+            "0.054713, 0.082726, 0.13635, 0.24042, 0.48435", \
+            "0.052737, 0.095451, 0.17542, 0.32118, 0.58079", \
+            "0.015104, 0.077298, 0.193, 0.39979, 0.75473", \
+            "-0.042646, 0.034074, 0.17695, 0.4313, 0.86245" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.032463, 0.052158, 0.10754, 0.24686, 0.58116", \
+            "0.060225, 0.083133, 0.12959, 0.25124, 0.58116", \
+            "0.1162, 0.14925, 0.2103, 0.33246, 0.61058", \
+            "0.21397, 0.26581, 0.35586, 0.5115, 0.80308", \
+            "0.30584, 0.37337, 0.48976, 0.68307, 1.0124" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.065607, 0.085454, 0.13353, 0.25124, 0.53148", \
+            "0.112, 0.1358, 0.18508, 0.30049, 0.57942", \
+            "0.20224, 0.23599, 0.30514, 0.44387, 0.71885", \
+            "0.36528, 0.41395, 0.51118, 0.696, 1.0392", \
+            "0.52597, 0.58621, 0.70616, 0.93045, 1.3313" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.050948, 0.077899, 0.14463, 0.31123, 0.71091", \
+            "0.077276, 0.099566, 0.15514, 0.31139, 0.71091", \
+            "0.13092, 0.16186, 0.22681, 0.3639, 0.72092", \
+            "0.22385, 0.26927, 0.35544, 0.52286, 0.85616", \
+            "0.30945, 0.36799, 0.47613, 0.67098, 1.0432" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.049417, 0.067154, 0.10947, 0.21252, 0.45766", \
+            "0.051272, 0.076292, 0.12614, 0.23082, 0.4753", \
+            "0.032674, 0.069905, 0.14142, 0.27461, 0.5311", \
+            "-0.0389, 0.014238, 0.11654, 0.30258, 0.62686", \
+            "-0.13453, -0.069486, 0.056349, 0.28473, 0.6753" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.031437, 0.052155, 0.10754, 0.24686, 0.58116", \
+            "0.060143, 0.078448, 0.12418, 0.25087, 0.58116", \
+            "0.12424, 0.14777, 0.19793, 0.31311, 0.60422", \
+            "0.23121, 0.26776, 0.33963, 0.47552, 0.75438", \
+            "0.32977, 0.37722, 0.46958, 0.63602, 0.93758" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.07073, 0.072796, 0.076184, 0.079395, 0.081289", \
+            "0.083595, 0.081814, 0.080132, 0.079923, 0.080946", \
+            "0.13159, 0.12633, 0.11772, 0.10664, 0.096627", \
+            "0.24655, 0.2385, 0.22314, 0.19841, 0.16704", \
+            "0.37623, 0.3667, 0.34767, 0.31397, 0.26611" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "-0.015777, -0.014439, -0.012596, -0.01107, -0.010223", \
+            "-0.0025939, -0.0045455, -0.0066251, -0.0080287, -0.0087592", \
+            "0.045502, 0.040151, 0.031213, 0.019772, 0.0090462", \
+            "0.16047, 0.15237, 0.13685, 0.11142, 0.079536", \
+            "0.2902, 0.28059, 0.26141, 0.22719, 0.17801" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.097952, 0.098654, 0.099757, 0.1008, 0.10143", \
+            "0.1104, 0.10848, 0.10594, 0.10381, 0.10268", \
+            "0.16038, 0.15556, 0.14672, 0.13413, 0.12154", \
+            "0.28204, 0.27493, 0.26025, 0.2341, 0.19875", \
+            "0.41987, 0.41152, 0.39375, 0.35967, 0.30682" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "-0.01711, -0.015455, -0.013438, -0.011898, -0.011081", \
+            "-0.0067241, -0.0079729, -0.0091244, -0.0097288, -0.010005", \
+            "0.042759, 0.037523, 0.029009, 0.018379, 0.008373", \
+            "0.1649, 0.15658, 0.14061, 0.11477, 0.082836", \
+            "0.30308, 0.29317, 0.27322, 0.23776, 0.18739" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -15,12 +15,13 @@ RUN = BUILD / "run" / "test_lvs"
 WORKERS = 2
 
 
-def _damaged(tag, on, cell="hvinv_1"):
+def _damaged(tag, cell, make):
+    """The LVS context of `cell` with the cell replaced by make(good_gds, out_gds)."""
     d = RUN / "in" / tag
     d.mkdir(parents=True, exist_ok=True)
-    for c in ("hvtap", "hvinv_1"):
+    for c in cellcheck.lvs_context(cell):
         shutil.copy(BUILD / "gds" / f"{c}.gds", d / f"{c}.gds")
-    _, n = damage.remove_contacts(BUILD / "gds" / f"{cell}.gds", d / f"{cell}.gds", on)
+    n = make(BUILD / "gds" / f"{cell}.gds", d / f"{cell}.gds")
     g, top = cellcheck.lvs_context_gds(cell, gds_dir=d, out_dir=d)
     return g, top, n
 
@@ -36,8 +37,12 @@ def results():
     for tag, on, cell in (("no_gate_contact", "gate", "hvinv_1"),
                           ("no_ndrain_contacts", "ndrain", "hvinv_1"),
                           ("tap_without_ties", "all", "hvtap")):
-        g, top, counts[tag] = _damaged(tag, on, cell)
+        g, top, counts[tag] = _damaged(
+            tag, cell, lambda a, b, on=on: damage.remove_contacts(a, b, on)[1])
         jobs[tag] = (g, cellcheck.context_cdl(cell, out_dir=RUN / "in"), top)
+    g, top, _ = _damaged("nand2_inputs_swapped", "hvnand2_1",
+                         lambda a, b: damage.swap_labels(a, b, "A", "B"))
+    jobs["nand2_inputs_swapped"] = (g, cellcheck.context_cdl("hvnand2_1", out_dir=RUN / "in"), top)
     with ThreadPoolExecutor(WORKERS) as ex:
         futs = {k: ex.submit(lvs, g, cdl, top, RUN / k) for k, (g, cdl, top) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
@@ -64,6 +69,19 @@ def test_output_contacts_to_ndrain_removed_is_caught(results):
 def test_tap_without_ties_is_caught(results):
     # the probe inverter's bodies then float: the tap's LVS context must see it
     assert results["tap_without_ties"].status == "FAIL"
+
+
+def test_nand2_inputs_swapped_is_caught(results):
+    # A and B exchanged in the layout: its stack has B next to the output where the hand
+    # schematic states A (the mission's "two inputs of an asymmetric cell swapped")
+    assert results["nand2_inputs_swapped"].status == "FAIL"
+
+
+def test_nand2_schematic_states_the_stack_order():
+    # MN0 (gate A) on the output, MN1 (gate B) on VSS, joined by n1
+    text = (tech.REPO / "cells" / "hvnand2_1" / "hvnand2_1.cdl").read_text()
+    dev = {t[0]: t[1:5] for t in (ln.split() for ln in text.splitlines()) if t and t[0][0] == "M"}
+    assert dev["MN0"][:3] == ["Y", "A", "n1"] and dev["MN1"][:3] == ["n1", "B", "VSS"], dev
 
 
 def test_schematic_is_hand_written_not_extracted():

@@ -29,3 +29,17 @@ endmodule
 module hvfill_1 ();
 endmodule
 `endcelldefine
+
+// hvnand2_1: functional model (the library Verilog adds specify delays from the Liberty)
+`celldefine
+module hvnand2_1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+  nand (Y, A, B);
+  specify
+    (A => Y) = (0.17138, 0.13635);
+    (B => Y) = (0.18508, 0.12614);
+  endspecify
+endmodule
+`endcelldefine

@@ -18,7 +18,7 @@ MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 class Device:
     name: str      # instance name in the schematic, e.g. MN0
     kind: str      # nmos or pmos
-    w: float       # total width, um
+    w: float       # width of one finger, um (Magic's w; total = w x nf)
     l: float       # length, um
     nf: int = 1
 

@@ -67,3 +67,21 @@ def remove_contacts(gds, out, on):
         top.shapes(cont).erase(s)
     lay.write(str(out))
     return out, len(kill)
+
+
+def swap_labels(gds, out, a, b):
+    """LVS: exchange two pin labels (Metal1.text), e.g. A and B of hvnand2_1: the layout's stack
+    then has B next to the output where the schematic has A (inputs of an asymmetric cell
+    swapped)."""
+    lay, top = _load(gds)
+    li = _li(lay, "Metal1.text")
+    seen = set()
+    for s in list(top.shapes(li).each()):
+        t = s.text
+        if t.string in (a, b):
+            seen.add(t.string)
+            s.text = db.Text(b if t.string == a else a, t.trans)
+    if seen != {a, b}:
+        raise ValueError(f"labels {a} and {b} not both found (found {sorted(seen)})")
+    lay.write(str(out))
+    return out
