@@ -13,7 +13,7 @@ CELLS := $(shell cat tech/cells.txt)
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds pex cdl
+all: gds pex cdl lef
 
 kitcheck:
 	@$(PY) -m lurdet kitcheck
@@ -34,9 +34,9 @@ build/cdl/lurdet_hv.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) tech/cells.tx
 build/pex/%.spice: build/gds/%.gds lurdet/verify/pex.py | kitcheck
 	$(PY) -m lurdet pex $* $@
 
-# reports/hvinv_1.md and its pictures, from the committed Liberty (the routed block's picture
+# reports/<cell>.md (lurdet.report REPORTS) and their pictures, from the committed Liberty (the routed block's picture
 # comes from `make block`)
-reports: build/gds/hvinv_1.gds lib/lurdet_hv_typ_3p30V_25C.lib lurdet/report.py | kitcheck
+reports: build/gds/hvinv_1.gds build/gds/hvnand2_1.gds lib/lurdet_hv_typ_3p30V_25C.lib lurdet/report.py | kitcheck
 	$(PY) -m lurdet.report build/reports
 
 # Python packages the gates import; installed only when one is missing

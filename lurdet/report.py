@@ -1,6 +1,7 @@
-"""reports/hvinv_1.md: area, input capacitance, FO4 delay and leakage of hvinv_1 at typical,
-beside the kit's sg13g2_inv_1 (1.2 V, from its Liberty), with small pictures of the cell and the
-routed block.  python -m lurdet.report OUT_DIR  (figures from the committed Liberty in lib/)."""
+"""reports/<cell>.md: area, input capacitance per input, FO4 delay per input and leakage of a
+cell at typical, beside the kit's cell of the same function (1.2 V, from its Liberty), with small
+pictures of the cell and the routed block.  python -m lurdet.report OUT_DIR  (figures from the
+committed Liberty in lib/; one report per entry of REPORTS)."""
 import shutil
 import sys
 from pathlib import Path
@@ -11,7 +12,8 @@ from liberty.parser import parse_liberty
 from . import REPO, tech
 from .kit import KitError, kit
 
-CELL, KIT_CELL = "hvinv_1", "sg13g2_inv_1"
+# our cell -> the kit's cell of the same function and pin names
+REPORTS = {"hvinv_1": "sg13g2_inv_1", "hvnand2_1": "sg13g2_nand2_1"}
 
 
 def _unit_scale(lib, key, base):
@@ -49,55 +51,67 @@ def lookup(tab, slew, load):
     return (v00 * (1 - fa) * (1 - fb) + v01 * (1 - fa) * fb + v10 * fa * (1 - fb) + v11 * fa * fb)
 
 
-def figures(lib_path, cell, inp="A", out="Y"):
+def inputs(lib_path, cell):
+    """The cell's input pins in the Liberty, sorted."""
+    c = parse_liberty(Path(lib_path).read_text()).get_group("cell", cell)
+    return sorted(str(p.args[0]).strip('"') for p in c.get_groups("pin")
+                  if str(p["direction"]).strip('"') == "input")
+
+
+def figures(lib_path, cell, out="Y"):
+    """Area and leakage of the cell; per input X: its capacitance and the FO4 delay from X (the
+    output drives four copies of X's capacitance)."""
     lib = parse_liberty(Path(lib_path).read_text())
     c = lib.get_group("cell", cell)
     cap = _unit_scale(lib, "capacitive_load_unit", "pf")
     pw = _unit_scale(lib, "leakage_power_unit", "pW")
-    cin = float(c.get_group("pin", inp)["capacitance"]) * cap          # pF
-    t = [t for t in c.get_group("pin", out).get_groups("timing")
-         if str(t["related_pin"]).strip('"') == inp][0]
-    tabs = {n: _table(t, n) for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    load = 4 * cin / cap                                                   # library units
-    s = 0.1
-    for _ in range(50):                                                    # self-consistent slew
-        s = (lookup(tabs["rise_transition"], s, load) + lookup(tabs["fall_transition"], s, load)) / 2
-    rise, fall = lookup(tabs["cell_rise"], s, load), lookup(tabs["cell_fall"], s, load)
-    return {
-        "area_um2": float(c["area"]),
-        "cin_ff": cin * 1e3,
-        "fo4_rise_ps": rise * 1e3,
-        "fo4_fall_ps": fall * 1e3,
-        "fo4_ps": (rise + fall) / 2 * 1e3,
-        "fo4_slew_ps": s * 1e3,
-        "leak_pw": float(c["cell_leakage_power"]) * pw,
-        "vdd": float(lib.get_group("operating_conditions")["voltage"]) if lib.get_groups("operating_conditions") else None,
-    }
+    f = {"area_um2": float(c["area"]), "leak_pw": float(c["cell_leakage_power"]) * pw}
+    for inp in inputs(lib_path, cell):
+        cin = float(c.get_group("pin", inp)["capacitance"]) * cap          # pF
+        t = [t for t in c.get_group("pin", out).get_groups("timing")
+             if str(t["related_pin"]).strip('"') == inp][0]
+        tabs = {n: _table(t, n) for n in ("cell_rise", "cell_fall", "rise_transition",
+                                          "fall_transition")}
+        load = 4 * cin / cap                                               # library units
+        s = 0.1
+        for _ in range(50):                                                # self-consistent slew
+            s = (lookup(tabs["rise_transition"], s, load)
+                 + lookup(tabs["fall_transition"], s, load)) / 2
+        rise, fall = lookup(tabs["cell_rise"], s, load), lookup(tabs["cell_fall"], s, load)
+        f.update({f"cin_ff.{inp}": cin * 1e3, f"fo4_rise_ps.{inp}": rise * 1e3,
+                  f"fo4_fall_ps.{inp}": fall * 1e3, f"fo4_ps.{inp}": (rise + fall) / 2 * 1e3,
+                  f"fo4_slew_ps.{inp}": s * 1e3})
+    return f
 
 
-def markdown(ours, theirs, corner):
-    rows = [
-        ("area (um2)", "area_um2", "{:.3f}"),
-        ("input capacitance, A (fF)", "cin_ff", "{:.3f}"),
-        ("FO4 delay, mean of rise and fall (ps)", "fo4_ps", "{:.1f}"),
-        ("FO4 delay, output rise (ps)", "fo4_rise_ps", "{:.1f}"),
-        ("FO4 delay, output fall (ps)", "fo4_fall_ps", "{:.1f}"),
-        ("FO4 input/output slew, 20-80% (ps)", "fo4_slew_ps", "{:.1f}"),
-        ("leakage, mean over input states (pW)", "leak_pw", "{:.3f}"),
-    ]
-    out = [f"# {CELL} at typical, beside the kit's {KIT_CELL}", "",
+def rows(pins):
+    """(label, key, format) of the report's rows, for the given input pins."""
+    out = [("area (um2)", "area_um2", "{:.3f}")]
+    for p in pins:
+        out += [(f"input capacitance, {p} (fF)", f"cin_ff.{p}", "{:.3f}"),
+                (f"FO4 delay from {p}, mean of rise and fall (ps)", f"fo4_ps.{p}", "{:.1f}"),
+                (f"FO4 delay from {p}, output rise (ps)", f"fo4_rise_ps.{p}", "{:.1f}"),
+                (f"FO4 delay from {p}, output fall (ps)", f"fo4_fall_ps.{p}", "{:.1f}"),
+                (f"FO4 input/output slew from {p}, 20-80% (ps)", f"fo4_slew_ps.{p}", "{:.1f}")]
+    out.append(("leakage, mean over input states (pW)", "leak_pw", "{:.3f}"))
+    return out
+
+
+def markdown(cell, kit_cell, pins, ours, theirs, corner):
+    out = [f"# {cell} at typical, beside the kit's {kit_cell}", "",
            "Generated by `python -m lurdet.report` from the committed Liberty; do not edit.", "",
-           f"| figure | {CELL} ({corner['name']}, {corner['vdd']:.2f} V) | {KIT_CELL} (typ_1p20V_25C, 1.20 V) | ratio |",
+           f"| figure | {cell} ({corner['name']}, {corner['vdd']:.2f} V) | {kit_cell} (typ_1p20V_25C, 1.20 V) | ratio |",
            "|---|---|---|---|"]
-    for label, key, fmt in rows:
+    for label, key, fmt in rows(pins):
         a, b = ours[key], theirs[key]
         out.append(f"| {label} | {fmt.format(a)} | {fmt.format(b)} | {a / b:.2f} |")
     out += ["",
-            "FO4: the cell drives four copies of its own input capacitance; the input slew is the",
-            "output slew of the same stage (iterated), delays are 50%-50% from the NLDM tables.",
+            "FO4 from an input: the cell drives four copies of that input's capacitance, its other",
+            "inputs held at the value that lets the output follow; the input slew is the output slew",
+            "of the same stage (iterated), delays are 50%-50% from the NLDM tables.",
             "The thick-oxide cell trades speed for its 3.3 V swing: compare energy and noise margin,",
             "not delay alone.", "",
-            f"![{CELL}]({CELL}.png) ![routed block](block.png)", ""]
+            f"![{cell}]({cell}.png) ![routed block](block.png)", ""]
     return "\n".join(out)
 
 
@@ -114,10 +128,19 @@ def main(argv):
         print(f"error: {lib.relative_to(REPO)} is missing", file=sys.stderr)
         return 2
     out.mkdir(parents=True, exist_ok=True)
-    ours, theirs = figures(lib, CELL), figures(k.stdcell_lib_typ, KIT_CELL)
-    (out / f"{CELL}.md").write_text(markdown(ours, theirs, corner))
     from .layout.render import png
-    png(REPO / "build" / "gds" / f"{CELL}.gds", out / f"{CELL}.png", 160, 480)
+    site = tech.site()
+    for cell, kit_cell in REPORTS.items():
+        pins = inputs(lib, cell)
+        if inputs(k.stdcell_lib_typ, kit_cell) != pins:
+            print(f"error: {kit_cell} has inputs {inputs(k.stdcell_lib_typ, kit_cell)}, "
+                  f"{cell} has {pins}", file=sys.stderr)
+            return 2
+        ours, theirs = figures(lib, cell), figures(k.stdcell_lib_typ, kit_cell)
+        (out / f"{cell}.md").write_text(markdown(cell, kit_cell, pins, ours, theirs, corner))
+        gds = REPO / "build" / "gds" / f"{cell}.gds"
+        w = round(float(ours["area_um2"]) / site["height"] / site["width"])   # sites
+        png(gds, out / f"{cell}.png", 55 * w, 480)
     blk = REPO / "build" / "reports" / "block.png"
     if out != blk.parent and blk.exists():
         shutil.copy(blk, out / "block.png")

@@ -11,7 +11,7 @@ cell (a keeperless double-edge flip-flop) comes after this spine: see `GAPS.md`.
 
 ## Two commands
 
-    make          # build the library into build/ (on ihp-sg13g2 under $PDK_ROOT)
+    make          # build the library into build/: GDS, LEF, Liberty (typ, slow), Verilog, CDL
     make test     # build what is missing, then run every sign-off gate
 
 `make` takes the kit from the command line only (`make PDK=...`); the machine's preset `PDK`
