@@ -1,15 +1,23 @@
 * lurdet_hv: hand-written schematics, gathered from cells/*/*.cdl by python -m lurdet.cdl; do not edit here
 
 * hvinv_1: Y = !A.  Hand-written schematic (never derived from the layout).
-.SUBCKT hvinv_1 A Y VDD VSS
-MN0 Y A VSS VSS sg13_hv_nmos w=0.74u l=0.45u
-MP0 Y A VDD VDD sg13_hv_pmos w=1.50u l=0.40u
+* Tapless: the pMOS body is the NWell (pin VNW), the nMOS body the p-substrate (pin VPW); the
+* block ties VNW to VDD and VPW to VSS (global_connect), the row's hvtap cells do it in silicon.
+.SUBCKT hvinv_1 A Y VDD VSS VNW VPW
+MN0 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP0 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
 .ENDS hvinv_1
 
 * hvtap: substrate tie to VSS, NWell tie to VDD.  No devices.
+* No VNW / VPW pins: the cell's NWell reaches its VDD rail through the N+ tie and the
+* p-substrate its VSS rail through the P+ tie, inside the cell, so its wells are the nets VDD and
+* VSS (lurdet.cellcheck.well_nets of its layout; tests/test_lvs.py checks it).
 .SUBCKT hvtap VDD VSS
 .ENDS hvtap
 
 * hvfill_1: one site of rails and wells.  No devices.
-.SUBCKT hvfill_1 VDD VSS
+* VNW / VPW: the cell carries a piece of the row's NWell and of its p-substrate that no tie joins
+* to a rail inside the cell (lurdet.cellcheck.well_nets of its layout; tests/test_lvs.py checks
+* it), so they are pins of their own, tied to VDD / VSS at the block level as a logic cell's.
+.SUBCKT hvfill_1 VDD VSS VNW VPW
 .ENDS hvfill_1

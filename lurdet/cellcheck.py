@@ -2,8 +2,12 @@
 must sit in a row), the abutment array, and the LVS wrapper around the hand-written schematic."""
 from pathlib import Path
 
+import klayout.db as db
+
 from . import REPO, tech
+from .cdl import subckt_pins
 from .layout.array import assemble
+from .layout.layers import LAYERS
 
 GDS = REPO / "build" / "gds"
 CTX = REPO / "build" / "ctx"
@@ -40,14 +44,6 @@ def array_gds(gds_dir=GDS, out_dir=CTX):
     return out, ARRAY_TOP
 
 
-def subckt_pins(cdl_text, name):
-    for line in cdl_text.splitlines():
-        t = line.split()
-        if len(t) >= 2 and t[0].upper() == ".SUBCKT" and t[1] == name:
-            return t[2:]
-    raise ValueError(f"no .SUBCKT {name} in schematic")
-
-
 PROBE = "hvinv_1"  # the logic cell whose device bodies show what a tap or fill cell does
 
 
@@ -71,18 +67,62 @@ def lvs_context_gds(cell, gds_dir=GDS, out_dir=CTX):
 
 def context_cdl(cell, out_dir=CTX, cdl=None):
     """The hand-written schematics of the LVS context of `cell`, instantiated as it is laid out.
-    Each cell's own subcircuit is included verbatim; `cdl` replaces the schematic of `cell`."""
+    Each cell's own subcircuit is included verbatim; `cdl` replaces the schematic of `cell`.
+    A body pin (VNW, VPW) of a cell is tied to its rail (VDD, VSS), as the block ties it and as
+    the context's taps tie the wells in the layout; the context's ports are the logic cell's
+    other pins."""
     names = lvs_context(cell)
     texts = {}
     for n in dict.fromkeys(names):
         texts[n] = (Path(cdl) if (cdl and n == cell) else REPO / "cells" / n / f"{n}.cdl").read_text()
+    ties = tech.body_ties()
     logic = [n for n in names if tech.cell(n)["kind"] == "logic"][0]
-    ports = subckt_pins(texts[logic], logic)
+    ports = [p for p in subckt_pins(texts[logic], logic) if p not in ties]
     body = [f".SUBCKT lvs_{cell} {' '.join(ports)}"]
     for i, n in enumerate(names):
-        body.append(f"X{i} {' '.join(subckt_pins(texts[n], n))} {n}")
+        body.append(f"X{i} {' '.join(ties.get(p, p) for p in subckt_pins(texts[n], n))} {n}")
     body += [f".ENDS lvs_{cell}", ""]
     out = Path(out_dir) / f"lvs_{cell}.cdl"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(body + list(texts.values())))
+    return out
+
+
+def well_nets(cell, gds_dir=GDS):
+    """{VNW: [names], VPW: [names]}: the Metal1 labels on the net of the cell's NWell and on the
+    net of its p-substrate, in the cell's layout alone ('' for an unlabelled net).  The wells
+    are derived as the kit's LVS deck derives them (rule_decks/general_derivations.lvs):
+    p-substrate = the cell's area less NWell, N+ tie = Activ outside pSD in NWell, P+ tie =
+    Activ in pSD on the substrate, each off GatPoly; ties reach Metal1 through Cont.  A well on
+    a rail's net is tied inside the cell; an unlabelled one must be a pin of the schematic."""
+    gds = Path(gds_dir) / f"{cell}.gds"
+    lay = db.Layout()
+    lay.read(str(gds))
+    top = lay.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds} holds no cell '{cell}'")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(lay, top, []))
+
+    def layer(name):
+        return l2n.make_layer(lay.layer(*LAYERS[name]), name.lower())
+
+    act, psd, poly, cont, m1, nwell, bnd = (layer(n) for n in (
+        "Activ", "pSD", "GatPoly", "Cont", "Metal1", "NWell", "prBoundary"))
+    lbl = l2n.make_text_layer(lay.layer(*LAYERS["Metal1.text"]), "lbl")
+    pwell = bnd - nwell
+    ntap = ((act - psd) & nwell) - poly
+    ptap = ((act & psd) & pwell) - poly
+    for name, r in (("pwell", pwell), ("ntap", ntap), ("ptap", ptap)):
+        l2n.register(r, name)
+    for a, b in ((nwell, ntap), (pwell, ptap), (ntap, cont), (ptap, cont), (cont, m1), (m1, lbl)):
+        l2n.connect(a, b)
+    for x in (nwell, pwell, ntap, ptap, cont, m1):
+        l2n.connect(x)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(cell)
+    nw_pin, pw_pin = tech.body_ties()
+    out = {}
+    for pin, region in ((nw_pin, nwell), (pw_pin, pwell)):
+        out[pin] = sorted({net.name or "" for net in circ.each_net()
+                           if not l2n.shapes_of_net(net, region, True).is_empty()})
     return out

@@ -44,6 +44,13 @@ def tap_distance():
     return math.floor(round((2 * lu - 2 * w) / w, 6)) * w
 
 
+def body_ties():
+    """{body pin: the rail it is tied to at the block level}, in pin order: the NWell pin (pMOS
+    bodies) to VDD, then the p-substrate pin (nMOS bodies) to VSS (tech/row.yaml body)."""
+    r = row()
+    return {r["body"]["nwell"]: r["rails"]["vdd"], r["body"]["pwell"]: r["rails"]["vss"]}
+
+
 def snap(v, grid=0.005):
     return round(round(v / grid) * grid, 4)
 

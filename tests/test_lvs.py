@@ -1,13 +1,13 @@
 """Kit LVS (run_lvs.py; verdict read from its log, as the deck exits 0 on a mismatch) of each
 cell in its row context (lurdet.cellcheck.lvs_context) against the hand-written schematics,
-and damaged copies."""
+and damaged copies; the schematics' well pins (VNW / VPW) against the wells of the layout."""
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from conftest import BUILD, need
-from lurdet import cellcheck, tech
+from lurdet import cdl, cellcheck, tech
 from lurdet.verify import lvs
 from tests.cases import damage
 
@@ -78,3 +78,43 @@ def test_schematic_is_hand_written_not_extracted():
 def test_committed_library_cdl_is_the_cells_schematics():
     from lurdet.cdl import library_cdl
     assert (tech.REPO / "cdl" / "lurdet_hv.cdl").read_text() == library_cdl()
+
+
+def test_well_pins_are_the_wells_not_tied_inside():
+    """A cell's schematic has VNW / VPW exactly when its layout leaves that well off the rails:
+    the tapless logic cells and the fill carry them, the tap (whose ties put its NWell on VDD and
+    its substrate on VSS) does not."""
+    need(*(BUILD / "gds" / f"{c}.gds" for c in tech.cells()))
+    ties = tech.body_ties()
+    for c in tech.cells():
+        wells = cellcheck.well_nets(c)
+        assert all(len(v) == 1 for v in wells.values()), (c, wells)
+        untied = [p for p in ties if wells[p] == [""]]
+        assert cdl.body_pins(c) == untied, (c, wells)
+        for p in ties:
+            assert wells[p] in ([""], [ties[p]]), (c, p, wells)   # never the other rail
+        if tech.cell(c)["kind"] == "logic":
+            assert cdl.body_pins(c) == list(ties), c             # tapless
+    assert cdl.body_pins("hvtap") == [] and cellcheck.well_nets("hvtap") == {
+        p: [r] for p, r in ties.items()}
+
+
+def test_a_tap_without_ties_has_wells_of_its_own(tmp_path):
+    """The tap's contacts cut: its wells leave the rails, so its schematic without well pins
+    would no longer hold; well_nets must see it."""
+    damage.remove_contacts(BUILD / "gds" / "hvtap.gds", tmp_path / "hvtap.gds", "all")
+    assert cellcheck.well_nets("hvtap", gds_dir=tmp_path) == {p: [""] for p in tech.body_ties()}
+
+
+def test_schematic_pins_have_the_library_form(tmp_path, monkeypatch):
+    for c in tech.cells():
+        sig = list(tech.cell(c).get("pins") or {})
+        assert cdl.pins(c) == sig + ["VDD", "VSS"] + cdl.body_pins(c)
+        assert cdl.power_pins(c) == ["VDD", "VSS"] + cdl.body_pins(c)
+    # a schematic whose well pins are swapped is a clear error, not a silent pin order
+    bad = tmp_path / "cells" / "hvinv_1"
+    bad.mkdir(parents=True)
+    (bad / "hvinv_1.cdl").write_text(".SUBCKT hvinv_1 A Y VDD VSS VPW VNW\n.ENDS hvinv_1\n")
+    monkeypatch.setattr(cdl, "REPO", tmp_path)
+    with pytest.raises(cdl.CdlError, match="VPW VNW"):
+        cdl.pins("hvinv_1")
