@@ -26,6 +26,10 @@ def table():
         ("rails", f"{ra['layer']}, {ra['width']:.2f} um wide, {ra['vss']} centred on y = 0, "
                   f"{ra['vdd']} on y = {s['height']:.2f} um; rows flipped, rails shared"),
         ("pins", f"{r['pins']['layer']}, named by text on {r['pins']['label_layer']}"),
+        ("body pins", f"`{r['body']['nwell']}` (NWell, pMOS bodies) and `{r['body']['pwell']}` "
+                      f"(p-substrate, nMOS bodies) on every cell whose wells no tie joins to a "
+                      f"rail inside it; no geometry in the LEF; tied to {ra['vdd']} / {ra['vss']} "
+                      f"at the block level"),
         ("device zones", f"N+ Activ y {z['nmos_activ'][0]:.2f}-{z['nmos_activ'][1]:.2f} um, "
                          f"P+ Activ y {z['pmos_activ'][0]:.2f}-{z['pmos_activ'][1]:.2f} um, "
                          f"NWell and pSD from y {z['nwell_y']:.2f} um"),

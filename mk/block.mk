@@ -9,8 +9,8 @@
 #   make block-src regenerate the committed block/chain.v and block/chain.sdc (from tech/spec.yaml)
 .PHONY: lef lefcheck block block-src
 
-LEF_SRC := lurdet/layout/lef.py lurdet/layout/layers.py lurdet/tech.py tech/row.yaml \
-  tech/cells.txt $(foreach c,$(CELLS),cells/$(c)/cell.yaml)
+LEF_SRC := lurdet/layout/lef.py lurdet/layout/layers.py lurdet/tech.py lurdet/cdl.py tech/row.yaml \
+  tech/cells.txt $(foreach c,$(CELLS),cells/$(c)/cell.yaml cells/$(c)/$(c).cdl)
 
 lef: build/lef/lurdet_hv.lef
 build/lef/lurdet_hv.lef: $(CELLS:%=build/gds/%.gds) $(LEF_SRC) | kitcheck

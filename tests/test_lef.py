@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from conftest import BUILD, REPO, need
-from lurdet import tech
+from lurdet import cdl, tech
 from lurdet.layout import lef
 from lurdet.verify.common import ToolError
 
@@ -100,7 +100,8 @@ def test_pin_directions_and_rails(text):
         block = text[text.index(f"MACRO {c}\n"):text.index(f"END {c}\n")]
         pins = dict(re.findall(r"PIN (\S+)\n    DIRECTION (\w+) ;", block))
         declared = {p: d.upper() for p, d in (tech.cell(c).get("pins") or {}).items()}
-        assert pins == {**declared, r["vdd"]: "INOUT", r["vss"]: "INOUT"}, c
+        body = {p: "INOUT" for p in cdl.body_pins(c)}
+        assert pins == {**declared, r["vdd"]: "INOUT", r["vss"]: "INOUT", **body}, c
         for rail, use in ((r["vdd"], "POWER"), (r["vss"], "GROUND")):
             pb = block[block.index(f"PIN {rail}\n"):block.index(f"END {rail}\n")]
             assert f"USE {use} ;" in pb and "SHAPE ABUTMENT ;" in pb
@@ -148,3 +149,72 @@ def test_missing_gds_is_a_clear_error(tmp_path):
                         "--gds-dir", str(tmp_path)], cwd=REPO, capture_output=True, text=True)
     assert p.returncode == 2 and "missing" in p.stderr
     assert not (tmp_path / "x.lef").exists()
+
+
+BODY = {"VNW": "POWER", "VPW": "GROUND"}
+
+
+def test_body_pins_carry_no_geometry(text):
+    """VNW / VPW: on every cell whose schematic has them (the tapless logic cells and the fill),
+    USE POWER / GROUND, no PORT (the kit's tech LEF has no NWell or substrate layer)."""
+    m = lef.parse(text)
+    assert list(tech.body_ties()) == list(BODY)
+    for c in tech.cells():
+        body = cdl.body_pins(c)
+        assert body == (list(BODY) if tech.cell(c)["kind"] in ("logic", "fill") else []), c
+        for p in body:
+            assert m[c]["pins"][p] == [] and m[c]["use"][p] == BODY[p], (c, p)
+            block = text[text.index(f"MACRO {c}\n"):text.index(f"END {c}\n")]
+            pb = block[block.index(f"PIN {p}\n"):block.index(f"END {p}\n")]
+            assert "PORT" not in pb, (c, p)
+
+
+@pytest.mark.parametrize("damage", ["dropped", "with_rect", "wrong_use"])
+def test_a_wrong_body_pin_is_caught(gds, tmp_path, damage):
+    t = COMMITTED.read_text()
+    pin = "    DIRECTION INOUT ;\n    USE POWER ;\n  END VNW\n"
+    i = t.index("MACRO hvinv_1\n")
+    j = t.index("  PIN VNW\n" + pin, i)
+    k = j + len("  PIN VNW\n" + pin)
+    new = {"dropped": "",
+           "with_rect": "  PIN VNW\n    DIRECTION INOUT ;\n    USE POWER ;\n    PORT\n"
+                        "      LAYER Metal1 ;\n        RECT 0.000 4.400 1.440 4.840 ;\n    END\n"
+                        "  END VNW\n",
+           "wrong_use": "  PIN VNW\n    DIRECTION INOUT ;\n    USE GROUND ;\n  END VNW\n"}[damage]
+    p = tmp_path / "bad.lef"
+    p.write_text(t[:j] + new + t[k:])
+    problems = lef.check(p, gds)
+    want = {"dropped": "hvinv_1: LEF pins", "with_rect": "hvinv_1.VNW: a body pin has no RECT",
+            "wrong_use": "hvinv_1.VNW: USE GROUND"}[damage]
+    assert any(q.startswith(want) for q in problems), problems
+
+
+def test_openroad_ties_and_writes_the_body_pins(tmp_path):
+    """OpenROAD takes a pin without PORT: global_connect ties VNW / VPW to the rails by name
+    and write_cdl writes them in the schematic's pin order (as block/flow.tcl does)."""
+    from lurdet.kit import kit
+    libs = [REPO / "lib" / tech.spec()["corners"][k]["lib"] for k in ("typ",)]
+    (tmp_path / "t.v").write_text("module t (a, y);\n  input a;\n  output y;\n"
+                                  "  hvinv_1 u0 (.A(a), .Y(y));\n  hvfill_1 f0 ();\n"
+                                  "  hvtap t0 ();\nendmodule\n")
+    masters = " ".join(str(REPO / "cells" / c / f"{c}.cdl") for c in tech.cells())
+    ties = "".join(f"add_global_connection -net {r} -pin_pattern {{^{p}$}} "
+                   f"-{'power' if BODY[p] == 'POWER' else 'ground'}\n"
+                   for p, r in tech.body_ties().items())
+    script = tmp_path / "t.tcl"
+    script.write_text(f"read_lef {kit().tech_lef}\nread_lef {COMMITTED}\n"
+                      + "".join(f"read_liberty {x}\n" for x in libs)
+                      + "read_verilog t.v\nlink_design t\n"
+                      "add_global_connection -net VDD -pin_pattern {^VDD$} -power\n"
+                      "add_global_connection -net VSS -pin_pattern {^VSS$} -ground\n"
+                      + ties + "global_connect\n"
+                      f"write_cdl -include_fillers -masters {{{masters}}} t.cdl\n")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                        str(script)], capture_output=True, text=True, cwd=tmp_path)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "ERROR" not in out and "WARNING" not in out, out
+    lines = {ln.split()[0]: ln.split()[1:] for ln in (tmp_path / "t.cdl").read_text().splitlines()
+             if ln.startswith("X")}
+    assert lines == {"Xu0": ["a", "y", "VDD", "VSS", "VDD", "VSS", "hvinv_1"],
+                     "Xf0": ["VDD", "VSS", "VDD", "VSS", "hvfill_1"],
+                     "Xt0": ["VDD", "VSS", "hvtap"]}, lines

@@ -6,6 +6,12 @@
     PIN     one per Metal1.text label: the Metal1.pin shapes that hold the label; direction from
             cell.yaml (rails INOUT), use SIGNAL / POWER (VDD) / GROUND (VSS), SHAPE ABUTMENT on
             rails; inputs carry ANTENNAGATEAREA, outputs ANTENNADIFFAREA (from the layout)
+            body pins VNW (USE POWER) and VPW (USE GROUND) of a cell whose schematic has them
+            (lurdet.cdl.body_pins): DIRECTION and USE only, no PORT.  They are the cell's NWell and
+            p-substrate, layers the kit's tech LEF does not define; nothing is routed to them:
+            global_connect ties them to VDD / VSS by name (so write_cdl writes them), the row's
+            abutting wells and the hvtap cells tie them in silicon, and the deep LVS of the block
+            checks that.  OpenROAD, its write_cdl and KLayout's LEF/DEF reader take such a pin.
     OBS     Metal1 not covered by a pin shape, and any Metal2
 
 Output is deterministic: macros, pins and rectangles sorted, every number "%.3f".
@@ -14,7 +20,8 @@ Output is deterministic: macros, pins and rectangles sorted, every number "%.3f"
 
 checks a LEF against the GDS: each pin RECT must lie on (be covered by) that pin's Metal1.pin
 shapes and on Metal1, each OBS RECT on its layer, and the macros' sizes and pin sets must be the
-layout's.  Exit 1 on any mismatch."""
+layout's (plus the schematic's body pins, which carry no RECT and their tie's USE).  Exit 1 on
+any mismatch."""
 import argparse
 import re
 import sys
@@ -22,7 +29,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import REPO, tech
+from .. import REPO, cdl, tech
 from ..verify.common import ToolError
 from .layers import LAYERS
 
@@ -151,12 +158,22 @@ class CellView:
 
 
 def _rail_use(name):
+    """USE of a power pin: POWER for VDD and the pin tied to it (VNW), GROUND for VSS and VPW."""
     r = tech.row()["rails"]
+    name = tech.body_ties().get(name, name)
     if name == r["vdd"]:
         return "POWER"
     if name == r["vss"]:
         return "GROUND"
     return None
+
+
+def body_pins(name):
+    """The cell's body pins (its schematic's VNW / VPW)."""
+    try:
+        return cdl.body_pins(name)
+    except cdl.CdlError as e:
+        raise ToolError(str(e)) from None
 
 
 def macro(name, gds_dir=GDS_DIR):
@@ -183,6 +200,10 @@ def macro(name, gds_dir=GDS_DIR):
         raise ToolError(f"cell '{name}': labelled pins {sorted(pins)} differ from cell.yaml pins "
                         f"plus rails {sorted(want)}")
     ant = v.antenna() if kind == "logic" else {}
+    body = body_pins(name)
+    clash = set(body) & set(pins)
+    if clash:
+        raise ToolError(f"cell '{name}': body pin(s) {sorted(clash)} are labelled on Metal1")
     L = [f"MACRO {name}",
          f"  CLASS {CLASS[kind]} ;",
          "  ORIGIN 0.000 0.000 ;",
@@ -191,7 +212,11 @@ def macro(name, gds_dir=GDS_DIR):
          "  SYMMETRY X Y ;",
          f"  SITE {site['name']} ;"]
     covered = db.Region()
-    for pin in sorted(pins):
+    for pin in sorted(set(pins) | set(body)):
+        if pin in body:
+            L += [f"  PIN {pin}", "    DIRECTION INOUT ;", f"    USE {_rail_use(pin)} ;",
+                  f"  END {pin}"]
+            continue
         reg = pins[pin]
         covered += reg
         use = _rail_use(pin)
@@ -250,7 +275,7 @@ def lef(gds_dir=GDS_DIR, cells=None):
 
 def parse(text):
     """{macro: {'size': (w, h), 'class': str, 'pins': {pin: [(layer, rect)]},
-    'obs': [(layer, rect)]}} from LEF text."""
+    'use': {pin: USE}, 'obs': [(layer, rect)]}} from LEF text."""
     macros = {}
     cur = pin = None
     layer = None
@@ -262,7 +287,7 @@ def parse(text):
         tok = line.rstrip(";").split()
         key = tok[0]
         if key == "MACRO":
-            cur = {"size": None, "class": None, "pins": {}, "obs": []}
+            cur = {"size": None, "class": None, "pins": {}, "use": {}, "obs": []}
             macros[tok[1]] = cur
             pin, in_obs, layer = None, False, None
         elif cur is None:
@@ -274,6 +299,8 @@ def parse(text):
         elif key == "PIN":
             pin = tok[1]
             cur["pins"][pin] = []
+        elif key == "USE" and pin is not None:
+            cur["use"][pin] = tok[1]
         elif key == "OBS":
             in_obs, pin = True, None
         elif key == "LAYER":
@@ -320,11 +347,24 @@ def check(lef_path, gds_dir=GDS_DIR):
         size = (round(b.width() * DBU, 3), round(b.height() * DBU, 3))
         if m["size"] is None or tuple(round(x, 3) for x in m["size"]) != size:
             problems.append(f"{name}: SIZE {m['size']} is not the prBoundary {size}")
-        if set(m["pins"]) != set(pins):
+        try:
+            body = body_pins(name)
+        except ToolError as e:
+            problems.append(str(e))
+            continue
+        if set(m["pins"]) != set(pins) | set(body):
             problems.append(f"{name}: LEF pins {sorted(m['pins'])} are not the layout's "
-                            f"{sorted(pins)}")
+                            f"{sorted(pins)} plus the schematic's body pins {body}")
         m1 = v.region("Metal1").merged()
         for pin, rects in sorted(m["pins"].items()):
+            if pin in body:
+                if rects:
+                    problems.append(f"{name}.{pin}: a body pin has no RECT (its well is no "
+                                    f"layer of the tech LEF)")
+                if m["use"].get(pin) != _rail_use(pin):
+                    problems.append(f"{name}.{pin}: USE {m['use'].get(pin)}, not "
+                                    f"{_rail_use(pin)}")
+                continue
             if not rects:
                 problems.append(f"{name}.{pin}: no RECT")
             for layer, r in rects:

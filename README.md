@@ -38,6 +38,7 @@ Single cells: `make build/gds/hvinv_1.gds`, `make build/pex/hvinv_1.spice`.
 | Metal5 tracks | horizontal, pitch 0.42 um, offset 0.00 um |
 | rails | Metal1, 0.44 um wide, VSS centred on y = 0, VDD on y = 4.62 um; rows flipped, rails shared |
 | pins | Metal1, named by text on Metal1.text |
+| body pins | `VNW` (NWell, pMOS bodies) and `VPW` (p-substrate, nMOS bodies) on every cell whose wells no tie joins to a rail inside it; no geometry in the LEF; tied to VDD / VSS at the block level |
 | device zones | N+ Activ y 0.34-1.70 um, P+ Activ y 2.50-4.22 um, NWell and pSD from y 2.10 um |
 | thick oxide | ThickGateOx over every cell, 0.19 um past its sides; DigiBnd over every cell (the kit's .dig NWell rules) |
 | tap policy | cells are tapless; `hvtap` at most 38.88 um apart in a row (2 x min(LU.a, LU.b) = 40 um, less two sites) |
