@@ -8,8 +8,8 @@ all: lib verilog
 LIB_TYP  := build/lib/lurdet_hv_typ_3p30V_25C.lib
 LIB_SLOW := build/lib/lurdet_hv_slow_3p00V_125C.lib
 VERILOG  := build/verilog/lurdet_hv.v
-CHAR_SRC := $(wildcard lurdet/char/*.py) lurdet/tech.py lurdet/kit.py \
-            tech/row.yaml tech/spec.yaml tech/cells.txt $(CELLS:%=cells/%/cell.yaml)
+CHAR_SRC := $(wildcard lurdet/char/*.py) lurdet/tech.py lurdet/kit.py lurdet/cdl.py \
+            tech/row.yaml tech/spec.yaml tech/cells.txt $(foreach c,$(CELLS),cells/$(c)/cell.yaml cells/$(c)/$(c).cdl)
 
 lib: $(LIB_TYP) $(LIB_SLOW)
 verilog: $(VERILOG)

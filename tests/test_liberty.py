@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from conftest import BUILD, REPO, need
-from lurdet import tech
+from lurdet import cdl, tech
 from lurdet.char import compare, liberty
 
 CORNERS = ("typ", "slow")
@@ -209,7 +209,7 @@ def test_liberty_follows_the_spec(k):
     for c in lib.groups("cell"):
         sites = c.num("area") / (site["width"] * site["height"])
         assert sites == pytest.approx(round(sites)) and round(sites) >= 1, c.name
-        assert sorted(g.name for g in c.groups("pg_pin")) == ["VDD", "VSS"]
+        assert [g.name for g in c.groups("pg_pin")] == ["VDD", "VSS"] + cdl.body_pins(c.name)
         meta = tech.cell(c.name)
         if meta["kind"] != "logic":
             assert not c.groups("pin"), f"{c.name}: a {meta['kind']} cell has no signal pin"
@@ -245,6 +245,30 @@ def test_liberty_follows_the_spec(k):
                 assert interp == pytest.approx(lim_t, rel=1e-3)
             else:
                 assert worst[-1] <= lim_t
+
+
+@pytest.mark.parametrize("k", sorted(LIBS))
+def test_body_pg_pins(k):
+    """VNW / VPW as pg_pins (nwell / pwell, device layer) on the cells whose schematic has them,
+    each the related_bias_pin of its rail, and in the voltage_map at that rail's voltage."""
+    lib = liberty.read(committed(k))
+    vdd = tech.corners()[k]["vdd"]
+    vmap = {v.values[0]: float(v.values[1]) for v in lib.items
+            if isinstance(v, liberty.Complex) and v.name == "voltage_map"}
+    assert vmap == {"VDD": pytest.approx(vdd), "VSS": 0, "VNW": pytest.approx(vdd), "VPW": 0}
+    kinds = {"VNW": "nwell", "VPW": "pwell"}
+    seen = 0
+    for c in lib.groups("cell"):
+        body = cdl.body_pins(c.name)
+        pg = {g.name: g for g in c.groups("pg_pin")}
+        for rail, pin in (("VDD", "VNW"), ("VSS", "VPW")):
+            assert pg[rail].get("related_bias_pin") == (pin if pin in body else None), c.name
+            if pin in body:
+                seen += 1
+                assert pg[pin].get("pg_type") == kinds[pin]
+                assert pg[pin].get("physical_connection") == "device_layer"
+                assert pg[pin].get("voltage_name") == pin
+    assert seen == 2 * sum(1 for c in tech.cells() if cdl.body_pins(c))
 
 
 def test_timing_sense_follows_the_function():

@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from conftest import BUILD, REPO, need
-from lurdet import tech
+from lurdet import cdl, tech
 from lurdet.char import liberty, verilog
 
 TYP = tech.spec()["corners"]["typ"]["lib"]
@@ -133,3 +133,57 @@ def test_yosys_reads_the_library_verilog():
     p = subprocess.run([ys, "-q", "-p", f"read_verilog {v}; hierarchy -check; stat"],
                        capture_output=True, text=True)
     assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
+
+
+def _ports(v, tmp_path, defines=()):
+    """{module: [port names in order]} of a Verilog file as Yosys reads it."""
+    import json
+    js = tmp_path / "ports.json"
+    d = " ".join(f"-D{x}" for x in defines)
+    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {d} {v}; write_json {js}"],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    mods = json.loads(js.read_text())["modules"]
+    return {m: list(x["ports"]) for m, x in mods.items()}
+
+
+@pytest.mark.parametrize("which", ("committed", "cells"))
+def test_power_pins_only_with_use_power_pins(tmp_path, which):
+    """Without USE_POWER_PINS each model has its signal pins; with it, the schematic's pins in
+    its order: <signal pins> VDD VSS [VNW VPW] (as sky130's libraries do it)."""
+    if which == "committed":
+        files = {c: v_committed() for c in tech.cells()}
+    else:
+        files = {c: REPO / "cells" / c / f"{c}.v" for c in tech.cells()}
+    for c, v in files.items():
+        plain = _ports(v, tmp_path)[c]
+        power = _ports(v, tmp_path, ["USE_POWER_PINS"])[c]
+        assert plain == list(tech.cell(c).get("pins") or {}), c
+        assert power == cdl.pins(c), c
+
+
+def test_icarus_simulates_with_power_pins(tmp_path):
+    """The models with USE_POWER_PINS connected: the function is the same."""
+    tb = tmp_path / "tb.v"
+    tb.write_text("""`timescale 1ns / 1ps
+module tb;
+  reg a;
+  wire y;
+  supply1 vdd;
+  supply0 vss;
+  hvinv_1 dut (.A(a), .Y(y), .VDD(vdd), .VSS(vss), .VNW(vdd), .VPW(vss));
+  hvtap tap (.VDD(vdd), .VSS(vss));
+  hvfill_1 fill (.VDD(vdd), .VSS(vss), .VNW(vdd), .VPW(vss));
+  initial begin
+    a = 0; #5 $display("A0 %b", y);
+    a = 1; #5 $display("A1 %b", y);
+    $finish;
+  end
+endmodule
+""")
+    vvp = tmp_path / "tb.vvp"
+    p = subprocess.run(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", str(vvp), str(v_committed()),
+                        str(tb)], capture_output=True, text=True)
+    assert p.returncode == 0 and not p.stderr.strip(), p.stdout + p.stderr
+    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    assert "A0 1" in p.stdout and "A1 0" in p.stdout, p.stdout + p.stderr

@@ -6,11 +6,19 @@
 // specify source: lurdet_hv_typ_3p30V_25C.lib input_net_transition_ns=0.2 total_output_net_capacitance_pf=0.015
 `timescale 1ns / 1ps
 
-// hvinv_1: functional model (the library Verilog adds specify delays from the Liberty)
+// hvinv_1: functional model (the library Verilog adds specify delays from the Liberty).
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW (no function).
 `celldefine
-module hvinv_1 (A, Y);
+module hvinv_1 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
   input A;
   output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
   not (Y, A);
   specify
     (A => Y) = (0.15875, 0.13908);
@@ -19,13 +27,29 @@ endmodule
 `endcelldefine
 
 // hvtap: well and substrate ties, no logic
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS (its wells are tied inside).
 `celldefine
-module hvtap ();
+module hvtap (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
 endmodule
 `endcelldefine
 
 // hvfill_1: filler, no logic
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW.
 `celldefine
-module hvfill_1 ();
+module hvfill_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS, VNW, VPW
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
 endmodule
 `endcelldefine

@@ -1,3 +1,11 @@
 // hvtap: well and substrate ties, no logic
-module hvtap ();
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS (its wells are tied inside).
+module hvtap (
+`ifdef USE_POWER_PINS
+  VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
 endmodule

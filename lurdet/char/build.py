@@ -8,7 +8,7 @@ from ..layout.builder import DBU
 from ..layout.lef import CellView
 from ..verify.common import ToolError
 
-from .. import REPO, tech
+from .. import REPO, cdl, tech
 from . import CharError
 from .liberty import Group, fmt, table
 from .logic import when
@@ -73,6 +73,8 @@ def header(corner, grid):
     lib.attr("nom_voltage", fmt(corner.vdd))
     lib.cplx("voltage_map", "VDD", fmt(corner.vdd))
     lib.cplx("voltage_map", "VSS", 0)
+    for pin, rail in tech.body_ties().items():       # the wells, at their rail's voltage
+        lib.cplx("voltage_map", pin, fmt(corner.vdd) if rail == tech.row()["rails"]["vdd"] else 0)
     oc = lib.group("operating_conditions", corner.name)
     oc.attr("process", 1)
     oc.attr("temperature", fmt(corner.temp))
@@ -110,10 +112,25 @@ def header(corner, grid):
 
 
 def pg_pins(c):
+    """VDD and VSS; and for a cell whose schematic has its wells as pins (lurdet.cdl.body_pins)
+    VNW (pg_type nwell) and VPW (pwell), each the related_bias_pin of its rail."""
+    try:
+        body = cdl.body_pins(c.name)
+    except cdl.CdlError as e:
+        raise CharError(str(e)) from None
+    bias = {rail: pin for pin, rail in tech.body_ties().items() if pin in body}
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         g = c.group("pg_pin", name)
         g.attr("pg_type", kind)
         g.attr("voltage_name", name)
+        if name in bias:
+            g.attr("related_bias_pin", bias[name], quote=True)
+    for kind, name in tech.row()["body"].items():
+        if name in body:
+            g = c.group("pg_pin", name)
+            g.attr("pg_type", kind)
+            g.attr("physical_connection", "device_layer")
+            g.attr("voltage_name", name)
 
 
 def logic_cell(lib, res, grid, a):
