@@ -1,4 +1,6 @@
-// chain: 60 x hvinv_1 from `in` to `out`; written by lurdet.flow.chain, do not edit
+// chain: 60 stages from `in` to `out`, cycling through hvinv_1; written by lurdet.flow.chain, do not edit
+// hvinv_1: A -> Y (inverting)
+// out = in
 module chain (in, out);
   input in;
   output out;

@@ -45,6 +45,12 @@ tapcell -distance [expr {$tap_distance / 2.0}] -tapcell_master $tap_master \
 step pdn
 add_global_connection -net $vdd -pin_pattern "^${vdd}\$" -power
 add_global_connection -net $vss -pin_pattern "^${vss}\$" -ground
+# the tapless cells' wells (VNW: NWell, VPW: p-substrate) are pins of their own: tied to the
+# rails here by name (no geometry: the row's wells and the hvtap cells tie them in silicon)
+foreach {pin rail} $body_ties {
+  add_global_connection -net $rail -pin_pattern "^${pin}\$" \
+    [expr {$rail eq $vdd ? "-power" : "-ground"}]
+}
 global_connect
 set_voltage_domain -name CORE -power $vdd -ground $vss
 define_pdn_grid -name grid -voltage_domains CORE -pins [lindex $ring_layers 0]

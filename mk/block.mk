@@ -3,9 +3,11 @@
 #                  tests/test_lef.py checks they are equal and that every pin RECT lies on its
 #                  GDS pin shape)
 #   make lefcheck  the pin check of the committed LEF against build/gds
-#   make block     the hvinv_1 chain through OpenROAD (block/flow.tcl), merged GDS, kit DRC and
-#                  deep LVS, picture; summary in build/reports/block.txt and block.json.  Reads
-#                  the Liberty from build/lib (`make lib`), else the committed lib/.
+#   make block     the chain of the logic cells through OpenROAD (block/flow.tcl), merged GDS
+#                  (build/block/chain.gds, every cell an instance), kit DRC and deep LVS against
+#                  build/block/chain.cdl (the cells' schematics and the netlist), picture; summary
+#                  in build/reports/block.txt and block.json.  Reads the Liberty from build/lib
+#                  (`make lib`), else the committed lib/.
 #   make block-src regenerate the committed block/chain.v and block/chain.sdc (from tech/spec.yaml)
 .PHONY: lef lefcheck block block-src
 

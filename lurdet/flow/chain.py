@@ -1,45 +1,142 @@
-"""The block netlist: a chain of N hvinv_1 from input port `in` to output port `out`.
+"""The block netlist: a chain of STAGES logic cells from input port `in` to output port `out`,
+its stages cycling through the logic cells of tech/cells.txt (in that order), so that the block
+uses every logic cell.
 
     python -m lurdet.flow.chain OUT.v [--stages N]
+
+Each stage's first input (the first input of cells/<cell>/cell.yaml's pins) carries the chain
+to its output; a cell must have exactly one output.  Every other input is tied to a block input
+port held at the value that lets the stage pass the chain: the first state of the other inputs
+(in binary order) in which the output `function` changes with the first input.  Port `en` is
+held at 1 (a NAND's B), port `en_n` at 0 (a NOR's B); the chain declares only the ports it
+uses, and the file's header states each tie, its value and the polarity of `out`.
 
 Taps and fills are added by the flow, never here."""
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from .. import REPO
+from .. import REPO, tech
+from ..char import CharError
+from ..char.logic import Expr, states
 
-STAGES = 60          # at least 50 (the brief); even, so out follows in
+STAGES = 60          # at least 50 (the brief)
 MODULE = "chain"
-CELL = "hvinv_1"
+IN, OUT = "in", "out"
+TIE_PORTS = {1: "en", 0: "en_n"}      # block input port held at each value
 VERILOG = REPO / "block" / "chain.v"
 
 
-def verilog(stages=STAGES, module=MODULE, cell=CELL):
+@dataclass
+class Stage:
+    cell: str
+    inputs: list        # in cell.yaml order; inputs[0] carries the chain
+    output: str
+    ties: dict          # other input -> value (0 / 1) it is held at
+    inverting: bool     # output = !first input (with the ties)
+
+
+def logic_cells():
+    """{name: cell.yaml} of the logic cells of tech/cells.txt, in its order."""
+    return {c: tech.cell(c) for c in tech.cells() if tech.cell(c).get("kind") == "logic"}
+
+
+def stage(name, meta):
+    """How cell `name` (its cell.yaml `meta`: pins, function) sits in the chain."""
+    pins = meta.get("pins") or {}
+    ins = [p for p, d in pins.items() if d == "input"]
+    outs = [p for p, d in pins.items() if d == "output"]
+    if not ins or len(outs) != 1:
+        raise ValueError(f"cell {name}: a chain stage needs an input and exactly one output "
+                         f"(pins {dict(pins)})")
+    func = (meta.get("function") or {}).get(outs[0])
+    if func is None:
+        raise ValueError(f"cell {name}: output {outs[0]} has no function")
+    try:
+        e = Expr(str(func))
+        unknown = [n for n in e.names() if n not in ins]
+        if unknown:
+            raise ValueError(f"cell {name}: function '{func}' names {unknown}, not inputs {ins}")
+        first, others = ins[0], ins[1:]
+        for st in states(others):
+            lo, hi = e.eval({**st, first: 0}), e.eval({**st, first: 1})
+            if lo != hi:
+                return Stage(name, ins, outs[0], dict(st), inverting=hi < lo)
+    except CharError as err:
+        raise ValueError(f"cell {name}: {err}") from None
+    raise ValueError(f"cell {name}: output {outs[0]} = {func} never follows input {first}")
+
+
+def plan(stages=STAGES, cells=None):
+    """The stage of each position: the logic cells in turn."""
     if not isinstance(stages, int) or stages < 1:
         raise ValueError(f"stages must be a positive integer, not {stages!r}")
-    net = lambda i: "in" if i == 0 else ("out" if i == stages else f"n{i}")
-    L = [f"// {module}: {stages} x {cell} from `in` to `out`; written by lurdet.flow.chain, do not edit",
-         f"module {module} (in, out);",
-         "  input in;",
-         "  output out;"]
+    cells = logic_cells() if cells is None else cells
+    if not cells:
+        raise ValueError("no logic cell to build a chain of")
+    kinds = [stage(n, m) for n, m in cells.items()]
+    if stages < len(kinds):
+        raise ValueError(f"{stages} stage(s) cannot use each of the {len(kinds)} logic cells")
+    return [kinds[i % len(kinds)] for i in range(stages)]
+
+
+def counts(stages=STAGES, cells=None):
+    """{cell: number of stages} of the chain."""
+    out = {}
+    for s in plan(stages, cells):
+        out[s.cell] = out.get(s.cell, 0) + 1
+    return out
+
+
+def ports(stages=STAGES, cells=None):
+    """The block's ports in order: `in`, the tie ports the chain uses, `out`."""
+    used = {v for s in plan(stages, cells) for v in s.ties.values()}
+    return [IN] + [TIE_PORTS[v] for v in (1, 0) if v in used] + [OUT]
+
+
+def verilog(stages=STAGES, module=MODULE, cells=None):
+    st = plan(stages, cells)
+    net = lambda i: IN if i == 0 else (OUT if i == stages else f"n{i}")
+    names = list(dict.fromkeys(s.cell for s in st))
+    inverted = sum(s.inverting for s in st) % 2 == 1
+    L = [f"// {module}: {stages} stages from `{IN}` to `{OUT}`, cycling through "
+         f"{', '.join(names)}; written by lurdet.flow.chain, do not edit"]
+    for s in dict((s.cell, s) for s in st).values():
+        ties = ", ".join(f"{p} = {TIE_PORTS[v]} (held at {v})" for p, v in s.ties.items())
+        L.append(f"// {s.cell}: {s.inputs[0]} -> {s.output} "
+                 f"({'inverting' if s.inverting else 'non-inverting'})"
+                 + (f"; {ties}" if ties else ""))
+    held = [f"{TIE_PORTS[v]} = {v}" for v in (1, 0) if TIE_PORTS[v] in ports(stages, cells)]
+    L.append(f"// {OUT} = {'!' if inverted else ''}{IN}" + (f" while {', '.join(held)}" if held else ""))
+    p = ports(stages, cells)
+    L += [f"module {module} ({', '.join(p)});"]
+    L += [f"  input {x};" for x in p[:-1]]
+    L += [f"  output {OUT};"]
     if stages > 1:
         L += [f"  wire n{i};" for i in range(1, stages)]
-    L += [f"  {cell} u{i} (.A({net(i)}), .Y({net(i + 1)}));" for i in range(stages)]
+    for i, s in enumerate(st):
+        conn = {s.inputs[0]: net(i), s.output: net(i + 1)}
+        conn.update({q: TIE_PORTS[v] for q, v in s.ties.items()})
+        pins = s.inputs + [s.output]
+        L.append(f"  {s.cell} u{i} ({', '.join(f'.{q}({conn[q]})' for q in pins)});")
     L.append("endmodule")
     return "\n".join(L) + "\n"
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("out")
     ap.add_argument("--stages", type=int, default=STAGES)
     a = ap.parse_args(argv)
-    if a.stages < 1:
-        print(f"error: --stages must be >= 1, not {a.stages}", file=sys.stderr)
+    try:
+        text = verilog(a.stages)
+    except ValueError as e:
+        print(f"error: {e}", file=sys.stderr)
         return 2
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.out).write_text(verilog(a.stages))
+    Path(a.out).write_text(text)
     return 0
 
 

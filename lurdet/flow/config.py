@@ -12,6 +12,7 @@ from ..verify.common import ToolError
 from . import chain
 
 RUN = REPO / "build" / "run" / "block"
+OUT = REPO / "build" / "block"      # make block's merged GDS and LVS schematic, at stable paths
 REPORTS = REPO / "build" / "reports"
 CELL_LEF = REPO / "build" / "lef" / "lurdet_hv.lef"   # `make lef` (equal to lef/, tests check)
 LIB_DIRS = (REPO / "build" / "lib", REPO / "lib")    # characterizer output, then committed copy
@@ -93,9 +94,8 @@ def floorplan(stages=chain.STAGES, util=UTILIZATION):
     the target utilization (taps included), the core origin on the site and Metal1 track grid."""
     site = tech.site()
     sw, sh = site["width"], site["height"]
-    inv_w, _ = _cell_area(chain.CELL)
     tap_w, _ = _cell_area(tech.row()["tap"]["cell"])
-    logic = stages * inv_w * sh
+    logic = sum(n * _cell_area(c)[0] for c, n in chain.counts(stages).items()) * sh
     rows = max(2, round(math.sqrt(logic / util) / sh))
     width = math.ceil(logic / util / (rows * sh) / sw) * sw
     # two endcap taps per row and one tap per tap_distance: add their area and widen to keep util
@@ -129,6 +129,8 @@ def settings(stages=chain.STAGES):
         "tap_distance": tech.tap_distance(),
         "tap_master": tech.row()["tap"]["cell"],
         "fill_masters": [c for c in tech.cells() if tech.cell(c)["kind"] == "fill"],
+        # the cells' well pins and the rail each is tied to: {VNW VDD VPW VSS}
+        "body_ties": [x for pin, rail in tech.body_ties().items() for x in (pin, rail)],
         "rail_width": rails["width"],
         "vdd": rails["vdd"],
         "vss": rails["vss"],

@@ -5,15 +5,14 @@ build/gds layout.  Routing goes to the drawing layers (N/0); the block's ports g
 drawing layer and the pin layer (N/2), and each port's name is written as text on the layer's
 text purpose (N/25), where the kit's LVS reads names.
 
-    merged(def, out, top)      -> the GDS for DRC (hierarchical: one cell per library cell)
-    lvs_view(gds, out, top)    -> the GDS for deep LVS: tapless logic cells flattened into the
-                                  top with their labels dropped (see lvs_view)
+    merged(def, out, top)      -> the block's GDS for DRC and deep LVS (hierarchical: one cell
+                                  per library cell, every placed cell an instance of it)
 """
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import REPO, tech
+from .. import REPO
 from ..kit import kit
 from ..verify.common import ToolError
 from .config import ROUTING_GDS
@@ -107,45 +106,6 @@ def port_labels(gds, top):
         info = lay.get_info(li)
         for s in t.shapes(li).each(db.Shapes.STexts):
             out.setdefault(s.text.string, []).append((info.layer, info.datatype))
-    return out
-
-
-def lvs_view(gds, out, top, flatten_kinds=("logic",)):
-    """The GDS given to the kit's deep LVS.
-
-    Our logic cells are tapless: their transistor bodies reach VSS and VDD only through the
-    substrate and the NWell of the row, tied by hvtap cells elsewhere.  In deep mode the kit deck
-    extracts each cell on its own (pwell is derived per cell from extent('*')), so the layout's
-    hvinv_1 gets two extra pins (its pwell and NWell nets) and its bodies are not VSS / VDD
-    inside the cell, while the hand CDL ties them there: the cell cannot match as a cell.
-    Flattening these cells into the top lets the deck compare every transistor, W, L and net
-    with the bodies resolved through the real wells and taps; `align` then flattens the
-    schematic's hvinv_1 the same way.  The flattened cells' own labels (A, Y, VDD, VSS) are
-    dropped: they name nets inside a cell, and left at the top they would rename the block's
-    nets (A,Y) and add ports the schematic does not have.  Nothing is waived or ignored: every
-    device is still extracted and compared, taps and fills stay cells."""
-    lay = db.Layout()
-    lay.read(str(gds))
-    t = lay.cell(top)
-    if t is None:
-        raise ToolError(f"{gds} holds no cell '{top}'")
-    flat = {c for c in tech.cells() if tech.cell(c)["kind"] in flatten_kinds}
-    for name in flat:
-        c = lay.cell(name)
-        if c is None:
-            continue
-        for li in lay.layer_indexes():
-            for s in list(c.shapes(li).each(db.Shapes.STexts)):
-                c.shapes(li).erase(s)
-    for inst in list(t.each_inst()):
-        if inst.cell.name in flat:
-            inst.flatten()
-    for name in flat:
-        c = lay.cell(name)
-        if c is not None and c.parent_cells() == 0:
-            lay.delete_cell(c.cell_index())
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    lay.write(str(out))
     return out
 
 

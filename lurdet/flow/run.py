@@ -4,13 +4,16 @@ LVS, drawn, and summed up.
     python -m lurdet.flow.run [--run-dir DIR] [--no-signoff]
 
 Writes into the run folder (build/run/block/flow): params.tcl, flow.log, chain.def, chain.v,
-chain.cdl, chain.<corner>.spef, chain.gds (merged), chain.lvs.gds (deep-LVS view),
-chain.lvs.cdl (masters + netlist), drc/ and lvs/; into build/reports: block.png, block.json,
-block.txt and block/ (timing per corner, router report).
+chain.cdl (write_cdl's netlist), chain.<corner>.spef, drc/ and lvs/; at stable paths
+build/block/chain.gds (the merged GDS: every library cell an instance, as placed) and
+build/block/chain.cdl (the schematic the LVS reads: the cells' hand-written subcircuits, then the
+netlist); into build/reports: block.png, block.json, block.txt and block/ (timing per corner,
+router report).
 
 Exit 0 only when every gate holds: the flow ran, the router left no violation, every row
-starts and ends with a tap and no two taps of a row lie more than tap_distance() apart, the
-kit DRC of the merged GDS is clean and the kit's deep LVS says PASS."""
+starts and ends with a tap and no two taps of a row lie more than tap_distance() apart, every
+cell's well pins are tied to their rails in the netlist, the kit DRC of the merged GDS is clean
+and the kit's deep LVS of that GDS, cells kept as cells, says PASS against the schematic."""
 import argparse
 import json
 import os
@@ -21,10 +24,10 @@ import sys
 import time
 from pathlib import Path
 
-from .. import REPO, tech
+from .. import REPO, cdl, tech
 from ..kit import KitError, kit
 from ..verify.common import ToolError, require
-from . import config, merge
+from . import chain, config, merge
 
 FLOW_TCL = REPO / "block" / "flow.tcl"
 
@@ -114,8 +117,34 @@ def lvs_cdl(netlist_cdl, out):
     """The schematic for LVS: our hand CDL masters, then the netlist write_cdl wrote."""
     parts = [(REPO / "cells" / c / f"{c}.cdl").read_text() for c in tech.cells()]
     parts.append(Path(netlist_cdl).read_text())
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(parts))
     return out
+
+
+def body_tie_problems(netlist_cdl):
+    """Instances of the netlist whose well pins (VNW, VPW) are not on their rails (VDD, VSS):
+    write_cdl writes each master's pins in the order of its hand-written .SUBCKT line."""
+    order = {c: cdl.pins(c) for c in tech.cells()}
+    ties = tech.body_ties()
+    problems, lines = [], []
+    for raw in Path(netlist_cdl).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        t = line.split()
+        if not t or not t[0].upper().startswith("X") or t[-1] not in order:
+            continue
+        pins = order[t[-1]]
+        if len(t) - 2 != len(pins):
+            problems.append(f"{t[0]} ({t[-1]}): {len(t) - 2} nets for pins {' '.join(pins)}")
+            continue
+        for pin, net in zip(pins, t[1:-1]):
+            if pin in ties and net != ties[pin]:
+                problems.append(f"{t[0]} ({t[-1]}): {pin} on {net}, not {ties[pin]}")
+    return problems
 
 
 def flow(run_dir, signoff=True):
@@ -126,6 +155,10 @@ def flow(run_dir, signoff=True):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
+    out_dir = config.OUT
+    out_gds, out_cdl = out_dir / f"{s['design']}.gds", out_dir / f"{s['design']}.cdl"
+    for stale in (out_gds, out_cdl):       # never leave a previous run's result at these paths
+        stale.unlink(missing_ok=True)
     rep = config.REPORTS
     (rep / "block").mkdir(parents=True, exist_ok=True)
     for c in tech.cells():
@@ -155,7 +188,9 @@ def flow(run_dir, signoff=True):
     tp, worst = tap_check(d, widths)
     res["tap_problems"], res["tap_worst_um"] = tp, round(worst, 3)
     t0 = time.monotonic()
-    gds = merge.merged(d, run_dir / f"{design}.gds", design, merge.lefs(), run_dir=run_dir)
+    gds = merge.merged(d, out_gds, design, merge.lefs(), run_dir=run_dir)
+    cdl_lvs = lvs_cdl(run_dir / f"{design}.cdl", out_cdl)
+    res["body_tie_problems"] = body_tie_problems(run_dir / f"{design}.cdl")
     labels = merge.port_labels(gds, design)
     res["port_labels"] = {k: sorted(set(f"{a}/{b}" for a, b in v)) for k, v in labels.items()}
     res["time_s"]["merge"] = round(time.monotonic() - t0, 1)
@@ -167,9 +202,7 @@ def flow(run_dir, signoff=True):
         res["drc"] = {"clean": r.clean, "count": r.count, "by_rule": r.by_rule}
         res["time_s"]["drc"] = round(time.monotonic() - t0, 1)
         t0 = time.monotonic()
-        view = merge.lvs_view(gds, run_dir / f"{design}.lvs.gds", design)
-        cdl = lvs_cdl(run_dir / f"{design}.cdl", run_dir / f"{design}.lvs.cdl")
-        r = lvs(view, cdl, design, run_dir / "lvs", deep=True)
+        r = lvs(gds, cdl_lvs, design, run_dir / "lvs", deep=True)
         res["lvs"] = {"status": r.status, "mode": "deep"}
         res["time_s"]["lvs"] = round(time.monotonic() - t0, 1)
     res["time_s"]["total"] = round(time.monotonic() - t_all, 1)
@@ -179,6 +212,7 @@ def flow(run_dir, signoff=True):
     if res["minarea_unpatched"]:
         fails.append(f"{res['minarea_unpatched']} min-area island(s) left unpatched")
     fails += tp
+    fails += [f"well pin not tied: {p}" for p in res["body_tie_problems"]]
     lim = (rep / "block" / "limits.rpt").read_text()
     if "VIOLATED" in lim:
         fails.append(f"slew / capacitance / fanout limits violated (see {rep / 'block' / 'limits.rpt'})")
@@ -187,7 +221,7 @@ def flow(run_dir, signoff=True):
         fails.append(f"nets without extracted parasitics (see {rep / 'block' / 'parasitics.rpt'})")
     if set(res["timing"]) != set(s["corners"]):
         fails.append(f"timing reported for {sorted(res['timing'])}, not {s['corners']}")
-    for port in ("in", "out", s["vdd"], s["vss"]):
+    for port in chain.ports() + [s["vdd"], s["vss"]]:
         if port not in labels:
             fails.append(f"merged GDS has no label for port {port}")
     if signoff:
