@@ -6,4 +6,3 @@ CI prints this list at the start and the end of every run. No release is cut whi
 |---|---|---|---|---|
 | G1 | cells of the mission beyond the spine (hvinv_2/4, hvbuf_2, hvnand2_1, hvnor2_1, hvmux2_1, tie, both flops, DETFF with reset, keeper DETFF rival) | built and signed off like hvinv_1 | not built | spine |
 | G2 | DETFF tests: four D-before-edge cases, arcs on both clock edges, critical charge per storage node, sensitive-node spacing, node-4-cut damage | measured in CI | no DETFF yet | spine |
-| G3 | deep LVS of the routed block with every cell kept as a cell | kit run_lvs.py --run_mode=deep PASS on the merged GDS as placed | PASS only on a view with the tapless logic cells flattened into the top (their bodies are row-well nets the deck cannot match per cell; lurdet/flow/merge.py lvs_view); cells with their own well ties, or a deck option for shared wells, would close it | spine |

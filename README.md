@@ -56,6 +56,23 @@ Why 4.62 um: 3.78 um (9 tracks) fits an hv inverter with Wn+Wp <= 1.8 um.  The h
 | hvtap | substrate tie (VSS) and NWell tie (VDD) | 2 |
 | hvfill_1 | filler | 1 |
 
+### Cells stay cells: the body pins
+
+The logic cells are tapless: their pMOS bodies are the row's NWell and their nMOS bodies its
+p-substrate, tied to the rails by the `hvtap` cells of the row.  Each cell whose wells no tie
+joins to a rail inside it (the logic cells and the fill) therefore has its NWell and its
+substrate as pins of their own, **VNW** and **VPW**, in every view, as sky130's tapless cells do:
+the hand-written schematic (`.SUBCKT <signal pins> VDD VSS VNW VPW`, the nMOS body on VPW, the
+pMOS body on VNW), the LEF (USE POWER / GROUND, no PORT: the kit's tech LEF has no NWell or
+substrate layer), the Liberty (`pg_pin` with `pg_type : nwell` / `pwell`) and the Verilog
+(under `` `ifdef USE_POWER_PINS ``).  The tap, whose ties put its wells on VDD and VSS, has none
+(`lurdet.cellcheck.well_nets` reads each layout's wells and the tests hold the schematics to it).
+The block ties VNW to VDD and VPW to VSS by name (`global_connect` in `block/flow.tcl`, so
+`write_cdl` writes them), and the kit's deep LVS of the merged GDS as placed, every cell an
+instance, matches each cell as a cell against its schematic (`make block`:
+`build/block/chain.gds` against `build/block/chain.cdl`).  The block's chain cycles through the
+logic cells of `tech/cells.txt` (`lurdet/flow/chain.py`).
+
 ## Layout of the repository
 
 - `tech/` the row (`row.yaml`), every rule number by its kit rule name (`rules.yaml`), the
