@@ -38,6 +38,7 @@ Single cells: `make build/gds/hvinv_1.gds`, `make build/pex/hvinv_1.spice`.
 | Metal5 tracks | horizontal, pitch 0.42 um, offset 0.00 um |
 | rails | Metal1, 0.44 um wide, VSS centred on y = 0, VDD on y = 4.62 um; rows flipped, rails shared |
 | pins | Metal1, named by text on Metal1.text |
+| body pins | `VNW` (NWell, pMOS bodies) and `VPW` (p-substrate, nMOS bodies) on every cell whose wells no tie joins to a rail inside it; no geometry in the LEF; tied to VDD / VSS at the block level |
 | device zones | N+ Activ y 0.34-1.70 um, P+ Activ y 2.50-4.22 um, NWell and pSD from y 2.10 um |
 | cell edges | every cell (logic, tap, fill) draws NWell and pSD over its whole upper zone, side to side, ThickGateOx and DigiBnd over the whole cell: any two cells abut in R0, MY, MX and R180, diagonal corners included |
 | thick oxide | ThickGateOx over every cell, 0.19 um past its sides; DigiBnd over every cell (the kit's .dig NWell rules) |
@@ -57,6 +58,23 @@ Why 4.62 um: 3.78 um (9 tracks) fits an hv inverter with Wn+Wp <= 1.8 um.  The h
 | hvnand2_1 | 2-input NAND: nMOS in series (A next to Y, B next to VSS), Wn 1.20 / L 0.45 um each; pMOS in parallel, Wp 1.50 / L 0.40 um each | 5 |
 | hvtap | substrate tie (VSS) and NWell tie (VDD, in a hole of the row's pSD) | 3 |
 | hvfill_1 | filler | 1 |
+
+### Cells stay cells: the body pins
+
+The logic cells are tapless: their pMOS bodies are the row's NWell and their nMOS bodies its
+p-substrate, tied to the rails by the `hvtap` cells of the row.  Each cell whose wells no tie
+joins to a rail inside it (the logic cells and the fill) therefore has its NWell and its
+substrate as pins of their own, **VNW** and **VPW**, in every view, as sky130's tapless cells do:
+the hand-written schematic (`.SUBCKT <signal pins> VDD VSS VNW VPW`, the nMOS body on VPW, the
+pMOS body on VNW), the LEF (USE POWER / GROUND, no PORT: the kit's tech LEF has no NWell or
+substrate layer), the Liberty (`pg_pin` with `pg_type : nwell` / `pwell`) and the Verilog
+(under `` `ifdef USE_POWER_PINS ``).  The tap, whose ties put its wells on VDD and VSS, has none
+(`lurdet.cellcheck.well_nets` reads each layout's wells and the tests hold the schematics to it).
+The block ties VNW to VDD and VPW to VSS by name (`global_connect` in `block/flow.tcl`, so
+`write_cdl` writes them), and the kit's deep LVS of the merged GDS as placed, every cell an
+instance, matches each cell as a cell against its schematic (`make block`:
+`build/block/chain.gds` against `build/block/chain.cdl`).  The block's chain cycles through the
+logic cells of `tech/cells.txt` (`lurdet/flow/chain.py`).
 
 ## Layout of the repository
 
