@@ -230,10 +230,22 @@ library (lurdet_hv_slow_3p00V_125C) {
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
+      related_bias_pin : "VNW";
     }
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : VSS;
+      related_bias_pin : "VPW";
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNW;
+    }
+    pg_pin (VPW) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VPW;
     }
     pin (A) {
       direction : input;

@@ -51,7 +51,7 @@ library (lurdet_hv_typ_3p30V_25C) {
   }
   cell (hvinv_1) {
     area : 6.6528;
-    cell_leakage_power : 0.77977;
+    cell_leakage_power : 0.77978;
     leakage_power () {
       value : 0.29258;
       when : "!A";
@@ -230,10 +230,22 @@ library (lurdet_hv_typ_3p30V_25C) {
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
+      related_bias_pin : "VNW";
     }
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : VSS;
+      related_bias_pin : "VPW";
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNW;
+    }
+    pg_pin (VPW) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VPW;
     }
     pin (A) {
       direction : input;

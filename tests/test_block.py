@@ -350,8 +350,8 @@ def test_lvs_catches_a_renamed_input_pin():
 def test_a_well_pin_tied_to_the_wrong_rail_is_caught():
     """One instance's VNW on VSS in the netlist: the flow's tie check and the deep LVS see it."""
     bad = _cdl_copy("wrong_tie.cdl", lambda s: re.sub(
-        r"^(Xu7 \S+ \S+ VDD VSS) VDD (VSS hvinv_1)$", r"\1 VSS \2", s, flags=re.M))
-    assert body_tie_problems(bad) == ["Xu7 (hvinv_1): VNW on VSS, not VDD"]
+        r"^(Xu6 \S+ \S+ VDD VSS) VDD (VSS hvinv_1)$", r"\1 VSS \2", s, flags=re.M))
+    assert body_tie_problems(bad) == ["Xu6 (hvinv_1): VNW on VSS, not VDD"]
     lay, t, p = _gds_copy("wrong_tie.gds")
     assert _lvs(lay, p, bad) == "FAIL"
 

@@ -54,12 +54,20 @@ module hvfill_1 (
 endmodule
 `endcelldefine
 
-// hvnand2_1: functional model (the library Verilog adds specify delays from the Liberty)
+// hvnand2_1: functional model (the library Verilog adds specify delays from the Liberty).
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW (no function).
 `celldefine
-module hvnand2_1 (A, B, Y);
+module hvnand2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
   input A;
   input B;
   output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
   nand (Y, A, B);
   specify
     (A => Y) = (0.17138, 0.13635);

@@ -8,8 +8,10 @@ Each stage's first input (the first input of cells/<cell>/cell.yaml's pins) carr
 to its output; a cell must have exactly one output.  Every other input is tied to a block input
 port held at the value that lets the stage pass the chain: the first state of the other inputs
 (in binary order) in which the output `function` changes with the first input.  Port `en` is
-held at 1 (a NAND's B), port `en_n` at 0 (a NOR's B); the chain declares only the ports it
-uses, and the file's header states each tie, its value and the polarity of `out`.
+held at 1 (a NAND's B), port `en_n` at 0 (a NOR's B); a port drives at most the spec's
+max_fanout pins, so a chain with more ties splits them over `en0`, `en1`, ... in stage order.
+The chain declares only the ports it uses, and the file's header states each tie, its value and
+the polarity of `out`.
 
 Taps and fills are added by the flow, never here."""
 import argparse
@@ -21,7 +23,8 @@ from .. import REPO, tech
 from ..char import CharError
 from ..char.logic import Expr, states
 
-STAGES = 60          # at least 50 (the brief)
+STAGES = 50          # at least 50 (the brief); with hvinv_1 and hvnand2_1 the routed chain meets
+                     # the SDC at slow with 0.6 ns to spare (60 stages missed it by 1.2 ns)
 MODULE = "chain"
 IN, OUT = "in", "out"
 TIE_PORTS = {1: "en", 0: "en_n"}      # block input port held at each value
@@ -89,10 +92,31 @@ def counts(stages=STAGES, cells=None):
     return out
 
 
+def ties(stages=STAGES, cells=None):
+    """Per stage, {input: block port} of its tied inputs: each value's pins in stage order, at
+    most max_fanout to a port (one port keeps the plain name, more are numbered)."""
+    st = plan(stages, cells)
+    fan = tech.spec()["limits"]["max_fanout"]
+    n = {v: sum(list(s.ties.values()).count(v) for s in st) for v in TIE_PORTS}
+    seen = {v: 0 for v in TIE_PORTS}
+    out = []
+    for s in st:
+        conn = {}
+        for q, v in s.ties.items():
+            k = seen[v] // fan
+            conn[q] = TIE_PORTS[v] if n[v] <= fan else f"{TIE_PORTS[v]}{k}"
+            seen[v] += 1
+        out.append(conn)
+    return out
+
+
 def ports(stages=STAGES, cells=None):
-    """The block's ports in order: `in`, the tie ports the chain uses, `out`."""
-    used = {v for s in plan(stages, cells) for v in s.ties.values()}
-    return [IN] + [TIE_PORTS[v] for v in (1, 0) if v in used] + [OUT]
+    """The block's ports in order: `in`, the tie ports the chain uses (held 1, then 0), `out`."""
+    used = list(dict.fromkeys(p for c in ties(stages, cells) for p in c.values()))
+    order = {TIE_PORTS[1]: 0, TIE_PORTS[0]: 1}
+    used.sort(key=lambda p: (order[p.rstrip("0123456789")] if p.rstrip("0123456789") in order
+                             else 2, int(p[len(p.rstrip("0123456789")):] or 0)))
+    return [IN] + used + [OUT]
 
 
 def verilog(stages=STAGES, module=MODULE, cells=None):
@@ -102,14 +126,20 @@ def verilog(stages=STAGES, module=MODULE, cells=None):
     inverted = sum(s.inverting for s in st) % 2 == 1
     L = [f"// {module}: {stages} stages from `{IN}` to `{OUT}`, cycling through "
          f"{', '.join(names)}; written by lurdet.flow.chain, do not edit"]
+    tied = ties(stages, cells)
+    p = ports(stages, cells)
+    value = {q: v for c, s in zip(tied, st) for q, v in ((c[x], s.ties[x]) for x in c)}
     for s in dict((s.cell, s) for s in st).values():
-        ties = ", ".join(f"{p} = {TIE_PORTS[v]} (held at {v})" for p, v in s.ties.items())
+        tx = ", ".join(f"{q} = {TIE_PORTS[v]}{'*' if TIE_PORTS[v] not in p else ''} "
+                       f"(held at {v})" for q, v in s.ties.items())
         L.append(f"// {s.cell}: {s.inputs[0]} -> {s.output} "
                  f"({'inverting' if s.inverting else 'non-inverting'})"
-                 + (f"; {ties}" if ties else ""))
-    held = [f"{TIE_PORTS[v]} = {v}" for v in (1, 0) if TIE_PORTS[v] in ports(stages, cells)]
+                 + (f"; {tx}" if tx else ""))
+    if any(q.rstrip("0123456789") != q for q in p[1:-1]):
+        L.append(f"// (a port name with *: numbered ports, at most "
+                 f"{tech.spec()['limits']['max_fanout']} pins each, the spec's max_fanout)")
+    held = [f"{q} = {value[q]}" for q in p[1:-1]]
     L.append(f"// {OUT} = {'!' if inverted else ''}{IN}" + (f" while {', '.join(held)}" if held else ""))
-    p = ports(stages, cells)
     L += [f"module {module} ({', '.join(p)});"]
     L += [f"  input {x};" for x in p[:-1]]
     L += [f"  output {OUT};"]
@@ -117,7 +147,7 @@ def verilog(stages=STAGES, module=MODULE, cells=None):
         L += [f"  wire n{i};" for i in range(1, stages)]
     for i, s in enumerate(st):
         conn = {s.inputs[0]: net(i), s.output: net(i + 1)}
-        conn.update({q: TIE_PORTS[v] for q, v in s.ties.items()})
+        conn.update(tied[i])
         pins = s.inputs + [s.output]
         L.append(f"  {s.cell} u{i} ({', '.join(f'.{q}({conn[q]})' for q in pins)});")
     L.append("endmodule")
