@@ -1,5 +1,5 @@
 library (lurdet_hv_slow_3p00V_125C) {
-  comment : "lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner slow_3p00V_125C (mos_ss, 3.00 V, 125 C); NLDM from ngspice on Magic RC extraction (lurdet.char)";
+  comment : "lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner slow_3p00V_125C (mos_ss, 3.00 V, 125 C); NLDM from ngspice on Magic RC extraction (lurdet.char); internal_power per output edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin less leakage";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -74,7 +74,7 @@ library (lurdet_hv_slow_3p00V_125C) {
       rise_capacitance : 0.0058679;
       rise_capacitance_range (0.0053117, 0.0062018);
       fall_capacitance : 0.0057353;
-      fall_capacitance_range (0.0051107, 0.0061996);
+      fall_capacitance_range (0.0051107, 0.0061994);
       max_transition : 2.5;
     }
     pin (Y) {
@@ -94,9 +94,9 @@ library (lurdet_hv_slow_3p00V_125C) {
           values ( \
             "0.053839, 0.08504, 0.15991, 0.34279, 0.77878", \
             "0.084489, 0.12827, 0.20702, 0.38912, 0.82517", \
-            "0.13122, 0.19676, 0.31359, 0.52246, 0.95473", \
+            "0.13122, 0.19676, 0.31359, 0.52247, 0.95473", \
             "0.19946, 0.29553, 0.46274, 0.75549, 1.2593", \
-            "0.25678, 0.37625, 0.58351, 0.94059, 1.5497" \
+            "0.25678, 0.37625, 0.58351, 0.94058, 1.5497" \
           );
         }
         rise_transition (delay_template_5x5) {
@@ -107,7 +107,7 @@ library (lurdet_hv_slow_3p00V_125C) {
             "0.067799, 0.10484, 0.19158, 0.44629, 1.076", \
             "0.11924, 0.171, 0.27141, 0.48501, 1.0761", \
             "0.20859, 0.28449, 0.41604, 0.66579, 1.1799", \
-            "0.29098, 0.38793, 0.55063, 0.83805, 1.3776" \
+            "0.29099, 0.38793, 0.55064, 0.83806, 1.3776" \
           );
         }
         cell_fall (delay_template_5x5) {
@@ -139,22 +139,22 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.0422, 0.043581, 0.045083, 0.046065, 0.046536", \
-            "0.046947, 0.045995, 0.045568, 0.04587, 0.046329", \
-            "0.066248, 0.0627, 0.058015, 0.053379, 0.050196", \
-            "0.11355, 0.10754, 0.097714, 0.084624, 0.071175", \
-            "0.16736, 0.15992, 0.14683, 0.12722, 0.10405" \
+            "0.01428, 0.015662, 0.017164, 0.018145, 0.018617", \
+            "0.01903, 0.018078, 0.017651, 0.017953, 0.018412", \
+            "0.038331, 0.034783, 0.030101, 0.025463, 0.022279", \
+            "0.085637, 0.07962, 0.069799, 0.056709, 0.043258", \
+            "0.13944, 0.132, 0.11891, 0.099305, 0.076133" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "-0.014259, -0.012773, -0.011216, -0.010208, -0.0097247", \
-            "-0.009973, -0.010619, -0.010709, -0.010263, -0.0098223", \
-            "0.0094649, 0.0063372, 0.0020158, -0.0022658, -0.0053625", \
-            "0.057106, 0.051919, 0.042966, 0.030341, 0.017147", \
-            "0.11115, 0.10483, 0.0932, 0.074642, 0.051797" \
+            "0.013658, 0.015143, 0.0167, 0.017707, 0.018191", \
+            "0.017944, 0.017298, 0.017207, 0.017655, 0.018094", \
+            "0.037381, 0.034254, 0.029931, 0.025649, 0.022553", \
+            "0.085024, 0.079837, 0.070882, 0.058259, 0.045063", \
+            "0.13907, 0.13275, 0.12111, 0.10256, 0.079715" \
           );
         }
       }

@@ -1,5 +1,5 @@
 library (lurdet_hv_typ_3p30V_25C) {
-  comment : "lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner typ_3p30V_25C (mos_tt, 3.30 V, 25 C); NLDM from ngspice on Magic RC extraction (lurdet.char)";
+  comment : "lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner typ_3p30V_25C (mos_tt, 3.30 V, 25 C); NLDM from ngspice on Magic RC extraction (lurdet.char); internal_power per output edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin less leakage";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -49,13 +49,13 @@ library (lurdet_hv_typ_3p30V_25C) {
   }
   cell (hvinv_1) {
     area : 6.6528;
-    cell_leakage_power : 0.77978;
+    cell_leakage_power : 0.77964;
     leakage_power () {
-      value : 0.29258;
+      value : 0.29269;
       when : "!A";
     }
     leakage_power () {
-      value : 1.267;
+      value : 1.2666;
       when : "A";
     }
     pg_pin (VDD) {
@@ -74,7 +74,7 @@ library (lurdet_hv_typ_3p30V_25C) {
       rise_capacitance : 0.006158;
       rise_capacitance_range (0.0055304, 0.0064305);
       fall_capacitance : 0.0060327;
-      fall_capacitance_range (0.0053025, 0.006429);
+      fall_capacitance_range (0.0053025, 0.0064288);
       max_transition : 2.5;
     }
     pin (Y) {
@@ -95,8 +95,8 @@ library (lurdet_hv_typ_3p30V_25C) {
             "0.040913, 0.060409, 0.1084, 0.22611, 0.50632", \
             "0.0686, 0.10055, 0.15875, 0.27478, 0.55394", \
             "0.11753, 0.16738, 0.25392, 0.40833, 0.6901", \
-            "0.19749, 0.27171, 0.39922, 0.61697, 0.98901", \
-            "0.27186, 0.36443, 0.52383, 0.79391, 1.2421" \
+            "0.19749, 0.27171, 0.39922, 0.61697, 0.98902", \
+            "0.27185, 0.36443, 0.52383, 0.79391, 1.2421" \
           );
         }
         rise_transition (delay_template_5x5) {
@@ -106,8 +106,8 @@ library (lurdet_hv_typ_3p30V_25C) {
             "0.027766, 0.050359, 0.1165, 0.28298, 0.68253", \
             "0.053193, 0.08013, 0.13328, 0.2841, 0.68253", \
             "0.10013, 0.13895, 0.20914, 0.34723, 0.69577", \
-            "0.17997, 0.24007, 0.3401, 0.5157, 0.84839", \
-            "0.25482, 0.33199, 0.4597, 0.67125, 1.0499" \
+            "0.17997, 0.24007, 0.3401, 0.51571, 0.84839", \
+            "0.25484, 0.33199, 0.4597, 0.67125, 1.0499" \
           );
         }
         cell_fall (delay_template_5x5) {
@@ -139,22 +139,22 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.052868, 0.05376, 0.055451, 0.056974, 0.057839", \
-            "0.06659, 0.063932, 0.061122, 0.059327, 0.058707", \
-            "0.11079, 0.10476, 0.095508, 0.084137, 0.073729", \
-            "0.2146, 0.20567, 0.18965, 0.16519, 0.13553", \
-            "0.33133, 0.32075, 0.30084, 0.26733, 0.22192" \
+            "0.017845, 0.018737, 0.020428, 0.021953, 0.022817", \
+            "0.031569, 0.028911, 0.026101, 0.024307, 0.02369", \
+            "0.075772, 0.069735, 0.060491, 0.049124, 0.038711", \
+            "0.17958, 0.17065, 0.15463, 0.13018, 0.10051", \
+            "0.29631, 0.28573, 0.26582, 0.23231, 0.18691" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "-0.01811, -0.01692, -0.015204, -0.013835, -0.013103", \
-            "-0.0050123, -0.0073493, -0.0096854, -0.011153, -0.011855", \
-            "0.039168, 0.033574, 0.024632, 0.013604, 0.0036456", \
-            "0.14315, 0.13493, 0.11976, 0.095566, 0.06591", \
-            "0.26003, 0.25035, 0.2317, 0.19923, 0.15343" \
+            "0.016909, 0.018099, 0.019815, 0.021183, 0.021916", \
+            "0.030008, 0.027671, 0.025334, 0.023866, 0.023163", \
+            "0.074188, 0.068593, 0.059652, 0.048624, 0.038666", \
+            "0.17817, 0.16995, 0.15478, 0.13059, 0.10093", \
+            "0.29505, 0.28537, 0.26672, 0.23425, 0.18846" \
           );
         }
       }

@@ -247,6 +247,23 @@ def test_liberty_follows_the_spec(k):
                 assert worst[-1] <= lim_t
 
 
+@pytest.mark.parametrize("k", CORNERS)
+def test_internal_power_follows_the_kits_split(k):
+    """The header states the split (E_VDD + E_VSS) / 2 - C VDD^2 / 2 of sg13g2_stdcell; with it
+    no entry is negative (counting the VDD source alone made fast falling entries negative)."""
+    lib = liberty.read(committed(k))
+    assert "(E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2" in lib.get("comment")
+    n = 0
+    for c in lib.groups("cell"):
+        for pin in c.groups("pin"):
+            for ip in pin.groups("internal_power"):
+                for kind in ("rise_power", "fall_power"):
+                    _, _, rows = liberty.table_values(ip.groups(kind)[0])
+                    assert min(min(r) for r in rows) > 0, f"{c.name}/{pin.name} {kind}: {rows}"
+                    n += 1
+    assert n >= 2
+
+
 def test_timing_sense_follows_the_function():
     lib = liberty.read(committed("typ"))
     t = _timing(lib)

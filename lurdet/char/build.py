@@ -60,7 +60,10 @@ def header(corner, grid):
     lib = Group("library", [f"{LIBRARY}_{corner.name}"])
     lib.attr("comment", f"lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner {corner.name} "
                         f"({corner.models}, {corner.vdd:.2f} V, {corner.temp:g} C); NLDM from "
-                        f"ngspice on Magic RC extraction (lurdet.char)", quote=True)
+                        f"ngspice on Magic RC extraction (lurdet.char); internal_power per output "
+                        f"edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's "
+                        f"sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin "
+                        f"less leakage", quote=True)
     lib.attr("delay_model", "table_lookup")
     lib.attr("time_unit", "1ns", quote=True)
     lib.attr("voltage_unit", "1V", quote=True)

@@ -3,17 +3,21 @@ instance of the extracted cell, each with its own input source, load and supply 
 one instance per input state for leakage.
 
 Each arc instance sees its related input rise at T1 and fall at T2 = T1 + W (linear ramps of
-slew / (upper - lower threshold) from 0 % to 100 %), side inputs held at the sensitizing state.
+slew / (upper - lower threshold) from 0 % to 100 %), side inputs held at the sensitizing state
+on the instance's own rails.
 Measured per instance and edge (ngspice .meas):
   delay       input at delay_pct to output at delay_pct
   transition  output between slew_lower_pct and slew_upper_pct (as is: slew_derate 1)
   input charge  charge the input source delivers during its ramp (0 % to 100 %) -> C = Q / VDD
   supply charge charge the instance's VDD source delivers over the whole window [edge, edge + W)
+  ground charge charge that leaves the instance's VSS pin into its own 0 V source, same window
   settle        output voltage at the end of the window (must be at the rail)
-Internal energy of an edge = VDD * supply charge - leakage power (final state) * W
-  - (C_load * VDD^2 for a rising output, 0 for a falling one).  This is the energy an STA tool
-  adds to its own switching energy (C * VDD^2 / 2 per transition), so the two add up to what
-  the supply gives over a full cycle.
+Internal energy of an edge, split as the kit's sg13g2_stdcell does:
+  (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2,  E_VDD = VDD * supply charge - P_VDD * W,
+  E_VSS = VDD * ground charge - P_VSS * W,
+with P_VDD and P_VSS the static powers of the final input state through each rail.  An STA tool
+adds C * VDD^2 / 2 per output transition of its own, so a full cycle adds up to what the supply
+gives, and the input's gate charge counts half on each edge (not all on the output's rise).
 """
 import math
 from dataclasses import dataclass, field
@@ -107,8 +111,8 @@ def deck(cell, sub, corner, grid, arcs, inputs, outputs, window):
              ""]
     meas = []
 
-    def inst(name, nodes, vdd_node):
-        conn = {**nodes, "VDD": vdd_node, "VSS": "0"}
+    def inst(name, nodes, vdd_node, vss_node):
+        conn = {**nodes, "VDD": vdd_node, "VSS": vss_node}
         for p in sub.ports:
             conn.setdefault(p, f"nc_{name}_{p}")
         return f"x{name} " + " ".join(conn[p] for p in sub.ports) + f" {cell}"
@@ -120,11 +124,13 @@ def deck(cell, sub, corner, grid, arcs, inputs, outputs, window):
             ramp = s * 1e-9 / (grid.upper - grid.lower)
             for j, c in enumerate(grid.loads):
                 k = f"{a}_{i}_{j}"
-                nodes = {q: ("hi" if arc.side[q] else "0") for q in arc.side}
+                # side inputs on the instance's own rails: their share of the charge is the cell's
+                nodes = {q: (f"vdd_{k}" if arc.side[q] else f"vss_{k}") for q in arc.side}
                 nodes[arc.related] = f"in_{k}"
                 nodes[arc.pin] = f"out_{k}"
-                lines.append(inst(k, nodes, f"vdd_{k}"))
+                lines.append(inst(k, nodes, f"vdd_{k}", f"vss_{k}"))
                 lines.append(f"vs_{k} vdd_{k} 0 {V:g}")
+                lines.append(f"vg_{k} vss_{k} 0 0")
                 lines.append(f"vi_{k} in_{k} 0 " + _pwl([(0, 0), (T1, 0), (T1 + ramp, V), (T2, V),
                                                           (T2 + ramp, 0)]))
                 lines.append(f"cl_{k} out_{k} 0 {c:g}p")
@@ -138,13 +144,16 @@ def deck(cell, sub, corner, grid, arcs, inputs, outputs, window):
                         f" targ v(out_{k}) val={hi * V:.6g} td={t0:.6e} {odir}=1",
                         f".meas tran q{e}_{k} integ i(vi_{k}) from={t0:.6e} to={t0 + ramp:.6e}",
                         f".meas tran e{e}_{k} integ i(vs_{k}) from={t0:.6e} to={t_end:.6e}",
+                        f".meas tran g{e}_{k} integ i(vg_{k}) from={t0:.6e} to={t_end:.6e}",
                         f".meas tran v{e}_{k} find v(out_{k}) at={t_end - 1e-12:.6e}",
                     ]
     for n, st in enumerate(states(inputs)):
         nodes = {q: ("hi" if v else "0") for q, v in st.items()}
-        lines.append(inst(f"leak{n}", nodes, f"vddl{n}"))
+        lines.append(inst(f"leak{n}", nodes, f"vddl{n}", f"vssl{n}"))
         lines.append(f"vl{n} vddl{n} 0 {V:g}")
+        lines.append(f"vm{n} vssl{n} 0 0")
         meas.append(f".meas tran l{n} avg i(vl{n}) from=0 to={T3:.6e}")
+        meas.append(f".meas tran m{n} avg i(vm{n}) from=0 to={T3:.6e}")
     if OPTIONS:
         lines.append(f".option {OPTIONS}")
     lines += ["", f".tran {TSTEP:.3e} {T3:.6e}"] + meas + [".end", ""]
@@ -175,8 +184,8 @@ def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
         for a in range(len(arcs)):
             for i in range(len(grid.slews)):
                 for j in range(len(grid.loads)):
-                    need += [f"{x}{e}_{a}_{i}_{j}" for x in "dtqev" for e in (1, 2)]
-        need += [f"l{n}" for n in range(2 ** len(inputs))]
+                    need += [f"{x}{e}_{a}_{i}_{j}" for x in "dtqegv" for e in (1, 2)]
+        need += [f"{x}{n}" for x in "lm" for n in range(2 ** len(inputs))]
         missing = [k for k in need if k not in m]
         if missing:
             raise CharError(f"{cell} at {corner.key}: ngspice gave no value for {len(missing)} "
@@ -198,8 +207,10 @@ def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
                         f"(last {window / 2 * 1e9:.1f} ns), e.g. instance {short[0]}; see {r.log}")
 
     leak = []
+    leak_vss = {}           # static power through the ground pin, per state (pW)
     for n, st in enumerate(states(inputs)):
         leak.append((st, -m[f"l{n}"] * V * 1e12))          # pW
+        leak_vss[tuple(sorted(st.items()))] = m[f"m{n}"] * V * 1e12
     leak_of = {tuple(sorted(st.items())): p for st, p in leak}
     results, cap = [], {p: {"rise": [], "fall": []} for p in inputs}
     for a, arc in enumerate(arcs):
@@ -211,13 +222,13 @@ def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
             for j, c in enumerate(grid.loads):
                 k = f"{a}_{i}_{j}"
                 for e, odir, rel in ((1, first, 1), (2, second, 0)):
-                    st = {**arc.side, arc.related: rel}
-                    p_leak = leak_of[tuple(sorted(st.items()))] * 1e-12
-                    e_supply = -m[f"e{e}_{k}"] * V
-                    e_load = c * 1e-12 * V * V if odir == "rise" else 0.0
+                    st = tuple(sorted({**arc.side, arc.related: rel}.items()))
+                    e_vdd = -m[f"e{e}_{k}"] * V - leak_of[st] * 1e-12 * window
+                    e_vss = m[f"g{e}_{k}"] * V - leak_vss[st] * 1e-12 * window
+                    e_load = c * 1e-12 * V * V
                     tabs[f"cell_{odir}"][i][j] = m[f"d{e}_{k}"] * 1e9
                     tabs[f"{odir}_transition"][i][j] = m[f"t{e}_{k}"] * 1e9
-                    tabs[f"{odir}_power"][i][j] = (e_supply - p_leak * window - e_load) * 1e12
+                    tabs[f"{odir}_power"][i][j] = ((e_vdd + e_vss) / 2 - e_load / 2) * 1e12
                 cap[arc.related]["rise"].append(-m[f"q1_{k}"] / V * 1e12)
                 cap[arc.related]["fall"].append(m[f"q2_{k}"] / V * 1e12)
         results.append(ArcResult(arc, tabs))

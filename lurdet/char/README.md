@@ -24,10 +24,15 @@ slew); side inputs sit at the first state that sensitizes the arc.  Per edge:
 - input capacitance: charge the input source delivers during its ramp / VDD, for rising and
   falling inputs; `rise_capacitance` / `fall_capacitance` are the means over the grid, the
   `*_range` the extremes (the Miller charge that arrives after a fast ramp ends is not counted);
-- internal energy: VDD x charge of the instance's VDD source over the window, minus leakage x
-  window, minus C_load x VDD^2 for a rising output (0 for a falling one).  An STA tool adds
-  C VDD^2 / 2 per transition of its own, so a full cycle adds up to what the supply gave;
-  falling-output entries can be negative (gate charge of the pMOS flows back into VDD);
+- internal energy, split between the edges as the kit's `sg13g2_stdcell` splits it:
+  (E_VDD + E_VSS) / 2 - C_load x VDD^2 / 2, where E_VDD = VDD x the charge out of the instance's
+  VDD source over the window and E_VSS = VDD x the charge from its VSS pin into its own 0 V
+  source over the window, each less that rail's static power (of the state after the edge, from
+  the leakage instances) x window; side inputs sit on the instance's own rails.  An STA tool adds
+  C VDD^2 / 2 per transition of its own, so a full cycle adds up to what the supply gave, and one
+  power analysis over lurdet_hv and the kit's cells counts both the same way: the input's gate
+  charge (C_in VDD^2 / 2, 35 fJ at typ on hvinv_1) falls half on each edge, where counting the VDD
+  source alone put it all on the output's rise and made fast falling entries negative;
 - leakage: VDD x the average supply current of the static instance, one `when` per input state;
   `cell_leakage_power` is their mean;
 - the window (ramp of the slowest slew + 8 ns) is doubled, at most 3 times, until every output
@@ -58,7 +63,18 @@ to 0.2 %.
 - typ, slew 0.2 ns, load 0.015 pF: cell_fall 0.13903 / cell_rise 0.15870 / fall_transition
   0.12091 / rise_transition 0.13325 ns; hand deck 0.13903 / 0.15870 / 0.12091 / 0.13325.
 - slow, same point: cell_fall 0.18534 / cell_rise 0.20695; hand deck 0.18534 / 0.20694.
-- typ energy at that point: VDD x 67.955 fC - C VDD^2 (163.35 fJ) = 60.9 fJ; rise_power 0.060903 pJ.
+- typ energy at that point (hand deck: own VDD and VSS sources, 0.5 ps step, 20 ns windows):
+  output rise E_VDD 224.460 fJ, E_VSS -8.916 fJ, so (E_VDD + E_VSS) / 2 - C VDD^2 / 2
+  (81.675 fJ) = 26.097 fJ, rise_power 0.026101 pJ; output fall E_VDD -9.685 fJ, E_VSS
+  223.706 fJ, 25.336 fJ, fall_power 0.025334 pJ.  (Counting VDD alone gave 61.110 and -9.685 fJ.)
+- the kit's split, on its own `sg13g2_inv_1` (schematic netlist of `libs.ref/.../spice`, mos_tt
+  lv models, 1.2 V, 25 C; hand deck as above, 10 ns windows) against
+  `sg13g2_stdcell_typ_1p20V_25C.lib`: at slew 0.0966 ns, load 0.0234 pF the split gives rise
+  1.798 / fall 1.696 fJ, the Liberty 1.711 / 1.753 fJ, where VDD alone gives 4.497 / -1.002 fJ;
+  at 0.0186 ns, 0.001 pF 1.578 / 1.454 fJ (Liberty 1.518 / 1.549; VDD alone 4.276 / -1.242); at
+  0.3294 ns, 0.0648 pF 1.880 / 1.765 fJ (Liberty 1.689 / 1.721; VDD alone 4.579 / -0.934).  The
+  split agrees within 12 % (our deck has the schematic netlist, without the layout's
+  parasitics); counting VDD alone does not come near.
 - typ leakage from `.op`: 0.29237 pW (A=0), 1.2655 pW (A=1); Liberty 0.29242 and 1.267.
 - FO4 at typ: from the tables (load 4 x 0.0060582 pF, self-consistent slew 0.176 ns) rise 0.194,
   fall 0.173, mean 0.184 ns.  A chain of extracted inverters each driving four: 0.212 / 0.185,
