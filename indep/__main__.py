@@ -1,11 +1,15 @@
-"""Independent re-simulation of Liberty timing tables.
+"""Independent re-simulation of Liberty timing, power, leakage and capacitance.
 
   python -m indep gate [--config indep/gate.yaml] [--report FILE]
-      every arc of gate.yaml, at every corner, in every Liberty directory of gate.yaml
-      (build/lib and lib): cell_rise, cell_fall, rise_transition, fall_transition at the
-      configured (slew, load) index points, and the timing_sense.
+      every cell of gate.yaml's cells_file, at every corner, in every Liberty directory of
+      gate.yaml (build/lib and lib): for a logic cell, every timing arc (cell_rise, cell_fall,
+      rise_transition, fall_transition at the configured (slew, load) index points, and the
+      timing_sense), rise_power and fall_power at the power points, every leakage_power state,
+      cell_leakage_power and each input pin's capacitances.
   python -m indep check LIB CELL PIN RELATED --corner typ|slow [--point=0,0 --point=-1,-1 ...]
-      one arc of one Liberty file.
+      one timing arc of one Liberty file.
+  python -m indep energy LIB CELL --corner typ|slow
+      the energy and charge figures of one cell of one Liberty file.
 
 Exit 0 when every check passes, 1 when one fails, 2 on bad input (missing Liberty or netlist,
 unreadable file, missing tool or kit)."""
@@ -16,8 +20,9 @@ from pathlib import Path
 
 import yaml
 
-from . import bench
-from .boolfn import FunctionError
+from . import bench, energy
+from .boolfn import FunctionError, depends
+from . import libread
 from .libread import LibertyError
 
 CONFIG = bench.REPO / "indep" / "gate.yaml"
@@ -28,42 +33,116 @@ def load_config(path):
     if not path.exists():
         raise bench.BenchError(f"gate configuration {path} does not exist")
     cfg = yaml.safe_load(path.read_text())
-    for k in ("corners", "arcs", "lib_dirs", "tables", "points", "tolerance"):
+    for k in ("corners", "cells_file", "lib_dirs", "tables", "points", "tolerance",
+              "power_points", "energy_tolerance"):
         if k not in cfg:
             raise bench.BenchError(f"{path}: no '{k}'")
     for name, c in cfg["corners"].items():
         c["name"] = name
+    for k in energy.KINDS:
+        t = cfg["energy_tolerance"].get(k)
+        if not isinstance(t, dict) or not {"rel", "floor"} <= set(t):
+            raise bench.BenchError(f"{path}: energy_tolerance.{k} needs rel and floor")
     return cfg
 
 
+def cells(cfg):
+    """The cell names of cells_file (one a line, '#' starts a comment)."""
+    f = bench.REPO / cfg["cells_file"]
+    if not f.exists():
+        raise bench.BenchError(f"cell list {f} does not exist")
+    names = [ln.split("#")[0].strip() for ln in f.read_text().splitlines()]
+    names = [n for n in names if n]
+    if not names:
+        raise bench.BenchError(f"cell list {f} names no cell")
+    return names
+
+
+def netlist(cfg, cell):
+    return bench.REPO / cfg.get("netlist_dir", "build/pex") / f"{cell}.spice"
+
+
+def signal_ports(cfg, cell):
+    """The extracted netlist's ports other than the rails: a logic cell has some."""
+    net = netlist(cfg, cell)
+    if not net.exists():
+        raise bench.BenchError(f"extracted netlist {net} does not exist (run `make pex`)")
+    return [p for p in bench.subckt_ports(net.read_text(), cell) if p not in ("VDD", "VSS")]
+
+
+def timing_arcs(lib_path, cell):
+    """(output, related input) of every arc the functions ask for: each input an output's
+    function depends on."""
+    lib = libread.read(lib_path)
+    ins, outs, funcs = libread.directions(libread.cell(lib, cell))
+    if not outs:
+        raise LibertyError(f"{lib_path}: logic cell {cell} has no output pin")
+    for o in outs:
+        if not funcs[o]:
+            raise LibertyError(f"{lib_path}: {cell}/{o} has no function")
+    return [(o, r) for o in outs for r in ins if depends(funcs[o], ins, r)]
+
+
 def gate_jobs(cfg):
-    jobs = []
+    """[(kind, lib, cell, corner, extra)]: one timing job per arc, one energy job per cell, per
+    corner and Liberty directory; a failure Result for a cell that the Liberty lacks."""
+    jobs, fails = [], []
+    names = cells(cfg)
+    logic = {c: bool(signal_ports(cfg, c)) for c in names}
     for cname, c in cfg["corners"].items():
         for d in cfg["lib_dirs"]:
             lib = bench.REPO / d / c["lib"]
-            for a in cfg["arcs"]:
-                jobs.append((lib, a, c))
-    return jobs
+            have = {libread.text(g.args[0]): g for g in libread.read(lib).group.get_groups("cell")
+                    if g.args}
+            for cell in names:
+                if cell not in have:
+                    fails.append(energy.Result(lib, cell, cname, failures=[
+                        f"cell {cell} of {cfg['cells_file']} is not in the Liberty"]))
+                    continue
+                if not logic[cell]:
+                    if have[cell].get_groups("pin"):
+                        fails.append(energy.Result(lib, cell, cname, failures=[
+                            f"{cell} has only rails in its netlist but signal pins in the "
+                            f"Liberty"]))
+                    continue
+                for o, r in timing_arcs(lib, cell):
+                    jobs.append(("timing", lib, cell, c, (o, r)))
+                jobs.append(("energy", lib, cell, c, None))
+    return jobs, fails
 
 
-def run_job(cfg, lib, a, c):
+def run_job(cfg, kind, lib, cell, c, arc):
+    rd = bench.REPO / "build" / "run" / "resim" / "gate" / f"{lib.parent.name}_{c['name']}_{cell}"
+    ml = cfg.get("model_lib", "cornerMOShv.lib")
+    if kind == "energy":
+        return energy.check(lib, cell, c, [tuple(p) for p in cfg["power_points"]],
+                            cfg["energy_tolerance"], netlist=netlist(cfg, cell),
+                            run_dir=rd.parent / f"energy_{c['name']}_{cell}", model_lib=ml)
     tol = cfg["tolerance"]
-    net = bench.REPO / cfg.get("netlist_dir", "build/pex") / f"{a['cell']}.spice"
-    rd = bench.REPO / "build" / "run" / "resim" / "gate" / f"{lib.parent.name}_{c['name']}_{a['cell']}"
-    return bench.check(lib, a["cell"], a["pin"], a["related"], c,
-                       [tuple(p) for p in cfg["points"]], tables=cfg["tables"], netlist=net,
-                       run_dir=rd, model_lib=cfg.get("model_lib", "cornerMOShv.lib"),
-                       rel=float(tol["rel"]), abs_s=float(tol["abs_s"]))
+    o, r = arc
+    return bench.check(lib, cell, o, r, c, [tuple(p) for p in cfg["points"]],
+                       tables=cfg["tables"], netlist=netlist(cfg, cell), run_dir=rd,
+                       model_lib=ml, rel=float(tol["rel"]), abs_s=float(tol["abs_s"]))
 
 
 def gate(cfg):
-    jobs = gate_jobs(cfg)
-    missing = sorted({str(lib.relative_to(bench.REPO)) for lib, _, _ in jobs if not lib.exists()})
+    missing = sorted({str(Path(d) / c["lib"]) for c in cfg["corners"].values()
+                      for d in cfg["lib_dirs"] if not (bench.REPO / d / c["lib"]).exists()})
     if missing:
         raise bench.BenchError("Liberty file(s) missing: " + ", ".join(missing)
                                + " (run `make lib`; lib/ holds the committed copies)")
+    jobs, fails = gate_jobs(cfg)
+    # the energy decks are the long runs and shared by the Liberty directories (energy.simulate
+    # runs each deck once): start one per corner first, the copies' checks last
+    first = {}
+    for n, j in enumerate(jobs):
+        if j[0] == "energy":
+            first.setdefault((j[2], j[3]["name"]), n)
+    order = sorted(range(len(jobs)), key=lambda n: (0 if n in first.values() else
+                                                   1 if jobs[n][0] == "timing" else 2, n))
     with ThreadPoolExecutor(max_workers=2) as ex:     # two ngspice processes at a time
-        return list(ex.map(lambda j: run_job(cfg, *j), jobs))
+        res = dict(zip(order, ex.map(lambda n: run_job(cfg, *jobs[n]), order)))
+    return fails + [res[n] for n in range(len(jobs))]
 
 
 def main(argv=None):
@@ -83,15 +162,26 @@ def main(argv=None):
                         "indices (default: gate.yaml's points)")
     c.add_argument("--config", default=str(CONFIG))
     c.add_argument("--netlist")
+    e = sub.add_parser("energy")
+    e.add_argument("lib")
+    e.add_argument("cell")
+    e.add_argument("--corner", required=True)
+    e.add_argument("--config", default=str(CONFIG))
+    e.add_argument("--netlist")
     a = ap.parse_args(argv)
     try:
         cfg = load_config(a.config)
         if a.cmd == "gate":
             results = gate(cfg)
+        elif a.corner not in cfg["corners"]:
+            raise bench.BenchError(f"unknown corner '{a.corner}' "
+                                   f"(known: {', '.join(cfg['corners'])})")
+        elif a.cmd == "energy":
+            results = [energy.check(a.lib, a.cell, cfg["corners"][a.corner],
+                                    [tuple(p) for p in cfg["power_points"]],
+                                    cfg["energy_tolerance"], netlist=a.netlist,
+                                    model_lib=cfg.get("model_lib", "cornerMOShv.lib"))]
         else:
-            if a.corner not in cfg["corners"]:
-                raise bench.BenchError(f"unknown corner '{a.corner}' "
-                                       f"(known: {', '.join(cfg['corners'])})")
             pts = ([tuple(int(x) for x in p.split(",")) for p in a.point] if a.point
                    else [tuple(p) for p in cfg["points"]])
             tol = cfg["tolerance"]

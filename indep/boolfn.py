@@ -130,3 +130,26 @@ def sensitizing(function, inputs, related, when=None):
             return env
     raise FunctionError(f"no side-input values make '{function}' follow {related}"
                         + (f" under when '{when}'" if when else ""))
+
+
+def depends(function, inputs, pin):
+    """True when some assignment of the other inputs makes the function follow `pin`."""
+    try:
+        sensitizing(function, inputs, pin)
+        return True
+    except FunctionError:
+        return False
+
+
+def states_where(when, inputs, functions):
+    """The input assignments (dicts, binary count in the given input order) under which `when`
+    holds; `when` may name inputs and outputs (an output takes the value of its function)."""
+    w = parse(when) if when else None
+    trees = {o: parse(f) for o, f in functions.items()}
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        env = dict(zip(inputs, bits))
+        full = dict(env, **{o: evaluate(t, env) for o, t in trees.items()})
+        if w is None or evaluate(w, full):
+            out.append(env)
+    return out

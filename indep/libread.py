@@ -1,6 +1,8 @@
 """What the bench needs from a Liberty file, read with the liberty-parser package: units,
-thresholds, nominal conditions, a cell's pins and function, and one timing arc's tables with
-their indices (taken from the table, or from its lu_table_template), in seconds and farads."""
+thresholds, nominal conditions, a cell's pins and function, one timing arc's tables with
+their indices (taken from the table, or from its lu_table_template), a cell's internal_power
+tables (power_lut_template), leakage_power groups and input pin capacitances; in seconds,
+farads, joules and watts."""
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,6 +28,9 @@ def text(v):
 
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1us": 1e-6}
 CAP_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+VOLT_UNITS = {"1V": 1.0, "1mV": 1e-3, "10mV": 1e-2, "100mV": 1e-1}
+LEAK_UNITS = {"1W": 1.0, "1mW": 1e-3, "1uW": 1e-6, "1nW": 1e-9, "100pW": 1e-10, "10pW": 1e-11,
+              "1pW": 1e-12, "1fW": 1e-15}
 SLEW_VARS = {"input_net_transition", "input_transition_time"}
 LOAD_VARS = {"total_output_net_capacitance"}
 
@@ -63,6 +68,13 @@ class Library:
     thresholds: dict           # pct values, keys as in Liberty
     slew_derate: float
     group: object = None
+    volt: float = 1.0          # V per voltage_unit
+    leak_w: float = None       # W per leakage_power_unit (None: the file states none)
+
+    @property
+    def energy_j(self):
+        """J per internal_power table unit: voltage_unit x capacitive_load_unit."""
+        return self.volt * self.cap_f
 
 
 THRESHOLD_KEYS = {
@@ -95,17 +107,24 @@ def read(path):
         if g.get(k) is None:
             raise LibertyError(f"{path}: no {k}")
     th = {k: float(g.get(k, d)) for k, d in THRESHOLD_KEYS.items()}
+    vu = text(g.get("voltage_unit")) or "1V"
+    if vu not in VOLT_UNITS:
+        raise LibertyError(f"{path}: voltage_unit {vu!r} is not one of {sorted(VOLT_UNITS)}")
+    lu = text(g.get("leakage_power_unit"))
+    if lu is not None and lu not in LEAK_UNITS:
+        raise LibertyError(f"{path}: leakage_power_unit {lu!r} is not one of {sorted(LEAK_UNITS)}")
     return Library(path=path, name=text(g.args[0]) if g.args else "?", time_s=TIME_UNITS[tu],
                    cap_f=cap, nom_voltage=float(g["nom_voltage"]),
                    nom_temperature=float(g["nom_temperature"]), thresholds=th,
-                   slew_derate=float(g.get("slew_derate_from_library", 1.0)), group=g)
+                   slew_derate=float(g.get("slew_derate_from_library", 1.0)), group=g,
+                   volt=VOLT_UNITS[vu], leak_w=LEAK_UNITS[lu] if lu else None)
 
 
-def _template(lib, name):
-    for t in lib.group.get_groups("lu_table_template"):
+def _template(lib, name, kind="lu_table_template"):
+    for t in lib.group.get_groups(kind):
         if t.args and text(t.args[0]) == name:
             return t
-    raise LibertyError(f"{lib.path}: no lu_table_template '{name}'")
+    raise LibertyError(f"{lib.path}: no {kind} '{name}'")
 
 
 def _index(tab, tpl, key):
@@ -116,13 +135,17 @@ def _index(tab, tpl, key):
     raise LibertyError(f"table {tab.group_name} has no {key} (nor has its template)")
 
 
-def table(lib, tgroup, name):
+def table(lib, tgroup, name, power=False):
+    """A table of a timing group (values in s) or, with power=True, of an internal_power group
+    (values in J; template from power_lut_template)."""
     tabs = tgroup.get_groups(name)
     if len(tabs) != 1:
-        raise LibertyError(f"timing group holds {len(tabs)} '{name}' tables (one expected)")
+        raise LibertyError(f"{tgroup.group_name} group holds {len(tabs)} '{name}' tables "
+                           f"(one expected)")
     tab = tabs[0]
     tname = text(tab.args[0]) if tab.args else None
-    tpl = _template(lib, tname) if tname and tname != "scalar" else None
+    kind = "power_lut_template" if power else "lu_table_template"
+    tpl = _template(lib, tname, kind) if tname and tname != "scalar" else None
     v1 = text(tpl.get("variable_1")) if tpl is not None else "input_net_transition"
     v2 = text(tpl.get("variable_2")) if tpl is not None else "total_output_net_capacitance"
     i1, i2 = _index(tab, tpl, "index_1"), _index(tab, tpl, "index_2")
@@ -136,7 +159,7 @@ def table(lib, tgroup, name):
     else:
         raise LibertyError(f"'{name}': template variables {v1}, {v2} are not slew and load")
     return Table(name=name, slews=slews * lib.time_s, loads=loads * lib.cap_f,
-                 values=vals * lib.time_s)
+                 values=vals * (lib.energy_j if power else lib.time_s))
 
 
 def arc(lib, cell, pin, related, names):
@@ -164,3 +187,94 @@ def arc(lib, cell, pin, related, names):
     for n in names:
         a.tables[n] = table(lib, t, n)
     return a
+
+
+# ---- cells: pins, internal power, leakage, input capacitance ---------------------------------
+
+def cell(lib, name):
+    cells = [c for c in lib.group.get_groups("cell") if c.args and text(c.args[0]) == name]
+    if len(cells) != 1:
+        raise LibertyError(f"{lib.path}: {len(cells)} cells named '{name}'")
+    return cells[0]
+
+
+def pins(cgroup):
+    """{name: pin group} of a cell, in the file's order."""
+    return {text(p.args[0]): p for p in cgroup.get_groups("pin") if p.args}
+
+
+def directions(cgroup):
+    """(inputs, outputs, {output: function}) of a cell; inputs and outputs sorted by name."""
+    ps = pins(cgroup)
+    ins = sorted(n for n, p in ps.items() if text(p.get("direction")) == "input")
+    outs = sorted(n for n, p in ps.items() if text(p.get("direction")) == "output")
+    funcs = {o: text(ps[o].get("function")) for o in outs}
+    return ins, outs, funcs
+
+
+@dataclass
+class PowerArc:
+    pin: str                   # the pin group that holds the internal_power group
+    related: str
+    when: str
+    tables: dict = field(default_factory=dict)     # rise_power / fall_power -> Table (J)
+
+
+def internal_power(lib, cname):
+    """Every internal_power group of a cell, with its rise_power and fall_power tables."""
+    out = []
+    for pname, p in pins(cell(lib, cname)).items():
+        for g in p.get_groups("internal_power"):
+            rel = text(g.get("related_pin"))
+            if not rel:
+                raise LibertyError(f"{lib.path}: {cname}/{pname}: internal_power without "
+                                   f"related_pin")
+            a = PowerArc(pin=pname, related=rel, when=text(g.get("when")))
+            for n in ("rise_power", "fall_power"):
+                if g.get_groups(n):
+                    a.tables[n] = table(lib, g, n, power=True)
+            out.append(a)
+    return out
+
+
+def leakage(lib, cname):
+    """(cell_leakage_power in W or None, [(when, W)]) of a cell."""
+    c = cell(lib, cname)
+    groups = c.get_groups("leakage_power")
+    clp = c.get("cell_leakage_power")
+    if (groups or clp is not None) and lib.leak_w is None:
+        raise LibertyError(f"{lib.path}: leakage figures but no leakage_power_unit")
+    states = []
+    for g in groups:
+        v = g.get("value")
+        if v is None:
+            raise LibertyError(f"{lib.path}: {cname}: leakage_power without value")
+        states.append((text(g.get("when")), float(v) * lib.leak_w))
+    return (None if clp is None else float(clp) * lib.leak_w), states
+
+
+CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
+CAP_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
+
+
+def capacitances(lib, cname):
+    """{input pin: {attribute: F, range attribute: (min F, max F)}} with the attributes the
+    Liberty gives."""
+    out = {}
+    for pname, p in pins(cell(lib, cname)).items():
+        if text(p.get("direction")) != "input":
+            continue
+        d = {}
+        for k in CAP_ATTRS:
+            if p.get(k) is not None:
+                d[k] = float(p.get(k)) * lib.cap_f
+        for k in CAP_RANGES:
+            v = p.get(k)
+            if v is not None:
+                try:
+                    lo, hi = (float(x) for x in v)
+                except (TypeError, ValueError):
+                    raise LibertyError(f"{lib.path}: {cname}/{pname}: {k} {v!r} is not (min, max)")
+                d[k] = (lo * lib.cap_f, hi * lib.cap_f)
+        out[pname] = d
+    return out

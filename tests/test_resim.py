@@ -16,6 +16,14 @@ naming the file, when an input is missing.
   through the whole bench.
 * One delay checked by hand: the 50 % crossings interpolated from the raw waveform agree with
   ngspice's .meas.
+* Energy and charge (indep/energy.py): rise_power / fall_power at [0][0] and [-1][-1], every
+  leakage_power state and cell_leakage_power, each input's capacitance, rise/fall_capacitance
+  and ranges, on build/lib and lib at typ and slow; pass when |sim - table| <=
+  max(1.5 % of table, floor).  Damaged copies (power halved, rise/fall swapped, reversed tables;
+  leakage halved, states swapped, min for the mean; capacitance halved, range min/max swapped)
+  are caught on the self-referenced and the built Liberty; tolerance edges at +-1.4 / +-1.6 %
+  and at 0.9 / 1.1 floors (tests/cases/resim/energy_tolerance.yaml).
+* The gate covers every logic cell of tech/cells.txt (all its arcs), whatever its input count.
 """
 import ast
 import string
@@ -30,15 +38,19 @@ import yaml
 from liberty.parser import parse_liberty
 
 from lurdet import REPO, tech
-from indep import bench, libread
-from indep.__main__ import load_config
+from indep import bench, boolfn, energy, libread
+from indep.__main__ import gate_jobs, load_config
 
 CASES = REPO / "tests" / "cases" / "resim"
 RUN = REPO / "build" / "run" / "resim" / "tests"
 CFG = load_config(REPO / "indep" / "gate.yaml")
 DAMAGES = yaml.safe_load((CASES / "damages.yaml").read_text())
 TOL = yaml.safe_load((CASES / "tolerance.yaml").read_text())
-ARC = CFG["arcs"][0]
+ETOL = yaml.safe_load((CASES / "energy_tolerance.yaml").read_text())
+ARC = {"cell": "hvinv_1", "pin": "Y", "related": "A"}     # the cell these tests damage
+TIMING_DAMAGES = [n for n, r in DAMAGES.items() if r.get("bench", "timing") == "timing"]
+ENERGY_DAMAGES = [n for n, r in DAMAGES.items() if r.get("bench") == "energy"]
+POWER_POINTS = [tuple(p) for p in CFG["power_points"]]
 POINTS = [tuple(p) for p in CFG["points"]]
 TABLES = CFG["tables"]
 
@@ -56,17 +68,23 @@ def run_check(lib, corner, name, points=POINTS):
                        points, tables=TABLES, run_dir=RUN / name)
 
 
-def pool(jobs):
-    """{key: Result} of run_check(*args) for {key: args}, two ngspice runs at a time."""
+def run_energy(lib, corner, name):
+    """The energy bench on hvinv_1 (each distinct deck simulates once per test session)."""
+    return energy.check(lib, ARC["cell"], CFG["corners"][corner], POWER_POINTS,
+                        CFG["energy_tolerance"], run_dir=RUN / f"energy_{corner}")
+
+
+def pool(jobs, fn=run_check):
+    """{key: Result} of fn(*args) for {key: args}, two ngspice runs at a time."""
     with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = {k: ex.submit(run_check, *a) for k, a in jobs.items()}
+        futs = {k: ex.submit(fn, *a) for k, a in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
 
 
 # ---- the reference Liberty, filled from the bench's own simulation ---------------------------
 
-def _fmt(a):
-    return ", ".join('"' + ", ".join(f"{x:.6f}" for x in row) + '"' for row in a)
+def _fmt(a, spec=".6f"):
+    return ", ".join('"' + ", ".join(f"{x:{spec}}" for x in row) + '"' for row in a)
 
 
 def _selfref(corner):
@@ -81,13 +99,30 @@ def _selfref(corner):
     d = RUN / "selfref"
     d.mkdir(parents=True, exist_ok=True)
     empty = d / f"empty_{corner}.lib"
-    empty.write_text(tpl.substitute(base, **{t: zero for t in TABLES}))
+    figs = ("cell_leakage_power", "leakage_a0", "leakage_a1", "capacitance", "rise_capacitance",
+            "fall_capacitance")
+    empty.write_text(tpl.substitute(base, **{t: zero for t in TABLES + ["rise_power", "fall_power"]},
+                                    **{f: 0 for f in figs}, rise_capacitance_range="0, 0",
+                                    fall_capacitance_range="0, 0"))
     tabs, sense = bench.simulate_grid(empty, ARC["cell"], ARC["pin"], ARC["related"], c,
                                       [s * 1e-9 for s in slews], [x * 1e-12 for x in loads],
                                       run_dir=RUN / f"grid_{corner}")
     assert sense == "negative_unate"
+    # energies in pJ (1 V x 1 pF), leakage in pW, capacitance in pF; 8 significant digits
+    e = energy.simulate_grid(empty, ARC["cell"], c, run_dir=RUN / f"energy_{corner}")
+    pw = e["power"][(ARC["related"], ARC["pin"])]
+    leak = {dict(k)["A"]: v * 1e12 for k, v in e["leakage"].items()}
+    cap = e["cap"]["A"]
     out = d / f"selfref_{corner}.lib"
-    out.write_text(tpl.substitute(base, **{t: _fmt(v * 1e9) for t, v in tabs.items()}))
+    out.write_text(tpl.substitute(
+        base, **{t: _fmt(v * 1e9) for t, v in tabs.items()},
+        **{t: _fmt(np.array(pw[t]) * 1e12, ".8g") for t in ("rise_power", "fall_power")},
+        cell_leakage_power=f"{(leak[0] + leak[1]) / 2:.8g}", leakage_a0=f"{leak[0]:.8g}",
+        leakage_a1=f"{leak[1]:.8g}",
+        **{k: f"{cap[k] * 1e12:.8g}" for k in ("capacitance", "rise_capacitance",
+                                                "fall_capacitance")},
+        **{k: ", ".join(f"{x * 1e12:.8g}" for x in cap[k])
+           for k in ("rise_capacitance_range", "fall_capacitance_range")}))
     return out
 
 
@@ -108,9 +143,56 @@ def _timing(g):
             if libread.text(t.get("related_pin")) == ARC["related"]][0]
 
 
-def damage(src, name, out, scale=None, offset=None):
+def _cell(g):
+    return [c for c in g.get_groups("cell") if libread.text(c.args[0]) == ARC["cell"]][0]
+
+
+def _power_tables(g):
+    return [x for p in _cell(g).get_groups("pin") for ip in p.get_groups("internal_power")
+            for x in ip.groups if x.group_name in ("rise_power", "fall_power")]
+
+
+def _energy_damage(g, r):
+    """Apply the energy keys of a recipe (damages.yaml) to the parsed Liberty `g`."""
+    c = _cell(g)
+    for x in _power_tables(g):
+        if "power_scale" in r:
+            x.set_array("values", x.get_array("values") * r["power_scale"])
+        if r.get("power_reverse"):
+            x.set_array("values", x.get_array("values")[::-1, ::-1])
+        if "power_swap" in r:
+            a, b = r["power_swap"]
+            x.group_name = {a: b, b: a}.get(x.group_name, x.group_name)
+    lp = c.get_groups("leakage_power")
+    vals = [float(x["value"]) for x in lp]
+    if "leakage_scale" in r:
+        for x, v in zip(lp, vals):
+            x["value"] = v * r["leakage_scale"]
+        c["cell_leakage_power"] = float(c["cell_leakage_power"]) * r["leakage_scale"]
+    if "leakage_rotate" in r:
+        n = r["leakage_rotate"]
+        for x, v in zip(lp, vals[-n:] + vals[:-n]):
+            x["value"] = v
+    if r.get("cell_leakage") == "min":
+        c["cell_leakage_power"] = min(vals)
+    for p in c.get_groups("pin"):
+        if libread.text(p.get("direction")) != "input":
+            continue
+        if "cap_scale" in r:
+            for k in libread.CAP_ATTRS:
+                p[k] = float(p[k]) * r["cap_scale"]
+            for k in libread.CAP_RANGES:
+                p[k] = [float(v) * r["cap_scale"] for v in p[k]]
+        if r.get("cap_range_swap"):
+            for k in libread.CAP_RANGES:
+                lo, hi = p[k]
+                p[k] = [hi, lo]
+
+
+def damage(src, name, out, scale=None, offset=None, escale=None):
     """Write a damaged copy of Liberty `src`: a recipe of damages.yaml, or (for tolerance
-    tests) every checked table scaled, or one table entry offset {(table, i, j): seconds}."""
+    tests) every checked table scaled, or one table entry offset {(table, i, j): seconds}, or
+    the figures of one energy kind scaled (escale=(kind, factor))."""
     g = parse_liberty(Path(src).read_text())
     t = _timing(g)
     tabs = {x.group_name: x for x in t.groups if x.group_name in TABLES}
@@ -131,6 +213,12 @@ def damage(src, name, out, scale=None, offset=None):
         v = tabs[tn].get_array("values")
         v[i, j] += ds / tu
         tabs[tn].set_array("values", v)
+    _energy_damage(g, r)
+    if escale:
+        kind, f = escale
+        key = {"internal_power": "power_scale", "leakage_power": "leakage_scale",
+               "capacitance": "cap_scale"}[kind]
+        _energy_damage(g, {key: f})
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(str(g) + "\n")
@@ -149,6 +237,67 @@ def test_gate(corner, libdir):
     assert r.ok, r.summary()
     assert len(r.checks) == len(TABLES) * len(POINTS)
     assert r.observed_sense == r.liberty_sense == "negative_unate"
+
+
+@pytest.fixture(scope="module")
+def energy_gate():
+    """The energy bench on every (corner, Liberty directory); the two corners' decks run side by
+    side, and the directories share them."""
+    need(REPO / "build" / "pex" / f"{ARC['cell']}.spice")
+    return pool({(corner, libdir): (need(REPO / libdir / CFG["corners"][corner]["lib"]), corner,
+                                    f"egate_{Path(libdir).name}_{corner}")
+                 for libdir in CFG["lib_dirs"] for corner in CFG["corners"]}, run_energy)
+
+
+@pytest.mark.parametrize("libdir", CFG["lib_dirs"])
+@pytest.mark.parametrize("corner", list(CFG["corners"]))
+def test_energy_gate(energy_gate, corner, libdir):
+    """Internal power, leakage and input capacitance of the built Liberty and its committed
+    copy against the bench's own deck."""
+    r = energy_gate[(corner, libdir)]
+    print(r.summary())
+    assert r.ok, r.summary()
+    kinds = [c.kind for c in r.checks]
+    assert kinds.count("internal_power") == 2 * len(POWER_POINTS)     # rise and fall
+    assert kinds.count("leakage_power") == 2 + 1                      # !A, A, cell
+    assert kinds.count("capacitance") == 3 + 4                        # 3 figures, 2 ranges
+
+
+def test_gate_covers_every_logic_cell():
+    """`python -m indep gate` checks every logic cell of tech/cells.txt, each arc its function
+    asks for and one energy job per cell, at every corner and in every Liberty directory; tap
+    and fill cells need no simulation."""
+    for libdir in CFG["lib_dirs"]:
+        for c in CFG["corners"].values():
+            need(REPO / libdir / c["lib"])
+    jobs, fails = gate_jobs(CFG)
+    assert not fails, [f.summary() for f in fails]
+    logic = [c for c in tech.cells() if tech.cell(c)["kind"] == "logic"]
+    n = len(CFG["corners"]) * len(CFG["lib_dirs"])
+    for cell in tech.cells():
+        mine = [j for j in jobs if j[2] == cell]
+        if cell not in logic:
+            assert not mine, cell
+            continue
+        meta = tech.cell(cell)
+        ins = [p for p, d in meta["pins"].items() if d == "input"]
+        arcs = {(o, r) for o, f in meta["function"].items() for r in ins
+                if boolfn.depends(f, sorted(ins), r)}
+        assert len([j for j in mine if j[0] == "energy"]) == n, cell
+        timing = [j[4] for j in mine if j[0] == "timing"]
+        assert len(timing) == n * len(arcs) and set(timing) == arcs, (cell, timing)
+
+
+def test_gate_names_a_cell_the_liberty_lacks(tmp_path):
+    cfg = dict(CFG, lib_dirs=[str(tmp_path)])      # an absolute directory
+    for c in CFG["corners"].values():
+        text = need(REPO / "lib" / c["lib"]).read_text()
+        (tmp_path / c["lib"]).write_text(text.replace("cell (hvinv_1)", "cell (hvinv_x)"))
+    jobs, fails = gate_jobs(cfg)
+    assert not [j for j in jobs if j[2] == "hvinv_1"]
+    assert len(fails) == len(CFG["corners"])
+    assert all(not f.ok and "hvinv_1" in f.failures[0] and "not in the Liberty" in f.failures[0]
+               for f in fails)
 
 
 def test_gate_corners_agree_with_the_row_and_spec():
@@ -184,11 +333,11 @@ def damaged_selfref(selfref):
     return pool({(name, corner): (damage(selfref[corner], name,
                                          RUN / "damaged" / f"{name}_{corner}.lib"),
                                   corner, f"dmg_{name}_{corner}")
-                 for corner in CFG["corners"] for name in DAMAGES})
+                 for corner in CFG["corners"] for name in TIMING_DAMAGES})
 
 
 @pytest.mark.parametrize("corner", list(CFG["corners"]))
-@pytest.mark.parametrize("name", list(DAMAGES))
+@pytest.mark.parametrize("name", TIMING_DAMAGES)
 def test_damaged_liberty_is_caught(damaged_selfref, corner, name):
     r = damaged_selfref[(name, corner)]
     print(r.summary())
@@ -205,9 +354,67 @@ def test_damaged_built_liberty_is_caught(corner):
     """The same damages on the characterizer's Liberty (build/lib)."""
     lib = need(REPO / "build" / "lib" / CFG["corners"][corner]["lib"])
     res = pool({name: (damage(lib, name, RUN / "damaged_built" / f"{name}_{corner}.lib"),
-                       corner, f"dmgb_{name}_{corner}") for name in DAMAGES})
+                       corner, f"dmgb_{name}_{corner}") for name in TIMING_DAMAGES})
     for name, r in res.items():
         assert not r.ok, f"{name}: {r.summary()}"
+
+
+# ---- energy and charge: the reference passes, each damaged copy fails ------------------------
+
+@pytest.mark.parametrize("corner", list(CFG["corners"]))
+def test_reference_liberty_passes_energy(selfref, corner):
+    r = run_energy(selfref[corner], corner, f"eref_{corner}")
+    print(r.summary())
+    assert r.ok, r.summary()
+    # the reference holds the bench's own figures (8 digits): they agree all but exactly
+    assert all(abs(c.sim_value - c.table_value) <= 1e-6 * abs(c.table_value) for c in r.checks)
+
+
+def _assert_caught(r, name):
+    """The damage fails the bench, every entry its recipe lists misses, and nothing of another
+    kind does."""
+    assert not r.ok, f"{name}: {r.summary()}"
+    missed = [c.entry for c in r.missed()]
+    for want in DAMAGES[name]["missed"]:
+        assert any(want in m for m in missed), f"{name}: '{want}' not missed: {r.summary()}"
+    kinds = {c.kind for c in r.missed()}
+    assert len(kinds) == 1, f"{name}: misses of several kinds {kinds}: {r.summary()}"
+
+
+@pytest.mark.parametrize("corner", list(CFG["corners"]))
+@pytest.mark.parametrize("name", ENERGY_DAMAGES)
+def test_energy_damage_is_caught(selfref, corner, name):
+    lib = damage(selfref[corner], name, RUN / "damaged" / f"{name}_{corner}.lib")
+    r = run_energy(lib, corner, f"edmg_{name}_{corner}")
+    print(r.summary())
+    _assert_caught(r, name)
+
+
+@pytest.mark.parametrize("corner", list(CFG["corners"]))
+@pytest.mark.parametrize("name", ENERGY_DAMAGES)
+def test_energy_damage_of_the_built_liberty_is_caught(corner, name):
+    """The same damages on the characterizer's Liberty (build/lib)."""
+    src = need(REPO / "build" / "lib" / CFG["corners"][corner]["lib"])
+    lib = damage(src, name, RUN / "damaged_built" / f"{name}_{corner}.lib")
+    r = run_energy(lib, corner, f"edmgb_{name}_{corner}")
+    print(r.summary())
+    _assert_caught(r, name)
+
+
+def test_energy_damage_recipes_change_what_they_name(selfref):
+    """Each recipe changes the figures it names and leaves the timing tables alone."""
+    ref = libread.read(selfref["typ"])
+    for name in ENERGY_DAMAGES:
+        d = libread.read(damage(selfref["typ"], name, RUN / "damaged" / f"{name}_check.lib"))
+        before = (libread.internal_power(ref, "hvinv_1"), libread.leakage(ref, "hvinv_1"),
+                  libread.capacitances(ref, "hvinv_1"))
+        after = (libread.internal_power(d, "hvinv_1"), libread.leakage(d, "hvinv_1"),
+                 libread.capacitances(d, "hvinv_1"))
+        changed = [k for k, a, b in zip(energy.KINDS, before, after) if repr(a) != repr(b)]
+        assert len(changed) == 1, (name, changed)
+        t0 = libread.arc(ref, "hvinv_1", "Y", "A", TABLES).tables
+        t1 = libread.arc(d, "hvinv_1", "Y", "A", TABLES).tables
+        assert all(np.array_equal(t0[k].values, t1[k].values) for k in TABLES), name
 
 
 # ---- tolerance edges ------------------------------------------------------------------------
@@ -261,6 +468,164 @@ def test_bench_tolerance_small_value(tolerance_runs, off, passes):
     assert 0.05 * [c.table_value for c in r.checks if (c.table, *c.index) == OFF_KEY][0] < 2e-12
 
 
+# ---- energy tolerance edges -------------------------------------------------------------------
+
+def test_energy_tolerance_cases_bracket_the_gate():
+    for kind in energy.KINDS:
+        rel = 100 * float(CFG["energy_tolerance"][kind]["rel"])
+        inside = [abs(e["pct"]) for e in ETOL["scale"] if e["pass"]]
+        past = [abs(e["pct"]) for e in ETOL["scale"] if not e["pass"]]
+        assert max(inside) < rel < min(past), (kind, rel)
+
+
+@pytest.mark.parametrize("kind", energy.KINDS)
+def test_energy_comparison_function_edges(selfref, kind):
+    """On the bench's own figures of each kind (typ): the relative edge, and the floor on a
+    figure too small for the relative bound."""
+    r = run_energy(selfref["typ"], "typ", "etol_fn")
+    tol = CFG["energy_tolerance"][kind]
+    rel, floor = float(tol["rel"]), float(tol["floor"])
+    figs = [c.sim_value for c in r.checks if c.kind == kind]
+    assert figs and all(rel * abs(v) > floor for v in figs)       # the relative bound decides
+    for v in figs:
+        for e in ETOL["scale"]:
+            assert energy.within(v, v * (1 + e["pct"] / 100), rel, floor) is e["pass"], (v, e)
+    small = floor / 2                                             # rel * small < floor
+    for e in ETOL["floor"]:
+        assert energy.within(small + e["frac"] * floor, small, rel, floor) is e["pass"], e
+
+
+@pytest.fixture(scope="module")
+def energy_tolerance_runs(selfref):
+    jobs = {}
+    for kind in energy.KINDS:
+        for e in ETOL["scale"]:
+            pct = e["pct"]
+            lib = damage(selfref["typ"], "escale", RUN / "tol" / f"{kind}_{pct:+}.lib",
+                         escale=(kind, 1 + pct / 100))
+            jobs[(kind, pct)] = (lib, "typ", f"etol_{kind}_{pct:+}")
+    return pool(jobs, run_energy)
+
+
+@pytest.mark.parametrize("pct,passes", [(e["pct"], e["pass"]) for e in ETOL["scale"]])
+@pytest.mark.parametrize("kind", energy.KINDS)
+def test_energy_bench_tolerance_scaled(energy_tolerance_runs, kind, pct, passes):
+    """Every figure of one kind scaled in the reference Liberty: through the whole bench."""
+    r = energy_tolerance_runs[(kind, pct)]
+    print(r.summary())
+    assert r.ok is passes, r.summary()
+    mine = [c for c in r.checks if c.kind == kind]
+    assert all(c.ok is passes for c in mine), r.summary()
+    assert all(c.ok for c in r.checks if c.kind != kind), r.summary()
+
+
+# ---- generic cells: N inputs and when states ------------------------------------------------
+
+def test_when_states_and_arcs_of_n_inputs():
+    inv = {"Y": "!A"}
+    assert boolfn.states_where("A&!Y", ["A"], inv) == [{"A": 1}]       # the kit's style
+    assert boolfn.states_where("!A&Y", ["A"], inv) == [{"A": 0}]
+    nand = {"Y": "!(A&B)"}
+    assert boolfn.states_where("!A&B", ["A", "B"], nand) == [{"A": 0, "B": 1}]
+    assert boolfn.states_where("Y", ["A", "B"], nand) == [{"A": 0, "B": 0}, {"A": 0, "B": 1},
+                                                         {"A": 1, "B": 0}]
+    assert len(boolfn.states_where(None, ["A", "B", "C"], {})) == 8
+    assert boolfn.depends("!(A&B)", ["A", "B"], "B")
+    assert not boolfn.depends("A|!A", ["A", "B"], "B")
+
+
+# ---- a two-input case: the bench on a NAND (tests/cases/resim/nand2_case.spice) -------------
+
+NAND = CASES / "nand2_case.spice"
+LEAK_WHEN = {"00": "!A&!B&Y", "01": "!A&B&Y", "10": "A&!B&Y", "11": "A&B&!Y"}
+
+
+def _nand2_lib(path, corner, figs):
+    c = CFG["corners"][corner]
+    tpl = string.Template((CASES / "nand2_case_template.lib").read_text())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(tpl.substitute(figs, corner=corner, vdd=c["vdd"], temp=c["temp"]))
+    return path
+
+
+@pytest.fixture(scope="module")
+def nand2_case():
+    """A NAND Liberty filled with the bench's own figures (typ) and its simulated figures."""
+    zero = {"cell_leakage_power": 0, **{f"leak_{k}": 0 for k in LEAK_WHEN}}
+    for p in "AB":
+        zero.update({f"{p}_{k}": 0 for k in ("capacitance", "rise_capacitance",
+                                             "fall_capacitance")})
+        zero.update({f"{p}_{k}": "0, 0" for k in libread.CAP_RANGES})
+        zero.update({f"{p}_{k}": '"0, 0", "0, 0"' for k in ("rise_power", "fall_power")})
+    empty = _nand2_lib(RUN / "nand2" / "empty.lib", "typ", zero)
+    e = energy.simulate_grid(empty, "nand2_case", CFG["corners"]["typ"], netlist=NAND,
+                             run_dir=RUN / "nand2")
+    leak = {"".join(str(v) for _, v in k): w * 1e12 for k, w in e["leakage"].items()}
+    figs = {"cell_leakage_power": f"{sum(leak.values()) / 4:.8g}",
+            **{f"leak_{k}": f"{leak[k]:.8g}" for k in LEAK_WHEN}}
+    for p in "AB":
+        cap = e["cap"][p]
+        figs.update({f"{p}_{k}": f"{cap[k] * 1e12:.8g}" for k in ("capacitance",
+                     "rise_capacitance", "fall_capacitance")})
+        figs.update({f"{p}_{k}": ", ".join(f"{x * 1e12:.8g}" for x in cap[k])
+                     for k in libread.CAP_RANGES})
+        pw = e["power"][(p, "Y")]
+        figs.update({f"{p}_{k}": _fmt(np.array(pw[k]) * 1e12, ".8g")
+                     for k in ("rise_power", "fall_power")})
+    return _nand2_lib(RUN / "nand2" / "ref.lib", "typ", figs), figs, leak
+
+
+def run_nand2(lib):
+    return energy.check(lib, "nand2_case", CFG["corners"]["typ"], POWER_POINTS,
+                        CFG["energy_tolerance"], netlist=NAND, run_dir=RUN / "nand2")
+
+
+def test_nand2_case_passes_with_every_state_and_arc(nand2_case):
+    ref, figs, leak = nand2_case
+    print({k: f"{v:.4g} pW" for k, v in leak.items()})
+    lib = libread.read(ref)
+    plan = energy.plan(lib, "nand2_case", POWER_POINTS)
+    grids = plan[4]
+    assert {k: dict(v[0]) for k, v in grids.items()} == {("A", "Y"): {"B": 1},
+                                                          ("B", "Y"): {"A": 1}}
+    r = run_nand2(ref)
+    print(r.summary())
+    assert r.ok, r.summary()
+    kinds = [c.kind for c in r.checks]
+    assert kinds.count("internal_power") == 2 * 2 * len(POWER_POINTS)   # 2 arcs, rise and fall
+    assert kinds.count("leakage_power") == 4 + 1
+    assert kinds.count("capacitance") == 2 * 7
+    assert sorted(c.entry for c in r.checks if c.entry.startswith("when")) == \
+        sorted(f"when {w}" for w in LEAK_WHEN.values())
+
+
+def test_nand2_case_damages_are_caught(nand2_case):
+    ref, figs, leak = nand2_case
+    # the four leakage values move one state on; power tables of A and B exchanged
+    rot = dict(figs, **{f"leak_{k}": figs[f"leak_{j}"] for k, j in zip(LEAK_WHEN,
+                                                                        ["11", "00", "01", "10"])})
+    r = run_nand2(_nand2_lib(RUN / "nand2" / "leak_rotated.lib", "typ", rot))
+    print(r.summary())
+    assert not r.ok and {c.kind for c in r.missed()} == {"leakage_power"}
+    assert len(r.missed()) >= 3, r.summary()
+    halved = dict(figs, **{f"{p}_{k}": _fmt(np.array([[float(x) for x in row.strip('"').split(",")]
+                                                       for row in figs[f"{p}_{k}"].split('", "')])
+                                             * 0.5, ".8g")
+                           for p in "AB" for k in ("rise_power", "fall_power")})
+    r = run_nand2(_nand2_lib(RUN / "nand2" / "power_halved.lib", "typ", halved))
+    assert not r.ok and len(r.missed("internal_power")) == 2 * 2 * len(POWER_POINTS)
+
+
+def test_nand2_case_leakage_when_must_name_one_state(nand2_case):
+    ref, figs, leak = nand2_case
+    bad = ref.read_text().replace('when : "!A&B&Y";', 'when : "!A&Y";')
+    (RUN / "nand2" / "when_two.lib").write_text(bad)
+    r = run_nand2(RUN / "nand2" / "when_two.lib")
+    assert not r.ok
+    assert any("holds in 2 input states" in f for f in r.failures), r.failures
+    assert any("named by 0 leakage_power groups" in f for f in r.failures), r.failures
+
+
 # ---- one delay by hand ----------------------------------------------------------------------
 
 def test_meas_delay_matches_the_waveform(selfref):
@@ -311,6 +676,16 @@ def test_bad_input_is_a_clear_error(selfref):
                         "hvinv_1", "Y", "A", "--corner", "typ"], cwd=REPO, capture_output=True,
                        text=True)
     assert p.returncode == 2 and "not a readable Liberty" in p.stderr
+    p = subprocess.run([sys.executable, "-m", "indep", "energy", str(CASES / "malformed.lib"),
+                        "hvinv_1", "--corner", "typ"], cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 2 and "not a readable Liberty" in p.stderr
+    with pytest.raises(bench.BenchError, match="does not exist"):
+        energy.check(selfref["typ"], ARC["cell"], CFG["corners"]["typ"], POWER_POINTS,
+                     CFG["energy_tolerance"], netlist=RUN / "no_such.spice")
+    bad = RUN / "no_unit.lib"
+    bad.write_text(selfref["typ"].read_text().replace('leakage_power_unit : "1pW";', ""))
+    with pytest.raises(libread.LibertyError, match="no leakage_power_unit"):
+        libread.leakage(libread.read(bad), ARC["cell"])
 
 
 def test_side_inputs_from_the_liberty_function():
