@@ -372,7 +372,9 @@ def check(lib_path, cell, corner, points, tolerance, netlist=None, run_dir=None,
         key = _state_key(sts[0])
         covered.setdefault(key, []).append(w)
         add("leakage_power", f"when {w}", v, sim.leakage[key])
-    if states:
+    if not states:
+        res.failures.append(f"{cell} has no leakage_power group")
+    else:
         for key in sim.leakage:
             if len(covered.get(key, [])) != 1:
                 res.failures.append(f"input state {dict(key)} is named by "

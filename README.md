@@ -65,7 +65,8 @@ Why 4.62 um: 3.78 um (9 tracks) fits an hv inverter with Wn+Wp <= 1.8 um.  The h
 - `lurdet/layout/` layout (Magic devices, placement, LEF, XOR); `lurdet/char/`
   characterization (Liberty, Verilog with delays); `lurdet/verify/` every sign-off tool
   behind one interface: `drc`, `lvs`, `pex`, `sim`; `lurdet/flow/` the routed block.
-- `indep/` an independent re-simulation bench that shares no code with the characterizer.
+- `indep/` an independent re-simulation bench that shares no code with the characterizer
+  (timing, internal power, leakage and input capacitance of every logic cell).
 - Committed views: `lef/lurdet_hv.lef`, `lib/lurdet_hv_typ_3p30V_25C.lib`,
   `lib/lurdet_hv_slow_3p00V_125C.lib`, `verilog/lurdet_hv.v`, `cdl/lurdet_hv.cdl`;
   report `reports/hvinv_1.md`.
