@@ -75,7 +75,8 @@ to 0.2 %.
   0.3294 ns, 0.0648 pF 1.880 / 1.765 fJ (Liberty 1.689 / 1.721; VDD alone 4.579 / -0.934).  The
   split agrees within 12 % (our deck has the schematic netlist, without the layout's
   parasitics); counting VDD alone does not come near.
-- typ leakage from `.op`: 0.29237 pW (A=0), 1.2655 pW (A=1); Liberty 0.29242 and 1.267.
+- typ leakage from `.op`: 0.29237 pW (A=0), 1.2655 pW (A=1); Liberty 0.29269 and 1.2666 (with the
+  VSS sources of the split in the deck; 0.29242 and 1.267 before).
 - FO4 at typ: from the tables (load 4 x 0.0060582 pF, self-consistent slew 0.176 ns) rise 0.194,
   fall 0.173, mean 0.184 ns.  A chain of extracted inverters each driving four: 0.212 / 0.185,
   mean 0.199 ns (real waveforms have slower tails than the table's linear ramps).  Driven by an
