@@ -210,17 +210,17 @@ library (lurdet_hv_slow_3p00V_125C) {
   }
   cell (hvnand2_1) {
     area : 11.088;
-    cell_leakage_power : 61.995;
+    cell_leakage_power : 61.993;
     leakage_power () {
       value : 8.2539;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 30.9;
+      value : 30.895;
       when : "!A&B";
     }
     leakage_power () {
-      value : 25.223;
+      value : 25.222;
       when : "A&!B";
     }
     leakage_power () {
@@ -253,9 +253,9 @@ library (lurdet_hv_slow_3p00V_125C) {
       related_ground_pin : "VSS";
       capacitance : 0.0070284;
       rise_capacitance : 0.0069783;
-      rise_capacitance_range (0.0059417, 0.0077012);
+      rise_capacitance_range (0.0059417, 0.007701);
       fall_capacitance : 0.0070785;
-      fall_capacitance_range (0.0062849, 0.0077039);
+      fall_capacitance_range (0.0062849, 0.0077035);
       max_transition : 2.5;
     }
     pin (B) {
@@ -264,9 +264,9 @@ library (lurdet_hv_slow_3p00V_125C) {
       related_ground_pin : "VSS";
       capacitance : 0.0069338;
       rise_capacitance : 0.0070767;
-      rise_capacitance_range (0.0066246, 0.0073561);
+      rise_capacitance_range (0.0066246, 0.007356);
       fall_capacitance : 0.0067908;
-      fall_capacitance_range (0.0061874, 0.0073046);
+      fall_capacitance_range (0.0061874, 0.0073041);
       max_transition : 2.5;
     }
     pin (Y) {
@@ -288,7 +288,7 @@ library (lurdet_hv_slow_3p00V_125C) {
             "0.11037, 0.14953, 0.2256, 0.40964, 0.84739", \
             "0.17554, 0.23238, 0.34096, 0.54318, 0.97641", \
             "0.2804, 0.36333, 0.51661, 0.79454, 1.2859", \
-            "0.3747, 0.47811, 0.66803, 1.0051, 1.593" \
+            "0.37468, 0.47809, 0.66802, 1.0051, 1.593" \
           );
         }
         rise_transition (delay_template_5x5) {
@@ -298,8 +298,8 @@ library (lurdet_hv_slow_3p00V_125C) {
             "0.052145, 0.094089, 0.19901, 0.46138, 1.0911", \
             "0.079872, 0.11254, 0.20332, 0.46138, 1.0911", \
             "0.13398, 0.18094, 0.2783, 0.49417, 1.0911", \
-            "0.22993, 0.29683, 0.42091, 0.66641, 1.1855", \
-            "0.31704, 0.40235, 0.55497, 0.8341, 1.3718" \
+            "0.22993, 0.29683, 0.42091, 0.66642, 1.1855", \
+            "0.31706, 0.40236, 0.55498, 0.83411, 1.3718" \
           );
         }
         cell_fall (delay_template_5x5) {
@@ -309,7 +309,7 @@ library (lurdet_hv_slow_3p00V_125C) {
             "0.062946, 0.090142, 0.15508, 0.31319, 0.68957", \
             "0.086937, 0.1238, 0.1934, 0.35068, 0.72698", \
             "0.10865, 0.16454, 0.26952, 0.46099, 0.8345", \
-            "0.11448, 0.19608, 0.34748, 0.61825, 1.0848", \
+            "0.11447, 0.19608, 0.34748, 0.61825, 1.0848", \
             "0.099367, 0.20059, 0.38801, 0.72066, 1.2861" \
           );
         }
@@ -319,9 +319,9 @@ library (lurdet_hv_slow_3p00V_125C) {
           values ( \
             "0.046229, 0.081021, 0.16781, 0.38459, 0.90478", \
             "0.075666, 0.10685, 0.17717, 0.38459, 0.90478", \
-            "0.13438, 0.17734, 0.26158, 0.43632, 0.90899", \
-            "0.23867, 0.30297, 0.41761, 0.62912, 1.0485", \
-            "0.33474, 0.41795, 0.56293, 0.81346, 1.2731" \
+            "0.13438, 0.17734, 0.26158, 0.43633, 0.90899", \
+            "0.23867, 0.30298, 0.41761, 0.62912, 1.0485", \
+            "0.33474, 0.41794, 0.56293, 0.81346, 1.2731" \
           );
         }
       }
@@ -337,7 +337,7 @@ library (lurdet_hv_slow_3p00V_125C) {
             "0.13916, 0.17222, 0.24553, 0.42784, 0.86391", \
             "0.22682, 0.27388, 0.3717, 0.56441, 0.99536", \
             "0.37547, 0.4412, 0.57388, 0.83255, 1.3093", \
-            "0.51498, 0.59561, 0.75694, 1.0641, 1.6285" \
+            "0.51496, 0.5956, 0.75693, 1.0641, 1.6285" \
           );
         }
         rise_transition (delay_template_5x5) {
@@ -348,17 +348,17 @@ library (lurdet_hv_slow_3p00V_125C) {
             "0.099277, 0.13375, 0.22851, 0.48812, 1.1181", \
             "0.15964, 0.20395, 0.29755, 0.51777, 1.1181", \
             "0.2616, 0.32162, 0.4408, 0.68372, 1.208", \
-            "0.35528, 0.43057, 0.57345, 0.84875, 1.3872" \
+            "0.35529, 0.43058, 0.57346, 0.84874, 1.3872" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.072767, 0.099936, 0.16464, 0.32249, 0.69872", \
+            "0.072767, 0.099937, 0.16464, 0.32249, 0.69872", \
             "0.086465, 0.11996, 0.18896, 0.34693, 0.72355", \
-            "0.090042, 0.13941, 0.23387, 0.41609, 0.79278", \
-            "0.062631, 0.13343, 0.26765, 0.51154, 0.95215", \
+            "0.090043, 0.13941, 0.23387, 0.41609, 0.79278", \
+            "0.062632, 0.13342, 0.26765, 0.51154, 0.95215", \
             "0.012091, 0.0994, 0.26495, 0.56267, 1.078" \
           );
         }
@@ -369,8 +369,8 @@ library (lurdet_hv_slow_3p00V_125C) {
             "0.046474, 0.081053, 0.16781, 0.38459, 0.90478", \
             "0.07122, 0.10031, 0.17522, 0.38463, 0.90478", \
             "0.1378, 0.16998, 0.24409, 0.42496, 0.91066", \
-            "0.25248, 0.29885, 0.39216, 0.58414, 1.0174", \
-            "0.3556, 0.41515, 0.5317, 0.75138, 1.1956" \
+            "0.25249, 0.29885, 0.39216, 0.58414, 1.0174", \
+            "0.35559, 0.41515, 0.53169, 0.75138, 1.1956" \
           );
         }
       }
@@ -380,22 +380,22 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.057366, 0.059626, 0.06238, 0.064389, 0.0654", \
-            "0.060829, 0.060626, 0.06127, 0.06294, 0.064545", \
-            "0.08118, 0.078308, 0.074249, 0.070281, 0.067974", \
-            "0.13318, 0.12793, 0.1187, 0.10563, 0.091707", \
-            "0.19275, 0.1862, 0.17385, 0.15422, 0.12979" \
+            "0.020403, 0.022663, 0.025416, 0.027426, 0.028437", \
+            "0.023868, 0.023665, 0.02431, 0.025979, 0.027585", \
+            "0.04422, 0.041348, 0.037289, 0.033321, 0.031014", \
+            "0.096221, 0.090964, 0.081742, 0.06867, 0.054749", \
+            "0.15579, 0.14924, 0.13689, 0.11726, 0.09283" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "-0.012093, -0.010605, -0.0089789, -0.0078546, -0.0072924", \
-            "-0.0083095, -0.0086674, -0.008551, -0.0079662, -0.0074277", \
-            "0.012399, 0.0095144, 0.0053207, 0.00096233, -0.0023426", \
-            "0.064698, 0.059652, 0.050569, 0.037351, 0.02315", \
-            "0.12444, 0.11822, 0.1063, 0.086765, 0.062169" \
+            "0.024867, 0.026353, 0.02798, 0.029103, 0.029666", \
+            "0.02865, 0.028292, 0.028407, 0.028993, 0.029531", \
+            "0.04936, 0.046475, 0.042281, 0.037921, 0.034616", \
+            "0.10166, 0.096612, 0.087527, 0.074311, 0.060109", \
+            "0.1614, 0.15518, 0.14326, 0.12372, 0.099128" \
           );
         }
       }
@@ -405,22 +405,22 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.07895, 0.079666, 0.080498, 0.08112, 0.081441", \
-            "0.081768, 0.08125, 0.080897, 0.080955, 0.081171", \
-            "0.10234, 0.099655, 0.095306, 0.090228, 0.08622", \
-            "0.15664, 0.15196, 0.14291, 0.12874, 0.11269", \
-            "0.21937, 0.21361, 0.20188, 0.18131, 0.15401" \
+            "0.023174, 0.023891, 0.024723, 0.025347, 0.025675", \
+            "0.025996, 0.025479, 0.025127, 0.025185, 0.02541", \
+            "0.046571, 0.043888, 0.039539, 0.034463, 0.030463", \
+            "0.10088, 0.096205, 0.08715, 0.072978, 0.05694", \
+            "0.16362, 0.15787, 0.14613, 0.12556, 0.098271" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "-0.012311, -0.010844, -0.0093704, -0.0084169, -0.007955", \
-            "-0.010818, -0.010646, -0.0099677, -0.0090051, -0.0082919", \
-            "0.0088691, 0.0063722, 0.0029081, -0.00059357, -0.0033312", \
-            "0.063657, 0.058566, 0.049518, 0.0367, 0.023125", \
-            "0.12682, 0.12044, 0.10823, 0.088469, 0.064039" \
+            "0.043957, 0.045424, 0.046897, 0.04785, 0.048312", \
+            "0.045452, 0.045624, 0.046301, 0.047265, 0.047977", \
+            "0.06514, 0.062643, 0.059178, 0.055675, 0.052938", \
+            "0.11992, 0.11483, 0.10578, 0.092967, 0.079395", \
+            "0.18309, 0.17671, 0.1645, 0.14473, 0.12031" \
           );
         }
       }

@@ -210,21 +210,21 @@ library (lurdet_hv_typ_3p30V_25C) {
   }
   cell (hvnand2_1) {
     area : 11.088;
-    cell_leakage_power : 0.88097;
+    cell_leakage_power : 0.88204;
     leakage_power () {
-      value : 0.10809;
+      value : 0.10803;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 0.50184;
+      value : 0.5021;
       when : "!A&B";
     }
     leakage_power () {
-      value : 0.37672;
+      value : 0.37633;
       when : "A&!B";
     }
     leakage_power () {
-      value : 2.5372;
+      value : 2.5417;
       when : "A&B";
     }
     pg_pin (VDD) {
@@ -252,10 +252,10 @@ library (lurdet_hv_typ_3p30V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       capacitance : 0.0074327;
-      rise_capacitance : 0.0074022;
-      rise_capacitance_range (0.0061919, 0.0079912);
+      rise_capacitance : 0.0074021;
+      rise_capacitance_range (0.0061919, 0.0079911);
       fall_capacitance : 0.0074633;
-      fall_capacitance_range (0.0065462, 0.0079935);
+      fall_capacitance_range (0.0065465, 0.0079933);
       max_transition : 2.5;
     }
     pin (B) {
@@ -266,7 +266,7 @@ library (lurdet_hv_typ_3p30V_25C) {
       rise_capacitance : 0.007427;
       rise_capacitance_range (0.0069299, 0.0076531);
       fall_capacitance : 0.0071576;
-      fall_capacitance_range (0.0064405, 0.0076036);
+      fall_capacitance_range (0.0064408, 0.0076035);
       max_transition : 2.5;
     }
     pin (Y) {
@@ -288,7 +288,7 @@ library (lurdet_hv_typ_3p30V_25C) {
             "0.088644, 0.11676, 0.17138, 0.28797, 0.5684", \
             "0.15629, 0.1989, 0.27812, 0.42591, 0.70525", \
             "0.2738, 0.33718, 0.45298, 0.65747, 1.0161", \
-            "0.38696, 0.46632, 0.6111, 0.86395, 1.2914" \
+            "0.38696, 0.46632, 0.61109, 0.86395, 1.2914" \
           );
         }
         rise_transition (delay_template_5x5) {
@@ -298,8 +298,8 @@ library (lurdet_hv_typ_3p30V_25C) {
             "0.033792, 0.059443, 0.12603, 0.29249, 0.69203", \
             "0.060653, 0.085895, 0.13882, 0.29276, 0.69203", \
             "0.11093, 0.14516, 0.2123, 0.34962, 0.7029", \
-            "0.19628, 0.24873, 0.34209, 0.51258, 0.84492", \
-            "0.27463, 0.34213, 0.46115, 0.66484, 1.0384" \
+            "0.19628, 0.24873, 0.34209, 0.51259, 0.84492", \
+            "0.27464, 0.34213, 0.46116, 0.66484, 1.0384" \
           );
         }
         cell_fall (delay_template_5x5) {
@@ -309,7 +309,7 @@ library (lurdet_hv_typ_3p30V_25C) {
             "0.044327, 0.061689, 0.10386, 0.20692, 0.45208", \
             "0.054713, 0.082726, 0.13635, 0.24042, 0.48435", \
             "0.052737, 0.095451, 0.17542, 0.32118, 0.58079", \
-            "0.015104, 0.077298, 0.193, 0.39979, 0.75473", \
+            "0.015103, 0.077297, 0.193, 0.39979, 0.75473", \
             "-0.042646, 0.034074, 0.17695, 0.4313, 0.86245" \
           );
         }
@@ -347,7 +347,7 @@ library (lurdet_hv_typ_3p30V_25C) {
             "0.050948, 0.077899, 0.14463, 0.31123, 0.71091", \
             "0.077276, 0.099566, 0.15514, 0.31139, 0.71091", \
             "0.13092, 0.16186, 0.22681, 0.3639, 0.72092", \
-            "0.22385, 0.26927, 0.35544, 0.52286, 0.85616", \
+            "0.22385, 0.26927, 0.35544, 0.52285, 0.85616", \
             "0.30945, 0.36799, 0.47613, 0.67098, 1.0432" \
           );
         }
@@ -355,10 +355,10 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.049417, 0.067154, 0.10947, 0.21252, 0.45766", \
+            "0.049417, 0.067155, 0.10947, 0.21252, 0.45766", \
             "0.051272, 0.076292, 0.12614, 0.23082, 0.4753", \
             "0.032674, 0.069905, 0.14142, 0.27461, 0.5311", \
-            "-0.0389, 0.014238, 0.11654, 0.30258, 0.62686", \
+            "-0.038904, 0.014236, 0.11653, 0.30258, 0.62686", \
             "-0.13453, -0.069486, 0.056349, 0.28473, 0.6753" \
           );
         }
@@ -369,7 +369,7 @@ library (lurdet_hv_typ_3p30V_25C) {
             "0.031437, 0.052155, 0.10754, 0.24686, 0.58116", \
             "0.060143, 0.078448, 0.12418, 0.25087, 0.58116", \
             "0.12424, 0.14777, 0.19793, 0.31311, 0.60422", \
-            "0.23121, 0.26776, 0.33963, 0.47552, 0.75438", \
+            "0.23123, 0.26777, 0.33963, 0.47552, 0.75438", \
             "0.32977, 0.37722, 0.46958, 0.63602, 0.93758" \
           );
         }
@@ -380,22 +380,22 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.07073, 0.072796, 0.076184, 0.079395, 0.081289", \
-            "0.083595, 0.081814, 0.080132, 0.079923, 0.080946", \
-            "0.13159, 0.12633, 0.11772, 0.10664, 0.096627", \
-            "0.24655, 0.2385, 0.22314, 0.19841, 0.16704", \
-            "0.37623, 0.3667, 0.34767, 0.31397, 0.26611" \
+            "0.024329, 0.026396, 0.029785, 0.032995, 0.03489", \
+            "0.037197, 0.035416, 0.033734, 0.033525, 0.034548", \
+            "0.085193, 0.079929, 0.071321, 0.060245, 0.050231", \
+            "0.20015, 0.1921, 0.17674, 0.15202, 0.12065", \
+            "0.32983, 0.3203, 0.30127, 0.26757, 0.21971" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "-0.015777, -0.014439, -0.012596, -0.01107, -0.010223", \
-            "-0.0025939, -0.0045455, -0.0066251, -0.0080287, -0.0087592", \
-            "0.045502, 0.040151, 0.031213, 0.019772, 0.0090462", \
-            "0.16047, 0.15237, 0.13685, 0.11142, 0.079536", \
-            "0.2902, 0.28059, 0.26141, 0.22719, 0.17801" \
+            "0.030619, 0.031957, 0.0338, 0.035326, 0.036174", \
+            "0.043803, 0.041852, 0.039772, 0.038368, 0.037638", \
+            "0.0919, 0.086548, 0.07761, 0.066168, 0.055442", \
+            "0.20687, 0.19877, 0.18324, 0.15781, 0.12593", \
+            "0.3366, 0.32699, 0.3078, 0.27358, 0.2244" \
           );
         }
       }
@@ -405,22 +405,22 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.097952, 0.098654, 0.099757, 0.1008, 0.10143", \
-            "0.1104, 0.10848, 0.10594, 0.10381, 0.10268", \
-            "0.16038, 0.15556, 0.14672, 0.13413, 0.12154", \
-            "0.28204, 0.27493, 0.26025, 0.2341, 0.19875", \
-            "0.41987, 0.41152, 0.39375, 0.35967, 0.30682" \
+            "0.02692, 0.027622, 0.028726, 0.029766, 0.030398", \
+            "0.039369, 0.037454, 0.034909, 0.032785, 0.031651", \
+            "0.089356, 0.084539, 0.075697, 0.0631, 0.050517", \
+            "0.21102, 0.20391, 0.18923, 0.16308, 0.12774", \
+            "0.34886, 0.34051, 0.32275, 0.28867, 0.23582" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "-0.01711, -0.015455, -0.013438, -0.011898, -0.011081", \
-            "-0.0067241, -0.0079729, -0.0091244, -0.0097288, -0.010005", \
-            "0.042759, 0.037523, 0.029009, 0.018379, 0.008373", \
-            "0.1649, 0.15658, 0.14061, 0.11477, 0.082836", \
-            "0.30308, 0.29317, 0.27322, 0.23776, 0.18739" \
+            "0.054618, 0.056271, 0.058289, 0.059829, 0.060647", \
+            "0.065006, 0.063757, 0.062606, 0.062001, 0.061724", \
+            "0.11449, 0.10925, 0.10074, 0.090108, 0.080102", \
+            "0.23662, 0.22831, 0.21234, 0.18649, 0.15456", \
+            "0.37481, 0.36489, 0.34494, 0.30948, 0.25911" \
           );
         }
       }
