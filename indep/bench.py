@@ -242,6 +242,17 @@ def _norm_index(i, n, what):
     return j
 
 
+def corner_mismatch(lib, corner):
+    """Where the Liberty's nom_voltage / nom_temperature disagree with the bench's corner."""
+    out = []
+    vdd = float(corner["vdd"])
+    if abs(lib.nom_voltage - vdd) > 1e-6:
+        out.append(f"Liberty nom_voltage {lib.nom_voltage} V, corner {vdd} V")
+    if abs(lib.nom_temperature - float(corner["temp"])) > 1e-6:
+        out.append(f"Liberty nom_temperature {lib.nom_temperature} C, corner {corner['temp']} C")
+    return out
+
+
 def check(lib_path, cell, pin, related, corner, points, tables=None, netlist=None, run_dir=None,
           model_lib="cornerMOShv.lib", rel=0.05, abs_s=2e-12):
     """Re-simulate one arc at the given (slew index, load index) points and compare."""
@@ -255,11 +266,7 @@ def check(lib_path, cell, pin, related, corner, points, tables=None, netlist=Non
     res = Result(lib=Path(lib_path), cell=cell, arc=f"{related}->{pin}", corner=corner["name"],
                  liberty_sense=arc.sense)
     vdd = float(corner["vdd"])
-    if abs(lib.nom_voltage - vdd) > 1e-6:
-        res.failures.append(f"Liberty nom_voltage {lib.nom_voltage} V, corner {vdd} V")
-    if abs(lib.nom_temperature - float(corner["temp"])) > 1e-6:
-        res.failures.append(f"Liberty nom_temperature {lib.nom_temperature} C, corner "
-                            f"{corner['temp']} C")
+    res.failures += corner_mismatch(lib, corner)
     if arc.timing_type != "combinational":
         res.failures.append(f"timing_type {arc.timing_type}: the bench checks combinational arcs")
     # the (slew, load) values each table holds at each asked index point

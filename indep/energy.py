@@ -326,11 +326,7 @@ def check(lib_path, cell, corner, points, tolerance, netlist=None, run_dir=None,
     ports = bench.subckt_ports(netlist.read_text(), cell)
     res = Result(lib=Path(lib_path), cell=cell, corner=corner["name"])
     vdd = float(corner["vdd"])
-    if abs(lib.nom_voltage - vdd) > 1e-6:
-        res.failures.append(f"Liberty nom_voltage {lib.nom_voltage} V, corner {vdd} V")
-    if abs(lib.nom_temperature - float(corner["temp"])) > 1e-6:
-        res.failures.append(f"Liberty nom_temperature {lib.nom_temperature} C, corner "
-                            f"{corner['temp']} C")
+    res.failures += bench.corner_mismatch(lib, corner)
     inputs, outputs, functions, switches, grids, entries, fails = plan(lib, cell, points)
     res.failures += fails
     if not switches:
