@@ -1,5 +1,6 @@
 """Cell-level sign-off inputs: each cell in context (between two hvtap cells, as a tapless cell
-must sit in a row), the abutment array, and the LVS wrapper around the hand-written schematic."""
+must sit in a row) and the LVS wrapper around the hand-written schematic.  The abutment layouts
+(every pair, every rail, every corner) are lurdet.abutment's."""
 from pathlib import Path
 
 from . import REPO, tech
@@ -9,35 +10,11 @@ GDS = REPO / "build" / "gds"
 CTX = REPO / "build" / "ctx"
 TAP = "hvtap"
 
-# rows flipped (odd rows MX), cells abutted left and right, mirrored (:MY) and mixed
-ARRAY_TOP = "abut_array"
-
-
-def array_rows():
-    logic = [c for c in tech.cells() if tech.cell(c)["kind"] == "logic"]
-    fill = [c for c in tech.cells() if tech.cell(c)["kind"] == "fill"]
-    body = logic + fill
-    rows = []
-    for i in range(4):
-        r = [TAP if i % 2 == 0 else f"{TAP}:MY"]
-        seq = body[i % len(body):] + body[:i % len(body)]
-        for j, c in enumerate(seq + seq[::-1]):
-            r.append(c + (":MY" if (i + j) % 2 else ""))
-        r.append(TAP)
-        rows.append(r)
-    return rows
-
 
 def context_gds(cell, gds_dir=GDS, out_dir=CTX):
     out = Path(out_dir) / f"ctx_{cell}.gds"
     assemble([[TAP, cell, TAP]], gds_dir, out, top=f"ctx_{cell}")
     return out, f"ctx_{cell}"
-
-
-def array_gds(gds_dir=GDS, out_dir=CTX):
-    out = Path(out_dir) / f"{ARRAY_TOP}.gds"
-    assemble(array_rows(), gds_dir, out, top=ARRAY_TOP)
-    return out, ARRAY_TOP
 
 
 def subckt_pins(cdl_text, name):

@@ -1,4 +1,5 @@
 """Kit DRC: run_drc.py --no_density with the extra (maximal) rules on."""
+import re
 import shutil
 import xml.etree.ElementTree as ET
 from collections import Counter
@@ -35,6 +36,32 @@ def count_lyrdb(path):
         cat = (it.findtext("category") or "?").strip().strip("'")
         c[cat] += 1
     return c
+
+
+_SHAPES = ("polygon", "edge-pair", "edge", "box", "path", "point")
+_NUM = re.compile(r"-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?")
+
+
+def markers(run_dir):
+    """Every item of a run's report databases: (rule, cell, (x1, y1, x2, y2)) with the box (um,
+    in that cell's coordinates) around the item's shapes."""
+    out = []
+    for path in sorted(Path(run_dir).glob("*.lyrdb")):
+        items = ET.parse(path).getroot().find("items")
+        for it in ([] if items is None else items.findall("item")):
+            rule = (it.findtext("category") or "?").strip().strip("'")
+            cell = (it.findtext("cell") or "").strip()
+            xs, ys = [], []
+            for v in it.iter("value"):
+                kind, _, text = (v.text or "").partition(":")
+                if kind.strip() not in _SHAPES:
+                    continue
+                nums = [float(n) for n in _NUM.findall(text)]
+                xs += nums[0::2]
+                ys += nums[1::2]
+            box = (min(xs), min(ys), max(xs), max(ys)) if xs and ys else None
+            out.append((rule, cell, box))
+    return out
 
 
 def drc(gds, top, run_dir):

@@ -1,5 +1,8 @@
 """Damaged copies of built cells, written by the tests from the good GDS.  Each names the gate
 that must catch it."""
+import shutil
+from pathlib import Path
+
 import klayout.db as db
 
 from lurdet.layout.layers import LAYERS
@@ -67,3 +70,72 @@ def remove_contacts(gds, out, on):
         top.shapes(cont).erase(s)
     lay.write(str(out))
     return out, len(kill)
+
+
+def psd_cleared(gds, out, cell, name, above_um=None):
+    """DRC (pSD.a / pSD.b, see psd_corner): a copy of `cell` named `name` with its pSD removed,
+    all of it or only above y = above_um: the row edges as the spine drew them (hvfill_1 without
+    pSD, hvtap without pSD in its upper half)."""
+    lay, top = _load(gds)
+    assert top.name == cell
+    li = _li(lay, "pSD")
+    reg = db.Region(top.shapes(li))
+    if above_um is None:
+        reg.clear()
+    else:
+        b = top.bbox()
+        reg -= db.Region(db.Box(b.left - 1000, int(round(above_um * 1000)), b.right + 1000,
+                                b.top + 1000))
+    if reg.area() == db.Region(top.shapes(li)).area():
+        raise ValueError(f"{cell}: no pSD to remove")
+    top.shapes(li).clear()
+    top.shapes(li).insert(reg)
+    top.name = name
+    lay.write(str(out))
+    return out
+
+
+PSD_LOGIC = "hvinv_1"     # pSD over its whole upper zone, to its sides and top edge
+
+
+def psd_corner(gds_dir, out_dir):
+    """DRC (pSD.a and pSD.b): the user's failing corner.  Two rows share their VDD rail; PSD_LOGIC
+    meets PSD_LOGIC diagonally across it, and the other diagonal holds a cell with no pSD at that
+    corner, so the two implants touch at one point:
+
+        top (flipped):    tap | other x n | logic     | tap
+        bottom:           tap | logic     | other x n | tap
+
+    Variants 'fill' (the fill with its pSD removed) and 'tap' (the tap with no pSD in its upper
+    half: none from the N/P boundary up, only its substrate tie's pSD), each beside its control (the same rows with the cells as built, which must be clean).
+    Returns (gds, top, {case: (x, y) of the corner in um, for 'fill', 'tap', 'fill_control',
+    'tap_control'})."""
+    from lurdet import tech
+    from lurdet.layout import array
+    gds_dir, out_dir = Path(gds_dir), Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    tap = tech.row()["tap"]["cell"]
+    fill = [c for c in tech.cells() if tech.cell(c)["kind"] == "fill"][0]
+    H = tech.site()["height"]
+    damaged = {"fill": psd_cleared(gds_dir / f"{fill}.gds", out_dir / f"{fill}_nopsd.gds", fill,
+                                   f"{fill}_nopsd"),
+               "tap": psd_cleared(gds_dir / f"{tap}.gds", out_dir / f"{tap}_nopsd.gds", tap,
+                                  f"{tap}_nopsd", above_um=tech.row()["zones"]["nwell_y"])}
+    for c in (PSD_LOGIC, tap, fill):
+        shutil.copy(gds_dir / f"{c}.gds", out_dir / f"{c}.gds")
+    others = {"fill": f"{fill}_nopsd", "tap": f"{tap}_nopsd",
+              "fill_control": fill, "tap_control": tap}
+    w = array.cell_widths([PSD_LOGIC, tap] + list(others.values()), out_dir)
+    blocks, corners, y = [], {}, 0.0
+    for case, other in others.items():
+        n, rest = divmod(w[PSD_LOGIC], w[other])
+        if rest:
+            raise ValueError(f"{PSD_LOGIC} is not a whole number of {other} wide")
+        t, lg, o = (tap, False), (PSD_LOGIC, False), (other, False)
+        blocks.append((False, [[t, lg] + [o] * n + [t], [t] + [o] * n + [lg, t]]))
+        corners[case] = (round((w[tap] + w[PSD_LOGIC]) * array.DBU, 4), round(y + H, 4))
+        y += 3 * H       # two rows and the gap of array.stack
+    top = "psd_corner"
+    gds = array.write(array.stack(blocks, w, gap_rows=1), out_dir, out_dir / f"{top}.gds", top)
+    assert set(damaged) <= set(others)
+    return gds, top, corners

@@ -1,0 +1,619 @@
+"""The abutment gate: layouts in which every cell of tech/cells.txt meets every cell in every way
+a placer can put them together, packed into a few large layouts for the kit DRC, and the
+coverage of those layouts read back from the GDS.
+
+Cases (orientations: those the LEF's SYMMETRY allows; in an unflipped row R0 and MY, in a
+flipped row MX and R180; rows flipped alternately so that each pair shares a rail):
+
+  side     every ordered pair of cells side by side, in every orientation pair, in unflipped and
+           in flipped rows (a de Bruijn sequence of (cell, orientation) per row kind);
+  vertical every cell below every cell across the VDD rail and across the VSS rail, in every
+           orientation pair, left-aligned (the right-aligned case is its mirror image);
+  corner   every 2x2 window around a shared rail (VDD and VSS): the four cell corners that
+           meet at one point, each of them any corner group of that rail (all 4-tuples, so
+           each corner faces each corner on the diagonal with every pair on the other diagonal).
+
+Corner groups: two cell corners (cell, side L/R, rail) are one group when the cells draw the
+same shapes on every layer within reach() of that corner, compared after mirroring each corner
+onto one frame (the corner at the origin, the cell in +x +y).  A group stands for its members
+in a window; the groups come from the GDS, never from a list.
+
+Every row begins and ends with the tap cell (tech/row.yaml tap.row_ends) and holds taps at most
+tech.tap_distance() apart, centre to centre.  A separate seeded random block places rows as a
+placer does (taps on a checkerboard pitch, random cells in random allowed orientations)."""
+import argparse
+import math
+import random
+import re
+import sys
+from collections import defaultdict
+from itertools import product
+from pathlib import Path
+
+import klayout.db as db
+
+from . import REPO, tech
+from .layout import array
+from .layout.array import DBU, ORIENT
+
+LEF = REPO / "lef" / "lurdet_hv.lef"
+RAILS = ("VDD", "VSS")
+POSITIONS = ("BL", "BR", "TL", "TR")   # window: bottom-left, bottom-right, top-left, top-right
+MAX_ROW_SITES = 400   # a long case row is cut (and both parts framed by taps) past this length
+RANDOM_SEED = 20260516
+RANDOM_ROWS = 6
+RANDOM_ROW_SITES = 243   # three tap pitches of the current rule
+
+
+# ---- inputs ----------------------------------------------------------------------------------
+
+def reach():
+    """How far (um) a cell's shapes can interact with a neighbour's: the widest width or space
+    rule of tech/rules.yaml.  Area rules (their comment says 'area') and the latch-up distances
+    LU.* (a row property: the tap distance) are not edge interactions."""
+    best = 0.0
+    for line in (tech.TECH / "rules.yaml").read_text().splitlines():
+        m = re.match(r"^([A-Za-z0-9.]+):\s*([0-9.]+)\s*(#.*)?$", line.strip())
+        if not m or m.group(1).startswith("LU.") or "area" in (m.group(3) or "").lower():
+            continue
+        best = max(best, float(m.group(2)))
+    if best <= 0:
+        raise ValueError("tech/rules.yaml names no width or space rule")
+    return best
+
+
+def symmetry(lef=LEF):
+    """{macro: SYMMETRY set} from the library LEF."""
+    out, cur = {}, None
+    for line in Path(lef).read_text().splitlines():
+        t = line.split("#", 1)[0].replace(";", " ").split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            cur = t[1]
+            out[cur] = set()
+        elif t[0] == "SYMMETRY" and cur is not None:
+            out[cur] = set(t[1:])
+        elif t[0] == "END" and len(t) > 1 and t[1] == cur:
+            cur = None
+    return out
+
+
+def orientations(sym, flipped):
+    """Orientations a cell of LEF symmetry `sym` may take in an (un)flipped row: unflipped R0
+    (N) and, with SYMMETRY Y, MY (FN); flipped, with SYMMETRY X, MX (FS) and, with X and Y,
+    R180 (S)."""
+    if not flipped:
+        return ["R0"] + (["MY"] if "Y" in sym else [])
+    if "X" not in sym:
+        return []
+    return ["MX"] + (["R180"] if "Y" in sym else [])
+
+
+class Library:
+    """The cells as built: widths, LEF orientations, corner signatures and groups."""
+
+    def __init__(self, gds_dir, cells=None, lef=LEF):
+        self.gds_dir = Path(gds_dir)
+        self.cells = list(cells or tech.cells())
+        self.site = int(round(tech.site()["width"] / DBU))
+        self.H = array.height()
+        sym = symmetry(lef)
+        missing = [c for c in self.cells if c not in sym]
+        if missing:
+            raise ValueError(f"{lef} has no MACRO for {missing} (run `make lef`)")
+        self.sym = {c: sym[c] for c in self.cells}
+        self.w = array.cell_widths(self.cells, gds_dir)
+        self.kind = {c: tech.cell(c)["kind"] for c in self.cells}
+        self.tap = tech.row()["tap"]["cell"]
+        if self.tap not in self.cells:
+            raise ValueError(f"the tap cell '{self.tap}' is not in tech/cells.txt")
+        fills = sorted((self.w[c], c) for c in self.cells if self.kind[c] == "fill")
+        if not fills or fills[0][0] != self.site:
+            raise ValueError("the abutment layouts pad with a one-site fill cell; tech/cells.txt "
+                             "has none")
+        self.fill = fills[0][1]
+        self.D = int(round(tech.tap_distance() / DBU))
+        self.reach = int(round(reach() / DBU))
+        self.sig = {}          # (cell, side, rail) -> signature
+        self.shapes = {}       # (cell, side, rail) -> {layer: Region} in the common frame
+        for c in self.cells:
+            self._corners(c)
+        self.groups = {}       # rail -> {group name: [members]}
+        self.group_of = {}     # (cell, side, rail) -> group name
+        for rail in RAILS:
+            by = defaultdict(list)
+            for c in self.cells:
+                for s in "LR":
+                    by[self.sig[(c, s, rail)]].append((c, s))
+            g = {}
+            for members in by.values():
+                name = "=".join(f"{c}.{s}" for c, s in members)
+                g[name] = members
+                for c, s in members:
+                    self.group_of[(c, s, rail)] = name
+            self.groups[rail] = g
+
+    def _corners(self, c):
+        lay = db.Layout()
+        lay.read(str(self.gds_dir / f"{c}.gds"))
+        cell = lay.cell(c)
+        W, H, d = self.w[c], self.H, self.reach
+        clip = db.Region(db.Box(-d, -d, d, d))
+        frames = {("L", "VSS"): db.Trans(db.Trans.R0, 0, 0),
+                  ("R", "VSS"): db.Trans(db.Trans.M90, W, 0),
+                  ("L", "VDD"): db.Trans(db.Trans.M0, 0, H),
+                  ("R", "VDD"): db.Trans(db.Trans.R180, W, H)}
+        for (s, rail), tr in frames.items():
+            sig, regs = [], {}
+            for li in lay.layer_indexes():
+                info = lay.get_info(li)
+                reg = (db.Region(cell.begin_shapes_rec(li)).transformed(tr) & clip).merged()
+                polys = sorted(str(p) for p in reg.each())
+                if polys:
+                    sig.append((info.layer, info.datatype, tuple(polys)))
+                    regs[(info.layer, info.datatype)] = reg
+            self.sig[(c, s, rail)] = tuple(sorted(sig))
+            self.shapes[(c, s, rail)] = regs
+
+    def allowed(self, cell, flipped):
+        return orientations(self.sym[cell], flipped)
+
+    def can(self, cell, flipped, mirrored):
+        return ORIENT[(flipped, mirrored)] in self.allowed(cell, flipped)
+
+
+def row_kinds(rail):
+    """(bottom row flipped, top row flipped) of a row pair sharing `rail`."""
+    return (False, True) if rail == "VDD" else (True, False)
+
+
+# a window position: (row 'bottom'/'top', the layout side of the cell that touches the point)
+POS = {"BL": ("bottom", "right"), "BR": ("bottom", "left"),
+       "TL": ("top", "right"), "TR": ("top", "left")}
+
+
+def _mirrored_for(side, native):
+    """Mirror state that puts the cell's native side 'L'/'R' on the layout `side`."""
+    return (native == "R") if side == "left" else (native == "L")
+
+
+# ---- what must be covered --------------------------------------------------------------------
+
+def required_side(lib):
+    out = set()
+    for flipped in (False, True):
+        sym = [(c, o) for c in lib.cells for o in lib.allowed(c, flipped)]
+        out |= {(a, oa, b, ob) for (a, oa), (b, ob) in product(sym, sym)}
+    return out
+
+
+def required_vertical(lib):
+    out = set()
+    for rail in RAILS:
+        fb, ft = row_kinds(rail)
+        bot = [(c, o) for c in lib.cells for o in lib.allowed(c, fb)]
+        top = [(c, o) for c in lib.cells for o in lib.allowed(c, ft)]
+        out |= {(rail, a, oa, b, ob) for (a, oa), (b, ob) in product(bot, top)}
+    return out
+
+
+def realizable(lib, rail, pos):
+    """Members (cell, native side) that a cell can show at window position `pos`."""
+    fb, ft = row_kinds(rail)
+    row, side = POS[pos]
+    flipped = fb if row == "bottom" else ft
+    return [(c, s) for c in lib.cells for s in "LR"
+            if lib.can(c, flipped, _mirrored_for(side, s))]
+
+
+def required_corner(lib):
+    out = set()
+    for rail in RAILS:
+        per = [sorted({lib.group_of[(c, s, rail)] for c, s in realizable(lib, rail, p)})
+               for p in POSITIONS]
+        out |= {(rail,) + t for t in product(*per)}
+    return out
+
+
+# ---- coverage read back from placements ------------------------------------------------------
+
+def cases(lib, insts):
+    """{'side': set, 'vertical': set, 'corner': {case: [(x, y) dbu of each window]}} in
+    `insts`."""
+    at_left = {(i.x, i.y): i for i in insts}
+    at_right = {(i.x + i.w, i.y): i for i in insts}
+    side, vert, corner = set(), set(), {}
+    for a in insts:
+        b = at_left.get((a.x + a.w, a.y))
+        if b is not None and b.flipped == a.flipped:
+            side.add((a.cell, a.orient, b.cell, b.orient))
+        up = a.y + a.h
+        t = at_left.get((a.x, up))
+        if t is not None:
+            if a.rail("top") != t.rail("bottom"):
+                raise ValueError(f"{a.label()} meets {t.label()} with {a.rail('top')} on "
+                                 f"{t.rail('bottom')}")
+            vert.add((a.rail("top"), a.cell, a.orient, t.cell, t.orient))
+        x = a.x + a.w
+        br, tl, tr = at_left.get((x, a.y)), at_right.get((x, up)), at_left.get((x, up))
+        if br is None or tl is None or tr is None:
+            continue
+        rail = a.rail("top")
+        key = (rail,) + tuple(
+            lib.group_of[(i.cell,) + i.native(side_, edge)]
+            for i, side_, edge in ((a, "right", "top"), (br, "left", "top"),
+                                   (tl, "right", "bottom"), (tr, "left", "bottom")))
+        corner.setdefault(key, []).append((x, up))
+    return {"side": side, "vertical": vert, "corner": corner}
+
+
+def near(insts, box, d_um):
+    """Labels of the instances within d_um of a box (um), e.g. a DRC marker's."""
+    x1, y1, x2, y2 = (int(round(v / DBU)) for v in box)
+    d = int(round(d_um / DBU))
+    return [i.label() for i in insts
+            if i.x - d <= x2 and x1 <= i.x + i.w + d and i.y - d <= y2 and y1 <= i.y + i.h + d]
+
+
+def rows_of(insts):
+    """{y: instances of that row, left to right}."""
+    rows = defaultdict(list)
+    for i in insts:
+        rows[i.y].append(i)
+    return {y: sorted(r, key=lambda i: i.x) for y, r in sorted(rows.items())}
+
+
+def row_problems(lib, insts):
+    """Rows that do not begin and end with the tap, hold a gap or an overlap, taps farther apart
+    than tech.tap_distance(), or a cell in an orientation its LEF does not allow."""
+    out = []
+    for y, r in rows_of(insts).items():
+        if r[0].cell != lib.tap or r[-1].cell != lib.tap:
+            out.append(f"row y={y * DBU:.2f}: begins with {r[0].cell}, ends with {r[-1].cell}")
+        for a, b in zip(r, r[1:]):
+            if a.x + a.w != b.x:
+                out.append(f"row y={y * DBU:.2f}: {a.label()} and {b.label()} do not abut")
+        taps = [i.x + i.w / 2 for i in r if i.cell == lib.tap]
+        for p, q in zip(taps, taps[1:]):
+            if q - p > lib.D:
+                out.append(f"row y={y * DBU:.2f}: taps {(q - p) * DBU:.2f} um apart at "
+                           f"x={p * DBU:.2f}")
+        for i in r:
+            if i.orient not in lib.allowed(i.cell, i.flipped):
+                out.append(f"{i.label()}: orientation not allowed by the LEF")
+    return out
+
+
+# ---- constructions ---------------------------------------------------------------------------
+
+def de_bruijn(k):
+    """A cyclic sequence of 0..k-1 holding every ordered pair (with repeats) once (order 2,
+    Fredricksen-Kessler-Maiorana), made linear by repeating its first symbol at the end."""
+    a, seq = [0] * 3, []
+
+    def db_(t, p):
+        if t > 2:
+            if 2 % p == 0:
+                seq.extend(a[1:p + 1])
+        else:
+            a[t] = a[t - p]
+            db_(t + 1, p)
+            for j in range(a[t - p] + 1, k):
+                a[t] = j
+                db_(t + 1, t)
+    db_(1, 1)
+    return seq + seq[:1]
+
+
+def tapped_row(lib, seq):
+    """A row of (cell, mirrored) for `seq`, beginning and ending with the tap; where the next
+    tap would fall too far, 'tap, previous' goes in before an entry, so every pair of `seq`
+    stays side by side."""
+    wt, tap = lib.w[lib.tap], (lib.tap, False)
+    row, x, last, prev = [tap], wt, wt / 2, None
+    for e in seq:
+        w = lib.w[e[0]]
+        if x + w + wt / 2 - last > lib.D:
+            if prev is None:
+                raise ValueError("tap distance shorter than one cell")
+            row.append(tap)
+            last = x + wt / 2
+            x += wt
+            row.append(prev)
+            x += lib.w[prev[0]]
+        if e[0] == lib.tap:
+            last = x + w / 2
+        row.append(e)
+        x += w
+        prev = e
+    row.append(tap)
+    return row
+
+
+def _chunks(lib, seq):
+    """`seq` cut into pieces of at most MAX_ROW_SITES, each repeating the last entry of the one
+    before (so every pair of `seq` lies in one piece)."""
+    out, cur, x = [], [], 0
+    for e in seq:
+        w = lib.w[e[0]] // lib.site
+        if cur and x + w > MAX_ROW_SITES:
+            out.append(cur)
+            cur, x = [cur[-1]], lib.w[cur[-1][0]] // lib.site
+        cur.append(e)
+        x += w
+    return out + [cur]
+
+
+def side_blocks(lib):
+    """Blocks of rows holding every side-by-side case: each row kind's de Bruijn sequence,
+    unflipped rows and flipped rows alternating."""
+    rows = {}
+    for flipped in (False, True):
+        sym = [(c, ORIENT[(flipped, False)] != o) for c in lib.cells for o in lib.allowed(c, flipped)]
+        seq = [sym[i] for i in de_bruijn(len(sym))]
+        rows[flipped] = [tapped_row(lib, ch) for ch in _chunks(lib, seq)]
+    n = max(len(rows[False]), len(rows[True]))
+    blocks = []
+    for k in range(n):
+        rr = [r[k] for r in (rows[False], rows[True]) if k < len(r)]
+        blocks.append((k >= len(rows[False]), rr))
+    return blocks
+
+
+class RowPair:
+    """Two rows sharing `rail`, built column by column; every column spans both rows."""
+
+    def __init__(self, lib, rail):
+        self.lib, self.rail = lib, rail
+        self.fb, self.ft = row_kinds(rail)
+        self.rows = ([], [])
+        self.x = 0
+        self.last = None        # centre of the last tap (dbu)
+        self.wmax = max(lib.w.values())
+        self.tap_column()
+
+    def tap_column(self):
+        t = self.lib.tap
+        wt = self.lib.w[t]
+        for r, f in zip(self.rows, (self.fb, self.ft)):
+            if not self.lib.can(t, f, False):
+                raise ValueError(f"the tap '{t}' has no orientation in a "
+                                 f"{'flipped' if f else 'unflipped'} row")
+            r.append((t, False))
+        self.last = self.x + wt / 2
+        self.x += wt
+
+    def _row_options(self, left, right, tapped):
+        """(single-copy width or None, least two-part width) of one row of a column."""
+        (c1, s1), (c2, s2) = left, right
+        m1, m2 = _mirrored_for("left", s1), _mirrored_for("right", s2)
+        single = self.lib.w[c1] if (not tapped and c1 == c2 and m1 == m2) else None
+        return single, self.lib.w[c1] + self.lib.w[c2]
+
+    def width(self, lb, lt, rb, rt, tapped=False):
+        """Least width of a column whose bottom shows corners lb | rb and top lt | rt."""
+        if tapped:
+            return (max(self.lib.w[lb[0]], self.lib.w[lt[0]]) + self.lib.w[self.lib.tap]
+                    + max(self.lib.w[rb[0]], self.lib.w[rt[0]]))
+        ob, ot = self._row_options(lb, rb, False), self._row_options(lt, rt, False)
+        for W in sorted({v for v in ob + ot if v is not None}):
+            if all(W == s or W >= two for s, two in (ob, ot)):
+                return W
+        raise AssertionError("unreachable")
+
+    def needs_tap(self, W):
+        """True if a column of width W here would leave the next tap too far."""
+        return self.x + W + self.wmax + self.lib.w[self.lib.tap] / 2 - self.last > self.lib.D
+
+    def column(self, lb, lt, rb, rt):
+        """Append the column (tapped when the tap distance asks for it); returns its width."""
+        lib = self.lib
+        tapped = self.needs_tap(self.width(lb, lt, rb, rt))
+        W = self.width(lb, lt, rb, rt, tapped)
+        first = max(lib.w[lb[0]], lib.w[lt[0]])
+        for r, left, right in ((self.rows[0], lb, rb), (self.rows[1], lt, rt)):
+            (c1, s1), (c2, s2) = left, right
+            m1, m2 = _mirrored_for("left", s1), _mirrored_for("right", s2)
+            single, _ = self._row_options(left, right, tapped)
+            if W == single:
+                r.append((c1, m1))
+                continue
+            r.append((c1, m1))
+            x = lib.w[c1]
+            if tapped:
+                r += [(lib.fill, False)] * ((first - x) // lib.site)
+                r.append((lib.tap, False))
+                x = first + lib.w[lib.tap]
+            r += [(lib.fill, False)] * ((W - x - lib.w[c2]) // lib.site)
+            r.append((c2, m2))
+        if tapped:
+            self.last = self.x + first + lib.w[lib.tap] / 2
+        self.x += W
+        return W
+
+    def close(self):
+        self.tap_column()
+        return (self.fb, [list(self.rows[0]), list(self.rows[1])])
+
+
+def vertical_blocks(lib):
+    """Per rail, row pairs of left-aligned columns: every (cell, orientation) of the lower row
+    under every (cell, orientation) of the upper row, the narrower padded with fill."""
+    blocks = []
+    for rail in RAILS:
+        fb, ft = row_kinds(rail)
+        bot = [(c, ORIENT[(fb, True)] == o) for c in lib.cells for o in lib.allowed(c, fb)]
+        top = [(c, ORIENT[(ft, True)] == o) for c in lib.cells for o in lib.allowed(c, ft)]
+        rp = RowPair(lib, rail)
+        for (a, ma), (b, mb) in product(bot, top):
+            W = max(lib.w[a], lib.w[b])
+            if rp.needs_tap(W) or rp.x + W > MAX_ROW_SITES * lib.site:
+                if rp.x + W > MAX_ROW_SITES * lib.site:
+                    blocks.append(rp.close())
+                    rp = RowPair(lib, rail)
+                else:
+                    rp.tap_column()
+            for r, c, m in ((rp.rows[0], a, ma), (rp.rows[1], b, mb)):
+                r.append((c, m))
+                r += [(lib.fill, False)] * ((W - lib.w[c]) // lib.site)
+            rp.x += W
+        blocks.append(rp.close())
+    return blocks
+
+
+def corner_blocks(lib):
+    """Per rail, row pairs whose column boundaries are 2x2 windows, chosen greedily so that
+    each new window is one not yet built and columns stay narrow (a column shows one cell's
+    two corners when it can, else two cells with fill, or a tap, between them)."""
+    blocks = []
+    for rail in RAILS:
+        need = {k[1:] for k in required_corner(lib) if k[0] == rail}
+        real = {p: realizable(lib, rail, p) for p in POSITIONS}
+        g = {m: lib.group_of[m + (rail,)] for c in lib.cells for m in ((c, "L"), (c, "R"))}
+        # members of each group at each position, narrowest first
+        by = {p: defaultdict(list) for p in POSITIONS}
+        for p in POSITIONS:
+            for m in sorted(real[p], key=lambda m: (lib.w[m[0]], lib.cells.index(m[0]), m[1])):
+                by[p][g[m]].append(m)
+        left_open = defaultdict(int)      # (gBL, gTL) -> windows still to build
+        for k in need:
+            left_open[(k[0], k[2])] += 1
+
+        def built(k):
+            if k in need:
+                need.discard(k)
+                left_open[(k[0], k[2])] -= 1
+                if not left_open[(k[0], k[2])]:
+                    del left_open[(k[0], k[2])]
+
+        tap = (lib.tap, "R")
+        while need:
+            rp = RowPair(lib, rail)
+            cur = (tap, tap)        # right corners of the last column (bottom, top)
+            while need and rp.x < MAX_ROW_SITES * lib.site:
+                gl = (g[cur[0]], g[cur[1]])
+                wins = sorted(k for k in need if (k[0], k[2]) == gl)
+                if wins:     # build one of them: the column's left corners are its BR, TR
+                    lefts = [(lb, lt) for k in wins
+                             for lb, lt in product(by["BR"][k[1]], by["TR"][k[3]])]
+                else:        # nothing left to build here: a cheap column towards one that is
+                    lefts = [(mb[0], mt[0]) for mb, mt in product(by["BR"].values(),
+                                                                  by["TR"].values())]
+                best = None
+                for lb, lt in lefts:
+                    for rb, rt in _next_right(by, left_open, lb, lt):
+                        nxt = left_open.get((g[rb], g[rt]), 0)
+                        cost = (nxt == 0, rp.width(lb, lt, rb, rt), -nxt)
+                        if best is None or cost < best[0]:
+                            best = (cost, lb, lt, rb, rt)
+                _, lb, lt, rb, rt = best
+                built((gl[0], g[lb], gl[1], g[lt]))
+                rp.column(lb, lt, rb, rt)
+                cur = (rb, rt)
+            blocks.append(rp.close())
+    return blocks
+
+
+def _next_right(by, left_open, lb, lt):
+    """Right corners worth giving a column whose left corners are lb, lt: the same cells'
+    other corners (one copy each), and the narrowest members of every pair of left groups that
+    still has windows to build."""
+    opp = {"L": "R", "R": "L"}
+    out = [((lb[0], opp[lb[1]]), (lt[0], opp[lt[1]]))]
+    for gb, gt in sorted(left_open):
+        if by["BL"][gb] and by["TL"][gt]:
+            out.append((by["BL"][gb][0], by["TL"][gt][0]))
+    return out
+
+
+def random_block(lib, seed=RANDOM_SEED, nrows=RANDOM_ROWS, sites=RANDOM_ROW_SITES):
+    """Rows as a placer builds them: flipped alternately, the tap at both ends and on a pitch of
+    tech.tap_distance() (offset by half a pitch on odd rows, a checkerboard), random cells in
+    random allowed orientations between the taps, fill where nothing else fits."""
+    rng = random.Random(seed)
+    wt = lib.w[lib.tap] // lib.site
+    pitch = int(math.floor(lib.D / lib.site + 1e-9))
+    pool = [c for c in lib.cells if c != lib.tap]
+    rows = []
+    for r in range(nrows):
+        flipped = r % 2 == 1
+        starts = [0]
+        x = pitch // 2 if flipped else pitch
+        while x + wt <= sites - wt:
+            starts.append(x)
+            x += pitch
+        end = sites - wt
+        if end - starts[-1] < wt:
+            raise ValueError(f"random block: {sites} sites leave no room for the end tap")
+        if end - starts[-1] > pitch:
+            starts.append(starts[-1] + pitch)
+        starts.append(end)
+        row = []
+
+        def put(c):
+            o = rng.choice(lib.allowed(c, flipped))
+            row.append((c, o != ORIENT[(flipped, False)]))
+        for a, b in zip(starts, starts[1:]):
+            put(lib.tap)
+            room = b - a - wt
+            while room > 0:
+                fit = [c for c in pool if lib.w[c] // lib.site <= room]
+                c = rng.choice(fit)
+                put(c)
+                room -= lib.w[c] // lib.site
+        put(lib.tap)
+        rows.append(row)
+    return [(False, rows)]
+
+
+# ---- the layouts -----------------------------------------------------------------------------
+
+LAYOUTS = ("abut_pairs", "abut_corners", "abut_random")
+
+
+def blocks(lib, name):
+    if name == "abut_pairs":
+        return side_blocks(lib) + vertical_blocks(lib)
+    if name == "abut_corners":
+        return corner_blocks(lib)
+    if name == "abut_random":
+        return random_block(lib)
+    raise ValueError(f"unknown abutment layout '{name}' (one of {', '.join(LAYOUTS)})")
+
+
+def build(lib, name, out_dir):
+    """Write layout `name` to out_dir/<name>.gds; returns (gds, top)."""
+    insts = array.stack(blocks(lib, name), lib.w)
+    out = Path(out_dir) / f"{name}.gds"
+    array.write(insts, lib.gds_dir, out, name)
+    return out, name
+
+
+def coverage(lib, gds, top):
+    """Cases found in a written layout and the rows' problems."""
+    insts = array.read_back(gds, top)
+    return insts, cases(lib, insts), row_problems(lib, insts)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("out_dir")
+    ap.add_argument("--gds-dir", default=str(REPO / "build" / "gds"))
+    a = ap.parse_args(argv)
+    lib = Library(a.gds_dir)
+    for rail in RAILS:
+        for name, members in lib.groups[rail].items():
+            print(f"{rail} corner group {name}: {len(members)} member(s)")
+    for name in LAYOUTS:
+        gds, top = build(lib, name, a.out_dir)
+        insts, c, probs = coverage(lib, gds, top)
+        print(f"{name}: {len(insts)} cells, side {len(c['side'])}, vertical {len(c['vertical'])}, "
+              f"corner windows {len(c['corner'])}; row problems {len(probs)}")
+        for p in probs:
+            print("  " + p)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
