@@ -570,6 +570,7 @@ def random_block(lib, seed=RANDOM_SEED, nrows=RANDOM_ROWS, sites=RANDOM_ROW_SITE
 # ---- the layouts -----------------------------------------------------------------------------
 
 LAYOUTS = ("abut_pairs", "abut_corners", "abut_random")
+GATES = {"abut_pairs": ("side", "vertical"), "abut_corners": ("corner",), "abut_random": ()}
 
 
 def blocks(lib, name):
@@ -601,18 +602,27 @@ def main(argv=None):
     ap.add_argument("out_dir")
     ap.add_argument("--gds-dir", default=str(REPO / "build" / "gds"))
     a = ap.parse_args(argv)
-    lib = Library(a.gds_dir)
+    try:
+        lib = Library(a.gds_dir)
+    except (OSError, ValueError, KeyError) as e:
+        print(f"lurdet.abutment: {e}", file=sys.stderr)
+        return 2
     for rail in RAILS:
         for name, members in lib.groups[rail].items():
             print(f"{rail} corner group {name}: {len(members)} member(s)")
+    req = {"side": required_side(lib), "vertical": required_vertical(lib),
+           "corner": required_corner(lib)}
+    bad = 0
     for name in LAYOUTS:
         gds, top = build(lib, name, a.out_dir)
         insts, c, probs = coverage(lib, gds, top)
-        print(f"{name}: {len(insts)} cells, side {len(c['side'])}, vertical {len(c['vertical'])}, "
-              f"corner windows {len(c['corner'])}; row problems {len(probs)}")
+        held = ", ".join(f"{k} {len(set(c[k]) & req[k])}/{len(req[k])}" for k in GATES[name])
+        print(f"{gds}: {len(insts)} cells; {held or 'placer-style block'}; "
+              f"row problems {len(probs)}")
         for p in probs:
             print("  " + p)
-    return 0
+        bad += len(probs) + sum(len(req[k] - set(c[k])) for k in GATES[name])
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

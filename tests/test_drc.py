@@ -47,11 +47,20 @@ def psd_case():
 
 
 @pytest.fixture(scope="module")
-def results(lib, layouts, psd_case):
+def spine_corners():
+    """The corner layout built, by the same code, from the library with the spine's edges."""
+    need(*(BUILD / "gds" / f"{c}.gds" for c in tech.cells()))
+    d = damage.spine_edges(BUILD / "gds", RUN / "in" / "spine")
+    return abutment.build(abutment.Library(d), "abut_corners", d / "layout")
+
+
+@pytest.fixture(scope="module")
+def results(lib, layouts, psd_case, spine_corners):
     jobs = {}
     # the large layouts first, so that the two workers finish together
     for name in ("abut_corners", "abut_random", "abut_pairs"):
         jobs[name] = (layouts[name]["gds"], layouts[name]["top"])
+    jobs["spine_corners"] = spine_corners
     jobs["psd_corner"] = psd_case[:2]
     for c in tech.cells():
         jobs[c] = cellcheck.context_gds(c, out_dir=RUN / "in")
@@ -87,16 +96,21 @@ def _report(lib, layouts, res):
     for name, lay in layouts.items():
         c, r = lay["cases"], res[name]
         rows = abutment.rows_of(lay["insts"])
-        got = ", ".join(f"{k} {len(set(c[k]) & req[k])}/{len(req[k])}" for k in req)
+        gate = ", ".join(f"{k} {len(set(c[k]) & req[k])}/{len(req[k])}"
+                         for k in abutment.GATES[name]) or "none (placer-style block)"
         nwin = sum(len(v) for v in c["corner"].values())
-        L.append(f"{name}: {len(rows)} rows, {len(lay['insts'])} cells; required cases found: "
-                 f"{got} ({nwin} windows); {r.summary()} ({r.count} errors) in {r.wall:.0f} s")
+        L.append(f"{name}: {len(rows)} rows, {len(lay['insts'])} cells, {nwin} 2x2 windows; "
+                 f"required cases held: {gate}; {r.summary()} ({r.count} errors) in "
+                 f"{r.wall:.0f} s")
     L.append(f"abut_random: seed {abutment.RANDOM_SEED}, {abutment.RANDOM_ROWS} rows of "
              f"{abutment.RANDOM_ROW_SITES} sites, taps at most {tech.tap_distance():.2f} um apart")
     r = res["psd_corner"]
     L.append(f"psd_corner (must fail, pSD.a/pSD.b): {r.summary()} in {r.wall:.0f} s")
+    r = res["spine_corners"]
+    L.append(f"spine_corners (abut_corners of the spine's fill and tap, must fail, pSD.a/pSD.b): "
+             f"{r.summary()} in {r.wall:.0f} s")
     for k in res:
-        if k not in layouts and k != "psd_corner":
+        if k not in layouts and k not in ("psd_corner", "spine_corners"):
             L.append(f"{k}: {res[k].summary()} in {res[k].wall:.0f} s")
     L.append(f"corner groups (same shapes on every layer within {abutment.reach():.2f} um of the "
              f"corner, after mirroring onto one frame):")
@@ -238,6 +252,14 @@ def test_spine_edges_in_the_diagonal_corner_are_caught(results, psd_case):
         hit[at[0]].add(rule)
     assert hit == {"fill": PSD_RULES, "tap": PSD_RULES, "fill_control": set(),
                    "tap_control": set()}, hit
+
+
+def test_corner_layout_catches_the_spine_edges(results, spine_corners):
+    """The corner layout, generated from the library with the spine's fill and tap, fails with
+    pSD.a and pSD.b (and nothing else) in the top cell: its windows hold the failing corner."""
+    r = results["spine_corners"]
+    assert set(r.by_rule) == PSD_RULES, r.summary()
+    assert {cell for _, cell, _ in markers(r.run_dir)} == {spine_corners[1]}
 
 
 def test_metal1_spacing_below_rule_is_caught(results):

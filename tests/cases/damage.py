@@ -95,6 +95,25 @@ def psd_cleared(gds, out, cell, name, above_um=None):
     return out
 
 
+def spine_edges(gds_dir, out_dir):
+    """DRC (pSD.a / pSD.b in the abutment corner layout): the library with the row edges the
+    spine drew: the fill without pSD, the tap without pSD in its upper half (none from the N/P
+    boundary up), every other cell as built.  Returns out_dir."""
+    from lurdet import tech
+    gds_dir, out_dir = Path(gds_dir), Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    tap = tech.row()["tap"]["cell"]
+    for c in tech.cells():
+        src, dst = gds_dir / f"{c}.gds", out_dir / f"{c}.gds"
+        if tech.cell(c)["kind"] == "fill":
+            psd_cleared(src, dst, c, c)
+        elif c == tap:
+            psd_cleared(src, dst, c, c, above_um=tech.row()["zones"]["nwell_y"])
+        else:
+            shutil.copy(src, dst)
+    return out_dir
+
+
 PSD_LOGIC = "hvinv_1"     # pSD over its whole upper zone, to its sides and top edge
 
 

@@ -57,6 +57,27 @@ Why 4.62 um: 3.78 um (9 tracks) fits an hv inverter with Wn+Wp <= 1.8 um.  The h
 | hvtap | substrate tie (VSS) and NWell tie (VDD, in a hole of the row's pSD) | 3 |
 | hvfill_1 | filler | 1 |
 
+## Abutment gate
+
+`tests/test_drc.py` runs the kit DRC on layouts that `lurdet/abutment.py` builds from the cells
+of `tech/cells.txt` (`python -m lurdet.abutment DIR` writes them and prints their coverage):
+
+- `abut_pairs`: every ordered pair of cells side by side in every orientation pair (R0/MY in
+  unflipped rows, MX/R180 in flipped rows, as the LEF's SYMMETRY allows; a de Bruijn sequence
+  per row kind), and every cell over every cell across the VDD and the VSS rail, in every
+  orientation pair;
+- `abut_corners`: every 2x2 window around a shared rail, both rails: all 4-tuples of corner
+  groups.  Cell corners are one group when they draw the same shapes on every layer within the
+  widest width or space rule of `tech/rules.yaml` of the corner, found from the GDS;
+- `abut_random`: a seeded random block built as a placer builds rows (flipped alternately,
+  taps on a checkerboard pitch, random cells in random allowed orientations).
+
+Every row begins and ends with `hvtap`, with taps at most the tap distance apart.  The cases
+are read back from the written GDS and checked against the full list.  Must fail: the fill and
+tap edges the spine drew, in the diagonal corner across a shared VDD rail (pSD.a and pSD.b, at
+those corners only), also as the whole corner layout built from them.  Layouts, case counts,
+DRC counts and wall times: `build/reports/abutment.txt`.
+
 ## Layout of the repository
 
 - `tech/` the row (`row.yaml`), every rule number by its kit rule name (`rules.yaml`), the
