@@ -462,13 +462,16 @@ def vertical_blocks(lib):
     return blocks
 
 
-def corner_blocks(lib):
-    """Per rail, row pairs whose column boundaries are 2x2 windows, chosen greedily so that
+RIGHTS = 8   # two-cell columns tried per step: towards the pairs of left groups with most to build
+
+
+def corner_blocks(lib, rails=RAILS):
+    """Per rail of `rails`, row pairs whose column boundaries are 2x2 windows, chosen greedily so that
     each new window is one not yet built and columns stay narrow (a column shows one cell's
     two corners when it can, else two cells with fill, or a tap, between them)."""
     blocks = []
-    for rail in RAILS:
-        need = {k[1:] for k in required_corner(lib) if k[0] == rail}
+    opp = {"L": "R", "R": "L"}
+    for rail in rails:
         real = {p: realizable(lib, rail, p) for p in POSITIONS}
         g = {m: lib.group_of[m + (rail,)] for c in lib.cells for m in ((c, "L"), (c, "R"))}
         # members of each group at each position, narrowest first
@@ -476,55 +479,42 @@ def corner_blocks(lib):
         for p in POSITIONS:
             for m in sorted(real[p], key=lambda m: (lib.w[m[0]], lib.cells.index(m[0]), m[1])):
                 by[p][g[m]].append(m)
-        left_open = defaultdict(int)      # (gBL, gTL) -> windows still to build
-        for k in need:
-            left_open[(k[0], k[2])] += 1
-
-        def built(k):
-            if k in need:
-                need.discard(k)
-                left_open[(k[0], k[2])] -= 1
-                if not left_open[(k[0], k[2])]:
-                    del left_open[(k[0], k[2])]
-
+        todo = defaultdict(set)      # (gBL, gTL) -> {(gBR, gTR)} still to build
+        for k in required_corner(lib):
+            if k[0] == rail:
+                todo[(k[1], k[3])].add((k[2], k[4]))
         tap = (lib.tap, "R")
-        while need:
+        while todo:
             rp = RowPair(lib, rail)
             cur = (tap, tap)        # right corners of the last column (bottom, top)
-            while need and rp.x < MAX_ROW_SITES * lib.site:
+            while todo and rp.x < MAX_ROW_SITES * lib.site:
                 gl = (g[cur[0]], g[cur[1]])
-                wins = sorted(k for k in need if (k[0], k[2]) == gl)
-                if wins:     # build one of them: the column's left corners are its BR, TR
-                    lefts = [(lb, lt) for k in wins
-                             for lb, lt in product(by["BR"][k[1]], by["TR"][k[3]])]
-                else:        # nothing left to build here: a cheap column towards one that is
+                if gl in todo:      # build one of them: the column's left corners are its BR, TR
+                    lefts = [(lb, lt) for gb, gt in sorted(todo[gl])
+                             for lb, lt in product(by["BR"][gb], by["TR"][gt])]
+                else:               # nothing left here: a cheap column towards a window to build
                     lefts = [(mb[0], mt[0]) for mb, mt in product(by["BR"].values(),
                                                                   by["TR"].values())]
+                rights = sorted(((by["BL"][a][0], by["TL"][b][0]) for a, b in todo),
+                                key=lambda r: (max(lib.w[r[0][0]], lib.w[r[1][0]]),
+                                               -len(todo[(g[r[0]], g[r[1]])]), r))[:RIGHTS]
                 best = None
                 for lb, lt in lefts:
-                    for rb, rt in _next_right(by, left_open, lb, lt):
-                        nxt = left_open.get((g[rb], g[rt]), 0)
+                    single = ((lb[0], opp[lb[1]]), (lt[0], opp[lt[1]]))
+                    for rb, rt in [single] + rights:
+                        nxt = len(todo.get((g[rb], g[rt]), ()))
                         cost = (nxt == 0, rp.width(lb, lt, rb, rt), -nxt)
                         if best is None or cost < best[0]:
                             best = (cost, lb, lt, rb, rt)
                 _, lb, lt, rb, rt = best
-                built((gl[0], g[lb], gl[1], g[lt]))
+                if gl in todo:
+                    todo[gl].discard((g[lb], g[lt]))
+                    if not todo[gl]:
+                        del todo[gl]
                 rp.column(lb, lt, rb, rt)
                 cur = (rb, rt)
             blocks.append(rp.close())
     return blocks
-
-
-def _next_right(by, left_open, lb, lt):
-    """Right corners worth giving a column whose left corners are lb, lt: the same cells'
-    other corners (one copy each), and the narrowest members of every pair of left groups that
-    still has windows to build."""
-    opp = {"L": "R", "R": "L"}
-    out = [((lb[0], opp[lb[1]]), (lt[0], opp[lt[1]]))]
-    for gb, gt in sorted(left_open):
-        if by["BL"][gb] and by["TL"][gt]:
-            out.append((by["BL"][gb][0], by["TL"][gt][0]))
-    return out
 
 
 def random_block(lib, seed=RANDOM_SEED, nrows=RANDOM_ROWS, sites=RANDOM_ROW_SITES):
@@ -573,19 +563,20 @@ LAYOUTS = ("abut_pairs", "abut_corners", "abut_random")
 GATES = {"abut_pairs": ("side", "vertical"), "abut_corners": ("corner",), "abut_random": ()}
 
 
-def blocks(lib, name):
+def blocks(lib, name, rails=RAILS):
     if name == "abut_pairs":
         return side_blocks(lib) + vertical_blocks(lib)
     if name == "abut_corners":
-        return corner_blocks(lib)
+        return corner_blocks(lib, rails)
     if name == "abut_random":
         return random_block(lib)
     raise ValueError(f"unknown abutment layout '{name}' (one of {', '.join(LAYOUTS)})")
 
 
-def build(lib, name, out_dir):
-    """Write layout `name` to out_dir/<name>.gds; returns (gds, top)."""
-    insts = array.stack(blocks(lib, name), lib.w)
+def build(lib, name, out_dir, rails=RAILS):
+    """Write layout `name` to out_dir/<name>.gds (the corner layout: around `rails` only);
+    returns (gds, top)."""
+    insts = array.stack(blocks(lib, name, rails), lib.w)
     out = Path(out_dir) / f"{name}.gds"
     array.write(insts, lib.gds_dir, out, name)
     return out, name

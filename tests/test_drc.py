@@ -48,10 +48,11 @@ def psd_case():
 
 @pytest.fixture(scope="module")
 def spine_corners():
-    """The corner layout built, by the same code, from the library with the spine's edges."""
+    """The corner layout built, by the same code, from the library with the spine's edges;
+    around the VDD rail only, where the spine's corners fail (half the corner layout's DRC)."""
     need(*(BUILD / "gds" / f"{c}.gds" for c in tech.cells()))
     d = damage.spine_edges(BUILD / "gds", RUN / "in" / "spine")
-    return abutment.build(abutment.Library(d), "abut_corners", d / "layout")
+    return abutment.build(abutment.Library(d), "abut_corners", d / "layout", rails=("VDD",))
 
 
 @pytest.fixture(scope="module")
@@ -97,17 +98,19 @@ def _report(lib, layouts, res):
         c, r = lay["cases"], res[name]
         rows = abutment.rows_of(lay["insts"])
         gate = ", ".join(f"{k} {len(set(c[k]) & req[k])}/{len(req[k])}"
-                         for k in abutment.GATES[name]) or "none (placer-style block)"
+                         for k in abutment.GATES[name]) or (
+            f"none (placer-style block, seed {abutment.RANDOM_SEED}, {abutment.RANDOM_ROWS} rows "
+            f"of {abutment.RANDOM_ROW_SITES} sites, taps at most {tech.tap_distance():.2f} um "
+            f"apart)")
         nwin = sum(len(v) for v in c["corner"].values())
         L.append(f"{name}: {len(rows)} rows, {len(lay['insts'])} cells, {nwin} 2x2 windows; "
                  f"required cases held: {gate}; {r.summary()} ({r.count} errors) in "
                  f"{r.wall:.0f} s")
-    L.append(f"abut_random: seed {abutment.RANDOM_SEED}, {abutment.RANDOM_ROWS} rows of "
-             f"{abutment.RANDOM_ROW_SITES} sites, taps at most {tech.tap_distance():.2f} um apart")
     r = res["psd_corner"]
     L.append(f"psd_corner (must fail, pSD.a/pSD.b): {r.summary()} in {r.wall:.0f} s")
     r = res["spine_corners"]
-    L.append(f"spine_corners (abut_corners of the spine's fill and tap, must fail, pSD.a/pSD.b): "
+    L.append(f"spine_corners (abut_corners around VDD of the spine's fill and tap, must fail, "
+             f"pSD.a/pSD.b): "
              f"{r.summary()} in {r.wall:.0f} s")
     for k in res:
         if k not in layouts and k not in ("psd_corner", "spine_corners"):
@@ -255,8 +258,9 @@ def test_spine_edges_in_the_diagonal_corner_are_caught(results, psd_case):
 
 
 def test_corner_layout_catches_the_spine_edges(results, spine_corners):
-    """The corner layout, generated from the library with the spine's fill and tap, fails with
-    pSD.a and pSD.b (and nothing else) in the top cell: its windows hold the failing corner."""
+    """The corner layout (VDD rail), generated from the library with the spine's fill and tap,
+    fails with pSD.a and pSD.b (and nothing else) in the top cell: its windows hold the failing
+    corner."""
     r = results["spine_corners"]
     assert set(r.by_rule) == PSD_RULES, r.summary()
     assert {cell for _, cell, _ in markers(r.run_dir)} == {spine_corners[1]}
