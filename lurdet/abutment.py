@@ -226,7 +226,9 @@ def cases(lib, insts):
     side, vert, corner = set(), set(), {}
     for a in insts:
         b = at_left.get((a.x + a.w, a.y))
-        if b is not None and b.flipped == a.flipped:
+        if b is not None:
+            if b.flipped != a.flipped:
+                raise ValueError(f"{a.label()} and {b.label()} share a row but not its flip")
             side.add((a.cell, a.orient, b.cell, b.orient))
         up = a.y + a.h
         t = at_left.get((a.x, up))
@@ -350,7 +352,8 @@ def side_blocks(lib):
     unflipped rows and flipped rows alternating."""
     rows = {}
     for flipped in (False, True):
-        sym = [(c, ORIENT[(flipped, False)] != o) for c in lib.cells for o in lib.allowed(c, flipped)]
+        sym = [(c, ORIENT[(flipped, False)] != o)
+               for c in lib.cells for o in lib.allowed(c, flipped)]
         seq = [sym[i] for i in de_bruijn(len(sym))]
         rows[flipped] = [tapped_row(lib, ch) for ch in _chunks(lib, seq)]
     n = max(len(rows[False]), len(rows[True]))
@@ -466,9 +469,9 @@ RIGHTS = 8   # two-cell columns tried per step: towards the pairs of left groups
 
 
 def corner_blocks(lib, rails=RAILS):
-    """Per rail of `rails`, row pairs whose column boundaries are 2x2 windows, chosen greedily so that
-    each new window is one not yet built and columns stay narrow (a column shows one cell's
-    two corners when it can, else two cells with fill, or a tap, between them)."""
+    """Per rail of `rails`, row pairs whose column boundaries are 2x2 windows, chosen greedily
+    so that each new window is one not yet built and columns stay narrow (a column shows one
+    cell's two corners when it can, else two cells with fill, or a tap, between them)."""
     blocks = []
     opp = {"L": "R", "R": "L"}
     for rail in rails:

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from lurdet import tech
+from lurdet.layout import array
 from lurdet.layout.layers import LAYERS
 
 
@@ -99,7 +101,6 @@ def spine_edges(gds_dir, out_dir):
     """DRC (pSD.a / pSD.b in the abutment corner layout): the library with the row edges the
     spine drew: the fill without pSD, the tap without pSD in its upper half (none from the N/P
     boundary up), every other cell as built.  Returns out_dir."""
-    from lurdet import tech
     gds_dir, out_dir = Path(gds_dir), Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     tap = tech.row()["tap"]["cell"]
@@ -126,20 +127,18 @@ def psd_corner(gds_dir, out_dir):
         bottom:           tap | logic     | other x n | tap
 
     Variants 'fill' (the fill with its pSD removed) and 'tap' (the tap with no pSD in its upper
-    half: none from the N/P boundary up, only its substrate tie's pSD), each beside its control (the same rows with the cells as built, which must be clean).
+    half: none from the N/P boundary up, only its substrate tie's pSD), each beside its control
+    (the same rows with the cells as built, which must be clean).
     Returns (gds, top, {case: (x, y) of the corner in um, for 'fill', 'tap', 'fill_control',
     'tap_control'})."""
-    from lurdet import tech
-    from lurdet.layout import array
     gds_dir, out_dir = Path(gds_dir), Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     tap = tech.row()["tap"]["cell"]
     fill = [c for c in tech.cells() if tech.cell(c)["kind"] == "fill"][0]
     H = tech.site()["height"]
-    damaged = {"fill": psd_cleared(gds_dir / f"{fill}.gds", out_dir / f"{fill}_nopsd.gds", fill,
-                                   f"{fill}_nopsd"),
-               "tap": psd_cleared(gds_dir / f"{tap}.gds", out_dir / f"{tap}_nopsd.gds", tap,
-                                  f"{tap}_nopsd", above_um=tech.row()["zones"]["nwell_y"])}
+    psd_cleared(gds_dir / f"{fill}.gds", out_dir / f"{fill}_nopsd.gds", fill, f"{fill}_nopsd")
+    psd_cleared(gds_dir / f"{tap}.gds", out_dir / f"{tap}_nopsd.gds", tap, f"{tap}_nopsd",
+                above_um=tech.row()["zones"]["nwell_y"])
     for c in (PSD_LOGIC, tap, fill):
         shutil.copy(gds_dir / f"{c}.gds", out_dir / f"{c}.gds")
     others = {"fill": f"{fill}_nopsd", "tap": f"{tap}_nopsd",
@@ -156,5 +155,4 @@ def psd_corner(gds_dir, out_dir):
         y += 3 * H       # two rows and the gap of array.stack
     top = "psd_corner"
     gds = array.write(array.stack(blocks, w, gap_rows=1), out_dir, out_dir / f"{top}.gds", top)
-    assert set(damaged) <= set(others)
     return gds, top, corners
