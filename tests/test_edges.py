@@ -14,15 +14,14 @@ SITE = tech.site()["width"]
 GRID = 0.005
 
 
-def _row_def(path, gap_sites):
+def _row_def(path, gap_sites, tap_sites):
     """One row: a tap, inverters, and a second tap whose centre is gap_sites sites from the
-    first one's, then a last tap closing the row at the same pitch."""
-    w = {"hvtap": 2, "hvinv_1": 3, "hvfill_1": 1}
+    first one's, then a last tap closing the row at the same pitch (taps tap_sites wide)."""
     comps, x = [], 0
     for i in range(3):
         comps.append(f"    - T{i} hvtap + PLACED ( {x * 480} 0 ) N ;")
         x += gap_sites
-    total = x - gap_sites + w["hvtap"]
+    total = x - gap_sites + tap_sites
     text = "\n".join([
         "VERSION 5.8 ;", "DESIGN edge ;", "UNITS DISTANCE MICRONS 1000 ;",
         f"DIEAREA ( 0 0 ) ( {total * 480} 4620 ) ;",
@@ -41,8 +40,9 @@ def widths():
 
 def test_tap_distance_edges(widths, tmp_path):
     limit_sites = round(tech.tap_distance() / SITE)
-    at, _ = tap_check(_row_def(tmp_path / "at.def", limit_sites), widths)
-    past, worst = tap_check(_row_def(tmp_path / "past.def", limit_sites + 1), widths)
+    tap_sites = round(widths[tech.row()["tap"]["cell"]] / (SITE * 1000))
+    at, _ = tap_check(_row_def(tmp_path / "at.def", limit_sites, tap_sites), widths)
+    past, worst = tap_check(_row_def(tmp_path / "past.def", limit_sites + 1, tap_sites), widths)
     assert at == [], at
     assert any("apart" in p for p in past), past
     assert worst == pytest.approx((limit_sites + 1) * SITE)
