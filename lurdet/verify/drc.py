@@ -64,6 +64,13 @@ def markers(run_dir):
     return out
 
 
+# Threads of KLayout's DRC engine: the kit script passes --density_thr as its `threads` for every
+# table (default: every core).  One thread: with 8, KLayout 0.30.8 once crashed (SIGSEGV freeing
+# its deep shape store, after the run had completed; exit 11), and one thread was also faster on
+# the routed block (27 s against 32 s).  The gates run DRC processes side by side instead.
+THREADS = 1
+
+
 def drc(gds, top, run_dir):
     require("klayout")
     k = kit()
@@ -75,7 +82,8 @@ def drc(gds, top, run_dir):
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     rc = run([python(), k.drc_script, f"--path={gds}", f"--topcell={top}", "--no_density",
-              f"--run_dir={run_dir}"], run_dir, run_dir / "run_drc.out", env=k.env())
+              f"--density_thr={THREADS}", f"--run_dir={run_dir}"], run_dir, run_dir / "run_drc.out",
+             env=k.env())
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise ToolError(f"kit DRC wrote no report for {gds.name} (exit {rc}); see {run_dir}/run_drc.out")
