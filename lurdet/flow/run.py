@@ -115,7 +115,7 @@ def tap_check(def_path, cell_widths, dbu=1000):
 
 def lvs_cdl(netlist_cdl, out):
     """The schematic for LVS: our hand CDL masters, then the netlist write_cdl wrote."""
-    parts = [(REPO / "cells" / c / f"{c}.cdl").read_text() for c in tech.cells()]
+    parts = [cdl.schematic(c).read_text() for c in tech.cells()]
     parts.append(Path(netlist_cdl).read_text())
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(parts))

@@ -25,17 +25,16 @@ class DrcResult:
         return f"DRC {self.count} error(s): {rules}"
 
 
+def _items(path):
+    """The items of one KLayout report database: (rule, element) pairs."""
+    items = ET.parse(path).getroot().find("items")
+    return [((it.findtext("category") or "?").strip().strip("'"), it)
+            for it in ([] if items is None else items.findall("item"))]
+
+
 def count_lyrdb(path):
     """Violations per rule in one KLayout report database."""
-    c = Counter()
-    root = ET.parse(path).getroot()
-    items = root.find("items")
-    if items is None:
-        return c
-    for it in items.findall("item"):
-        cat = (it.findtext("category") or "?").strip().strip("'")
-        c[cat] += 1
-    return c
+    return Counter(rule for rule, _ in _items(path))
 
 
 _SHAPES = ("polygon", "edge-pair", "edge", "box", "path", "point")
@@ -47,9 +46,7 @@ def markers(run_dir):
     in that cell's coordinates) around the item's shapes."""
     out = []
     for path in sorted(Path(run_dir).glob("*.lyrdb")):
-        items = ET.parse(path).getroot().find("items")
-        for it in ([] if items is None else items.findall("item")):
-            rule = (it.findtext("category") or "?").strip().strip("'")
+        for rule, it in _items(path):
             cell = (it.findtext("cell") or "").strip()
             xs, ys = [], []
             for v in it.iter("value"):
