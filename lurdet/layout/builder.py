@@ -94,6 +94,19 @@ class CellBuilder:
         around the tap's NWell tie."""
         self.cuts.setdefault(layer, []).append(box(x1, y1, x2, y2))
 
+    def via1(self, x, y, m1=None, m2=None):
+        """A Via1 centred on (x, y) with Metal1 and Metal2 pads that enclose it by the endcap
+        rules (V1.c1, M2.c1) on every side; m1 / m2 = (x1, y1, x2, y2) replace a pad (the
+        caller's own shape must then enclose the via).  Returns the via box."""
+        r = tech.rules()
+        h = r["V1.a"] / 2
+        v = (x - h, y - h, x + h, y + h)
+        self.rect("Via1", *v)
+        e1, e2 = r["V1.c1"], r["M2.c1"]
+        self.rect("Metal1", *(m1 or (v[0] - e1, v[1] - e1, v[2] + e1, v[3] + e1)))
+        self.rect("Metal2", *(m2 or (v[0] - e2, v[1] - e2, v[2] + e2, v[3] + e2)))
+        return v
+
     def pin(self, name, x1, y1, x2, y2, use="SIGNAL", direction="INPUT"):
         """A pin: Metal1 shape, Metal1.pin shape and a label on Metal1.text (read by the kit LVS)."""
         self.rect("Metal1", x1, y1, x2, y2)
