@@ -102,6 +102,57 @@ def size(cell="hvdetffs_1", run_dir=None):
     return out
 
 
+STAGES = {1: {"in": "n1", "out": "n2", "devices": ("MP3", "MP4", "MP5", "MN3", "MN4", "MN5")},
+          2: {"in": "n3", "out": "n4", "devices": ("MP6", "MP7", "MP8", "MN6", "MN7", "MN8")}}
+RAMP_S = 10e-6       # each way: 0.33 V/us at 3.3 V
+RAMP_STEP_S = 2e-9   # max time step: 0.7 mV of input per step
+
+
+def cdl_devices(cell):
+    """{device name: (d, g, s, b, model, w, l)} from the cell's hand schematic (W, L in um)."""
+    from . import cdl
+    out = {}
+    for line in cdl.schematic(cell).read_text().splitlines():
+        t = line.split()
+        if not t or not t[0].upper().startswith("M"):
+            continue
+        kw = dict(x.split("=", 1) for x in t[6:] if "=" in x)
+        um = lambda v: float(v.lower().rstrip("u"))
+        out[t[0]] = (*t[1:5], t[5], um(kw["w"]), um(kw["l"]))
+    return out
+
+
+def switching_points(cell, stage, corner, run_dir=None):
+    """The real switching points of one Schmitt stage of the hand schematic.  The stage is
+    bistable between its two points, so a DC sweep may jump branches; a slow transient ramp
+    (0 to VDD and back, RAMP_S each way, much slower than the stage) follows the physical
+    branch: VSPH = input where the output falls through VDD/2 on the way up, VSPL = input where
+    it rises through VDD/2 on the way down."""
+    st = STAGES[stage]
+    devs = cdl_devices(cell)
+    c = tech.corners()[corner]
+    vdd = float(c["vdd"])
+    names = {st["in"]: "in", st["out"]: "out", "VDD": "VDD", "VSS": "0", "VNW": "VDD", "VPW": "0"}
+    lines = [f"* lurdet schmitt: stage {stage} of {cell} at {c['name']}",
+             f".lib cornerMOShv.lib {c['models']}", f".temp {c['temp']}",
+             f"Vdd VDD 0 {vdd}", f"Vin in 0 PWL(0 0 {RAMP_S:g} {vdd} {2 * RAMP_S:g} 0)"]
+    for d in st["devices"]:
+        if d not in devs:
+            raise KeyError(f"{cell}: the schematic has no {d} (Schmitt stage {stage})")
+        dn, g, s, b, model, w, l = devs[d]
+        nodes = [names.get(n, f"{n}_{stage}") for n in (dn, g, s, b)]
+        lines.append(f"X{d} {' '.join(nodes)} {model} w={w}u l={l}u")
+    half = vdd / 2
+    lines += [f".tran {RAMP_STEP_S:g} {2 * RAMP_S:g} 0 {RAMP_STEP_S:g}",
+              ".control", "run",
+              f"meas tran vsph find v(in) when v(out)={half} fall=1",
+              f"meas tran vspl find v(in) when v(out)={half} rise=1",
+              ".endc", ".end", ""]
+    run_dir = Path(run_dir or REPO / "build" / "run" / "schmitt" / cell)
+    res = run_sim("\n".join(lines), run_dir / f"stage{stage}_{corner}", "ramp")
+    return {"VSPH": res["vsph"], "VSPL": res["vspl"]}
+
+
 def main(argv):
     cell = argv[0] if argv else "hvdetffs_1"
     try:
@@ -115,6 +166,10 @@ def main(argv):
           f"W {s['MN4']} L {s['Ln']}  (|ID| = {s['I0']:g} A x W/L, |VDS| = VDD)")
     print(f"  Eq.(1) ratio {s['ratio_p']:.4f}: MP4 = MP7 = {s['MP4']} um (MP5 = MP8 = {s['MP5']})")
     print(f"  Eq.(2) ratio {s['ratio_n']:.4f}: MN4 = MN7 = {s['MN4']} um (MN5 = MN8 = {s['MN5']})")
+    for stage in STAGES:
+        for corner in tech.corners():
+            sp = switching_points(cell, stage, corner)
+            print(f"  stage {stage} at {corner}: ngspice VSPL {sp['VSPL']:.3f} V, VSPH {sp['VSPH']:.3f} V")
     return 0
 
 

@@ -10,7 +10,8 @@
 * is ratioed against the half-open pass device, MN10/MP10 then drives Q_N rail to rail.
 * Q_N = !D after either edge (the kit's name for an inverted flop output).
 * Widths: pass devices 1.0 um (Sec. II.C); MP4/MP7 and MN4/MN7 from Eq. (1) and (2)
-* (python -m lurdet.schmitt, VSPL = VSPH = 1.90 V, cell.yaml says why); MP3 = MP4, MN3 = MN4; the feedback devices
+* (python -m lurdet.schmitt: VSPL 1.90 V, VSPH 1.65 V; cell.yaml says why); MP3 = MP4,
+* MN3 = MN4; the feedback devices
 * MP5/MN5/MP8/MN8 at the minimum contacted width 0.30 um.  Minimum hv lengths throughout.
 * Tapless: pMOS bodies on the NWell (VNW), nMOS bodies on the p-substrate (VPW).
 .SUBCKT hvdetffs_1 CLK D Q_N VDD VSS VNW VPW
@@ -19,14 +20,14 @@ MP1 D CLK n1 VNW sg13_hv_pmos w=1.00u l=0.40u
 MP4 VDD n1 p1 VNW sg13_hv_pmos w=1.69u l=0.40u
 MP3 p1 n1 n2 VNW sg13_hv_pmos w=1.69u l=0.40u
 MP5 p1 n2 VSS VNW sg13_hv_pmos w=0.30u l=0.40u
-MN3 n2 n1 m1 VPW sg13_hv_nmos w=0.31u l=0.45u
-MN4 m1 n1 VSS VPW sg13_hv_nmos w=0.31u l=0.45u
+MN3 n2 n1 m1 VPW sg13_hv_nmos w=0.65u l=0.45u
+MN4 m1 n1 VSS VPW sg13_hv_nmos w=0.65u l=0.45u
 MN5 m1 n2 VDD VPW sg13_hv_nmos w=0.30u l=0.45u
 MP7 VDD n3 p2 VNW sg13_hv_pmos w=1.69u l=0.40u
 MP6 p2 n3 n4 VNW sg13_hv_pmos w=1.69u l=0.40u
 MP8 p2 n4 VSS VNW sg13_hv_pmos w=0.30u l=0.40u
-MN6 n4 n3 m2 VPW sg13_hv_nmos w=0.31u l=0.45u
-MN7 m2 n3 VSS VPW sg13_hv_nmos w=0.31u l=0.45u
+MN6 n4 n3 m2 VPW sg13_hv_nmos w=0.65u l=0.45u
+MN7 m2 n3 VSS VPW sg13_hv_nmos w=0.65u l=0.45u
 MN8 m2 n4 VDD VPW sg13_hv_nmos w=0.30u l=0.45u
 MN2 n2 CLK nq VPW sg13_hv_nmos w=1.00u l=0.45u
 MP2 n4 CLK nq VNW sg13_hv_pmos w=1.00u l=0.40u
