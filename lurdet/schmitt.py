@@ -102,17 +102,40 @@ def size(cell="hvdetffs_1", run_dir=None):
     return out
 
 
+SIZED = ("MP3", "MP4", "MP5", "MN3", "MN4", "MN5", "MP6", "MP7", "MP8", "MN6", "MN7", "MN8")
+
+
+def check_widths(devices, sizing):
+    """Mismatches between a schematic's devices ({name: (d, g, s, b, model, w, l)}, as
+    cdl_devices gives) and the sizing: width off by more than half the snap grid, length not the
+    kit's minimum; [] when they agree."""
+    bad = []
+    for d in SIZED:
+        if d not in devices:
+            bad.append(f"{d}: not in the schematic")
+            continue
+        w, l = devices[d][5], devices[d][6]
+        if abs(w - sizing[d]) > SNAP / 2 + 1e-9:
+            bad.append(f"{d}: W {w} um, the equations give {sizing[d]} um")
+        want_l = sizing["Lp"] if d.startswith("MP") else sizing["Ln"]
+        if abs(l - want_l) > 1e-9:
+            bad.append(f"{d}: L {l} um, the minimum is {want_l} um")
+    return bad
+
+
 STAGES = {1: {"in": "n1", "out": "n2", "devices": ("MP3", "MP4", "MP5", "MN3", "MN4", "MN5")},
           2: {"in": "n3", "out": "n4", "devices": ("MP6", "MP7", "MP8", "MN6", "MN7", "MN8")}}
 RAMP_S = 10e-6       # each way: 0.33 V/us at 3.3 V
 RAMP_STEP_S = 2e-9   # max time step: 0.7 mV of input per step
 
 
-def cdl_devices(cell):
-    """{device name: (d, g, s, b, model, w, l)} from the cell's hand schematic (W, L in um)."""
+def cdl_devices(cell, text=None):
+    """{device name: (d, g, s, b, model, w, l)} from the cell's hand schematic, or from `text`
+    (W, L in um)."""
     from . import cdl
     out = {}
-    for line in cdl.schematic(cell).read_text().splitlines():
+    text = text if text is not None else cdl.schematic(cell).read_text()
+    for line in text.splitlines():
         t = line.split()
         if not t or not t[0].upper().startswith("M"):
             continue
