@@ -216,7 +216,7 @@ library (lurdet_hv_slow_3p00V_125C) {
       when : "!A&!B";
     }
     leakage_power () {
-      value : 30.895;
+      value : 30.894;
       when : "!A&B";
     }
     leakage_power () {
@@ -421,6 +421,131 @@ library (lurdet_hv_slow_3p00V_125C) {
             "0.06514, 0.062643, 0.059178, 0.055675, 0.052938", \
             "0.11992, 0.11483, 0.10578, 0.092967, 0.079395", \
             "0.18309, 0.17671, 0.1645, 0.14473, 0.12031" \
+          );
+        }
+      }
+    }
+  }
+  cell (hvbuf_2) {
+    area : 19.9584;
+    cell_leakage_power : 169.25;
+    leakage_power () {
+      value : 205.31;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 133.19;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+      related_bias_pin : "VNW";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+      related_bias_pin : "VPW";
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNW;
+    }
+    pg_pin (VPW) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VPW;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0059579;
+      rise_capacitance : 0.0060137;
+      rise_capacitance_range (0.0054101, 0.0062763);
+      fall_capacitance : 0.0059021;
+      fall_capacitance_range (0.0051941, 0.0062737);
+      max_transition : 2.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.1;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.16258, 0.18354, 0.22695, 0.32241, 0.54226", \
+            "0.20782, 0.22841, 0.2712, 0.3662, 0.58612", \
+            "0.28936, 0.31217, 0.35764, 0.45343, 0.67279", \
+            "0.38542, 0.41162, 0.4627, 0.56352, 0.78326", \
+            "0.44893, 0.47784, 0.5335, 0.64073, 0.86419" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.048386, 0.068147, 0.11629, 0.24232, 0.55505", \
+            "0.049049, 0.068846, 0.11685, 0.2425, 0.55507", \
+            "0.062069, 0.081905, 0.12766, 0.24776, 0.55626", \
+            "0.082219, 0.10282, 0.14916, 0.26274, 0.56235", \
+            "0.099659, 0.12119, 0.16868, 0.28068, 0.57374" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.18192, 0.20276, 0.24449, 0.3304, 0.51951", \
+            "0.22965, 0.25017, 0.29145, 0.37713, 0.56632", \
+            "0.32851, 0.3506, 0.39402, 0.4813, 0.67074", \
+            "0.4701, 0.49525, 0.54351, 0.63555, 0.82596", \
+            "0.58536, 0.61309, 0.66588, 0.76459, 0.95967" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.047073, 0.064506, 0.10364, 0.20151, 0.44743", \
+            "0.047422, 0.064985, 0.10415, 0.20177, 0.44748", \
+            "0.05936, 0.076939, 0.11496, 0.20878, 0.44977", \
+            "0.079219, 0.098021, 0.13644, 0.22472, 0.45749", \
+            "0.096814, 0.11712, 0.15741, 0.24493, 0.47064" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.10133, 0.10135, 0.10266, 0.10494, 0.10671", \
+            "0.10404, 0.10353, 0.1039, 0.10555, 0.10745", \
+            "0.12764, 0.12524, 0.12314, 0.12223, 0.1228", \
+            "0.187, 0.18198, 0.17658, 0.17194, 0.16927", \
+            "0.25367, 0.24682, 0.23853, 0.23089, 0.22519" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.088897, 0.088337, 0.08901, 0.090786, 0.092341", \
+            "0.090958, 0.08998, 0.089955, 0.091339, 0.093049", \
+            "0.11368, 0.11106, 0.10857, 0.10748, 0.10791", \
+            "0.171, 0.16642, 0.1607, 0.15577, 0.15299", \
+            "0.23617, 0.23031, 0.22208, 0.21394, 0.20802" \
           );
         }
       }

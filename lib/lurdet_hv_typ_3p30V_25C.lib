@@ -51,9 +51,9 @@ library (lurdet_hv_typ_3p30V_25C) {
   }
   cell (hvinv_1) {
     area : 6.6528;
-    cell_leakage_power : 0.77964;
+    cell_leakage_power : 0.77963;
     leakage_power () {
-      value : 0.29269;
+      value : 0.29268;
       when : "!A";
     }
     leakage_power () {
@@ -210,13 +210,13 @@ library (lurdet_hv_typ_3p30V_25C) {
   }
   cell (hvnand2_1) {
     area : 11.088;
-    cell_leakage_power : 0.88204;
+    cell_leakage_power : 0.88155;
     leakage_power () {
-      value : 0.10803;
+      value : 0.10801;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 0.5021;
+      value : 0.5011;
       when : "!A&B";
     }
     leakage_power () {
@@ -224,7 +224,7 @@ library (lurdet_hv_typ_3p30V_25C) {
       when : "A&!B";
     }
     leakage_power () {
-      value : 2.5417;
+      value : 2.5407;
       when : "A&B";
     }
     pg_pin (VDD) {
@@ -421,6 +421,131 @@ library (lurdet_hv_typ_3p30V_25C) {
             "0.11449, 0.10925, 0.10074, 0.090108, 0.080102", \
             "0.23662, 0.22831, 0.21234, 0.18649, 0.15456", \
             "0.37481, 0.36489, 0.34494, 0.30948, 0.25911" \
+          );
+        }
+      }
+    }
+  }
+  cell (hvbuf_2) {
+    area : 19.9584;
+    cell_leakage_power : 2.263;
+    leakage_power () {
+      value : 2.7756;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1.7503;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+      related_bias_pin : "VNW";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+      related_bias_pin : "VPW";
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNW;
+    }
+    pg_pin (VPW) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VPW;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0062441;
+      rise_capacitance : 0.0063024;
+      rise_capacitance_range (0.0057044, 0.0065047);
+      fall_capacitance : 0.0061858;
+      fall_capacitance_range (0.0054528, 0.0065032);
+      max_transition : 2.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.1;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.11664, 0.13011, 0.15798, 0.21931, 0.36064", \
+            "0.15459, 0.16821, 0.1959, 0.25654, 0.39753", \
+            "0.20663, 0.22201, 0.25227, 0.3141, 0.45438", \
+            "0.2552, 0.27341, 0.30811, 0.37531, 0.51745", \
+            "0.27403, 0.29438, 0.33279, 0.40528, 0.55141" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.031991, 0.044549, 0.074783, 0.15425, 0.35252", \
+            "0.035031, 0.047313, 0.076669, 0.1548, 0.35257", \
+            "0.046016, 0.05849, 0.087248, 0.16087, 0.35459", \
+            "0.063887, 0.077157, 0.1066, 0.17732, 0.36374", \
+            "0.079097, 0.093373, 0.12361, 0.19426, 0.37747" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.12351, 0.13749, 0.16576, 0.22478, 0.35662", \
+            "0.17314, 0.18698, 0.21484, 0.27336, 0.40496", \
+            "0.26364, 0.27913, 0.30954, 0.36993, 0.50161", \
+            "0.40302, 0.42114, 0.45591, 0.52236, 0.65653", \
+            "0.52304, 0.54314, 0.58153, 0.65366, 0.79346" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.030782, 0.042528, 0.068901, 0.13571, 0.30475", \
+            "0.03343, 0.044855, 0.070527, 0.1364, 0.30487", \
+            "0.044606, 0.056632, 0.082195, 0.14418, 0.30786", \
+            "0.063326, 0.076779, 0.10376, 0.16358, 0.31842", \
+            "0.079237, 0.094046, 0.12282, 0.18361, 0.33557" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.1271, 0.12624, 0.12691, 0.12936, 0.13179", \
+            "0.14044, 0.1383, 0.13683, 0.13713, 0.1389", \
+            "0.19613, 0.19082, 0.18545, 0.18113, 0.17927", \
+            "0.32666, 0.31749, 0.30605, 0.29537, 0.28684", \
+            "0.46971, 0.45852, 0.44199, 0.42603, 0.41185" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.11151, 0.11029, 0.11052, 0.11228, 0.11403", \
+            "0.12398, 0.12161, 0.11992, 0.11998, 0.12128", \
+            "0.17837, 0.17339, 0.16763, 0.16308, 0.16104", \
+            "0.30672, 0.29892, 0.28768, 0.27625, 0.26742", \
+            "0.44815, 0.43878, 0.42373, 0.40667, 0.39177" \
           );
         }
       }

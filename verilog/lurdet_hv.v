@@ -75,3 +75,23 @@ module hvnand2_1 (A, B, Y
   endspecify
 endmodule
 `endcelldefine
+
+// hvbuf_2: functional model (the library Verilog adds specify delays from the Liberty).
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW (no function).
+`celldefine
+module hvbuf_2 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
+  buf (Y, A);
+  specify
+    (A => Y) = (0.1959, 0.21484);
+  endspecify
+endmodule
+`endcelldefine

@@ -56,6 +56,7 @@ Why 4.62 um: 3.78 um (9 tracks) fits an hv inverter with Wn+Wp <= 1.8 um.  The h
 |---|---|---|
 | hvinv_1 | inverter, Wn 0.74 / L 0.45 um, Wp 1.50 / L 0.40 um | 3 |
 | hvnand2_1 | 2-input NAND: nMOS in series (A next to Y, B next to VSS), Wn 1.20 / L 0.45 um each; pMOS in parallel, Wp 1.50 / L 0.40 um each | 5 |
+| hvbuf_2 | buffer, drive 2: an hvinv_1-sized stage into two in parallel (the clock tree's buffer) | 9 |
 | hvtap | substrate tie (VSS) and NWell tie (VDD, in a hole of the row's pSD) | 3 |
 | hvfill_1 | filler | 1 |
 
