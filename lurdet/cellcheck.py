@@ -21,6 +21,7 @@ def context_gds(cell, gds_dir=GDS, out_dir=CTX):
     return out, f"ctx_{cell}"
 
 
+SIGNAL_KINDS = ("logic", "seq")   # cells with signal pins and tapless bodies (the flops are seq)
 PROBE = "hvinv_1"  # the logic cell whose device bodies show what a tap or fill cell does
 
 
@@ -53,7 +54,7 @@ def context_cdl(cell, out_dir=CTX, cdl=None):
     for n in dict.fromkeys(names):
         texts[n] = (Path(cdl) if (cdl and n == cell) else REPO / "cells" / n / f"{n}.cdl").read_text()
     ties = tech.body_ties()
-    logic = [n for n in names if tech.cell(n)["kind"] == "logic"][0]
+    logic = [n for n in names if tech.cell(n)["kind"] in SIGNAL_KINDS][0]
     ports = [p for p in subckt_pins(texts[logic], logic) if p not in ties]
     body = [f".SUBCKT lvs_{cell} {' '.join(ports)}"]
     for i, n in enumerate(names):
