@@ -13,6 +13,7 @@ from tests.cases import damage
 
 RUN = BUILD / "run" / "test_lvs"
 WORKERS = 2
+SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]     # the flops
 
 
 def _damaged(tag, cell, make):
@@ -43,6 +44,9 @@ def results():
     g, top, _ = _damaged("nand2_inputs_swapped", "hvnand2_1",
                          lambda a, b: damage.swap_labels(a, b, "A", "B"))
     jobs["nand2_inputs_swapped"] = (g, cellcheck.context_cdl("hvnand2_1", out_dir=RUN / "in"), top)
+    for c in SEQ:
+        g, top, _ = _damaged(f"{c}_d_clk_swapped", c, damage.d_clk_swapped)
+        jobs[f"{c}_d_clk_swapped"] = (g, cellcheck.context_cdl(c, out_dir=RUN / "in"), top)
     with ThreadPoolExecutor(WORKERS) as ex:
         futs = {k: ex.submit(lvs, g, cdl, top, RUN / k) for k, (g, cdl, top) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
@@ -75,6 +79,13 @@ def test_nand2_inputs_swapped_is_caught(results):
     # A and B exchanged in the layout: its stack has B next to the output where the hand
     # schematic states A (the mission's "two inputs of an asymmetric cell swapped")
     assert results["nand2_inputs_swapped"].status == "FAIL"
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_flop_d_and_clk_swapped_is_caught(results, cell):
+    # D and CLK exchanged in a layout copy (issue 6, item 7); the good layout passes above
+    assert results[cell].ok
+    assert results[f"{cell}_d_clk_swapped"].status == "FAIL"
 
 
 def test_nand2_schematic_states_the_stack_order():
@@ -111,7 +122,7 @@ def test_well_pins_are_the_wells_not_tied_inside():
         assert cdl.body_pins(c) == untied, (c, wells)
         for p in ties:
             assert wells[p] in ([""], [ties[p]]), (c, p, wells)   # never the other rail
-        if tech.cell(c)["kind"] == "logic":
+        if tech.cell(c)["kind"] in cellcheck.SIGNAL_KINDS:
             assert cdl.body_pins(c) == list(ties), c             # tapless
     assert cdl.body_pins("hvtap") == [] and cellcheck.well_nets("hvtap") == {
         p: [r] for p, r in ties.items()}

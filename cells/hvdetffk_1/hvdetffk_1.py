@@ -316,6 +316,18 @@ def draw(b, dev):
     sc = pdown(slot_c, 2)
     b.pin("Q", sc - pad / 2, tr[2][0], max(q_n[2], q_p[2]), tr[2][1], direction="OUTPUT")
 
+    # ---- the schematic's internal node names, as Metal1 (8/0) texts for the extraction -------
+    def ty(t):
+        return (tr[t][0] + tr[t][1]) / 2
+
+    for name, x, y in (("CKB", (ckb_r + mid(s24)) / 2, ty(2)),
+                       ("N21", (mid(s21) + n21_col[0]) / 2, y0 + cont / 2),
+                       ("N22", (n22x + sa) / 2, ty(1)),
+                       ("N23", (xr + mid(s22)) / 2, ty(4)),
+                       ("N24", (n24x + mid(s22)) / 2, ty(2)),
+                       ("N25", (cc(n25_col) + cc(c_po)) / 2, ty(1))):
+        b.label(name, x, y)
+
     # ---- corners: only the row's own layers --------------------------------------------------
     b.finish()
     import klayout.db as kdb

@@ -115,6 +115,12 @@ class CellBuilder:
         self.top.shapes(self.L("Metal1.text")).insert(t)
         self.pins[name] = (use, direction)
 
+    def label(self, name, x, y, layer="Metal1"):
+        """A text on a drawing layer (not a pin): Magic takes it as the name of the net under
+        it, so that the extracted netlist carries a schematic's internal node names; the kit
+        LVS reads pin names from Metal1.text only and the LEF writes no pin for it."""
+        self.top.shapes(self.L(layer)).insert(db.Text(name, db.Trans(_i(x), _i(y))))
+
     def finish(self):
         """Rails, wells, implants, thick oxide, DigiBnd and boundary: the row's edges, drawn the
         same in every cell (logic, tap and fill alike) so that any two cells abut in any
@@ -144,12 +150,15 @@ class CellBuilder:
             if lname in keep:
                 continue
             li = self.L(lname)
+            texts = [s.text for s in self.top.shapes(li).each() if s.is_text()]
             reg = db.Region(self.top.shapes(li))
             reg.merge()
             if lname in self.cuts:
                 reg -= db.Region(self.cuts[lname])
             self.top.shapes(li).clear()
             self.top.shapes(li).insert(reg)
+            for t in texts:                     # labels (label()) are kept as drawn
+                self.top.shapes(li).insert(t)
 
     def write(self, path):
         self.merge()

@@ -92,6 +92,12 @@ def swap_labels(gds, out, a, b):
     return out
 
 
+def d_clk_swapped(gds, out):
+    """LVS: a flop's data and clock pin labels exchanged (issue 6, item 7): the layout's D is
+    then the clock gates' net and its CLK the pass devices' shared diffusion."""
+    return swap_labels(gds, out, "D", "CLK")
+
+
 def psd_cleared(gds, out, cell, name, above_um=None):
     """DRC (pSD.a / pSD.b, see psd_corner): a copy of `cell` named `name` with its pSD removed,
     all of it or only above y = above_um: the row edges as the spine drew them (hvfill_1 without
