@@ -14,6 +14,7 @@ from tests.cases import damage
 RUN = BUILD / "run" / "test_lvs"
 WORKERS = 2
 SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]     # the flops
+PORT = "hvdetffs_1"                                                   # the Schmitt-trigger DETFF
 
 
 def _damaged(tag, cell, make):
@@ -47,6 +48,9 @@ def results():
     for c in SEQ:
         g, top, _ = _damaged(f"{c}_d_clk_swapped", c, damage.d_clk_swapped)
         jobs[f"{c}_d_clk_swapped"] = (g, cellcheck.context_cdl(c, out_dir=RUN / "in"), top)
+    if PORT in SEQ:
+        g, top, counts["n4_cut"] = _damaged("n4_cut", PORT, damage.n4_cut)
+        jobs["n4_cut"] = (g, cellcheck.context_cdl(PORT, out_dir=RUN / "in"), top)
     with ThreadPoolExecutor(WORKERS) as ex:
         futs = {k: ex.submit(lvs, g, cdl, top, RUN / k) for k, (g, cdl, top) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
@@ -86,6 +90,15 @@ def test_flop_d_and_clk_swapped_is_caught(results, cell):
     # D and CLK exchanged in a layout copy (issue 6, item 7); the good layout passes above
     assert results[cell].ok
     assert results[f"{cell}_d_clk_swapped"].status == "FAIL"
+
+
+def test_port_schmitt_node_4_cut_is_caught(results):
+    """hvdetffs_1 with its Schmitt-2 output n4 cut off MP2 (every contact of n4 on MP2's
+    diffusion removed, issue 6 item 7): kit LVS must fail; the good layout passes above."""
+    assert PORT in SEQ, f"{PORT} is not in tech/cells.txt"
+    assert results["_counts"]["n4_cut"] >= 1
+    assert results[PORT].ok
+    assert results["n4_cut"].status == "FAIL"
 
 
 def test_nand2_schematic_states_the_stack_order():

@@ -1,11 +1,12 @@
 """The library's LEF, generated from the cells' GDS:  python -m lurdet.layout.lef OUT.lef
 
     SITE    from tech/row.yaml (CLASS CORE, its symmetry and size)
-    MACRO   per cell of tech/cells.txt: CLASS from cell.yaml's kind (logic CORE, tap CORE WELLTAP,
-            fill CORE SPACER), SIZE from the prBoundary, SYMMETRY X Y, SITE
+    MACRO   per cell of tech/cells.txt: CLASS from cell.yaml's kind (logic and seq CORE, tap CORE
+            WELLTAP, fill CORE SPACER), SIZE from the prBoundary, SYMMETRY X Y, SITE
     PIN     one per Metal1.text label: the Metal1.pin shapes that hold the label; direction from
             cell.yaml (rails INOUT), use SIGNAL / POWER (VDD) / GROUND (VSS), SHAPE ABUTMENT on
-            rails; inputs carry ANTENNAGATEAREA, outputs ANTENNADIFFAREA (from the layout)
+            rails, USE CLOCK on a seq cell's clock pin (cell.yaml 'clock', for the placer's and
+            CTS's sinks); inputs carry ANTENNAGATEAREA, outputs ANTENNADIFFAREA (from the layout)
             body pins VNW (USE POWER) and VPW (USE GROUND) of a cell whose schematic has them
             (lurdet.cdl.body_pins): DIRECTION and USE only, no PORT.  They are the cell's NWell and
             p-substrate, layers the kit's tech LEF does not define; nothing is routed to them:
@@ -34,7 +35,8 @@ from ..verify.common import ToolError
 from .layers import LAYERS
 
 GDS_DIR = REPO / "build" / "gds"
-CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+SIGNAL_KINDS = ("logic", "seq")    # cells with devices on their signal pins (antenna areas)
 DBU = 0.001
 
 
@@ -199,7 +201,11 @@ def macro(name, gds_dir=GDS_DIR):
     if set(pins) != want:
         raise ToolError(f"cell '{name}': labelled pins {sorted(pins)} differ from cell.yaml pins "
                         f"plus rails {sorted(want)}")
-    ant = v.antenna() if kind == "logic" else {}
+    ant = v.antenna() if kind in SIGNAL_KINDS else {}
+    clock = meta.get("clock") if kind == "seq" else None
+    if kind == "seq" and clock not in declared:
+        raise ToolError(f"cell '{name}': a seq cell names its clock pin in cell.yaml "
+                        f"(clock: {clock!r} is not one of its pins {sorted(declared)})")
     body = body_pins(name)
     clash = set(body) & set(pins)
     if clash:
@@ -228,7 +234,9 @@ def macro(name, gds_dir=GDS_DIR):
             if d not in ("INPUT", "OUTPUT", "INOUT"):
                 raise ToolError(f"cell '{name}': pin {pin} direction '{declared[pin]}' is not "
                                 f"input, output or inout")
-            L += [f"    DIRECTION {d} ;", "    USE SIGNAL ;"]
+            if pin == clock and d != "INPUT":
+                raise ToolError(f"cell '{name}': clock pin {pin} is {d}, not INPUT")
+            L += [f"    DIRECTION {d} ;", f"    USE {'CLOCK' if pin == clock else 'SIGNAL'} ;"]
             gate, diff = ant.get(pin, (0.0, 0.0))
             if d == "INPUT" and gate > 0:
                 L.append(f"    ANTENNAGATEAREA {f3(gate)} ;")

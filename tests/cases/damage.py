@@ -98,6 +98,53 @@ def d_clk_swapped(gds, out):
     return swap_labels(gds, out, "D", "CLK")
 
 
+def cut_node_at_device(gds, out, node, gate_net):
+    """LVS (issue 6, item 7): sever an internal node from one device.  The node is found by its
+    net name (a Metal1 8/0 label, lurdet.layout.builder.label) and the device by its gate net
+    (a Metal1.text pin): every contact of the node on the Activ that the gate net's poly crosses
+    is removed, so that device's terminal floats (for hvdetffs_1, node 'n4' and gate 'CLK': the
+    Schmitt-2 output cut off MP2).  Returns the number of contacts removed."""
+    lay, top = _load(gds)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(lay, top, []))
+    act = l2n.make_layer(_li(lay, "Activ"), "activ")
+    poly = l2n.make_layer(_li(lay, "GatPoly"), "poly")
+    cont = l2n.make_layer(_li(lay, "Cont"), "cont")
+    m1 = l2n.make_layer(_li(lay, "Metal1"), "m1")
+    names = l2n.make_text_layer(_li(lay, "Metal1"), "names")
+    pins = l2n.make_text_layer(_li(lay, "Metal1.text"), "pins")
+    sd = act - poly
+    l2n.register(sd, "sd")
+    for a, b in ((sd, cont), (poly, cont), (cont, m1), (m1, names), (m1, pins)):
+        l2n.connect(a, b)
+    for x in (sd, poly, cont, m1):
+        l2n.connect(x)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(top.name)
+    nets = {n.name: n for n in circ.each_net() if n.name}
+    for want in (node, gate_net):
+        if want not in nets:
+            raise ValueError(f"{top.name}: no net named '{want}' (labels: {sorted(nets)})")
+    gate_poly = l2n.shapes_of_net(nets[gate_net], poly, True)
+    node_cont = l2n.shapes_of_net(nets[node], cont, True) & db.Region(top.shapes(_li(lay, "Activ")))
+    devices = db.Region(top.shapes(_li(lay, "Activ"))).merged().interacting(gate_poly)
+    kill = node_cont.interacting(devices)
+    if kill.is_empty():
+        raise ValueError(f"{top.name}: net {node} has no contact on a device gated by {gate_net}")
+    li = _li(lay, "Cont")
+    gone = 0
+    for s in list(top.shapes(li).each()):
+        if not (db.Region(s.bbox()) & kill).is_empty():
+            top.shapes(li).erase(s)
+            gone += 1
+    lay.write(str(out))
+    return gone
+
+
+def n4_cut(gds, out):
+    """hvdetffs_1's Schmitt-2 output n4 cut off the output pass device MP2 (its CLK gate)."""
+    return cut_node_at_device(gds, out, "n4", "CLK")
+
+
 def psd_cleared(gds, out, cell, name, above_um=None):
     """DRC (pSD.a / pSD.b, see psd_corner): a copy of `cell` named `name` with its pSD removed,
     all of it or only above y = above_um: the row edges as the spine drew them (hvfill_1 without
