@@ -84,7 +84,7 @@ def test_site_and_macros(text):
             f"  SIZE {site['width']:.3f} BY {site['height']:.3f} ;") in text
     m = lef.parse(text)
     assert sorted(m) == sorted(tech.cells())
-    want = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+    want = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
     for c in tech.cells():
         assert m[c]["class"] == want[tech.cell(c)["kind"]], c
         assert m[c]["size"][1] == pytest.approx(site["height"])
@@ -105,9 +105,39 @@ def test_pin_directions_and_rails(text):
         for rail, use in ((r["vdd"], "POWER"), (r["vss"], "GROUND")):
             pb = block[block.index(f"PIN {rail}\n"):block.index(f"END {rail}\n")]
             assert f"USE {use} ;" in pb and "SHAPE ABUTMENT ;" in pb
+        clock = tech.cell(c).get("clock") if tech.cell(c)["kind"] == "seq" else None
         for p in declared:
             pb = block[block.index(f"PIN {p}\n"):block.index(f"END {p}\n")]
-            assert "USE SIGNAL ;" in pb and "LAYER Metal1 ;" in pb
+            use = "CLOCK" if p == clock else "SIGNAL"
+            assert f"USE {use} ;" in pb and "LAYER Metal1 ;" in pb, (c, p)
+
+
+SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
+
+
+def test_flops_are_core_cells_with_a_clock_pin(text):
+    """Each seq cell (the DETFFs) is a CORE macro whose clock pin (cell.yaml 'clock') is USE
+    CLOCK, an input with its gate area; every other signal pin is USE SIGNAL."""
+    assert SEQ, "no seq cell in tech/cells.txt"
+    m = lef.parse(text)
+    for c in SEQ:
+        clock = tech.cell(c)["clock"]
+        assert m[c]["class"] == "CORE"
+        assert m[c]["use"][clock] == "CLOCK", c
+        assert [p for p, u in m[c]["use"].items() if u == "CLOCK"] == [clock], c
+        block = text[text.index(f"MACRO {c}\n"):text.index(f"END {c}\n")]
+        pb = block[block.index(f"PIN {clock}\n"):block.index(f"END {clock}\n")]
+        assert "DIRECTION INPUT ;" in pb and "ANTENNAGATEAREA" in pb, c
+
+
+def test_a_flop_without_its_clock_pin_is_a_clear_error(gds, monkeypatch):
+    """A seq cell whose cell.yaml names no clock pin of its own (here 'CK') cannot be written."""
+    c = SEQ[0]
+    meta = dict(tech.cell(c), clock="CK")
+    real = tech.cell
+    monkeypatch.setattr(tech, "cell", lambda n: meta if n == c else real(n))
+    with pytest.raises(ToolError, match="clock pin"):
+        lef.macro(c, gds)
 
 
 def test_rails_span_the_cell(text):
@@ -161,7 +191,7 @@ def test_body_pins_carry_no_geometry(text):
     assert list(tech.body_ties()) == list(BODY)
     for c in tech.cells():
         body = cdl.body_pins(c)
-        assert body == (list(BODY) if tech.cell(c)["kind"] in ("logic", "fill") else []), c
+        assert body == (list(BODY) if tech.cell(c)["kind"] in ("logic", "seq", "fill") else []), c
         for p in body:
             assert m[c]["pins"][p] == [] and m[c]["use"][p] == BODY[p], (c, p)
             block = text[text.index(f"MACRO {c}\n"):text.index(f"END {c}\n")]
