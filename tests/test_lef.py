@@ -84,7 +84,7 @@ def test_site_and_macros(text):
             f"  SIZE {site['width']:.3f} BY {site['height']:.3f} ;") in text
     m = lef.parse(text)
     assert sorted(m) == sorted(tech.cells())
-    want = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+    want = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
     for c in tech.cells():
         assert m[c]["class"] == want[tech.cell(c)["kind"]], c
         assert m[c]["size"][1] == pytest.approx(site["height"])
@@ -161,7 +161,7 @@ def test_body_pins_carry_no_geometry(text):
     assert list(tech.body_ties()) == list(BODY)
     for c in tech.cells():
         body = cdl.body_pins(c)
-        assert body == (list(BODY) if tech.cell(c)["kind"] in ("logic", "fill") else []), c
+        assert body == (list(BODY) if tech.cell(c)["kind"] in ("logic", "seq", "fill") else []), c
         for p in body:
             assert m[c]["pins"][p] == [] and m[c]["use"][p] == BODY[p], (c, p)
             block = text[text.index(f"MACRO {c}\n"):text.index(f"END {c}\n")]

@@ -1,35 +1,38 @@
-"""hvdetffk_1 layout recipe: the keeper-and-CKB DETFF (cells/hvdetffk_1/hvdetffk_1.cdl).
+"""hvdetffk_1 layout recipe: the keeper-and-CKB DETFF (cells/hvdetffk_1/hvdetffk_1.cdl).  26 sites.
 
 Fifteen hv devices from Magic on one row; the nMOS at the bottom of their zone, the pMOS at the
-top of theirs.  Left to right (n row below, p row above; | a diffusion column, [g] a gate):
+top of theirs.  Left to right (n row below, p row above; [g] a gate, V VDD, S VSS):
 
-    p:  MP24I      MP21I                MP21                     MP22I   MP22+MP24     MP23I
-        CKB[CLK]V  N22[N21]V            N21[N22]V                N24[N23]V N23[N24]V[Q]N25  V[N25]Q
-    n:  CKB[CLK]S  N22[N21]S  N21[CLK]D[CKB]N23   N22[CKB]N25[CLK]N24  N24[N23]S     S[N25]Q
-        MN24I      MN21I      MN21 + MN22 (nf 2)  MN23 + MN24 (nf 2)   MN22I         MN23I
+    p:  CKB[CLK]V  N22[N21]V              N21[N22]V  N23[N24]V    N24[N23]V V[Q]N25  V[N25]Q
+        MP24I      MP21I                  MP21       MP22         MP22I     MP24     MP23I
+    n:  CKB[CLK]S  N22[N21]S  N21[CLK]D[CKB]N23  N22[CKB]N25[CLK]N24  N24[N23]S        S[N25]Q
+        MN24I      MN21I      MN21 + MN22 (nf 2)   MN23 + MN24 (nf 2)   MN22I            MN23I
 
-(V VDD, S VSS).  Each inverter's gate is one poly strip from its nMOS to its pMOS, and that
-strip is also the n-to-p link of the inverter's input node (N21, N23, N25: a pass device's
-column on the n side, a keeper's drain on the p side).  The keepers' gates reach down into the
-N/P channel through poly slots that no nMOS gate poly comes near.
+Each inverter's gate is one poly strip from its nMOS to its pMOS, and that strip is also the
+n-to-p link of the inverter's input node (N21, N23, N25: a pass device's column on the n side,
+a keeper's drain on the p side).  The keepers' gates reach down into the N/P channel: MP21's to
+t1 between MN22's and MN23's gates, MP24's to t2 between I22's and I23's strips (Gat.b from
+every nMOS gate poly there), MP22's only to t5, above the pass devices' gate contacts.
 
 The channel between the nMOS columns and the pMOS columns holds five Metal1 tracks (t1 lowest;
-t1 to t4 carry contacts, t5 only a wire):
+t1 to t4 at the contact pitch, t5 under the pMOS columns where the p devices are keepers):
     t1  N22 (L1 to MP21's gate to MN23)      N25 (MN23/MN24 to I23's gate)
-    t2  CKB (I24 to MN22 and MN23 gates)     N24 (to MP22's gate)    Q (to MP24's gate)
-    t3  CLK (I24 gate, MN21 and MN24 gates)  N25 (MP24's drain to I23's gate)
-    t4  N21 (MP21's drain to I21's gate)     N23 (MN22 to I22's gate and MP22's drain)
-    t5  N21 (the jog over the pass devices)
-N21 also runs just above MN21I from MN21's column to I21's gate.  Three Metal2 pieces, all
-vertical: the output straps of I21 (N22) and I22 (N24), which every track crosses, and the rise
-of N23 from MN22's column over N22's track t1 (the ring D-N21-N22-N25-N24-N23-D cannot be laid
-out on one line without one crossing).  CKB and Q are Metal1 straps at the two ends, where no
-track passes.  Nothing but the row's own layers lies within row.yaml corner of a corner (the
-corners of every cell look the same to the abutment gate)."""
+    t2  CKB (I24 to MN22's and MN23's gates) Q (to MP24's gate; the Q pin)
+    t3  CLK (I24's gate, MN21's and MN24's gates; the CLK pin)   N25 (MP24's drain to I23)
+    t4  N21 (MP21's drain to I21's gate)     N23 (MN22 over Metal2, MP22's drain, I22's gate)
+    t5  N21 (the jog over the pass devices)  N24 (MP22I's column to MP22's gate)
+N21 also runs just above MN21I from MN21's column to I21's gate; N24 joins MN24's column to
+MN22I's drain just above the rail.  Three Metal2 pieces, all vertical: the output straps of I21
+(N22) and I22 (N24), which the tracks cross, and the rise of N23 from MN22's column over N22's
+track t1 (the ring D-N21-N22-N25-N24-N23-D cannot be laid out on one line without one
+crossing).  CKB and Q are Metal1 straps at the two ends, where no track passes.  The D pin is
+the pass devices' shared column, widened over a Metal2 track.  Nothing but the row's own layers
+lies within CORNER of a corner, so every side shows the same corner to the abutment gate.  The
+internal nodes carry Metal1 (8/0) texts for Magic's extraction (the kit LVS reads 8/25 only)."""
 from lurdet import tech
 from lurdet.layout.magicdev import Device
 
-SITES = 28
+SITES = 26
 DEVICES = [
     Device("MN24I", "nmos", w=0.50, l=0.45),
     Device("MN21I", "nmos", w=0.50, l=0.45),
@@ -41,7 +44,8 @@ DEVICES = [
     Device("MP21I", "pmos", w=1.00, l=0.40),
     Device("MP21", "pmos", w=0.30, l=0.40),
     Device("MP22I", "pmos", w=1.00, l=0.40),
-    Device("MPK", "pmos", w=0.30, l=0.40, nf=2),     # MP22 (gate N24), MP24 (gate Q): share VDD
+    Device("MP22", "pmos", w=0.30, l=0.40),
+    Device("MP24", "pmos", w=0.30, l=0.40),
     Device("MP23I", "pmos", w=1.50, l=0.40),
 ]
 CORNER = 0.86     # nothing but the row's layers within this distance of a corner (x and y)
@@ -109,29 +113,24 @@ def draw(b, dev):
     nplace("MN22I", right("MNPO") + actb)
 
     # ---- pMOS over them ----------------------------------------------------------------------
-    def p_on_gate(n, g, k=0):
-        """Place pMOS n with its gate k centred on x = g."""
-        pplace(n, g - gate_off(n) - k * (P_pitch) - lp / 2)
-
-    P_pitch = 0.0
-    wp, _ = size("MPK")
-    # gate pitch of the two-finger keeper pair (from Magic's device)
-    topk = dev["MPK"].top_cell()
-    gx = sorted(s.bbox().left for s in topk.shapes(dev["MPK"].find_layer(5, 0)).each())
-    P_pitch = (gx[1] - gx[0]) / 1000
+    def p_on_gate(n, g):
+        """Place pMOS n with its gate centred on x = g."""
+        pplace(n, g - gate_off(n) - lp / 2)
 
     p_on_gate("MP24I", gc(P["MN24I"].gates[0]))
     p_on_gate("MP21I", gc(P["MN21I"].gates[0]))
     pplace("MP21", slot_a[0] - gate_off("MP21"))
     assert P["MP21"].activ[0] >= right("MP21I") + actb - EPS
     p_on_gate("MP22I", gc(P["MN22I"].gates[0]))
-    # keeper pair MP22 (slot B) + MP24 (slot C) right of MP22I, its gates Gat.b off I22's poly
+    # MP22 between MP21 and MP22I, over MN23/MN24 (its gate stays above their gate contacts:
+    # it takes N24 on t5); MP24 right of MP22I, its gate (slot C) Gat.b off I22's poly
+    pplace("MP22", right("MP21") + actb)
+    assert right("MP22") + actb <= P["MP22I"].activ[0] + EPS
     i22 = P["MN22I"].gates[0]
-    k_x = max(right("MP22I") + actb, i22[2] + gatb - gate_off("MPK"))
-    pplace("MPK", k_x)
-    slot_b, slot_c = P["MPK"].gates
-    # I23 right of the keeper pair: p Activ by Act.b, its poly Gat.b off slot C
-    g23 = max(right("MPK") + actb + gate_off("MP23I") + lp / 2,
+    pplace("MP24", max(right("MP22I") + actb, i22[2] + gatb - gate_off("MP24")))
+    slot_c = P["MP24"].gates[0]
+    # I23 right of MP24: p Activ by Act.b, its poly Gat.b off slot C
+    g23 = max(right("MP24") + actb + gate_off("MP23I") + lp / 2,
               slot_c[2] + gatb + ln / 2)
     nplace("MN23I", g23 - ln / 2 - gate_off("MN23I"))
     assert P["MN23I"].activ[0] >= right("MN22I") + actb - EPS
@@ -141,7 +140,8 @@ def draw(b, dev):
 
     # ---- names of the columns ----------------------------------------------------------------
     n24i, n21i, npi, npo, n22i, n23i = (P[k] for k in ("MN24I", "MN21I", "MNPI", "MNPO", "MN22I", "MN23I"))
-    p24i, p21i, p21, p22i, pk, p23i = (P[k] for k in ("MP24I", "MP21I", "MP21", "MP22I", "MPK", "MP23I"))
+    p24i, p21i, p21, p22i, p22, p24, p23i = (P[k] for k in (
+        "MP24I", "MP21I", "MP21", "MP22I", "MP22", "MP24", "MP23I"))
     n_top = max(P[k].activ[3] for k in ("MNPI", "MNPO"))
     sd_top = max(c[3] for c in npi.sd)                 # Metal1 top of the pass devices' columns
     p_bot = min(p24i.activ[1], p21i.activ[1], p22i.activ[1])
@@ -182,7 +182,7 @@ def draw(b, dev):
     # ---- rails -------------------------------------------------------------------------------
     for c in (n24i.sd[1], n21i.sd[1], n22i.sd[1], n23i.sd[0]):
         col_to(c, 0)
-    for c in (p24i.sd[1], p21i.sd[1], p21.sd[1], p22i.sd[1], pk.sd[1], p23i.sd[0]):
+    for c in (p24i.sd[1], p21i.sd[1], p21.sd[1], p22i.sd[1], p22.sd[1], p24.sd[0], p23i.sd[0]):
         col_to(c, H)
 
     # ---- inverter poly strips n gate to p gate -----------------------------------------------
@@ -284,18 +284,30 @@ def draw(b, dev):
     for y in (yr0, yr1):
         b.rect("Via1", xr - v, y - v, xr + v, y + v)
     b.rect("Metal2", xr - v - r["M2.c"], yr0 - v - r["M2.c1"], xr + v + r["M2.c"], yr1 + v + r["M2.c1"])
-    d22 = pk.sd[0]                                    # MP22's drain (N23)
+    d22 = p22.sd[0]                                   # MP22's drain (N23)
     col_to(d22, tr[4][0])
     pcon(mid(s22), 4)
     assert jog + pad / 2 + m1b <= xr - vend + EPS     # N21's t4 piece ends before N23's
-    hwire(4, xr - vend, d22[2])
+    assert d22[0] >= xr and p21.sd[1][2] + m1b <= d22[0] + EPS
+    hwire(4, xr - vend, mid(s22))
 
-    # ---- N24: I22's output, Metal2 strap; MN24's column by Metal1 low; t2 to MP22's gate -----
-    n24x = strap(n22i.sd[0], p22i.sd[0], [2])
+    # ---- N24: I22's output, Metal2 strap; MN24's column by Metal1 low; MP22I's column down to
+    # t5 and left to MP22's gate (t5 lies over MN23/MN24's gate contacts and under MP22I)
+    n24x = strap(n22i.sd[0], p22i.sd[0], [])
     c_po = npo.sd[2]
     m1(c_po[0], n22i.sd[0][1], n22i.sd[0][2], n22i.sd[0][3])
-    sb = pdown(slot_b, 2)
-    hwire(2, n24x - vend, sb)
+    t5c = tr[5][0] + m1e                              # contact bottom on t5
+    assert t5c + cont + ce <= p22.activ[1] + EPS
+    g22 = p22.gates[0]
+    sb = d22[2] + m1b + pad / 2                       # the contact M1.b right of MP22's drain
+    assert sb - cont / 2 - cd >= g22[0] - EPS and sb + cont / 2 + cd <= g22[2] + EPS
+    b.rect("GatPoly", g22[0], t5c - cd, g22[2], g22[1])
+    b.rect("Cont", sb - cont / 2, t5c, sb + cont / 2, t5c + cont)
+    b.rect("GatPoly", sb - cont / 2 - cd, t5c - cd, sb + cont / 2 + cd, t5c + cont + cd)
+    assert t5c - cd >= T[2] + cont + cd + gatb - EPS  # MP22's poly above MN24's (t3) by Gat.b
+    col_to(p22i.sd[0], tr[5][0])
+    hwire(5, sb - pad / 2, p22i.sd[0][2])
+    assert p22.sd[1][1] - tr[5][1] >= m1b - EPS       # t5 under MP22's VDD column
 
     # ---- N25: the shared column of MN23/MN24 on t1 to I23's poly; MP24's drain on t3 ---------
     q_n, q_p = n23i.sd[1], p23i.sd[1]
@@ -306,7 +318,7 @@ def draw(b, dev):
     col_to(n25_col, tr[1][1])
     pcon(x23, 1)
     hwire(1, n25_col[0], x23)
-    d24 = pk.sd[2]                                    # MP24's drain (N25)
+    d24 = p24.sd[1]                                   # MP24's drain (N25)
     col_to(d24, tr[3][0])
     pcon(x23, 3)
     hwire(3, d24[0], x23)
@@ -324,7 +336,7 @@ def draw(b, dev):
                        ("N21", (mid(s21) + n21_col[0]) / 2, y0 + cont / 2),
                        ("N22", (n22x + sa) / 2, ty(1)),
                        ("N23", (xr + mid(s22)) / 2, ty(4)),
-                       ("N24", (n24x + mid(s22)) / 2, ty(2)),
+                       ("N24", (sb + p22i.sd[0][0]) / 2, ty(5)),
                        ("N25", (cc(n25_col) + cc(c_po)) / 2, ty(1))):
         b.label(name, x, y)
 
