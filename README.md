@@ -57,8 +57,38 @@ Why 4.62 um: 3.78 um (9 tracks) fits an hv inverter with Wn+Wp <= 1.8 um.  The h
 | hvinv_1 | inverter, Wn 0.74 / L 0.45 um, Wp 1.50 / L 0.40 um | 3 |
 | hvnand2_1 | 2-input NAND: nMOS in series (A next to Y, B next to VSS), Wn 1.20 / L 0.45 um each; pMOS in parallel, Wp 1.50 / L 0.40 um each | 5 |
 | hvbuf_2 | buffer, drive 2: an hvinv_1-sized stage into two in parallel (the clock tree's buffer) | 9 |
+| hvdetffs_1 | double-edge flip-flop, the port of the keeperless Schmitt-trigger DETFF (below); CLK, D -> Q_N | 31 |
+| hvdetffk_1 | double-edge flip-flop, the rival: keepers and an inverted clock (below); CLK, D -> Q | 26 |
 | hvtap | substrate tie (VSS) and NWell tie (VDD, in a hole of the row's pSD) | 3 |
 | hvfill_1 | filler | 1 |
+
+### The double-edge flip-flops
+
+Both take D on the rising and on the falling edge of CLK (`cells/<cell>/cell.yaml`: `kind: seq`,
+`edges: both`); their Liberty describes them with a `statetable`, not an `ff` group, so that no
+tool takes them for single-edge flops (KIT-NOTES).  `reports/detff.md` sets them beside the
+kit's `sg13g2_dfrbp_1`.
+
+- **hvdetffs_1, the port** (refs 000, Fig. 3): D passes through MN1 (CLK high) to node 3 and
+  through MP1 (CLK low) to node 1; two degenerated Schmitt triggers (MP3-MP5/MN3-MN5,
+  MP6-MP8/MN6-MN8) invert them onto nodes 2 and 4; MN2 and MP2 (on CLK again) pass node 2 or
+  node 4 to nq.  No keeper, no inverted clock, minimum lengths, pass devices 1.0 um.  The pass
+  devices leave nq at VDD - Vtn or |Vtp| (about 1.2 V): one inverter on nq is ratioed against the
+  half-open device, a second one drives **Q_N** rail to rail, so the cell's output is the
+  inverted one.  Sizing: `python -m lurdet.schmitt` takes VTHN and VTHP from the hv models
+  (constant current, 100 nA x W/L at |VDS| = VDD), solves Eq. (1) for MP4/MP7 and Eq. (2) for
+  MN4/MN7 at the targets of `cell.yaml` (VSPL 1.90 V, VSPH 1.65 V; why there and not at VDD/2:
+  the same file) with the feedback devices at the minimum contacted width, and prints the real
+  switching points from a slow ngspice ramp of each stage; `tests/test_schmitt.py` holds the
+  schematic to the equations.  In ngspice the stages are not degenerate: they keep a hysteresis
+  of 0.4 to 0.5 V.  Nodes 1 and 3 hold their level only as charge while their pass device is
+  off; the degraded levels make the port draw a static current (GAPS.md).
+- **hvdetffk_1, the rival** (Fig. 2): nMOS pass devices MN21-MN24 on CLK and CKB (made by
+  I24), inverters I21-I23 each with a pMOS keeper restoring the high level (MP21, MP22, and the
+  output keeper MP24), output **Q**.
+
+Internal nodes carry their schematic names (n1-n4, nq, nqb; N21-N25, CKB) as Metal1 texts
+that Magic's extraction takes and the kit LVS ignores, so the gates find them in the extraction.
 
 ### Cells stay cells: the body pins
 
