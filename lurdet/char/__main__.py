@@ -1,8 +1,10 @@
 """python -m lurdet.char CORNER OUT.lib [CORNER OUT.lib ...] [--jobs N] [--pex-dir D] [--gds-dir D]
 
 Characterize every cell of tech/cells.txt at each CORNER (typ | slow, tech/row.yaml) from its
-extracted netlist build/pex/<cell>.spice and write the Liberty OUT.lib.  Every input is checked
-before any simulation; cells and corners run in parallel, at most 2 ngspice processes.
+extracted netlist build/pex/<cell>.spice and write the Liberty OUT.lib: logic cells (one run per
+cell and corner), seq cells (the double-edge flops: leakage, one arcs run per CLK slew and one
+bisection chain per constraint group, lurdet/char/seq.py).  Every input is checked before any
+simulation; runs go in parallel, at most 2 ngspice processes.
 """
 import argparse
 import sys
@@ -15,7 +17,8 @@ from ..kit import KitError, kit
 from ..verify.common import ToolError
 from . import CharError
 from .build import GDS_DIR, area, kind, library, text
-from .measure import RUN, Corner, characterize
+from . import seq
+from .measure import RUN, Corner, Grid, characterize
 from .netlist import PEX_DIR, check
 
 MAX_JOBS = 2
@@ -52,21 +55,47 @@ def main(argv=None):
             check(c, a.pex_dir)
             areas[c] = area(c, a.gds_dir)
         logic = [c for c in cells if kind(c) == "logic"]
-        jobs = [(k, c) for k in corners for c in logic]
+        flops = [c for c in cells if kind(c) == "seq"]
+        grid = Grid.from_spec()
+        if flops:
+            spec = seq.SeqSpec.from_spec()
+            for c in flops:
+                seq.seq_cell(c)
+        # the longest first: the constraint chains, then the runs of one deck each
+        jobs = []
+        for k in corners:
+            for c in flops:
+                jobs += [(("cons", k, c, g), seq.run_constraints, (c, k, g)) for g in seq.groups(spec)]
+        for k in corners:
+            for c in flops:
+                jobs += [(("arcs", k, c, i), seq.run_arcs, (c, k, i)) for i in range(len(grid.slews))]
+                jobs.append((("leak", k, c), seq.run_leak, (c, k)))
+            jobs += [(("logic", k, c), characterize, (c, k)) for c in logic]
         t0 = time.time()
         with ThreadPoolExecutor(max(1, min(a.jobs, len(jobs)))) as ex:
-            futs = {j: ex.submit(characterize, j[1], j[0], a.pex_dir, a.run_root) for j in jobs}
-            res = {j: f.result() for j, f in futs.items()}
+            futs = {key: ex.submit(fn, *args, a.pex_dir, a.run_root) for key, fn, args in jobs}
+            done = {key: f.result() for key, f in futs.items()}
+        res = {(key[1], key[2]): v for key, v in done.items() if key[0] == "logic"}
+        for k in corners:
+            for c in flops:
+                arcs = seq.arcs_result(c, k, [done[("arcs", k, c, i)] for i in range(len(grid.slews))],
+                                       done[("leak", k, c)])
+                cons = {}
+                for g in seq.groups(spec):
+                    cons.update(done[("cons", k, c, g)])
+                res[(k, c)] = seq.SeqResult(c, Corner.get(k), seq.seq_cell(c), arcs, cons)
         for (k, out) in zip(corners, (o for _, o in pairs)):
-            lib = library(k, {c: res[(k, c)] for c in logic}, areas, cells)
+            lib = library(k, {c: res[(k, c)] for c in logic + flops}, areas, cells)
             out = Path(out)
             out.parent.mkdir(parents=True, exist_ok=True)
             tmp = out.with_name(out.name + ".tmp")
             tmp.write_text(text(lib))
             tmp.replace(out)
             print(f"wrote {out} ({len(cells)} cells, corner {Corner.get(k).name})")
-        print(f"characterized {len(logic)} logic cell(s) x {len(corners)} corner(s) in "
-              f"{time.time() - t0:.0f} s")
+        n_seq = len(flops) * len(corners) * seq.simulations(spec, grid) if flops else 0
+        print(f"characterized {len(logic)} logic and {len(flops)} seq cell(s) x {len(corners)} "
+              f"corner(s) in {time.time() - t0:.0f} s ({len(logic) * len(corners)} + {n_seq} "
+              f"ngspice runs)")
     except (CharError, KitError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

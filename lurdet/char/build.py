@@ -14,12 +14,15 @@ from .liberty import Group, fmt, table
 from .logic import when
 from .measure import Corner, Grid
 from .netlist import cell_pins
+from . import seq as seqchar
 
 LIBRARY = "lurdet_hv"
 DELAY_TEMPLATE = "delay_template_{n}x{m}"
 POWER_TEMPLATE = "power_template_{n}x{m}"
 GDS_DIR = REPO / "build" / "gds"
-KINDS = ("logic", "tap", "fill")
+CONSTRAINT_TEMPLATE = "constraint_template_{n}x{n}"
+PASSIVE_TEMPLATE = "passive_power_template_{n}"
+KINDS = ("logic", "seq", "tap", "fill")
 
 
 def area(cell, gds_dir=GDS_DIR):
@@ -52,7 +55,19 @@ def max_capacitance(loads, trans_rows, limit):
     return loads[-1]
 
 
-def header(corner, grid):
+SEQ_COMMENT = (
+    "; double-edge flops (statetable, both edges): CLK->Q with D settled half a period before "
+    "the edge; setup / hold = the least time from D's 50 % to CLK's 50 % (hold: CLK's 50 % to "
+    "D's 50 %, D returning to the old value) at which Q takes (keeps) the new value with CLK->Q "
+    "at most {pct:g} % above its long-setup value, and min_pulse_width = the narrowest CLK pulse "
+    "(50 % to 50 %, CLK transition {mpw:g} ns) after whose edges Q is correct, each by bisection "
+    "in {steps} steps over a stated range, both ends simulated first (Q load {load:g} pF); "
+    "CLK internal_power with D steady, D internal_power with CLK steady, the output's "
+    "internal_power the mean of the rising- and falling-edge events; leakage averaged 5-10 us "
+    "after the state is set")
+
+
+def header(corner, grid, seq=False):
     spec = tech.spec()
     lim = spec["limits"]
     # one name per corner, as the kit's: OpenSTA warns "library already exists" when two
@@ -63,7 +78,11 @@ def header(corner, grid):
                         f"ngspice on Magic RC extraction (lurdet.char); internal_power per output "
                         f"edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's "
                         f"sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin "
-                        f"less leakage", quote=True)
+                        f"less leakage" + (SEQ_COMMENT.format(
+                            pct=seqchar.SeqSpec.from_spec().pushout * 100,
+                            mpw=seqchar.SeqSpec.from_spec().mpw_slew,
+                            steps=seqchar.SeqSpec.from_spec().steps,
+                            load=seqchar.SeqSpec.from_spec().load) if seq else ""), quote=True)
     lib.attr("delay_model", "table_lookup")
     lib.attr("time_unit", "1ns", quote=True)
     lib.attr("voltage_unit", "1V", quote=True)
@@ -111,6 +130,18 @@ def header(corner, grid):
     p.attr("variable_2", "total_output_net_capacitance")
     p.cplx("index_1", i1)
     p.cplx("index_2", i2)
+    if seq:
+        s = seqchar.SeqSpec.from_spec()
+        k = len(s.slews)
+        ic = '"' + ", ".join(fmt(x) for x in s.slews) + '"'
+        c = lib.group("lu_table_template", CONSTRAINT_TEMPLATE.format(n=k))
+        c.attr("variable_1", "constrained_pin_transition")
+        c.attr("variable_2", "related_pin_transition")
+        c.cplx("index_1", ic)
+        c.cplx("index_2", ic)
+        q = lib.group("power_lut_template", PASSIVE_TEMPLATE.format(n=n))
+        q.attr("variable_1", "input_transition_time")
+        q.cplx("index_1", i1)
     return lib
 
 
@@ -196,6 +227,102 @@ def logic_cell(lib, res, grid, a):
     return c
 
 
+def table1(group, type_, template, index_1, values):
+    """A one-index table group (passive power)."""
+    g = group.group(type_, template)
+    g.cplx("index_1", '"' + ", ".join(fmt(x) for x in index_1) + '"')
+    g.cplx("values", '"' + ", ".join(fmt(x) for x in values) + '"')
+    return g
+
+
+def _input_caps(g, r, f):
+    cr, cf = sum(r) / len(r), sum(f) / len(f)
+    g.attr("capacitance", fmt((cr + cf) / 2))
+    g.attr("rise_capacitance", fmt(cr))
+    g.cplx("rise_capacitance_range", fmt(min(r)), fmt(max(r)))
+    g.attr("fall_capacitance", fmt(cf))
+    g.cplx("fall_capacitance_range", fmt(min(f)), fmt(max(f)))
+
+
+def seq_cell(lib, res, grid, a):
+    """A double-edge flop: statetable (no ff group), CLK clock pin with min pulse widths, D's
+    setup/hold on both edges, the output's rising_edge / falling_edge arcs (lurdet.char.seq)."""
+    sc, arcs = res.sc, res.arcs
+    s = seqchar.SeqSpec.from_spec()
+    lim = tech.spec()["limits"]
+    n, m = len(grid.slews), len(grid.loads)
+    dt, pt = DELAY_TEMPLATE.format(n=n, m=m), POWER_TEMPLATE.format(n=n, m=m)
+    ct, qt = CONSTRAINT_TEMPLATE.format(n=len(s.slews)), PASSIVE_TEMPLATE.format(n=n)
+    c = lib.group("cell", sc.name)
+    c.attr("area", fmt(a, 6))
+    leak = [p for _, p in arcs.leakage]
+    c.attr("cell_leakage_power", fmt(sum(leak) / len(leak)))
+    for st, p in arcs.leakage:
+        g = c.group("leakage_power")
+        g.attr("value", fmt(p))
+        g.attr("when", sc.when(*st), quote=True)
+    pg_pins(c)
+    st = c.group("statetable", *(f'"{x}"' for x in seqchar.STATETABLE))
+    st.attr("table", seqchar.STATETABLE_ROWS, quote=True)
+    # CLK
+    g = c.group("pin", sc.clock)
+    g.attr("direction", "input")
+    g.attr("clock", "true")
+    g.attr("related_power_pin", "VDD", quote=True)
+    g.attr("related_ground_pin", "VSS", quote=True)
+    _input_caps(g, arcs.cap[sc.clock]["rise"], arcs.cap[sc.clock]["fall"])
+    g.attr("max_transition", fmt(lim["max_transition_ns"]))
+    g.attr("min_pulse_width_high", fmt(res.mpw("high")))
+    g.attr("min_pulse_width_low", fmt(res.mpw("low")))
+    for iq in (0, 1):
+        ip = g.group("internal_power")
+        ip.attr("when", sc.when(d=iq, iq=iq), quote=True)
+        for k in ("rise_power", "fall_power"):
+            table1(ip, k, qt, grid.slews, arcs.clk_power[iq][k])
+    # D
+    g = c.group("pin", sc.data)
+    g.attr("direction", "input")
+    g.attr("related_power_pin", "VDD", quote=True)
+    g.attr("related_ground_pin", "VSS", quote=True)
+    _input_caps(g, arcs.cap[sc.data]["rise"], arcs.cap[sc.data]["fall"])
+    g.attr("max_transition", fmt(lim["max_transition_ns"]))
+    for typ in seqchar.TYPES:
+        t = g.group("timing")
+        t.attr("related_pin", sc.clock, quote=True)
+        t.attr("timing_type", typ)
+        for ddir in ("rise", "fall"):
+            table(t, f"{ddir}_constraint", ct, s.slews, s.slews,
+                  res.constraint_table(typ, ddir, len(s.slews)))
+    for lvl in (0, 1):
+        ip = g.group("internal_power")
+        ip.attr("when", sc.when(clk=lvl), quote=True)
+        for k in ("rise_power", "fall_power"):
+            table1(ip, k, qt, grid.slews, arcs.data_power[lvl][k])
+    # Q / Q_N
+    g = c.group("pin", sc.out)
+    g.attr("direction", "output")
+    g.attr("state_function", sc.state_function, quote=True)
+    g.attr("related_power_pin", "VDD", quote=True)
+    g.attr("related_ground_pin", "VSS", quote=True)
+    caps = [max_capacitance(grid.loads, [arcs.tables[(e, "rise_transition")][-1],
+                                         arcs.tables[(e, "fall_transition")][-1]],
+                            lim["max_transition_ns"]) for e in ("rising_edge", "falling_edge")]
+    g.attr("max_capacitance", fmt(min(caps)))
+    g.attr("max_transition", fmt(lim["max_transition_ns"]))
+    for edge in ("rising_edge", "falling_edge"):
+        t = g.group("timing")
+        t.attr("related_pin", sc.clock, quote=True)
+        t.attr("timing_sense", "non_unate")
+        t.attr("timing_type", edge)
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            table(t, k, dt, grid.slews, grid.loads, arcs.tables[(edge, k)])
+    ip = g.group("internal_power")
+    ip.attr("related_pin", sc.clock, quote=True)
+    for k in ("rise_power", "fall_power"):
+        table(ip, k, pt, grid.slews, grid.loads, arcs.out_power[k])
+    return c
+
+
 def physical_cell(lib, cell, a):
     c = lib.group("cell", cell)
     c.attr("area", fmt(a, 6))
@@ -214,10 +341,12 @@ def library(corner_key, results, areas, cells):
     """Liberty tree of one corner from the logic results {cell: CellResult} and areas."""
     corner = Corner.get(corner_key)
     grid = Grid.from_spec()
-    lib = header(corner, grid)
+    lib = header(corner, grid, seq=any(kind(c) == "seq" for c in cells))
     for c in cells:
         if kind(c) == "logic":
             logic_cell(lib, results[c], grid, areas[c])
+        elif kind(c) == "seq":
+            seq_cell(lib, results[c], grid, areas[c])
         else:
             physical_cell(lib, c, areas[c])
     return lib

@@ -20,8 +20,14 @@ class SimResult:
 MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def sim(deck_text, run_dir, name="deck"):
-    """Run a deck; return the values it prints as 'name = value' lines (meas and print)."""
+FAILED_MEAS = re.compile(r"^error: measure\s+\S+\s", re.I)
+
+
+def sim(deck_text, run_dir, name="deck", failed_meas_ok=False):
+    """Run a deck; return the values it prints as 'name = value' lines (meas and print).
+    With failed_meas_ok a `.meas` that finds no value (ngspice: "Error: measure NAME ...") is
+    only absent from the measures (a bisection's failing instance: Q never crossed); any other
+    error line still fails the run."""
     require("ngspice")
     k = kit()
     run_dir = Path(run_dir).resolve()
@@ -38,7 +44,8 @@ def sim(deck_text, run_dir, name="deck"):
     text = log.read_text(errors="replace")
     if rc != 0:
         raise ToolError(f"ngspice failed on {deck} (exit {rc}); see {log}")
-    errors = [ln for ln in text.splitlines() if ln.lower().startswith(("error", "fatal"))]
+    errors = [ln for ln in text.splitlines() if ln.lower().startswith(("error", "fatal"))
+              and not (failed_meas_ok and FAILED_MEAS.match(ln))]
     if errors:
         raise ToolError(f"ngspice reported errors on {deck}: {errors[:3]}; see {log}")
     m = {}

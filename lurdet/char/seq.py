@@ -1,0 +1,641 @@
+"""Sequential characterization of the double-edge flip-flops (cell.yaml `kind: seq`).
+
+Each instance of the extracted cell has its own sources; the runs of one cell and corner are
+independent ngspice processes (README: "Sequential cells"):
+
+arcs, one run per CLK slew of the grid: per Q load an instance that sees an initial falling
+  edge (D = 0) and then five edges, D moving half a period before each (SWITCH below): Q rises
+  and falls on both edges; one more instance (STEADY, the smallest load) whose CLK edges leave
+  the state as it was, for CLK's energy with D steady; two instances with CLK held low / high
+  while D rises and falls at this slew (D's energy and capacitance); in the first run, one
+  instance per (CLK, D, state) for leakage.
+constraints, one chain of 1 + N runs per D slew of the constraint grid (plus one for the pulse
+  widths): setup and hold per clock edge and D direction, min_pulse_width high and low, all
+  found at once by bisection: run 0 holds the long-setup references and both ends of every
+  range, each of the N runs then one mid point per instance.
+"""
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import tech
+from ..verify import ToolError, sim
+from . import CharError
+from .measure import T1, Corner, Grid, _pwl
+from .netlist import cell_pins, check
+
+# (CLK edge, D at the edge); the first edge sets the state (from D = 0)
+SWITCH = (("F", 0), ("R", 1), ("F", 0), ("R", 0), ("F", 1), ("R", 0))   # R up, F down, F up, R down
+STEADY = (("F", 0), ("R", 0), ("F", 0), ("R", 1), ("F", 1), ("R", 1))   # R0, F0, (R up), F1, R1
+ARCS_TMAX = 5e-12       # largest time step of the arcs runs (README: accuracy)
+CONSTRAINT_TMAX = 20e-12    # of the constraint runs
+EDGE_WINDOW = 4e-9      # after a CLK ramp: energy window, output settled (doubled if not)
+D_LEAD = 1.5e-9         # D settled this long before the next CLK edge in the arcs runs
+MAX_TRIES = 3
+SETTLE_TOL = 0.01       # output within 1 % of VDD of its rail at the end of an edge's window
+R_INIT = 0.05e-9 / 0.6  # ramp of the state-setting first CLK edge of a constraint run
+INIT_SETTLE = 1.0e-9    # after it, before any D change
+REF_LEAD = 2.0e-9       # the long-setup reference: D settled this long before the edge
+CONSTRAINT_SETTLE = 2.5e-9  # after the last event of a constraint run
+FINAL_TOL = 0.05        # Q "correct": within this fraction of VDD of its rail at the end
+LEAK_WINDOW = (5e-6, 10e-6)     # leakage: supply current averaged over 5-10 us after the state is set
+LEAK_TMAX = 5e-9        # the leakage run's largest step (agrees with 0.2 ns to 0.1 %)
+# 1 Tohm from every node to ground in the arcs and constraint runs: the initial operating point
+# of a flop (storage nodes behind open pass devices) then converges in a few dozen iterations
+# instead of thousands (2/3 of a constraint run's time); 3.3 pA a node, which the energies
+# remove with the static current; not in the leakage run
+RSHUNT = "rshunt=1e12"
+STATIC_TAIL = 0.5e-9    # energy of an edge less the static current of the window's last 0.5 ns
+TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+STATETABLE = ("CLK D", "IQ")
+STATETABLE_ROWS = "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N"
+
+
+@dataclass
+class SeqSpec:
+    slews: list             # ns, constraint grid (D slew = index_1, CLK slew = index_2)
+    load: float             # pF, Q load of the constraint and pulse-width runs
+    data_slew: float        # ns, D in the CLK->Q runs and the pulse-width runs
+    mpw_slew: float         # ns, CLK in the pulse-width runs
+    pushout: float          # CLK->Q push-out of a passing setup/hold/pulse (0.10 = 10 %)
+    setup: tuple            # ns (lo, hi): bisection ranges
+    hold: tuple
+    mpw: tuple
+    steps: int
+
+    @classmethod
+    def from_spec(cls):
+        try:
+            c = tech.spec()["char_seq"]
+            s = cls([float(x) for x in c["constraint_slew_ns"]], float(c["constraint_load_pf"]),
+                    float(c["data_slew_ns"]), float(c["mpw_clock_slew_ns"]), float(c["pushout"]),
+                    tuple(float(x) for x in c["setup_range_ns"]),
+                    tuple(float(x) for x in c["hold_range_ns"]),
+                    tuple(float(x) for x in c["mpw_range_ns"]), int(c["bisection_steps"]))
+        except (KeyError, TypeError, ValueError) as e:
+            raise CharError(f"tech/spec.yaml char_seq: missing or bad entry ({e})") from None
+        if not s.slews or any(b <= a for a, b in zip(s.slews, s.slews[1:])) or s.slews[0] <= 0:
+            raise CharError(f"tech/spec.yaml char_seq.constraint_slew_ns must be positive and "
+                            f"increasing: {s.slews}")
+        for name in ("setup", "hold", "mpw"):
+            r = getattr(s, name)
+            if len(r) != 2 or not r[0] < r[1]:
+                raise CharError(f"tech/spec.yaml char_seq.{name}_range_ns must be [lo, hi], lo < hi")
+        if s.mpw[0] < 0:
+            raise CharError("tech/spec.yaml char_seq.mpw_range_ns must start at 0 or above")
+        if not 1 <= s.steps <= 40:
+            raise CharError("tech/spec.yaml char_seq.bisection_steps must be 1..40")
+        if not 0 < s.pushout < 1:
+            raise CharError("tech/spec.yaml char_seq.pushout must be a fraction (0.10 = 10 %)")
+        return s
+
+
+@dataclass
+class SeqCell:
+    name: str
+    clock: str
+    data: str
+    out: str
+    inverted: bool          # the output is !IQ
+
+    def level(self, iq):
+        """Output level (0/1) for a state."""
+        return 1 - iq if self.inverted else iq
+
+    def when(self, clk=None, d=None, iq=None):
+        parts = []
+        if clk is not None:
+            parts.append(self.clock if clk else f"!{self.clock}")
+        if d is not None:
+            parts.append(self.data if d else f"!{self.data}")
+        if iq is not None:
+            parts.append(self.out if self.level(iq) else f"!{self.out}")
+        return "&".join(parts)
+
+    @property
+    def state_function(self):
+        return "!IQ" if self.inverted else "IQ"
+
+
+def seq_cell(cell):
+    """The clock, data and output pins of a seq cell from its cell.yaml, checked."""
+    meta = tech.cell(cell)
+    ins, outs = cell_pins(cell)
+    where = f"cells/{cell}/cell.yaml"
+    clk = meta.get("clock")
+    if clk not in ins:
+        raise CharError(f"{where}: clock '{clk}' is not an input pin {ins}")
+    data = [p for p in ins if p != clk]
+    if len(data) != 1 or len(outs) != 1:
+        raise CharError(f"{where}: a seq cell has the clock, one data input and one output "
+                        f"(pins {ins + outs})")
+    if meta.get("edges") != "both":
+        raise CharError(f"{where}: edges '{meta.get('edges')}': only double-edge flops ('both') "
+                        f"are characterized")
+    if str(meta.get("next_state")) != data[0]:
+        raise CharError(f"{where}: next_state '{meta.get('next_state')}' must be the data pin "
+                        f"'{data[0]}'")
+    f = str((meta.get("function") or {}).get(outs[0], "")).replace(" ", "")
+    if f not in ("IQ", "!IQ"):
+        raise CharError(f"{where}: function of {outs[0]} must be 'IQ' or '!IQ', not '{f}'")
+    return SeqCell(cell, clk, data[0], outs[0], f == "!IQ")
+
+
+def _ramp(slew_ns, grid):
+    return slew_ns * 1e-9 / (grid.upper - grid.lower)
+
+
+def _edge_pwl(V, start_level, edges):
+    """PWL of a signal starting at start_level (0/1) with linear ramps [(t_start, ramp), ...]."""
+    lvl = start_level
+    pts = [(0, lvl * V)]
+    for t, r in edges:
+        pts += [(t, lvl * V), (t + r, (1 - lvl) * V)]
+        lvl = 1 - lvl
+    return _pwl(pts)
+
+
+def _head(sc, sub, corner, title):
+    return [f"* lurdet.char ({title}): {sc.name} at {corner.name} ({corner.models}, "
+            f"{corner.vdd} V, {corner.temp} C)",
+            f".lib cornerMOShv.lib {corner.models}",
+            f".include {sub.path.resolve()}",
+            f".temp {corner.temp:g}", ""]
+
+
+def _inst(sc, sub, k, vdd, vss):
+    conn = {sc.clock: f"clk_{k}", sc.data: f"d_{k}", sc.out: f"q_{k}", "VDD": vdd, "VSS": vss}
+    return f"x{k} " + " ".join(conn[p] for p in sub.ports) + f" {sc.name}"
+
+
+def leak_states():
+    """(CLK, D, IQ) in binary order."""
+    return [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+
+
+# ---------------------------------------------------------------- arcs runs
+
+def arcs_deck(sc, sub, corner, grid, spec, i, window):
+    """The run of CLK slew i (and D slew i): returns (deck text, half period H)."""
+    V = corner.vdd
+    rc = _ramp(grid.slews[i], grid)
+    rd = _ramp(spec.data_slew, grid)
+    H = rc + window + rd + D_LEAD
+    n_edges = len(SWITCH)
+    edge_t = [T1 + k * H for k in range(n_edges)]
+    t_end = T1 + n_edges * H
+    mid, lo, hi = grid.mid * V, grid.lower * V, grid.upper * V
+    lines = _head(sc, sub, corner, f"seq arcs, CLK slew {grid.slews[i]:g} ns")
+    meas = []
+
+    def own(k, load):
+        lines.extend([_inst(sc, sub, k, f"vdd_{k}", f"vss_{k}"),
+                      f"vs_{k} vdd_{k} 0 {V:g}", f"vg_{k} vss_{k} 0 0",
+                      f"cl_{k} q_{k} 0 {load:g}p"])
+
+    def energy(k, e, t0, w):
+        t1, ts = t0 + w, t0 + w - STATIC_TAIL
+        return [f".meas tran e{e}_{k} integ i(vs_{k}) from={t0:.6e} to={t1:.6e}",
+                f".meas tran g{e}_{k} integ i(vg_{k}) from={t0:.6e} to={t1:.6e}",
+                f".meas tran a{e}_{k} avg i(vs_{k}) from={ts:.6e} to={t1:.6e}",
+                f".meas tran b{e}_{k} avg i(vg_{k}) from={ts:.6e} to={t1:.6e}",
+                f".meas tran v{e}_{k} find v(q_{k}) at={t1 - 1e-12:.6e}"]
+
+    def clocked(k, load, sequence):
+        own(k, load)
+        lines.append(f"vc_{k} clk_{k} 0 " + _edge_pwl(V, 1, [(t, rc) for t in edge_t]))
+        dedges = [(edge_t[e - 1] + rc + window, rd) for e in range(1, n_edges)
+                  if sequence[e][1] != sequence[e - 1][1]]
+        lines.append(f"vd_{k} d_{k} 0 " + _edge_pwl(V, sequence[0][1], dedges))
+        iq = sequence[0][1]
+        for e in range(1, n_edges):
+            t0 = edge_t[e]
+            cdir = "rise" if sequence[e][0] == "R" else "fall"
+            new = sequence[e][1]
+            if new != iq:
+                odir = "rise" if sc.level(new) else "fall"
+                a, b = (lo, hi) if odir == "rise" else (hi, lo)
+                meas.extend([
+                    f".meas tran d{e}_{k} trig v(clk_{k}) val={mid:.6g} td={t0:.6e} {cdir}=1"
+                    f" targ v(q_{k}) val={mid:.6g} td={t0:.6e} {odir}=1",
+                    f".meas tran t{e}_{k} trig v(q_{k}) val={a:.6g} td={t0:.6e} {odir}=1"
+                    f" targ v(q_{k}) val={b:.6g} td={t0:.6e} {odir}=1"])
+            meas.append(f".meas tran q{e}_{k} integ i(vc_{k}) from={t0:.6e} to={t0 + rc:.6e}")
+            meas.extend(energy(k, e, t0, rc + window))
+            iq = new
+
+    for j, c in enumerate(grid.loads):
+        clocked(f"c{j}", c, SWITCH)
+    clocked("s", grid.loads[0], STEADY)
+    # D with CLK held: the first CLK edge sets the level (D = 0), then D rises and falls
+    rdi = _ramp(grid.slews[i], grid)
+    for lvl in (0, 1):
+        k = f"d{lvl}"
+        own(k, grid.loads[0])
+        lines.append(f"vc_{k} clk_{k} 0 " + _edge_pwl(V, 1 - lvl, [(T1, rd)]))
+        lines.append(f"vd_{k} d_{k} 0 " + _edge_pwl(V, 0, [(edge_t[1], rdi), (edge_t[2], rdi)]))
+        for e in (1, 2):
+            meas.append(f".meas tran q{e}_{k} integ i(vd_{k}) from={edge_t[e]:.6e} "
+                        f"to={edge_t[e] + rdi:.6e}")
+            meas.extend(energy(k, e, edge_t[e], rdi + window))
+    lines += ["", f".option {RSHUNT}", f".tran 1e-12 {t_end:.6e} 0 {ARCS_TMAX:.3e}"] + meas + [".end", ""]
+    return "\n".join(lines), H
+
+
+def leak_deck(sc, sub, corner, grid, spec):
+    """One instance per (CLK, D, state): a CLK edge to its level with D = state, then D to its
+    level; the supply currents averaged over LEAK_WINDOW (the keeperless flop's floating nodes
+    drift for microseconds, the keeper flop's nodes settle as slowly)."""
+    V = corner.vdd
+    rd = _ramp(spec.data_slew, grid)
+    a, b = LEAK_WINDOW
+    lines = _head(sc, sub, corner, "seq leakage")
+    meas = []
+    for n, (clk, d, iq) in enumerate(leak_states()):
+        k = f"l{n}"
+        lines += [_inst(sc, sub, k, f"vdd_{k}", f"vss_{k}"),
+                  f"vs_{k} vdd_{k} 0 {V:g}", f"vg_{k} vss_{k} 0 0",
+                  f"cl_{k} q_{k} 0 {grid.loads[0]:g}p",
+                  f"vc_{k} clk_{k} 0 " + _edge_pwl(V, 1 - clk, [(T1, rd)]),
+                  f"vd_{k} d_{k} 0 " + _edge_pwl(V, iq, [(T1 + rd + 2e-9, rd)] if d != iq else [])]
+        meas += [f".meas tran l{n} avg i(vs_{k}) from={a:.6e} to={b:.6e}",
+                 f".meas tran m{n} avg i(vg_{k}) from={a:.6e} to={b:.6e}",
+                 f".meas tran v_{k} find v(q_{k}) at={b - 1e-12:.6e}"]
+    lines += ["", f".tran 1e-12 {b:.6e} 0 {LEAK_TMAX:.3e}"] + meas + [".end", ""]
+    return "\n".join(lines)
+
+
+def run_leak(cell, corner_key, pex_dir=None, run_root=None):
+    """[((clk, d, iq), pW)] of every state."""
+    corner = Corner.get(corner_key)
+    grid = Grid.from_spec()
+    spec = SeqSpec.from_spec()
+    sc = seq_cell(cell)
+    sub = check(cell, pex_dir) if pex_dir else check(cell)
+    V = corner.vdd
+    try:
+        r = sim(leak_deck(sc, sub, corner, grid, spec), Path(run_root) / corner.key / cell,
+                name="leak")
+    except ToolError as e:
+        raise CharError(str(e)) from e
+    out = []
+    for n, st in enumerate(leak_states()):
+        v, i_dd = r.measures.get(f"v_l{n}"), r.measures.get(f"l{n}")
+        if v is None or i_dd is None:
+            raise CharError(f"{cell} at {corner_key}: ngspice gave no leakage for state "
+                            f"{sc.when(*st)}; see {r.log}")
+        if abs(v - sc.level(st[2]) * V) > FINAL_TOL * V:
+            raise CharError(f"{cell} at {corner_key}: the leakage instance of state "
+                            f"{sc.when(*st)} does not hold its output ({v:.3g} V at "
+                            f"{LEAK_WINDOW[1] * 1e6:g} us); see {r.log}")
+        out.append((st, -i_dd * V * 1e12))
+    return out
+
+
+@dataclass
+class ArcsRun:
+    """The measures of one arcs run (one CLK slew), settled."""
+    i: int
+    m: dict
+    window: float
+    log: Path
+
+
+def run_arcs(cell, corner_key, i, pex_dir=None, run_root=None):
+    """One arcs run (CLK slew index i); the window is doubled (at most MAX_TRIES times) until
+    every output is within SETTLE_TOL of its rail at the end of each edge's window."""
+    corner = Corner.get(corner_key)
+    grid = Grid.from_spec()
+    spec = SeqSpec.from_spec()
+    sc = seq_cell(cell)
+    sub = check(cell, pex_dir) if pex_dir else check(cell)
+    V = corner.vdd
+    where = f"{cell} at {corner.key}, CLK slew {grid.slews[i]:g} ns"
+    window = EDGE_WINDOW
+    run_dir = Path(run_root) / corner.key / cell
+    for _ in range(MAX_TRIES):
+        text, _H = arcs_deck(sc, sub, corner, grid, spec, i, window)
+        try:
+            r = sim(text, run_dir, name=f"arcs{i}")
+        except ToolError as e:
+            raise CharError(str(e)) from e
+        m = r.measures
+        short = []
+        for k, seq in [(f"c{j}", SWITCH) for j in range(len(grid.loads))] + [("s", STEADY)]:
+            for e in range(1, len(seq)):
+                v = m.get(f"v{e}_{k}")
+                if v is None:
+                    raise CharError(f"{where}: ngspice gave no value for v{e}_{k}; see {r.log}")
+                if abs(v - sc.level(seq[e][1]) * V) > SETTLE_TOL * V:
+                    short.append(f"{k} edge {e}")
+        for lvl in (0, 1):
+            for e in (1, 2):
+                v = m.get(f"v{e}_d{lvl}")
+                if v is None or abs(v - sc.level(0) * V) > SETTLE_TOL * V:
+                    raise CharError(f"{where}: D moved the output with CLK held "
+                                    f"{'high' if lvl else 'low'} ({v} V); see {r.log}")
+        if not short:
+            return ArcsRun(i, m, window, r.log)
+        window *= 2
+    raise CharError(f"{where}: output not settled after {MAX_TRIES} windows (last "
+                    f"{window / 2 * 1e9:.1f} ns), e.g. {short[0]}; see {r.log}")
+
+
+@dataclass
+class ArcsResult:
+    tables: dict            # (edge, kind) -> [[slew][load]], edge "rising_edge"|"falling_edge"
+    out_power: dict         # "rise_power"/"fall_power" -> [[slew][load]] pJ (mean of both edges)
+    clk_power: dict         # iq (0/1) -> {"rise_power": [slew], "fall_power": [slew]} pJ
+    data_power: dict        # clk level -> {"rise_power": [slew], "fall_power": [slew]} pJ
+    cap: dict               # pin -> {"rise": [pF], "fall": [pF]}
+    leakage: list           # [((clk, d, iq), pW)]
+
+
+def arcs_result(cell, corner_key, runs, leak):
+    """Tables from the arcs runs [ArcsRun per CLK slew] and the leakage [(state, pW)]."""
+    corner = Corner.get(corner_key)
+    grid = Grid.from_spec()
+    sc = seq_cell(cell)
+    V = corner.vdd
+    runs = sorted(runs, key=lambda r: r.i)
+    if [r.i for r in runs] != list(range(len(grid.slews))):
+        raise CharError(f"{cell} at {corner_key}: arcs runs {[r.i for r in runs]} do not cover "
+                        f"the {len(grid.slews)} slews")
+
+    def get(run, key):
+        if key not in run.m:
+            raise CharError(f"{cell} at {corner_key}: ngspice gave no value for '{key}'; "
+                            f"see {run.log}")
+        return run.m[key]
+
+    def energy(run, key, st, w, load):
+        """(E_VDD + E_VSS) / 2 - C_load VDD^2 / 2 (load 0 when the output stays), pJ; each rail's
+        energy less its static current (the window's last STATIC_TAIL) x window."""
+        e_vdd = -(get(run, f"e{key}") - get(run, f"a{key}") * w) * V
+        e_vss = (get(run, f"g{key}") - get(run, f"b{key}") * w) * V
+        return ((e_vdd + e_vss) / 2 - load * 1e-12 * V * V / 2) * 1e12
+
+    n, nl = len(grid.slews), len(grid.loads)
+    tables = {(edge, kind): [[None] * nl for _ in range(n)]
+              for edge in ("rising_edge", "falling_edge")
+              for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    outp = {"rise_power": [[[] for _ in range(nl)] for _ in range(n)],
+            "fall_power": [[[] for _ in range(nl)] for _ in range(n)]}
+    clkp = {iq: {"rise_power": [None] * n, "fall_power": [None] * n} for iq in (0, 1)}
+    datap = {lvl: {"rise_power": [None] * n, "fall_power": [None] * n} for lvl in (0, 1)}
+    cap = {sc.clock: {"rise": [], "fall": []}, sc.data: {"rise": [], "fall": []}}
+    for run in runs:
+        i = run.i
+        rc = _ramp(grid.slews[i], grid)
+        w = rc + run.window
+        for k, load, seq in [(f"c{j}", c, SWITCH) for j, c in enumerate(grid.loads)] + \
+                            [("s", grid.loads[0], STEADY)]:
+            iq = seq[0][1]
+            for e in range(1, len(seq)):
+                edge = "rising_edge" if seq[e][0] == "R" else "falling_edge"
+                clk_after = 1 if seq[e][0] == "R" else 0
+                new = seq[e][1]
+                st = (clk_after, new, new)
+                q = get(run, f"q{e}_{k}") / V * 1e12
+                cap[sc.clock]["rise" if clk_after else "fall"].append(-q if clk_after else q)
+                if new != iq and k != "s":
+                    j = int(k[1:])
+                    odir = "rise" if sc.level(new) else "fall"
+                    tables[(edge, f"cell_{odir}")][i][j] = get(run, f"d{e}_{k}") * 1e9
+                    tables[(edge, f"{odir}_transition")][i][j] = get(run, f"t{e}_{k}") * 1e9
+                    outp[f"{odir}_power"][i][j].append(energy(run, f"{e}_{k}", st, w, load))
+                elif new == iq and k == "s":
+                    clkp[new]["rise_power" if clk_after else "fall_power"][i] = \
+                        energy(run, f"{e}_{k}", st, w, 0.0)
+                iq = new
+        rdi = _ramp(grid.slews[i], grid)
+        for lvl in (0, 1):
+            for e, d_after, kind in ((1, 1, "rise"), (2, 0, "fall")):
+                datap[lvl][f"{kind}_power"][i] = energy(run, f"{e}_d{lvl}", (lvl, d_after, 0),
+                                                        rdi + run.window, 0.0)
+                q = get(run, f"q{e}_d{lvl}") / V * 1e12
+                cap[sc.data][kind].append(-q if kind == "rise" else q)
+    out_power = {kind: [[sum(x) / len(x) for x in row] for row in rows] for kind, rows in outp.items()}
+    bad = [key for key, rows in tables.items()
+           if any(v is None or not math.isfinite(v) or (key[1].endswith("transition") and v <= 0)
+                  for row in rows for v in row)]
+    bad += [("clk_power", iq, k) for iq, d in clkp.items() for k, v in d.items() if None in v]
+    if bad:
+        raise CharError(f"{cell} at {corner_key}: missing or non-positive figures in {bad}; "
+                        f"see {runs[0].log}")
+    return ArcsResult(tables, out_power, clkp, datap, cap, leak)
+
+
+# ---------------------------------------------------------------- constraint runs
+
+@dataclass
+class Probe:
+    """One bisection: a constraint at one grid point (or a pulse width)."""
+    key: tuple              # ("setup_rising", "rise", i, j) | ("mpw", "high", new)
+    edge: str               # "R" | "F": the capturing edge (the pulse's first edge)
+    old: int                # state before
+    new: int                # value the edge must capture
+    mode: str               # "setup" | "hold" | "mpw"
+    d_ramp: float           # s
+    c_ramp: float           # s
+    lo: float               # s: failing end
+    hi: float               # s: passing end
+    load: float = 0.0       # pF on Q
+    ref: float = None       # long-setup CLK->Q (s)
+    trace: list = field(default_factory=list)
+
+
+def probes(spec, grid, group):
+    """The probes of one chain: group = index of the D slew in spec.slews, or "mpw"."""
+    out = []
+    if group == "mpw":
+        for pulse in ("high", "low"):
+            for new in (0, 1):
+                out.append(Probe(("mpw", pulse, new), "R" if pulse == "high" else "F", 1 - new,
+                                 new, "mpw", _ramp(spec.data_slew, grid),
+                                 _ramp(spec.mpw_slew, grid), spec.mpw[0] * 1e-9,
+                                 spec.mpw[1] * 1e-9, spec.load))
+        return out
+    i = group
+    for typ in TYPES:
+        mode, edge = typ.split("_")
+        rng = spec.setup if mode == "setup" else spec.hold
+        for ddir in ("rise", "fall"):
+            # setup: D makes this transition before the edge, which must capture it;
+            # hold: D makes it after the edge, returning to the old value: the edge must keep
+            # the value D had before (the opposite one)
+            d_to = 1 if ddir == "rise" else 0
+            new = d_to if mode == "setup" else 1 - d_to
+            for j, scl in enumerate(spec.slews):
+                out.append(Probe((typ, ddir, i, j), "R" if edge == "rising" else "F", 1 - new,
+                                 new, mode, _ramp(spec.slews[i], grid), _ramp(scl, grid),
+                                 rng[0] * 1e-9, rng[1] * 1e-9, spec.load))
+    return out
+
+
+def groups(spec):
+    return list(range(len(spec.slews))) + ["mpw"]
+
+
+T_READY = T1 + R_INIT + INIT_SETTLE      # the earliest start of a D ramp
+
+
+def timeline(jobs):
+    """(t_c, t_end) of a constraint run: t_c the capturing edge's 50 % (all instances), as early
+    as every instance allows; t_end after every instance's last event."""
+    need = [T_READY + REF_LEAD]
+    last = []
+    for _, p, x in jobs:
+        rc, rd = p.c_ramp, p.d_ramp
+        need.append(T_READY + rc / 2)
+        if p.mode == "setup":
+            need.append(T_READY + rd + REF_LEAD if x is None else T_READY + x + rd / 2)
+            last.append(rc / 2)
+        elif p.mode == "hold":
+            need.append(T_READY + rd + REF_LEAD)
+            if x is not None:
+                need.append(T_READY + 1.5 * rd + 0.1e-9 - x)
+            last.append(max(rc / 2, (x or 0) + rd / 2))
+        else:
+            need.append(T_READY + rd + REF_LEAD + rc / 2)
+            last.append((p.hi if x is None else x) + rc / 2)
+    t_c = max(need)
+    return t_c, t_c + max(last) + CONSTRAINT_SETTLE
+
+
+def constraint_deck(sc, sub, corner, grid, jobs):
+    """jobs: [(name, probe, x)]: x the offset (setup/hold) or width (mpw) in s, None = reference
+    (setup and hold: D settled long before and never returning; mpw: the range's widest pulse)."""
+    V = corner.vdd
+    t_c, t_end = timeline(jobs)
+    t_count = T_READY - 0.01e-9
+    mid = grid.mid * V
+    lines = _head(sc, sub, corner, "seq constraints")
+    lines += [f"vdd vdd 0 {V:g}", f"vss vss 0 0", ""]
+    meas = []
+    for k, p, x in jobs:
+        lines.append(_inst(sc, sub, k, "vdd", "vss"))
+        rc, rd = p.c_ramp, p.d_ramp
+        start = 1 if p.edge == "R" else 0               # before the state-setting edge
+        clk = [(T1, R_INIT), (t_c - rc / 2, rc)]         # state-setting edge, capturing edge
+        if p.mode == "mpw":
+            w = p.hi if x is None else x
+            if w >= rc:
+                clk.append((t_c + w - rc / 2, rc))
+                cpwl = _edge_pwl(V, start, clk)
+            else:                                       # narrower than its ramps: a triangle
+                lvl = 1 - start                          # the level the pulse leaves
+                peak = V / 2 + (V / rc) * (w / 2)
+                peak = peak if lvl == 0 else V - peak
+                cpwl = _pwl([(0, start * V), (T1, start * V), (T1 + R_INIT, lvl * V),
+                             (t_c - rc / 2, lvl * V), (t_c + w / 2, peak),
+                             (t_c + w + rc / 2, lvl * V)])
+            dpwl = _edge_pwl(V, p.old, [(T_READY, rd)])
+        else:
+            cpwl = _edge_pwl(V, start, clk)
+            if p.mode == "setup":
+                t_d = T_READY if x is None else t_c - x - rd / 2
+                dpwl = _edge_pwl(V, p.old, [(t_d, rd)])
+            else:
+                back = [] if x is None else [(t_c + x - rd / 2, rd)]
+                dpwl = _edge_pwl(V, p.old, [(T_READY, rd)] + back)
+        lines.append(f"vc_{k} clk_{k} 0 {cpwl}")
+        lines.append(f"vd_{k} d_{k} 0 {dpwl}")
+        lines.append(f"cl_{k} q_{k} 0 {p.load:g}p")
+        cdir = "rise" if p.edge == "R" else "fall"
+        odir = "rise" if sc.level(p.new) else "fall"
+        meas += [f".meas tran s_{k} find v(q_{k}) at={t_count:.6e}",
+                 f".meas tran d_{k} trig v(clk_{k}) val={mid:.6g} td={t_c - rc:.6e} {cdir}=1"
+                 f" targ v(q_{k}) val={mid:.6g} td={t_count:.6e} {odir}=1",
+                 f".meas tran x_{k} when v(q_{k})={mid:.6g} cross=2 td={t_count:.6e}",
+                 f".meas tran v_{k} find v(q_{k}) at={t_end - 1e-12:.6e}"]
+    lines += ["", f".option {RSHUNT}", f".tran 1e-12 {t_end:.6e} 0 {CONSTRAINT_TMAX:.3e}"] + meas + [".end", ""]
+    return "\n".join(lines)
+
+
+def _outcome(m, k, p, sc, V, where, log):
+    """(passed, CLK->Q in s or None) of instance k, before the push-out test."""
+    s = m.get(f"s_{k}")
+    if s is None or abs(s - sc.level(p.old) * V) > FINAL_TOL * V:
+        raise CharError(f"{where}: instance {k} ({p.key}) did not start from its old state "
+                        f"(output {s} V before D moved); see {log}")
+    d = m.get(f"d_{k}")
+    v = m.get(f"v_{k}")
+    ok = (d is not None and d > 0 and f"x_{k}" not in m and v is not None
+          and abs(v - sc.level(p.new) * V) <= FINAL_TOL * V)
+    return ok, d
+
+
+def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
+    """One bisection chain (1 + steps runs); returns {probe key: value in ns}."""
+    corner = Corner.get(corner_key)
+    grid = Grid.from_spec()
+    spec = SeqSpec.from_spec()
+    sc = seq_cell(cell)
+    sub = check(cell, pex_dir) if pex_dir else check(cell)
+    V = corner.vdd
+    where = f"{cell} at {corner.key}"
+    run_dir = Path(run_root) / corner.key / cell
+    ps = probes(spec, grid, group)
+    tag = f"c{group}" if group != "mpw" else "mpw"
+
+    def run(step, jobs):
+        try:
+            return sim(constraint_deck(sc, sub, corner, grid, jobs), run_dir,
+                       name=f"{tag}_{step:02d}", failed_meas_ok=True)
+        except ToolError as e:
+            raise CharError(str(e)) from e
+
+    def passed(r, k, p):
+        ok, d = _outcome(r.measures, k, p, sc, V, where, r.log)
+        return ok and d <= (1 + spec.pushout) * p.ref
+
+    # run 0: references, then both ends of every range
+    jobs = []
+    for n, p in enumerate(ps):
+        jobs += [(f"r{n}", p, None), (f"a{n}", p, p.lo), (f"b{n}", p, p.hi)]
+    r = run(0, jobs)
+    for n, p in enumerate(ps):
+        ok, d = _outcome(r.measures, f"r{n}", p, sc, V, where, r.log)
+        if not ok:
+            raise CharError(f"{where}: the reference of {p.key} does not capture; see {r.log}")
+        p.ref = d
+    for n, p in enumerate(ps):
+        for end, x, want in (("a", p.lo, False), ("b", p.hi, True)):
+            ok = passed(r, f"{end}{n}", p)
+            if ok != want:
+                raise CharError(f"{where}: {p.key} {'passes' if ok else 'fails'} at the "
+                                f"{'failing' if end == 'a' else 'passing'} end {x * 1e9:g} ns of its "
+                                f"range (tech/spec.yaml char_seq); see {r.log}")
+    for step in range(1, spec.steps + 1):
+        jobs = [(f"m{n}", p, (p.lo + p.hi) / 2) for n, p in enumerate(ps)]
+        r = run(step, jobs)
+        for n, p in enumerate(ps):
+            x = (p.lo + p.hi) / 2
+            ok = passed(r, f"m{n}", p)
+            p.trace.append((x, ok))
+            if ok:
+                p.hi = x
+            else:
+                p.lo = x
+    return {p.key: p.hi * 1e9 for p in ps}
+
+
+@dataclass
+class SeqResult:
+    cell: str
+    corner: Corner
+    sc: SeqCell
+    arcs: ArcsResult
+    constraints: dict       # (type, ddir, i, j) -> ns ; ("mpw", high|low, new) -> ns
+
+    def constraint_table(self, typ, ddir, n):
+        return [[self.constraints[(typ, ddir, i, j)] for j in range(n)] for i in range(n)]
+
+    def mpw(self, pulse):
+        return max(v for k, v in self.constraints.items() if k[0] == "mpw" and k[1] == pulse)
+
+
+def simulations(spec, grid):
+    """ngspice runs per cell and corner: arcs runs + leakage + constraint chains x (1 + steps)."""
+    return len(grid.slews) + 1 + len(groups(spec)) * (1 + spec.steps)
