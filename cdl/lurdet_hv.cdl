@@ -34,3 +34,83 @@ MN1 n1 B VSS VPW sg13_hv_nmos w=1.20u l=0.45u
 MP0 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
 MP1 Y B VDD VNW sg13_hv_pmos w=1.50u l=0.40u
 .ENDS hvnand2_1
+
+* hvbuf_2: Y = A, drive 2.  Hand-written schematic (never derived from the layout).
+* Stage 1 (MN0/MP0) makes an = !A; stages 2 and 3 (MN1/MP1, MN2/MP2) in parallel drive Y = !an.
+* Tapless: pMOS bodies on the NWell (VNW), nMOS bodies on the p-substrate (VPW).
+.SUBCKT hvbuf_2 A Y VDD VSS VNW VPW
+MN0 an A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP0 an A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MN1 Y an VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP1 Y an VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MN2 Y an VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP2 Y an VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+.ENDS hvbuf_2
+
+* hvdetffk_1: double-edge flip-flop, the rival: the keeper-and-CKB DETFF (refs 000, Sec. II.A,
+* Fig. 2).  Hand-written schematic (never derived from the layout).
+* Four nMOS pass devices, three inverters each with a feedback keeper, I24 making CKB:
+*   D -MN21(CLK)- N21 -[I21]- N22 -MN23(CKB)- N25     (samples while CLK is high)
+*   D -MN22(CKB)- N23 -[I22]- N24 -MN24(CLK)- N25     (samples while CLK is low)
+*   N25 -[I23]- Q;   CLK -[I24]- CKB
+* Keepers (pMOS from VDD, gate on the inverter's output) restore the high level the nMOS pass
+* devices leave at VDD - Vtn: MP21 on N21 (gate N22), MP22 on N23 (gate N24), MP24 on N25 (gate
+* Q, the output keeper).  Ratioed: the pass devices (1.0 um) overcome the keepers (0.30 um).
+* Q = D after either edge (non-inverting).  Minimum hv lengths.
+* Tapless: pMOS bodies on the NWell (VNW), nMOS bodies on the p-substrate (VPW).
+.SUBCKT hvdetffk_1 CLK D Q VDD VSS VNW VPW
+MN24I CKB CLK VSS VPW sg13_hv_nmos w=0.50u l=0.45u
+MP24I CKB CLK VDD VNW sg13_hv_pmos w=1.00u l=0.40u
+MN21 D CLK N21 VPW sg13_hv_nmos w=1.00u l=0.45u
+MN22 D CKB N23 VPW sg13_hv_nmos w=1.00u l=0.45u
+MN21I N22 N21 VSS VPW sg13_hv_nmos w=0.50u l=0.45u
+MP21I N22 N21 VDD VNW sg13_hv_pmos w=1.00u l=0.40u
+MP21 N21 N22 VDD VNW sg13_hv_pmos w=0.30u l=0.40u
+MN22I N24 N23 VSS VPW sg13_hv_nmos w=0.50u l=0.45u
+MP22I N24 N23 VDD VNW sg13_hv_pmos w=1.00u l=0.40u
+MP22 N23 N24 VDD VNW sg13_hv_pmos w=0.30u l=0.40u
+MN23 N22 CKB N25 VPW sg13_hv_nmos w=1.00u l=0.45u
+MN24 N24 CLK N25 VPW sg13_hv_nmos w=1.00u l=0.45u
+MN23I Q N25 VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP23I Q N25 VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP24 N25 Q VDD VNW sg13_hv_pmos w=0.30u l=0.40u
+.ENDS hvdetffk_1
+
+* hvdetffs_1: double-edge flip-flop, the port of the keeperless Schmitt-trigger DETFF (refs 000,
+* Sec. II.B-C, Fig. 3).  Hand-written schematic (never derived from the layout).
+* Upper path (samples while CLK is high, shows while CLK is low):
+*   D -MN1(CLK)- n3 -[Schmitt 2: MP6-MP8 / MN6-MN8]- n4 -MP2(CLK)- nq
+* Lower path (samples while CLK is low, shows while CLK is high):
+*   D -MP1(CLK)- n1 -[Schmitt 1: MP3-MP5 / MN3-MN5]- n2 -MN2(CLK)- nq
+* Each Schmitt trigger: VDD -MP4- p1 -MP3- n2 -MN3- m1 -MN4- VSS (gates n1); MP5 (gate n2) from
+* p1 to VSS and MN5 (gate n2) from m1 to VDD are the feedback devices.  No keeper, no inverted
+* clock.  Output: nq reaches only VDD - Vtn (through MN2) or |Vtp| (through MP2); MN9/MP9 (nqb)
+* is ratioed against the half-open pass device, MN10/MP10 then drives Q_N rail to rail.
+* Q_N = !D after either edge (the kit's name for an inverted flop output).
+* Widths: pass devices 1.0 um (Sec. II.C); MP4/MP7 and MN4/MN7 from Eq. (1) and (2)
+* (python -m lurdet.schmitt: VSPL 1.90 V, VSPH 1.65 V; cell.yaml says why); MP3 = MP4,
+* MN3 = MN4; the feedback devices
+* MP5/MN5/MP8/MN8 at the minimum contacted width 0.30 um.  Minimum hv lengths throughout.
+* Tapless: pMOS bodies on the NWell (VNW), nMOS bodies on the p-substrate (VPW).
+.SUBCKT hvdetffs_1 CLK D Q_N VDD VSS VNW VPW
+MN1 D CLK n3 VPW sg13_hv_nmos w=1.00u l=0.45u
+MP1 D CLK n1 VNW sg13_hv_pmos w=1.00u l=0.40u
+MP4 VDD n1 p1 VNW sg13_hv_pmos w=1.69u l=0.40u
+MP3 p1 n1 n2 VNW sg13_hv_pmos w=1.69u l=0.40u
+MP5 p1 n2 VSS VNW sg13_hv_pmos w=0.30u l=0.40u
+MN3 n2 n1 m1 VPW sg13_hv_nmos w=0.65u l=0.45u
+MN4 m1 n1 VSS VPW sg13_hv_nmos w=0.65u l=0.45u
+MN5 m1 n2 VDD VPW sg13_hv_nmos w=0.30u l=0.45u
+MP7 VDD n3 p2 VNW sg13_hv_pmos w=1.69u l=0.40u
+MP6 p2 n3 n4 VNW sg13_hv_pmos w=1.69u l=0.40u
+MP8 p2 n4 VSS VNW sg13_hv_pmos w=0.30u l=0.40u
+MN6 n4 n3 m2 VPW sg13_hv_nmos w=0.65u l=0.45u
+MN7 m2 n3 VSS VPW sg13_hv_nmos w=0.65u l=0.45u
+MN8 m2 n4 VDD VPW sg13_hv_nmos w=0.30u l=0.45u
+MN2 n2 CLK nq VPW sg13_hv_nmos w=1.00u l=0.45u
+MP2 n4 CLK nq VNW sg13_hv_pmos w=1.00u l=0.40u
+MN9 nqb nq VSS VPW sg13_hv_nmos w=0.50u l=0.45u
+MP9 nqb nq VDD VNW sg13_hv_pmos w=1.00u l=0.40u
+MN10 Q_N nqb VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP10 Q_N nqb VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+.ENDS hvdetffs_1
