@@ -21,6 +21,7 @@ TESTS = [
     "tests/test_lef.py",
     "tests/test_block.py",
     "tests/test_sta.py",
+    "tests/test_sta_edges.py",
     "tests/test_edges.py",
     "tests/test_spec.py",
     "tests/test_liberty.py",

@@ -200,7 +200,7 @@ def test_liberty_follows_the_spec(k):
         assert lib.num(f"slew_upper_threshold_pct_{e}") == grid["slew_upper_pct"]
         assert lib.num(f"input_threshold_pct_{e}") == grid["delay_pct"]
         assert lib.num(f"output_threshold_pct_{e}") == grid["delay_pct"]
-    templates = lib.groups("lu_table_template")
+    templates = [g for g in lib.groups("lu_table_template") if g.name.startswith("delay_template")]
     assert len(templates) == 1
     assert templates[0].complex("index_1").numbers() == pytest.approx(grid["slew_ns"])
     assert templates[0].complex("index_2").numbers() == pytest.approx(grid["load_pf"])
@@ -211,6 +211,8 @@ def test_liberty_follows_the_spec(k):
         assert sites == pytest.approx(round(sites)) and round(sites) >= 1, c.name
         assert [g.name for g in c.groups("pg_pin")] == ["VDD", "VSS"] + cdl.body_pins(c.name)
         meta = tech.cell(c.name)
+        if meta["kind"] == "seq":
+            continue            # test_seq_cells_follow_the_contract
         if meta["kind"] != "logic":
             assert not c.groups("pin"), f"{c.name}: a {meta['kind']} cell has no signal pin"
             continue
@@ -282,7 +284,8 @@ def test_internal_power_follows_the_kits_split(k):
         for pin in c.groups("pin"):
             for ip in pin.groups("internal_power"):
                 for kind in ("rise_power", "fall_power"):
-                    _, _, rows = liberty.table_values(ip.groups(kind)[0])
+                    rows = [liberty.Complex("", [v]).numbers()
+                            for v in ip.groups(kind)[0].complex("values").values]
                     assert min(min(r) for r in rows) > 0, f"{c.name}/{pin.name} {kind}: {rows}"
                     n += 1
     assert n >= 2
@@ -378,3 +381,256 @@ def test_characterizer_rejects_an_unknown_corner(tmp_path):
     p = subprocess.run([PY, "-m", "lurdet.char", "fast", str(tmp_path / "x.lib")], cwd=REPO,
                        capture_output=True, text=True)
     assert p.returncode != 0 and "unknown corner 'fast'" in p.stderr, p.stderr
+
+
+# ------------------------------------------------------------------ the double-edge flops
+
+SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
+SEQ_SPEC = tech.spec()["char_seq"]
+STATETABLE = "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N"
+CONSTRAINTS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+
+
+def test_the_library_has_both_flops():
+    assert {"hvdetffs_1", "hvdetffk_1"} <= set(SEQ), SEQ
+
+
+def _seq_pins(cell):
+    meta = tech.cell(cell)
+    out = [p for p, d in meta["pins"].items() if d == "output"]
+    assert len(out) == 1
+    return meta["clock"], [p for p, d in meta["pins"].items() if d == "input" and p != meta["clock"]][0], out[0]
+
+
+@pytest.mark.parametrize("cell", SEQ)
+@pytest.mark.parametrize("k", CORNERS)
+def test_seq_cells_follow_the_contract(k, cell):
+    """The Liberty contract of the DETFFs: statetable, no ff; CLK a clock with min pulse widths and
+    internal power with D steady; D's four constraints over the constraint grid; Q's rising_edge
+    and falling_edge arcs over the char grid; leakage per (CLK, D, Q) state."""
+    lib = liberty.read(committed(k))
+    c = lib.find("cell", cell)
+    clk, d, q = _seq_pins(cell)
+    meta = tech.cell(cell)
+    assert not c.groups("ff") and not c.groups("latch")
+    st = c.groups("statetable")
+    assert len(st) == 1 and [liberty.unquote(a) for a in st[0].args] == ["CLK D", "IQ"]
+    assert st[0].get("table") == STATETABLE
+    opin = c.find("pin", q)
+    assert opin.get("direction") == "output"
+    assert opin.get("state_function") == meta["function"][q].replace(" ", "")
+    assert opin.get("function") is None
+    cp = c.find("pin", clk)
+    assert cp.get("direction") == "input" and cp.get("clock") == "true"
+    for x in ("capacitance", "rise_capacitance", "fall_capacitance", "min_pulse_width_high",
+              "min_pulse_width_low"):
+        assert cp.num(x) > 0, x
+    whens = sorted(ip.get("when") for ip in cp.groups("internal_power"))
+    assert whens == sorted([f"!{d}&" + (q if meta["function"][q].startswith("!") else f"!{q}"),
+                            f"{d}&" + (f"!{q}" if meta["function"][q].startswith("!") else q)])
+    dp = c.find("pin", d)
+    assert dp.get("direction") == "input" and dp.num("capacitance") > 0
+    types = [t.get("timing_type") for t in dp.groups("timing")]
+    assert sorted(types) == sorted(CONSTRAINTS)
+    for t in dp.groups("timing"):
+        assert t.get("related_pin") == clk
+        for kind in ("rise_constraint", "fall_constraint"):
+            i1, i2, rows = liberty.table_values(t.groups(kind)[0])
+            assert i1 == pytest.approx(SEQ_SPEC["constraint_slew_ns"])
+            assert i2 == pytest.approx(SEQ_SPEC["constraint_slew_ns"])
+            lo, hi = SEQ_SPEC[f"{t.get('timing_type').split('_')[0]}_range_ns"]
+            assert all(lo < v <= hi for r in rows for v in r), (t.get("timing_type"), kind, rows)
+    tmpl = lib.find("lu_table_template", dp.groups("timing")[0].groups("rise_constraint")[0].name)
+    assert tmpl.get("variable_1") == "constrained_pin_transition"
+    assert tmpl.get("variable_2") == "related_pin_transition"
+    assert sorted(ip.get("when") for ip in dp.groups("internal_power")) == sorted([clk, f"!{clk}"])
+    arcs = {t.get("timing_type"): t for t in opin.groups("timing")}
+    assert sorted(arcs) == ["falling_edge", "rising_edge"]
+    for t in arcs.values():
+        assert t.get("related_pin") == clk
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            i1, i2, _ = liberty.table_values(t.groups(kind)[0])
+            assert i1 == pytest.approx(tech.spec()["char"]["slew_ns"])
+            assert i2 == pytest.approx(tech.spec()["char"]["load_pf"])
+    ips = opin.groups("internal_power")
+    assert len(ips) == 1 and ips[0].get("related_pin") == clk
+    loads = tech.spec()["char"]["load_pf"]
+    assert loads[0] <= opin.num("max_capacitance") <= loads[-1]
+    leak = c.groups("leakage_power")
+    assert len(leak) == 8
+    for g in leak:
+        names = [x.lstrip("!") for x in g.get("when").split("&")]
+        assert names == [clk, d, q], g.get("when")
+    assert len({g.get("when") for g in leak}) == 8
+    assert c.num("cell_leakage_power") == pytest.approx(sum(g.num("value") for g in leak) / 8, rel=1e-3)
+
+
+def _seq_timing(lib, cell, pin, typ):
+    for t in lib.find("cell", cell).find("pin", pin).groups("timing"):
+        if t.get("timing_type") == typ:
+            return t
+    raise AssertionError(f"{cell}/{pin}: no {typ}")
+
+
+SEQ_DAMAGE = {
+    # name: (cell, pin, timing_type, table, (i, j), factor) -- each must fail the gate
+    "halved_clk_to_q": ("hvdetffs_1", "Q_N", "rising_edge", "cell_fall", (2, 2), 0.5),
+    "halved_clk_to_q_k": ("hvdetffk_1", "Q", "falling_edge", "cell_rise", (2, 2), 0.5),
+    "halved_setup": ("hvdetffk_1", "D", "setup_rising", "rise_constraint", (1, 1), 0.5),
+    "halved_hold": ("hvdetffs_1", "D", "hold_falling", "fall_constraint", (1, 1), 0.5),
+}
+
+
+@pytest.mark.parametrize("what", sorted(SEQ_DAMAGE))
+def test_gate_fails_a_halved_seq_table(what, tmp_path):
+    cell, pin, typ, table, (i, j), f = SEQ_DAMAGE[what]
+    lib = liberty.read(committed("typ"))
+    g = _seq_timing(lib, cell, pin, typ).groups(table)[0]
+    old, new = _set_table(g, i, j, lambda v: v * f)
+    assert abs(old - new) > max(0.01 * abs(old), 0.0005), f"{what}: {old} too small to show"
+    code, out = gate(_write(lib, tmp_path / f"{what}.lib"), committed("typ"))
+    assert code == 1 and table in out, out
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_gate_fails_swapped_edges(cell, tmp_path):
+    """rising_edge and falling_edge exchanged: the tables differ (checked here), so the gate sees
+    it; and one arc relabelled (two falling_edge groups) is a structure miss."""
+    text = committed("typ").read_text()
+    lib = liberty.read(committed("typ"))
+    _, _, q = _seq_pins(cell)
+    r = liberty.table_values(_seq_timing(lib, cell, q, "rising_edge").groups("cell_rise")[0])[2]
+    f = liberty.table_values(_seq_timing(lib, cell, q, "falling_edge").groups("cell_rise")[0])[2]
+    differ = [abs(a - b) > max(0.01 * abs(b), 0.0005) for ra, rb in zip(r, f) for a, b in zip(ra, rb)]
+    assert any(differ), f"{cell}: the edges' cell_rise tables agree within the gate"
+    start = text.index(f"cell ({cell})")
+    end = text.index("\n  cell (", start + 1) if "\n  cell (" in text[start + 1:] else len(text)
+    body = text[start:end]
+    swapped = body.replace("timing_type : rising_edge;", "@@").replace(
+        "timing_type : falling_edge;", "timing_type : rising_edge;").replace("@@", "timing_type : falling_edge;")
+    assert swapped != body
+    bad = tmp_path / "swapped.lib"
+    bad.write_text(text[:start] + swapped + text[end:])
+    code, out = gate(bad, committed("typ"))
+    assert code == 1 and "cell_rise" in out, out
+    relabel = body.replace("timing_type : rising_edge;", "timing_type : falling_edge;")
+    bad.write_text(text[:start] + relabel + text[end:])
+    code, out = gate(bad, committed("typ"))
+    assert code == 1 and "rising_edge" in out, out
+
+
+SEQ_TEXT = {
+    "statetable": ('table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";',
+                   'table : "R L : - : L, R H : - : H, F L : - : N, F H : - : N, N - : - : N";'),
+    "state_function": ('state_function : "IQ";', 'state_function : "!IQ";'),
+    "clock": ("clock : true;", "clock : false;"),
+    "setup_type": ("timing_type : setup_falling;", "timing_type : setup_rising;"),
+    "leak_when": ('when : "!CLK&!D&!Q";', 'when : "!CLK&!D&Q";'),
+}
+
+
+@pytest.mark.parametrize("what", sorted(SEQ_TEXT))
+def test_gate_fails_a_seq_text_change(what, tmp_path):
+    text = committed("typ").read_text()
+    a, b = SEQ_TEXT[what]
+    assert a in text, f"case '{what}' no longer applies to the committed Liberty"
+    bad = tmp_path / f"{what}.lib"
+    bad.write_text(text.replace(a, b, 1))
+    code, out = gate(bad, committed("typ"))
+    assert code == 1, out
+
+
+SEQ_FIGURES = {
+    "min_pulse_width_high": lambda lib: (lib.find("cell", "hvdetffs_1").find("pin", "CLK"), "min_pulse_width_high"),
+    "min_pulse_width_low": lambda lib: (lib.find("cell", "hvdetffk_1").find("pin", "CLK"), "min_pulse_width_low"),
+    "clk_power": lambda lib: (lib.find("cell", "hvdetffk_1").find("pin", "CLK")
+                              .groups("internal_power")[0].groups("rise_power")[0], (0, 4)),
+    "d_power": lambda lib: (lib.find("cell", "hvdetffs_1").find("pin", "D")
+                            .groups("internal_power")[1].groups("fall_power")[0], (0, 2)),
+    "q_power": lambda lib: (lib.find("cell", "hvdetffs_1").find("pin", "Q_N")
+                            .groups("internal_power")[0].groups("rise_power")[0], (4, 4)),
+    "setup_large": lambda lib: (_seq_timing(lib, "hvdetffk_1", "D", "setup_falling")
+                                .groups("fall_constraint")[0], None),
+}
+
+
+def _largest_cell(g):
+    _, _, rows = liberty.table_values(g)
+    return max(((i, j) for i in range(len(rows)) for j in range(len(rows[0]))),
+               key=lambda ij: abs(rows[ij[0]][ij[1]]))
+
+
+@pytest.mark.parametrize("factor,code_wanted", ((1.011, 1), (0.989, 1), (1.009, 0), (0.991, 0)))
+@pytest.mark.parametrize("figure", sorted(SEQ_FIGURES))
+def test_gate_seq_figure_at_1_percent(figure, factor, code_wanted, tmp_path):
+    lib = liberty.read(committed("typ"))
+    grp, where = SEQ_FIGURES[figure](lib)
+    if where is None:
+        where = _largest_cell(grp)
+    if isinstance(where, tuple):
+        if grp.complex("index_2") is None:          # a one-index (passive power) table
+            vals = grp.complex("values")
+            row = [s.strip() for s in liberty.unquote(vals.values[0]).split(",")]
+            old = float(row[where[1]])
+            row[where[1]] = repr(old * factor)
+            vals.values[0] = '"' + ", ".join(row) + '"'
+        else:
+            old, _ = _set_table(grp, *where, lambda v: v * factor)
+    else:
+        old, _ = _set_attr(grp, where, lambda v: v * factor)
+    if figure in ("min_pulse_width_high", "min_pulse_width_low", "setup_large"):
+        assert 0.01 * abs(old) > 0.0005, f"{figure} {old} ns is too small for a 1 % case"
+    code, out = gate(_write(lib, tmp_path / f"{figure}.lib"), committed("typ"))
+    assert code == code_wanted, out
+
+
+# ------------------------------------------------------------------ the flops and the tools
+
+def test_yosys_reads_the_liberty_with_lib():
+    ys = shutil.which("yosys")
+    assert ys, "yosys is not on PATH"
+    for k in CORNERS:
+        p = subprocess.run([ys, "-q", "-p", f"read_liberty -lib {committed(k)}; stat"],
+                           capture_output=True, text=True)
+        assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
+
+
+EQUIV = """read_liberty {lib}
+report_equiv_cells [get_lib_cells {cell}]
+"""
+
+
+def _ff_copy(text, cell, new):
+    """The cell's group renamed `new` and its statetable replaced by an ff group (a single-edge
+    flop, as a tool would take an ff-described DETFF)."""
+    start = text.index(f"cell ({cell})")
+    end = text.index("\n  cell (", start + 1) if "\n  cell (" in text[start + 1:] else text.rindex("}")
+    body = text[start:end].replace(f"cell ({cell})", f"cell ({new})", 1)
+    s0 = body.index("statetable (")
+    s1 = body.index("}", s0) + 1
+    ff = 'ff (IQ, IQN) {\n      clocked_on : "CLK";\n      next_state : "D";\n    }'
+    return body[:s0] + ff + body[s1:]
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_openroad_does_not_pair_a_detff_with_a_single_edge_flop(cell, tmp_path):
+    """report_equiv_cells: the statetable DETFF has no equivalent among single-edge flops of the
+    same pins; the same cell written with an ff group (the damaged copy) is paired with one."""
+    orr = shutil.which("openroad")
+    assert orr, "openroad is not on PATH"
+    text = committed("typ").read_text()
+    cut = text.rindex("}")
+    single = _ff_copy(text, cell, "sedff_a")
+    damaged = _ff_copy(text, cell, "sedff_b")
+    lib = tmp_path / "equiv.lib"
+    lib.write_text(text[:cut] + "  " + single + "\n  " + damaged + "\n}\n")
+    outs = {}
+    for c in (cell, "sedff_b"):
+        f = tmp_path / f"{c}.tcl"
+        f.write_text(EQUIV.format(lib=lib, cell=c) + "exit\n")
+        p = subprocess.run([orr, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
+                           capture_output=True, text=True)
+        outs[c] = p.stdout + p.stderr
+        assert p.returncode == 0, outs[c]
+    assert "sedff_a" not in outs[cell] and "sedff_b" not in outs[cell], outs[cell]
+    assert "sedff_a" in outs["sedff_b"], outs["sedff_b"]

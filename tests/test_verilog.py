@@ -59,8 +59,16 @@ def test_every_logic_cell_has_its_paths_and_physical_cells_none():
     assert list(mods) == tech.cells()
     for c in tech.cells():
         paths = verilog.PATH.findall(mods[c])
-        if tech.cell(c)["kind"] == "logic":
+        kind = tech.cell(c)["kind"]
+        if kind == "logic":
             assert paths, c
+        elif kind == "seq":
+            # both clock edges to the output, $setup and $hold on both edges for both D edges
+            edges = verilog.EDGE_PATH.findall(mods[c])
+            assert sorted(e[0] for e in edges) == ["negedge", "posedge"], c
+            checks = verilog.TCHECK.findall(mods[c])
+            assert len(checks) == 8, (c, checks)
+            assert not paths, c
         else:
             assert "specify" not in mods[c], c
 
@@ -117,13 +125,97 @@ endmodule
     assert p.returncode == 0 and not p.stderr.strip(), p.stdout + p.stderr
     p = subprocess.run([iv, "-g2012", "-gspecify", "-o", str(vvp), str(v_committed()), str(tb)],
                        capture_output=True, text=True)
-    assert p.returncode == 0 and not p.stderr.strip(), p.stdout + p.stderr
+    assert p.returncode == 0 and not icarus_noise(p.stderr), p.stdout + p.stderr
     p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     got = dict((m[0], (float(m[1]), m[2])) for m in re.findall(r"(FALL|RISE) ([\d.]+) (\w)", p.stdout))
     assert set(got) == {"FALL", "RISE"}, p.stdout + p.stderr
     assert got["FALL"][1] == "0" and got["RISE"][1] == "1"
     assert got["FALL"][0] == pytest.approx(fall, abs=0.0006)     # 1 ps timescale precision
     assert got["RISE"][0] == pytest.approx(rise, abs=0.0006)
+
+
+def icarus_noise(stderr):
+    """Icarus's stderr less its "Timing checks are not supported." warnings ($setup / $hold of
+    the flops, which it ignores; KIT-NOTES)."""
+    return [ln for ln in stderr.splitlines()
+            if ln.strip() and not ln.rstrip().endswith("warning: Timing checks are not supported.")]
+
+
+SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
+
+
+@pytest.mark.parametrize("which", ("edge_rise", "edge_fall", "setup", "hold", "polarity"))
+def test_a_changed_flop_figure_fails_the_check(which, tmp_path):
+    text = v_committed().read_text()
+    if which == "polarity":
+        m = re.search(r"=> \(Q_N -: D\)", text)
+        assert m
+        bad_text = text[:m.start()] + "=> (Q_N +: D)" + text[m.end():]
+    else:
+        rx = verilog.EDGE_PATH if which.startswith("edge") else verilog.TCHECK
+        ms = [m for m in rx.finditer(text)
+              if which.startswith("edge") or m.group(1) == which]
+        ms = [m for m in ms if float(m.group(6 if which == "edge_rise" else 7 if which == "edge_fall"
+                                            else 6)) > 0.01]
+        assert ms, which
+        m = ms[0]
+        g = 6 if which in ("edge_rise", "setup", "hold") else 7
+        old = m.group(g)
+        start, end = m.span(g)
+        bad_text = text[:start] + f"{float(old) * 1.02:.5g}" + text[end:]
+    bad = tmp_path / "lurdet_hv.v"
+    bad.write_text(bad_text)
+    code, out = check(bad, lib_committed())
+    assert code == 1, out
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_icarus_takes_the_flop_delays_on_both_edges(cell, tmp_path):
+    """With -gspecify Q follows D on both CLK edges after the Liberty's CLK->Q at the stated point."""
+    lib = liberty.read(lib_committed())
+    s = verilog.seq_at(lib, verilog.SLEW_NS, verilog.LOAD_PF)[cell]
+    out = [p for p, d in tech.cell(cell)["pins"].items() if d == "output"][0]
+    inv = tech.cell(cell)["function"][out].startswith("!")
+    want = {(e, o): float(v) for (e, _, _, _), (r, f, _) in s["paths"].items()
+            for o, v in (("1", r), ("0", f))}
+    tb = tmp_path / "tb.v"
+    d1, d0 = (0, 1) if inv else (1, 0)
+    tb.write_text(f"""`timescale 1ns / 1ps
+module tb;
+  reg clk, d;
+  wire q;
+  realtime t0;
+  {cell} dut (.CLK(clk), .D(d), .{out}(q));
+  task edge_to(input v, input dv);
+    begin
+      d = dv; #5 clk = v; t0 = $realtime; @(q); $display("E %b %b %0.4f", v, q, $realtime - t0); #5;
+    end
+  endtask
+  task quiet(input v, input dv);
+    begin
+      d = dv; #5 clk = v; #5;
+    end
+  endtask
+  // D for Q = 1 / Q = 0
+  initial begin
+    clk = 1; d = {d0}; #5 clk = 0; #5;
+    edge_to(1, {d1}); edge_to(0, {d0}); quiet(1, {d0}); edge_to(0, {d1}); edge_to(1, {d0});
+    $finish;
+  end
+endmodule
+""")
+    vvp = tmp_path / "tb.vvp"
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(v_committed()), str(tb)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and not icarus_noise(p.stderr), p.stdout + p.stderr
+    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    got = re.findall(r"E (\d) (\d) ([\d.]+)", p.stdout)
+    seen = set()
+    for clk, q, dt in got:
+        key = ("posedge" if clk == "1" else "negedge", q)
+        seen.add(key)
+        assert float(dt) == pytest.approx(want[key], abs=0.0006), (key, dt, want, p.stdout)
+    assert seen == set(want), (seen, p.stdout)
 
 
 def test_yosys_reads_the_library_verilog():

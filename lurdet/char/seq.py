@@ -34,9 +34,9 @@ D_LEAD = 1.5e-9         # D settled this long before the next CLK edge in the ar
 MAX_TRIES = 3
 SETTLE_TOL = 0.01       # output within 1 % of VDD of its rail at the end of an edge's window
 R_INIT = 0.05e-9 / 0.6  # ramp of the state-setting first CLK edge of a constraint run
-INIT_SETTLE = 1.0e-9    # after it, before any D change
+INIT_SETTLE = 2.5e-9    # after it, before any D change (the port's falling-edge CLK->Q is ~1 ns)
 REF_LEAD = 2.0e-9       # the long-setup reference: D settled this long before the edge
-CONSTRAINT_SETTLE = 2.5e-9  # after the last event of a constraint run
+CONSTRAINT_SETTLE = 2.0e-9  # after the last event of a constraint run
 FINAL_TOL = 0.05        # Q "correct": within this fraction of VDD of its rail at the end
 LEAK_WINDOW = (5e-6, 10e-6)     # leakage: supply current averaged over 5-10 us after the state is set
 LEAK_TMAX = 5e-9        # the leakage run's largest step (agrees with 0.2 ns to 0.1 %)
@@ -561,7 +561,9 @@ def _outcome(m, k, p, sc, V, where, log):
                         f"(output {s} V before D moved); see {log}")
     d = m.get(f"d_{k}")
     v = m.get(f"v_{k}")
-    ok = (d is not None and d > 0 and f"x_{k}" not in m and v is not None
+    # CLK->Q may be negative (a slow CLK ramp opens a pass device before its 50 %), never
+    # before the capturing ramp starts
+    ok = (d is not None and d > -p.c_ramp / 2 and f"x_{k}" not in m and v is not None
           and abs(v - sc.level(p.new) * V) <= FINAL_TOL * V)
     return ok, d
 
@@ -587,8 +589,9 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
             raise CharError(str(e)) from e
 
     def passed(r, k, p):
+        # "at most 10 % above the reference": 10 % of its magnitude when it is negative
         ok, d = _outcome(r.measures, k, p, sc, V, where, r.log)
-        return ok and d <= (1 + spec.pushout) * p.ref
+        return ok and d <= p.ref + spec.pushout * abs(p.ref)
 
     # run 0: references, then both ends of every range
     jobs = []
@@ -639,3 +642,53 @@ class SeqResult:
 def simulations(spec, grid):
     """ngspice runs per cell and corner: arcs runs + leakage + constraint chains x (1 + steps)."""
     return len(grid.slews) + 1 + len(groups(spec)) * (1 + spec.steps)
+
+
+# ---------------------------------------------------------------- figures of a Liberty
+
+def _lin(xs, x):
+    k = max(0, min(len(xs) - 2, next((n for n in range(len(xs) - 1) if x <= xs[n + 1]), len(xs) - 2)))
+    return k, (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
+def figures(lib_path, slew=0.6, load=0.010, cslew=0.2):
+    """Lines of the seq cells' figures of a Liberty: CLK->Q per edge (bilinear at CLK slew
+    `slew`, load `load`), setup/hold per edge at D = CLK transition `cslew`, pulse widths,
+    leakage per state."""
+    from .liberty import read, table_values, unquote
+    lib = read(lib_path)
+    out = [f"{lib.name}: CLK->Q at CLK transition {slew:g} ns and {load * 1e3:g} fF; setup/hold "
+           f"at D and CLK transition {cslew:g} ns (ns)"]
+    for c in lib.groups("cell"):
+        if not c.groups("statetable"):
+            continue
+        row = [c.name]
+        for pin in c.groups("pin"):
+            for t in pin.groups("timing"):
+                typ = t.get("timing_type")
+                if typ in ("rising_edge", "falling_edge"):
+                    for kind in ("cell_rise", "cell_fall"):
+                        i1, i2, v = table_values(t.groups(kind)[0])
+                        i, a = _lin(i1, slew)
+                        j, b = _lin(i2, load)
+                        x = ((1 - a) * (1 - b) * v[i][j] + a * (1 - b) * v[i + 1][j]
+                             + (1 - a) * b * v[i][j + 1] + a * b * v[i + 1][j + 1])
+                        row.append(f"{typ} {pin.name} {kind} {x:.4f}")
+                elif typ:
+                    for kind in ("rise_constraint", "fall_constraint"):
+                        i1, i2, v = table_values(t.groups(kind)[0])
+                        row.append(f"{typ} {kind.split('_')[0]} "
+                                   f"{v[i1.index(cslew)][i2.index(cslew)]:.4f}")
+        clk = [p for p in c.groups("pin") if p.get("clock") == "true"][0]
+        row.append(f"min_pulse_width_high {clk.num('min_pulse_width_high'):.4f} low "
+                   f"{clk.num('min_pulse_width_low'):.4f}")
+        row.append("leakage (pW) " + ", ".join(f"{unquote(g.get('when'))} {g.num('value'):.5g}"
+                                               for g in c.groups("leakage_power")))
+        out.append("\n  ".join(row))
+    return out
+
+
+if __name__ == "__main__":
+    import sys
+    for path in sys.argv[1:]:
+        print("\n".join(figures(path)))

@@ -4,9 +4,16 @@
 Writes build/verilog/lurdet_hv.v from the functional models cells/<cell>/<cell>.v of every
 cell of tech/cells.txt, adding to each logic cell a `specify` block whose path delays
 (A => Y) = (rise, fall) are cell_rise / cell_fall of the typ Liberty at one table point:
-input transition SLEW_NS and load LOAD_PF (both must be points of the grid).  The point and the
-Liberty are stated in the file's header, where --check reads them back: every path delay must
-equal the Liberty figure it claims, and every Liberty arc must have its path.
+input transition SLEW_NS and load LOAD_PF (both must be points of the grid).  A double-edge flop
+(kind seq) gets `(posedge CLK => (Q +: D)) = (rise, fall);` from its rising_edge arc and
+`(negedge CLK => ...)` from its falling_edge arc at the same point (`-:` for an inverted output),
+and `$setup` / `$hold` on both edges for each D direction from its setup_* / hold_* tables at D
+and CLK transition SLEW_NS (a point of the constraint grid); a negative Liberty constraint is
+written as 0 (Verilog's $setup and $hold take no negative limit) and --check knows it.  The point
+and the Liberty are stated in the file's header, where --check reads them back: every path delay
+and limit must equal the Liberty figure it claims, and every Liberty arc must have its path or
+check.  Icarus applies the edge paths with -gspecify and ignores the timing checks (it warns
+"Timing checks are not supported").
 """
 import argparse
 import re
@@ -25,6 +32,12 @@ SOURCE = re.compile(r"^// specify source: (\S+) input_net_transition_ns=(\S+) "
                     r"total_output_net_capacitance_pf=(\S+)\s*$", re.M)
 MODULE = re.compile(r"\bmodule\s+(\w+)\b(.*?)\bendmodule\b", re.S)
 PATH = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;")
+EDGE_PATH = re.compile(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([+-]):\s*(\w+)\s*\)\s*\)"
+                       r"\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;")
+TCHECK = re.compile(r"\$(setup|hold)\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)"
+                    r"\s*,\s*([^)\s]+)\s*\)\s*;")
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+DIRS = {"rise": "posedge", "fall": "negedge"}
 
 
 def _index(values, x, what):
@@ -40,6 +53,8 @@ def arcs_at(lib, slew, load):
     for cell in lib.groups("cell"):
         for pin in cell.groups("pin"):
             for t in pin.groups("timing"):
+                if t.get("timing_type", "combinational") != "combinational":
+                    continue
                 rel = unquote(t.get("related_pin"))
                 vals = {}
                 for k in ("cell_rise", "cell_fall"):
@@ -54,6 +69,73 @@ def arcs_at(lib, slew, load):
                         raise CharError("internal: table text and value differ")
                 out[(cell.name, rel, pin.name)] = (vals["cell_rise"], vals["cell_fall"])
     return out
+
+
+def _point(g, x, y):
+    """The text of a table's value at index_1 = x, index_2 = y (grid points)."""
+    i1, i2, rows = table_values(g)
+    i, j = _index(i1, x, "index_1"), _index(i2, y, "index_2")
+    txt = [s.strip() for s in unquote(g.complex("values").values[i]).split(",")][j]
+    if float(txt) != rows[i][j]:
+        raise CharError("internal: table text and value differ")
+    return txt
+
+
+def _one(t, kind, what):
+    g = t.groups(kind)
+    if len(g) != 1:
+        raise CharError(f"{what}: no single {kind} table")
+    return g[0]
+
+
+def seq_at(lib, slew, load):
+    """{cell: {"paths": {(edge, clock, out, data): (rise, fall, sign)}, "checks": {(kind, d_edge,
+    clk_edge, clock, data): Liberty text}}} of every statetable cell at the point: edge paths at
+    (CLK transition slew, load), constraints at (D transition slew, CLK transition slew)."""
+    out = {}
+    for cell in lib.groups("cell"):
+        if not cell.groups("statetable"):
+            continue
+        paths, checks = {}, {}
+        for pin in cell.groups("pin"):
+            sf = pin.get("state_function")
+            for t in pin.groups("timing"):
+                typ, rel = t.get("timing_type"), unquote(t.get("related_pin"))
+                what = f"cell {cell.name} {rel}->{pin.name} {typ}"
+                if typ in EDGES:
+                    data = [p.name for p in cell.groups("pin")
+                            if p.get("direction") == "input" and p.name != rel]
+                    if sf not in ("IQ", "!IQ") or len(data) != 1:
+                        raise CharError(f"{what}: not a one-data-pin flop with state_function IQ/!IQ")
+                    paths[(EDGES[typ], rel, pin.name, data[0])] = (
+                        _point(_one(t, "cell_rise", what), slew, load),
+                        _point(_one(t, "cell_fall", what), slew, load),
+                        "-" if sf == "!IQ" else "+")
+                elif typ and typ.split("_")[0] in ("setup", "hold"):
+                    kind, edge = typ.split("_")
+                    for ddir in ("rise", "fall"):
+                        v = _point(_one(t, f"{ddir}_constraint", what), slew, slew)
+                        checks[(kind, DIRS[ddir], EDGES[f"{edge}_edge"], rel, pin.name)] = v
+        out[cell.name] = {"paths": paths, "checks": checks}
+    return out
+
+
+def limit(text):
+    """A Liberty constraint as a Verilog timing-check limit: negative -> 0."""
+    return text if float(text) >= 0 else "0"
+
+
+def seq_specify(s):
+    lines = ["  specify"]
+    for (edge, clk, q, d), (r, f, sign) in s["paths"].items():
+        lines.append(f"    ({edge} {clk} => ({q} {sign}: {d})) = ({r}, {f});")
+    for (kind, d_edge, c_edge, clk, d), v in s["checks"].items():
+        if kind == "setup":
+            lines.append(f"    $setup({d_edge} {d}, {c_edge} {clk}, {limit(v)});")
+        else:
+            lines.append(f"    $hold({c_edge} {clk}, {d_edge} {d}, {limit(v)});")
+    lines.append("  endspecify")
+    return lines
 
 
 def model(cell):
@@ -73,13 +155,17 @@ def generate(lib_path=TYP_LIB):
     lib_path = Path(lib_path)
     lib = read(lib_path)
     arcs = arcs_at(lib, SLEW_NS, LOAD_PF)
+    seqs = seq_at(lib, SLEW_NS, LOAD_PF)
     head = [
         "// lurdet_hv: library Verilog (functional models plus specify path delays).",
         "// Generated by `python -m lurdet.char.verilog` from cells/<cell>/<cell>.v and the typ Liberty;",
         "// do not edit.  Path delays (A => Y) = (rise, fall) of the output, in ns: cell_rise and",
         f"// cell_fall of {lib.name} at the table point input transition {SLEW_NS:g} ns, load "
         f"{LOAD_PF:g} pF.",
-        "// Simulators keep them to the 1 ps precision of the timescale.",
+        "// Double-edge flops: (posedge CLK => (Q +: D)) from the rising_edge arc, (negedge CLK => ...)",
+        "// from the falling_edge arc at the same point; $setup / $hold per clock edge and D edge from",
+        f"// the setup_* / hold_* tables at D and CLK transition {SLEW_NS:g} ns (a negative constraint is",
+        "// written as 0).  Simulators keep them to the 1 ps precision of the timescale.",
         f"// specify source: {lib_path.name} input_net_transition_ns={SLEW_NS:g} "
         f"total_output_net_capacitance_pf={LOAD_PF:g}",
         "`timescale 1ns / 1ps",
@@ -92,14 +178,22 @@ def generate(lib_path=TYP_LIB):
             raise CharError(f"cell {cell} is not in {lib_path}")
         text, m = model(cell)
         mine = [(k, v) for k, v in arcs.items() if k[0] == cell]
-        if tech.cell(cell).get("kind") == "logic" and not mine:
+        kind = tech.cell(cell).get("kind")
+        if kind == "logic" and not mine:
             raise CharError(f"logic cell {cell} has no timing arc in {lib_path}")
+        if kind == "seq" and not (cell in seqs and seqs[cell]["paths"] and seqs[cell]["checks"]):
+            raise CharError(f"seq cell {cell} has no statetable with edge arcs and constraints in "
+                            f"{lib_path}")
         module = m.group(0)
+        spec = []
         if mine:
             spec = ["  specify"]
             for (_, rel, pin), (r, f) in mine:
                 spec.append(f"    ({rel} => {pin}) = ({r}, {f});")
             spec.append("  endspecify")
+        elif kind == "seq":
+            spec = seq_specify(seqs[cell])
+        if spec:
             end = module.rindex("endmodule")
             module = module[:end] + "\n".join(spec) + "\n" + module[end:]
         comment = [ln for ln in text[:m.start()].splitlines() if ln.strip().startswith("//")]
@@ -117,6 +211,7 @@ def check(v_path, lib_path):
     if Path(lib_path).name != m.group(1):
         return [f"{v_path}: delays claim {m.group(1)}, checked against {Path(lib_path).name}"]
     arcs = arcs_at(lib, float(m.group(2)), float(m.group(3)))
+    seqs = seq_at(lib, float(m.group(2)), float(m.group(3)))
     misses, seen = [], set()
     for mod in MODULE.finditer(text):
         cell = mod.group(1)
@@ -138,6 +233,61 @@ def check(v_path, lib_path):
     for key in arcs:
         if key not in seen:
             misses.append(f"{key[0]}: Liberty arc {key[1]} -> {key[2]} has no specify path")
+    misses += _check_seq(text, seqs)
+    return misses
+
+
+def _same(got, want, what, misses):
+    try:
+        g = float(got)
+    except ValueError:
+        misses.append(f"{what}: '{got}' is not a number")
+        return
+    if abs(g - float(want)) > 1e-9 * max(abs(float(want)), 1e-12):
+        misses.append(f"{what}: Verilog {got} ns, Liberty {want} ns")
+
+
+def _check_seq(text, seqs):
+    misses = []
+    mods = {mod.group(1): mod.group(2) for mod in MODULE.finditer(text)}
+    for cell, s in seqs.items():
+        body = mods.get(cell)
+        if body is None:
+            misses.append(f"{cell}: no module in the Verilog")
+            continue
+        seen_p, seen_c = set(), set()
+        for p in EDGE_PATH.finditer(body):
+            key = (p.group(1), p.group(2), p.group(3), p.group(5))
+            seen_p.add(key)
+            what = f"{cell} ({key[0]} {key[1]} => ({key[2]} {p.group(4)}: {key[3]}))"
+            if key not in s["paths"]:
+                misses.append(f"{what}: no such edge arc in the Liberty")
+                continue
+            r, f, sign = s["paths"][key]
+            if p.group(4) != sign:
+                misses.append(f"{what}: polarity '{p.group(4)}:' but the state_function asks '{sign}:'")
+            _same(p.group(6), r, f"{what} rise", misses)
+            _same(p.group(7), f, f"{what} fall", misses)
+        for c in TCHECK.finditer(body):
+            kind = c.group(1)
+            if kind == "setup":
+                d_edge, d, c_edge, clk = c.group(2), c.group(3), c.group(4), c.group(5)
+            else:
+                c_edge, clk, d_edge, d = c.group(2), c.group(3), c.group(4), c.group(5)
+            key = (kind, d_edge, c_edge, clk, d)
+            seen_c.add(key)
+            what = f"{cell} ${kind}({d_edge} {d}, {c_edge} {clk})"
+            if key not in s["checks"]:
+                misses.append(f"{what}: no such constraint in the Liberty")
+                continue
+            _same(c.group(6), limit(s["checks"][key]), what, misses)
+        for key in s["paths"]:
+            if key not in seen_p:
+                misses.append(f"{cell}: Liberty {key[0]} {key[1]} -> {key[2]} has no specify path")
+        for key in s["checks"]:
+            if key not in seen_c:
+                misses.append(f"{cell}: Liberty {key[0]} {key[1]} on {key[2]} {key[3]} has no "
+                              f"${key[0]} check")
     return misses
 
 

@@ -83,9 +83,93 @@ to 0.2 %.
   ideal 0.2 ns ramp, 4 real inverter loads give 0.196 / 0.168 ns, the 0.0242 pF capacitor 0.202 /
   0.181 ns: the input capacitance errs on the heavy side.
 
+## Sequential cells (kind: seq, lurdet/char/seq.py)
+
+The double-edge flops (cell.yaml `clock`, one data pin, one output whose function is `IQ` or
+`!IQ`, `edges: both`) follow `/work/briefs`' Liberty contract: a `statetable ("CLK D", "IQ")`
+with R and F rows (no `ff` group: tools take an ff cell as a single-edge flop), the output's
+`state_function`, CLK `clock : true` with `min_pulse_width_high` / `_low`, D's `setup_rising`,
+`hold_rising`, `setup_falling`, `hold_falling` (rise_constraint / fall_constraint over D
+transition x CLK transition), the output's `rising_edge` and `falling_edge` arcs (CLK transition x
+load, the char grid), internal power on CLK (D steady), on D (CLK held) and on the output
+(related CLK), leakage per (CLK, D, output) state.  Per cell and corner, independent ngspice runs
+(at most 2 at once over all cells and corners):
+
+- **arcs, one run per CLK slew (5)**: per load an instance that sees a first falling edge
+  (D = 0) and five more, D moving half a period before each (R: 0->1, F: 1->0, R: steady,
+  F: 0->1, R: 1->0), so both edges switch the output both ways with D settled long before (the
+  half period is the ramp + 4 ns window + D's ramp + 1.5 ns); one instance (smallest load) whose
+  edges leave the state (D steady, both levels) for CLK's energy; two instances with CLK held low
+  / high while D rises and falls at this slew (D's energy and capacitance).  Delay CLK 50 % to
+  output 50 %, transition 20-80 %; the window is doubled (at most 3 times) until the output is
+  within 1 % of VDD of its rail at its end.  Largest time step 5 ps (below).
+- **energies**: (E_VDD + E_VSS) / 2 - C_load VDD^2 / 2 (the load term only when the output
+  switches) over the edge's window, each rail less its static current (the mean over the
+  window's last 0.5 ns) x window: the port's ratioed output stage and degraded Schmitt inputs
+  draw a static current of tens of uW, which a leakage figure from another instance would not
+  match.  The output's `internal_power` (related CLK) is the mean of the rising- and
+  falling-edge events of that output direction; CLK's, with `when` D and the output steady
+  (D = state), from the steady instance; D's, with `when` CLK / !CLK, from the held instances.
+- **capacitance**: charge the CLK (D) source gives over its ramp / VDD, means and extremes over
+  every edge of every instance (D: both CLK levels).  A ratioed node (the keeper flop's D through
+  its pass device against a keeper) makes the D figures asymmetric.
+- **leakage, one run**: one instance per (CLK, D, state), set by a CLK edge at 0.1 ns and D
+  moving 2 ns later, then simulated to 10 us (largest step 5 ns; against 0.2 ns the figures agree
+  to 0.1 %), VDD x the mean VDD current over 5-10 us.  Why so late: the keeper flop's nodes
+  settle sub-threshold for microseconds (a state read 20-37 ns after it was set gave -3 nW), and
+  the keeperless flop's floating nodes drift all the while (its figure is the 5-10 us mean).
+- **constraints, one bisection chain per D slew of the constraint grid, one for the pulse
+  widths** (tech/spec.yaml `char_seq`: grid [0.2, 2.5] ns, Q load 0.015 pF, push-out 10 %,
+  ranges [-4, 4] ns for setup and hold, [0, 4] ns for the pulse widths, 14 steps: 0.49 ps and
+  0.24 ps).  Every instance first gets a state-setting CLK edge (0.083 ns ramp) with D = the old
+  value, and its output must sit within 5 % of VDD of the old rail 2.5 ns later (the port's
+  falling-edge CLK->Q is about 1 ns); D then moves at its slew.  A setup instance moves D to the new value `x` before CLK's
+  50 %; a hold instance moves D to the new value long before (2 ns settled) and back `x` after
+  CLK's 50 %; a pulse-width instance moves D long before the pulse whose first edge shows the
+  new value and whose second edge must show the value its own half sampled (the same new value;
+  had the pulse been too short to sample it, the old value comes back): the pulse is `x` wide
+  at 50 %, a triangle narrower than its ramps.  An instance passes when the output crosses 50 %
+  towards the new value after the edge, never crosses back, ends within 5 % of VDD of the new
+  rail, and its CLK->Q (CLK 50 % to output 50 %) is at most 10 % above the reference's (10 % of
+the reference's magnitude when it is negative: a slow CLK ramp opens the port's nMOS pass device
+well before its 50 %, and the output may cross first; it may never cross before the capturing
+ramp starts): D
+  settled 2 ns or more before the edge and never returning (setup, hold), the widest pulse
+  (pulse width).  Run 0 holds every reference and both ends of every range (the passing end must
+  pass, the failing end fail, else a clear error names the range); each later run holds one mid
+  point per instance, whose outcome halves the range; the figure is the passing end after 14
+  steps.  The runs' timeline follows the instances: the capturing edge is as early as every
+  instance's D allows.  Setup and hold are per D direction (rise_constraint: D rises, before the
+  edge for setup, after it, returning, for hold); the Liberty's min_pulse_width is the larger of
+  the two data directions.  Largest time step 20 ps; every node gets 1 Tohm to ground
+  (`.option rshunt=1e12`): the initial operating point, with storage nodes behind open pass
+  devices, then takes a few dozen iterations instead of thousands (two thirds of a run's time
+  before).  Against the runs without it, CLK->Q moved by at most 3 ps of 578 ps.
+
+Cost (2 flops x 2 corners, `--jobs 2` on 2 cores): per cell and corner 5 arcs runs + 1 leakage
+run + 3 chains x 15 runs = 51 ngspice runs, 204 in all; see "Seq figures" below for the time.
+
+### Accuracy of the time steps
+
+A 1 ps step on the flops costs about 10 us per transistor per step (PSP through OSDI): a full
+grid at 1 ps took over 10 minutes for one cell.  On the keeper flop (schematic netlist), against
+1 ps: 5 ps moved CLK->Q and transitions by at most 0.5 ps, 20 ps by up to 6 ps (a slow-CLK arc
+whose output crosses 50 % slowly), LTE control alone (100 ps) by up to 185 ps on that arc.
+Hence 5 ps for the tables; 20 ps for the bisection, whose figures rest on a 10 % push-out of a
+CLK->Q of 200-600 ps (50 ps against it moved CLK->Q by up to 11 ps on a 590 ps arc).
+
 ## Verilog
 
 `build/verilog/lurdet_hv.v`: the functional models with `specify (A => Y) = (rise, fall);` taken
 from cell_rise / cell_fall of the typ Liberty at input transition 0.2 ns (the spec's clock input
 transition) and load 0.015 pF; the header states the point and `--check` reads it back.  Icarus
 applies specify delays only with `-gspecify`.
+
+A flop's model (cells/<c>/<c>.v: `always @(posedge CLK or negedge CLK) IQ <= D;`) gets
+`(posedge CLK => (Q +: D)) = (rise, fall);` from its rising_edge arc, `(negedge CLK => ...)` from
+its falling_edge arc (`-:` for Q_N), at the same point, and `$setup(posedge D, posedge CLK, t)`,
+`$hold(posedge CLK, negedge D, t)` ... for both clock edges and both D edges from the setup_* /
+hold_* tables at D and CLK transition 0.2 ns (a grid point of the constraint grid).  Verilog's
+`$setup` / `$hold` take no negative limit: a negative constraint is written as 0 (`--check`
+expects that).  Icarus ignores the timing checks ("Timing checks are not supported", the only
+stderr the tests accept).
