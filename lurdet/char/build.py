@@ -59,7 +59,7 @@ SEQ_COMMENT = (
     "; double-edge flops (statetable, both edges): CLK->Q with D settled half a period before "
     "the edge; setup / hold = the least time from D's 50 % to CLK's 50 % (hold: CLK's 50 % to "
     "D's 50 %, D returning to the old value) at which Q takes (keeps) the new value with CLK->Q "
-    "at most {pct:g} % above its long-setup value, and min_pulse_width = the narrowest CLK pulse "
+    "at most {pct:g} % (at least {floor:g} ns) above its long-setup value, and min_pulse_width = the narrowest CLK pulse "
     "(50 % to 50 %, CLK transition {mpw:g} ns) after whose edges Q is correct, each by bisection "
     "in {steps} steps over a stated range, both ends simulated first (Q load {load:g} pF); "
     "CLK internal_power with D steady, D internal_power with CLK steady, the output's "
@@ -80,6 +80,7 @@ def header(corner, grid, seq=False):
                         f"sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin "
                         f"less leakage" + (SEQ_COMMENT.format(
                             pct=seqchar.SeqSpec.from_spec().pushout * 100,
+                            floor=seqchar.SeqSpec.from_spec().floor,
                             mpw=seqchar.SeqSpec.from_spec().mpw_slew,
                             steps=seqchar.SeqSpec.from_spec().steps,
                             load=seqchar.SeqSpec.from_spec().load) if seq else ""), quote=True)

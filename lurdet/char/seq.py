@@ -58,6 +58,7 @@ class SeqSpec:
     data_slew: float        # ns, D in the CLK->Q runs and the pulse-width runs
     mpw_slew: float         # ns, CLK in the pulse-width runs
     pushout: float          # CLK->Q push-out of a passing setup/hold/pulse (0.10 = 10 %)
+    floor: float            # ns, the push-out allowed at least
     setup: tuple            # ns (lo, hi): bisection ranges
     hold: tuple
     mpw: tuple
@@ -69,7 +70,7 @@ class SeqSpec:
             c = tech.spec()["char_seq"]
             s = cls([float(x) for x in c["constraint_slew_ns"]], float(c["constraint_load_pf"]),
                     float(c["data_slew_ns"]), float(c["mpw_clock_slew_ns"]), float(c["pushout"]),
-                    tuple(float(x) for x in c["setup_range_ns"]),
+                    float(c["pushout_floor_ns"]), tuple(float(x) for x in c["setup_range_ns"]),
                     tuple(float(x) for x in c["hold_range_ns"]),
                     tuple(float(x) for x in c["mpw_range_ns"]), int(c["bisection_steps"]))
         except (KeyError, TypeError, ValueError) as e:
@@ -589,9 +590,10 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
             raise CharError(str(e)) from e
 
     def passed(r, k, p):
-        # "at most 10 % above the reference": 10 % of its magnitude when it is negative
+        # "at most 10 % above the reference": 10 % of its magnitude, at least pushout_floor_ns
+        # (a slow CLK ramp makes the port's CLK->Q near zero or negative)
         ok, d = _outcome(r.measures, k, p, sc, V, where, r.log)
-        return ok and d <= p.ref + spec.pushout * abs(p.ref)
+        return ok and d <= p.ref + max(spec.pushout * abs(p.ref), spec.floor * 1e-9)
 
     # run 0: references, then both ends of every range
     jobs = []

@@ -131,9 +131,10 @@ load, the char grid), internal power on CLK (D steady), on D (CLK held) and on t
   at 50 %, a triangle narrower than its ramps.  An instance passes when the output crosses 50 %
   towards the new value after the edge, never crosses back, ends within 5 % of VDD of the new
   rail, and its CLK->Q (CLK 50 % to output 50 %) is at most 10 % above the reference's (10 % of
-the reference's magnitude when it is negative: a slow CLK ramp opens the port's nMOS pass device
-well before its 50 %, and the output may cross first; it may never cross before the capturing
-ramp starts): D
+the reference's magnitude, and at least 20 ps, `pushout_floor_ns`: a slow CLK ramp opens the
+port's nMOS pass device well before its 50 %, its CLK->Q is then near zero or negative (-45 ps at
+typ), and a slow D arriving 4 ns early already costs it 10 ps; the output may never cross
+before the capturing ramp starts): D
   settled 2 ns or more before the edge and never returning (setup, hold), the widest pulse
   (pulse width).  Run 0 holds every reference and both ends of every range (the passing end must
   pass, the failing end fail, else a clear error names the range); each later run holds one mid
