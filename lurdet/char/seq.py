@@ -45,6 +45,9 @@ LEAK_TMAX = 5e-9        # the leakage run's largest step (agrees with 0.2 ns to 
 # instead of thousands (2/3 of a constraint run's time); 3.3 pA a node, which the energies
 # remove with the static current; not in the leakage run
 RSHUNT = "rshunt=1e12"
+# the leakage run: 1e15 ohm (3.3 fA a node, under 0.01 % of the keeper flop's ~400 pW); without
+# it the port's operating point fails ("timestep too small", node nq) at typ
+LEAK_RSHUNT = "rshunt=1e15"
 STATIC_TAIL = 0.5e-9    # energy of an edge less the static current of the window's last 0.5 ns
 TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 STATETABLE = ("CLK D", "IQ")
@@ -262,7 +265,7 @@ def leak_deck(sc, sub, corner, grid, spec):
         meas += [f".meas tran l{n} avg i(vs_{k}) from={a:.6e} to={b:.6e}",
                  f".meas tran m{n} avg i(vg_{k}) from={a:.6e} to={b:.6e}",
                  f".meas tran v_{k} find v(q_{k}) at={b - 1e-12:.6e}"]
-    lines += ["", f".tran 1e-12 {b:.6e} 0 {LEAK_TMAX:.3e}"] + meas + [".end", ""]
+    lines += ["", f".option {LEAK_RSHUNT}", f".tran 1e-12 {b:.6e} 0 {LEAK_TMAX:.3e}"] + meas + [".end", ""]
     return "\n".join(lines)
 
 
