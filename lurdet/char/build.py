@@ -63,8 +63,8 @@ SEQ_COMMENT = (
     "(50 % to 50 %, CLK transition {mpw:g} ns) after whose edges Q is correct, each by bisection "
     "in {steps} steps over a stated range, both ends simulated first (Q load {load:g} pF); "
     "CLK internal_power with D steady, D internal_power with CLK steady, the output's "
-    "internal_power the mean of the rising- and falling-edge events; leakage averaged 5-10 us "
-    "after the state is set")
+    "internal_power the mean of the rising- and falling-edge events; leakage: the power VDD, CLK "
+    "and D deliver, averaged 95-100 us after the state is set")
 
 
 def header(corner, grid, seq=False):

@@ -38,8 +38,10 @@ INIT_SETTLE = 2.5e-9    # after it, before any D change (the port's falling-edge
 REF_LEAD = 2.0e-9       # the long-setup reference: D settled this long before the edge
 CONSTRAINT_SETTLE = 2.0e-9  # after the last event of a constraint run
 FINAL_TOL = 0.05        # Q "correct": within this fraction of VDD of its rail at the end
-LEAK_WINDOW = (5e-6, 10e-6)     # leakage: supply current averaged over 5-10 us after the state is set
-LEAK_TMAX = 5e-9        # the leakage run's largest step (agrees with 0.2 ns to 0.1 %)
+LEAK_WINDOW = (95e-6, 100e-6)   # leakage: the power every source delivers, averaged over 95-100 us after
+                                # the state is set (nodes the setting edge boosts past VDD discharge into
+                                # it for tens of us: at 5-10 us the keeper flop still read -18 pW)
+LEAK_TMAX = 20e-9       # the leakage run's largest step (the window is steady state)
 # 1 Tohm from every node to ground in the arcs and constraint runs: the initial operating point
 # of a flop (storage nodes behind open pass devices) then converges in a few dozen iterations
 # instead of thousands (2/3 of a constraint run's time); 3.3 pA a node, which the energies
@@ -248,7 +250,8 @@ def arcs_deck(sc, sub, corner, grid, spec, i, window):
 
 def leak_deck(sc, sub, corner, grid, spec):
     """One instance per (CLK, D, state): a CLK edge to its level with D = state, then D to its
-    level; the supply currents averaged over LEAK_WINDOW (the keeperless flop's floating nodes
+    level; the currents of VDD, CLK and D averaged over LEAK_WINDOW (leakage = the power all
+    three deliver) (the keeperless flop's floating nodes
     drift for microseconds, the keeper flop's nodes settle as slowly)."""
     V = corner.vdd
     rd = _ramp(spec.data_slew, grid)
@@ -264,7 +267,9 @@ def leak_deck(sc, sub, corner, grid, spec):
                   f"vd_{k} d_{k} 0 " + _edge_pwl(V, iq, [(T1 + rd + 2e-9, rd)] if d != iq else [])]
         meas += [f".meas tran l{n} avg i(vs_{k}) from={a:.6e} to={b:.6e}",
                  f".meas tran m{n} avg i(vg_{k}) from={a:.6e} to={b:.6e}",
-                 f".meas tran v_{k} find v(q_{k}) at={b - 1e-12:.6e}"]
+                 f".meas tran c{n} avg i(vc_{k}) from={a:.6e} to={b:.6e}",
+                 f".meas tran i{n} avg i(vd_{k}) from={a:.6e} to={b:.6e}",
+                 f".meas tran v_{k} find v(q_{k}) at={b - 1e-9:.9e}"]
     lines += ["", f".option {LEAK_RSHUNT}", f".tran 1e-12 {b:.6e} 0 {LEAK_TMAX:.3e}"] + meas + [".end", ""]
     return "\n".join(lines)
 
@@ -292,7 +297,13 @@ def run_leak(cell, corner_key, pex_dir=None, run_root=None):
             raise CharError(f"{cell} at {corner_key}: the leakage instance of state "
                             f"{sc.when(*st)} does not hold its output ({v:.3g} V at "
                             f"{LEAK_WINDOW[1] * 1e6:g} us); see {r.log}")
-        out.append((st, -i_dd * V * 1e12))
+        # the power every source delivers (an input held at VDD can feed the cell through a pass
+        # device, which then returns part of it to VDD: VDD's current alone can read negative)
+        i_c, i_d = r.measures.get(f"c{n}"), r.measures.get(f"i{n}")
+        if i_c is None or i_d is None:
+            raise CharError(f"{cell} at {corner_key}: ngspice gave no input current for state "
+                            f"{sc.when(*st)}; see {r.log}")
+        out.append((st, -(i_dd * V + i_c * st[0] * V + i_d * st[1] * V) * 1e12))
     return out
 
 

@@ -114,14 +114,16 @@ load, the char grid), internal power on CLK (D steady), on D (CLK held) and on t
   every edge of every instance (D: both CLK levels).  A ratioed node (the keeper flop's D through
   its pass device against a keeper) makes the D figures asymmetric.
 - **leakage, one run**: one instance per (CLK, D, state), set by a CLK edge at 0.1 ns and D
-  moving 2 ns later, then simulated to 10 us (largest step 5 ns; against 0.2 ns the figures agree
-  to 0.1 %), VDD x the mean VDD current over 5-10 us.  Why so late: the keeper flop's nodes
-  settle sub-threshold for microseconds (a state read 20-37 ns after it was set gave -3 nW), and
-  the keeperless flop's floating nodes drift all the while (its figure is the 5-10 us mean).
+  moving 2 ns later, then simulated to 100 us (largest step 20 ns), the power that VDD, CLK and D
+  deliver together (an input held at VDD can feed the cell through a pass device, which returns
+  part of it to VDD), averaged over 95-100 us.  Why so late: the state-setting edge boosts
+  pass-device nodes past VDD and they discharge into VDD for tens of microseconds (the keeper
+  flop read -18 pW over 5-10 us and -2 pW over 45-50 us, every state positive over 95-100 us);
+  the keeperless flop's floating nodes drift all the while (its figure is the 95-100 us mean).
 - **constraints, one bisection chain per D slew of the constraint grid, one for the pulse
   widths** (tech/spec.yaml `char_seq`: grid [0.2, 2.5] ns, Q load 0.015 pF, push-out 10 %,
-  ranges [-4, 4] ns for setup and hold, [0, 4] ns for the pulse widths, 14 steps: 0.49 ps and
-  0.24 ps).  Every instance first gets a state-setting CLK edge (0.083 ns ramp) with D = the old
+  ranges [-4, 4] ns for setup and hold, [0, 4] ns for the pulse widths, 10 steps: 7.8 ps and
+  3.9 ps, below the runs' largest time step of 20 ps).  Every instance first gets a state-setting CLK edge (0.083 ns ramp) with D = the old
   value, and its output must sit within 5 % of VDD of the old rail 2.5 ns later (the port's
   falling-edge CLK->Q is about 1 ns); D then moves at its slew.  A setup instance moves D to the new value `x` before CLK's
   50 %; a hold instance moves D to the new value long before (2 ns settled) and back `x` after
