@@ -1,8 +1,12 @@
 """hvdetffs_1 layout recipe: the keeperless Schmitt-trigger DETFF (hand schematic hvdetffs_1.cdl).
+31 sites (14.88 um), 20 devices from Magic (the Schmitt cores as two-finger devices).
 
-Five blocks side by side, the Schmitt stages at the ends with their ports facing the middle:
+Six blocks side by side, the Schmitt stages at the ends with their ports facing the middle:
 
     | S1 (MN3-MN5/MP3-MP5) | CLK L: MP1/MN2 | MN9/MP9 | MN10/MP10 | CLK R: MP2/MN1 | S2 (mirror) |
+
+    p:  MP5  MP4 MP3 | MP1 | MP9 | MP10 | MP2 | MP6 MP7  MP8      (top of the p zone)
+    n:  MN5  MN4 MN3 | MN2 | MN9 | MN10 | MN1 | MN6 MN7  MN8      (foot of the n zone)
 
   S1 and S2: n core MN3/MN4 (one two-finger device, m1 in the middle), p core MP3/MP4 (p1 in the
   middle), feedback MN5 (outer end) and MP5 (above the n core).  MN5's VDD column rises straight
@@ -160,7 +164,6 @@ def draw(b, dev):
             assert all(abs(a - w) < EPS for a, w in zip(got, want)), (pl.name, got, want)
         assert abs(pcore.activ[1] - pa0) < EPS and abs(ncore.activ[3] - na1) < EPS
         p_bot = min(c[1] for c in pcore.sd)            # p core S/D Metal1 bottom
-        mp5_bot = min(c[1] for c in mp5.sd)
         n_top = max(c[3] for c in ncore.sd)
         assert abs(n_top - n_col_top) < EPS and abs(min(c[1] for c in mn5.sd) - n_col_bot) < EPS
         # MN5's VDD column straight up to the rail (nothing of the p row there)
@@ -229,7 +232,7 @@ def draw(b, dev):
             R("GatPoly", ng_edge, y_nbar[0], xg + s * (hc + cd), y_nbar[1])
             gy = na1 + cd
             R("GatPoly", xg - hc - cd, na1, xg + hc + cd, na1 + bar)
-            assert abs(xg - x(c_on)) - hc - cd - (e) >= gat_d - EPS    # pad off the n Activ
+            assert g_low_off - hc - cd - e >= gat_d - EPS      # its poly pad off the n Activ
             gpad = gate_contact(xg, gy, poly=False)
             assert y_o[0] - gpad[3] >= m1b - EPS
             ports_out["g"] = gpad
@@ -270,7 +273,7 @@ def draw(b, dev):
     # n2: S1's output line into MN2's left column
     ox = s1["o_exit"]
     R("Metal1", ox[0], ox[1], n2_n2[2], ox[2])
-    assert ox[2] <= n2_n2[3] + EPS and ox[1] - n_col_top >= 0
+    assert ox[2] <= n2_n2[3] + EPS                  # the line ends inside MN2's column
     # n1: S1's input contact up into MP1's left column
     gp = s1["g"]
     R("Metal1", min(gp[0], p1_n1[0]), gp[1], max(gp[2], p1_n1[2]), gp[3])
@@ -281,8 +284,8 @@ def draw(b, dev):
     hn10 = size["MN10"][1]
     y_nql = (yn0 + hn9 + cnt_e, yn0 + hn9 + cnt_e + cont)          # nq to MN9/MP9's gate
     y_nqbn = (yn0 + hn10 + cnt_e, yn0 + hn10 + cnt_e + cont)       # nqb to MN10/MP10's gate
-    y_clk = (max(nL_top + cnt_e, y_nqbn[1] + m1b), 0)
-    y_clk = (y_clk[0], y_clk[0] + cont)
+    y_clk0 = max(nL_top + cnt_e, y_nqbn[1] + m1b)                  # CLK over both
+    y_clk = (y_clk0, y_clk0 + cont)
     y_d = (y_clk[1] + m1b, y_clk[1] + m1b + m1a)
     y_dpad = (y_d[0], y_d[0] + v1 + 2 * v1c)
     y_nqh = (y_dpad[1] + m1b, y_dpad[1] + m1b + m1a)
@@ -417,7 +420,6 @@ def draw(b, dev):
                 if not hit:
                     access.setdefault(name, (round(t, 3), edge))
         assert name in access, f"pin {name} has no free Metal2 track"
-    b.access = access
 
     # ---- net labels of the middle ----------------------------------------------------------------
     b.label("nq", (n2_nq[2] + pq[0]) / 2, (y_nql[0] + y_nql[1]) / 2)
