@@ -523,11 +523,15 @@ def corner_blocks(lib, rails=RAILS):
 def random_block(lib, seed=RANDOM_SEED, nrows=RANDOM_ROWS, sites=RANDOM_ROW_SITES):
     """Rows as a placer builds them: flipped alternately, the tap at both ends and on a pitch of
     tech.tap_distance() (offset by half a pitch on odd rows, a checkerboard), random cells in
-    random allowed orientations between the taps, fill where nothing else fits."""
+    random allowed orientations between the taps, fill where nothing else fits.  A (cell,
+    orientation) the block does not hold yet is taken first wherever it fits (chosen at random
+    among those), so that the block holds every cell in every orientation a row allows however
+    wide the cells are; the rest is drawn at random."""
     rng = random.Random(seed)
     wt = lib.w[lib.tap] // lib.site
     pitch = int(math.floor(lib.D / lib.site + 1e-9))
     pool = [c for c in lib.cells if c != lib.tap]
+    held = set()
     rows = []
     for r in range(nrows):
         flipped = r % 2 == 1
@@ -544,16 +548,23 @@ def random_block(lib, seed=RANDOM_SEED, nrows=RANDOM_ROWS, sites=RANDOM_ROW_SITE
         starts.append(end)
         row = []
 
-        def put(c):
-            o = rng.choice(lib.allowed(c, flipped))
+        def put(c, o=None):
+            o = o or rng.choice(sorted(set(lib.allowed(c, flipped)) - held, key=str)
+                                or lib.allowed(c, flipped))
+            held.add((c, o))
             row.append((c, o != ORIENT[(flipped, False)]))
         for a, b in zip(starts, starts[1:]):
             put(lib.tap)
             room = b - a - wt
             while room > 0:
                 fit = [c for c in pool if lib.w[c] // lib.site <= room]
-                c = rng.choice(fit)
-                put(c)
+                new = [(c, o) for c in fit for o in lib.allowed(c, flipped) if (c, o) not in held]
+                if new:
+                    put(*rng.choice(new))
+                    c = row[-1][0]
+                else:
+                    c = rng.choice(fit)
+                    put(c)
                 room -= lib.w[c] // lib.site
         put(lib.tap)
         rows.append(row)
