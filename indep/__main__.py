@@ -5,11 +5,14 @@
       gate.yaml (build/lib and lib): for a logic cell, every timing arc (cell_rise, cell_fall,
       rise_transition, fall_transition at the configured (slew, load) index points, and the
       timing_sense), rise_power and fall_power at the power points, every leakage_power state,
-      cell_leakage_power and each input pin's capacitances.
+      cell_leakage_power and each input pin's capacitances; for a sequential cell (a clock pin or
+      a state group), CLK->Q of both edges, the four constraints and both pulse widths.
   python -m indep check LIB CELL PIN RELATED --corner typ|slow [--point=0,0 --point=-1,-1 ...]
       one timing arc of one Liberty file.
   python -m indep energy LIB CELL --corner typ|slow
       the energy and charge figures of one cell of one Liberty file.
+  python -m indep seq LIB CELL --corner typ|slow [--netlist N]
+      a double-edge flop: CLK->Q of both edges, setup and hold of both edges, min_pulse_width.
 
 Exit 0 when every check passes, 1 when one fails, 2 on bad input (missing Liberty or netlist,
 unreadable file, missing tool or kit)."""
@@ -20,7 +23,7 @@ from pathlib import Path
 
 import yaml
 
-from . import bench, energy
+from . import bench, energy, seq
 from .boolfn import FunctionError, depends
 from . import libread
 from .libread import LibertyError
@@ -34,7 +37,7 @@ def load_config(path):
         raise bench.BenchError(f"gate configuration {path} does not exist")
     cfg = yaml.safe_load(path.read_text())
     for k in ("corners", "cells_file", "lib_dirs", "tables", "points", "tolerance",
-              "power_points", "energy_tolerance"):
+              "power_points", "energy_tolerance", "seq", "seq_tolerance"):
         if k not in cfg:
             raise bench.BenchError(f"{path}: no '{k}'")
     for name, c in cfg["corners"].items():
@@ -84,7 +87,8 @@ def timing_arcs(lib_path, cell):
 
 
 def gate_jobs(cfg):
-    """[(kind, lib, cell, corner, extra)]: one timing job per arc, one energy job per cell, per
+    """[(kind, lib, cell, corner, extra)]: for a logic cell one timing job per arc and one energy
+    job, for a sequential cell (a clock pin or a state group in the Liberty) one seq job, per
     corner and Liberty directory; a failure Result for a cell that the Liberty lacks."""
     jobs, fails = [], []
     names = cells(cfg)
@@ -98,6 +102,14 @@ def gate_jobs(cfg):
                 if cell not in have:
                     fails.append(energy.Result(lib, cell, cname, failures=[
                         f"cell {cell} of {cfg['cells_file']} is not in the Liberty"]))
+                    continue
+                if libread.is_seq(have[cell]):
+                    if not logic[cell]:
+                        fails.append(energy.Result(lib, cell, cname, failures=[
+                            f"{cell} has only rails in its netlist but is sequential in the "
+                            f"Liberty"]))
+                        continue
+                    jobs.append(("seq", lib, cell, c, None))
                     continue
                 if not logic[cell]:
                     if have[cell].get_groups("pin"):
@@ -114,6 +126,11 @@ def gate_jobs(cfg):
 def run_job(cfg, kind, lib, cell, c, arc):
     rd = bench.REPO / "build" / "run" / "resim" / "gate" / f"{lib.parent.name}_{c['name']}_{cell}"
     ml = cfg.get("model_lib", "cornerMOShv.lib")
+    if kind == "seq":
+        # the decks depend on the Liberty's indices and thresholds only: build/lib and lib share
+        # one run folder and each deck runs once
+        return seq.check(lib, cell, c, cfg, netlist=netlist(cfg, cell),
+                         run_dir=rd.parent / f"seq_{c['name']}_{cell}")
     if kind == "energy":
         return energy.check(lib, cell, c, [tuple(p) for p in cfg["power_points"]],
                             cfg["energy_tolerance"], netlist=netlist(cfg, cell),
@@ -136,10 +153,11 @@ def gate(cfg):
     # runs each deck once): start one per corner first, the copies' checks last
     first = {}
     for n, j in enumerate(jobs):
-        if j[0] == "energy":
-            first.setdefault((j[2], j[3]["name"]), n)
+        if j[0] in ("energy", "seq"):
+            first.setdefault((j[0], j[2], j[3]["name"]), n)
     order = sorted(range(len(jobs)), key=lambda n: (0 if n in first.values() else
                                                    1 if jobs[n][0] == "timing" else 2, n))
+    # a seq job's copy waits for its first run's decks (the memo's locks): it then runs none
     with ThreadPoolExecutor(max_workers=2) as ex:     # two ngspice processes at a time
         res = dict(zip(order, ex.map(lambda n: run_job(cfg, *jobs[n]), order)))
     return fails + [res[n] for n in range(len(jobs))]
@@ -168,6 +186,12 @@ def main(argv=None):
     e.add_argument("--corner", required=True)
     e.add_argument("--config", default=str(CONFIG))
     e.add_argument("--netlist")
+    q = sub.add_parser("seq")
+    q.add_argument("lib")
+    q.add_argument("cell")
+    q.add_argument("--corner", required=True)
+    q.add_argument("--config", default=str(CONFIG))
+    q.add_argument("--netlist")
     a = ap.parse_args(argv)
     try:
         cfg = load_config(a.config)
@@ -176,6 +200,9 @@ def main(argv=None):
         elif a.corner not in cfg["corners"]:
             raise bench.BenchError(f"unknown corner '{a.corner}' "
                                    f"(known: {', '.join(cfg['corners'])})")
+        elif a.cmd == "seq":
+            results = [seq.check(a.lib, a.cell, cfg["corners"][a.corner], cfg,
+                                 netlist=a.netlist)]
         elif a.cmd == "energy":
             results = [energy.check(a.lib, a.cell, cfg["corners"][a.corner],
                                     [tuple(p) for p in cfg["power_points"]],

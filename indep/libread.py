@@ -278,3 +278,164 @@ def capacitances(lib, cname):
                 d[k] = (lo * lib.cap_f, hi * lib.cap_f)
         out[pname] = d
     return out
+
+
+# ---- sequential cells: clock, statetable, edge arcs, constraints, pulse widths ----------------
+
+SEQ_GROUPS = ("statetable", "ff", "latch", "ff_bank", "latch_bank")
+CONSTRAINED_VARS = {"constrained_pin_transition"}
+RELATED_VARS = {"related_pin_transition"}
+
+
+def is_seq(cgroup):
+    """A cell the Liberty describes as sequential: a clock pin or a state group."""
+    if any(cgroup.get_groups(g) for g in SEQ_GROUPS):
+        return True
+    return any(text(p.get("clock")) == "true" for p in cgroup.get_groups("pin"))
+
+
+@dataclass
+class SeqCell:
+    cell: str
+    clock: str                 # the pin with clock : true
+    data: str                  # the other input
+    out: str                   # the output pin
+    invert: bool               # state_function "!IQ" (the output is the inverted state)
+    state: str                 # the statetable's internal node name (IQ)
+    failures: list = field(default_factory=list)   # what the contract asks that the cell lacks
+
+
+STATETABLE_ROWS = {("R", "L"): "L", ("R", "H"): "H", ("F", "L"): "L", ("F", "H"): "H"}
+
+
+def _statetable_rows(tab):
+    """[(inputs, current states, next states)] of a statetable `table` string."""
+    rows = []
+    for row in tab.replace("\\\n", " ").split(","):
+        parts = [p.split() for p in row.split(":")]
+        if len(parts) != 3:
+            raise LibertyError(f"statetable row '{row.strip()}' is not 'inputs : state : next'")
+        rows.append(tuple(tuple(p) for p in parts))
+    return rows
+
+
+def seq_cell(lib, cname):
+    """The clock, data and output pins of a double-edge flop described by a statetable, and the
+    contract's structural failures (an ff group, a statetable that does not take D on both
+    edges and hold otherwise, an output without state_function)."""
+    c = cell(lib, cname)
+    ps = pins(c)
+    clocks = [n for n, p in ps.items() if text(p.get("clock")) == "true"]
+    ins = [n for n, p in ps.items() if text(p.get("direction")) == "input"]
+    outs = [n for n, p in ps.items() if text(p.get("direction")) == "output"]
+    if len(clocks) != 1:
+        raise LibertyError(f"{lib.path}: seq cell {cname} has {len(clocks)} pins with "
+                           f"clock : true (one expected)")
+    data = [n for n in ins if n not in clocks]
+    if len(data) != 1 or len(outs) != 1:
+        raise LibertyError(f"{lib.path}: seq cell {cname}: inputs {ins}, outputs {outs} (the "
+                           f"bench checks one clock, one data input and one output)")
+    fails = []
+    for g in ("ff", "latch", "ff_bank", "latch_bank"):
+        if c.get_groups(g):
+            fails.append(f"{cname} has a{'n' if g[0] == 'f' else ''} {g} group (the contract "
+                         f"asks for a statetable only: an ff group is a single-edge flop)")
+    sts = c.get_groups("statetable")
+    state = "IQ"
+    if len(sts) != 1:
+        fails.append(f"{cname} has {len(sts)} statetable groups (one expected)")
+    else:
+        st = sts[0]
+        names = [text(a).split() for a in st.args]
+        if len(names) != 2:
+            raise LibertyError(f"{lib.path}: {cname}: statetable needs (inputs, states)")
+        sin, sstate = names
+        if sorted(sin) != sorted([clocks[0], data[0]]) or len(sstate) != 1:
+            fails.append(f"{cname}: statetable over {sin} -> {sstate}, not "
+                         f"({clocks[0]} {data[0]}) -> one state")
+        else:
+            state = sstate[0]
+            ic, idt = sin.index(clocks[0]), sin.index(data[0])
+            got = {}
+            for r_in, r_cur, r_next in _statetable_rows(text(st.get("table")) or ""):
+                if len(r_in) != 2 or len(r_next) != 1:
+                    raise LibertyError(f"{lib.path}: {cname}: statetable row {r_in} : {r_cur} "
+                                       f": {r_next}")
+                got[(r_in[ic], r_in[idt])] = r_next[0]
+            for k, v in STATETABLE_ROWS.items():
+                if got.get(k) != v:
+                    fails.append(f"{cname}: statetable gives {got.get(k)} for {k[0]} on "
+                                 f"{clocks[0]} with {data[0]} {k[1]} (the contract: {v})")
+            holds = [v for (e, _), v in got.items() if e == "N"]
+            if not holds or any(v != "N" for v in holds):
+                fails.append(f"{cname}: statetable does not hold the state (N) without a "
+                             f"{clocks[0]} edge")
+    o = ps[outs[0]]
+    sf = text(o.get("state_function"))
+    if sf is None:
+        raise LibertyError(f"{lib.path}: {cname}/{outs[0]} has no state_function")
+    sf = sf.replace(" ", "")
+    if sf not in (state, f"!{state}", f"{state}'"):
+        raise LibertyError(f"{lib.path}: {cname}/{outs[0]} state_function '{sf}' is not "
+                           f"{state} or !{state}")
+    return SeqCell(cell=cname, clock=clocks[0], data=data[0], out=outs[0],
+                   invert=sf != state, state=state, failures=fails)
+
+
+def timing_group(lib, cname, pin, related, timing_type):
+    """The one timing group of cell/pin with this related_pin and timing_type."""
+    p = pins(cell(lib, cname)).get(pin)
+    if p is None:
+        raise LibertyError(f"{lib.path}: cell {cname} has no pin {pin}")
+    gs = [t for t in p.get_groups("timing") if text(t.get("related_pin")) == related
+          and (text(t.get("timing_type")) or "combinational") == timing_type]
+    if len(gs) != 1:
+        raise LibertyError(f"{lib.path}: {cname}/{pin} has {len(gs)} timing groups with "
+                           f"related_pin {related} and timing_type {timing_type} (one expected)")
+    return gs[0]
+
+
+@dataclass
+class CTable:
+    """A constraint table: values [constrained (data) slew index][related (clock) slew index]."""
+    name: str
+    d_slews: np.ndarray        # s
+    clk_slews: np.ndarray      # s
+    values: np.ndarray         # s
+
+
+def constraint_table(lib, tgroup, name):
+    tabs = tgroup.get_groups(name)
+    if len(tabs) != 1:
+        raise LibertyError(f"{text(tgroup.get('timing_type'))} group holds {len(tabs)} '{name}' "
+                           f"tables (one expected)")
+    tab = tabs[0]
+    tname = text(tab.args[0]) if tab.args else None
+    tpl = _template(lib, tname) if tname and tname != "scalar" else None
+    if tpl is None:
+        raise LibertyError(f"'{name}' has no template naming its variables")
+    v1, v2 = text(tpl.get("variable_1")), text(tpl.get("variable_2"))
+    i1, i2 = _index(tab, tpl, "index_1"), _index(tab, tpl, "index_2")
+    vals = tab.get_array("values")
+    if vals.shape != (len(i1), len(i2)):
+        raise LibertyError(f"'{name}' values are {vals.shape}, indices {len(i1)} x {len(i2)}")
+    if v1 in CONSTRAINED_VARS and v2 in RELATED_VARS:
+        ds, cs = i1, i2
+    elif v1 in RELATED_VARS and v2 in CONSTRAINED_VARS:
+        ds, cs, vals = i2, i1, vals.T
+    else:
+        raise LibertyError(f"'{name}': template variables {v1}, {v2} are not "
+                           f"constrained_pin_transition and related_pin_transition")
+    return CTable(name=name, d_slews=ds * lib.time_s, clk_slews=cs * lib.time_s,
+                  values=vals * lib.time_s)
+
+
+def min_pulse_width(lib, cname, pin):
+    """{"high": s, "low": s} of the clock pin's min_pulse_width_high / _low attributes."""
+    p = pins(cell(lib, cname)).get(pin)
+    out = {}
+    for k in ("high", "low"):
+        v = p.get(f"min_pulse_width_{k}")
+        if v is not None:
+            out[k] = float(v) * lib.time_s
+    return out

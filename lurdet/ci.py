@@ -26,6 +26,7 @@ TESTS = [
     "tests/test_liberty.py",
     "tests/test_verilog.py",
     "tests/test_resim.py",
+    "tests/test_resim_seq.py",
     "tests/test_xor.py",
     "tests/test_report.py",
     "tests/test_gaps.py",

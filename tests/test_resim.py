@@ -23,7 +23,8 @@ naming the file, when an input is missing.
   leakage halved, states swapped, min for the mean; capacitance halved, range min/max swapped)
   are caught on the self-referenced and the built Liberty; tolerance edges at +-1.4 / +-1.6 %
   and at 0.9 / 1.1 floors (tests/cases/resim/energy_tolerance.yaml).
-* The gate covers every logic cell of tech/cells.txt (all its arcs), whatever its input count.
+* The gate covers every logic cell of tech/cells.txt (all its arcs), whatever its input count,
+  and gives every seq cell one seq job (tests/test_resim_seq.py tests that bench).
 """
 import ast
 import string
@@ -276,6 +277,9 @@ def test_gate_covers_every_logic_cell():
     n = len(CFG["corners"]) * len(CFG["lib_dirs"])
     for cell in tech.cells():
         mine = [j for j in jobs if j[2] == cell]
+        if tech.cell(cell)["kind"] == "seq":        # indep/seq.py: one job per corner and lib
+            assert sorted(j[0] for j in mine) == ["seq"] * n, (cell, mine)
+            continue
         if cell not in logic:
             assert not mine, cell
             continue

@@ -1,0 +1,683 @@
+"""The independent bench for double-edge flip-flops (`kind: seq` cells described by a statetable):
+CLK->Q on both edges, setup and hold on both edges, and the clock's minimum pulse widths, each
+against ngspice on the extracted netlist with the bench's own decks and measures.
+
+Every instance of a deck has its own CLK and D sources (linear PWL ramps whose time between the
+Liberty's slew thresholds is the slew asked, as bench.py) and its own load on the output.
+
+CLK->Q (one deck per (CLK slew, load) point asked, D at gate.yaml's D slew): six CLK edges,
+rising first, one phase apart, CLK and D low as the supply ramps up; D changes a window
+after an edge (the output has settled) and T_LONG before the next one (the contract's 'long
+setup'), so that the edges take
+    D = 0, 1, 0, 0, 1, 0.
+Edge 0 sets the state; edges 1 (falling, D=1), 2 (rising, D=0), 4 (rising, D=1) and 5 (falling,
+D=0) are measured: delay from CLK's to the output's threshold crossing, the output's
+transition between the slew thresholds (divided by slew_derate_from_library), and its levels
+before the edge and a window after (below 10 % / above 90 % of VDD).  With the state function
+(IQ or !IQ) they give cell_rise, cell_fall, rise_transition and fall_transition of the
+rising_edge and falling_edge groups.
+
+Constraints and pulse widths (the Liberty contract of issue 6) are found by bisection, every
+search of a cell and corner in one deck per step (both ends of every range first, then a fixed
+number of steps).  An
+instance starts with CLK at the level the measured edge goes to (the path that samples D then
+takes D's old value) and one opposite CLK edge a phase before the measured one, then:
+  setup (edge, D direction): D goes old -> new with its 50 % point `x` before CLK's 50 %;
+  hold  (edge, D direction): D goes old -> new T_LONG before CLK and back to old `x` after it;
+  passes when the output shows the old value before the edge, the new one a window after, and
+  its CLK->Q is at most PUSH_OUT (10 %) above the reference instance's (D changed T_LONG before
+  the edge and held).  The constraint's rise/fall is the direction of the D transition that is
+  timed: the one before the edge for setup, the one after the edge (back to the old value) for
+  hold.  The least passing `x` (the upper end of the last bracket) is the figure.
+  min_pulse_width_high / _low: D takes the new value T_LONG before a CLK pulse of width `x`
+  (50 % to 50 %, at least a full ramp); passes when the output shows the old value before the
+  pulse, crosses its threshold once after the pulse starts, and shows the new value a window
+  after the pulse.  Both data values are searched; the figure is the larger.
+
+A figure passes when |sim - table| <= max(rel * |table|, abs): CLK->Q with gate.yaml's
+`tolerance` (5 %, 2 ps); constraints and pulse widths with `seq_tolerance`, whose abs adds both
+bisections' resolutions to 2 ps (gate.yaml says why).
+"""
+import hashlib
+import threading
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import bench
+from . import libread
+
+T_PU = 0.1e-9            # the supply and every source's start level ramp up from 0 V over this
+T0 = 1e-9                # first edge
+T_LONG = 5e-9            # 'long setup' / 'long hold': D settled this long before / after CLK
+PUSH_OUT = 0.10          # CLK->Q at most 10 % above the long-setup (long-hold) reference
+# ngspice's largest step, and the next ones when a run stops on 'timestep too small' (seen at CLK
+# edges with D on a pass device's drain, at one step size and not at the next).  CLK->Q decks:
+# 5 ps (delays within 0.3 ps and transitions within 1.1 ps of a 2 ps run on hvdetffk_1, typ, at
+# [0][0], [1][1] and [-1][-1]); bisection decks, which use only delays against a reference of the
+# same deck: 20 ps (delays within 0.5 ps of the 2 ps run)
+TMAX_CLKQ = (5e-12, 4e-12, 3e-12)
+TMAX_BISECT = (20e-12, 15e-12, 10e-12)
+EDGES = ("rise", "fall") * 3
+CAPTURE = (0, 1, 0, 0, 1, 0)           # D taken by each edge of a CLK->Q instance
+MEASURED = (1, 2, 4, 5)
+EPS = 1e-12
+
+
+class Wave:
+    """A PWL source: a start level, then linear ramps."""
+
+    def __init__(self, v0):
+        self.pts = [(0.0, v0)]
+
+    @property
+    def level(self):
+        return self.pts[-1][1]
+
+    def ramp(self, t, v, dur):
+        if t < self.pts[-1][0] - 1e-15:
+            raise bench.BenchError(f"PWL ramp at {t:.4g} s starts before the previous one ends "
+                                   f"({self.pts[-1][0]:.4g} s)")
+        if v != self.level:
+            self.pts += [(t, self.level), (t + dur, v)]
+
+    def pulse(self, t, v, width, r1, r2, f1, f2):
+        """A pulse from the present level to v and back, its first ramp (r1) starting at t, its
+        two threshold crossings `width` apart; f1, f2: the fraction of each ramp's time (and
+        swing) before its crossing.  Narrower than a full-swing pulse allows, it is a triangle
+        with the same slopes whose peak falls short of v."""
+        v0 = self.level
+        t1 = t + f1 * r1                         # first crossing
+        t_back = t1 + width - f2 * r2            # second ramp's start for a full-swing pulse
+        if t_back >= t + r1:
+            self.ramp(t, v, r1)
+            self.ramp(t_back, v0, r2)
+            return
+        # rise for a (peak h = a / r1 of the swing), fall at 1 / r2: the second crossing (at
+        # 1 - f2 of the swing) comes (h - 1 + f2) * r2 after the peak
+        # (at width 0 or below the peak reaches the threshold at most: a pulse the flop must
+        # not take, a range's lower end)
+        a = (width + f1 * r1 + (1 - f2) * r2) / (1 + r2 / r1)
+        h = a / r1
+        if a > 0:
+            self.pts += [(t, v0), (t + a, v0 + h * (v - v0)), (t + a + h * r2, v0)]
+
+    def spice(self):
+        """The PWL text; a non-zero start level ramps up with the supply over T_PU."""
+        pts = self.pts if self.pts[0][1] == 0 else [(0.0, 0.0), (T_PU, self.pts[0][1])] + self.pts[1:]
+        return "PWL(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in pts) + ")"
+
+
+def cross_time(lib, edge, ramp):
+    """Time from a linear ramp's start to its input-threshold crossing."""
+    pct = lib.thresholds[f"input_threshold_pct_{edge}"] / 100
+    return ramp * (pct if edge == "rise" else 1 - pct)
+
+
+@dataclass
+class Inst:
+    """One cell instance: its CLK and D waves, its load and its .meas lines."""
+    clk: Wave
+    d: Wave
+    load: float
+    meas: list = field(default_factory=list)
+
+
+def _meas_edge(k, tag, lib, vdd, clk_edge, out_rise, t_start, t_chk, crossings=False):
+    """.meas lines for one CLK edge of instance k starting at t_start: output level before it
+    (_b) and at t_chk (_a), CLK->Q delay (_d), output transition (_s); with `crossings`, the
+    first and last output threshold crossings after t_start (_c1, _cl)."""
+    th = {n: v / 100 * vdd for n, v in lib.thresholds.items()}
+    q, c = f"v(q{k})", f"v(c{k})"
+    od = "rise" if out_rise else "fall"
+    L = [f".meas tran {tag}b_{k} FIND {q} AT={t_start - EPS:.12g}",
+         f".meas tran {tag}a_{k} FIND {q} AT={t_chk:.12g}",
+         f".meas tran {tag}d_{k} TRIG {c} VAL={th[f'input_threshold_pct_{clk_edge}']:.6g} "
+         f"{clk_edge.upper()}=1 TD={t_start:.12g} TARG {q} "
+         f"VAL={th[f'output_threshold_pct_{od}']:.6g} {od.upper()}=1 TD={t_start:.12g}"]
+    lo, hi = th[f"slew_lower_threshold_pct_{od}"], th[f"slew_upper_threshold_pct_{od}"]
+    a, b = (lo, hi) if out_rise else (hi, lo)
+    L.append(f".meas tran {tag}s_{k} TRIG {q} VAL={a:.6g} {od.upper()}=1 TD={t_start:.12g} "
+             f"TARG {q} VAL={b:.6g} {od.upper()}=1 TD={t_start:.12g}")
+    if crossings:
+        half = th[f"output_threshold_pct_{od}"]
+        L += [f".meas tran {tag}c1_{k} WHEN {q}={half:.6g} CROSS=1 TD={t_start:.12g}",
+              f".meas tran {tag}cl_{k} WHEN {q}={half:.6g} CROSS=LAST TD={t_start:.12g}"]
+    return L
+
+
+def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax):
+    vdd = float(corner["vdd"])
+    L = [f"* indep seq: {cell} at {corner['models']} {vdd} V {corner['temp']} C",
+         f".lib {model_lib} {corner['models']}",
+         f".include {Path(netlist).resolve()}",
+         f".temp {corner['temp']}",
+         # no operating point (uic): with many bistable instances ngspice's gmin and source
+         # stepping fail on some decks (slow corner); the supply and the sources ramp up from
+         # 0 V instead, and the first CLK edge (at T0) sets every instance's state
+         f"Vsupply vdd 0 PWL(0 0 {T_PU:.6g} {vdd})"]
+    want = {"VDD", "VSS", sc.clock, sc.data, sc.out}
+    extra = [p for p in ports if p not in want]
+    if extra:
+        raise bench.BenchError(f"netlist port(s) {extra} of {cell} are not pins the Liberty names")
+    missing = [p for p in want if p not in ports]
+    if missing:
+        raise bench.BenchError(f"pin(s) {missing} are not ports of {cell} in {netlist}")
+    M = []
+    for k, ins in enumerate(insts):
+        nodes = {"VDD": "vdd", "VSS": "0", sc.clock: f"c{k}", sc.data: f"d{k}", sc.out: f"q{k}"}
+        L += [f"Vc{k} c{k} 0 {ins.clk.spice()}",
+              f"Vd{k} d{k} 0 {ins.d.spice()}",
+              f"X{k} " + " ".join(nodes[p] for p in ports) + f" {cell}",
+              f"Cl{k} q{k} 0 {ins.load:.6g}"]
+        M += ins.meas
+    L.append(f".tran {tmax / 2:.3g} {t_end:.12g} 0 {tmax:.3g} uic")
+    return "\n".join(L + M + [".end", ""])
+
+
+_MEMO = {}
+_LOCKS = {}
+_GUARD = threading.Lock()
+
+
+def run(make_deck, netlist, run_dir, name, tries):
+    """ngspice on make_deck(tmax), the next step size of `tries` on 'timestep too small'; each
+    deck text (with the netlist and the kit's .spiceinit) runs once per process."""
+    last = None
+    for tmax in tries:
+        text = make_deck(tmax)
+        key = hashlib.sha256(text.encode() + Path(netlist).read_bytes()
+                             + bench.spiceinit().read_bytes()).hexdigest()
+        with _GUARD:
+            lock = _LOCKS.setdefault(key, threading.Lock())
+        with lock:
+            if key in _MEMO:
+                return _MEMO[key]
+            try:
+                meas, _ = bench.run_ngspice(text, run_dir, name)
+            except bench.BenchError as e:
+                log = Path(run_dir) / f"{name}.log"
+                if "timestep too small" not in (log.read_text().lower() if log.exists() else ""):
+                    raise
+                last = e
+                continue
+            _MEMO[key] = meas
+            return meas
+    raise bench.BenchError(f"{last} (with every step size of {tries})")
+
+
+# ---- CLK->Q ------------------------------------------------------------------------------------
+
+def outval(sc, d):
+    return d ^ 1 if sc.invert else d
+
+
+def clk_q(cell, netlist, ports, sc, lib, corner, points, d_slew, model_lib, run_dir):
+    """{(slew, load): {(clk edge, out dir): {"delay": s, "trans": s, "levels": (b, a),
+    "want": (level before, level after)}}}, one deck per point."""
+    vdd = float(corner["vdd"])
+    out = {}
+    for s, c in points:
+        rc = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
+        rd = {e: bench.ramp_time(d_slew, lib, e) for e in ("rise", "fall")}
+        ramp = max(list(rc.values()) + list(rd.values()))
+        win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * c
+        phase = win + ramp + T_LONG
+        clk, d = Wave(0.0), Wave(0.0)
+        ins = Inst(clk, d, c)
+        for n, e in enumerate(EDGES):
+            t = T0 + n * phase
+            clk.ramp(t, vdd if e == "rise" else 0.0, rc[e])
+            if n + 1 < len(EDGES) and CAPTURE[n + 1] != CAPTURE[n]:
+                d.ramp(t + win, vdd * CAPTURE[n + 1], rd["rise" if CAPTURE[n + 1] else "fall"])
+            if n in MEASURED:
+                up = outval(sc, CAPTURE[n]) == 1
+                ins.meas += _meas_edge(0, f"e{n}", lib, vdd, e, up, t, t + win - EPS)
+        t_end = T0 + len(EDGES) * phase
+        meas = run(lambda tm: deck(cell, netlist, ports, sc, corner, [ins], t_end, model_lib, tm),
+                   netlist, run_dir, f"clkq_{cell}_{s * 1e12:.0f}ps_{c * 1e15:.1f}fF", TMAX_CLKQ)
+        r = {}
+        for n in MEASURED:
+            up = outval(sc, CAPTURE[n]) == 1
+            get = lambda x: meas.get(f"e{n}{x}_0")
+            r[(EDGES[n], "rise" if up else "fall")] = {
+                "delay": get("d"), "trans": None if get("s") is None else get("s") / lib.slew_derate,
+                "levels": (get("b"), get("a")), "want": (1 - int(up), int(up))}
+        out[(s, c)] = r
+    return out
+
+
+# ---- constraints and pulse widths: bisection -------------------------------------------------
+
+@dataclass
+class Search:
+    key: tuple                 # ("setup"|"hold", clk edge, d dir) or ("mpw", "high"|"low", d)
+    lo: float
+    hi: float
+    d_slew: float
+    clk_slew: float
+    history: list = field(default_factory=list)     # (x, passed, why)
+    error: str = None
+    bound: bool = False        # a pulse-width search whose low end passes: the figure is <= lo
+
+    @property
+    def edge(self):
+        return self.key[1] if self.key[0] != "mpw" else ("rise" if self.key[1] == "high" else "fall")
+
+    @property
+    def new(self):
+        """The D value the measured edge must take."""
+        kind, _, x = self.key
+        if kind == "mpw":
+            return x
+        return int((kind == "setup") == (x == "rise"))
+
+
+def _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
+    """An instance for search s at value x; mode 'test' or 'ref' (D changed T_LONG before the
+    edge and held).  Returns (Inst, t_start of the measured edge)."""
+    edge = s.edge
+    first = "fall" if edge == "rise" else "rise"
+    rc = {e: bench.ramp_time(s.clk_slew, lib, e) for e in ("rise", "fall")}
+    rd = {e: bench.ramp_time(s.d_slew, lib, e) for e in ("rise", "fall")}
+    lvl = {"rise": vdd, "fall": 0.0}
+    new, old = s.new, 1 - s.new
+    # CLK starts at the level after the measured edge, so that the path that samples D then
+    # takes D's old value as the supply ramps up; the opposite edge (at T0) shows it at the
+    # output and lets the other path take it too; then the measured edge (or the pulse)
+    clk = Wave(lvl[edge])
+    d = Wave(vdd * old)
+    clk.ramp(T0, lvl[first], rc[first])
+    ts = T0 + phase
+    if s.key[0] != "mpw":
+        clk.ramp(ts, lvl[edge], rc[edge])
+    tc = ts + cross_time(lib, edge, rc[edge])
+    dn, do = ("rise", "fall") if new else ("fall", "rise")
+    kind = s.key[0]
+    if kind == "setup" and mode == "test":
+        t50 = tc - x
+    else:
+        t50 = tc - T_LONG
+    d.ramp(t50 - cross_time(lib, dn, rd[dn]), vdd * new, rd[dn])
+    t_chk = ts + win
+    if kind == "hold" and mode == "test":
+        tb = tc + x
+        d.ramp(tb - cross_time(lib, do, rd[do]), vdd * old, rd[do])
+    if kind == "mpw":
+        clk.pulse(ts, lvl[edge], x, rc[edge], rc[first], cross_time(lib, edge, 1.0),
+                  cross_time(lib, first, 1.0))
+        t_chk = ts + x + rc[first] + win
+    up = outval(sc, new) == 1
+    ins = Inst(clk, d, load)
+    ins.meas = _meas_edge(k, tag, lib, vdd, edge, up, ts, t_chk, crossings=(kind == "mpw"))
+    return ins, t_chk
+
+
+@dataclass
+class SearchResult:
+    value: float               # the least passing x (s)
+    resolution: float          # the last bracket's width (s)
+    search: Search
+
+
+def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_lib, run_dir):
+    """Run every search: both ends, then `steps` halvings; {key: SearchResult}; a search whose
+    ends do not bracket the figure has .error set (its result value is None)."""
+    vdd = float(corner["vdd"])
+    ramp = max(max(bench.ramp_time(s.clk_slew, lib, e), bench.ramp_time(s.d_slew, lib, e))
+               for s in searches for e in ("rise", "fall"))
+    win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * load
+    hi_x = max(max(s.hi for s in searches), 0.0)
+    phase = win + ramp + T_LONG
+    if hi_x + ramp > T_LONG:
+        raise bench.BenchError(f"search range end {hi_x * 1e9:g} ns plus a ramp reaches T_LONG")
+    t_end = T0 + phase + hi_x + ramp + win
+    refs = sorted({(s.edge, s.new) for s in searches if s.key[0] != "mpw"})
+
+    def judge(meas, k, tag, s, ref_delay):
+        b, a, dl = (meas.get(f"{tag}{x}_{k}") for x in ("b", "a", "d"))
+        if b is None or a is None:
+            raise bench.BenchError(f"ngspice did not measure the levels of {s.key}")
+        old_o, new_o = outval(sc, 1 - s.new), outval(sc, s.new)
+        lb, la = bench.level(b, vdd), bench.level(a, vdd)
+        if lb != str(old_o):
+            return False, f"output {lb} before the edge (the old value {old_o} expected)"
+        if la != str(new_o):
+            return False, f"output {la} after the edge"
+        if s.key[0] == "mpw":
+            c1, cl = meas.get(f"{tag}c1_{k}"), meas.get(f"{tag}cl_{k}")
+            if c1 is None or cl is None or abs(cl - c1) > EPS:
+                return False, "the output crossed its threshold more than once"
+            return True, "captured"
+        if dl is None:
+            return False, "no CLK->Q"
+        if dl > (1 + PUSH_OUT) * ref_delay:
+            return False, (f"CLK->Q {dl * 1e12:.1f} ps > {1 + PUSH_OUT:g} x reference "
+                           f"{ref_delay * 1e12:.1f} ps")
+        return True, f"CLK->Q {dl * 1e12:.1f} ps"
+
+    def step(probes, name, ref=None):
+        """probes: [(search, x)]; returns [(passed, why)] and the reference delays (simulated
+        in this deck unless given)."""
+        insts = []
+        for k, (s, x) in enumerate(probes):
+            ins, _ = _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", "test")
+            insts.append(ins)
+        base = len(insts)
+        for n, (edge, new) in enumerate(refs if ref is None else []):
+            s = Search(("setup", edge, "rise" if new else "fall"), 0, 0,
+                       next(q.d_slew for q in searches), next(q.clk_slew for q in searches))
+            ins, _ = _constraint_inst(base + n, s, 0.0, sc, lib, vdd, load, win, phase, "p", "ref")
+            insts.append(ins)
+        meas = run(lambda tm: deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tm),
+                   netlist, run_dir, name, TMAX_BISECT)
+        if ref is None:
+            ref = {}
+            for n, (edge, new) in enumerate(refs):
+                k = base + n
+                s = Search(("setup", edge, "rise" if new else "fall"), 0, 0, 0, 0)
+                ok, why = judge(meas, k, "p", s, float("inf"))
+                if not ok or meas.get(f"pd_{k}") is None:
+                    raise bench.BenchError(f"{cell}: the long-setup reference ({edge} edge, "
+                                           f"D={new}) fails: {why}")
+                ref[(edge, new)] = meas[f"pd_{k}"]
+        out = [judge(meas, k, "p", s, ref.get((s.edge, s.new), 0.0))
+               for k, (s, x) in enumerate(probes)]
+        return out, ref
+
+    if len({(s.d_slew, s.clk_slew) for s in searches}) != 1:
+        raise bench.BenchError("one deck per (D slew, CLK slew) point")
+    ends = [(s, s.lo) for s in searches] + [(s, s.hi) for s in searches]
+    got, ref = step(ends, f"bisect_{cell}_ends")
+    live = []
+    for s, (ok_lo, why_lo), (ok_hi, why_hi) in zip(searches, got[:len(searches)],
+                                                  got[len(searches):]):
+        s.history += [(s.lo, ok_lo, why_lo), (s.hi, ok_hi, why_hi)]
+        if ok_lo and ok_hi and s.key[0] == "mpw":
+            s.bound = True        # the narrowest full-swing pulse captures: the figure is <= lo
+        elif ok_lo or not ok_hi:
+            s.error = (f"range [{s.lo * 1e12:.0f}, {s.hi * 1e12:.0f}] ps does not bracket the "
+                       f"figure: low end {'passes' if ok_lo else 'fails'} ({why_lo}), high end "
+                       f"{'passes' if ok_hi else 'fails'} ({why_hi})")
+        else:
+            live.append(s)
+    lo = {s.key: s.lo for s in live}
+    hi = {s.key: s.hi for s in live}
+    for n in range(steps):
+        if not live:
+            break
+        probes = [(s, (lo[s.key] + hi[s.key]) / 2) for s in live]
+        got, _ = step(probes, f"bisect_{cell}_{n}", ref)
+        for (s, x), (ok, why) in zip(probes, got):
+            s.history.append((x, ok, why))
+            if ok:
+                hi[s.key] = x
+            else:
+                lo[s.key] = x
+    out = {}
+    for s in searches:
+        if s.error:
+            out[s.key] = SearchResult(None, None, s)
+        elif s.bound:
+            out[s.key] = SearchResult(s.lo, 0.0, s)
+        else:
+            out[s.key] = SearchResult(hi[s.key], hi[s.key] - lo[s.key], s)
+    return out, ref
+
+
+# ---- the check ---------------------------------------------------------------------------------
+
+@dataclass
+class Check:
+    kind: str          # clk_q | constraint | pulse_width
+    entry: str
+    table_value: float
+    sim_value: float
+    allowed: float
+    ok: bool
+    floor: float = 0.0     # the absolute part of the tolerance: allowed = max(rel |table|, floor)
+
+
+@dataclass
+class Result:
+    lib: Path
+    cell: str
+    corner: str
+    checks: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.failures and bool(self.checks)
+
+    def missed(self, kind=None):
+        return [c for c in self.checks if not c.ok and (kind is None or c.kind == kind)]
+
+    def summary(self):
+        head = (f"{self.lib}: {self.cell} seq timing @ {self.corner}: "
+                + ("PASS" if self.ok else f"FAIL ({len(self.failures)})"))
+        rows = []
+        for c in self.checks:
+            pct = 100 * (c.sim_value / c.table_value - 1) if c.table_value else float("nan")
+            rows.append(f"  {c.entry:44s} table {c.table_value * 1e12:9.2f} ps  sim "
+                        f"{c.sim_value * 1e12:9.2f} ps  {pct:+7.2f} %  allowed "
+                        f"{c.allowed * 1e12:6.2f} ps  {'ok' if c.ok else 'MISS'}")
+        return "\n".join([head] + rows + ["  note: " + x for x in self.notes]
+                         + ["  " + x for x in self.failures])
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+
+
+def _norm(i, n, what):
+    j = i + n if i < 0 else i
+    if not 0 <= j < n:
+        raise bench.BenchError(f"{what} index {i} is outside a table of {n}")
+    return j
+
+
+def plan(lib, cell, points, cpoints):
+    """What a Liberty asks the bench to simulate: (SeqCell, clk_q entries [(timing_type, table,
+    (i, j), slew, load, value)], constraint entries [(timing_type, table, (i, j), d slew, clk
+    slew, value)], pulse widths {high|low: s}, failures)."""
+    sc = libread.seq_cell(lib, cell)
+    fails = list(sc.failures)
+    cq, cons = [], []
+    for tt in EDGE_TYPES:
+        try:
+            g = libread.timing_group(lib, cell, sc.out, sc.clock, tt)
+        except libread.LibertyError as e:
+            fails.append(str(e))
+            continue
+        for name in TABLES:
+            t = libread.table(lib, g, name)
+            for i, j in points:
+                ii, jj = _norm(i, len(t.slews), "slew"), _norm(j, len(t.loads), "load")
+                cq.append((tt, name, (ii, jj), float(t.slews[ii]), float(t.loads[jj]),
+                           float(t.values[ii, jj])))
+    for tt in CONSTRAINT_TYPES:
+        try:
+            g = libread.timing_group(lib, cell, sc.data, sc.clock, tt)
+        except libread.LibertyError as e:
+            fails.append(str(e))
+            continue
+        for name in ("rise_constraint", "fall_constraint"):
+            t = libread.constraint_table(lib, g, name)
+            for i, j in cpoints:
+                ii = _norm(i, len(t.d_slews), "constrained pin slew")
+                jj = _norm(j, len(t.clk_slews), "related pin slew")
+                cons.append((tt, name, (ii, jj), float(t.d_slews[ii]), float(t.clk_slews[jj]),
+                             float(t.values[ii, jj])))
+    mpw = libread.min_pulse_width(lib, cell, sc.clock)
+    for k in ("high", "low"):
+        if k not in mpw:
+            fails.append(f"pin {sc.clock} has no min_pulse_width_{k}")
+    return sc, cq, cons, mpw, fails
+
+
+@dataclass
+class Measured:
+    """What the bench simulated for the entries a Liberty asks: CLK->Q entries (timing_type,
+    table, (i, j), slew, load, table value, simulated value or None, problem), constraint entries
+    (timing_type, table, (i, j), D slew, CLK slew, table value, SearchResult), pulse widths
+    {high|low: (table value or None, [SearchResult of each D value])}, and failures."""
+    cell: object
+    clk_q: list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
+    pulse: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+
+
+def measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints):
+    ports = bench.subckt_ports(Path(netlist).read_text(), cell)
+    scfg = cfg["seq"]
+    sc, cq, cons, mpw, fails = plan(lib, cell, points, cpoints)
+    out = Measured(cell=sc, failures=list(fails))
+    ml = cfg.get("model_lib", "cornerMOShv.lib")
+    vdd = float(corner["vdd"])
+    # CLK->Q
+    pts = sorted({(s, c) for _, _, _, s, c, _ in cq})
+    dsl = float(scfg["clkq_d_slew_ns"]) * 1e-9
+    sim = clk_q(cell, netlist, ports, sc, lib, corner, pts, dsl, ml, run_dir) if pts else {}
+    for tt, name, idx, s, c, tv in cq:
+        e = EDGE_TYPES[tt]
+        m = sim[(s, c)][(e, "rise" if name in ("cell_rise", "rise_transition") else "fall")]
+        b, a = (bench.level(x, vdd) if x is not None else "?" for x in m["levels"])
+        sv, problem = None, None
+        if (b, a) != tuple(str(x) for x in m["want"]):
+            problem = (f"output levels {b} before and {a} after the {e} edge, "
+                       f"{''.join(map(str, m['want']))} expected (the edge does not capture D)")
+        else:
+            sv = m["delay"] if name.startswith("cell") else m["trans"]
+            if sv is None:
+                problem = "ngspice could not measure it"
+        out.clk_q.append((tt, name, idx, s, c, tv, sv, problem))
+    # constraints and pulse widths: one set of bisection decks per (D slew, CLK slew) point
+    steps = int(scfg["steps"])
+    load = float(scfg["load_pf"]) * 1e-12
+    crange = [float(x) * 1e-9 for x in scfg["constraint_range_ns"]]
+    mrange = [float(x) * 1e-9 for x in scfg["pulse_range_ns"]]
+    mslew = float(scfg["pulse_clk_slew_ns"]) * 1e-9
+    groups = {}
+    for tt, name, idx, ds, cs, tv in cons:
+        kind, edge = tt.split("_")
+        groups.setdefault((ds, cs), []).append(
+            (Search((kind, "rise" if edge == "rising" else "fall", name.split("_")[0]),
+                    crange[0], crange[1], ds, cs), (tt, name, idx, tv)))
+    for k in ("high", "low"):
+        for dv in (0, 1):
+            groups.setdefault((mslew, mslew), []).append(
+                (Search(("mpw", k, dv), mrange[0], mrange[1], mslew, mslew),
+                 ("mpw", k, None, mpw.get(k))))
+    for n, ((ds, cs), items) in enumerate(sorted(groups.items())):
+        found, _ = bisect(cell, netlist, ports, sc, lib, corner, [s for s, _ in items], steps,
+                          load, ml, Path(run_dir) / f"bisect{n}")
+        for s, (tt, name, idx, tv) in items:
+            r = found[s.key]
+            if tt == "mpw":
+                out.pulse.setdefault(name, (tv, []))[1].append(r)
+            else:
+                out.constraints.append((tt, name, idx, s.d_slew, s.clk_slew, tv, r))
+    return out
+
+
+def check(lib_path, cell, corner, cfg, netlist=None, run_dir=None, points=None, cpoints=None):
+    """CLK->Q of both edge groups at the points, the four constraints at the constraint points
+    and both pulse widths of one seq cell of one Liberty, against the bench's simulation.
+    cfg: gate.yaml (points, tolerance, seq, seq_tolerance)."""
+    lib = libread.read(lib_path)
+    netlist = Path(netlist or bench.REPO / "build" / "pex" / f"{cell}.spice")
+    if not netlist.exists():
+        raise bench.BenchError(f"extracted netlist {netlist} does not exist (run `make pex`)")
+    points = [tuple(p) for p in (points or cfg["points"])]
+    cpoints = [tuple(p) for p in (cpoints or cfg["seq"]["constraint_points"])]
+    res = Result(lib=Path(lib_path), cell=cell, corner=corner["name"])
+    res.failures += bench.corner_mismatch(lib, corner)
+    run_dir = Path(run_dir or bench.REPO / "build" / "run" / "resim" / f"seq_{cell}_{corner['name']}")
+    m = measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints)
+    res.failures += m.failures
+    tol, stol = cfg["tolerance"], cfg["seq_tolerance"]
+    resol = float(stol["resolution_s"])
+
+    def add(kind, entry, tv, sv, rel, abs_s):
+        allowed = max(rel * abs(tv), abs_s)
+        ok = abs(sv - tv) <= allowed
+        res.checks.append(Check(kind, entry, tv, sv, allowed, ok, abs_s))
+        if not ok:
+            res.failures.append(f"{entry}: table {tv * 1e12:.2f} ps, simulated {sv * 1e12:.2f} "
+                                f"ps (off by {(sv - tv) * 1e12:+.2f} ps, allowed "
+                                f"{allowed * 1e12:.2f} ps)")
+
+    for tt, name, idx, s, c, tv, sv, problem in m.clk_q:
+        entry = f"{tt} {name} [{idx[0]}][{idx[1]}]"
+        if problem:
+            res.failures.append(f"{entry}: {problem}")
+        else:
+            add("clk_q", entry, tv, sv, float(tol["rel"]), float(tol["abs_s"]))
+    for tt, name, idx, ds, cs, tv, r in m.constraints:
+        entry = f"{tt} {name} [{idx[0]}][{idx[1]}]"
+        if r.value is None:
+            res.failures.append(f"{entry}: {r.search.error}")
+        else:
+            add("constraint", entry, tv, r.value, float(stol["rel"]),
+                float(stol["abs_s"]) + r.resolution + resol)
+    for k, (tv, rs) in sorted(m.pulse.items()):
+        bad = [r for r in rs if r.value is None]
+        for r in bad:
+            res.failures.append(f"min_pulse_width_{k} (D={r.search.key[2]}): {r.search.error}")
+        if tv is None or bad:
+            continue
+        r = max(rs, key=lambda r: (r.value, not r.search.bound))
+        res.notes.append(f"min_pulse_width_{k}: " + ", ".join(
+            f"D={q.search.key[2]} {q.value * 1e12:.1f} ps" for q in rs) + " (the wider counts)")
+        for q in rs:
+            if q.search.bound:
+                res.notes.append(f"min_pulse_width_{k} with D={q.search.key[2]}: the narrowest "
+                                 f"full-swing pulse ({q.value * 1e12:.1f} ps) captures")
+        abs_s = float(stol["abs_s"]) + r.resolution + resol
+        if r.search.bound and tv <= r.value:
+            # every search captured at its narrowest pulse: the figure is at most that width, and
+            # any table value up to it is right
+            res.checks.append(Check("pulse_width", f"min_pulse_width_{k}",
+                                    tv, r.value, max(float(stol["rel"]) * tv, abs_s), True, abs_s))
+            continue
+        add("pulse_width", f"min_pulse_width_{k}", tv, r.value,
+            float(stol["rel"]), abs_s)
+    return res
+
+
+def simulate_grid(lib_path, cell, corner, cfg, netlist, run_dir):
+    """The bench's own figures at every index point of a Liberty's CLK->Q and constraint tables
+    (for a reference Liberty written by a test): {"clk_q": {timing_type: {table: values}},
+    "constraint": {timing_type: {table: values}}, "pulse": {high|low: s}, "resolution": s}."""
+    import numpy as np
+    lib = libread.read(lib_path)
+    sc = libread.seq_cell(lib, cell)
+    g = libread.timing_group(lib, cell, sc.out, sc.clock, "rising_edge")
+    t = libread.table(lib, g, "cell_rise")
+    points = [(i, j) for i in range(len(t.slews)) for j in range(len(t.loads))]
+    g = libread.timing_group(lib, cell, sc.data, sc.clock, "setup_rising")
+    t = libread.constraint_table(lib, g, "rise_constraint")
+    cpoints = [(i, j) for i in range(len(t.d_slews)) for j in range(len(t.clk_slews))]
+    m = measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints)
+    if m.failures:
+        raise bench.BenchError(f"{cell}: {m.failures}")
+    out = {"clk_q": {}, "constraint": {}, "pulse": {}, "resolution": 0.0}
+    for tt, name, (i, j), s, c, tv, sv, problem in m.clk_q:
+        if problem:
+            raise bench.BenchError(f"{cell} {tt} {name} [{i}][{j}]: {problem}")
+        a = out["clk_q"].setdefault(tt, {}).setdefault(name, np.zeros((len(set(p[0] for p in points)), len(set(p[1] for p in points)))))
+        a[i, j] = sv
+    for tt, name, (i, j), ds, cs, tv, r in m.constraints:
+        if r.value is None:
+            raise bench.BenchError(f"{cell} {tt} {name} [{i}][{j}]: {r.search.error}")
+        a = out["constraint"].setdefault(tt, {}).setdefault(name, np.zeros((len(set(p[0] for p in cpoints)), len(set(p[1] for p in cpoints)))))
+        a[i, j] = r.value
+        out["resolution"] = max(out["resolution"], r.resolution)
+    for k, (tv, rs) in m.pulse.items():
+        if any(r.value is None for r in rs):
+            raise bench.BenchError(f"{cell} min_pulse_width_{k}: {[r.search.error for r in rs]}")
+        out["pulse"][k] = max(r.value for r in rs)
+    return out

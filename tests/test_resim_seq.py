@@ -1,0 +1,409 @@
+"""The independent bench on the double-edge flops (indep/seq.py): CLK->Q of both edges, setup and
+hold of both edges, min_pulse_width high and low, against ngspice on the extracted netlist
+(build/pex/<cell>.spice of every `kind: seq` cell in cells/).
+
+* A reference Liberty per flop and corner (tests/cases/resim/seq_template.lib), filled from the
+  bench's own simulation: CLK->Q over 2 x 2 points of tech/spec.yaml's grid, each constraint at
+  one (D slew, CLK slew) point, both pulse widths.  It passes; so do its copies with every
+  figure of one kind moved by 0.9 of its tolerance either way, and at 1.1 of it every figure of
+  that kind misses.
+* Damaged copies (tests/cases/resim/seq_damages.yaml): CLK->Q tables halved, the rising_edge and
+  falling_edge groups swapped, setup halved (optimistic), hold values where setup belongs (min
+  for max).  Each is caught at every entry the damage moves past its tolerance, and at no other;
+  an entry the damage leaves within it (the two edges, or setup and hold, agree that closely) is
+  printed, never skipped.  The same damages are applied to the built Liberty of every seq cell
+  that tech/cells.txt lists.
+* The gate (python -m indep gate) gives every seq cell of tech/cells.txt one seq job per corner
+  and Liberty directory, and the built and committed Liberty pass it.
+* Structural damages (an ff group, a single-edge statetable, a missing pulse width or edge group)
+  and bad input fail with clear messages.
+
+Until the flops' layouts exist, INDEP_SEQ_STANDIN may name a folder of stand-in netlists
+(<cell>.spice, the hand CDL with M -> X, never committed); CI never sets it.
+"""
+import os
+import string
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+from liberty.parser import parse_liberty
+
+from lurdet import REPO, tech
+from indep import bench, libread, seq
+from indep.__main__ import gate_jobs, load_config
+
+CASES = REPO / "tests" / "cases" / "resim"
+RUN = REPO / "build" / "run" / "resim" / "tests_seq"
+CFG = load_config(REPO / "indep" / "gate.yaml")
+DAMAGES = yaml.safe_load((CASES / "seq_damages.yaml").read_text())
+SEQ = sorted(p.parent.name for p in (REPO / "cells").glob("*/cell.yaml")
+             if yaml.safe_load(p.read_text()).get("kind") == "seq")
+LISTED = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
+CORNERS = list(CFG["corners"])
+STANDIN = os.environ.get("INDEP_SEQ_STANDIN")
+GRID = tech.spec()["char"]
+# the reference Liberty's grid: CLK->Q at slews [0], [2] x loads [0], [1] of the char grid; the
+# constraints at D slew = CLK slew = slew [1]
+REF_SLEWS = [GRID["slew_ns"][0], GRID["slew_ns"][2]]
+REF_LOADS = [GRID["load_pf"][0], GRID["load_pf"][1]]
+REF_CSLEW = GRID["slew_ns"][1]
+REF_POINTS = [(i, j) for i in range(len(REF_SLEWS)) for j in range(len(REF_LOADS))]
+REF_CPOINTS = [(0, 0)]
+EDGE_TT = ("rising_edge", "falling_edge")
+CONS_TT = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def test_there_are_seq_cells():
+    assert SEQ == ["hvdetffk_1", "hvdetffs_1"], SEQ
+
+
+def netlist(cell):
+    p = Path(STANDIN) / f"{cell}.spice" if STANDIN else REPO / "build" / "pex" / f"{cell}.spice"
+    if not p.exists():
+        pytest.fail(f"missing input {p}: run `make pex` (PDK=ihp-sg13g2) first")
+    return p
+
+
+def pool(jobs, fn):
+    """{key: fn(*args)} for {key: args}, two ngspice runs at a time."""
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = {k: ex.submit(fn, *a) for k, a in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+# ---- the reference Liberty, filled from the bench's own simulation ---------------------------
+
+def _rows(a):
+    return ", ".join('"' + ", ".join(f"{x * 1e9:.6f}" for x in row) + '"' for row in a)
+
+
+def _out_pin(cell):
+    meta = tech.cell(cell)
+    out = [p for p, d in meta["pins"].items() if d == "output"]
+    assert len(out) == 1, meta["pins"]
+    return out[0], meta["function"][out[0]]
+
+
+def _write_ref(cell, corner, figs, path):
+    c = CFG["corners"][corner]
+    out, sf = _out_pin(cell)
+    d = dict(libname=f"seqref_{cell}_{corner}", vdd=c["vdd"], temp=c["temp"], cell=cell,
+             out=out, sf=sf, slews=", ".join(map(str, REF_SLEWS)),
+             loads=", ".join(map(str, REF_LOADS)), d_slews=REF_CSLEW, clk_slews=REF_CSLEW,
+             mpw_high=f"{figs['pulse']['high'] * 1e9:.6f}",
+             mpw_low=f"{figs['pulse']['low'] * 1e9:.6f}")
+    for tt in EDGE_TT:
+        for n in DELAYS:
+            d[f"{tt}_{n}"] = _rows(figs["clk_q"][tt][n])
+    for tt in CONS_TT:
+        for n in ("rise_constraint", "fall_constraint"):
+            d[f"{tt}_{n}"] = _rows(figs["constraint"][tt][n])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(string.Template((CASES / "seq_template.lib").read_text()).substitute(d))
+    return path
+
+
+def _reference(cell, corner):
+    zero = {"clk_q": {tt: {n: np.zeros((2, 2)) for n in DELAYS} for tt in EDGE_TT},
+            "constraint": {tt: {n: np.zeros((1, 1)) for n in ("rise_constraint",
+                                                              "fall_constraint")}
+                           for tt in CONS_TT},
+            "pulse": {"high": 0.0, "low": 0.0}}
+    empty = _write_ref(cell, corner, zero, RUN / "ref" / f"empty_{cell}_{corner}.lib")
+    figs = seq.simulate_grid(empty, cell, CFG["corners"][corner], CFG, netlist(cell),
+                             RUN / f"{cell}_{corner}")
+    return _write_ref(cell, corner, figs, RUN / "ref" / f"ref_{cell}_{corner}.lib"), figs
+
+
+def run_ref(lib, cell, corner):
+    return seq.check(lib, cell, CFG["corners"][corner], CFG, netlist=netlist(cell),
+                     run_dir=RUN / f"{cell}_{corner}", points=REF_POINTS, cpoints=REF_CPOINTS)
+
+
+@pytest.fixture(scope="module")
+def refs():
+    if STANDIN:
+        print(f"\n*** STAND-IN netlists from {STANDIN}: figures are not the extraction's ***")
+    return pool({(c, k): (c, k) for c in SEQ for k in CORNERS}, _reference)
+
+
+@pytest.fixture(scope="module")
+def ref_results(refs):
+    return pool({key: (lib, *key) for key, (lib, _) in refs.items()}, run_ref)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", SEQ)
+def test_reference_passes(ref_results, cell, corner):
+    r = ref_results[(cell, corner)]
+    print(r.summary())
+    assert r.ok, r.summary()
+    kinds = [c.kind for c in r.checks]
+    assert kinds.count("clk_q") == 2 * len(DELAYS) * len(REF_POINTS)
+    assert kinds.count("constraint") == 4 * 2 * len(REF_CPOINTS)
+    assert kinds.count("pulse_width") == 2
+    # the reference holds the bench's own figures (to 1 fs): they agree all but exactly
+    assert all(abs(c.sim_value - c.table_value) <= 2e-15 for c in r.checks), r.summary()
+
+
+# ---- damage recipes (liberty-parser) -------------------------------------------------------
+
+def _groups(g, cell):
+    c = [x for x in g.get_groups("cell") if libread.text(x.args[0]) == cell][0]
+    pins = {libread.text(p.args[0]): p for p in c.get_groups("pin")}
+    out = [p for p in pins.values() if libread.text(p.get("direction")) == "output"][0]
+    edges = {libread.text(t.get("timing_type")): t for t in out.get_groups("timing")
+             if libread.text(t.get("timing_type")) in EDGE_TT}
+    cons = {libread.text(t.get("timing_type")): t for t in pins["D"].get_groups("timing")
+            if libread.text(t.get("timing_type")) in CONS_TT}
+    return c, pins, edges, cons
+
+
+def _tab(t, name):
+    return [x for x in t.groups if x.group_name == name][0]
+
+
+def damage(src, cell, out, recipe=None, offsets=None):
+    """A damaged copy of Liberty `src`: a recipe of seq_damages.yaml, or per-entry offsets
+    {(kind, entry): seconds} (kind clk_q / constraint / pulse_width, entry as the bench names
+    it)."""
+    g = parse_liberty(Path(src).read_text())
+    tu = libread.TIME_UNITS[libread.text(g.get("time_unit"))]
+    c, pins, edges, cons = _groups(g, cell)
+    r = DAMAGES[recipe] if recipe else {}
+    if "scale_edges" in r:
+        for t in edges.values():
+            for n in ("cell_rise", "cell_fall"):
+                x = _tab(t, n)
+                x.set_array("values", x.get_array("values") * r["scale_edges"])
+    if r.get("swap_edges"):
+        for tt, t in edges.items():
+            t["timing_type"] = EDGE_TT[1 - EDGE_TT.index(tt)]
+    if "scale_setup" in r:
+        for tt in ("setup_rising", "setup_falling"):
+            for n in ("rise_constraint", "fall_constraint"):
+                x = _tab(cons[tt], n)
+                x.set_array("values", x.get_array("values") * r["scale_setup"])
+    if r.get("hold_for_setup"):
+        for e in ("rising", "falling"):
+            for n in ("rise_constraint", "fall_constraint"):
+                _tab(cons[f"setup_{e}"], n).set_array(
+                    "values", _tab(cons[f"hold_{e}"], n).get_array("values"))
+    for (kind, entry), ds in (offsets or {}).items():
+        if kind == "pulse_width":
+            k = entry.split("_")[-1]
+            clk = pins["CLK"]
+            clk[f"min_pulse_width_{k}"] = float(clk[f"min_pulse_width_{k}"]) + ds / tu
+            continue
+        tt, name, idx = entry.split()
+        i, j = (int(x) for x in idx.strip("[]").split("]["))
+        x = _tab((edges if kind == "clk_q" else cons)[tt], name)
+        v = x.get_array("values")
+        v[i, j] += ds / tu
+        x.set_array("values", v)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(str(g) + "\n")
+    return out
+
+
+def predicted_misses(good, recipe):
+    """The entries a damage must make miss, from the good copy's checks (table and simulated
+    values, tolerance): those whose damaged table value is past the tolerance of the simulated
+    one."""
+    by = {c.entry: c for c in good.checks}
+    rel = {"clk_q": float(CFG["tolerance"]["rel"])}
+    rel["constraint"] = rel["pulse_width"] = float(CFG["seq_tolerance"]["rel"])
+    r = DAMAGES[recipe]
+    miss, kept = set(), []
+    for c in good.checks:
+        if c.kind == "pulse_width":       # no recipe touches the pulse widths
+            continue
+        tt, name = c.entry.split()[:2]
+        new = None
+        if "scale_edges" in r and c.kind == "clk_q" and name.startswith("cell_"):
+            new = c.table_value * r["scale_edges"]
+        if r.get("swap_edges") and c.kind == "clk_q":
+            other = EDGE_TT[1 - EDGE_TT.index(tt)]
+            new = by[c.entry.replace(tt, other)].table_value
+        if "scale_setup" in r and tt.startswith("setup_"):
+            new = c.table_value * r["scale_setup"]
+        if r.get("hold_for_setup") and tt.startswith("setup_"):
+            new = by[c.entry.replace("setup_", "hold_")].table_value
+        if new is None:
+            continue
+        if abs(c.sim_value - new) > max(rel[c.kind] * abs(new), c.floor):
+            miss.add(c.entry)
+        else:
+            kept.append(f"{c.entry}: damaged {new * 1e12:.2f} ps, simulated "
+                        f"{c.sim_value * 1e12:.2f} ps")
+    return miss, kept
+
+
+def assert_caught(good, bad, recipe, label):
+    miss, kept = predicted_misses(good, recipe)
+    got = {c.entry for c in bad.missed()}
+    print(bad.summary())
+    for k in kept:
+        print(f"NOT CAUGHT ({label}, {recipe}): within the tolerance, the damage does not move "
+              f"it: {k}")
+    if not miss:
+        print(f"NOT CAUGHT ({label}, {recipe}): no checked entry moves past its tolerance")
+    assert got == miss, (sorted(got), sorted(miss))
+    assert bad.ok is (not miss)
+    other = [f for f in bad.failures if not any(f.startswith(e + ":") for e in miss)]
+    assert not other, other
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", SEQ)
+@pytest.mark.parametrize("recipe", list(DAMAGES))
+def test_damaged_reference_is_caught(refs, ref_results, cell, corner, recipe):
+    lib = damage(refs[(cell, corner)][0], cell,
+                 RUN / "damaged" / f"{recipe}_{cell}_{corner}.lib", recipe=recipe)
+    bad = run_ref(lib, cell, corner)
+    assert_caught(ref_results[(cell, corner)], bad, recipe, f"{cell} {corner} reference")
+    if recipe == "clkq_halved":         # every CLK->Q delay is far above 2 x its tolerance
+        delays = {c.entry for c in bad.checks if c.kind == "clk_q" and "cell_" in c.entry}
+        assert delays and delays <= {c.entry for c in bad.missed()}
+    if recipe == "edges_swapped":       # the port's edges differ (ratioed output stage)
+        if cell == "hvdetffs_1":
+            assert not bad.ok
+
+
+# ---- tolerance edges -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["clk_q", "constraint", "pulse_width"])
+@pytest.mark.parametrize("frac,passes", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False)])
+def test_tolerance_edges(refs, ref_results, kind, frac, passes):
+    """Every figure of one kind moved by frac x its tolerance (typ, hvdetffk_1): inside at 0.9,
+    past it at 1.1, through the whole bench."""
+    cell, corner = "hvdetffk_1", "typ"
+    good = ref_results[(cell, corner)]
+    mine = [c for c in good.checks if c.kind == kind]
+    offs = {(kind, c.entry): frac * c.allowed for c in mine}
+    lib = damage(refs[(cell, corner)][0], cell, RUN / "tol" / f"{kind}_{frac:+}.lib",
+                 offsets=offs)
+    r = run_ref(lib, cell, corner)
+    print(r.summary())
+    assert r.ok is passes, r.summary()
+    assert all(c.ok is passes for c in r.checks if c.kind == kind)
+    assert all(c.ok for c in r.checks if c.kind != kind)
+
+
+# ---- structure the contract asks for ----------------------------------------------------------
+
+def _edit(src, out, old, new):
+    text = Path(src).read_text()
+    assert old in text, old
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text.replace(old, new, 1))
+    return out
+
+
+STRUCTURE = {
+    "ff_group": ('    pin (CLK) {', '    ff (IQ, IQN) {\n      next_state : "D";\n'
+                 '      clocked_on : "CLK";\n    }\n    pin (CLK) {',
+                 "ff group"),
+    "single_edge": ("F L : - : L, F H : - : H", "F L : - : N, F H : - : N",
+                    "statetable gives N for F"),
+    "no_mpw_low": ("      min_pulse_width_low", "      /* removed */ dummy_low",
+                   "no min_pulse_width_low"),
+    "no_falling_edge": ("timing_type : falling_edge;", "timing_type : falling_edge_x;",
+                        "timing_type falling_edge"),
+}
+
+
+@pytest.mark.parametrize("name", list(STRUCTURE))
+def test_structure_is_checked(refs, name):
+    old, new, msg = STRUCTURE[name]
+    cell, corner = "hvdetffk_1", "typ"
+    lib = _edit(refs[(cell, corner)][0], RUN / "struct" / f"{name}.lib", old, new)
+    r = run_ref(lib, cell, corner)
+    print(r.summary())
+    assert not r.ok and any(msg in f for f in r.failures), r.failures
+
+
+def test_bad_input_is_a_clear_error(refs):
+    cell = "hvdetffk_1"
+    ref = refs[(cell, "typ")][0]
+    noclk = _edit(ref, RUN / "bad" / "no_clock.lib", "clock : true;", "")
+    with pytest.raises(libread.LibertyError, match="clock : true"):
+        run_ref(noclk, cell, "typ")
+    with pytest.raises(bench.BenchError, match="does not exist"):
+        seq.check(ref, cell, CFG["corners"]["typ"], CFG, netlist=RUN / "no_such.spice")
+    p = subprocess.run([sys.executable, "-m", "indep", "seq", str(CASES / "malformed.lib"),
+                        cell, "--corner", "typ"], cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 2 and "not a readable Liberty" in p.stderr
+    p = subprocess.run([sys.executable, "-m", "indep", "seq", str(noclk), cell, "--corner",
+                        "typ", "--netlist", str(netlist(cell))], cwd=REPO, capture_output=True,
+                       text=True)
+    assert p.returncode == 2 and "clock : true" in p.stderr, p.stderr
+
+
+# ---- the gate: every seq cell of tech/cells.txt -----------------------------------------------
+
+def test_gate_gives_seq_cells_a_seq_job(refs, tmp_path):
+    """A cell that the Liberty makes sequential gets one seq job per corner and Liberty
+    directory, and no combinational timing or energy job."""
+    listed = tmp_path / "cells.txt"
+    listed.write_text("\n".join(SEQ) + "\n")
+    for corner, c in CFG["corners"].items():
+        g = None
+        for cell in SEQ:
+            one = parse_liberty(refs[(cell, corner)][0].read_text())
+            if g is None:
+                g = one
+            else:
+                g.groups += one.get_groups("cell")
+        (tmp_path / c["lib"]).write_text(str(g) + "\n")
+    cfg = dict(CFG, cells_file=str(listed), lib_dirs=[str(tmp_path)],
+               netlist_dir=str(Path(STANDIN)) if STANDIN else CFG["netlist_dir"])
+    for cell in SEQ:
+        netlist(cell)
+    jobs, fails = gate_jobs(cfg)
+    assert not fails, [f.summary() for f in fails]
+    assert sorted((j[0], j[2], j[3]["name"]) for j in jobs) == \
+        sorted(("seq", cell, k) for cell in SEQ for k in CORNERS)
+
+
+@pytest.mark.parametrize("libdir", CFG["lib_dirs"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gate_on_the_liberty(corner, libdir):
+    """Every seq cell of tech/cells.txt in the built Liberty and its committed copy."""
+    if not LISTED:
+        print("tech/cells.txt lists no seq cell: nothing for the gate to check here")
+    lib = REPO / libdir / CFG["corners"][corner]["lib"]
+    for cell in LISTED:
+        if not lib.exists():
+            pytest.fail(f"missing {lib.relative_to(REPO)}: run `make lib` first")
+        r = seq.check(lib, cell, CFG["corners"][corner], CFG, netlist=netlist(cell),
+                      run_dir=RUN / f"gate_{cell}_{corner}")
+        print(r.summary())
+        assert r.ok, r.summary()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_damaged_built_liberty_is_caught(corner):
+    """The damages on the characterizer's Liberty (build/lib) of every listed seq cell."""
+    if not LISTED:
+        print("tech/cells.txt lists no seq cell: no built Liberty to damage")
+    lib = REPO / "build" / "lib" / CFG["corners"][corner]["lib"]
+    for cell in LISTED:
+        if not lib.exists():
+            pytest.fail(f"missing {lib.relative_to(REPO)}: run `make lib` first")
+        run = lambda p: seq.check(p, cell, CFG["corners"][corner], CFG, netlist=netlist(cell),
+                                  run_dir=RUN / f"gate_{cell}_{corner}")
+        good = run(lib)
+        assert good.ok, good.summary()
+        for recipe in DAMAGES:
+            bad = run(damage(lib, cell, RUN / "damaged_built" / f"{recipe}_{cell}_{corner}.lib",
+                             recipe=recipe))
+            assert_caught(good, bad, recipe, f"{cell} {corner} built")

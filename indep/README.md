@@ -11,14 +11,17 @@ only the list of cell names (`tech/cells.txt`, gate.yaml's `cells_file`).
     python3 -m indep gate                      # gate.yaml: every cell, corner, Liberty directory
     python3 -m indep check LIB CELL PIN RELATED --corner typ [--point=0,0 --point=-1,-1 ...]
     python3 -m indep energy LIB CELL --corner typ
+    python3 -m indep seq LIB CELL --corner typ [--netlist N]    # a double-edge flop
 
 ## What the gate covers
 
 Every cell of `tech/cells.txt`, at every corner, in `build/lib` and `lib`. A cell whose extracted
 netlist has signal ports is a logic cell: the Liberty must hold it, and the bench checks every
 timing arc the functions ask for (each input an output's function depends on, any number of
-inputs), and the cell's energy and charge figures below. A cell with rails only (tap, fill) must
-have no signal pin in the Liberty. A cell of the list that the Liberty lacks fails the gate.
+inputs), and the cell's energy and charge figures below. A cell that the Liberty makes sequential
+(a pin with `clock : true`, or a statetable / ff / latch group) gets the flop bench below
+instead. A cell with rails only (tap, fill) must have no signal pin in the Liberty. A cell of the
+list that the Liberty lacks fails the gate.
 
 ## Timing (bench.py)
 
@@ -86,6 +89,66 @@ group with a `when` checks the N-input handling: four states, two arcs.
 
 The swap of rise_capacitance and fall_capacitance (2.1 % apart on hvinv_1 at typ, 2.3 % at slow)
 is above 1.5 % too, but with little margin: it is not a test case.
+
+## Double-edge flops (seq.py)
+
+For a seq cell (the Liberty contract of issue 6: clock pin `clock : true`, data pin, one output with
+`state_function` IQ or !IQ, a statetable), at both corners, on the extracted netlist:
+
+- **structure**: one statetable over (CLK, D) -> one state that takes D on R and on F and holds
+  on N, no ff / latch group, `min_pulse_width_high` and `_low` on the clock pin, one
+  rising_edge and one falling_edge group on the output, the four constraint groups on D;
+- **CLK->Q** of the rising_edge and falling_edge groups (cell_rise, cell_fall, rise_transition,
+  fall_transition) at gate.yaml's `points` (CLK slew index, load index: [0][0], [-1][-1], [2][1]),
+  within max(5 %, 2 ps) as the logic arcs.  One deck per point: six CLK edges one phase apart
+  (D at the slew `clkq_d_slew_ns`, changed a window after an edge and T_LONG = 5 ns before the
+  next: the 'long setup'), taking D = 0, 1, 0, 0, 1, 0; edges 1 (falling), 2 (rising), 4
+  (rising) and 5 (falling) give each edge with each output direction.  The output's levels
+  before and after each measured edge must be the old and the new value (an edge that does not
+  capture fails the check, whatever the table says);
+- **setup_rising, hold_rising, setup_falling, hold_falling** (rise_constraint and
+  fall_constraint) at `constraint_points` (D slew index, CLK slew index: [1][1]), and
+  **min_pulse_width_high / _low**, by bisection: every search of a cell and corner in one deck
+  per step, both ends of each range first (the low end must fail and the high end pass, else the
+  check fails naming the range), then `steps` halvings (11: 2.4 ps over the constraint range of
+  5 ns, 1.5 ps over the pulse range of 3 ns).  Criteria as the contract: setup passes when the
+  output shows the new value a window after the edge and CLK->Q is at most 10 % above the
+  long-setup reference (D changed T_LONG before CLK and held, same deck); hold the same with D
+  set T_LONG before and returned to the old value x after CLK's 50 %.  rise/fall_constraint is
+  the direction of the D transition that is timed (before the edge for setup, after it for
+  hold).  A pulse passes when the output shows the old value before the pulse, crosses its
+  threshold once after the pulse starts and shows the new value a window after (D set T_LONG
+  before, both data values searched, the wider counts); a pulse narrower than a full swing at
+  `pulse_clk_slew_ns` is a triangle with the same slopes.  The figure is the least passing
+  value (the upper end of the last bracket).  Tolerance: max(5 %, 2 ps + the bench's resolution
+  + the characterizer's stated resolution `resolution_s`): both figures are upper ends of
+  brackets around the same boundary.
+
+The conditions the contract leaves open (the load of the constraint and pulse runs, D's slew in
+the CLK->Q runs, CLK's slew in the pulse runs) are set in gate.yaml `seq` to the
+characterizer's, so that a figure is compared under the conditions it was made in.
+
+Decks start without an operating point (`uic`; the supply and every source ramp up from 0 V in
+0.1 ns): with many bistable instances ngspice's gmin and source stepping fail on some decks.  The
+largest step is 5 ps in the CLK->Q decks (delays within 0.3 ps and transitions within 1.1 ps of
+2 ps runs) and 20 ps in the bisection decks, which compare delays against a reference of the same
+deck (delays within 0.5 ps of 2 ps runs).  A run that stops on 'timestep too small' (seen at a
+CLK edge with D on a pass device's drain, at one step size and not the next) is run again at the
+next step size of a fixed list (5, 4, 3 ps; 20, 15, 10 ps).  Each deck text runs once per
+process: the built Liberty, its copy and the tests' damaged copies share the decks.
+
+Not covered yet for seq cells: internal power, leakage and pin capacitance (the energy bench
+runs on logic cells only).
+
+Tests (tests/test_resim_seq.py): a reference Liberty per flop and corner filled from the bench's
+own simulation (tests/cases/resim/seq_template.lib: CLK->Q 2 x 2, one constraint point, both
+pulse widths) passes, and every figure of one kind moved by 0.9 of its tolerance either way
+passes while 1.1 fails.  Damaged copies (tests/cases/resim/seq_damages.yaml): CLK->Q tables
+halved, rising_edge and falling_edge swapped, setup halved, hold values where setup belongs; each
+misses exactly at the entries the damage moves past their tolerance (predicted from the good
+copy's table and simulated values), and the entries it leaves within it are printed as NOT
+CAUGHT.  Structural damages (an ff group, a single-edge statetable, no min_pulse_width_low, no
+falling_edge group) and bad input fail with clear messages.
 
 ## Exit status and reports
 
