@@ -180,28 +180,30 @@ _GUARD = threading.Lock()
 
 
 def run(make_deck, netlist, run_dir, name, tries):
-    """ngspice on make_deck(tmax), the next step size of `tries` on 'timestep too small'; each
-    deck text (with the netlist and the kit's .spiceinit) runs once per process."""
+    """ngspice on make_deck(tmax), the next step size of `tries` on 'timestep too small' (the
+    retry's files carry the try's number); each deck text (with the netlist and the kit's
+    .spiceinit) runs once per process, a stopped one too."""
     last = None
-    for tmax in tries:
+    for n, tmax in enumerate(tries):
         text = make_deck(tmax)
         key = hashlib.sha256(text.encode() + Path(netlist).read_bytes()
                              + bench.spiceinit().read_bytes()).hexdigest()
         with _GUARD:
             lock = _LOCKS.setdefault(key, threading.Lock())
         with lock:
-            if key in _MEMO:
+            if key not in _MEMO:
+                tag = name if n == 0 else f"{name}_try{n}"
+                try:
+                    _MEMO[key], _ = bench.run_ngspice(text, run_dir, tag)
+                except bench.BenchError as e:
+                    log = Path(run_dir) / f"{tag}.log"
+                    if "timestep too small" not in (log.read_text().lower() if log.exists()
+                                                    else ""):
+                        raise
+                    _MEMO[key] = e
+            if not isinstance(_MEMO[key], bench.BenchError):
                 return _MEMO[key]
-            try:
-                meas, _ = bench.run_ngspice(text, run_dir, name)
-            except bench.BenchError as e:
-                log = Path(run_dir) / f"{name}.log"
-                if "timestep too small" not in (log.read_text().lower() if log.exists() else ""):
-                    raise
-                last = e
-                continue
-            _MEMO[key] = meas
-            return meas
+            last = _MEMO[key]
     raise bench.BenchError(f"{last} (with every step size of {tries})")
 
 
@@ -393,7 +395,7 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
                                                   got[len(searches):]):
         s.history += [(s.lo, ok_lo, why_lo), (s.hi, ok_hi, why_hi)]
         if ok_lo and ok_hi and s.key[0] == "mpw":
-            s.bound = True        # the narrowest full-swing pulse captures: the figure is <= lo
+            s.bound = True        # the range's narrowest pulse captures: the figure is <= lo
         elif ok_lo or not ok_hi:
             s.error = (f"range [{s.lo * 1e12:.0f}, {s.hi * 1e12:.0f}] ps does not bracket the "
                        f"figure: low end {'passes' if ok_lo else 'fails'} ({why_lo}), high end "
@@ -634,8 +636,8 @@ def check(lib_path, cell, corner, cfg, netlist=None, run_dir=None, points=None, 
             f"D={q.search.key[2]} {q.value * 1e12:.1f} ps" for q in rs) + " (the wider counts)")
         for q in rs:
             if q.search.bound:
-                res.notes.append(f"min_pulse_width_{k} with D={q.search.key[2]}: the narrowest "
-                                 f"full-swing pulse ({q.value * 1e12:.1f} ps) captures")
+                res.notes.append(f"min_pulse_width_{k} with D={q.search.key[2]}: the range's "
+                                 f"narrowest pulse ({q.value * 1e12:.1f} ps) captures")
         abs_s = float(stol["abs_s"]) + r.resolution + resol
         if r.search.bound and tv <= r.value:
             # every search captured at its narrowest pulse: the figure is at most that width, and

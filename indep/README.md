@@ -137,8 +137,19 @@ CLK edge with D on a pass device's drain, at one step size and not the next) is 
 next step size of a fixed list (5, 4, 3 ps; 20, 15, 10 ps).  Each deck text runs once per
 process: the built Liberty, its copy and the tests' damaged copies share the decks.
 
-Not covered yet for seq cells: internal power, leakage and pin capacitance (the energy bench
-runs on logic cells only).
+Cost per seq cell and corner: one CLK->Q deck per point (3) and the bisection decks (both ends,
+then 11 steps: 12) = 15 ngspice runs (a run stopped on 'timestep too small' adds one); on one
+core 45 s (hvdetffk_1, typ) to 87 s (hvdetffs_1, slow), measured on the schematic stand-in: about
+4 min on one core for both flops at both corners.  build/lib and lib share the runs.
+
+Not covered for seq cells: internal power, leakage and pin capacitance (the energy bench runs on
+logic cells only).  Leakage was tried (one instance per (CLK, D, state), the state set by two CLK
+edges, currents averaged over 5-10 us): on the stand-in, hvdetffk_1's weakly held nodes are still
+draining then (two of its eight states come out negative, -2.5 and -25.6 pW at typ, and a 1-2 us
+window gives up to 5x other values), so a per-state figure depends on the window and the history
+as much as on the cell; a 1.5 % check against another bench would compare those, not the cell.
+hvdetffs_1 draws a static current in six of its eight states (5.6 to 177 uW at typ: the ratioed
+output stage its cell.yaml describes).
 
 Tests (tests/test_resim_seq.py): a reference Liberty per flop and corner filled from the bench's
 own simulation (tests/cases/resim/seq_template.lib: CLK->Q 2 x 2, one constraint point, both
