@@ -18,10 +18,9 @@ hold of both edges, min_pulse_width high and low, against ngspice on the extract
 * Structural damages (an ff group, a single-edge statetable, a missing pulse width or edge group)
   and bad input fail with clear messages.
 
-Until the flops' layouts exist, INDEP_SEQ_STANDIN may name a folder of stand-in netlists
-(<cell>.spice, the hand CDL with M -> X, never committed); CI never sets it.
+Cost: the four reference runs (15 ngspice runs each) and the checks, about 5 min on one core;
+every damaged copy reuses the reference's decks.
 """
-import os
 import string
 import subprocess
 import sys
@@ -45,7 +44,6 @@ SEQ = sorted(p.parent.name for p in (REPO / "cells").glob("*/cell.yaml")
              if yaml.safe_load(p.read_text()).get("kind") == "seq")
 LISTED = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
 CORNERS = list(CFG["corners"])
-STANDIN = os.environ.get("INDEP_SEQ_STANDIN")
 GRID = tech.spec()["char"]
 # the reference Liberty's grid: CLK->Q at slews [0], [2] x loads [0], [1] of the char grid; the
 # constraints at D slew = CLK slew = slew [1]
@@ -64,7 +62,7 @@ def test_there_are_seq_cells():
 
 
 def netlist(cell):
-    p = Path(STANDIN) / f"{cell}.spice" if STANDIN else REPO / "build" / "pex" / f"{cell}.spice"
+    p = REPO / "build" / "pex" / f"{cell}.spice"
     if not p.exists():
         pytest.fail(f"missing input {p}: run `make pex` (PDK=ihp-sg13g2) first")
     return p
@@ -128,8 +126,6 @@ def run_ref(lib, cell, corner):
 
 @pytest.fixture(scope="module")
 def refs():
-    if STANDIN:
-        print(f"\n*** STAND-IN netlists from {STANDIN}: figures are not the extraction's ***")
     return pool({(c, k): (c, k) for c in SEQ for k in CORNERS}, _reference)
 
 
@@ -364,8 +360,7 @@ def test_gate_gives_seq_cells_a_seq_job(refs, tmp_path):
             else:
                 g.groups += one.get_groups("cell")
         (tmp_path / c["lib"]).write_text(str(g) + "\n")
-    cfg = dict(CFG, cells_file=str(listed), lib_dirs=[str(tmp_path)],
-               netlist_dir=str(Path(STANDIN)) if STANDIN else CFG["netlist_dir"])
+    cfg = dict(CFG, cells_file=str(listed), lib_dirs=[str(tmp_path)])
     for cell in SEQ:
         netlist(cell)
     jobs, fails = gate_jobs(cfg)

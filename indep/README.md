@@ -139,8 +139,10 @@ process: the built Liberty, its copy and the tests' damaged copies share the dec
 
 Cost per seq cell and corner: one CLK->Q deck per point (3) and the bisection decks (both ends,
 then 11 steps: 12) = 15 ngspice runs (a run stopped on 'timestep too small' adds one); on one
-core 45 s (hvdetffk_1, typ) to 87 s (hvdetffs_1, slow), measured on the schematic stand-in: about
-4 min on one core for both flops at both corners.  build/lib and lib share the runs.
+core 45 s (hvdetffk_1, typ) to 87 s (hvdetffs_1, slow) on the schematic: about 4 min on one core
+for both flops at both corners.  build/lib and lib share the runs.  tests/test_resim_seq.py takes
+about 5 min on one core (304 s on the extraction: four reference runs, the damaged copies reuse
+their decks).
 
 Not covered for seq cells: internal power, leakage and pin capacitance (the energy bench runs on
 logic cells only).  Leakage was tried (one instance per (CLK, D, state), the state set by two CLK
