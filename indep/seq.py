@@ -321,9 +321,11 @@ class SearchResult:
     search: Search
 
 
-def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_lib, run_dir):
+def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_lib, run_dir,
+           floor=0.0):
     """Run every search: both ends, then `steps` halvings; {key: SearchResult}; a search whose
-    ends do not bracket the figure has .error set (its result value is None)."""
+    ends do not bracket the figure has .error set (its result value is None).  A constraint
+    probe's CLK->Q may exceed the reference's by max(PUSH_OUT x |reference|, floor)."""
     vdd = float(corner["vdd"])
     ramp = max(max(bench.ramp_time(s.clk_slew, lib, e), bench.ramp_time(s.d_slew, lib, e))
                for s in searches for e in ("rise", "fall"))
@@ -352,9 +354,9 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
             return True, "captured"
         if dl is None:
             return False, "no CLK->Q"
-        if dl > (1 + PUSH_OUT) * ref_delay:
-            return False, (f"CLK->Q {dl * 1e12:.1f} ps > {1 + PUSH_OUT:g} x reference "
-                           f"{ref_delay * 1e12:.1f} ps")
+        if dl > ref_delay + max(PUSH_OUT * abs(ref_delay), floor):
+            return False, (f"CLK->Q {dl * 1e12:.1f} ps > reference {ref_delay * 1e12:.1f} ps + "
+                           f"max({PUSH_OUT:g} x its magnitude, {floor * 1e12:g} ps)")
         return True, f"CLK->Q {dl * 1e12:.1f} ps"
 
     def step(probes, name, ref=None):
@@ -575,7 +577,8 @@ def measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints):
                  ("mpw", k, None, mpw.get(k))))
     for n, ((ds, cs), items) in enumerate(sorted(groups.items())):
         found, _ = bisect(cell, netlist, ports, sc, lib, corner, [s for s, _ in items], steps,
-                          load, ml, Path(run_dir) / f"bisect{n}")
+                          load, ml, Path(run_dir) / f"bisect{n}",
+                          float(scfg.get("pushout_floor_ns", 0.0)) * 1e-9)
         for s, (tt, name, idx, tv) in items:
             r = found[s.key]
             if tt == "mpw":

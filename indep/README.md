@@ -107,13 +107,15 @@ For a seq cell (the Liberty contract of issue 6: clock pin `clock : true`, data 
   before and after each measured edge must be the old and the new value (an edge that does not
   capture fails the check, whatever the table says);
 - **setup_rising, hold_rising, setup_falling, hold_falling** (rise_constraint and
-  fall_constraint) at `constraint_points` (D slew index, CLK slew index: [1][1]), and
+  fall_constraint) at `constraint_points` (D slew index, CLK slew index: [0][0]), and
   **min_pulse_width_high / _low**, by bisection: every search of a cell and corner in one deck
   per step, both ends of each range first (the low end must fail and the high end pass, else the
   check fails naming the range), then `steps` halvings (11: 2.4 ps over the constraint range of
   5 ns, 1.5 ps over the pulse range of 3 ns).  Criteria as the contract: setup passes when the
   output shows the new value a window after the edge and CLK->Q is at most 10 % above the
-  long-setup reference (D changed T_LONG before CLK and held, same deck); hold the same with D
+  long-setup reference (D changed T_LONG before CLK and held, same deck; gate.yaml
+  `pushout_floor_ns` would allow max(10 % of the reference's magnitude, the floor): 0, as the
+  contract); hold the same with D
   set T_LONG before and returned to the old value x after CLK's 50 %.  rise/fall_constraint is
   the direction of the D transition that is timed (before the edge for setup, after it for
   hold).  A pulse passes when the output shows the old value before the pulse, crosses its
