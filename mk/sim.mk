@@ -3,9 +3,10 @@
 #                 of the tap / fill context, DC rail currents; report in build/reports/simgate.txt
 #   make resim    the independent bench (indep/) on build/lib and lib/ at typ and slow: timing
 #                 arcs, internal power, leakage and input capacitance of every logic cell of
-#                 tech/cells.txt; report in build/reports/resim.txt (needs `make lib` first)
-# The pytest modules tests/test_sim.py and tests/test_resim.py run the same gates and their
-# damaged copies.
+#                 tech/cells.txt, CLK->Q, setup/hold and pulse widths of every seq cell; report in
+#                 build/reports/resim.txt (needs `make lib` first)
+# The pytest modules tests/test_sim.py, tests/test_resim.py and tests/test_resim_seq.py run the
+# same gates and their damaged copies.
 .PHONY: simgate resim
 
 simgate: gds pex | kitcheck

@@ -165,6 +165,21 @@ copy's table and simulated values), and the entries it leaves within it are prin
 CAUGHT.  Structural damages (an ff group, a single-edge statetable, no min_pulse_width_low, no
 falling_edge group) and bad input fail with clear messages.
 
+On the extraction (the reference Liberty's own figures; CLK->Q at CLK 0.05 ns / 5 fF, constraints
+at D = CLK = 0.2 ns and 15 fF, ps):
+
+| cell, corner | CLK->Q rise/fall, rising edge | falling edge | setup R rise/fall | hold R rise/fall | setup F rise/fall | hold F rise/fall | mpw high/low |
+|---|---|---|---|---|---|---|---|
+| hvdetffk_1 typ | 197 / 268 | 308 / 349 | 173 / 75 | 163 / -5 | 217 / 166 | -169 / -149 | 277 / 223 |
+| hvdetffk_1 slow | 289 / 473 | 466 / 611 | 322 / 83 | 183 / 12 | 344 / 192 | -247 / -169 | 362 / 302 |
+| hvdetffs_1 typ | 260 / 253 | 306 / 809 | 285 / 1577 | -171 / -196 | 434 / 180 | -152 / -127 | 472 / 1295 |
+| hvdetffs_1 slow | 432 / 380 | 465 / 1205 | 371 / 2290 | -188 / -198 | 971 / 239 | -206 / -147 | 845 / 1690 |
+
+(hvdetffs_1 has Q_N: its rise is D = 0 captured.)  The edges swap is caught at every CLK->Q entry
+of hvdetffs_1; on hvdetffk_1 at 20 of 32 entries (typ) and 16 of 32 (slow): its output
+transitions (one output stage makes both edges' transitions), and at typ cell_fall at slew
+0.6 ns, agree across the edges within the tolerance and are printed as NOT CAUGHT.
+
 ## Exit status and reports
 
 Exit status: 0 pass, 1 a check failed, 2 bad input (missing or unreadable Liberty or netlist,
