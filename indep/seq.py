@@ -145,7 +145,9 @@ def _meas_edge(k, tag, lib, vdd, clk_edge, out_rise, t_start, t_chk, crossings=F
     return L
 
 
-def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax):
+def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax, wave=None):
+    """The deck text; `wave` names a file for every instance's CLK, D and output (wrdata, one
+    time column) for a check by hand."""
     vdd = float(corner["vdd"])
     L = [f"* indep seq: {cell} at {corner['models']} {vdd} V {corner['temp']} C",
          f".lib {model_lib} {corner['models']}",
@@ -171,6 +173,10 @@ def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax):
               f"Cl{k} q{k} 0 {ins.load:.6g}"]
         M += ins.meas
     L.append(f".tran {tmax / 2:.3g} {t_end:.12g} 0 {tmax:.3g} uic")
+    if wave:
+        vecs = " ".join(f"v(c{k}) v(d{k}) v(q{k})" for k in range(len(insts)))
+        M += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+              f"wrdata {wave} {vecs}", ".endc"]
     return "\n".join(L + M + [".end", ""])
 
 

@@ -402,3 +402,56 @@ def test_damaged_built_liberty_is_caught(corner):
             bad = run(damage(lib, cell, RUN / "damaged_built" / f"{recipe}_{cell}_{corner}.lib",
                              recipe=recipe))
             assert_caught(good, bad, recipe, f"{cell} {corner} built")
+
+
+# ---- by hand: the waveforms against the deck's intent and ngspice's .meas ----------------------
+
+def test_stimulus_and_meas_by_hand():
+    """hvdetffk_1 at typ, one deck written to a waveform file: a setup probe's D crosses 50 %
+    x = 150 ps before CLK does, a hold probe's D returns x = 60 ps after, a pulse probe's CLK is
+    120 ps wide at 50 % (a triangle at this 0.333 ns ramp) and 400 ps (a full swing), and the
+    reference's CLK->Q from the interpolated 50 % crossings agrees with .meas within 0.05 ps."""
+    cell, c = "hvdetffk_1", CFG["corners"]["typ"]
+    net = netlist(cell)
+    ports = bench.subckt_ports(net.read_text(), cell)
+    lib = libread.read(_write_ref(cell, "typ", {
+        "clk_q": {tt: {n: np.zeros((2, 2)) for n in DELAYS} for tt in EDGE_TT},
+        "constraint": {tt: {n: np.zeros((1, 1)) for n in ("rise_constraint", "fall_constraint")}
+                       for tt in CONS_TT}, "pulse": {"high": 0.0, "low": 0.0}},
+        RUN / "hand" / "empty.lib"))
+    sc = libread.seq_cell(lib, cell)
+    vdd, sl, load = float(c["vdd"]), 0.2e-9, 0.015e-12
+    ramp = bench.ramp_time(sl, lib, "rise")
+    win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * load
+    phase = win + ramp + seq.T_LONG
+    probes = [(seq.Search(("setup", "rise", "rise"), 0, 0, sl, sl), 150e-12, "test"),
+              (seq.Search(("hold", "fall", "fall"), 0, 0, sl, sl), 60e-12, "test"),
+              (seq.Search(("mpw", "high", 1), 0, 0, sl, sl), 120e-12, "test"),
+              (seq.Search(("mpw", "low", 0), 0, 0, sl, sl), 400e-12, "test"),
+              (seq.Search(("setup", "rise", "rise"), 0, 0, sl, sl), 0.0, "ref")]
+    insts = [seq._constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", mode)[0]
+             for k, (s, x, mode) in enumerate(probes)]
+    t_end = seq.T0 + phase + ramp + 2 * win
+    text = seq.deck(cell, net, ports, sc, c, insts, t_end, "cornerMOShv.lib", 2e-12,
+                    wave="wave.txt")
+    meas, _ = bench.run_ngspice(text, RUN / "hand", "hand")
+    w = np.loadtxt(RUN / "hand" / "wave.txt", skiprows=1)
+    t = w[:, 0]
+    half = vdd / 2
+
+    def crossings(v):
+        k = np.nonzero(np.sign(v[:-1] - half) * np.sign(v[1:] - half) < 0)[0]
+        return t[k] + (half - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+    clk = {k: crossings(w[:, 1 + 3 * k]) for k in range(len(probes))}
+    dat = {k: crossings(w[:, 2 + 3 * k]) for k in range(len(probes))}
+    q = {k: crossings(w[:, 3 + 3 * k]) for k in range(len(probes))}
+    te = clk[0][-1]                                   # the measured edge's 50 % point
+    assert dat[0][-1] == pytest.approx(te - 150e-12, abs=0.1e-12)
+    assert dat[1][-1] == pytest.approx(clk[1][-1] + 60e-12, abs=0.1e-12)
+    assert clk[2][-1] - clk[2][-2] == pytest.approx(120e-12, abs=0.1e-12)
+    assert clk[3][-1] - clk[3][-2] == pytest.approx(400e-12, abs=0.1e-12)
+    ref = q[4][-1] - clk[4][-1]
+    print(f"reference CLK->Q: waveform {ref * 1e12:.3f} ps, .meas {meas['pd_4'] * 1e12:.3f} ps; "
+          f"setup probe D at {(dat[0][-1] - te) * 1e12:+.2f} ps")
+    assert abs(ref - meas["pd_4"]) < 0.05e-12
