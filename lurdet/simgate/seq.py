@@ -1,0 +1,787 @@
+"""Sequential cells (cells/<c>/cell.yaml kind: seq) on their extracted netlists, at each corner.
+
+A seq cell has a clock pin (cell.yaml `clock`), one data input and one output whose function
+is "IQ" (Q) or "!IQ" (Q_N); edges: both (the state IQ takes D on the rising and on the falling
+edge of the clock).  Ports are matched by name; body pins (VNW, VPW), when the netlist has them,
+go to the rails as the row ties them.
+
+Bench (every deck): VDD and VSS at the corner's supply, clock and data edges with the 20-80 %
+transition of tech/spec.yaml clock.input_transition_ns (a linear ramp of SLEW / 0.6, 0-100 %),
+the load of clock.output_load_pf on the output, every node RSHUNT to ground (as the functional
+gate), the output read as 0 below LOW_FRAC * VDD and 1 above HIGH_FRAC * VDD.
+
+1. edges(cell, corner): one transient of a fixed edge program (PERIOD_S between clock edges):
+   - the long-setup reference: each of the four cases below with D changed LONG_SETUP_S before
+     the edge; its CLK->Q (50 % to 50 %) is the reference delay of that case;
+   - the four D-before-edge cases: D rises / falls, its 50 % crossing SETUP + SETUP_MARGIN_S
+     before the 50 % crossing of a rising / falling clock edge; SETUP is the Liberty's
+     setup_rising / setup_falling rise_constraint / fall_constraint of the cell's D pin at the
+     bench's D and CLK transitions (build/lib, else lib/).  Each passes when the output takes
+     the new value (in its band from SETTLE_BOUND_S after the edge to the next edge) with a
+     CLK->Q at most (1 + PUSHOUT) times the case's reference (the contract's setup criterion),
+     and did not move before the edge (in the old value's band up to the edge's 50 %);
+   - no transparency: after the cases, with the clock held high and held low, each with the
+     state 0 and 1, D toggles TOGGLES times between two edges; the output stays in its band.
+   Every band check covers every time point ngspice wrote over the whole interval.
+2. retention(cell, corner): the state is written with the clock at each level (0 and 1 stored),
+   the clock stops, and D turns to the other value (the worst case: the off pass device leaks
+   toward D).  The output must stay in its band for RETENTION_MIN_S; the transient runs on to
+   RETENTION_MIN_S * 2**RETENTION_DOUBLINGS and the retention time is the first time the output
+   leaves its band (or "> bound").  Storage nodes (cell.yaml nodes, where the netlist names
+   them) are reported: their value NODE_REF_S after D changed, and the time at which each first
+   moved NODE_DRIFT_FRAC * VDD away from it.
+3. supply(cell, corner): the supply current in every state (CLK, D, stored value), each state
+   written by a clock edge and held SUPPLY_HOLD_S, the current from VDD and into VSS averaged
+   over the last SUPPLY_AVG_S.  Reported; the logic cells' 1 nA leakage bound is not theirs
+   (lurdet.simgate.dc), and SEQ_SUPPLY_BOUND_A is their own bound.
+4. verilog(edges_result): the same edge program on the cell's Verilog model in Icarus
+   (-gspecify; build/verilog/lurdet_hv.v when it holds the cell, else cells/<c>/<c>.v): the
+   output just before each edge and SETTLE_BOUND_S after it must equal the level SPICE gave.
+"""
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import REPO, tech
+from ..char.liberty import LibertyError, read as read_liberty, table_values, unquote
+from ..verify import sim
+from ..verify.common import ToolError, require
+from . import netlist as nl
+from .functional import HIGH_FRAC, LOW_FRAC, RSHUNT, SETTLE_BOUND_S, level, read_wave
+from .model import ModelError
+
+PERIOD_S = 10e-9            # between two clock edges of the program
+LONG_SETUP_S = 5e-9         # the reference cases: D changed 5 ns before the edge
+SETUP_MARGIN_S = 0.05e-9    # the four cases: D at the Liberty's setup plus 50 ps
+PUSHOUT = 0.10              # CLK->Q at most 10 % above the long-setup reference (libcontract)
+TOGGLES = 4                 # D toggles between two edges in the transparency windows
+TOGGLE_GAP_S = 2.5e-9       # ... this far apart, the first SETTLE_BOUND_S after the edge
+TMAX_S = 10e-12             # ngspice's largest time step in the edge program
+RETENTION_MIN_S = 10e-6     # the output holds at least 10 us with the clock stopped ...
+RETENTION_DOUBLINGS = 6     # ... and the measurement runs on to 10 us * 2**6 = 640 us
+RETENTION_POINTS = 4000     # time step bound of the retention transient: bound / 4000
+NODE_REF_S = 5e-9           # storage node reference value 5 ns after D changed
+NODE_DRIFT_FRAC = 0.10      # a storage node has moved once 10 % of VDD from its reference
+SUPPLY_HOLD_S = 1e-6        # each supply state held 1 us after its last change ...
+SUPPLY_AVG_S = 0.1e-6       # ... the current averaged over its last 100 ns
+SEQ_SUPPLY_BOUND_A = None   # no bound of their own yet: see supply() and the report
+SAMPLE_EARLY_S = 1e-12      # the output sampled 1 ps before each clock edge (Verilog compare)
+
+
+class SeqError(ValueError):
+    """A seq cell, Liberty or netlist that the sequential gate cannot use."""
+
+
+# ---- the cell ---------------------------------------------------------------------------------
+
+def seq_cells():
+    return [c for c in tech.cells() if tech.cell(c).get("kind") == "seq"]
+
+
+@dataclass
+class SeqPins:
+    clock: str
+    data: str
+    out: str
+    inverted: bool        # True: the output is !IQ (Q_N)
+
+    def out_level(self, state):
+        return str(int(state) ^ int(self.inverted))
+
+
+def pins_of(cell):
+    meta = tech.cell(cell)
+    if meta.get("kind") != "seq":
+        raise SeqError(f"{cell}: not a seq cell (kind: {meta.get('kind')})")
+    pins = meta.get("pins") or {}
+    clock = meta.get("clock")
+    if clock not in pins or pins[clock] != "input":
+        raise SeqError(f"{cell}: clock pin '{clock}' is not an input pin of cell.yaml")
+    if meta.get("edges") != "both":
+        raise SeqError(f"{cell}: the sequential gate knows double-edge cells only (edges: both)")
+    ins = [p for p, d in pins.items() if d == "input" and p != clock]
+    outs = [p for p, d in pins.items() if d == "output"]
+    if len(ins) != 1 or len(outs) != 1:
+        raise SeqError(f"{cell}: expected one data input and one output besides {clock}, "
+                       f"got inputs {ins} and outputs {outs}")
+    fn = str((meta.get("function") or {}).get(outs[0], "")).replace(" ", "")
+    if fn not in ("IQ", "!IQ"):
+        raise SeqError(f"{cell}: function of {outs[0]} is '{fn}', not 'IQ' or '!IQ'")
+    for p in (clock, ins[0], outs[0]):
+        nl.check_pin_name(p)
+    return SeqPins(clock=clock, data=ins[0], out=outs[0], inverted=fn == "!IQ")
+
+
+def bench():
+    """(20-80 % slew in s, 0-100 % ramp in s, output load in F) from tech/spec.yaml clock."""
+    sp = tech.spec()
+    slew = float(sp["clock"]["input_transition_ns"]) * 1e-9
+    frac = (float(sp["char"]["slew_upper_pct"]) - float(sp["char"]["slew_lower_pct"])) / 100
+    return slew, slew / frac, float(sp["clock"]["output_load_pf"]) * 1e-12
+
+
+def _nodes(pins, ports, tag=""):
+    """{port: bench node} for the DUT; the body pins (when ports) tied to the rails."""
+    s = f"_{tag}" if tag else ""
+    nodes = {p: f"{p.lower()}{s}" for p in (pins.clock, pins.data, pins.out)}
+    nodes.update(VDD=f"vdd{s}", VSS=f"vss{s}")
+    for body, rail in tech.body_ties().items():
+        if body in ports:
+            nodes[body] = nodes[rail]
+    return nodes
+
+
+# ---- the Liberty's setup times ------------------------------------------------------------------
+
+def liberty_path(corner_key, lib_dir=None):
+    name = f"lurdet_hv_{tech.corners()[corner_key]['name']}.lib"
+    if lib_dir is not None:
+        return Path(lib_dir) / name
+    built = REPO / "build" / "lib" / name
+    return built if built.exists() else REPO / "lib" / name
+
+
+def _interp(i1, i2, rows, x, y, what):
+    i1, i2, v = np.asarray(i1), np.asarray(i2), np.asarray(rows, dtype=float)
+    if v.shape != (len(i1), len(i2)):
+        raise SeqError(f"{what}: table of {v.shape} values for {len(i1)} x {len(i2)} indices")
+    for idx, z, name in ((i1, x, "index_1"), (i2, y, "index_2")):
+        if not (idx[0] - 1e-12 <= z <= idx[-1] + 1e-12):
+            raise SeqError(f"{what}: bench transition {z:g} ns is outside {name} {list(idx)}")
+    col = np.array([np.interp(y, i2, row) for row in v])
+    return float(np.interp(x, i1, col))
+
+
+def liberty_setups(cell, corner_key, lib_path=None):
+    """{(clock edge, D direction): setup in s} of `cell` from its Liberty at `corner_key`:
+    setup_rising / setup_falling (related_pin the clock) of the data pin, rise_constraint for
+    D rising and fall_constraint for D falling, at the bench's D and clock transitions
+    (index_1 = D transition, index_2 = clock transition; linear interpolation)."""
+    pins = pins_of(cell)
+    path = Path(lib_path) if lib_path else liberty_path(corner_key)
+    try:
+        lib = read_liberty(path)
+    except LibertyError as e:
+        raise SeqError(str(e)) from None
+    unit = (lib.get("time_unit") or "1ns").strip()
+    scale = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}.get(unit)
+    if scale is None:
+        raise SeqError(f"{path}: time_unit '{unit}' is not known to the gate")
+    c = lib.find("cell", cell)
+    if c is None:
+        raise SeqError(f"{path}: no cell {cell} (run `make lib` after the cell's layout)")
+    d = c.find("pin", pins.data)
+    if d is None:
+        raise SeqError(f"{path}: cell {cell} has no pin {pins.data}")
+    slew_ns = bench()[0] * 1e9
+    out = {}
+    for t in d.groups("timing"):
+        tt = t.get("timing_type")
+        if tt not in ("setup_rising", "setup_falling"):
+            continue
+        if unquote(t.get("related_pin", "")) != pins.clock:
+            raise SeqError(f"{path}: {cell} {pins.data} {tt} is related to "
+                           f"'{t.get('related_pin')}', not {pins.clock}")
+        edge = "rise" if tt == "setup_rising" else "fall"
+        for g, ddir in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            tabs = t.groups(g)
+            if len(tabs) != 1:
+                raise SeqError(f"{path}: {cell} {tt} has {len(tabs)} {g} tables, not one")
+            i1, i2, rows = table_values(tabs[0])
+            key = (edge, ddir)
+            if key in out:
+                raise SeqError(f"{path}: {cell} has two {tt} groups")
+            out[key] = _interp(i1, i2, rows, slew_ns, slew_ns, f"{path}: {cell} {tt} {g}") * scale
+    missing = [k for k in CASE_KEYS if k not in out]
+    if missing:
+        raise SeqError(f"{path}: {cell} {pins.data} lacks setup for "
+                       + ", ".join(f"D {d} before CLK {e}" for e, d in missing))
+    return out
+
+
+# ---- the edge program ---------------------------------------------------------------------------
+
+CASE_KEYS = [("rise", "rise"), ("fall", "fall"), ("fall", "rise"), ("rise", "fall")]
+
+
+def case_name(key):
+    edge, ddir = key
+    return f"D {ddir}s before CLK {edge}s"
+
+
+@dataclass
+class Edge:
+    t: float              # the clock's 50 % crossing
+    edge: str             # 'rise' | 'fall'
+    state: int            # IQ after the edge (D at the edge)
+    role: str             # 'init' | 'ref' | 'case' | 'hold'
+    key: tuple = None     # (edge, D direction) of a ref or case
+    setup: float = None   # D's 50 % this long before the clock's 50 % (ref and case)
+    toggles: list = field(default_factory=list)    # D toggle times after this edge
+
+
+def program(setups, margin=SETUP_MARGIN_S):
+    """(edges, D changes [(t50, value)], tstop) of the edge program.  `setups`: {key: s};
+    each case puts D at setups[key] + margin before its edge."""
+    steps = [("rise", 0, "init", None), ("fall", 0, "init", None)]
+    for role in ("ref", "case"):
+        steps += [("rise", 1, role, ("rise", "rise")), ("fall", 0, role, ("fall", "fall")),
+                  ("rise", 0, "init", None), ("fall", 1, role, ("fall", "rise")),
+                  ("rise", 0, role, ("rise", "fall"))]
+        if role == "ref":
+            steps.append(("fall", 0, "init", None))
+    # no transparency: clock high / state 0, low / 1, high / 1, low / 0
+    steps += [("fall", 1, "hold", None), ("rise", 1, "hold", None), ("fall", 0, "hold", None)]
+    if TOGGLES % 2:
+        raise SeqError("TOGGLES must be even: D returns to its value before the next capture")
+    last_case = max(k for k, st in enumerate(steps) if st[2] == "case")
+    edges, d_ev, d, t = [], [], 0, PERIOD_S
+    for k, (edge, dv, role, key) in enumerate(steps):
+        s = {"ref": LONG_SETUP_S, "case": None}.get(role)
+        if role == "case":
+            s = setups[key] + margin
+        if dv != d:
+            td = t - (s if s is not None else LONG_SETUP_S)
+            last = edges[-1].toggles[-1] if edges and edges[-1].toggles else \
+                (edges[-1].t if edges else 0.0)
+            if td <= last + bench()[1]:
+                raise SeqError(f"{case_name(key) if key else edge}: D would change at "
+                               f"{td * 1e9:.3f} ns, not after the previous edge at "
+                               f"{last * 1e9:.3f} ns (setup {s * 1e9:.3f} ns)")
+            d_ev.append((td, dv))
+            d = dv
+        e = Edge(t=t, edge=edge, state=dv, role=role, key=key, setup=s)
+        edges.append(e)
+        gap = PERIOD_S
+        if k >= last_case:
+            # no transparency: after the last case and after every hold edge, D toggles and
+            # comes back; its next change comes LONG_SETUP_S before the next edge
+            e.toggles = [t + SETTLE_BOUND_S + j * TOGGLE_GAP_S for j in range(TOGGLES)]
+            d_ev += [(tj, d ^ ((j + 1) & 1)) for j, tj in enumerate(e.toggles)]
+            gap = SETTLE_BOUND_S + TOGGLES * TOGGLE_GAP_S + LONG_SETUP_S
+        t += gap
+    return edges, d_ev, t
+
+
+def _pwl(events, v0, vdd, ramp):
+    """PWL source text: `events` [(t50, value)] as linear ramps centred on t50."""
+    pts, cur = [(0.0, v0 * vdd)], v0
+    for t50, v in events:
+        if v == cur:
+            continue
+        a, b = t50 - ramp / 2, t50 + ramp / 2
+        if a <= pts[-1][0]:
+            raise SeqError(f"two edges closer than the ramp at {t50 * 1e9:.3f} ns")
+        pts += [(a, cur * vdd), (b, v * vdd)]
+        cur = v
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in pts) + ")"
+
+
+def _control(wave_vecs, extra=()):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=9", "run", *extra, "wrdata wave.txt " + " ".join(wave_vecs),
+            ".endc", ".end", ""]
+
+
+def _head(cell, what, corner, netlist, gear=False):
+    """The deck's head; gear: Gear integration, for the long holds (trapezoidal steps on a
+    floating node stop with 'timestep too small' there; both agree within 0.01 % where both run)."""
+    return [f"* lurdet simgate {what}: {cell} at {corner['name']}",
+            f".lib cornerMOShv.lib {corner['models']}",
+            f".include {Path(netlist).resolve()}",
+            f".option rshunt={RSHUNT:g}" + (" method=gear" if gear else ""),
+            f".temp {corner['temp']}"]
+
+
+NGSPICE_TROUBLE = ("source stepping failed", "transient op started", "timestep too small",
+                   "singular matrix")
+
+
+def _ngspice_trouble(r):
+    """The deck fails when the starting operating point needed ngspice's transient fallback
+    (gmin and source stepping both failed) or a time step collapsed.  A start found by source
+    stepping after gmin stepping failed is a converged operating point: it only sets the state
+    before the first clock edge, which every program writes again."""
+    log = r.log.read_text(errors="replace").lower()
+    return [f"ngspice: '{bad}' (see {r.log})" for bad in NGSPICE_TROUBLE if bad in log]
+
+
+def crossing(t, v, t0, t1, thr, rising):
+    """First time in [t0, t1] at which v crosses thr in the given direction (interpolated);
+    None when it does not."""
+    m = np.nonzero((t >= t0) & (t <= t1))[0]
+    if len(m) < 2:
+        return None
+    tt, vv = t[m], v[m]
+    s = vv > thr if rising else vv < thr
+    j = np.nonzero(s[1:] & ~s[:-1])[0]
+    if not len(j):
+        return None
+    j = j[0]
+    return float(tt[j] + (thr - vv[j]) * (tt[j + 1] - tt[j]) / (vv[j + 1] - vv[j]))
+
+
+def band_exit(t, v, t0, t1, want, vdd):
+    """First time in [t0, t1] at which v is outside the band of `want` ('0'/'1'), with v there;
+    None when it stays inside at every point."""
+    m = (t >= t0) & (t <= t1)
+    tt, vv = t[m], v[m]
+    bad = vv >= LOW_FRAC * vdd if want == "0" else vv <= HIGH_FRAC * vdd
+    if not bad.any():
+        return None
+    j = np.nonzero(bad)[0][0]
+    return float(tt[j]), float(vv[j])
+
+
+def value_at(t, v, t0):
+    return float(np.interp(t0, t, v))
+
+
+@dataclass
+class CaseRow:
+    key: tuple
+    setup_s: float          # D 50 % to clock 50 % as applied
+    liberty_s: float        # the Liberty's setup (case rows)
+    delay_s: float          # CLK->Q 50 %-50 % (None: the output never crossed)
+    ref_s: float            # the long-setup reference of the same case
+    ok: bool
+
+    @property
+    def pushout(self):
+        if self.delay_s is None or not self.ref_s:
+            return None
+        return self.delay_s / self.ref_s - 1
+
+
+@dataclass
+class EdgesResult:
+    cell: str
+    corner: str
+    corner_key: str
+    margin_s: float
+    edges: list = field(default_factory=list)
+    cases: list = field(default_factory=list)       # CaseRow of the four cases
+    refs: dict = field(default_factory=dict)        # key -> reference delay
+    failures: list = field(default_factory=list)
+    samples: list = field(default_factory=list)     # (edge k, 'before'|'after', t, SPICE level)
+    d_events: list = field(default_factory=list)
+    tstop: float = 0.0
+    hold_windows: int = 0
+    setups: dict = field(default_factory=dict)
+
+    @property
+    def ok(self):
+        return not self.failures
+
+    def summary(self):
+        head = (f"{self.cell} @ {self.corner}: four D-before-edge cases at the Liberty setup + "
+                f"{self.margin_s * 1e12:.0f} ps, CLK->Q within {PUSHOUT:.0%} of the "
+                f"{LONG_SETUP_S * 1e9:g} ns-setup reference; {self.hold_windows} windows of "
+                f"{TOGGLES} D toggles with the clock held")
+        rows = []
+        for c in self.cases:
+            po = f"{c.pushout:+.1%}" if c.pushout is not None else "n/a"
+            dl = f"{c.delay_s * 1e9:.4f}" if c.delay_s is not None else "none"
+            rows.append(f"  {case_name(c.key):24s} setup {c.liberty_s * 1e9:+.4f} ns, D at "
+                        f"{c.setup_s * 1e9:+.4f} ns: CLK->Q {dl} ns (ref "
+                        f"{c.ref_s * 1e9 if c.ref_s else float('nan'):.4f} ns, {po}) "
+                        f"{'ok' if c.ok else 'FAIL'}")
+        status = "PASS" if self.ok else f"FAIL ({len(self.failures)})"
+        return "\n".join([head + ": " + status, *rows, *("  " + f for f in self.failures[:20])])
+
+
+def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETUP_MARGIN_S,
+          lib_path=None, probes=()):
+    """The four D-before-edge cases and the transparency windows; EdgesResult."""
+    corner = tech.corners()[corner_key]
+    pins = pins_of(cell)
+    netlist = Path(netlist or REPO / "build" / "pex" / f"{cell}.spice")
+    run_dir = Path(run_dir or REPO / "build" / "run" / "sim" / "seq" / f"edges_{cell}_{corner_key}")
+    text, ports = nl.read(netlist, cell)
+    libset = dict(setups) if setups is not None else liberty_setups(cell, corner_key, lib_path)
+    evs, d_ev, tstop = program(libset, margin)
+    vdd = float(corner["vdd"])
+    _, ramp, load = bench()
+    clk_ev = [(e.t, 1 if e.edge == "rise" else 0) for e in evs]
+    nodes = _nodes(pins, ports)
+    lines = _head(cell, "seq edges", corner, netlist)
+    lines += [f"Vvdd {nodes['VDD']} 0 {vdd}", f"Vvss {nodes['VSS']} 0 0",
+              f"Vclk {nodes[pins.clock]} 0 {_pwl(clk_ev, 0, vdd, ramp)}",
+              f"Vd {nodes[pins.data]} 0 {_pwl(d_ev, 0, vdd, ramp)}",
+              nl.instance(cell, ports, nodes),
+              f"Cload {nodes[pins.out]} 0 {load:g}",
+              f".tran {TMAX_S / 2:g} {tstop:g} 0 {TMAX_S:g}"]
+    out_v = f"v({nodes[pins.out]})"
+    vecs = [out_v, f"v({nodes[pins.clock]})", f"v({nodes[pins.data]})"]
+    vecs += [f"v(xdut.{n})" for n in probes]
+    r = sim("\n".join(lines + _control(vecs)), run_dir / "spice",
+            name=f"edges_{cell}")
+    res = EdgesResult(cell=cell, corner=corner["name"], corner_key=corner_key, margin_s=margin,
+                      edges=evs, d_events=d_ev, tstop=tstop, setups=libset)
+    res.failures += _ngspice_trouble(r)
+    w = read_wave(r.log.parent / "wave.txt")
+    t, q = w["time"], w[out_v.lower()]
+    res.hold_windows = sum(1 for e in evs if e.toggles)
+    delays = {}
+    for k, e in enumerate(evs):
+        t_next = evs[k + 1].t if k + 1 < len(evs) else tstop
+        want = pins.out_level(e.state)
+        label = (case_name(e.key) + (" (reference)" if e.role == "ref" else "")) if e.key else \
+            f"CLK {e.edge} {k}"
+        # the output after the edge: in the new band from the settle bound to the next edge
+        x = band_exit(t, q, e.t + SETTLE_BOUND_S, t_next, want, vdd)
+        if x:
+            what = ("with D toggling and the clock held " + ("high" if e.edge == "rise" else "low")
+                    if e.toggles else "after the edge")
+            res.failures.append(f"{label}: {pins.out} left its '{want}' band {what} at "
+                                f"{x[0] * 1e9:.3f} ns ({x[1]:.3f} V)")
+        for when, ts in (("after", e.t + SETTLE_BOUND_S), ("before next", t_next - SAMPLE_EARLY_S)):
+            res.samples.append((k, when, ts, level(value_at(t, q, ts), vdd)))
+        if k == 0:
+            continue
+        prev = evs[k - 1]
+        old = pins.out_level(prev.state)
+        if e.key is not None:
+            if prev.state == e.state:
+                raise SeqError(f"internal: {label} does not change the state")
+            # did not move before the edge: the old band from the previous settle bound up to
+            # the clock's 50 % (that window is also checked above; this names the case)
+            x = band_exit(t, q, prev.t + SETTLE_BOUND_S, e.t, old, vdd)
+            if x:
+                res.failures.append(f"{label}: {pins.out} moved before the edge, out of its "
+                                    f"'{old}' band at {x[0] * 1e9:.3f} ns ({x[1]:.3f} V)")
+            tc = crossing(t, q, e.t - ramp, t_next, vdd / 2, rising=want == "1")
+            delays[k] = None if tc is None else tc - e.t
+            if e.role == "ref":
+                if tc is None:
+                    res.failures.append(f"{label}: {pins.out} never crossed 50 %")
+                res.refs[e.key] = delays[k]
+    for k, e in enumerate(evs):
+        if e.role != "case":
+            continue
+        ref = res.refs.get(e.key)
+        dl = delays.get(k)
+        ok = dl is not None and ref is not None and dl <= (1 + PUSHOUT) * ref
+        label = case_name(e.key)
+        if dl is None:
+            res.failures.append(f"{label}: {pins.out} did not take the new value "
+                                f"(no 50 % crossing before the next edge)")
+        elif ref is not None and not ok:
+            res.failures.append(f"{label}: CLK->Q {dl * 1e9:.4f} ns is {dl / ref - 1:+.1%} over "
+                                f"the reference {ref * 1e9:.4f} ns (bound +{PUSHOUT:.0%})")
+        row_ok = ok and not any(f.startswith(label + ":") for f in res.failures)
+        res.cases.append(CaseRow(key=e.key, setup_s=e.setup, liberty_s=libset[e.key],
+                                 delay_s=dl, ref_s=ref, ok=row_ok))
+    return res
+
+
+# ---- retention ----------------------------------------------------------------------------------
+
+def netlist_nets(text, cell):
+    """The base nets the devices of `cell` touch (Magic's N.t0 etc. count as N)."""
+    out = set()
+    for d in nl.devices(text, cell):
+        out.update(d["nets"].values())
+    return out
+
+
+def storage_nodes(cell, text):
+    """The cell.yaml nodes that the netlist names (a layout that labels them), in yaml order."""
+    nets = netlist_nets(text, cell)
+    return [n for n in (tech.cell(cell).get("nodes") or {}) if n in nets]
+
+
+@dataclass
+class HoldRow:
+    clock: int                  # the level the clock stopped at
+    stored: int                 # the state written before the stop
+    held_s: float               # how long the output stayed in its band (None: to the bound)
+    nodes: dict = field(default_factory=dict)   # node -> (v_ref, v_end, moved after s or None)
+
+
+@dataclass
+class RetentionResult:
+    cell: str
+    corner: str
+    bound_s: float
+    rows: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+    missing_nodes: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.failures
+
+    @property
+    def retention_s(self):
+        """The shortest hold of the output (None when every case held to the bound)."""
+        held = [r.held_s for r in self.rows if r.held_s is not None]
+        return min(held) if held else None
+
+    def summary(self):
+        rt = self.retention_s
+        fig = f"{rt * 1e6:.3f} us" if rt is not None else f"> {self.bound_s * 1e6:g} us (bound)"
+        head = (f"{self.cell} @ {self.corner}: retention, clock stopped high and low, D turned to "
+                f"the other value: output held {fig} (required {RETENTION_MIN_S * 1e6:g} us): "
+                + ("PASS" if self.ok else f"FAIL ({len(self.failures)})"))
+        out = [head]
+        for r in self.rows:
+            h = f"{r.held_s * 1e6:.3f} us" if r.held_s is not None else f"> {self.bound_s * 1e6:g} us"
+            nd = ", ".join(
+                f"{n} {a:.2f}->{b:.2f} V" + (f" moved {NODE_DRIFT_FRAC:.0%} VDD after "
+                                             f"{m * 1e6:.3f} us" if m is not None else "")
+                for n, (a, b, m) in r.nodes.items())
+            out.append(f"  CLK stopped {'high' if r.clock else 'low '} storing {r.stored}: output "
+                       f"held {h}" + (f"; {nd}" if nd else ""))
+        if self.missing_nodes:
+            out.append(f"  storage nodes not named in the netlist: {', '.join(self.missing_nodes)}")
+        out += ["  " + f for f in self.failures]
+        return "\n".join(out)
+
+
+def retention(cell, corner_key, netlist=None, run_dir=None, doublings=RETENTION_DOUBLINGS):
+    """The clock stops high and low with 0 and 1 stored, D turns to the other value; the output
+    must hold RETENTION_MIN_S; the transient runs to RETENTION_MIN_S * 2**doublings."""
+    corner = tech.corners()[corner_key]
+    pins = pins_of(cell)
+    netlist = Path(netlist or REPO / "build" / "pex" / f"{cell}.spice")
+    run_dir = Path(run_dir or REPO / "build" / "run" / "sim" / "seq" / f"ret_{cell}_{corner_key}")
+    text, ports = nl.read(netlist, cell)
+    vdd = float(corner["vdd"])
+    _, ramp, load = bench()
+    bound = RETENTION_MIN_S * 2 ** int(doublings)
+    stop0 = 3 * PERIOD_S
+    t_d = stop0 + SETTLE_BOUND_S
+    t_ref = t_d + NODE_REF_S
+    tstop = stop0 + bound
+    snodes = storage_nodes(cell, text)
+    lines = _head(cell, "seq retention", corner, netlist, gear=True)
+    lines += [f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
+    cases, vecs = [], []
+    for c in (1, 0):
+        for q in (0, 1):
+            tag = f"c{c}s{q}"
+            nodes = _nodes(pins, ports, tag)
+            nodes.update(VDD="vdd", VSS="vss")
+            for body, rail in tech.body_ties().items():
+                if body in ports:
+                    nodes[body] = nodes[rail]
+            clk = [(k * PERIOD_S, (1 - c + k) % 2) for k in (1, 2, 3)]
+            lines += [f"Vclk_{tag} {nodes[pins.clock]} 0 {_pwl(clk, 1 - c, vdd, ramp)}",
+                      f"Vd_{tag} {nodes[pins.data]} 0 {_pwl([(t_d, 1 - q)], q, vdd, ramp)}",
+                      nl.instance(cell, ports, nodes, inst=f"X{tag}"),
+                      f"Cload_{tag} {nodes[pins.out]} 0 {load:g}"]
+            cases.append((c, q, tag, nodes[pins.out]))
+            vecs += [f"v({nodes[pins.out]})"] + [f"v(x{tag}.{n})" for n in snodes]
+    step = bound / RETENTION_POINTS
+    lines.append(f".tran {step:g} {tstop:g} 0 {step:g}")
+    r = sim("\n".join(lines + _control(vecs)), run_dir / "spice", name=f"ret_{cell}")
+    res = RetentionResult(cell=cell, corner=corner["name"], bound_s=bound,
+                          missing_nodes=[n for n in (tech.cell(cell).get("nodes") or {})
+                                         if n not in snodes])
+    res.failures += _ngspice_trouble(r)
+    w = read_wave(r.log.parent / "wave.txt")
+    t = w["time"]
+    for c, q, tag, onode in cases:
+        want = pins.out_level(q)
+        v = w[f"v({onode})"]
+        x = band_exit(t, v, stop0 + SETTLE_BOUND_S, tstop, want, vdd)
+        row = HoldRow(clock=c, stored=q, held_s=None if x is None else x[0] - stop0)
+        for n in snodes:
+            vn = w[f"v(x{tag}.{n})".lower()]
+            v0 = value_at(t, vn, t_ref)
+            m = (t >= t_ref)
+            moved = np.nonzero(np.abs(vn[m] - v0) > NODE_DRIFT_FRAC * vdd)[0]
+            row.nodes[n] = (v0, float(vn[-1]),
+                            float(t[m][moved[0]] - stop0) if len(moved) else None)
+        res.rows.append(row)
+        if row.held_s is not None and row.held_s < RETENTION_MIN_S:
+            res.failures.append(f"clock stopped {'high' if c else 'low'} storing {q}: "
+                                f"{pins.out} left its '{want}' band after {row.held_s * 1e6:.3f} us "
+                                f"< {RETENTION_MIN_S * 1e6:g} us ({x[1]:.3f} V)")
+    return res
+
+
+# ---- supply current per state -------------------------------------------------------------------
+
+@dataclass
+class SupplyResult:
+    cell: str
+    corner: str
+    rows: list = field(default_factory=list)     # (clk, d, stored, I_VDD, I_VSS, output level)
+    failures: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.failures
+
+    def worst(self):
+        return max((max(abs(a), abs(b)) for *_, a, b, _ in self.rows), default=0.0)
+
+    def summary(self):
+        bound = (f"bound {SEQ_SUPPLY_BOUND_A:g} A" if SEQ_SUPPLY_BOUND_A is not None
+                 else "reported, no bound")
+        out = [f"{self.cell} @ {self.corner}: supply current per state, {SUPPLY_HOLD_S * 1e6:g} us "
+               f"after the state was written, mean of the last {SUPPLY_AVG_S * 1e9:g} ns ({bound}), "
+               f"worst {self.worst():.3e} A: " + ("PASS" if self.ok else f"FAIL ({len(self.failures)})")]
+        for c, d, q, idd, iss, lv in self.rows:
+            out.append(f"  CLK={c} D={d} IQ={q}: I(VDD) {idd:+.3e} A  I(VSS) {iss:+.3e} A  "
+                       f"(output '{lv}')")
+        out += ["  " + f for f in self.failures]
+        return "\n".join(out)
+
+
+def supply(cell, corner_key, netlist=None, run_dir=None):
+    """The supply current of every state (CLK, D, IQ), one deck per state (eight instances in
+    one deck leave ngspice's operating point to its transient fallback at slow): the state
+    written by a clock edge with D = IQ, then D set, held SUPPLY_HOLD_S."""
+    corner = tech.corners()[corner_key]
+    pins = pins_of(cell)
+    netlist = Path(netlist or REPO / "build" / "pex" / f"{cell}.spice")
+    run_dir = Path(run_dir or REPO / "build" / "run" / "sim" / "seq" / f"supply_{cell}_{corner_key}")
+    text, ports = nl.read(netlist, cell)
+    vdd = float(corner["vdd"])
+    _, ramp, load = bench()
+    t_edge, t_d = PERIOD_S, PERIOD_S + SETTLE_BOUND_S
+    tstop = t_d + SUPPLY_HOLD_S
+    step = SUPPLY_HOLD_S / 2000
+    res = SupplyResult(cell=cell, corner=corner["name"])
+    for c in (0, 1):
+        for d in (0, 1):
+            for q in (0, 1):
+                tag = f"c{c}d{d}q{q}"
+                nodes = _nodes(pins, ports)
+                lines = _head(cell, f"seq supply CLK={c} D={d} IQ={q}", corner, netlist, gear=True)
+                lines += [f"Vvdd {nodes['VDD']} 0 {vdd}", f"Vvss {nodes['VSS']} 0 0",
+                          f"Vclk {nodes[pins.clock]} 0 {_pwl([(t_edge, c)], 1 - c, vdd, ramp)}",
+                          f"Vd {nodes[pins.data]} 0 {_pwl([(t_d, d)], q, vdd, ramp)}",
+                          nl.instance(cell, ports, nodes),
+                          f"Cload {nodes[pins.out]} 0 {load:g}",
+                          f".meas tran idd AVG i(Vvdd) FROM={tstop - SUPPLY_AVG_S:g} TO={tstop:g}",
+                          f".meas tran iss AVG i(Vvss) FROM={tstop - SUPPLY_AVG_S:g} TO={tstop:g}",
+                          f".meas tran vout FIND v({nodes[pins.out]}) AT={tstop:g}",
+                          f".tran {step:g} {tstop:g} 0 {step:g}",
+                          ".control", "set num_threads=1", "option numdgt=9", "run", ".endc",
+                          ".end", ""]
+                r = sim("\n".join(lines), run_dir / tag, name=f"supply_{cell}_{tag}")
+                res.failures += [f"CLK={c} D={d} IQ={q}: {f}" for f in _ngspice_trouble(r)]
+                m = r.measures
+                if any(x not in m for x in ("idd", "iss", "vout")):
+                    res.failures.append(f"CLK={c} D={d} IQ={q}: ngspice measured no current")
+                    continue
+                # ngspice's source current flows into its + node: the current from VDD is -i(Vvdd)
+                idd, iss = -m["idd"], m["iss"]
+                lv = level(m["vout"], vdd)
+                res.rows.append((c, d, q, idd, iss, lv))
+                if lv != pins.out_level(q):
+                    res.failures.append(f"CLK={c} D={d} IQ={q}: the output reads '{lv}' "
+                                        f"({m['vout']:.3f} V), not '{pins.out_level(q)}'")
+                if SEQ_SUPPLY_BOUND_A is not None and max(abs(idd), abs(iss)) >= SEQ_SUPPLY_BOUND_A:
+                    res.failures.append(f"CLK={c} D={d} IQ={q}: supply current "
+                                        f"{max(abs(idd), abs(iss)):.3e} A >= {SEQ_SUPPLY_BOUND_A:g} A")
+    return res
+
+
+# ---- the Verilog model on the same edge program ---------------------------------------------------
+
+def verilog_model(cell):
+    """build/verilog/lurdet_hv.v when it defines the cell (the library Verilog with its specify
+    paths), else the functional model cells/<c>/<c>.v."""
+    import re
+    lib_v = REPO / "build" / "verilog" / "lurdet_hv.v"
+    if lib_v.exists() and re.search(rf"\bmodule\s+{cell}\b", lib_v.read_text()):
+        return lib_v
+    return REPO / "cells" / cell / f"{cell}.v"
+
+
+def verilog_testbench(cell, pins, res):
+    """An Icarus testbench of the edge program of `res` (an EdgesResult), times in ps."""
+    ps = lambda x: int(round(x * 1e12))      # noqa: E731
+    clk = [(e.t, 1 if e.edge == "rise" else 0) for e in res.edges]
+
+    def block(sig, events, v0):
+        out, now = [f"    {sig} = 1'b{v0};"], 0
+        for t, v in sorted(events):
+            out.append(f"    #{ps(t) - now} {sig} = 1'b{v};")
+            now = ps(t)
+        return out
+
+    samples, now = [], 0
+    for k, (i, when, ts, _) in enumerate(res.samples):
+        samples.append(f"    #{ps(ts) - now} $display(\"S {k} %b\", {pins.out});")
+        now = ps(ts)
+    return "\n".join([
+        "`timescale 1ps/1ps",
+        "module lurdet_seq_tb;",
+        f"  reg {pins.clock}, {pins.data};",
+        f"  wire {pins.out};",
+        f"  {cell} dut (.{pins.clock}({pins.clock}), .{pins.data}({pins.data}), "
+        f".{pins.out}({pins.out}));",
+        "  initial begin", *block(pins.clock, clk, 0), "  end",
+        "  initial begin", *block(pins.data, res.d_events, 0), "  end",
+        "  initial begin", *samples, f"    #{ps(res.tstop) - now} $finish;", "  end",
+        "endmodule", ""])
+
+
+@dataclass
+class VerilogResult:
+    cell: str
+    corner: str
+    model: Path
+    compared: int = 0
+    failures: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.failures and self.compared > 0
+
+    def summary(self):
+        return (f"{self.cell} Verilog ({self.model.relative_to(REPO) if self.model.is_relative_to(REPO) else self.model}, "
+                f"Icarus -gspecify) vs SPICE @ {self.corner}: {self.compared} samples of the edge "
+                f"program, output just before and {SETTLE_BOUND_S * 1e9:g} ns after each edge: "
+                + ("PASS" if self.ok else f"FAIL ({len(self.failures)})")
+                + "".join("\n  " + f for f in self.failures[:20]))
+
+
+def verilog(res, model_v=None, run_dir=None):
+    """The edge program of `res` on the cell's Verilog model; every sample must equal SPICE's."""
+    cell = res.cell
+    pins = pins_of(cell)
+    model_v = Path(model_v or verilog_model(cell))
+    if not model_v.exists():
+        raise ModelError(f"Verilog model {model_v} does not exist")
+    require("iverilog")
+    require("vvp")
+    run_dir = Path(run_dir or REPO / "build" / "run" / "sim" / "seq" / f"verilog_{cell}_{res.corner_key}")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    (run_dir / "tb.v").write_text(verilog_testbench(cell, pins, res))
+    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-s", "lurdet_seq_tb", "-o", "tb.vvp",
+                           "tb.v", str(model_v.resolve())], cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "iverilog.out").write_text(comp.stdout + comp.stderr)
+    if comp.returncode != 0:
+        raise ModelError(f"iverilog failed on {model_v.name}: {comp.stderr.strip()[:400]}")
+    run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "vvp.out").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise ModelError(f"vvp failed on the testbench of {cell}: {run.stderr.strip()[:400]}")
+    got = {}
+    for line in run.stdout.splitlines():
+        tok = line.split()
+        if tok[:1] == ["S"] and len(tok) == 3:
+            got[int(tok[1])] = tok[2].lower()
+    out = VerilogResult(cell=cell, corner=res.corner, model=model_v)
+    if sorted(got) != list(range(len(res.samples))):
+        raise ModelError(f"the testbench of {cell} printed {len(got)} of {len(res.samples)} samples")
+    for n, (k, when, ts, spice_level) in enumerate(res.samples):
+        e = res.edges[k]
+        label = case_name(e.key) if e.key else f"CLK {e.edge} {k}"
+        out.compared += 1
+        if got[n] != spice_level:
+            out.failures.append(f"edge {k} ({label}) {when} at {ts * 1e9:.3f} ns: Verilog "
+                                f"{pins.out}={got[n]}, SPICE '{spice_level}'")
+    return out
