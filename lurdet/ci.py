@@ -18,6 +18,7 @@ TESTS = [
     "tests/test_lvs.py",
     "tests/test_sim.py",
     "tests/test_sim_edges.py",
+    "tests/test_sim_seq.py",
     "tests/test_lef.py",
     "tests/test_block.py",
     "tests/test_sta.py",

@@ -1,14 +1,17 @@
 # Area: simulation gates and the independent re-simulation bench.
 #   make simgate  extracted netlists (build/pex) vs the Verilog models at typ and slow, body ties
-#                 of the tap / fill context, DC rail currents; report in build/reports/simgate.txt
+#                 of the tap / fill context, DC rail currents; the seq cells' four D-before-edge
+#                 cases at the Liberty setup (build/lib), transparency, retention, supply current
+#                 per state and their library Verilog on the same edges; report in
+#                 build/reports/simgate.txt
 #   make resim    the independent bench (indep/) on build/lib and lib/ at typ and slow: timing
 #                 arcs, internal power, leakage and input capacitance of every logic cell of
 #                 tech/cells.txt; report in build/reports/resim.txt (needs `make lib` first)
-# The pytest modules tests/test_sim.py and tests/test_resim.py run the same gates and their
-# damaged copies.
+# The pytest modules tests/test_sim.py, tests/test_sim_seq.py and tests/test_resim.py run the
+# same gates and their damaged copies.
 .PHONY: simgate resim
 
-simgate: gds pex | kitcheck
+simgate: gds pex lib verilog | kitcheck
 	$(PY) -m lurdet.simgate all
 
 resim: pex | kitcheck

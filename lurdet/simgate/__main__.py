@@ -1,8 +1,11 @@
-"""python -m lurdet.simgate [functional|ties|leakage|all] [--cells C1,C2] [--corners typ,slow]
+"""python -m lurdet.simgate [functional|ties|leakage|seq|all] [--cells C1,C2] [--corners typ,slow]
                           [--report FILE]
 
 Runs the simulation gates on build/pex (and, for ties, on build/gds) and prints one line per
-check; exits 1 when any check fails, 2 on bad input or a missing tool or input."""
+check; exits 1 when any check fails, 2 on bad input or a missing tool or input.  functional,
+ties and leakage take the logic cells; seq takes the seq cells (lurdet.simgate.seq: the four
+D-before-edge cases, transparency, retention, supply current per state, the Verilog model on
+the same edges)."""
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,9 +14,10 @@ from pathlib import Path
 from .. import REPO, tech
 from ..kit import KitError, kit
 from ..verify.common import ToolError
-from . import dc, functional
+from . import dc, functional, seq
 from .model import ModelError
 from .netlist import NetlistError
+from .seq import SeqError
 
 JOBS = 2   # at most two ngspice processes at a time
 
@@ -48,10 +52,28 @@ def run_leakage(corners, out):
     return ok
 
 
+def run_seq(cells, corners, out):
+    """Every seq gate of every seq cell at every corner; retention is measured to its bound at
+    every corner (the slow figure is the one the report names)."""
+    ok = True
+    for c in cells:
+        for k in corners:
+            e = seq.edges(c, k)
+            v = seq.verilog(e)
+            r = seq.retention(c, k)
+            s = seq.supply(c, k)
+            for res in (e, v, r, s):
+                ok &= res.ok
+                out.append(res.summary())
+    return ok
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m lurdet.simgate", description=__doc__.split("\n\n")[0])
-    ap.add_argument("what", nargs="?", default="all", choices=["functional", "ties", "leakage", "all"])
-    ap.add_argument("--cells", help="comma-separated logic cells (default: every logic cell)")
+    ap.add_argument("what", nargs="?", default="all",
+                    choices=["functional", "ties", "leakage", "seq", "all"])
+    ap.add_argument("--cells", help="comma-separated logic or seq cells (default: every logic "
+                                    "and every seq cell of tech/cells.txt)")
     ap.add_argument("--corners", help="comma-separated corners (default: every corner of row.yaml)")
     ap.add_argument("--report", default=str(REPO / "build" / "reports" / "simgate.txt"))
     a = ap.parse_args(argv)
@@ -61,18 +83,30 @@ def main(argv=None):
         for k in corners:
             if k not in tech.corners():
                 raise ToolError(f"unknown corner '{k}' (known: {', '.join(tech.corners())})")
-        cells = a.cells.split(",") if a.cells else functional.logic_cells()
-        for c in cells:
-            if tech.cell(c).get("kind") != "logic":
-                raise ToolError(f"'{c}' is not a logic cell")
+        if a.cells:
+            cells = a.cells.split(",")
+            for c in cells:
+                if tech.cell(c).get("kind") not in ("logic", "seq"):
+                    raise ToolError(f"'{c}' is neither a logic nor a seq cell")
+            logic = [c for c in cells if tech.cell(c).get("kind") == "logic"]
+            seqs = [c for c in cells if tech.cell(c).get("kind") == "seq"]
+        else:
+            logic, seqs = functional.logic_cells(), seq.seq_cells()
+        if a.what == "seq" and not seqs:
+            raise ToolError("no seq cell to check (tech/cells.txt lists none, or --cells named none)")
+        if a.what in ("functional", "ties") and not logic:
+            raise ToolError(f"no logic cell to check for '{a.what}'")
+        cells = logic
         out, ok = [], True
-        if a.what in ("functional", "all"):
+        if a.what in ("functional", "all") and cells:
             ok &= run_functional(cells, corners, out)
-        if a.what in ("ties", "all"):
+        if a.what in ("ties", "all") and cells:
             ok &= run_ties(cells, out)
         if a.what in ("leakage", "all"):
             ok &= run_leakage(corners, out)
-    except (KitError, ToolError, ModelError, NetlistError, KeyError) as e:
+        if a.what in ("seq", "all") and seqs:
+            ok &= run_seq(seqs, corners, out)
+    except (KitError, ToolError, ModelError, NetlistError, SeqError, KeyError) as e:
         print(f"simgate: error: {e}", file=sys.stderr)
         return 2
     text = "\n".join(out) + f"\nsimgate {a.what}: {'PASS' if ok else 'FAIL'}\n"

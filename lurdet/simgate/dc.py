@@ -18,6 +18,8 @@ leakage(corner):
     extracts no well or junction diodes, so for tap and fill cells this bounds any resistive path
     between the rails that extraction finds; a merged VDD/VSS fails as a missing port.
     The operating point must converge by itself: a gmin or source stepping failure fails.
+    Seq cells (kind: seq) are left out: their state is written by clock edges, not found by an
+    operating point, and lurdet.simgate.seq.supply measures their current per state.
 """
 import itertools
 from dataclasses import dataclass, field
@@ -105,6 +107,10 @@ def _cases(cells):
     out = []
     for c in cells:
         kind = tech.cell(c).get("kind")
+        if kind == "seq":
+            # a flop's state is not a DC solution (its storage nodes float at some phases):
+            # its supply current per state is measured by transients in lurdet.simgate.seq.supply
+            continue
         if kind in ("tap", "fill"):
             out.append((c, f"{c}", {}))
         elif kind == "logic":
@@ -130,6 +136,8 @@ def leakage(corner_key, cells=None, netlists=None, run_dir=None):
              f".temp {corner['temp']}"]
     ports = {}
     for c in cells:
+        if tech.cell(c).get("kind") == "seq":
+            continue
         path = Path(netlists.get(c, REPO / "build" / "pex" / f"{c}.spice"))
         text, ports[c] = nl.read(path, c)
         lines.append(f".include {path.resolve()}")

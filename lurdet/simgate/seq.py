@@ -32,8 +32,8 @@ gate), the output read as 0 below LOW_FRAC * VDD and 1 above HIGH_FRAC * VDD.
    moved NODE_DRIFT_FRAC * VDD away from it.
 3. supply(cell, corner): the supply current in every state (CLK, D, stored value), each state
    written by a clock edge and held SUPPLY_HOLD_S, the current from VDD and into VSS averaged
-   over the last SUPPLY_AVG_S.  Reported; the logic cells' 1 nA leakage bound is not theirs
-   (lurdet.simgate.dc), and SEQ_SUPPLY_BOUND_A is their own bound.
+   over the last SUPPLY_AVG_S, below the cell's bound (supply_bound: the logic cells' 1 nA
+   unless tech/spec.yaml gives the cell a stated bound of its own), and the output still right.
 4. verilog(edges_result): the same edge program on the cell's Verilog model in Icarus
    (-gspecify; build/verilog/lurdet_hv.v when it holds the cell, else cells/<c>/<c>.v): the
    output just before each edge and SETTLE_BOUND_S after it must equal the level SPICE gave.
@@ -53,6 +53,7 @@ from . import netlist as nl
 from .functional import HIGH_FRAC, LOW_FRAC, RSHUNT, SETTLE_BOUND_S, level, read_wave
 from .model import ModelError
 
+PEX = REPO / "build" / "pex"    # the extracted netlists <cell>.spice
 PERIOD_S = 10e-9            # between two clock edges of the program
 LONG_SETUP_S = 5e-9         # the reference cases: D changed 5 ns before the edge
 SETUP_MARGIN_S = 0.05e-9    # the four cases: D at the Liberty's setup plus 50 ps
@@ -67,12 +68,41 @@ NODE_REF_S = 5e-9           # storage node reference value 5 ns after D changed
 NODE_DRIFT_FRAC = 0.10      # a storage node has moved once 10 % of VDD from its reference
 SUPPLY_HOLD_S = 1e-6        # each supply state held 1 us after its last change ...
 SUPPLY_AVG_S = 0.1e-6       # ... the current averaged over its last 100 ns
-SEQ_SUPPLY_BOUND_A = None   # no bound of their own yet: see supply() and the report
 SAMPLE_EARLY_S = 1e-12      # the output sampled 1 ps before each clock edge (Verilog compare)
 
 
 class SeqError(ValueError):
     """A seq cell, Liberty or netlist that the sequential gate cannot use."""
+
+
+# ---- the bounds, each in one place ------------------------------------------------------------
+
+def pushout_fails(delay_s, ref_s):
+    """A case fails when the output never crossed 50 % or its CLK->Q is more than PUSHOUT above
+    the long-setup reference; exactly (1 + PUSHOUT) * ref passes."""
+    return delay_s is None or ref_s is None or delay_s > (1 + PUSHOUT) * ref_s
+
+
+def retention_fails(held_s):
+    """The output held `held_s` (None: to the measurement's bound) with the clock stopped: at
+    least RETENTION_MIN_S passes."""
+    return held_s is not None and held_s < RETENTION_MIN_S
+
+
+def supply_bound(cell):
+    """(bound in A, why) of a seq cell's supply current in any state: tech/spec.yaml
+    seq.supply_bound_a.<cell> where the numbers gave the cell one of its own, else the logic
+    cells' leakage bound (lurdet.simgate.dc.LEAK_BOUND_A)."""
+    from .dc import LEAK_BOUND_A
+    own = ((tech.spec().get("seq") or {}).get("supply_bound_a") or {}).get(cell)
+    if own is None:
+        return LEAK_BOUND_A, "the logic cells' leakage bound"
+    return float(own["bound"]), str(own.get("why", "")).strip()
+
+
+def supply_fails(idd, iss, bound):
+    """A state fails when the current from VDD or into VSS is `bound` or more in magnitude."""
+    return max(abs(idd), abs(iss)) >= bound
 
 
 # ---- the cell ---------------------------------------------------------------------------------
@@ -225,24 +255,39 @@ class Edge:
 
 def program(setups, margin=SETUP_MARGIN_S):
     """(edges, D changes [(t50, value)], tstop) of the edge program.  `setups`: {key: s};
-    each case puts D at setups[key] + margin before its edge."""
-    steps = [("rise", 0, "init", None), ("fall", 0, "init", None)]
-    for role in ("ref", "case"):
-        steps += [("rise", 1, role, ("rise", "rise")), ("fall", 0, role, ("fall", "fall")),
-                  ("rise", 0, "init", None), ("fall", 1, role, ("fall", "rise")),
-                  ("rise", 0, role, ("rise", "fall"))]
-        if role == "ref":
-            steps.append(("fall", 0, "init", None))
-    # no transparency: clock high / state 0, low / 1, high / 1, low / 0
-    steps += [("fall", 1, "hold", None), ("rise", 1, "hold", None), ("fall", 0, "hold", None)]
+    each case puts D at setups[key] + margin before its edge.
+
+    Every reference and every case starts from a state written by the edge before it with
+    D set LONG_SETUP_S ahead ('init' edges, one or two so that the clock is at the right level),
+    so that a failed case cannot make the next one fail.  The transparency windows follow:
+    clock held high with 0 stored, low with 1, high with 1, low with 0, each after an edge that
+    wrote the state, D toggling TOGGLES times and coming back."""
     if TOGGLES % 2:
         raise SeqError("TOGGLES must be even: D returns to its value before the next capture")
-    last_case = max(k for k, st in enumerate(steps) if st[2] == "case")
+    steps, clk = [], 0           # (edge, D at the edge, role, key, toggles after the edge)
+
+    def add(dv, role, key=None, hold=False):
+        nonlocal clk
+        clk ^= 1
+        steps.append(("rise" if clk else "fall", dv, role, key, hold))
+
+    def write(level, value, hold=False):
+        """Edges (long setup) that leave the clock at `level` with `value` stored."""
+        if clk == level:
+            add(value, "init")
+        add(value, "hold" if hold else "init", hold=hold)
+
+    for role in ("ref", "case"):
+        for key in CASE_KEYS:
+            edge, ddir = key
+            new = 1 if ddir == "rise" else 0
+            write(0 if edge == "rise" else 1, 1 - new)
+            add(new, role, key)
+    for level, value in ((1, 0), (0, 1), (1, 1), (0, 0)):
+        write(level, value, hold=True)
     edges, d_ev, d, t = [], [], 0, PERIOD_S
-    for k, (edge, dv, role, key) in enumerate(steps):
-        s = {"ref": LONG_SETUP_S, "case": None}.get(role)
-        if role == "case":
-            s = setups[key] + margin
+    for edge, dv, role, key, hold in steps:
+        s = {"ref": LONG_SETUP_S, "case": setups[key] + margin if key else None}.get(role)
         if dv != d:
             td = t - (s if s is not None else LONG_SETUP_S)
             last = edges[-1].toggles[-1] if edges and edges[-1].toggles else \
@@ -250,15 +295,15 @@ def program(setups, margin=SETUP_MARGIN_S):
             if td <= last + bench()[1]:
                 raise SeqError(f"{case_name(key) if key else edge}: D would change at "
                                f"{td * 1e9:.3f} ns, not after the previous edge at "
-                               f"{last * 1e9:.3f} ns (setup {s * 1e9:.3f} ns)")
+                               f"{last * 1e9:.3f} ns (setup {(t - td) * 1e9:.3f} ns)")
             d_ev.append((td, dv))
             d = dv
         e = Edge(t=t, edge=edge, state=dv, role=role, key=key, setup=s)
         edges.append(e)
         gap = PERIOD_S
-        if k >= last_case:
-            # no transparency: after the last case and after every hold edge, D toggles and
-            # comes back; its next change comes LONG_SETUP_S before the next edge
+        if hold:
+            # no transparency: D toggles and comes back; its next change comes LONG_SETUP_S
+            # before the next edge
             e.toggles = [t + SETTLE_BOUND_S + j * TOGGLE_GAP_S for j in range(TOGGLES)]
             d_ev += [(tj, d ^ ((j + 1) & 1)) for j, tj in enumerate(e.toggles)]
             gap = SETTLE_BOUND_S + TOGGLES * TOGGLE_GAP_S + LONG_SETUP_S
@@ -398,7 +443,7 @@ def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETU
     """The four D-before-edge cases and the transparency windows; EdgesResult."""
     corner = tech.corners()[corner_key]
     pins = pins_of(cell)
-    netlist = Path(netlist or REPO / "build" / "pex" / f"{cell}.spice")
+    netlist = Path(netlist or PEX / f"{cell}.spice")
     run_dir = Path(run_dir or REPO / "build" / "run" / "sim" / "seq" / f"edges_{cell}_{corner_key}")
     text, ports = nl.read(netlist, cell)
     libset = dict(setups) if setups is not None else liberty_setups(cell, corner_key, lib_path)
@@ -464,7 +509,7 @@ def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETU
             continue
         ref = res.refs.get(e.key)
         dl = delays.get(k)
-        ok = dl is not None and ref is not None and dl <= (1 + PUSHOUT) * ref
+        ok = not pushout_fails(dl, ref)
         label = case_name(e.key)
         if dl is None:
             res.failures.append(f"{label}: {pins.out} did not take the new value "
@@ -547,7 +592,7 @@ def retention(cell, corner_key, netlist=None, run_dir=None, doublings=RETENTION_
     must hold RETENTION_MIN_S; the transient runs to RETENTION_MIN_S * 2**doublings."""
     corner = tech.corners()[corner_key]
     pins = pins_of(cell)
-    netlist = Path(netlist or REPO / "build" / "pex" / f"{cell}.spice")
+    netlist = Path(netlist or PEX / f"{cell}.spice")
     run_dir = Path(run_dir or REPO / "build" / "run" / "sim" / "seq" / f"ret_{cell}_{corner_key}")
     text, ports = nl.read(netlist, cell)
     vdd = float(corner["vdd"])
@@ -598,7 +643,7 @@ def retention(cell, corner_key, netlist=None, run_dir=None, doublings=RETENTION_
             row.nodes[n] = (v0, float(vn[-1]),
                             float(t[m][moved[0]] - stop0) if len(moved) else None)
         res.rows.append(row)
-        if row.held_s is not None and row.held_s < RETENTION_MIN_S:
+        if retention_fails(row.held_s):
             res.failures.append(f"clock stopped {'high' if c else 'low'} storing {q}: "
                                 f"{pins.out} left its '{want}' band after {row.held_s * 1e6:.3f} us "
                                 f"< {RETENTION_MIN_S * 1e6:g} us ({x[1]:.3f} V)")
@@ -611,6 +656,8 @@ def retention(cell, corner_key, netlist=None, run_dir=None, doublings=RETENTION_
 class SupplyResult:
     cell: str
     corner: str
+    bound_a: float = 0.0
+    bound_why: str = ""
     rows: list = field(default_factory=list)     # (clk, d, stored, I_VDD, I_VSS, output level)
     failures: list = field(default_factory=list)
 
@@ -622,8 +669,7 @@ class SupplyResult:
         return max((max(abs(a), abs(b)) for *_, a, b, _ in self.rows), default=0.0)
 
     def summary(self):
-        bound = (f"bound {SEQ_SUPPLY_BOUND_A:g} A" if SEQ_SUPPLY_BOUND_A is not None
-                 else "reported, no bound")
+        bound = f"bound {self.bound_a:g} A, {self.bound_why}"
         out = [f"{self.cell} @ {self.corner}: supply current per state, {SUPPLY_HOLD_S * 1e6:g} us "
                f"after the state was written, mean of the last {SUPPLY_AVG_S * 1e9:g} ns ({bound}), "
                f"worst {self.worst():.3e} A: " + ("PASS" if self.ok else f"FAIL ({len(self.failures)})")]
@@ -634,13 +680,16 @@ class SupplyResult:
         return "\n".join(out)
 
 
-def supply(cell, corner_key, netlist=None, run_dir=None):
+SUPPLY_STATES = [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+
+
+def supply(cell, corner_key, netlist=None, run_dir=None, states=None):
     """The supply current of every state (CLK, D, IQ), one deck per state (eight instances in
     one deck leave ngspice's operating point to its transient fallback at slow): the state
     written by a clock edge with D = IQ, then D set, held SUPPLY_HOLD_S."""
     corner = tech.corners()[corner_key]
     pins = pins_of(cell)
-    netlist = Path(netlist or REPO / "build" / "pex" / f"{cell}.spice")
+    netlist = Path(netlist or PEX / f"{cell}.spice")
     run_dir = Path(run_dir or REPO / "build" / "run" / "sim" / "seq" / f"supply_{cell}_{corner_key}")
     text, ports = nl.read(netlist, cell)
     vdd = float(corner["vdd"])
@@ -648,40 +697,39 @@ def supply(cell, corner_key, netlist=None, run_dir=None):
     t_edge, t_d = PERIOD_S, PERIOD_S + SETTLE_BOUND_S
     tstop = t_d + SUPPLY_HOLD_S
     step = SUPPLY_HOLD_S / 2000
-    res = SupplyResult(cell=cell, corner=corner["name"])
-    for c in (0, 1):
-        for d in (0, 1):
-            for q in (0, 1):
-                tag = f"c{c}d{d}q{q}"
-                nodes = _nodes(pins, ports)
-                lines = _head(cell, f"seq supply CLK={c} D={d} IQ={q}", corner, netlist, gear=True)
-                lines += [f"Vvdd {nodes['VDD']} 0 {vdd}", f"Vvss {nodes['VSS']} 0 0",
-                          f"Vclk {nodes[pins.clock]} 0 {_pwl([(t_edge, c)], 1 - c, vdd, ramp)}",
-                          f"Vd {nodes[pins.data]} 0 {_pwl([(t_d, d)], q, vdd, ramp)}",
-                          nl.instance(cell, ports, nodes),
-                          f"Cload {nodes[pins.out]} 0 {load:g}",
-                          f".meas tran idd AVG i(Vvdd) FROM={tstop - SUPPLY_AVG_S:g} TO={tstop:g}",
-                          f".meas tran iss AVG i(Vvss) FROM={tstop - SUPPLY_AVG_S:g} TO={tstop:g}",
-                          f".meas tran vout FIND v({nodes[pins.out]}) AT={tstop:g}",
-                          f".tran {step:g} {tstop:g} 0 {step:g}",
-                          ".control", "set num_threads=1", "option numdgt=9", "run", ".endc",
-                          ".end", ""]
-                r = sim("\n".join(lines), run_dir / tag, name=f"supply_{cell}_{tag}")
-                res.failures += [f"CLK={c} D={d} IQ={q}: {f}" for f in _ngspice_trouble(r)]
-                m = r.measures
-                if any(x not in m for x in ("idd", "iss", "vout")):
-                    res.failures.append(f"CLK={c} D={d} IQ={q}: ngspice measured no current")
-                    continue
-                # ngspice's source current flows into its + node: the current from VDD is -i(Vvdd)
-                idd, iss = -m["idd"], m["iss"]
-                lv = level(m["vout"], vdd)
-                res.rows.append((c, d, q, idd, iss, lv))
-                if lv != pins.out_level(q):
-                    res.failures.append(f"CLK={c} D={d} IQ={q}: the output reads '{lv}' "
-                                        f"({m['vout']:.3f} V), not '{pins.out_level(q)}'")
-                if SEQ_SUPPLY_BOUND_A is not None and max(abs(idd), abs(iss)) >= SEQ_SUPPLY_BOUND_A:
-                    res.failures.append(f"CLK={c} D={d} IQ={q}: supply current "
-                                        f"{max(abs(idd), abs(iss)):.3e} A >= {SEQ_SUPPLY_BOUND_A:g} A")
+    bound, why = supply_bound(cell)
+    res = SupplyResult(cell=cell, corner=corner["name"], bound_a=bound, bound_why=why)
+    for c, d, q in states or SUPPLY_STATES:
+        tag = f"c{c}d{d}q{q}"
+        nodes = _nodes(pins, ports)
+        lines = _head(cell, f"seq supply CLK={c} D={d} IQ={q}", corner, netlist, gear=True)
+        lines += [f"Vvdd {nodes['VDD']} 0 {vdd}", f"Vvss {nodes['VSS']} 0 0",
+                  f"Vclk {nodes[pins.clock]} 0 {_pwl([(t_edge, c)], 1 - c, vdd, ramp)}",
+                  f"Vd {nodes[pins.data]} 0 {_pwl([(t_d, d)], q, vdd, ramp)}",
+                  nl.instance(cell, ports, nodes),
+                  f"Cload {nodes[pins.out]} 0 {load:g}",
+                  f".meas tran idd AVG i(Vvdd) FROM={tstop - SUPPLY_AVG_S:g} TO={tstop:g}",
+                  f".meas tran iss AVG i(Vvss) FROM={tstop - SUPPLY_AVG_S:g} TO={tstop:g}",
+                  f".meas tran vout FIND v({nodes[pins.out]}) AT={tstop:g}",
+                  f".tran {step:g} {tstop:g} 0 {step:g}",
+                  ".control", "set num_threads=1", "option numdgt=9", "run", ".endc",
+                  ".end", ""]
+        r = sim("\n".join(lines), run_dir / tag, name=f"supply_{cell}_{tag}")
+        res.failures += [f"CLK={c} D={d} IQ={q}: {f}" for f in _ngspice_trouble(r)]
+        m = r.measures
+        if any(x not in m for x in ("idd", "iss", "vout")):
+            res.failures.append(f"CLK={c} D={d} IQ={q}: ngspice measured no current")
+            continue
+        # ngspice's source current flows into its + node: the current from VDD is -i(Vvdd)
+        idd, iss = -m["idd"], m["iss"]
+        lv = level(m["vout"], vdd)
+        res.rows.append((c, d, q, idd, iss, lv))
+        if lv != pins.out_level(q):
+            res.failures.append(f"CLK={c} D={d} IQ={q}: the output reads '{lv}' "
+                                f"({m['vout']:.3f} V), not '{pins.out_level(q)}'")
+        if supply_fails(idd, iss, res.bound_a):
+            res.failures.append(f"CLK={c} D={d} IQ={q}: supply current "
+                                f"{max(abs(idd), abs(iss)):.3e} A >= {res.bound_a:g} A")
     return res
 
 

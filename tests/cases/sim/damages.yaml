@@ -33,3 +33,30 @@ wrong_model:
   recipe: >-
     A copy of cells/hvinv_1/hvinv_1.v whose gate primitive is a buffer; the good extracted
     netlist is then checked against it.
+cut_node4:
+  gate: seq edges             # lurdet.simgate.seq.edges (the four D-before-edge cases) must FAIL
+  cell: hvdetffs_1
+  node: n4                    # cells/hvdetffs_1/cell.yaml nodes: Schmitt 2's output
+  recipe: >-
+    MP2, the pMOS output pass device (gate CLK, channel not on D), passes n4 to nq while CLK is
+    low.  Node 4 is found by its devices: MP2's channel net that MN2 (the nMOS output pass
+    device) does not share; where the extraction labels the paper's nodes it must be the net
+    named n4.  Each MP2 terminal on that net is renamed n4_cut (a node of its own): n4 is
+    severed from MP2, nq is left undriven while CLK is low, and the cases of a falling edge
+    (D rises / falls before CLK falls) cannot change the output.
+leaky_pass:
+  gate: seq retention         # lurdet.simgate.seq.retention must FAIL (output held < 10 us)
+  cell: hvdetffs_1
+  ohm: 1.0e+8
+  recipe: >-
+    A resistor of `ohm` across MP1, the pMOS input pass device (gate CLK, channel on D), from
+    D to its other channel net n1: a leaky pass device.  With the clock stopped high, 0 stored
+    and D turned to 1, n1 floats in the good cell; the resistor charges it past Schmitt 1's
+    switching point within about 1 us, far inside the 10 us the gate requires.
+single_edge_model:
+  gate: seq verilog           # lurdet.simgate.seq.verilog must FAIL against the SPICE levels
+  replace: ["always @(posedge CLK or negedge CLK)", "always @(posedge CLK)"]
+  recipe: >-
+    A copy of the seq cell's Verilog model (seq.verilog_model) whose state takes D on the
+    rising edge only: the edges of the program that are falling and change the state are
+    missed, and the comparison with the extracted netlist's levels must say so.

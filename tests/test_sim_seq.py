@@ -1,0 +1,413 @@
+"""The sequential gate (lurdet.simgate.seq) on every seq cell of tech/cells.txt, at typ (mos_tt
+3.30 V 25 C) and slow (mos_ss 3.00 V 125 C), on build/pex/<cell>.spice.  Assumes `make all lib
+verilog` ran; fails, naming the file, if not.
+
+1. Bounds on numbers: the 10 % CLK->Q push-out, the output bands over a whole interval (one
+   sample out of band in the middle fails), the 10 us retention, the supply bound; the Liberty's
+   setup read and interpolated (tests/cases/sim/seq_setup.lib), and its errors.
+2. The edge program: every reference and case starts from a state written with a long setup,
+   D at the Liberty setup + SETUP_MARGIN_S, four transparency windows at both clock levels
+   with both states.
+3. End to end, per cell and corner:
+   - the four D-before-edge cases with D at the Liberty setup + 50 ps pass (just inside), and
+     each of them fails with D at the Liberty setup - 50 ps (just past);
+   - the transparency windows pass;
+   - Q holds 10 us with the clock stopped high and low; the retention is measured to 640 us;
+   - the supply current per state, under the cell's bound;
+   - the Verilog model (Icarus -gspecify) gives the SPICE levels before and after every edge.
+4. Damaged copies (tests/cases/sim/damages.yaml) that must fail: hvdetffs_1 with node 4 cut
+   from MP2 (the four-case gate), a leak across its input pass device (retention), a rail leak
+   just past the supply bound (and one just inside, which passes), a single-edge Verilog model.
+"""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from conftest import need
+from lurdet import REPO, tech
+from lurdet.simgate import netlist as nl
+from lurdet.simgate import seq
+from lurdet.simgate.functional import HIGH_FRAC, LOW_FRAC
+
+CASES = REPO / "tests" / "cases" / "sim"
+RUN = REPO / "build" / "run" / "sim" / "seq" / "tests"
+DAMAGES = yaml.safe_load((CASES / "damages.yaml").read_text())
+CORNERS = list(tech.corners())
+SEQ = seq.seq_cells()
+PAIRS = [(c, k) for c in SEQ for k in CORNERS]
+
+
+def pex(cell):
+    return need(seq.PEX / f"{cell}.spice")[0]
+
+
+def test_every_seq_cell_is_in_the_library():
+    folders = sorted(p.parent.name for p in (REPO / "cells").glob("*/cell.yaml")
+                     if yaml.safe_load(p.read_text()).get("kind") == "seq")
+    assert folders, "no seq cell in cells/"
+    missing = [c for c in folders if c not in tech.cells()]
+    assert not missing, f"seq cells {missing} are not in tech/cells.txt: the gate does not see them"
+    for c in SEQ:
+        p = seq.pins_of(c)
+        assert (p.clock, p.data) == ("CLK", "D") and p.out in ("Q", "Q_N")
+        assert p.inverted == (p.out == "Q_N")
+
+
+# ---- 1. the bounds on numbers -----------------------------------------------------------------
+
+def test_pushout_bound():
+    assert seq.PUSHOUT == 0.10
+    ref = 0.3e-9
+    assert not seq.pushout_fails(ref, ref)
+    assert not seq.pushout_fails(1.10 * ref, ref)          # 'at most 10 % above' passes
+    assert not seq.pushout_fails(1.099 * ref, ref)
+    assert seq.pushout_fails(1.101 * ref, ref)
+    assert seq.pushout_fails(None, ref)                      # never crossed 50 %
+    assert seq.pushout_fails(ref, None)                      # no reference
+
+
+@pytest.mark.parametrize("want", ["0", "1"])
+def test_band_is_checked_at_every_point(want):
+    vdd = 3.0
+    t = np.arange(0, 10e-9, 10e-12)
+    v = np.full_like(t, 0.0 if want == "0" else vdd)
+    assert seq.band_exit(t, v, 0, 10e-9, want, vdd) is None
+    # one point out of band in the middle (a glitch) fails; the end sample alone would pass
+    g = v.copy()
+    j = len(t) // 2
+    edge = LOW_FRAC * vdd if want == "0" else HIGH_FRAC * vdd
+    g[j] = edge + (1e-3 if want == "0" else -1e-3)
+    x = seq.band_exit(t, g, 0, 10e-9, want, vdd)
+    assert x is not None and x[0] == pytest.approx(t[j])
+    # just inside the band at that point passes
+    g[j] = edge - (1e-3 if want == "0" else -1e-3)
+    assert seq.band_exit(t, g, 0, 10e-9, want, vdd) is None
+    # outside the checked interval it does not count
+    g[j] = vdd - v[j]
+    assert seq.band_exit(t, g, 0, t[j - 1], want, vdd) is None
+
+
+def test_crossing():
+    t = np.linspace(0, 1e-9, 101)
+    v = 3.0 * t / 1e-9
+    assert seq.crossing(t, v, 0, 1e-9, 1.5, rising=True) == pytest.approx(0.5e-9)
+    assert seq.crossing(t, v, 0, 1e-9, 1.5, rising=False) is None
+    assert seq.crossing(t, v, 0.6e-9, 1e-9, 1.5, rising=True) is None
+
+
+def test_retention_bound():
+    assert seq.RETENTION_MIN_S == 10e-6
+    assert not seq.retention_fails(None)                     # held to the measurement bound
+    assert not seq.retention_fails(10e-6)
+    assert not seq.retention_fails(10.001e-6)
+    assert seq.retention_fails(9.999e-6)
+    assert seq.RETENTION_MIN_S * 2 ** seq.RETENTION_DOUBLINGS == pytest.approx(640e-6)
+
+
+def test_supply_bound():
+    b = 1e-9
+    assert not seq.supply_fails(0.999e-9, -0.999e-9, b)
+    assert seq.supply_fails(1.001e-9, 0.0, b) and seq.supply_fails(0.0, -1.001e-9, b)
+    assert seq.supply_fails(b, 0.0, b)                       # 'below': the bound itself fails
+    for c in SEQ:
+        bound, why = seq.supply_bound(c)
+        assert bound > 0 and why
+
+
+def test_liberty_setups_are_read_and_interpolated(tmp_path):
+    lib = CASES / "seq_setup.lib"
+    s = seq.liberty_setups("hvdetffs_1", "typ", lib)
+    assert seq.bench()[0] == pytest.approx(0.2e-9)
+    # bilinear at D transition 0.2 ns, CLK transition 0.2 ns between the grid points 0.05, 0.6
+    f = (0.2 - 0.05) / 0.55
+    lin = lambda a, b: a + (b - a) * f   # noqa: E731
+    want = {("rise", "rise"): lin(lin(0.10, 0.21), lin(0.32, 0.43)),
+            ("rise", "fall"): lin(lin(1.0, 1.1), lin(1.2, 1.3)),
+            ("fall", "rise"): 0.40,
+            ("fall", "fall"): lin(lin(-0.05, 0.06), lin(0.06, 0.17))}
+    for k, v in want.items():
+        assert s[k] == pytest.approx(v * 1e-9, abs=1e-15), k
+    text = lib.read_text()
+    bad = tmp_path / "no_falling.lib"
+    bad.write_text(text.replace("setup_falling", "hold_falling"))
+    with pytest.raises(seq.SeqError, match="lacks setup for D rise before CLK fall"):
+        seq.liberty_setups("hvdetffs_1", "typ", bad)
+    bad.write_text(text.replace('related_pin : "CLK";\n        timing_type : setup_rising',
+                                'related_pin : "D";\n        timing_type : setup_rising'))
+    with pytest.raises(seq.SeqError, match="not CLK"):
+        seq.liberty_setups("hvdetffs_1", "typ", bad)
+    bad.write_text(text.replace("cell (hvdetffs_1)", "cell (other)"))
+    with pytest.raises(seq.SeqError, match="no cell hvdetffs_1"):
+        seq.liberty_setups("hvdetffs_1", "typ", bad)
+    with pytest.raises(seq.SeqError, match="no such Liberty"):
+        seq.liberty_setups("hvdetffs_1", "typ", tmp_path / "none.lib")
+
+
+def test_liberty_of_the_gate_has_every_seq_cell():
+    for c in SEQ:
+        for k in CORNERS:
+            s = seq.liberty_setups(c, k)
+            assert set(s) == set(seq.CASE_KEYS)
+            print(c, k, seq.liberty_path(k).relative_to(REPO),
+                  {seq.case_name(key): f"{v * 1e9:.4f} ns" for key, v in s.items()})
+
+
+# ---- 2. the edge program ----------------------------------------------------------------------
+
+def test_program():
+    setups = {k: (0.1 + 0.2 * i) * 1e-9 for i, k in enumerate(seq.CASE_KEYS)}
+    edges, d_ev, tstop = seq.program(setups)
+    assert [e.edge for e in edges] == ["rise", "fall"] * (len(edges) // 2)
+    d_at = lambda t: ([v for tt, v in d_ev if tt < t] or [0])[-1]    # noqa: E731
+    for role in ("ref", "case"):
+        rows = [(k, e) for k, e in enumerate(edges) if e.role == role]
+        assert sorted(e.key for _, e in rows) == sorted(seq.CASE_KEYS)
+        for k, e in rows:
+            prev = edges[k - 1]
+            edge, ddir = e.key
+            new = 1 if ddir == "rise" else 0
+            assert e.edge == edge and e.state == new and prev.state == 1 - new
+            # the old state was written with D settled a long setup before
+            assert prev.role == "init" and d_at(prev.t - seq.LONG_SETUP_S + 1e-15) == 1 - new
+            want = seq.LONG_SETUP_S if role == "ref" else setups[e.key] + seq.SETUP_MARGIN_S
+            assert e.setup == pytest.approx(want)
+            td = [tt for tt, v in d_ev if prev.t < tt < e.t + 1e-9 and v == new]
+            assert td == [pytest.approx(e.t - want)]
+    holds = [(e.edge, e.state, len(e.toggles)) for e in edges if e.toggles]
+    assert sorted(holds) == sorted([("rise", 0, seq.TOGGLES), ("fall", 1, seq.TOGGLES),
+                                    ("rise", 1, seq.TOGGLES), ("fall", 0, seq.TOGGLES)])
+    for k, e in enumerate(edges):
+        if e.toggles:
+            t_next = edges[k + 1].t if k + 1 < len(edges) else tstop
+            assert e.t + seq.SETTLE_BOUND_S <= e.toggles[0] and e.toggles[-1] < t_next
+            assert d_at(t_next - seq.LONG_SETUP_S - 1e-12) == e.state   # D came back
+    # a setup so long that D would change before the previous edge is a clear error
+    with pytest.raises(seq.SeqError, match="not after the previous edge"):
+        seq.program({k: seq.PERIOD_S for k in seq.CASE_KEYS})
+
+
+# ---- 3. end to end ------------------------------------------------------------------------------
+
+_edges = {}
+
+
+def edges_result(cell, corner):
+    if (cell, corner) not in _edges:
+        _edges[(cell, corner)] = seq.edges(cell, corner, netlist=pex(cell),
+                                           run_dir=RUN / f"edges_{cell}_{corner}")
+    return _edges[(cell, corner)]
+
+
+@pytest.mark.parametrize("cell,corner", PAIRS)
+def test_four_cases_just_inside_the_setup(cell, corner):
+    r = edges_result(cell, corner)
+    print(r.summary())
+    assert r.ok, r.summary()
+    assert sorted(c.key for c in r.cases) == sorted(seq.CASE_KEYS)
+    assert all(c.ok and c.pushout <= seq.PUSHOUT for c in r.cases)
+    assert r.hold_windows == 4
+    assert set(r.refs) == set(seq.CASE_KEYS) and all(v > 0 for v in r.refs.values())
+
+
+@pytest.mark.parametrize("cell,corner", PAIRS)
+def test_four_cases_just_past_the_setup_fail(cell, corner):
+    r = seq.edges(cell, corner, netlist=pex(cell), margin=-seq.SETUP_MARGIN_S,
+                  run_dir=RUN / f"past_{cell}_{corner}")
+    print(r.summary())
+    assert not r.ok
+    bad = [seq.case_name(c.key) for c in r.cases if c.ok]
+    assert not bad, f"with D {seq.SETUP_MARGIN_S * 1e12:.0f} ps inside the Liberty setup these " \
+                    f"cases still pass (the Liberty's setup is pessimistic by more): {bad}"
+    # every failure belongs to a case (the reference edges and the holds are unharmed)
+    names = [seq.case_name(k) for k in seq.CASE_KEYS]
+    assert all(any(f.startswith(n + ":") for n in names) for f in r.failures), r.failures
+
+
+@pytest.mark.parametrize("cell,corner", PAIRS)
+def test_verilog_model_on_the_same_edges(cell, corner):
+    r = edges_result(cell, corner)
+    v = seq.verilog(r, run_dir=RUN / f"verilog_{cell}_{corner}")
+    print(v.summary())
+    assert v.ok, v.summary()
+    assert v.compared == 2 * len(r.edges)
+    lib_v = REPO / "build" / "verilog" / "lurdet_hv.v"
+    if lib_v.exists() and re.search(rf"\bmodule\s+{cell}\b", lib_v.read_text()):
+        assert v.model == lib_v
+
+
+@pytest.mark.parametrize("cell,corner", PAIRS)
+def test_retention(cell, corner):
+    r = seq.retention(cell, corner, netlist=pex(cell), run_dir=RUN / f"ret_{cell}_{corner}")
+    print(r.summary())
+    assert r.ok, r.summary()
+    assert len(r.rows) == 4 and {(x.clock, x.stored) for x in r.rows} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert r.bound_s == pytest.approx(640e-6)
+    assert r.retention_s is None or r.retention_s >= seq.RETENTION_MIN_S
+
+
+@pytest.mark.parametrize("cell,corner", PAIRS)
+def test_supply_per_state(cell, corner):
+    r = seq.supply(cell, corner, netlist=pex(cell), run_dir=RUN / f"supply_{cell}_{corner}")
+    print(r.summary())
+    assert len(r.rows) == 8
+    assert r.ok, r.summary()
+
+
+# ---- 4. damaged copies --------------------------------------------------------------------------
+
+def _nets(d):
+    return d["nets"]
+
+
+def output_pass_devices(text, cell):
+    """The pMOS and nMOS whose gate is the clock and whose channel does not touch D: the
+    port's output pass devices MP2 and MN2 (possibly several fingers each)."""
+    pins = seq.pins_of(cell)
+    devs = nl.devices(text, cell)
+    pick = lambda t: [d for d in devs if d["type"] == t and _nets(d)["g"] == pins.clock   # noqa: E731
+                      and pins.data not in (_nets(d)["d"], _nets(d)["s"])]
+    return pick("p"), pick("n")
+
+
+def node4_by_devices(text, cell):
+    """Node 4 of the port: the channel net of MP2 (the pMOS output pass device) that MN2 does
+    not share (their shared net is nq)."""
+    mp2, mn2 = output_pass_devices(text, cell)
+    assert mp2 and mn2, f"{cell}: no output pass devices on the clock"
+    n_side = {_nets(d)[x] for d in mn2 for x in "ds"}
+    cand = {_nets(d)[x] for d in mp2 for x in "ds"} - n_side
+    assert len(cand) == 1, f"{cell}: MP2's channel nets outside MN2's: {cand}"
+    return cand.pop()
+
+
+def cut_node4(text, cell, node, new):
+    """Every MP2 terminal on `node` (N, N.t0 ...) renamed to `new`: n4 severed from MP2."""
+    mp2, _ = output_pass_devices(text, cell)
+    names = {d["name"] for d in mp2}
+    out, n = [], 0
+    for line in text.splitlines():
+        tok = line.split(" ")
+        if tok and tok[0] in names:
+            for i in (1, 3):                                    # drain and source
+                if nl.base_net(tok[i]) == node:
+                    tok[i] = new
+                    n += 1
+            line = " ".join(tok)
+        out.append(line)
+    assert n >= 1, f"no MP2 terminal on {node}"
+    return "\n".join(out) + "\n"
+
+
+def add_resistor(text, a, b, ohm, name="Rdmg"):
+    out = []
+    for line in text.splitlines():
+        if line.strip().lower().startswith(".ends"):
+            out.append(f"{name} {a} {b} {ohm:.6g}")
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def write(name, text):
+    p = RUN / "damaged" / f"{name}.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    return p
+
+
+def test_node4_is_found_by_its_devices():
+    d = DAMAGES["cut_node4"]
+    text = pex(d["cell"]).read_text()
+    n4 = node4_by_devices(text, d["cell"])
+    nets = seq.netlist_nets(text, d["cell"])
+    if d["node"] in nets:              # the layout labels the paper's node names
+        assert n4 == d["node"]
+    # and on the hand schematic, whose names are the paper's
+    cdl = (REPO / "cells" / d["cell"] / f"{d['cell']}.cdl").read_text()
+    xs = re.sub(r"^M", "X", cdl, flags=re.M)
+    assert node4_by_devices(xs, d["cell"]) == d["node"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_node4_cut_fails_the_four_cases(corner):
+    d = DAMAGES["cut_node4"]
+    cell = d["cell"]
+    good = pex(cell).read_text()
+    n4 = node4_by_devices(good, cell)
+    bad = cut_node4(good, cell, n4, "n4_cut")
+    assert bad != good
+    assert sum(a != b for a, b in zip(good.splitlines(), bad.splitlines())) == \
+        len(output_pass_devices(good, cell)[0])                # only MP2's lines changed
+    r = seq.edges(cell, corner, netlist=write(f"cut_node4_{corner}", bad),
+                  run_dir=RUN / f"cut_node4_{corner}")
+    print(r.summary())
+    assert not r.ok
+    # n4 reaches nq through MP2 while the clock is low: the falling-edge cases cannot land
+    failed = {c.key for c in r.cases if not c.ok}
+    assert {("fall", "rise"), ("fall", "fall")} <= failed, r.summary()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_leaky_input_pass_device_fails_retention(corner):
+    d = DAMAGES["leaky_pass"]
+    cell = d["cell"]
+    good = pex(cell).read_text()
+    pins = seq.pins_of(cell)
+    devs = nl.devices(good, cell)
+    mp1 = [x for x in devs if x["type"] == "p" and _nets(x)["g"] == pins.clock
+           and pins.data in (_nets(x)["d"], _nets(x)["s"])]
+    assert mp1, "no input pMOS pass device"
+    n1 = {_nets(x)[t] for x in mp1 for t in "ds"} - {pins.data}
+    assert len(n1) == 1
+    n1 = n1.pop()
+    bad = add_resistor(good, pins.data, n1, float(d["ohm"]))
+    r = seq.retention(cell, corner, netlist=write(f"leaky_pass_{corner}", bad), doublings=0,
+                      run_dir=RUN / f"leaky_pass_{corner}")
+    print(r.summary())
+    assert not r.ok
+    # the clock stopped high with 0 stored and D at 1: n1 floats and the leak charges it
+    row = [x for x in r.rows if (x.clock, x.stored) == (1, 0)][0]
+    assert row.held_s is not None and row.held_s < seq.RETENTION_MIN_S
+    assert any(f.startswith("clock stopped high storing 0") for f in r.failures), r.failures
+
+
+@pytest.mark.parametrize("side", ["pass", "fail"])
+@pytest.mark.parametrize("cell,corner", PAIRS)
+def test_supply_bound_end_to_end(cell, corner, side):
+    """A resistor between the rails adds V/R to every state: sized from the clean run's worst
+    state so that it lands 5 % of the bound inside or past it."""
+    clean = seq.supply(cell, corner, netlist=pex(cell), run_dir=RUN / f"supply_{cell}_{corner}")
+    c, dd, q, idd, iss, _ = max(clean.rows, key=lambda r: max(abs(r[3]), abs(r[4])))
+    worst = max(abs(idd), abs(iss))
+    bound = clean.bound_a
+    target = bound * (0.95 if side == "pass" else 1.05)
+    assert target > worst, f"{cell}: the clean worst state {worst:.3e} A is above the target"
+    vdd = float(tech.corners()[corner]["vdd"])
+    ohm = vdd / (target - worst)
+    bad = add_resistor(pex(cell).read_text(), "VDD", "VSS", ohm, name="Rdmg_leak")
+    r = seq.supply(cell, corner, netlist=write(f"supply_{side}_{cell}_{corner}", bad),
+                   states=[(c, dd, q)], run_dir=RUN / f"supply_{side}_{cell}_{corner}")
+    print(r.summary())
+    got = max(abs(r.rows[0][3]), abs(r.rows[0][4]))
+    assert got == pytest.approx(target, rel=0.01)
+    assert r.ok == (side == "pass"), r.summary()
+
+
+@pytest.mark.parametrize("cell,corner", PAIRS)
+def test_single_edge_verilog_model_fails(cell, corner, tmp_path):
+    d = DAMAGES["single_edge_model"]
+    src = seq.verilog_model(cell).read_text()
+    old, new = d["replace"]
+    assert old in src, f"{seq.verilog_model(cell)} has no '{old}'"
+    bad = tmp_path / f"{cell}.v"
+    bad.write_text(src.replace(old, new))
+    r = edges_result(cell, corner)
+    v = seq.verilog(r, model_v=bad, run_dir=RUN / f"verilog_bad_{cell}_{corner}")
+    print(v.summary())
+    assert not v.ok
+    # only what the falling edges should have written is missed
+    for f in v.failures:
+        k = int(f.split()[1])
+        assert r.edges[k].edge == "fall", f
