@@ -248,9 +248,19 @@ def test_retention(cell, corner):
     assert r.retention_s is None or r.retention_s >= seq.RETENTION_MIN_S
 
 
+_supply = {}
+
+
+def supply_result(cell, corner):
+    if (cell, corner) not in _supply:
+        _supply[(cell, corner)] = seq.supply(cell, corner, netlist=pex(cell),
+                                             run_dir=RUN / f"supply_{cell}_{corner}")
+    return _supply[(cell, corner)]
+
+
 @pytest.mark.parametrize("cell,corner", PAIRS)
 def test_supply_per_state(cell, corner):
-    r = seq.supply(cell, corner, netlist=pex(cell), run_dir=RUN / f"supply_{cell}_{corner}")
+    r = supply_result(cell, corner)
     print(r.summary())
     assert len(r.rows) == 8
     assert r.ok, r.summary()
@@ -378,7 +388,7 @@ def test_leaky_input_pass_device_fails_retention(corner):
 def test_supply_bound_end_to_end(cell, corner, side):
     """A resistor between the rails adds V/R to every state: sized from the clean run's worst
     state so that it lands 5 % of the bound inside or past it."""
-    clean = seq.supply(cell, corner, netlist=pex(cell), run_dir=RUN / f"supply_{cell}_{corner}")
+    clean = supply_result(cell, corner)
     c, dd, q, idd, iss, _ = max(clean.rows, key=lambda r: max(abs(r[3]), abs(r[4])))
     worst = max(abs(idd), abs(iss))
     bound = clean.bound_a

@@ -7,6 +7,7 @@ ties and leakage take the logic cells; seq takes the seq cells (lurdet.simgate.s
 D-before-edge cases, transparency, retention, supply current per state, the Verilog model on
 the same edges)."""
 import argparse
+import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -52,9 +53,10 @@ def run_leakage(corners, out):
     return ok
 
 
-def run_seq(cells, corners, out):
+def run_seq(cells, corners, out, figures):
     """Every seq gate of every seq cell at every corner; retention is measured to its bound at
-    every corner (the slow figure is the one the report names)."""
+    every corner (the slow figure is the one reports/detff.md names).  `figures` gains the
+    numbers for build/reports/simgate.json."""
     ok = True
     for c in cells:
         for k in corners:
@@ -65,6 +67,20 @@ def run_seq(cells, corners, out):
             for res in (e, v, r, s):
                 ok &= res.ok
                 out.append(res.summary())
+            rt = r.retention_s
+            figures.setdefault("retention", {}).setdefault(c, {}).update({
+                f"{k}_us": (rt if rt is not None else r.bound_s) * 1e6,
+                f"{k}_held_to_bound": rt is None, "bound_us": r.bound_s * 1e6})
+            figures.setdefault("supply", {}).setdefault(c, {})[k] = {
+                "worst_a": s.worst(), "bound_a": s.bound_a,
+                "states": {f"CLK={a} D={b} IQ={q}": max(abs(i), abs(j))
+                           for a, b, q, i, j, _ in s.rows}}
+            figures.setdefault("cases", {}).setdefault(c, {})[k] = {
+                seq.case_name(x.key): {"liberty_setup_ns": x.liberty_s * 1e9,
+                                       "d_before_clk_ns": x.setup_s * 1e9,
+                                       "clk_q_ns": None if x.delay_s is None else x.delay_s * 1e9,
+                                       "ref_ns": None if x.ref_s is None else x.ref_s * 1e9,
+                                       "ok": x.ok} for x in e.cases}
     return ok
 
 
@@ -97,7 +113,7 @@ def main(argv=None):
         if a.what in ("functional", "ties") and not logic:
             raise ToolError(f"no logic cell to check for '{a.what}'")
         cells = logic
-        out, ok = [], True
+        out, ok, figures = [], True, {}
         if a.what in ("functional", "all") and cells:
             ok &= run_functional(cells, corners, out)
         if a.what in ("ties", "all") and cells:
@@ -105,13 +121,16 @@ def main(argv=None):
         if a.what in ("leakage", "all"):
             ok &= run_leakage(corners, out)
         if a.what in ("seq", "all") and seqs:
-            ok &= run_seq(seqs, corners, out)
+            ok &= run_seq(seqs, corners, out, figures)
     except (KitError, ToolError, ModelError, NetlistError, SeqError, KeyError) as e:
         print(f"simgate: error: {e}", file=sys.stderr)
         return 2
     text = "\n".join(out) + f"\nsimgate {a.what}: {'PASS' if ok else 'FAIL'}\n"
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(text)
+    if figures:
+        # the seq figures for reports/detff.md (lurdet.detff_report reads retention.<cell>.slow_us)
+        Path(a.report).with_suffix(".json").write_text(json.dumps(figures, indent=1) + "\n")
     print(text, end="")
     return 0 if ok else 1
 

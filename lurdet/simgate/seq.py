@@ -425,7 +425,9 @@ class EdgesResult:
         head = (f"{self.cell} @ {self.corner}: four D-before-edge cases at the Liberty setup + "
                 f"{self.margin_s * 1e12:.0f} ps, CLK->Q within {PUSHOUT:.0%} of the "
                 f"{LONG_SETUP_S * 1e9:g} ns-setup reference; {self.hold_windows} windows of "
-                f"{TOGGLES} D toggles with the clock held")
+                f"{TOGGLES} D toggles with the clock held; output bands < {LOW_FRAC:.0%} / "
+                f"> {HIGH_FRAC:.0%} of VDD at every point from {SETTLE_BOUND_S * 1e9:g} ns "
+                f"after each edge to the next")
         rows = []
         for c in self.cases:
             po = f"{c.pushout:+.1%}" if c.pushout is not None else "n/a"
