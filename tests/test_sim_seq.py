@@ -59,14 +59,16 @@ def test_every_seq_cell_is_in_the_library():
 # ---- 1. the bounds on numbers -----------------------------------------------------------------
 
 def test_pushout_bound():
-    assert seq.PUSHOUT == 0.10
-    ref = 0.3e-9
-    assert not seq.pushout_fails(ref, ref)
-    assert not seq.pushout_fails(1.10 * ref, ref)          # 'at most 10 % above' passes
-    assert not seq.pushout_fails(1.099 * ref, ref)
-    assert seq.pushout_fails(1.101 * ref, ref)
-    assert seq.pushout_fails(None, ref)                      # never crossed 50 %
-    assert seq.pushout_fails(ref, None)                      # no reference
+    frac, floor = seq.pushout()
+    assert frac == 0.10 and 0 <= floor <= 0.05e-9
+    for ref in (0.3e-9, 1.0e-9, floor / frac / 2 if floor else 0.05e-9):
+        allow = max(frac * ref, floor)
+        assert not seq.pushout_fails(ref, ref)
+        assert not seq.pushout_fails(ref + allow, ref)       # 'at most' passes
+        assert not seq.pushout_fails(ref + allow - 1e-13, ref)
+        assert seq.pushout_fails(ref + allow + 1e-13, ref)
+    assert seq.pushout_fails(None, 0.3e-9)                   # never crossed 50 %
+    assert seq.pushout_fails(0.3e-9, None)                   # no reference
 
 
 @pytest.mark.parametrize("want", ["0", "1"])
@@ -207,7 +209,7 @@ def test_four_cases_just_inside_the_setup(cell, corner):
     print(r.summary())
     assert r.ok, r.summary()
     assert sorted(c.key for c in r.cases) == sorted(seq.CASE_KEYS)
-    assert all(c.ok and c.pushout <= seq.PUSHOUT for c in r.cases)
+    assert all(c.ok and not seq.pushout_fails(c.delay_s, c.ref_s) for c in r.cases)
     assert r.hold_windows == 4
     assert set(r.refs) == set(seq.CASE_KEYS) and all(v > 0 for v in r.refs.values())
 
@@ -409,8 +411,9 @@ def test_supply_bound_end_to_end(cell, corner, side):
 def test_single_edge_verilog_model_fails(cell, corner, tmp_path):
     d = DAMAGES["single_edge_model"]
     src = seq.verilog_model(cell).read_text()
-    old, new = d["replace"]
-    assert old in src, f"{seq.verilog_model(cell)} has no '{old}'"
+    pairs = [(a, b) for a, b in d["replace"] if a in src]
+    assert pairs, f"{seq.verilog_model(cell)} holds none of {d['replace']}: extend the recipe"
+    old, new = pairs[0]
     bad = tmp_path / f"{cell}.v"
     bad.write_text(src.replace(old, new))
     r = edges_result(cell, corner)

@@ -7,7 +7,7 @@ go to the rails as the row ties them.
 
 Bench (every deck): VDD and VSS at the corner's supply, clock and data edges with the 20-80 %
 transition of tech/spec.yaml clock.input_transition_ns (a linear ramp of SLEW / 0.6, 0-100 %),
-the load of clock.output_load_pf on the output, every node RSHUNT to ground (as the functional
+the load of bench() on the output, every node RSHUNT to ground (as the functional
 gate), the output read as 0 below LOW_FRAC * VDD and 1 above HIGH_FRAC * VDD.
 
 1. edges(cell, corner): one transient of a fixed edge program (PERIOD_S between clock edges):
@@ -18,7 +18,8 @@ gate), the output read as 0 below LOW_FRAC * VDD and 1 above HIGH_FRAC * VDD.
      setup_rising / setup_falling rise_constraint / fall_constraint of the cell's D pin at the
      bench's D and CLK transitions (build/lib, else lib/).  Each passes when the output takes
      the new value (in its band from SETTLE_BOUND_S after the edge to the next edge) with a
-     CLK->Q at most (1 + PUSHOUT) times the case's reference (the contract's setup criterion),
+     CLK->Q at most max(PUSHOUT x, PUSHOUT_FLOOR_S) above the case's reference (the Liberty's
+     setup criterion, pushout()),
      and did not move before the edge (in the old value's band up to the edge's 50 %);
    - no transparency: after the cases, with the clock held high and held low, each with the
      state 0 and 1, D toggles TOGGLES times between two edges; the output stays in its band.
@@ -57,7 +58,22 @@ PEX = REPO / "build" / "pex"    # the extracted netlists <cell>.spice
 PERIOD_S = 10e-9            # between two clock edges of the program
 LONG_SETUP_S = 5e-9         # the reference cases: D changed 5 ns before the edge
 SETUP_MARGIN_S = 0.05e-9    # the four cases: D at the Liberty's setup plus 50 ps
-PUSHOUT = 0.10              # CLK->Q at most 10 % above the long-setup reference (libcontract)
+PUSHOUT = 0.10              # CLK->Q at most 10 % above the long-setup reference (libcontract) ...
+PUSHOUT_FLOOR_S = 0.0       # ... or this much above it if more; both from tech/spec.yaml
+                            # char_seq (pushout, pushout_floor_ns) when it has them: the setup
+                            # criterion of the Liberty the gate reads
+
+
+def _char_seq():
+    return tech.spec().get("char_seq") or {}
+
+
+def pushout():
+    """(fraction, floor in s) of the CLK->Q push-out a case may have: the characterizer's
+    (tech/spec.yaml char_seq) when the spec gives it, else PUSHOUT and PUSHOUT_FLOOR_S."""
+    c = _char_seq()
+    return (float(c.get("pushout", PUSHOUT)),
+            float(c["pushout_floor_ns"]) * 1e-9 if "pushout_floor_ns" in c else PUSHOUT_FLOOR_S)
 TOGGLES = 4                 # D toggles between two edges in the transparency windows
 TOGGLE_GAP_S = 2.5e-9       # ... this far apart, the first SETTLE_BOUND_S after the edge
 TMAX_S = 10e-12             # ngspice's largest time step in the edge program
@@ -78,9 +94,12 @@ class SeqError(ValueError):
 # ---- the bounds, each in one place ------------------------------------------------------------
 
 def pushout_fails(delay_s, ref_s):
-    """A case fails when the output never crossed 50 % or its CLK->Q is more than PUSHOUT above
-    the long-setup reference; exactly (1 + PUSHOUT) * ref passes."""
-    return delay_s is None or ref_s is None or delay_s > (1 + PUSHOUT) * ref_s
+    """A case fails when the output never crossed 50 % or its CLK->Q is more than
+    max(fraction * |ref|, floor) above the long-setup reference (pushout()); exactly that passes."""
+    if delay_s is None or ref_s is None:
+        return True
+    frac, floor = pushout()
+    return delay_s > ref_s + max(frac * abs(ref_s), floor)
 
 
 def retention_fails(held_s):
@@ -146,11 +165,15 @@ def pins_of(cell):
 
 
 def bench():
-    """(20-80 % slew in s, 0-100 % ramp in s, output load in F) from tech/spec.yaml clock."""
+    """(20-80 % slew in s, 0-100 % ramp in s, output load in F) from tech/spec.yaml: the
+    clock's input_transition for CLK and D, and the output load of the characterizer's
+    constraint runs (char_seq.constraint_load_pf) when the spec gives it, else the clock's
+    output_load: the conditions of the Liberty's setup."""
     sp = tech.spec()
     slew = float(sp["clock"]["input_transition_ns"]) * 1e-9
     frac = (float(sp["char"]["slew_upper_pct"]) - float(sp["char"]["slew_lower_pct"])) / 100
-    return slew, slew / frac, float(sp["clock"]["output_load_pf"]) * 1e-12
+    load = _char_seq().get("constraint_load_pf", sp["clock"]["output_load_pf"])
+    return slew, slew / frac, float(load) * 1e-12
 
 
 def _nodes(pins, ports, tag=""):
@@ -423,7 +446,8 @@ class EdgesResult:
 
     def summary(self):
         head = (f"{self.cell} @ {self.corner}: four D-before-edge cases at the Liberty setup + "
-                f"{self.margin_s * 1e12:.0f} ps, CLK->Q within {PUSHOUT:.0%} of the "
+                f"{self.margin_s * 1e12:.0f} ps, CLK->Q within {pushout()[0]:.0%} "
+                f"(at least {pushout()[1] * 1e12:.0f} ps) of the "
                 f"{LONG_SETUP_S * 1e9:g} ns-setup reference; {self.hold_windows} windows of "
                 f"{TOGGLES} D toggles with the clock held; output bands < {LOW_FRAC:.0%} / "
                 f"> {HIGH_FRAC:.0%} of VDD at every point from {SETTLE_BOUND_S * 1e9:g} ns "
@@ -517,8 +541,9 @@ def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETU
             res.failures.append(f"{label}: {pins.out} did not take the new value "
                                 f"(no 50 % crossing before the next edge)")
         elif ref is not None and not ok:
-            res.failures.append(f"{label}: CLK->Q {dl * 1e9:.4f} ns is {dl / ref - 1:+.1%} over "
-                                f"the reference {ref * 1e9:.4f} ns (bound +{PUSHOUT:.0%})")
+            res.failures.append(f"{label}: CLK->Q {dl * 1e9:.4f} ns is {(dl - ref) * 1e12:+.1f} ps "
+                                f"({dl / ref - 1:+.1%}) over the reference {ref * 1e9:.4f} ns "
+                                f"(bound +{pushout()[0]:.0%}, at least {pushout()[1] * 1e12:.0f} ps)")
         row_ok = ok and not any(f.startswith(label + ":") for f in res.failures)
         res.cases.append(CaseRow(key=e.key, setup_s=e.setup, liberty_s=libset[e.key],
                                  delay_s=dl, ref_s=ref, ok=row_ok))

@@ -55,8 +55,11 @@ leaky_pass:
     switching point within about 1 us, far inside the 10 us the gate requires.
 single_edge_model:
   gate: seq verilog           # lurdet.simgate.seq.verilog must FAIL against the SPICE levels
-  replace: ["always @(posedge CLK or negedge CLK)", "always @(posedge CLK)"]
+  replace:                    # the first pair whose text the model holds is applied
+    - ["always @(posedge CLK or negedge CLK)", "always @(posedge CLK)"]
+    - ["@(negedge CLK)", "@(negedge 1'b0)"]
   recipe: >-
     A copy of the seq cell's Verilog model (seq.verilog_model) whose state takes D on the
-    rising edge only: the edges of the program that are falling and change the state are
+    rising edge only (the second pair: a model with a negedge process of its own waits on a
+    constant instead): the edges of the program that are falling and change the state are
     missed, and the comparison with the extracted netlist's levels must say so.
