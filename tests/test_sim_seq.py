@@ -135,7 +135,7 @@ def test_liberty_setups_are_read_and_interpolated(tmp_path):
     text = lib.read_text()
     bad = tmp_path / "no_falling.lib"
     bad.write_text(text.replace("setup_falling", "hold_falling"))
-    with pytest.raises(seq.SeqError, match="lacks setup for D rise before CLK fall"):
+    with pytest.raises(seq.SeqError, match="lacks setup for D fall before CLK fall, D rise before CLK fall$"):
         seq.liberty_setups("hvdetffs_1", "typ", bad)
     bad.write_text(text.replace('related_pin : "CLK";\n        timing_type : setup_rising',
                                 'related_pin : "D";\n        timing_type : setup_rising'))
