@@ -99,6 +99,19 @@ tap edges the spine drew, in the diagonal corner across a shared VDD rail (pSD.a
 those corners only), also as the whole corner layout built from them.  Layouts, case counts,
 DRC counts and wall times: `build/reports/abutment.txt`.
 
+## Sequential gate (the double-edge flops)
+
+`make simgate` (and `tests/test_sim_seq.py`) runs every `kind: seq` cell's extraction at typ
+and slow (`lurdet/simgate/seq.py`): the four D-before-edge cases (D rises / falls before a
+rising / falling CLK edge) with D at the Liberty's setup plus 50 ps, each against a 5 ns-setup
+reference (CLK->Q within the Liberty's push-out criterion), and each failing at the setup
+minus 50 ps; D toggling with CLK held high and low (the output stays in its band); retention
+with CLK stopped high and low (at least 10 us, measured to 640 us); the supply current in
+each (CLK, D, IQ) state; and the same edges on the library Verilog in Icarus, compared with
+the SPICE levels.  Damaged copies: node 4 of hvdetffs_1 cut from MP2, a leaky input pass
+device, a rail leak at the supply bound, a single-edge Verilog model.  Figures:
+`build/reports/simgate.txt` and `simgate.json`.
+
 ## Layout of the repository
 
 - `tech/` the row (`row.yaml`), every rule number by its kit rule name (`rules.yaml`), the
