@@ -391,11 +391,14 @@ def test_supply_bound_end_to_end(cell, corner, side):
     """A resistor between the rails adds V/R to every state: sized from the clean run's worst
     state so that it lands 5 % of the bound inside or past it."""
     clean = supply_result(cell, corner)
-    c, dd, q, idd, iss, _ = max(clean.rows, key=lambda r: max(abs(r[3]), abs(r[4])))
-    worst = max(abs(idd), abs(iss))
+    # the resistor's current adds to I(VDD) and I(VSS) alike (signed): size it on the state
+    # whose larger signed rail current is the largest
+    c, dd, q, idd, iss, _ = max(clean.rows, key=lambda r: max(r[3], r[4]))
+    worst = max(idd, iss)
     bound = clean.bound_a
     target = bound * (0.95 if side == "pass" else 1.05)
-    assert target > worst, f"{cell}: the clean worst state {worst:.3e} A is above the target"
+    assert target > max(abs(r[k]) for r in clean.rows for k in (3, 4)), \
+        f"{cell}: a clean state's current is above the target {target:.3e} A"
     vdd = float(tech.corners()[corner]["vdd"])
     ohm = vdd / (target - worst)
     bad = add_resistor(pex(cell).read_text(), "VDD", "VSS", ohm, name="Rdmg_leak")
