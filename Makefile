@@ -35,9 +35,12 @@ build/pex/%.spice: build/gds/%.gds lurdet/verify/pex.py | kitcheck
 	$(PY) -m lurdet pex $* $@
 
 # reports/<cell>.md (lurdet.report REPORTS) and their pictures, from the committed Liberty (the routed block's picture
-# comes from `make block`)
-reports: build/gds/hvinv_1.gds build/gds/hvnand2_1.gds lib/lurdet_hv_typ_3p30V_25C.lib lurdet/report.py | kitcheck
+# comes from `make block`); reports/detff.md (lurdet.detff_report: the DETFFs beside the kit's flop,
+# from the committed Liberty, the extractions and ngspice)
+reports: build/gds/hvinv_1.gds build/gds/hvnand2_1.gds lib/lurdet_hv_typ_3p30V_25C.lib lurdet/report.py \
+         build/pex/hvdetffs_1.spice build/pex/hvdetffk_1.spice lurdet/detff_report.py | kitcheck
 	$(PY) -m lurdet.report build/reports
+	$(PY) -m lurdet.detff_report build/reports
 
 # Python packages the gates import; installed only when one is missing
 deps:

@@ -1,5 +1,5 @@
 library (lurdet_hv_slow_3p00V_125C) {
-  comment : "lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner slow_3p00V_125C (mos_ss, 3.00 V, 125 C); NLDM from ngspice on Magic RC extraction (lurdet.char); internal_power per output edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin less leakage";
+  comment : "lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner slow_3p00V_125C (mos_ss, 3.00 V, 125 C); NLDM from ngspice on Magic RC extraction (lurdet.char); internal_power per output edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin less leakage; double-edge flops (statetable, both edges): CLK->Q with D settled half a period before the edge; setup / hold = the least time from D's 50 % to CLK's 50 % (hold: CLK's 50 % to D's 50 %, D returning to the old value) at which Q takes (keeps) the new value with CLK->Q at most 10 % (at least 0.02 ns) above its long-setup value, and min_pulse_width = the narrowest CLK pulse (50 % to 50 %, CLK transition 0.2 ns) after whose edges Q is correct, each by bisection in 10 steps over a stated range, both ends simulated first (Q load 0.015 pF); CLK internal_power with D steady, D internal_power with CLK steady, the output's internal_power the mean of the rising- and falling-edge events; leakage: the power VDD, CLK and D deliver, averaged 95-100 us after the state is set";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -48,6 +48,16 @@ library (lurdet_hv_slow_3p00V_125C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
     index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+  }
+  lu_table_template (constraint_template_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.2, 2.5");
+    index_2 ("0.2, 2.5");
+  }
+  power_lut_template (passive_power_template_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
   }
   cell (hvinv_1) {
     area : 6.6528;
@@ -216,7 +226,7 @@ library (lurdet_hv_slow_3p00V_125C) {
       when : "!A&!B";
     }
     leakage_power () {
-      value : 30.894;
+      value : 30.895;
       when : "!A&B";
     }
     leakage_power () {
@@ -546,6 +556,684 @@ library (lurdet_hv_slow_3p00V_125C) {
             "0.11368, 0.11106, 0.10857, 0.10748, 0.10791", \
             "0.171, 0.16642, 0.1607, 0.15577, 0.15299", \
             "0.23617, 0.23031, 0.22208, 0.21394, 0.20802" \
+          );
+        }
+      }
+    }
+  }
+  cell (hvdetffk_1) {
+    area : 57.6576;
+    cell_leakage_power : 413.56;
+    leakage_power () {
+      value : 285.91;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 238.61;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 677.49;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 202.38;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 686.19;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 288.36;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 677.51;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 252.05;
+      when : "CLK&D&Q";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+      related_bias_pin : "VNW";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+      related_bias_pin : "VPW";
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNW;
+    }
+    pg_pin (VPW) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VPW;
+    }
+    statetable ("CLK D", "IQ") {
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.013955;
+      rise_capacitance : 0.014049;
+      rise_capacitance_range (0.011867, 0.015156);
+      fall_capacitance : 0.01386;
+      fall_capacitance_range (0.011152, 0.016026);
+      max_transition : 2.5;
+      min_pulse_width_high : 0.68359;
+      min_pulse_width_low : 0.36719;
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.057136, 0.056527, 0.065872, 0.095143, 0.13003");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.024504, 0.023393, 0.033265, 0.06224, 0.096892");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.045858, 0.045215, 0.05483, 0.084131, 0.11914");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.035424, 0.03469, 0.044415, 0.073283, 0.10789");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.009;
+      rise_capacitance : 0.0060789;
+      rise_capacitance_range (0.0049038, 0.0068557);
+      fall_capacitance : 0.011921;
+      fall_capacitance_range (0.0038817, 0.018295);
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.32813, 0.57031", \
+            "0.49219, 0.64844" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.085938, -0.0078125", \
+            "0.98437, 0.85938" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.1875, 0.11719", \
+            "1.1953, 0.625" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.015625, 0.070313", \
+            "0.03125, -0.45312" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.34375, 1.5547", \
+            "0.42188, 1.4609" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.19531, 0.15625", \
+            "0.73438, 1.7969" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.24219, -1.4375", \
+            "-0.26562, -1.2656" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.16406, 0.32813", \
+            "-0.64844, -1.4922" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.037391, 0.039435, 0.04926, 0.072685, 0.09977");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.031465, 0.033373, 0.042547, 0.066574, 0.094736");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.049633, 0.050999, 0.059417, 0.081986, 0.10865");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.032405, 0.034414, 0.043742, 0.068337, 0.097116");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      state_function : "IQ";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.1;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.2435, 0.28891, 0.38675, 0.60361, 1.0982", \
+            "0.28737, 0.33191, 0.42882, 0.64541, 1.1405", \
+            "0.37377, 0.41848, 0.51648, 0.73252, 1.2272", \
+            "0.47031, 0.51826, 0.61945, 0.84104, 1.3428", \
+            "0.52422, 0.57671, 0.68457, 0.91287, 1.421" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.10719, 0.15101, 0.25656, 0.52185, 1.1702", \
+            "0.10714, 0.15113, 0.25651, 0.52168, 1.1702", \
+            "0.11711, 0.16066, 0.26497, 0.52452, 1.1702", \
+            "0.13868, 0.17982, 0.28008, 0.53779, 1.1788", \
+            "0.15712, 0.19826, 0.29623, 0.54786, 1.1867" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.39388, 0.47278, 0.64843, 1.0353, 1.8551", \
+            "0.43239, 0.51145, 0.6871, 1.074, 1.8939", \
+            "0.63444, 0.7088, 0.87736, 1.2579, 2.075", \
+            "1.1841, 1.2594, 1.4155, 1.7658, 2.546", \
+            "1.7416, 1.8343, 2.0138, 2.3521, 3.0773" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.217, 0.29246, 0.46093, 0.82181, 1.5543", \
+            "0.21723, 0.29255, 0.46096, 0.82181, 1.5543", \
+            "0.21855, 0.29469, 0.46335, 0.8235, 1.5552", \
+            "0.30674, 0.36834, 0.51027, 0.84198, 1.5629", \
+            "0.43986, 0.5084, 0.6443, 0.93318, 1.5889" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.42023, 0.46551, 0.56352, 0.78116, 1.2771", \
+            "0.4632, 0.50846, 0.60646, 0.82407, 1.3199", \
+            "0.55409, 0.5996, 0.69802, 0.91577, 1.4118", \
+            "0.69135, 0.73635, 0.83406, 1.051, 1.5469", \
+            "0.80648, 0.85143, 0.94928, 1.1667, 1.6627" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.11083, 0.1545, 0.25937, 0.52401, 1.1716", \
+            "0.11083, 0.15449, 0.25932, 0.52396, 1.1716", \
+            "0.11165, 0.15581, 0.26049, 0.52428, 1.1717", \
+            "0.11231, 0.15609, 0.26055, 0.52351, 1.1715", \
+            "0.11383, 0.15769, 0.26244, 0.52502, 1.1711" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.53306, 0.61053, 0.78419, 1.1691, 1.9872", \
+            "0.57793, 0.65521, 0.82854, 1.2134, 2.0318", \
+            "0.70717, 0.78365, 0.95559, 1.3395, 2.158", \
+            "0.89582, 0.97501, 1.1533, 1.5477, 2.3692", \
+            "1.0639, 1.1437, 1.3211, 1.7148, 2.5538" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.21483, 0.28937, 0.4572, 0.8188, 1.5526", \
+            "0.21516, 0.28965, 0.45739, 0.81889, 1.5527", \
+            "0.21854, 0.2924, 0.45913, 0.8197, 1.553", \
+            "0.23211, 0.30831, 0.47985, 0.83963, 1.5604", \
+            "0.24259, 0.31751, 0.48482, 0.84799, 1.5842" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.19181, 0.19592, 0.20557, 0.2262, 0.24869", \
+            "0.19565, 0.19952, 0.20891, 0.22952, 0.25432", \
+            "0.22434, 0.22762, 0.23617, 0.25614, 0.28648", \
+            "0.29117, 0.29398, 0.30157, 0.32032, 0.35862", \
+            "0.36386, 0.36653, 0.3738, 0.39189, 0.43314" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.17584, 0.17768, 0.18164, 0.18927, 0.1577", \
+            "0.17499, 0.17681, 0.18069, 0.18826, 0.16428", \
+            "0.19596, 0.19692, 0.19935, 0.20544, 0.19291", \
+            "0.26869, 0.2688, 0.26891, 0.26992, 0.26545", \
+            "0.36526, 0.36513, 0.36388, 0.36085, 0.35423" \
+          );
+        }
+      }
+    }
+  }
+  cell (hvdetffs_1) {
+    area : 68.7456;
+    cell_leakage_power : 1.2063e+07;
+    leakage_power () {
+      value : 1.2418e+07;
+      when : "!CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 1.5389e+07;
+      when : "!CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : 337.46;
+      when : "!CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 1.02e+06;
+      when : "!CLK&D&!Q_N";
+    }
+    leakage_power () {
+      value : 2.1365e+07;
+      when : "CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 519.39;
+      when : "CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : 4.5236e+07;
+      when : "CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 1.0784e+06;
+      when : "CLK&D&!Q_N";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+      related_bias_pin : "VNW";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+      related_bias_pin : "VPW";
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNW;
+    }
+    pg_pin (VPW) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VPW;
+    }
+    statetable ("CLK D", "IQ") {
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.010419;
+      rise_capacitance : 0.010483;
+      rise_capacitance_range (0.0092025, 0.0117);
+      fall_capacitance : 0.010355;
+      fall_capacitance_range (0.0088292, 0.012045);
+      max_transition : 2.5;
+      min_pulse_width_high : 0.82813;
+      min_pulse_width_low : 1.5664;
+      internal_power () {
+        when : "!D&Q_N";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.0015804, 0.001278, -0.0014111, -0.0068866, -0.012431");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("-0.00091068, -0.00072246, 0.001373, 0.0064183, 0.01162");
+        }
+      }
+      internal_power () {
+        when : "D&!Q_N";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.028493, 0.0309, 0.034584, 0.049821, 0.066137");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("-0.018407, -0.020675, -0.027018, -0.03877, -0.051352");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.012672;
+      rise_capacitance : 0.012836;
+      rise_capacitance_range (0.0070496, 0.015992);
+      fall_capacitance : 0.012507;
+      fall_capacitance_range (0.00813, 0.016356);
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.39844, 0.90625", \
+            "1.3516, 2.0859" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "2.3047, 3.4766", \
+            "2.2031, 3.3359" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.0078125, 3.5", \
+            "-0.66406, 1.6172" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.19531, -0.57031", \
+            "0.53906, 0.76562" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "1.1094, 2.5625", \
+            "1.4297, 2.8672" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.24219, 0.17969", \
+            "0.88281, 1.4766" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.20312, -1.1094", \
+            "0.10156, -1.0781" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.14063, 2.0078", \
+            "-0.26562, 2.0313" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.070722, 0.074393, 0.092721, 0.13772, 0.18579");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.16425, 0.16249, 0.058223, 0.054047, 0.048142");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.20445, 0.20246, 0.17593, 0.19828, 0.22757");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.039336, 0.044334, 0.063902, 0.10891, 0.1616");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      state_function : "!IQ";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.1;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "2.8343, 2.9227, 3.0877, 3.3935, 3.9888", \
+            "1.611, 1.6932, 1.8464, 2.131, 2.6886", \
+            "0.75275, 0.79866, 0.88973, 1.0859, 1.5412", \
+            "0.8807, 0.94249, 1.0613, 1.2873, 1.7621", \
+            "0.54513, 0.58853, 0.6748, 0.86437, 1.3056" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.27248, 0.33555, 0.45586, 0.70762, 1.3049", \
+            "0.24616, 0.30568, 0.421, 0.6691, 1.2687", \
+            "0.097889, 0.13872, 0.23395, 0.48542, 1.1189", \
+            "0.14532, 0.19422, 0.29521, 0.52289, 1.1236", \
+            "0.090511, 0.12957, 0.22274, 0.47239, 1.0975" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.34621, 0.38037, 0.45057, 0.60918, 0.9817", \
+            "0.38705, 0.42121, 0.49141, 0.65001, 1.0225", \
+            "0.44378, 0.47803, 0.54822, 0.70705, 1.0796", \
+            "0.48196, 0.51643, 0.58682, 0.74544, 1.1175", \
+            "0.47523, 0.51009, 0.58081, 0.73962, 1.1119" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.060465, 0.09164, 0.16882, 0.37192, 0.87391", \
+            "0.060683, 0.091819, 0.16895, 0.37197, 0.87393", \
+            "0.061355, 0.092373, 0.16936, 0.3724, 0.87408", \
+            "0.062869, 0.093859, 0.17025, 0.37227, 0.87361", \
+            "0.064998, 0.095893, 0.17161, 0.37297, 0.87392" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.42902, 0.46493, 0.54217, 0.72554, 1.1618", \
+            "0.47167, 0.5076, 0.58484, 0.7682, 1.2044", \
+            "0.59781, 0.63386, 0.71113, 0.89451, 1.3307", \
+            "0.81541, 0.85169, 0.929, 1.1122, 1.5483", \
+            "1.0174, 1.0542, 1.1319, 1.3151, 1.7511" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.067064, 0.10445, 0.20216, 0.46047, 1.0895", \
+            "0.067132, 0.10446, 0.20219, 0.46049, 1.0895", \
+            "0.067886, 0.10516, 0.20251, 0.46056, 1.0895", \
+            "0.069264, 0.10632, 0.20309, 0.46049, 1.0895", \
+            "0.071517, 0.10845, 0.20429, 0.4609, 1.0894" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "1.2393, 1.3067, 1.4336, 1.6719, 2.1388", \
+            "1.3011, 1.3685, 1.4954, 1.7337, 2.2006", \
+            "1.5317, 1.5991, 1.726, 1.9643, 2.4312", \
+            "2.0921, 2.1595, 2.2864, 2.5246, 2.9916", \
+            "0.83753, 0.8781, 0.95694, 1.1237, 1.5064" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.18349, 0.23484, 0.33364, 0.54541, 1.0649", \
+            "0.18352, 0.23486, 0.33367, 0.54542, 1.0649", \
+            "0.18356, 0.2349, 0.33369, 0.54544, 1.0649", \
+            "0.18358, 0.23493, 0.33372, 0.54549, 1.0649", \
+            "0.083469, 0.11648, 0.19137, 0.38947, 0.89355" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.19424, 0.19113, 0.18579, 0.17849, 0.1674", \
+            "0.18778, 0.1847, 0.17978, 0.1737, 0.16675", \
+            "0.11012, 0.1084, 0.10651, 0.10454, 0.087518", \
+            "0.16007, 0.15802, 0.15561, 0.15304, 0.14484", \
+            "0.11959, 0.11856, 0.11797, 0.1182, 0.11764" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.25577, 0.25357, 0.2501, 0.24574, 0.24257", \
+            "0.25563, 0.25342, 0.24995, 0.24559, 0.24245", \
+            "0.21902, 0.21698, 0.21404, 0.21139, 0.18746", \
+            "0.23509, 0.23298, 0.23002, 0.22763, 0.21129", \
+            "0.31044, 0.30948, 0.30906, 0.30959, 0.31098" \
           );
         }
       }

@@ -1,5 +1,5 @@
 library (lurdet_hv_typ_3p30V_25C) {
-  comment : "lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner typ_3p30V_25C (mos_tt, 3.30 V, 25 C); NLDM from ngspice on Magic RC extraction (lurdet.char); internal_power per output edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin less leakage";
+  comment : "lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner typ_3p30V_25C (mos_tt, 3.30 V, 25 C); NLDM from ngspice on Magic RC extraction (lurdet.char); internal_power per output edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin less leakage; double-edge flops (statetable, both edges): CLK->Q with D settled half a period before the edge; setup / hold = the least time from D's 50 % to CLK's 50 % (hold: CLK's 50 % to D's 50 %, D returning to the old value) at which Q takes (keeps) the new value with CLK->Q at most 10 % (at least 0.02 ns) above its long-setup value, and min_pulse_width = the narrowest CLK pulse (50 % to 50 %, CLK transition 0.2 ns) after whose edges Q is correct, each by bisection in 10 steps over a stated range, both ends simulated first (Q load 0.015 pF); CLK internal_power with D steady, D internal_power with CLK steady, the output's internal_power the mean of the rising- and falling-edge events; leakage: the power VDD, CLK and D deliver, averaged 95-100 us after the state is set";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -48,6 +48,16 @@ library (lurdet_hv_typ_3p30V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
     index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+  }
+  lu_table_template (constraint_template_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.2, 2.5");
+    index_2 ("0.2, 2.5");
+  }
+  power_lut_template (passive_power_template_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
   }
   cell (hvinv_1) {
     area : 6.6528;
@@ -210,13 +220,13 @@ library (lurdet_hv_typ_3p30V_25C) {
   }
   cell (hvnand2_1) {
     area : 11.088;
-    cell_leakage_power : 0.88155;
+    cell_leakage_power : 0.88168;
     leakage_power () {
-      value : 0.10801;
+      value : 0.10803;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 0.5011;
+      value : 0.50179;
       when : "!A&B";
     }
     leakage_power () {
@@ -224,7 +234,7 @@ library (lurdet_hv_typ_3p30V_25C) {
       when : "A&!B";
     }
     leakage_power () {
-      value : 2.5407;
+      value : 2.5406;
       when : "A&B";
     }
     pg_pin (VDD) {
@@ -546,6 +556,684 @@ library (lurdet_hv_typ_3p30V_25C) {
             "0.17837, 0.17339, 0.16763, 0.16308, 0.16104", \
             "0.30672, 0.29892, 0.28768, 0.27625, 0.26742", \
             "0.44815, 0.43878, 0.42373, 0.40667, 0.39177" \
+          );
+        }
+      }
+    }
+  }
+  cell (hvdetffk_1) {
+    area : 57.6576;
+    cell_leakage_power : 4.0213;
+    leakage_power () {
+      value : 0.47889;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 3.9625;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 5.4939;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 3.4602;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 3.8455;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 4.8042;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 5.9348;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 4.1904;
+      when : "CLK&D&Q";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+      related_bias_pin : "VNW";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+      related_bias_pin : "VPW";
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNW;
+    }
+    pg_pin (VPW) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VPW;
+    }
+    statetable ("CLK D", "IQ") {
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.014359;
+      rise_capacitance : 0.014439;
+      rise_capacitance_range (0.012306, 0.01539);
+      fall_capacitance : 0.014278;
+      fall_capacitance_range (0.011515, 0.016425);
+      max_transition : 2.5;
+      min_pulse_width_high : 0.44922;
+      min_pulse_width_low : 0.3125;
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.068849, 0.07249, 0.097354, 0.16397, 0.24117");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.028675, 0.032487, 0.058444, 0.12514, 0.20225");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.055116, 0.058884, 0.08417, 0.15091, 0.22816");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.041921, 0.046116, 0.071845, 0.13843, 0.21547");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.010343;
+      rise_capacitance : 0.0054925;
+      rise_capacitance_range (0.002423, 0.0072359);
+      fall_capacitance : 0.015194;
+      fall_capacitance_range (0.0051698, 0.024964);
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.17188, 0.53125", \
+            "0.32813, 0.57031" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.078125, 0.79688", \
+            "1.0938, 2.6094" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.16406, 0.039062", \
+            "1.2578, 1.7813" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0, -0.039062", \
+            "0.085938, -0.41406" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.21875, 1.2109", \
+            "0.21094, 1.0391" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.17188, -0.023438", \
+            "0.65625, 1.6641" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.16406, -0.98437", \
+            "-0.085938, -0.67188" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.14844, 0.35938", \
+            "-0.60156, -1.3984" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.040552, 0.047167, 0.070963, 0.13012, 0.19742");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.039529, 0.045912, 0.070683, 0.13506, 0.20967");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.055966, 0.061146, 0.083287, 0.1408, 0.20724");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.03989, 0.046493, 0.072093, 0.13796, 0.21337");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      state_function : "IQ";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.1;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.16809, 0.19723, 0.26059, 0.40126, 0.72184", \
+            "0.20582, 0.23408, 0.29597, 0.4357, 0.75633", \
+            "0.25533, 0.28411, 0.34694, 0.48829, 0.80943", \
+            "0.28837, 0.32052, 0.38731, 0.53174, 0.85785", \
+            "0.28181, 0.31756, 0.38994, 0.54073, 0.87248" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.071198, 0.099075, 0.1663, 0.33495, 0.7483", \
+            "0.07253, 0.099725, 0.16637, 0.33486, 0.74835", \
+            "0.080702, 0.10779, 0.17409, 0.34085, 0.75013", \
+            "0.097955, 0.12371, 0.18652, 0.34882, 0.75838", \
+            "0.11112, 0.13711, 0.19883, 0.35717, 0.76256" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.22493, 0.26829, 0.36557, 0.58453, 1.0622", \
+            "0.26614, 0.30912, 0.40581, 0.62436, 1.102", \
+            "0.47996, 0.52034, 0.60807, 0.81295, 1.2784", \
+            "0.84998, 0.9362, 1.0579, 1.2685, 1.6871", \
+            "0.082903, 0.20136, 0.57355, 1.4513, 2.115" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.11356, 0.15554, 0.25275, 0.47021, 0.92683", \
+            "0.11384, 0.15586, 0.25301, 0.47035, 0.92689", \
+            "0.15058, 0.18596, 0.27058, 0.47675, 0.9292", \
+            "0.80898, 0.85695, 0.50393, 0.63374, 0.97899", \
+            "0.23523, 0.36119, 0.70263, 1.4277, 1.4172" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.27925, 0.30827, 0.37156, 0.5129, 0.83411", \
+            "0.3241, 0.35309, 0.41631, 0.55761, 0.87882", \
+            "0.40651, 0.43536, 0.49822, 0.63943, 0.96088", \
+            "0.53977, 0.56859, 0.63158, 0.77243, 1.0936", \
+            "0.65519, 0.68395, 0.74693, 0.88789, 1.2059" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.073189, 0.10088, 0.1681, 0.33668, 0.74919", \
+            "0.073282, 0.10096, 0.16812, 0.33667, 0.74921", \
+            "0.073424, 0.10117, 0.16805, 0.33685, 0.74945", \
+            "0.074808, 0.10273, 0.16952, 0.33724, 0.74903", \
+            "0.076051, 0.10398, 0.17098, 0.33739, 0.74567" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.30664, 0.34915, 0.44525, 0.66297, 1.1396", \
+            "0.35669, 0.39903, 0.49478, 0.71237, 1.1892", \
+            "0.47272, 0.51656, 0.61348, 0.83076, 1.3072", \
+            "0.6529, 0.69695, 0.79507, 1.0163, 1.5017", \
+            "0.81485, 0.86135, 0.96423, 1.1919, 1.6787" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.11181, 0.15335, 0.25025, 0.46822, 0.92579", \
+            "0.11235, 0.15379, 0.25054, 0.46834, 0.92583", \
+            "0.1212, 0.16256, 0.25744, 0.47119, 0.92667", \
+            "0.12976, 0.17106, 0.26656, 0.4832, 0.94064", \
+            "0.14415, 0.18723, 0.28461, 0.49924, 0.94989" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.23408, 0.23873, 0.25038, 0.27643, 0.3326", \
+            "0.25112, 0.25528, 0.26616, 0.29175, 0.34804", \
+            "0.31606, 0.31952, 0.32915, 0.35335, 0.40918", \
+            "0.45741, 0.46046, 0.46915, 0.49149, 0.54555", \
+            "0.60587, 0.60892, 0.61744, 0.63912, 0.69175" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.20811, 0.20916, 0.21178, 0.21735, 0.22726", \
+            "0.21467, 0.21549, 0.21772, 0.22299, 0.23292", \
+            "0.27819, 0.27718, 0.27554, 0.27522, 0.28003", \
+            "0.4525, 0.45444, 0.45196, 0.44371, 0.4322", \
+            "0.47449, 0.48611, 0.5217, 0.60742, 0.62009" \
+          );
+        }
+      }
+    }
+  }
+  cell (hvdetffs_1) {
+    area : 68.7456;
+    cell_leakage_power : 1.1783e+07;
+    leakage_power () {
+      value : 3.4461e+07;
+      when : "!CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 5.2561e+07;
+      when : "!CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : 5.9435;
+      when : "!CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 2.2588e+06;
+      when : "!CLK&D&!Q_N";
+    }
+    leakage_power () {
+      value : 18.039;
+      when : "CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 7.1115;
+      when : "CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : 2.4923e+06;
+      when : "CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 2.4939e+06;
+      when : "CLK&D&!Q_N";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+      related_bias_pin : "VNW";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+      related_bias_pin : "VPW";
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNW;
+    }
+    pg_pin (VPW) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VPW;
+    }
+    statetable ("CLK D", "IQ") {
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.010638;
+      rise_capacitance : 0.010732;
+      rise_capacitance_range (0.0092347, 0.012089);
+      fall_capacitance : 0.010544;
+      fall_capacitance_range (0.0086522, 0.012397);
+      max_transition : 2.5;
+      min_pulse_width_high : 0.47266;
+      min_pulse_width_low : 1.2617;
+      internal_power () {
+        when : "!D&Q_N";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.001768, 0.0021566, 0.00070937, 1.4993e-05, -0.00018508");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("-0.00097031, -0.0015051, -0.00060383, -1.354e-05, 0.00018597");
+        }
+      }
+      internal_power () {
+        when : "D&!Q_N";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.028545, 0.03301, 0.04341, 0.064404, 0.087117");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("-0.023078, -0.02753, -0.036563, -0.054791, -0.074399");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.014247;
+      rise_capacitance : 0.014979;
+      rise_capacitance_range (0.0075864, 0.019688);
+      fall_capacitance : 0.013515;
+      fall_capacitance_range (0.0087508, 0.017135);
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.35156, 0.98437", \
+            "1.1641, 2.1172" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "1.4141, 2.9375", \
+            "1.4688, 3.1172" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.16406, 3", \
+            "-0.58594, 1.4297" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.19531, -0.42969", \
+            "0.42188, 1.0938" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.48438, 2.0469", \
+            "0.84375, 2.6562" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "0.17969, 0", \
+            "0.75781, 1.3125" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.14844, -0.32031", \
+            "0.17969, -0.26562" \
+          );
+        }
+        fall_constraint (constraint_template_2x2) {
+          index_1 ("0.2, 2.5");
+          index_2 ("0.2, 2.5");
+          values ( \
+            "-0.125, 0.5625", \
+            "-0.25, 1.9766" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.077498, 0.076153, 0.089214, 0.12964, 0.17636");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.14047, 0.13603, 0.11892, 0.083295, 0.048526");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.18013, 0.18089, 0.20664, 0.28399, 0.37415");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          values ("0.048775, 0.057497, 0.091083, 0.18, 0.2837");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      state_function : "!IQ";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.1;
+      max_transition : 2.5;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.23452, 0.26092, 0.3146, 0.43579, 0.72163", \
+            "0.32078, 0.34728, 0.40101, 0.52211, 0.80787", \
+            "0.55721, 0.58382, 0.63736, 0.75777, 1.0431", \
+            "0.35384, 0.38119, 0.43589, 0.55724, 0.84145", \
+            "-0.052315, -0.028075, 0.022144, 0.13979, 0.42002" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.054511, 0.079072, 0.13894, 0.30046, 0.70215", \
+            "0.05511, 0.079659, 0.13943, 0.30065, 0.70221", \
+            "0.057477, 0.08191, 0.14108, 0.30121, 0.70235", \
+            "0.058604, 0.083142, 0.14215, 0.30106, 0.6991", \
+            "0.049046, 0.072253, 0.13184, 0.29351, 0.69205" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.22966, 0.25277, 0.3008, 0.41107, 0.67176", \
+            "0.25996, 0.28311, 0.33116, 0.44143, 0.70209", \
+            "0.28011, 0.30337, 0.35144, 0.46158, 0.72221", \
+            "0.25649, 0.28001, 0.32827, 0.43852, 0.69906", \
+            "0.19042, 0.21437, 0.26296, 0.37323, 0.63375" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.040117, 0.061109, 0.1136, 0.25321, 0.59785", \
+            "0.040451, 0.061432, 0.11381, 0.25328, 0.59787", \
+            "0.041049, 0.061907, 0.11407, 0.25323, 0.59791", \
+            "0.042786, 0.063615, 0.1152, 0.25377, 0.59789", \
+            "0.044991, 0.065693, 0.11666, 0.25429, 0.59811" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.28307, 0.30594, 0.35532, 0.47304, 0.75325", \
+            "0.33129, 0.35418, 0.40356, 0.52129, 0.80149", \
+            "0.45155, 0.47456, 0.52388, 0.64159, 0.92181", \
+            "0.66771, 0.69106, 0.74052, 0.858, 1.138", \
+            "0.87034, 0.89426, 0.9441, 1.0615, 1.3416" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.043216, 0.066713, 0.1285, 0.29239, 0.69161", \
+            "0.043252, 0.066768, 0.12855, 0.29241, 0.69161", \
+            "0.044095, 0.067414, 0.12884, 0.29253, 0.69165", \
+            "0.045912, 0.069055, 0.12972, 0.29265, 0.69152", \
+            "0.048123, 0.071366, 0.13114, 0.29307, 0.69172" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.81416, 0.85866, 0.94326, 1.1047, 1.4274", \
+            "0.88409, 0.92858, 1.0132, 1.1747, 1.4973", \
+            "1.1282, 1.1727, 1.2573, 1.4187, 1.7414", \
+            "0.53175, 0.55813, 0.6105, 0.72445, 0.98952", \
+            "0.1919, 0.21544, 0.26372, 0.37409, 0.63476" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.12586, 0.16042, 0.22707, 0.37173, 0.72861", \
+            "0.12588, 0.16044, 0.22709, 0.37174, 0.72861", \
+            "0.12586, 0.16042, 0.2271, 0.37175, 0.7286", \
+            "0.052718, 0.074574, 0.12553, 0.26166, 0.60642", \
+            "0.04276, 0.063617, 0.11526, 0.25393, 0.59818" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.2185, 0.21707, 0.21595, 0.21515, 0.21539", \
+            "0.22066, 0.21915, 0.21792, 0.21699, 0.21715", \
+            "0.23415, 0.23226, 0.23038, 0.22875, 0.22849", \
+            "0.18019, 0.17857, 0.17744, 0.17749, 0.17879", \
+            "0.14682, 0.14544, 0.14439, 0.14409, 0.14423" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.27222, 0.26923, 0.26446, 0.2586, 0.25523", \
+            "0.27512, 0.27209, 0.26729, 0.26144, 0.25823", \
+            "0.29467, 0.2916, 0.28677, 0.28106, 0.27839", \
+            "0.41734, 0.416, 0.41531, 0.4158, 0.41744", \
+            "0.54518, 0.54398, 0.54323, 0.54307, 0.54304" \
           );
         }
       }

@@ -18,6 +18,7 @@ TESTS = [
     "tests/test_lvs.py",
     "tests/test_sim.py",
     "tests/test_sim_edges.py",
+    "tests/test_schmitt.py",
     "tests/test_sim_seq.py",
     "tests/test_lef.py",
     "tests/test_block.py",
@@ -31,6 +32,7 @@ TESTS = [
     "tests/test_resim_seq.py",
     "tests/test_xor.py",
     "tests/test_report.py",
+    "tests/test_detff_report.py",
     "tests/test_gaps.py",
     "tests/test_docs.py",
 ]

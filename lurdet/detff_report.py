@@ -12,7 +12,8 @@ Figures and where they come from:
   that changes half-way between edges, before every capturing edge (both edges for a DETFF, the
   rising edge for dfrbp_1: every capture takes a new bit) or never (D steady).  Energy per bit
   = the toggling energy per cycle over the bits a cycle carries (2 for a DETFF, 1 for dfrbp_1);
-- retention at slow: the simulation gate's measurement (build/reports/simgate.json);
+- retention at slow: the simulation gate's measurement (lurdet.simgate.seq.retention), "> bound"
+  where the output held to the end of it;
 - the Schmitt stages: lurdet.schmitt (the equations' targets and the ngspice switching points);
 - the paper's claims (refs 000, Sec. III): the port's power and Tc-q against the conventional
   DETFF, recomputed here as energy per cycle (D toggling) and CLK->Q (mean of edges and senses).
@@ -234,15 +235,15 @@ def energy_fj(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges, 
 
 # ---- retention --------------------------------------------------------------------------------
 
-def retention_us(cell):
-    """The retention time at slow measured by the simulation gate (build/reports/simgate.json),
-    or None when the gate has not run."""
-    p = REPO / "build" / "reports" / "simgate.json"
-    if not p.exists():
-        return None
-    d = json.loads(p.read_text())
-    r = (d.get("retention") or {}).get(cell)
-    return None if r is None else float(r["slow_us"])
+def retention_us(cell, run_dir):
+    """The retention time at slow with the clock stopped (the simulation gate's own measurement,
+    lurdet.simgate.seq.retention: the least over clock high / low and 0 / 1 stored), in us, and
+    whether the output held to the measurement's bound (then the figure is that bound)."""
+    from .simgate import seq as sseq
+    r = sseq.retention(cell, "slow", run_dir=Path(run_dir) / cell / "retention")
+    if r.retention_s is None:
+        return r.bound_s * 1e6, True
+    return r.retention_s * 1e6, False
 
 
 # ---- report -----------------------------------------------------------------------------------
@@ -264,7 +265,7 @@ def figures(run_dir):
                 net, cell, "cornerMOShv.lib", typ["models"], typ["vdd"], typ["temp"], pin, True,
                 tog, Path(run_dir) / cell / ("toggle" if tog else "steady"))
         f["energy_bit_fj"] = f["energy_toggle_fj"] / 2
-        f["retention_us"] = retention_us(cell)
+        f["retention_us"], f["retention_held"] = retention_us(cell, run_dir)
         f["out_pin"] = pin
         out[cell] = f
     f = liberty_figures(theirs, KIT, "Q", ("rising",))
@@ -274,7 +275,7 @@ def figures(run_dir):
             kspice, KIT, "cornerMOSlv.lib", "mos_tt", 1.2, 25, "Q", False, tog,
             Path(run_dir) / KIT / ("toggle" if tog else "steady"))
     f["energy_bit_fj"] = f["energy_toggle_fj"]
-    f["retention_us"] = None
+    f["retention_us"], f["retention_held"] = None, False
     f["out_pin"] = "Q"
     out[KIT] = f
     sp = {}
@@ -299,7 +300,7 @@ ROWS = [
     ("energy per cycle at 50 MHz, D steady (fJ)", "energy_steady_fj", "{:.1f}"),
     ("energy per bit, D toggling (fJ)", "energy_bit_fj", "{:.1f}"),
     ("leakage, mean over states (pW)", "leak_pw", "{:.1f}"),
-    ("retention at slow, CLK stopped (us)", "retention_us", "{:.0f}"),
+    ("retention at slow, CLK stopped high or low (us)", "retention_us", "{:.0f}"),
 ]
 
 
@@ -308,7 +309,10 @@ def cell_text(f, key, fmt):
     vals = [f.get(k) for k in keys]
     if any(v is None for v in vals):
         return "n/a"
-    return " / ".join(fmt.format(v) for v in vals)
+    text = " / ".join(fmt.format(v) for v in vals)
+    if key == "retention_us" and f.get("retention_held"):
+        text = "> " + text           # held to the end of the measurement
+    return text
 
 
 def pct(a, b):
