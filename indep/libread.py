@@ -366,8 +366,11 @@ def seq_cell(lib, cname):
                 if got.get(k) != v:
                     fails.append(f"{cname}: statetable gives {got.get(k)} for {k[0]} on "
                                  f"{clocks[0]} with {data[0]} {k[1]} (the contract: {v})")
-            holds = [v for (e, _), v in got.items() if e == "N"]
-            if not holds or any(v != "N" for v in holds):
+            # no edge: an 'N' input row, or the clock's levels L and H (OpenSTA knows no 'N'
+            # input value: STA-1304), each with next state N
+            holds = {e: v for (e, _), v in got.items() if e in ("N", "L", "H")}
+            steady = ("N" in holds) or ("L" in holds and "H" in holds)
+            if not steady or any(v != "N" for v in holds.values()):
                 fails.append(f"{cname}: statetable does not hold the state (N) without a "
                              f"{clocks[0]} edge")
     o = ps[outs[0]]

@@ -10,7 +10,8 @@ Figures and where they come from:
   kit's netlist (cornerMOSlv, mos_tt, 1.2 V): the charge drawn from VDD over N_CYCLES cycles
   after one settling cycle, times VDD, per cycle; Q loaded with LOAD_PF; D from an ideal source
   that changes half-way between edges, before every capturing edge (both edges for a DETFF, the
-  rising edge for dfrbp_1: every capture takes a new bit) or never (D steady).  Energy per bit
+  rising edge for dfrbp_1: every capture takes a new bit) or once, in the settling cycle (D
+  steady: the mean of D held at 0 and at 1);  Energy per bit
   = the toggling energy per cycle over the bits a cycle carries (2 for a DETFF, 1 for dfrbp_1);
 - retention at slow: the simulation gate's measurement (lurdet.simgate.seq.retention), "> bound"
   where the output held to the end of it;
@@ -191,26 +192,32 @@ def transistors_kit(spice, name):
 
 # ---- energy -----------------------------------------------------------------------------------
 
-def energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges, toggle):
+def energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges, toggle,
+                level=0):
     """One ngspice deck: the flop clocked at CLOCK_HZ, D toggling before every capturing edge
-    (or steady), the energy drawn from VDD per cycle over N_CYCLES after one settling cycle."""
+    (or steady at `level`, reached by one move in the settling cycle: a level held since the
+    operating point would leave the port's pass-device nodes at the rail, which no data stream
+    does), the energy drawn from VDD per cycle over N_CYCLES after one settling cycle."""
     ports = subckt_ports(Path(netlist).read_text(), sub)
     T = 1.0 / CLOCK_HZ
     tr = slew_ns() * 1e-9 / 0.6                       # 20-80 % slew -> 0-100 % ramp
     total = (N_CYCLES + 1) * T
     # CLK rises at T/2 + k T, falls at k T (k >= 1); D changes half-way between edges
     changes = []
+    start = 0 if toggle else 1 - level
     if toggle:
         step = T / 2 if both_edges else T
         t, v = T / 4, 1
         while t < total:
             changes.append((t, v))
             t, v = t + step, 1 - v
-    pts = ["0 0"]
-    level = 0
+    else:
+        changes.append((T / 4, level))
+    pts = [f"0 {start * vdd}"]
+    cur = start
     for t, v in changes:
-        pts += [f"{t:.6e} {level * vdd}", f"{t + tr:.6e} {v * vdd}"]
-        level = v
+        pts += [f"{t:.6e} {cur * vdd}", f"{t + tr:.6e} {v * vdd}"]
+        cur = v
     conn = {"CLK": "clk", "D": "d", "VDD": "vdd", "VSS": "0", "VNW": "vdd", "VPW": "0",
             "RESET_B": "vdd", "Q": "q", "Q_N": "qn"}
     inst = f"Xdut {' '.join(conn.get(p, p.lower()) for p in ports)} {sub}"
@@ -228,9 +235,14 @@ def energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges
 
 
 def energy_fj(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges, toggle, run_dir):
-    deck = energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges, toggle)
-    m = sim(deck, run_dir, "energy").measures
-    return -m["qvdd"] * vdd / N_CYCLES * 1e15
+    """Energy per cycle (fJ); D steady: the mean of D held at 0 and at 1."""
+    out = []
+    for level in ((0,) if toggle else (0, 1)):
+        deck = energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges,
+                           toggle, level)
+        m = sim(deck, Path(run_dir) / f"level{level}", "energy").measures
+        out.append(-m["qvdd"] * vdd / N_CYCLES * 1e15)
+    return sum(out) / len(out)
 
 
 # ---- retention --------------------------------------------------------------------------------
@@ -299,7 +311,7 @@ ROWS = [
     ("energy per cycle at 50 MHz, D toggling (fJ)", "energy_toggle_fj", "{:.1f}"),
     ("energy per cycle at 50 MHz, D steady (fJ)", "energy_steady_fj", "{:.1f}"),
     ("energy per bit, D toggling (fJ)", "energy_bit_fj", "{:.1f}"),
-    ("leakage, mean over states (pW)", "leak_pw", "{:.1f}"),
+    ("leakage, mean over states (pW)", "leak_pw", "{:.3g}"),
     ("retention at slow, CLK stopped high or low (us)", "retention_us", "{:.0f}"),
 ]
 
@@ -331,8 +343,9 @@ def markdown(figs, sp):
            f"Timing from the typ Liberty at a CLK and D transition of {slew_ns():g} ns "
            f"(20-80 %) and a {LOAD_PF * 1e3:g} fF load. Energy: ngspice, {CLOCK_HZ / 1e6:g} MHz, "
            f"{LOAD_PF * 1e3:g} fF on the output, the mean of {N_CYCLES} cycles; D changes "
-           "half-way between edges before every capturing edge. Energy per bit: a DETFF carries "
-           "two bits a cycle, the kit's flop one.", "",
+           "half-way between edges before every capturing edge (D toggling) or moves once, before "
+           "the cycles measured, and stays (D steady: the mean of 0 and 1). Energy per bit: a "
+           "DETFF carries two bits a cycle, the kit's flop one.", "",
            f"| figure | {PORT} ({typ['vdd']:.1f} V) | {RIVAL} ({typ['vdd']:.1f} V) | {KIT} (1.2 V) |",
            "|---|---|---|---|"]
     for label, key, fmt in ROWS:

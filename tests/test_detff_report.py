@@ -100,21 +100,29 @@ def bench(cell):
     # once a cycle (the kit's flop), over cycles 2..4 measured as the mean current
     T = 1 / rep.CLOCK_HZ
     both = cell != rep.KIT
-    for tog in (True, False):
+    # D steady: D moves once in the first cycle to the level it then keeps; mean of 0 and 1
+    for tog, hold in ((True, None), (False, 0), (False, 1)):
         dpts = ["0 0"]
         if tog:
             lvl, t = 0, T / 4
             while t < 5 * T:
                 dpts += [f"{t:.5e} {lvl * vdd}", f"{t + ramp * 1e-9:.5e} {(1 - lvl) * vdd}"]
                 lvl, t = 1 - lvl, t + (T / 2 if both else T)
+        else:
+            dpts = [f"0 {(1 - hold) * vdd}", f"{0.3 * T:.5e} {(1 - hold) * vdd}",
+                    f"{0.3 * T + ramp * 1e-9:.5e} {hold * vdd}"]
         ls = [f"* independent DETFF energy: {cell}", f".lib {lib} {models}",
               f".include {Path(net).resolve()}", f".temp {temp}", f"Vv v 0 {vdd}",
               f"Vc c 0 PULSE({vdd} 0 0 {ramp}n {ramp}n {T / 2 * 1e9 - ramp}n {T * 1e9}n)",
               f"Vd d 0 PWL({' '.join(dpts)})", x, f"Cl {o} 0 {rep.LOAD_PF}p",
               f".tran 5p {5 * T:.5e}",
               f".meas tran iavg avg i(Vv) from={2 * T:.5e} to={5 * T:.5e}", ".end", ""]
-        mm = sim("\n".join(ls), RUN / cell / f"energy_{tog}", "energy").measures
-        res["toggle" if tog else "steady"] = -mm["iavg"] * vdd * T * 1e15
+        mm = sim("\n".join(ls), RUN / cell / f"energy_{tog}_{hold}", "energy").measures
+        e = -mm["iavg"] * vdd * T * 1e15
+        if tog:
+            res["toggle"] = e
+        else:
+            res["steady"] = res.get("steady", 0) + e / 2
     return res
 
 

@@ -387,7 +387,7 @@ def test_characterizer_rejects_an_unknown_corner(tmp_path):
 
 SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
 SEQ_SPEC = tech.spec()["char_seq"]
-STATETABLE = "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N"
+STATETABLE = "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N"
 CONSTRAINTS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 
 
@@ -520,8 +520,8 @@ def test_gate_fails_swapped_edges(cell, tmp_path):
 
 
 SEQ_TEXT = {
-    "statetable": ('table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";',
-                   'table : "R L : - : L, R H : - : H, F L : - : N, F H : - : N, N - : - : N";'),
+    "statetable": ('table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";',
+                   'table : "R L : - : L, R H : - : H, F L : - : N, F H : - : N, L - : - : N, H - : - : N";'),
     "state_function": ('state_function : "IQ";', 'state_function : "!IQ";'),
     "clock": ("clock : true;", "clock : false;"),
     "setup_type": ("timing_type : setup_falling;", "timing_type : setup_rising;"),

@@ -9,8 +9,8 @@ arcs, one run per CLK slew of the grid: per Q load an instance that sees an init
   the state as it was, for CLK's energy with D steady; two instances with CLK held low / high
   while D rises and falls at this slew (D's energy and capacitance); in the first run, one
   instance per (CLK, D, state) for leakage.
-constraints, one chain of 1 + N runs per D slew of the constraint grid (plus one for the pulse
-  widths): setup and hold per clock edge and D direction, min_pulse_width high and low, all
+constraints, one chain of 1 + N runs per D slew of the constraint grid (the first one also
+  holds the pulse widths): setup and hold per clock edge and D direction, min_pulse_width high and low, all
   found at once by bisection: run 0 holds the long-setup references and both ends of every
   range, each of the N runs then one mid point per instance.
 """
@@ -35,7 +35,9 @@ MAX_TRIES = 3
 SETTLE_TOL = 0.01       # output within 1 % of VDD of its rail at the end of an edge's window
 R_INIT = 0.05e-9 / 0.6  # ramp of the state-setting first CLK edge of a constraint run
 INIT_SETTLE = 2.5e-9    # after it, before any D change (the port's falling-edge CLK->Q is ~1 ns)
-REF_LEAD = 2.0e-9       # the long-setup reference: D settled this long before the edge
+REF_LEAD = 5.0e-9       # the long-setup reference: D settled this long before the edge (the
+                        # port's CLK->Q still shrinks with D settled 2 ns: its pass devices
+                        # pull nodes 1 and 3 on sub-threshold; the gates and indep use 5 ns)
 CONSTRAINT_SETTLE = 2.0e-9  # after the last event of a constraint run
 FINAL_TOL = 0.05        # Q "correct": within this fraction of VDD of its rail at the end
 LEAK_WINDOW = (95e-6, 100e-6)   # leakage: the power every source delivers, averaged over 95-100 us after
@@ -51,9 +53,10 @@ RSHUNT = "rshunt=1e12"
 # it the port's operating point fails ("timestep too small", node nq) at typ
 LEAK_RSHUNT = "rshunt=1e15"
 STATIC_TAIL = 0.5e-9    # energy of an edge less the static current of the window's last 0.5 ns
+STATIC_RESOLUTION = 1e-3    # ngspice's default RELTOL: the static energy subtracted is known to this
 TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 STATETABLE = ("CLK D", "IQ")
-STATETABLE_ROWS = "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N"
+STATETABLE_ROWS = "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N"
 
 
 @dataclass
@@ -205,6 +208,8 @@ def arcs_deck(sc, sub, corner, grid, spec, i, window):
                 f".meas tran g{e}_{k} integ i(vg_{k}) from={t0:.6e} to={t1:.6e}",
                 f".meas tran a{e}_{k} avg i(vs_{k}) from={ts:.6e} to={t1:.6e}",
                 f".meas tran b{e}_{k} avg i(vg_{k}) from={ts:.6e} to={t1:.6e}",
+                f".meas tran pa{e}_{k} avg i(vs_{k}) from={t0 - STATIC_TAIL:.6e} to={t0:.6e}",
+                f".meas tran pb{e}_{k} avg i(vg_{k}) from={t0 - STATIC_TAIL:.6e} to={t0:.6e}",
                 f".meas tran v{e}_{k} find v(q_{k}) at={t1 - 1e-12:.6e}"]
 
     def clocked(k, load, sequence):
@@ -385,10 +390,28 @@ def arcs_result(cell, corner_key, runs, leak):
 
     def energy(run, key, st, w, load):
         """(E_VDD + E_VSS) / 2 - C_load VDD^2 / 2 (load 0 when the output stays), pJ; each rail's
-        energy less its static current (the window's last STATIC_TAIL) x window."""
-        e_vdd = -(get(run, f"e{key}") - get(run, f"a{key}") * w) * V
-        e_vss = (get(run, f"g{key}") - get(run, f"b{key}") * w) * V
-        return ((e_vdd + e_vss) / 2 - load * 1e-12 * V * V / 2) * 1e12
+        energy less its static current x window, the static current being the smaller of the
+        one before the edge (the STATIC_TAIL before it) and the one after (the window's last
+        STATIC_TAIL): what flows in both states is not the edge's (the port draws a static
+        current of tens of uA that an edge can change)."""
+        i_vdd = max(get(run, f"a{key}"), get(run, f"pa{key}"))      # supply currents are < 0
+        i_vss = min(get(run, f"b{key}"), get(run, f"pb{key}"))
+        e_vdd = -(get(run, f"e{key}") - i_vdd * w) * V
+        e_vss = (get(run, f"g{key}") - i_vss * w) * V
+        val = ((e_vdd + e_vss) / 2 - load * 1e-12 * V * V / 2) * 1e12
+        # the static energy taken off is known to ngspice's RELTOL only: a negative result within
+        # that resolution is an edge of no measurable energy (written 0, counted in the log);
+        # one past it is an error
+        res = STATIC_RESOLUTION * (abs(i_vdd) + abs(i_vss)) / 2 * w * V * 1e12
+        if val < 0:
+            if -val > res:
+                raise CharError(f"{cell} at {corner_key}: energy {val:.4g} pJ of '{key}' is "
+                                f"negative past the static resolution {res:.3g} pJ; see {run.log}")
+            zeroed.append((key, val, res))
+            return 0.0
+        return val
+
+    zeroed = []
 
     n, nl = len(grid.slews), len(grid.loads)
     tables = {(edge, kind): [[None] * nl for _ in range(n)]
@@ -438,6 +461,9 @@ def arcs_result(cell, corner_key, runs, leak):
     if bad:
         raise CharError(f"{cell} at {corner_key}: missing or non-positive figures in {bad}; "
                         f"see {runs[0].log}")
+    for key, val, res in zeroed:
+        print(f"{cell} at {corner_key}: energy of '{key}' {val * 1e3:.3g} fJ is within the static "
+              f"resolution {res * 1e3:.3g} fJ: written 0", flush=True)
     return ArcsResult(tables, out_power, clkp, datap, cap, leak)
 
 
@@ -461,16 +487,16 @@ class Probe:
 
 
 def probes(spec, grid, group):
-    """The probes of one chain: group = index of the D slew in spec.slews, or "mpw"."""
+    """The probes of one chain: group = index of the D slew in spec.slews; the first chain also
+    holds the pulse-width probes (every probe is an instance of its own: one chain less)."""
     out = []
-    if group == "mpw":
+    if group == 0:
         for pulse in ("high", "low"):
             for new in (0, 1):
                 out.append(Probe(("mpw", pulse, new), "R" if pulse == "high" else "F", 1 - new,
                                  new, "mpw", _ramp(spec.data_slew, grid),
                                  _ramp(spec.mpw_slew, grid), spec.mpw[0] * 1e-9,
                                  spec.mpw[1] * 1e-9, spec.load))
-        return out
     i = group
     for typ in TYPES:
         mode, edge = typ.split("_")
@@ -489,7 +515,7 @@ def probes(spec, grid, group):
 
 
 def groups(spec):
-    return list(range(len(spec.slews))) + ["mpw"]
+    return list(range(len(spec.slews)))
 
 
 T_READY = T1 + R_INIT + INIT_SETTLE      # the earliest start of a D ramp
@@ -594,7 +620,7 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
     where = f"{cell} at {corner.key}"
     run_dir = Path(run_root) / corner.key / cell
     ps = probes(spec, grid, group)
-    tag = f"c{group}" if group != "mpw" else "mpw"
+    tag = f"c{group}"
 
     def run(step, jobs):
         try:
@@ -604,9 +630,12 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
             raise CharError(str(e)) from e
 
     def passed(r, k, p):
-        # "at most 10 % above the reference": 10 % of its magnitude, at least pushout_floor_ns
-        # (a slow CLK ramp makes the port's CLK->Q near zero or negative)
+        # setup / hold: "at most 10 % above the reference": 10 % of its magnitude, at least
+        # pushout_floor_ns (a slow CLK ramp makes the port's CLK->Q near zero or negative);
+        # a pulse width: both edges capture (Q correct after each), no push-out test
         ok, d = _outcome(r.measures, k, p, sc, V, where, r.log)
+        if p.mode == "mpw":
+            return ok
         return ok and d <= p.ref + max(spec.pushout * abs(p.ref), spec.floor * 1e-9)
 
     # run 0: references, then both ends of every range

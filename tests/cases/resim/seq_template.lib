@@ -37,7 +37,7 @@ library ($libname) {
   }
   cell ($cell) {
     statetable ("CLK D", "IQ") {
-      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";
     }
     pin (CLK) {
       direction : input;

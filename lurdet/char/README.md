@@ -104,10 +104,13 @@ load, the char grid), internal power on CLK (D steady), on D (CLK held) and on t
   output 50 %, transition 20-80 %; the window is doubled (at most 3 times) until the output is
   within 1 % of VDD of its rail at its end.  Largest time step 5 ps (below).
 - **energies**: (E_VDD + E_VSS) / 2 - C_load VDD^2 / 2 (the load term only when the output
-  switches) over the edge's window, each rail less its static current (the mean over the
-  window's last 0.5 ns) x window: the port's ratioed output stage and degraded Schmitt inputs
-  draw a static current of tens of uW, which a leakage figure from another instance would not
-  match.  The output's `internal_power` (related CLK) is the mean of the rising- and
+  switches) over the edge's window, each rail less its static current x window, the static
+  current being the smaller of the one before the edge (its last 0.5 ns) and the one at the
+  window's end (its last 0.5 ns): what flows in both states is not the edge's.  The port's
+  ratioed output stage and degraded Schmitt inputs draw a static current of tens of uA, so its
+  edge energies are small differences of large ones: a negative result within ngspice's RELTOL
+  (1e-3) of the static energy taken off is written 0 and named in the log, one past it stops
+  the run.  The output's `internal_power` (related CLK) is the mean of the rising- and
   falling-edge events of that output direction; CLK's, with `when` D and the output steady
   (D = state), from the steady instance; D's, with `when` CLK / !CLK, from the held instances.
 - **capacitance**: charge the CLK (D) source gives over its ramp / VDD, means and extremes over
@@ -120,13 +123,13 @@ load, the char grid), internal power on CLK (D steady), on D (CLK held) and on t
   pass-device nodes past VDD and they discharge into VDD for tens of microseconds (the keeper
   flop read -18 pW over 5-10 us and -2 pW over 45-50 us, every state positive over 95-100 us);
   the keeperless flop's floating nodes drift all the while (its figure is the 95-100 us mean).
-- **constraints, one bisection chain per D slew of the constraint grid, one for the pulse
-  widths** (tech/spec.yaml `char_seq`: grid [0.2, 2.5] ns, Q load 0.015 pF, push-out 10 %,
+- **constraints, one bisection chain per D slew of the constraint grid, the first one also
+  holding the pulse widths** (tech/spec.yaml `char_seq`: grid [0.2, 2.5] ns, Q load 0.015 pF, push-out 10 %,
   ranges [-4, 4] ns for setup and hold, [0, 4] ns for the pulse widths, 10 steps: 7.8 ps and
   3.9 ps, below the runs' largest time step of 20 ps).  Every instance first gets a state-setting CLK edge (0.083 ns ramp) with D = the old
   value, and its output must sit within 5 % of VDD of the old rail 2.5 ns later (the port's
   falling-edge CLK->Q is about 1 ns); D then moves at its slew.  A setup instance moves D to the new value `x` before CLK's
-  50 %; a hold instance moves D to the new value long before (2 ns settled) and back `x` after
+  50 %; a hold instance moves D to the new value long before (5 ns settled) and back `x` after
   CLK's 50 %; a pulse-width instance moves D long before the pulse whose first edge shows the
   new value and whose second edge must show the value its own half sampled (the same new value;
   had the pulse been too short to sample it, the old value comes back): the pulse is `x` wide
@@ -137,10 +140,12 @@ the reference's magnitude, and at least 20 ps, `pushout_floor_ns`: a slow CLK ra
 port's nMOS pass device well before its 50 %, its CLK->Q is then near zero or negative (-45 ps at
 typ), and a slow D arriving 4 ns early already costs it 10 ps; the output may never cross
 before the capturing ramp starts): D
-  settled 2 ns or more before the edge and never returning (setup, hold), the widest pulse
-  (pulse width).  Run 0 holds every reference and both ends of every range (the passing end must
+  settled 5 ns or more before the edge and never returning (setup, hold: the port's CLK->Q still
+  shrinks with D settled 2 ns, its pass devices pull nodes 1 and 3 on sub-threshold), the widest
+  pulse (pulse width).  A pulse-width instance has no push-out test: it passes when both edges
+  of the pulse capture (Q correct after each), as the contract says.  Run 0 holds every reference and both ends of every range (the passing end must
   pass, the failing end fail, else a clear error names the range); each later run holds one mid
-  point per instance, whose outcome halves the range; the figure is the passing end after 14
+  point per instance, whose outcome halves the range; the figure is the passing end after 10
   steps.  The runs' timeline follows the instances: the capturing edge is as early as every
   instance's D allows.  Setup and hold are per D direction (rise_constraint: D rises, before the
   edge for setup, after it, returning, for hold); the Liberty's min_pulse_width is the larger of
