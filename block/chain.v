@@ -1,9 +1,13 @@
-// chain: 50 stages from `in` to `out`, cycling through hvinv_1, hvnand2_1; written by lurdet.flow.chain, do not edit
+// chain: a double-edge shift register of 11 flops (hvdetffs_1, hvdetffk_1 in turn) clocked by CLK,
+// 5 logic stage(s) between two flops (hvinv_1, hvnand2_1 in turn, 50 in all); written by lurdet.flow.chain, do not edit
+// hvdetffs_1: D -> Q_N on both edges of CLK (inverting)
 // hvinv_1: A -> Y (inverting)
 // hvnand2_1: A -> Y (inverting); B = en* (held at 1)
+// hvdetffk_1: D -> Q on both edges of CLK (non-inverting)
 // (a port name with *: numbered ports, at most 8 pins each, the spec's max_fanout)
-// out = in while en0 = 1, en1 = 1, en2 = 1, en3 = 1
-module chain (in, en0, en1, en2, en3, out);
+// after edge k of CLK (rising and falling edges counted alike): out = in as sampled at edge k - 10, while en0 = 1, en1 = 1, en2 = 1, en3 = 1
+module chain (CLK, in, en0, en1, en2, en3, out);
+  input CLK;
   input in;
   input en0;
   input en1;
@@ -59,54 +63,76 @@ module chain (in, en0, en1, en2, en3, out);
   wire n47;
   wire n48;
   wire n49;
-  hvinv_1 u0 (.A(in), .Y(n1));
-  hvnand2_1 u1 (.A(n1), .B(en0), .Y(n2));
-  hvinv_1 u2 (.A(n2), .Y(n3));
-  hvnand2_1 u3 (.A(n3), .B(en0), .Y(n4));
-  hvinv_1 u4 (.A(n4), .Y(n5));
-  hvnand2_1 u5 (.A(n5), .B(en0), .Y(n6));
-  hvinv_1 u6 (.A(n6), .Y(n7));
+  wire n50;
+  wire n51;
+  wire n52;
+  wire n53;
+  wire n54;
+  wire n55;
+  wire n56;
+  wire n57;
+  wire n58;
+  wire n59;
+  wire n60;
+  hvdetffs_1 u0 (.CLK(CLK), .D(in), .Q_N(n1));
+  hvinv_1 u1 (.A(n1), .Y(n2));
+  hvnand2_1 u2 (.A(n2), .B(en0), .Y(n3));
+  hvinv_1 u3 (.A(n3), .Y(n4));
+  hvnand2_1 u4 (.A(n4), .B(en0), .Y(n5));
+  hvinv_1 u5 (.A(n5), .Y(n6));
+  hvdetffk_1 u6 (.CLK(CLK), .D(n6), .Q(n7));
   hvnand2_1 u7 (.A(n7), .B(en0), .Y(n8));
   hvinv_1 u8 (.A(n8), .Y(n9));
   hvnand2_1 u9 (.A(n9), .B(en0), .Y(n10));
   hvinv_1 u10 (.A(n10), .Y(n11));
   hvnand2_1 u11 (.A(n11), .B(en0), .Y(n12));
-  hvinv_1 u12 (.A(n12), .Y(n13));
-  hvnand2_1 u13 (.A(n13), .B(en0), .Y(n14));
-  hvinv_1 u14 (.A(n14), .Y(n15));
-  hvnand2_1 u15 (.A(n15), .B(en0), .Y(n16));
-  hvinv_1 u16 (.A(n16), .Y(n17));
-  hvnand2_1 u17 (.A(n17), .B(en1), .Y(n18));
-  hvinv_1 u18 (.A(n18), .Y(n19));
-  hvnand2_1 u19 (.A(n19), .B(en1), .Y(n20));
+  hvdetffs_1 u12 (.CLK(CLK), .D(n12), .Q_N(n13));
+  hvinv_1 u13 (.A(n13), .Y(n14));
+  hvnand2_1 u14 (.A(n14), .B(en0), .Y(n15));
+  hvinv_1 u15 (.A(n15), .Y(n16));
+  hvnand2_1 u16 (.A(n16), .B(en0), .Y(n17));
+  hvinv_1 u17 (.A(n17), .Y(n18));
+  hvdetffk_1 u18 (.CLK(CLK), .D(n18), .Q(n19));
+  hvnand2_1 u19 (.A(n19), .B(en0), .Y(n20));
   hvinv_1 u20 (.A(n20), .Y(n21));
   hvnand2_1 u21 (.A(n21), .B(en1), .Y(n22));
   hvinv_1 u22 (.A(n22), .Y(n23));
   hvnand2_1 u23 (.A(n23), .B(en1), .Y(n24));
-  hvinv_1 u24 (.A(n24), .Y(n25));
-  hvnand2_1 u25 (.A(n25), .B(en1), .Y(n26));
-  hvinv_1 u26 (.A(n26), .Y(n27));
-  hvnand2_1 u27 (.A(n27), .B(en1), .Y(n28));
-  hvinv_1 u28 (.A(n28), .Y(n29));
-  hvnand2_1 u29 (.A(n29), .B(en1), .Y(n30));
-  hvinv_1 u30 (.A(n30), .Y(n31));
+  hvdetffs_1 u24 (.CLK(CLK), .D(n24), .Q_N(n25));
+  hvinv_1 u25 (.A(n25), .Y(n26));
+  hvnand2_1 u26 (.A(n26), .B(en1), .Y(n27));
+  hvinv_1 u27 (.A(n27), .Y(n28));
+  hvnand2_1 u28 (.A(n28), .B(en1), .Y(n29));
+  hvinv_1 u29 (.A(n29), .Y(n30));
+  hvdetffk_1 u30 (.CLK(CLK), .D(n30), .Q(n31));
   hvnand2_1 u31 (.A(n31), .B(en1), .Y(n32));
   hvinv_1 u32 (.A(n32), .Y(n33));
-  hvnand2_1 u33 (.A(n33), .B(en2), .Y(n34));
+  hvnand2_1 u33 (.A(n33), .B(en1), .Y(n34));
   hvinv_1 u34 (.A(n34), .Y(n35));
-  hvnand2_1 u35 (.A(n35), .B(en2), .Y(n36));
-  hvinv_1 u36 (.A(n36), .Y(n37));
-  hvnand2_1 u37 (.A(n37), .B(en2), .Y(n38));
-  hvinv_1 u38 (.A(n38), .Y(n39));
-  hvnand2_1 u39 (.A(n39), .B(en2), .Y(n40));
-  hvinv_1 u40 (.A(n40), .Y(n41));
-  hvnand2_1 u41 (.A(n41), .B(en2), .Y(n42));
-  hvinv_1 u42 (.A(n42), .Y(n43));
+  hvnand2_1 u35 (.A(n35), .B(en1), .Y(n36));
+  hvdetffs_1 u36 (.CLK(CLK), .D(n36), .Q_N(n37));
+  hvinv_1 u37 (.A(n37), .Y(n38));
+  hvnand2_1 u38 (.A(n38), .B(en1), .Y(n39));
+  hvinv_1 u39 (.A(n39), .Y(n40));
+  hvnand2_1 u40 (.A(n40), .B(en2), .Y(n41));
+  hvinv_1 u41 (.A(n41), .Y(n42));
+  hvdetffk_1 u42 (.CLK(CLK), .D(n42), .Q(n43));
   hvnand2_1 u43 (.A(n43), .B(en2), .Y(n44));
   hvinv_1 u44 (.A(n44), .Y(n45));
   hvnand2_1 u45 (.A(n45), .B(en2), .Y(n46));
   hvinv_1 u46 (.A(n46), .Y(n47));
   hvnand2_1 u47 (.A(n47), .B(en2), .Y(n48));
-  hvinv_1 u48 (.A(n48), .Y(n49));
-  hvnand2_1 u49 (.A(n49), .B(en3), .Y(out));
+  hvdetffs_1 u48 (.CLK(CLK), .D(n48), .Q_N(n49));
+  hvinv_1 u49 (.A(n49), .Y(n50));
+  hvnand2_1 u50 (.A(n50), .B(en2), .Y(n51));
+  hvinv_1 u51 (.A(n51), .Y(n52));
+  hvnand2_1 u52 (.A(n52), .B(en2), .Y(n53));
+  hvinv_1 u53 (.A(n53), .Y(n54));
+  hvdetffk_1 u54 (.CLK(CLK), .D(n54), .Q(n55));
+  hvnand2_1 u55 (.A(n55), .B(en2), .Y(n56));
+  hvinv_1 u56 (.A(n56), .Y(n57));
+  hvnand2_1 u57 (.A(n57), .B(en2), .Y(n58));
+  hvinv_1 u58 (.A(n58), .Y(n59));
+  hvnand2_1 u59 (.A(n59), .B(en3), .Y(n60));
+  hvdetffs_1 u60 (.CLK(CLK), .D(n60), .Q_N(out));
 endmodule

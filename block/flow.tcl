@@ -72,6 +72,28 @@ global_placement -skip_io
 step detailed_placement
 detailed_placement
 check_placement -verbose
+
+# ---- clock tree: buffers only (lurdet.flow.config.cts_buffers), then the clock propagated ----
+step cts
+# wire RC for the estimates of CTS and the resizer: the tech LEF's per-layer values
+set_wire_rc -signal -layer $wire_rc_signal
+set_wire_rc -clock -layer $wire_rc_clock
+# the DETFFs' CLK pins are sinks (their clock-to-Q arcs mark them; KIT-NOTES)
+set clock_sinks [llength [get_pins -of_objects [get_nets $clock_port] -filter "direction == input"]]
+puts "LURDET-CTS sinks $clock_sinks"
+# no dummy loads: a buffer with a floating output would be a net with no extraction
+clock_tree_synthesis -root_buf $cts_root_buffer -buf_list $cts_buffers -dont_use_dummy_load
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+report_clock_skew -digits 4 > $rpt/clock_skew.rpt
+# hold: the clock now arrives one tree later than at the port, the inputs' external delay does
+# not: the resizer buffers the short paths (buffers of cts_buffers only, a count-limited run)
+step hold
+set_dont_use [get_lib_cells -quiet [concat $tap_master $fill_masters]]
+repair_timing -hold -hold_margin $hold_margin -max_iterations $repair_iterations -verbose
+step cts_legalize
+detailed_placement
+check_placement -verbose
 step filler
 filler_placement $fill_masters
 global_connect
@@ -136,8 +158,23 @@ foreach c $corners {
   set wns [expr {[sta::worst_slack_scene $c max] * 1e9}]
   set tns [expr {[sta::total_negative_slack_scene_cmd $c max] * 1e9}]
   set whs [expr {[sta::worst_slack_scene $c min] * 1e9}]
-  puts "LURDET-TIMING $c wns [format %.4f $wns] tns [format %.4f $tns] hold_wns [format %.4f $whs]"
+  set ths [expr {[sta::total_negative_slack_scene_cmd $c min] * 1e9}]
+  puts "LURDET-TIMING $c wns [format %.4f $wns] tns [format %.4f $tns] hold_wns [format %.4f $whs] hold_tns [format %.4f $ths]"
+  # both edges launch and capture: the worst slack of each launch -> capture edge pair
+  foreach mm {max min} {
+    foreach l {rise fall} {
+      foreach k {rise fall} {
+        set pes [find_timing_paths -path_delay $mm -${l}_from [all_clocks] -${k}_to [all_clocks] \
+          -scenes $c -group_path_count 1]
+        if {[llength $pes]} {
+          puts "LURDET-EDGE $c $mm $l $k [format %.4f [expr {[[lindex $pes 0] slack] * 1e9}]]"
+        }
+      }
+    }
+  }
 }
+# the registers each clock edge triggers (a DETFF: both lists hold every flop; KIT-NOTES)
+puts "LURDET-REGISTERS rise [llength [all_registers -rise_clock [all_clocks]]] fall [llength [all_registers -fall_clock [all_clocks]]]"
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $rpt/limits.rpt
 
 report_design_area

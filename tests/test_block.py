@@ -12,8 +12,9 @@ import pytest
 
 from conftest import BUILD, REPO, need
 from lurdet import tech
-from lurdet.flow import chain, config, minarea
-from lurdet.flow.run import body_tie_problems, def_components, tap_check
+from lurdet.flow import chain, config, gls, minarea
+from lurdet.flow.run import body_tie_problems, clock_failures, def_components, tap_check
+from lurdet.verify.common import ToolError
 from lurdet.kit import kit
 from lurdet.verify import drc, lvs
 
@@ -33,7 +34,7 @@ def result():
 @pytest.fixture(scope="module")
 def widths():
     from lurdet.layout.lef import CellView
-    return {c: CellView(c, BUILD / "gds" / f"{c}.gds").boundary().width() for c in tech.cells()}
+    return {c: CellView(c, config.GDS_DIR / f"{c}.gds").boundary().width() for c in tech.cells()}
 
 
 def test_all_gates_held(result):
@@ -48,16 +49,81 @@ def test_signoff(result):
 
 
 def test_block_contents(result):
+    """The register's cells as planned, plus the buffers the flow added (clock tree, hold), taps
+    and fills; every cell of the library placed."""
     cells = result["cells"]
+    added = result["clock_buffers"] + result["hold_buffer_instances"]
+    assert result["clock_buffers"] >= 1
+    bufs = config.cts_buffers()
     for c, n in chain.counts().items():
-        assert cells[c] == n
-    assert sum(chain.counts().values()) == chain.STAGES >= 50
+        assert cells[c] == n or (c in bufs and cells[c] >= n), (c, cells[c], n)
+    assert sum(cells[c] for c in bufs) - sum(chain.counts().get(c, 0) for c in bufs) == added
+    stages = chain.counts()
+    flops = sum(n for c, n in stages.items() if tech.cell(c)["kind"] == "seq")
+    assert flops == chain.FLOPS and sum(stages.values()) - flops == (flops - 1) * chain.DEPTH
     assert cells["hvtap"] >= 2 * (round((result["core_um"][3] - result["core_um"][1])
                                         / tech.site()["height"]))
     assert cells["hvfill_1"] > 0
     assert set(cells) == set(tech.cells())
     assert result["cell_count"] == sum(cells.values())
     assert result["wirelength_um"] > 0
+
+
+def test_clock_tree_and_both_edges(result):
+    """The clock reaches every flop through a tree of buffers (more sinks than max_fanout), every
+    flop is a register of both edges, and both edges launch and capture: at each corner a
+    rising -> falling and a falling -> rising path is timed over the half period."""
+    flops = chain.FLOPS
+    assert result["clock_sinks"] == flops > tech.spec()["limits"]["max_fanout"]
+    assert result["clock_buffers"] >= 2
+    assert result["registers"] == {"rise": flops, "fall": flops}
+    half = tech.spec()["clock"]["period_ns"] / 2
+    for c, t in result["timing"].items():
+        e = t["edges"]
+        for pair in ("rise->fall", "fall->rise"):
+            assert e[pair]["setup_ns"] < half          # timed against the next, opposite edge
+        assert min(e[p]["setup_ns"] for p in e) == pytest.approx(t["wns_ns"], abs=1e-3)
+        assert min(e[p]["hold_ns"] for p in e) == pytest.approx(t["hold_wns_ns"], abs=1e-3)
+    skew = need(BUILD / "reports" / "block" / "clock_skew.rpt")[0].read_text()
+    assert "skew" in skew
+
+
+def test_timing_met_at_both_corners(result):
+    for c, t in result["timing"].items():
+        assert t["wns_ns"] >= 0 and t["tns_ns"] == 0, (c, t)
+        assert t["hold_wns_ns"] >= 0 and t["hold_tns_ns"] == 0, (c, t)
+    assert clock_failures(result) == []
+
+
+def _damaged(result, corner, key, value):
+    r = json.loads(json.dumps(result))
+    r["timing"][corner][key] = value
+    return r
+
+
+def test_clock_gate_limits(result):
+    """Slack 0 is met (just inside), -1 ps is not (just past), at either corner, setup or hold;
+    a block whose flops only one edge triggers, or with no falling -> rising path, fails."""
+    c = sorted(result["timing"])[-1]
+    assert clock_failures(_damaged(result, c, "hold_wns_ns", 0.0)) == []
+    assert clock_failures(_damaged(result, c, "wns_ns", 0.0)) == []
+    for k in ("hold_wns_ns", "wns_ns"):
+        f = clock_failures(_damaged(result, c, k, -0.001))
+        assert len(f) == 1 and f[0].startswith(f"timing not met at {c}"), f
+    one = json.loads(json.dumps(result))
+    one["registers"]["fall"] = 0
+    assert any("registers per clock edge" in f for f in clock_failures(one))
+    no = json.loads(json.dumps(result))
+    no["timing"][c]["edges"].pop("fall->rise")
+    assert any("no fall->rise flop path" in f for f in clock_failures(no))
+
+
+def test_cts_needs_a_buffer():
+    """With no buffer among the logic cells the flow stops with the reason (RSZ-0110)."""
+    only = {"hvinv_1": tech.cell("hvinv_1"), **FAKE}
+    with pytest.raises(ToolError, match="RSZ-0110"):
+        config.cts_buffers(only)
+    assert config.cts_buffers({**only, **FAKE_BUF}) == ["fake_buf"]
 
 
 def test_timing_reported_per_corner(result):
@@ -75,7 +141,7 @@ def test_timing_reported_per_corner(result):
 
 def test_ports_are_labelled_where_the_kit_lvs_reads(result):
     labels = result["port_labels"]
-    assert chain.ports()[0] == "in" and chain.ports()[-1] == "out"
+    assert chain.ports()[:2] == ["CLK", "in"] and chain.ports()[-1] == "out"
     for port in chain.ports() + ["VDD", "VSS"]:
         assert port in labels
         assert all(l.endswith("/25") for l in labels[port]), labels[port]
@@ -86,18 +152,30 @@ def test_netlist_is_the_generated_chain():
     assert text == chain.verilog(), "block/chain.v is stale: run `make block-src`"
     insts = re.findall(r"^\s+(\w+) u\d+ \(", text, re.M)
     logic = [c for c in tech.cells() if tech.cell(c)["kind"] == "logic"]
-    assert len(insts) == chain.STAGES >= 50 and set(insts) == set(logic)
-    assert insts[:len(logic)] == logic                 # the stages cycle through them in order
+    seq = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
+    assert len(insts) == chain.FLOPS + (chain.FLOPS - 1) * chain.DEPTH
+    assert set(insts) == set(logic) | set(seq)
+    flops = insts[::chain.DEPTH + 1]
+    assert set(flops) == set(seq) and flops[:len(seq)] == seq       # flops in turn
+    between = [c for i, c in enumerate(insts) if i % (chain.DEPTH + 1)]
+    assert between[:len(logic)] == logic                 # the stages cycle through them in order
+    assert len(re.findall(r"\.CLK\(CLK\)", text)) == chain.FLOPS
 
 
-def test_chain_rejects_bad_stage_count():
-    with pytest.raises(ValueError):
+def test_chain_rejects_bad_counts():
+    with pytest.raises(ValueError, match="flops must be"):
         chain.verilog(0)
+    with pytest.raises(ValueError, match="depth must be"):
+        chain.verilog(3, -1)
     with pytest.raises(ValueError, match="each of the 2 logic cells"):
-        chain.verilog(1, cells={**FAKE, "hvinv_1": tech.cell("hvinv_1")})
+        chain.verilog(2, 1, cells={**FAKE, "hvinv_1": tech.cell("hvinv_1")})
+    with pytest.raises(ValueError, match="each of the 2 seq cells"):
+        chain.verilog(1, 2)
+    with pytest.raises(ValueError, match="no seq cell"):
+        chain.verilog(3, 1, seq={})
 
 
-# A second logic cell (hvnand2_1 is on its way) and a NOR, given to the generator only here
+# A NAND and a NOR beside hvinv_1, a buffer, and a single-edge flop, given to the generator only here
 FAKE = {
     "fake_nand2": {"kind": "logic", "pins": {"A": "input", "B": "input", "Y": "output"},
                    "function": {"Y": "!(A&B)"}},
@@ -105,6 +183,9 @@ FAKE = {
 FAKE_NOR = {
     "fake_nor2": {"kind": "logic", "pins": {"A": "input", "B": "input", "Y": "output"},
                   "function": {"Y": "!(A|B)"}},
+}
+FAKE_BUF = {
+    "fake_buf": {"kind": "logic", "pins": {"A": "input", "Y": "output"}, "function": {"Y": "A"}},
 }
 MODELS = """module fake_nand2 (A, B, Y);
   input A, B;
@@ -119,51 +200,88 @@ endmodule
 """
 
 
-def test_chain_is_generic_over_the_logic_cells(tmp_path):
-    """With a NAND and a NOR beside hvinv_1 the stages cycle through the three; each other input
-    is tied to the port holding its sensitizing value (NAND B = en held at 1, NOR B = en_n held
-    at 0), and in Icarus `out` follows `in` as the header states."""
+def _seq():
+    return {c: tech.cell(c) for c in ("hvdetffs_1", "hvdetffk_1")}
+
+
+def test_chain_is_generic_over_the_cells(tmp_path):
+    """With a NAND and a NOR beside hvinv_1 the logic stages cycle through the three between the
+    flops, which cycle through the two DETFFs; each other input is tied to the port holding its
+    sensitizing value (NAND B = en held at 1, NOR B = en_n held at 0), and in Icarus `out`
+    follows `in` on every edge of CLK with the latency and the polarity the header states."""
     cells = {"hvinv_1": tech.cell("hvinv_1"), **FAKE, **FAKE_NOR}
-    stages = 7
-    text = chain.verilog(stages, cells=cells)
-    assert chain.ports(stages, cells) == ["in", "en", "en_n", "out"]
-    assert "module chain (in, en, en_n, out);" in text
+    seq = _seq()
+    flops, depth = 3, 2
+    text = chain.verilog(flops, depth, cells=cells, seq=seq)
+    assert chain.ports(flops, depth, cells, seq) == ["CLK", "in", "en", "en_n", "out"]
+    assert "module chain (CLK, in, en, en_n, out);" in text
+    assert "// hvdetffs_1: D -> Q_N on both edges of CLK (inverting)" in text
+    assert "// hvdetffk_1: D -> Q on both edges of CLK (non-inverting)" in text
     assert "// fake_nand2: A -> Y (inverting); B = en (held at 1)" in text
     assert "// fake_nor2: A -> Y (inverting); B = en_n (held at 0)" in text
-    assert "// out = !in while en = 1, en_n = 0" in text
-    assert "  hvinv_1 u0 (.A(in), .Y(n1));" in text
-    assert "  fake_nand2 u1 (.A(n1), .B(en), .Y(n2));" in text
-    assert "  fake_nor2 u2 (.A(n2), .B(en_n), .Y(n3));" in text
-    assert "  hvinv_1 u6 (.A(n6), .Y(out));" in text
-    assert chain.counts(stages, cells) == {"hvinv_1": 3, "fake_nand2": 2, "fake_nor2": 2}
-    # only the ports a chain uses
-    assert chain.ports(4, {"hvinv_1": tech.cell("hvinv_1"), **FAKE}) == ["in", "en", "out"]
+    # hvdetffs_1, inv, nand, hvdetffk_1, nor, inv, hvdetffs_1: six inverting stages
+    assert not chain.inverting(flops, depth, cells, seq)
+    assert ("// after edge k of CLK (rising and falling edges counted alike): out = in as "
+            "sampled at edge k - 2, while en = 1, en_n = 0") in text
+    assert "  hvdetffs_1 u0 (.CLK(CLK), .D(in), .Q_N(n1));" in text
+    assert "  hvinv_1 u1 (.A(n1), .Y(n2));" in text
+    assert "  fake_nand2 u2 (.A(n2), .B(en), .Y(n3));" in text
+    assert "  hvdetffk_1 u3 (.CLK(CLK), .D(n3), .Q(n4));" in text
+    assert "  fake_nor2 u4 (.A(n4), .B(en_n), .Y(n5));" in text
+    assert "  hvdetffs_1 u6 (.CLK(CLK), .D(n6), .Q_N(out));" in text
+    assert chain.counts(flops, depth, cells, seq) == {
+        "hvdetffs_1": 2, "hvdetffk_1": 1, "hvinv_1": 2, "fake_nand2": 1, "fake_nor2": 1}
+    # only the ports a register uses
+    assert chain.ports(2, 2, {"hvinv_1": tech.cell("hvinv_1"), **FAKE}, seq) == \
+        ["CLK", "in", "en", "out"]
     (tmp_path / "chain.v").write_text(text)
     (tmp_path / "models.v").write_text(MODELS)
-    tb = tmp_path / "tb.v"
-    tb.write_text("""module tb;
-  reg in, en, en_n;
-  wire out;
-  chain dut (.in(in), .en(en), .en_n(en_n), .out(out));
-  initial begin
-    en = 1; en_n = 0;
-    in = 0; #1 $display("IN0 %b", out);
-    in = 1; #1 $display("IN1 %b", out);
-    en = 0; in = 0; #1 $display("BLOCKED0 %b", out);
-    in = 1; #1 $display("BLOCKED1 %b", out);
-    $finish;
-  end
-endmodule
-""")
-    p = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), str(tb),
-                        str(tmp_path / "chain.v"), str(tmp_path / "models.v"),
-                        str(REPO / "cells" / "hvinv_1" / "hvinv_1.v")],
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    tb = ["`timescale 1ns / 1ps", "module tb;", "  reg CLK, in, en, en_n;", "  wire out;",
+          "  chain dut (.CLK(CLK), .in(in), .en(en), .en_n(en_n), .out(out));",
+          "  initial begin", f"    en = 1; en_n = 0; in = {bits[0]}; CLK = 0;"]
+    for k in range(len(bits)):
+        tb.append(f"    #5 CLK = {(k + 1) % 2};")
+        tb.append(f"    #1 in = {bits[(k + 1) % len(bits)]};")
+        tb.append(f'    #3 $display("S{k} %b", out);')
+    tb += ["    #1 $finish;", "  end", "endmodule"]
+    (tmp_path / "tb.v").write_text("\n".join(tb) + "\n")
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), str(tmp_path / "tb.v"),
+                        str(tmp_path / "chain.v"), str(tmp_path / "models.v")]
+                       + [str(REPO / "cells" / c / f"{c}.v") for c in ("hvinv_1", *seq)],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     p = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
-    got = dict(re.findall(r"^(\w+) ([01x])$", p.stdout, re.M))
-    assert got["IN0"] == "1" and got["IN1"] == "0", p.stdout + p.stderr     # out = !in
-    assert got["BLOCKED0"] == got["BLOCKED1"] != "x", p.stdout   # en = 0: out no longer follows
+    got = dict(re.findall(r"^S(\d+) ([01xz])$", p.stdout, re.M))
+    for k in range(flops - 1, len(bits)):
+        assert got[str(k)] == str(bits[k - (flops - 1)]), (k, p.stdout)   # out = in[k - 2]
+    # the same register with a flop that takes only the rising edge: the samples differ
+    one = (REPO / "cells" / "hvdetffk_1" / "hvdetffk_1.v").read_text().replace(
+        "always @(posedge CLK or negedge CLK)", "always @(posedge CLK)")
+    assert one != (REPO / "cells" / "hvdetffk_1" / "hvdetffk_1.v").read_text()
+    (tmp_path / "one.v").write_text(one)
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "one.vvp"), str(tmp_path / "tb.v"),
+                        str(tmp_path / "chain.v"), str(tmp_path / "models.v"), str(tmp_path / "one.v"),
+                        str(REPO / "cells" / "hvinv_1" / "hvinv_1.v"),
+                        str(REPO / "cells" / "hvdetffs_1" / "hvdetffs_1.v")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = subprocess.run(["vvp", "-n", str(tmp_path / "one.vvp")], capture_output=True, text=True)
+    bad = dict(re.findall(r"^S(\d+) ([01xz])$", p.stdout, re.M))
+    assert any(bad[str(k)] != str(bits[k - (flops - 1)]) for k in range(flops - 1, len(bits)))
+
+
+def test_chain_refuses_a_flop_it_cannot_shift_with():
+    """A single-edge flop, one with two data inputs or an output that is no state."""
+    base = tech.cell("hvdetffk_1")
+    with pytest.raises(ValueError, match="both clock edges"):
+        chain.verilog(2, 1, seq={"sff": {**base, "edges": "rising"}})
+    with pytest.raises(ValueError, match="one data input"):
+        chain.verilog(2, 1, seq={"two": {**base, "pins": {**base["pins"], "E": "input"}}})
+    with pytest.raises(ValueError, match="not IQ or !IQ"):
+        chain.verilog(2, 1, seq={"q": {**base, "function": {"Q": "D"}}})
+    with pytest.raises(ValueError, match="clock 'CK' is not an input"):
+        chain.verilog(2, 1, seq={"ck": {**base, "clock": "CK"}})
 
 
 def test_chain_refuses_a_cell_it_cannot_pass(tmp_path):
@@ -178,7 +296,7 @@ def test_chain_refuses_a_cell_it_cannot_pass(tmp_path):
 def test_taps_in_every_row(widths, result):
     problems, worst = tap_check(need(RUN / "chain.def")[0], widths)
     assert problems == []
-    assert 0 < worst <= tech.tap_distance()
+    assert 0 < worst <= tech.tap_distance() + 1e-6       # tap_check's own rounding margin
     assert result["tap_worst_um"] == pytest.approx(worst, abs=1e-3)
 
 
@@ -290,9 +408,27 @@ def test_the_merged_gds_keeps_every_cell_as_a_cell(result):
 def test_the_netlist_ties_every_well_pin_to_its_rail():
     assert body_tie_problems(need(RUN / "chain.cdl")[0]) == []
     text = need(CDL)[0].read_text()
-    assert re.search(r"^Xu0 in n1 VDD VSS VDD VSS hvinv_1$", text, re.M)
+    i = _first("hvinv_1")
+    assert re.search(rf"^Xu{i} n{i} n{i + 1} VDD VSS VDD VSS hvinv_1$", text, re.M)
+    # the first flop: CLK from the clock tree, D from `in` (through a hold buffer, may be)
+    assert re.search(r"^Xu0 clknet\S+ \S+ n1 VDD VSS VDD VSS hvdetffs_1$", text, re.M)
     assert re.search(r"^XFILLER\S* VDD VSS VDD VSS hvfill_1$", text, re.M)
     assert re.search(r"^X\S+ VDD VSS hvtap$", text, re.M)
+
+
+def _first(cell):
+    """The index of the register's first stage of `cell` (its instance is u<index>)."""
+    return next(i for i, s in enumerate(chain.plan()) if s.cell == cell)
+
+
+def test_lvs_catches_a_flop_with_data_and_clock_swapped():
+    """The first flop's CLK and D swapped in the netlist's schematic: the flop's devices no
+    longer meet the nets the layout wires to them."""
+    flop = chain.plan()[0].cell
+    bad = _cdl_copy("swapped_flop.cdl", lambda s: re.sub(
+        rf"^Xu0 (\S+) (\S+) (n1 VDD VSS VDD VSS {flop})$", r"Xu0 \2 \1 \3", s, flags=re.M))
+    lay, t, p = _gds_copy("swapped_flop.gds")
+    assert _lvs(lay, p, bad) == "FAIL"
 
 
 def test_lvs_of_a_copy_of_the_block_passes():
@@ -349,9 +485,10 @@ def test_lvs_catches_a_renamed_input_pin():
 
 def test_a_well_pin_tied_to_the_wrong_rail_is_caught():
     """One instance's VNW on VSS in the netlist: the flow's tie check and the deep LVS see it."""
+    i = _first("hvinv_1")
     bad = _cdl_copy("wrong_tie.cdl", lambda s: re.sub(
-        r"^(Xu6 \S+ \S+ VDD VSS) VDD (VSS hvinv_1)$", r"\1 VSS \2", s, flags=re.M))
-    assert body_tie_problems(bad) == ["Xu6 (hvinv_1): VNW on VSS, not VDD"]
+        rf"^(Xu{i} \S+ \S+ VDD VSS) VDD (VSS hvinv_1)$", r"\1 VSS \2", s, flags=re.M))
+    assert body_tie_problems(bad) == [f"Xu{i} (hvinv_1): VNW on VSS, not VDD"]
     lay, t, p = _gds_copy("wrong_tie.gds")
     assert _lvs(lay, p, bad) == "FAIL"
 
@@ -370,3 +507,59 @@ def test_drc_catches_a_small_metal2_island():
 def test_picture_exists():
     png = need(BUILD / "reports" / "block.png")[0]
     assert png.stat().st_size > 10000
+
+
+# ---- gate-level simulation of the routed netlist --------------------------------------------
+
+def test_gls_of_the_routed_block(result):
+    """Icarus on the routed netlist (clock tree and hold buffers in) with the library Verilog:
+    after every checked edge, rising and falling, `out` is the bit the first flop took
+    FLOPS - 1 edges before."""
+    g = result["gls"]
+    assert g["pass"] and g["mismatch_count"] == 0
+    assert g["edges"] == gls.EDGES and g["checked"] == gls.EDGES - (chain.FLOPS - 1)
+    assert g["rising"] > 0 and g["falling"] > 0 and g["rising"] + g["falling"] == g["checked"]
+    assert g["latency_edges"] == chain.FLOPS - 1 and g["inverting"] == chain.inverting()
+    netlist = need(RUN / "chain.v")[0].read_text()
+    assert re.search(r"^\s*\w+ clkbuf_\S+ \(", netlist, re.M)       # the tree is in it
+
+
+def _gls_samples(tmp_path, netlist=None, library=None):
+    return gls.simulate(netlist or need(RUN / "chain.v")[0],
+                        library or need(config.CELL_VERILOG)[0], tmp_path)
+
+
+def test_gls_latency_just_inside_and_just_past(tmp_path):
+    """The samples the routed netlist gives match the stated latency and no other: one edge
+    fewer or one more (a stage lost or added) and the opposite polarity all fail."""
+    got = _gls_samples(tmp_path)
+    inputs = gls.bits()
+    n = chain.FLOPS - 1
+    assert gls.check(got, gls.expected(inputs)) == []
+    assert gls.check(got, gls.expected(inputs, latency=n - 1))
+    assert gls.check(got, gls.expected(inputs, latency=n + 1))
+    assert gls.check(got, gls.expected(inputs, invert=not chain.inverting()))
+
+
+def test_gls_catches_a_single_edge_flop_model(tmp_path):
+    """The library Verilog with each DETFF taking only the rising edge: the routed register
+    then shifts half as often and the samples are wrong."""
+    lib = need(config.CELL_VERILOG)[0].read_text()
+    bad = lib.replace("always @(posedge CLK or negedge CLK)", "always @(posedge CLK)")
+    assert bad.count("always @(posedge CLK) ") >= len(chain.seq_cells())
+    (tmp_path / "lib.v").write_text(bad)
+    got = _gls_samples(tmp_path / "run", library=tmp_path / "lib.v")
+    assert gls.check(got, gls.expected(gls.bits()))
+
+
+def test_gls_catches_a_stage_bypassed(tmp_path):
+    """One inverter of the routed netlist bypassed (its output net driven straight from its
+    input): the polarity at `out` flips."""
+    text = need(RUN / "chain.v")[0].read_text()
+    i = _first("hvinv_1")
+    m = re.search(rf"^\s*hvinv_1 u{i} \(\.A\((\S+?)\),\s*\.Y\((\S+?)\)\);\n", text, re.M)
+    assert m, f"u{i} not found in the routed netlist"
+    bad = text.replace(m.group(0), f" assign {m.group(2)} = {m.group(1)};\n")
+    (tmp_path / "chain.v").write_text(bad)
+    got = _gls_samples(tmp_path / "run", netlist=tmp_path / "chain.v")
+    assert gls.check(got, gls.expected(gls.bits()))

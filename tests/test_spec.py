@@ -7,7 +7,7 @@ import pytest
 
 from conftest import BUILD, REPO, need
 from lurdet import tech
-from lurdet.flow import config, sdc
+from lurdet.flow import chain, config, sdc
 
 SDC = REPO / "block" / "chain.sdc"
 FLOW_TCL = REPO / "block" / "flow.tcl"
@@ -18,10 +18,14 @@ def _sdc_values(text):
     """What each SDC command sets, read independently of lurdet.flow.sdc."""
     num = r"([-+\d.eE]+)"
     pats = {
-        "clock": rf"^create_clock -name (\S+) -period {num}\s*$",
+        "clock": rf"^create_clock -name (\S+) -period {num} \[get_ports (\S+)\]\s*$",
         "uncertainty": rf"^set_clock_uncertainty {num} \[get_clocks (\S+)\]\s*$",
-        "input_delay": rf"^set_input_delay {num} -clock (\S+) \[all_inputs\]\s*$",
+        "input_delay": rf"^set_input_delay {num} -clock (\S+) \[all_inputs -no_clocks\]\s*$",
+        "input_delay_fall": rf"^set_input_delay {num} -clock (\S+) -clock_fall -add_delay "
+                            rf"\[all_inputs -no_clocks\]\s*$",
         "output_delay": rf"^set_output_delay {num} -clock (\S+) \[all_outputs\]\s*$",
+        "output_delay_fall": rf"^set_output_delay {num} -clock (\S+) -clock_fall -add_delay "
+                             rf"\[all_outputs\]\s*$",
         "input_transition": rf"^set_input_transition {num} \[all_inputs\]\s*$",
         "load": rf"^set_load {num} \[all_outputs\]\s*$",
         "early": rf"^set_timing_derate -early -cell_delay {num}\s*$",
@@ -43,13 +47,21 @@ def test_committed_sdc_matches_spec():
     s = tech.spec()
     c, d, lim = s["clock"], s["derates"], s["limits"]
     v = _sdc_values(SDC.read_text())
-    assert v["clock"][0] == c["name"] == "vclk"
+    # a real clock on the block's clock port (no virtual clock): the register's CLK
+    assert v["clock"][0] == c["name"] and v["clock"][2] == c["port"] == chain.clock_port()
+    assert c["port"] in chain.ports()
     assert float(v["clock"][1]) == pytest.approx(c["period_ns"])
     assert float(v["uncertainty"][0]) == pytest.approx(c["uncertainty_ns"])
     assert v["uncertainty"][1] == c["name"]
-    assert float(v["input_delay"][0]) == pytest.approx(c["input_delay_ns"])
-    assert float(v["output_delay"][0]) == pytest.approx(c["output_delay_ns"])
-    assert v["input_delay"][1] == v["output_delay"][1] == c["name"]
+    # both edges launch and capture: the I/O delays are given after / before each edge
+    for k in ("input_delay", "input_delay_fall"):
+        assert float(v[k][0]) == pytest.approx(c["input_delay_ns"])
+        assert v[k][1] == c["name"]
+    for k in ("output_delay", "output_delay_fall"):
+        assert float(v[k][0]) == pytest.approx(c["output_delay_ns"])
+        assert v[k][1] == c["name"]
+    assert 0 < c["input_delay_ns"] < c["period_ns"] / 2
+    assert 0 < c["output_delay_ns"] < c["period_ns"] / 2
     assert float(v["input_transition"]) == pytest.approx(c["input_transition_ns"])
     assert float(v["load"]) == pytest.approx(c["output_load_pf"])
     assert float(v["early"]) == pytest.approx(d["early"])
@@ -66,6 +78,13 @@ def test_sdc_rejects_a_spec_without_limits():
     s = dict(tech.spec())
     s.pop("limits")
     with pytest.raises(ValueError, match="limits"):
+        sdc.sdc(s)
+
+
+def test_sdc_rejects_a_clock_without_its_port():
+    s = dict(tech.spec())
+    s["clock"] = {k: v for k, v in s["clock"].items() if k != "port"}
+    with pytest.raises(ValueError, match="port"):
         sdc.sdc(s)
 
 

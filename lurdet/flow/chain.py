@@ -1,19 +1,25 @@
-"""The block netlist: a chain of STAGES logic cells from input port `in` to output port `out`,
-its stages cycling through the logic cells of tech/cells.txt (in that order), so that the block
-uses every logic cell.
+"""The block netlist: a double-edge shift register from input port `in` to output port `out`,
+clocked by port CLK.  FLOPS flip-flops cycle through the seq cells of tech/cells.txt (in that
+order); between two flops DEPTH logic stages cycle through the logic cells (in that order, the
+cycle running on from one segment to the next), so that the block uses every cell of the library
+but the tap and the fill (which the flow adds).
 
-    python -m lurdet.flow.chain OUT.v [--stages N]
+    python -m lurdet.flow.chain OUT.v [--flops N] [--depth N]
 
-Each stage's first input (the first input of cells/<cell>/cell.yaml's pins) carries the chain
-to its output; a cell must have exactly one output.  Every other input is tied to a block input
-port held at the value that lets the stage pass the chain: the first state of the other inputs
-(in binary order) in which the output `function` changes with the first input.  Port `en` is
-held at 1 (a NAND's B), port `en_n` at 0 (a NOR's B); a port drives at most the spec's
-max_fanout pins, so a chain with more ties splits them over `en0`, `en1`, ... in stage order.
-The chain declares only the ports it uses, and the file's header states each tie, its value and
-the polarity of `out`.
+A seq cell (cell.yaml kind: seq) must take its state on both edges of its `clock` (edges: both,
+next_state "D"), have one data input and one output whose function is "IQ" or "!IQ": then every
+edge of CLK, rising and falling, shifts the register by one stage: `out` after edge k is `in`
+(or its complement) as the first flop sampled it at edge k - (FLOPS - 1).  Its clock pin goes
+to CLK; the clock tree is built by the flow (clock_tree_synthesis), never here.
 
-Taps and fills are added by the flow, never here."""
+Each logic stage's first input (the first input of cells/<cell>/cell.yaml's pins) carries the
+data to its output; a cell must have exactly one output.  Every other input is tied to a block
+input port held at the value that lets the stage pass the data: the first state of the other
+inputs (in binary order) in which the output `function` changes with the first input.  Port
+`en` is held at 1 (a NAND's B), port `en_n` at 0 (a NOR's B); a port drives at most the spec's
+max_fanout pins, so a register with more ties splits them over `en0`, `en1`, ... in stage order.
+The netlist declares only the ports it uses, and the file's header states each tie, its value,
+the latency in edges and the polarity of `out`."""
 import argparse
 import sys
 from dataclasses import dataclass
@@ -23,21 +29,28 @@ from .. import REPO, tech
 from ..char import CharError
 from ..char.logic import Expr, states
 
-STAGES = 50          # at least 50 (the brief); with hvinv_1 and hvnand2_1 the routed chain meets
-                     # the SDC at slow with 0.6 ns to spare (60 stages missed it by 1.2 ns)
+FLOPS = 11           # flip-flops in the register (each seq cell in turn): 11 clock sinks, more
+                     # than max_fanout, so the clock needs a tree
+DEPTH = 5            # logic stages between two flops: (FLOPS - 1) x DEPTH = 50 logic stages
 MODULE = "chain"
 IN, OUT = "in", "out"
 TIE_PORTS = {1: "en", 0: "en_n"}      # block input port held at each value
 VERILOG = REPO / "block" / "chain.v"
 
 
+def clock_port():
+    """The block's clock port: tech/spec.yaml clock.port."""
+    return tech.spec()["clock"]["port"]
+
+
 @dataclass
 class Stage:
     cell: str
-    inputs: list        # in cell.yaml order; inputs[0] carries the chain
+    inputs: list        # data inputs in cell.yaml order; inputs[0] carries the data
     output: str
     ties: dict          # other input -> value (0 / 1) it is held at
-    inverting: bool     # output = !first input (with the ties)
+    inverting: bool     # output = !first input (with the ties), or !D for a flop
+    clock: str = None   # the clock pin of a seq stage (None: a logic stage)
 
 
 def logic_cells():
@@ -45,8 +58,13 @@ def logic_cells():
     return {c: tech.cell(c) for c in tech.cells() if tech.cell(c).get("kind") == "logic"}
 
 
+def seq_cells():
+    """{name: cell.yaml} of the seq cells of tech/cells.txt, in its order."""
+    return {c: tech.cell(c) for c in tech.cells() if tech.cell(c).get("kind") == "seq"}
+
+
 def stage(name, meta):
-    """How cell `name` (its cell.yaml `meta`: pins, function) sits in the chain."""
+    """How logic cell `name` (its cell.yaml `meta`: pins, function) sits in the register."""
     pins = meta.get("pins") or {}
     ins = [p for p, d in pins.items() if d == "input"]
     outs = [p for p, d in pins.items() if d == "output"]
@@ -71,31 +89,74 @@ def stage(name, meta):
     raise ValueError(f"cell {name}: output {outs[0]} = {func} never follows input {first}")
 
 
-def plan(stages=STAGES, cells=None):
-    """The stage of each position: the logic cells in turn."""
-    if not isinstance(stages, int) or stages < 1:
-        raise ValueError(f"stages must be a positive integer, not {stages!r}")
+def flop(name, meta):
+    """How seq cell `name` sits in the register: its clock pin, its one data input, its output
+    and whether that output is the state or its complement."""
+    pins = meta.get("pins") or {}
+    clk = meta.get("clock")
+    if clk not in pins or pins[clk] != "input":
+        raise ValueError(f"cell {name}: clock '{clk}' is not an input pin of {dict(pins)}")
+    if meta.get("edges") != "both":
+        raise ValueError(f"cell {name}: edges '{meta.get('edges')}': the register shifts on "
+                         f"both clock edges, a flop must take its state on both")
+    ins = [p for p, d in pins.items() if d == "input" and p != clk]
+    outs = [p for p, d in pins.items() if d == "output"]
+    if len(ins) != 1 or len(outs) != 1:
+        raise ValueError(f"cell {name}: a register stage needs one data input and one output "
+                         f"besides the clock (pins {dict(pins)})")
+    if str(meta.get("next_state", "")).replace(" ", "") != ins[0]:
+        raise ValueError(f"cell {name}: next_state '{meta.get('next_state')}' is not its data "
+                         f"input {ins[0]}")
+    func = str((meta.get("function") or {}).get(outs[0], "")).replace(" ", "")
+    if func not in ("IQ", "!IQ"):
+        raise ValueError(f"cell {name}: output {outs[0]} = '{func}', not IQ or !IQ")
+    return Stage(name, ins, outs[0], {}, inverting=func == "!IQ", clock=clk)
+
+
+def plan(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
+    """The register in netlist order: flop, `depth` logic stages, flop, ..., flop."""
+    for k, v, least in (("flops", flops, 1), ("depth", depth, 0)):
+        if not isinstance(v, int) or isinstance(v, bool) or v < least:
+            raise ValueError(f"{k} must be an integer >= {least}, not {v!r}")
     cells = logic_cells() if cells is None else cells
-    if not cells:
-        raise ValueError("no logic cell to build a chain of")
+    seq = seq_cells() if seq is None else seq
+    if not seq:
+        raise ValueError("no seq cell (cell.yaml kind: seq) to build a register of")
+    ffs = [flop(n, m) for n, m in seq.items()]
     kinds = [stage(n, m) for n, m in cells.items()]
-    if stages < len(kinds):
-        raise ValueError(f"{stages} stage(s) cannot use each of the {len(kinds)} logic cells")
-    return [kinds[i % len(kinds)] for i in range(stages)]
+    if flops < len(ffs):
+        raise ValueError(f"{flops} flop(s) cannot use each of the {len(ffs)} seq cells")
+    nlogic = (flops - 1) * depth
+    if nlogic < len(kinds):
+        raise ValueError(f"{nlogic} logic stage(s) cannot use each of the {len(kinds)} logic "
+                         f"cells")
+    out, k = [], 0
+    for i in range(flops):
+        out.append(ffs[i % len(ffs)])
+        if i < flops - 1:
+            for _ in range(depth):
+                out.append(kinds[k % len(kinds)])
+                k += 1
+    return out
 
 
-def counts(stages=STAGES, cells=None):
-    """{cell: number of stages} of the chain."""
+def counts(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
+    """{cell: number of stages} of the register."""
     out = {}
-    for s in plan(stages, cells):
+    for s in plan(flops, depth, cells, seq):
         out[s.cell] = out.get(s.cell, 0) + 1
     return out
 
 
-def ties(stages=STAGES, cells=None):
+def inverting(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
+    """True when `out` is the complement of `in` (FLOPS edges earlier)."""
+    return sum(s.inverting for s in plan(flops, depth, cells, seq)) % 2 == 1
+
+
+def ties(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
     """Per stage, {input: block port} of its tied inputs: each value's pins in stage order, at
     most max_fanout to a port (one port keeps the plain name, more are numbered)."""
-    st = plan(stages, cells)
+    st = plan(flops, depth, cells, seq)
     fan = tech.spec()["limits"]["max_fanout"]
     n = {v: sum(list(s.ties.values()).count(v) for s in st) for v in TIE_PORTS}
     seen = {v: 0 for v in TIE_PORTS}
@@ -110,45 +171,60 @@ def ties(stages=STAGES, cells=None):
     return out
 
 
-def ports(stages=STAGES, cells=None):
-    """The block's ports in order: `in`, the tie ports the chain uses (held 1, then 0), `out`."""
-    used = list(dict.fromkeys(p for c in ties(stages, cells) for p in c.values()))
+def ports(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
+    """The block's ports in order: the clock, `in`, the tie ports it uses (held 1, then 0),
+    `out`."""
+    used = list(dict.fromkeys(p for c in ties(flops, depth, cells, seq) for p in c.values()))
     order = {TIE_PORTS[1]: 0, TIE_PORTS[0]: 1}
     used.sort(key=lambda p: (order[p.rstrip("0123456789")] if p.rstrip("0123456789") in order
                              else 2, int(p[len(p.rstrip("0123456789")):] or 0)))
-    return [IN] + used + [OUT]
+    return [clock_port(), IN] + used + [OUT]
 
 
-def verilog(stages=STAGES, module=MODULE, cells=None):
-    st = plan(stages, cells)
-    net = lambda i: IN if i == 0 else (OUT if i == stages else f"n{i}")
-    names = list(dict.fromkeys(s.cell for s in st))
-    inverted = sum(s.inverting for s in st) % 2 == 1
-    L = [f"// {module}: {stages} stages from `{IN}` to `{OUT}`, cycling through "
-         f"{', '.join(names)}; written by lurdet.flow.chain, do not edit"]
-    tied = ties(stages, cells)
-    p = ports(stages, cells)
+def verilog(flops=FLOPS, depth=DEPTH, module=MODULE, cells=None, seq=None):
+    st = plan(flops, depth, cells, seq)
+    n = len(st)
+    clk = clock_port()
+    net = lambda i: IN if i == 0 else (OUT if i == n else f"n{i}")
+    ffs = list(dict.fromkeys(s.cell for s in st if s.clock))
+    logic = list(dict.fromkeys(s.cell for s in st if not s.clock))
+    nlogic = sum(1 for s in st if not s.clock)
+    L = [f"// {module}: a double-edge shift register of {flops} flops ({', '.join(ffs)} in turn) "
+         f"clocked by {clk},",
+         f"// {depth} logic stage(s) between two flops ({', '.join(logic) or 'none'} in turn, "
+         f"{nlogic} in all); written by lurdet.flow.chain, do not edit"]
+    tied = ties(flops, depth, cells, seq)
+    p = ports(flops, depth, cells, seq)
     value = {q: v for c, s in zip(tied, st) for q, v in ((c[x], s.ties[x]) for x in c)}
     for s in dict((s.cell, s) for s in st).values():
+        if s.clock:
+            L.append(f"// {s.cell}: {s.inputs[0]} -> {s.output} on both edges of {s.clock} "
+                     f"({'inverting' if s.inverting else 'non-inverting'})")
+            continue
         tx = ", ".join(f"{q} = {TIE_PORTS[v]}{'*' if TIE_PORTS[v] not in p else ''} "
                        f"(held at {v})" for q, v in s.ties.items())
         L.append(f"// {s.cell}: {s.inputs[0]} -> {s.output} "
                  f"({'inverting' if s.inverting else 'non-inverting'})"
                  + (f"; {tx}" if tx else ""))
-    if any(q.rstrip("0123456789") != q for q in p[1:-1]):
+    if any(q.rstrip("0123456789") != q for q in p[2:-1]):
         L.append(f"// (a port name with *: numbered ports, at most "
                  f"{tech.spec()['limits']['max_fanout']} pins each, the spec's max_fanout)")
-    held = [f"{q} = {value[q]}" for q in p[1:-1]]
-    L.append(f"// {OUT} = {'!' if inverted else ''}{IN}" + (f" while {', '.join(held)}" if held else ""))
+    held = [f"{q} = {value[q]}" for q in p[2:-1]]
+    inv = inverting(flops, depth, cells, seq)
+    L.append(f"// after edge k of {clk} (rising and falling edges counted alike): {OUT} = "
+             f"{'!' if inv else ''}{IN} as sampled at edge k - {flops - 1}"
+             + (f", while {', '.join(held)}" if held else ""))
     L += [f"module {module} ({', '.join(p)});"]
     L += [f"  input {x};" for x in p[:-1]]
     L += [f"  output {OUT};"]
-    if stages > 1:
-        L += [f"  wire n{i};" for i in range(1, stages)]
+    L += [f"  wire n{i};" for i in range(1, n)]
     for i, s in enumerate(st):
         conn = {s.inputs[0]: net(i), s.output: net(i + 1)}
         conn.update(tied[i])
         pins = s.inputs + [s.output]
+        if s.clock:
+            conn[s.clock] = clk
+            pins = [s.clock] + pins
         L.append(f"  {s.cell} u{i} ({', '.join(f'.{q}({conn[q]})' for q in pins)});")
     L.append("endmodule")
     return "\n".join(L) + "\n"
@@ -158,11 +234,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("out")
-    ap.add_argument("--stages", type=int, default=STAGES)
+    ap.add_argument("--flops", type=int, default=FLOPS)
+    ap.add_argument("--depth", type=int, default=DEPTH)
     a = ap.parse_args(argv)
     try:
-        text = verilog(a.stages)
-    except ValueError as e:
+        text = verilog(a.flops, a.depth)
+    except (ValueError, KeyError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)

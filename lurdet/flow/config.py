@@ -14,8 +14,16 @@ from . import chain
 RUN = REPO / "build" / "run" / "block"
 OUT = REPO / "build" / "block"      # make block's merged GDS and LVS schematic, at stable paths
 REPORTS = REPO / "build" / "reports"
-CELL_LEF = REPO / "build" / "lef" / "lurdet_hv.lef"   # `make lef` (equal to lef/, tests check)
-LIB_DIRS = (REPO / "build" / "lib", REPO / "lib")    # characterizer output, then committed copy
+# The cells' views the flow reads: build/ (`make gds lef lib verilog`).  LURDET_VIEWS (development
+# only, never for sign-off) names another folder of the same shape (gds/, lef/lurdet_hv.lef,
+# lib/, verilog/lurdet_hv.v), e.g. stand-ins for cells whose views are not drawn yet; the
+# block's report then names it.
+VIEWS_DEFAULT = (REPO / "build").resolve()
+VIEWS = Path(os.environ.get("LURDET_VIEWS") or VIEWS_DEFAULT).resolve()
+GDS_DIR = VIEWS / "gds"
+CELL_LEF = VIEWS / "lef" / "lurdet_hv.lef"   # `make lef` (equal to lef/, tests check)
+CELL_VERILOG = VIEWS / "verilog" / "lurdet_hv.v"   # `make verilog`: models with specify
+LIB_DIRS = (VIEWS / "lib", REPO / "lib")    # characterizer output, then committed copy
 
 UTILIZATION = 0.40        # cell area / core area
 SEED = 42                 # detailed_route's seed (placement and pin placement are deterministic)
@@ -25,6 +33,10 @@ PIN_LAYERS = {"hor": "Metal3", "ver": "Metal2"}
 # Power: Metal1 followpins on the rails, joined by a core ring on Metal3 (horizontal) and
 # Metal2 (vertical) to which the rails are extended.
 RING = {"layers": ("Metal3", "Metal2"), "width": 1.2, "spacing": 0.6, "core_offset": 0.6}
+WIRE_RC = {"signal": "Metal2", "clock": "Metal3"}   # set_wire_rc layers for CTS and the resizer
+HOLD_MARGIN = 0.20        # ns: repair_timing -hold leaves this much hold slack after placement
+                          # (routing took about 0.1 ns of it on the first runs)
+REPAIR_ITERATIONS = 20    # repair_timing's iteration limit (a count)
 MARGIN_SITES = 10         # die edge to core, x (sites) and y (rows: the core starts on a row)
 MARGIN_ROWS = 1
 
@@ -38,11 +50,9 @@ ROUTING_GDS = {
 
 
 def library_file(corner):
-    """The Liberty of a spec corner: the characterizer's build/lib copy, else the committed one.
-    LURDET_LIB_DIR (development only) names another folder."""
+    """The Liberty of a spec corner: the characterizer's build/lib copy, else the committed one."""
     name = tech.spec()["corners"][corner]["lib"]
-    dirs = ((Path(os.environ["LURDET_LIB_DIR"]),) if os.environ.get("LURDET_LIB_DIR")
-            else LIB_DIRS)
+    dirs = LIB_DIRS
     for d in dirs:
         if (d / name).exists():
             return (d / name).resolve()
@@ -84,18 +94,37 @@ def tracks():
 
 def _cell_area(name):
     from ..layout.lef import CellView
-    v = CellView(name, REPO / "build" / "gds" / f"{name}.gds")
+    v = CellView(name, GDS_DIR / f"{name}.gds")
     b = v.boundary()
     return b.width() * 0.001, b.height() * 0.001
 
 
-def floorplan(stages=chain.STAGES, util=UTILIZATION):
-    """Die and core boxes (um): a near-square core of whole rows and sites holding the chain at
-    the target utilization (taps included), the core origin on the site and Metal1 track grid."""
+def cts_buffers(cells=None):
+    """The cells clock_tree_synthesis may use: the logic cells of tech/cells.txt (or `cells`,
+    {name: cell.yaml}) with one input and an output function equal to it (buffers; the tree is
+    built of buffers only).  Without one CTS stops (RSZ-0110: no buffer in the library)."""
+    out = []
+    for c, meta in (chain.logic_cells() if cells is None else cells).items():
+        pins = meta.get("pins") or {}
+        ins = [p for p, d in pins.items() if d == "input"]
+        outs = [p for p, d in pins.items() if d == "output"]
+        if len(ins) == 1 and len(outs) == 1 and \
+                str((meta.get("function") or {}).get(outs[0], "")).replace(" ", "") == ins[0]:
+            out.append(c)
+    if not out:
+        raise ToolError("clock_tree_synthesis needs a buffer cell (OpenROAD RSZ-0110): "
+                        "tech/cells.txt holds no logic cell whose output function is its input")
+    return out
+
+
+def floorplan(util=UTILIZATION):
+    """Die and core boxes (um): a near-square core of whole rows and sites holding the register
+    at the target utilization (taps included), the core origin on the site and Metal1 track
+    grid.  The clock tree's buffers come on top (a few cells against a target of 0.40)."""
     site = tech.site()
     sw, sh = site["width"], site["height"]
     tap_w, _ = _cell_area(tech.row()["tap"]["cell"])
-    logic = sum(n * _cell_area(c)[0] for c, n in chain.counts(stages).items()) * sh
+    logic = sum(n * _cell_area(c)[0] for c, n in chain.counts().items()) * sh
     rows = max(2, round(math.sqrt(logic / util) / sh))
     width = math.ceil(logic / util / (rows * sh) / sw) * sw
     # two endcap taps per row and one tap per tap_distance: add their area and widen to keep util
@@ -109,9 +138,10 @@ def floorplan(stages=chain.STAGES, util=UTILIZATION):
             "rows": rows, "sites": round(width / sw)}
 
 
-def settings(stages=chain.STAGES):
+def settings():
     k = kit()
-    fp = floorplan(stages)
+    fp = floorplan()
+    bufs = cts_buffers()
     rails = tech.row()["rails"]
     return {
         "design": chain.MODULE,
@@ -129,6 +159,9 @@ def settings(stages=chain.STAGES):
         "tap_distance": tech.tap_distance(),
         "tap_master": tech.row()["tap"]["cell"],
         "fill_masters": [c for c in tech.cells() if tech.cell(c)["kind"] == "fill"],
+        "clock_port": chain.clock_port(),
+        "cts_buffers": bufs,
+        "cts_root_buffer": max(bufs, key=lambda c: _cell_area(c)[0]),
         # the cells' well pins and the rail each is tied to: {VNW VDD VPW VSS}
         "body_ties": [x for pin, rail in tech.body_ties().items() for x in (pin, rail)],
         "rail_width": rails["width"],
@@ -138,6 +171,10 @@ def settings(stages=chain.STAGES):
         "pin_layers": PIN_LAYERS,
         "routing_layers": ROUTING_LAYERS,
         "seed": SEED,
+        "wire_rc_signal": WIRE_RC["signal"],
+        "wire_rc_clock": WIRE_RC["clock"],
+        "hold_margin": HOLD_MARGIN,
+        "repair_iterations": REPAIR_ITERATIONS,
         "drt_end_iter": DRT_END_ITER,
         "cdl_masters": [REPO / "cells" / c / f"{c}.cdl" for c in tech.cells()],
         "python": sys.executable,

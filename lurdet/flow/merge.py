@@ -1,7 +1,7 @@
 """DEF + cell GDS -> the block's GDS, with klayout.db.
 
 The DEF is read through the kit's tech LEF and our LEF; each cell's LEF view is replaced by its
-build/gds layout.  Routing goes to the drawing layers (N/0); the block's ports go to both the
+layout (build/gds).  Routing goes to the drawing layers (N/0); the block's ports go to both the
 drawing layer and the pin layer (N/2), and each port's name is written as text on the layer's
 text purpose (N/25), where the kit's LVS reads names.
 
@@ -12,12 +12,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import REPO
 from ..kit import kit
 from ..verify.common import ToolError
-from .config import ROUTING_GDS
-
-GDS_DIR = REPO / "build" / "gds"
+from .config import GDS_DIR, ROUTING_GDS
 
 
 def map_file(path):

@@ -4,7 +4,7 @@ LVS, drawn, and summed up.
     python -m lurdet.flow.run [--run-dir DIR] [--no-signoff]
 
 Writes into the run folder (build/run/block/flow): params.tcl, flow.log, chain.def, chain.v,
-chain.cdl (write_cdl's netlist), chain.<corner>.spef, drc/ and lvs/; at stable paths
+chain.cdl (write_cdl's netlist), chain.<corner>.spef, gls/, drc/ and lvs/; at stable paths
 build/block/chain.gds (the merged GDS: every library cell an instance, as placed) and
 build/block/chain.cdl (the schematic the LVS reads: the cells' hand-written subcircuits, then the
 netlist); into build/reports: block.png, block.json, block.txt and block/ (timing per corner,
@@ -12,8 +12,11 @@ router report).
 
 Exit 0 only when every gate holds: the flow ran, the router left no violation, every row
 starts and ends with a tap and no two taps of a row lie more than tap_distance() apart, every
-cell's well pins are tied to their rails in the netlist, the kit DRC of the merged GDS is clean
-and the kit's deep LVS of that GDS, cells kept as cells, says PASS against the schematic."""
+cell's well pins are tied to their rails in the netlist, timing is met at every corner (setup
+and hold, the clock propagated through the tree clock_tree_synthesis built) with both clock
+edges launching and capturing, the gate-level simulation of the routed netlist (lurdet.flow.gls)
+sees the data move on every edge, the kit DRC of the merged GDS is clean and the kit's deep LVS
+of that GDS, cells kept as cells, says PASS against the schematic."""
 import argparse
 import json
 import os
@@ -27,7 +30,7 @@ from pathlib import Path
 from .. import REPO, cdl, tech
 from ..kit import KitError, kit
 from ..verify.common import ToolError, require
-from . import chain, config, merge
+from . import chain, config, gls, merge
 
 FLOW_TCL = REPO / "block" / "flow.tcl"
 
@@ -61,9 +64,22 @@ def parse_log(text):
         out["step_time_s"][a] = round((int(tb) - int(ta)) / 1000, 3)
     m = re.search(r"^LURDET-DRT-VIOLATIONS (\d+)", text, re.M)
     out["drt_violations"] = int(m.group(1)) if m else None
-    for c, wns, tns, whs in re.findall(
-            r"^LURDET-TIMING (\S+) wns (\S+) tns (\S+) hold_wns (\S+)", text, re.M):
-        out["timing"][c] = {"wns_ns": float(wns), "tns_ns": float(tns), "hold_wns_ns": float(whs)}
+    for c, wns, tns, whs, ths in re.findall(
+            r"^LURDET-TIMING (\S+) wns (\S+) tns (\S+) hold_wns (\S+) hold_tns (\S+)", text, re.M):
+        out["timing"][c] = {"wns_ns": float(wns), "tns_ns": float(tns), "hold_wns_ns": float(whs),
+                            "hold_tns_ns": float(ths), "edges": {}}
+    # worst slack per launch -> capture edge pair: setup (max) and hold (min)
+    for c, mm, l, k, v in re.findall(
+            r"^LURDET-EDGE (\S+) (max|min) (rise|fall) (rise|fall) (\S+)", text, re.M):
+        if c in out["timing"]:
+            e = out["timing"][c]["edges"].setdefault(f"{l}->{k}", {})
+            e["setup_ns" if mm == "max" else "hold_ns"] = float(v)
+    m = re.search(r"^LURDET-REGISTERS rise (\d+) fall (\d+)", text, re.M)
+    out["registers"] = {"rise": int(m.group(1)), "fall": int(m.group(2))} if m else None
+    m = re.search(r"^LURDET-CTS sinks (\d+)", text, re.M)
+    out["clock_sinks"] = int(m.group(1)) if m else None
+    m = re.search(r"Inserted (\d+) hold buffers", text)
+    out["hold_buffers"] = int(m.group(1)) if m else 0
     wl = re.findall(r"^Total wire length = ([\d.]+) um", text, re.M)
     out["wirelength_um"] = float(wl[-1]) if wl else None
     m = re.search(r"minarea: (\d+) patch\(es\), (\d+) island", text)
@@ -147,6 +163,32 @@ def body_tie_problems(netlist_cdl):
     return problems
 
 
+def clock_failures(res):
+    """The clocked block's gates on a flow result: timing met at every corner (setup and hold
+    slack >= 0), both edges launching and capturing (a rising -> falling and a falling -> rising
+    path timed), every flop a register of both edges and a sink of the clock, and the
+    gate-level simulation right on every checked edge of both kinds."""
+    fails = []
+    for c, t in res["timing"].items():
+        if t["wns_ns"] < 0 or t["hold_wns_ns"] < 0:
+            fails.append(f"timing not met at {c}: setup WNS {t['wns_ns']:.3f} ns, hold WNS "
+                         f"{t['hold_wns_ns']:.3f} ns")
+        for pair in ("rise->fall", "fall->rise"):
+            if "setup_ns" not in t.get("edges", {}).get(pair, {}):
+                fails.append(f"no {pair} flop path timed at {c} (both edges must launch and "
+                             f"capture)")
+    flops = sum(n for c, n in chain.counts().items() if tech.cell(c).get("kind") == "seq")
+    if res.get("registers") != {"rise": flops, "fall": flops}:
+        fails.append(f"registers per clock edge {res.get('registers')}, not {flops} on each")
+    if res.get("clock_sinks") != flops:
+        fails.append(f"the clock reaches {res.get('clock_sinks')} sinks, not the {flops} flops")
+    g = res.get("gls") or {}
+    if not (g.get("pass") and g.get("rising") and g.get("falling")):
+        fails.append(f"gate-level simulation: {g.get('mismatch_count')} of {g.get('checked')} "
+                     f"samples wrong {g.get('mismatches')}")
+    return fails
+
+
 def flow(run_dir, signoff=True):
     from ..verify import drc, lvs
     t_all = time.monotonic()
@@ -162,14 +204,15 @@ def flow(run_dir, signoff=True):
     rep = config.REPORTS
     (rep / "block").mkdir(parents=True, exist_ok=True)
     for c in tech.cells():
-        if not (REPO / "build" / "gds" / f"{c}.gds").exists():
-            raise ToolError(f"build/gds/{c}.gds is missing (run `make gds`)")
+        if not (config.GDS_DIR / f"{c}.gds").exists():
+            raise ToolError(f"{config.GDS_DIR / c}.gds is missing (run `make gds`)")
     if not config.CELL_LEF.exists():
         raise ToolError(f"{config.CELL_LEF} is missing (run `make lef`)")
     text, t_or = run_openroad(s, run_dir)
     res = parse_log(text)
     design = s["design"]
     res.update({"design": design, "die_um": list(s["die"]), "core_um": list(s["core"]),
+                "views": str(config.VIEWS), "clock": dict(tech.spec()["clock"]),
                 "corners": {c: {"lib": s["lib"][c].name, "rc": s["rc"][c].name}
                             for c in s["corners"]},
                 "tap_distance_um": s["tap_distance"], "time_s": {"openroad": round(t_or, 1)}})
@@ -177,7 +220,7 @@ def flow(run_dir, signoff=True):
     widths = {}
     from ..layout.lef import CellView
     for c in tech.cells():
-        b = CellView(c, REPO / "build" / "gds" / f"{c}.gds").boundary()
+        b = CellView(c, config.GDS_DIR / f"{c}.gds").boundary()
         widths[c] = b.width()
     _, comps = def_components(d)
     count = {}
@@ -185,6 +228,13 @@ def flow(run_dir, signoff=True):
         count[m] = count.get(m, 0) + 1
     res["cells"] = dict(sorted(count.items()))
     res["cell_count"] = sum(count.values())
+    # instances the flow added to the register: the clock tree's buffers and the hold buffers
+    # (OpenROAD names them clkbuf_* and hold*)
+    res["clock_buffers"] = sum(1 for n, m, *_ in comps if n.startswith("clkbuf_"))
+    res["hold_buffer_instances"] = sum(1 for n, m, *_ in comps if re.match(r"hold\d+$", n))
+    t0 = time.monotonic()
+    res["gls"] = gls.gate(run_dir / f"{design}.v", run_dir=run_dir / "gls")
+    res["time_s"]["gls"] = round(time.monotonic() - t0, 1)
     tp, worst = tap_check(d, widths)
     res["tap_problems"], res["tap_worst_um"] = tp, round(worst, 3)
     t0 = time.monotonic()
@@ -221,6 +271,7 @@ def flow(run_dir, signoff=True):
         fails.append(f"nets without extracted parasitics (see {rep / 'block' / 'parasitics.rpt'})")
     if set(res["timing"]) != set(s["corners"]):
         fails.append(f"timing reported for {sorted(res['timing'])}, not {s['corners']}")
+    fails += clock_failures(res)
     for port in chain.ports() + [s["vdd"], s["vss"]]:
         if port not in labels:
             fails.append(f"merged GDS has no label for port {port}")
@@ -229,6 +280,9 @@ def flow(run_dir, signoff=True):
             fails.append(f"kit DRC: {res['drc']['count']} error(s) {res['drc']['by_rule']}")
         if res["lvs"]["status"] != "PASS":
             fails.append(f"kit deep LVS: {res['lvs']['status']} (see {run_dir / 'lvs'})")
+    if config.VIEWS != config.VIEWS_DEFAULT:
+        fails.append(f"cell views from {config.VIEWS} (LURDET_VIEWS), not build/: development "
+                     f"only")
     res["gate_failures"] = fails
     (rep / "block.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     (rep / "block.txt").write_text(summary(res))
@@ -237,15 +291,32 @@ def flow(run_dir, signoff=True):
 
 def summary(r):
     die = r["die_um"]
-    L = [f"block {r['design']}: {r['cell_count']} cells {r['cells']}",
-         f"die {die[2] - die[0]:.2f} x {die[3] - die[1]:.2f} um, core {r['core_um']}",
-         f"routed wirelength {r['wirelength_um']} um, router violations {r['drt_violations']}, "
-         f"min-area patches {r['minarea_patches']}",
-         f"taps: worst spacing {r['tap_worst_um']} um (limit {r['tap_distance_um']:.2f})"]
+    L = [f"block {r['design']}: {r['cell_count']} cells {r['cells']}"]
+    if r.get("views") != str(config.VIEWS_DEFAULT):
+        L.append(f"VIEWS {r.get('views')} (LURDET_VIEWS: development stand-ins, not sign-off)")
+    L += [f"die {die[2] - die[0]:.2f} x {die[3] - die[1]:.2f} um, core {r['core_um']}",
+          f"routed wirelength {r['wirelength_um']} um, router violations {r['drt_violations']}, "
+          f"min-area patches {r['minarea_patches']}",
+          f"taps: worst spacing {r['tap_worst_um']} um (limit {r['tap_distance_um']:.2f})"]
+    ck = r.get("clock", {})
+    L.append(f"clock {ck.get('name')} on {ck.get('port')}, period {ck.get('period_ns')} ns, both "
+             f"edges: {r.get('clock_sinks')} sinks, {r.get('clock_buffers')} clock buffer(s), "
+             f"{r.get('hold_buffer_instances')} hold buffer(s); registers per edge "
+             f"{r.get('registers')}")
     for c, t in r["timing"].items():
         cc = r["corners"].get(c, {})
         L.append(f"timing {c} ({cc.get('lib')}, {cc.get('rc')}): WNS {t['wns_ns']:.3f} ns, "
-                 f"TNS {t['tns_ns']:.3f} ns, hold WNS {t['hold_wns_ns']:.3f} ns")
+                 f"TNS {t['tns_ns']:.3f} ns, hold WNS {t['hold_wns_ns']:.3f} ns, hold TNS "
+                 f"{t['hold_tns_ns']:.3f} ns")
+        L.append(f"  per launch->capture edge (setup / hold ns): " + ", ".join(
+            f"{k} {e.get('setup_ns', float('nan')):.3f} / {e.get('hold_ns', float('nan')):.3f}"
+            for k, e in sorted(t["edges"].items())))
+    g = r.get("gls")
+    if g:
+        L.append(f"gate-level simulation (Icarus, routed netlist): {g['edges']} edges, "
+                 f"{g['checked']} samples checked ({g['rising']} after rising, {g['falling']} "
+                 f"after falling edges), {g['mismatch_count']} wrong: "
+                 f"{'PASS' if g['pass'] else 'FAIL'}")
     if "drc" in r:
         L.append(f"kit DRC: {'clean' if r['drc']['clean'] else r['drc']}")
         L.append(f"kit LVS ({r['lvs']['mode']}): {r['lvs']['status']}")

@@ -73,8 +73,22 @@ substrate layer), the Liberty (`pg_pin` with `pg_type : nwell` / `pwell`) and th
 The block ties VNW to VDD and VPW to VSS by name (`global_connect` in `block/flow.tcl`, so
 `write_cdl` writes them), and the kit's deep LVS of the merged GDS as placed, every cell an
 instance, matches each cell as a cell against its schematic (`make block`:
-`build/block/chain.gds` against `build/block/chain.cdl`).  The block's chain cycles through the
-logic cells of `tech/cells.txt` (`lurdet/flow/chain.py`).
+`build/block/chain.gds` against `build/block/chain.cdl`).
+
+### The clocked block
+
+`make block` places and routes a double-edge shift register (`lurdet/flow/chain.py`,
+`block/chain.v`): flops cycling through the seq cells of `tech/cells.txt`, logic stages cycling
+through its logic cells between them, clocked by port `CLK`.  The SDC (`block/chain.sdc`, from
+`tech/spec.yaml`) puts a real clock on `CLK` whose both edges launch and capture: the flops'
+`rising_edge` / `falling_edge` arcs time every flop-to-flop path over the half period.  OpenROAD
+builds the clock tree (`clock_tree_synthesis`, of the library's buffers), buffers the input
+paths the tree made too short for hold, routes, and times both corners with the extracted
+parasitics (setup and hold, per launch and capture edge).  Icarus then simulates the routed
+netlist with the library Verilog (`lurdet/flow/gls.py`): after every edge, rising and falling,
+`out` must be the input the first flop took FLOPS - 1 edges before (the header of
+`block/chain.v` states the latency and the polarity).  `build/reports/block.txt` gives
+the figures.
 
 
 ## Abutment gate
