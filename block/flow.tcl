@@ -175,7 +175,11 @@ foreach c $corners {
 }
 # the registers each clock edge triggers (a DETFF: both lists hold every flop; KIT-NOTES)
 puts "LURDET-REGISTERS rise [llength [all_registers -rise_clock [all_clocks]]] fall [llength [all_registers -fall_clock [all_clocks]]]"
-report_check_types -max_slew -max_capacitance -max_fanout -violators > $rpt/limits.rpt
+# the limits, and the clock's pulses at the flops (both edges count: each half period must
+# exceed the Liberty's min_pulse_width_high / _low after the tree) and its period
+report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -min_period \
+  -violators > $rpt/limits.rpt
+report_check_types -min_pulse_width -digits 4 > $rpt/pulse_width.rpt
 
 report_design_area
 step done

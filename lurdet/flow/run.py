@@ -265,7 +265,8 @@ def flow(run_dir, signoff=True):
     fails += [f"well pin not tied: {p}" for p in res["body_tie_problems"]]
     lim = (rep / "block" / "limits.rpt").read_text()
     if "VIOLATED" in lim:
-        fails.append(f"slew / capacitance / fanout limits violated (see {rep / 'block' / 'limits.rpt'})")
+        fails.append(f"slew / capacitance / fanout / pulse width / period limits violated (see "
+                     f"{rep / 'block' / 'limits.rpt'})")
     par = (rep / "block" / "parasitics.rpt").read_text()
     if not ("Found 0 unannotated drivers" in par and "Found 0 partially unannotated" in par):
         fails.append(f"nets without extracted parasitics (see {rep / 'block' / 'parasitics.rpt'})")
