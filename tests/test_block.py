@@ -170,7 +170,7 @@ def test_chain_rejects_bad_counts():
     with pytest.raises(ValueError, match="each of the 2 logic cells"):
         chain.verilog(2, 1, cells={**FAKE, "hvinv_1": tech.cell("hvinv_1")})
     with pytest.raises(ValueError, match="each of the 2 seq cells"):
-        chain.verilog(1, 2)
+        chain.verilog(1, 2, seq=_seq())
     with pytest.raises(ValueError, match="no seq cell"):
         chain.verilog(3, 1, seq={})
 
@@ -411,7 +411,7 @@ def test_the_netlist_ties_every_well_pin_to_its_rail():
     i = _first("hvinv_1")
     assert re.search(rf"^Xu{i} n{i} n{i + 1} VDD VSS VDD VSS hvinv_1$", text, re.M)
     # the first flop: CLK from the clock tree, D from `in` (through a hold buffer, may be)
-    assert re.search(r"^Xu0 clknet\S+ \S+ n1 VDD VSS VDD VSS hvdetffs_1$", text, re.M)
+    assert re.search(rf"^Xu0 clknet\S+ \S+ n1 VDD VSS VDD VSS {chain.plan()[0].cell}$", text, re.M)
     assert re.search(r"^XFILLER\S* VDD VSS VDD VSS hvfill_1$", text, re.M)
     assert re.search(r"^X\S+ VDD VSS hvtap$", text, re.M)
 
