@@ -1,7 +1,11 @@
 """The routed block (`make block`, lurdet.flow.run): its gates held, and damaged copies of its
 layout, netlist and placement are caught by the same checks.  The kit's deep LVS runs on the
 merged GDS as placed (build/block/chain.gds: every library cell an instance) against
-build/block/chain.cdl (the cells' hand-written subcircuits, then write_cdl's netlist)."""
+build/block/chain.cdl (the cells' hand-written subcircuits, then write_cdl's netlist).  The block
+is the double-edge shift register of lurdet.flow.chain, clocked through the tree OpenROAD built;
+its gate-level simulation (lurdet.flow.gls) runs on the routed netlist.  Cost on 2 cores: about
+36 s for `make block` (DRC 23 s, LVS 6 s, OpenROAD 6 s), about 70 s for this module (seven
+deep LVS runs on damaged copies, a DRC, four Icarus runs of under a second)."""
 import json
 import re
 import shutil
