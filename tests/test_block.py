@@ -120,6 +120,12 @@ def test_clock_gate_limits(result):
     no = json.loads(json.dumps(result))
     no["timing"][c]["edges"].pop("fall->rise")
     assert any("no fall->rise flop path" in f for f in clock_failures(no))
+    lost = json.loads(json.dumps(result))
+    lost["clock_sinks"] -= 1
+    assert any("the clock reaches" in f for f in clock_failures(lost))
+    wrong = json.loads(json.dumps(result))
+    wrong["gls"].update({"pass": False, "mismatch_count": 1})
+    assert any("gate-level simulation" in f for f in clock_failures(wrong))
 
 
 def test_cts_needs_a_buffer():
