@@ -1,11 +1,12 @@
-// chain: a double-edge shift register of 11 flops (hvdetffk_1 in turn) clocked by CLK,
+// chain: a double-edge shift register of 11 flops (hvdetffk_1, hvdetffs_1 in turn) clocked by CLK,
 // 5 logic stage(s) between two flops (hvinv_1, hvnand2_1, hvbuf_2 in turn, 50 in all); written by lurdet.flow.chain, do not edit
 // hvdetffk_1: D -> Q on both edges of CLK (non-inverting)
 // hvinv_1: A -> Y (inverting)
 // hvnand2_1: A -> Y (inverting); B = en* (held at 1)
 // hvbuf_2: A -> Y (non-inverting)
+// hvdetffs_1: D -> Q_N on both edges of CLK (inverting)
 // (a port name with *: numbered ports, at most 8 pins each, the spec's max_fanout)
-// after edge k of CLK (rising and falling edges counted alike): out = in as sampled at edge k - 10, while en0 = 1, en1 = 1, en2 = 1
+// after edge k of CLK (rising and falling edges counted alike): out = !in as sampled at edge k - 10, while en0 = 1, en1 = 1, en2 = 1
 module chain (CLK, in, en0, en1, en2, out);
   input CLK;
   input in;
@@ -79,7 +80,7 @@ module chain (CLK, in, en0, en1, en2, out);
   hvbuf_2 u3 (.A(n3), .Y(n4));
   hvinv_1 u4 (.A(n4), .Y(n5));
   hvnand2_1 u5 (.A(n5), .B(en0), .Y(n6));
-  hvdetffk_1 u6 (.CLK(CLK), .D(n6), .Q(n7));
+  hvdetffs_1 u6 (.CLK(CLK), .D(n6), .Q_N(n7));
   hvbuf_2 u7 (.A(n7), .Y(n8));
   hvinv_1 u8 (.A(n8), .Y(n9));
   hvnand2_1 u9 (.A(n9), .B(en0), .Y(n10));
@@ -91,7 +92,7 @@ module chain (CLK, in, en0, en1, en2, out);
   hvinv_1 u15 (.A(n15), .Y(n16));
   hvnand2_1 u16 (.A(n16), .B(en0), .Y(n17));
   hvbuf_2 u17 (.A(n17), .Y(n18));
-  hvdetffk_1 u18 (.CLK(CLK), .D(n18), .Q(n19));
+  hvdetffs_1 u18 (.CLK(CLK), .D(n18), .Q_N(n19));
   hvinv_1 u19 (.A(n19), .Y(n20));
   hvnand2_1 u20 (.A(n20), .B(en0), .Y(n21));
   hvbuf_2 u21 (.A(n21), .Y(n22));
@@ -103,7 +104,7 @@ module chain (CLK, in, en0, en1, en2, out);
   hvnand2_1 u27 (.A(n27), .B(en0), .Y(n28));
   hvbuf_2 u28 (.A(n28), .Y(n29));
   hvinv_1 u29 (.A(n29), .Y(n30));
-  hvdetffk_1 u30 (.CLK(CLK), .D(n30), .Q(n31));
+  hvdetffs_1 u30 (.CLK(CLK), .D(n30), .Q_N(n31));
   hvnand2_1 u31 (.A(n31), .B(en1), .Y(n32));
   hvbuf_2 u32 (.A(n32), .Y(n33));
   hvinv_1 u33 (.A(n33), .Y(n34));
@@ -115,7 +116,7 @@ module chain (CLK, in, en0, en1, en2, out);
   hvbuf_2 u39 (.A(n39), .Y(n40));
   hvinv_1 u40 (.A(n40), .Y(n41));
   hvnand2_1 u41 (.A(n41), .B(en1), .Y(n42));
-  hvdetffk_1 u42 (.CLK(CLK), .D(n42), .Q(n43));
+  hvdetffs_1 u42 (.CLK(CLK), .D(n42), .Q_N(n43));
   hvbuf_2 u43 (.A(n43), .Y(n44));
   hvinv_1 u44 (.A(n44), .Y(n45));
   hvnand2_1 u45 (.A(n45), .B(en1), .Y(n46));
@@ -127,7 +128,7 @@ module chain (CLK, in, en0, en1, en2, out);
   hvinv_1 u51 (.A(n51), .Y(n52));
   hvnand2_1 u52 (.A(n52), .B(en1), .Y(n53));
   hvbuf_2 u53 (.A(n53), .Y(n54));
-  hvdetffk_1 u54 (.CLK(CLK), .D(n54), .Q(n55));
+  hvdetffs_1 u54 (.CLK(CLK), .D(n54), .Q_N(n55));
   hvinv_1 u55 (.A(n55), .Y(n56));
   hvnand2_1 u56 (.A(n56), .B(en1), .Y(n57));
   hvbuf_2 u57 (.A(n57), .Y(n58));
