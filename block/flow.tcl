@@ -81,8 +81,14 @@ set_wire_rc -clock -layer $wire_rc_clock
 # the DETFFs' CLK pins are sinks (their clock-to-Q arcs mark them; KIT-NOTES)
 set clock_sinks [llength [get_pins -of_objects [get_nets $clock_port] -filter "direction == input"]]
 puts "LURDET-CTS sinks $clock_sinks"
-# no dummy loads: a buffer with a floating output would be a net with no extraction
+# TritonCTS splits the sinks until a leaf holds at most the design's max fanout (CTS-0032): the
+# flops' CLK pins are heavy (pass devices on CLK) and a leaf of the SDC's max_fanout of them
+# passes the buffer's max_capacitance once routed, so the tree is built with cts_max_fanout and
+# the SDC's limit is set back for everything after.  No dummy loads: a buffer with a floating
+# output would be a net with no extraction.
+set_max_fanout $cts_max_fanout [current_design]
 clock_tree_synthesis -root_buf $cts_root_buffer -buf_list $cts_buffers -dont_use_dummy_load
+set_max_fanout $max_fanout [current_design]
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 report_clock_skew -digits 4 > $rpt/clock_skew.rpt

@@ -34,6 +34,10 @@ PIN_LAYERS = {"hor": "Metal3", "ver": "Metal2"}
 # Metal2 (vertical) to which the rails are extended.
 RING = {"layers": ("Metal3", "Metal2"), "width": 1.2, "spacing": 0.6, "core_offset": 0.6}
 WIRE_RC = {"signal": "Metal2", "clock": "Metal3"}   # set_wire_rc layers for CTS and the resizer
+# clock tree: at most CTS_MAX_FANOUT flops on a leaf buffer.  The flops' CLK pins take 0.010 to
+# 0.014 pF at slow (pass devices on CLK): six of them and their routed wire put 0.11 pF on a
+# leaf, past hvbuf_2's max_capacitance of 0.1 pF; with four a leaf stays under it.
+CTS_MAX_FANOUT = 4
 HOLD_MARGIN = 0.20        # ns: repair_timing -hold leaves this much hold slack after placement
                           # (routing took about 0.1 ns of it on the first runs)
 REPAIR_ITERATIONS = 20    # repair_timing's iteration limit (a count)
@@ -162,6 +166,8 @@ def settings():
         "clock_port": chain.clock_port(),
         "cts_buffers": bufs,
         "cts_root_buffer": max(bufs, key=lambda c: _cell_area(c)[0]),
+        "cts_max_fanout": CTS_MAX_FANOUT,
+        "max_fanout": tech.spec()["limits"]["max_fanout"],
         # the cells' well pins and the rail each is tied to: {VNW VDD VPW VSS}
         "body_ties": [x for pin, rail in tech.body_ties().items() for x in (pin, rail)],
         "rail_width": rails["width"],
