@@ -273,22 +273,53 @@ def test_body_pg_pins(k):
     assert seen == 2 * sum(1 for c in tech.cells() if cdl.body_pins(c))
 
 
+def static_current_cells(lib, k):
+    """Cells with a leakage state above the logic cells' supply bound (1 nA x VDD): their edge
+    energies are taken relative to each state's leakage and may be negative on the clock pin
+    (lurdet/char/README.md, energies)."""
+    vdd = float(tech.corners()[k]["vdd"])
+    unit = lib.get("leakage_power_unit").strip('"')
+    scale = {"1pW": 1e-12, "1nW": 1e-9, "1uW": 1e-6}[unit]
+    out = set()
+    for c in lib.groups("cell"):
+        for lp in c.groups("leakage_power"):
+            if float(lp.get("value")) * scale > 1e-9 * vdd:
+                out.add(c.name)
+    return out
+
+
 @pytest.mark.parametrize("k", CORNERS)
 def test_internal_power_follows_the_kits_split(k):
     """The header states the split (E_VDD + E_VSS) / 2 - C VDD^2 / 2 of sg13g2_stdcell; with it
-    no entry is negative (counting the VDD source alone made fast falling entries negative)."""
+    no entry is negative (counting the VDD source alone made fast falling entries negative).
+    A cell with a static current (the port, GAPS.md G3) may have negative clock-pin entries, the
+    energy its states' leakage already counts; it must then be an open row of GAPS.md, and its
+    other pins' entries stay positive."""
     lib = liberty.read(committed(k))
     assert "(E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2" in lib.get("comment")
+    static = static_current_cells(lib, k)
+    gaps = (REPO / "GAPS.md").read_text()
+    for c in static:
+        assert f"{c} static supply current" in gaps, f"{c} draws a static current, not in GAPS.md"
     n = 0
     for c in lib.groups("cell"):
         for pin in c.groups("pin"):
+            clock = (pin.get("clock") or "").strip('"') == "true"
             for ip in pin.groups("internal_power"):
                 for kind in ("rise_power", "fall_power"):
                     rows = [liberty.Complex("", [v]).numbers()
                             for v in ip.groups(kind)[0].complex("values").values]
+                    if c.name in static and clock:
+                        continue
                     assert min(min(r) for r in rows) > 0, f"{c.name}/{pin.name} {kind}: {rows}"
                     n += 1
     assert n >= 2
+
+
+def test_static_current_cells_are_only_the_port():
+    """Just past the bound: the keeper flop's leakage stays under 1 nA x VDD in every state."""
+    for k in CORNERS:
+        assert static_current_cells(liberty.read(committed(k)), k) == {"hvdetffs_1"}
 
 
 def test_timing_sense_follows_the_function():

@@ -53,7 +53,6 @@ RSHUNT = "rshunt=1e12"
 # it the port's operating point fails ("timestep too small", node nq) at typ
 LEAK_RSHUNT = "rshunt=1e15"
 STATIC_TAIL = 0.5e-9    # energy of an edge less the static current of the window's last 0.5 ns
-STATIC_RESOLUTION = 1e-3    # ngspice's default RELTOL: the static energy subtracted is known to this
 TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 STATETABLE = ("CLK D", "IQ")
 STATETABLE_ROWS = "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N"
@@ -388,30 +387,21 @@ def arcs_result(cell, corner_key, runs, leak):
                             f"see {run.log}")
         return run.m[key]
 
-    def energy(run, key, st, w, load):
+    def energy(run, key, st, w, load, rc):
         """(E_VDD + E_VSS) / 2 - C_load VDD^2 / 2 (load 0 when the output stays), pJ; each rail's
-        energy less its static current x window, the static current being the smaller of the
-        one before the edge (the STATIC_TAIL before it) and the one after (the window's last
-        STATIC_TAIL): what flows in both states is not the edge's (the port draws a static
-        current of tens of uA that an edge can change)."""
-        i_vdd = max(get(run, f"a{key}"), get(run, f"pa{key}"))      # supply currents are < 0
-        i_vss = min(get(run, f"b{key}"), get(run, f"pb{key}"))
-        e_vdd = -(get(run, f"e{key}") - i_vdd * w) * V
-        e_vss = (get(run, f"g{key}") - i_vss * w) * V
-        val = ((e_vdd + e_vss) / 2 - load * 1e-12 * V * V / 2) * 1e12
-        # the static energy taken off is known to ngspice's RELTOL only: a negative result within
-        # that resolution is an edge of no measurable energy (written 0, counted in the log);
-        # one past it is an error
-        res = STATIC_RESOLUTION * (abs(i_vdd) + abs(i_vss)) / 2 * w * V * 1e12
-        if val < 0:
-            if -val > res:
-                raise CharError(f"{cell} at {corner_key}: energy {val:.4g} pJ of '{key}' is "
-                                f"negative past the static resolution {res:.3g} pJ; see {run.log}")
-            zeroed.append((key, val, res))
-            return 0.0
-        return val
+        energy less the static current of the state before the edge (its last STATIC_TAIL)
+        until CLK's (D's) 50 % and of the state after it (the window's last STATIC_TAIL) from
+        then on: with the leakage of each state (leakage_power per `when`) the Liberty then
+        adds up to the energy the supply gave.  The port draws a static current of tens of uA
+        that an edge can change, so an edge of its may come out negative (energy that the
+        states' leakage already counts)."""
+        t50 = rc / 2
+        s_vdd = get(run, f"pa{key}") * t50 + get(run, f"a{key}") * (w - t50)
+        s_vss = get(run, f"pb{key}") * t50 + get(run, f"b{key}") * (w - t50)
+        e_vdd = -(get(run, f"e{key}") - s_vdd) * V
+        e_vss = (get(run, f"g{key}") - s_vss) * V
+        return ((e_vdd + e_vss) / 2 - load * 1e-12 * V * V / 2) * 1e12
 
-    zeroed = []
 
     n, nl = len(grid.slews), len(grid.loads)
     tables = {(edge, kind): [[None] * nl for _ in range(n)]
@@ -441,16 +431,16 @@ def arcs_result(cell, corner_key, runs, leak):
                     odir = "rise" if sc.level(new) else "fall"
                     tables[(edge, f"cell_{odir}")][i][j] = get(run, f"d{e}_{k}") * 1e9
                     tables[(edge, f"{odir}_transition")][i][j] = get(run, f"t{e}_{k}") * 1e9
-                    outp[f"{odir}_power"][i][j].append(energy(run, f"{e}_{k}", st, w, load))
+                    outp[f"{odir}_power"][i][j].append(energy(run, f"{e}_{k}", st, w, load, rc))
                 elif new == iq and k == "s":
                     clkp[new]["rise_power" if clk_after else "fall_power"][i] = \
-                        energy(run, f"{e}_{k}", st, w, 0.0)
+                        energy(run, f"{e}_{k}", st, w, 0.0, rc)
                 iq = new
         rdi = _ramp(grid.slews[i], grid)
         for lvl in (0, 1):
             for e, d_after, kind in ((1, 1, "rise"), (2, 0, "fall")):
                 datap[lvl][f"{kind}_power"][i] = energy(run, f"{e}_d{lvl}", (lvl, d_after, 0),
-                                                        rdi + run.window, 0.0)
+                                                        rdi + run.window, 0.0, rdi)
                 q = get(run, f"q{e}_d{lvl}") / V * 1e12
                 cap[sc.data][kind].append(-q if kind == "rise" else q)
     out_power = {kind: [[sum(x) / len(x) for x in row] for row in rows] for kind, rows in outp.items()}
@@ -461,9 +451,6 @@ def arcs_result(cell, corner_key, runs, leak):
     if bad:
         raise CharError(f"{cell} at {corner_key}: missing or non-positive figures in {bad}; "
                         f"see {runs[0].log}")
-    for key, val, res in zeroed:
-        print(f"{cell} at {corner_key}: energy of '{key}' {val * 1e3:.3g} fJ is within the static "
-              f"resolution {res * 1e3:.3g} fJ: written 0", flush=True)
     return ArcsResult(tables, out_power, clkp, datap, cap, leak)
 
 

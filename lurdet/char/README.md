@@ -104,15 +104,15 @@ load, the char grid), internal power on CLK (D steady), on D (CLK held) and on t
   output 50 %, transition 20-80 %; the window is doubled (at most 3 times) until the output is
   within 1 % of VDD of its rail at its end.  Largest time step 5 ps (below).
 - **energies**: (E_VDD + E_VSS) / 2 - C_load VDD^2 / 2 (the load term only when the output
-  switches) over the edge's window, each rail less its static current x window, the static
-  current being the smaller of the one before the edge (its last 0.5 ns) and the one at the
-  window's end (its last 0.5 ns): what flows in both states is not the edge's.  The port's
-  ratioed output stage and degraded Schmitt inputs draw a static current of tens of uA, so its
-  edge energies are small differences of large ones: a negative result within ngspice's RELTOL
-  (1e-3) of the static energy taken off is written 0 and named in the log, one past it stops
-  the run.  The output's `internal_power` (related CLK) is the mean of the rising- and
-  falling-edge events of that output direction; CLK's, with `when` D and the output steady
-  (D = state), from the steady instance; D's, with `when` CLK / !CLK, from the held instances.
+  switches) over the edge's window, each rail less the static current of the state before the
+  edge (the 0.5 ns before it) up to CLK's (D's) 50 % and of the state after it (the window's
+  last 0.5 ns) from then on: with each state's `leakage_power` the Liberty then adds up to
+  the energy the supplies gave.  The port's ratioed output stage and degraded Schmitt inputs
+  draw a static current of tens of uA that an edge changes, so some of its CLK entries with D
+  steady are negative: energy its states' leakage already counts (GAPS.md G3).  The output's
+  `internal_power` (related CLK) is the mean of the rising- and falling-edge events of that
+  output direction; CLK's, with `when` D and the output steady (D = state), from the steady
+  instance; D's, with `when` CLK / !CLK, from the held instances.
 - **capacitance**: charge the CLK (D) source gives over its ramp / VDD, means and extremes over
   every edge of every instance (D: both CLK levels).  A ratioed node (the keeper flop's D through
   its pass device against a keeper) makes the D figures asymmetric.
