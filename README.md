@@ -7,7 +7,9 @@ corners, Verilog, CDL) is regenerated and checked by the kit's own DRC and LVS d
 extracted netlists, OpenSTA and an OpenROAD place-and-route of a block.
 
 The kit's `sg13g2_stdcell` is 1.2 V only. This library is for 3.3 V control logic; its central
-cell (a keeperless double-edge flip-flop) comes after this spine: see `GAPS.md`.
+cells are two double-edge flip-flops, the port of a keeperless Schmitt-trigger DETFF and its
+keeper-and-inverted-clock rival, set beside the kit's flop in `reports/detff.md`.  What is not
+yet met is in `GAPS.md`.
 
 ## Two commands
 
@@ -167,10 +169,13 @@ device, a rail leak at the supply bound, a single-edge Verilog model.  Figures:
   characterization (Liberty, Verilog with delays); `lurdet/verify/` every sign-off tool
   behind one interface: `drc`, `lvs`, `pex`, `sim`; `lurdet/flow/` the routed block.
 - `indep/` an independent re-simulation bench that shares no code with the characterizer
-  (timing, internal power, leakage and input capacitance of every logic cell).
+  (timing, internal power, leakage and input capacitance of every logic cell; CLK->Q per edge,
+  setup and hold per edge and pulse widths of every seq cell).
+- `lurdet/schmitt.py` the port's Schmitt sizing (Eq. (1), (2)) and switching points;
+  `lurdet/simgate/` the simulation gates; `lurdet/detff_report.py` `reports/detff.md`.
 - Committed views: `lef/lurdet_hv.lef`, `lib/lurdet_hv_typ_3p30V_25C.lib`,
   `lib/lurdet_hv_slow_3p00V_125C.lib`, `verilog/lurdet_hv.v`, `cdl/lurdet_hv.cdl`;
-  report `reports/hvinv_1.md`.
+  reports `reports/hvinv_1.md`, `reports/hvnand2_1.md`, `reports/detff.md`.
 - `tests/` the gates (pytest), `tests/cases/` inputs the project writes (damaged copies),
   `tests/fixtures/` files taken from elsewhere.
 
