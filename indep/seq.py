@@ -20,8 +20,10 @@ rising_edge and falling_edge groups.
 Constraints and pulse widths (the Liberty contract of issue 6) are found by bisection, every
 search of a cell and corner in one deck per step (both ends of every range first, then a fixed
 number of steps).  An
-instance starts with CLK at the level the measured edge goes to (the path that samples D then
-takes D's old value) and one opposite CLK edge a phase before the measured one, then:
+instance starts with CLK at the level the measured edge leaves, and two CLK edges a phase apart
+(the measured kind, then the opposite one a phase before the measured edge) store D's old value
+in both paths, as a held state is stored (the port's timing depends on where the other phase's
+pass device left its output node), then:
   setup (edge, D direction): D goes old -> new with its 50 % point `x` before CLK's 50 %;
   hold  (edge, D direction): D goes old -> new T_LONG before CLK and back to old `x` after it;
   passes when the output shows the old value before the edge, the new one a window after, and
@@ -289,13 +291,15 @@ def _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
     rd = {e: bench.ramp_time(s.d_slew, lib, e) for e in ("rise", "fall")}
     lvl = {"rise": vdd, "fall": 0.0}
     new, old = s.new, 1 - s.new
-    # CLK starts at the level after the measured edge, so that the path that samples D then
-    # takes D's old value as the supply ramps up; the opposite edge (at T0) shows it at the
-    # output and lets the other path take it too; then the measured edge (or the pulse)
-    clk = Wave(lvl[edge])
+    # CLK starts at the level before the measured edge; two edges a phase apart (the measured
+    # kind at T0, the opposite one a phase later) store D's old value in both paths, as a held
+    # state is stored (the port's timing depends on where the other phase's pass device left
+    # its output node); then the measured edge (or the pulse)
+    clk = Wave(lvl[first])
     d = Wave(vdd * old)
-    clk.ramp(T0, lvl[first], rc[first])
-    ts = T0 + phase
+    clk.ramp(T0, lvl[edge], rc[edge])
+    clk.ramp(T0 + phase, lvl[first], rc[first])
+    ts = T0 + 2 * phase
     if s.key[0] != "mpw":
         clk.ramp(ts, lvl[edge], rc[edge])
     tc = ts + cross_time(lib, edge, rc[edge])
@@ -340,7 +344,7 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
     phase = win + ramp + T_LONG
     if hi_x + ramp > T_LONG:
         raise bench.BenchError(f"search range end {hi_x * 1e9:g} ns plus a ramp reaches T_LONG")
-    t_end = T0 + phase + hi_x + ramp + win
+    t_end = T0 + 2 * phase + hi_x + ramp + win
     refs = sorted({(s.edge, s.new) for s in searches if s.key[0] != "mpw"})
 
     def judge(meas, k, tag, s, ref_delay):

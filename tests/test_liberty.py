@@ -626,9 +626,27 @@ def test_yosys_reads_the_liberty_with_lib():
         assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
 
 
-EQUIV = """read_liberty {lib}
-report_equiv_cells [get_lib_cells {cell}]
+EQUIV = """read_lef {tech_lef}
+read_lef {lef}
+read_lef {copies}
+read_liberty {lib}
+read_verilog {top}
+link_design top
+report_equiv_cells -all [get_lib_cells {cell}]
 """
+
+
+def _macro_copies(cell, names, out):
+    """A LEF with the cell's macro under each of `names` (report_equiv_cells takes only cells
+    with a physical master)."""
+    t = (REPO / "lef" / "lurdet_hv.lef").read_text()
+    s = t.index(f"MACRO {cell}\n")
+    e = t.index(f"END {cell}\n", s) + len(f"END {cell}")
+    m = t[s:e]
+    body = "".join(m.replace(f"MACRO {cell}", f"MACRO {n}").replace(f"END {cell}", f"END {n}")
+                   + "\n" for n in names)
+    out.write_text('VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n' + body + "END LIBRARY\n")
+    return out
 
 
 def _ff_copy(text, cell, new):
@@ -655,10 +673,20 @@ def test_openroad_does_not_pair_a_detff_with_a_single_edge_flop(cell, tmp_path):
     damaged = _ff_copy(text, cell, "sedff_b")
     lib = tmp_path / "equiv.lib"
     lib.write_text(text[:cut] + "  " + single + "\n  " + damaged + "\n}\n")
+    copies = _macro_copies(cell, ("sedff_a", "sedff_b"), tmp_path / "copies.lef")
+    pins = [p for p in tech.cell(cell)["pins"]]
+    top = tmp_path / "top.v"
+    top.write_text(f"module top ({', '.join(pins)});\n"
+                   + "".join(f"  {'output' if d == 'output' else 'input'} {p};\n"
+                             for p, d in tech.cell(cell)["pins"].items())
+                   + f"  {cell} u0 ({', '.join(f'.{p}({p})' for p in pins)});\nendmodule\n")
+    from lurdet.kit import kit
     outs = {}
     for c in (cell, "sedff_b"):
         f = tmp_path / f"{c}.tcl"
-        f.write_text(EQUIV.format(lib=lib, cell=c) + "exit\n")
+        f.write_text(EQUIV.format(lib=lib, cell=c, tech_lef=kit().tech_lef,
+                                  lef=REPO / "lef" / "lurdet_hv.lef", copies=copies, top=top)
+                     + "exit\n")
         p = subprocess.run([orr, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
                            capture_output=True, text=True)
         outs[c] = p.stdout + p.stderr

@@ -1,7 +1,8 @@
 """OpenSTA times the double-edge flops from the committed Liberty (issue 6, item 9): in a ring of
 two flops (Q -> D, one clock of period P), a path launched on the rising edge is captured on the
 falling one and back, each with half the period:
-    slack = P/2 - CLK->Q (launching edge, Q load = the next D's pin capacitance)
+    slack = P/2 - CLK->Q (launching edge, Q load = the next D's pin capacitance, the top of its
+            range for a max path as OpenSTA takes it)
                 - setup (capturing edge, D transition = Q's transition, CLK transition)
 with every figure interpolated from the Liberty's tables as OpenSTA does (bilinear).  A Liberty
 whose falling_edge arc is called rising_edge (a single-edge flop) gives no rise-to-fall path."""
@@ -79,7 +80,10 @@ def expected(lib, launch, capture, launch_edge, capture_edge):
     setup = timing(lib, capture, "D", f"setup_{capture_edge.split('_')[0]}")
     worst = None
     for qdir in ("rise", "fall"):
-        load = d_pin.num(f"{qdir}_capacitance")
+        # a max path sees the top of the pin's capacitance range where the Liberty gives one
+        # (OpenSTA: rise/fall_capacitance_range), else its rise/fall capacitance
+        rng = d_pin.complex(f"{qdir}_capacitance_range")
+        load = max(rng.numbers()) if rng else d_pin.num(f"{qdir}_capacitance")
         clk_q = interp(arc.groups(f"cell_{qdir}")[0], CLK_SLEW, load)
         q_slew = interp(arc.groups(f"{qdir}_transition")[0], CLK_SLEW, load)
         su = interp(setup.groups(f"{qdir}_constraint")[0], q_slew, CLK_SLEW)

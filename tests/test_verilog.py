@@ -148,7 +148,7 @@ SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
 def test_a_changed_flop_figure_fails_the_check(which, tmp_path):
     text = v_committed().read_text()
     if which == "polarity":
-        m = re.search(r"=> \(Q_N -: D\)", text)
+        m = re.search(r"=> \(Q_N : D\)", text)
         assert m
         bad_text = text[:m.start()] + "=> (Q_N +: D)" + text[m.end():]
     else:
@@ -232,7 +232,7 @@ def _ports(v, tmp_path, defines=()):
     import json
     js = tmp_path / "ports.json"
     d = " ".join(f"-D{x}" for x in defines)
-    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {d} {v}; write_json {js}"],
+    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog -lib {d} {v}; write_json {js}"],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     mods = json.loads(js.read_text())["modules"]

@@ -30,7 +30,8 @@ STEADY = (("F", 0), ("R", 0), ("F", 0), ("R", 1), ("F", 1), ("R", 1))   # R0, F0
 ARCS_TMAX = 5e-12       # largest time step of the arcs runs (README: accuracy)
 CONSTRAINT_TMAX = 20e-12    # of the constraint runs
 EDGE_WINDOW = 4e-9      # after a CLK ramp: energy window, output settled (doubled if not)
-D_LEAD = 1.5e-9         # D settled this long before the next CLK edge in the arcs runs
+D_LEAD = 5.0e-9         # D settled this long before the next CLK edge in the arcs runs (the
+                        # contract's long setup: the port's CLK->Q still shrinks at 1.5 ns)
 MAX_TRIES = 3
 SETTLE_TOL = 0.01       # output within 1 % of VDD of its rail at the end of an edge's window
 R_INIT = 0.05e-9 / 0.6  # ramp of the state-setting first CLK edge of a constraint run
@@ -44,11 +45,10 @@ LEAK_WINDOW = (95e-6, 100e-6)   # leakage: the power every source delivers, aver
                                 # the state is set (nodes the setting edge boosts past VDD discharge into
                                 # it for tens of us: at 5-10 us the keeper flop still read -18 pW)
 LEAK_TMAX = 20e-9       # the leakage run's largest step (the window is steady state)
-# 1 Tohm from every node to ground in the arcs and constraint runs: the initial operating point
-# of a flop (storage nodes behind open pass devices) then converges in a few dozen iterations
-# instead of thousands (2/3 of a constraint run's time); 3.3 pA a node, which the energies
-# remove with the static current; not in the leakage run
-RSHUNT = "rshunt=1e12"
+# 1000 Tohm from every node to ground in the arcs and constraint runs: the initial operating point
+# of a flop (storage nodes behind open pass devices) then converges; 3.3 fA a node.  Not 1 Tohm:
+# its 3 pA a node moves the port's floating nodes 1 and 3 enough to shift a setup by 60 ps
+RSHUNT = "rshunt=1e15"
 # the leakage run: 1e15 ohm (3.3 fA a node, under 0.01 % of the keeper flop's ~400 pW); without
 # it the port's operating point fails ("timestep too small", node nq) at typ
 LEAK_RSHUNT = "rshunt=1e15"
@@ -505,7 +505,16 @@ def groups(spec):
     return list(range(len(spec.slews)))
 
 
-T_READY = T1 + R_INIT + INIT_SETTLE      # the earliest start of a D ramp
+HISTORY = 2.0e-9        # D comes to the old value this long before the first of two edges that
+                        # store it, from the new one: the operating point would leave the port's
+                        # pass-device nodes at the rail, where no data stream leaves them; two
+                        # edges (one of each kind) store the old value, as a held state is
+                        # stored in operation: the port's nq then sits where the pass device of
+                        # the other phase left it (through MN2 a full low, through MP2 |Vtp|),
+                        # which moves its CLK->Q and setup by up to 150 ps
+T_PRE = T1 + HISTORY    # the first storing edge of a constraint run (D moved at T1)
+T_STATE = T_PRE + R_INIT + INIT_SETTLE  # the second: the state-setting edge
+T_READY = T_STATE + R_INIT + INIT_SETTLE      # the earliest start of a D ramp
 
 
 def timeline(jobs):
@@ -545,28 +554,32 @@ def constraint_deck(sc, sub, corner, grid, jobs):
         lines.append(_inst(sc, sub, k, "vdd", "vss"))
         rc, rd = p.c_ramp, p.d_ramp
         start = 1 if p.edge == "R" else 0               # before the state-setting edge
-        clk = [(T1, R_INIT), (t_c - rc / 2, rc)]         # state-setting edge, capturing edge
+        # the first storing edge, the state-setting edge, the capturing edge
+        clk = [(T_PRE, R_INIT), (T_STATE, R_INIT), (t_c - rc / 2, rc)]
+        start = 1 - start                               # before the first storing edge
+        hist = [(T1, R_INIT)]                            # D: new -> old before the state edge
         if p.mode == "mpw":
             w = p.hi if x is None else x
             if w >= rc:
                 clk.append((t_c + w - rc / 2, rc))
                 cpwl = _edge_pwl(V, start, clk)
             else:                                       # narrower than its ramps: a triangle
-                lvl = 1 - start                          # the level the pulse leaves
+                lvl = start                              # the level the pulse leaves
                 peak = V / 2 + (V / rc) * (w / 2)
                 peak = peak if lvl == 0 else V - peak
-                cpwl = _pwl([(0, start * V), (T1, start * V), (T1 + R_INIT, lvl * V),
+                cpwl = _pwl([(0, start * V), (T_PRE, start * V), (T_PRE + R_INIT, (1 - start) * V),
+                             (T_STATE, (1 - start) * V), (T_STATE + R_INIT, lvl * V),
                              (t_c - rc / 2, lvl * V), (t_c + w / 2, peak),
                              (t_c + w + rc / 2, lvl * V)])
-            dpwl = _edge_pwl(V, p.old, [(T_READY, rd)])
+            dpwl = _edge_pwl(V, p.new, hist + [(T_READY, rd)])
         else:
             cpwl = _edge_pwl(V, start, clk)
             if p.mode == "setup":
                 t_d = T_READY if x is None else t_c - x - rd / 2
-                dpwl = _edge_pwl(V, p.old, [(t_d, rd)])
+                dpwl = _edge_pwl(V, p.new, hist + [(t_d, rd)])
             else:
                 back = [] if x is None else [(t_c + x - rd / 2, rd)]
-                dpwl = _edge_pwl(V, p.old, [(T_READY, rd)] + back)
+                dpwl = _edge_pwl(V, p.new, hist + [(T_READY, rd)] + back)
         lines.append(f"vc_{k} clk_{k} 0 {cpwl}")
         lines.append(f"vd_{k} d_{k} 0 {dpwl}")
         lines.append(f"cl_{k} q_{k} 0 {p.load:g}p")
@@ -635,17 +648,26 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
         if not ok:
             raise CharError(f"{where}: the reference of {p.key} does not capture; see {r.log}")
         p.ref = d
+    done = set()
     for n, p in enumerate(ps):
         for end, x, want in (("a", p.lo, False), ("b", p.hi, True)):
             ok = passed(r, f"{end}{n}", p)
+            if ok and not want and p.mode == "mpw" and x <= 0:
+                # a pulse of no width already captures (the port's nMOS pass device follows D
+                # within a triangle to VDD/2): the narrowest pulse is the range's end, 0
+                p.hi = p.lo
+                done.add(n)
+                break
             if ok != want:
                 raise CharError(f"{where}: {p.key} {'passes' if ok else 'fails'} at the "
                                 f"{'failing' if end == 'a' else 'passing'} end {x * 1e9:g} ns of its "
                                 f"range (tech/spec.yaml char_seq); see {r.log}")
     for step in range(1, spec.steps + 1):
-        jobs = [(f"m{n}", p, (p.lo + p.hi) / 2) for n, p in enumerate(ps)]
+        jobs = [(f"m{n}", p, (p.lo + p.hi) / 2) for n, p in enumerate(ps) if n not in done]
         r = run(step, jobs)
         for n, p in enumerate(ps):
+            if n in done:
+                continue
             x = (p.lo + p.hi) / 2
             ok = passed(r, f"m{n}", p)
             p.trace.append((x, ok))

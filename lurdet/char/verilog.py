@@ -6,7 +6,8 @@ cell of tech/cells.txt, adding to each logic cell a `specify` block whose path d
 (A => Y) = (rise, fall) are cell_rise / cell_fall of the typ Liberty at one table point:
 input transition SLEW_NS and load LOAD_PF (both must be points of the grid).  A double-edge flop
 (kind seq) gets `(posedge CLK => (Q +: D)) = (rise, fall);` from its rising_edge arc and
-`(negedge CLK => ...)` from its falling_edge arc at the same point (`-:` for an inverted output),
+`(negedge CLK => ...)` from its falling_edge arc at the same point (`(Q_N : D)`, no polarity, for
+an inverted output, as the kit writes it: yosys cannot read `-:`),
 and `$setup` / `$hold` on both edges for each D direction from its setup_* / hold_* tables at D
 and CLK transition SLEW_NS (a point of the constraint grid); a negative Liberty constraint is
 written as 0 (Verilog's $setup and $hold take no negative limit) and --check knows it.  The point
@@ -32,7 +33,7 @@ SOURCE = re.compile(r"^// specify source: (\S+) input_net_transition_ns=(\S+) "
                     r"total_output_net_capacitance_pf=(\S+)\s*$", re.M)
 MODULE = re.compile(r"\bmodule\s+(\w+)\b(.*?)\bendmodule\b", re.S)
 PATH = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;")
-EDGE_PATH = re.compile(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([+-]):\s*(\w+)\s*\)\s*\)"
+EDGE_PATH = re.compile(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([+-]?):\s*(\w+)\s*\)\s*\)"
                        r"\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;")
 TCHECK = re.compile(r"\$(setup|hold)\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)"
                     r"\s*,\s*([^)\s]+)\s*\)\s*;")
@@ -110,7 +111,7 @@ def seq_at(lib, slew, load):
                     paths[(EDGES[typ], rel, pin.name, data[0])] = (
                         _point(_one(t, "cell_rise", what), slew, load),
                         _point(_one(t, "cell_fall", what), slew, load),
-                        "-" if sf == "!IQ" else "+")
+                        "" if sf == "!IQ" else "+")
                 elif typ and typ.split("_")[0] in ("setup", "hold"):
                     kind, edge = typ.split("_")
                     for ddir in ("rise", "fall"):

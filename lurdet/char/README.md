@@ -143,19 +143,25 @@ before the capturing ramp starts): D
   settled 5 ns or more before the edge and never returning (setup, hold: the port's CLK->Q still
   shrinks with D settled 2 ns, its pass devices pull nodes 1 and 3 on sub-threshold), the widest
   pulse (pulse width).  A pulse-width instance has no push-out test: it passes when both edges
-  of the pulse capture (Q correct after each), as the contract says.  Run 0 holds every reference and both ends of every range (the passing end must
+  of the pulse capture (Q correct after each), as the contract says; a pulse that captures at
+  no width (the port's nMOS pass device follows a falling D within a triangle to VDD/2) gives 0.  Run 0 holds every reference and both ends of every range (the passing end must
   pass, the failing end fail, else a clear error names the range); each later run holds one mid
   point per instance, whose outcome halves the range; the figure is the passing end after 10
   steps.  The runs' timeline follows the instances: the capturing edge is as early as every
   instance's D allows.  Setup and hold are per D direction (rise_constraint: D rises, before the
   edge for setup, after it, returning, for hold); the Liberty's min_pulse_width is the larger of
-  the two data directions.  Largest time step 20 ps; every node gets 1 Tohm to ground
-  (`.option rshunt=1e12`): the initial operating point, with storage nodes behind open pass
-  devices, then takes a few dozen iterations instead of thousands (two thirds of a run's time
-  before).  Against the runs without it, CLK->Q moved by at most 3 ps of 578 ps.
+  the two data directions.  Largest time step 20 ps; every node gets 1000 Tohm to ground
+  (`.option rshunt=1e15`), which lets the initial operating point converge.  (1 Tohm, tried
+  first, moved the port's floating nodes 1 and 3 enough to shift its setup by 60 ps.)
+- **history of a constraint instance**: D starts at the new value (the operating point), comes
+  to the old one at 0.1 ns, and two CLK edges (one of each kind, 2 ns and 4.6 ns later) store
+  it before D moves.  The port's timing depends on where the other phase's pass device left its
+  nodes: with the old value stored by one edge only, nq sat at |Vtp| (through MP2) instead of
+  near 0 V (through MN2 a phase earlier, as a held state has it) and its 'D falls before CLK
+  rises' setup read 1.42 ns instead of 1.58-1.62 ns, CLK->Q 0.398 ns instead of 0.418 ns.
 
 Cost (2 flops x 2 corners, `--jobs 2` on 2 cores): per cell and corner 5 arcs runs + 1 leakage
-run + 3 chains x 15 runs = 51 ngspice runs, 204 in all; see "Seq figures" below for the time.
+run + 2 chains x 11 runs = 28 ngspice runs, 112 in all, about 12 minutes with the logic cells.
 
 ### Accuracy of the time steps
 
