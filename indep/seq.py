@@ -6,11 +6,12 @@ Every instance of a deck has its own CLK and D sources (linear PWL ramps whose t
 Liberty's slew thresholds is the slew asked, as bench.py) and its own load on the output.
 
 CLK->Q (one deck per (CLK slew, load) point asked, D at gate.yaml's D slew): six CLK edges,
-rising first, one phase apart, CLK and D low as the supply ramps up; D changes a window
-after an edge (the output has settled) and T_LONG before the next one (the contract's 'long
-setup'), so that the edges take
+falling first, one phase apart, CLK high and D low as the supply ramps up (the characterizer's
+order: the port's CLK->Q depends on what the edges before left in its nodes); D changes a
+window after an edge (the output has settled) and T_LONG before the next one (the contract's
+'long setup'), so that the edges take
     D = 0, 1, 0, 0, 1, 0.
-Edge 0 sets the state; edges 1 (falling, D=1), 2 (rising, D=0), 4 (rising, D=1) and 5 (falling,
+Edge 0 sets the state; edges 1 (rising, D=1), 2 (falling, D=0), 4 (falling, D=1) and 5 (rising,
 D=0) are measured: delay from CLK's to the output's threshold crossing, the output's
 transition between the slew thresholds (divided by slew_derate_from_library), and its levels
 before the edge and a window after (below 10 % / above 90 % of VDD).  With the state function
@@ -59,7 +60,10 @@ PUSH_OUT = 0.10          # CLK->Q at most 10 % above the long-setup (long-hold) 
 # same deck: 20 ps (delays within 0.5 ps of the 2 ps run)
 TMAX_CLKQ = (5e-12, 4e-12, 3e-12)
 TMAX_BISECT = (20e-12, 15e-12, 10e-12)
-EDGES = ("rise", "fall") * 3
+# the characterizer's order of edges and data (its README: the port's CLK->Q depends on what
+# the edges before left in its nodes, so the two benches give the edges the same history):
+# CLK starts high; edge 0 (falling, D=0) sets the state
+EDGES = ("fall", "rise") * 3
 CAPTURE = (0, 1, 0, 0, 1, 0)           # D taken by each edge of a CLK->Q instance
 MEASURED = (1, 2, 4, 5)
 EPS = 1e-12
@@ -232,7 +236,7 @@ def clk_q(cell, netlist, ports, sc, lib, corner, points, d_slew, model_lib, run_
         ramp = max(list(rc.values()) + list(rd.values()))
         win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * c
         phase = win + ramp + T_LONG
-        clk, d = Wave(0.0), Wave(0.0)
+        clk, d = Wave(vdd if EDGES[0] == "fall" else 0.0), Wave(0.0)
         ins = Inst(clk, d, c)
         for n, e in enumerate(EDGES):
             t = T0 + n * phase

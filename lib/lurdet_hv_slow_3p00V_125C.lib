@@ -617,7 +617,7 @@ library (lurdet_hv_slow_3p00V_125C) {
       voltage_name : VPW;
     }
     statetable ("CLK D", "IQ") {
-      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";
     }
     pin (CLK) {
       direction : input;
@@ -625,33 +625,33 @@ library (lurdet_hv_slow_3p00V_125C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       capacitance : 0.013955;
-      rise_capacitance : 0.014049;
-      rise_capacitance_range (0.011867, 0.015156);
-      fall_capacitance : 0.01386;
+      rise_capacitance : 0.014046;
+      rise_capacitance_range (0.011868, 0.015156);
+      fall_capacitance : 0.013864;
       fall_capacitance_range (0.011152, 0.016026);
       max_transition : 2.5;
-      min_pulse_width_high : 0.68359;
-      min_pulse_width_low : 0.36719;
+      min_pulse_width_high : 0.36328;
+      min_pulse_width_low : 0.30469;
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.057136, 0.056527, 0.065872, 0.095143, 0.13003");
+          values ("0.05716, 0.05653, 0.065867, 0.095143, 0.13003");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.024504, 0.023393, 0.033265, 0.06224, 0.096892");
+          values ("0.02442, 0.023394, 0.033272, 0.06224, 0.096891");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.045858, 0.045215, 0.05483, 0.084131, 0.11914");
+          values ("0.045787, 0.045198, 0.05483, 0.084129, 0.11914");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.035424, 0.03469, 0.044415, 0.073283, 0.10789");
+          values ("0.035424, 0.03469, 0.044422, 0.07328, 0.10789");
         }
       }
     }
@@ -659,11 +659,11 @@ library (lurdet_hv_slow_3p00V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.009;
-      rise_capacitance : 0.0060789;
-      rise_capacitance_range (0.0049038, 0.0068557);
-      fall_capacitance : 0.011921;
-      fall_capacitance_range (0.0038817, 0.018295);
+      capacitance : 0.0090006;
+      rise_capacitance : 0.0060788;
+      rise_capacitance_range (0.0049038, 0.0068549);
+      fall_capacitance : 0.011922;
+      fall_capacitance_range (0.0038888, 0.018295);
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -741,7 +741,7 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_2 ("0.2, 2.5");
           values ( \
             "-0.16406, 0.32813", \
-            "-0.64844, -1.4922" \
+            "-0.64062, -1.4922" \
           );
         }
       }
@@ -749,22 +749,22 @@ library (lurdet_hv_slow_3p00V_125C) {
         when : "!CLK";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.037391, 0.039435, 0.04926, 0.072685, 0.09977");
+          values ("0.037391, 0.039435, 0.049259, 0.072686, 0.099771");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.031465, 0.033373, 0.042547, 0.066574, 0.094736");
+          values ("0.031454, 0.033373, 0.042548, 0.066574, 0.094736");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.049633, 0.050999, 0.059417, 0.081986, 0.10865");
+          values ("0.049633, 0.050999, 0.059416, 0.081986, 0.10865");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.032405, 0.034414, 0.043742, 0.068337, 0.097116");
+          values ("0.032394, 0.034414, 0.043743, 0.068337, 0.097116");
         }
       }
     }
@@ -794,7 +794,7 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.10719, 0.15101, 0.25656, 0.52185, 1.1702", \
+            "0.10719, 0.15102, 0.25657, 0.52185, 1.1702", \
             "0.10714, 0.15113, 0.25651, 0.52168, 1.1702", \
             "0.11711, 0.16066, 0.26497, 0.52452, 1.1702", \
             "0.13868, 0.17982, 0.28008, 0.53779, 1.1788", \
@@ -805,8 +805,8 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.39388, 0.47278, 0.64843, 1.0353, 1.8551", \
-            "0.43239, 0.51145, 0.6871, 1.074, 1.8939", \
+            "0.39388, 0.47278, 0.64843, 1.0353, 1.8553", \
+            "0.43239, 0.51145, 0.6871, 1.074, 1.894", \
             "0.63444, 0.7088, 0.87736, 1.2579, 2.075", \
             "1.1841, 1.2594, 1.4155, 1.7658, 2.546", \
             "1.7416, 1.8343, 2.0138, 2.3521, 3.0773" \
@@ -832,10 +832,10 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.42023, 0.46551, 0.56352, 0.78116, 1.2771", \
-            "0.4632, 0.50846, 0.60646, 0.82407, 1.3199", \
-            "0.55409, 0.5996, 0.69802, 0.91577, 1.4118", \
-            "0.69135, 0.73635, 0.83406, 1.051, 1.5469", \
+            "0.42024, 0.46552, 0.56353, 0.78117, 1.2771", \
+            "0.46322, 0.50848, 0.60647, 0.82408, 1.32", \
+            "0.5541, 0.5996, 0.69802, 0.91577, 1.4119", \
+            "0.69135, 0.73635, 0.83407, 1.051, 1.5469", \
             "0.80648, 0.85143, 0.94928, 1.1667, 1.6627" \
           );
         }
@@ -843,7 +843,7 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.11083, 0.1545, 0.25937, 0.52401, 1.1716", \
+            "0.11084, 0.1545, 0.25937, 0.52401, 1.1716", \
             "0.11083, 0.15449, 0.25932, 0.52396, 1.1716", \
             "0.11165, 0.15581, 0.26049, 0.52428, 1.1717", \
             "0.11231, 0.15609, 0.26055, 0.52351, 1.1715", \
@@ -854,8 +854,8 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.53306, 0.61053, 0.78419, 1.1691, 1.9872", \
-            "0.57793, 0.65521, 0.82854, 1.2134, 2.0318", \
+            "0.53306, 0.61053, 0.78419, 1.1691, 1.9873", \
+            "0.57793, 0.65521, 0.82854, 1.2134, 2.0319", \
             "0.70717, 0.78365, 0.95559, 1.3395, 2.158", \
             "0.89582, 0.97501, 1.1533, 1.5477, 2.3692", \
             "1.0639, 1.1437, 1.3211, 1.7148, 2.5538" \
@@ -879,22 +879,22 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.19181, 0.19592, 0.20557, 0.2262, 0.24869", \
-            "0.19565, 0.19952, 0.20891, 0.22952, 0.25432", \
-            "0.22434, 0.22762, 0.23617, 0.25614, 0.28648", \
-            "0.29117, 0.29398, 0.30157, 0.32032, 0.35862", \
-            "0.36386, 0.36653, 0.3738, 0.39189, 0.43314" \
+            "0.19182, 0.19594, 0.20559, 0.22622, 0.24889", \
+            "0.19567, 0.19954, 0.20892, 0.22954, 0.25504", \
+            "0.22434, 0.22762, 0.23617, 0.25615, 0.2878", \
+            "0.29116, 0.29397, 0.30157, 0.32032, 0.3596", \
+            "0.36386, 0.36653, 0.3738, 0.39189, 0.43353" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.17584, 0.17768, 0.18164, 0.18927, 0.1577", \
-            "0.17499, 0.17681, 0.18069, 0.18826, 0.16428", \
-            "0.19596, 0.19692, 0.19935, 0.20544, 0.19291", \
-            "0.26869, 0.2688, 0.26891, 0.26992, 0.26545", \
-            "0.36526, 0.36513, 0.36388, 0.36085, 0.35423" \
+            "0.17576, 0.17761, 0.18156, 0.18919, 0.15805", \
+            "0.17498, 0.17681, 0.18068, 0.18826, 0.16558", \
+            "0.19596, 0.19693, 0.19935, 0.20545, 0.1953", \
+            "0.26869, 0.2688, 0.26891, 0.26992, 0.26729", \
+            "0.36525, 0.36513, 0.36388, 0.36085, 0.35518" \
           );
         }
       }
@@ -956,41 +956,41 @@ library (lurdet_hv_slow_3p00V_125C) {
       voltage_name : VPW;
     }
     statetable ("CLK D", "IQ") {
-      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";
     }
     pin (CLK) {
       direction : input;
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.010419;
-      rise_capacitance : 0.010483;
-      rise_capacitance_range (0.0092025, 0.0117);
-      fall_capacitance : 0.010355;
-      fall_capacitance_range (0.0088292, 0.012045);
+      capacitance : 0.010429;
+      rise_capacitance : 0.010504;
+      rise_capacitance_range (0.0094055, 0.011714);
+      fall_capacitance : 0.010354;
+      fall_capacitance_range (0.0088273, 0.012045);
       max_transition : 2.5;
-      min_pulse_width_high : 0.82813;
-      min_pulse_width_low : 1.5664;
+      min_pulse_width_high : 0.83203;
+      min_pulse_width_low : 1.5977;
       internal_power () {
         when : "!D&Q_N";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.0015804, 0.001278, -0.0014111, -0.0068866, -0.012431");
+          values ("0.0028973, 0.0033636, 0.0027624, 0.0020194, 0.0012709");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("-0.00091068, -0.00072246, 0.001373, 0.0064183, 0.01162");
+          values ("0.0053661, 0.0052147, 0.006548, 0.0096619, 0.012716");
         }
       }
       internal_power () {
         when : "D&!Q_N";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.028493, 0.0309, 0.034584, 0.049821, 0.066137");
+          values ("0.021467, 0.021802, 0.023302, 0.024765, 0.025965");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("-0.018407, -0.020675, -0.027018, -0.03877, -0.051352");
+          values ("-0.017559, -0.018402, -0.019817, -0.02077, -0.021418");
         }
       }
     }
@@ -998,11 +998,11 @@ library (lurdet_hv_slow_3p00V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.012672;
-      rise_capacitance : 0.012836;
-      rise_capacitance_range (0.0070496, 0.015992);
-      fall_capacitance : 0.012507;
-      fall_capacitance_range (0.00813, 0.016356);
+      capacitance : 0.012515;
+      rise_capacitance : 0.012501;
+      rise_capacitance_range (0.0070057, 0.015966);
+      fall_capacitance : 0.012529;
+      fall_capacitance_range (0.00813, 0.016423);
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -1011,16 +1011,16 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "0.39844, 0.90625", \
-            "1.3516, 2.0859" \
+            "0.375, 0.84375", \
+            "1.3203, 2.0391" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "2.3047, 3.4766", \
-            "2.2031, 3.3359" \
+            "2.3047, 3.4453", \
+            "2.2031, 3.3203" \
           );
         }
       }
@@ -1031,8 +1031,8 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "0.0078125, 3.5", \
-            "-0.66406, 1.6172" \
+            "-0.1875, 0.21094", \
+            "-0.67969, 1.5391" \
           );
         }
         fall_constraint (constraint_template_2x2) {
@@ -1051,8 +1051,8 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "1.1094, 2.5625", \
-            "1.4297, 2.8672" \
+            "1.1094, 2.5469", \
+            "1.4297, 2.8594" \
           );
         }
         fall_constraint (constraint_template_2x2) {
@@ -1060,7 +1060,7 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_2 ("0.2, 2.5");
           values ( \
             "0.24219, 0.17969", \
-            "0.88281, 1.4766" \
+            "0.88281, 1.4844" \
           );
         }
       }
@@ -1079,8 +1079,8 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "-0.14063, 2.0078", \
-            "-0.26562, 2.0313" \
+            "-0.14063, 0.36719", \
+            "-0.27344, 1.7188" \
           );
         }
       }
@@ -1088,22 +1088,22 @@ library (lurdet_hv_slow_3p00V_125C) {
         when : "!CLK";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.070722, 0.074393, 0.092721, 0.13772, 0.18579");
+          values ("0.071828, 0.077662, 0.098697, 0.14036, 0.18196");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.16425, 0.16249, 0.058223, 0.054047, 0.048142");
+          values ("0.056411, 0.069497, 0.095644, 0.14071, 0.18509");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.20445, 0.20246, 0.17593, 0.19828, 0.22757");
+          values ("0.17503, 0.17722, 0.19083, 0.23485, 0.28673");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.039336, 0.044334, 0.063902, 0.10891, 0.1616");
+          values ("0.038193, 0.040113, 0.049833, 0.075235, 0.10711");
         }
       }
     }
@@ -1122,44 +1122,44 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "2.8343, 2.9227, 3.0877, 3.3935, 3.9888", \
-            "1.611, 1.6932, 1.8464, 2.131, 2.6886", \
-            "0.75275, 0.79866, 0.88973, 1.0859, 1.5412", \
-            "0.8807, 0.94249, 1.0613, 1.2873, 1.7621", \
-            "0.54513, 0.58853, 0.6748, 0.86437, 1.3056" \
+            "0.38952, 0.43393, 0.52266, 0.71631, 1.1674", \
+            "0.47751, 0.52208, 0.61095, 0.80459, 1.2557", \
+            "0.7329, 0.77759, 0.8665, 1.06, 1.5109", \
+            "0.98952, 1.0513, 1.1646, 1.3766, 1.8433", \
+            "0.58, 0.62387, 0.71092, 0.90132, 1.3439" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.27248, 0.33555, 0.45586, 0.70762, 1.3049", \
-            "0.24616, 0.30568, 0.421, 0.6691, 1.2687", \
-            "0.097889, 0.13872, 0.23395, 0.48542, 1.1189", \
-            "0.14532, 0.19422, 0.29521, 0.52289, 1.1236", \
-            "0.090511, 0.12957, 0.22274, 0.47239, 1.0975" \
+            "0.092306, 0.1326, 0.22766, 0.48039, 1.1141", \
+            "0.09309, 0.13337, 0.2283, 0.48067, 1.1142", \
+            "0.094144, 0.1345, 0.2292, 0.48106, 1.1143", \
+            "0.15465, 0.19844, 0.2874, 0.50883, 1.1191", \
+            "0.091955, 0.13125, 0.22457, 0.47414, 1.0999" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.34621, 0.38037, 0.45057, 0.60918, 0.9817", \
-            "0.38705, 0.42121, 0.49141, 0.65001, 1.0225", \
-            "0.44378, 0.47803, 0.54822, 0.70705, 1.0796", \
-            "0.48196, 0.51643, 0.58682, 0.74544, 1.1175", \
-            "0.47523, 0.51009, 0.58081, 0.73962, 1.1119" \
+            "0.3463, 0.38046, 0.45066, 0.60926, 0.98171", \
+            "0.38696, 0.42112, 0.49132, 0.64992, 1.0224", \
+            "0.44305, 0.4773, 0.54749, 0.70631, 1.0788", \
+            "0.48111, 0.51558, 0.58598, 0.7446, 1.1167", \
+            "0.47485, 0.50971, 0.58042, 0.73923, 1.1115" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.060465, 0.09164, 0.16882, 0.37192, 0.87391", \
-            "0.060683, 0.091819, 0.16895, 0.37197, 0.87393", \
-            "0.061355, 0.092373, 0.16936, 0.3724, 0.87408", \
-            "0.062869, 0.093859, 0.17025, 0.37227, 0.87361", \
-            "0.064998, 0.095893, 0.17161, 0.37297, 0.87392" \
+            "0.060467, 0.091638, 0.16882, 0.37192, 0.87391", \
+            "0.060676, 0.091814, 0.16894, 0.37197, 0.87393", \
+            "0.061361, 0.092362, 0.16936, 0.37239, 0.87408", \
+            "0.062874, 0.093868, 0.17026, 0.37227, 0.87361", \
+            "0.064982, 0.095894, 0.17161, 0.37297, 0.87392" \
           );
         }
       }
@@ -1171,44 +1171,44 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.42902, 0.46493, 0.54217, 0.72554, 1.1618", \
-            "0.47167, 0.5076, 0.58484, 0.7682, 1.2044", \
-            "0.59781, 0.63386, 0.71113, 0.89451, 1.3307", \
-            "0.81541, 0.85169, 0.929, 1.1122, 1.5483", \
-            "1.0174, 1.0542, 1.1319, 1.3151, 1.7511" \
+            "0.42906, 0.46497, 0.54221, 0.72558, 1.1618", \
+            "0.47172, 0.50765, 0.58489, 0.76825, 1.2044", \
+            "0.59786, 0.6339, 0.71117, 0.89455, 1.3308", \
+            "0.81544, 0.85173, 0.92903, 1.1122, 1.5483", \
+            "1.0174, 1.0543, 1.1319, 1.3151, 1.7512" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.067064, 0.10445, 0.20216, 0.46047, 1.0895", \
-            "0.067132, 0.10446, 0.20219, 0.46049, 1.0895", \
-            "0.067886, 0.10516, 0.20251, 0.46056, 1.0895", \
-            "0.069264, 0.10632, 0.20309, 0.46049, 1.0895", \
-            "0.071517, 0.10845, 0.20429, 0.4609, 1.0894" \
+            "0.067062, 0.10445, 0.20216, 0.46047, 1.0895", \
+            "0.067134, 0.10446, 0.20219, 0.46049, 1.0895", \
+            "0.067888, 0.10516, 0.20251, 0.46056, 1.0895", \
+            "0.069262, 0.10632, 0.20309, 0.46049, 1.0895", \
+            "0.071513, 0.10845, 0.20428, 0.4609, 1.0894" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "1.2393, 1.3067, 1.4336, 1.6719, 2.1388", \
-            "1.3011, 1.3685, 1.4954, 1.7337, 2.2006", \
-            "1.5317, 1.5991, 1.726, 1.9643, 2.4312", \
-            "2.0921, 2.1595, 2.2864, 2.5246, 2.9916", \
-            "0.83753, 0.8781, 0.95694, 1.1237, 1.5064" \
+            "1.2368, 1.3042, 1.4311, 1.6694, 2.1362", \
+            "1.3, 1.3674, 1.4943, 1.7325, 2.1994", \
+            "1.5311, 1.5984, 1.7253, 1.9636, 2.4305", \
+            "2.0946, 2.1619, 2.2888, 2.5271, 2.9941", \
+            "0.87187, 0.91312, 0.99317, 1.1617, 1.5478" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.18349, 0.23484, 0.33364, 0.54541, 1.0649", \
-            "0.18352, 0.23486, 0.33367, 0.54542, 1.0649", \
-            "0.18356, 0.2349, 0.33369, 0.54544, 1.0649", \
-            "0.18358, 0.23493, 0.33372, 0.54549, 1.0649", \
-            "0.083469, 0.11648, 0.19137, 0.38947, 0.89355" \
+            "0.18351, 0.23484, 0.33363, 0.54538, 1.0648", \
+            "0.1835, 0.23482, 0.33363, 0.5454, 1.0649", \
+            "0.18356, 0.23489, 0.33368, 0.54541, 1.0649", \
+            "0.18357, 0.23491, 0.33371, 0.54546, 1.0649", \
+            "0.085508, 0.11895, 0.19431, 0.39317, 0.90036" \
           );
         }
       }
@@ -1218,22 +1218,22 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.19424, 0.19113, 0.18579, 0.17849, 0.1674", \
-            "0.18778, 0.1847, 0.17978, 0.1737, 0.16675", \
-            "0.11012, 0.1084, 0.10651, 0.10454, 0.087518", \
-            "0.16007, 0.15802, 0.15561, 0.15304, 0.14484", \
-            "0.11959, 0.11856, 0.11797, 0.1182, 0.11764" \
+            "0.14769, 0.14657, 0.14574, 0.14546, 0.12851", \
+            "0.15062, 0.14947, 0.14857, 0.14821, 0.13271", \
+            "0.16002, 0.15875, 0.15768, 0.15715, 0.14445", \
+            "0.19378, 0.1913, 0.18838, 0.18539, 0.17796", \
+            "0.16674, 0.16569, 0.16508, 0.16535, 0.16531" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.25577, 0.25357, 0.2501, 0.24574, 0.24257", \
-            "0.25563, 0.25342, 0.24995, 0.24559, 0.24245", \
-            "0.21902, 0.21698, 0.21404, 0.21139, 0.18746", \
-            "0.23509, 0.23298, 0.23002, 0.22763, 0.21129", \
-            "0.31044, 0.30948, 0.30906, 0.30959, 0.31098" \
+            "0.21793, 0.21593, 0.21298, 0.21014, 0.17789", \
+            "0.21845, 0.21643, 0.21346, 0.21059, 0.18289", \
+            "0.22331, 0.22124, 0.21824, 0.21541, 0.19347", \
+            "0.24497, 0.24281, 0.2397, 0.23687, 0.22271", \
+            "0.27401, 0.27298, 0.27249, 0.27302, 0.27469" \
           );
         }
       }

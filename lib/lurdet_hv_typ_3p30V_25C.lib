@@ -617,7 +617,7 @@ library (lurdet_hv_typ_3p30V_25C) {
       voltage_name : VPW;
     }
     statetable ("CLK D", "IQ") {
-      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";
     }
     pin (CLK) {
       direction : input;
@@ -625,33 +625,33 @@ library (lurdet_hv_typ_3p30V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       capacitance : 0.014359;
-      rise_capacitance : 0.014439;
-      rise_capacitance_range (0.012306, 0.01539);
-      fall_capacitance : 0.014278;
+      rise_capacitance : 0.014436;
+      rise_capacitance_range (0.012301, 0.01539);
+      fall_capacitance : 0.014283;
       fall_capacitance_range (0.011515, 0.016425);
       max_transition : 2.5;
-      min_pulse_width_high : 0.44922;
-      min_pulse_width_low : 0.3125;
+      min_pulse_width_high : 0.27734;
+      min_pulse_width_low : 0.22266;
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.068849, 0.07249, 0.097354, 0.16397, 0.24117");
+          values ("0.068784, 0.072408, 0.09755, 0.16406, 0.24118");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.028675, 0.032487, 0.058444, 0.12514, 0.20225");
+          values ("0.028573, 0.032487, 0.058453, 0.12514, 0.20225");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.055116, 0.058884, 0.08417, 0.15091, 0.22816");
+          values ("0.055031, 0.058863, 0.08417, 0.15091, 0.22816");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.041921, 0.046116, 0.071845, 0.13843, 0.21547");
+          values ("0.041921, 0.046116, 0.071854, 0.13842, 0.21547");
         }
       }
     }
@@ -659,11 +659,11 @@ library (lurdet_hv_typ_3p30V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.010343;
-      rise_capacitance : 0.0054925;
-      rise_capacitance_range (0.002423, 0.0072359);
-      fall_capacitance : 0.015194;
-      fall_capacitance_range (0.0051698, 0.024964);
+      capacitance : 0.010344;
+      rise_capacitance : 0.0054922;
+      rise_capacitance_range (0.0024232, 0.0072359);
+      fall_capacitance : 0.015196;
+      fall_capacitance_range (0.0051771, 0.024965);
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -749,22 +749,22 @@ library (lurdet_hv_typ_3p30V_25C) {
         when : "!CLK";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.040552, 0.047167, 0.070963, 0.13012, 0.19742");
+          values ("0.040554, 0.047169, 0.070965, 0.13012, 0.19742");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.039529, 0.045912, 0.070683, 0.13506, 0.20967");
+          values ("0.039511, 0.045909, 0.070682, 0.13505, 0.20967");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.055966, 0.061146, 0.083287, 0.1408, 0.20724");
+          values ("0.055983, 0.061163, 0.083304, 0.14082, 0.20726");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.03989, 0.046493, 0.072093, 0.13796, 0.21337");
+          values ("0.039852, 0.046474, 0.072075, 0.13794, 0.21335");
         }
       }
     }
@@ -783,9 +783,9 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.16809, 0.19723, 0.26059, 0.40126, 0.72184", \
-            "0.20582, 0.23408, 0.29597, 0.4357, 0.75633", \
-            "0.25533, 0.28411, 0.34694, 0.48829, 0.80943", \
+            "0.16809, 0.19723, 0.26059, 0.40126, 0.72183", \
+            "0.20582, 0.23408, 0.29597, 0.4357, 0.75632", \
+            "0.25533, 0.28411, 0.34695, 0.4883, 0.80944", \
             "0.28837, 0.32052, 0.38731, 0.53174, 0.85785", \
             "0.28181, 0.31756, 0.38994, 0.54073, 0.87248" \
           );
@@ -794,9 +794,9 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.071198, 0.099075, 0.1663, 0.33495, 0.7483", \
+            "0.071196, 0.099072, 0.1663, 0.33495, 0.7483", \
             "0.07253, 0.099725, 0.16637, 0.33486, 0.74835", \
-            "0.080702, 0.10779, 0.17409, 0.34085, 0.75013", \
+            "0.080701, 0.10779, 0.17409, 0.34085, 0.75013", \
             "0.097955, 0.12371, 0.18652, 0.34882, 0.75838", \
             "0.11112, 0.13711, 0.19883, 0.35717, 0.76256" \
           );
@@ -832,9 +832,9 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.27925, 0.30827, 0.37156, 0.5129, 0.83411", \
-            "0.3241, 0.35309, 0.41631, 0.55761, 0.87882", \
-            "0.40651, 0.43536, 0.49822, 0.63943, 0.96088", \
+            "0.27925, 0.30827, 0.37157, 0.5129, 0.83411", \
+            "0.3241, 0.35309, 0.41632, 0.55762, 0.87883", \
+            "0.40652, 0.43536, 0.49822, 0.63943, 0.96088", \
             "0.53977, 0.56859, 0.63158, 0.77243, 1.0936", \
             "0.65519, 0.68395, 0.74693, 0.88789, 1.2059" \
           );
@@ -879,22 +879,22 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.23408, 0.23873, 0.25038, 0.27643, 0.3326", \
-            "0.25112, 0.25528, 0.26616, 0.29175, 0.34804", \
-            "0.31606, 0.31952, 0.32915, 0.35335, 0.40918", \
-            "0.45741, 0.46046, 0.46915, 0.49149, 0.54555", \
-            "0.60587, 0.60892, 0.61744, 0.63912, 0.69175" \
+            "0.23406, 0.23872, 0.25036, 0.27641, 0.33259", \
+            "0.25108, 0.25524, 0.26612, 0.2917, 0.34801", \
+            "0.31617, 0.31963, 0.32926, 0.35346, 0.4093", \
+            "0.45746, 0.46051, 0.46919, 0.49153, 0.5456", \
+            "0.60587, 0.60892, 0.61744, 0.63912, 0.69176" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.20811, 0.20916, 0.21178, 0.21735, 0.22726", \
-            "0.21467, 0.21549, 0.21772, 0.22299, 0.23292", \
-            "0.27819, 0.27718, 0.27554, 0.27522, 0.28003", \
+            "0.20802, 0.20907, 0.21169, 0.21726, 0.22717", \
+            "0.21466, 0.21548, 0.21771, 0.22298, 0.23291", \
+            "0.2782, 0.27718, 0.27555, 0.27523, 0.28004", \
             "0.4525, 0.45444, 0.45196, 0.44371, 0.4322", \
-            "0.47449, 0.48611, 0.5217, 0.60742, 0.62009" \
+            "0.47449, 0.48611, 0.5217, 0.60743, 0.62009" \
           );
         }
       }
@@ -956,41 +956,41 @@ library (lurdet_hv_typ_3p30V_25C) {
       voltage_name : VPW;
     }
     statetable ("CLK D", "IQ") {
-      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, N - : - : N";
+      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";
     }
     pin (CLK) {
       direction : input;
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.010638;
-      rise_capacitance : 0.010732;
-      rise_capacitance_range (0.0092347, 0.012089);
-      fall_capacitance : 0.010544;
-      fall_capacitance_range (0.0086522, 0.012397);
+      capacitance : 0.010628;
+      rise_capacitance : 0.010706;
+      rise_capacitance_range (0.0091561, 0.012089);
+      fall_capacitance : 0.01055;
+      fall_capacitance_range (0.0086523, 0.012397);
       max_transition : 2.5;
       min_pulse_width_high : 0.47266;
-      min_pulse_width_low : 1.2617;
+      min_pulse_width_low : 1.2695;
       internal_power () {
         when : "!D&Q_N";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.001768, 0.0021566, 0.00070937, 1.4993e-05, -0.00018508");
+          values ("0.0024655, 0.0025698, 0.0011407, 0.00026487, -0.00023601");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("-0.00097031, -0.0015051, -0.00060383, -1.354e-05, 0.00018597");
+          values ("-0.0015133, -0.002145, -0.0014646, -0.0011554, -0.0012576");
         }
       }
       internal_power () {
         when : "D&!Q_N";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.028545, 0.03301, 0.04341, 0.064404, 0.087117");
+          values ("0.025833, 0.02688, 0.028465, 0.029698, 0.030674");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("-0.023078, -0.02753, -0.036563, -0.054791, -0.074399");
+          values ("-0.022152, -0.02375, -0.025177, -0.026346, -0.027077");
         }
       }
     }
@@ -998,11 +998,11 @@ library (lurdet_hv_typ_3p30V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.014247;
-      rise_capacitance : 0.014979;
-      rise_capacitance_range (0.0075864, 0.019688);
-      fall_capacitance : 0.013515;
-      fall_capacitance_range (0.0087508, 0.017135);
+      capacitance : 0.013803;
+      rise_capacitance : 0.014064;
+      rise_capacitance_range (0.0074978, 0.017025);
+      fall_capacitance : 0.013541;
+      fall_capacitance_range (0.0087838, 0.017177);
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -1011,16 +1011,16 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "0.35156, 0.98437", \
-            "1.1641, 2.1172" \
+            "0.28906, 0.85938", \
+            "1.0703, 2.0469" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "1.4141, 2.9375", \
-            "1.4688, 3.1172" \
+            "1.5859, 2.9453", \
+            "1.6484, 3.0938" \
           );
         }
       }
@@ -1031,8 +1031,8 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "-0.16406, 3", \
-            "-0.58594, 1.4297" \
+            "-0.17188, 0.29688", \
+            "-0.55469, 1.4141" \
           );
         }
         fall_constraint (constraint_template_2x2) {
@@ -1051,8 +1051,8 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "0.48438, 2.0469", \
-            "0.84375, 2.6562" \
+            "0.48438, 2.0391", \
+            "0.84375, 3.0078" \
           );
         }
         fall_constraint (constraint_template_2x2) {
@@ -1071,16 +1071,16 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "-0.14844, -0.32031", \
-            "0.17969, -0.26562" \
+            "-0.14844, -0.32813", \
+            "0.17188, -0.26562" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "-0.125, 0.5625", \
-            "-0.25, 1.9766" \
+            "-0.125, 0.53125", \
+            "-0.25, 1.6953" \
           );
         }
       }
@@ -1088,22 +1088,22 @@ library (lurdet_hv_typ_3p30V_25C) {
         when : "!CLK";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.077498, 0.076153, 0.089214, 0.12964, 0.17636");
+          values ("0.086628, 0.093923, 0.12647, 0.19419, 0.26734");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.14047, 0.13603, 0.11892, 0.083295, 0.048526");
+          values ("0.14656, 0.1606, 0.19106, 0.25704, 0.32989");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.18013, 0.18089, 0.20664, 0.28399, 0.37415");
+          values ("0.18086, 0.18544, 0.22136, 0.32047, 0.43376");
         }
         fall_power (passive_power_template_5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
-          values ("0.048775, 0.057497, 0.091083, 0.18, 0.2837");
+          values ("0.047437, 0.05261, 0.077011, 0.14612, 0.22855");
         }
       }
     }
@@ -1122,44 +1122,44 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.23452, 0.26092, 0.3146, 0.43579, 0.72163", \
-            "0.32078, 0.34728, 0.40101, 0.52211, 0.80787", \
-            "0.55721, 0.58382, 0.63736, 0.75777, 1.0431", \
-            "0.35384, 0.38119, 0.43589, 0.55724, 0.84145", \
-            "-0.052315, -0.028075, 0.022144, 0.13979, 0.42002" \
+            "0.23428, 0.26066, 0.3143, 0.43547, 0.72128", \
+            "0.32056, 0.34704, 0.40074, 0.52182, 0.80755", \
+            "0.55748, 0.58406, 0.63759, 0.75799, 1.0433", \
+            "0.35784, 0.38527, 0.44011, 0.56162, 0.84605", \
+            "-0.039548, -0.015279, 0.034972, 0.15263, 0.43286" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.054511, 0.079072, 0.13894, 0.30046, 0.70215", \
-            "0.05511, 0.079659, 0.13943, 0.30065, 0.70221", \
-            "0.057477, 0.08191, 0.14108, 0.30121, 0.70235", \
-            "0.058604, 0.083142, 0.14215, 0.30106, 0.6991", \
-            "0.049046, 0.072253, 0.13184, 0.29351, 0.69205" \
+            "0.054424, 0.078982, 0.13886, 0.3004, 0.70209", \
+            "0.05505, 0.079593, 0.13935, 0.30059, 0.70216", \
+            "0.057396, 0.081858, 0.14102, 0.30116, 0.70231", \
+            "0.058845, 0.083355, 0.14238, 0.3013, 0.6995", \
+            "0.049078, 0.072393, 0.13195, 0.29353, 0.69206" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.22966, 0.25277, 0.3008, 0.41107, 0.67176", \
-            "0.25996, 0.28311, 0.33116, 0.44143, 0.70209", \
-            "0.28011, 0.30337, 0.35144, 0.46158, 0.72221", \
-            "0.25649, 0.28001, 0.32827, 0.43852, 0.69906", \
-            "0.19042, 0.21437, 0.26296, 0.37323, 0.63375" \
+            "0.22971, 0.25282, 0.30085, 0.41112, 0.67181", \
+            "0.26015, 0.2833, 0.33134, 0.44161, 0.70228", \
+            "0.28017, 0.30344, 0.3515, 0.46164, 0.72227", \
+            "0.25648, 0.28, 0.32826, 0.4385, 0.69905", \
+            "0.19038, 0.21433, 0.26292, 0.37319, 0.63371" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.040117, 0.061109, 0.1136, 0.25321, 0.59785", \
-            "0.040451, 0.061432, 0.11381, 0.25328, 0.59787", \
-            "0.041049, 0.061907, 0.11407, 0.25323, 0.59791", \
-            "0.042786, 0.063615, 0.1152, 0.25377, 0.59789", \
-            "0.044991, 0.065693, 0.11666, 0.25429, 0.59811" \
+            "0.040109, 0.061106, 0.1136, 0.25321, 0.59785", \
+            "0.040421, 0.061423, 0.11381, 0.25328, 0.59787", \
+            "0.04105, 0.061903, 0.11407, 0.25322, 0.59791", \
+            "0.042785, 0.063613, 0.1152, 0.25376, 0.59789", \
+            "0.044989, 0.065691, 0.11666, 0.25429, 0.59811" \
           );
         }
       }
@@ -1171,44 +1171,44 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.28307, 0.30594, 0.35532, 0.47304, 0.75325", \
-            "0.33129, 0.35418, 0.40356, 0.52129, 0.80149", \
-            "0.45155, 0.47456, 0.52388, 0.64159, 0.92181", \
-            "0.66771, 0.69106, 0.74052, 0.858, 1.138", \
-            "0.87034, 0.89426, 0.9441, 1.0615, 1.3416" \
+            "0.28308, 0.30596, 0.35533, 0.47305, 0.75326", \
+            "0.33131, 0.35419, 0.40357, 0.5213, 0.8015", \
+            "0.45156, 0.47458, 0.5239, 0.64161, 0.92183", \
+            "0.66772, 0.69106, 0.74052, 0.858, 1.1381", \
+            "0.87031, 0.89423, 0.94407, 1.0615, 1.3415" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.043216, 0.066713, 0.1285, 0.29239, 0.69161", \
-            "0.043252, 0.066768, 0.12855, 0.29241, 0.69161", \
-            "0.044095, 0.067414, 0.12884, 0.29253, 0.69165", \
-            "0.045912, 0.069055, 0.12972, 0.29265, 0.69152", \
-            "0.048123, 0.071366, 0.13114, 0.29307, 0.69172" \
+            "0.043217, 0.066714, 0.1285, 0.29239, 0.69161", \
+            "0.043251, 0.066768, 0.12855, 0.29241, 0.69161", \
+            "0.044096, 0.067414, 0.12884, 0.29253, 0.69165", \
+            "0.045909, 0.069052, 0.12972, 0.29265, 0.69152", \
+            "0.048121, 0.071361, 0.13114, 0.29307, 0.69172" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.81416, 0.85866, 0.94326, 1.1047, 1.4274", \
-            "0.88409, 0.92858, 1.0132, 1.1747, 1.4973", \
-            "1.1282, 1.1727, 1.2573, 1.4187, 1.7414", \
-            "0.53175, 0.55813, 0.6105, 0.72445, 0.98952", \
-            "0.1919, 0.21544, 0.26372, 0.37409, 0.63476" \
+            "0.81304, 0.85754, 0.94214, 1.1036, 1.4263", \
+            "0.88366, 0.92816, 1.0128, 1.1742, 1.4969", \
+            "1.1281, 1.1726, 1.2572, 1.4187, 1.7414", \
+            "0.54497, 0.5716, 0.6244, 0.73895, 1.0054", \
+            "0.20335, 0.22688, 0.27519, 0.38555, 0.64622" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.12586, 0.16042, 0.22707, 0.37173, 0.72861", \
-            "0.12588, 0.16044, 0.22709, 0.37174, 0.72861", \
-            "0.12586, 0.16042, 0.2271, 0.37175, 0.7286", \
-            "0.052718, 0.074574, 0.12553, 0.26166, 0.60642", \
-            "0.04276, 0.063617, 0.11526, 0.25393, 0.59818" \
+            "0.12587, 0.16043, 0.22707, 0.37173, 0.72859", \
+            "0.12588, 0.16044, 0.22708, 0.37174, 0.7286", \
+            "0.12586, 0.16042, 0.22709, 0.37174, 0.72859", \
+            "0.053533, 0.075565, 0.12661, 0.26301, 0.60893", \
+            "0.042832, 0.063622, 0.11528, 0.25394, 0.59818" \
           );
         }
       }
@@ -1218,22 +1218,22 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.2185, 0.21707, 0.21595, 0.21515, 0.21539", \
-            "0.22066, 0.21915, 0.21792, 0.21699, 0.21715", \
-            "0.23415, 0.23226, 0.23038, 0.22875, 0.22849", \
-            "0.18019, 0.17857, 0.17744, 0.17749, 0.17879", \
-            "0.14682, 0.14544, 0.14439, 0.14409, 0.14423" \
+            "0.22081, 0.21938, 0.21828, 0.21751, 0.21783", \
+            "0.2264, 0.22491, 0.22369, 0.22279, 0.22307", \
+            "0.24925, 0.24737, 0.24553, 0.24396, 0.24389", \
+            "0.24804, 0.24641, 0.24529, 0.24537, 0.24673", \
+            "0.2532, 0.25182, 0.25076, 0.25045, 0.25061" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.05, 0.2, 0.6, 1.5, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.27222, 0.26923, 0.26446, 0.2586, 0.25523", \
-            "0.27512, 0.27209, 0.26729, 0.26144, 0.25823", \
-            "0.29467, 0.2916, 0.28677, 0.28106, 0.27839", \
-            "0.41734, 0.416, 0.41531, 0.4158, 0.41744", \
-            "0.54518, 0.54398, 0.54323, 0.54307, 0.54304" \
+            "0.27206, 0.26908, 0.2643, 0.25843, 0.25503", \
+            "0.27479, 0.27176, 0.26694, 0.26104, 0.25765", \
+            "0.29465, 0.29156, 0.28668, 0.28081, 0.27759", \
+            "0.34922, 0.34782, 0.34705, 0.34754, 0.34945", \
+            "0.42647, 0.42526, 0.42451, 0.42435, 0.42434" \
           );
         }
       }

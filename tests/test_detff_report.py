@@ -37,7 +37,9 @@ def reported():
             break
         c = [x.strip() for x in ln.strip("|").split("|")]
         for cell, v in zip(CELLS, c[1:]):
-            out[cell][c[0]] = None if v == "n/a" else [float(x) for x in v.split("/")]
+            # '> x': held to the end of a measurement of x
+            out[cell][c[0]] = None if v == "n/a" else [float(x.replace(">", ""))
+                                                       for x in v.split("/")]
     return out
 
 
@@ -186,3 +188,50 @@ def test_tolerance_edges(tol):
     s = 731.0
     assert not within(s * (1 + tol + 0.01), s, tol) and not within(s * (1 - tol - 0.01), s, tol)
     assert within(s * (1 + tol - 0.01), s, tol) and within(s * (1 - tol + 0.01), s, tol)
+
+
+def retention_bench(cell, t_end):
+    """Independent retention bench at slow: four instances (CLK stopped low / high, 0 / 1
+    stored), the state written by one CLK edge with D settled, then D turned to the other value;
+    returns [(clk level, stored, first time the output leaves its level's half, or None)]."""
+    c = tech.corners()["slow"]
+    net = BUILD / "pex" / f"{cell}.spice"
+    need(net)
+    ports = subckt_ports(Path(net).read_text(), cell)
+    out = [p for p, d in tech.cell(cell)["pins"].items() if d == "output"][0]
+    inv = out == "Q_N"
+    vdd = float(c["vdd"])
+    lines = [f"* independent retention bench: {cell}", f".lib cornerMOShv.lib {c['models']}",
+             f".include {Path(net).resolve()}", f".temp {c['temp']}", f"Vv v 0 {vdd}"]
+    cases = [(lvl, s) for lvl in (0, 1) for s in (0, 1)]
+    for k, (lvl, s) in enumerate(cases):
+        conn = {"CLK": f"c{k}", "D": f"d{k}", "VDD": "v", "VSS": "0", "Q": f"q{k}", "Q_N": f"q{k}"}
+        c0 = (1 - lvl) * vdd
+        lines += [f"X{k} {' '.join(conn[p] for p in ports)} {cell}",
+                  f"Vc{k} c{k} 0 PWL(0 {c0} 5n {c0} 5.3n {lvl * vdd})",
+                  f"Vd{k} d{k} 0 PWL(0 {s * vdd} 10n {s * vdd} 10.3n {(1 - s) * vdd})",
+                  f"Cl{k} q{k} 0 {rep.LOAD_PF}p"]
+    lines.append(f".tran {t_end / 4000:.4e} {t_end:.4e} 0 {t_end / 4000:.4e}")
+    for k, (lvl, s) in enumerate(cases):
+        high = bool(s) != inv                        # the output's level while it holds
+        lines.append(f".meas tran t{k} when v(q{k})={vdd / 2} {'fall' if high else 'rise'}=1 "
+                     f"from=20n")
+    lines += [".option rshunt=1e15 method=gear", ".end", ""]
+    m = sim("\n".join(lines), RUN / cell / "retention", "retention", failed_meas_ok=True).measures
+    return [(lvl, s, m.get(f"t{k}")) for k, (lvl, s) in enumerate(cases)]
+
+
+@pytest.mark.parametrize("cell", (rep.PORT, rep.RIVAL))
+def test_retention_matches_independent_sim(cell):
+    """The report's retention at slow: a finite figure r is the least time any stop loses the
+    output (the bench finds it within 25 %); '> b' means every stop holds to b."""
+    row = reported()[cell]["retention at slow, CLK stopped high or low (us)"][0] * 1e-6
+    text = (REPO / "reports" / "detff.md").read_text()
+    lost = [t for _, _, t in retention_bench(cell, 1.25 * row)]
+    first = min((t for t in lost if t is not None), default=None)
+    line = [ln for ln in text.splitlines() if ln.startswith("| retention at slow")][0]
+    value = [x.strip() for x in line.strip("|").split("|")][1 + CELLS.index(cell)]
+    if value.startswith(">"):
+        assert first is None or first > row, (cell, first, row)
+    else:
+        assert first is not None and within(first, row, 0.25), (cell, first, row)

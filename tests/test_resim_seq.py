@@ -431,7 +431,7 @@ def test_stimulus_and_meas_by_hand():
               (seq.Search(("setup", "rise", "rise"), 0, 0, sl, sl), 0.0, "ref")]
     insts = [seq._constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", mode)[0]
              for k, (s, x, mode) in enumerate(probes)]
-    t_end = seq.T0 + phase + ramp + 2 * win
+    t_end = seq.T0 + 2 * phase + ramp + 2 * win       # two storing edges, then the measured one
     text = seq.deck(cell, net, ports, sc, c, insts, t_end, "cornerMOShv.lib", 2e-12,
                     wave="wave.txt")
     meas, _ = bench.run_ngspice(text, RUN / "hand", "hand")
@@ -440,7 +440,9 @@ def test_stimulus_and_meas_by_hand():
     half = vdd / 2
 
     def crossings(v):
-        k = np.nonzero(np.sign(v[:-1] - half) * np.sign(v[1:] - half) < 0)[0]
+        s = np.sign(v - half)
+        s[s == 0] = 1                   # a sample exactly at 50 % counts as above it
+        k = np.nonzero(s[:-1] * s[1:] < 0)[0]
         return t[k] + (half - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
     clk = {k: crossings(w[:, 1 + 3 * k]) for k in range(len(probes))}

@@ -120,7 +120,7 @@ module hvdetffk_1 (CLK, D, Q
   assign Q = IQ;
   specify
     (posedge CLK => (Q +: D)) = (0.29597, 0.40581);
-    (negedge CLK => (Q +: D)) = (0.41631, 0.49478);
+    (negedge CLK => (Q +: D)) = (0.41632, 0.49478);
     $setup(posedge D, posedge CLK, 0.17188);
     $setup(negedge D, posedge CLK, 0.078125);
     $hold(posedge CLK, posedge D, 0.16406);
@@ -153,10 +153,10 @@ module hvdetffs_1 (CLK, D, Q_N
   always @(posedge CLK or negedge CLK) IQ <= D;
   assign Q_N = ~IQ;
   specify
-    (posedge CLK => (Q_N -: D)) = (0.40101, 0.33116);
-    (negedge CLK => (Q_N -: D)) = (0.40356, 1.0132);
-    $setup(posedge D, posedge CLK, 0.35156);
-    $setup(negedge D, posedge CLK, 1.4141);
+    (posedge CLK => (Q_N : D)) = (0.40074, 0.33134);
+    (negedge CLK => (Q_N : D)) = (0.40357, 1.0128);
+    $setup(posedge D, posedge CLK, 0.28906);
+    $setup(negedge D, posedge CLK, 1.5859);
     $hold(posedge CLK, posedge D, 0);
     $hold(posedge CLK, negedge D, 0);
     $setup(posedge D, negedge CLK, 0.48438);

@@ -280,8 +280,9 @@ def program(setups, margin=SETUP_MARGIN_S):
     """(edges, D changes [(t50, value)], tstop) of the edge program.  `setups`: {key: s};
     each case puts D at setups[key] + margin before its edge.
 
-    Every reference and every case starts from a state written by the edge before it with
-    D set LONG_SETUP_S ahead ('init' edges, one or two so that the clock is at the right level),
+    Every reference and every case starts from a state written by the edges before it with
+    D set LONG_SETUP_S ahead ('init' edges, two or three, one of each kind at least, so that the
+    clock is at the right level),
     so that a failed case cannot make the next one fail.  The transparency windows follow:
     clock held high with 0 stored, low with 1, high with 1, low with 0, each after an edge that
     wrote the state, D toggling TOGGLES times and coming back."""
@@ -295,9 +296,12 @@ def program(setups, margin=SETUP_MARGIN_S):
         steps.append(("rise" if clk else "fall", dv, role, key, hold))
 
     def write(level, value, hold=False):
-        """Edges (long setup) that leave the clock at `level` with `value` stored."""
-        if clk == level:
+        """Edges (long setup) that leave the clock at `level` with `value` stored by two edges
+        or more, one of each kind (as a held state is stored: the port's timing depends on where
+        the other phase's pass device left its nodes; the characterizer stores it the same way)."""
+        if clk != level:
             add(value, "init")
+        add(value, "init")
         add(value, "hold" if hold else "init", hold=hold)
 
     for role in ("ref", "case"):
