@@ -631,7 +631,7 @@ library (lurdet_hv_slow_3p00V_125C) {
       fall_capacitance_range (0.011152, 0.016026);
       max_transition : 2.5;
       min_pulse_width_high : 0.36328;
-      min_pulse_width_low : 0.30469;
+      min_pulse_width_low : 0.30078;
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_power_template_5) {
@@ -693,7 +693,7 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_2 ("0.2, 2.5");
           values ( \
             "0.1875, 0.11719", \
-            "1.1953, 0.625" \
+            "1.1953, 0.63281" \
           );
         }
         fall_constraint (constraint_template_2x2) {
@@ -732,7 +732,7 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "-0.24219, -1.4375", \
+            "-0.24219, -1.4297", \
             "-0.26562, -1.2656" \
           );
         }
@@ -969,8 +969,8 @@ library (lurdet_hv_slow_3p00V_125C) {
       fall_capacitance : 0.010354;
       fall_capacitance_range (0.0088273, 0.012045);
       max_transition : 2.5;
-      min_pulse_width_high : 0.83203;
-      min_pulse_width_low : 1.5977;
+      min_pulse_width_high : 0.85156;
+      min_pulse_width_low : 1.707;
       internal_power () {
         when : "!D&Q_N";
         rise_power (passive_power_template_5) {
@@ -1019,8 +1019,8 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "2.3047, 3.4453", \
-            "2.2031, 3.3203" \
+            "2.3047, 3.4688", \
+            "2.2031, 3.3281" \
           );
         }
       }
@@ -1031,7 +1031,7 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "-0.1875, 0.21094", \
+            "-0.1875, 0.22656", \
             "-0.67969, 1.5391" \
           );
         }
@@ -1079,7 +1079,7 @@ library (lurdet_hv_slow_3p00V_125C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "-0.14063, 0.36719", \
+            "-0.14063, 0.375", \
             "-0.27344, 1.7188" \
           );
         }

@@ -970,7 +970,7 @@ library (lurdet_hv_typ_3p30V_25C) {
       fall_capacitance_range (0.0086523, 0.012397);
       max_transition : 2.5;
       min_pulse_width_high : 0.47266;
-      min_pulse_width_low : 1.2695;
+      min_pulse_width_low : 1.3008;
       internal_power () {
         when : "!D&Q_N";
         rise_power (passive_power_template_5) {
@@ -1019,7 +1019,7 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "1.5859, 2.9453", \
+            "1.5859, 2.9688", \
             "1.6484, 3.0938" \
           );
         }
@@ -1031,7 +1031,7 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "-0.17188, 0.29688", \
+            "-0.17188, 0.30469", \
             "-0.55469, 1.4141" \
           );
         }
@@ -1051,7 +1051,7 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "0.48438, 2.0391", \
+            "0.48438, 2.0469", \
             "0.84375, 3.0078" \
           );
         }
@@ -1079,7 +1079,7 @@ library (lurdet_hv_typ_3p30V_25C) {
           index_1 ("0.2, 2.5");
           index_2 ("0.2, 2.5");
           values ( \
-            "-0.125, 0.53125", \
+            "-0.125, 0.53906", \
             "-0.25, 1.6953" \
           );
         }

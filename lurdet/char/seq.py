@@ -39,7 +39,8 @@ INIT_SETTLE = 2.5e-9    # after it, before any D change (the port's falling-edge
 REF_LEAD = 5.0e-9       # the long-setup reference: D settled this long before the edge (the
                         # port's CLK->Q still shrinks with D settled 2 ns: its pass devices
                         # pull nodes 1 and 3 on sub-threshold; the gates and indep use 5 ns)
-CONSTRAINT_SETTLE = 2.0e-9  # after the last event of a constraint run
+CONSTRAINT_SETTLE = 5.0e-9  # after the last event of a constraint run (a pulse at the port's limit
+                            # can flip its output again 5 ns after: its Schmitt stage resolves slowly)
 FINAL_TOL = 0.05        # Q "correct": within this fraction of VDD of its rail at the end
 LEAK_WINDOW = (95e-6, 100e-6)   # leakage: the power every source delivers, averaged over 95-100 us after
                                 # the state is set (nodes the setting edge boosts past VDD discharge into

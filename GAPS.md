@@ -7,4 +7,3 @@ CI prints this list at the start and the end of every run. No release is cut whi
 | G1 | cells of the mission not yet built: hvinv_2/4, hvnor2_1, hvmux2_1, tie, the DETFF with reset (hvdetffr_1) | built and signed off like the cells in | not built (in: hvinv_1, hvnand2_1, hvbuf_2, hvtap, hvfill_1, and both DETFFs, hvdetffs_1 and hvdetffk_1, since the DETFF issue) | spine |
 | G2 | DETFF radiation figures: critical charge per storage node, spacing of sensitive node pairs from the layout | measured in CI for every flop | not measured (next issue); the four D-before-edge cases, the arcs on both edges and the node-4-cut damage are in CI since the DETFF issue | spine |
 | G3 | hvdetffs_1 static supply current: the pass devices leave node 1 at the pMOS threshold and node 3 at VDD - Vtn (the Schmitt stages then conduct through their feedback devices) and nq at a degraded level (MN9/MP9 ratioed); its clock-pin internal power with D steady has negative entries (energy the states' leakage counts) | at most 1 nA in every state, as every other cell (hvdetffk_1: under 6 pW of leakage per state at typ) | 25.2 uA at typ (CLK=0 D=0 IQ=1), 9.7 uA at slow, in 5 and 6 of its 8 (CLK, D, IQ) states; energy per cycle at 50 MHz with D steady 1.55 pJ against the rival's 0.11 pJ (reports/detff.md); the seq gate holds it to its own 50 uA bound (tech/spec.yaml seq) | simseq |
-| G4 | hvdetffs_1 min_pulse_width_low at slow: the characterizer and the independent bench disagree past the 5 % tolerance (tests/test_resim_seq.py fails on it) | the Liberty within 5 % of the independent bench | Liberty 1.598 ns, independent bench 1.693 ns (+6.0 %): near the limit the port's output dips through its threshold after the pulse in the bench's waveform and not in the characterizer's; the port's timing depends on what the edges before left in its dynamic nodes (aligned for its setups and CLK->Q, not yet for this pulse) | DETFF issue |

@@ -16,7 +16,7 @@ Timing from the typ Liberty at a CLK and D transition of 0.2 ns (20-80 %) and a 
 | hold, rising edge, D rise / fall (ps) | -172 / -195 | 164 / 0 | -85 / -53 |
 | setup, falling edge, D rise / fall (ps) | 484 / 180 | 219 / 172 | n/a |
 | hold, falling edge, D rise / fall (ps) | -148 / -125 | -164 / -148 | n/a |
-| min pulse width, CLK high / low (ps) | 473 / 1270 | 277 / 223 | 382 / 394 |
+| min pulse width, CLK high / low (ps) | 473 / 1301 | 277 / 223 | 382 / 394 |
 | energy per cycle at 50 MHz, D toggling (fJ) | 1746.6 | 693.2 | 54.5 |
 | energy per cycle at 50 MHz, D steady (fJ) | 1554.4 | 105.2 | 19.4 |
 | energy per bit, D toggling (fJ) | 873.3 | 346.6 | 54.5 |

@@ -134,8 +134,10 @@ load, the char grid), internal power on CLK (D steady), on D (CLK held) and on t
   new value and whose second edge must show the value its own half sampled (the same new value;
   had the pulse been too short to sample it, the old value comes back): the pulse is `x` wide
   at 50 %, a triangle narrower than its ramps.  An instance passes when the output crosses 50 %
-  towards the new value after the edge, never crosses back, ends within 5 % of VDD of the new
-  rail, and its CLK->Q (CLK 50 % to output 50 %) is at most 10 % above the reference's (10 % of
+  towards the new value after the edge, never crosses back (watched to 5 ns after the run's
+  last event: at its pulse-width limit the port's output can flip again 5 ns after the pulse,
+  its Schmitt stage resolving slowly; 2 ns missed that and gave 1.60 ns against the independent
+  bench's 1.69 ns at slow), ends within 5 % of VDD of the new rail, and its CLK->Q (CLK 50 % to output 50 %) is at most 10 % above the reference's (10 % of
 the reference's magnitude, and at least 20 ps, `pushout_floor_ns`: a slow CLK ramp opens the
 port's nMOS pass device well before its 50 %, its CLK->Q is then near zero or negative (-45 ps at
 typ), and a slow D arriving 4 ns early already costs it 10 ps; the output may never cross
