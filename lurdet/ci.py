@@ -16,6 +16,7 @@ TESTS = [
     "tests/test_kit.py",
     "tests/test_drc.py",
     "tests/test_lvs.py",
+    "tests/test_spacing.py",
     "tests/test_sim.py",
     "tests/test_sim_edges.py",
     "tests/test_schmitt.py",
