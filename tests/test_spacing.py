@@ -131,14 +131,15 @@ def test_a_junction_grown_towards_another_is_reported_closer(cell, a, b):
     the junction counts stay): the pair is 100 dbu closer, no pair is farther."""
     g = _flop_gds(cell)
     good = _by_pair(spacing.pairs(cell, g))
-    r = good[a, b]
+    r = spacing.pairs(cell, g, storage=[a, b], comps=[])[0]
     out = RUN / f"{cell}_grown.gds"
     RUN.mkdir(parents=True, exist_ok=True)
     layouts.extend_junction(g, out, cell, r["box_a"], r["box_b"], 0.1)
+    d = spacing.pairs(cell, out, storage=[a, b], comps=[])[0]
+    assert d["dbu"] == r["dbu"] - 100 and d["um"] < r["um"]
     bad = _by_pair(spacing.pairs(cell, out))
-    assert bad[a, b]["dbu"] == r["dbu"] - 100
-    assert bad[a, b]["um"] < r["um"]
-    assert all(bad[k]["dbu"] <= good[k]["dbu"] for k in good)
+    assert bad.keys() == good.keys() and all(bad[k]["dbu"] <= good[k]["dbu"] for k in good)
+    assert min(v["dbu"] for v in bad.values()) <= min(v["dbu"] for v in good.values())
     count = lambda t: {n: (v["N+"], v["P+"]) for n, v in t.items()}  # noqa: E731
     assert count(spacing.node_table(cell, out)) == count(spacing.node_table(cell, g))
 
@@ -147,7 +148,7 @@ def test_the_damage_keeps_the_nets():
     """The damage refuses a growth over a gate (it would make a device) or between pieces that
     do not face each other."""
     g = _flop_gds("hvdetffs_1")
-    p = _by_pair(spacing.pairs("hvdetffs_1", g))
+    p = _by_pair(spacing.pairs("hvdetffs_1", g, storage=["n1", "n2", "n3", "nq"], comps=[]))
     RUN.mkdir(parents=True, exist_ok=True)
     with pytest.raises(ValueError, match="GatPoly"):
         layouts.extend_junction(g, RUN / "x.gds", "hvdetffs_1", p["n2", "nq"]["box_a"],

@@ -143,6 +143,7 @@ class Extraction:
         self.gds = Path(gds_path)
         self.cell = cell
         lay, top = _read(gds_path, cell)
+        top.flatten(-1, True)      # one circuit: every net and every piece in the top's frame
         self.dbu = lay.dbu
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(lay, top, []))
         self.l2n = l2n
