@@ -1,7 +1,7 @@
 """The spacing gate (lurdet/radiation/spacing.py): the least distance between the junctions of
 each pair of sensitive nodes, from the layout.  Test layouts with known distances
 (tests/cases/spacing/layouts.py, written into build/run/test_spacing), one database unit either
-way, damaged copies of the real flops, and every flop of tech/cells.txt.  About 3 s."""
+way, damaged copies of the real flops, and every flop of tech/cells.txt.  About 1 s on one core."""
 import json
 import math
 import re
