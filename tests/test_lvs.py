@@ -15,6 +15,7 @@ RUN = BUILD / "run" / "test_lvs"
 WORKERS = 2
 SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]     # the flops
 PORT = "hvdetffs_1"                                                   # the Schmitt-trigger DETFF
+RESET = "hvdetffr_1"                                                  # the DETFF with reset
 
 
 def _damaged(tag, cell, make):
@@ -51,6 +52,9 @@ def results():
     if PORT in SEQ:
         g, top, counts["n4_cut"] = _damaged("n4_cut", PORT, damage.n4_cut)
         jobs["n4_cut"] = (g, cellcheck.context_cdl(PORT, out_dir=RUN / "in"), top)
+    if RESET in SEQ:
+        g, top, counts["reset_gate_cut"] = _damaged("reset_gate_cut", RESET, damage.reset_gate_cut)
+        jobs["reset_gate_cut"] = (g, cellcheck.context_cdl(RESET, out_dir=RUN / "in"), top)
     with ThreadPoolExecutor(WORKERS) as ex:
         futs = {k: ex.submit(lvs, g, cdl, top, RUN / k) for k, (g, cdl, top) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
@@ -99,6 +103,15 @@ def test_port_schmitt_node_4_cut_is_caught(results):
     assert results["_counts"]["n4_cut"] >= 1
     assert results[PORT].ok
     assert results["n4_cut"].status == "FAIL"
+
+
+def test_reset_device_gate_cut_is_caught(results):
+    """hvdetffr_1 with the gate of MNA2 (the RESET_B nMOS of latch A's NAND, beside MNA1's LA
+    gate) cut off the RESET_B net: kit LVS must fail; the good layout passes above."""
+    assert RESET in SEQ, f"{RESET} is not in tech/cells.txt"
+    assert results["_counts"]["reset_gate_cut"] == 1
+    assert results[RESET].ok
+    assert results["reset_gate_cut"].status == "FAIL"
 
 
 def test_nand2_schematic_states_the_stack_order():

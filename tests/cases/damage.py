@@ -145,6 +145,58 @@ def n4_cut(gds, out):
     return cut_node_at_device(gds, out, "n4", "CLK")
 
 
+def reset_gate_cut(gds, out, gate_net="RESET_B", beside="LA"):
+    """LVS (and the reset simulation): the reset nMOS of a NAND latch cut off its reset net.
+    Of the nMOS gates on `gate_net`'s poly, the one nearest an nMOS gate on `beside`'s poly is
+    taken (for hvdetffr_1: MNA2, the RESET_B device in series with MNA1 (gate LA) in latch A's
+    NAND); its poly is cut just above the nMOS Activ, so that the device's gate floats while the
+    rest of the net (the pMOS and the other latch) keeps its wiring.  The nets are found by their
+    names (Metal1 8/0 labels and Metal1.text pins).  Writes `out`; returns the number of cuts
+    (1)."""
+    lay, top = _load(gds)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(lay, top, []))
+    act = l2n.make_layer(_li(lay, "Activ"), "activ")
+    poly = l2n.make_layer(_li(lay, "GatPoly"), "poly")
+    cont = l2n.make_layer(_li(lay, "Cont"), "cont")
+    m1 = l2n.make_layer(_li(lay, "Metal1"), "m1")
+    names = l2n.make_text_layer(_li(lay, "Metal1"), "names")
+    pins = l2n.make_text_layer(_li(lay, "Metal1.text"), "pins")
+    sd = act - poly
+    l2n.register(sd, "sd")
+    for a, b in ((sd, cont), (poly, cont), (cont, m1), (m1, names), (m1, pins)):
+        l2n.connect(a, b)
+    for x in (sd, poly, cont, m1):
+        l2n.connect(x)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(top.name)
+    nets = {n.name: n for n in circ.each_net() if n.name}
+    for want in (gate_net, beside):
+        if want not in nets:
+            raise ValueError(f"{top.name}: no net named '{want}' (labels: {sorted(nets)})")
+    nwell_y = int(round(tech.row()["zones"]["nwell_y"] * 1000))
+    nact = db.Region(top.shapes(_li(lay, "Activ"))) & db.Region(
+        db.Box(top.bbox().left - 1000, top.bbox().bottom - 1000, top.bbox().right + 1000, nwell_y))
+    gates = list((l2n.shapes_of_net(nets[gate_net], poly, True) & nact).merged().each())
+    near = (l2n.shapes_of_net(nets[beside], poly, True) & nact).merged()
+    if not gates or near.is_empty():
+        raise ValueError(f"{top.name}: no nMOS gate on {gate_net} or on {beside}")
+
+    def dist(p):
+        c = p.bbox().center()
+        return min(abs(q.bbox().center().x - c.x) for q in near.each())
+
+    gate = min(gates, key=dist).bbox()
+    cut = db.Box(gate.left - 50, gate.top + 40, gate.right + 50, gate.top + 140)
+    li = _li(lay, "GatPoly")
+    reg = db.Region(top.shapes(li))
+    if (reg & db.Region(cut)).is_empty():
+        raise ValueError(f"{top.name}: no poly above the {gate_net} gate at {gate}")
+    top.shapes(li).clear()
+    top.shapes(li).insert(reg - db.Region(cut))
+    lay.write(str(out))
+    return 1
+
+
 def psd_cleared(gds, out, cell, name, above_um=None):
     """DRC (pSD.a / pSD.b, see psd_corner): a copy of `cell` named `name` with its pSD removed,
     all of it or only above y = above_um: the row edges as the spine drew them (hvfill_1 without
