@@ -25,7 +25,7 @@ Metal1, each over a free Metal2 track.  Nothing but the row's layers within CORN
 from lurdet import tech
 from lurdet.layout.magicdev import Device
 
-SITES = 33
+SITES = 32
 DEVICES = [
     Device("N074", "nmos", w=0.74, l=0.45),
     Device("N100", "nmos", w=1.00, l=0.45),
@@ -42,7 +42,7 @@ GATES = [("G1", "N100", "P100"), ("G2", "N100", "P100"), ("G3", "N100", "P150"),
          ("G10", "N100", "P100"), ("GM1", "N074", "P100"), ("GM2", "N074", "P100"),
          ("GI", "N074", "P150"), ("GQ", "N074", "P150")]
 BREAKS = {"GM1", "GI"}      # a new diffusion starts at these gates
-WIDE = {"G8": 1.50}         # gate pitch before this gate (room for the LAB/LBB swap)
+WIDE = {"G8": 1.21}         # gate pitch before this gate (room for the LAB/LBB swap)
 
 
 def draw(b, dev):
