@@ -1,4 +1,4 @@
-"""hvdetffr_1 layout recipe: the production DETFF with reset (hand schematic hvdetffr_1.cdl).
+"""hvdetffr_1 layout recipe: the production DETFF with reset (hand schematic hvdetffr_1.cdl).  32 sites.
 
 Twenty-eight hv devices from Magic (four prototypes placed again and again), one gate column per
 n/p pair; fourteen gate columns, one continuous diffusion for both latches (G1..G10), the output
