@@ -527,7 +527,9 @@ def test_gls_of_the_routed_block(result):
     FLOPS - 1 edges before."""
     g = result["gls"]
     assert g["pass"] and g["mismatch_count"] == 0
-    assert g["edges"] == gls.EDGES and g["checked"] == gls.EDGES - (chain.FLOPS - 1)
+    want = gls.expected(gls.bits())
+    assert g["edges"] == gls.EDGES and g["checked"] == sum(w is not None for w in want)
+    assert g["checked"] >= gls.EDGES - (chain.FLOPS - 1)
     assert g["rising"] > 0 and g["falling"] > 0 and g["rising"] + g["falling"] == g["checked"]
     assert g["latency_edges"] == chain.FLOPS - 1 and g["inverting"] == chain.inverting()
     netlist = need(RUN / "chain.v")[0].read_text()
@@ -572,4 +574,63 @@ def test_gls_catches_a_stage_bypassed(tmp_path):
     bad = text.replace(m.group(0), f" assign {m.group(2)} = {m.group(1)};\n")
     (tmp_path / "chain.v").write_text(bad)
     got = _gls_samples(tmp_path / "run", netlist=tmp_path / "chain.v")
+    assert gls.check(got, gls.expected(gls.bits()))
+
+
+# ---- the reset flops in the register ----------------------------------------------------------
+
+def _reset_cells():
+    return [c for c, m in chain.seq_cells().items() if m.get("reset")]
+
+
+def test_reset_flops_are_on_the_reset_port():
+    """Every flop with a reset has its reset pin on the block's reset port, which the header
+    says is held inactive while the register shifts."""
+    text = (REPO / "block" / "chain.v").read_text()
+    cells = _reset_cells()
+    assert cells, "no seq cell of tech/cells.txt has a reset: the block cannot show one"
+    for c in cells:
+        r = tech.cell(c)["reset"]
+        port = chain.RESET_PORTS[r["active"]]
+        insts = re.findall(rf"^\s+{c} u\d+ \((.*)\);$", text, re.M)
+        assert insts and all(f".{r['pin']}({port})" in i for i in insts), insts
+        assert port in chain.ports()
+        assert f"{port} = {int(r['active'] == 'low')}" in text.splitlines()[
+            [i for i, l in enumerate(text.splitlines()) if l.startswith("// after edge")][0]]
+
+
+def test_reset_model_just_inside_and_just_past():
+    """The register's model: without reset windows it is the plain shift; with them, samples
+    after the mid-run window differ from the shift (the reset shows at `out`), and a window one
+    edge longer gives other samples again."""
+    b = gls.bits()
+    shift = gls.expected(b, latency=chain.FLOPS - 1, invert=chain.inverting())
+    assert gls.model(b, windows=()) == shift
+    m = gls.model(b)
+    assert [w for w in m[chain.FLOPS - 1:]] != [w for w in shift[chain.FLOPS - 1:]]
+    (a, z), last = gls.RESET_WINDOWS[-1], gls.RESET_WINDOWS[:-1]
+    longer = gls.model(b, windows=last + ((a, z + 1),))
+    assert longer != m
+    with pytest.raises(ValueError, match="reset"):
+        chain.flop("bad", {**tech.cell(_reset_cells()[0]), "reset": {"pin": "CLK", "active": "low",
+                                                                     "state": 0}})
+
+
+def test_gls_catches_a_flop_model_without_reset(tmp_path):
+    """The library Verilog with the reset flops' reset dropped (their state takes D on every edge
+    whatever RESET_B): the routed register's samples after the reset windows are wrong."""
+    lib = need(config.CELL_VERILOG)[0].read_text()
+    cells = _reset_cells()
+    bad = lib
+    for c in cells:
+        pin = tech.cell(c)["reset"]["pin"]
+        i = bad.index(f"module {c} ")
+        j = bad.index("endmodule", i)
+        body = bad[i:j]
+        new = re.sub(rf"\s*or\s+negedge\s+{pin}\b", "", body)
+        new = re.sub(rf"if\s*\(\s*!\s*{pin}\s*\)[^;]*;\s*else\s+", "", new)
+        assert new != body, f"{c}: no reset found in its library model"
+        bad = bad[:i] + new + bad[j:]
+    (tmp_path / "lib.v").write_text(bad)
+    got = _gls_samples(tmp_path / "run", library=tmp_path / "lib.v")
     assert gls.check(got, gls.expected(gls.bits()))

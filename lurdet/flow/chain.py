@@ -19,7 +19,12 @@ inputs (in binary order) in which the output `function` changes with the first i
 `en` is held at 1 (a NAND's B), port `en_n` at 0 (a NOR's B); a port drives at most the spec's
 max_fanout pins, so a register with more ties splits them over `en0`, `en1`, ... in stage order.
 The netlist declares only the ports it uses, and the file's header states each tie, its value,
-the latency in edges and the polarity of `out`."""
+the latency in edges and the polarity of `out`.
+
+A seq cell with an asynchronous reset (cell.yaml `reset: {pin, active, state}`) has its reset pin
+on block port `rst_n` (active low) or `rst` (active high), numbered as the ties are when more
+than max_fanout pins share it; the port is held inactive while the register shifts, and while it
+is active each such flop holds its reset state whatever CLK (lurdet.flow.gls checks both)."""
 import argparse
 import sys
 from dataclasses import dataclass
@@ -35,6 +40,7 @@ DEPTH = 5            # logic stages between two flops: (FLOPS - 1) x DEPTH = 50 
 MODULE = "chain"
 IN, OUT = "in", "out"
 TIE_PORTS = {1: "en", 0: "en_n"}      # block input port held at each value
+RESET_PORTS = {"low": "rst_n", "high": "rst"}   # block input port of the flops' reset pins
 VERILOG = REPO / "block" / "chain.v"
 
 
@@ -51,6 +57,7 @@ class Stage:
     ties: dict          # other input -> value (0 / 1) it is held at
     inverting: bool     # output = !first input (with the ties), or !D for a flop
     clock: str = None   # the clock pin of a seq stage (None: a logic stage)
+    reset: dict = None  # a seq stage's reset: {pin, active ('low' | 'high'), state (0 | 1)}
 
 
 def logic_cells():
@@ -99,18 +106,27 @@ def flop(name, meta):
     if meta.get("edges") != "both":
         raise ValueError(f"cell {name}: edges '{meta.get('edges')}': the register shifts on "
                          f"both clock edges, a flop must take its state on both")
-    ins = [p for p, d in pins.items() if d == "input" and p != clk]
+    reset = meta.get("reset")
+    if reset is not None:
+        if not isinstance(reset, dict) or reset.get("pin") not in pins or \
+                pins[reset["pin"]] != "input" or reset["pin"] == clk or \
+                reset.get("active") not in RESET_PORTS or reset.get("state") not in (0, 1):
+            raise ValueError(f"cell {name}: reset {reset!r} must name an input pin other than "
+                             f"the clock, active low or high, and a state 0 or 1")
+        reset = {"pin": reset["pin"], "active": reset["active"], "state": reset["state"]}
+    ins = [p for p, d in pins.items() if d == "input" and p != clk
+           and not (reset and p == reset["pin"])]
     outs = [p for p, d in pins.items() if d == "output"]
     if len(ins) != 1 or len(outs) != 1:
         raise ValueError(f"cell {name}: a register stage needs one data input and one output "
-                         f"besides the clock (pins {dict(pins)})")
+                         f"besides the clock and the reset (pins {dict(pins)})")
     if str(meta.get("next_state", "")).replace(" ", "") != ins[0]:
         raise ValueError(f"cell {name}: next_state '{meta.get('next_state')}' is not its data "
                          f"input {ins[0]}")
     func = str((meta.get("function") or {}).get(outs[0], "")).replace(" ", "")
     if func not in ("IQ", "!IQ"):
         raise ValueError(f"cell {name}: output {outs[0]} = '{func}', not IQ or !IQ")
-    return Stage(name, ins, outs[0], {}, inverting=func == "!IQ", clock=clk)
+    return Stage(name, ins, outs[0], {}, inverting=func == "!IQ", clock=clk, reset=reset)
 
 
 def plan(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
@@ -171,14 +187,41 @@ def ties(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
     return out
 
 
+def resets(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
+    """Per stage, {reset pin: block port} of a flop with a reset ({} otherwise): each active
+    level's pins in stage order, at most max_fanout to a port (one port keeps the plain name,
+    more are numbered)."""
+    st = plan(flops, depth, cells, seq)
+    fan = tech.spec()["limits"]["max_fanout"]
+    n = {a: sum(1 for s in st if s.reset and s.reset["active"] == a) for a in RESET_PORTS}
+    seen = {a: 0 for a in RESET_PORTS}
+    out = []
+    for s in st:
+        conn = {}
+        if s.reset:
+            a = s.reset["active"]
+            conn[s.reset["pin"]] = RESET_PORTS[a] if n[a] <= fan else f"{RESET_PORTS[a]}{seen[a] // fan}"
+            seen[a] += 1
+        out.append(conn)
+    return out
+
+
+def reset_ports(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
+    """{reset port: its active level ('low' | 'high')}, in stage order."""
+    st = plan(flops, depth, cells, seq)
+    return {port: s.reset["active"] for c, s in zip(resets(flops, depth, cells, seq), st)
+            for port in c.values()}
+
+
 def ports(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
-    """The block's ports in order: the clock, `in`, the tie ports it uses (held 1, then 0),
-    `out`."""
+    """The block's ports in order: the clock, `in`, the reset ports it uses, the tie ports it
+    uses (held 1, then 0), `out`."""
+    rst = list(reset_ports(flops, depth, cells, seq))
     used = list(dict.fromkeys(p for c in ties(flops, depth, cells, seq) for p in c.values()))
     order = {TIE_PORTS[1]: 0, TIE_PORTS[0]: 1}
     used.sort(key=lambda p: (order[p.rstrip("0123456789")] if p.rstrip("0123456789") in order
                              else 2, int(p[len(p.rstrip("0123456789")):] or 0)))
-    return [clock_port(), IN] + used + [OUT]
+    return [clock_port(), IN] + rst + used + [OUT]
 
 
 def verilog(flops=FLOPS, depth=DEPTH, module=MODULE, cells=None, seq=None):
@@ -199,7 +242,11 @@ def verilog(flops=FLOPS, depth=DEPTH, module=MODULE, cells=None, seq=None):
     for s in dict((s.cell, s) for s in st).values():
         if s.clock:
             L.append(f"// {s.cell}: {s.inputs[0]} -> {s.output} on both edges of {s.clock} "
-                     f"({'inverting' if s.inverting else 'non-inverting'})")
+                     f"({'inverting' if s.inverting else 'non-inverting'})"
+                     + (f"; {s.reset['pin']} = {RESET_PORTS[s.reset['active']]}"
+                        f"{'*' if RESET_PORTS[s.reset['active']] not in p else ''} (active "
+                        f"{s.reset['active']}: state {s.reset['state']} whatever {s.clock})"
+                        if s.reset else ""))
             continue
         tx = ", ".join(f"{q} = {TIE_PORTS[v]}{'*' if TIE_PORTS[v] not in p else ''} "
                        f"(held at {v})" for q, v in s.ties.items())
@@ -209,7 +256,9 @@ def verilog(flops=FLOPS, depth=DEPTH, module=MODULE, cells=None, seq=None):
     if any(q.rstrip("0123456789") != q for q in p[2:-1]):
         L.append(f"// (a port name with *: numbered ports, at most "
                  f"{tech.spec()['limits']['max_fanout']} pins each, the spec's max_fanout)")
-    held = [f"{q} = {value[q]}" for q in p[2:-1]]
+    rst = reset_ports(flops, depth, cells, seq)
+    held = [f"{q} = {int(a == 'low')}" for q, a in rst.items()] + \
+        [f"{q} = {value[q]}" for q in p[2:-1] if q not in rst]
     inv = inverting(flops, depth, cells, seq)
     L.append(f"// after edge k of {clk} (rising and falling edges counted alike): {OUT} = "
              f"{'!' if inv else ''}{IN} as sampled at edge k - {flops - 1}"
@@ -218,10 +267,12 @@ def verilog(flops=FLOPS, depth=DEPTH, module=MODULE, cells=None, seq=None):
     L += [f"  input {x};" for x in p[:-1]]
     L += [f"  output {OUT};"]
     L += [f"  wire n{i};" for i in range(1, n)]
+    rconn = resets(flops, depth, cells, seq)
     for i, s in enumerate(st):
         conn = {s.inputs[0]: net(i), s.output: net(i + 1)}
         conn.update(tied[i])
-        pins = s.inputs + [s.output]
+        conn.update(rconn[i])
+        pins = s.inputs + list(rconn[i]) + [s.output]
         if s.clock:
             conn[s.clock] = clk
             pins = [s.clock] + pins

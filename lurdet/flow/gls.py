@@ -10,7 +10,14 @@ at their values (lurdet.flow.chain); `out` is sampled output_delay_ns before eac
 SDC's own margins).  Every edge, rising and falling, shifts the register by one stage, so the
 sample after edge k must be in[k - (FLOPS - 1)] (complemented when the register inverts) for
 every k from FLOPS - 1 on: EDGES edges, both kinds counted, none skipped.  A flop model that took
-only one edge, a stage lost or added, or a polarity flipped gives other samples."""
+only one edge, a stage lost or added, or a polarity flipped gives other samples.
+
+A register with reset flops (lurdet.flow.chain: port rst_n) is reset in RESET_WINDOWS: from the
+start until a quarter period after an early edge, and again for three edges in mid-run (asserted and
+released a quarter period after an edge, away from the edges and from `in`'s changes).  The samples
+are then those of a model of the register (`model`): each flop takes its D on every edge, a reset
+flop holds its reset state while its port is active (at the edge and at the sample), a flop whose
+value is not yet known is None; every sample the model knows is checked."""
 import argparse
 import random
 import re
@@ -25,6 +32,9 @@ from . import chain, config
 EDGES = 64           # clock edges simulated (32 rising, 32 falling)
 SEED = 7             # the input bits' seed
 TB = "tb_chain"
+# reset windows (a, b) in edges: the reset ports active from a quarter period after edge a (from
+# time 0 for None) until a quarter period after edge b
+RESET_WINDOWS = ((None, 1), (40, 43))
 
 
 def bits(edges=EDGES, seed=SEED):
@@ -34,12 +44,64 @@ def bits(edges=EDGES, seed=SEED):
 
 
 def expected(inputs, latency=None, invert=None):
-    """The sample after each edge k: in[k - latency] (negated when the register inverts), None
-    while the register still holds its unknown start (k < latency)."""
+    """The sample after each edge k.  With neither argument: the register's model (`model`, with
+    its reset windows when it has reset flops).  With either: a plain shift, in[k - latency]
+    (negated when the register inverts), None while the register still holds its unknown start
+    (k < latency); a check against a wrong latency or polarity."""
+    if latency is None and invert is None:
+        return model(inputs)
     latency = chain.FLOPS - 1 if latency is None else latency
     invert = chain.inverting() if invert is None else invert
     return [None if k < latency else inputs[k - latency] ^ int(invert)
             for k in range(len(inputs))]
+
+
+def reset_active(k, at_sample, windows=RESET_WINDOWS):
+    """Whether the reset ports are active at edge k (at_sample False) or at the sample after it
+    (a window (a, b) is asserted between edge a and its sample, released likewise after edge b)."""
+    for a, b in windows:
+        if at_sample and (a is None or a <= k) and k < b:
+            return True
+        if not at_sample and (a is None or a < k) and k <= b:
+            return True
+    return False
+
+
+def model(inputs, windows=RESET_WINDOWS, stages=None):
+    """The sample after each edge k from a model of the register: stages in order (chain.plan),
+    every flop takes D on every edge, a logic stage passes its input (negated when inverting),
+    a reset flop holds its reset state while the reset is active; None where a value is unknown."""
+    st = chain.plan() if stages is None else stages
+    flops = [i for i, s in enumerate(st) if s.clock]
+    if any(s.reset for s in st) is False:
+        windows = ()
+    state = {i: None for i in flops}
+
+    def out(i, v):
+        return None if v is None else v ^ int(st[i].inverting)
+
+    def apply_reset(k, at_sample):
+        if reset_active(k, at_sample, windows):
+            for i in flops:
+                if st[i].reset:
+                    state[i] = st[i].reset["state"]
+
+    samples = []
+    for k, bit in enumerate(inputs):
+        d, v = {}, bit
+        for i, s in enumerate(st):            # D of each flop from the states before the edge
+            if s.clock:
+                d[i] = v
+                v = out(i, state[i])
+            elif v is not None:
+                v ^= int(s.inverting)
+        for i in flops:
+            state[i] = d[i]
+        apply_reset(k, False)
+        apply_reset(k, True)
+        last = flops[-1]
+        samples.append(out(last, state[last]) if last == len(st) - 1 else None)
+    return samples
 
 
 def testbench(inputs, module=chain.MODULE, ports=None, held=None):
@@ -54,6 +116,7 @@ def testbench(inputs, module=chain.MODULE, ports=None, held=None):
     ports = ports or chain.ports()
     clk = chain.clock_port()
     held = chain_held() if held is None else held
+    rst = {q: a for q, a in chain.reset_ports().items() if q in ports}
     t0 = half                       # edge 0 (rising) at t0, edge k at t0 + k * half
     L = ["`timescale 1ns / 1ps", f"module {TB};",
          f"  reg {', '.join(p for p in ports if p != chain.OUT)};",
@@ -62,9 +125,17 @@ def testbench(inputs, module=chain.MODULE, ports=None, held=None):
          "  initial begin",
          f"    {clk} = 1'b0;"]
     L += [f"    {p} = 1'b{v};" for p, v in held.items()]
+    level = {q: (int(a == "high"), int(a == "low")) for q, a in rst.items()}   # (active, inactive)
+    start = any(a is None for a, _ in RESET_WINDOWS)
+    L += [f"    {q} = 1'b{lv[0] if start else lv[1]};" for q, lv in level.items()]
     L.append(f"    {chain.IN} = 1'b{inputs[0]};")
     t = 0.0
     events = []
+    for a, b in RESET_WINDOWS if rst else ():
+        for k, i in ((a, 0), (b, 1)):
+            if k is not None and k < len(inputs):
+                for q, lv in level.items():
+                    events.append((t0 + k * half + half / 2, f"{q} = 1'b{lv[i]};"))
     for k in range(len(inputs)):
         te = t0 + k * half
         events.append((te, f"{clk} = 1'b{(k + 1) % 2};"))
