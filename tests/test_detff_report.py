@@ -20,7 +20,7 @@ from lurdet.verify import sim
 RUN = BUILD / "run" / "test_detff_report"
 TOL = {"clkq": 0.10, "energy": 0.10}
 TOL_KIT = 0.40          # the kit column's timing is IHP's characterization; ours is our bench
-CELLS = (rep.PORT, rep.RIVAL, rep.KIT)
+CELLS = rep.columns()     # the port, the rival, the production flop (once in tech/cells.txt), the kit
 
 
 def within(a, b, tol):
@@ -57,8 +57,10 @@ def bench(cell):
     net, lib, models, vdd, temp, out = setup_of(cell)
     need(net)
     ports = subckt_ports(Path(net).read_text(), cell)
-    conn = {"CLK": "c", "D": "d", "VDD": "v", "VSS": "0", "VNW": "v", "VPW": "0", "RESET_B": "v",
-            "Q": "q", "Q_N": "qn"}
+    # our reset flop: RESET_B on its own source (the clear at the end); the kit's held high
+    reset = "RESET_B" in ports and cell != rep.KIT
+    conn = {"CLK": "c", "D": "d", "VDD": "v", "VSS": "0", "VNW": "v", "VPW": "0",
+            "RESET_B": "r" if reset else "v", "Q": "q", "Q_N": "qn"}
     x = f"X1 {' '.join(conn.get(p, p) for p in ports)} {cell}"
     ramp = float(tech.spec()["clock"]["input_transition_ns"]) / 0.6
     h = vdd / 2
@@ -83,6 +85,10 @@ def bench(cell):
              f"Vc c 0 PWL({' '.join(clk)})",
              f"Vd d 0 PWL({' '.join(pts)})", x, f"Cl {o} 0 {rep.LOAD_PF}p",
              ".tran 2p 140n"]
+    if reset:
+        # the clear: Q holds 1 after edge 5 (D = 1, CLK low); RESET_B falls at 130 ns
+        lines.append(f"Vr r 0 PWL(0 {vdd} 130n {vdd} {130 + ramp}n 0)")
+        lines.append(f".meas tran tclear when v({o})={h} fall=1 from=129n to=140n")
     # (edge index, edge, sense of D's new value): the output crosses h once after the edge
     picks = [(0, "rising", "up"), (4, "rising", "down"), (1, "falling", "down"),
              (5, "falling", "up")]
@@ -98,6 +104,8 @@ def bench(cell):
     res = {}
     for k, (edge, sense, tc) in meas.items():
         res[(edge, sense)] = (m[f"t{k}"] - tc * 1e-9) * 1e12
+    if reset:
+        res["clear"] = (m["tclear"] - (130 + ramp / 2) * 1e-9) * 1e12
     # energy: period 20 ns (50 MHz), D changes at 1/4 and 3/4 of the period (both edges) or
     # once a cycle (the kit's flop), over cycles 2..4 measured as the mean current
     T = 1 / rep.CLOCK_HZ
@@ -134,7 +142,7 @@ def sims(request):
 
 
 def test_report_regenerates(tmp_path):
-    need(*(BUILD / "pex" / f"{c}.spice" for c in (rep.PORT, rep.RIVAL)))
+    need(*(BUILD / "pex" / f"{c}.spice" for c in rep.ours()))
     r = subprocess.run(["python3", "-m", "lurdet.detff_report", str(tmp_path)], cwd=REPO,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
@@ -159,6 +167,17 @@ def test_clk_to_q_matches_independent_sim(sims):
             if not within(r, v, tol):
                 bad.append(f"{edge}: report {r:.1f} ps, simulation {v:.1f} ps")
     assert not bad, f"{cell}: {bad}"
+
+
+def test_clear_matches_independent_sim(sims):
+    """The reset flop's clear delay (RESET_B falls -> Q falls, CLK low): report against the
+    bench; the flops without reset and the kit's column (IHP's Liberty) are not ours to bench."""
+    cell, s = sims
+    row = reported()[cell].get("clear, RESET_B falls -> Q falls (ps)")
+    if "clear" not in s:
+        assert cell == rep.KIT or row is None, (cell, row)
+        return
+    assert row is not None and within(row[0], s["clear"], TOL["clkq"]), (cell, row, s["clear"])
 
 
 def test_energy_matches_independent_sim(sims):
@@ -205,7 +224,8 @@ def retention_bench(cell, t_end):
              f".include {Path(net).resolve()}", f".temp {c['temp']}", f"Vv v 0 {vdd}"]
     cases = [(lvl, s) for lvl in (0, 1) for s in (0, 1)]
     for k, (lvl, s) in enumerate(cases):
-        conn = {"CLK": f"c{k}", "D": f"d{k}", "VDD": "v", "VSS": "0", "Q": f"q{k}", "Q_N": f"q{k}"}
+        conn = {"CLK": f"c{k}", "D": f"d{k}", "VDD": "v", "VSS": "0", "Q": f"q{k}", "Q_N": f"q{k}",
+                "RESET_B": "v"}
         c0 = (1 - lvl) * vdd
         lines += [f"X{k} {' '.join(conn[p] for p in ports)} {cell}",
                   f"Vc{k} c{k} 0 PWL(0 {c0} 5n {c0} 5.3n {lvl * vdd})",
@@ -221,7 +241,7 @@ def retention_bench(cell, t_end):
     return [(lvl, s, m.get(f"t{k}")) for k, (lvl, s) in enumerate(cases)]
 
 
-@pytest.mark.parametrize("cell", (rep.PORT, rep.RIVAL))
+@pytest.mark.parametrize("cell", rep.ours())
 def test_retention_matches_independent_sim(cell):
     """The report's retention at slow: a finite figure r is the least time any stop loses the
     output (the bench finds it within 25 %); '> b' means every stop holds to b."""
