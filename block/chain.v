@@ -1,15 +1,17 @@
-// chain: a double-edge shift register of 11 flops (hvdetffk_1, hvdetffs_1 in turn) clocked by CLK,
+// chain: a double-edge shift register of 11 flops (hvdetffk_1, hvdetffs_1, hvdetffr_1 in turn) clocked by CLK,
 // 5 logic stage(s) between two flops (hvinv_1, hvnand2_1, hvbuf_2 in turn, 50 in all); written by lurdet.flow.chain, do not edit
 // hvdetffk_1: D -> Q on both edges of CLK (non-inverting)
 // hvinv_1: A -> Y (inverting)
 // hvnand2_1: A -> Y (inverting); B = en* (held at 1)
 // hvbuf_2: A -> Y (non-inverting)
 // hvdetffs_1: D -> Q_N on both edges of CLK (inverting)
+// hvdetffr_1: D -> Q on both edges of CLK (non-inverting); RESET_B = rst_n (active low: state 0 whatever CLK)
 // (a port name with *: numbered ports, at most 8 pins each, the spec's max_fanout)
-// after edge k of CLK (rising and falling edges counted alike): out = !in as sampled at edge k - 10, while en0 = 1, en1 = 1, en2 = 1
-module chain (CLK, in, en0, en1, en2, out);
+// after edge k of CLK (rising and falling edges counted alike): out = in as sampled at edge k - 10, while rst_n = 1, en0 = 1, en1 = 1, en2 = 1
+module chain (CLK, in, rst_n, en0, en1, en2, out);
   input CLK;
   input in;
+  input rst_n;
   input en0;
   input en1;
   input en2;
@@ -86,25 +88,25 @@ module chain (CLK, in, en0, en1, en2, out);
   hvnand2_1 u9 (.A(n9), .B(en0), .Y(n10));
   hvbuf_2 u10 (.A(n10), .Y(n11));
   hvinv_1 u11 (.A(n11), .Y(n12));
-  hvdetffk_1 u12 (.CLK(CLK), .D(n12), .Q(n13));
+  hvdetffr_1 u12 (.CLK(CLK), .D(n12), .RESET_B(rst_n), .Q(n13));
   hvnand2_1 u13 (.A(n13), .B(en0), .Y(n14));
   hvbuf_2 u14 (.A(n14), .Y(n15));
   hvinv_1 u15 (.A(n15), .Y(n16));
   hvnand2_1 u16 (.A(n16), .B(en0), .Y(n17));
   hvbuf_2 u17 (.A(n17), .Y(n18));
-  hvdetffs_1 u18 (.CLK(CLK), .D(n18), .Q_N(n19));
+  hvdetffk_1 u18 (.CLK(CLK), .D(n18), .Q(n19));
   hvinv_1 u19 (.A(n19), .Y(n20));
   hvnand2_1 u20 (.A(n20), .B(en0), .Y(n21));
   hvbuf_2 u21 (.A(n21), .Y(n22));
   hvinv_1 u22 (.A(n22), .Y(n23));
   hvnand2_1 u23 (.A(n23), .B(en0), .Y(n24));
-  hvdetffk_1 u24 (.CLK(CLK), .D(n24), .Q(n25));
+  hvdetffs_1 u24 (.CLK(CLK), .D(n24), .Q_N(n25));
   hvbuf_2 u25 (.A(n25), .Y(n26));
   hvinv_1 u26 (.A(n26), .Y(n27));
   hvnand2_1 u27 (.A(n27), .B(en0), .Y(n28));
   hvbuf_2 u28 (.A(n28), .Y(n29));
   hvinv_1 u29 (.A(n29), .Y(n30));
-  hvdetffs_1 u30 (.CLK(CLK), .D(n30), .Q_N(n31));
+  hvdetffr_1 u30 (.CLK(CLK), .D(n30), .RESET_B(rst_n), .Q(n31));
   hvnand2_1 u31 (.A(n31), .B(en1), .Y(n32));
   hvbuf_2 u32 (.A(n32), .Y(n33));
   hvinv_1 u33 (.A(n33), .Y(n34));
@@ -122,17 +124,17 @@ module chain (CLK, in, en0, en1, en2, out);
   hvnand2_1 u45 (.A(n45), .B(en1), .Y(n46));
   hvbuf_2 u46 (.A(n46), .Y(n47));
   hvinv_1 u47 (.A(n47), .Y(n48));
-  hvdetffk_1 u48 (.CLK(CLK), .D(n48), .Q(n49));
+  hvdetffr_1 u48 (.CLK(CLK), .D(n48), .RESET_B(rst_n), .Q(n49));
   hvnand2_1 u49 (.A(n49), .B(en1), .Y(n50));
   hvbuf_2 u50 (.A(n50), .Y(n51));
   hvinv_1 u51 (.A(n51), .Y(n52));
   hvnand2_1 u52 (.A(n52), .B(en1), .Y(n53));
   hvbuf_2 u53 (.A(n53), .Y(n54));
-  hvdetffs_1 u54 (.CLK(CLK), .D(n54), .Q_N(n55));
+  hvdetffk_1 u54 (.CLK(CLK), .D(n54), .Q(n55));
   hvinv_1 u55 (.A(n55), .Y(n56));
   hvnand2_1 u56 (.A(n56), .B(en1), .Y(n57));
   hvbuf_2 u57 (.A(n57), .Y(n58));
   hvinv_1 u58 (.A(n58), .Y(n59));
   hvnand2_1 u59 (.A(n59), .B(en2), .Y(n60));
-  hvdetffk_1 u60 (.CLK(CLK), .D(n60), .Q(out));
+  hvdetffs_1 u60 (.CLK(CLK), .D(n60), .Q_N(out));
 endmodule
