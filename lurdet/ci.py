@@ -9,7 +9,7 @@ import time
 from . import REPO
 
 # build stages: make targets, in order
-BUILD = ["gds", "pex", "cdl", "lef", "lib", "verilog", "block", "reports"]
+BUILD = ["gds", "pex", "cdl", "lef", "lib", "verilog", "block", "reports", "radiation"]
 
 # test stages: pytest modules, in order
 TESTS = [
@@ -20,6 +20,7 @@ TESTS = [
     "tests/test_sim_edges.py",
     "tests/test_schmitt.py",
     "tests/test_sim_seq.py",
+    "tests/test_qcrit.py",
     "tests/test_lef.py",
     "tests/test_block.py",
     "tests/test_sta.py",

@@ -1,0 +1,338 @@
+"""The radiation gate: the critical charge of every storage node of every flop
+(lurdet.radiation.qcrit, build/reports/qcrit.json from `make radiation`), checked by the
+independent bench (indep/qcrit.py), and reports/radiation.md regenerated from it.
+
+1. Complete: every seq cell of tech/cells.txt has a storage map; qcrit.json holds a figure or a
+   stated bound for every (node, CLK level, stored value) of every flop's map, and the kit's
+   sg13g2_dfrbp_1, at typ and slow, made under the engine's present settings; every flop's
+   weakest node has a figure.
+2. The bisection's limits, on hvdetffs_1's weakest node at typ (its figure Q from qcrit.json),
+   both ends only: a range [0.9 Q, 1.1 Q] gives a figure (just inside), [0.5 fC, 0.9 Q] gives
+   "> hi" and [1.1 Q, 200 fC] "< lo" (just past).  Bad input: a storage node the netlist lacks,
+   an unknown cell, a cell that is no flop or has no storage map, a malformed netlist, no
+   ngspice on PATH (the CLI's `error:` and exit 2), a node that holds no state (a wrong map).
+3. The independent bench: for each flop and corner, its weakest node does not upset at 0.9 x
+   Qcrit and upsets at 1.1 x Qcrit.  Damaged copies of qcrit.json, that node's Qcrit halved and
+   doubled, fail it.
+4. Damaged extraction: hvdetffs_1 with node 4 cut from MP2 (tests/test_sim_seq.py's recipe,
+   tests/cases/sim/damages.yaml cut_node4): n3 and nq with CLK low give other results than the
+   good cell's.
+5. reports/radiation.md: regenerated from qcrit.json its Qcrit tables equal the committed copy
+   (numbers within one bisection bracket either way); its spacing tables are
+   lurdet.radiation.spacing's pairs.
+Cost on one core: about 10 ngspice runs of 2 to 4 instances (2) and (4), one run of 3 instances
+per flop and corner (3), two more for the damaged copies: about 40 s.
+"""
+import copy
+import json
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import BUILD, REPO, need
+from lurdet import tech
+from lurdet.radiation import RadError
+from lurdet.radiation import qcrit as q
+from lurdet.radiation import report as rep
+from indep import qcrit as iq
+
+JSON = BUILD / "reports" / "qcrit.json"
+RUN = BUILD / "run" / "radiation" / "tests"
+CORNERS = list(tech.corners())
+FLOPS = q.seq_flops()
+
+
+@pytest.fixture(scope="module")
+def data():
+    need(JSON)
+    return json.loads(JSON.read_text())
+
+
+def figure(data, cell, corner):
+    return q.weakest(data["cells"][cell]["corners"][corner]["nodes"])
+
+
+# ---- 1. complete ---------------------------------------------------------------------------------
+
+def test_every_seq_cell_has_a_storage_map():
+    seq = [c for c in tech.cells() if tech.cell(c).get("kind") == "seq"]
+    assert seq
+    for c in seq:
+        assert tech.cell(c).get("storage"), f"{c}: no storage map in cells/{c}/cell.yaml"
+        f = q.flop(c)                       # the map's nodes are nodes of the extraction
+        assert f.storage == q.check_storage(c, tech.cell(c)["storage"], c)
+    assert FLOPS == seq + [q.KIT_REF]
+
+
+def test_settings_are_the_engines(data):
+    s = data["settings"]
+    now = q.settings()
+    assert s == json.loads(json.dumps(now)), "qcrit.json is stale: run `make radiation`"
+    assert s["range_fc"] == [0.5, 200.0] and s["steps"] == 8 and s["scale"] == "log"
+    # the bench states the same conditions on its own
+    iq.check_settings(data, JSON)
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_storage_node_has_a_figure(data, cell, corner):
+    assert cell in data["cells"], f"{cell} is not in qcrit.json"
+    r = data["cells"][cell]["corners"][corner]
+    f = q.flop(cell)
+    want = sorted(q.searches(f))
+    got = sorted((n["node"], n["phase"], n["stored"]) for n in r["nodes"])
+    assert got == want
+    res = data["settings"]["resolution"]
+    lo, hi = (x * 1e-15 for x in data["settings"]["range_fc"])
+    for n in r["nodes"]:
+        assert n["bound"] in ("", "<", ">")
+        a, b = n["bracket_fc"]
+        if n["bound"] == "":
+            assert n["qcrit_fc"] == b and b / a <= 1 + res + 1e-6, n
+            assert n["trace"][0] == [round(lo * 1e15, 4), False]       # both ends first
+            assert n["trace"][1] == [round(hi * 1e15, 4), True]
+            assert len(n["trace"]) == 2 + data["settings"]["steps"]
+        assert n["level_v"] is not None and n["other_v"] is not None
+        assert n["pull"] == ("down" if n["level_v"] > n["other_v"] else "up")
+        assert abs(n["level_v"] - n["other_v"]) >= q.MIN_SPLIT * r["vdd"]
+    assert r["ngspice_runs"] <= 2 + data["settings"]["steps"]
+    w = q.weakest(r["nodes"])
+    assert w["bound"] == "", f"{cell} @ {corner}: the weakest node has no figure ({w})"
+    print(f"{cell} @ {corner}: weakest {w['node']} CLK {w['phase']} IQ {w['stored']} "
+          f"{w['qcrit_fc']:.2f} fC; {r['ngspice_runs']} runs, {r['seconds']:.1f} s")
+
+
+def test_cost_is_bounded(data):
+    runs = data["cost"]["ngspice_runs"]
+    assert runs <= len(data["cells"]) * len(CORNERS) * (2 + data["settings"]["steps"])
+    print(f"qcrit.json: {runs} ngspice runs, {data['cost']['seconds_summed']} s summed, "
+          f"{data['cost']['wall_s']} s wall")
+
+
+# ---- 2. the bisection's limits and bad input --------------------------------------------------------
+
+PORT = "hvdetffs_1"
+
+
+@pytest.fixture(scope="module")
+def weakest_port(data):
+    w = figure(data, PORT, "typ")
+    assert w["bound"] == ""
+    return w
+
+
+@pytest.mark.parametrize("case", ["inside", "past_hi", "past_lo"])
+def test_bisection_limits(weakest_port, case):
+    w = weakest_port
+    Q = w["qcrit_fc"] * 1e-15
+    rng = {"inside": (0.9 * Q, 1.1 * Q), "past_hi": (0.5e-15, 0.9 * Q),
+           "past_lo": (1.1 * Q, 200e-15)}[case]
+    r = q.run_cell(PORT, "typ", run_root=RUN / f"limits_{case}", q_range=rng, steps=0,
+                   only={(w["node"], w["phase"])})
+    s = [x for x in r.searches if x.stored == w["stored"]][0]
+    rec = s.record()
+    print(case, rec)
+    assert r.runs <= 2
+    if case == "inside":
+        assert rec["bound"] == "" and rec["qcrit_fc"] == pytest.approx(1.1 * Q * 1e15, rel=1e-3)
+    elif case == "past_hi":
+        assert rec["bound"] == ">" and rec["qcrit_fc"] == pytest.approx(0.9 * Q * 1e15, rel=1e-3)
+    else:
+        assert rec["bound"] == "<" and rec["qcrit_fc"] == pytest.approx(1.1 * Q * 1e15, rel=1e-3)
+
+
+def test_node_not_in_netlist_is_an_error(tmp_path):
+    good = need(BUILD / "pex" / f"{PORT}.spice")[0].read_text()
+    bad = re.sub(r"(?<![\w.])n1(?=[\s.]|$)", "n1x", good, flags=re.M)
+    assert bad != good
+    p = tmp_path / f"{PORT}.spice"
+    p.write_text(bad)
+    with pytest.raises(RadError, match=r"storage node\(s\) \['n1'\]"):
+        q.flop(PORT, p)
+
+
+def test_cell_without_storage_map_is_an_error(monkeypatch):
+    meta = copy.deepcopy(tech.cell(PORT))
+    del meta["storage"]
+    real = tech.cell
+    monkeypatch.setattr(tech, "cell", lambda c: meta if c == PORT else real(c))
+    with pytest.raises(RadError, match="no `storage:` map"):
+        q.flop(PORT)
+    meta["storage"] = {"n1": ["hi"]}
+    with pytest.raises(RadError, match="not a list of CLK levels"):
+        q.flop(PORT)
+
+
+def test_node_that_holds_no_state_is_an_error(monkeypatch):
+    """A wrong map: the rival's CKB (the inverted clock) holds the same level whatever is stored."""
+    cell = "hvdetffk_1"
+    meta = copy.deepcopy(tech.cell(cell))
+    meta["storage"] = {"CKB": ["high"]}
+    real = tech.cell
+    monkeypatch.setattr(tech, "cell", lambda c: meta if c == cell else real(c))
+    with pytest.raises(RadError, match="does not hold the state"):
+        q.run_cell(cell, "typ", run_root=RUN / "ckb", steps=0)
+
+
+def cli(*args, env=None):
+    return subprocess.run([sys.executable, "-m", "lurdet.radiation.qcrit", *args], cwd=REPO,
+                          capture_output=True, text=True, env=env)
+
+
+@pytest.mark.parametrize("args,msg", [
+    (["--cells", "nocell"], "unknown cell 'nocell'"),
+    (["--cells", "hvinv_1"], "not a flop"),
+    (["--cells", PORT, "--corners", "nocorner"], "unknown corner 'nocorner'"),
+    (["--range", "5,1", "--cells", PORT], "0 < lo < hi"),
+])
+def test_cli_bad_input(args, msg, tmp_path):
+    out = tmp_path / "q.json"
+    r = cli(*args, "--out", str(out))
+    assert r.returncode == 2 and r.stderr.startswith("error:") and msg in r.stderr, r.stderr
+    assert not out.exists()
+
+
+def test_cli_malformed_netlist(tmp_path):
+    text = need(BUILD / "pex" / f"{PORT}.spice")[0].read_text()
+    p = tmp_path / "cut.spice"
+    p.write_text("\n".join(ln for ln in text.splitlines() if not ln.lower().startswith(".ends")))
+    r = cli("--cells", PORT, "--netlist", str(p), "--out", str(tmp_path / "q.json"))
+    assert r.returncode == 2 and "malformed netlist" in r.stderr, r.stderr
+    r = cli("--cells", PORT, "--netlist", str(tmp_path / "none.spice"),
+            "--out", str(tmp_path / "q.json"))
+    assert r.returncode == 2 and "netlist not found" in r.stderr, r.stderr
+
+
+def test_cli_missing_ngspice(tmp_path):
+    env = dict(os.environ, PATH=str(tmp_path))          # python by its full path, no ngspice
+    r = cli("--cells", PORT, "--corners", "typ", "--out", str(tmp_path / "q.json"), env=env)
+    assert r.returncode == 2 and "ngspice" in r.stderr and r.stderr.startswith("error:"), r.stderr
+    assert not (tmp_path / "q.json").exists()
+
+
+# ---- 3. the independent bench ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_indep_agrees(data, cell):
+    res = iq.check(JSON, cells=[cell], run_dir=RUN / "indep")
+    assert len(res) == len(CORNERS)
+    for r in res:
+        print(r.summary())
+        assert r.ok, r.summary()
+        assert r.upsets == {0.9: False, 1.1: True}
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_indep_catches_a_damaged_figure(data, factor, tmp_path):
+    cell, corner = "hvdetffk_1", "typ"
+    bad = copy.deepcopy(data)
+    w = figure(bad, cell, corner)
+    w["qcrit_fc"] = round(w["qcrit_fc"] * factor, 4)
+    p = tmp_path / "qcrit.json"
+    p.write_text(json.dumps(bad))
+    res = iq.check(p, cells=[cell], corners=[corner], run_dir=RUN / f"indep_damaged_{factor:g}")
+    print(res[0].summary())
+    assert not res[0].ok
+    # halved: 0.55 x the true Qcrit does not upset; doubled: 1.8 x does
+    assert res[0].upsets == ({0.9: False, 1.1: False} if factor < 1 else {0.9: True, 1.1: True})
+
+
+def test_indep_bad_input(tmp_path):
+    p = tmp_path / "q.json"
+    p.write_text("{not json")
+    with pytest.raises(iq.bench.BenchError, match="not JSON"):
+        iq.check(p)
+    data = json.loads(need(JSON)[0].read_text())
+    data["settings"]["tf_ps"] = 100.0
+    p.write_text(json.dumps(data))
+    with pytest.raises(iq.bench.BenchError, match="other conditions"):
+        iq.check(p)
+
+
+def test_indep_shares_no_code_with_the_engine():
+    text = (REPO / "indep" / "qcrit.py").read_text()
+    assert "lurdet" not in re.sub(r'""".*?"""|#.*', "", text, flags=re.S)
+
+
+# ---- 4. the damaged extraction -----------------------------------------------------------------------
+
+def test_node4_cut_changes_the_figures(data):
+    from test_sim_seq import cut_node4, node4_by_devices
+    good = need(BUILD / "pex" / f"{PORT}.spice")[0].read_text()
+    bad = cut_node4(good, PORT, node4_by_devices(good, PORT), "n4_cut")
+    p = RUN / "n4_cut" / f"{PORT}.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(bad)
+    sel = {("n3", "low"), ("nq", "low")}
+    r = q.run_cell(PORT, "typ", netlist=p, run_root=RUN / "n4_cut", steps=3, only=sel)
+    was = {(n["node"], n["phase"], n["stored"]): n
+           for n in data["cells"][PORT]["corners"]["typ"]["nodes"]}
+    differ = []
+    for s in r.searches:
+        g, b = was[s.key], s.record()
+        print(s.key, "good", rep.fig(g), "cut", rep.fig(b), b["bracket_fc"])
+        lo, hi = b["bracket_fc"]
+        inside = b["bound"] == "" and g["bound"] == "" and lo <= g["qcrit_fc"] <= hi * 1.001
+        if g["bound"] != b["bound"] or (b["bound"] == "" and not inside):
+            differ.append(s.key)
+    # n3 reaches nq only through n4 and MP2: a strike that flips it no longer reaches Q_N; nq,
+    # undriven while CLK is low, flips at a small charge
+    assert {("n3", "low", 0), ("n3", "low", 1), ("nq", "low", 0), ("nq", "low", 1)} <= set(differ)
+
+
+# ---- 5. the report ---------------------------------------------------------------------------------------
+
+NUM = re.compile(r"[-+]?\d+\.\d+")
+
+
+def qcrit_part(text):
+    return text.split("\n## Sensitive node pairs")[0]
+
+
+def same_within(a, b, rel):
+    """Line by line: the same words; numbers within rel (a '> hi' bound may meet a figure near hi)."""
+    la, lb = a.splitlines(), b.splitlines()
+    if len(la) != len(lb):
+        return False
+    for x, y in zip(la, lb):
+        if x == y:
+            continue
+        sx, sy = NUM.sub("#", x.replace("> ", "")), NUM.sub("#", y.replace("> ", ""))
+        if sx != sy:
+            return False
+        for u, v in zip(NUM.findall(x), NUM.findall(y)):
+            if abs(float(u) - float(v)) > max(rel * abs(float(v)), 0.02):
+                return False
+    return True
+
+
+def test_report_tables_regenerate(data):
+    committed = (REPO / "reports" / "radiation.md").read_text()
+    fresh = rep.markdown(data, {})
+    tol = 2 * data["settings"]["resolution"]
+    assert same_within(qcrit_part(fresh), qcrit_part(committed), tol), \
+        "reports/radiation.md: run `make radiation-report` and copy build/reports/radiation.md"
+
+
+def test_report_compare_catches_a_change():
+    text = (REPO / "reports" / "radiation.md").read_text()
+    part = qcrit_part(text)
+    m = re.search(r"\| (\d+\.\d+) \|", part)
+    v = float(m.group(1))
+    for f, ok in ((1.02, True), (1.10, False), (0.5, False)):
+        moved = part[:m.start(1)] + f"{v * f:.2f}" + part[m.end(1):]
+        assert same_within(moved, part, 0.048) == ok, f
+    assert not same_within(part.replace("| n1 |", "| n9 |", 1), part, 0.048)
+
+
+def test_report_regenerates(tmp_path):
+    """The whole report, spacing tables included (lurdet.radiation.spacing, branch rad-s)."""
+    r = subprocess.run([sys.executable, "-m", "lurdet.radiation.report", str(tmp_path)], cwd=REPO,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    fresh = (tmp_path / "radiation.md").read_text()
+    committed = (REPO / "reports" / "radiation.md").read_text()
+    assert same_within(fresh, committed, 2 * q.settings()["resolution"])
