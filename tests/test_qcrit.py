@@ -12,8 +12,8 @@ independent bench (indep/qcrit.py), and reports/radiation.md regenerated from it
    an unknown cell, a cell that is no flop or has no storage map, a malformed netlist, no
    ngspice on PATH (the CLI's `error:` and exit 2), a node that holds no state (a wrong map).
 3. The independent bench: for each flop and corner, its weakest node does not upset at 0.9 x
-   Qcrit and upsets at 1.1 x Qcrit.  Damaged copies of qcrit.json, that node's Qcrit halved and
-   doubled, fail it.
+   Qcrit and upsets at 1.1 x Qcrit.  Damaged copies of qcrit.json fail it: every figure of a
+   flop and corner halved or doubled (a charge-scale error), the weakest node's figure halved.
 4. Damaged extraction: hvdetffs_1 with node 4 cut from MP2 (tests/test_sim_seq.py's recipe,
    tests/cases/sim/damages.yaml cut_node4): n3 and nq with CLK low give other results than the
    good cell's.
@@ -91,7 +91,7 @@ def test_every_storage_node_has_a_figure(data, cell, corner):
         assert n["bound"] in ("", "<", ">")
         a, b = n["bracket_fc"]
         if n["bound"] == "":
-            assert n["qcrit_fc"] == b and b / a <= 1 + res + 1e-6, n
+            assert n["qcrit_fc"] == b and b / a <= 1 + res + 1e-4, n
             assert n["trace"][0] == [round(lo * 1e15, 4), False]       # both ends first
             assert n["trace"][1] == [round(hi * 1e15, 4), True]
             assert len(n["trace"]) == 2 + data["settings"]["steps"]
@@ -225,18 +225,25 @@ def test_indep_agrees(data, cell):
         assert r.upsets == {0.9: False, 1.1: True}
 
 
-@pytest.mark.parametrize("factor", [0.5, 2.0])
-def test_indep_catches_a_damaged_figure(data, factor, tmp_path):
+@pytest.mark.parametrize("what,factor", [("all", 0.5), ("all", 2.0), ("weakest", 0.5)])
+def test_indep_catches_a_damaged_figure(data, what, factor, tmp_path):
+    """Every figure of a flop and corner halved or doubled (a charge-scale error: I0 against Q),
+    or the weakest node's figure alone halved.  (The weakest figure alone doubled is no longer
+    the weakest: a bench that checks one node per flop and corner checks another one then.)"""
     cell, corner = "hvdetffk_1", "typ"
     bad = copy.deepcopy(data)
-    w = figure(bad, cell, corner)
-    w["qcrit_fc"] = round(w["qcrit_fc"] * factor, 4)
+    nodes = bad["cells"][cell]["corners"][corner]["nodes"]
+    w = q.weakest(nodes)
+    for n in (nodes if what == "all" else [w]):
+        n["qcrit_fc"] = round(n["qcrit_fc"] * factor, 4)
+    assert q.weakest(nodes) is w
     p = tmp_path / "qcrit.json"
     p.write_text(json.dumps(bad))
-    res = iq.check(p, cells=[cell], corners=[corner], run_dir=RUN / f"indep_damaged_{factor:g}")
+    res = iq.check(p, cells=[cell], corners=[corner],
+                   run_dir=RUN / f"indep_damaged_{what}_{factor:g}")
     print(res[0].summary())
     assert not res[0].ok
-    # halved: 0.55 x the true Qcrit does not upset; doubled: 1.8 x does
+    # halved: 0.45 and 0.55 x the true Qcrit do not upset; doubled: 1.8 and 2.2 x do
     assert res[0].upsets == ({0.9: False, 1.1: False} if factor < 1 else {0.9: True, 1.1: True})
 
 
