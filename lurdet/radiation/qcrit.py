@@ -40,10 +40,12 @@ width is (hi / lo) ** (1 / 2**STEPS) (2.4 % for 0.5 - 200 fC and 8 steps).
 Cost: every search of one cell and corner is an instance of one deck (its own CLK, D, tie and
 strike sources); a deck per end and one per bisection step, so (2 + STEPS) ngspice runs per cell
 and corner (fewer when no search is left to bisect).  ngspice picks its own steps
-(`.tran TSTOP/50 TSTOP`: its largest step is TSTOP / 50, about 0.2 ns); only the strike gets fine
-steps, from breakpoints (a 0 V PWL source with corners at BREAKS_PS after the strike).  On the
-port at typ these give Qcrit within 0.7 % of runs whose largest step is 1 ps over the whole
-transient (n1 and n3, both stored values), at a tenth of the cost.
+(`.tran TSTOP/50 TSTOP`: its largest step is TSTOP / 50, 0.35 ns; 0.45 ns for the kit's flop);
+only the strike gets fine steps, from breakpoints (a 0 V PWL source with corners at BREAKS_PS
+after the strike).  Checked against runs whose largest step is 1 ps over the whole transient
+(the port's n1 and n3, the rival's N21 and N25, both stored values, typ): 5 of the 8 figures
+equal, 3 one bracket (2.4 %) apart; the 1 ps runs took 264 s and 220 s for 4 searches, these
+about 12 s and 27 s for all 12.  The strike's charge: the EXP source integrates to 45.08 ps x I0 in these runs (45 ps exact).
 """
 import argparse
 import json
