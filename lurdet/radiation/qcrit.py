@@ -45,7 +45,8 @@ only the strike gets fine steps, from breakpoints (a 0 V PWL source with corners
 after the strike).  Checked against runs whose largest step is 1 ps over the whole transient
 (the port's n1 and n3, the rival's N21 and N25, both stored values, typ): 5 of the 8 figures
 equal, 3 one bracket (2.4 %) apart; the 1 ps runs took 264 s and 220 s for 4 searches, these
-about 12 s and 27 s for all 12.  The strike's charge: the EXP source integrates to 45.08 ps x I0 in these runs (45 ps exact).
+about 12 s and 27 s for all 12.  The strike's charge: the EXP source integrates to 45.08 ps x I0
+in these runs (45 ps exact).
 """
 import argparse
 import json
