@@ -180,6 +180,20 @@ of hvdetffs_1; on hvdetffk_1 at 20 of 32 entries (typ) and 16 of 32 (slow): its 
 transitions (one output stage makes both edges' transitions), and at typ cell_fall at slew
 0.6 ns, agree across the edges within the tolerance and are printed as NOT CAUGHT.
 
+## Critical charge (qcrit.py)
+
+    python3 -m indep.qcrit [--json build/reports/qcrit.json] [--cells C1,C2] [--corners typ,slow]
+
+Checks `lurdet.radiation.qcrit`'s figures (build/reports/qcrit.json): for each flop and corner, the
+weakest storage node with a figure must not upset at 0.9 x Qcrit and must upset at 1.1 x Qcrit.
+Its own deck (one per flop and corner: two struck instances and one that stores the other
+value), its own strike (an independent EXP current source, out of or into the node as the file's
+`pull` says; the levels it reads before the strike must agree with that direction) and its own
+forced time points around the strike; it states the conditions of the figures itself (COND: the
+strike's time constants, the upset check 10 ns after it, the two storing edges) and fails a file
+made under others.  Our flops' pins from their cell.yaml, the kit's sg13g2_dfrbp_1 from its own
+table (KIT).  About 1.5 s a flop and corner on one core (9 s for three flops at both corners).
+
 ## Exit status and reports
 
 Exit status: 0 pass, 1 a check failed, 2 bad input (missing or unreadable Liberty or netlist,
