@@ -16,6 +16,7 @@ Every storage node of every flop (each cell.yaml's `storage:` map: the node and 
 |---|---|---|---|---|---|
 | hvdetffk_1 | Q | 3.30 V, N21 (low, 0) | 10.24 | 3.00 V, N21 (low, 0) | 9.77 |
 | hvdetffs_1 | Q_N | 3.30 V, n1 (high, 0) | 7.21 | 3.00 V, n1 (high, 0) | 5.19 |
+| hvdetffr_1 | Q | 3.30 V, LA (high, 1) | 66.57 | 3.00 V, LA (high, 1) | 55.21 |
 | sg13g2_dfrbp_1 (kit) | Q | 1.20 V, net6 (high, 0) | 9.32 | 1.08 V, net6 (high, 0) | 7.21 |
 
 ## hvdetffk_1, output Q, 3.30 V / 3.00 V
@@ -56,6 +57,25 @@ Every storage node of every flop (each cell.yaml's `storage:` map: the node and 
 | nq | low | 0 | 3.30 | > 200.0 | 3.00 | > 200.0 |
 | nq | low | 1 | -0.42 | > 200.0 | -0.38 | > 200.0 |
 
+## hvdetffr_1, output Q, 3.30 V / 3.00 V
+
+20 ngspice runs. Node level: the node just before the strike (V), and pulled towards the level it holds with the other value stored.
+
+| node | CLK | IQ | level typ (V) | Qcrit typ (fC) | level slow (V) | Qcrit slow (fC) |
+|---|---|---|---|---|---|---|
+| LA | high | 0 | 0.00 | 76.61 | 0.00 | 62.06 |
+| LA | high | 1 | 3.30 | 66.57 | 3.00 | 55.21 |
+| LAB | high | 0 | 3.30 | 88.16 | 3.00 | 74.84 |
+| LAB | high | 1 | 0.00 | 90.25 | 0.00 | 74.84 |
+| LB | low | 0 | 0.00 | 76.61 | 0.00 | 63.53 |
+| LB | low | 1 | 3.30 | 66.57 | 3.00 | 55.21 |
+| LBB | low | 0 | 3.30 | 90.25 | 3.00 | 76.61 |
+| LBB | low | 1 | 0.00 | 92.39 | 0.00 | 76.61 |
+| QB | high | 0 | 3.30 | 96.81 | 3.00 | 84.13 |
+| QB | high | 1 | 0.00 | 128.21 | 0.00 | 190.85 |
+| QB | low | 0 | 3.30 | 103.86 | 3.00 | 94.57 |
+| QB | low | 1 | 0.00 | 119.51 | 0.00 | 169.78 |
+
 ## sg13g2_dfrbp_1 (the kit's flop), output Q, 1.20 V / 1.08 V
 
 20 ngspice runs. Node level: the node just before the strike (V), and pulled towards the level it holds with the other value stored.
@@ -79,10 +99,46 @@ From `lurdet.radiation.spacing.pairs(cell)` on each flop's GDS: pairs of sensiti
 
 | node a | kind a | node b | kind b | spacing (um) | Qcrit a / b typ (fC) |
 |---|---|---|---|---|---|
-| (none) | | | | | |
+| N22 | N+ | N23 | N+ | 0.210 | 78.43 / 10.73 |
+| N22 | N+ | N25 | N+ | 0.450 | 78.43 / 84.13 |
+| N24 | N+ | N25 | N+ | 0.450 | 80.28 / 84.13 |
+| N21 | P+ | N23 | P+ | 0.950 | 10.24 / 10.73 |
+| N25 | P+ | Q | P+ | 0.950 | 84.13 / - |
+| N21 | N+ | N22 | N+ | 1.000 | 10.24 / 78.43 |
+| N23 | N+ | N25 | N+ | 1.000 | 10.73 / 84.13 |
+| N23 | P+ | N24 | P+ | 1.275 | 10.73 / 80.28 |
+| N22 | N+ | N24 | N+ | 1.280 | 78.43 / 80.28 |
+| N21 | P+ | N24 | P+ | 2.565 | 10.24 / 80.28 |
+| N21 | N+ | N25 | N+ | 2.620 | 10.24 / 84.13 |
 
 ### hvdetffs_1
 
 | node a | kind a | node b | kind b | spacing (um) | Qcrit a / b typ (fC) |
 |---|---|---|---|---|---|
-| (none) | | | | | |
+| n1 | P+ | n2 | P+ | 0.305 | 7.21 / > 200.0 |
+| n4 | P+ | nq | P+ | 0.400 | > 200.0 / > 200.0 |
+| n2 | N+ | nq | N+ | 0.450 | > 200.0 / > 200.0 |
+| n3 | N+ | n4 | N+ | 0.595 | 10.00 / > 200.0 |
+| nq | N+ | nqb | N+ | 1.000 | > 200.0 / - |
+| n1 | P+ | nq | N+ | 1.927 | 7.21 / > 200.0 |
+| n3 | N+ | nq | P+ | 1.927 | 10.00 / > 200.0 |
+| n1 | P+ | n4 | P+ | 4.465 | 7.21 / > 200.0 |
+| n2 | N+ | n3 | N+ | 4.515 | > 200.0 / 10.00 |
+| n1 | P+ | n3 | N+ | 4.868 | 7.21 / 10.00 |
+| n2 | N+ | n4 | P+ | 4.868 | > 200.0 / > 200.0 |
+
+### hvdetffr_1
+
+| node a | kind a | node b | kind b | spacing (um) | Qcrit a / b typ (fC) |
+|---|---|---|---|---|---|
+| LAB | P+ | QB | P+ | 0.400 | 88.16 / 96.81 |
+| LBB | P+ | QB | P+ | 0.400 | 90.25 / 96.81 |
+| LAB | P+ | LBB | P+ | 1.000 | 88.16 / 90.25 |
+| LA | P+ | LB | P+ | 1.230 | 66.57 / 66.57 |
+| LB | P+ | LBB | P+ | 2.090 | 66.57 / 90.25 |
+| LA | P+ | LAB | P+ | 2.470 | 66.57 / 88.16 |
+| QB | P+ | Q | P+ | 2.570 | 96.81 / - |
+| LA | N+ | LBB | P+ | 2.830 | 66.57 / 90.25 |
+| LAB | P+ | LB | N+ | 3.124 | 88.16 / 66.57 |
+| LA | P+ | QB | P+ | 4.640 | 66.57 / 96.81 |
+| LB | N+ | QB | N+ | 4.690 | 66.57 / 96.81 |
