@@ -60,7 +60,7 @@ def main(argv=None):
         if flops:
             spec = seq.SeqSpec.from_spec()
             for c in flops:
-                seq.seq_cell(c)
+                seq.SeqSpec.for_cell(seq.seq_cell(c))
         # the longest first: the constraint chains, then the runs of one deck each
         jobs = []
         for k in corners:

@@ -65,9 +65,18 @@ SEQ_COMMENT = (
     "CLK internal_power with D steady, D internal_power with CLK steady, the output's "
     "internal_power the mean of the rising- and falling-edge events; leakage: the power VDD, CLK "
     "and D deliver, averaged 95-100 us after the state is set")
+RESET_COMMENT = (
+    "; flops with an asynchronous reset: clear = reset 50 % to Q 50 %, Q at 1 before, CLK steady, "
+    "the larger of the CLK-low and CLK-high values; recovery = the least time from the release's "
+    "50 % to CLK's 50 % at which the edge takes D = 1 with CLK->Q within the push-out of the "
+    "release 5 ns before; removal = the least time from CLK's 50 % to the release's 50 % at which "
+    "the edge is ignored; the reset pin's min_pulse_width (transition {rpw:g} ns) = the narrowest "
+    "pulse that leaves Q = 0 from Q = 1, CLK steady, the larger of both CLK levels; by the same "
+    "bisection; the reset pin's internal_power with CLK steady and the state kept, Q's related "
+    "to it the clear event (the mean of both CLK levels); leakage also from the reset pin")
 
 
-def header(corner, grid, seq=False):
+def header(corner, grid, seq=False, reset=False):
     spec = tech.spec()
     lim = spec["limits"]
     # one name per corner, as the kit's: OpenSTA warns "library already exists" when two
@@ -83,7 +92,9 @@ def header(corner, grid, seq=False):
                             floor=seqchar.SeqSpec.from_spec().floor,
                             mpw=seqchar.SeqSpec.from_spec().mpw_slew,
                             steps=seqchar.SeqSpec.from_spec().steps,
-                            load=seqchar.SeqSpec.from_spec().load) if seq else ""), quote=True)
+                            load=seqchar.SeqSpec.from_spec().load) if seq else "")
+                        + (RESET_COMMENT.format(rpw=seqchar.SeqSpec.from_spec().with_reset().rpw_slew)
+                           if reset else ""), quote=True)
     lib.attr("delay_model", "table_lookup")
     lib.attr("time_unit", "1ns", quote=True)
     lib.attr("voltage_unit", "1V", quote=True)
@@ -263,8 +274,10 @@ def seq_cell(lib, res, grid, a):
         g.attr("value", fmt(p))
         g.attr("when", sc.when(*st), quote=True)
     pg_pins(c)
-    st = c.group("statetable", *(f'"{x}"' for x in seqchar.STATETABLE))
-    st.attr("table", seqchar.STATETABLE_ROWS, quote=True)
+    names, rows = sc.statetable
+    st = c.group("statetable", *(f'"{x}"' for x in names))
+    st.attr("table", rows, quote=True)
+    on = None if not sc.reset else sc.reset_off      # the reset released in the `when`s
     # CLK
     g = c.group("pin", sc.clock)
     g.attr("direction", "input")
@@ -277,7 +290,7 @@ def seq_cell(lib, res, grid, a):
     g.attr("min_pulse_width_low", fmt(res.mpw("low")))
     for iq in (0, 1):
         ip = g.group("internal_power")
-        ip.attr("when", sc.when(d=iq, iq=iq), quote=True)
+        ip.attr("when", sc.when(d=iq, iq=iq, rst=on), quote=True)
         for k in ("rise_power", "fall_power"):
             table1(ip, k, qt, grid.slews, arcs.clk_power[iq][k])
     # D
@@ -296,9 +309,11 @@ def seq_cell(lib, res, grid, a):
                   res.constraint_table(typ, ddir, len(s.slews)))
     for lvl in (0, 1):
         ip = g.group("internal_power")
-        ip.attr("when", sc.when(clk=lvl), quote=True)
+        ip.attr("when", sc.when(clk=lvl, rst=on), quote=True)
         for k in ("rise_power", "fall_power"):
             table1(ip, k, qt, grid.slews, arcs.data_power[lvl][k])
+    if sc.reset:
+        reset_pin(c, res, grid, s, lim, ct, qt)
     # Q / Q_N
     g = c.group("pin", sc.out)
     g.attr("direction", "output")
@@ -317,11 +332,51 @@ def seq_cell(lib, res, grid, a):
         t.attr("timing_type", edge)
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             table(t, k, dt, grid.slews, grid.loads, arcs.tables[(edge, k)])
+    if sc.reset:
+        t = g.group("timing")
+        t.attr("related_pin", sc.reset, quote=True)
+        odir = "rise" if sc.level(sc.reset_state) else "fall"
+        adir = "rise" if sc.reset_on else "fall"
+        t.attr("timing_sense", "positive_unate" if odir == adir else "negative_unate")
+        t.attr("timing_type", "clear" if odir == "fall" else "preset")
+        for k in (f"cell_{odir}", f"{odir}_transition"):
+            table(t, k, dt, grid.slews, grid.loads, arcs.clear[k])
     ip = g.group("internal_power")
     ip.attr("related_pin", sc.clock, quote=True)
     for k in ("rise_power", "fall_power"):
         table(ip, k, pt, grid.slews, grid.loads, arcs.out_power[k])
+    if sc.reset:
+        ip = g.group("internal_power")
+        ip.attr("related_pin", sc.reset, quote=True)
+        for k, v in arcs.clear_power.items():
+            table(ip, k, pt, grid.slews, grid.loads, v)
     return c
+
+
+def reset_pin(c, res, grid, s, lim, ct, qt):
+    """The reset pin of a reset flop (RESET-CONTRACT.md): capacitance, min_pulse_width at its
+    asserted level, recovery and removal on both CLK edges (release transition x CLK transition),
+    internal power with CLK steady."""
+    sc, arcs = res.sc, res.arcs
+    g = c.group("pin", sc.reset)
+    g.attr("direction", "input")
+    g.attr("related_power_pin", "VDD", quote=True)
+    g.attr("related_ground_pin", "VSS", quote=True)
+    _input_caps(g, arcs.cap[sc.reset]["rise"], arcs.cap[sc.reset]["fall"])
+    g.attr("max_transition", fmt(lim["max_transition_ns"]))
+    g.attr(f"min_pulse_width_{'low' if sc.reset_on == 0 else 'high'}", fmt(res.rpw()))
+    release = "rise" if sc.reset_off else "fall"
+    for typ in seqchar.RESET_TYPES:
+        t = g.group("timing")
+        t.attr("related_pin", sc.clock, quote=True)
+        t.attr("timing_type", typ)
+        table(t, f"{release}_constraint", ct, s.slews, s.slews,
+              res.constraint_table(typ, release, len(s.slews)))
+    for lvl in (0, 1):
+        ip = g.group("internal_power")
+        ip.attr("when", sc.when(clk=lvl), quote=True)
+        for k in ("rise_power", "fall_power"):
+            table1(ip, k, qt, grid.slews, arcs.reset_power[lvl][k])
 
 
 def physical_cell(lib, cell, a):
@@ -342,7 +397,8 @@ def library(corner_key, results, areas, cells):
     """Liberty tree of one corner from the logic results {cell: CellResult} and areas."""
     corner = Corner.get(corner_key)
     grid = Grid.from_spec()
-    lib = header(corner, grid, seq=any(kind(c) == "seq" for c in cells))
+    flops = [seqchar.seq_cell(c) for c in cells if kind(c) == "seq"]
+    lib = header(corner, grid, seq=bool(flops), reset=any(f.reset for f in flops))
     for c in cells:
         if kind(c) == "logic":
             logic_cell(lib, results[c], grid, areas[c])

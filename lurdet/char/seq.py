@@ -13,6 +13,12 @@ constraints, one chain of 1 + N runs per D slew of the constraint grid (the firs
   holds the pulse widths): setup and hold per clock edge and D direction, min_pulse_width high and low, all
   found at once by bisection: run 0 holds the long-setup references and both ends of every
   range, each of the N runs then one mid point per instance.
+A flop with an asynchronous reset (cell.yaml `reset:`, /work/wt/RESET-CONTRACT.md) gets more
+  instances in the same runs, never more runs: in each arcs run two per load (CLK held low /
+  high) that store 1 - state, see the reset asserted (the clear arc at this slew), released,
+  asserted and released again (the reset pin's energies and capacitance); in the leakage run the
+  states with the reset asserted; in each constraint chain recovery and removal per CLK edge at
+  its reset slew, in the first also the reset pulse width (CLK low, CLK high).
 """
 import math
 from dataclasses import dataclass, field
@@ -55,8 +61,10 @@ RSHUNT = "rshunt=1e15"
 LEAK_RSHUNT = "rshunt=1e15"
 STATIC_TAIL = 0.5e-9    # energy of an edge less the static current of the window's last 0.5 ns
 TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+RESET_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
 STATETABLE = ("CLK D", "IQ")
 STATETABLE_ROWS = "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N"
+LH = "LH"
 
 
 @dataclass
@@ -71,6 +79,10 @@ class SeqSpec:
     hold: tuple
     mpw: tuple
     steps: int
+    recovery: tuple = None  # ns (lo, hi) of a reset flop's searches (cell.yaml reset:)
+    removal: tuple = None
+    rpw: tuple = None       # the reset pin's pulse width
+    rpw_slew: float = None  # ns, the reset pin's transition in its pulse-width runs
 
     @classmethod
     def from_spec(cls):
@@ -83,20 +95,47 @@ class SeqSpec:
                     tuple(float(x) for x in c["mpw_range_ns"]), int(c["bisection_steps"]))
         except (KeyError, TypeError, ValueError) as e:
             raise CharError(f"tech/spec.yaml char_seq: missing or bad entry ({e})") from None
+        return s._checked()
+
+    def with_reset(self):
+        """The spec with the reset ranges (needed only when a cell has `reset:`)."""
+        try:
+            c = tech.spec()["char_seq"]
+            self.recovery = tuple(float(x) for x in c["recovery_range_ns"])
+            self.removal = tuple(float(x) for x in c["removal_range_ns"])
+            self.rpw = tuple(float(x) for x in c["reset_pulse_range_ns"])
+            self.rpw_slew = float(c["reset_pulse_slew_ns"])
+        except (KeyError, TypeError, ValueError) as e:
+            raise CharError(f"tech/spec.yaml char_seq: missing or bad reset entry ({e})") from None
+        return self._checked()
+
+    def _checked(self):
+        s = self
         if not s.slews or any(b <= a for a, b in zip(s.slews, s.slews[1:])) or s.slews[0] <= 0:
             raise CharError(f"tech/spec.yaml char_seq.constraint_slew_ns must be positive and "
                             f"increasing: {s.slews}")
-        for name in ("setup", "hold", "mpw"):
+        names = {"setup": "setup", "hold": "hold", "mpw": "mpw", "recovery": "recovery",
+                 "removal": "removal", "rpw": "reset_pulse"}
+        for name, key in names.items():
             r = getattr(s, name)
-            if len(r) != 2 or not r[0] < r[1]:
-                raise CharError(f"tech/spec.yaml char_seq.{name}_range_ns must be [lo, hi], lo < hi")
-        if s.mpw[0] < 0:
-            raise CharError("tech/spec.yaml char_seq.mpw_range_ns must start at 0 or above")
+            if r is not None and (len(r) != 2 or not r[0] < r[1]):
+                raise CharError(f"tech/spec.yaml char_seq.{key}_range_ns must be [lo, hi], lo < hi")
+        if s.mpw[0] < 0 or (s.rpw is not None and s.rpw[0] < 0):
+            raise CharError("tech/spec.yaml char_seq: mpw_range_ns and reset_pulse_range_ns must "
+                            "start at 0 or above")
+        if s.rpw_slew is not None and s.rpw_slew <= 0:
+            raise CharError("tech/spec.yaml char_seq.reset_pulse_slew_ns must be positive")
         if not 1 <= s.steps <= 40:
             raise CharError("tech/spec.yaml char_seq.bisection_steps must be 1..40")
         if not 0 < s.pushout < 1:
             raise CharError("tech/spec.yaml char_seq.pushout must be a fraction (0.10 = 10 %)")
         return s
+
+    @classmethod
+    def for_cell(cls, sc):
+        """The spec a cell needs: with the reset ranges for a reset flop."""
+        s = cls.from_spec()
+        return s.with_reset() if sc.reset else s
 
 
 @dataclass
@@ -106,20 +145,49 @@ class SeqCell:
     data: str
     out: str
     inverted: bool          # the output is !IQ
+    reset: str = None       # the asynchronous reset pin (cell.yaml reset:), or None
+    reset_on: int = 0       # its asserted level (active low: 0)
+    reset_state: int = 0    # the state while it is asserted
 
     def level(self, iq):
         """Output level (0/1) for a state."""
         return 1 - iq if self.inverted else iq
 
-    def when(self, clk=None, d=None, iq=None):
+    @property
+    def reset_off(self):
+        """The reset pin's released level."""
+        return 1 - self.reset_on
+
+    def when(self, clk=None, d=None, iq=None, rst=None):
+        """`when` of a state: pins in the order CLK, D, reset, output."""
         parts = []
         if clk is not None:
             parts.append(self.clock if clk else f"!{self.clock}")
         if d is not None:
             parts.append(self.data if d else f"!{self.data}")
+        if rst is not None:
+            parts.append(self.reset if rst else f"!{self.reset}")
         if iq is not None:
             parts.append(self.out if self.level(iq) else f"!{self.out}")
         return "&".join(parts)
+
+    @property
+    def statetable(self):
+        """(statetable arguments, table) of the Liberty: without a reset the rows of every
+        double-edge flop; with one its asserted row first, the others with the reset released
+        (RESET-CONTRACT.md)."""
+        if not self.reset:
+            return STATETABLE, STATETABLE_ROWS
+        on, off, st = LH[self.reset_on], LH[self.reset_off], LH[self.reset_state]
+        rows = [f"- - {on} : - : {st}"] + [
+            f"{e} {d} {off} : - : {n}" for e, d, n in
+            (("R", "L", "L"), ("R", "H", "H"), ("F", "L", "L"), ("F", "H", "H"),
+             ("L", "-", "N"), ("H", "-", "N"))]
+        return (f"{self.clock} {self.data} {self.reset}", "IQ"), ", ".join(rows)
+
+    def rail(self, vdd, vss):
+        """The node the reset pin sits on while released, of a pair of rails."""
+        return vdd if self.reset_off else vss
 
     @property
     def state_function(self):
@@ -134,10 +202,24 @@ def seq_cell(cell):
     clk = meta.get("clock")
     if clk not in ins:
         raise CharError(f"{where}: clock '{clk}' is not an input pin {ins}")
-    data = [p for p in ins if p != clk]
+    rst = meta.get("reset")
+    rpin, ron, rstate = None, 0, 0
+    if rst is not None:
+        if not isinstance(rst, dict) or set(rst) != {"pin", "active", "state"}:
+            raise CharError(f"{where}: reset must be {{pin, active, state}}, not {rst!r}")
+        rpin = rst["pin"]
+        if rpin not in ins or rpin == clk:
+            raise CharError(f"{where}: reset pin '{rpin}' is not an input pin other than the "
+                            f"clock {ins}")
+        if rst["active"] not in ("low", "high"):
+            raise CharError(f"{where}: reset active '{rst['active']}' must be 'low' or 'high'")
+        if rst["state"] not in (0, 1):
+            raise CharError(f"{where}: reset state '{rst['state']}' must be 0 or 1")
+        ron, rstate = (0 if rst["active"] == "low" else 1), rst["state"]
+    data = [p for p in ins if p not in (clk, rpin)]
     if len(data) != 1 or len(outs) != 1:
-        raise CharError(f"{where}: a seq cell has the clock, one data input and one output "
-                        f"(pins {ins + outs})")
+        raise CharError(f"{where}: a seq cell has the clock, one data input, at most a reset and "
+                        f"one output (pins {ins + outs})")
     if meta.get("edges") != "both":
         raise CharError(f"{where}: edges '{meta.get('edges')}': only double-edge flops ('both') "
                         f"are characterized")
@@ -147,7 +229,7 @@ def seq_cell(cell):
     f = str((meta.get("function") or {}).get(outs[0], "")).replace(" ", "")
     if f not in ("IQ", "!IQ"):
         raise CharError(f"{where}: function of {outs[0]} must be 'IQ' or '!IQ', not '{f}'")
-    return SeqCell(cell, clk, data[0], outs[0], f == "!IQ")
+    return SeqCell(cell, clk, data[0], outs[0], f == "!IQ", rpin, ron, rstate)
 
 
 def _ramp(slew_ns, grid):
@@ -172,14 +254,21 @@ def _head(sc, sub, corner, title):
             f".temp {corner.temp:g}", ""]
 
 
-def _inst(sc, sub, k, vdd, vss):
+def _inst(sc, sub, k, vdd, vss, rst=None):
+    """An instance; a reset pin goes to `rst`, else to its released level on these rails."""
     conn = {sc.clock: f"clk_{k}", sc.data: f"d_{k}", sc.out: f"q_{k}", "VDD": vdd, "VSS": vss}
+    if sc.reset:
+        conn[sc.reset] = rst or sc.rail(vdd, vss)
     return f"x{k} " + " ".join(conn[p] for p in sub.ports) + f" {sc.name}"
 
 
-def leak_states():
-    """(CLK, D, IQ) in binary order."""
-    return [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+def leak_states(sc=None):
+    """(CLK, D, IQ) in binary order; for a reset flop (CLK, D, IQ, reset level) in binary order of
+    (CLK, D, reset, IQ), with the reset asserted only the reset state."""
+    if sc is None or not sc.reset:
+        return [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    return [(c, d, q, r) for c in (0, 1) for d in (0, 1) for r in (0, 1) for q in (0, 1)
+            if r == sc.reset_off or q == sc.reset_state]
 
 
 # ---------------------------------------------------------------- arcs runs
@@ -249,27 +338,126 @@ def arcs_deck(sc, sub, corner, grid, spec, i, window):
             meas.append(f".meas tran q{e}_{k} integ i(vd_{k}) from={edge_t[e]:.6e} "
                         f"to={edge_t[e] + rdi:.6e}")
             meas.extend(energy(k, e, edge_t[e], rdi + window))
+    if sc.reset:
+        meas += clear_instances(sc, sub, V, grid, rc, window, edge_t, t_end, lines, energy)
     lines += ["", f".option {RSHUNT}", f".tran 1e-12 {t_end:.6e} 0 {ARCS_TMAX:.3e}"] + meas + [".end", ""]
     return "\n".join(lines), H
+
+
+def clear_key(lvl, j):
+    """The instance of the clear arc at CLK level lvl and load j (clear_instances)."""
+    return f"p{lvl}" if j == 0 else f"m{j}"
+
+
+CLEAR_MARGIN = 0.1e-9   # the CLK-high clear of a two-level instance ends this long before the run
+
+
+def clear_instances(sc, sub, V, grid, rc, window, edge_t, t_end, lines, energy):
+    """The reset flop's instances of an arcs run (the reset pin's slew = this run's CLK slew),
+    D at 1 - state throughout, CLK edges at the run's own times (edge_t):
+    p0, p1 (smallest load; CLK low / high): two CLK edges (edge_t[0], [1]) store 1 - state and
+      leave CLK at its level; the reset is asserted at edge_t[2] (the clear arc), released at
+      [3], asserted at [4] (the state already the reset state) and released at [5], each with
+      a CLK edge's window: the clear at this load and the reset pin's energies with CLK steady;
+    m1.. (the other loads, both levels in one instance): CLK rises at edge_t[0] and falls at [1]
+      (stored by two edges, CLK low), the reset is asserted at edge_t[2] (the CLK-low clear) and
+      released when its window ends; CLK rises at [3], falls at [4], rises at [5] (1 - state
+      stored again, CLK high) and the reset is asserted as late as its window allows (the
+      CLK-high clear, at least 0.5 ns after that edge's ramp; named 'h'); the release's charge
+      counts for the capacitance.
+    Returns the .meas lines; appends the instances to `lines`."""
+    mid, lo, hi = grid.mid * V, grid.lower * V, grid.upper * V
+    adir = "rise" if sc.reset_on else "fall"
+    new = sc.reset_state
+    odir = "rise" if sc.level(new) else "fall"
+    a, b = (lo, hi) if odir == "rise" else (hi, lo)
+    w = rc + window
+    t_h = t_end - w - CLEAR_MARGIN
+    if t_h < edge_t[5] + rc + 0.5e-9:
+        raise CharError(f"{sc.name}: the CLK-high clear does not fit the arcs run (CLK ramp "
+                        f"{rc * 1e9:.3g} ns: it would start {(t_h - edge_t[5] - rc) * 1e9:.3g} ns "
+                        f"after the last CLK ramp, at least 0.5 ns needed)")
+    meas = []
+
+    def clear(k, e, t0):
+        meas.extend([
+            f".meas tran d{e}_{k} trig v(rb_{k}) val={mid:.6g} td={t0:.6e} {adir}=1"
+            f" targ v(q_{k}) val={mid:.6g} td={t0:.6e} {odir}=1",
+            f".meas tran t{e}_{k} trig v(q_{k}) val={a:.6g} td={t0:.6e} {odir}=1"
+            f" targ v(q_{k}) val={b:.6g} td={t0:.6e} {odir}=1"])
+
+    def event(k, e, t0):
+        meas.append(f".meas tran q{e}_{k} integ i(vr_{k}) from={t0:.6e} to={t0 + rc:.6e}")
+        meas.extend(energy(k, e, t0, w))
+
+    def inst(k, load, clk_start, clk_edges, rst_edges):
+        lines.extend([_inst(sc, sub, k, f"vdd_{k}", f"vss_{k}", f"rb_{k}"),
+                      f"vs_{k} vdd_{k} 0 {V:g}", f"vg_{k} vss_{k} 0 0",
+                      f"cl_{k} q_{k} 0 {load:g}p",
+                      f"vc_{k} clk_{k} 0 " + _edge_pwl(V, clk_start, [(x, rc) for x in clk_edges]),
+                      f"vd_{k} d_{k} 0 {(1 - new) * V:g}",
+                      f"vr_{k} rb_{k} 0 " + _edge_pwl(V, sc.reset_off, [(x, rc) for x in rst_edges])])
+
+    for lvl in (0, 1):
+        k = clear_key(lvl, 0)
+        inst(k, grid.loads[0], lvl, edge_t[:2], edge_t[2:6])
+        clear(k, 2, edge_t[2])
+        meas.append(f".meas tran v1_{k} find v(q_{k}) at={edge_t[1] + w - 1e-12:.6e}")
+        for e in range(2, 6):
+            event(k, e, edge_t[e])
+    for j, load in enumerate(grid.loads[1:], 1):
+        k = clear_key(None, j)
+        inst(k, load, 0, edge_t[:2] + edge_t[3:6], [edge_t[2], edge_t[2] + w, t_h])
+        clear(k, 2, edge_t[2])
+        clear(k, "h", t_h)
+        meas += [f".meas tran v1_{k} find v(q_{k}) at={edge_t[1] + w - 1e-12:.6e}",
+                 f".meas tran v5_{k} find v(q_{k}) at={t_h - 1e-12:.6e}"]
+        event(k, 2, edge_t[2])
+        event(k, "h", t_h)
+        # the release: its charge only (its window would reach the next CLK edge)
+        meas.append(f".meas tran q3_{k} integ i(vr_{k}) from={edge_t[2] + w:.6e} "
+                    f"to={edge_t[2] + w + rc:.6e}")
+    return meas
+
+
+def clear_checks(sc, grid):
+    """[(instance, settle measure, state)] of the clear instances: 1 - state stored before each
+    clear, the reset state after it."""
+    out = []
+    for j in range(len(grid.loads)):
+        for lvl in ((0, 1) if j == 0 else (None,)):
+            k = clear_key(lvl, j)
+            after = ("2", "3", "4", "5") if j == 0 else ("2", "h")
+            out += [(k, "v1", 1 - sc.reset_state)] + [(k, f"v{e}", sc.reset_state) for e in after]
+            if j:
+                out.append((k, "v5", 1 - sc.reset_state))
+    return out
 
 
 def leak_deck(sc, sub, corner, grid, spec):
     """One instance per (CLK, D, state): a CLK edge to its level with D = state, then D to its
     level; the currents of VDD, CLK and D averaged over LEAK_WINDOW (leakage = the power all
     three deliver) (the keeperless flop's floating nodes
-    drift for microseconds, the keeper flop's nodes settle as slowly)."""
+    drift for microseconds, the keeper flop's nodes settle as slowly).  A reset flop's reset pin
+    has its own source, released, or asserted 1 ns after D moved in the states that have it
+    asserted; its power counts with the others'."""
     V = corner.vdd
     rd = _ramp(spec.data_slew, grid)
     a, b = LEAK_WINDOW
     lines = _head(sc, sub, corner, "seq leakage")
     meas = []
-    for n, (clk, d, iq) in enumerate(leak_states()):
+    for n, st in enumerate(leak_states(sc)):
+        clk, d, iq = st[:3]
         k = f"l{n}"
-        lines += [_inst(sc, sub, k, f"vdd_{k}", f"vss_{k}"),
+        lines += [_inst(sc, sub, k, f"vdd_{k}", f"vss_{k}", f"rb_{k}" if sc.reset else None),
                   f"vs_{k} vdd_{k} 0 {V:g}", f"vg_{k} vss_{k} 0 0",
                   f"cl_{k} q_{k} 0 {grid.loads[0]:g}p",
                   f"vc_{k} clk_{k} 0 " + _edge_pwl(V, 1 - clk, [(T1, rd)]),
                   f"vd_{k} d_{k} 0 " + _edge_pwl(V, iq, [(T1 + rd + 2e-9, rd)] if d != iq else [])]
+        if sc.reset:
+            lines.append(f"vr_{k} rb_{k} 0 " + _edge_pwl(
+                V, sc.reset_off, [(T1 + 2 * rd + 3e-9, rd)] if st[3] == sc.reset_on else []))
+            meas.append(f".meas tran r{n} avg i(vr_{k}) from={a:.6e} to={b:.6e}")
         meas += [f".meas tran l{n} avg i(vs_{k}) from={a:.6e} to={b:.6e}",
                  f".meas tran m{n} avg i(vg_{k}) from={a:.6e} to={b:.6e}",
                  f".meas tran c{n} avg i(vc_{k}) from={a:.6e} to={b:.6e}",
@@ -280,11 +468,11 @@ def leak_deck(sc, sub, corner, grid, spec):
 
 
 def run_leak(cell, corner_key, pex_dir=None, run_root=None):
-    """[((clk, d, iq), pW)] of every state."""
+    """[((clk, d, iq[, reset]), pW)] of every state."""
     corner = Corner.get(corner_key)
     grid = Grid.from_spec()
-    spec = SeqSpec.from_spec()
     sc = seq_cell(cell)
+    spec = SeqSpec.for_cell(sc)
     sub = check(cell, pex_dir) if pex_dir else check(cell)
     V = corner.vdd
     try:
@@ -293,7 +481,7 @@ def run_leak(cell, corner_key, pex_dir=None, run_root=None):
     except ToolError as e:
         raise CharError(str(e)) from e
     out = []
-    for n, st in enumerate(leak_states()):
+    for n, st in enumerate(leak_states(sc)):
         v, i_dd = r.measures.get(f"v_l{n}"), r.measures.get(f"l{n}")
         if v is None or i_dd is None:
             raise CharError(f"{cell} at {corner_key}: ngspice gave no leakage for state "
@@ -308,7 +496,14 @@ def run_leak(cell, corner_key, pex_dir=None, run_root=None):
         if i_c is None or i_d is None:
             raise CharError(f"{cell} at {corner_key}: ngspice gave no input current for state "
                             f"{sc.when(*st)}; see {r.log}")
-        out.append((st, -(i_dd * V + i_c * st[0] * V + i_d * st[1] * V) * 1e12))
+        p = i_dd * V + i_c * st[0] * V + i_d * st[1] * V
+        if sc.reset:
+            i_r = r.measures.get(f"r{n}")
+            if i_r is None:
+                raise CharError(f"{cell} at {corner_key}: ngspice gave no reset-pin current for "
+                                f"state {sc.when(*st)}; see {r.log}")
+            p += i_r * st[3] * V
+        out.append((st, -p * 1e12))
     return out
 
 
@@ -326,8 +521,8 @@ def run_arcs(cell, corner_key, i, pex_dir=None, run_root=None):
     every output is within SETTLE_TOL of its rail at the end of each edge's window."""
     corner = Corner.get(corner_key)
     grid = Grid.from_spec()
-    spec = SeqSpec.from_spec()
     sc = seq_cell(cell)
+    spec = SeqSpec.for_cell(sc)
     sub = check(cell, pex_dir) if pex_dir else check(cell)
     V = corner.vdd
     where = f"{cell} at {corner.key}, CLK slew {grid.slews[i]:g} ns"
@@ -354,6 +549,15 @@ def run_arcs(cell, corner_key, i, pex_dir=None, run_root=None):
                 if v is None or abs(v - sc.level(0) * V) > SETTLE_TOL * V:
                     raise CharError(f"{where}: D moved the output with CLK held "
                                     f"{'high' if lvl else 'low'} ({v} V); see {r.log}")
+        if sc.reset:
+            # the clear instances: 1 - state stored by the CLK edges before each clear, the
+            # reset state after each reset edge
+            for k, name, st in clear_checks(sc, grid):
+                v = m.get(f"{name}_{k}")
+                if v is None:
+                    raise CharError(f"{where}: ngspice gave no value for {name}_{k}; see {r.log}")
+                if abs(v - sc.level(st) * V) > SETTLE_TOL * V:
+                    short.append(f"{k} {name}")
         if not short:
             return ArcsRun(i, m, window, r.log)
         window *= 2
@@ -368,7 +572,10 @@ class ArcsResult:
     clk_power: dict         # iq (0/1) -> {"rise_power": [slew], "fall_power": [slew]} pJ
     data_power: dict        # clk level -> {"rise_power": [slew], "fall_power": [slew]} pJ
     cap: dict               # pin -> {"rise": [pF], "fall": [pF]}
-    leakage: list           # [((clk, d, iq), pW)]
+    leakage: list           # [((clk, d, iq[, reset]), pW)]
+    clear: dict = None      # reset flop: (kind) -> [[slew][load]] ns, the larger of both CLK levels
+    clear_power: dict = None    # "<odir>_power" -> [[slew][load]] pJ, the mean of both CLK levels
+    reset_power: dict = None    # clk level -> {"rise_power": [slew], "fall_power": [slew]} pJ
 
 
 def arcs_result(cell, corner_key, runs, leak):
@@ -445,6 +652,10 @@ def arcs_result(cell, corner_key, runs, leak):
                 q = get(run, f"q{e}_d{lvl}") / V * 1e12
                 cap[sc.data][kind].append(-q if kind == "rise" else q)
     out_power = {kind: [[sum(x) / len(x) for x in row] for row in rows] for kind, rows in outp.items()}
+    clear = clear_power = reset_power = None
+    if sc.reset:
+        clear, clear_power, reset_power = _clear_tables(sc, grid, V, runs, get, energy, cap)
+        tables.update({("clear", k): v for k, v in clear.items()})
     bad = [key for key, rows in tables.items()
            if any(v is None or not math.isfinite(v) or (key[1].endswith("transition") and v <= 0)
                   for row in rows for v in row)]
@@ -452,7 +663,50 @@ def arcs_result(cell, corner_key, runs, leak):
     if bad:
         raise CharError(f"{cell} at {corner_key}: missing or non-positive figures in {bad}; "
                         f"see {runs[0].log}")
-    return ArcsResult(tables, out_power, clkp, datap, cap, leak)
+    for key in list(tables):
+        if key[0] == "clear":
+            del tables[key]
+    return ArcsResult(tables, out_power, clkp, datap, cap, leak, clear, clear_power, reset_power)
+
+
+def _clear_tables(sc, grid, V, runs, get, energy, cap):
+    """The clear arc (the larger of the CLK-low and CLK-high events), its energy (their mean),
+    the reset pin's energies with the state steady (p0 / p1: per CLK level at the smallest load,
+    the release the mean of both releases) and its capacitance (every reset edge)."""
+    n, nl = len(grid.slews), len(grid.loads)
+    odir = "rise" if sc.level(sc.reset_state) else "fall"
+    on_dir, off_dir = ("rise", "fall") if sc.reset_on else ("fall", "rise")
+    clear = {f"cell_{odir}": [[None] * nl for _ in range(n)],
+             f"{odir}_transition": [[None] * nl for _ in range(n)]}
+    power = {f"{odir}_power": [[None] * nl for _ in range(n)]}
+    rpow = {lvl: {"rise_power": [None] * n, "fall_power": [None] * n} for lvl in (0, 1)}
+    cap[sc.reset] = {"rise": [], "fall": []}
+    for run in runs:
+        i = run.i
+        rc = _ramp(grid.slews[i], grid)
+        w = rc + run.window
+        for j, load in enumerate(grid.loads):
+            if j == 0:
+                events = [(clear_key(lvl, 0), 2) for lvl in (0, 1)]
+                edges = [(clear_key(lvl, 0), e, e in (2, 4)) for lvl in (0, 1) for e in (2, 3, 4, 5)]
+            else:
+                k = clear_key(None, j)
+                events = [(k, 2), (k, "h")]
+                edges = [(k, 2, True), (k, 3, False), (k, "h", True)]
+            clear[f"cell_{odir}"][i][j] = max(get(run, f"d{e}_{k}") for k, e in events) * 1e9
+            clear[f"{odir}_transition"][i][j] = max(get(run, f"t{e}_{k}") for k, e in events) * 1e9
+            power[f"{odir}_power"][i][j] = sum(energy(run, f"{e}_{k}", None, w, load, rc)
+                                               for k, e in events) / 2
+            for k, e, asserting in edges:
+                q = get(run, f"q{e}_{k}") / V * 1e12
+                rising = asserting == bool(sc.reset_on)
+                cap[sc.reset]["rise" if rising else "fall"].append(-q if rising else q)
+        for lvl in (0, 1):
+            k = clear_key(lvl, 0)
+            rpow[lvl][f"{on_dir}_power"][i] = energy(run, f"4_{k}", None, w, 0.0, rc)
+            rpow[lvl][f"{off_dir}_power"][i] = sum(energy(run, f"{e}_{k}", None, w, 0.0, rc)
+                                                   for e in (3, 5)) / 2
+    return clear, power, rpow
 
 
 # ---------------------------------------------------------------- constraint runs
@@ -460,12 +714,14 @@ def arcs_result(cell, corner_key, runs, leak):
 @dataclass
 class Probe:
     """One bisection: a constraint at one grid point (or a pulse width)."""
-    key: tuple              # ("setup_rising", "rise", i, j) | ("mpw", "high", new)
-    edge: str               # "R" | "F": the capturing edge (the pulse's first edge)
+    key: tuple              # ("setup_rising", "rise", i, j) | ("mpw", "high", new) |
+                            # ("recovery_rising", "rise", i, j) | ("rpw", "low", clk level)
+    edge: str               # "R" | "F": the capturing edge (the pulse's first edge); rpw: the
+                            # CLK level, "L" | "H"
     old: int                # state before
-    new: int                # value the edge must capture
-    mode: str               # "setup" | "hold" | "mpw"
-    d_ramp: float           # s
+    new: int                # value the edge must capture (removal: the old one, kept)
+    mode: str               # "setup" | "hold" | "mpw" | "recovery" | "removal" | "rpw"
+    d_ramp: float           # s, of D (recovery, removal, rpw: of the reset pin)
     c_ramp: float           # s
     lo: float               # s: failing end
     hi: float               # s: passing end
@@ -474,9 +730,12 @@ class Probe:
     trace: list = field(default_factory=list)
 
 
-def probes(spec, grid, group):
+def probes(spec, grid, group, sc=None):
     """The probes of one chain: group = index of the D slew in spec.slews; the first chain also
-    holds the pulse-width probes (every probe is an instance of its own: one chain less)."""
+    holds the pulse-width probes (every probe is an instance of its own: one chain less).  A
+    reset flop's chain also holds recovery and removal per CLK edge and CLK slew at the reset
+    slew spec.slews[group], the first one also its reset pulse width at both CLK levels (after
+    the flop's own probes: those keep their instance names)."""
     out = []
     if group == 0:
         for pulse in ("high", "low"):
@@ -499,6 +758,34 @@ def probes(spec, grid, group):
                 out.append(Probe((typ, ddir, i, j), "R" if edge == "rising" else "F", 1 - new,
                                  new, mode, _ramp(spec.slews[i], grid), _ramp(scl, grid),
                                  rng[0] * 1e-9, rng[1] * 1e-9, spec.load))
+    if sc is not None and sc.reset:
+        out += reset_probes(spec, grid, group, sc)
+    return out
+
+
+def reset_probes(spec, grid, group, sc):
+    """recovery: the reset released x before the capturing edge, D = 1 - state: the edge must
+    capture D within the push-out of the long-recovery reference; removal: released x after the
+    edge, which must be ignored (the state kept); the reset pulse (CLK steady at each level, D =
+    1 - state stored by two edges): x wide, it must leave the reset state."""
+    rs = sc.reset_state
+    release = "rise" if sc.reset_off else "fall"
+    out = []
+    i = group
+    for typ in RESET_TYPES:
+        mode, edge = typ.split("_")
+        rng = spec.recovery if mode == "recovery" else spec.removal
+        new = 1 - rs if mode == "recovery" else rs
+        for j, scl in enumerate(spec.slews):
+            out.append(Probe((typ, release, i, j), "R" if edge == "rising" else "F", rs, new,
+                             mode, _ramp(spec.slews[i], grid), _ramp(scl, grid),
+                             rng[0] * 1e-9, rng[1] * 1e-9, spec.load))
+    if group == 0:
+        pulse = "low" if sc.reset_on == 0 else "high"
+        for lvl in (0, 1):
+            out.append(Probe(("rpw", pulse, lvl), LH[lvl], 1 - rs, rs, "rpw",
+                             _ramp(spec.rpw_slew, grid), R_INIT, spec.rpw[0] * 1e-9,
+                             spec.rpw[1] * 1e-9, spec.load))
     return out
 
 
@@ -534,6 +821,15 @@ def timeline(jobs):
             if x is not None:
                 need.append(T_READY + 1.5 * rd + 0.1e-9 - x)
             last.append(max(rc / 2, (x or 0) + rd / 2))
+        elif p.mode == "recovery":         # the release starts at t_c - x - rd / 2
+            need.append(T_READY + rd + REF_LEAD if x is None else T_READY + x + rd / 2)
+            last.append(max(rc / 2, 0 if x is None else rd / 2 - x))
+        elif p.mode == "removal":          # the release starts at t_c + x - rd / 2
+            need.append(T_READY + rd / 2 - x)
+            last.append(max(rc / 2, x + rd / 2))
+        elif p.mode == "rpw":              # the pulse's first edge at t_c (50 %)
+            need.append(T_READY + rd / 2)
+            last.append((p.hi if x is None else x) + rd / 2)
         else:
             need.append(T_READY + rd + REF_LEAD + rc / 2)
             last.append((p.hi if x is None else x) + rc / 2)
@@ -552,6 +848,9 @@ def constraint_deck(sc, sub, corner, grid, jobs):
     lines += [f"vdd vdd 0 {V:g}", f"vss vss 0 0", ""]
     meas = []
     for k, p, x in jobs:
+        if p.mode in RESET_MODES:
+            meas += _reset_instance(sc, sub, V, mid, k, p, x, t_c, t_end, t_count, lines)
+            continue
         lines.append(_inst(sc, sub, k, "vdd", "vss"))
         rc, rd = p.c_ramp, p.d_ramp
         start = 1 if p.edge == "R" else 0               # before the state-setting edge
@@ -595,18 +894,73 @@ def constraint_deck(sc, sub, corner, grid, jobs):
     return "\n".join(lines)
 
 
+RESET_MODES = ("recovery", "removal", "rpw")
+
+
+def _reset_instance(sc, sub, V, mid, k, p, x, t_c, t_end, t_count, lines):
+    """A reset flop's recovery, removal or reset-pulse instance (its own reset source rb_k; D
+    steady at 1 - state); appends its lines, returns its .meas lines.  recovery / removal: the
+    reset asserted from the start, CLK as a setup instance's (two edges while the reset holds
+    the state, then the capturing edge at t_c), the release's 50 % x before (recovery; the
+    reference: the release ends REF_LEAD before) or x after (removal) the edge's 50 %; rpw: two
+    CLK edges store 1 - state with the reset released and leave CLK at its level, the reset
+    pulse's first 50 % at t_c, its second x later (narrower than its ramps: a triangle)."""
+    rc, rd = p.c_ramp, p.d_ramp
+    on, off = sc.reset_on, sc.reset_off
+    lines.append(_inst(sc, sub, k, "vdd", "vss", f"rb_{k}"))
+    if p.mode == "rpw":
+        lvl = LH.index(p.edge)
+        cpwl = _edge_pwl(V, lvl, [(T_PRE, R_INIT), (T_STATE, R_INIT)])
+        w = p.hi if x is None else x
+        if w >= rd:
+            rpwl = _edge_pwl(V, off, [(t_c - rd / 2, rd), (t_c + w - rd / 2, rd)])
+        else:
+            depth = V / 2 + (V / rd) * (w / 2)          # how far the triangle travels
+            peak = depth if off == 0 else V - depth
+            rpwl = _pwl([(0, off * V), (t_c - rd / 2, off * V), (t_c + w / 2, peak),
+                         (t_c + w + rd / 2, off * V)])
+    else:
+        start = 0 if p.edge == "R" else 1
+        cpwl = _edge_pwl(V, start, [(T_PRE, R_INIT), (T_STATE, R_INIT), (t_c - rc / 2, rc)])
+        if p.mode == "recovery":
+            t_rel = T_READY if x is None else t_c - x - rd / 2
+        else:
+            t_rel = t_c + x - rd / 2
+        rpwl = _edge_pwl(V, on, [(t_rel, rd)])
+    lines += [f"vc_{k} clk_{k} 0 {cpwl}",
+              f"vd_{k} d_{k} 0 {(1 - sc.reset_state) * V:g}",
+              f"vr_{k} rb_{k} 0 {rpwl}",
+              f"cl_{k} q_{k} 0 {p.load:g}p"]
+    odir = "rise" if sc.level(p.new) else "fall"
+    meas = [f".meas tran s_{k} find v(q_{k}) at={t_count:.6e}",
+            f".meas tran v_{k} find v(q_{k}) at={t_end - 1e-12:.6e}"]
+    if p.mode == "removal":                 # the output never crosses: the edge was ignored
+        return meas + [f".meas tran x_{k} when v(q_{k})={mid:.6g} cross=1 td={t_count:.6e}"]
+    if p.mode == "rpw":
+        adir = "rise" if on else "fall"
+        trig = f"trig v(rb_{k}) val={mid:.6g} td={t_c - rd:.6e} {adir}=1"
+    else:
+        trig = f"trig v(clk_{k}) val={mid:.6g} td={t_c - rc:.6e} {'rise' if p.edge == 'R' else 'fall'}=1"
+    return meas + [f".meas tran d_{k} {trig} targ v(q_{k}) val={mid:.6g} td={t_count:.6e} {odir}=1",
+                   f".meas tran x_{k} when v(q_{k})={mid:.6g} cross=2 td={t_count:.6e}"]
+
+
 def _outcome(m, k, p, sc, V, where, log):
-    """(passed, CLK->Q in s or None) of instance k, before the push-out test."""
+    """(passed, CLK->Q in s or None) of instance k, before the push-out test (removal: the
+    output never crossed and ends at the old rail; rpw: reset->Q)."""
     s = m.get(f"s_{k}")
     if s is None or abs(s - sc.level(p.old) * V) > FINAL_TOL * V:
         raise CharError(f"{where}: instance {k} ({p.key}) did not start from its old state "
                         f"(output {s} V before D moved); see {log}")
     d = m.get(f"d_{k}")
     v = m.get(f"v_{k}")
+    at_end = v is not None and abs(v - sc.level(p.new) * V) <= FINAL_TOL * V
+    if p.mode == "removal":
+        return f"x_{k}" not in m and at_end, None
     # CLK->Q may be negative (a slow CLK ramp opens a pass device before its 50 %), never
     # before the capturing ramp starts
-    ok = (d is not None and d > -p.c_ramp / 2 and f"x_{k}" not in m and v is not None
-          and abs(v - sc.level(p.new) * V) <= FINAL_TOL * V)
+    ramp = p.d_ramp if p.mode == "rpw" else p.c_ramp
+    ok = d is not None and d > -ramp / 2 and f"x_{k}" not in m and at_end
     return ok, d
 
 
@@ -614,13 +968,13 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
     """One bisection chain (1 + steps runs); returns {probe key: value in ns}."""
     corner = Corner.get(corner_key)
     grid = Grid.from_spec()
-    spec = SeqSpec.from_spec()
     sc = seq_cell(cell)
+    spec = SeqSpec.for_cell(sc)
     sub = check(cell, pex_dir) if pex_dir else check(cell)
     V = corner.vdd
     where = f"{cell} at {corner.key}"
     run_dir = Path(run_root) / corner.key / cell
-    ps = probes(spec, grid, group)
+    ps = probes(spec, grid, group, sc)
     tag = f"c{group}"
 
     def run(step, jobs):
@@ -635,16 +989,20 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
         # pushout_floor_ns (a slow CLK ramp makes the port's CLK->Q near zero or negative);
         # a pulse width: both edges capture (Q correct after each), no push-out test
         ok, d = _outcome(r.measures, k, p, sc, V, where, r.log)
-        if p.mode == "mpw":
+        if p.mode in ("mpw", "rpw", "removal"):
             return ok
         return ok and d <= p.ref + max(spec.pushout * abs(p.ref), spec.floor * 1e-9)
 
     # run 0: references, then both ends of every range
     jobs = []
     for n, p in enumerate(ps):
-        jobs += [(f"r{n}", p, None), (f"a{n}", p, p.lo), (f"b{n}", p, p.hi)]
+        # removal has no reference (no CLK->Q: the edge is ignored)
+        jobs += ([] if p.mode == "removal" else [(f"r{n}", p, None)]) + \
+            [(f"a{n}", p, p.lo), (f"b{n}", p, p.hi)]
     r = run(0, jobs)
     for n, p in enumerate(ps):
+        if p.mode == "removal":
+            continue
         ok, d = _outcome(r.measures, f"r{n}", p, sc, V, where, r.log)
         if not ok:
             raise CharError(f"{where}: the reference of {p.key} does not capture; see {r.log}")
@@ -653,7 +1011,7 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
     for n, p in enumerate(ps):
         for end, x, want in (("a", p.lo, False), ("b", p.hi, True)):
             ok = passed(r, f"{end}{n}", p)
-            if ok and not want and p.mode == "mpw" and x <= 0:
+            if ok and not want and p.mode in ("mpw", "rpw") and x <= 0:
                 # a pulse of no width already captures (the port's nMOS pass device follows D
                 # within a triangle to VDD/2): the narrowest pulse is the range's end, 0
                 p.hi = p.lo
@@ -693,6 +1051,10 @@ class SeqResult:
     def mpw(self, pulse):
         return max(v for k, v in self.constraints.items() if k[0] == "mpw" and k[1] == pulse)
 
+    def rpw(self):
+        """The reset pin's pulse width: the larger of the CLK-low and CLK-high values."""
+        return max(v for k, v in self.constraints.items() if k[0] == "rpw")
+
 
 def simulations(spec, grid):
     """ngspice runs per cell and corner: arcs runs + leakage + constraint chains x (1 + steps)."""
@@ -721,8 +1083,10 @@ def figures(lib_path, slew=0.6, load=0.010, cslew=0.2):
         for pin in c.groups("pin"):
             for t in pin.groups("timing"):
                 typ = t.get("timing_type")
-                if typ in ("rising_edge", "falling_edge"):
+                if typ in ("rising_edge", "falling_edge", "clear", "preset"):
                     for kind in ("cell_rise", "cell_fall"):
+                        if not t.groups(kind):
+                            continue
                         i1, i2, v = table_values(t.groups(kind)[0])
                         i, a = _lin(i1, slew)
                         j, b = _lin(i2, load)
@@ -731,12 +1095,18 @@ def figures(lib_path, slew=0.6, load=0.010, cslew=0.2):
                         row.append(f"{typ} {pin.name} {kind} {x:.4f}")
                 elif typ:
                     for kind in ("rise_constraint", "fall_constraint"):
+                        if not t.groups(kind):
+                            continue
                         i1, i2, v = table_values(t.groups(kind)[0])
                         row.append(f"{typ} {kind.split('_')[0]} "
                                    f"{v[i1.index(cslew)][i2.index(cslew)]:.4f}")
         clk = [p for p in c.groups("pin") if p.get("clock") == "true"][0]
         row.append(f"min_pulse_width_high {clk.num('min_pulse_width_high'):.4f} low "
                    f"{clk.num('min_pulse_width_low'):.4f}")
+        for p in c.groups("pin"):
+            for lvl in ("high", "low"):
+                if p is not clk and p.get(f"min_pulse_width_{lvl}") is not None:
+                    row.append(f"{p.name} min_pulse_width_{lvl} {p.num(f'min_pulse_width_{lvl}'):.4f}")
         row.append("leakage (pW) " + ", ".join(f"{unquote(g.get('when'))} {g.num('value'):.5g}"
                                                for g in c.groups("leakage_power")))
         out.append("\n  ".join(row))
