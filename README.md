@@ -9,7 +9,8 @@ extracted netlists, OpenSTA and an OpenROAD place-and-route of a block.
 The kit's `sg13g2_stdcell` is 1.2 V only. This library is for 3.3 V control logic; its central
 cells are two double-edge flip-flops, the port of a keeperless Schmitt-trigger DETFF and its
 keeper-and-inverted-clock rival, set beside the kit's flop in `reports/detff.md`.  What is not
-yet met is in `GAPS.md`.
+yet met is in `GAPS.md`.  The flop a user should pick is the third, **hvdetffr_1**: static, full swing,
+with an asynchronous reset, and hardened (every storage node above 55 fC at slow; `reports/radiation.md`).
 
 ## Two commands
 
@@ -61,6 +62,7 @@ Why 4.62 um: 3.78 um (9 tracks) fits an hv inverter with Wn+Wp <= 1.8 um.  The h
 | hvbuf_2 | buffer, drive 2: an hvinv_1-sized stage into two in parallel (the clock tree's buffer) | 9 |
 | hvdetffs_1 | double-edge flip-flop, the port of the keeperless Schmitt-trigger DETFF (below); CLK, D -> Q_N | 31 |
 | hvdetffk_1 | double-edge flip-flop, the rival: keepers and an inverted clock (below); CLK, D -> Q | 26 |
+| hvdetffr_1 | double-edge flip-flop with asynchronous active-low reset, the production flop: two static latches and a clocked mux (below); CLK, D, RESET_B -> Q | 32 |
 | hvtap | substrate tie (VSS) and NWell tie (VDD, in a hole of the row's pSD) | 3 |
 | hvfill_1 | filler | 1 |
 
@@ -89,7 +91,17 @@ kit's `sg13g2_dfrbp_1`.
   I24), inverters I21-I23 each with a pMOS keeper restoring the high level (MP21, MP22, and the
   output keeper MP24), output **Q**.
 
-Internal nodes carry their schematic names (n1-n4, nq, nqb; N21-N25, CKB) as Metal1 texts
+- **hvdetffr_1, the production flop**: two static latches in parallel, latch A transparent while
+  CLK is low and holding while it is high, latch B the other way round.  Each latch is a
+  transmission gate (TA, TB) into a NAND with RESET_B (LA -> LAB, LB -> LBB) and a clocked inverter
+  that closes the loop in the holding phase (FA, FB); a clocked transmission-gate mux passes the
+  holding latch's LAB or LBB to QB, an inverter drives **Q**.  Every node is driven full swing by a
+  CMOS stage, nothing fights (no keeper, no ratio), the cell holds with the clock stopped in
+  either phase, and RESET_B low puts LAB = LBB = 1, so Q = 0 whatever CLK.  Why this topology and
+  not the port's or the rival's: `reports/detff.md`; the critical charge of every storage node and
+  the spacing of its sensitive junctions: `reports/radiation.md`.
+
+Internal nodes carry their schematic names (n1-n4, nq, nqb; N21-N25, CKB; CKB, LA, LAB, LB, LBB, QB) as Metal1 texts
 that Magic's extraction takes and the kit LVS ignores, so the gates find them in the extraction.
 
 ### Cells stay cells: the body pins
@@ -120,8 +132,11 @@ paths the tree made too short for hold, routes, and times both corners with the 
 parasitics (setup and hold, per launch and capture edge).  Icarus then simulates the routed
 netlist with the library Verilog (`lurdet/flow/gls.py`): after every edge, rising and falling,
 `out` must be the input the first flop took FLOPS - 1 edges before (the header of
-`block/chain.v` states the latency and the polarity).  `build/reports/block.txt` gives
-the figures.
+`block/chain.v` states the latency and the polarity).  The reset flops (hvdetffr_1) have their
+RESET_B on port `rst_n`, timed by the SDC's input delays (OpenSTA's recovery and removal checks on
+both edges); the simulation holds `rst_n` low from the start and again for three edges in mid-run,
+and checks every sample a model of the register knows (a reset flop at 0 while `rst_n` is low).
+`build/reports/block.txt` gives the figures.
 
 
 ## Abutment gate
@@ -158,6 +173,26 @@ the SPICE levels.  Damaged copies: node 4 of hvdetffs_1 cut from MP2, a leaky in
 device, a rail leak at the supply bound, a single-edge Verilog model.  Figures:
 `build/reports/simgate.txt` and `simgate.json`.
 
+## Radiation gate (every flop)
+
+`make radiation` (`python -m lurdet.radiation.qcrit`) finds the critical charge of every storage
+node of every flop at typ and slow, on the extraction (ours) or the kit's netlist
+(`sg13g2_dfrbp_1` at 1.2 V, the reference): the storage nodes and the CLK level in which each holds
+are listed in each `cell.yaml` (`storage:`); for each node, level and stored value a
+double-exponential current I0 (exp(-t/50 ps) - exp(-t/5 ps)) pulls the node towards the level it
+holds with the other value stored; an upset is the output off its rail 10 ns after the strike;
+Qcrit by bisection on a log scale over 0.5-200 fC, both ends first, then 8 steps.  Every search of
+one cell and corner is an instance of one deck per step: 10 ngspice runs per cell and corner, 80
+in all (about 130 s on 2 cores).  `python -m lurdet.radiation.spacing` measures, from each flop's
+GDS (nets extracted by `klayout.db`, N+ and P+ source/drain as the kit's LVS deck derives them,
+named by the Metal1 texts), the least distance between the junctions of every pair of storage
+nodes and of each node and its complement.  `reports/radiation.md` puts both together
+(`make radiation-report`).  `tests/test_qcrit.py`: every node at both corners, the bisection just
+inside and past its range, an independent injection bench (`indep/qcrit.py`) that sees no upset at
+0.9 x and an upset at 1.1 x each flop's weakest Qcrit, damaged figures caught, hvdetffs_1's node 4
+cut giving other figures; `tests/test_spacing.py`: layouts with known distances (to the dbu, one
+dbu either way), junctions grown towards each other in damaged copies, every flop's table.
+
 ## Layout of the repository
 
 - `tech/` the row (`row.yaml`), every rule number by its kit rule name (`rules.yaml`), the
@@ -172,10 +207,12 @@ device, a rail leak at the supply bound, a single-edge Verilog model.  Figures:
   (timing, internal power, leakage and input capacitance of every logic cell; CLK->Q per edge,
   setup and hold per edge and pulse widths of every seq cell).
 - `lurdet/schmitt.py` the port's Schmitt sizing (Eq. (1), (2)) and switching points;
-  `lurdet/simgate/` the simulation gates; `lurdet/detff_report.py` `reports/detff.md`.
+  `lurdet/simgate/` the simulation gates; `lurdet/detff_report.py` `reports/detff.md`;
+  `lurdet/radiation/` critical charge (`qcrit.py`), sensitive node spacing (`spacing.py`) and
+  `reports/radiation.md` (`report.py`); `indep/qcrit.py` the independent strike bench.
 - Committed views: `lef/lurdet_hv.lef`, `lib/lurdet_hv_typ_3p30V_25C.lib`,
   `lib/lurdet_hv_slow_3p00V_125C.lib`, `verilog/lurdet_hv.v`, `cdl/lurdet_hv.cdl`;
-  reports `reports/hvinv_1.md`, `reports/hvnand2_1.md`, `reports/detff.md`.
+  reports `reports/hvinv_1.md`, `reports/hvnand2_1.md`, `reports/detff.md`, `reports/radiation.md`.
 - `tests/` the gates (pytest), `tests/cases/` inputs the project writes (damaged copies),
   `tests/fixtures/` files taken from elsewhere.
 
