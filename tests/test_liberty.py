@@ -1,6 +1,7 @@
 """Liberty views (lurdet.char): the committed lib/*.lib against a fresh build within the gate,
 damaged copies the gate must catch and near copies it must pass, the Liberty against the spec,
 OpenSTA reading both corners, and the characterizer refusing a malformed netlist."""
+import re
 import shutil
 import subprocess
 import sys
@@ -273,6 +274,9 @@ def test_body_pg_pins(k):
     assert seen == 2 * sum(1 for c in tech.cells() if cdl.body_pins(c))
 
 
+RESET_PINS = {tech.cell(c)["reset"]["pin"] for c in tech.cells() if tech.cell(c).get("reset")}
+
+
 def static_current_cells(lib, k):
     """Cells with a leakage state above the logic cells' supply bound (1 nA x VDD): their edge
     energies are taken relative to each state's leakage and may be negative on the clock pin
@@ -306,7 +310,9 @@ def test_internal_power_follows_the_kits_split(k):
         for pin in c.groups("pin"):
             clock = (pin.get("clock") or "").strip('"') == "true"
             for ip in pin.groups("internal_power"):
-                for kind in ("rise_power", "fall_power"):
+                # both tables; a clear arc's power (related RESET_B) has its fall_power only
+                kinds = ("fall_power",) if ip.get("related_pin") in RESET_PINS else ("rise_power", "fall_power")
+                for kind in kinds:
                     rows = [liberty.Complex("", [v]).numbers()
                             for v in ip.groups(kind)[0].complex("values").values]
                     if c.name in static and clock:
@@ -420,6 +426,10 @@ SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
 SEQ_SPEC = tech.spec()["char_seq"]
 STATETABLE = "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N"
 CONSTRAINTS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+# RESET-CONTRACT.md: the reset row first, the others with RESET_B high
+RESET_STATETABLE = ("- - L : - : L, R L H : - : L, R H H : - : H, F L H : - : L, F H H : - : H, "
+                    "L - H : - : N, H - H : - : N")
+RESET_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
 
 
 def test_the_library_has_both_flops():
@@ -430,7 +440,9 @@ def _seq_pins(cell):
     meta = tech.cell(cell)
     out = [p for p, d in meta["pins"].items() if d == "output"]
     assert len(out) == 1
-    return meta["clock"], [p for p, d in meta["pins"].items() if d == "input" and p != meta["clock"]][0], out[0]
+    rst = (meta.get("reset") or {}).get("pin")
+    return meta["clock"], [p for p, d in meta["pins"].items()
+                           if d == "input" and p not in (meta["clock"], rst)][0], out[0]
 
 
 @pytest.mark.parametrize("cell", SEQ)
@@ -440,13 +452,25 @@ def test_seq_cells_follow_the_contract(k, cell):
     internal power with D steady; D's four constraints over the constraint grid; Q's rising_edge
     and falling_edge arcs over the char grid; leakage per (CLK, D, Q) state."""
     lib = liberty.read(committed(k))
+    seq_contract(lib, cell)
+
+
+def seq_contract(lib, cell):
     c = lib.find("cell", cell)
+    assert c is not None, f"no cell {cell}"
     clk, d, q = _seq_pins(cell)
     meta = tech.cell(cell)
+    rst = (meta.get("reset") or {}).get("pin")
+    on = f"&{rst}" if rst else ""          # the reset released in the `when`s of the other pins
     assert not c.groups("ff") and not c.groups("latch")
     st = c.groups("statetable")
-    assert len(st) == 1 and [liberty.unquote(a) for a in st[0].args] == ["CLK D", "IQ"]
-    assert st[0].get("table") == STATETABLE
+    assert len(st) == 1
+    if rst:
+        assert [liberty.unquote(a) for a in st[0].args] == [f"CLK D {rst}", "IQ"]
+        assert st[0].get("table") == RESET_STATETABLE
+    else:
+        assert [liberty.unquote(a) for a in st[0].args] == ["CLK D", "IQ"]
+        assert st[0].get("table") == STATETABLE
     opin = c.find("pin", q)
     assert opin.get("direction") == "output"
     assert opin.get("state_function") == meta["function"][q].replace(" ", "")
@@ -457,8 +481,8 @@ def test_seq_cells_follow_the_contract(k, cell):
               "min_pulse_width_low"):
         assert cp.num(x) > 0, x
     whens = sorted(ip.get("when") for ip in cp.groups("internal_power"))
-    assert whens == sorted([f"!{d}&" + (q if meta["function"][q].startswith("!") else f"!{q}"),
-                            f"{d}&" + (f"!{q}" if meta["function"][q].startswith("!") else q)])
+    assert whens == sorted([f"!{d}{on}&" + (q if meta["function"][q].startswith("!") else f"!{q}"),
+                            f"{d}{on}&" + (f"!{q}" if meta["function"][q].startswith("!") else q)])
     dp = c.find("pin", d)
     assert dp.get("direction") == "input" and dp.num("capacitance") > 0
     types = [t.get("timing_type") for t in dp.groups("timing")]
@@ -474,26 +498,32 @@ def test_seq_cells_follow_the_contract(k, cell):
     tmpl = lib.find("lu_table_template", dp.groups("timing")[0].groups("rise_constraint")[0].name)
     assert tmpl.get("variable_1") == "constrained_pin_transition"
     assert tmpl.get("variable_2") == "related_pin_transition"
-    assert sorted(ip.get("when") for ip in dp.groups("internal_power")) == sorted([clk, f"!{clk}"])
+    assert sorted(ip.get("when") for ip in dp.groups("internal_power")) == sorted([clk + on, f"!{clk}{on}"])
     arcs = {t.get("timing_type"): t for t in opin.groups("timing")}
-    assert sorted(arcs) == ["falling_edge", "rising_edge"]
-    for t in arcs.values():
+    assert sorted(arcs) == (["clear", "falling_edge", "rising_edge"] if rst else
+                            ["falling_edge", "rising_edge"])
+    for t in (arcs["rising_edge"], arcs["falling_edge"]):
         assert t.get("related_pin") == clk
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             i1, i2, _ = liberty.table_values(t.groups(kind)[0])
             assert i1 == pytest.approx(tech.spec()["char"]["slew_ns"])
             assert i2 == pytest.approx(tech.spec()["char"]["load_pf"])
     ips = opin.groups("internal_power")
-    assert len(ips) == 1 and ips[0].get("related_pin") == clk
+    assert [ip.get("related_pin") for ip in ips] == ([clk, rst] if rst else [clk])
     loads = tech.spec()["char"]["load_pf"]
     assert loads[0] <= opin.num("max_capacitance") <= loads[-1]
     leak = c.groups("leakage_power")
-    assert len(leak) == 8
+    n = 12 if rst else 8
+    assert len(leak) == n
     for g in leak:
         names = [x.lstrip("!") for x in g.get("when").split("&")]
-        assert names == [clk, d, q], g.get("when")
-    assert len({g.get("when") for g in leak}) == 8
-    assert c.num("cell_leakage_power") == pytest.approx(sum(g.num("value") for g in leak) / 8, rel=1e-3)
+        assert names == ([clk, d, rst, q] if rst else [clk, d, q]), g.get("when")
+        if rst and f"!{rst}" in g.get("when").split("&"):
+            assert f"!{q}" in g.get("when").split("&"), g.get("when")   # reset: IQ = 0 only
+    assert len({g.get("when") for g in leak}) == n
+    assert c.num("cell_leakage_power") == pytest.approx(sum(g.num("value") for g in leak) / n, rel=1e-3)
+    if rst:
+        reset_contract(lib, cell)
 
 
 def _seq_timing(lib, cell, pin, typ):
@@ -693,3 +723,256 @@ def test_openroad_does_not_pair_a_detff_with_a_single_edge_flop(cell, tmp_path):
         assert p.returncode == 0, outs[c]
     assert "sedff_a" not in outs[cell] and "sedff_b" not in outs[cell], outs[cell]
     assert "sedff_a" in outs["sedff_b"], outs["sedff_b"]
+
+
+# ------------------------------------------------------------------ the reset flop (RESET-CONTRACT.md)
+# These read the fresh build (build/lib, `make lib`), not the committed Liberty: they need no layout
+# of their own beyond what `make lib` characterizes.
+
+RESET = [c for c in SEQ if tech.cell(c).get("reset")]
+
+
+def test_the_library_has_the_reset_flop():
+    assert RESET == ["hvdetffr_1"], RESET
+    assert tech.cell("hvdetffr_1")["reset"] == {"pin": "RESET_B", "active": "low", "state": 0}
+
+
+def reset_contract(lib, cell):
+    """The reset flop's entries of RESET-CONTRACT.md and their sanity: the statetable's reset row,
+    Q's clear arc (RESET_B falling -> Q falling, over RESET_B transition x load), RESET_B's pulse
+    width, recovery and removal on both CLK edges (over RESET_B x CLK transition, within the spec's
+    ranges, recovery + removal > 0: the window in which a release is unsafe has a width),
+    internal power with CLK steady."""
+    c = lib.find("cell", cell)
+    meta = tech.cell(cell)
+    rst, clk = meta["reset"]["pin"], meta["clock"]
+    q = [p for p, d in meta["pins"].items() if d == "output"][0]
+    st = c.groups("statetable")[0]
+    rows = [r.split() for r in st.get("table").split(",")]
+    assert rows[0] == ["-", "-", "L", ":", "-", ":", "L"], f"{cell}: no reset row first: {rows}"
+    assert all(r[2] == "H" for r in rows[1:]), rows
+    grid = tech.spec()["char"]
+    clear = [t for t in c.find("pin", q).groups("timing") if t.get("timing_type") == "clear"]
+    assert len(clear) == 1
+    t = clear[0]
+    assert t.get("related_pin") == rst and t.get("timing_sense") == "positive_unate"
+    assert not t.groups("cell_rise") and not t.groups("rise_transition")
+    for kind in ("cell_fall", "fall_transition"):
+        i1, i2, v = liberty.table_values(t.groups(kind)[0])
+        assert i1 == pytest.approx(grid["slew_ns"]) and i2 == pytest.approx(grid["load_pf"])
+        for row in v:
+            assert all(x > 0 for x in row), (kind, v)
+            assert all(b > a for a, b in zip(row, row[1:])), f"{kind} not rising with the load: {v}"
+    # the clear is no faster than Q's own falling edge through the output stage: at least a
+    # quarter of the faster CLK->Q fall at the same point, at most the slowest CLK->Q fall + 1 ns
+    edges = [t2 for t2 in c.find("pin", q).groups("timing") if t2.get("timing_type").endswith("_edge")]
+    _, _, cl = liberty.table_values(t.groups("cell_fall")[0])
+    ck = [liberty.table_values(e.groups("cell_fall")[0])[2] for e in edges]
+    for i in range(len(cl)):
+        for j in range(len(cl[0])):
+            lo = min(x[i][j] for x in ck)
+            hi = max(x[i][j] for x in ck)
+            assert lo / 4 < cl[i][j] < hi + 1.0, (i, j, cl[i][j], lo, hi)
+    rp = c.find("pin", rst)
+    assert rp.get("direction") == "input" and rp.get("clock") is None
+    for x in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert rp.num(x) > 0, x
+    for x in ("rise_capacitance_range", "fall_capacitance_range"):
+        lo, hi = rp.complex(x).numbers()
+        assert 0 < lo <= hi
+    lo, hi = SEQ_SPEC["reset_pulse_range_ns"]
+    assert lo < rp.num("min_pulse_width_low") < hi
+    assert rp.get("min_pulse_width_high") is None
+    types = {t.get("timing_type"): t for t in rp.groups("timing")}
+    assert sorted(types) == sorted(RESET_TYPES), sorted(types)
+    tables = {}
+    for typ, t in types.items():
+        assert t.get("related_pin") == clk
+        assert not t.groups("fall_constraint"), f"{typ}: RESET_B is released by its rise only"
+        i1, i2, v = liberty.table_values(t.groups("rise_constraint")[0])
+        assert i1 == pytest.approx(SEQ_SPEC["constraint_slew_ns"])
+        assert i2 == pytest.approx(SEQ_SPEC["constraint_slew_ns"])
+        lo, hi = SEQ_SPEC[f"{typ.split('_')[0]}_range_ns"]
+        assert all(lo < x < hi for r in v for x in r), (typ, v)
+        tables[typ] = v
+        tmpl = lib.find("lu_table_template", t.groups("rise_constraint")[0].name)
+        assert tmpl.get("variable_1") == "constrained_pin_transition"
+        assert tmpl.get("variable_2") == "related_pin_transition"
+    for edge in ("rising", "falling"):
+        for ra, rb in zip(tables[f"recovery_{edge}"], tables[f"removal_{edge}"]):
+            assert all(a + b > 0 for a, b in zip(ra, rb)), (edge, tables)
+    assert sorted(ip.get("when") for ip in rp.groups("internal_power")) == sorted([clk, f"!{clk}"])
+    ips = [ip for ip in c.find("pin", q).groups("internal_power") if ip.get("related_pin") == rst]
+    assert len(ips) == 1 and ips[0].groups("fall_power") and not ips[0].groups("rise_power")
+
+
+@pytest.mark.parametrize("cell", RESET)
+@pytest.mark.parametrize("k", CORNERS)
+def test_reset_flop_follows_the_contract(k, cell):
+    seq_contract(liberty.read(built(k)), cell)
+
+
+def _cell_text(text, cell):
+    start = text.index(f"cell ({cell})")
+    end = text.index("\n  cell (", start + 1) if "\n  cell (" in text[start + 1:] else text.rindex("}")
+    return start, end
+
+
+def _damaged_reset(k, what, tmp_path):
+    """A copy of the built Liberty with one reset entry damaged (the clear arc halved, recovery and
+    removal on the rising edge swapped, the statetable's reset row dropped)."""
+    text = built(k).read_text()
+    start, end = _cell_text(text, "hvdetffr_1")
+    body = text[start:end]
+    if what == "clear_halved":
+        lib = liberty.read(built(k))
+        c = lib.find("cell", "hvdetffr_1")
+        t = [t for t in c.find("pin", "Q").groups("timing") if t.get("timing_type") == "clear"][0]
+        g = t.groups("cell_fall")[0]
+        _, _, v = liberty.table_values(g)
+        for i in range(len(v)):
+            for j in range(len(v[0])):
+                _set_table(g, i, j, lambda x: x / 2)
+        return _write(lib, tmp_path / f"{what}.lib")
+    if what == "recovery_removal_swapped":
+        new = body.replace("timing_type : recovery_rising;", "@@").replace(
+            "timing_type : removal_rising;", "timing_type : recovery_rising;").replace(
+            "@@", "timing_type : removal_rising;")
+    elif what == "reset_row_dropped":
+        new = body.replace('table : "- - L : - : L, ', 'table : "')
+    assert new != body, what
+    bad = tmp_path / f"{what}.lib"
+    bad.write_text(text[:start] + new + text[end:])
+    return bad
+
+
+DAMAGE = ("clear_halved", "recovery_removal_swapped", "reset_row_dropped")
+
+
+@pytest.mark.parametrize("what", DAMAGE)
+def test_damaged_reset_entries_are_caught(what, tmp_path):
+    """Each damaged copy fails a check the good Liberty passes: the comparison gate against the
+    good one (the good one against itself passes), and the contract check or OpenSTA's figures."""
+    good = built("typ")
+    code, out = gate(good, good)
+    assert code == 0, out
+    bad = _damaged_reset("typ", what, tmp_path)
+    code, out = gate(bad, good)
+    assert code == 1, out
+    if what == "reset_row_dropped":
+        with pytest.raises(AssertionError, match="no reset row first"):
+            reset_contract(liberty.read(bad), "hvdetffr_1")
+    if what == "clear_halved":
+        assert "cell_fall" in out, out
+        # the library Verilog's clear path (from the good Liberty) no longer matches it
+        v = need(BUILD / "verilog" / "lurdet_hv.v")[0]
+        same = tmp_path / "v" / good.name
+        same.parent.mkdir()
+        for lib, want in ((good, 0), (bad, 1)):
+            same.write_text(lib.read_text())
+            p = subprocess.run([PY, "-m", "lurdet.char.verilog", "--check", str(v), str(same)],
+                               cwd=REPO, capture_output=True, text=True)
+            assert p.returncode == want, p.stdout + p.stderr
+            if want:
+                assert "RESET_B" in p.stdout, p.stdout
+    if what == "recovery_removal_swapped":
+        # the tables differ at the STA point, so OpenSTA's recovery figure moves
+        lib = liberty.read(good)
+        rec, rem = (_reset_point(lib, f"{x}_rising") for x in ("recovery", "removal"))
+        assert abs(rec - rem) > 0.002, (rec, rem)
+
+
+RESET_TOP = """module top (clk, rst_n, d, q);
+  input clk, rst_n, d;
+  output q;
+  hvdetffr_1 f (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q));
+endmodule
+"""
+RESET_STA = """read_liberty {lib}
+read_verilog {net}
+link_design top
+set sta_preset_clear_arcs_enabled 1
+create_clock -name clk -period 10 [get_ports clk]
+set_clock_transition 0.2 [get_clocks clk]
+set_input_transition 0.2 [get_ports {{rst_n d}}]
+set_input_delay 1.0 -clock clk [get_ports {{rst_n d}}]
+set_input_delay 1.0 -clock clk -clock_fall -add_delay [get_ports {{rst_n d}}]
+set_output_delay 0 -clock clk [get_ports q]
+set_load 0.015 [get_ports q]
+report_checks -path_delay max -rise_from [get_clocks clk] -to [get_pins f/RESET_B] -digits 5
+report_checks -path_delay max -fall_from [get_clocks clk] -to [get_pins f/RESET_B] -digits 5
+report_checks -path_delay min -rise_from [get_clocks clk] -to [get_pins f/RESET_B] -digits 5
+report_checks -path_delay min -fall_from [get_clocks clk] -to [get_pins f/RESET_B] -digits 5
+report_checks -path_delay max -from [get_ports rst_n] -to [get_ports q] -digits 5
+"""
+
+
+def _reset_point(lib, typ, x=0.2, y=0.2):
+    t = [t for t in lib.find("cell", "hvdetffr_1").find("pin", "RESET_B").groups("timing")
+         if t.get("timing_type") == typ][0]
+    i1, i2, v = liberty.table_values(t.groups("rise_constraint")[0])
+    return v[i1.index(x)][i2.index(y)]
+
+
+def reset_sta(lib_path, tmp_path):
+    """{(check, capturing CLK edge): library time} and the RESET_B -> Q delay OpenSTA reports."""
+    net = tmp_path / "top.v"
+    net.write_text(RESET_TOP)
+    code, out, bad = _sta(RESET_STA.format(lib=lib_path, net=net), tmp_path, "reset")
+    assert code == 0 and not bad, out
+    found = {}
+    for block in out.split("Startpoint:")[1:]:
+        m = re.search(r"^\s*([-\d.]+)\s+[-\d.]+\s+library (recovery|removal) time", block, re.M)
+        edges = re.findall(r"clock clk \((rise|fall) edge\)", block)
+        if m:
+            found[(m.group(2), edges[-1])] = float(m.group(1))
+    delay = None
+    blocks = [b for b in out.split("Startpoint:")[1:] if "rst_n" in b.split("\n")[0] and "(output port" in b]
+    for b in blocks:
+        m = re.search(r"^\s*([-\d.]+)\s+[-\d.]+\s+[v^]\s+f/Q \(hvdetffr_1\)", b, re.M)
+        if m:
+            delay = float(m.group(1))
+    return found, delay, out
+
+
+@pytest.mark.parametrize("k", CORNERS)
+def test_opensta_reports_recovery_and_removal(k, tmp_path):
+    """OpenSTA reads the built Liberty and times RESET_B against both CLK edges: a recovery check
+    (max) and a removal check (min) per edge, each with the library time of the table at RESET_B
+    and CLK transition 0.2 ns; and the RESET_B -> Q path through the clear arc."""
+    found, delay, out = reset_sta(built(k), tmp_path)
+    lib = liberty.read(built(k))
+    want = {("recovery", "rise"): _reset_point(lib, "recovery_rising"),
+            ("recovery", "fall"): _reset_point(lib, "recovery_falling"),
+            ("removal", "rise"): _reset_point(lib, "removal_rising"),
+            ("removal", "fall"): _reset_point(lib, "removal_falling")}
+    assert set(found) == set(want), out
+    for key, v in want.items():
+        # OpenSTA subtracts the recovery time from the capturing edge (a setup-like check) and
+        # adds the removal time to it (hold-like): it prints them with those signs
+        sign = -1 if key[0] == "recovery" else 1
+        assert found[key] == pytest.approx(sign * v, abs=0.00001), (key, found[key], v, out)
+    t = [t for t in lib.find("cell", "hvdetffr_1").find("pin", "Q").groups("timing")
+         if t.get("timing_type") == "clear"][0]
+    i1, i2, v = liberty.table_values(t.groups("cell_fall")[0])
+    assert delay == pytest.approx(v[i1.index(0.2)][i2.index(0.015)], abs=0.0002), out
+
+
+def test_opensta_sees_the_swapped_recovery(tmp_path):
+    """The damaged copy with recovery_rising and removal_rising swapped: OpenSTA's recovery figure
+    on the rising edge is then the removal table's, not the good Liberty's."""
+    bad = _damaged_reset("typ", "recovery_removal_swapped", tmp_path)
+    found, _, out = reset_sta(bad, tmp_path)
+    lib = liberty.read(built("typ"))
+    good, rem = (_reset_point(lib, f"{x}_rising") for x in ("recovery", "removal"))
+    assert found[("recovery", "rise")] == pytest.approx(-rem, abs=0.00001), out
+    assert abs(found[("recovery", "rise")] + good) > 0.002, out
+
+
+@pytest.mark.parametrize("k", CORNERS)
+def test_yosys_reads_the_built_liberty_with_lib(k):
+    ys = shutil.which("yosys")
+    assert ys, "yosys is not on PATH"
+    p = subprocess.run([ys, "-q", "-p", f"read_liberty -lib {built(k)}; stat"],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr

@@ -63,11 +63,16 @@ def test_every_logic_cell_has_its_paths_and_physical_cells_none():
         if kind == "logic":
             assert paths, c
         elif kind == "seq":
-            # both clock edges to the output, $setup and $hold on both edges for both D edges
+            # both clock edges to the output, $setup and $hold on both edges for both D edges;
+            # a reset flop also its clear path, $recovery / $removal on both edges, $width
+            rst = (tech.cell(c).get("reset") or {}).get("pin")
             edges = verilog.EDGE_PATH.findall(mods[c])
-            assert sorted(e[0] for e in edges) == ["negedge", "posedge"], c
+            clk = tech.cell(c)["clock"]
+            assert sorted(e[0] for e in edges if e[1] == clk) == ["negedge", "posedge"], c
+            assert [(e[0], e[4]) for e in edges if e[1] != clk] == ([("negedge", "1'b0")] if rst else [])
             checks = verilog.TCHECK.findall(mods[c])
-            assert len(checks) == 8, (c, checks)
+            assert len(checks) == (12 if rst else 8), (c, checks)
+            assert len(verilog.WIDTH.findall(mods[c])) == (1 if rst else 0), c
             assert not paths, c
         else:
             assert "specify" not in mods[c], c
@@ -176,7 +181,9 @@ def test_icarus_takes_the_flop_delays_on_both_edges(cell, tmp_path):
     s = verilog.seq_at(lib, verilog.SLEW_NS, verilog.LOAD_PF)[cell]
     out = [p for p, d in tech.cell(cell)["pins"].items() if d == "output"][0]
     inv = tech.cell(cell)["function"][out].startswith("!")
-    want = {(e, o): float(v) for (e, _, _, _), (r, f, _) in s["paths"].items()
+    clock = tech.cell(cell)["clock"]
+    rst = (tech.cell(cell).get("reset") or {}).get("pin")
+    want = {(e, o): float(v) for (e, c, _, _), (r, f, _) in s["paths"].items() if c == clock
             for o, v in (("1", r), ("0", f))}
     tb = tmp_path / "tb.v"
     d1, d0 = (0, 1) if inv else (1, 0)
@@ -185,7 +192,7 @@ module tb;
   reg clk, d;
   wire q;
   realtime t0;
-  {cell} dut (.CLK(clk), .D(d), .{out}(q));
+  {cell} dut (.CLK(clk), .D(d), .{out}(q){f", .{rst}(1'b1)" if rst else ""});
   task edge_to(input v, input dv);
     begin
       d = dv; #5 clk = v; t0 = $realtime; @(q); $display("E %b %b %0.4f", v, q, $realtime - t0); #5;
@@ -279,3 +286,130 @@ endmodule
     assert p.returncode == 0 and not p.stderr.strip(), p.stdout + p.stderr
     p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     assert "A0 1" in p.stdout and "A1 0" in p.stdout, p.stdout + p.stderr
+
+
+# ------------------------------------------------------------------ the reset flop (RESET-CONTRACT.md)
+# From the fresh build (build/lib, build/verilog): no layout of its own is needed beyond `make lib`.
+
+RESET = [c for c in SEQ if tech.cell(c).get("reset")]
+
+
+def test_the_reset_flop_is_in_the_library():
+    assert RESET == ["hvdetffr_1"], RESET
+
+
+@pytest.mark.parametrize("cell", RESET)
+def test_reset_specify_follows_the_liberty(cell):
+    """The clear path (negedge RESET_B => (Q +: 1'b0)) = (clear, clear), $recovery and $removal on
+    both CLK edges, $width(negedge RESET_B): each the built Liberty's figure at the stated point."""
+    text = v_built().read_text()
+    body = {m.group(1): m.group(2) for m in verilog.MODULE.finditer(text)}[cell]
+    lib = liberty.read(lib_built())
+    c = lib.find("cell", cell)
+    t = [t for t in c.find("pin", "Q").groups("timing") if t.get("timing_type") == "clear"][0]
+    i1, i2, v = liberty.table_values(t.groups("cell_fall")[0])
+    clear = v[i1.index(verilog.SLEW_NS)][i2.index(verilog.LOAD_PF)]
+    paths = [p for p in verilog.EDGE_PATH.finditer(body) if p.group(2) == "RESET_B"]
+    assert len(paths) == 1
+    p = paths[0]
+    assert (p.group(1), p.group(3), p.group(4), p.group(5)) == ("negedge", "Q", "+", "1'b0")
+    assert float(p.group(6)) == pytest.approx(clear, rel=1e-9)
+    assert float(p.group(7)) == pytest.approx(clear, rel=1e-9)
+    rp = c.find("pin", "RESET_B")
+    checks = {}
+    for m in verilog.TCHECK.finditer(body):
+        if m.group(1) in ("recovery", "removal"):
+            assert (m.group(2), m.group(3), m.group(5)) == ("posedge", "RESET_B", "CLK"), m.group(0)
+            checks[(m.group(1), m.group(4))] = float(m.group(6))
+    assert sorted(checks) == [("recovery", "negedge"), ("recovery", "posedge"),
+                              ("removal", "negedge"), ("removal", "posedge")]
+    for (kind, edge), got in checks.items():
+        typ = f"{kind}_{'rising' if edge == 'posedge' else 'falling'}"
+        t = [t for t in rp.groups("timing") if t.get("timing_type") == typ][0]
+        i1, i2, v = liberty.table_values(t.groups("rise_constraint")[0])
+        lv = v[i1.index(verilog.SLEW_NS)][i2.index(verilog.SLEW_NS)]
+        assert got == pytest.approx(max(lv, 0.0), abs=1e-12), (typ, got, lv)
+    widths = verilog.WIDTH.findall(body)
+    assert widths == [("negedge", "RESET_B", widths[0][2])]
+    assert float(widths[0][2]) == pytest.approx(rp.num("min_pulse_width_low"), rel=1e-9)
+    code, out = check(v_built(), lib_built())
+    assert code == 0, out
+
+
+RESET_DAMAGE = {
+    "clear": lambda t: re.sub(r"(\(negedge RESET_B => \(Q \+: 1'b0\)\) = \()([\d.]+)",
+                              lambda m: m.group(1) + f"{float(m.group(2)) * 1.02:.5g}", t, count=1),
+    "recovery": lambda t: re.sub(r"(\$recovery\(posedge RESET_B, posedge CLK, )([^)]+)",
+                                 lambda m: m.group(1) + f"{float(m.group(2)) + 0.01:.5g}", t, count=1),
+    "removal_dropped": lambda t: re.sub(r"\s*\$removal\(posedge RESET_B, negedge CLK, [^)]+\);", "",
+                                        t, count=1),
+    "width": lambda t: re.sub(r"(\$width\(negedge RESET_B, )([^)]+)",
+                              lambda m: m.group(1) + f"{float(m.group(2)) * 1.02:.5g}", t, count=1),
+}
+
+
+@pytest.mark.parametrize("what", sorted(RESET_DAMAGE))
+def test_a_changed_reset_figure_fails_the_check(what, tmp_path):
+    text = v_built().read_text()
+    bad_text = RESET_DAMAGE[what](text)
+    assert bad_text != text, what
+    bad = tmp_path / "lurdet_hv.v"
+    bad.write_text(bad_text)
+    code, out = check(bad, lib_built())
+    assert code == 1, out
+
+
+@pytest.mark.parametrize("cell", RESET)
+def test_icarus_takes_the_clear_delay(cell, tmp_path):
+    """With -gspecify Q falls the Liberty's clear delay after RESET_B falls, with CLK low and with
+    CLK high, and stays 0 over a CLK edge while RESET_B is low; D is taken again after release."""
+    lib = liberty.read(lib_built())
+    s = verilog.seq_at(lib, verilog.SLEW_NS, verilog.LOAD_PF)[cell]
+    clear = float(s["paths"][("negedge", "RESET_B", "Q", "1'b0")][1])
+    tb = tmp_path / "tb.v"
+    tb.write_text(f"""`timescale 1ns / 1ps
+module tb;
+  reg clk, d, rb;
+  wire q;
+  realtime t0;
+  {cell} dut (.CLK(clk), .D(d), .RESET_B(rb), .Q(q));
+  task clear_at(input v);
+    begin
+      #5 clk = v; #5 clk = !v; #5 clk = v; #5;     // Q = 1 stored, CLK at v
+      if (q !== 1'b1) $display("NOT1 %b", q);
+      rb = 0; t0 = $realtime; @(q); $display("C %b %b %0.4f", v, q, $realtime - t0);
+      #5 clk = !v; #5 $display("HELD %b", q);     // an edge while RESET_B is low: ignored
+      rb = 1; #5 clk = v; #5 $display("AFTER %b", q);
+    end
+  endtask
+  initial begin
+    clk = 0; d = 1; rb = 1;
+    clear_at(0); clear_at(1);
+    $finish;
+  end
+endmodule
+""")
+    vvp = tmp_path / "tb.vvp"
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(v_built()), str(tb)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and not icarus_noise(p.stderr), p.stdout + p.stderr
+    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    got = re.findall(r"C (\d) (\d) ([\d.]+)", p.stdout)
+    assert [(g[0], g[1]) for g in got] == [("0", "0"), ("1", "0")], p.stdout
+    for g in got:
+        assert float(g[2]) == pytest.approx(clear, abs=0.0006), (g, clear, p.stdout)
+    assert "NOT1" not in p.stdout, p.stdout
+    assert p.stdout.count("HELD 0") == 2 and p.stdout.count("AFTER 1") == 2, p.stdout
+
+
+def test_yosys_reads_the_built_verilog_with_lib(tmp_path):
+    """yosys: read_verilog -lib (the cells as blackboxes with their ports) and read_verilog with
+    the hierarchy checked, on the built library Verilog with the reset flop."""
+    ys = shutil.which("yosys")
+    assert ys, "yosys is not on PATH"
+    v = v_built()
+    for cmd in (f"read_verilog -lib {v}; stat", f"read_verilog {v}; hierarchy -check; stat"):
+        p = subprocess.run([ys, "-q", "-p", cmd], capture_output=True, text=True)
+        assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
+    ports = _ports(v, tmp_path)
+    assert ports["hvdetffr_1"] == ["CLK", "D", "RESET_B", "Q"]

@@ -15,6 +15,12 @@ and the Liberty are stated in the file's header, where --check reads them back: 
 and limit must equal the Liberty figure it claims, and every Liberty arc must have its path or
 check.  Icarus applies the edge paths with -gspecify and ignores the timing checks (it warns
 "Timing checks are not supported").
+A flop with an asynchronous reset (its Liberty's clear / preset arc) gets
+`(negedge RESET_B => (Q +: 1'b0)) = (t, t);` with t its clear delay at (reset transition SLEW_NS,
+load LOAD_PF) (the kit's form for its sg13g2_dfrbp_1, with the polarity yosys reads), `$recovery`
+and `$removal` (posedge RESET_B, posedge / negedge CLK) from its recovery_* / removal_* tables at
+reset and CLK transition SLEW_NS (negative: 0), and `$width(negedge RESET_B, w)` from its
+min_pulse_width_low (yosys reads $width only without -specify).
 """
 import argparse
 import re
@@ -33,11 +39,13 @@ SOURCE = re.compile(r"^// specify source: (\S+) input_net_transition_ns=(\S+) "
                     r"total_output_net_capacitance_pf=(\S+)\s*$", re.M)
 MODULE = re.compile(r"\bmodule\s+(\w+)\b(.*?)\bendmodule\b", re.S)
 PATH = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;")
-EDGE_PATH = re.compile(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([+-]?):\s*(\w+)\s*\)\s*\)"
+EDGE_PATH = re.compile(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([+-]?):\s*([\w']+)\s*\)\s*\)"
                        r"\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;")
-TCHECK = re.compile(r"\$(setup|hold)\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)"
+TCHECK = re.compile(r"\$(setup|hold|recovery|removal)\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)"
                     r"\s*,\s*([^)\s]+)\s*\)\s*;")
+WIDTH = re.compile(r"\$width\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*([^)\s,]+)\s*\)\s*;")
 EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+ASYNC = {"clear": "1'b0", "preset": "1'b1"}     # the value an asynchronous arc drives
 DIRS = {"rise": "posedge", "fall": "negedge"}
 
 
@@ -91,33 +99,55 @@ def _one(t, kind, what):
 
 def seq_at(lib, slew, load):
     """{cell: {"paths": {(edge, clock, out, data): (rise, fall, sign)}, "checks": {(kind, d_edge,
-    clk_edge, clock, data): Liberty text}}} of every statetable cell at the point: edge paths at
-    (CLK transition slew, load), constraints at (D transition slew, CLK transition slew)."""
+    clk_edge, clock, data): Liberty text}, "widths": {(edge, pin): Liberty text}}} of every
+    statetable cell at the point: edge paths at (CLK transition slew, load), constraints at (D
+    transition slew, CLK transition slew); a reset flop's clear path (data 1'b0) at (reset
+    transition slew, load) with its delay as rise and fall, its recovery / removal, and its
+    pulse width (min_pulse_width_low: negedge, _high: posedge) of a pin that is no clock."""
     out = {}
     for cell in lib.groups("cell"):
         if not cell.groups("statetable"):
             continue
-        paths, checks = {}, {}
+        paths, checks, widths = {}, {}, {}
         for pin in cell.groups("pin"):
             sf = pin.get("state_function")
+            if pin.get("clock") != "true":
+                for lvl, edge in (("low", "negedge"), ("high", "posedge")):
+                    if pin.get(f"min_pulse_width_{lvl}") is not None:
+                        widths[(edge, pin.name)] = pin.get(f"min_pulse_width_{lvl}")
             for t in pin.groups("timing"):
                 typ, rel = t.get("timing_type"), unquote(t.get("related_pin"))
                 what = f"cell {cell.name} {rel}->{pin.name} {typ}"
-                if typ in EDGES:
+                if typ in ASYNC:
+                    sense = t.get("timing_sense")
+                    odir = "fall" if typ == "clear" else "rise"
+                    if sense not in ("positive_unate", "negative_unate") or sf not in ("IQ", "!IQ"):
+                        raise CharError(f"{what}: a clear / preset arc needs a unate sense and a "
+                                        f"state_function IQ/!IQ")
+                    rdir = odir if sense == "positive_unate" else ("rise" if odir == "fall" else "fall")
+                    v = _point(_one(t, f"cell_{odir}", what), slew, load)
+                    paths[(DIRS[rdir], rel, pin.name, ASYNC[typ])] = (v, v, "" if sf == "!IQ" else "+")
+                elif typ in EDGES:
+                    # the data pin: the input other than the clock that has no recovery / removal
+                    # (a reset pin has them)
                     data = [p.name for p in cell.groups("pin")
-                            if p.get("direction") == "input" and p.name != rel]
+                            if p.get("direction") == "input" and p.name != rel
+                            and not any(str(x.get("timing_type")).split("_")[0] in ("recovery", "removal")
+                                        for x in p.groups("timing"))]
                     if sf not in ("IQ", "!IQ") or len(data) != 1:
                         raise CharError(f"{what}: not a one-data-pin flop with state_function IQ/!IQ")
                     paths[(EDGES[typ], rel, pin.name, data[0])] = (
                         _point(_one(t, "cell_rise", what), slew, load),
                         _point(_one(t, "cell_fall", what), slew, load),
                         "" if sf == "!IQ" else "+")
-                elif typ and typ.split("_")[0] in ("setup", "hold"):
+                elif typ and typ.split("_")[0] in ("setup", "hold", "recovery", "removal"):
                     kind, edge = typ.split("_")
                     for ddir in ("rise", "fall"):
+                        if kind in ("recovery", "removal") and not t.groups(f"{ddir}_constraint"):
+                            continue            # the release direction only
                         v = _point(_one(t, f"{ddir}_constraint", what), slew, slew)
                         checks[(kind, DIRS[ddir], EDGES[f"{edge}_edge"], rel, pin.name)] = v
-        out[cell.name] = {"paths": paths, "checks": checks}
+        out[cell.name] = {"paths": paths, "checks": checks, "widths": widths}
     return out
 
 
@@ -131,10 +161,12 @@ def seq_specify(s):
     for (edge, clk, q, d), (r, f, sign) in s["paths"].items():
         lines.append(f"    ({edge} {clk} => ({q} {sign}: {d})) = ({r}, {f});")
     for (kind, d_edge, c_edge, clk, d), v in s["checks"].items():
-        if kind == "setup":
-            lines.append(f"    $setup({d_edge} {d}, {c_edge} {clk}, {limit(v)});")
-        else:
+        if kind == "hold":
             lines.append(f"    $hold({c_edge} {clk}, {d_edge} {d}, {limit(v)});")
+        else:       # $setup (data, clock); $recovery / $removal (the reset's release, clock)
+            lines.append(f"    ${kind}({d_edge} {d}, {c_edge} {clk}, {limit(v)});")
+    for (edge, pin), v in s.get("widths", {}).items():
+        lines.append(f"    $width({edge} {pin}, {v});")
     lines.append("  endspecify")
     return lines
 
@@ -167,6 +199,13 @@ def generate(lib_path=TYP_LIB):
         "// from the falling_edge arc at the same point; $setup / $hold per clock edge and D edge from",
         f"// the setup_* / hold_* tables at D and CLK transition {SLEW_NS:g} ns (a negative constraint is",
         "// written as 0).  Simulators keep them to the 1 ps precision of the timescale.",
+    ] + ([
+        "// Flops with a reset: (negedge RESET_B => (Q +: 1'b0)) = (clear, clear) from the clear arc at",
+        f"// reset transition {SLEW_NS:g} ns and the same load; $recovery / $removal (posedge RESET_B, each",
+        f"// CLK edge) from the recovery_* / removal_* tables at reset and CLK transition {SLEW_NS:g} ns",
+        "// (negative: 0); $width(negedge RESET_B) from its min_pulse_width_low.",
+    ] if any(s["widths"] or any(k[3] in ASYNC.values() for k in s["paths"]) for s in seqs.values())
+        else []) + [
         f"// specify source: {lib_path.name} input_net_transition_ns={SLEW_NS:g} "
         f"total_output_net_capacitance_pf={LOAD_PF:g}",
         "`timescale 1ns / 1ps",
@@ -271,7 +310,7 @@ def _check_seq(text, seqs):
             _same(p.group(7), f, f"{what} fall", misses)
         for c in TCHECK.finditer(body):
             kind = c.group(1)
-            if kind == "setup":
+            if kind != "hold":
                 d_edge, d, c_edge, clk = c.group(2), c.group(3), c.group(4), c.group(5)
             else:
                 c_edge, clk, d_edge, d = c.group(2), c.group(3), c.group(4), c.group(5)
@@ -282,6 +321,19 @@ def _check_seq(text, seqs):
                 misses.append(f"{what}: no such constraint in the Liberty")
                 continue
             _same(c.group(6), limit(s["checks"][key]), what, misses)
+        seen_w = set()
+        for w in WIDTH.finditer(body):
+            key = (w.group(1), w.group(2))
+            seen_w.add(key)
+            what = f"{cell} $width({key[0]} {key[1]})"
+            if key not in s.get("widths", {}):
+                misses.append(f"{what}: no such min_pulse_width in the Liberty")
+                continue
+            _same(w.group(3), s["widths"][key], what, misses)
+        for key in s.get("widths", {}):
+            if key not in seen_w:
+                misses.append(f"{cell}: Liberty min_pulse_width of {key[1]} has no $width({key[0]} "
+                              f"{key[1]}) check")
         for key in s["paths"]:
             if key not in seen_p:
                 misses.append(f"{cell}: Liberty {key[0]} {key[1]} -> {key[2]} has no specify path")

@@ -165,6 +165,90 @@ before the capturing ramp starts): D
 Cost (2 flops x 2 corners, `--jobs 2` on 2 cores): per cell and corner 5 arcs runs + 1 leakage
 run + 2 chains x 11 runs = 28 ngspice runs, 112 in all, about 12 minutes with the logic cells.
 
+### The flop with a reset (cell.yaml `reset:`, hvdetffr_1)
+
+`reset: {pin: RESET_B, active: low, state: 0}` adds what `/work/wt/RESET-CONTRACT.md` (the
+contract shared with indep/ and lurdet/simgate) asks, as more instances of the same runs: the
+number of ngspice runs per cell and corner stays 28.  A cell without `reset:` gets byte-identical
+decks (checked against the characterizer before the change: every arcs deck at both windows, the
+leakage deck, every chain's run 0 and a mid-point run, both flops, both corners) and the same
+Liberty text.  In every instance that is not a reset instance RESET_B sits on the instance's own
+VDD (released).
+
+- **statetable** `("CLK D RESET_B", "IQ")`, the reset row `- - L : - : L` first, the others with
+  RESET_B `H`; the `when`s of CLK's and D's internal power gain `RESET_B`, the leakage `when`s
+  `RESET_B` / `!RESET_B` (12 states: with RESET_B low only IQ = 0).
+- **clear arc** (Q `timing_type : clear`, `positive_unate`, related RESET_B; `cell_fall` /
+  `fall_transition` over RESET_B transition x Q load, the CLK->Q template): in each arcs run
+  (RESET_B slew = the run's CLK slew) D sits at 1 and RESET_B's edges take the run's own CLK edge
+  times (no new time points).  At the smallest load one instance per CLK level (`p0`, `p1`): two
+  CLK edges store 1 and leave CLK at its level, RESET_B falls (the clear), rises, falls with
+  Q = 0 and rises again, each with a CLK edge's window; at the other loads one instance covers
+  both levels (`m1`..`m4`): CLK rises and falls (stored by two edges, CLK low), RESET_B falls (the
+  CLK-low clear) and rises when its window ends, CLK rises, falls and rises again (1 stored
+  again, CLK high), and RESET_B falls as late as its window allows before the run's end (at
+  least 0.5 ns after that CLK ramp; 1.06 ns at the slowest slew).  Delay RESET_B 50 % to Q 50 %,
+  transition 20-80 %; the table holds the larger of the two CLK levels, Q's `internal_power`
+  related RESET_B (`fall_power`) their mean.  RESET_B's capacitance: the charge of its source
+  over each ramp / VDD, every reset edge of every instance; its `internal_power` (`when` CLK /
+  !CLK, rise and fall, one-index tables): the release (the mean of p's two releases) and the
+  assertion with Q already 0, at the smallest load.  The same windows are doubled with the
+  others when an output has not settled.
+- **leakage**: the 4 more states in the leakage run, RESET_B falling 1 ns after D moved; the
+  power RESET_B's source delivers counts with VDD's, CLK's and D's.
+- **recovery / removal** (RESET_B `recovery_rising`, `recovery_falling`, `removal_rising`,
+  `removal_falling`, related CLK, `rise_constraint` over RESET_B transition x CLK transition):
+  in each constraint chain (RESET_B slew = the chain's D slew) one probe per CLK edge and CLK
+  slew of each kind, after the flop's own probes.  D sits at 1; RESET_B is low from the start
+  (the two history edges of the chain see the reset hold Q at 0), CLK has the setup instances'
+  waveform.  recovery: RESET_B's 50 % rise `x` before CLK's 50 %; passes as a setup does (Q
+  rises after the edge, never crosses back, ends at VDD, CLK->Q at most the push-out above the
+  reference, whose release ends 5 ns before the edge); removal: the rise `x` after the edge;
+  passes when Q never crosses VDD/2 after the history and ends at 0 (watched to 5 ns after the
+  last event); no reference.  Ranges `recovery_range_ns`, `removal_range_ns` ([-4, 4] ns, both
+  ends simulated in run 0).
+- **RESET_B pulse width** (`min_pulse_width_low`): in the first chain one probe per CLK level:
+  two CLK edges store 1 (D = 1, RESET_B high) and leave CLK there; RESET_B's low pulse (transition
+  `reset_pulse_slew_ns`, 0.2 ns) starts at the run's capture time, `x` wide at 50 % (narrower than
+  its ramps: a triangle); passes when Q falls, never crosses back and ends at 0 (the D = 1 the
+  transparent latch takes back after the release does not reach Q); range
+  `reset_pulse_range_ns` [0, 4] ns; the Liberty takes the larger of the two levels.
+
+In the Liberty the RESET_B pin comes after D: `capacitance`, `rise_`/`fall_capacitance` and their
+ranges, `max_transition`, `min_pulse_width_low`, the four timing groups, internal power; the
+library comment states the definitions.
+
+**Cost of the reset flop** (28 devices; measured on the stand-in extraction of its hand CDL, no
+parasitics, while its layout is drawn: the extraction will cost more): per corner the same 28
+ngspice runs, 1644 s on one core at typ (2 chains 534 + 469 s, 5 arcs runs 107-146 s, 610 s in
+all, leakage 31 s) and 1482 s at slow (889 + 565 + 28 s); both corners 3125 s, 26.4 min wall on
+2 jobs.  Of that the reset's instances take about 40 %: an arcs run at CLK slew 0.2 ns takes 51 s
+without the six clear instances and 110 s with them (ten, one per load and level, took 120 s;
+the two-level instances save little because their unaligned reset edges add time points), and
+the chains carry 30 (24) instances per step instead of 20 (16).  The rest is the flop itself:
+hvdetffk_1 (15 devices, with RC) takes 26 s for the same arcs run.  With hvdetffr_1 `make lib`
+grows from about 18 to about 44 minutes on 2 cores.
+
+Figures of hvdetffr_1 on the stand-in (CLK and RESET_B transition 0.2 ns, Q load 0.015 pF;
+constraints at RESET_B / D and CLK transition 0.2 ns; ns), typ / slow:
+
+| figure | typ | slow |
+|---|---|---|
+| CLK->Q rising edge, Q rise / fall | 0.2138 / 0.2903 | 0.3175 / 0.4278 |
+| CLK->Q falling edge, Q rise / fall | 0.2927 / 0.2786 | 0.4182 / 0.3923 |
+| clear RESET_B->Q fall | 0.3844 | 0.5584 |
+| setup rising edge, D rise / fall | 0.1953 / 0.1328 | 0.2422 / 0.1797 |
+| setup falling edge, D rise / fall | 0.0938 / 0.1875 | 0.1406 / 0.2578 |
+| hold rising edge, D rise / fall | -0.0625 / -0.0156 | -0.0938 / -0.0156 |
+| hold falling edge, D rise / fall | -0.0078 / -0.1328 | -0.0156 / -0.1562 |
+| recovery rising / falling edge | 0.1328 / 0.0078 | 0.1719 / 0.0391 |
+| removal rising / falling edge | -0.0547 / 0.0469 | -0.0859 / 0.0391 |
+| RESET_B min_pulse_width_low | 0.3047 | 0.3906 |
+| CLK min_pulse_width high / low | 0.1641 / 0.1914 | 0.2227 / 0.2422 |
+| leakage, mean of 12 states (pW) | 8.56 | 477.7 |
+| Q internal energy on a CLK edge, Q rise / fall (fJ) | 216.7 / 202.4 | 163.8 / 153.5 |
+| Q internal energy of the clear (fJ) | 276.2 | 212.4 |
+
 ### Accuracy of the time steps
 
 A 1 ps step on the flops costs about 10 us per transistor per step (PSP through OSDI): a full
@@ -189,3 +273,14 @@ hold_* tables at D and CLK transition 0.2 ns (a grid point of the constraint gri
 `$setup` / `$hold` take no negative limit: a negative constraint is written as 0 (`--check`
 expects that).  Icarus ignores the timing checks ("Timing checks are not supported", the only
 stderr the tests accept).
+
+The reset flop's model (`always @(posedge CLK or negedge CLK or negedge RESET_B)`) also gets
+`(negedge RESET_B => (Q +: 1'b0)) = (t, t);` with t its clear delay (cell_fall of the clear arc)
+at RESET_B transition 0.2 ns and 0.015 pF (the kit's form for its `sg13g2_dfrbp_1`, with the `+:`
+yosys reads; Icarus with -gspecify delays Q's fall by it), `$recovery(posedge RESET_B, posedge
+CLK, t)`, the same on `negedge CLK`, `$removal(...)` likewise (RESET_B's release first, as
+IEEE 1364 puts the control signal; negative limits written as 0) from the recovery_* / removal_*
+tables at RESET_B and CLK transition 0.2 ns, and `$width(negedge RESET_B, w)` from its
+`min_pulse_width_low`.  yosys reads the file with `read_verilog` and `read_verilog -lib`; with
+`-specify` it refuses `$width` ("syntax error": it knows only the two-event checks; the kit's
+own `sg13g2_stdcell.v` does not read with `-specify` either, it stops at its first `ifnone`).
