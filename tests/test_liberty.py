@@ -976,3 +976,37 @@ def test_yosys_reads_the_built_liberty_with_lib(k):
     p = subprocess.run([ys, "-q", "-p", f"read_liberty -lib {built(k)}; stat"],
                        capture_output=True, text=True)
     assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("reset,msg", (
+    ({"pin": "RST", "active": "low", "state": 0}, "reset pin 'RST' is not an input pin"),
+    ({"pin": "CLK", "active": "low", "state": 0}, "reset pin 'CLK' is not an input pin"),
+    ({"pin": "RESET_B", "active": "lo", "state": 0}, "reset active 'lo'"),
+    ({"pin": "RESET_B", "active": "low", "state": 2}, "reset state '2'"),
+    ({"pin": "RESET_B", "active": "low"}, "reset must be {pin, active, state}"),
+    (None, "one data input, at most a reset"),
+))
+def test_characterizer_rejects_a_bad_reset(monkeypatch, reset, msg):
+    """A malformed `reset:` in cell.yaml is a clear error before any simulation; without it the
+    reset flop has two data inputs."""
+    from lurdet.char import CharError, seq
+    meta = dict(tech.cell("hvdetffr_1"))
+    if reset is None:
+        meta.pop("reset")
+    else:
+        meta["reset"] = reset
+    real = tech.cell
+    monkeypatch.setattr(tech, "cell", lambda c: meta if c == "hvdetffr_1" else real(c))
+    with pytest.raises(CharError, match=re.escape(msg)):
+        seq.seq_cell("hvdetffr_1")
+
+
+def test_characterizer_needs_the_reset_ranges(monkeypatch):
+    """A spec without the reset ranges is a clear error for a reset flop only."""
+    from lurdet.char import CharError, seq
+    spec = {k: v for k, v in tech.spec().items()}
+    spec["char_seq"] = {k: v for k, v in spec["char_seq"].items() if k != "removal_range_ns"}
+    monkeypatch.setattr(tech, "spec", lambda: spec)
+    seq.SeqSpec.for_cell(seq.seq_cell("hvdetffk_1"))
+    with pytest.raises(CharError, match="removal_range_ns"):
+        seq.SeqSpec.for_cell(seq.seq_cell("hvdetffr_1"))
