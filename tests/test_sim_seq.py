@@ -15,9 +15,19 @@ verilog` ran; fails, naming the file, if not.
    - Q holds 10 us with the clock stopped high and low; the retention is measured to 640 us;
    - the supply current per state, under the cell's bound;
    - the Verilog model (Icarus -gspecify) gives the SPICE levels before and after every edge.
+   A cell with a reset (cell.yaml `reset:`, hvdetffr_1) runs the same with the reset held
+   released, and its edge program goes on with the reset segment: the reset clears Q with the
+   clock steady low and high and D at 1 and 0, holds it across a rising and a falling edge with
+   D = 1, and is released at the Liberty's recovery + 50 ps before each edge (the edge takes D)
+   and at its removal + 50 ps after each edge (the edge is ignored); at recovery - 50 ps and
+   removal - 50 ps every one of these four cases fails.  Its supply states include the reset
+   asserted.  Until the characterized Liberty holds such a cell, its figures come from the
+   reference Liberty tests/cases/sim/seq_reset_<corner>.lib (the gate's own bisection on the
+   stand-in netlist); test_liberty_of_the_gate_has_every_seq_cell fails until then.
 4. Damaged copies (tests/cases/sim/damages.yaml) that must fail: hvdetffs_1 with node 4 cut
    from MP2 (the four-case gate), a leak across its input pass device (retention), a rail leak
-   just past the supply bound (and one just inside, which passes), a single-edge Verilog model.
+   just past the supply bound (and one just inside, which passes), a single-edge Verilog model;
+   hvdetffr_1 with the gate of latch A's reset nMOS (MNA2) cut off RESET_B (the reset segment).
 """
 import re
 from pathlib import Path
@@ -42,6 +52,23 @@ PAIRS = [(c, k) for c in SEQ for k in CORNERS]
 
 def pex(cell):
     return need(seq.PEX / f"{cell}.spice")[0]
+
+
+def reference_lib(corner):
+    return CASES / f"seq_reset_{corner}.lib"
+
+
+def gate_lib(cell, corner):
+    """The Liberty the gate reads (build/lib, else lib/) when it holds the cell; else, for a cell
+    the reference Liberty holds (a flop with reset before its characterization), that one."""
+    lib = seq.liberty_path(corner)
+    if f"cell ({cell})" in lib.read_text():
+        return lib
+    ref = reference_lib(corner)
+    if f"cell ({cell})" in ref.read_text():
+        print(f"{lib.relative_to(REPO)} has no {cell}: its figures from {ref.relative_to(REPO)}")
+        return ref
+    return lib
 
 
 def test_every_seq_cell_is_in_the_library():
@@ -153,8 +180,39 @@ def test_liberty_of_the_gate_has_every_seq_cell():
         for k in CORNERS:
             s = seq.liberty_setups(c, k)
             assert set(s) == set(seq.CASE_KEYS)
+            if seq.pins_of(c).reset:
+                r = seq.liberty_resets(c, k)
+                assert set(r) == set(seq.RESET_KEYS)
+                s.update(r)
             print(c, k, seq.liberty_path(k).relative_to(REPO),
                   {seq.case_name(key): f"{v * 1e9:.4f} ns" for key, v in s.items()})
+
+
+def test_liberty_resets_are_read(tmp_path):
+    """The reset pin's recovery / removal (rise_constraint of an active-low reset's release) from
+    the reference Liberty, and its errors."""
+    lib = reference_lib("typ")
+    r = seq.liberty_resets("hvdetffr_1", "typ", lib)
+    assert set(r) == set(seq.RESET_KEYS)
+    text = lib.read_text()
+    for tt, key in seq.RESET_TYPES.items():
+        i = text.index(f"timing_type : {tt};")
+        v = float(text[text.index('values ("', i) + 9:].split('"')[0])
+        assert r[key] == pytest.approx(v * 1e-9, abs=1e-16), tt
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace("removal_falling", "hold_falling"))
+    with pytest.raises(seq.SeqError, match="lacks removal_falling$"):
+        seq.liberty_resets("hvdetffr_1", "typ", bad)
+    i = text.index("timing_type : recovery_rising")
+    j = text.rindex('related_pin : "CLK"', 0, i)
+    bad.write_text(text[:j] + 'related_pin : "D"' + text[j + len('related_pin : "CLK"'):])
+    with pytest.raises(seq.SeqError, match="recovery_rising is related to"):
+        seq.liberty_resets("hvdetffr_1", "typ", bad)
+    bad.write_text(text.replace("pin (RESET_B)", "pin (RST)"))
+    with pytest.raises(seq.SeqError, match="has no pin RESET_B"):
+        seq.liberty_resets("hvdetffr_1", "typ", bad)
+    with pytest.raises(seq.SeqError, match="no reset pin"):
+        seq.liberty_resets("hvdetffk_1", "typ", lib)
 
 
 # ---- 2. the edge program ----------------------------------------------------------------------
@@ -191,6 +249,63 @@ def test_program():
         seq.program({k: seq.PERIOD_S for k in seq.CASE_KEYS})
 
 
+def test_reset_program():
+    """The reset segment: the clear cases (1 stored by two edges, the clock steady, D 1 and 0),
+    the edges the reset holds, each recovery reference and case released its time before its
+    edge and each removal case after it, with D = 1 and the reset asserted before."""
+    setups = {k: 0.2e-9 for k in seq.CASE_KEYS}
+    resets = {("recovery", "rise"): 0.13e-9, ("recovery", "fall"): 0.01e-9,
+              ("removal", "rise"): -0.06e-9, ("removal", "fall"): 0.05e-9}
+    edges, d_ev, t0 = seq.program(setups)
+    base = len(edges)
+    r_ev, rst, tstop = seq.reset_program(edges, d_ev, t0, resets, margin=seq.SETUP_MARGIN_S)
+    assert edges[base].t == pytest.approx(t0) and tstop > edges[-1].t
+    assert [e.edge for e in edges] == (["rise", "fall"] * len(edges))[:len(edges)]
+    assert [a for _, a in r_ev] == [1, 0] * (len(r_ev) // 2)      # asserted, released, ...
+    assert [x.t for x in rst] == sorted(x.t for x in rst) == [t for t, _ in r_ev]
+    d_at = lambda t: ([v for tt, v in d_ev if tt < t] or [0])[-1]    # noqa: E731
+    low_at = lambda t: bool([a for tt, a in r_ev if tt < t][-1:] == [1])   # noqa: E731
+    clears = [x for x in rst if x.role == "clear"]
+    assert sorted((x.clock, x.d) for x in clears) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    for x in clears:
+        prev = [e for e in edges if e.t < x.t]
+        assert prev[-1].state == 1 and prev[-2].state == 1 and not prev[-1].reset_low
+        assert (prev[-1].edge == "rise") == bool(x.clock) and d_at(x.t) == x.d
+    held = [e for e in edges if e.role == "rst_hold"]
+    assert sorted(e.edge for e in held) == ["fall", "rise"]
+    assert all(e.reset_low and e.state == 0 and d_at(e.t) == 1 for e in held)
+    for role, keys in (("rec_ref", [k for k in seq.RESET_KEYS if k[0] == "recovery"]),
+                       ("rec", [k for k in seq.RESET_KEYS if k[0] == "recovery"]),
+                       ("rem", [k for k in seq.RESET_KEYS if k[0] == "removal"])):
+        rows = [e for e in edges if e.role == role]
+        assert sorted(e.key for e in rows) == sorted(keys)
+        for e in rows:
+            want = seq.LONG_SETUP_S if role == "rec_ref" else resets[e.key] + seq.SETUP_MARGIN_S
+            assert e.edge == e.key[1] and e.release == pytest.approx(want)
+            assert d_at(e.t - seq.LONG_SETUP_S + 1e-15) == 1          # D = 1 settled
+            tr = e.t - want if role != "rem" else e.t + want
+            assert any(abs(t - tr) < 1e-15 and a == 0 for t, a in r_ev)
+            # a removal case's edge is one the reset holds (its release may come just before
+            # it where the Liberty's removal is negative)
+            assert e.reset_low == (role == "rem")
+            assert low_at(e.t) == (role == "rem" and e.release > 0)
+            # asserted before: the state is the reset's 0 when the release comes
+            ta = max(t for t, a in r_ev if a == 1 and t < min(tr, e.t))
+            assert min(tr, e.t) - ta >= seq.RST_LOW_S - 1e-15
+            assert e.state == (1 if role != "rem" else 0)
+    # a removal case's output is watched RST_WATCH_S after its release before the next event
+    for e in (e for e in edges if e.role == "rem"):
+        nxt = min([x.t for x in rst if x.t > e.t + e.release + 1e-15]
+                  + [x.t for x in edges if x.t > e.t])
+        assert nxt - (e.t + e.release) >= seq.RST_WATCH_S - 1e-15
+    # a recovery so long that the release would come before the assertion is a clear error
+    big = dict(resets)
+    big[("recovery", "rise")] = 7e-9
+    edges, d_ev, t0 = seq.program(setups)
+    with pytest.raises(seq.SeqError, match="not after its previous change"):
+        seq.reset_program(edges, d_ev, t0, big)
+
+
 # ---- 3. end to end ------------------------------------------------------------------------------
 
 _edges = {}
@@ -199,6 +314,7 @@ _edges = {}
 def edges_result(cell, corner):
     if (cell, corner) not in _edges:
         _edges[(cell, corner)] = seq.edges(cell, corner, netlist=pex(cell),
+                                           lib_path=gate_lib(cell, corner),
                                            run_dir=RUN / f"edges_{cell}_{corner}")
     return _edges[(cell, corner)]
 
@@ -211,20 +327,35 @@ def test_four_cases_just_inside_the_setup(cell, corner):
     assert sorted(c.key for c in r.cases) == sorted(seq.CASE_KEYS)
     assert all(c.ok and not seq.pushout_fails(c.delay_s, c.ref_s) for c in r.cases)
     assert r.hold_windows == 4
-    assert set(r.refs) == set(seq.CASE_KEYS) and all(v > 0 for v in r.refs.values())
+    assert set(seq.CASE_KEYS) <= set(r.refs) and all(v > 0 for v in r.refs.values())
+    if seq.pins_of(cell).reset:
+        assert [c.key for c in r.reset_cases] == seq.RESET_KEYS and all(c.ok for c in r.reset_cases)
+        assert sorted((c.clock, c.d) for c in r.clears) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+        assert all(c.ok and 0 < c.delay_s < seq.SETTLE_BOUND_S for c in r.clears)
+        assert r.reset_held_edges == 2
+    else:
+        assert not r.reset_cases and not r.clears and not r.r_events
 
 
 @pytest.mark.parametrize("cell,corner", PAIRS)
 def test_four_cases_just_past_the_setup_fail(cell, corner):
     r = seq.edges(cell, corner, netlist=pex(cell), margin=-seq.SETUP_MARGIN_S,
-                  run_dir=RUN / f"past_{cell}_{corner}")
+                  lib_path=gate_lib(cell, corner), run_dir=RUN / f"past_{cell}_{corner}")
     print(r.summary())
     assert not r.ok
     bad = [seq.case_name(c.key) for c in r.cases if c.ok]
     assert not bad, f"with D {seq.SETUP_MARGIN_S * 1e12:.0f} ps inside the Liberty setup these " \
                     f"cases still pass (the Liberty's setup is pessimistic by more): {bad}"
-    # every failure belongs to a case (the reference edges and the holds are unharmed)
     names = [seq.case_name(k) for k in seq.CASE_KEYS]
+    if seq.pins_of(cell).reset:
+        # the reset released 50 ps inside the Liberty's recovery / removal: each case fails
+        assert [c.key for c in r.reset_cases] == seq.RESET_KEYS
+        bad = [seq.case_name(c.key) for c in r.reset_cases if c.ok]
+        assert not bad, f"released {seq.SETUP_MARGIN_S * 1e12:.0f} ps inside the Liberty's " \
+                        f"recovery / removal these cases still pass: {bad}"
+        assert all(c.ok for c in r.clears) and len(r.clears) == 4
+        names += [seq.case_name(k) for k in seq.RESET_KEYS]
+    # every failure belongs to a case (the reference edges, the holds and the clears are unharmed)
     assert all(any(f.startswith(n + ":") for n in names) for f in r.failures), r.failures
 
 
@@ -234,7 +365,10 @@ def test_verilog_model_on_the_same_edges(cell, corner):
     v = seq.verilog(r, run_dir=RUN / f"verilog_{cell}_{corner}")
     print(v.summary())
     assert v.ok, v.summary()
-    assert v.compared == 2 * len(r.edges)
+    assert v.compared == len(r.samples)
+    # two samples per edge (after the settle bound, before the next event); with a reset, two per
+    # reset change as well where the next event leaves room
+    assert v.compared == 2 * len(r.edges) if not r.resets else v.compared > 2 * len(r.edges)
     lib_v = REPO / "build" / "verilog" / "lurdet_hv.v"
     if lib_v.exists() and re.search(rf"\bmodule\s+{cell}\b", lib_v.read_text()):
         assert v.model == lib_v
@@ -264,7 +398,11 @@ def supply_result(cell, corner):
 def test_supply_per_state(cell, corner):
     r = supply_result(cell, corner)
     print(r.summary())
-    assert len(r.rows) == 8
+    pins = seq.pins_of(cell)
+    assert len(r.rows) == (8 if not pins.reset else 12)
+    if pins.reset:       # with the reset asserted: its state only, every (CLK, D)
+        on = [x for x in r.rows if x.rst == pins.reset_level(True)]
+        assert sorted((x.clk, x.d, x.iq) for x in on) == [(c, d, 0) for c in (0, 1) for d in (0, 1)]
     assert r.ok, r.summary()
 
 
@@ -393,8 +531,8 @@ def test_supply_bound_end_to_end(cell, corner, side):
     clean = supply_result(cell, corner)
     # the resistor's current adds to I(VDD) and I(VSS) alike (signed): size it on the state
     # whose larger signed rail current is the largest
-    c, dd, q, idd, iss, _ = max(clean.rows, key=lambda r: max(r[3], r[4]))
-    worst = max(idd, iss)
+    row = max(clean.rows, key=lambda r: max(r.idd, r.iss))
+    worst = max(row.idd, row.iss)
     bound = clean.bound_a
     target = bound * (0.95 if side == "pass" else 1.05)
     assert target > max(abs(r[k]) for r in clean.rows for k in (3, 4)), \
@@ -403,7 +541,8 @@ def test_supply_bound_end_to_end(cell, corner, side):
     ohm = vdd / (target - worst)
     bad = add_resistor(pex(cell).read_text(), "VDD", "VSS", ohm, name="Rdmg_leak")
     r = seq.supply(cell, corner, netlist=write(f"supply_{side}_{cell}_{corner}", bad),
-                   states=[(c, dd, q)], run_dir=RUN / f"supply_{side}_{cell}_{corner}")
+                   states=[tuple(row[:3]) + ((row.rst,) if row.rst is not None else ())],
+                   run_dir=RUN / f"supply_{side}_{cell}_{corner}")
     print(r.summary())
     got = max(abs(r.rows[0][3]), abs(r.rows[0][4]))
     assert got == pytest.approx(target, rel=0.01)
@@ -425,5 +564,52 @@ def test_single_edge_verilog_model_fails(cell, corner, tmp_path):
     assert not v.ok
     # only what the falling edges should have written is missed
     for f in v.failures:
+        assert f.startswith("edge "), f
         k = int(f.split()[1])
         assert r.edges[k].edge == "fall", f
+
+
+def reset_nmos_a(text, cell, pins, node):
+    """Latch A's reset nMOS (MNA2): gate on the reset pin, its other channel net shared with an
+    nMOS gated by `node` (LA); every finger of it."""
+    devs = nl.devices(text, cell)
+    la = [d for d in devs if d["type"] == "n" and _nets(d)["g"] == node]
+    shared = {_nets(d)[x] for d in la for x in "ds"}
+    out = [d for d in devs if d["type"] == "n" and _nets(d)["g"] == pins.reset
+           and ({_nets(d)["d"], _nets(d)["s"]} & shared) and "VSS" in (_nets(d)["d"], _nets(d)["s"])]
+    assert out, f"{cell}: no nMOS on {pins.reset} in series with the nMOS gated by {node}"
+    return out
+
+
+def cut_gate(text, names, new):
+    out, n = [], 0
+    for line in text.splitlines():
+        tok = line.split(" ")
+        if tok and tok[0] in names:
+            tok[2] = new                                   # X d g s b model ...
+            n += 1
+            line = " ".join(tok)
+        out.append(line)
+    assert n == len(names)
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reset_gate_cut_fails_the_reset_segment(corner):
+    d = DAMAGES["reset_gate_cut"]
+    cell = d["cell"]
+    pins = seq.pins_of(cell)
+    good = pex(cell).read_text()
+    devs = reset_nmos_a(good, cell, pins, d["node"])
+    # on the hand schematic it is MNA2
+    cdl = (REPO / "cells" / cell / f"{cell}.cdl").read_text()
+    xs = re.sub(r"^M", "X", cdl, flags=re.M)
+    assert [x["name"] for x in reset_nmos_a(xs, cell, pins, d["node"])] == ["XNA2"]
+    bad = cut_gate(good, {x["name"] for x in devs}, f"{pins.reset}_cut")
+    assert sum(a != b for a, b in zip(good.splitlines(), bad.splitlines())) == len(devs)
+    r = seq.edges(cell, corner, netlist=write(f"reset_gate_cut_{corner}", bad),
+                  lib_path=gate_lib(cell, corner), run_dir=RUN / f"reset_gate_cut_{corner}")
+    print(r.summary())
+    assert not r.ok
+    failed = {c.key for c in r.reset_cases if not c.ok}
+    assert ("recovery", "rise") in failed, r.summary()

@@ -73,8 +73,8 @@ def run_seq(cells, corners, out, figures):
                 f"{k}_held_to_bound": rt is None, "bound_us": r.bound_s * 1e6})
             figures.setdefault("supply", {}).setdefault(c, {})[k] = {
                 "worst_a": s.worst(), "bound_a": s.bound_a,
-                "states": {f"CLK={a} D={b} IQ={q}": max(abs(i), abs(j))
-                           for a, b, q, i, j, _ in s.rows}}
+                "states": {x.label(s.reset_pin): max(abs(x.idd), abs(x.iss))
+                           for x in s.rows}}
             figures.setdefault("cases", {}).setdefault(c, {})[k] = {
                 seq.case_name(x.key): {"liberty_setup_ns": x.liberty_s * 1e9,
                                        "d_before_clk_ns": x.setup_s * 1e9,

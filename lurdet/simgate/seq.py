@@ -43,6 +43,7 @@ import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -136,9 +137,16 @@ class SeqPins:
     data: str
     out: str
     inverted: bool        # True: the output is !IQ (Q_N)
+    reset: str = None     # the asynchronous reset pin (cell.yaml reset.pin), None without one
+    reset_active: int = 0     # its active level (reset.active: low -> 0, high -> 1)
+    reset_state: int = 0      # the state it forces (reset.state)
 
     def out_level(self, state):
         return str(int(state) ^ int(self.inverted))
+
+    def reset_level(self, asserted):
+        """The reset pin's logic level when asserted (True) or released (False)."""
+        return self.reset_active if asserted else 1 - self.reset_active
 
 
 def pins_of(cell):
@@ -151,17 +159,32 @@ def pins_of(cell):
         raise SeqError(f"{cell}: clock pin '{clock}' is not an input pin of cell.yaml")
     if meta.get("edges") != "both":
         raise SeqError(f"{cell}: the sequential gate knows double-edge cells only (edges: both)")
-    ins = [p for p, d in pins.items() if d == "input" and p != clock]
+    rst = meta.get("reset")
+    rpin, ractive, rstate = None, 0, 0
+    if rst is not None:
+        if not isinstance(rst, dict) or set(rst) != {"pin", "active", "state"}:
+            raise SeqError(f"{cell}: cell.yaml reset must be {{pin, active, state}}, got {rst!r}")
+        rpin = rst["pin"]
+        if pins.get(rpin) != "input" or rpin == clock:
+            raise SeqError(f"{cell}: reset pin '{rpin}' is not an input pin of cell.yaml "
+                           f"other than the clock")
+        if rst["active"] not in ("low", "high") or rst["state"] not in (0, 1):
+            raise SeqError(f"{cell}: reset active '{rst['active']}' (low|high) or state "
+                           f"'{rst['state']}' (0|1) not understood")
+        ractive, rstate = int(rst["active"] == "high"), int(rst["state"])
+    ins = [p for p, d in pins.items() if d == "input" and p not in (clock, rpin)]
     outs = [p for p, d in pins.items() if d == "output"]
     if len(ins) != 1 or len(outs) != 1:
-        raise SeqError(f"{cell}: expected one data input and one output besides {clock}, "
-                       f"got inputs {ins} and outputs {outs}")
+        raise SeqError(f"{cell}: expected one data input and one output besides {clock}"
+                       + (f" and {rpin}" if rpin else "")
+                       + f", got inputs {ins} and outputs {outs}")
     fn = str((meta.get("function") or {}).get(outs[0], "")).replace(" ", "")
     if fn not in ("IQ", "!IQ"):
         raise SeqError(f"{cell}: function of {outs[0]} is '{fn}', not 'IQ' or '!IQ'")
-    for p in (clock, ins[0], outs[0]):
+    for p in (clock, ins[0], outs[0]) + ((rpin,) if rpin else ()):
         nl.check_pin_name(p)
-    return SeqPins(clock=clock, data=ins[0], out=outs[0], inverted=fn == "!IQ")
+    return SeqPins(clock=clock, data=ins[0], out=outs[0], inverted=fn == "!IQ", reset=rpin,
+                   reset_active=ractive, reset_state=rstate)
 
 
 def bench():
@@ -180,6 +203,8 @@ def _nodes(pins, ports, tag=""):
     """{port: bench node} for the DUT; the body pins (when ports) tied to the rails."""
     s = f"_{tag}" if tag else ""
     nodes = {p: f"{p.lower()}{s}" for p in (pins.clock, pins.data, pins.out)}
+    if pins.reset:
+        nodes[pins.reset] = f"{pins.reset.lower()}{s}"
     nodes.update(VDD=f"vdd{s}", VSS=f"vss{s}")
     for body, rail in tech.body_ties().items():
         if body in ports:
@@ -255,12 +280,69 @@ def liberty_setups(cell, corner_key, lib_path=None):
     return out
 
 
+def liberty_resets(cell, corner_key, lib_path=None):
+    """{(recovery|removal, clock edge): s} of a cell with a reset pin, from its Liberty at
+    `corner_key`: the reset pin's recovery_rising / recovery_falling / removal_rising /
+    removal_falling groups (related_pin the clock), the constraint of the reset's release (its
+    rise_constraint for an active-low reset), at the bench's reset and clock transitions
+    (index_1 = reset transition, index_2 = clock transition; linear interpolation)."""
+    pins = pins_of(cell)
+    if not pins.reset:
+        raise SeqError(f"{cell}: no reset pin in cell.yaml")
+    path = Path(lib_path) if lib_path else liberty_path(corner_key)
+    try:
+        lib = read_liberty(path)
+    except LibertyError as e:
+        raise SeqError(str(e)) from None
+    unit = (lib.get("time_unit") or "1ns").strip()
+    scale = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}.get(unit)
+    if scale is None:
+        raise SeqError(f"{path}: time_unit '{unit}' is not known to the gate")
+    c = lib.find("cell", cell)
+    if c is None:
+        raise SeqError(f"{path}: no cell {cell} (run `make lib` after the cell's layout)")
+    r = c.find("pin", pins.reset)
+    if r is None:
+        raise SeqError(f"{path}: cell {cell} has no pin {pins.reset}")
+    slew_ns = bench()[0] * 1e9
+    table = "rise_constraint" if pins.reset_active == 0 else "fall_constraint"
+    out = {}
+    for t in r.groups("timing"):
+        tt = t.get("timing_type")
+        if tt not in RESET_TYPES:
+            continue
+        if unquote(t.get("related_pin", "")) != pins.clock:
+            raise SeqError(f"{path}: {cell} {pins.reset} {tt} is related to "
+                           f"'{t.get('related_pin')}', not {pins.clock}")
+        key = RESET_TYPES[tt]
+        tabs = t.groups(table)
+        if len(tabs) != 1:
+            raise SeqError(f"{path}: {cell} {pins.reset} {tt} has {len(tabs)} {table} tables, "
+                           f"not one")
+        if key in out:
+            raise SeqError(f"{path}: {cell} has two {tt} groups")
+        i1, i2, rows = table_values(tabs[0])
+        out[key] = _interp(i1, i2, rows, slew_ns, slew_ns, f"{path}: {cell} {tt} {table}") * scale
+    missing = [tt for tt, k in RESET_TYPES.items() if k not in out]
+    if missing:
+        raise SeqError(f"{path}: {cell} {pins.reset} lacks " + ", ".join(missing))
+    return out
+
+
 # ---- the edge program ---------------------------------------------------------------------------
 
 CASE_KEYS = [("rise", "rise"), ("fall", "fall"), ("fall", "rise"), ("rise", "fall")]
+# the reset cases (a cell with `reset:`): the release of the reset near each clock edge
+RESET_TYPES = {"recovery_rising": ("recovery", "rise"), "recovery_falling": ("recovery", "fall"),
+               "removal_rising": ("removal", "rise"), "removal_falling": ("removal", "fall")}
+RESET_KEYS = list(RESET_TYPES.values())
 
 
 def case_name(key):
+    if key[0] == "recovery":
+        return f"reset released before CLK {key[1]}s"
+    if key[0] == "removal":
+        return f"reset released after CLK {key[1]}s"
     edge, ddir = key
     return f"D {ddir}s before CLK {edge}s"
 
@@ -274,6 +356,18 @@ class Edge:
     key: tuple = None     # (edge, D direction) of a ref or case
     setup: float = None   # D's 50 % this long before the clock's 50 % (ref and case)
     toggles: list = field(default_factory=list)    # D toggle times after this edge
+    reset_low: bool = False   # the reset is asserted at this edge (the state stays the reset's)
+    release: float = None     # a reset case: the release's 50 % this long before (recovery) or
+                              # after (removal) the clock's 50 %, as applied
+
+
+@dataclass
+class ResetEvent:
+    t: float              # the reset pin's 50 % crossing
+    asserted: bool        # True: the reset asserts; False: it is released
+    role: str             # 'clear' (a clear case: Q at 1 before, CLK steady) | 'chain' | 'release'
+    clock: int            # the clock level at the event
+    d: int                # D at the event
 
 
 def program(setups, margin=SETUP_MARGIN_S):
@@ -336,6 +430,143 @@ def program(setups, margin=SETUP_MARGIN_S):
             gap = SETTLE_BOUND_S + TOGGLES * TOGGLE_GAP_S + LONG_SETUP_S
         t += gap
     return edges, d_ev, t
+
+
+# the reset segment of the program (a cell with `reset:`), after the transparency windows
+RST_ASSERT_S = SETTLE_BOUND_S + 1e-9    # the reset asserts 6 ns after an edge (its output checked
+                                        # in band for 1 ns first)
+RST_LOW_S = 2e-9            # the chain's shortest assertion before a release (the long-recovery
+                            # reference: asserted 2 ns, released LONG_SETUP_S before the edge)
+RST_HOLD_S = SETTLE_BOUND_S + 1e-9      # a clear case's assertion: its output checked 1 ns
+RST_NEXT_S = LONG_SETUP_S + 1e-9        # a release this long before the next edge outside a case
+RST_PERIOD_S = SETTLE_BOUND_S + 1e-9    # between two edges of the reset segment (D changed
+                                        # LONG_SETUP_S before each, the output checked 1 ns)
+RST_WATCH_S = 6e-9          # a removal case: the output watched this long after the release
+                            # (the contract: 5 ns after the last event) before the next event
+
+
+def reset_program(edges, d_ev, t, resets, margin=SETUP_MARGIN_S):
+    """The reset segment, appended to the edge program `edges`, `d_ev` whose next edge would come
+    at `t`: (reset events [(t50, asserted)], [ResetEvent], tstop).  `resets`: {(recovery |
+    removal, edge): s}; each recovery case releases the reset resets[key] + margin before its
+    edge, each removal case resets[key] + margin after it.  D is 1 wherever the state is the
+    reset's 0 before a case (the contract: D opposite the reset state).  In order:
+    - clear cases: 1 stored by two edges, the clock steady low (D 1, then D 0) and high (D 1,
+      then D 0), the reset asserts, is held RST_HOLD_S and released; the first one stays
+      asserted across a rising and a falling clock edge with D = 1 (the state stays 0);
+    - recovery per edge: a long-recovery reference (released LONG_SETUP_S before the edge) and
+      the case, each after an edge that stored 1 and the reset asserted RST_ASSERT_S after it;
+    - removal per edge: the reset asserted before the edge and released after it; the output
+      must not move until the next assertion (RST_WATCH_S after the release) or the next edge.
+    Edges come RST_PERIOD_S apart; every edge after a release outside a case comes RST_NEXT_S
+    after it."""
+    clk = 1 if edges[-1].edge == "rise" else 0
+    d = d_ev[-1][1] if d_ev else 0
+    state = edges[-1].state
+    r_ev, rst = [], []
+    ramp = bench()[1]
+    cur = {"t": t}
+
+    def set_d(tv, v):
+        nonlocal d
+        if v == d:
+            return
+        prev = max(edges[-1].t, d_ev[-1][0] if d_ev else 0.0)
+        if tv <= prev + ramp:
+            raise SeqError(f"reset program: D would change at {tv * 1e9:.3f} ns, not after the "
+                           f"previous edge or D change at {prev * 1e9:.3f} ns")
+        d_ev.append((tv, v))
+        d = v
+
+    def add(dv, role, key=None, after=RST_PERIOD_S, release=None):
+        """The next clock edge, D set LONG_SETUP_S before it; the state after it: D (the reset
+        released at the edge) or the reset's (asserted); a recovery case's is D (what it must
+        take), a removal case's the reset's (what it must keep)."""
+        nonlocal clk, state
+        clk ^= 1
+        te = cur["t"]
+        set_d(te - LONG_SETUP_S, dv)
+        before = [x for x in rst if x.t < te]
+        low = bool(before) and before[-1].asserted
+        if role in ("rec", "rec_ref") or (role != "rem" and not low):
+            state = dv
+        e = Edge(t=te, edge="rise" if clk else "fall", state=state, role=role, key=key,
+                 setup=LONG_SETUP_S, reset_low=low, release=release)
+        edges.append(e)
+        cur["t"] = te + after
+        return e
+
+    def reset(tr, asserted, role):
+        nonlocal state
+        prev = rst[-1].t if rst else 0.0
+        if tr <= prev + ramp:
+            raise SeqError(f"reset program: the reset would {'assert' if asserted else 'release'}"
+                           f" at {tr * 1e9:.3f} ns, not after its previous change at "
+                           f"{prev * 1e9:.3f} ns (a reset figure too large for the program?)")
+        r_ev.append((tr, int(asserted)))
+        rst.append(ResetEvent(t=tr, asserted=asserted, role=role, clock=clk, d=d))
+        if asserted:
+            state = 0
+
+    def write(level, value):
+        """Edges (long setup) that leave the clock at `level` with `value` stored by two."""
+        if clk != level:
+            add(value, "init")
+        add(value, "init")
+        add(value, "init")
+
+    def clear(dv, across=False):
+        """A clear case after the last edge (which stored 1): D to dv, the reset asserts,
+        (across: a rising and a falling edge with D = 1 while it is held), is released."""
+        te = edges[-1].t
+        if dv != d:
+            set_d(te + SETTLE_BOUND_S, dv)
+        reset(te + RST_ASSERT_S, True, "clear")
+        tr = te + RST_ASSERT_S + RST_HOLD_S
+        if across:
+            cur["t"] = tr
+            add(1, "rst_hold")
+            add(1, "rst_hold")
+            tr = cur["t"]
+        reset(tr, False, "release")
+        cur["t"] = tr + RST_NEXT_S + 1e-9
+
+    def chain(x):
+        """The reset asserted RST_ASSERT_S after the last edge and released x before the next
+        edge, which comes at least RST_LOW_S + LONG_SETUP_S after the assertion."""
+        ta = edges[-1].t + RST_ASSERT_S
+        reset(ta, True, "chain")
+        cur["t"] = ta + RST_LOW_S + LONG_SETUP_S
+        reset(cur["t"] - x, False, "release")
+
+    for level, dv, across in ((0, 1, True), (0, 0, False), (1, 1, False), (1, 0, False)):
+        write(level, 1)
+        clear(dv, across)
+    # recovery: after an edge that stored 1 (the clock then at the level before the case's edge)
+    add(1, "init")                      # the clock ends high after the clear cases: a fall
+    for role in ("rec_ref", "rec"):
+        for edge in ("rise", "fall"):
+            key = ("recovery", edge)
+            x = LONG_SETUP_S if role == "rec_ref" else resets[key] + margin
+            chain(x)
+            e = add(1, role, key, release=x)
+            if e.edge != edge:
+                raise SeqError("internal: the reset program's clock is out of step")
+    # removal: asserted after the last edge, released x after the case's edge
+    ta = edges[-1].t + RST_ASSERT_S
+    for edge in ("rise", "fall"):
+        key = ("removal", edge)
+        x = resets[key] + margin
+        reset(ta, True, "chain")
+        cur["t"] = ta + RST_HOLD_S
+        e = add(1, "rem", key, release=x)
+        if e.edge != edge or not e.reset_low:
+            raise SeqError("internal: the reset program's clock is out of step")
+        reset(e.t + x, False, "release")
+        ta = max(e.t + x + RST_WATCH_S, e.t + RST_ASSERT_S)
+    cur["t"] = max(ta, rst[-1].t + RST_NEXT_S)
+    add(1, "init")
+    return r_ev, rst, cur["t"]
 
 
 def _pwl(events, v0, vdd, ramp):
@@ -429,6 +660,26 @@ class CaseRow:
 
 
 @dataclass
+class ResetCaseRow:
+    key: tuple              # (recovery | removal, clock edge)
+    applied_s: float        # the release's 50 % this long before (recovery) / after (removal)
+                            # the clock's 50 %, as applied
+    liberty_s: float        # the Liberty's recovery / removal
+    delay_s: float = None   # recovery: CLK->Q (None: the output never crossed)
+    ref_s: float = None     # recovery: the long-recovery reference
+    peak: float = None      # removal: the output's largest excursion from its old level (V)
+    ok: bool = False
+
+
+@dataclass
+class ClearRow:
+    clock: int              # the clock level (steady) while the reset asserts
+    d: int                  # D then
+    delay_s: float          # reset 50 % -> output 50 % (None: the output did not move)
+    ok: bool
+
+
+@dataclass
 class EdgesResult:
     cell: str
     corner: str
@@ -438,11 +689,19 @@ class EdgesResult:
     cases: list = field(default_factory=list)       # CaseRow of the four cases
     refs: dict = field(default_factory=dict)        # key -> reference delay
     failures: list = field(default_factory=list)
-    samples: list = field(default_factory=list)     # (edge k, 'before'|'after', t, SPICE level)
+    samples: list = field(default_factory=list)     # (edge k | 'reset j', 'after'|'before next',
+                                                    #  t, SPICE level)
     d_events: list = field(default_factory=list)
     tstop: float = 0.0
     hold_windows: int = 0
     setups: dict = field(default_factory=dict)
+    reset_pin: str = None
+    r_events: list = field(default_factory=list)    # (t50, asserted) of the reset pin
+    resets: list = field(default_factory=list)      # ResetEvent
+    reset_cases: list = field(default_factory=list)  # ResetCaseRow of the four reset cases
+    clears: list = field(default_factory=list)      # ClearRow
+    reset_held_edges: int = 0                       # edges with the reset held (state kept)
+    liberty_resets: dict = field(default_factory=dict)
 
     @property
     def ok(self):
@@ -456,6 +715,12 @@ class EdgesResult:
                 f"{TOGGLES} D toggles with the clock held; output bands < {LOW_FRAC:.0%} / "
                 f"> {HIGH_FRAC:.0%} of VDD at every point from {SETTLE_BOUND_S * 1e9:g} ns "
                 f"after each edge to the next")
+        if self.reset_pin:
+            head += (f"; {self.reset_pin}: {len(self.clears)} clear cases (CLK steady low and "
+                     f"high, D 1 and 0), held across {self.reset_held_edges} edges with D = 1, "
+                     f"released at the Liberty's recovery / removal "
+                     f"{'+' if self.margin_s >= 0 else '-'} {abs(self.margin_s) * 1e12:.0f} ps "
+                     f"before / after each edge")
         rows = []
         for c in self.cases:
             po = f"{c.pushout:+.1%}" if c.pushout is not None else "n/a"
@@ -464,13 +729,31 @@ class EdgesResult:
                         f"{c.setup_s * 1e9:+.4f} ns: CLK->Q {dl} ns (ref "
                         f"{c.ref_s * 1e9 if c.ref_s else float('nan'):.4f} ns, {po}) "
                         f"{'ok' if c.ok else 'FAIL'}")
+        for c in self.clears:
+            dl = f"{c.delay_s * 1e9:.4f} ns" if c.delay_s is not None else "none"
+            rows.append(f"  {self.reset_pin} asserts, CLK {'high' if c.clock else 'low '} D={c.d}: "
+                        f"clear delay {dl} {'ok' if c.ok else 'FAIL'}")
+        for c in self.reset_cases:
+            what = "before" if c.key[0] == "recovery" else "after"
+            if c.key[0] == "recovery":
+                dl = f"{c.delay_s * 1e9:.4f}" if c.delay_s is not None else "none"
+                ref = f"{c.ref_s * 1e9:.4f}" if c.ref_s is not None else "none"
+                fig = f"CLK->Q {dl} ns (ref {ref} ns)"
+            else:
+                fig = (f"edge ignored, output within {c.peak:.3f} V of its old level"
+                       if c.peak is not None else "n/a")
+            rows.append(f"  {c.key[0]} CLK {c.key[1]:4s} {c.liberty_s * 1e9:+.4f} ns, released "
+                        f"{c.applied_s * 1e9:+.4f} ns {what} the edge: {fig} "
+                        f"{'ok' if c.ok else 'FAIL'}")
         status = "PASS" if self.ok else f"FAIL ({len(self.failures)})"
         return "\n".join([head + ": " + status, *rows, *("  " + f for f in self.failures[:20])])
 
 
 def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETUP_MARGIN_S,
-          lib_path=None, probes=()):
-    """The four D-before-edge cases and the transparency windows; EdgesResult."""
+          lib_path=None, probes=(), resets=None):
+    """The four D-before-edge cases and the transparency windows, and for a cell with a reset
+    the reset segment (reset_program); EdgesResult.  `resets` ({(recovery|removal, edge): s})
+    overrides the Liberty's as `setups` does its setups."""
     corner = tech.corners()[corner_key]
     pins = pins_of(cell)
     netlist = Path(netlist or PEX / f"{cell}.spice")
@@ -478,6 +761,10 @@ def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETU
     text, ports = nl.read(netlist, cell)
     libset = dict(setups) if setups is not None else liberty_setups(cell, corner_key, lib_path)
     evs, d_ev, tstop = program(libset, margin)
+    r_ev, rst, librst = [], [], {}
+    if pins.reset:
+        librst = dict(resets) if resets is not None else liberty_resets(cell, corner_key, lib_path)
+        r_ev, rst, tstop = reset_program(evs, d_ev, tstop, librst, margin)
     vdd = float(corner["vdd"])
     _, ramp, load = bench()
     clk_ev = [(e.t, 1 if e.edge == "rise" else 0) for e in evs]
@@ -485,57 +772,86 @@ def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETU
     lines = _head(cell, "seq edges", corner, netlist)
     lines += [f"Vvdd {nodes['VDD']} 0 {vdd}", f"Vvss {nodes['VSS']} 0 0",
               f"Vclk {nodes[pins.clock]} 0 {_pwl(clk_ev, 0, vdd, ramp)}",
-              f"Vd {nodes[pins.data]} 0 {_pwl(d_ev, 0, vdd, ramp)}",
-              nl.instance(cell, ports, nodes),
+              f"Vd {nodes[pins.data]} 0 {_pwl(d_ev, 0, vdd, ramp)}"]
+    if pins.reset:
+        lvl = [(t_, pins.reset_level(a)) for t_, a in r_ev]
+        lines.append(f"Vrst {nodes[pins.reset]} 0 "
+                     f"{_pwl(lvl, pins.reset_level(False), vdd, ramp)}")
+    lines += [nl.instance(cell, ports, nodes),
               f"Cload {nodes[pins.out]} 0 {load:g}",
               f".tran {TMAX_S / 2:g} {tstop:g} 0 {TMAX_S:g}"]
     out_v = f"v({nodes[pins.out]})"
     vecs = [out_v, f"v({nodes[pins.clock]})", f"v({nodes[pins.data]})"]
+    if pins.reset:
+        vecs.append(f"v({nodes[pins.reset]})")
     vecs += [f"v(xdut.{n})" for n in probes]
     r = sim("\n".join(lines + _control(vecs)), run_dir / "spice",
             name=f"edges_{cell}")
     res = EdgesResult(cell=cell, corner=corner["name"], corner_key=corner_key, margin_s=margin,
-                      edges=evs, d_events=d_ev, tstop=tstop, setups=libset)
+                      edges=evs, d_events=d_ev, tstop=tstop, setups=libset, reset_pin=pins.reset,
+                      r_events=r_ev, resets=rst, liberty_resets=librst)
     res.failures += _ngspice_trouble(r)
     w = read_wave(r.log.parent / "wave.txt")
     t, q = w["time"], w[out_v.lower()]
     res.hold_windows = sum(1 for e in evs if e.toggles)
+    res.reset_held_edges = sum(1 for e in evs if e.role == "rst_hold")
+    # the times at which the expected output may change: every edge with the reset released and
+    # every assertion of the reset (edges with the reset held and releases change nothing)
+    bounds = sorted([e.t for e in evs if not e.reset_low] + [x.t for x in rst if x.asserted]
+                    + [tstop])
+    every = sorted([e.t for e in evs] + [x.t for x in rst] + [tstop])
+
+    def after(t0, times):
+        return next(x for x in times if x > t0 + 1e-15)
+
+    def samples(tag, t0):
+        t_next = after(t0, every)
+        if t0 + SETTLE_BOUND_S < t_next:
+            res.samples.append((tag, "after", t0 + SETTLE_BOUND_S,
+                                level(value_at(t, q, t0 + SETTLE_BOUND_S), vdd)))
+        ts = t_next - SAMPLE_EARLY_S
+        res.samples.append((tag, "before next", ts, level(value_at(t, q, ts), vdd)))
+
     delays = {}
     for k, e in enumerate(evs):
-        t_next = evs[k + 1].t if k + 1 < len(evs) else tstop
+        t_next = after(e.t, bounds)
         want = pins.out_level(e.state)
-        label = (case_name(e.key) + (" (reference)" if e.role == "ref" else "")) if e.key else \
-            f"CLK {e.edge} {k}"
-        # the output after the edge: in the new band from the settle bound to the next edge
-        x = band_exit(t, q, e.t + SETTLE_BOUND_S, t_next, want, vdd)
-        if x:
-            what = ("with D toggling and the clock held " + ("high" if e.edge == "rise" else "low")
-                    if e.toggles else "after the edge")
-            res.failures.append(f"{label}: {pins.out} left its '{want}' band {what} at "
-                                f"{x[0] * 1e9:.3f} ns ({x[1]:.3f} V)")
-        for when, ts in (("after", e.t + SETTLE_BOUND_S), ("before next", t_next - SAMPLE_EARLY_S)):
-            res.samples.append((k, when, ts, level(value_at(t, q, ts), vdd)))
-        if k == 0:
+        label = (case_name(e.key) + (" (reference)" if e.role in ("ref", "rec_ref") else "")) \
+            if e.key else f"CLK {e.edge} {k}"
+        if not e.reset_low:
+            # the output after the edge: in the new band from the settle bound to the next edge
+            x = band_exit(t, q, e.t + SETTLE_BOUND_S, t_next, want, vdd)
+            if x:
+                what = ("with D toggling and the clock held " + ("high" if e.edge == "rise" else "low")
+                        if e.toggles else "after the edge")
+                res.failures.append(f"{label}: {pins.out} left its '{want}' band {what} at "
+                                    f"{x[0] * 1e9:.3f} ns ({x[1]:.3f} V)")
+        samples(k, e.t)
+        if k == 0 or e.role not in ("ref", "case", "rec_ref", "rec"):
             continue
         prev = evs[k - 1]
-        old = pins.out_level(prev.state)
-        if e.key is not None:
+        old = pins.out_level(prev.state if e.role in ("ref", "case") else pins.reset_state)
+        if e.role in ("ref", "case"):
             if prev.state == e.state:
                 raise SeqError(f"internal: {label} does not change the state")
             # did not move before the edge: the old band from the previous settle bound up to
             # the clock's 50 % (that window is also checked above; this names the case)
             x = band_exit(t, q, prev.t + SETTLE_BOUND_S, e.t, old, vdd)
-            if x:
-                res.failures.append(f"{label}: {pins.out} moved before the edge, out of its "
-                                    f"'{old}' band at {x[0] * 1e9:.3f} ns ({x[1]:.3f} V)")
-            tc = crossing(t, q, e.t - ramp, t_next, vdd / 2, rising=want == "1")
-            delays[k] = None if tc is None else tc - e.t
-            if e.role == "ref":
-                if tc is None:
-                    res.failures.append(f"{label}: {pins.out} never crossed 50 %")
-                res.refs[e.key] = delays[k]
+        else:
+            # a recovery case: the reset's state from its assertion's settle bound to the edge
+            ta = max(x_.t for x_ in rst if x_.asserted and x_.t < e.t)
+            x = band_exit(t, q, ta + SETTLE_BOUND_S, e.t, old, vdd)
+        if x:
+            res.failures.append(f"{label}: {pins.out} moved before the edge, out of its "
+                                f"'{old}' band at {x[0] * 1e9:.3f} ns ({x[1]:.3f} V)")
+        tc = crossing(t, q, e.t - ramp, t_next, vdd / 2, rising=want == "1")
+        delays[k] = None if tc is None else tc - e.t
+        if e.role in ("ref", "rec_ref"):
+            if tc is None:
+                res.failures.append(f"{label}: {pins.out} never crossed 50 %")
+            res.refs[e.key] = delays[k]
     for k, e in enumerate(evs):
-        if e.role != "case":
+        if e.role not in ("case", "rec"):
             continue
         ref = res.refs.get(e.key)
         dl = delays.get(k)
@@ -549,8 +865,60 @@ def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETU
                                 f"({dl / ref - 1:+.1%}) over the reference {ref * 1e9:.4f} ns "
                                 f"(bound +{pushout()[0]:.0%}, at least {pushout()[1] * 1e12:.0f} ps)")
         row_ok = ok and not any(f.startswith(label + ":") for f in res.failures)
-        res.cases.append(CaseRow(key=e.key, setup_s=e.setup, liberty_s=libset[e.key],
-                                 delay_s=dl, ref_s=ref, ok=row_ok))
+        if e.role == "case":
+            res.cases.append(CaseRow(key=e.key, setup_s=e.setup, liberty_s=libset[e.key],
+                                     delay_s=dl, ref_s=ref, ok=row_ok))
+        else:
+            res.reset_cases.append(ResetCaseRow(key=e.key, applied_s=e.release,
+                                                liberty_s=librst[e.key], delay_s=dl, ref_s=ref,
+                                                ok=row_ok))
+    # the reset's assertions: the output at the reset's state from the settle bound to the next
+    # edge that may change it (through the edges the reset holds, and a removal case's edge)
+    rstate = pins.out_level(pins.reset_state)
+    for j, x_ in enumerate(rst):
+        samples(f"reset {j}", x_.t)
+        if not x_.asserted:
+            continue
+        t_next = after(x_.t, bounds)
+        inside = [e for e in evs if x_.t < e.t < t_next]
+        rem = [e for e in inside if e.role == "rem"]
+        nxt = [e for e in evs if e.t >= t_next - 1e-15][:1]
+        if rem:
+            label = case_name(rem[0].key)
+        elif nxt and nxt[0].role == "rec":
+            label = case_name(nxt[0].key)
+        elif nxt and nxt[0].role == "rec_ref":
+            label = case_name(nxt[0].key) + " (reference)"
+        else:
+            label = (f"{pins.reset} asserted, CLK {'high' if x_.clock else 'low'}, D={x_.d}"
+                     + (f", held across {len(inside)} edges with D = 1" if inside else ""))
+        bx = band_exit(t, q, x_.t + SETTLE_BOUND_S, t_next, rstate, vdd)
+        if bx:
+            what = ("the edge was not ignored" if rem else "the reset did not hold the output")
+            res.failures.append(f"{label}: {pins.out} left its '{rstate}' band at "
+                                f"{bx[0] * 1e9:.3f} ns ({bx[1]:.3f} V): {what}")
+        for e in rem:
+            # the removal case: how far the output moved from its old level after the edge
+            m = (t >= e.t) & (t <= t_next)
+            old_v = vdd * int(rstate)
+            peak = float(np.max(np.abs(q[m] - old_v))) if m.any() else None
+            res.reset_cases.append(ResetCaseRow(key=e.key, applied_s=e.release,
+                                                liberty_s=librst[e.key], peak=peak,
+                                                ok=not bx and not any(
+                                                    f.startswith(label + ":") for f in res.failures)))
+        if x_.role == "clear":
+            was = value_at(t, q, x_.t - SAMPLE_EARLY_S)
+            tc = crossing(t, q, x_.t - ramp, x_.t + SETTLE_BOUND_S, vdd / 2,
+                          rising=rstate == "1")
+            ok = tc is not None and level(was, vdd) != rstate and not bx
+            if tc is None:
+                res.failures.append(f"{label}: {pins.out} did not clear (no 50 % crossing "
+                                    f"within {SETTLE_BOUND_S * 1e9:g} ns)")
+            res.clears.append(ClearRow(clock=x_.clock, d=x_.d,
+                                       delay_s=None if tc is None else tc - x_.t, ok=ok))
+    order = {k: n for n, k in enumerate(RESET_KEYS)}
+    res.reset_cases.sort(key=lambda c: order[c.key])
+    res.samples.sort(key=lambda s_: s_[2])
     return res
 
 
@@ -645,6 +1013,8 @@ def retention(cell, corner_key, netlist=None, run_dir=None, doublings=RETENTION_
             for body, rail in tech.body_ties().items():
                 if body in ports:
                     nodes[body] = nodes[rail]
+            if pins.reset:                  # held released: tied to its inactive rail
+                nodes[pins.reset] = "vdd" if pins.reset_level(False) else "vss"
             clk = [(k * PERIOD_S, (1 - c + k) % 2) for k in (1, 2, 3)]
             lines += [f"Vclk_{tag} {nodes[pins.clock]} 0 {_pwl(clk, 1 - c, vdd, ramp)}",
                       f"Vd_{tag} {nodes[pins.data]} 0 {_pwl([(t_d, 1 - q)], q, vdd, ramp)}",
@@ -683,13 +1053,28 @@ def retention(cell, corner_key, netlist=None, run_dir=None, doublings=RETENTION_
 
 # ---- supply current per state -------------------------------------------------------------------
 
+class SupplyRow(NamedTuple):
+    clk: int
+    d: int
+    iq: int
+    idd: float              # A from VDD
+    iss: float              # A into VSS
+    level: str              # the output's level at the end
+    rst: int = None         # the reset pin's level (a cell with a reset), else None
+
+    def label(self, reset_pin=None):
+        r = f" {reset_pin}={self.rst}" if self.rst is not None else ""
+        return f"CLK={self.clk} D={self.d}{r} IQ={self.iq}"
+
+
 @dataclass
 class SupplyResult:
     cell: str
     corner: str
     bound_a: float = 0.0
     bound_why: str = ""
-    rows: list = field(default_factory=list)     # (clk, d, stored, I_VDD, I_VSS, output level)
+    reset_pin: str = None
+    rows: list = field(default_factory=list)     # SupplyRow
     failures: list = field(default_factory=list)
 
     @property
@@ -697,16 +1082,16 @@ class SupplyResult:
         return not self.failures
 
     def worst(self):
-        return max((max(abs(a), abs(b)) for *_, a, b, _ in self.rows), default=0.0)
+        return max((max(abs(r.idd), abs(r.iss)) for r in self.rows), default=0.0)
 
     def summary(self):
         bound = f"bound {self.bound_a:g} A, {self.bound_why}"
         out = [f"{self.cell} @ {self.corner}: supply current per state, {SUPPLY_HOLD_S * 1e6:g} us "
                f"after the state was written, mean of the last {SUPPLY_AVG_S * 1e9:g} ns ({bound}), "
                f"worst {self.worst():.3e} A: " + ("PASS" if self.ok else f"FAIL ({len(self.failures)})")]
-        for c, d, q, idd, iss, lv in self.rows:
-            out.append(f"  CLK={c} D={d} IQ={q}: I(VDD) {idd:+.3e} A  I(VSS) {iss:+.3e} A  "
-                       f"(output '{lv}')")
+        for r in self.rows:
+            out.append(f"  {r.label(self.reset_pin)}: I(VDD) {r.idd:+.3e} A  I(VSS) {r.iss:+.3e} A  "
+                       f"(output '{r.level}')")
         out += ["  " + f for f in self.failures]
         return "\n".join(out)
 
@@ -714,10 +1099,21 @@ class SupplyResult:
 SUPPLY_STATES = [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
 
 
+def supply_states(pins):
+    """The (CLK, D, IQ) states, and for a cell with a reset (CLK, D, IQ, reset level): every
+    state with the reset released, and with it asserted the reset's state only."""
+    if not pins.reset:
+        return list(SUPPLY_STATES)
+    off, on = pins.reset_level(False), pins.reset_level(True)
+    return ([(c, d, q, off) for c, d, q in SUPPLY_STATES]
+            + [(c, d, pins.reset_state, on) for c in (0, 1) for d in (0, 1)])
+
+
 def supply(cell, corner_key, netlist=None, run_dir=None, states=None):
-    """The supply current of every state (CLK, D, IQ), one deck per state (eight instances in
-    one deck leave ngspice's operating point to its transient fallback at slow): the state
-    written by a clock edge with D = IQ, then D set, held SUPPLY_HOLD_S."""
+    """The supply current of every state (CLK, D, IQ[, reset]), one deck per state (eight
+    instances in one deck leave ngspice's operating point to its transient fallback at slow):
+    the state written by a clock edge with D = IQ, then (a reset asserted in the state) the reset
+    asserted, then D set, held SUPPLY_HOLD_S."""
     corner = tech.corners()[corner_key]
     pins = pins_of(cell)
     netlist = Path(netlist or PEX / f"{cell}.spice")
@@ -726,18 +1122,28 @@ def supply(cell, corner_key, netlist=None, run_dir=None, states=None):
     vdd = float(corner["vdd"])
     _, ramp, load = bench()
     t_edge, t_d = PERIOD_S, PERIOD_S + SETTLE_BOUND_S
+    t_rst = (t_edge + t_d) / 2
     tstop = t_d + SUPPLY_HOLD_S
     step = SUPPLY_HOLD_S / 2000
     bound, why = supply_bound(cell)
-    res = SupplyResult(cell=cell, corner=corner["name"], bound_a=bound, bound_why=why)
-    for c, d, q in states or SUPPLY_STATES:
-        tag = f"c{c}d{d}q{q}"
+    res = SupplyResult(cell=cell, corner=corner["name"], bound_a=bound, bound_why=why,
+                       reset_pin=pins.reset)
+    for st in states or supply_states(pins):
+        c, d, q = st[:3]
+        rl = st[3] if len(st) > 3 else None
+        if (rl is not None) != bool(pins.reset):
+            raise SeqError(f"{cell}: supply state {st} does not match the cell's pins")
+        name = SupplyRow(c, d, q, 0, 0, "", rl).label(pins.reset)
+        tag = f"c{c}d{d}q{q}" + (f"r{rl}" if rl is not None else "")
         nodes = _nodes(pins, ports)
-        lines = _head(cell, f"seq supply CLK={c} D={d} IQ={q}", corner, netlist, gear=True)
+        lines = _head(cell, f"seq supply {name}", corner, netlist, gear=True)
         lines += [f"Vvdd {nodes['VDD']} 0 {vdd}", f"Vvss {nodes['VSS']} 0 0",
                   f"Vclk {nodes[pins.clock]} 0 {_pwl([(t_edge, c)], 1 - c, vdd, ramp)}",
-                  f"Vd {nodes[pins.data]} 0 {_pwl([(t_d, d)], q, vdd, ramp)}",
-                  nl.instance(cell, ports, nodes),
+                  f"Vd {nodes[pins.data]} 0 {_pwl([(t_d, d)], q, vdd, ramp)}"]
+        if pins.reset:
+            lines.append(f"Vrst {nodes[pins.reset]} 0 "
+                         f"{_pwl([(t_rst, rl)], pins.reset_level(False), vdd, ramp)}")
+        lines += [nl.instance(cell, ports, nodes),
                   f"Cload {nodes[pins.out]} 0 {load:g}",
                   f".meas tran idd AVG i(Vvdd) FROM={tstop - SUPPLY_AVG_S:g} TO={tstop:g}",
                   f".meas tran iss AVG i(Vvss) FROM={tstop - SUPPLY_AVG_S:g} TO={tstop:g}",
@@ -746,20 +1152,20 @@ def supply(cell, corner_key, netlist=None, run_dir=None, states=None):
                   ".control", "set num_threads=1", "option numdgt=9", "run", ".endc",
                   ".end", ""]
         r = sim("\n".join(lines), run_dir / tag, name=f"supply_{cell}_{tag}")
-        res.failures += [f"CLK={c} D={d} IQ={q}: {f}" for f in _ngspice_trouble(r)]
+        res.failures += [f"{name}: {f}" for f in _ngspice_trouble(r)]
         m = r.measures
         if any(x not in m for x in ("idd", "iss", "vout")):
-            res.failures.append(f"CLK={c} D={d} IQ={q}: ngspice measured no current")
+            res.failures.append(f"{name}: ngspice measured no current")
             continue
         # ngspice's source current flows into its + node: the current from VDD is -i(Vvdd)
         idd, iss = -m["idd"], m["iss"]
         lv = level(m["vout"], vdd)
-        res.rows.append((c, d, q, idd, iss, lv))
+        res.rows.append(SupplyRow(c, d, q, idd, iss, lv, rl))
         if lv != pins.out_level(q):
-            res.failures.append(f"CLK={c} D={d} IQ={q}: the output reads '{lv}' "
+            res.failures.append(f"{name}: the output reads '{lv}' "
                                 f"({m['vout']:.3f} V), not '{pins.out_level(q)}'")
         if supply_fails(idd, iss, res.bound_a):
-            res.failures.append(f"CLK={c} D={d} IQ={q}: supply current "
+            res.failures.append(f"{name}: supply current "
                                 f"{max(abs(idd), abs(iss)):.3e} A >= {res.bound_a:g} A")
     return res
 
@@ -792,15 +1198,22 @@ def verilog_testbench(cell, pins, res):
     for k, (i, when, ts, _) in enumerate(res.samples):
         samples.append(f"    #{ps(ts) - now} $display(\"S {k} %b\", {pins.out});")
         now = ps(ts)
+    regs, conn, rst = [pins.clock, pins.data], [pins.clock, pins.data, pins.out], []
+    if pins.reset:
+        regs.append(pins.reset)
+        conn.insert(2, pins.reset)
+        rst = ["  initial begin",
+               *block(pins.reset, [(t_, pins.reset_level(a)) for t_, a in res.r_events],
+                      pins.reset_level(False)), "  end"]
     return "\n".join([
         "`timescale 1ps/1ps",
         "module lurdet_seq_tb;",
-        f"  reg {pins.clock}, {pins.data};",
+        f"  reg {', '.join(regs)};",
         f"  wire {pins.out};",
-        f"  {cell} dut (.{pins.clock}({pins.clock}), .{pins.data}({pins.data}), "
-        f".{pins.out}({pins.out}));",
+        f"  {cell} dut (" + ", ".join(f".{p}({p})" for p in conn) + ");",
         "  initial begin", *block(pins.clock, clk, 0), "  end",
         "  initial begin", *block(pins.data, res.d_events, 0), "  end",
+        *rst,
         "  initial begin", *samples, f"    #{ps(res.tstop) - now} $finish;", "  end",
         "endmodule", ""])
 
@@ -857,10 +1270,15 @@ def verilog(res, model_v=None, run_dir=None):
     if sorted(got) != list(range(len(res.samples))):
         raise ModelError(f"the testbench of {cell} printed {len(got)} of {len(res.samples)} samples")
     for n, (k, when, ts, spice_level) in enumerate(res.samples):
-        e = res.edges[k]
-        label = case_name(e.key) if e.key else f"CLK {e.edge} {k}"
+        if isinstance(k, str):              # 'reset j': the j-th change of the reset pin
+            x = res.resets[int(k.split()[1])]
+            where = (f"{k} ({pins.reset} {'asserted' if x.asserted else 'released'}, CLK "
+                     f"{'high' if x.clock else 'low'}, D={x.d})")
+        else:
+            e = res.edges[k]
+            where = f"edge {k} ({case_name(e.key) if e.key else f'CLK {e.edge} {k}'})"
         out.compared += 1
         if got[n] != spice_level:
-            out.failures.append(f"edge {k} ({label}) {when} at {ts * 1e9:.3f} ns: Verilog "
+            out.failures.append(f"{where} {when} at {ts * 1e9:.3f} ns: Verilog "
                                 f"{pins.out}={got[n]}, SPICE '{spice_level}'")
     return out

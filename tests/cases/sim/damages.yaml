@@ -56,10 +56,24 @@ leaky_pass:
 single_edge_model:
   gate: seq verilog           # lurdet.simgate.seq.verilog must FAIL against the SPICE levels
   replace:                    # the first pair whose text the model holds is applied
+    - ["always @(posedge CLK or negedge CLK or negedge RESET_B)",
+       "always @(posedge CLK or negedge RESET_B)"]
     - ["always @(posedge CLK or negedge CLK)", "always @(posedge CLK)"]
     - ["@(negedge CLK)", "@(negedge 1'b0)"]
   recipe: >-
     A copy of the seq cell's Verilog model (seq.verilog_model) whose state takes D on the
-    rising edge only (the second pair: a model with a negedge process of its own waits on a
-    constant instead): the edges of the program that are falling and change the state are
+    rising edge only (a model with a reset keeps it; the third pair: a model with a negedge
+    process of its own waits on a constant instead): the edges of the program that are falling and change the state are
     missed, and the comparison with the extracted netlist's levels must say so.
+reset_gate_cut:
+  gate: seq edges             # the reset segment of lurdet.simgate.seq.edges must FAIL
+  cell: hvdetffr_1
+  node: LA                    # cells/hvdetffr_1/cell.yaml nodes: latch A's input node
+  recipe: >-
+    MNA2, latch A's reset nMOS (the NAND's device next to VSS), is found by its nets: the nMOS
+    whose gate is RESET_B and whose other channel net is shared with the nMOS gated by LA
+    (MNA1).  Its gate terminal is renamed RESET_B_cut, a node of its own: the gate is cut off
+    RESET_B and floats (RSHUNT holds it at 0 V), so latch A's NAND can no longer pull LAB low.
+    The rising edge then cannot take D = 1: the case released at the Liberty's recovery before
+    a rising edge fails (and so do the four cases' D rises before CLK rises).  Until the layout
+    gives tests/cases/damage.py a cut of its own, the cut is made in the netlist.
