@@ -365,10 +365,18 @@ def test_verilog_model_on_the_same_edges(cell, corner):
     v = seq.verilog(r, run_dir=RUN / f"verilog_{cell}_{corner}")
     print(v.summary())
     assert v.ok, v.summary()
-    assert v.compared == len(r.samples)
     # two samples per edge (after the settle bound, before the next event); with a reset, two per
     # reset change as well where the next event leaves room
-    assert v.compared == 2 * len(r.edges) if not r.resets else v.compared > 2 * len(r.edges)
+    if not r.resets:
+        assert v.compared == len(r.samples) == 2 * len(r.edges) and not v.not_compared
+    else:
+        # only a removal case released before its edge (a negative removal: the zero-delay model
+        # takes the edge) is not compared, from its edge to the next assertion
+        neg = [e for e in r.edges if e.role == "rem" and e.release <= 0]
+        assert len(v.not_compared) == len(neg)
+        ends = [min(x.t for x in r.resets if x.asserted and x.t > e.t) for e in neg]
+        blind = [x for x in r.samples if any(e.t < x[2] < t1 for e, t1 in zip(neg, ends))]
+        assert v.compared == len(r.samples) - len(blind) > 2 * len(r.edges)
     lib_v = REPO / "build" / "verilog" / "lurdet_hv.v"
     if lib_v.exists() and re.search(rf"\bmodule\s+{cell}\b", lib_v.read_text()):
         assert v.model == lib_v

@@ -4,8 +4,8 @@
 Runs the simulation gates on build/pex (and, for ties, on build/gds) and prints one line per
 check; exits 1 when any check fails, 2 on bad input or a missing tool or input.  functional,
 ties and leakage take the logic cells; seq takes the seq cells (lurdet.simgate.seq: the four
-D-before-edge cases, transparency, retention, supply current per state, the Verilog model on
-the same edges)."""
+D-before-edge cases, transparency, a reset's clear, hold, recovery and removal cases, retention,
+supply current per state, the Verilog model on the same edges)."""
 import argparse
 import json
 import sys
@@ -81,6 +81,15 @@ def run_seq(cells, corners, out, figures):
                                        "clk_q_ns": None if x.delay_s is None else x.delay_s * 1e9,
                                        "ref_ns": None if x.ref_s is None else x.ref_s * 1e9,
                                        "ok": x.ok} for x in e.cases}
+            if e.reset_pin:
+                figures.setdefault("reset", {}).setdefault(c, {})[k] = {
+                    "clear_ns": {f"CLK={x.clock} D={x.d}": None if x.delay_s is None
+                                 else x.delay_s * 1e9 for x in e.clears},
+                    "cases": {seq.case_name(x.key): {
+                        "liberty_ns": x.liberty_s * 1e9, "released_ns": x.applied_s * 1e9,
+                        "clk_q_ns": None if x.delay_s is None else x.delay_s * 1e9,
+                        "ref_ns": None if x.ref_s is None else x.ref_s * 1e9,
+                        "peak_v": x.peak, "ok": x.ok} for x in e.reset_cases}}
     return ok
 
 

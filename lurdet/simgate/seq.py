@@ -882,11 +882,13 @@ def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETU
         t_next = after(x_.t, bounds)
         inside = [e for e in evs if x_.t < e.t < t_next]
         rem = [e for e in inside if e.role == "rem"]
+        # a recovery case's edge, next or inside (released after it: just past a small recovery)
+        rec = [e for e in evs if x_.t < e.t <= t_next + 1e-15 and e.role == "rec"][:1]
         nxt = [e for e in evs if e.t >= t_next - 1e-15][:1]
         if rem:
             label = case_name(rem[0].key)
-        elif nxt and nxt[0].role == "rec":
-            label = case_name(nxt[0].key)
+        elif rec:
+            label = case_name(rec[0].key)
         elif nxt and nxt[0].role == "rec_ref":
             label = case_name(nxt[0].key) + " (reference)"
         else:
@@ -1225,6 +1227,7 @@ class VerilogResult:
     model: Path
     compared: int = 0
     failures: list = field(default_factory=list)
+    not_compared: list = field(default_factory=list)    # windows the model cannot resolve
 
     @property
     def ok(self):
@@ -1235,6 +1238,7 @@ class VerilogResult:
                 f"Icarus -gspecify) vs SPICE @ {self.corner}: {self.compared} samples of the edge "
                 f"program, output just before and {SETTLE_BOUND_S * 1e9:g} ns after each edge: "
                 + ("PASS" if self.ok else f"FAIL ({len(self.failures)})")
+                + "".join("\n  not compared (zero-delay model): " + x for x in self.not_compared)
                 + "".join("\n  " + f for f in self.failures[:20]))
 
 
@@ -1269,7 +1273,22 @@ def verilog(res, model_v=None, run_dir=None):
     out = VerilogResult(cell=cell, corner=res.corner, model=model_v)
     if sorted(got) != list(range(len(res.samples))):
         raise ModelError(f"the testbench of {cell} printed {len(got)} of {len(res.samples)} samples")
+    # a removal case released before its edge (a negative removal in the Liberty): the zero-delay
+    # model takes the edge (the reset is released when it comes) where the cell ignores it, an
+    # order the model cannot resolve; its samples up to the next assertion are not compared
+    blind = []
+    for e in res.edges:
+        if e.role == "rem" and e.release is not None and e.release <= 0:
+            t1 = min([x.t for x in res.resets if x.asserted and x.t > e.t] + [res.tstop])
+            blind.append((e.t, t1))
+            out.not_compared.append(f"{case_name(e.key)}: released {-e.release * 1e12:.1f} ps "
+                                    f"before the edge (the Liberty's removal "
+                                    f"{res.liberty_resets[e.key] * 1e12:+.1f} ps "
+                                    f"{res.margin_s * 1e12:+.0f} ps): "
+                                    f"{e.t * 1e9:.3f} to {t1 * 1e9:.3f} ns")
     for n, (k, when, ts, spice_level) in enumerate(res.samples):
+        if any(a < ts < b for a, b in blind):
+            continue
         if isinstance(k, str):              # 'reset j': the j-th change of the reset pin
             x = res.resets[int(k.split()[1])]
             where = (f"{k} ({pins.reset} {'asserted' if x.asserted else 'released'}, CLK "
