@@ -303,6 +303,29 @@ class SeqCell:
     invert: bool               # state_function "!IQ" (the output is the inverted state)
     state: str                 # the statetable's internal node name (IQ)
     failures: list = field(default_factory=list)   # what the contract asks that the cell lacks
+    reset: str = None          # an asynchronous reset pin (the reset contract), else None
+    reset_active: int = 0      # its active level (0: low)
+    reset_state: int = 0       # the state it forces
+
+
+RESET_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
+
+
+def _reset_pin(c, ps, clock, others):
+    """Of the two inputs besides the clock, the reset: the one whose pin holds recovery / removal
+    groups, or the related pin of the output's clear / preset arc."""
+    cand = set()
+    for n in others:
+        if any(text(t.get("timing_type")) in RESET_TYPES for t in ps[n].get_groups("timing")):
+            cand.add(n)
+    for p in ps.values():
+        for t in p.get_groups("timing"):
+            if text(t.get("timing_type")) in ("clear", "preset") and text(t.get("related_pin")) in others:
+                cand.add(text(t.get("related_pin")))
+    if len(cand) != 1:
+        raise LibertyError(f"{c}: inputs {others} besides {clock}: no single one is a reset "
+                           f"(recovery / removal groups or a clear arc name {sorted(cand)})")
+    return cand.pop()
 
 
 STATETABLE_ROWS = {("R", "L"): "L", ("R", "H"): "H", ("F", "L"): "L", ("F", "H"): "H"}
@@ -332,9 +355,14 @@ def seq_cell(lib, cname):
         raise LibertyError(f"{lib.path}: seq cell {cname} has {len(clocks)} pins with "
                            f"clock : true (one expected)")
     data = [n for n in ins if n not in clocks]
+    reset = None
+    if len(data) == 2 and len(outs) == 1:
+        reset = _reset_pin(f"{lib.path}: seq cell {cname}", ps, clocks[0], data)
+        data = [n for n in data if n != reset]
     if len(data) != 1 or len(outs) != 1:
         raise LibertyError(f"{lib.path}: seq cell {cname}: inputs {ins}, outputs {outs} (the "
-                           f"bench checks one clock, one data input and one output)")
+                           f"bench checks one clock, one data input, an optional reset and one "
+                           f"output)")
     fails = []
     for g in ("ff", "latch", "ff_bank", "latch_bank"):
         if c.get_groups(g):
@@ -342,6 +370,8 @@ def seq_cell(lib, cname):
                          f"asks for a statetable only: an ff group is a single-edge flop)")
     sts = c.get_groups("statetable")
     state = "IQ"
+    ractive, rstate = None, None
+    want_in = [clocks[0], data[0]] + ([reset] if reset else [])
     if len(sts) != 1:
         fails.append(f"{cname} has {len(sts)} statetable groups (one expected)")
     else:
@@ -350,18 +380,40 @@ def seq_cell(lib, cname):
         if len(names) != 2:
             raise LibertyError(f"{lib.path}: {cname}: statetable needs (inputs, states)")
         sin, sstate = names
-        if sorted(sin) != sorted([clocks[0], data[0]]) or len(sstate) != 1:
+        if sorted(sin) != sorted(want_in) or len(sstate) != 1:
             fails.append(f"{cname}: statetable over {sin} -> {sstate}, not "
-                         f"({clocks[0]} {data[0]}) -> one state")
+                         f"({' '.join(want_in)}) -> one state")
         else:
             state = sstate[0]
             ic, idt = sin.index(clocks[0]), sin.index(data[0])
+            ir = sin.index(reset) if reset else None
             got = {}
             for r_in, r_cur, r_next in _statetable_rows(text(st.get("table")) or ""):
-                if len(r_in) != 2 or len(r_next) != 1:
+                if len(r_in) != len(sin) or len(r_next) != 1:
                     raise LibertyError(f"{lib.path}: {cname}: statetable row {r_in} : {r_cur} "
                                        f": {r_next}")
+                if reset:
+                    # the reset row: clock and data '-', the reset at a level, a fixed state
+                    if (r_in[ic], r_in[idt]) == ("-", "-") and r_in[ir] in ("L", "H") \
+                            and r_next[0] in ("L", "H"):
+                        if ractive is not None:
+                            fails.append(f"{cname}: statetable has two reset rows")
+                        ractive, rstate = int(r_in[ir] == "H"), int(r_next[0] == "H")
+                        continue
+                    # the other rows hold with the reset released ('-' would let it act)
+                    got[(r_in[ic], r_in[idt], r_in[ir])] = r_next[0]
+                    continue
                 got[(r_in[ic], r_in[idt])] = r_next[0]
+            if reset:
+                if ractive is None:
+                    fails.append(f"{cname}: statetable has no reset row (a row in which "
+                                 f"{reset} alone sets {state}, {clocks[0]} and {data[0]} '-')")
+                off = {None: "H", 0: "H", 1: "L"}[ractive]
+                bad = [k for k in got if k[2] != off]
+                if bad:
+                    fails.append(f"{cname}: statetable rows {bad} do not have {reset} released "
+                                 f"({off})")
+                got = {k[:2]: v for k, v in got.items() if k[2] == off}
             for k, v in STATETABLE_ROWS.items():
                 if got.get(k) != v:
                     fails.append(f"{cname}: statetable gives {got.get(k)} for {k[0]} on "
@@ -381,8 +433,45 @@ def seq_cell(lib, cname):
     if sf not in (state, f"!{state}", f"{state}'"):
         raise LibertyError(f"{lib.path}: {cname}/{outs[0]} state_function '{sf}' is not "
                            f"{state} or !{state}")
+    invert = sf != state
+    if reset and ractive is None:
+        # no reset row: the level and state from the output's clear / preset arc (the bench
+        # still simulates; the structure has failed above)
+        arcs = [t for t in o.get_groups("timing") if text(t.get("related_pin")) == reset
+                and text(t.get("timing_type")) in ("clear", "preset")]
+        if len(arcs) != 1:
+            raise LibertyError(f"{lib.path}: {cname}: neither a statetable reset row nor one "
+                               f"clear / preset arc tells {reset}'s active level")
+        tt, sense = text(arcs[0].get("timing_type")), text(arcs[0].get("timing_sense"))
+        out_to = 0 if tt == "clear" else 1
+        # positive_unate: the output follows the pin, so it clears when the pin falls
+        ractive = int((sense == "positive_unate") != (out_to == 0))
+        rstate = out_to ^ int(invert)
+    if reset:
+        o_rst = [t for t in o.get_groups("timing") if text(t.get("related_pin")) == reset]
+        want = "clear" if (rstate ^ int(invert)) == 0 else "preset"
+        if [text(t.get("timing_type")) for t in o_rst] != [want]:
+            fails.append(f"{cname}/{outs[0]}: timing related to {reset} is "
+                         f"{[text(t.get('timing_type')) for t in o_rst]}, not one {want} arc")
+        else:
+            # the output follows the reset's assertion: an active-low clear (or active-high
+            # preset) is positive_unate
+            sense = "positive_unate" if (ractive == 0) == (want == "clear") else "negative_unate"
+            got = text(o_rst[0].get("timing_sense"))
+            if got != sense:
+                fails.append(f"{cname}/{outs[0]}: the {want} arc's timing_sense is {got}, not "
+                             f"{sense}")
+        tts = sorted(text(t.get("timing_type")) for t in ps[reset].get_groups("timing")
+                     if text(t.get("related_pin")) == clocks[0])
+        if tts != sorted(RESET_TYPES):
+            fails.append(f"{cname}/{reset}: timing types related to {clocks[0]} are {tts}, not "
+                         f"{sorted(RESET_TYPES)}")
+        k = "low" if ractive == 0 else "high"
+        if ps[reset].get(f"min_pulse_width_{k}") is None:
+            fails.append(f"{cname}/{reset}: no min_pulse_width_{k}")
     return SeqCell(cell=cname, clock=clocks[0], data=data[0], out=outs[0],
-                   invert=sf != state, state=state, failures=fails)
+                   invert=invert, state=state, failures=fails, reset=reset,
+                   reset_active=ractive or 0, reset_state=rstate or 0)
 
 
 def timing_group(lib, cname, pin, related, timing_type):

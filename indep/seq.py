@@ -1,5 +1,6 @@
 """The independent bench for double-edge flip-flops (`kind: seq` cells described by a statetable):
-CLK->Q on both edges, setup and hold on both edges, and the clock's minimum pulse widths, each
+CLK->Q on both edges, setup and hold on both edges, and the clock's minimum pulse widths (and a
+reset's clear delay, recovery, removal and pulse width), each
 against ngspice on the extracted netlist with the bench's own decks and measures.
 
 Every instance of a deck has its own CLK and D sources (linear PWL ramps whose time between the
@@ -37,9 +38,29 @@ pass device left its output node), then:
   pulse, crosses its threshold once after the pulse starts, and shows the new value a window
   after the pulse.  Both data values are searched; the figure is the larger.
 
+A flop with an asynchronous reset (the reset contract: a third input with recovery / removal
+groups or a clear arc, a statetable reset row) gets, with the reset released in every instance
+above:
+  clear (RESET_B -> Q, the output's `clear` arc) at the CLK->Q points, in the CLK->Q deck of the
+    point: two more instances whose CLK ends low / high after two edges that store D = 1, then
+    the reset asserts with the point's slew (its load the point's); cell_fall and
+    fall_transition, each the larger of the two (the contract);
+  recovery_rising / _falling, removal_rising / _falling (the release's rise_constraint) at the
+    constraint points and the reset's min_pulse_width_low, in the same bisection decks as the
+    other searches.  Their instances store D = 1 with two CLK edges as above; the reset asserts
+    T_ASSERT after the second and is released `x` before (recovery) or after (removal) the
+    measured edge's threshold crossing.  Recovery passes as setup does (the edge takes D, CLK->Q
+    at most PUSH_OUT above the long-recovery reference, released T_LONG before the edge);
+    removal passes when the output shows the reset state before the edge and T_WATCH after the
+    release and never crosses its threshold after the edge (the edge is ignored).  The pulse:
+    CLK steady (low, then high: both searched, the wider counts), the reset pulses `x` wide from
+    released to asserted and back; passes when the output crosses once and stays at the reset
+    state.
+
 A figure passes when |sim - table| <= max(rel * |table|, abs): CLK->Q with gate.yaml's
 `tolerance` (5 %, 2 ps); constraints and pulse widths with `seq_tolerance`, whose abs adds both
-bisections' resolutions to 2 ps (gate.yaml says why).
+bisections' resolutions to 2 ps (gate.yaml says why); the clear arc as CLK->Q, recovery and
+removal as the constraints, the reset's pulse width as the clock's.
 """
 import hashlib
 import threading
@@ -121,19 +142,23 @@ def cross_time(lib, edge, ramp):
 
 @dataclass
 class Inst:
-    """One cell instance: its CLK and D waves, its load and its .meas lines."""
+    """One cell instance: its CLK and D waves (and reset wave: None holds it released), its load
+    and its .meas lines."""
     clk: Wave
     d: Wave
     load: float
     meas: list = field(default_factory=list)
+    rst: Wave = None
 
 
-def _meas_edge(k, tag, lib, vdd, clk_edge, out_rise, t_start, t_chk, crossings=False):
-    """.meas lines for one CLK edge of instance k starting at t_start: output level before it
-    (_b) and at t_chk (_a), CLK->Q delay (_d), output transition (_s); with `crossings`, the
-    first and last output threshold crossings after t_start (_c1, _cl)."""
+def _meas_edge(k, tag, lib, vdd, clk_edge, out_rise, t_start, t_chk, crossings=False,
+               trig=None):
+    """.meas lines for one CLK edge (or the edge of `trig`, the reset's node) of instance k
+    starting at t_start: output level before it (_b) and at t_chk (_a), CLK->Q delay (_d), output
+    transition (_s); with `crossings`, the first and last output threshold crossings after
+    t_start (_c1, _cl)."""
     th = {n: v / 100 * vdd for n, v in lib.thresholds.items()}
-    q, c = f"v(q{k})", f"v(c{k})"
+    q, c = f"v(q{k})", f"v({trig or f'c{k}'})"
     od = "rise" if out_rise else "fall"
     L = [f".meas tran {tag}b_{k} FIND {q} AT={t_start - EPS:.12g}",
          f".meas tran {tag}a_{k} FIND {q} AT={t_chk:.12g}",
@@ -163,7 +188,7 @@ def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax, wave=N
          # stepping fail on some decks (slow corner); the supply and the sources ramp up from
          # 0 V instead, and the first CLK edge (at T0) sets every instance's state
          f"Vsupply vdd 0 PWL(0 0 {T_PU:.6g} {vdd})"]
-    want = {"VDD", "VSS", sc.clock, sc.data, sc.out}
+    want = {"VDD", "VSS", sc.clock, sc.data, sc.out} | ({sc.reset} if sc.reset else set())
     extra = [p for p in ports if p not in want]
     if extra:
         raise bench.BenchError(f"netlist port(s) {extra} of {cell} are not pins the Liberty names")
@@ -174,13 +199,20 @@ def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax, wave=N
     for k, ins in enumerate(insts):
         nodes = {"VDD": "vdd", "VSS": "0", sc.clock: f"c{k}", sc.data: f"d{k}", sc.out: f"q{k}"}
         L += [f"Vc{k} c{k} 0 {ins.clk.spice()}",
-              f"Vd{k} d{k} 0 {ins.d.spice()}",
-              f"X{k} " + " ".join(nodes[p] for p in ports) + f" {cell}",
+              f"Vd{k} d{k} 0 {ins.d.spice()}"]
+        if sc.reset:
+            nodes[sc.reset] = f"r{k}"
+            rw = ins.rst or Wave(vdd * (1 - sc.reset_active))      # released
+            L.append(f"Vr{k} r{k} 0 {rw.spice()}")
+        elif ins.rst is not None:
+            raise bench.BenchError(f"{cell}: an instance drives a reset the Liberty does not name")
+        L += [f"X{k} " + " ".join(nodes[p] for p in ports) + f" {cell}",
               f"Cl{k} q{k} 0 {ins.load:.6g}"]
         M += ins.meas
     L.append(f".tran {tmax / 2:.3g} {t_end:.12g} 0 {tmax:.3g} uic")
     if wave:
-        vecs = " ".join(f"v(c{k}) v(d{k}) v(q{k})" for k in range(len(insts)))
+        vecs = " ".join(f"v(c{k}) v(d{k}) v(q{k})" + (f" v(r{k})" if sc.reset else "")
+                        for k in range(len(insts)))
         M += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               f"wrdata {wave} {vecs}", ".endc"]
     return "\n".join(L + M + [".end", ""])
@@ -225,9 +257,29 @@ def outval(sc, d):
     return d ^ 1 if sc.invert else d
 
 
-def clk_q(cell, netlist, ports, sc, lib, corner, points, d_slew, model_lib, run_dir):
+def _clear_inst(k, lv, sc, lib, vdd, load, rc, rr, win, phase):
+    """A clear instance: CLK ends at level lv after two edges a phase apart that store D = the
+    opposite of the reset state, then the reset asserts (its ramp `rr`) a phase later; its
+    output's delay and transition from the reset's threshold crossing ('x<lv>' measures)."""
+    lvl = {0: 0.0, 1: vdd}
+    clk = Wave(lvl[lv])
+    clk.ramp(T0, lvl[1 - lv], rc["rise" if lv == 0 else "fall"])
+    clk.ramp(T0 + phase, lvl[lv], rc["fall" if lv == 0 else "rise"])
+    dv = 1 - sc.reset_state
+    ins = Inst(clk, Wave(vdd * dv), load, rst=Wave(vdd * (1 - sc.reset_active)))
+    on = "rise" if sc.reset_active else "fall"
+    ts = T0 + 2 * phase
+    ins.rst.ramp(ts, vdd * sc.reset_active, rr[on])
+    up = outval(sc, sc.reset_state) == 1
+    ins.meas = _meas_edge(k, f"x{lv}", lib, vdd, on, up, ts, ts + rr[on] + win, trig=f"r{k}")
+    return ins, (outval(sc, dv), outval(sc, sc.reset_state))
+
+
+def clk_q(cell, netlist, ports, sc, lib, corner, points, d_slew, model_lib, run_dir, clear=()):
     """{(slew, load): {(clk edge, out dir): {"delay": s, "trans": s, "levels": (b, a),
-    "want": (level before, level after)}}}, one deck per point."""
+    "want": (level before, level after)}}}, one deck per point; for the points in `clear` (a
+    cell with a reset) the same deck holds two clear instances (the clock steady low and high,
+    the reset's ramp at the point's slew), whose figures are under ("clear", 0 | 1)."""
     vdd = float(corner["vdd"])
     out = {}
     for s, c in points:
@@ -247,7 +299,13 @@ def clk_q(cell, netlist, ports, sc, lib, corner, points, d_slew, model_lib, run_
                 up = outval(sc, CAPTURE[n]) == 1
                 ins.meas += _meas_edge(0, f"e{n}", lib, vdd, e, up, t, t + win - EPS)
         t_end = T0 + len(EDGES) * phase
-        meas = run(lambda tm: deck(cell, netlist, ports, sc, corner, [ins], t_end, model_lib, tm),
+        insts, wants = [ins], {}
+        if (s, c) in clear:
+            rr = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
+            for lv in (0, 1):
+                x, wants[lv] = _clear_inst(len(insts), lv, sc, lib, vdd, c, rc, rr, win, phase)
+                insts.append(x)
+        meas = run(lambda tm: deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tm),
                    netlist, run_dir, f"clkq_{cell}_{s * 1e12:.0f}ps_{c * 1e15:.1f}fF", TMAX_CLKQ)
         r = {}
         for n in MEASURED:
@@ -256,6 +314,11 @@ def clk_q(cell, netlist, ports, sc, lib, corner, points, d_slew, model_lib, run_
             r[(EDGES[n], "rise" if up else "fall")] = {
                 "delay": get("d"), "trans": None if get("s") is None else get("s") / lib.slew_derate,
                 "levels": (get("b"), get("a")), "want": (1 - int(up), int(up))}
+        for n, lv in enumerate(sorted(wants), start=1):
+            get = lambda x: meas.get(f"x{lv}{x}_{n}")     # noqa: E731
+            r[("clear", lv)] = {"delay": get("d"), "levels": (get("b"), get("a")),
+                                "trans": None if get("s") is None else get("s") / lib.slew_derate,
+                                "want": wants[lv]}
         out[(s, c)] = r
     return out
 
@@ -275,20 +338,89 @@ class Search:
 
     @property
     def edge(self):
-        return self.key[1] if self.key[0] != "mpw" else ("rise" if self.key[1] == "high" else "fall")
+        if self.key[0] in ("mpw", "rmpw"):
+            return "rise" if self.key[1] == "high" else "fall"
+        return self.key[1]
 
     @property
     def new(self):
-        """The D value the measured edge must take."""
+        """The D value the measured edge must take (None for a reset search: the instance
+        takes D opposite the reset state)."""
         kind, _, x = self.key
         if kind == "mpw":
             return x
+        if kind in RESET_KINDS:
+            return None
         return int((kind == "setup") == (x == "rise"))
+
+
+# the reset's searches: ("recovery" | "removal", clock edge, "rise" | "fall": the release's
+# direction), ("rmpw", "low" | "high": the reset's active level, clock level 0 | 1)
+RESET_KINDS = ("recovery", "removal", "rmpw")
+T_ASSERT = 1e-9          # the reset asserts this long after the second storing edge's ramp
+T_WATCH = 5e-9           # a removal instance's output is watched at least this long after the
+                         # release (the contract: 5 ns after the last event)
+
+
+def _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
+    """An instance of a reset search at value x (mode 'test', or 'ref': the long-recovery
+    reference, released T_LONG before the edge).  Two CLK edges a phase apart store D = the
+    opposite of the reset state, then:
+      recovery / removal: the reset asserts T_ASSERT after the second edge's ramp and is
+        released x before (recovery) / after (removal) the measured edge's threshold crossing;
+      rmpw: CLK stays at the level the second edge leaves (key[2]); the reset pulses from
+        released to asserted and back, x wide (threshold to threshold).
+    Returns (Inst, t_chk)."""
+    kind = s.key[0]
+    rc = {e: bench.ramp_time(s.clk_slew, lib, e) for e in ("rise", "fall")}
+    rr = {e: bench.ramp_time(s.d_slew, lib, e) for e in ("rise", "fall")}
+    lvl = {"rise": vdd, "fall": 0.0}
+    on_d, off_d = ("rise", "fall") if sc.reset_active else ("fall", "rise")
+    on, off = vdd * sc.reset_active, vdd * (1 - sc.reset_active)
+    dv = 1 - sc.reset_state
+    if kind == "rmpw":
+        lv = s.key[2]
+        edge = "rise" if lv else "fall"
+    else:
+        edge = s.edge
+    first = "fall" if edge == "rise" else "rise"
+    clk = Wave(lvl[first])
+    clk.ramp(T0, lvl[edge], rc[edge])
+    clk.ramp(T0 + phase, lvl[first], rc[first])
+    ts = T0 + 2 * phase
+    ins = Inst(clk, Wave(vdd * dv), load, rst=Wave(off))
+    if kind == "rmpw":
+        # CLK ends at the pulse's level: it starts there, the second edge brings it back
+        ins.clk = clk = Wave(lvl[edge])
+        clk.ramp(T0, lvl[first], rc[first])
+        clk.ramp(T0 + phase, lvl[edge], rc[edge])
+        ins.rst.pulse(ts, on, x, rr[on_d], rr[off_d], cross_time(lib, on_d, 1.0),
+                      cross_time(lib, off_d, 1.0))
+        t_chk = ts + x + rr[off_d] + win
+        up = outval(sc, sc.reset_state) == 1
+        ins.meas = _meas_edge(k, tag, lib, vdd, on_d, up, ts, t_chk, crossings=True,
+                              trig=f"r{k}")
+        return ins, t_chk
+    clk.ramp(ts, lvl[edge], rc[edge])
+    tc = ts + cross_time(lib, edge, rc[edge])
+    ins.rst.ramp(T0 + phase + rc[first] + T_ASSERT, on, rr[on_d])
+    if mode == "ref":
+        t50 = tc - T_LONG
+    else:
+        t50 = tc - x if kind == "recovery" else tc + x
+    ins.rst.ramp(t50 - cross_time(lib, off_d, rr[off_d]), off, rr[off_d])
+    t_chk = ts + win if kind == "recovery" else max(ts + win, t50 + T_WATCH)
+    up = outval(sc, dv) == 1
+    ins.meas = _meas_edge(k, tag, lib, vdd, edge, up, ts, t_chk,
+                          crossings=(kind == "removal"))
+    return ins, t_chk
 
 
 def _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
     """An instance for search s at value x; mode 'test' or 'ref' (D changed T_LONG before the
     edge and held).  Returns (Inst, t_start of the measured edge)."""
+    if s.key[0] in RESET_KINDS:
+        return _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode)
     edge = s.edge
     first = "fall" if edge == "rise" else "rise"
     rc = {e: bench.ramp_time(s.clk_slew, lib, e) for e in ("rise", "fall")}
@@ -328,6 +460,12 @@ def _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
     return ins, t_chk
 
 
+def _ref_key(s):
+    """The reference a search's CLK->Q is held to: (edge, D value) for setup and hold, (recovery,
+    edge) for recovery."""
+    return ("recovery", s.edge) if s.key[0] == "recovery" else (s.edge, s.new)
+
+
 @dataclass
 class SearchResult:
     value: float               # the least passing x (s)
@@ -349,23 +487,37 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
     if hi_x + ramp > T_LONG:
         raise bench.BenchError(f"search range end {hi_x * 1e9:g} ns plus a ramp reaches T_LONG")
     t_end = T0 + 2 * phase + hi_x + ramp + win
-    refs = sorted({(s.edge, s.new) for s in searches if s.key[0] != "mpw"})
+    if any(s.key[0] == "removal" for s in searches):
+        # a removal instance is watched T_WATCH after its release, at the range's end as well
+        t_end = max(t_end, T0 + 2 * phase + ramp + hi_x + T_WATCH + EPS)
+    refs = sorted({(s.edge, s.new) for s in searches if s.key[0] in ("setup", "hold")})
+    rrefs = sorted({s.edge for s in searches if s.key[0] == "recovery"})
 
     def judge(meas, k, tag, s, ref_delay):
         b, a, dl = (meas.get(f"{tag}{x}_{k}") for x in ("b", "a", "d"))
         if b is None or a is None:
             raise bench.BenchError(f"ngspice did not measure the levels of {s.key}")
-        old_o, new_o = outval(sc, 1 - s.new), outval(sc, s.new)
+        kind = s.key[0]
+        if kind in RESET_KINDS:
+            rs = sc.reset_state
+            old_o = outval(sc, 1 - rs) if kind == "rmpw" else outval(sc, rs)
+            new_o = outval(sc, 1 - rs) if kind == "recovery" else outval(sc, rs)
+        else:
+            old_o, new_o = outval(sc, 1 - s.new), outval(sc, s.new)
         lb, la = bench.level(b, vdd), bench.level(a, vdd)
         if lb != str(old_o):
             return False, f"output {lb} before the edge (the old value {old_o} expected)"
         if la != str(new_o):
             return False, f"output {la} after the edge"
-        if s.key[0] == "mpw":
+        if kind in ("mpw", "rmpw"):
             c1, cl = meas.get(f"{tag}c1_{k}"), meas.get(f"{tag}cl_{k}")
             if c1 is None or cl is None or abs(cl - c1) > EPS:
                 return False, "the output crossed its threshold more than once"
-            return True, "captured"
+            return True, "captured" if kind == "mpw" else "cleared"
+        if kind == "removal":
+            if meas.get(f"{tag}c1_{k}") is not None:
+                return False, "the output crossed its threshold (the edge was not ignored)"
+            return True, "ignored"
         if dl is None:
             return False, "no CLK->Q"
         if dl > ref_delay + max(PUSH_OUT * abs(ref_delay), floor):
@@ -381,24 +533,27 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
             ins, _ = _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", "test")
             insts.append(ins)
         base = len(insts)
-        for n, (edge, new) in enumerate(refs if ref is None else []):
-            s = Search(("setup", edge, "rise" if new else "fall"), 0, 0,
-                       next(q.d_slew for q in searches), next(q.clk_slew for q in searches))
+        ds, cs = next(q.d_slew for q in searches), next(q.clk_slew for q in searches)
+        rsearch = ([Search(("setup", edge, "rise" if new else "fall"), 0, 0, ds, cs)
+                    for edge, new in refs]
+                   + [Search(("recovery", edge, "rise"), 0, 0, ds, cs) for edge in rrefs])
+        for n, s in enumerate(rsearch if ref is None else []):
             ins, _ = _constraint_inst(base + n, s, 0.0, sc, lib, vdd, load, win, phase, "p", "ref")
             insts.append(ins)
         meas = run(lambda tm: deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tm),
                    netlist, run_dir, name, TMAX_BISECT)
         if ref is None:
             ref = {}
-            for n, (edge, new) in enumerate(refs):
+            for n, s in enumerate(rsearch):
                 k = base + n
-                s = Search(("setup", edge, "rise" if new else "fall"), 0, 0, 0, 0)
                 ok, why = judge(meas, k, "p", s, float("inf"))
+                what = ("the long-setup reference" if s.key[0] == "setup" else
+                        "the long-recovery reference")
                 if not ok or meas.get(f"pd_{k}") is None:
-                    raise bench.BenchError(f"{cell}: the long-setup reference ({edge} edge, "
-                                           f"D={new}) fails: {why}")
-                ref[(edge, new)] = meas[f"pd_{k}"]
-        out = [judge(meas, k, "p", s, ref.get((s.edge, s.new), 0.0))
+                    raise bench.BenchError(f"{cell}: {what} ({s.edge} edge, {s.key}) fails: "
+                                           f"{why}")
+                ref[_ref_key(s)] = meas[f"pd_{k}"]
+        out = [judge(meas, k, "p", s, ref.get(_ref_key(s), 0.0))
                for k, (s, x) in enumerate(probes)]
         return out, ref
 
@@ -532,6 +687,37 @@ def plan(lib, cell, points, cpoints):
     for k in ("high", "low"):
         if k not in mpw:
             fails.append(f"pin {sc.clock} has no min_pulse_width_{k}")
+    if sc.reset:
+        # the reset contract: the output's clear (preset) arc at the points, recovery and removal
+        # at the constraint points (the release's table), the reset's pulse width
+        tt = "clear" if (sc.reset_state ^ int(sc.invert)) == 0 else "preset"
+        od = "fall" if tt == "clear" else "rise"
+        try:
+            g = libread.timing_group(lib, cell, sc.out, sc.reset, tt)
+            for name in (f"cell_{od}", f"{od}_transition"):
+                t = libread.table(lib, g, name)
+                for i, j in points:
+                    ii, jj = _norm(i, len(t.slews), "slew"), _norm(j, len(t.loads), "load")
+                    cq.append((tt, name, (ii, jj), float(t.slews[ii]), float(t.loads[jj]),
+                               float(t.values[ii, jj])))
+        except libread.LibertyError as e:
+            fails.append(str(e))
+        rel = "rise_constraint" if sc.reset_active == 0 else "fall_constraint"
+        for tt in libread.RESET_TYPES:
+            try:
+                g = libread.timing_group(lib, cell, sc.reset, sc.clock, tt)
+                t = libread.constraint_table(lib, g, rel)
+            except libread.LibertyError as e:
+                fails.append(str(e))
+                continue
+            for i, j in cpoints:
+                ii = _norm(i, len(t.d_slews), "constrained pin slew")
+                jj = _norm(j, len(t.clk_slews), "related pin slew")
+                cons.append((tt, rel, (ii, jj), float(t.d_slews[ii]), float(t.clk_slews[jj]),
+                             float(t.values[ii, jj])))
+        lvl = "low" if sc.reset_active == 0 else "high"
+        rm = libread.min_pulse_width(lib, cell, sc.reset).get(lvl)
+        mpw[f"{sc.reset} {lvl}"] = rm
     return sc, cq, cons, mpw, fails
 
 
@@ -555,23 +741,37 @@ def measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints):
     out = Measured(cell=sc, failures=list(fails))
     ml = cfg.get("model_lib", "cornerMOShv.lib")
     vdd = float(corner["vdd"])
-    # CLK->Q
+    # CLK->Q, and the reset's clear arc in the same decks
     pts = sorted({(s, c) for _, _, _, s, c, _ in cq})
+    clr = {(s, c) for tt, _, _, s, c, _ in cq if tt not in EDGE_TYPES}
     dsl = float(scfg["clkq_d_slew_ns"]) * 1e-9
-    sim = clk_q(cell, netlist, ports, sc, lib, corner, pts, dsl, ml, run_dir) if pts else {}
+    sim = clk_q(cell, netlist, ports, sc, lib, corner, pts, dsl, ml, run_dir,
+                clear=clr) if pts else {}
     for tt, name, idx, s, c, tv in cq:
-        e = EDGE_TYPES[tt]
-        m = sim[(s, c)][(e, "rise" if name in ("cell_rise", "rise_transition") else "fall")]
-        b, a = (bench.level(x, vdd) if x is not None else "?" for x in m["levels"])
-        sv, problem = None, None
-        if (b, a) != tuple(str(x) for x in m["want"]):
-            problem = (f"output levels {b} before and {a} after the {e} edge, "
-                       f"{''.join(map(str, m['want']))} expected (the edge does not capture D)")
+        if tt in EDGE_TYPES:
+            e = EDGE_TYPES[tt]
+            ms = [(f"the {e} edge", sim[(s, c)][(e, "rise" if name in ("cell_rise",
+                                                                     "rise_transition")
+                                                 else "fall")])]
+            why = "the edge does not capture D"
         else:
-            sv = m["delay"] if name.startswith("cell") else m["trans"]
-            if sv is None:
+            # the table holds the larger of the clock-low and clock-high values
+            ms = [(f"the {sc.reset} edge with CLK {'high' if lv else 'low'}",
+                   sim[(s, c)][("clear", lv)]) for lv in (0, 1)]
+            why = f"{sc.reset} does not set the output"
+        sv, problem = None, None
+        for what, m in ms:
+            b, a = (bench.level(x, vdd) if x is not None else "?" for x in m["levels"])
+            if (b, a) != tuple(str(x) for x in m["want"]):
+                problem = (f"output levels {b} before and {a} after {what}, "
+                           f"{''.join(map(str, m['want']))} expected ({why})")
+                break
+            v = m["delay"] if name.startswith("cell") else m["trans"]
+            if v is None:
                 problem = "ngspice could not measure it"
-        out.clk_q.append((tt, name, idx, s, c, tv, sv, problem))
+                break
+            sv = v if sv is None else max(sv, v)
+        out.clk_q.append((tt, name, idx, s, c, tv, None if problem else sv, problem))
     # constraints and pulse widths: one set of bisection decks per (D slew, CLK slew) point
     steps = int(scfg["steps"])
     load = float(scfg["load_pf"]) * 1e-12
@@ -589,6 +789,13 @@ def measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints):
             groups.setdefault((mslew, mslew), []).append(
                 (Search(("mpw", k, dv), mrange[0], mrange[1], mslew, mslew),
                  ("mpw", k, None, mpw.get(k))))
+    if sc.reset:
+        # the reset's pulse (its ramps at the pulse runs' slew), with CLK steady low and high
+        k = "low" if sc.reset_active == 0 else "high"
+        for lv in (0, 1):
+            groups.setdefault((mslew, mslew), []).append(
+                (Search(("rmpw", k, lv), mrange[0], mrange[1], mslew, mslew),
+                 ("mpw", f"{sc.reset} {k}", None, mpw.get(f"{sc.reset} {k}"))))
     for n, ((ds, cs), items) in enumerate(sorted(groups.items())):
         found, _ = bisect(cell, netlist, ports, sc, lib, corner, [s for s, _ in items], steps,
                           load, ml, Path(run_dir) / f"bisect{n}",
@@ -634,7 +841,8 @@ def check(lib_path, cell, corner, cfg, netlist=None, run_dir=None, points=None, 
         if problem:
             res.failures.append(f"{entry}: {problem}")
         else:
-            add("clk_q", entry, tv, sv, float(tol["rel"]), float(tol["abs_s"]))
+            add("clk_q" if tt in EDGE_TYPES else "clear", entry, tv, sv, float(tol["rel"]),
+                float(tol["abs_s"]))
     for tt, name, idx, ds, cs, tv, r in m.constraints:
         entry = f"{tt} {name} [{idx[0]}][{idx[1]}]"
         if r.value is None:
@@ -643,28 +851,38 @@ def check(lib_path, cell, corner, cfg, netlist=None, run_dir=None, points=None, 
             add("constraint", entry, tv, r.value, float(stol["rel"]),
                 float(stol["abs_s"]) + r.resolution + resol)
     for k, (tv, rs) in sorted(m.pulse.items()):
+        # the clock's pulses (k high | low, one search per D value) and the reset's (k
+        # '<pin> low', one search per clock level)
+        entry = f"min_pulse_width_{k}" if " " not in k else \
+            "{} min_pulse_width_{}".format(*k.split())
+        var = (lambda q: f"D={q.search.key[2]}") if " " not in k else \
+            (lambda q: f"{sc_clock(m)}={q.search.key[2]}")
         bad = [r for r in rs if r.value is None]
         for r in bad:
-            res.failures.append(f"min_pulse_width_{k} (D={r.search.key[2]}): {r.search.error}")
-        if tv is None or bad:
+            res.failures.append(f"{entry} ({var(r)}): {r.search.error}")
+        if tv is None or bad:       # a pulse width the Liberty lacks failed its structure
             continue
         r = max(rs, key=lambda r: (r.value, not r.search.bound))
-        res.notes.append(f"min_pulse_width_{k}: " + ", ".join(
-            f"D={q.search.key[2]} {q.value * 1e12:.1f} ps" for q in rs) + " (the wider counts)")
+        res.notes.append(f"{entry}: " + ", ".join(
+            f"{var(q)} {q.value * 1e12:.1f} ps" for q in rs) + " (the wider counts)")
         for q in rs:
             if q.search.bound:
-                res.notes.append(f"min_pulse_width_{k} with D={q.search.key[2]}: the range's "
-                                 f"narrowest pulse ({q.value * 1e12:.1f} ps) captures")
+                res.notes.append(f"{entry} with {var(q)}: the range's narrowest pulse "
+                                 f"({q.value * 1e12:.1f} ps) "
+                                 f"{'captures' if ' ' not in k else 'clears'}")
         abs_s = float(stol["abs_s"]) + r.resolution + resol
         if r.search.bound and tv <= r.value:
             # every search captured at its narrowest pulse: the figure is at most that width, and
             # any table value up to it is right
-            res.checks.append(Check("pulse_width", f"min_pulse_width_{k}",
+            res.checks.append(Check("pulse_width", entry,
                                     tv, r.value, max(float(stol["rel"]) * tv, abs_s), True, abs_s))
             continue
-        add("pulse_width", f"min_pulse_width_{k}", tv, r.value,
-            float(stol["rel"]), abs_s)
+        add("pulse_width", entry, tv, r.value, float(stol["rel"]), abs_s)
     return res
+
+
+def sc_clock(m):
+    return m.cell.clock
 
 
 def simulate_grid(lib_path, cell, corner, cfg, netlist, run_dir):
@@ -687,6 +905,7 @@ def simulate_grid(lib_path, cell, corner, cfg, netlist, run_dir):
     for tt, name, (i, j), s, c, tv, sv, problem in m.clk_q:
         if problem:
             raise bench.BenchError(f"{cell} {tt} {name} [{i}][{j}]: {problem}")
+        # the reset's clear arc (timing_type clear) among the CLK->Q arcs: its own key
         a = out["clk_q"].setdefault(tt, {}).setdefault(name, np.zeros((len(set(p[0] for p in points)), len(set(p[1] for p in points)))))
         a[i, j] = sv
     for tt, name, (i, j), ds, cs, tv, r in m.constraints:

@@ -19,7 +19,11 @@ hold of both edges, min_pulse_width high and low, against ngspice on the extract
   and bad input fail with clear messages.
 
 Cost: the four reference runs (15 ngspice runs each) and the checks, about 5 min on one core;
-every damaged copy reuses the reference's decks.
+every damaged copy reuses the reference's decks.  The flop with a reset (hvdetffr_1) adds a
+reset's entries to its reference (tests/cases/resim/seq_template.lib), its damages
+(clear_halved, recovery_removal_swapped, reset_row_dropped), tolerance edges and structure, and
+its two reference runs (16 ngspice runs each, its clear instances in the CLK->Q decks, its reset
+searches in the bisection decks): about 400 s per corner on one core on the stand-in netlist.
 """
 import string
 import subprocess
@@ -57,8 +61,12 @@ CONS_TT = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+RESET = [c for c in SEQ if tech.cell(c).get("reset")]     # flops with a reset (the reset contract)
+
+
 def test_there_are_seq_cells():
-    assert SEQ == ["hvdetffk_1", "hvdetffs_1"], SEQ
+    assert SEQ == ["hvdetffk_1", "hvdetffr_1", "hvdetffs_1"], SEQ
+    assert RESET == ["hvdetffr_1"], RESET
 
 
 def netlist(cell):
@@ -88,6 +96,67 @@ def _out_pin(cell):
     return out[0], meta["function"][out[0]]
 
 
+RST_TT = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
+CLEAR = ("cell_fall", "fall_transition")
+
+
+def _reset_parts(cell, figs):
+    """The statetable and, for a flop with a reset (active low, state 0, the reset contract),
+    the reset pin group and the output's clear arc filled from figs."""
+    r = tech.cell(cell).get("reset")
+    if not r:
+        return dict(statetable='"CLK D", "IQ"', statetable_rows="R L : - : L, R H : - : H, "
+                    "F L : - : L, F H : - : H, L - : - : N, H - : - : N", reset_pin="",
+                    clear_arc="")
+    assert (r["active"], r["state"]) == ("low", 0), r
+    pin = r["pin"]
+    groups = "".join(f"""      timing () {{
+        related_pin : "CLK";
+        timing_type : {tt};
+        rise_constraint (constraint_template) {{
+          values ({_rows(figs["constraint"][tt]["rise_constraint"])});
+        }}
+      }}
+""" for tt in RST_TT)
+    reset_pin = f"""    pin ({pin}) {{
+      direction : input;
+      capacitance : 0.002;
+      min_pulse_width_low : {figs["pulse"][f"{pin} low"] * 1e9:.6f};
+{groups}    }}
+"""
+    clear_arc = f"""      timing () {{
+        related_pin : "{pin}";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_template) {{
+          values ({_rows(figs["clk_q"]["clear"]["cell_fall"])});
+        }}
+        fall_transition (delay_template) {{
+          values ({_rows(figs["clk_q"]["clear"]["fall_transition"])});
+        }}
+      }}
+"""
+    return dict(statetable=f'"CLK D {pin}", "IQ"',
+                statetable_rows=f"- - L : - : L, R L H : - : L, R H H : - : H, F L H : - : L, "
+                                f"F H H : - : H, L - H : - : N, H - H : - : N",
+                reset_pin=reset_pin, clear_arc=clear_arc)
+
+
+def _zero(cell):
+    """Figures of zeros in the shape of the reference Liberty (its indices only matter to the
+    bench's plan)."""
+    z = {"clk_q": {tt: {n: np.zeros((2, 2)) for n in DELAYS} for tt in EDGE_TT},
+         "constraint": {tt: {n: np.zeros((1, 1)) for n in ("rise_constraint", "fall_constraint")}
+                        for tt in CONS_TT},
+         "pulse": {"high": 0.0, "low": 0.0}}
+    r = tech.cell(cell).get("reset")
+    if r:
+        z["clk_q"]["clear"] = {n: np.zeros((2, 2)) for n in CLEAR}
+        z["constraint"].update({tt: {"rise_constraint": np.zeros((1, 1))} for tt in RST_TT})
+        z["pulse"][f"{r['pin']} low"] = 0.0
+    return z
+
+
 def _write_ref(cell, corner, figs, path):
     c = CFG["corners"][corner]
     out, sf = _out_pin(cell)
@@ -96,6 +165,7 @@ def _write_ref(cell, corner, figs, path):
              loads=", ".join(map(str, REF_LOADS)), d_slews=REF_CSLEW, clk_slews=REF_CSLEW,
              mpw_high=f"{figs['pulse']['high'] * 1e9:.6f}",
              mpw_low=f"{figs['pulse']['low'] * 1e9:.6f}")
+    d.update(_reset_parts(cell, figs))
     for tt in EDGE_TT:
         for n in DELAYS:
             d[f"{tt}_{n}"] = _rows(figs["clk_q"][tt][n])
@@ -108,12 +178,7 @@ def _write_ref(cell, corner, figs, path):
 
 
 def _reference(cell, corner):
-    zero = {"clk_q": {tt: {n: np.zeros((2, 2)) for n in DELAYS} for tt in EDGE_TT},
-            "constraint": {tt: {n: np.zeros((1, 1)) for n in ("rise_constraint",
-                                                              "fall_constraint")}
-                           for tt in CONS_TT},
-            "pulse": {"high": 0.0, "low": 0.0}}
-    empty = _write_ref(cell, corner, zero, RUN / "ref" / f"empty_{cell}_{corner}.lib")
+    empty = _write_ref(cell, corner, _zero(cell), RUN / "ref" / f"empty_{cell}_{corner}.lib")
     figs = seq.simulate_grid(empty, cell, CFG["corners"][corner], CFG, netlist(cell),
                              RUN / f"{cell}_{corner}")
     return _write_ref(cell, corner, figs, RUN / "ref" / f"ref_{cell}_{corner}.lib"), figs
@@ -141,9 +206,11 @@ def test_reference_passes(ref_results, cell, corner):
     print(r.summary())
     assert r.ok, r.summary()
     kinds = [c.kind for c in r.checks]
+    rst = cell in RESET
     assert kinds.count("clk_q") == 2 * len(DELAYS) * len(REF_POINTS)
-    assert kinds.count("constraint") == 4 * 2 * len(REF_CPOINTS)
-    assert kinds.count("pulse_width") == 2
+    assert kinds.count("clear") == (len(CLEAR) * len(REF_POINTS) if rst else 0)
+    assert kinds.count("constraint") == (4 * 2 + (4 if rst else 0)) * len(REF_CPOINTS)
+    assert kinds.count("pulse_width") == 2 + rst
     # the reference holds the bench's own figures (to 1 fs): they agree all but exactly
     assert all(abs(c.sim_value - c.table_value) <= 2e-15 for c in r.checks), r.summary()
 
@@ -151,13 +218,16 @@ def test_reference_passes(ref_results, cell, corner):
 # ---- damage recipes (liberty-parser) -------------------------------------------------------
 
 def _groups(g, cell):
+    """(cell group, pins, the output's timing groups by type (rising_edge, falling_edge,
+    clear), the D and reset pins' constraint groups by type)."""
     c = [x for x in g.get_groups("cell") if libread.text(x.args[0]) == cell][0]
     pins = {libread.text(p.args[0]): p for p in c.get_groups("pin")}
     out = [p for p in pins.values() if libread.text(p.get("direction")) == "output"][0]
     edges = {libread.text(t.get("timing_type")): t for t in out.get_groups("timing")
-             if libread.text(t.get("timing_type")) in EDGE_TT}
-    cons = {libread.text(t.get("timing_type")): t for t in pins["D"].get_groups("timing")
-            if libread.text(t.get("timing_type")) in CONS_TT}
+             if libread.text(t.get("timing_type")) in EDGE_TT + ("clear",)}
+    cons = {libread.text(t.get("timing_type")): t for p in pins.values()
+            for t in p.get_groups("timing")
+            if libread.text(t.get("timing_type")) in CONS_TT + RST_TT}
     return c, pins, edges, cons
 
 
@@ -174,13 +244,13 @@ def damage(src, cell, out, recipe=None, offsets=None):
     c, pins, edges, cons = _groups(g, cell)
     r = DAMAGES[recipe] if recipe else {}
     if "scale_edges" in r:
-        for t in edges.values():
+        for tt in EDGE_TT:
             for n in ("cell_rise", "cell_fall"):
-                x = _tab(t, n)
+                x = _tab(edges[tt], n)
                 x.set_array("values", x.get_array("values") * r["scale_edges"])
     if r.get("swap_edges"):
-        for tt, t in edges.items():
-            t["timing_type"] = EDGE_TT[1 - EDGE_TT.index(tt)]
+        for tt in EDGE_TT:
+            edges[tt]["timing_type"] = EDGE_TT[1 - EDGE_TT.index(tt)]
     if "scale_setup" in r:
         for tt in ("setup_rising", "setup_falling"):
             for n in ("rise_constraint", "fall_constraint"):
@@ -191,15 +261,26 @@ def damage(src, cell, out, recipe=None, offsets=None):
             for n in ("rise_constraint", "fall_constraint"):
                 _tab(cons[f"setup_{e}"], n).set_array(
                     "values", _tab(cons[f"hold_{e}"], n).get_array("values"))
+    if "scale_clear" in r:
+        x = _tab(edges["clear"], "cell_fall")
+        x.set_array("values", x.get_array("values") * r["scale_clear"])
+    if r.get("swap_recovery_removal"):
+        for e in ("rising", "falling"):
+            cons[f"recovery_{e}"]["timing_type"] = f"removal_{e}"
+            cons[f"removal_{e}"]["timing_type"] = f"recovery_{e}"
+    if "drop_row" in r:
+        st = c.get_groups("statetable")[0]
+        rows = [x.strip() for x in libread.text(st.get("table")).split(",")]
+        assert r["drop_row"] in rows, rows
+        st["table"] = libread_quoted(", ".join(x for x in rows if x != r["drop_row"]))
     for (kind, entry), ds in (offsets or {}).items():
         if kind == "pulse_width":
-            k = entry.split("_")[-1]
-            clk = pins["CLK"]
-            clk[f"min_pulse_width_{k}"] = float(clk[f"min_pulse_width_{k}"]) + ds / tu
+            pin, att = entry.split() if " " in entry else ("CLK", entry)
+            pins[pin][att] = float(pins[pin][att]) + ds / tu
             continue
         tt, name, idx = entry.split()
         i, j = (int(x) for x in idx.strip("[]").split("]["))
-        x = _tab((edges if kind == "clk_q" else cons)[tt], name)
+        x = _tab((edges if kind in ("clk_q", "clear") else cons)[tt], name)
         v = x.get_array("values")
         v[i, j] += ds / tu
         x.set_array("values", v)
@@ -209,12 +290,18 @@ def damage(src, cell, out, recipe=None, offsets=None):
     return out
 
 
+def libread_quoted(text):
+    """A quoted Liberty string value for liberty-parser's writer."""
+    from liberty.types import EscapedString
+    return EscapedString(text)
+
+
 def predicted_misses(good, recipe):
     """The entries a damage must make miss, from the good copy's checks (table and simulated
     values, tolerance): those whose damaged table value is past the tolerance of the simulated
     one."""
     by = {c.entry: c for c in good.checks}
-    rel = {"clk_q": float(CFG["tolerance"]["rel"])}
+    rel = {"clk_q": float(CFG["tolerance"]["rel"]), "clear": float(CFG["tolerance"]["rel"])}
     rel["constraint"] = rel["pulse_width"] = float(CFG["seq_tolerance"]["rel"])
     r = DAMAGES[recipe]
     miss, kept = set(), []
@@ -232,6 +319,12 @@ def predicted_misses(good, recipe):
             new = c.table_value * r["scale_setup"]
         if r.get("hold_for_setup") and tt.startswith("setup_"):
             new = by[c.entry.replace("setup_", "hold_")].table_value
+        if "scale_clear" in r and c.kind == "clear" and name == "cell_fall":
+            new = c.table_value * r["scale_clear"]
+        if r.get("swap_recovery_removal") and tt in RST_TT:
+            a, b = ("recovery_", "removal_") if tt.startswith("recovery_") else ("removal_",
+                                                                                "recovery_")
+            new = by[c.entry.replace(a, b)].table_value
         if new is None:
             continue
         if abs(c.sim_value - new) > max(rel[c.kind] * abs(new), c.floor):
@@ -257,13 +350,29 @@ def assert_caught(good, bad, recipe, label):
     assert not other, other
 
 
+# each recipe on every flop it applies to (the reset recipes on the flops with a reset)
+RECIPES = [(recipe, cell) for recipe, d in DAMAGES.items() for cell in SEQ
+           if not d.get("reset") or cell in RESET]
+
+
+def assert_structure_caught(good, bad, recipe):
+    """A structural damage: the bench fails it with the recipe's message, and every figure it
+    compares is as in the good copy."""
+    print(bad.summary())
+    msg = DAMAGES[recipe]["caught_message"]
+    assert not bad.ok and any(msg in f for f in bad.failures), bad.failures
+    assert [(c.entry, c.ok) for c in bad.checks] == [(c.entry, c.ok) for c in good.checks]
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", SEQ)
-@pytest.mark.parametrize("recipe", list(DAMAGES))
+@pytest.mark.parametrize("recipe,cell", RECIPES)
 def test_damaged_reference_is_caught(refs, ref_results, cell, corner, recipe):
     lib = damage(refs[(cell, corner)][0], cell,
                  RUN / "damaged" / f"{recipe}_{cell}_{corner}.lib", recipe=recipe)
     bad = run_ref(lib, cell, corner)
+    if "caught_message" in DAMAGES[recipe]:
+        assert_structure_caught(ref_results[(cell, corner)], bad, recipe)
+        return
     assert_caught(ref_results[(cell, corner)], bad, recipe, f"{cell} {corner} reference")
     if recipe == "clkq_halved":         # every CLK->Q delay is far above 2 x its tolerance
         delays = {c.entry for c in bad.checks if c.kind == "clk_q" and "cell_" in c.entry}
@@ -271,20 +380,33 @@ def test_damaged_reference_is_caught(refs, ref_results, cell, corner, recipe):
     if recipe == "edges_swapped":       # the port's edges differ (ratioed output stage)
         if cell == "hvdetffs_1":
             assert not bad.ok
+    if recipe == "clear_halved":        # the clear delay is far above 2 x its tolerance
+        cf = {c.entry for c in bad.checks if c.kind == "clear" and "cell_fall" in c.entry}
+        assert len(cf) == len(REF_POINTS) and cf <= {c.entry for c in bad.missed()}
+    if recipe == "recovery_removal_swapped":    # they differ by far more than the tolerance
+        assert {c.entry for c in bad.checks if c.entry.split()[0] in RST_TT} \
+            <= {c.entry for c in bad.missed()}
 
 
 # ---- tolerance edges -------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kind", ["clk_q", "constraint", "pulse_width"])
+@pytest.mark.parametrize("cell,kind", [("hvdetffk_1", "clk_q"), ("hvdetffk_1", "constraint"),
+                                       ("hvdetffk_1", "pulse_width"), ("hvdetffr_1", "clear"),
+                                       ("hvdetffr_1", "constraint"),
+                                       ("hvdetffr_1", "pulse_width")])
 @pytest.mark.parametrize("frac,passes", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False)])
-def test_tolerance_edges(refs, ref_results, kind, frac, passes):
-    """Every figure of one kind moved by frac x its tolerance (typ, hvdetffk_1): inside at 0.9,
-    past it at 1.1, through the whole bench."""
-    cell, corner = "hvdetffk_1", "typ"
+def test_tolerance_edges(refs, ref_results, cell, kind, frac, passes):
+    """Every figure of one kind moved by frac x its tolerance (typ; on the flop with a reset its
+    clear arc, its constraints with recovery and removal, its pulse widths with the reset's):
+    inside at 0.9, past it at 1.1, through the whole bench."""
+    corner = "typ"
     good = ref_results[(cell, corner)]
     mine = [c for c in good.checks if c.kind == kind]
     offs = {(kind, c.entry): frac * c.allowed for c in mine}
-    lib = damage(refs[(cell, corner)][0], cell, RUN / "tol" / f"{kind}_{frac:+}.lib",
+    if cell in RESET and kind != "clear":
+        assert any(c.entry.split()[0] in RST_TT or c.entry.startswith("RESET_B ")
+                   for c in mine), [c.entry for c in mine]
+    lib = damage(refs[(cell, corner)][0], cell, RUN / "tol" / f"{cell}_{kind}_{frac:+}.lib",
                  offsets=offs)
     r = run_ref(lib, cell, corner)
     print(r.summary())
@@ -317,10 +439,32 @@ STRUCTURE = {
 }
 
 
-@pytest.mark.parametrize("name", list(STRUCTURE))
+# the reset contract's structure, on the flop with a reset
+STRUCTURE_RESET = {
+    "no_reset_mpw": ("      min_pulse_width_low : ", "      dummy_low : ",
+                     "RESET_B: no min_pulse_width_low"),
+    "reset_released_rows": ("R L H : - : L", "R L - : - : L", "do not have RESET_B released"),
+    "clear_sense": ("timing_sense : positive_unate;\n        timing_type : clear;",
+                    "timing_sense : negative_unate;\n        timing_type : clear;",
+                    "timing_sense is negative_unate, not positive_unate"),
+}
+# (each leaves the bench's decks as they are: they run once; a missing recovery / removal group
+# or clear arc would ask for other searches, a full bisection more)
+
+
+@pytest.mark.parametrize("name", list(STRUCTURE) + list(STRUCTURE_RESET))
 def test_structure_is_checked(refs, name):
-    old, new, msg = STRUCTURE[name]
-    cell, corner = "hvdetffk_1", "typ"
+    cell, corner = ("hvdetffk_1", "typ") if name in STRUCTURE else ("hvdetffr_1", "typ")
+    old, new, msg = STRUCTURE[name] if name in STRUCTURE else STRUCTURE_RESET[name]
+    if name == "no_reset_mpw":              # the reset pin's, not the clock's
+        text = Path(refs[(cell, corner)][0]).read_text()
+        i = text.index("pin (RESET_B)")
+        lib = RUN / "struct" / f"{name}.lib"
+        lib.write_text(text[:i] + text[i:].replace(old, new, 1))
+        r = run_ref(lib, cell, corner)
+        print(r.summary())
+        assert not r.ok and any(msg in f for f in r.failures), r.failures
+        return
     lib = _edit(refs[(cell, corner)][0], RUN / "struct" / f"{name}.lib", old, new)
     r = run_ref(lib, cell, corner)
     print(r.summary())
@@ -398,10 +542,13 @@ def test_damaged_built_liberty_is_caught(corner):
                                   run_dir=RUN / f"gate_{cell}_{corner}")
         good = run(lib)
         assert good.ok, good.summary()
-        for recipe in DAMAGES:
+        for recipe in (r for r, c in RECIPES if c == cell):
             bad = run(damage(lib, cell, RUN / "damaged_built" / f"{recipe}_{cell}_{corner}.lib",
                              recipe=recipe))
-            assert_caught(good, bad, recipe, f"{cell} {corner} built")
+            if "caught_message" in DAMAGES[recipe]:
+                assert_structure_caught(good, bad, recipe)
+            else:
+                assert_caught(good, bad, recipe, f"{cell} {corner} built")
 
 
 # ---- by hand: the waveforms against the deck's intent and ngspice's .meas ----------------------

@@ -24,6 +24,19 @@ gate), the output read as 0 below LOW_FRAC * VDD and 1 above HIGH_FRAC * VDD.
    - no transparency: after the cases, with the clock held high and held low, each with the
      state 0 and 1, D toggles TOGGLES times between two edges; the output stays in its band.
    Every band check covers every time point ngspice wrote over the whole interval.
+   - a cell with a reset (cell.yaml `reset: {pin, active, state}`, the reset contract): the
+     four cases and the windows run with the reset held released, and the same deck goes on
+     with the reset segment (reset_program): the reset asserted with 1 stored by two edges and
+     the clock steady low and high, D at 1 and at 0 (the output must clear: in the reset
+     state's band from SETTLE_BOUND_S after the assertion; its clear delay, reset 50 % to
+     output 50 %, is reported), held across a rising and a falling edge with D = 1 (the output
+     stays in its band through both), released the Liberty's recovery_rising / _falling
+     (the reset pin's groups, related to the clock) + SETUP_MARGIN_S before an edge (the edge
+     takes D = 1 with CLK->Q within the push-out of a long-recovery reference released
+     LONG_SETUP_S before), and its removal_rising / _falling + SETUP_MARGIN_S after an edge
+     (the edge is ignored: the output stays in the reset state's band to the next event,
+     RST_WATCH_S after the release at least).  With margin -SETUP_MARGIN_S each of these four
+     cases must fail, as the setup cases do.
 2. retention(cell, corner): the state is written with the clock at each level (0 and 1 stored),
    the clock stops, and D turns to the other value (the worst case: the off pass device leaks
    toward D).  The output must stay in its band for RETENTION_MIN_S; the transient runs on to
@@ -31,13 +44,18 @@ gate), the output read as 0 below LOW_FRAC * VDD and 1 above HIGH_FRAC * VDD.
    leaves its band (or "> bound").  Storage nodes (cell.yaml nodes, where the netlist names
    them) are reported: their value NODE_REF_S after D changed, and the time at which each first
    moved NODE_DRIFT_FRAC * VDD away from it.
-3. supply(cell, corner): the supply current in every state (CLK, D, stored value), each state
+   A reset cell's retention runs with the reset tied released.
+3. supply(cell, corner): the supply current in every state (CLK, D, stored value; with a reset
+   also the reset asserted, in the reset's state only: supply_states), each state
    written by a clock edge and held SUPPLY_HOLD_S, the current from VDD and into VSS averaged
    over the last SUPPLY_AVG_S, below the cell's bound (supply_bound: the logic cells' 1 nA
    unless tech/spec.yaml gives the cell a stated bound of its own), and the output still right.
 4. verilog(edges_result): the same edge program on the cell's Verilog model in Icarus
    (-gspecify; build/verilog/lurdet_hv.v when it holds the cell, else cells/<c>/<c>.v): the
-   output just before each edge and SETTLE_BOUND_S after it must equal the level SPICE gave.
+   output just before each edge and SETTLE_BOUND_S after it must equal the level SPICE gave
+   (and around each change of the reset; a removal case released before its edge, a negative
+   removal, is left out from its edge to the next assertion and named: the zero-delay model
+   takes that edge).
 """
 import shutil
 import subprocess

@@ -23,3 +23,23 @@ hold_for_setup:
     hold_falling (min for max, the early constraint written where the late one belongs)
   hold_for_setup: true
   caught: every setup entry where setup and hold differ by more than the tolerance
+# The reset contract (a flop with `reset:`, hvdetffr_1): applied to the flops with a reset only.
+clear_halved:
+  reset: true
+  recipe: every value of cell_fall of the output's clear arc (related_pin RESET_B) times 0.5
+  scale_clear: 0.5
+  caught: every clear cell_fall entry
+recovery_removal_swapped:
+  reset: true
+  recipe: the reset pin's recovery_rising and removal_rising groups exchange their timing_type,
+    and so do recovery_falling and removal_falling (each edge's removal stated as its recovery)
+  swap_recovery_removal: true
+  caught: every recovery and removal entry where the two differ by more than the tolerance
+reset_row_dropped:
+  reset: true
+  recipe: >-
+    the statetable's reset row "- - L : - : L" removed (the reset no longer sets the state;
+    the clock rows still name RESET_B released)
+  drop_row: "- - L : - : L"
+  caught_message: statetable has no reset row
+  caught: the structure check (a statetable without its reset row), every figure as before

@@ -2,7 +2,10 @@
    a double-edge flop's CLK->Q tables, constraints and pulse widths filled from the independent
    bench's own ngspice simulation (indep/seq.py) of the cell's netlist, so that the damage tests
    do not depend on the characterizer.  The CLK->Q grid is the corners and one interior point of
-   tech/spec.yaml's grid; each constraint table holds the one point the bench checks.
+   tech/spec.yaml's grid; each constraint table holds the one point the bench checks.  A flop
+   with a reset (the reset contract) gets its statetable's reset column and row, the reset pin
+   (recovery and removal per edge, min_pulse_width) and the output's clear arc, from the same
+   simulation; a flop without one gets none of them.
    Placeholders (dollar names) are filled with string.Template. */
 library ($libname) {
   delay_model : table_lookup;
@@ -36,8 +39,8 @@ library ($libname) {
     index_2 ("$clk_slews");
   }
   cell ($cell) {
-    statetable ("CLK D", "IQ") {
-      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";
+    statetable ($statetable) {
+      table : "$statetable_rows";
     }
     pin (CLK) {
       direction : input;
@@ -90,10 +93,10 @@ library ($libname) {
         }
       }
     }
-    pin ($out) {
+$reset_pin    pin ($out) {
       direction : output;
       state_function : "$sf";
-      timing () {
+$clear_arc      timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
         cell_rise (delay_template) {

@@ -154,8 +154,14 @@ reference (CLK->Q within the Liberty's push-out criterion), and each failing at 
 minus 50 ps; D toggling with CLK held high and low (the output stays in its band); retention
 with CLK stopped high and low (at least 10 us, measured to 640 us); the supply current in
 each (CLK, D, IQ) state; and the same edges on the library Verilog in Icarus, compared with
-the SPICE levels.  Damaged copies: node 4 of hvdetffs_1 cut from MP2, a leaky input pass
-device, a rail leak at the supply bound, a single-edge Verilog model.  Figures:
+the SPICE levels.  A flop with a reset (hvdetffr_1) runs all of it with RESET_B released, and
+its edge program goes on in the same deck: RESET_B falling clears Q with CLK steady low and
+high and D at 1 and 0, holds it at 0 across both CLK edges with D = 1, and is released at the
+Liberty's recovery + 50 ps before each edge (the edge takes D) and at its removal + 50 ps after
+each edge (the edge is ignored); at recovery - 50 ps and removal - 50 ps each of these fails;
+its supply states include RESET_B low.  Damaged copies: node 4 of hvdetffs_1 cut from MP2, a leaky input pass
+device, a rail leak at the supply bound, a single-edge Verilog model, hvdetffr_1 with the gate of
+latch A's reset nMOS cut off RESET_B.  Figures:
 `build/reports/simgate.txt` and `simgate.json`.
 
 ## Layout of the repository
@@ -170,7 +176,8 @@ device, a rail leak at the supply bound, a single-edge Verilog model.  Figures:
   behind one interface: `drc`, `lvs`, `pex`, `sim`; `lurdet/flow/` the routed block.
 - `indep/` an independent re-simulation bench that shares no code with the characterizer
   (timing, internal power, leakage and input capacitance of every logic cell; CLK->Q per edge,
-  setup and hold per edge and pulse widths of every seq cell).
+  setup and hold per edge and pulse widths of every seq cell; a reset's clear delay, recovery
+  and removal per edge and pulse width).
 - `lurdet/schmitt.py` the port's Schmitt sizing (Eq. (1), (2)) and switching points;
   `lurdet/simgate/` the simulation gates; `lurdet/detff_report.py` `reports/detff.md`.
 - Committed views: `lef/lurdet_hv.lef`, `lib/lurdet_hv_typ_3p30V_25C.lib`,

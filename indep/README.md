@@ -130,6 +130,51 @@ The conditions the contract leaves open (the load of the constraint and pulse ru
 the CLK->Q runs, CLK's slew in the pulse runs) are set in gate.yaml `seq` to the
 characterizer's, so that a figure is compared under the conditions it was made in.
 
+### A flop with a reset (hvdetffr_1, the reset contract)
+
+The bench finds the reset from the Liberty alone: of the two inputs besides the clock, the one
+with recovery / removal groups or the output's clear arc names; its active level and state from
+the statetable's reset row (clock and D '-', the reset at a level, a fixed next state).  Every
+other instance holds the reset released.  Beside the figures above:
+
+- **structure**: the statetable over (CLK, D, RESET_B) with the reset row and every clock row
+  with the reset released (H), one `clear` arc on the output related to the reset, the four
+  timing types recovery_rising / _falling and removal_rising / _falling on the reset related to
+  CLK, and its min_pulse_width_low;
+- **clear** (cell_fall and fall_transition of the clear arc) at `points`, within max(5 %, 2 ps):
+  two more instances in each CLK->Q deck (no deck of their own), CLK ending low / high after two
+  edges that store D = 1, then RESET_B falls at the point's slew into the point's load; the
+  table must hold the larger of the two (the contract), and both must clear Q;
+- **recovery_rising / _falling, removal_rising / _falling** (the release's rise_constraint) at
+  `constraint_points` and **min_pulse_width_low** of RESET_B, by bisection in the same decks as
+  the other searches (six instances more per deck, two more long-recovery references in the
+  first): D = 1 stored by two edges, RESET_B falls 1 ns after the second edge's ramp and rises
+  `x` before (recovery: the edge must take D within the push-out of the reference released
+  T_LONG before) or after (removal: the output stays 0 T_WATCH = 5 ns after the release, with no
+  threshold crossing after the edge) the measured edge; the pulse: CLK steady low and high, a
+  low pulse `x` wide (50 % to 50 %) that must bring Q to 0 with one crossing.  Tolerances as the
+  constraints and pulse widths above.
+
+Damaged copies (tests/cases/resim/seq_damages.yaml, the flops with a reset only): the clear
+delay halved (every cell_fall entry of the clear arc misses), recovery and removal swapped on
+each edge (every recovery and removal entry misses: they differ by 130 to 250 ps), the reset
+row dropped from the statetable (the structure fails, every figure as before).  Tolerance edges
+at 0.9 / 1.1 of the tolerance for the clear arc, the constraints with recovery and removal, and
+the pulse widths with the reset's.  Structural damages: no min_pulse_width_low on RESET_B, a
+removal group missing, clock rows with RESET_B '-', a preset arc for the clear.
+
+On the stand-in of hvdetffr_1 (its hand schematic in the extraction's form, no wiring
+parasitics; the reference Liberty's figures, ps; clear at RESET_B 0.05 / 0.6 ns and 1 fF,
+constraints at RESET_B = CLK = 0.2 ns and 15 fF):
+
+| corner | clear cell_fall (0.05 ns / 0.6 ns) | recovery R / F | removal R / F | RESET_B mpw low | setup R rise/fall | setup F rise/fall |
+|---|---|---|---|---|---|---|
+| typ | 231 / 424 | 126 / 2 | -59 / 46 | 305 | 190 / 129 | 95 / 183 |
+| slow | 363 / 551 | 166 / 29 | -84 / 43 | 390 | 241 / 180 | 136 / 256 |
+
+The simulation gate (lurdet.simgate.seq), by its own criteria and bisection, finds on the same
+netlist recovery 127 / 1 ps and removal -58 / 48 ps at typ, 168 / 27 and -81 / 45 ps at slow.
+
 Decks start without an operating point (`uic`; the supply and every source ramp up from 0 V in
 0.1 ns): with many bistable instances ngspice's gmin and source stepping fail on some decks.  The
 largest step is 5 ps in the CLK->Q decks (delays within 0.3 ps and transitions within 1.1 ps of
