@@ -172,7 +172,9 @@ contract shared with indep/ and lurdet/simgate) asks, as more instances of the s
 number of ngspice runs per cell and corner stays 28.  A cell without `reset:` gets byte-identical
 decks (checked against the characterizer before the change: every arcs deck at both windows, the
 leakage deck, every chain's run 0 and a mid-point run, both flops, both corners) and the same
-Liberty text.  In every instance that is not a reset instance RESET_B sits on the instance's own
+Liberty text: the library without hvdetffr_1 regenerated with this code passes
+`lurdet.char.compare` against lib/*.lib at both corners (1999 figures each); the slow file is
+byte-identical, the typ one differs only in the fifth digit of some leakage values.  In every instance that is not a reset instance RESET_B sits on the instance's own
 VDD (released).
 
 - **statetable** `("CLK D RESET_B", "IQ")`, the reset row `- - L : - : L` first, the others with
