@@ -1,7 +1,7 @@
 # Characterization (lurdet/char): Liberty of both corners and the library Verilog.
 #   make lib       build/lib/lurdet_hv_{typ_3p30V_25C,slow_3p00V_125C}.lib from build/pex/*.spice
 #   make verilog   build/verilog/lurdet_hv.v (functional models + specify from the typ Liberty)
-# One command builds both corners so that at most 2 ngspice processes run (lurdet.char --jobs).
+# One command builds both corners, one ngspice process per core the command may use (lurdet.char --jobs).
 .PHONY: lib verilog
 all: lib verilog
 

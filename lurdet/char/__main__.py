@@ -4,9 +4,11 @@ Characterize every cell of tech/cells.txt at each CORNER (typ | slow, tech/row.y
 extracted netlist build/pex/<cell>.spice and write the Liberty OUT.lib: logic cells (one run per
 cell and corner), seq cells (the double-edge flops: leakage, one arcs run per CLK slew and one
 bisection chain per constraint group, lurdet/char/seq.py).  Every input is checked before any
-simulation; runs go in parallel, at most 2 ngspice processes.
+simulation; runs go in parallel, one ngspice process per core this process may use (nproc), at
+most MAX_JOBS.
 """
 import argparse
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,14 +23,21 @@ from . import seq
 from .measure import RUN, Corner, Grid, characterize
 from .netlist import PEX_DIR, check
 
-MAX_JOBS = 2
+MAX_JOBS = 8
+
+
+def default_jobs():
+    """The cores this process may use (nproc, not the machine's count), at most MAX_JOBS: on a
+    2-core machine 2 ngspice processes, as before."""
+    return max(1, min(MAX_JOBS, len(os.sched_getaffinity(0))))
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m lurdet.char", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("pairs", nargs="+", metavar="CORNER OUT.lib")
-    ap.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"ngspice processes (1..{MAX_JOBS})")
+    ap.add_argument("--jobs", type=int, default=default_jobs(),
+                    help=f"ngspice processes (1..{MAX_JOBS}; default: the cores this process may use)")
     ap.add_argument("--pex-dir", default=str(PEX_DIR), help="folder of the extracted <cell>.spice")
     ap.add_argument("--gds-dir", default=str(GDS_DIR), help="folder of <cell>.gds (area)")
     ap.add_argument("--run-root", default=str(RUN), help="ngspice run folders")
