@@ -6,6 +6,10 @@
 // from the falling_edge arc at the same point; $setup / $hold per clock edge and D edge from
 // the setup_* / hold_* tables at D and CLK transition 0.2 ns (a negative constraint is
 // written as 0).  Simulators keep them to the 1 ps precision of the timescale.
+// Flops with a reset: (negedge RESET_B => (Q +: 1'b0)) = (clear, clear) from the clear arc at
+// reset transition 0.2 ns and the same load; $recovery / $removal (posedge RESET_B, each
+// CLK edge) from the recovery_* / removal_* tables at reset and CLK transition 0.2 ns
+// (negative: 0); $width(negedge RESET_B) from its min_pulse_width_low.
 // specify source: lurdet_hv_typ_3p30V_25C.lib input_net_transition_ns=0.2 total_output_net_capacitance_pf=0.015
 `timescale 1ns / 1ps
 
@@ -163,6 +167,50 @@ module hvdetffs_1 (CLK, D, Q_N
     $setup(negedge D, negedge CLK, 0.17969);
     $hold(negedge CLK, posedge D, 0);
     $hold(negedge CLK, negedge D, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+// hvdetffr_1: functional model of a double-edge flip-flop with an asynchronous active-low reset:
+// while RESET_B is low the state is 0; otherwise the state takes D on the rising and on the
+// falling edge of CLK; Q = state.  (The library Verilog adds specify delays and timing checks
+// from the Liberty.)  With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells
+// VNW, VPW (no function).
+`celldefine
+module hvdetffr_1 (CLK, D, RESET_B, Q
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
+  input CLK;
+  input D;
+  input RESET_B;
+  output Q;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
+  reg IQ;
+  always @(posedge CLK or negedge CLK or negedge RESET_B)
+    if (!RESET_B) IQ <= 1'b0;
+    else IQ <= D;
+  assign Q = IQ;
+  specify
+    (posedge CLK => (Q +: D)) = (0.24374, 0.35023);
+    (negedge CLK => (Q +: D)) = (0.35844, 0.30346);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.46784, 0.46784);
+    $setup(posedge D, posedge CLK, 0.24219);
+    $setup(negedge D, posedge CLK, 0.17969);
+    $hold(posedge CLK, posedge D, 0);
+    $hold(posedge CLK, negedge D, 0);
+    $setup(posedge D, negedge CLK, 0.11719);
+    $setup(negedge D, negedge CLK, 0.28906);
+    $hold(negedge CLK, posedge D, 0);
+    $hold(negedge CLK, negedge D, 0);
+    $recovery(posedge RESET_B, posedge CLK, 0.17188);
+    $recovery(posedge RESET_B, negedge CLK, 0.039062);
+    $removal(posedge RESET_B, posedge CLK, 0);
+    $removal(posedge RESET_B, negedge CLK, 0.0625);
+    $width(negedge RESET_B, 0.36328);
   endspecify
 endmodule
 `endcelldefine
