@@ -8,6 +8,8 @@ PY ?= python3
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 CELLS := $(shell cat tech/cells.txt)
+# the flops (cell.yaml kind: seq)
+SEQ_CELLS := $(shell for c in $(CELLS); do grep -q '^kind: *seq' cells/$$c/cell.yaml && echo $$c; done)
 
 .PHONY: all kitcheck deps gds pex cdl reports test clean
 .DELETE_ON_ERROR:
@@ -35,10 +37,10 @@ build/pex/%.spice: build/gds/%.gds lurdet/verify/pex.py | kitcheck
 	$(PY) -m lurdet pex $* $@
 
 # reports/<cell>.md (lurdet.report REPORTS) and their pictures, from the committed Liberty (the routed block's picture
-# comes from `make block`); reports/detff.md (lurdet.detff_report: the DETFFs beside the kit's flop,
+# comes from `make block`); reports/detff.md (lurdet.detff_report: our DETFFs (the seq cells) beside the kit's flop,
 # from the committed Liberty, the extractions and ngspice)
 reports: build/gds/hvinv_1.gds build/gds/hvnand2_1.gds lib/lurdet_hv_typ_3p30V_25C.lib lurdet/report.py \
-         build/pex/hvdetffs_1.spice build/pex/hvdetffk_1.spice lurdet/detff_report.py | kitcheck
+         $(SEQ_CELLS:%=build/pex/%.spice) lurdet/detff_report.py | kitcheck
 	$(PY) -m lurdet.report build/reports
 	$(PY) -m lurdet.detff_report build/reports
 

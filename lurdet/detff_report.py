@@ -175,7 +175,7 @@ def liberty_figures(lib, cell, out_pin, edges):
             if _s(t["timing_type"]) == "min_pulse_width":
                 f["mpw_high_ps"] = _at(lib, t.get_group("rise_constraint"), s, s) * lib.time_ps
                 f["mpw_low_ps"] = _at(lib, t.get_group("fall_constraint"), s, s) * lib.time_ps
-    rst = c.get_group("pin", "RESET_B")
+    rst = next((g for g in c.get_groups("pin") if _s(g.args[0]) == "RESET_B"), None)
     if rst is not None:                 # the reset: clear arc, recovery / removal, pulse width
         arc = lib.arcs(cell, out_pin, "RESET_B", "clear")
         if len(arc) != 1:
@@ -293,13 +293,13 @@ def retention_us(cell, run_dir):
 def figures(run_dir):
     k = kit()
     typ = tech.corners()["typ"]
-    ours = Lib(REPO / "lib" / f"lurdet_hv_{typ['name']}.lib")
+    mine = Lib(REPO / "lib" / f"lurdet_hv_{typ['name']}.lib")
     theirs = Lib(k.stdcell_lib_typ)
     kspice = k.ref / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     out = {}
     for cell in ours():
         pin = [p for p, d in tech.cell(cell)["pins"].items() if d == "output"][0]
-        f = liberty_figures(ours, cell, pin, ("rising", "falling"))
+        f = liberty_figures(mine, cell, pin, ("rising", "falling"))
         f["transistors"] = transistors_ours(cell)
         net = REPO / "build" / "pex" / f"{cell}.spice"
         for tog in (True, False):

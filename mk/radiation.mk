@@ -8,7 +8,6 @@
 # tests/test_qcrit.py checks both, with the independent bench (python3 -m indep.qcrit).
 .PHONY: radiation radiation-report
 
-SEQ_CELLS := $(shell for c in $(CELLS); do grep -q '^kind: *seq' cells/$$c/cell.yaml && echo $$c; done)
 QCRIT_SRC := lurdet/radiation/__init__.py lurdet/radiation/qcrit.py lurdet/char/seq.py lurdet/char/measure.py \
   lurdet/simgate/netlist.py tech/row.yaml tech/spec.yaml tech/cells.txt $(SEQ_CELLS:%=cells/%/cell.yaml)
 
