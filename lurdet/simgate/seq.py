@@ -251,12 +251,9 @@ def _interp(i1, i2, rows, x, y, what):
     return float(np.interp(x, i1, col))
 
 
-def liberty_setups(cell, corner_key, lib_path=None):
-    """{(clock edge, D direction): setup in s} of `cell` from its Liberty at `corner_key`:
-    setup_rising / setup_falling (related_pin the clock) of the data pin, rise_constraint for
-    D rising and fall_constraint for D falling, at the bench's D and clock transitions
-    (index_1 = D transition, index_2 = clock transition; linear interpolation)."""
-    pins = pins_of(cell)
+def _liberty_pin(cell, corner_key, lib_path, pin):
+    """(path, time scale in s, pin group) of `cell`'s pin `pin` in its Liberty at
+    `corner_key` (or lib_path)."""
     path = Path(lib_path) if lib_path else liberty_path(corner_key)
     try:
         lib = read_liberty(path)
@@ -269,9 +266,19 @@ def liberty_setups(cell, corner_key, lib_path=None):
     c = lib.find("cell", cell)
     if c is None:
         raise SeqError(f"{path}: no cell {cell} (run `make lib` after the cell's layout)")
-    d = c.find("pin", pins.data)
-    if d is None:
-        raise SeqError(f"{path}: cell {cell} has no pin {pins.data}")
+    g = c.find("pin", pin)
+    if g is None:
+        raise SeqError(f"{path}: cell {cell} has no pin {pin}")
+    return path, scale, g
+
+
+def liberty_setups(cell, corner_key, lib_path=None):
+    """{(clock edge, D direction): setup in s} of `cell` from its Liberty at `corner_key`:
+    setup_rising / setup_falling (related_pin the clock) of the data pin, rise_constraint for
+    D rising and fall_constraint for D falling, at the bench's D and clock transitions
+    (index_1 = D transition, index_2 = clock transition; linear interpolation)."""
+    pins = pins_of(cell)
+    path, scale, d = _liberty_pin(cell, corner_key, lib_path, pins.data)
     slew_ns = bench()[0] * 1e9
     out = {}
     for t in d.groups("timing"):
@@ -307,21 +314,7 @@ def liberty_resets(cell, corner_key, lib_path=None):
     pins = pins_of(cell)
     if not pins.reset:
         raise SeqError(f"{cell}: no reset pin in cell.yaml")
-    path = Path(lib_path) if lib_path else liberty_path(corner_key)
-    try:
-        lib = read_liberty(path)
-    except LibertyError as e:
-        raise SeqError(str(e)) from None
-    unit = (lib.get("time_unit") or "1ns").strip()
-    scale = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}.get(unit)
-    if scale is None:
-        raise SeqError(f"{path}: time_unit '{unit}' is not known to the gate")
-    c = lib.find("cell", cell)
-    if c is None:
-        raise SeqError(f"{path}: no cell {cell} (run `make lib` after the cell's layout)")
-    r = c.find("pin", pins.reset)
-    if r is None:
-        raise SeqError(f"{path}: cell {cell} has no pin {pins.reset}")
+    path, scale, r = _liberty_pin(cell, corner_key, lib_path, pins.reset)
     slew_ns = bench()[0] * 1e9
     table = "rise_constraint" if pins.reset_active == 0 else "fall_constraint"
     out = {}

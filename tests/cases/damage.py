@@ -98,12 +98,10 @@ def d_clk_swapped(gds, out):
     return swap_labels(gds, out, "D", "CLK")
 
 
-def cut_node_at_device(gds, out, node, gate_net):
-    """LVS (issue 6, item 7): sever an internal node from one device.  The node is found by its
-    net name (a Metal1 8/0 label, lurdet.layout.builder.label) and the device by its gate net
-    (a Metal1.text pin): every contact of the node on the Activ that the gate net's poly crosses
-    is removed, so that device's terminal floats (for hvdetffs_1, node 'n4' and gate 'CLK': the
-    Schmitt-2 output cut off MP2).  Returns the number of contacts removed."""
+def _named_nets(gds):
+    """(layout, top, LayoutToNetlist, poly layer, cont layer, {net name: net}) of a cell's GDS:
+    source/drain - Cont - Metal1 and GatPoly - Cont connected, nets named by the Metal1 8/0
+    labels and the Metal1.text pins."""
     lay, top = _load(gds)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(lay, top, []))
     act = l2n.make_layer(_li(lay, "Activ"), "activ")
@@ -120,7 +118,16 @@ def cut_node_at_device(gds, out, node, gate_net):
         l2n.connect(x)
     l2n.extract_netlist()
     circ = l2n.netlist().circuit_by_name(top.name)
-    nets = {n.name: n for n in circ.each_net() if n.name}
+    return lay, top, l2n, poly, cont, {n.name: n for n in circ.each_net() if n.name}
+
+
+def cut_node_at_device(gds, out, node, gate_net):
+    """LVS (issue 6, item 7): sever an internal node from one device.  The node is found by its
+    net name (a Metal1 8/0 label, lurdet.layout.builder.label) and the device by its gate net
+    (a Metal1.text pin): every contact of the node on the Activ that the gate net's poly crosses
+    is removed, so that device's terminal floats (for hvdetffs_1, node 'n4' and gate 'CLK': the
+    Schmitt-2 output cut off MP2).  Returns the number of contacts removed."""
+    lay, top, l2n, poly, cont, nets = _named_nets(gds)
     for want in (node, gate_net):
         if want not in nets:
             raise ValueError(f"{top.name}: no net named '{want}' (labels: {sorted(nets)})")
@@ -153,23 +160,7 @@ def reset_gate_cut(gds, out, gate_net="RESET_B", beside="LA"):
     rest of the net (the pMOS and the other latch) keeps its wiring.  The nets are found by their
     names (Metal1 8/0 labels and Metal1.text pins).  Writes `out`; returns the number of cuts
     (1)."""
-    lay, top = _load(gds)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(lay, top, []))
-    act = l2n.make_layer(_li(lay, "Activ"), "activ")
-    poly = l2n.make_layer(_li(lay, "GatPoly"), "poly")
-    cont = l2n.make_layer(_li(lay, "Cont"), "cont")
-    m1 = l2n.make_layer(_li(lay, "Metal1"), "m1")
-    names = l2n.make_text_layer(_li(lay, "Metal1"), "names")
-    pins = l2n.make_text_layer(_li(lay, "Metal1.text"), "pins")
-    sd = act - poly
-    l2n.register(sd, "sd")
-    for a, b in ((sd, cont), (poly, cont), (cont, m1), (m1, names), (m1, pins)):
-        l2n.connect(a, b)
-    for x in (sd, poly, cont, m1):
-        l2n.connect(x)
-    l2n.extract_netlist()
-    circ = l2n.netlist().circuit_by_name(top.name)
-    nets = {n.name: n for n in circ.each_net() if n.name}
+    lay, top, l2n, poly, cont, nets = _named_nets(gds)
     for want in (gate_net, beside):
         if want not in nets:
             raise ValueError(f"{top.name}: no net named '{want}' (labels: {sorted(nets)})")
