@@ -172,8 +172,11 @@ foreach c $corners {
       foreach k {rise fall} {
         set pes [find_timing_paths -path_delay $mm -${l}_from [all_clocks] -${k}_to [all_clocks] \
           -scenes $c -group_path_count 1]
+        # one path per path group (clk, and asynchronous: the reset's recovery / removal): the
+        # worst of them
         if {[llength $pes]} {
-          puts "LURDET-EDGE $c $mm $l $k [format %.4f [expr {[[lindex $pes 0] slack] * 1e9}]]"
+          set worst [tcl::mathfunc::min {*}[lmap pe $pes {$pe slack}]]
+          puts "LURDET-EDGE $c $mm $l $k [format %.4f [expr {$worst * 1e9}]]"
         }
       }
     }

@@ -178,7 +178,7 @@ def test_chain_rejects_bad_counts():
     with pytest.raises(ValueError, match="depth must be"):
         chain.verilog(3, -1)
     with pytest.raises(ValueError, match="each of the 2 logic cells"):
-        chain.verilog(2, 1, cells={**FAKE, "hvinv_1": tech.cell("hvinv_1")})
+        chain.verilog(2, 1, cells={**FAKE, "hvinv_1": tech.cell("hvinv_1")}, seq=_seq())
     with pytest.raises(ValueError, match="each of the 2 seq cells"):
         chain.verilog(1, 2, seq=_seq())
     with pytest.raises(ValueError, match="no seq cell"):
@@ -557,8 +557,9 @@ def test_gls_catches_a_single_edge_flop_model(tmp_path):
     """The library Verilog with each DETFF taking only the rising edge: the routed register
     then shifts half as often and the samples are wrong."""
     lib = need(config.CELL_VERILOG)[0].read_text()
-    bad = lib.replace("always @(posedge CLK or negedge CLK)", "always @(posedge CLK)")
-    assert bad.count("always @(posedge CLK) ") >= len(chain.seq_cells())
+    both = "always @(posedge CLK or negedge CLK"           # with or without "or negedge RESET_B"
+    assert lib.count(both) >= len(chain.seq_cells())
+    bad = lib.replace(both, "always @(posedge CLK")
     (tmp_path / "lib.v").write_text(bad)
     got = _gls_samples(tmp_path / "run", library=tmp_path / "lib.v")
     assert gls.check(got, gls.expected(gls.bits()))

@@ -561,11 +561,16 @@ def test_supply_bound_end_to_end(cell, corner, side):
 def test_single_edge_verilog_model_fails(cell, corner, tmp_path):
     d = DAMAGES["single_edge_model"]
     src = seq.verilog_model(cell).read_text()
-    pairs = [(a, b) for a, b in d["replace"] if a in src]
-    assert pairs, f"{seq.verilog_model(cell)} holds none of {d['replace']}: extend the recipe"
+    # the cell's own module (the library Verilog holds every cell's)
+    i = src.index(f"module {cell} ")
+    j = src.index("endmodule", i)
+    mod = src[i:j]
+    pairs = [(a, b) for a, b in d["replace"] if a in mod]
+    assert pairs, f"{cell}'s model in {seq.verilog_model(cell)} holds none of {d['replace']}: " \
+        f"extend the recipe"
     old, new = pairs[0]
     bad = tmp_path / f"{cell}.v"
-    bad.write_text(src.replace(old, new))
+    bad.write_text(src[:i] + mod.replace(old, new) + src[j:])
     r = edges_result(cell, corner)
     v = seq.verilog(r, model_v=bad, run_dir=RUN / f"verilog_bad_{cell}_{corner}")
     print(v.summary())
