@@ -38,8 +38,10 @@ def reported():
         c = [x.strip() for x in ln.strip("|").split("|")]
         for cell, v in zip(CELLS, c[1:]):
             # '> x': held to the end of a measurement of x
-            out[cell][c[0]] = None if v == "n/a" else [float(x.replace(">", ""))
-                                                       for x in v.split("/")]
+            # 'a / n/a': a pair of which the kit's flop has one (no falling edge)
+            out[cell][c[0]] = None if v == "n/a" else [
+                None if x.strip() == "n/a" else float(x.replace(">", ""))
+                for x in v.split(" / ")]
     return out
 
 
