@@ -127,6 +127,7 @@ def bench(cell):
               f".include {Path(net).resolve()}", f".temp {temp}", f"Vv v 0 {vdd}",
               f"Vc c 0 PULSE({vdd} 0 0 {ramp}n {ramp}n {T / 2 * 1e9 - ramp}n {T * 1e9}n)",
               f"Vd d 0 PWL({' '.join(dpts)})", x, f"Cl {o} 0 {rep.LOAD_PF}p",
+              *([f"Vr r 0 {vdd}"] if reset else []),        # the reset released throughout
               f".tran 5p {5 * T:.5e}",
               f".meas tran iavg avg i(Vv) from={2 * T:.5e} to={5 * T:.5e}", ".end", ""]
         mm = sim("\n".join(ls), RUN / cell / f"energy_{tog}_{hold}", "energy").measures

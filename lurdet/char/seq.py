@@ -13,7 +13,7 @@ constraints, one chain of 1 + N runs per D slew of the constraint grid (the firs
   holds the pulse widths): setup and hold per clock edge and D direction, min_pulse_width high and low, all
   found at once by bisection: run 0 holds the long-setup references and both ends of every
   range, each of the N runs then one mid point per instance.
-A flop with an asynchronous reset (cell.yaml `reset:`, /work/wt/RESET-CONTRACT.md) gets more
+A flop with an asynchronous reset (cell.yaml `reset:`, lurdet/char/RESET-CONTRACT.md) gets more
   instances in the same runs, never more runs: in each arcs run two per load (CLK held low /
   high) that store 1 - state, see the reset asserted (the clear arc at this slew), released,
   asserted and released again (the reset pin's energies and capacitance); in the leakage run the

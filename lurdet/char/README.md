@@ -86,7 +86,7 @@ to 0.2 %.
 ## Sequential cells (kind: seq, lurdet/char/seq.py)
 
 The double-edge flops (cell.yaml `clock`, one data pin, one output whose function is `IQ` or
-`!IQ`, `edges: both`) follow `/work/briefs`' Liberty contract: a `statetable ("CLK D", "IQ")`
+`!IQ`, `edges: both`) follow the project's Liberty contract for double-edge flops: a `statetable ("CLK D", "IQ")`
 with R and F rows (no `ff` group: tools take an ff cell as a single-edge flop), the output's
 `state_function`, CLK `clock : true` with `min_pulse_width_high` / `_low`, D's `setup_rising`,
 `hold_rising`, `setup_falling`, `hold_falling` (rise_constraint / fall_constraint over D
@@ -167,7 +167,7 @@ run + 2 chains x 11 runs = 28 ngspice runs, 112 in all, about 12 minutes with th
 
 ### The flop with a reset (cell.yaml `reset:`, hvdetffr_1)
 
-`reset: {pin: RESET_B, active: low, state: 0}` adds what `/work/wt/RESET-CONTRACT.md` (the
+`reset: {pin: RESET_B, active: low, state: 0}` adds what `lurdet/char/RESET-CONTRACT.md` (the
 contract shared with indep/ and lurdet/simgate) asks, as more instances of the same runs: the
 number of ngspice runs per cell and corner stays 28.  A cell without `reset:` gets byte-identical
 decks (checked against the characterizer before the change: every arcs deck at both windows, the
