@@ -61,6 +61,24 @@ def tie_bodies(text):
     return "\n".join(out) + "\n", ties
 
 
+def canonical_caps(text):
+    """Magic writes the same capacitors in a run-dependent order and node order (C0 A VDD ... in
+    one run, C5 VDD A ... in the next), and ngspice's results then differ in the last digits:
+    enough to move a bisection step of the characterization.  Each capacitor's two nodes are put
+    in order, the capacitors sorted and numbered again, in the lines where they stood: the same
+    layout gives the same netlist text."""
+    lines = text.splitlines()
+    at, caps = [], []
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) == 4 and tok[0][:1] in "Cc" and tok[0][1:].isdigit():
+            at.append(i)
+            caps.append((*sorted(tok[1:3]), tok[3]))
+    for n, (i, (a, b, v)) in enumerate(zip(at, sorted(caps))):
+        lines[i] = f"C{n} {a} {b} {v}"
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def flatten(gds, top, out):
     lay = db.Layout()
     lay.read(str(gds))
@@ -99,7 +117,8 @@ def pex(gds, top, run_dir, tie=True):
     net = run_dir / f"{top}.pex.spice"
     if rc != 0 or not net.exists() or ".subckt" not in net.read_text().lower():
         raise ToolError(f"Magic extraction of {top} failed (exit {rc}); see {run_dir}/magic.out")
+    text = net.read_text()
     if tie:
-        text, _ = tie_bodies(net.read_text())
-        net.write_text(text)
+        text, _ = tie_bodies(text)
+    net.write_text(canonical_caps(text))
     return net
