@@ -219,3 +219,29 @@ def test_rail_leak_is_caught(corner):
     i = {c: idd for c, s, idd, _ in r.rows}[cell]
     v = tech.corners()[corner]["vdd"]
     assert i == pytest.approx(v / float(DAMAGES["rail_leak"]["ohm"]), rel=0.01)
+
+
+# ---- the extraction is the same text every time ------------------------------------------------
+
+def test_extraction_is_canonical(tmp_path):
+    """Two Magic extractions of one cell give the same netlist (the capacitors put in a canonical
+    order, lurdet.verify.pex.canonical_caps: Magic's own order changes from run to run, and the
+    characterization's bisections with it); a netlist whose capacitors are permuted and their
+    nodes swapped comes out the same, and one with a capacitor's value changed does not."""
+    from lurdet.verify.pex import canonical_caps, pex
+    a = pex(REPO / "build" / "gds" / "hvinv_1.gds", "hvinv_1", tmp_path / "a").read_text()
+    b = pex(REPO / "build" / "gds" / "hvinv_1.gds", "hvinv_1", tmp_path / "b").read_text()
+    assert a.splitlines()[1:] == b.splitlines()[1:]
+    assert a.splitlines()[1:] == (REPO / "build" / "pex" / "hvinv_1.spice").read_text().splitlines()[1:]
+    lines = a.splitlines()
+    caps = [i for i, ln in enumerate(lines) if ln.startswith("C")]
+    assert len(caps) >= 2
+    shuffled = list(lines)
+    for i, j in zip(caps, reversed(caps)):
+        n, x, y, v = lines[j].split()
+        shuffled[i] = f"C{len(caps) - 1 - caps.index(i)} {y} {x} {v}"
+    assert canonical_caps("\n".join(shuffled) + "\n") == a
+    n, x, y, v = lines[caps[0]].split()
+    changed = list(lines)
+    changed[caps[0]] = f"{n} {x} {y} {float(v.rstrip('f')) * 1.01:.5f}f"
+    assert canonical_caps("\n".join(changed) + "\n") != a
