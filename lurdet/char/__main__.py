@@ -70,15 +70,19 @@ def main(argv=None):
             spec = seq.SeqSpec.from_spec()
             for c in flops:
                 seq.SeqSpec.for_cell(seq.seq_cell(c))
-        # the longest first: the constraint chains, then the runs of one deck each
+        # the longest first: the constraint chains, then the runs of one deck each; the largest
+        # flop (most devices in its extraction) first, both corners
+        big = sorted(flops, key=lambda c: -sum(1 for ln in (Path(a.pex_dir) / f"{c}.spice")
+                                               .read_text().splitlines() if ln[:1] in "Xx"))
         jobs = []
-        for k in corners:
-            for c in flops:
+        for c in big:
+            for k in corners:
                 jobs += [(("cons", k, c, g), seq.run_constraints, (c, k, g)) for g in seq.groups(spec)]
-        for k in corners:
-            for c in flops:
+        for c in big:
+            for k in corners:
                 jobs += [(("arcs", k, c, i), seq.run_arcs, (c, k, i)) for i in range(len(grid.slews))]
                 jobs.append((("leak", k, c), seq.run_leak, (c, k)))
+        for k in corners:
             jobs += [(("logic", k, c), characterize, (c, k)) for c in logic]
         t0 = time.time()
         with ThreadPoolExecutor(max(1, min(a.jobs, len(jobs)))) as ex:
