@@ -20,7 +20,7 @@ Timing from the typ Liberty at a CLK and D transition of 0.2 ns (20-80 %) and a 
 | energy per cycle at 50 MHz, D toggling (fJ) | 1746.6 | 693.2 | 829.4 | 54.5 |
 | energy per cycle at 50 MHz, D steady (fJ) | 1554.4 | 105.2 | 203.2 | 19.4 |
 | energy per bit, D toggling (fJ) | 873.3 | 346.6 | 414.7 | 54.5 |
-| leakage, mean over states (pW) | 1.18e+07 | 4.02 | 8.52 | 567 |
+| leakage, mean over states (pW) | 1.18e+07 | 630 | 8.52 | 567 |
 | retention at slow, CLK stopped high or low (us) | > 640 | 481 | > 640 | n/a |
 | clear, RESET_B falls -> Q falls (ps) | n/a | n/a | 433 | 351 |
 | recovery, rising / falling edge (ps) | n/a | n/a | 172 / 39 | 148 / n/a |
