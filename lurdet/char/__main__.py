@@ -17,6 +17,7 @@ from pathlib import Path
 from .. import tech
 from ..kit import KitError, kit
 from ..verify.common import ToolError
+from ..verify.sim import limit
 from . import CharError
 from .build import GDS_DIR, area, kind, library, text
 from . import seq
@@ -76,17 +77,23 @@ def main(argv=None):
                                                .read_text().splitlines() if ln[:1] in "Xx"))
         jobs = []
         for c in big:
+            sc = seq.seq_cell(c)
             for k in corners:
-                jobs += [(("cons", k, c, g), seq.run_constraints, (c, k, g)) for g in seq.groups(spec)]
+                jobs += [(("cons", k, c, g, n), seq.run_constraints, (c, k, g), {"probe": n})
+                         for g, n in seq.searches(seq.SeqSpec.for_cell(sc), grid, sc)]
         for c in big:
             for k in corners:
-                jobs += [(("arcs", k, c, i), seq.run_arcs, (c, k, i)) for i in range(len(grid.slews))]
-                jobs.append((("leak", k, c), seq.run_leak, (c, k)))
+                jobs += [(("arcs", k, c, i), seq.run_arcs, (c, k, i), {}) for i in range(len(grid.slews))]
+                jobs.append((("leak", k, c), seq.run_leak, (c, k), {}))
         for k in corners:
-            jobs += [(("logic", k, c), characterize, (c, k)) for c in logic]
+            jobs += [(("logic", k, c), characterize, (c, k), {}) for c in logic]
         t0 = time.time()
-        with ThreadPoolExecutor(max(1, min(a.jobs, len(jobs)))) as ex:
-            futs = {key: ex.submit(fn, *args, a.pex_dir, a.run_root) for key, fn, args in jobs}
+        # every job a thread of its own; at most a.jobs ngspice processes at once over all of
+        # them (a run of independent instances is one process per instance: sim_split)
+        limit(a.jobs)
+        with ThreadPoolExecutor(max(1, len(jobs))) as ex:
+            futs = {key: ex.submit(fn, *args, a.pex_dir, a.run_root, **kw)
+                    for key, fn, args, kw in jobs}
             done = {key: f.result() for key, f in futs.items()}
         res = {(key[1], key[2]): v for key, v in done.items() if key[0] == "logic"}
         for k in corners:
@@ -94,8 +101,9 @@ def main(argv=None):
                 arcs = seq.arcs_result(c, k, [done[("arcs", k, c, i)] for i in range(len(grid.slews))],
                                        done[("leak", k, c)])
                 cons = {}
-                for g in seq.groups(spec):
-                    cons.update(done[("cons", k, c, g)])
+                for key, v in done.items():
+                    if key[:3] == ("cons", k, c):
+                        cons.update(v)
                 res[(k, c)] = seq.SeqResult(c, Corner.get(k), seq.seq_cell(c), arcs, cons)
         for (k, out) in zip(corners, (o for _, o in pairs)):
             lib = library(k, {c: res[(k, c)] for c in logic + flops}, areas, cells)
@@ -105,7 +113,8 @@ def main(argv=None):
             tmp.write_text(text(lib))
             tmp.replace(out)
             print(f"wrote {out} ({len(cells)} cells, corner {Corner.get(k).name})")
-        n_seq = len(flops) * len(corners) * seq.simulations(spec, grid) if flops else 0
+        n_seq = len(corners) * sum(seq.simulations(seq.SeqSpec.for_cell(seq.seq_cell(c)), grid,
+                                                   seq.seq_cell(c)) for c in flops)
         print(f"characterized {len(logic)} logic and {len(flops)} seq cell(s) x {len(corners)} "
               f"corner(s) in {time.time() - t0:.0f} s ({len(logic) * len(corners)} + {n_seq} "
               f"ngspice runs)")

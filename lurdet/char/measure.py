@@ -25,6 +25,7 @@ from pathlib import Path
 
 from .. import REPO, tech
 from ..verify import ToolError, sim
+from ..verify.sim import sim_split
 from . import CharError
 from .logic import arcs as find_arcs
 from .logic import states, when
@@ -149,11 +150,12 @@ def deck(cell, sub, corner, grid, arcs, inputs, outputs, window):
                     ]
     for n, st in enumerate(states(inputs)):
         nodes = {q: ("hi" if v else "0") for q, v in st.items()}
-        lines.append(inst(f"leak{n}", nodes, f"vddl{n}", f"vssl{n}"))
-        lines.append(f"vl{n} vddl{n} 0 {V:g}")
-        lines.append(f"vm{n} vssl{n} 0 0")
-        meas.append(f".meas tran l{n} avg i(vl{n}) from=0 to={T3:.6e}")
-        meas.append(f".meas tran m{n} avg i(vm{n}) from=0 to={T3:.6e}")
+        k = f"leak{n}"
+        lines.append(inst(k, nodes, f"vdd_{k}", f"vss_{k}"))
+        lines.append(f"vl_{k} vdd_{k} 0 {V:g}")
+        lines.append(f"vm_{k} vss_{k} 0 0")
+        meas.append(f".meas tran l{n} avg i(vl_{k}) from=0 to={T3:.6e}")
+        meas.append(f".meas tran m{n} avg i(vm_{k}) from=0 to={T3:.6e}")
     if OPTIONS:
         lines.append(f".option {OPTIONS}")
     lines += ["", f".tran {TSTEP:.3e} {T3:.6e}"] + meas + [".end", ""]
@@ -176,7 +178,7 @@ def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
     for attempt in range(MAX_TRIES):
         text = deck(cell, sub, corner, grid, arcs, inputs, outputs, window)
         try:
-            r = sim(text, run_dir, name=cell)
+            r = sim_split(text, run_dir, name=cell)
         except ToolError as e:
             raise CharError(str(e)) from e
         m = r.measures

@@ -26,6 +26,7 @@ from pathlib import Path
 
 from .. import tech
 from ..verify import ToolError, sim
+from ..verify.sim import sim_split
 from . import CharError
 from .measure import T1, Corner, Grid, _pwl
 from .netlist import cell_pins, check
@@ -56,9 +57,12 @@ LEAK_TMAX = 20e-9       # the leakage run's largest step (the window is steady s
 # of a flop (storage nodes behind open pass devices) then converges; 3.3 fA a node.  Not 1 Tohm:
 # its 3 pA a node moves the port's floating nodes 1 and 3 enough to shift a setup by 60 ps
 RSHUNT = "rshunt=1e15"
-# the leakage run: 1e15 ohm (3.3 fA a node, under 0.01 % of the keeper flop's ~400 pW); without
-# it the port's operating point fails ("timestep too small", node nq) at typ
-LEAK_RSHUNT = "rshunt=1e15"
+# the leakage run: 1e15 ohm (3.3 fA a node); without it the port's operating point fails
+# ("timestep too small", node nq) at typ.  Tolerances far under ngspice's defaults: the
+# extraction's rail resistors (17 ohm) carry vntol / R = 60 nA of Newton noise at the defaults,
+# and its mean over the window read as 550-620 pW on the keeper flop with eight instances in a
+# deck (0.4-4.7 pW one instance a deck, and with these tolerances either way)
+LEAK_RSHUNT = "rshunt=1e15 reltol=1e-6 vntol=1e-12 abstol=1e-15"
 STATIC_TAIL = 0.5e-9    # energy of an edge less the static current of the window's last 0.5 ns
 TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 RESET_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
@@ -476,8 +480,8 @@ def run_leak(cell, corner_key, pex_dir=None, run_root=None):
     sub = check(cell, pex_dir) if pex_dir else check(cell)
     V = corner.vdd
     try:
-        r = sim(leak_deck(sc, sub, corner, grid, spec), Path(run_root) / corner.key / cell,
-                name="leak")
+        r = sim_split(leak_deck(sc, sub, corner, grid, spec), Path(run_root) / corner.key / cell,
+                      name="leak")
     except ToolError as e:
         raise CharError(str(e)) from e
     out = []
@@ -531,7 +535,7 @@ def run_arcs(cell, corner_key, i, pex_dir=None, run_root=None):
     for _ in range(MAX_TRIES):
         text, _H = arcs_deck(sc, sub, corner, grid, spec, i, window)
         try:
-            r = sim(text, run_dir, name=f"arcs{i}")
+            r = sim_split(text, run_dir, name=f"arcs{i}")
         except ToolError as e:
             raise CharError(str(e)) from e
         m = r.measures
@@ -964,8 +968,10 @@ def _outcome(m, k, p, sc, V, where, log):
     return ok, d
 
 
-def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
-    """One bisection chain (1 + steps runs); returns {probe key: value in ns}."""
+def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=None):
+    """One bisection chain (1 + steps runs) of the group's probes, or of its probe number
+    `probe` alone (each run then one instance per deck: the chain of one search); returns
+    {probe key: value in ns}."""
     corner = Corner.get(corner_key)
     grid = Grid.from_spec()
     sc = seq_cell(cell)
@@ -976,11 +982,14 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
     run_dir = Path(run_root) / corner.key / cell
     ps = probes(spec, grid, group, sc)
     tag = f"c{group}"
+    if probe is not None:
+        ps = [ps[probe]]
+        tag = f"c{group}p{probe:02d}"
 
     def run(step, jobs):
         try:
-            return sim(constraint_deck(sc, sub, corner, grid, jobs), run_dir,
-                       name=f"{tag}_{step:02d}", failed_meas_ok=True)
+            return sim_split(constraint_deck(sc, sub, corner, grid, jobs), run_dir,
+                             name=f"{tag}_{step:02d}", failed_meas_ok=True)
         except ToolError as e:
             raise CharError(str(e)) from e
 
@@ -1023,6 +1032,8 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None):
                                 f"range (tech/spec.yaml char_seq); see {r.log}")
     for step in range(1, spec.steps + 1):
         jobs = [(f"m{n}", p, (p.lo + p.hi) / 2) for n, p in enumerate(ps) if n not in done]
+        if not jobs:
+            break
         r = run(step, jobs)
         for n, p in enumerate(ps):
             if n in done:
@@ -1056,9 +1067,14 @@ class SeqResult:
         return max(v for k, v in self.constraints.items() if k[0] == "rpw")
 
 
-def simulations(spec, grid):
-    """ngspice runs per cell and corner: arcs runs + leakage + constraint chains x (1 + steps)."""
-    return len(grid.slews) + 1 + len(groups(spec)) * (1 + spec.steps)
+def searches(spec, grid, sc):
+    """(group, probe number) of every constraint search of a cell: one chain each."""
+    return [(g, n) for g in groups(spec) for n in range(len(probes(spec, grid, g, sc)))]
+
+
+def simulations(spec, grid, sc):
+    """ngspice runs per cell and corner: arcs runs + leakage + searches x (1 + steps)."""
+    return len(grid.slews) + 1 + len(searches(spec, grid, sc)) * (1 + spec.steps)
 
 
 # ---------------------------------------------------------------- figures of a Liberty
