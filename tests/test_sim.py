@@ -245,3 +245,76 @@ def test_extraction_is_canonical(tmp_path):
     changed = list(lines)
     changed[caps[0]] = f"{n} {x} {y} {float(v.rstrip('f')) * 1.01:.5f}f"
     assert canonical_caps("\n".join(changed) + "\n") != a
+
+
+# ---- a deck of independent instances runs one instance a deck ---------------------------------
+
+SPLIT_DECK = """* two instances and a shared source
+.include cell.spice
+vhi hi 0 3.3
+xa_1 in_a_1 out_a_1 hi 0 inv
+vi_a_1 in_a_1 0 pwl(0 0 1n 3.3)
+cl_a_1 out_a_1 0 1f
+xb in_b out_b hi 0 inv
+vi_b in_b 0 pwl(0 3.3 1n 0)
+cl_b out_b 0 1f
+.tran 1p 2n
+.meas tran d_a_1 trig v(in_a_1) val=1.65 rise=1 targ v(out_a_1) val=1.65 fall=1
+.meas tran l0 avg i(vi_b) from=0 to=2n
+.end
+"""
+
+
+def test_split_instances_gives_each_instance_its_lines():
+    """Each instance gets its elements, nodes and measures (a measure by the nodes and sources
+    it reads, whatever its name: `l0` reads vi_b), keys may hold `_`, shared lines go in every
+    deck, and no line is lost."""
+    from lurdet.verify.sim import split_instances
+    d = split_instances(SPLIT_DECK)
+    assert sorted(d) == ["a_1", "b"]
+    a, b = d["a_1"].splitlines(), d["b"].splitlines()
+    shared = ["* two instances and a shared source", ".include cell.spice", "vhi hi 0 3.3",
+              ".tran 1p 2n", ".end"]
+    for ln in shared:
+        assert ln in a and ln in b
+    assert [ln for ln in a if ln not in shared] == [ln for ln in SPLIT_DECK.splitlines()
+                                                   if "_a_1" in ln or ln.startswith("xa_1")]
+    assert ".meas tran l0 avg i(vi_b) from=0 to=2n" in b and not any("vi_b" in ln for ln in a)
+    assert set(a) | set(b) == set(SPLIT_DECK.splitlines())
+
+
+def test_split_instances_refuses_what_it_cannot_split():
+    """A measure that reads two instances, or an instance named twice, is a clear error."""
+    from lurdet.verify import ToolError
+    from lurdet.verify.sim import split_instances
+    two = SPLIT_DECK.replace(".end", ".meas tran z find v(out_a_1) when v(out_b)=1\n.end")
+    with pytest.raises(ToolError, match="reads two instances"):
+        split_instances(two)
+    with pytest.raises(ToolError, match="twice"):
+        split_instances(SPLIT_DECK.replace("xb in_b", "xa_1 in_b"))
+
+
+def test_split_run_gives_the_combined_runs_values(tmp_path):
+    """hvinv_1's characterization deck at typ, its first load row: one instance a deck at the
+    characterizer's fixed 1 ps step gives the delays and transitions of the combined deck to
+    0.01 ps (the step, not the deck, sets the time points), its energies to 0.1 %."""
+    from lurdet.char import measure
+    from lurdet.char.logic import arcs as find_arcs
+    from lurdet.char.netlist import cell_pins, check
+    from lurdet.verify.sim import sim, sim_split
+    cell = "hvinv_1"
+    sub = check(cell, REPO / "build" / "pex")
+    inputs, outputs = cell_pins(cell)
+    arcs = find_arcs(cell, inputs, outputs, tech.cell(cell).get("function") or {})
+    grid = measure.Grid.from_spec()
+    grid.slews, grid.loads = grid.slews[:1], grid.loads[:2]
+    window = 2e-9
+    text = measure.deck(cell, sub, measure.Corner.get("typ"), grid, arcs, inputs, outputs, window)
+    one = sim(text, tmp_path / "one", "deck").measures
+    split = sim_split(text, tmp_path / "split", "deck").measures
+    assert sorted(one) == sorted(split)
+    for k, v in one.items():
+        if k[0] in "dt" and k[1].isdigit():
+            assert split[k] == pytest.approx(v, abs=1e-14), k
+        elif k[0] in "eg" and k[1].isdigit():
+            assert split[k] == pytest.approx(v, rel=1e-3, abs=1e-18), k
