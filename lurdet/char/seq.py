@@ -58,11 +58,13 @@ LEAK_TMAX = 20e-9       # the leakage run's largest step (the window is steady s
 # its 3 pA a node moves the port's floating nodes 1 and 3 enough to shift a setup by 60 ps
 RSHUNT = "rshunt=1e15"
 # the leakage run: 1e15 ohm (3.3 fA a node); without it the port's operating point fails
-# ("timestep too small", node nq) at typ.  Tolerances far under ngspice's defaults: the
-# extraction's rail resistors (17 ohm) carry vntol / R = 60 nA of Newton noise at the defaults,
-# and its mean over the window read as 550-620 pW on the keeper flop with eight instances in a
-# deck (0.4-4.7 pW one instance a deck, and with these tolerances either way)
-LEAK_RSHUNT = "rshunt=1e15 reltol=1e-6 vntol=1e-12 abstol=1e-15"
+# ("timestep too small", node nq) at typ.  One instance a deck (sim_split): with eight in one
+# deck the keeper flop read 550-620 pW, Newton noise of the extraction's 17-ohm rail resistors
+# (ngspice's default tolerances leave microvolts, tens of nA through them, and the window's mean
+# of that noise does not vanish); alone, each instance reads 0.4-4.7 pW, as the eight-instance
+# deck does at reltol 1e-6, vntol 1e-12, abstol 1e-15 (hvdetffr_1 alone: the same to 0.01 pW at
+# either tolerance).  Those tolerances are not used: the port's operating point fails under them
+LEAK_RSHUNT = "rshunt=1e15"
 STATIC_TAIL = 0.5e-9    # energy of an edge less the static current of the window's last 0.5 ns
 TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 RESET_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
