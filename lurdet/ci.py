@@ -11,48 +11,60 @@ from . import REPO
 # build stages: make targets, in order
 BUILD = ["gds", "pex", "cdl", "lef", "lib", "verilog", "block", "reports", "radiation"]
 
-# test stages: pytest modules, in order
-TESTS = [
-    "tests/test_kit.py",
-    "tests/test_drc.py",
-    "tests/test_lvs.py",
-    "tests/test_spacing.py",
-    "tests/test_sim.py",
-    "tests/test_sim_edges.py",
-    "tests/test_schmitt.py",
-    "tests/test_sim_seq.py",
-    "tests/test_qcrit.py",
-    "tests/test_lef.py",
-    "tests/test_block.py",
-    "tests/test_sta.py",
-    "tests/test_sta_edges.py",
-    "tests/test_edges.py",
-    "tests/test_spec.py",
-    "tests/test_liberty.py",
-    "tests/test_verilog.py",
-    "tests/test_resim.py",
-    "tests/test_resim_seq.py",
-    "tests/test_xor.py",
-    "tests/test_report.py",
-    "tests/test_detff_report.py",
-    "tests/test_gaps.py",
-    "tests/test_docs.py",
-]
+# test stages: pytest modules, in order, in two groups that run side by side (one pytest
+# process each, with its own JUnit file and temporary folder): most gates run one tool process at
+# a time, and on a 2-core machine one group alone leaves a core idle.  The groups share no run
+# folder (each module writes under build/run/<its own>): the physical views and the block, and
+# the simulations.
+GROUPS = {
+    "physical": [
+        "tests/test_kit.py",
+        "tests/test_drc.py",
+        "tests/test_lvs.py",
+        "tests/test_spacing.py",
+        "tests/test_lef.py",
+        "tests/test_block.py",
+        "tests/test_sta.py",
+        "tests/test_sta_edges.py",
+        "tests/test_edges.py",
+        "tests/test_spec.py",
+        "tests/test_xor.py",
+        "tests/test_gaps.py",
+        "tests/test_docs.py",
+    ],
+    "simulation": [
+        "tests/test_sim_seq.py",
+        "tests/test_sim.py",
+        "tests/test_sim_edges.py",
+        "tests/test_schmitt.py",
+        "tests/test_qcrit.py",
+        "tests/test_liberty.py",
+        "tests/test_verilog.py",
+        "tests/test_resim.py",
+        "tests/test_resim_seq.py",
+        "tests/test_report.py",
+        "tests/test_detff_report.py",
+    ],
+}
+TESTS = [t for g in GROUPS.values() for t in g]
 
 
-JUNIT = REPO / "build" / "test-results.xml"
+def junit(group):
+    return REPO / "build" / f"test-results-{group}.xml"
 
 
 def counts():
-    """(passed, failed) from pytest's JUnit report; a stage that did not reach the tests counts
-    as one failure."""
+    """(passed, failed) from the groups' JUnit reports; a group that did not reach its tests
+    counts as one failure."""
     import xml.etree.ElementTree as ET
-    if not JUNIT.exists():
-        return 0, 1
     n = f = 0
-    for ts in ET.parse(JUNIT).getroot().iter("testsuite"):
-        n += int(ts.get("tests", 0))
-        f += int(ts.get("failures", 0)) + int(ts.get("errors", 0)) + int(ts.get("skipped", 0))
+    for g in GROUPS:
+        if not junit(g).exists():
+            f += 1
+            continue
+        for ts in ET.parse(junit(g)).getroot().iter("testsuite"):
+            n += int(ts.get("tests", 0))
+            f += int(ts.get("failures", 0)) + int(ts.get("errors", 0)) + int(ts.get("skipped", 0))
     return n - f, f
 
 
@@ -71,6 +83,36 @@ def stage(name, cmd, times):
     return rc
 
 
+def tests(times):
+    """Both groups side by side: the first one's output to the terminal as it comes, the
+    second's to build/tests-<group>.log, printed when it ends; one stage time for both."""
+    print(f"\n=== stage tests: {len(GROUPS)} pytest groups side by side: "
+          + "; ".join(f"{g} ({len(m)} modules)" for g, m in GROUPS.items()), flush=True)
+    t = time.time()
+    procs = {}
+    (REPO / "build" / "pytest").mkdir(parents=True, exist_ok=True)
+    for n, (g, mods) in enumerate(GROUPS.items()):
+        junit(g).unlink(missing_ok=True)
+        cmd = [sys.executable, "-m", "pytest", "-v", "-p", "no:cacheprovider",
+               f"--junitxml={junit(g)}", f"--basetemp={REPO / 'build' / 'pytest' / g}", *mods]
+        log = REPO / "build" / f"tests-{g}.log"
+        out = None if n == 0 else open(log, "w")
+        procs[g] = (subprocess.Popen(cmd, cwd=REPO, stdout=out, stderr=subprocess.STDOUT
+                                     if out else None), out, log)
+    rcs = {}
+    for g, (p, out, log) in procs.items():
+        rcs[g] = p.wait()
+        if out:
+            out.close()
+            print(f"\n=== tests of group {g} (build/tests-{g}.log)", flush=True)
+            print(log.read_text(errors="replace"), flush=True)
+    rc = max(rcs.values())
+    times.append(("tests", time.time() - t, rc))
+    print(f"=== stage tests: {'ok' if rc == 0 else 'FAILED ' + str(rcs)} in {time.time() - t:.0f} s",
+          flush=True)
+    return rc
+
+
 def print_gaps():
     print("\n=== figures not yet met (GAPS.md)")
     print((REPO / "GAPS.md").read_text().rstrip())
@@ -78,7 +120,8 @@ def print_gaps():
 
 def main():
     times = []
-    JUNIT.unlink(missing_ok=True)
+    for g in GROUPS:
+        junit(g).unlink(missing_ok=True)
     print_gaps()
     make = os.environ.get("MAKE", "make")
     for target in BUILD:
@@ -90,8 +133,7 @@ def main():
             print(f"test modules missing: {missing}")
             times.append(("tests present", 0.0, 1))
         else:
-            stage("tests", [sys.executable, "-m", "pytest", "-v", "-p", "no:cacheprovider",
-                            f"--junitxml={JUNIT}", *TESTS], times)
+            tests(times)
     print("\n=== wall time per stage")
     for name, t, rc in times:
         print(f"  {name:<20} {t:7.0f} s  {'ok' if rc == 0 else 'FAILED'}")

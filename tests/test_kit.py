@@ -6,12 +6,18 @@ import subprocess
 from conftest import REPO
 
 BUILD = REPO / "build"
+# what `make all` writes: its outputs and the run folders of their tools (the other test group,
+# running beside this one, writes its own run folders and reports meanwhile)
+MADE = ["gds", "pex", "cdl", "lef", "lib", "verilog", "run/layout", "run/pex", "run/char"]
 
 
 def _snapshot(root):
-    if not root.exists():
-        return {}
-    return {str(p): p.stat().st_mtime_ns for p in root.rglob("*")}
+    out = {}
+    for d in MADE:
+        out[d] = (root / d).exists()
+        if out[d]:
+            out.update({str(p): p.stat().st_mtime_ns for p in (root / d).rglob("*")})
+    return out
 
 
 def _run(cmd, **env):
