@@ -14,9 +14,9 @@ left as it was (outputs are written to a temporary file and renamed).
 
 ## Method
 
-One ngspice process per cell and corner (at most 2 at once).  Each grid point (5 slews x 5 loads)
-of each arc is its own instance of the extracted cell with its own input source, load capacitor and
-VDD source; one more instance per input state measures leakage.  The related input ramps up at
+One deck per cell and corner, run one instance a deck (below: "One instance a deck").  Each grid
+point (5 slews x 5 loads) of each arc is its own instance of the extracted cell with its own input
+source, load capacitor and VDD source; one more instance per input state measures leakage.  The related input ramps up at
 0.1 ns and down one window later (linear ramp 0-100 % lasting slew / 0.6, so 20-80 % is the grid
 slew); side inputs sit at the first state that sensitizes the arc.  Per edge:
 
@@ -92,8 +92,9 @@ with R and F rows (no `ff` group: tools take an ff cell as a single-edge flop), 
 `hold_rising`, `setup_falling`, `hold_falling` (rise_constraint / fall_constraint over D
 transition x CLK transition), the output's `rising_edge` and `falling_edge` arcs (CLK transition x
 load, the char grid), internal power on CLK (D steady), on D (CLK held) and on the output
-(related CLK), leakage per (CLK, D, output) state.  Per cell and corner, independent ngspice runs
-(at most 2 at once over all cells and corners):
+(related CLK), leakage per (CLK, D, output) state.  Per cell and corner, independent decks, each
+run one instance a deck (below), at most `--jobs` ngspice processes at once over all cells and
+corners:
 
 - **arcs, one run per CLK slew (5)**: per load an instance that sees a first falling edge
   (D = 0) and five more, D moving half a period before each (R: 0->1, F: 1->0, R: steady,
@@ -162,8 +163,10 @@ before the capturing ramp starts): D
   near 0 V (through MN2 a phase earlier, as a held state has it) and its 'D falls before CLK
   rises' setup read 1.42 ns instead of 1.58-1.62 ns, CLK->Q 0.398 ns instead of 0.418 ns.
 
-Cost (2 flops x 2 corners, `--jobs 2` on 2 cores): per cell and corner 5 arcs runs + 1 leakage
+Cost (2 flops x 2 corners, `--jobs 2` on 2 cores, before one instance a deck): per cell and corner 5 arcs runs + 1 leakage
 run + 2 chains x 11 runs = 28 ngspice runs, 112 in all, about 12 minutes with the logic cells.
+Each constraint search is now a chain of its own (its reference and ends, then its 10 steps),
+and every deck runs one instance a deck.
 
 ### The flop with a reset (cell.yaml `reset:`, hvdetffr_1)
 
@@ -286,3 +289,30 @@ tables at RESET_B and CLK transition 0.2 ns, and `$width(negedge RESET_B, w)` fr
 `min_pulse_width_low`.  yosys reads the file with `read_verilog` and `read_verilog -lib`; with
 `-specify` it refuses `$width` ("syntax error": it knows only the two-event checks; the kit's
 own `sg13g2_stdcell.v` does not read with `-specify` either, it stops at its first `ifnone`).
+
+## One instance a deck
+
+Every deck the characterizer writes holds independent instances (each with its own sources and
+load); `lurdet.verify.sim.split_instances` cuts it into one deck per instance (an instance
+`x<key>` owns the elements and nodes named `<prefix>_<key>` and every `.meas` that reads them;
+title, models, shared sources, options and analysis go in each) and `sim_split` runs them, at
+most `--jobs` ngspice processes at once over all threads (`lurdet.verify.sim.limit`), and merges
+their measures.  With the instances of a deck in one run every instance takes every time step any
+of them needs, and ngspice's work grows faster than the instance count:
+
+| deck (hvdetffr_1, typ) | one run | one instance a deck |
+|---|---|---|
+| a bisection step, 30 instances (each its own D offset) | 62 s | about 1.4 s an instance, 41 s |
+| a first bisection run, 86 instances | 234 s | 40 of them: 104 s in one deck, 66 s one a deck |
+| arcs at CLK slew 0.2 ns, 14 instances (5 ps steps) | 204 s | 145 s |
+| hvnand2_1's logic deck, 54 instances (1 ps steps) | 230 s | 140 s |
+
+(single-core times on a loaded machine; ratios repeat.)  Where the largest time step sets the
+time points (the arcs' 5 ps, the logic decks' 1 ps) the figures are the same as the combined
+run's: delays and transitions to 0.01 ps, energies to 0.1 % (`tests/test_sim.py`); the
+constraint runs (20 ps largest step) take their own time points, which can move a bisection by
+one step.  The leakage instances alone read what the combined deck reads only at tolerances far
+under ngspice's defaults: with eight instances in one deck the keeper flop's leakage read
+550-620 pW per state, the mean of Newton noise through the extraction's 17-ohm rail resistors;
+alone, 0.4-4.7 pW, the combined deck's figure at reltol 1e-6, vntol 1e-12, abstol 1e-15
+(hvdetffr_1 alone: the same at either tolerance to 0.01 pW).
