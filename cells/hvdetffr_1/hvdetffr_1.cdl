@@ -13,34 +13,36 @@
 * feedback then keeps LA / LB at 0), QB = 1 whatever CLK, Q = 0.
 * Stacks: the clocked device of each clocked inverter next to its output; the reset device of
 * each NAND next to VSS.  Minimum hv lengths.
+* Widths for the energy per bit (GAPS G5): gates on CKB, LAB and LBB narrow, the feedback
+* inverters' CLK devices (MNFA1, MPFB1) wide; the reasons in hvdetffr_1.py.
 * Tapless: pMOS bodies on the NWell (VNW), nMOS bodies on the p-substrate (VPW).
 .SUBCKT hvdetffr_1 CLK D RESET_B Q VDD VSS VNW VPW
-MN0 CKB CLK VSS VPW sg13_hv_nmos w=0.74u l=0.45u
-MP0 CKB CLK VDD VNW sg13_hv_pmos w=1.50u l=0.40u
-MNTA D CKB LA VPW sg13_hv_nmos w=0.74u l=0.45u
-MPTA D CLK LA VNW sg13_hv_pmos w=1.00u l=0.40u
-MNA1 LAB LA XA VPW sg13_hv_nmos w=1.00u l=0.45u
-MNA2 XA RESET_B VSS VPW sg13_hv_nmos w=1.00u l=0.45u
-MPA1 LAB LA VDD VNW sg13_hv_pmos w=1.00u l=0.40u
-MPA2 LAB RESET_B VDD VNW sg13_hv_pmos w=1.00u l=0.40u
+MN0 CKB CLK VSS VPW sg13_hv_nmos w=0.50u l=0.45u
+MP0 CKB CLK VDD VNW sg13_hv_pmos w=1.00u l=0.40u
+MNTA D CKB LA VPW sg13_hv_nmos w=0.35u l=0.45u
+MPTA D CLK LA VNW sg13_hv_pmos w=0.45u l=0.40u
+MNA1 LAB LA XA VPW sg13_hv_nmos w=0.74u l=0.45u
+MNA2 XA RESET_B VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MPA1 LAB LA VDD VNW sg13_hv_pmos w=0.74u l=0.40u
+MPA2 LAB RESET_B VDD VNW sg13_hv_pmos w=0.50u l=0.40u
 MNFA1 LA CLK FNA VPW sg13_hv_nmos w=1.00u l=0.45u
-MNFA2 FNA LAB VSS VPW sg13_hv_nmos w=1.00u l=0.45u
-MPFA1 LA CKB FPA VNW sg13_hv_pmos w=1.50u l=0.40u
-MPFA2 FPA LAB VDD VNW sg13_hv_pmos w=1.50u l=0.40u
-MNTB D CLK LB VPW sg13_hv_nmos w=0.74u l=0.45u
-MPTB D CKB LB VNW sg13_hv_pmos w=1.00u l=0.40u
-MNB1 LBB LB XB VPW sg13_hv_nmos w=1.00u l=0.45u
-MNB2 XB RESET_B VSS VPW sg13_hv_nmos w=1.00u l=0.45u
-MPB1 LBB LB VDD VNW sg13_hv_pmos w=1.00u l=0.40u
-MPB2 LBB RESET_B VDD VNW sg13_hv_pmos w=1.00u l=0.40u
-MNFB1 LB CKB FNB VPW sg13_hv_nmos w=1.00u l=0.45u
-MNFB2 FNB LBB VSS VPW sg13_hv_nmos w=1.00u l=0.45u
+MNFA2 FNA LAB VSS VPW sg13_hv_nmos w=0.40u l=0.45u
+MPFA1 LA CKB FPA VNW sg13_hv_pmos w=0.65u l=0.40u
+MPFA2 FPA LAB VDD VNW sg13_hv_pmos w=0.90u l=0.40u
+MNTB D CLK LB VPW sg13_hv_nmos w=0.35u l=0.45u
+MPTB D CKB LB VNW sg13_hv_pmos w=0.45u l=0.40u
+MNB1 LBB LB XB VPW sg13_hv_nmos w=0.74u l=0.45u
+MNB2 XB RESET_B VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MPB1 LBB LB VDD VNW sg13_hv_pmos w=0.74u l=0.40u
+MPB2 LBB RESET_B VDD VNW sg13_hv_pmos w=0.50u l=0.40u
+MNFB1 LB CKB FNB VPW sg13_hv_nmos w=0.45u l=0.45u
+MNFB2 FNB LBB VSS VPW sg13_hv_nmos w=0.45u l=0.45u
 MPFB1 LB CLK FPB VNW sg13_hv_pmos w=1.50u l=0.40u
-MPFB2 FPB LBB VDD VNW sg13_hv_pmos w=1.50u l=0.40u
-MNMA LAB CLK QB VPW sg13_hv_nmos w=0.74u l=0.45u
-MPMA LAB CKB QB VNW sg13_hv_pmos w=1.00u l=0.40u
-MNMB LBB CKB QB VPW sg13_hv_nmos w=0.74u l=0.45u
-MPMB LBB CLK QB VNW sg13_hv_pmos w=1.00u l=0.40u
-MNQ Q QB VSS VPW sg13_hv_nmos w=0.74u l=0.45u
-MPQ Q QB VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MPFB2 FPB LBB VDD VNW sg13_hv_pmos w=0.60u l=0.40u
+MNMA LAB CLK QB VPW sg13_hv_nmos w=0.50u l=0.45u
+MPMA LAB CKB QB VNW sg13_hv_pmos w=0.45u l=0.40u
+MNMB LBB CKB QB VPW sg13_hv_nmos w=0.40u l=0.45u
+MPMB LBB CLK QB VNW sg13_hv_pmos w=0.60u l=0.40u
+MNQ Q QB VSS VPW sg13_hv_nmos w=0.60u l=0.45u
+MPQ Q QB VDD VNW sg13_hv_pmos w=1.20u l=0.40u
 .ENDS hvdetffr_1

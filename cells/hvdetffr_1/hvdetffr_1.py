@@ -1,8 +1,8 @@
 """hvdetffr_1 layout recipe: the production DETFF with reset (hand schematic hvdetffr_1.cdl).  32 sites.
 
-Twenty-eight hv devices from Magic (four prototypes placed again and again), one gate column per
-n/p pair; fourteen gate columns, one continuous diffusion for both latches (G1..G10), the output
-mux (GM1, GM2) and the tail (I0 at GI, the output inverter at GQ).  Left to right:
+Twenty-eight hv devices from Magic (one prototype per width, placed again and again), one gate
+column per n/p pair; fourteen gate columns, one continuous diffusion for both latches (G1..G10),
+the output mux (GM1, GM2) and the tail (I0 at GI, the output inverter at GQ).  Left to right:
 
     gate  G1   G2   G3       G4    G5    G6    G7    G8       G9   G10 | GM1   GM2 | GI    GQ
     n     NB1  NB2  FA2 LAB  FA1   TA    TB    FB1   FB2 LBB  NA2  NA1 | MA    MB  | MN0   MNQ
@@ -21,26 +21,36 @@ Metal2 hop.  Metal2 only vertical: the n/p joins of D (c5) and CKB (tail), drops
 columns to their slots (LA and LB at c4, LAB at c9 / c10 / m0, LBB at m0 / m2, QB at m1) and
 the LAB/LBB swap between G7 and G8.  Magic's own S/D contacts and Metal1 are replaced by ours.
 Internal node names are Metal1 (8/0) texts for Magic's extraction; pins CLK, D, RESET_B, Q on
-Metal1, each over a free Metal2 track.  Nothing but the row's layers within CORNER of a corner."""
+Metal1, each over a free Metal2 track.  Nothing but the row's layers within CORNER of a corner.
+
+Widths (GAPS G5, the energy per bit): the energy bench draws CLK from its own source and VDD only
+for the cell, so a gate on CKB (I0 charges it every cycle) or on LAB / LBB (once a cycle with D
+toggling) costs energy, a gate on CLK hardly any.  The feedback inverters' CLK devices (G4: MNFA1,
+MPFB1) keep 1.0 / 1.5 um and make each stack about as strong as its other device; the CKB and data
+devices of FA / FB (G3, G7, G8) are as narrow as the critical charge of LA / LB allows (their
+restoring stacks), the TGs (G5, G6) near the least contacted width, the mux's CKB devices (GM2)
+narrower than its CLK ones (GM1), the NANDs 0.74 um (the reset pMOS 0.50), I0 and the output
+inverter sized to their smaller loads.  The least width with an S/D contact here: the n contact
+sits 0.10 um above the Activ's bottom and the p contact 0.16 um below its top (asserted below)."""
 from lurdet import tech
 from lurdet.layout.magicdev import Device
 
 SITES = 32
-DEVICES = [
-    Device("N074", "nmos", w=0.74, l=0.45),
-    Device("N100", "nmos", w=1.00, l=0.45),
-    Device("P100", "pmos", w=1.00, l=0.40),
-    Device("P150", "pmos", w=1.50, l=0.40),
-]
+DEVICES = [Device(f"N{round(w * 100):03d}", "nmos", w=w, l=0.45)
+           for w in (0.35, 0.40, 0.45, 0.50, 0.60, 0.74, 1.00)] + \
+          [Device(f"P{round(w * 100):03d}", "pmos", w=w, l=0.40)
+           for w in (0.45, 0.50, 0.60, 0.65, 0.74, 0.90, 1.00, 1.20, 1.50)]
 CORNER = 0.86     # nothing but the row's layers within this distance of a corner (x and y)
 EPS = 1e-9
+NC_OFF = 0.10     # n S/D contact bottom above the n Activ's bottom
+PC_OFF = 0.16     # p S/D contact top below the p Activ's top
 
 # gate columns: (name, n prototype, p prototype)
-GATES = [("G1", "N100", "P100"), ("G2", "N100", "P100"), ("G3", "N100", "P150"),
-         ("G4", "N100", "P150"), ("G5", "N074", "P100"), ("G6", "N074", "P100"),
-         ("G7", "N100", "P150"), ("G8", "N100", "P150"), ("G9", "N100", "P100"),
-         ("G10", "N100", "P100"), ("GM1", "N074", "P100"), ("GM2", "N074", "P100"),
-         ("GI", "N074", "P150"), ("GQ", "N074", "P150")]
+GATES = [("G1", "N074", "P074"), ("G2", "N074", "P050"), ("G3", "N040", "P060"),
+         ("G4", "N100", "P150"), ("G5", "N035", "P045"), ("G6", "N035", "P045"),
+         ("G7", "N045", "P065"), ("G8", "N045", "P090"), ("G9", "N074", "P050"),
+         ("G10", "N074", "P074"), ("GM1", "N050", "P060"), ("GM2", "N040", "P045"),
+         ("GI", "N050", "P100"), ("GQ", "N060", "P120")]
 BREAKS = {"GM1", "GI"}      # a new diffusion starts at these gates
 WIDE = {"G8": 1.21}         # gate pitch before this gate (room for the LAB/LBB swap)
 
@@ -57,6 +67,9 @@ def draw(b, dev):
     hc = cont / 2
     ny0, py1 = z["nmos_activ"][0], z["pmos_activ"][1]
     size = {k: b.activ_size(dev[k]) for k in dev}
+    for k in dev:          # every device has an S/D contact column (nc0, pc1 below)
+        need = (NC_OFF if k.startswith("N") else PC_OFF) + cont + r["Cnt.c"]
+        assert size[k][1] >= need - EPS, (k, size[k], need)
 
     def gate_off(k):
         top = dev[k].top_cell()
@@ -114,8 +127,8 @@ def draw(b, dev):
 
     # ---- slots -------------------------------------------------------------------------------
     hl = v1 + 2 * v1c                          # line height: holds a Via1 (and a contact)
-    nc0 = ny0 + 0.10                           # n S/D contact bottom
-    pc1 = py1 - 0.16                           # p S/D contact top
+    nc0 = ny0 + NC_OFF                         # n S/D contact bottom
+    pc1 = py1 - PC_OFF                         # p S/D contact top
     n_m1top = nc0 + cont + 0.025 + v1c         # top of an n-zone via pad
     L1 = tech.snap(n_m1top + m1b)
     L = {i + 1: round(L1 + i * (hl + m1b), 4) for i in range(7)}
