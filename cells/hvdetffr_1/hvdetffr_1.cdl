@@ -24,7 +24,7 @@ MPTA D CLK LA VNW sg13_hv_pmos w=0.45u l=0.40u
 MNA1 LAB LA XA VPW sg13_hv_nmos w=0.74u l=0.45u
 MNA2 XA RESET_B VSS VPW sg13_hv_nmos w=0.74u l=0.45u
 MPA1 LAB LA VDD VNW sg13_hv_pmos w=0.74u l=0.40u
-MPA2 LAB RESET_B VDD VNW sg13_hv_pmos w=0.50u l=0.40u
+MPA2 LAB RESET_B VDD VNW sg13_hv_pmos w=1.00u l=0.40u
 MNFA1 LA CLK FNA VPW sg13_hv_nmos w=1.00u l=0.45u
 MNFA2 FNA LAB VSS VPW sg13_hv_nmos w=0.40u l=0.45u
 MPFA1 LA CKB FPA VNW sg13_hv_pmos w=0.65u l=0.40u
@@ -34,7 +34,7 @@ MPTB D CKB LB VNW sg13_hv_pmos w=0.45u l=0.40u
 MNB1 LBB LB XB VPW sg13_hv_nmos w=0.74u l=0.45u
 MNB2 XB RESET_B VSS VPW sg13_hv_nmos w=0.74u l=0.45u
 MPB1 LBB LB VDD VNW sg13_hv_pmos w=0.74u l=0.40u
-MPB2 LBB RESET_B VDD VNW sg13_hv_pmos w=0.50u l=0.40u
+MPB2 LBB RESET_B VDD VNW sg13_hv_pmos w=1.00u l=0.40u
 MNFB1 LB CKB FNB VPW sg13_hv_nmos w=0.45u l=0.45u
 MNFB2 FNB LBB VSS VPW sg13_hv_nmos w=0.45u l=0.45u
 MPFB1 LB CLK FPB VNW sg13_hv_pmos w=1.50u l=0.40u

@@ -29,9 +29,10 @@ toggling) costs energy, a gate on CLK hardly any.  The feedback inverters' CLK d
 MPFB1) keep 1.0 / 1.5 um and make each stack about as strong as its other device; the CKB and data
 devices of FA / FB (G3, G7, G8) are as narrow as the critical charge of LA / LB allows (their
 restoring stacks), the TGs (G5, G6) near the least contacted width, the mux's CKB devices (GM2)
-narrower than its CLK ones (GM1), the NANDs 0.74 um (the reset pMOS 0.50), I0 and the output
-inverter sized to their smaller loads.  The least width with an S/D contact here: the n contact
-sits 0.10 um above the Activ's bottom and the p contact 0.16 um below its top (asserted below)."""
+narrower than its CLK ones (GM1), the NANDs 0.74 um (the reset pMOS 1.0: the clear), I0 and the
+output inverter sized to their smaller loads.  The least width with an S/D contact here: the n
+contact sits 0.10 um above the Activ's bottom and the p contact 0.16 um below its top (asserted
+below)."""
 from lurdet import tech
 from lurdet.layout.magicdev import Device
 
@@ -39,16 +40,16 @@ SITES = 32
 DEVICES = [Device(f"N{round(w * 100):03d}", "nmos", w=w, l=0.45)
            for w in (0.35, 0.40, 0.45, 0.50, 0.60, 0.74, 1.00)] + \
           [Device(f"P{round(w * 100):03d}", "pmos", w=w, l=0.40)
-           for w in (0.45, 0.50, 0.60, 0.65, 0.74, 0.90, 1.00, 1.20, 1.50)]
+           for w in (0.45, 0.60, 0.65, 0.74, 0.90, 1.00, 1.20, 1.50)]
 CORNER = 0.86     # nothing but the row's layers within this distance of a corner (x and y)
 EPS = 1e-9
 NC_OFF = 0.10     # n S/D contact bottom above the n Activ's bottom
 PC_OFF = 0.16     # p S/D contact top below the p Activ's top
 
 # gate columns: (name, n prototype, p prototype)
-GATES = [("G1", "N074", "P074"), ("G2", "N074", "P050"), ("G3", "N040", "P060"),
+GATES = [("G1", "N074", "P074"), ("G2", "N074", "P100"), ("G3", "N040", "P060"),
          ("G4", "N100", "P150"), ("G5", "N035", "P045"), ("G6", "N035", "P045"),
-         ("G7", "N045", "P065"), ("G8", "N045", "P090"), ("G9", "N074", "P050"),
+         ("G7", "N045", "P065"), ("G8", "N045", "P090"), ("G9", "N074", "P100"),
          ("G10", "N074", "P074"), ("GM1", "N050", "P060"), ("GM2", "N040", "P045"),
          ("GI", "N050", "P100"), ("GQ", "N060", "P120")]
 BREAKS = {"GM1", "GI"}      # a new diffusion starts at these gates
