@@ -14,8 +14,10 @@ BUILD = ["gds", "pex", "cdl", "lef", "lib", "verilog", "block", "reports", "radi
 # test stages: pytest modules, in order, in two groups that run side by side (one pytest
 # process each, with its own JUnit file and temporary folder): most gates run one tool process at
 # a time, and on a 2-core machine one group alone leaves a core idle.  The groups share no run
-# folder (each module writes under build/run/<its own>): the physical views and the block, and
-# the simulations.
+# folder (each module writes under build/run/<its own>): the physical views, the block and the
+# seq cells' simulation gate (about 22 min of tests on 2 cores, one group at a time: DRC 8,
+# simulation gate 11, block 2), and the other simulations (Liberty, Verilog, the independent
+# bench, the reports: about 18 min).
 GROUPS = {
     "physical": [
         "tests/test_kit.py",
@@ -29,11 +31,11 @@ GROUPS = {
         "tests/test_edges.py",
         "tests/test_spec.py",
         "tests/test_xor.py",
+        "tests/test_sim_seq.py",
         "tests/test_gaps.py",
         "tests/test_docs.py",
     ],
     "simulation": [
-        "tests/test_sim_seq.py",
         "tests/test_sim.py",
         "tests/test_sim_edges.py",
         "tests/test_schmitt.py",
