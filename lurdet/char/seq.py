@@ -34,7 +34,7 @@ from .netlist import cell_pins, check
 # (CLK edge, D at the edge); the first edge sets the state (from D = 0)
 SWITCH = (("F", 0), ("R", 1), ("F", 0), ("R", 0), ("F", 1), ("R", 0))   # R up, F down, F up, R down
 STEADY = (("F", 0), ("R", 0), ("F", 0), ("R", 1), ("F", 1), ("R", 1))   # R0, F0, (R up), F1, R1
-ARCS_TMAX = 5e-12       # largest time step of the arcs runs (README: accuracy)
+ARCS_TMAX = 10e-12      # largest time step of the arcs runs (README: accuracy of the time steps)
 CONSTRAINT_TMAX = 20e-12    # of the constraint runs
 EDGE_WINDOW = 4e-9      # after a CLK ramp: energy window, output settled (doubled if not)
 D_LEAD = 5.0e-9         # D settled this long before the next CLK edge in the arcs runs (the

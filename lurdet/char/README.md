@@ -103,7 +103,7 @@ corners:
   edges leave the state (D steady, both levels) for CLK's energy; two instances with CLK held low
   / high while D rises and falls at this slew (D's energy and capacitance).  Delay CLK 50 % to
   output 50 %, transition 20-80 %; the window is doubled (at most 3 times) until the output is
-  within 1 % of VDD of its rail at its end.  Largest time step 5 ps (below).
+  within 1 % of VDD of its rail at its end.  Largest time step 10 ps (below).
 - **energies**: (E_VDD + E_VSS) / 2 - C_load VDD^2 / 2 (the load term only when the output
   switches) over the edge's window, each rail less the static current of the state before the
   edge (the 0.5 ns before it) up to CLK's (D's) 50 % and of the state after it (the window's
@@ -260,8 +260,16 @@ A 1 ps step on the flops costs about 10 us per transistor per step (PSP through 
 grid at 1 ps took over 10 minutes for one cell.  On the keeper flop (schematic netlist), against
 1 ps: 5 ps moved CLK->Q and transitions by at most 0.5 ps, 20 ps by up to 6 ps (a slow-CLK arc
 whose output crosses 50 % slowly), LTE control alone (100 ps) by up to 185 ps on that arc.
-Hence 5 ps for the tables; 20 ps for the bisection, whose figures rest on a 10 % push-out of a
+Hence 5 ps for the tables at first; 20 ps for the bisection, whose figures rest on a 10 % push-out of a
 CLK->Q of 200-600 ps (50 ps against it moved CLK->Q by up to 11 ps on a 590 ps arc).
+
+The tables now use 10 ps (CI's 2-core budget, GAPS G6).  On hvdetffr_1's extraction against 1 ps,
+instances c0 (1 fF), c4 (0.1 pF) and p0 (the clear), CLK slew 0.05 and 2.5 ns, typ and slow: 5 ps
+moves delays and transitions by at most 0.28 ps (0.63 %), 10 ps by at most 0.97 ps (1.71 %, the
+falling transition at 1 fF and 2.5 ns, typ; every other point under 0.85 ps), within the
+independent bench's 2 ps; the edge energies by at most 0.74 % at both (the clear instance's raw
+rail integrals, which the Liberty nets against the static current, 3.3 % at 5 ps and 7.5 % at
+10 ps at 0.05 ns and slow).  10 ps costs half of 5 ps.
 
 ## Verilog
 
