@@ -49,10 +49,15 @@ def psd_case():
 @pytest.fixture(scope="module")
 def spine_corners():
     """The corner layout built, by the same code, from the library with the spine's edges;
-    around the VDD rail only, where the spine's corners fail (half the corner layout's DRC)."""
+    around the VDD rail only, where the spine's corners fail, and over the spine's cells only
+    (hvinv_1, the tap, the fill: every corner among them; with all the library's cells it took
+    164 s of DRC to say the same)."""
     need(*(BUILD / "gds" / f"{c}.gds" for c in tech.cells()))
     d = damage.spine_edges(BUILD / "gds", RUN / "in" / "spine")
-    return abutment.build(abutment.Library(d), "abut_corners", d / "layout", rails=("VDD",))
+    spine = [damage.PSD_LOGIC, tech.row()["tap"]["cell"]] + \
+        [c for c in tech.cells() if tech.cell(c)["kind"] == "fill"]
+    return abutment.build(abutment.Library(d, cells=spine), "abut_corners", d / "layout",
+                          rails=("VDD",))
 
 
 @pytest.fixture(scope="module")
