@@ -20,8 +20,8 @@ before the edge and a window after (below 10 % / above 90 % of VDD).  With the s
 rising_edge and falling_edge groups.
 
 Constraints and pulse widths (the Liberty contract of issue 6) are found by bisection, every
-search of a cell and corner in one deck per step (both ends of every range first, then a fixed
-number of steps).  An
+search of a cell and corner stepped together (both ends of every range first, then a fixed
+number of steps), each instance of a step in a deck of its own.  An
 instance starts with CLK at the level the measured edge leaves, and two CLK edges a phase apart
 (the measured kind, then the opposite one a phase before the measured edge) store D's old value
 in both paths, as a held state is stored (the port's timing depends on where the other phase's
@@ -149,6 +149,7 @@ class Inst:
     load: float
     meas: list = field(default_factory=list)
     rst: Wave = None
+    k: int = None           # the number its nodes and .meas carry (None: its place in the deck)
 
 
 def _meas_edge(k, tag, lib, vdd, clk_edge, out_rise, t_start, t_chk, crossings=False,
@@ -196,7 +197,8 @@ def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax, wave=N
     if missing:
         raise bench.BenchError(f"pin(s) {missing} are not ports of {cell} in {netlist}")
     M = []
-    for k, ins in enumerate(insts):
+    for n, ins in enumerate(insts):
+        k = n if ins.k is None else ins.k
         nodes = {"VDD": "vdd", "VSS": "0", sc.clock: f"c{k}", sc.data: f"d{k}", sc.out: f"q{k}"}
         L += [f"Vc{k} c{k} 0 {ins.clk.spice()}",
               f"Vd{k} d{k} 0 {ins.d.spice()}"]
@@ -540,8 +542,14 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
         for n, s in enumerate(rsearch if ref is None else []):
             ins, _ = _constraint_inst(base + n, s, 0.0, sc, lib, vdd, load, win, phase, "p", "ref")
             insts.append(ins)
-        meas = run(lambda tm: deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tm),
-                   netlist, run_dir, name, TMAX_BISECT)
+        # one instance a deck: in one deck every instance takes every time step any of them
+        # needs (a step of 30 searches: 62 s in one deck, about 1.4 s an instance alone)
+        meas = {}
+        for k, ins in enumerate(insts):
+            ins.k = k
+            meas.update(run(lambda tm, ins=ins: deck(cell, netlist, ports, sc, corner, [ins],
+                                                     t_end, model_lib, tm),
+                            netlist, run_dir, f"{name}_{k}", TMAX_BISECT))
         if ref is None:
             ref = {}
             for n, s in enumerate(rsearch):

@@ -108,12 +108,14 @@ For a seq cell (the Liberty contract of issue 6: clock pin `clock : true`, data 
   capture fails the check, whatever the table says);
 - **setup_rising, hold_rising, setup_falling, hold_falling** (rise_constraint and
   fall_constraint) at `constraint_points` (D slew index, CLK slew index: [0][0]), and
-  **min_pulse_width_high / _low**, by bisection: every search of a cell and corner in one deck
-  per step, both ends of each range first (the low end must fail and the high end pass, else the
+  **min_pulse_width_high / _low**, by bisection: every search of a cell and corner stepped
+  together, each instance of a step in a deck of its own (in one deck every instance takes every
+  time step any of them needs: a step of 30 searches took 62 s in one deck, about 1.4 s an
+  instance alone), both ends of each range first (the low end must fail and the high end pass, else the
   check fails naming the range), then `steps` halvings (11: 2.4 ps over the constraint range of
   5 ns, 1.5 ps over the pulse range of 3 ns).  Criteria as the contract: setup passes when the
   output shows the new value a window after the edge and CLK->Q is at most 10 % above the
-  long-setup reference (D changed T_LONG before CLK and held, same deck; gate.yaml
+  long-setup reference (D changed T_LONG before CLK and held, same step; gate.yaml
   `pushout_floor_ns` would allow max(10 % of the reference's magnitude, the floor): 0, as the
   contract); hold the same with D
   set T_LONG before and returned to the old value x after CLK's 50 %.  rise/fall_constraint is
