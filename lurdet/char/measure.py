@@ -154,8 +154,11 @@ def deck(cell, sub, corner, grid, arcs, inputs, outputs, window):
         lines.append(inst(k, nodes, f"vdd_{k}", f"vss_{k}"))
         lines.append(f"vl_{k} vdd_{k} 0 {V:g}")
         lines.append(f"vm_{k} vss_{k} 0 0")
-        meas.append(f".meas tran l{n} avg i(vl_{k}) from=0 to={T3:.6e}")
-        meas.append(f".meas tran m{n} avg i(vm_{k}) from=0 to={T3:.6e}")
+        # at the operating point (t = 0): the state of a logic cell is its inputs'.  Averaged
+        # over the run, one instance a deck read hvinv_1's 0.292 pW (A = 0) as -0.084 pW: the
+        # Newton noise of the extraction's rail resistors at 1 ps steps
+        meas.append(f".meas tran l{n} find i(vl_{k}) at=0")
+        meas.append(f".meas tran m{n} find i(vm_{k}) at=0")
     if OPTIONS:
         lines.append(f".option {OPTIONS}")
     lines += ["", f".tran {TSTEP:.3e} {T3:.6e}"] + meas + [".end", ""]

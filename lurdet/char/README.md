@@ -33,7 +33,8 @@ slew); side inputs sit at the first state that sensitizes the arc.  Per edge:
   power analysis over lurdet_hv and the kit's cells counts both the same way: the input's gate
   charge (C_in VDD^2 / 2, 35 fJ at typ on hvinv_1) falls half on each edge, where counting the VDD
   source alone put it all on the output's rise and made fast falling entries negative;
-- leakage: VDD x the average supply current of the static instance, one `when` per input state;
+- leakage: VDD x the supply current of the static instance at its operating point (t = 0), one
+  `when` per input state;
   `cell_leakage_power` is their mean;
 - the window (ramp of the slowest slew + 8 ns) is doubled, at most 3 times, until every output
   ends within 0.1 % of VDD of its rail.
@@ -55,8 +56,10 @@ which the characterizer runs ngspice through, appends `set num_threads=1` to its
 The largest time step is 1 ps.  Against a run at 0.25 ps (hvinv_1, typ) the worst differences are
 0.075 % on transitions (0.045 ps), 0.061 % on delays, 0.03 % on energies and 0.02 % on input
 capacitance.  2 ps would give 0.24 %, 5 ps 1.1 % (over the gate's tolerance); trtol / reltol
-tightening with a large step did worse.  Leakage currents (~0.1 pA at typ) agree with an `.op`
-to 0.2 %.
+tightening with a large step did worse.  Leakage is read at the operating point (t = 0): the
+run's average agreed with an `.op` to 0.2 % only while the leakage instances shared a deck with
+the arcs' instances; one instance a deck, the average read hvinv_1's A = 0 state as -0.084 pW
+(Newton noise of the rail resistors), the operating point 0.292 pW (`.op` 0.29237).
 
 ## Cross-checks by hand (separate hand-written ngspice decks)
 
