@@ -123,9 +123,9 @@ module hvdetffk_1 (CLK, D, Q
   always @(posedge CLK or negedge CLK) IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.29597, 0.40581);
-    (negedge CLK => (Q +: D)) = (0.41632, 0.49478);
-    $setup(posedge D, posedge CLK, 0.17188);
+    (posedge CLK => (Q +: D)) = (0.29602, 0.40576);
+    (negedge CLK => (Q +: D)) = (0.4164, 0.49474);
+    $setup(posedge D, posedge CLK, 0.17969);
     $setup(negedge D, posedge CLK, 0.078125);
     $hold(posedge CLK, posedge D, 0.16406);
     $hold(posedge CLK, negedge D, 0);
@@ -157,8 +157,8 @@ module hvdetffs_1 (CLK, D, Q_N
   always @(posedge CLK or negedge CLK) IQ <= D;
   assign Q_N = ~IQ;
   specify
-    (posedge CLK => (Q_N : D)) = (0.40074, 0.33134);
-    (negedge CLK => (Q_N : D)) = (0.40357, 1.0128);
+    (posedge CLK => (Q_N : D)) = (0.40075, 0.33147);
+    (negedge CLK => (Q_N : D)) = (0.40372, 1.0126);
     $setup(posedge D, posedge CLK, 0.28906);
     $setup(negedge D, posedge CLK, 1.5859);
     $hold(posedge CLK, posedge D, 0);
@@ -195,22 +195,22 @@ module hvdetffr_1 (CLK, D, RESET_B, Q
     else IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.24374, 0.35023);
-    (negedge CLK => (Q +: D)) = (0.35844, 0.30346);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.46784, 0.46784);
-    $setup(posedge D, posedge CLK, 0.24219);
-    $setup(negedge D, posedge CLK, 0.17969);
+    (posedge CLK => (Q +: D)) = (0.27897, 0.40337);
+    (negedge CLK => (Q +: D)) = (0.41415, 0.34978);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.44062, 0.44062);
+    $setup(posedge D, posedge CLK, 0.28125);
+    $setup(negedge D, posedge CLK, 0.20312);
     $hold(posedge CLK, posedge D, 0);
     $hold(posedge CLK, negedge D, 0);
-    $setup(posedge D, negedge CLK, 0.11719);
-    $setup(negedge D, negedge CLK, 0.28906);
+    $setup(posedge D, negedge CLK, 0.14844);
+    $setup(negedge D, negedge CLK, 0.3125);
     $hold(negedge CLK, posedge D, 0);
     $hold(negedge CLK, negedge D, 0);
     $recovery(posedge RESET_B, posedge CLK, 0.17188);
-    $recovery(posedge RESET_B, negedge CLK, 0.039062);
+    $recovery(posedge RESET_B, negedge CLK, 0.03125);
     $removal(posedge RESET_B, posedge CLK, 0);
-    $removal(posedge RESET_B, negedge CLK, 0.0625);
-    $width(negedge RESET_B, 0.36328);
+    $removal(posedge RESET_B, negedge CLK, 0.085938);
+    $width(negedge RESET_B, 0.33594);
   endspecify
 endmodule
 `endcelldefine

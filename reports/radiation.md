@@ -16,7 +16,7 @@ Every storage node of every flop (each cell.yaml's `storage:` map: the node and 
 |---|---|---|---|---|---|
 | hvdetffk_1 | Q | 3.30 V, N21 (low, 0) | 10.24 | 3.00 V, N21 (low, 0) | 9.77 |
 | hvdetffs_1 | Q_N | 3.30 V, n1 (high, 0) | 7.21 | 3.00 V, n1 (high, 0) | 5.19 |
-| hvdetffr_1 | Q | 3.30 V, LA (high, 1) | 66.57 | 3.00 V, LA (high, 1) | 55.21 |
+| hvdetffr_1 | Q | 3.30 V, LA (high, 1) | 45.78 | 3.00 V, LA (high, 1) | 37.96 |
 | sg13g2_dfrbp_1 (kit) | Q | 1.20 V, net6 (high, 0) | 9.32 | 1.08 V, net6 (high, 0) | 7.21 |
 
 ## hvdetffk_1, output Q, 3.30 V / 3.00 V
@@ -63,18 +63,18 @@ Every storage node of every flop (each cell.yaml's `storage:` map: the node and 
 
 | node | CLK | IQ | level typ (V) | Qcrit typ (fC) | level slow (V) | Qcrit slow (fC) |
 |---|---|---|---|---|---|---|
-| LA | high | 0 | 0.00 | 76.61 | 0.00 | 62.06 |
-| LA | high | 1 | 3.30 | 66.57 | 3.00 | 55.21 |
-| LAB | high | 0 | 3.30 | 88.16 | 3.00 | 74.84 |
-| LAB | high | 1 | 0.00 | 90.25 | 0.00 | 74.84 |
-| LB | low | 0 | 0.00 | 76.61 | 0.00 | 63.53 |
-| LB | low | 1 | 3.30 | 66.57 | 3.00 | 55.21 |
-| LBB | low | 0 | 3.30 | 90.25 | 3.00 | 76.61 |
-| LBB | low | 1 | 0.00 | 92.39 | 0.00 | 76.61 |
-| QB | high | 0 | 3.30 | 96.81 | 3.00 | 84.13 |
-| QB | high | 1 | 0.00 | 128.21 | 0.00 | 190.85 |
-| QB | low | 0 | 3.30 | 103.86 | 3.00 | 94.57 |
-| QB | low | 1 | 0.00 | 119.51 | 0.00 | 169.78 |
+| LA | high | 0 | 0.00 | 49.11 | 0.00 | 40.72 |
+| LA | high | 1 | 3.30 | 45.78 | 3.00 | 37.96 |
+| LAB | high | 0 | 3.30 | 71.42 | 3.00 | 62.06 |
+| LAB | high | 1 | 0.00 | 76.61 | 0.00 | 63.53 |
+| LB | low | 0 | 0.00 | 45.78 | 0.00 | 38.86 |
+| LB | low | 1 | 3.30 | 45.78 | 3.00 | 38.86 |
+| LBB | low | 0 | 3.30 | 74.84 | 3.00 | 65.03 |
+| LBB | low | 1 | 0.00 | 78.43 | 0.00 | 66.57 |
+| QB | high | 0 | 3.30 | 82.18 | 3.00 | 78.43 |
+| QB | high | 1 | 0.00 | > 200.0 | 0.00 | > 200.0 |
+| QB | low | 0 | 3.30 | 116.75 | 3.00 | 116.75 |
+| QB | low | 1 | 0.00 | 154.60 | 0.00 | > 200.0 |
 
 ## sg13g2_dfrbp_1 (the kit's flop), output Q, 1.20 V / 1.08 V
 
@@ -131,14 +131,14 @@ From `lurdet.radiation.spacing.pairs(cell)` on each flop's GDS: pairs of sensiti
 
 | node a | kind a | node b | kind b | spacing (um) | Qcrit a / b typ (fC) |
 |---|---|---|---|---|---|
-| LAB | P+ | QB | P+ | 0.400 | 88.16 / 96.81 |
-| LBB | P+ | QB | P+ | 0.400 | 90.25 / 96.81 |
-| LAB | P+ | LBB | P+ | 1.000 | 88.16 / 90.25 |
-| LA | P+ | LB | P+ | 1.230 | 66.57 / 66.57 |
-| LB | P+ | LBB | P+ | 2.090 | 66.57 / 90.25 |
-| LA | P+ | LAB | P+ | 2.470 | 66.57 / 88.16 |
-| QB | P+ | Q | P+ | 2.570 | 96.81 / - |
-| LA | N+ | LBB | P+ | 2.830 | 66.57 / 90.25 |
-| LAB | P+ | LB | N+ | 3.124 | 88.16 / 66.57 |
-| LA | P+ | QB | P+ | 4.640 | 66.57 / 96.81 |
-| LB | N+ | QB | N+ | 4.690 | 66.57 / 96.81 |
+| LAB | P+ | QB | P+ | 0.400 | 71.42 / 82.18 |
+| LBB | P+ | QB | P+ | 0.400 | 74.84 / 82.18 |
+| LAB | P+ | LBB | P+ | 1.000 | 71.42 / 74.84 |
+| LA | P+ | LB | P+ | 1.230 | 45.78 / 45.78 |
+| LB | P+ | LBB | P+ | 2.120 | 45.78 / 74.84 |
+| LA | P+ | LAB | P+ | 2.470 | 45.78 / 71.42 |
+| QB | P+ | Q | P+ | 2.600 | 82.18 / - |
+| LA | N+ | LBB | P+ | 2.852 | 45.78 / 74.84 |
+| LAB | N+ | LB | N+ | 3.380 | 71.42 / 45.78 |
+| LA | P+ | QB | P+ | 4.670 | 45.78 / 82.18 |
+| LB | N+ | QB | N+ | 4.720 | 45.78 / 82.18 |
