@@ -6,13 +6,15 @@
       rise_transition, fall_transition at the configured (slew, load) index points, and the
       timing_sense), rise_power and fall_power at the power points, every leakage_power state,
       cell_leakage_power and each input pin's capacitances; for a sequential cell (a clock pin or
-      a state group), CLK->Q of both edges, the four constraints and both pulse widths.
+      a state group), CLK->Q of both edges, the four constraints, both pulse widths, every
+      leakage_power state and cell_leakage_power.
   python -m indep check LIB CELL PIN RELATED --corner typ|slow [--point=0,0 --point=-1,-1 ...]
       one timing arc of one Liberty file.
   python -m indep energy LIB CELL --corner typ|slow
       the energy and charge figures of one cell of one Liberty file.
   python -m indep seq LIB CELL --corner typ|slow [--netlist N]
-      a double-edge flop: CLK->Q of both edges, setup and hold of both edges, min_pulse_width.
+      a double-edge flop: CLK->Q of both edges, setup and hold of both edges, min_pulse_width,
+      leakage per state and cell_leakage_power.
 
 Exit 0 when every check passes, 1 when one fails, 2 on bad input (missing Liberty or netlist,
 unreadable file, missing tool or kit)."""
@@ -37,11 +39,14 @@ def load_config(path):
         raise bench.BenchError(f"gate configuration {path} does not exist")
     cfg = yaml.safe_load(path.read_text())
     for k in ("corners", "cells_file", "lib_dirs", "tables", "points", "tolerance",
-              "power_points", "energy_tolerance", "seq", "seq_tolerance"):
+              "power_points", "energy_tolerance", "seq", "seq_tolerance", "seq_leakage"):
         if k not in cfg:
             raise bench.BenchError(f"{path}: no '{k}'")
     for name, c in cfg["corners"].items():
         c["name"] = name
+    t = cfg["seq_leakage"]
+    if not isinstance(t, dict) or not {"rel", "floor", "floor_default_tol"} <= set(t):
+        raise bench.BenchError(f"{path}: seq_leakage needs rel, floor and floor_default_tol")
     for k in energy.KINDS:
         t = cfg["energy_tolerance"].get(k)
         if not isinstance(t, dict) or not {"rel", "floor"} <= set(t):

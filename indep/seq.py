@@ -69,6 +69,7 @@ from pathlib import Path
 
 from . import bench
 from . import libread
+from . import seqleak
 
 T_PU = 0.1e-9            # the supply and every source's start level ramp up from 0 V over this
 T0 = 1e-9                # first edge
@@ -601,7 +602,7 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
 
 @dataclass
 class Check:
-    kind: str          # clk_q | constraint | pulse_width
+    kind: str          # clk_q | clear | constraint | pulse_width | leakage
     entry: str
     table_value: float
     sim_value: float
@@ -627,14 +628,15 @@ class Result:
         return [c for c in self.checks if not c.ok and (kind is None or c.kind == kind)]
 
     def summary(self):
-        head = (f"{self.lib}: {self.cell} seq timing @ {self.corner}: "
+        head = (f"{self.lib}: {self.cell} seq timing and leakage @ {self.corner}: "
                 + ("PASS" if self.ok else f"FAIL ({len(self.failures)})"))
         rows = []
         for c in self.checks:
             pct = 100 * (c.sim_value / c.table_value - 1) if c.table_value else float("nan")
-            rows.append(f"  {c.entry:44s} table {c.table_value * 1e12:9.2f} ps  sim "
-                        f"{c.sim_value * 1e12:9.2f} ps  {pct:+7.2f} %  allowed "
-                        f"{c.allowed * 1e12:6.2f} ps  {'ok' if c.ok else 'MISS'}")
+            u = "pW" if c.kind == "leakage" else "ps"      # both figures x 1e12
+            rows.append(f"  {c.entry:44s} table {c.table_value * 1e12:9.5g} {u}  sim "
+                        f"{c.sim_value * 1e12:9.5g} {u}  {pct:+7.2f} %  allowed "
+                        f"{c.allowed * 1e12:6.3g} {u}  {'ok' if c.ok else 'MISS'}")
         return "\n".join([head] + rows + ["  note: " + x for x in self.notes]
                          + ["  " + x for x in self.failures])
 
@@ -878,6 +880,9 @@ def check(lib_path, cell, corner, cfg, netlist=None, run_dir=None, points=None, 
                                     tv, r.value, max(float(stol["rel"]) * tv, abs_s), True, abs_s))
             continue
         add("pulse_width", entry, tv, r.value, float(stol["rel"]), abs_s)
+    # leakage: every leakage_power state and cell_leakage_power (indep/seqleak.py)
+    seqleak.check_into(res, Check, lib, cell, corner, cfg, netlist, run_dir,
+                       cfg.get("model_lib", "cornerMOShv.lib"))
     return res
 
 
@@ -888,7 +893,8 @@ def sc_clock(m):
 def simulate_grid(lib_path, cell, corner, cfg, netlist, run_dir):
     """The bench's own figures at every index point of a Liberty's CLK->Q and constraint tables
     (for a reference Liberty written by a test): {"clk_q": {timing_type: {table: values}},
-    "constraint": {timing_type: {table: values}}, "pulse": {high|low: s}, "resolution": s}."""
+    "constraint": {timing_type: {table: values}}, "pulse": {high|low: s}, "resolution": s,
+    "leakage": {seqleak.State: W}}."""
     import numpy as np
     lib = libread.read(lib_path)
     sc = libread.seq_cell(lib, cell)
@@ -918,4 +924,9 @@ def simulate_grid(lib_path, cell, corner, cfg, netlist, run_dir):
         if any(r.value is None for r in rs):
             raise bench.BenchError(f"{cell} min_pulse_width_{k}: {[r.search.error for r in rs]}")
         out["pulse"][k] = max(r.value for r in rs)
+    # leakage of every state {seqleak.State: W}
+    ports = bench.subckt_ports(Path(netlist).read_text(), cell)
+    sim = seqleak.simulate(cell, netlist, ports, sc, corner, lib, seqleak.Cond.from_cfg(cfg),
+                           cfg.get("model_lib", "cornerMOShv.lib"), Path(run_dir) / "leak")
+    out["leakage"] = {st: f.power for st, f in sim.items()}
     return out
