@@ -1,21 +1,25 @@
 """The independent bench on the double-edge flops (indep/seq.py): CLK->Q of both edges, setup and
-hold of both edges, min_pulse_width high and low, against ngspice on the extracted netlist
+hold of both edges, min_pulse_width high and low, and (indep/seqleak.py) the leakage of every
+`when` state and cell_leakage_power, against ngspice on the extracted netlist
 (build/pex/<cell>.spice of every `kind: seq` cell in cells/).
 
 * A reference Liberty per flop and corner (tests/cases/resim/seq_template.lib), filled from the
   bench's own simulation: CLK->Q over 2 x 2 points of tech/spec.yaml's grid, each constraint at
-  one (D slew, CLK slew) point, both pulse widths.  It passes; so do its copies with every
+  one (D slew, CLK slew) point, both pulse widths, the leakage of every state (its `when`
+  written here from cell.yaml) and their mean.  It passes; so do its copies with every
   figure of one kind moved by 0.9 of its tolerance either way, and at 1.1 of it every figure of
   that kind misses.
 * Damaged copies (tests/cases/resim/seq_damages.yaml): CLK->Q tables halved, the rising_edge and
   falling_edge groups swapped, setup halved (optimistic), hold values where setup belongs (min
-  for max).  Each is caught at every entry the damage moves past its tolerance, and at no other;
+  for max), the leakage halved and doubled (every state and the mean), the smallest and the
+  largest state exchanged, cell_leakage_power alone x 1.5.  Each is caught at every entry the damage moves past its tolerance, and at no other;
   an entry the damage leaves within it (the two edges, or setup and hold, agree that closely) is
   printed, never skipped.  The same damages are applied to the built Liberty of every seq cell
   that tech/cells.txt lists.
 * The gate (python -m indep gate) gives every seq cell of tech/cells.txt one seq job per corner
   and Liberty directory, and the built and committed Liberty pass it.
-* Structural damages (an ff group, a single-edge statetable, a missing pulse width or edge group)
+* Structural damages (an ff group, a single-edge statetable, a missing pulse width or edge group,
+  a `when` naming two states or an unknown pin, a state no group names, no cell_leakage_power)
   and bad input fail with clear messages.
 
 Cost: the four reference runs (15 ngspice runs each) and the checks, about 5 min on one core;
@@ -37,7 +41,7 @@ import yaml
 from liberty.parser import parse_liberty
 
 from lurdet import REPO, tech
-from indep import bench, libread, seq
+from indep import bench, libread, seq, seqleak
 from indep.__main__ import gate_jobs, load_config
 
 CASES = REPO / "tests" / "cases" / "resim"
@@ -149,12 +153,49 @@ def _zero(cell):
          "constraint": {tt: {n: np.zeros((1, 1)) for n in ("rise_constraint", "fall_constraint")}
                         for tt in CONS_TT},
          "pulse": {"high": 0.0, "low": 0.0}}
+    z["leakage"] = {st: 0.0 for st in _states(cell)}
     r = tech.cell(cell).get("reset")
     if r:
         z["clk_q"]["clear"] = {n: np.zeros((2, 2)) for n in CLEAR}
         z["constraint"].update({tt: {"rise_constraint": np.zeros((1, 1))} for tt in RST_TT})
         z["pulse"][f"{r['pin']} low"] = 0.0
     return z
+
+
+def _states(cell):
+    """The flop's leakage states from its cell.yaml, written here (not the bench's): (CLK, D,
+    IQ) with the reset released, and with it asserted (CLK, D) and IQ at the reset's state."""
+    r = tech.cell(cell).get("reset")
+    out = []
+    for c in (0, 1):
+        for d in (0, 1):
+            if r:
+                on = int(r["active"] == "high")
+                out += [seqleak.State(c, d, q, 1 - on) for q in (0, 1)]
+                out.append(seqleak.State(c, d, r["state"], on))
+            else:
+                out += [seqleak.State(c, d, q) for q in (0, 1)]
+    return out
+
+
+def _when(cell, st):
+    """The state's `when`, as the kit writes them: CLK, D, the reset, then the output pin."""
+    out, sf = _out_pin(cell)
+    r = tech.cell(cell).get("reset")
+    q = st.iq ^ 1 if sf.replace(" ", "").startswith("!") else st.iq
+    terms = [("CLK", st.clk), ("D", st.d)] + ([(r["pin"], st.rst)] if r else []) + [(out, q)]
+    return "&".join(("" if v else "!") + n for n, v in terms)
+
+
+def _leakage_parts(cell, leak):
+    """cell_leakage_power (the mean) and the leakage_power groups, in pW, from {State: W}."""
+    groups = "".join(f"""    leakage_power () {{
+      value : {leak[st] * 1e12:.9g};
+      when : "{_when(cell, st)}";
+    }}
+""" for st in _states(cell))
+    return dict(cell_leakage=f"{sum(leak.values()) / len(leak) * 1e12:.9g}",
+                leakage_groups=groups)
 
 
 def _write_ref(cell, corner, figs, path):
@@ -166,6 +207,7 @@ def _write_ref(cell, corner, figs, path):
              mpw_high=f"{figs['pulse']['high'] * 1e9:.6f}",
              mpw_low=f"{figs['pulse']['low'] * 1e9:.6f}")
     d.update(_reset_parts(cell, figs))
+    d.update(_leakage_parts(cell, figs["leakage"]))
     for tt in EDGE_TT:
         for n in DELAYS:
             d[f"{tt}_{n}"] = _rows(figs["clk_q"][tt][n])
@@ -211,8 +253,13 @@ def test_reference_passes(ref_results, cell, corner):
     assert kinds.count("clear") == (len(CLEAR) * len(REF_POINTS) if rst else 0)
     assert kinds.count("constraint") == (4 * 2 + (4 if rst else 0)) * len(REF_CPOINTS)
     assert kinds.count("pulse_width") == 2 + rst
-    # the reference holds the bench's own figures (to 1 fs): they agree all but exactly
-    assert all(abs(c.sim_value - c.table_value) <= 2e-15 for c in r.checks), r.summary()
+    assert kinds.count("leakage") == len(_states(cell)) + 1
+    # the reference holds the bench's own figures (to 1 fs; leakage to 9 digits): they agree
+    # all but exactly
+    assert all(abs(c.sim_value - c.table_value) <= 2e-15 for c in r.checks
+               if c.kind != "leakage"), r.summary()
+    assert all(abs(c.sim_value - c.table_value) <= 1e-8 * abs(c.sim_value)
+               for c in r.checks if c.kind == "leakage"), r.summary()
 
 
 # ---- damage recipes (liberty-parser) -------------------------------------------------------
@@ -235,14 +282,37 @@ def _tab(t, name):
     return [x for x in t.groups if x.group_name == name][0]
 
 
+def _leak_groups(c):
+    """{when: leakage_power group} of a cell group."""
+    return {libread.text(x.get("when")): x for x in c.get_groups("leakage_power")}
+
+
+def _extremes(leak):
+    """The whens of the smallest and the largest state value: {when: value}."""
+    lo, hi = min(leak, key=leak.get), max(leak, key=leak.get)
+    assert lo != hi, leak
+    return lo, hi
+
+
 def damage(src, cell, out, recipe=None, offsets=None):
     """A damaged copy of Liberty `src`: a recipe of seq_damages.yaml, or per-entry offsets
-    {(kind, entry): seconds} (kind clk_q / constraint / pulse_width, entry as the bench names
-    it)."""
+    {(kind, entry): seconds or W} (kind clk_q / constraint / pulse_width / leakage, entry as the
+    bench names it)."""
     g = parse_liberty(Path(src).read_text())
     tu = libread.TIME_UNITS[libread.text(g.get("time_unit"))]
+    lu = libread.LEAK_UNITS[libread.text(g.get("leakage_power_unit"))]
     c, pins, edges, cons = _groups(g, cell)
     r = DAMAGES[recipe] if recipe else {}
+    lg = _leak_groups(c)
+    if "scale_leakage" in r:
+        for x in lg.values():
+            x["value"] = float(x["value"]) * r["scale_leakage"]
+        c["cell_leakage_power"] = float(c["cell_leakage_power"]) * r["scale_leakage"]
+    if r.get("swap_leakage_extremes"):
+        lo, hi = _extremes({w: float(x["value"]) for w, x in lg.items()})
+        lg[lo]["value"], lg[hi]["value"] = float(lg[hi]["value"]), float(lg[lo]["value"])
+    if "scale_cell_leakage" in r:
+        c["cell_leakage_power"] = float(c["cell_leakage_power"]) * r["scale_cell_leakage"]
     if "scale_edges" in r:
         for tt in EDGE_TT:
             for n in ("cell_rise", "cell_fall"):
@@ -274,6 +344,13 @@ def damage(src, cell, out, recipe=None, offsets=None):
         assert r["drop_row"] in rows, rows
         st["table"] = libread_quoted(", ".join(x for x in rows if x != r["drop_row"]))
     for (kind, entry), ds in (offsets or {}).items():
+        if kind == "leakage":
+            if entry.startswith("cell_leakage_power"):
+                c["cell_leakage_power"] = float(c["cell_leakage_power"]) + ds / lu
+            else:
+                x = lg[entry.split(" when ", 1)[1]]
+                x["value"] = float(x["value"]) + ds / lu
+            continue
         if kind == "pulse_width":
             pin, att = entry.split() if " " in entry else ("CLK", entry)
             pins[pin][att] = float(pins[pin][att]) + ds / tu
@@ -303,8 +380,15 @@ def predicted_misses(good, recipe):
     by = {c.entry: c for c in good.checks}
     rel = {"clk_q": float(CFG["tolerance"]["rel"]), "clear": float(CFG["tolerance"]["rel"])}
     rel["constraint"] = rel["pulse_width"] = float(CFG["seq_tolerance"]["rel"])
+    rel["leakage"] = float(CFG["seq_leakage"]["rel"])
     r = DAMAGES[recipe]
     miss, kept = set(), []
+    states = {c.entry.split(" when ", 1)[1]: c.table_value for c in good.checks
+              if c.kind == "leakage" and " when " in c.entry}
+    swap = {}
+    if r.get("swap_leakage_extremes"):
+        lo, hi = _extremes(states)
+        swap = {f"leakage_power when {lo}": states[hi], f"leakage_power when {hi}": states[lo]}
     for c in good.checks:
         if c.kind == "pulse_width":       # no recipe touches the pulse widths
             continue
@@ -325,13 +409,21 @@ def predicted_misses(good, recipe):
             a, b = ("recovery_", "removal_") if tt.startswith("recovery_") else ("removal_",
                                                                                 "recovery_")
             new = by[c.entry.replace(a, b)].table_value
+        if c.kind == "leakage":
+            if "scale_leakage" in r:
+                new = c.table_value * r["scale_leakage"]
+            if c.entry in swap:
+                new = swap[c.entry]
+            if "scale_cell_leakage" in r and tt == "cell_leakage_power":
+                new = c.table_value * r["scale_cell_leakage"]
         if new is None:
             continue
+        u = "pW" if c.kind == "leakage" else "ps"
         if abs(c.sim_value - new) > max(rel[c.kind] * abs(new), c.floor):
             miss.add(c.entry)
         else:
-            kept.append(f"{c.entry}: damaged {new * 1e12:.2f} ps, simulated "
-                        f"{c.sim_value * 1e12:.2f} ps")
+            kept.append(f"{c.entry}: damaged {new * 1e12:.4g} {u}, simulated "
+                        f"{c.sim_value * 1e12:.4g} {u}")
     return miss, kept
 
 
@@ -389,6 +481,30 @@ def test_damaged_reference_is_caught(refs, ref_results, cell, corner, recipe):
         # the tolerance at some points: those are printed, never skipped)
         assert {c.entry for c in bad.missed()} & \
             {c.entry for c in bad.checks if c.entry.split()[0] in RST_TT}
+    assert_leakage_caught(ref_results[(cell, corner)], bad, recipe)
+
+
+def assert_leakage_caught(good, bad, recipe):
+    """Beyond assert_caught (every entry the damage moves past its tolerance, and no other):
+    the leakage damages must be caught where the contract asks."""
+    r = DAMAGES[recipe]
+    missed = {c.entry for c in bad.missed()}
+    clp = "cell_leakage_power (mean of states)"
+    if "scale_leakage" in r or "scale_cell_leakage" in r:
+        # the mean is above 3 pW on every flop and corner: x0.5, x2 and x1.5 move it past
+        # 20 % and the floor
+        assert next(c for c in good.checks if c.entry == clp).sim_value > 3e-12
+        assert clp in missed
+    if "scale_leakage" in r:
+        # every state above 4 pW (the floor twice over, and the table's distance from the
+        # simulation) is caught
+        big = {c.entry for c in good.checks if c.kind == "leakage" and c.sim_value > 4e-12
+               and c.floor == float(CFG["seq_leakage"]["floor"])}
+        assert big and big <= missed, sorted(big - missed)
+    if r.get("swap_leakage_extremes"):
+        lk = [c for c in good.checks if c.kind == "leakage" and " when " in c.entry]
+        lo, hi = min(lk, key=lambda c: c.table_value), max(lk, key=lambda c: c.table_value)
+        assert {lo.entry, hi.entry} <= missed
 
 
 # ---- tolerance edges -------------------------------------------------------------------------
@@ -396,19 +512,29 @@ def test_damaged_reference_is_caught(refs, ref_results, cell, corner, recipe):
 @pytest.mark.parametrize("cell,kind", [("hvdetffk_1", "clk_q"), ("hvdetffk_1", "constraint"),
                                        ("hvdetffk_1", "pulse_width"), ("hvdetffr_1", "clear"),
                                        ("hvdetffr_1", "constraint"),
-                                       ("hvdetffr_1", "pulse_width")])
+                                       ("hvdetffr_1", "pulse_width"), ("hvdetffk_1", "leakage"),
+                                       ("hvdetffr_1", "leakage"), ("hvdetffs_1", "leakage")])
 @pytest.mark.parametrize("frac,passes", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False)])
 def test_tolerance_edges(refs, ref_results, cell, kind, frac, passes):
     """Every figure of one kind moved by frac x its tolerance (typ; on the flop with a reset its
-    clear arc, its constraints with recovery and removal, its pulse widths with the reset's):
-    inside at 0.9, past it at 1.1, through the whole bench."""
+    clear arc, its constraints with recovery and removal, its pulse widths with the reset's, its
+    leakage with the reset's states): inside at 0.9, past it at 1.1, through the whole bench.
+    The leakage's relative tolerance (20 %) is of the table value: the moved value t' is the
+    one at frac x max(rel |t'|, floor) from the simulation."""
     corner = "typ"
     good = ref_results[(cell, corner)]
     mine = [c for c in good.checks if c.kind == kind]
-    offs = {(kind, c.entry): frac * c.allowed for c in mine}
-    if cell in RESET and kind != "clear":
+    if kind == "leakage":
+        rel = float(CFG["seq_leakage"]["rel"])
+        offs = {(kind, c.entry): edge_value(c.sim_value, frac, rel, c.floor) - c.table_value
+                for c in mine}
+    else:
+        offs = {(kind, c.entry): frac * c.allowed for c in mine}
+    if cell in RESET and kind not in ("clear", "leakage"):
         assert any(c.entry.split()[0] in RST_TT or c.entry.startswith("RESET_B ")
                    for c in mine), [c.entry for c in mine]
+    if cell in RESET and kind == "leakage":
+        assert any("!RESET_B" in c.entry for c in mine), [c.entry for c in mine]
     lib = damage(refs[(cell, corner)][0], cell, RUN / "tol" / f"{cell}_{kind}_{frac:+}.lib",
                  offsets=offs)
     r = run_ref(lib, cell, corner)
@@ -416,6 +542,31 @@ def test_tolerance_edges(refs, ref_results, cell, kind, frac, passes):
     assert r.ok is passes, r.summary()
     assert all(c.ok is passes for c in r.checks if c.kind == kind)
     assert all(c.ok for c in r.checks if c.kind != kind)
+
+
+def edge_value(s, frac, rel, floor):
+    """The table value t' on the side of sign(frac) of the simulation s with |t' - s| =
+    |frac| x max(rel |t'|, floor) (bisection: the distance grows faster than the tolerance)."""
+    f, sign = abs(frac), (1 if frac > 0 else -1)
+    gap = lambda t: abs(t - s) - f * max(rel * abs(t), floor)      # noqa: E731
+    lo, hi = s, s + sign * max(abs(s), floor)
+    while gap(hi) < 0:
+        hi = s + 2 * (hi - s)
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if gap(mid) < 0 else (lo, mid)
+    return (lo + hi) / 2
+
+
+def test_edge_value():
+    """edge_value on both sides of both regimes: the moved value's distance is frac times its
+    own tolerance."""
+    for s, floor in ((10e-12, 1.5e-12), (2e-12, 1.5e-12), (5e-6, 2e-11), (0.3e-12, 1.5e-12)):
+        for frac in (0.9, -0.9, 1.1, -1.1):
+            t = edge_value(s, frac, 0.2, floor)
+            assert (t - s) * frac > 0
+            assert abs(t - s) == pytest.approx(abs(frac) * max(0.2 * abs(t), floor), rel=1e-9)
+            assert (abs(t - s) <= max(0.2 * abs(t), floor)) is (abs(frac) < 1)
 
 
 # ---- structure the contract asks for ----------------------------------------------------------
@@ -439,6 +590,15 @@ STRUCTURE = {
                    "no min_pulse_width_low"),
     "no_falling_edge": ("timing_type : falling_edge;", "timing_type : falling_edge_x;",
                         "timing_type falling_edge"),
+    # leakage (the `when`s name one state each, every state once, and the mean is given)
+    "leak_when_two_states": ('when : "!CLK&!D&!Q";', 'when : "!CLK&!D";',
+                             "when '!CLK&!D' holds in 2 states"),
+    "leak_state_unnamed": ('when : "CLK&D&Q";', 'when : "CLK&D&Q&!Q";',
+                           "CLK=1 D=1 IQ=1 Q=1 is named by 0 leakage_power groups"),
+    "leak_when_unknown_pin": ('when : "!CLK&!D&Q";', 'when : "!CLK&!DX&Q";',
+                              "'DX', which is not an input"),
+    "no_cell_leakage": ("    cell_leakage_power : ", "    dummy_leakage : ",
+                        "has no cell_leakage_power"),
 }
 
 
@@ -480,6 +640,9 @@ def test_bad_input_is_a_clear_error(refs):
     noclk = _edit(ref, RUN / "bad" / "no_clock.lib", "clock : true;", "")
     with pytest.raises(libread.LibertyError, match="clock : true"):
         run_ref(noclk, cell, "typ")
+    nounit = _edit(ref, RUN / "bad" / "no_leakage_unit.lib", 'leakage_power_unit : "1pW";', "")
+    with pytest.raises(libread.LibertyError, match="no leakage_power_unit"):
+        run_ref(nounit, cell, "typ")
     with pytest.raises(bench.BenchError, match="does not exist"):
         seq.check(ref, cell, CFG["corners"]["typ"], CFG, netlist=RUN / "no_such.spice")
     p = subprocess.run([sys.executable, "-m", "indep", "seq", str(CASES / "malformed.lib"),
@@ -552,6 +715,7 @@ def test_damaged_built_liberty_is_caught(corner):
                 assert_structure_caught(good, bad, recipe)
             else:
                 assert_caught(good, bad, recipe, f"{cell} {corner} built")
+                assert_leakage_caught(good, bad, recipe)
 
 
 # ---- by hand: the waveforms against the deck's intent and ngspice's .meas ----------------------
@@ -567,7 +731,8 @@ def test_stimulus_and_meas_by_hand():
     lib = libread.read(_write_ref(cell, "typ", {
         "clk_q": {tt: {n: np.zeros((2, 2)) for n in DELAYS} for tt in EDGE_TT},
         "constraint": {tt: {n: np.zeros((1, 1)) for n in ("rise_constraint", "fall_constraint")}
-                       for tt in CONS_TT}, "pulse": {"high": 0.0, "low": 0.0}},
+                       for tt in CONS_TT}, "pulse": {"high": 0.0, "low": 0.0},
+        "leakage": {st: 0.0 for st in _states(cell)}},
         RUN / "hand" / "empty.lib"))
     sc = libread.seq_cell(lib, cell)
     vdd, sl, load = float(c["vdd"]), 0.2e-9, 0.015e-12

@@ -43,3 +43,22 @@ reset_row_dropped:
   drop_row: "- - L : - : L"
   caught_message: statetable has no reset row
   caught: the structure check (a statetable without its reset row), every figure as before
+# Leakage (indep/seqleak.py): every flop.
+leakage_halved:
+  recipe: every leakage_power value and cell_leakage_power times 0.5
+  scale_leakage: 0.5
+  caught: every state and cell_leakage_power whose half is further than the tolerance from the
+    simulation (a state under 3 pW is within the 1.5 pW floor)
+leakage_doubled:
+  recipe: every leakage_power value and cell_leakage_power times 2
+  scale_leakage: 2.0
+  caught: every state and cell_leakage_power whose double is further than the tolerance
+leakage_swapped:
+  recipe: the smallest and the largest leakage_power values exchanged (the two states that
+    differ most; a state's figure stated for another)
+  swap_leakage_extremes: true
+  caught: both states, where they differ by more than the tolerance
+cell_leakage_scaled:
+  recipe: cell_leakage_power alone times 1.5 (the states as they are; not their mean)
+  scale_cell_leakage: 1.5
+  caught: cell_leakage_power

@@ -5,7 +5,9 @@
    tech/spec.yaml's grid; each constraint table holds the one point the bench checks.  A flop
    with a reset (the reset contract) gets its statetable's reset column and row, the reset pin
    (recovery and removal per edge, min_pulse_width) and the output's clear arc, from the same
-   simulation; a flop without one gets none of them.
+   simulation; a flop without one gets none of them.  The leakage of every state (a `when` over
+   CLK, D, the reset and the output) and cell_leakage_power, their mean, from the same
+   simulation (indep/seqleak.py).
    Placeholders (dollar names) are filled with string.Template. */
 library ($libname) {
   delay_model : table_lookup;
@@ -39,7 +41,8 @@ library ($libname) {
     index_2 ("$clk_slews");
   }
   cell ($cell) {
-    statetable ($statetable) {
+    cell_leakage_power : $cell_leakage;
+$leakage_groups    statetable ($statetable) {
       table : "$statetable_rows";
     }
     pin (CLK) {
