@@ -191,24 +191,106 @@ for both flops at both corners.  build/lib and lib share the runs.  tests/test_r
 about 5 min on one core (304 s on the extraction: four reference runs, the damaged copies reuse
 their decks).
 
-Not covered for seq cells: internal power, leakage and pin capacitance (the energy bench runs on
-logic cells only).  Leakage was tried (one instance per (CLK, D, state), the state set by two CLK
-edges, currents averaged over 5-10 us): on the stand-in, hvdetffk_1's weakly held nodes are still
-draining then (two of its eight states come out negative, -2.5 and -25.6 pW at typ, and a 1-2 us
-window gives up to 5x other values), so a per-state figure depends on the window and the history
-as much as on the cell; a 1.5 % check against another bench would compare those, not the cell.
-hvdetffs_1 draws a static current in six of its eight states (5.6 to 177 uW at typ: the ratioed
-output stage its cell.yaml describes).
+Not covered for seq cells: internal power and pin capacitance (the energy bench runs on logic
+cells only).
+
+### Leakage of the flops (seqleak.py)
+
+Every `leakage_power` group and `cell_leakage_power` of a seq cell, at both corners, in the same
+check (`python -m indep seq`, the gate's seq jobs, tests/test_resim_seq.py).
+
+- **States**: (CLK, D, IQ) with the reset released, and with the reset asserted (CLK, D) with
+  IQ at the reset's state (from the statetable's reset row): 8 states, 12 with a reset.  Each
+  `when` is read with the bench's own Boolean reader over CLK, D, the reset, the output pin (its
+  value from its `state_function`, so the port's `Q_N` reads !IQ) and the state; it must hold in
+  exactly one state, and each state must be named by exactly one group.
+- **One instance per deck.**  The extraction puts about 17 ohm in series with every device's rail
+  contact; at ngspice's default tolerances a deck's solution keeps microvolts of Newton error,
+  tens of nA through those resistors, whose mean over the window does not vanish.  Eight flops
+  in one deck read 550 - 620 pW per state on hvdetffk_1 (the committed Liberty's figures until
+  now), one alone 0.4 - 6 pW.  Alone, at the default tolerances, one instance still reads up to
+  13.5 pW away from its tight figure at typ, moving with the largest step (hvdetffr_1,
+  CLK&D&RESET_B&Q: 3.6 pW at a 50 ns step, 9.3 pW at 20 ns, 9.4 pW tight): the bench runs at
+  reltol 1e-6, vntol 1e-12, abstol 1e-15, where the figure moves by at most 0.1 pW with the
+  largest step (10, 20, 50 ns) or a 1 fF load.
+- **Stimulus** (the figure's definition, the characterizer's, stated in gate.yaml `seq`): the
+  transient starts from the operating point with CLK at the level opposite the state's, D at IQ
+  and the reset released (the flop held there indefinitely); one CLK edge to the state's level,
+  5 ns later the reset asserted (where the `when` says so), 5 ns later D to the state's value
+  (the characterizer moves D before it asserts the reset); every edge at `leak_edge_slew_ns`
+  (0.2 ns); every node 1e15 ohm to ground (`leak_shunt_ohm`, ngspice rshunt).  The output must
+  show the state at the window's end.
+- **Figure**: the power all sources deliver (VDD x the current out of VDD, plus VDD x the
+  current out of each input held high), averaged over `leak_window_us` (95 - 100 us) after the
+  last event.  `cell_leakage_power`: the mean over the states.
+- **Tolerance** (gate.yaml `seq_leakage`): max(20 % of the table, 1.5 pW); 20 pW for a state
+  whose operating point fails at tight tolerances and is simulated at the default ones (the
+  port at typ with CLK high before the edge).
+
+Why these conditions: the figure is not a steady state.  The setting edge boosts held nodes
+past the rails and they discharge for milliseconds (hvdetffr_1 at typ, !CLK&!D&!RESET_B&!Q:
+7.5 pW at 100 us, 4.2 pW at 10 ms); hvdetffk_1 keeps its lows as charge and loses a stored 0
+(Q goes to 1) 0.5 - 1 ms after the edge at slow and 20 - 50 ms at typ, its current growing
+towards it (CLK&!D&!Q at slow: 390 pW at 50 us, 11.5 nW at 200 us; 595 pW at 100 us with a
+0.2 ns edge, 1231 pW with a 0.1 ns one).  So the window, the edge and the history are part of
+the figure, and the bench takes the characterizer's.  The port's figures depend on them by
+orders of magnitude: its nodes n1 and n3 float behind its pass devices and set how far its
+Schmitt stages conduct.  hvdetffs_1 at typ, CLK&!D&Q_N: 18.0 pW in the Liberty (the bench:
+18.2 pW); 2.2 uW from the same operating point without the shunts; 161 uW when the state is
+set by clocking (5 ns phases from power-up: n1 at 1.33 V after passing a 0, against 0.18 V
+from the operating point with the shunts).  The Liberty's port figures hold for a flop held
+indefinitely at the other clock level, not for one that was clocked (GAPS G3).  With the
+shunts the bench reproduces them to 1.2 %; the shunts' own current is in every figure (0.6 pW
+at typ on hvdetffk_1, 0.2 % at slow).
+
+Measured on the extraction against the characterizer's one-instance figures (lurdet.char.seq
+run_leak, default tolerances, one instance a deck):
+
+| flop, corner | mean: characterizer / bench (pW) | worst state: characterizer / bench (pW) | its share of the tolerance |
+|---|---|---|---|
+| hvdetffk_1 typ | 4.07 / 4.02 (-1.4 %) | !CLK&!D&!Q: 0.59 / 0.37 (-37 %) | 0.15 |
+| hvdetffk_1 slow | 413.2 / 398.9 (-3.5 %) | CLK&!D&!Q: 683.1 / 594.8 (-12.9 %) | 0.65 |
+| hvdetffr_1 typ | 8.20 / 8.42 (+2.7 %) | !CLK&!D&RESET_B&!Q: 6.15 / 7.22 (+17.5 %) | 0.72 |
+| hvdetffr_1 slow | 477.7 / 477.2 (-0.1 %) | !CLK&D&RESET_B&Q: 400.2 / 393.8 (-1.6 %) | 0.08 |
+| hvdetffs_1 typ | 11.75 uW / 11.79 uW (+0.3 %) | CLK&!D&!Q_N: 7.09 / 7.17 (+1.2 %) | 0.06 |
+| hvdetffs_1 slow | 12.06 uW / 12.06 uW (+0.0 %) | CLK&!D&!Q_N: 519.4 / 522.7 (+0.6 %) | 0.03 |
+
+Every other state lies within 3.9 %, or 0.25 pW at typ, of the characterizer's, but
+hvdetffr_1's !CLK&!D&!RESET_B&!Q at typ (+1.0 pW: the bench's operating point at tight
+tolerances; from one at the default tolerances it reads the characterizer's figure to 0.2 %).
+hvdetffk_1's CLK&!D&!Q at slow is the growing current above: the characterizer's default
+tolerances read 868 pW where its own run read 683 and the tight ones 595.  So rel 20 % leaves
+7 % over the worst state and catches a figure doubled (off by 100 % of the simulation, allowed
+40 %) or halved (off by 50 %, allowed 10 %); the floor 1.5 pW covers the 1.1 pW at typ, and
+under twice it a halving is not resolved: hvdetffk_1's !CLK&!D&!Q at typ (0.59 pW) is the only
+such state.  The port's !CLK&D&Q_N at typ (5.5 pW) needs the default tolerances (its operating
+point fails at tight ones: gmin and source stepping fail, and ngspice's transient fallback finds
+another point, 690 pW) and is held to their 20 pW resolution only; its three sibling states
+draw 2.3 to 52 uW.  The committed Liberty of this issue (leakage from eight instances a deck)
+fails at every hvdetffk_1 figure (555 - 701 pW at typ against 0.37 - 6.1 pW simulated).
+
+Cost: 8 or 12 decks of one instance per cell and corner, about 1 - 3 s each on one core (130 s
+for the three flops at both corners); build/lib, lib and the tests' copies share them.
+tests/test_resim_seq.py with them took 1588 s on one core (three flops, both corners; two
+ngspice runs at a time on the one core).
 
 Tests (tests/test_resim_seq.py): a reference Liberty per flop and corner filled from the bench's
 own simulation (tests/cases/resim/seq_template.lib: CLK->Q 2 x 2, one constraint point, both
-pulse widths) passes, and every figure of one kind moved by 0.9 of its tolerance either way
-passes while 1.1 fails.  Damaged copies (tests/cases/resim/seq_damages.yaml): CLK->Q tables
-halved, rising_edge and falling_edge swapped, setup halved, hold values where setup belongs; each
-misses exactly at the entries the damage moves past their tolerance (predicted from the good
-copy's table and simulated values), and the entries it leaves within it are printed as NOT
-CAUGHT.  Structural damages (an ff group, a single-edge statetable, no min_pulse_width_low, no
-falling_edge group) and bad input fail with clear messages.
+pulse widths, the leakage of every state with a `when` written by the test from cell.yaml, and
+their mean) passes, and every figure of one kind moved by 0.9 of its tolerance either way passes
+while 1.1 fails (for leakage, whose 20 % is of the table value, the moved value is the one at
+0.9 or 1.1 of its own tolerance from the simulation; on all three flops).  Damaged copies
+(tests/cases/resim/seq_damages.yaml): CLK->Q tables halved, rising_edge and falling_edge
+swapped, setup halved, hold values where setup belongs, leakage halved and doubled (every state
+and cell_leakage_power), the smallest and the largest state exchanged, cell_leakage_power alone
+x 1.5; each misses exactly at the entries the damage moves past their tolerance (predicted from
+the good copy's table and simulated values), and the entries it leaves within it are printed as
+NOT CAUGHT; the leakage damages must besides miss at cell_leakage_power, at every state above
+4 pW (halved, doubled) and at both exchanged states.  The same damages on the built Liberty of
+every listed flop.  Structural damages (an ff group, a single-edge statetable, no
+min_pulse_width_low, no falling_edge group, a `when` that holds in two states or names an
+unknown pin, a state no group names, no cell_leakage_power) and bad input (no
+leakage_power_unit among them) fail with clear messages.
 
 On the extraction (the reference Liberty's own figures; CLK->Q at CLK 0.05 ns / 5 fF, constraints
 at D = CLK = 0.2 ns and 15 fF, ps):
