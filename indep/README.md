@@ -258,8 +258,8 @@ run_leak, default tolerances, one instance a deck):
 Every other state lies within 3.9 %, or 0.25 pW at typ, of the characterizer's, but
 hvdetffr_1's !CLK&!D&!RESET_B&!Q at typ (+1.0 pW: the bench's operating point at tight
 tolerances; from one at the default tolerances it reads the characterizer's figure to 0.2 %).
-hvdetffk_1's CLK&!D&!Q at slow is the growing current above: the characterizer's default
-tolerances read 868 pW where its own run read 683 and the tight ones 595.  So rel 20 % leaves
+hvdetffk_1's CLK&!D&!Q at slow is the growing current above: the bench's deck reads 868 pW at
+the default tolerances and 595 at the tight ones, the characterizer 683.  So rel 20 % leaves
 7 % over the worst state and catches a figure doubled (off by 100 % of the simulation, allowed
 40 %) or halved (off by 50 %, allowed 10 %); the floor 1.5 pW covers the 1.1 pW at typ, and
 under twice it a halving is not resolved: hvdetffk_1's !CLK&!D&!Q at typ (0.59 pW) is the only
