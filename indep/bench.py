@@ -349,3 +349,14 @@ def simulate_grid(lib_path, cell, pin, related, corner, slews, loads, netlist=No
         vals = np.array([meas[f"{key}_{k}"] for k in range(len(pts))]).reshape(len(slews), len(loads))
         out[name] = vals if name.startswith("cell") else vals / lib.slew_derate
     return out, ("negative_unate" if neg else "positive_unate")
+
+
+def check_seq_ports(cell, netlist, ports, sc):
+    """The netlist's ports are exactly the flop's pins the Liberty names (and its rails)."""
+    want = {"VDD", "VSS", sc.clock, sc.data, sc.out} | ({sc.reset} if sc.reset else set())
+    extra = [p for p in ports if p not in want]
+    if extra:
+        raise BenchError(f"netlist port(s) {extra} of {cell} are not pins the Liberty names")
+    missing = [p for p in want if p not in ports]
+    if missing:
+        raise BenchError(f"pin(s) {missing} are not ports of {cell} in {netlist}")

@@ -128,6 +128,36 @@ def deck(cell, netlist, ports, inputs, outputs, corner, lib, switches, states, m
     return "\n".join(L + M + [".end", ""]), (t_rise, t_fall, t_end)
 
 
+def match_leakage(cell, groups, states, where, failures, noun, many, name):
+    """[(when, value, state)] of the Liberty's leakage_power groups [(when, value)], each
+    matched to the one state of `states` its when holds in (where(when) -> states); a group
+    without when, a when holding in another number of states, no group at all, and a state
+    named by other than one group go to `failures` (noun / many / name(state) word them)."""
+    out, covered = [], {}
+    for w, v in groups:
+        if not w:
+            failures.append(f"leakage_power without when: the bench checks one {noun} per group")
+            continue
+        try:
+            sts = where(w)
+        except boolfn.FunctionError as e:
+            failures.append(f"leakage_power when '{w}': {e}")
+            continue
+        if len(sts) != 1:
+            failures.append(f"leakage_power when '{w}' holds in {len(sts)} {many}")
+            continue
+        covered.setdefault(sts[0], []).append(w)
+        out.append((w, v, sts[0]))
+    if not groups:
+        failures.append(f"{cell} has no leakage_power group")
+    else:
+        for st in states:
+            if len(covered.get(st, [])) != 1:
+                failures.append(f"{noun} {name(st)} is named by {len(covered.get(st, []))} "
+                                f"leakage_power groups (one expected)")
+    return out
+
+
 # ---- running it (each deck text once per process) ----------------------------------------------
 
 _MEMO = {}
@@ -354,28 +384,12 @@ def check(lib_path, cell, corner, points, tolerance, netlist=None, run_dir=None,
             float(t.values[i, j]), sim.energy[sw][n.split("_")[0]])
     # leakage
     clp, states = libread.leakage(lib, cell)
-    covered = {}
-    for w, v in states:
-        if not w:
-            res.failures.append("leakage_power without when: the bench checks one input state "
-                                "per group")
-            continue
-        sts = boolfn.states_where(w, inputs, functions)
-        if len(sts) != 1:
-            res.failures.append(f"leakage_power when '{w}' holds in {len(sts)} input states "
-                                f"(the bench checks one state per group)")
-            continue
-        key = _state_key(sts[0])
-        covered.setdefault(key, []).append(w)
+    for w, v, key in match_leakage(
+            cell, states, sim.leakage,
+            lambda w: [_state_key(x) for x in boolfn.states_where(w, inputs, functions)],
+            res.failures, "input state", "input states (the bench checks one state per group)",
+            lambda key: str(dict(key))):
         add("leakage_power", f"when {w}", v, sim.leakage[key])
-    if not states:
-        res.failures.append(f"{cell} has no leakage_power group")
-    else:
-        for key in sim.leakage:
-            if len(covered.get(key, [])) != 1:
-                res.failures.append(f"input state {dict(key)} is named by "
-                                    f"{len(covered.get(key, []))} leakage_power groups (one "
-                                    f"expected)")
     if clp is None:
         res.failures.append(f"{cell} has no cell_leakage_power")
     else:

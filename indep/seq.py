@@ -190,13 +190,7 @@ def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax, wave=N
          # stepping fail on some decks (slow corner); the supply and the sources ramp up from
          # 0 V instead, and the first CLK edge (at T0) sets every instance's state
          f"Vsupply vdd 0 PWL(0 0 {T_PU:.6g} {vdd})"]
-    want = {"VDD", "VSS", sc.clock, sc.data, sc.out} | ({sc.reset} if sc.reset else set())
-    extra = [p for p in ports if p not in want]
-    if extra:
-        raise bench.BenchError(f"netlist port(s) {extra} of {cell} are not pins the Liberty names")
-    missing = [p for p in want if p not in ports]
-    if missing:
-        raise bench.BenchError(f"pin(s) {missing} are not ports of {cell} in {netlist}")
+    bench.check_seq_ports(cell, netlist, ports, sc)
     M = []
     for n, ins in enumerate(insts):
         k = n if ins.k is None else ins.k

@@ -47,6 +47,7 @@ from pathlib import Path
 
 from . import bench
 from . import boolfn
+from . import energy
 from . import libread
 
 T0 = 1e-9                # the state-setting CLK edge
@@ -122,13 +123,7 @@ class Cond:
 def deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, options):
     """The deck of one state; returns (text, window start, window end)."""
     vdd = float(corner["vdd"])
-    want = {"VDD", "VSS", sc.clock, sc.data, sc.out} | ({sc.reset} if sc.reset else set())
-    extra = [p for p in ports if p not in want]
-    if extra:
-        raise bench.BenchError(f"netlist port(s) {extra} of {cell} are not pins the Liberty names")
-    missing = [p for p in want if p not in ports]
-    if missing:
-        raise bench.BenchError(f"pin(s) {missing} are not ports of {cell} in {netlist}")
+    bench.check_seq_ports(cell, netlist, ports, sc)
     ramp = {e: bench.ramp_time(cond.edge_slew, lib, e) for e in ("rise", "fall")}
 
     def pwl(b0, events):
@@ -273,31 +268,10 @@ def check_into(res, check_cls, lib, cell, corner, cfg, netlist, run_dir, model_l
             res.notes.append(f"leakage state {label(sc, st)}: the operating point fails at tight "
                              f"tolerances; simulated at ngspice's {fig.tolerances} tolerances "
                              f"(floor {floor_def * 1e12:g} pW)")
-    covered = {}
-    for w, v in groups:
-        if not w:
-            res.failures.append("leakage_power without when: the bench checks one state per "
-                                "group")
-            continue
-        try:
-            sts = states_where(sc, w)
-        except boolfn.FunctionError as e:
-            res.failures.append(f"leakage_power when '{w}': {e}")
-            continue
-        if len(sts) != 1:
-            res.failures.append(f"leakage_power when '{w}' holds in {len(sts)} states of the "
-                                f"flop (one expected)")
-            continue
-        covered.setdefault(sts[0], []).append(w)
-        add(f"leakage_power when {w}", v, sim[sts[0]])
-    if not groups:
-        res.failures.append(f"{cell} has no leakage_power group")
-    else:
-        for st in sim:
-            if len(covered.get(st, [])) != 1:
-                res.failures.append(f"state {label(sc, st)} is named by "
-                                    f"{len(covered.get(st, []))} leakage_power groups (one "
-                                    f"expected)")
+    for w, v, st in energy.match_leakage(cell, groups, sim, lambda w: states_where(sc, w),
+                                         res.failures, "state", "states of the flop (one expected)",
+                                         lambda st: label(sc, st)):
+        add(f"leakage_power when {w}", v, sim[st])
     if clp is None:
         res.failures.append(f"{cell} has no cell_leakage_power")
     else:
