@@ -68,19 +68,19 @@ def main(argv=None):
         flops = [c for c in cells if kind(c) == "seq"]
         grid = Grid.from_spec()
         if flops:
-            spec = seq.SeqSpec.from_spec()
-            for c in flops:
-                seq.SeqSpec.for_cell(seq.seq_cell(c))
+            seq.SeqSpec.from_spec()
+        # each flop's spec and constraint searches (checked before any simulation)
+        specs = {c: (seq.SeqSpec.for_cell(seq.seq_cell(c)), seq.seq_cell(c)) for c in flops}
+        searches = {c: seq.searches(sp, grid, sc) for c, (sp, sc) in specs.items()}
         # the longest first: the constraint chains, then the runs of one deck each; the largest
         # flop (most devices in its extraction) first, both corners
         big = sorted(flops, key=lambda c: -sum(1 for ln in (Path(a.pex_dir) / f"{c}.spice")
                                                .read_text().splitlines() if ln[:1] in "Xx"))
         jobs = []
         for c in big:
-            sc = seq.seq_cell(c)
             for k in corners:
                 jobs += [(("cons", k, c, g, n), seq.run_constraints, (c, k, g), {"probe": n})
-                         for g, n in seq.searches(seq.SeqSpec.for_cell(sc), grid, sc)]
+                         for g, n in searches[c]]
         for c in big:
             for k in corners:
                 jobs += [(("arcs", k, c, i), seq.run_arcs, (c, k, i), {}) for i in range(len(grid.slews))]
@@ -113,8 +113,7 @@ def main(argv=None):
             tmp.write_text(text(lib))
             tmp.replace(out)
             print(f"wrote {out} ({len(cells)} cells, corner {Corner.get(k).name})")
-        n_seq = len(corners) * sum(seq.simulations(seq.SeqSpec.for_cell(seq.seq_cell(c)), grid,
-                                                   seq.seq_cell(c)) for c in flops)
+        n_seq = len(corners) * sum(seq.simulations(sp, grid, sc) for sp, sc in specs.values())
         print(f"characterized {len(logic)} logic and {len(flops)} seq cell(s) x {len(corners)} "
               f"corner(s) in {time.time() - t0:.0f} s ({len(logic) * len(corners)} + {n_seq} "
               f"ngspice runs)")

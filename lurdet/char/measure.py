@@ -24,7 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import REPO, tech
-from ..verify import ToolError, sim
+from ..verify import ToolError
 from ..verify.sim import sim_split
 from . import CharError
 from .logic import arcs as find_arcs

@@ -25,7 +25,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import tech
-from ..verify import ToolError, sim
+from ..verify import ToolError
 from ..verify.sim import sim_split
 from . import CharError
 from .measure import T1, Corner, Grid, _pwl
