@@ -18,10 +18,12 @@ the input edge that makes it is, and cell_fall / fall_transition with the fallin
 
 A table value passes when |sim - table| <= max(rel * |table|, abs) (5 % and 2 ps in gate.yaml).
 """
+import hashlib
 import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -154,12 +156,7 @@ def deck(cell, netlist, ports, arc, lib, corner, points, model_lib, wave=None):
         for q in arc.outputs:
             if q != arc.pin:
                 nodes[q] = f"{q.lower()}_open{k}"     # other outputs: unloaded
-        extra = [q for q in ports if q not in nodes]
-        if extra:
-            raise BenchError(f"netlist port(s) {extra} of {cell} are not pins the Liberty names")
-        missing = [q for q in nodes if q not in ports]
-        if missing:
-            raise BenchError(f"pin(s) {missing} are not ports of {cell} in {netlist}")
+        check_ports(cell, netlist, ports, nodes)
         L.append(f"Vin{k} in{k} 0 PWL(0 0 {t_rise:.6g} 0 {t_rise + trr:.6g} {vdd} "
                  f"{t_fall:.6g} {vdd} {t_fall + trf:.6g} 0)")
         L.append(f"X{k} " + " ".join(nodes[q] for q in ports) + f" {cell}")
@@ -351,12 +348,38 @@ def simulate_grid(lib_path, cell, pin, related, corner, slews, loads, netlist=No
     return out, ("negative_unate" if neg else "positive_unate")
 
 
-def check_seq_ports(cell, netlist, ports, sc):
-    """The netlist's ports are exactly the flop's pins the Liberty names (and its rails)."""
-    want = {"VDD", "VSS", sc.clock, sc.data, sc.out} | ({sc.reset} if sc.reset else set())
+def check_ports(cell, netlist, ports, want):
+    """The netlist's ports are exactly `want`: the pins the Liberty names and the rails."""
     extra = [p for p in ports if p not in want]
     if extra:
         raise BenchError(f"netlist port(s) {extra} of {cell} are not pins the Liberty names")
     missing = [p for p in want if p not in ports]
     if missing:
         raise BenchError(f"pin(s) {missing} are not ports of {cell} in {netlist}")
+
+
+def check_seq_ports(cell, netlist, ports, sc):
+    """check_ports for a flop: clock, data, output, reset and the rails."""
+    check_ports(cell, netlist, ports,
+                {"VDD", "VSS", sc.clock, sc.data, sc.out} | ({sc.reset} if sc.reset else set()))
+
+
+_MEMO = {}
+_LOCKS = {}
+_GUARD = threading.Lock()
+
+
+def run_once(text, netlist, run_dir, name):
+    """ngspice on one deck text, once per process (the built Liberty, its copy and the tests'
+    damaged copies share it): its measures, or the BenchError of a run that stopped (kept too)."""
+    key = hashlib.sha256(text.encode() + Path(netlist).read_bytes()
+                         + spiceinit().read_bytes()).hexdigest()
+    with _GUARD:
+        lock = _LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        if key not in _MEMO:
+            try:
+                _MEMO[key] = run_ngspice(text, run_dir, name)[0]
+            except BenchError as e:
+                _MEMO[key] = e
+        return _MEMO[key]

@@ -28,8 +28,6 @@ Figures (the kit's sg13g2_stdcell convention for the energy split):
       each timing table related to the pin: rise_capacitance the mean over rising ramps,
       fall_capacitance over falling ones, capacitance their mean, the ranges their extremes.
 """
-import hashlib
-import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -160,21 +158,11 @@ def match_leakage(cell, groups, states, where, failures, noun, many, name):
 
 # ---- running it (each deck text once per process) ----------------------------------------------
 
-_MEMO = {}
-_LOCKS = {}
-_GUARD = threading.Lock()
-
-
 def _run(text, netlist, run_dir, name):
-    key = hashlib.sha256(text.encode() + Path(netlist).read_bytes()
-                         + bench.spiceinit().read_bytes()).hexdigest()
-    with _GUARD:
-        lock = _LOCKS.setdefault(key, threading.Lock())
-    with lock:
-        if key not in _MEMO:
-            meas, _ = bench.run_ngspice(text, run_dir, name)
-            _MEMO[key] = meas
-        return _MEMO[key]
+    r = bench.run_once(text, netlist, run_dir, name)
+    if isinstance(r, bench.BenchError):
+        raise r
+    return r
 
 
 @dataclass

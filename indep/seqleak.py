@@ -40,8 +40,6 @@ transient fallback finds another operating point), the deck runs again at ngspic
 tolerances, and its figure is compared with the wider floor `floor_default_tol` (that
 resolution).
 """
-import hashlib
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -176,25 +174,6 @@ def deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, options):
     return "\n".join(L + M + [".end", ""]), a, b
 
 
-_MEMO = {}
-_LOCKS = {}
-_GUARD = threading.Lock()
-
-
-def _run(text, netlist, run_dir, name):
-    """ngspice on one deck text, once per process (the built Liberty, its copy and the tests'
-    damaged copies share it); a stopped run is kept too."""
-    key = hashlib.sha256(text.encode() + Path(netlist).read_bytes()
-                         + bench.spiceinit().read_bytes()).hexdigest()
-    with _GUARD:
-        lock = _LOCKS.setdefault(key, threading.Lock())
-    with lock:
-        if key not in _MEMO:
-            try:
-                _MEMO[key] = bench.run_ngspice(text, run_dir, name)[0]
-            except bench.BenchError as e:
-                _MEMO[key] = e
-        return _MEMO[key]
 
 
 @dataclass
@@ -214,7 +193,7 @@ def simulate(cell, netlist, ports, sc, corner, lib, cond, model_lib, run_dir):
         last = None
         for tn, opts in TOLERANCES:
             text, a, b = deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, opts)
-            got = _run(text, netlist, Path(run_dir), name + ("" if tn == "tight" else f"_{tn}"))
+            got = bench.run_once(text, netlist, Path(run_dir), name + ("" if tn == "tight" else f"_{tn}"))
             if isinstance(got, bench.BenchError):
                 last = got
                 if any(f in str(got) for f in OP_FAILS):
