@@ -2,7 +2,7 @@
 
     drc(gds, top, run_dir)            -> DrcResult   (kit run_drc.py --no_density, extra rules on)
     lvs(gds, cdl, top, run_dir, deep) -> LvsResult   (kit run_lvs.py, Status read from its log)
-    pex(gds, top, run_dir)            -> Path        (Magic: RC-extracted ngspice netlist)
+    pex(gds, top, run_dir)            -> Path        (Magic: capacitance-only ngspice netlist)
     sim(deck, run_dir)                -> SimResult   (ngspice -b, one thread, kit .spiceinit)
 
 Each raises ToolError with a clear message when the tool is missing or fails to run at all;

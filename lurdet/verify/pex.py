@@ -1,7 +1,24 @@
-"""Magic extraction with parasitics: GDS -> ngspice netlist with R and C.
+"""Magic extraction: GDS -> ngspice netlist with each parasitic capacitance counted once.
 
 The GDS is flattened first (device subcells extract wrongly otherwise) and DigiBnd (16/0) is
-removed (Magic reads it as digisub and leaves a floating 'sub' node)."""
+removed (Magic reads it as digisub and leaves a floating 'sub' node).
+
+Capacitance only, no resistors.  Magic 8.3.629's resistance extraction (`extract do resistance`,
+`extresist`, `ext2spice extresist on`) counts coupling capacitance twice: `extresist` adds each
+coupling capacitor to the ground capacitance of the nodes it makes (A.t0, Y.n0, ...) and
+`ext2spice` writes the coupler as well (upstream: RTimothyEdwards/magic issue #550, open).  On
+hvnand2_1 that read A 1.589 fF, B 1.476 fF, Y 1.851 fF against 0.884, 0.849 and 0.981 fF without
+it.  The resistances inside a cell are tens of ohms; what leaving them out costs is bounded by
+`rc_bound`: a resistance run of the same GDS gives, for each net, the largest resistance from the
+net's own node (its pin, for a pin) to any of its points; times the net's whole capacitance from
+the capacitance-only run, that bounds the Elmore delay the resistors would add.  `tech/spec.yaml` pex.max_rc_ps holds
+the largest of these below what the Liberty resolves; tests/test_pex.py checks it on every cell.
+
+The block's wires are extracted by OpenROAD (openrcx with the kit's rules, block/flow.tcl), not
+by Magic: the doubling above does not reach them; the cells' part of the block's timing is
+their Liberty, made from this extraction."""
+import heapq
+import re
 import shutil
 from pathlib import Path
 
@@ -25,8 +42,8 @@ ext2spice subcircuit top on
 ext2spice -o {top}.pex.spice
 quit -noprompt
 """
-# Resistance extraction, for cells with devices (Magic finds nothing to extract on a cell of
-# rails alone and then writes no netlist).
+# Resistance extraction, only for the bound (rc_bound).  Magic finds nothing to extract on a
+# cell of rails alone and then writes no netlist.
 RC_ON = "extract do resistance"
 RC = """ext2sim labels on
 ext2sim
@@ -99,7 +116,8 @@ def _has_gates(gds):
     return li is not None and not lay.top_cell().bbox_per_layer(li).empty()
 
 
-def pex(gds, top, run_dir, tie=True):
+def _magic(gds, top, run_dir, resistance):
+    """One Magic run in a fresh run_dir: the netlist text as Magic wrote it (Path, text)."""
     require("magic")
     k = kit()
     run_dir = Path(run_dir).resolve()
@@ -108,17 +126,113 @@ def pex(gds, top, run_dir, tie=True):
     run_dir.mkdir(parents=True)
     flat = run_dir / f"{top}.flat.gds"
     flatten(Path(gds).resolve(), top, flat)
-    has_devices = _has_gates(flat)
-    script = TCL.format(gds=flat.name, top=top, rc_on=RC_ON if has_devices else "",
-                        rc=RC if has_devices else "")
+    rc = resistance and _has_gates(flat)
+    script = TCL.format(gds=flat.name, top=top, rc_on=RC_ON if rc else "", rc=RC if rc else "")
     (run_dir / "pex.tcl").write_text(script)
-    rc = run(["magic", "-dnull", "-noconsole", "-rcfile", k.magicrc], run_dir, run_dir / "magic.out",
-             env=k.env(), stdin=script)
+    code = run(["magic", "-dnull", "-noconsole", "-rcfile", k.magicrc], run_dir,
+               run_dir / "magic.out", env=k.env(), stdin=script)
     net = run_dir / f"{top}.pex.spice"
-    if rc != 0 or not net.exists() or ".subckt" not in net.read_text().lower():
-        raise ToolError(f"Magic extraction of {top} failed (exit {rc}); see {run_dir}/magic.out")
-    text = net.read_text()
+    if code != 0 or not net.exists() or ".subckt" not in net.read_text().lower():
+        raise ToolError(f"Magic extraction of {top} failed (exit {code}); see {run_dir}/magic.out")
+    return net, net.read_text()
+
+
+def pex(gds, top, run_dir, tie=True):
+    """The capacitance-only extraction of `top` (module docstring): devices and capacitors,
+    bodies tied to their rails, capacitors in canonical order.  Returns the netlist's Path."""
+    net, text = _magic(gds, top, run_dir, resistance=False)
+    if re.search(r"(?m)^R", text):
+        raise ToolError(f"capacitance-only extraction of {top} wrote resistors; see {net}")
     if tie:
         text, _ = tie_bodies(text)
     net.write_text(canonical_caps(text))
     return net
+
+
+VALUE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+         "a": 1e-18}
+
+
+def value(tok):
+    """A SPICE value ('0.1134f', '15.0154', '2k') in SI units; anything else is an error."""
+    m = VALUE.match(tok)
+    if not m or m.group(2).lower() not in SCALE:
+        raise ToolError(f"cannot read the value '{tok}'")
+    return float(m.group(1)) * SCALE[m.group(2).lower()]
+
+
+def net_caps(text):
+    """{net: total capacitance in F} of a netlist: every capacitor counted on both its nets
+    (a net's total is what it has to charge); a capacitor between a net and itself on neither.
+    Node N.t0 counts as net N."""
+    tot = {}
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][:1] in "Cc" and not tok[0].lower().startswith(".c"):
+            if len(tok) != 4:
+                raise ToolError(f"cannot read the capacitor line '{line}'")
+            a, b = (t.split(".")[0] for t in tok[1:3])
+            if a != b:
+                for n in (a, b):
+                    tot[n] = tot.get(n, 0.0) + value(tok[3])
+    return tot
+
+
+def net_resistance(text):
+    """{net: largest resistance from the net's own node N to any of its nodes (N.t0, N.n1, ...)}
+    of an RC netlist, in ohm: the shortest resistor path to each node, which is never less than
+    the effective resistance between the two (parallel paths only lower it).  A resistor joining
+    two nets, or a net whose resistors do not reach every one of its nodes from N, is an error."""
+    graph = {}
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][:1] in "Rr":
+            if len(tok) != 4:
+                raise ToolError(f"cannot read the resistor line '{line}'")
+            a, b = tok[1:3]
+            if a.split(".")[0] != b.split(".")[0]:
+                raise ToolError(f"resistor '{line}' joins two nets")
+            r = value(tok[3])
+            graph.setdefault(a, []).append((b, r))
+            graph.setdefault(b, []).append((a, r))
+    nets = {}
+    for node in graph:
+        nets.setdefault(node.split(".")[0], set()).add(node)
+    out = {}
+    for net, nodes in nets.items():
+        if net not in graph:
+            raise ToolError(f"net {net}: its resistors do not reach the node {net}")
+        dist, todo = {net: 0.0}, [(0.0, net)]
+        while todo:
+            d, u = heapq.heappop(todo)
+            if d > dist[u]:
+                continue
+            for v, r in graph[u]:
+                if d + r < dist.get(v, float("inf")):
+                    dist[v] = d + r
+                    heapq.heappush(todo, (d + r, v))
+        if set(dist) != nodes:
+            raise ToolError(f"net {net}: nodes {sorted(nodes - set(dist))} unreached from {net}")
+        out[net] = max(dist.values())
+    return out
+
+
+def rc_bound(gds, top, run_dir):
+    """{net: (R ohm, C F, R x C s)} for every net with resistors: R its largest resistance from
+    its own node (net_resistance) in a resistance run, C its capacitance from the capacitance-only run (module docstring).  A
+    cell without devices has no resistance run and gives {}."""
+    run_dir = Path(run_dir)
+    _, ctext = _magic(gds, top, run_dir / "c", resistance=False)
+    if not _has_gates(run_dir / "c" / f"{top}.flat.gds"):
+        return {}
+    _, rtext = _magic(gds, top, run_dir / "rc", resistance=True)
+    ctext, _ = tie_bodies(ctext)
+    rtext, _ = tie_bodies(rtext)
+    caps, res = net_caps(ctext), net_resistance(rtext)
+    if not res:
+        raise ToolError(f"the resistance run of {top} wrote no resistor; see {run_dir / 'rc'}")
+    missing = sorted(set(res) - set(caps))
+    if missing:
+        raise ToolError(f"{top}: nets {missing} have resistors but no capacitance")
+    return {n: (r, caps[n], r * caps[n]) for n, r in res.items()}
