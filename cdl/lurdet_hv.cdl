@@ -47,7 +47,7 @@ MN2 Y an VSS VPW sg13_hv_nmos w=0.74u l=0.45u
 MP2 Y an VDD VNW sg13_hv_pmos w=1.50u l=0.40u
 .ENDS hvbuf_2
 
-* hvdetffk_1: double-edge flip-flop, the rival: the keeper-and-CKB DETFF (refs 000, Sec. II.A,
+* hvdetffk_1: double-edge flip-flop, the rival: the keeper-and-CKB DETFF (the keeperless Schmitt-trigger DETFF paper, Sec. II.A,
 * Fig. 2).  Hand-written schematic (never derived from the layout).
 * Four nMOS pass devices, three inverters each with a feedback keeper, I24 making CKB:
 *   D -MN21(CLK)- N21 -[I21]- N22 -MN23(CKB)- N25     (samples while CLK is high)
@@ -76,7 +76,7 @@ MP23I Q N25 VDD VNW sg13_hv_pmos w=1.50u l=0.40u
 MP24 N25 Q VDD VNW sg13_hv_pmos w=0.30u l=0.40u
 .ENDS hvdetffk_1
 
-* hvdetffs_1: double-edge flip-flop, the port of the keeperless Schmitt-trigger DETFF (refs 000,
+* hvdetffs_1: double-edge flip-flop, the port of the keeperless Schmitt-trigger DETFF (its paper,
 * Sec. II.B-C, Fig. 3).  Hand-written schematic (never derived from the layout).
 * Upper path (samples while CLK is high, shows while CLK is low):
 *   D -MN1(CLK)- n3 -[Schmitt 2: MP6-MP8 / MN6-MN8]- n4 -MP2(CLK)- nq

@@ -1,4 +1,4 @@
-* hvdetffk_1: double-edge flip-flop, the rival: the keeper-and-CKB DETFF (refs 000, Sec. II.A,
+* hvdetffk_1: double-edge flip-flop, the rival: the keeper-and-CKB DETFF (the keeperless Schmitt-trigger DETFF paper, Sec. II.A,
 * Fig. 2).  Hand-written schematic (never derived from the layout).
 * Four nMOS pass devices, three inverters each with a feedback keeper, I24 making CKB:
 *   D -MN21(CLK)- N21 -[I21]- N22 -MN23(CKB)- N25     (samples while CLK is high)

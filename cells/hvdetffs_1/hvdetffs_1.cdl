@@ -1,4 +1,4 @@
-* hvdetffs_1: double-edge flip-flop, the port of the keeperless Schmitt-trigger DETFF (refs 000,
+* hvdetffs_1: double-edge flip-flop, the port of the keeperless Schmitt-trigger DETFF (its paper,
 * Sec. II.B-C, Fig. 3).  Hand-written schematic (never derived from the layout).
 * Upper path (samples while CLK is high, shows while CLK is low):
 *   D -MN1(CLK)- n3 -[Schmitt 2: MP6-MP8 / MN6-MN8]- n4 -MP2(CLK)- nq

@@ -73,7 +73,7 @@ Both take D on the rising and on the falling edge of CLK (`cells/<cell>/cell.yam
 tool takes them for single-edge flops (KIT-NOTES).  `reports/detff.md` sets them beside the
 kit's `sg13g2_dfrbp_1`.
 
-- **hvdetffs_1, the port** (refs 000, Fig. 3): D passes through MN1 (CLK high) to node 3 and
+- **hvdetffs_1, the port** (the keeperless Schmitt-trigger DETFF paper, Fig. 3): D passes through MN1 (CLK high) to node 3 and
   through MP1 (CLK low) to node 1; two degenerated Schmitt triggers (MP3-MP5/MN3-MN5,
   MP6-MP8/MN6-MN8) invert them onto nodes 2 and 4; MN2 and MP2 (on CLK again) pass node 2 or
   node 4 to nq.  No keeper, no inverted clock, minimum lengths, pass devices 1.0 um.  The pass
