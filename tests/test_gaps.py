@@ -5,7 +5,7 @@ from conftest import REPO
 
 def rows():
     lines = (REPO / "GAPS.md").read_text().splitlines()
-    head = [i for i, l in enumerate(lines) if l.startswith("| id |")]
+    head = [i for i, l in enumerate(lines) if l.startswith("| id | what |")]
     assert len(head) == 1, "GAPS.md must hold exactly one table"
     out = []
     for l in lines[head[0] + 2:]:
@@ -27,3 +27,53 @@ def test_gaps_table_is_well_formed():
 def test_ci_prints_gaps():
     text = (REPO / "lurdet" / "ci.py").read_text()
     assert "GAPS.md" in text and "print_gaps()" in text
+
+
+def used_ids():
+    """{id: item} of the '## Ids' table: every id ever given."""
+    lines = (REPO / "GAPS.md").read_text().splitlines()
+    at = [i for i, l in enumerate(lines) if l.strip() == "## Ids"]
+    assert len(at) == 1, "GAPS.md must hold one '## Ids' section"
+    out = {}
+    for l in lines[at[0] + 1:]:
+        if l.startswith("| G"):
+            k, item = [c.strip() for c in l.strip("|").split("|")][:2]
+            assert k not in out, f"id {k} listed twice"
+            out[k] = item
+    return out
+
+
+def id_problems(rows, used):
+    """What is wrong with the table's ids against the list of ids ever given: an id not on the
+    list, or a row whose item is not the one the list names for its id (its first words)."""
+    out = []
+    for r in rows:
+        if r[0] not in used:
+            out.append(f"{r[0]} is not in the '## Ids' list")
+        elif used[r[0]].split(":")[0].split(" (")[0].lower()[:24] not in r[1].lower():
+            out.append(f"{r[0]} names '{r[1][:40]}', the list gives it to '{used[r[0]]}'")
+    return out
+
+
+def test_ids_are_never_reused():
+    assert id_problems(rows(), used_ids()) == []
+    assert len(used_ids()) >= 11
+
+
+def test_a_reused_id_is_caught():
+    used = {"G3": "deep LVS of the routed block (met)", "G8": "hvdetffs_1 static supply current"}
+    ok = [["G8", "hvdetffs_1 static supply current: ...", "t", "n", "s"]]
+    assert id_problems(ok, used) == []
+    reused = [["G3", "hvdetffs_1 static supply current: ...", "t", "n", "s"]]
+    assert id_problems(reused, used)
+    new = [["G12", "something new", "t", "n", "s"]]
+    assert id_problems(new, used)
+
+
+def test_phase_2_is_listed_while_not_built():
+    """The mission's phase 2 (the clock-gated flop and its shift-register block) is a row until
+    a clock-gated seq cell is in tech/cells.txt."""
+    from lurdet import tech
+    text = " ".join(r[1] for r in rows())
+    if "hvdetffcg_1" not in tech.cells():
+        assert "hvdetffcg_1" in text and "shift-register block" in text

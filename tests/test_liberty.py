@@ -296,7 +296,7 @@ def static_current_cells(lib, k):
 def test_internal_power_follows_the_kits_split(k):
     """The header states the split (E_VDD + E_VSS) / 2 - C VDD^2 / 2 of sg13g2_stdcell; with it
     no entry is negative (counting the VDD source alone made fast falling entries negative).
-    A cell with a static current (the port, GAPS.md G3) may have negative clock-pin entries, the
+    A cell with a static current (the port, GAPS.md G8) may have negative clock-pin entries, the
     energy its states' leakage already counts; it must then be an open row of GAPS.md, and its
     other pins' entries stay positive."""
     lib = liberty.read(committed(k))

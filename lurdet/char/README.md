@@ -113,7 +113,7 @@ corners:
   last 0.5 ns) from then on: with each state's `leakage_power` the Liberty then adds up to
   the energy the supplies gave.  The port's ratioed output stage and degraded Schmitt inputs
   draw a static current of tens of uA that an edge changes, so some of its CLK entries with D
-  steady are negative: energy its states' leakage already counts (GAPS.md G3).  The output's
+  steady are negative: energy its states' leakage already counts (GAPS.md G8).  The output's
   `internal_power` (related CLK) is the mean of the rising- and falling-edge events of that
   output direction; CLK's, with `when` D and the output steady (D = state), from the steady
   instance; D's, with `when` CLK / !CLK, from the held instances.
