@@ -1,6 +1,7 @@
 """Kit LVS (run_lvs.py; verdict read from its log, as the deck exits 0 on a mismatch) of each
 cell in its row context (lurdet.cellcheck.lvs_context) against the hand-written schematics,
 and damaged copies; the schematics' well pins (VNW / VPW) against the wells of the layout."""
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 
@@ -8,7 +9,7 @@ import pytest
 
 from conftest import BUILD, need
 from lurdet import cdl, cellcheck, tech
-from lurdet.verify import lvs
+from lurdet.verify import ToolError, lvs
 from tests.cases import damage
 
 RUN = BUILD / "run" / "test_lvs"
@@ -16,6 +17,38 @@ WORKERS = 2
 SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]     # the flops
 PORT = "hvdetffs_1"                                                   # the Schmitt-trigger DETFF
 RESET = "hvdetffr_1"                                                  # the DETFF with reset
+
+
+STEP_CELL = "hvinv_1"           # one nMOS (MN0 w=0.74u l=0.45u), one pMOS (MP0 w=1.50u l=0.40u)
+GRID = damage.GRID              # nm
+GROWN = {"nmos_w_one_step_wider": ("n", "W"), "pmos_l_one_step_longer": ("p", "L")}
+SCHEMATIC_EDITS = {
+    # one device's w or l one grid step off in the schematic copy
+    "schematic_mn0_w_745n": (STEP_CELL, lambda s: damage.cdl_device_param(
+        s, STEP_CELL, "MN0", "w", "745.00n")),
+    "schematic_mp0_l_405n": (STEP_CELL, lambda s: damage.cdl_device_param(
+        s, STEP_CELL, "MP0", "l", "405.00n")),
+    # just inside: the same value written another way (the deck matches W and L exactly)
+    "schematic_mn0_w_740n": (STEP_CELL, lambda s: damage.cdl_device_param(
+        s, STEP_CELL, "MN0", "w", "740.00n")),
+    # two signal ports exchanged on the .SUBCKT line, the devices left on their nets
+    "schematic_inv_a_y_swapped": ("hvinv_1", lambda s: damage.cdl_ports_swapped(
+        s, "hvinv_1", "A", "Y")),
+    "schematic_nand2_a_b_swapped": ("hvnand2_1", lambda s: damage.cdl_ports_swapped(
+        s, "hvnand2_1", "A", "B")),
+}
+
+
+def _schematic(tag, cell, edit):
+    """The LVS context schematic of `cell` with the cell's own schematic replaced by a copy
+    edited by edit(text) -> text (which must change it)."""
+    d = RUN / "in" / tag
+    d.mkdir(parents=True, exist_ok=True)
+    text = (tech.REPO / "cells" / cell / f"{cell}.cdl").read_text()
+    bad = edit(text)
+    assert bad != text, tag
+    (d / f"{cell}.cdl").write_text(bad)
+    return cellcheck.context_cdl(cell, out_dir=d, cdl=d / f"{cell}.cdl")
 
 
 def _damaged(tag, cell, make):
@@ -55,6 +88,14 @@ def results():
     if RESET in SEQ:
         g, top, counts["reset_gate_cut"] = _damaged("reset_gate_cut", RESET, damage.reset_gate_cut)
         jobs["reset_gate_cut"] = (g, cellcheck.context_cdl(RESET, out_dir=RUN / "in"), top)
+    # one grid step (5 nm) on one device, in the layout and in the schematic, and the
+    # schematic's ports swapped on its .SUBCKT line (each against the good other side)
+    for tag, (mos, dim) in GROWN.items():
+        g, top, counts[tag] = _damaged(
+            tag, STEP_CELL, lambda a, b, m=mos, d=dim: damage.one_gate_grown(a, b, m, d))
+        jobs[tag] = (g, cellcheck.context_cdl(STEP_CELL, out_dir=RUN / "in"), top)
+    for tag, (cell, edit) in SCHEMATIC_EDITS.items():
+        jobs[tag] = (jobs[cell][0], _schematic(tag, cell, edit), jobs[cell][2])
     with ThreadPoolExecutor(WORKERS) as ex:
         futs = {k: ex.submit(lvs, g, cdl, top, RUN / k) for k, (g, cdl, top) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
@@ -173,3 +214,128 @@ def test_schematic_pins_have_the_library_form(tmp_path, monkeypatch):
     monkeypatch.setattr(cdl, "REPO", tmp_path)
     with pytest.raises(cdl.CdlError, match="VPW VNW"):
         cdl.pins("hvinv_1")
+
+
+# ---- one grid step on one device; ports swapped on the .SUBCKT line; garbled input -------------
+
+def test_one_grid_step_wider_or_longer_in_the_layout_is_caught(results):
+    """hvinv_1's nMOS Activ grown 5 nm towards its rail (W 740 -> 745 nm) and, separately, its
+    pMOS gate poly grown 5 nm (L 400 -> 405 nm), each against the good schematic: LVS must fail,
+    and for that device alone (its nets still match; the kit's cross-reference says
+    MatchWithWarning, W or L differs).  The unchanged copy passes (test_cell_matches_...)."""
+    assert results[STEP_CELL].ok
+    assert results["_counts"]["nmos_w_one_step_wider"] == ((740, 450), (740 + GRID, 450))
+    assert results["_counts"]["pmos_l_one_step_longer"] == ((1500, 400), (1500, 400 + GRID))
+    for tag, layout, schem in (("nmos_w_one_step_wider", (745.0, 450.0), (740.0, 450.0)),
+                               ("pmos_l_one_step_longer", (1500.0, 405.0), (1500.0, 400.0))):
+        r = results[tag]
+        assert r.status == "FAIL", tag
+        diff = damage.lvs_device_differences(r.run_dir)
+        assert [(d[2], d[3], d[4]) for d in diff] == [("MatchWithWarning", layout, schem)], diff
+
+
+def test_one_grid_step_off_in_the_schematic_is_caught(results):
+    """The schematic copy's MN0 w=745.00n (one step wider than drawn) and MP0 l=405.00n (one step
+    longer): LVS fails on that device; the same W written another way (w=740.00n for 0.74u) is
+    the step just inside and passes.  The kit deck sets no W / L tolerance for its MOS devices
+    (test_kit_deck_matches_mos_w_and_l_exactly), so the unchanged value is the only one inside."""
+    for tag, dev, layout, schem in (("schematic_mn0_w_745n", "N0", (740.0, 450.0), (745.0, 450.0)),
+                                    ("schematic_mp0_l_405n", "P0", (1500.0, 400.0), (1500.0, 405.0))):
+        r = results[tag]
+        assert r.status == "FAIL", tag
+        diff = damage.lvs_device_differences(r.run_dir)
+        assert len(diff) == 1 and diff[0][1].endswith(dev), diff
+        assert diff[0][2:] == ("MatchWithWarning", layout, schem), diff
+    same = results["schematic_mn0_w_740n"]
+    assert same.status == "PASS" and damage.lvs_device_differences(same.run_dir) == []
+
+
+def test_kit_deck_matches_mos_w_and_l_exactly():
+    """Where 'exact' comes from: the kit deck calls no tolerance() and gives an
+    EqualDeviceParameters comparer only to its inductor and diode classes (custom_devices); its
+    MOS devices are plain MOS4 classes, so KLayout's default compare of W and L applies (equal to
+    about 1e-6 relative, far below the 1 nm database unit).  If the kit adds a MOS tolerance
+    this fails, and the one-step cases above must move to its limit."""
+    from lurdet.kit import kit
+    deck = kit().lvs_script.parent
+    files = sorted(deck.glob("*.lvs")) + sorted((deck / "rule_decks").glob("*.lvs"))
+    assert any(f.name == "sg13g2.lvs" for f in files) and len(files) > 10, files
+    code = {f.name: "\n".join(ln.split("#")[0] for ln in f.read_text().splitlines())
+            for f in files}
+    assert [n for n, t in code.items() if re.search(r"\btolerance\s*\(", t)] == []
+    users = {n for n, t in code.items() if "equal_parameters" in t}
+    assert users == {"custom_devices.lvs"}, users
+    classes = re.findall(r"^class (\w+)(.*?)^end", code["custom_devices.lvs"], re.M | re.S)
+    assert sorted(c for c, body in classes if "equal_parameters" in body) == [
+        "DeviceCustomInd", "EnDiode"]
+    assert "RBA::DeviceClassMOS4Transistor.new" in code["custom_reader.lvs"]
+
+
+def test_ports_swapped_on_the_subckt_line_pass_cell_lvs_and_the_pin_check_catches_them(
+        results, tmp_path, monkeypatch):
+    """hvinv_1's schematic copy with A and Y swapped on its .SUBCKT line, and hvnand2_1's with A
+    and B: the cell LVS PASSES both, because the context schematic (cellcheck.context_cdl)
+    connects the cell by its own .SUBCKT pin names (X1 Y A ... for '.SUBCKT hvinv_1 Y A ...')
+    and the deck pairs the context's top-level ports by name, so nothing in that run depends on
+    the order.  The order is the library's interface: the pin check (lurdet.cdl.pins, run on
+    every cell by test_schematic_pins_have_the_library_form and by `python -m lurdet.cdl`, which
+    writes the library CDL) refuses both, and in the block, where write_cdl connects instances
+    by position, the deep LVS fails on them (test_block: ..._ports_swapped_...)."""
+    for tag in ("schematic_inv_a_y_swapped", "schematic_nand2_a_b_swapped"):
+        assert results[tag].status == "PASS", tag
+        assert damage.lvs_device_differences(results[tag].run_dir) == []
+    cells = tmp_path / "cells"
+    for c in tech.cells():
+        (cells / c).mkdir(parents=True)
+        shutil.copy(tech.REPO / "cells" / c / f"{c}.cdl", cells / c / f"{c}.cdl")
+    monkeypatch.setattr(cdl, "REPO", tmp_path)
+    assert cdl.library_cdl() == (tech.REPO / "cdl" / "lurdet_hv.cdl").read_text()  # control
+    for tag, want in (("schematic_inv_a_y_swapped", "Y A VDD VSS VNW VPW"),
+                      ("schematic_nand2_a_b_swapped", "B A Y VDD VSS VNW VPW")):
+        cell = SCHEMATIC_EDITS[tag][0]
+        good = (cells / cell / f"{cell}.cdl").read_text()
+        (cells / cell / f"{cell}.cdl").write_text((RUN / "in" / tag / f"{cell}.cdl").read_text())
+        with pytest.raises(cdl.CdlError, match=f"pins {want} are not"):
+            cdl.pins(cell)
+        with pytest.raises(cdl.CdlError, match=f"pins {want} are not"):
+            cdl.library_cdl()
+        (cells / cell / f"{cell}.cdl").write_text(good)
+
+
+def test_missing_lvs_input_is_an_error():
+    """No schematic (or no layout): lvs() raises before running the deck, never a verdict."""
+    g, top = cellcheck.lvs_context_gds(STEP_CELL, out_dir=RUN / "in")
+    with pytest.raises(ToolError, match="does not exist"):
+        lvs(g, RUN / "in" / "no_such.cdl", top, RUN / "missing_schematic")
+    good = cellcheck.context_cdl(STEP_CELL, out_dir=RUN / "in")
+    with pytest.raises(ToolError, match="does not exist"):
+        lvs(RUN / "in" / "no_such.gds", good, top, RUN / "missing_layout")
+    with pytest.raises(FileNotFoundError):
+        cellcheck.context_cdl(STEP_CELL, out_dir=RUN / "in", cdl=RUN / "in" / "no_such.cdl")
+
+
+@pytest.mark.parametrize("case", ["subckt_without_name", "subckt_pin_count", "empty"])
+def test_garbled_schematic_is_an_error(case):
+    """The context schematic with its cell's .SUBCKT line garbled (no name left; a pin list that
+    no longer fits its instance) or emptied: the deck's netlist reader stops (exit 1) and lvs()
+    raises; no PASS and no FAIL verdict is read.  A .SUBCKT line the context builder cannot read
+    is refused before the deck runs (cdl.CdlError)."""
+    g, top = cellcheck.lvs_context_gds(STEP_CELL, out_dir=RUN / "in")
+    good = cellcheck.context_cdl(STEP_CELL, out_dir=RUN / "in").read_text()
+    line = ".SUBCKT hvinv_1 A Y VDD VSS VNW VPW"
+    assert line in good
+    bad = {"subckt_without_name": good.replace(line, ".SUBCKT"),
+           "subckt_pin_count": good.replace(line, ".SUBCKT hvinv_1 A Y VDD (VSS VNW VPW"),
+           "empty": ""}[case]
+    p = RUN / "in" / f"garbled_{case}.cdl"
+    p.write_text(bad)
+    with pytest.raises(ToolError, match="could not run"):
+        lvs(g, p, top, RUN / f"garbled_{case}")
+    out = (RUN / f"garbled_{case}" / "run_lvs.out").read_text(errors="replace")
+    assert {"subckt_without_name": "Expected a word", "subckt_pin_count": "Pin count mismatch",
+            "empty": "Can't find a schematic counterpart"}[case] in out
+    cell_copy = RUN / "in" / f"garbled_{case}_cell.cdl"
+    cell_copy.write_text((tech.REPO / "cells" / STEP_CELL / f"{STEP_CELL}.cdl").read_text()
+                         .replace(line, ".SUBCKT"))
+    with pytest.raises(cdl.CdlError, match=f"no .SUBCKT {STEP_CELL}"):
+        cellcheck.context_cdl(STEP_CELL, out_dir=RUN / "in" / f"garbled_{case}", cdl=cell_copy)

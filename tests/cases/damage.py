@@ -1,5 +1,6 @@
 """Damaged copies of built cells, written by the tests from the good GDS.  Each names the gate
 that must catch it."""
+import re
 import shutil
 from pathlib import Path
 
@@ -270,3 +271,121 @@ def psd_corner(gds_dir, out_dir):
     top = "psd_corner"
     gds = array.write(array.stack(blocks, w, gap_rows=1), out_dir, out_dir / f"{top}.gds", top)
     return gds, top, corners
+
+
+GRID = 5     # nm: the kit's manufacturing grid, one step of a drawn W or L
+
+
+def one_gate_grown(gds, out, mos, dim, step=GRID):
+    """LVS (W and L compared exactly): the cell's one `mos` ('n': Activ outside NWell, 'p':
+    inside) gate made `step` nm wider (dim='W': its Activ grown by `step` at the edge that the
+    gate's poly runs past, towards the cell's rail) or longer (dim='L': its GatPoly grown by
+    `step` across the Activ on one side of the gate).  Nothing else changes; the gate's new
+    size is checked here.  Returns ((w, l) before, (w, l) after) in nm."""
+    lay, top = _load(gds)
+    act_li, poly_li = _li(lay, "Activ"), _li(lay, "GatPoly")
+    act = db.Region(top.shapes(act_li)).merged()
+    poly = db.Region(top.shapes(poly_li)).merged()
+    nwell = db.Region(top.shapes(_li(lay, "NWell")))
+    acts = act.not_interacting(nwell) if mos == "n" else act.inside(nwell)
+    gates = (acts & poly).merged()
+    if gates.count() != 1 or acts.count() != 1:
+        raise ValueError(f"{top.name}: {gates.count()} {mos}MOS gates on {acts.count()} Activ, "
+                         f"not one")
+    g, a = next(gates.each()).bbox(), next(acts.each()).bbox()
+    if not (g.bottom == a.bottom and g.top == a.top and a.left < g.left and g.right < a.right):
+        raise ValueError(f"{top.name}: the {mos}MOS gate {g} does not cross Activ {a} vertically")
+
+    def size(gate):
+        return gate.height(), gate.width()      # W along the poly (y), L across it (x)
+
+    before = size(g)
+    if dim == "W":
+        # towards the rail: the nMOS's lower edge, the pMOS's upper edge; the poly must run past
+        y0, y1 = (a.bottom - step, a.bottom) if mos == "n" else (a.top, a.top + step)
+        strip = db.Region(db.Box(a.left, y0, a.right, y1))
+        if not (strip & poly).merged().bbox().height() == step:
+            raise ValueError(f"{top.name}: the {mos}MOS poly does not run {step} nm past its Activ")
+        li, new = act_li, db.Region(top.shapes(act_li)) | strip
+    elif dim == "L":
+        strip = db.Region(db.Box(g.right, g.bottom, g.right + step, g.top))
+        cont = db.Region(top.shapes(_li(lay, "Cont")))
+        if not (strip.sized(1) & cont).is_empty():
+            raise ValueError(f"{top.name}: no room for {step} nm more poly beside the gate")
+        li, new = poly_li, db.Region(top.shapes(poly_li)) | strip
+    else:
+        raise ValueError(f"dim must be 'W' or 'L', not {dim!r}")
+    added = (new - db.Region(top.shapes(li))).area()
+    top.shapes(li).clear()
+    top.shapes(li).insert(new.merged())
+    act2 = db.Region(top.shapes(act_li)).merged()
+    acts2 = act2.not_interacting(nwell) if mos == "n" else act2.inside(nwell)
+    g2 = (acts2 & db.Region(top.shapes(poly_li))).merged()
+    after = size(next(g2.each()).bbox())
+    want = (before[0] + step, before[1]) if dim == "W" else (before[0], before[1] + step)
+    if g2.count() != 1 or after != want or added != strip.area():
+        raise ValueError(f"{top.name}: gate {before} became {after}, not {want}")
+    lay.write(str(out))
+    return before, after
+
+
+def cdl_device_param(text, cell, device, param, value):
+    """LVS: in `cell`'s subcircuit of a CDL text, the device `device`'s `param` (w or l) set to
+    `value` (e.g. '745.00n'); every other line as it was."""
+    lines, inside, hit = text.splitlines(keepends=True), False, 0
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if t[:2] and t[0].upper() == ".SUBCKT":
+            inside = t[1:2] == [cell]
+        elif t[:1] and t[0].upper() == ".ENDS":
+            inside = False
+        elif inside and t[:1] == [device]:
+            new, n = re.subn(rf"(?<=\s){param}=\S+", f"{param}={value}", ln)
+            if n != 1:
+                raise ValueError(f"{cell} {device}: no single {param}= in {ln.strip()!r}")
+            lines[i], hit = new, hit + 1
+    if hit != 1:
+        raise ValueError(f"{cell}: {hit} devices named {device}, not one")
+    return "".join(lines)
+
+
+def cdl_ports_swapped(text, cell, a, b):
+    """LVS: two ports exchanged on `cell`'s .SUBCKT line of a CDL text (the devices keep their
+    nets): an instance that connects by position then puts each net on the other port."""
+    pat = re.compile(rf"^(\.SUBCKT\s+{re.escape(cell)}\s)(.*)$", re.M | re.I)
+    m = pat.search(text)
+    if not m:
+        raise ValueError(f"no .SUBCKT {cell}")
+    pins = m.group(2).split()
+    if a not in pins or b not in pins:
+        raise ValueError(f".SUBCKT {cell}: no ports {a} and {b} in {pins}")
+    i, j = pins.index(a), pins.index(b)
+    pins[i], pins[j] = pins[j], pins[i]
+    return text[:m.start()] + m.group(1) + " ".join(pins) + text[m.end():]
+
+
+def lvs_device_differences(run_dir):
+    """What the kit LVS said of each device it did not match cleanly: its cross-reference (the
+    run's .lvsdb) read back, as [(schematic circuit, schematic device, status, (W, L) in the
+    layout, (W, L) in the schematic)], W and L in nm (None where a side has no device).  The log
+    itself only says "Netlists don't match"; a device whose nets match but whose W or L differs
+    is 'MatchWithWarning'."""
+    files = sorted(Path(run_dir).glob("*.lvsdb"))
+    if len(files) != 1:
+        raise ValueError(f"{run_dir}: {len(files)} .lvsdb files, not one")
+    l2s = db.LayoutVsSchematic()
+    l2s.read(str(files[0]))
+    xref = l2s.xref()
+
+    def wl(d):
+        return None if d is None else (round(d.parameter("W") * 1000, 3),
+                                       round(d.parameter("L") * 1000, 3))
+
+    out = []
+    for cp in xref.each_circuit_pair():
+        name = (cp.second() or cp.first()).name
+        for dp in xref.each_device_pair(cp):
+            if dp.status() != db.NetlistCrossReference.Match:
+                s = dp.second()
+                out.append((name, s.name if s else None, str(dp.status()), wl(dp.first()), wl(s)))
+    return out
