@@ -84,7 +84,7 @@ def header(corner, grid, seq=False, reset=False):
     lib = Group("library", [f"{LIBRARY}_{corner.name}"])
     lib.attr("comment", f"lurdet_hv: 3.3 V thick-oxide cells on IHP SG13G2; corner {corner.name} "
                         f"({corner.models}, {corner.vdd:.2f} V, {corner.temp:g} C); NLDM from "
-                        f"ngspice on Magic RC extraction (lurdet.char); internal_power per output "
+                        f"ngspice on Magic capacitance-only extraction (lurdet.char); internal_power per output "
                         f"edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's "
                         f"sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin "
                         f"less leakage" + (SEQ_COMMENT.format(

@@ -6,7 +6,9 @@
     python -m lurdet.char.verilog --check OUT.v TYP.lib
     python -m lurdet.char.compare COMMITTED.lib REGENERATED.lib   # exit 0 pass, 1 misses, 2 unreadable
 
-Inputs: `build/pex/<cell>.spice` (Magic RC extraction, ports matched by name), `build/gds/<cell>.gds`
+Inputs: `build/pex/<cell>.spice` (Magic's capacitance-only extraction, lurdet/verify/pex.py, ports
+matched by name; the notes below on rail resistors date from the RC extraction before it, which
+counted coupling capacitance twice), `build/gds/<cell>.gds`
 (area from the prBoundary 189/0, checked to be whole sites), `cells/<cell>/cell.yaml` (kind, pins,
 function), `tech/row.yaml` (corners), `tech/spec.yaml` (grid, thresholds, limits).  Every input is
 checked before ngspice starts; bad input is a clear `error:` and exit 2, and an existing output is
