@@ -21,11 +21,14 @@ RESET = "hvdetffr_1"                                                  # the DETF
 
 STEP_CELL = "hvinv_1"           # one nMOS (MN0 w=0.74u l=0.45u), one pMOS (MP0 w=1.50u l=0.40u)
 GRID = damage.GRID              # nm
-GROWN = {"nmos_w_one_step_wider": ("n", "W"), "pmos_l_one_step_longer": ("p", "L")}
+GROWN = {"nmos_w_one_step_wider": ("n", "W", GRID), "nmos_w_one_step_narrower": ("n", "W", -GRID),
+         "pmos_l_one_step_longer": ("p", "L", GRID)}
 SCHEMATIC_EDITS = {
     # one device's w or l one grid step off in the schematic copy
     "schematic_mn0_w_745n": (STEP_CELL, lambda s: damage.cdl_device_param(
         s, STEP_CELL, "MN0", "w", "745.00n")),
+    "schematic_mn0_w_735n": (STEP_CELL, lambda s: damage.cdl_device_param(
+        s, STEP_CELL, "MN0", "w", "735.00n")),
     "schematic_mp0_l_405n": (STEP_CELL, lambda s: damage.cdl_device_param(
         s, STEP_CELL, "MP0", "l", "405.00n")),
     # just inside: the same value written another way (the deck matches W and L exactly)
@@ -90,9 +93,9 @@ def results():
         jobs["reset_gate_cut"] = (g, cellcheck.context_cdl(RESET, out_dir=RUN / "in"), top)
     # one grid step (5 nm) on one device, in the layout and in the schematic, and the
     # schematic's ports swapped on its .SUBCKT line (each against the good other side)
-    for tag, (mos, dim) in GROWN.items():
+    for tag, (mos, dim, step) in GROWN.items():
         g, top, counts[tag] = _damaged(
-            tag, STEP_CELL, lambda a, b, m=mos, d=dim: damage.one_gate_grown(a, b, m, d))
+            tag, STEP_CELL, lambda a, b, m=mos, d=dim, s=step: damage.one_gate_grown(a, b, m, d, s))
         jobs[tag] = (g, cellcheck.context_cdl(STEP_CELL, out_dir=RUN / "in"), top)
     for tag, (cell, edit) in SCHEMATIC_EDITS.items():
         jobs[tag] = (jobs[cell][0], _schematic(tag, cell, edit), jobs[cell][2])
@@ -219,14 +222,17 @@ def test_schematic_pins_have_the_library_form(tmp_path, monkeypatch):
 # ---- one grid step on one device; ports swapped on the .SUBCKT line; garbled input -------------
 
 def test_one_grid_step_wider_or_longer_in_the_layout_is_caught(results):
-    """hvinv_1's nMOS Activ grown 5 nm towards its rail (W 740 -> 745 nm) and, separately, its
-    pMOS gate poly grown 5 nm (L 400 -> 405 nm), each against the good schematic: LVS must fail,
-    and for that device alone (its nets still match; the kit's cross-reference says
-    MatchWithWarning, W or L differs).  The unchanged copy passes (test_cell_matches_...)."""
+    """hvinv_1's nMOS Activ grown 5 nm towards its rail (W 740 -> 745 nm), or cut back 5 nm
+    there (W 735 nm), and its pMOS gate poly grown 5 nm (L 400 -> 405 nm), each against the good
+    schematic: LVS must fail, and for that device alone (its nets still match; the kit's
+    cross-reference says MatchWithWarning: W or L differs).  The unchanged copy, the step just
+    inside, passes (test_cell_matches_hand_schematic)."""
     assert results[STEP_CELL].ok
     assert results["_counts"]["nmos_w_one_step_wider"] == ((740, 450), (740 + GRID, 450))
+    assert results["_counts"]["nmos_w_one_step_narrower"] == ((740, 450), (740 - GRID, 450))
     assert results["_counts"]["pmos_l_one_step_longer"] == ((1500, 400), (1500, 400 + GRID))
     for tag, layout, schem in (("nmos_w_one_step_wider", (745.0, 450.0), (740.0, 450.0)),
+                               ("nmos_w_one_step_narrower", (735.0, 450.0), (740.0, 450.0)),
                                ("pmos_l_one_step_longer", (1500.0, 405.0), (1500.0, 400.0))):
         r = results[tag]
         assert r.status == "FAIL", tag
@@ -235,11 +241,12 @@ def test_one_grid_step_wider_or_longer_in_the_layout_is_caught(results):
 
 
 def test_one_grid_step_off_in_the_schematic_is_caught(results):
-    """The schematic copy's MN0 w=745.00n (one step wider than drawn) and MP0 l=405.00n (one step
-    longer): LVS fails on that device; the same W written another way (w=740.00n for 0.74u) is
+    """The schematic copy's MN0 w=745.00n or w=735.00n (one step wider or narrower than drawn)
+    and MP0 l=405.00n (one step longer): LVS fails on that device; the same W written another way (w=740.00n for 0.74u) is
     the step just inside and passes.  The kit deck sets no W / L tolerance for its MOS devices
     (test_kit_deck_matches_mos_w_and_l_exactly), so the unchanged value is the only one inside."""
     for tag, dev, layout, schem in (("schematic_mn0_w_745n", "N0", (740.0, 450.0), (745.0, 450.0)),
+                                    ("schematic_mn0_w_735n", "N0", (740.0, 450.0), (735.0, 450.0)),
                                     ("schematic_mp0_l_405n", "P0", (1500.0, 400.0), (1500.0, 405.0))):
         r = results[tag]
         assert r.status == "FAIL", tag

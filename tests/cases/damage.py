@@ -278,52 +278,58 @@ GRID = 5     # nm: the kit's manufacturing grid, one step of a drawn W or L
 
 def one_gate_grown(gds, out, mos, dim, step=GRID):
     """LVS (W and L compared exactly): the cell's one `mos` ('n': Activ outside NWell, 'p':
-    inside) gate made `step` nm wider (dim='W': its Activ grown by `step` at the edge that the
-    gate's poly runs past, towards the cell's rail) or longer (dim='L': its GatPoly grown by
-    `step` across the Activ on one side of the gate).  Nothing else changes; the gate's new
-    size is checked here.  Returns ((w, l) before, (w, l) after) in nm."""
+    inside) gate made `step` nm wider (dim='W': its Activ grown by `step` at the edge towards the
+    cell's rail, which the gate's poly runs past) or longer (dim='L': its GatPoly grown by `step`
+    across the Activ on the gate's right side); a negative step takes that strip away instead
+    (narrower, shorter).  Nothing else changes; the gate's new size is checked here.  Returns
+    ((W, L) before, (W, L) after) in nm."""
     lay, top = _load(gds)
     act_li, poly_li = _li(lay, "Activ"), _li(lay, "GatPoly")
-    act = db.Region(top.shapes(act_li)).merged()
-    poly = db.Region(top.shapes(poly_li)).merged()
     nwell = db.Region(top.shapes(_li(lay, "NWell")))
-    acts = act.not_interacting(nwell) if mos == "n" else act.inside(nwell)
-    gates = (acts & poly).merged()
-    if gates.count() != 1 or acts.count() != 1:
-        raise ValueError(f"{top.name}: {gates.count()} {mos}MOS gates on {acts.count()} Activ, "
-                         f"not one")
-    g, a = next(gates.each()).bbox(), next(acts.each()).bbox()
+
+    def gate():
+        act = db.Region(top.shapes(act_li)).merged()
+        acts = act.not_interacting(nwell) if mos == "n" else act.inside(nwell)
+        gates = (acts & db.Region(top.shapes(poly_li))).merged()
+        if gates.count() != 1 or acts.count() != 1:
+            raise ValueError(f"{top.name}: {gates.count()} {mos}MOS gates on {acts.count()} "
+                             f"Activ, not one")
+        return next(gates.each()).bbox(), next(acts.each()).bbox()
+
+    g, a = gate()
     if not (g.bottom == a.bottom and g.top == a.top and a.left < g.left and g.right < a.right):
         raise ValueError(f"{top.name}: the {mos}MOS gate {g} does not cross Activ {a} vertically")
-
-    def size(gate):
-        return gate.height(), gate.width()      # W along the poly (y), L across it (x)
-
-    before = size(g)
+    before = (g.height(), g.width())       # W along the poly (y), L across it (x)
+    s = abs(step)
     if dim == "W":
-        # towards the rail: the nMOS's lower edge, the pMOS's upper edge; the poly must run past
-        y0, y1 = (a.bottom - step, a.bottom) if mos == "n" else (a.top, a.top + step)
+        # at the edge towards the rail: the nMOS's lower edge, the pMOS's upper edge
+        if mos == "n":
+            y0, y1 = (a.bottom - s, a.bottom) if step > 0 else (a.bottom, a.bottom + s)
+        else:
+            y0, y1 = (a.top, a.top + s) if step > 0 else (a.top - s, a.top)
         strip = db.Region(db.Box(a.left, y0, a.right, y1))
-        if not (strip & poly).merged().bbox().height() == step:
-            raise ValueError(f"{top.name}: the {mos}MOS poly does not run {step} nm past its Activ")
-        li, new = act_li, db.Region(top.shapes(act_li)) | strip
+        if step > 0 and (strip & db.Region(top.shapes(poly_li))).merged().bbox().height() != s:
+            raise ValueError(f"{top.name}: the {mos}MOS poly does not run {s} nm past its Activ")
+        li = act_li
     elif dim == "L":
-        strip = db.Region(db.Box(g.right, g.bottom, g.right + step, g.top))
-        cont = db.Region(top.shapes(_li(lay, "Cont")))
-        if not (strip.sized(1) & cont).is_empty():
-            raise ValueError(f"{top.name}: no room for {step} nm more poly beside the gate")
-        li, new = poly_li, db.Region(top.shapes(poly_li)) | strip
+        x0, x1 = (g.right, g.right + s) if step > 0 else (g.right - s, g.right)
+        strip = db.Region(db.Box(x0, g.bottom, x1, g.top))
+        if step > 0 and not (strip.sized(1) & db.Region(top.shapes(_li(lay, "Cont")))).is_empty():
+            raise ValueError(f"{top.name}: no room for {s} nm more poly beside the gate")
+        li = poly_li
     else:
         raise ValueError(f"dim must be 'W' or 'L', not {dim!r}")
-    added = (new - db.Region(top.shapes(li))).area()
+    if step == 0:
+        raise ValueError("step must not be 0")
+    old = db.Region(top.shapes(li))
+    new = (old | strip) if step > 0 else (old - strip)
+    changed = (new ^ old).area()
     top.shapes(li).clear()
     top.shapes(li).insert(new.merged())
-    act2 = db.Region(top.shapes(act_li)).merged()
-    acts2 = act2.not_interacting(nwell) if mos == "n" else act2.inside(nwell)
-    g2 = (acts2 & db.Region(top.shapes(poly_li))).merged()
-    after = size(next(g2.each()).bbox())
+    g2, _ = gate()
+    after = (g2.height(), g2.width())
     want = (before[0] + step, before[1]) if dim == "W" else (before[0], before[1] + step)
-    if g2.count() != 1 or after != want or added != strip.area():
+    if after != want or changed != strip.area():
         raise ValueError(f"{top.name}: gate {before} became {after}, not {want}")
     lay.write(str(out))
     return before, after
