@@ -18,6 +18,7 @@ The block's wires are extracted by OpenROAD (openrcx with the kit's rules, block
 by Magic: the doubling above does not reach them; the cells' part of the block's timing is
 their Liberty, made from this extraction."""
 import heapq
+import math
 import re
 import shutil
 from pathlib import Path
@@ -236,3 +237,39 @@ def rc_bound(gds, top, run_dir):
     if missing:
         raise ToolError(f"{top}: nets {missing} have resistors but no capacitance")
     return {n: (r, caps[n], r * caps[n]) for n, r in res.items()}
+
+
+def worst_rc(bound):
+    """The net with the largest R x C of an rc_bound dict: (net, R x C in ps), (None, 0.0) for
+    {} (a cell without gates has no resistance run).  An entry that is not three finite
+    non-negative numbers (R ohm, C F, R x C s) with R x C = R * C is an error."""
+    worst = (None, 0.0)
+    for net, v in bound.items():
+        try:
+            r, c, rc = (float(x) for x in v)
+        except (TypeError, ValueError):
+            raise ToolError(f"rc bound of {net}: {v!r} is not (R, C, R x C)") from None
+        if not all(math.isfinite(x) and x >= 0 for x in (r, c, rc)) or \
+                not math.isclose(rc, r * c, rel_tol=1e-9, abs_tol=1e-30):
+            raise ToolError(f"rc bound of {net}: {v!r} is not (R, C, R x C) in ohm, F, s")
+        if worst[0] is None or rc * 1e12 > worst[1]:
+            worst = (net, rc * 1e12)
+    return worst
+
+
+def check_rc_bound(bound, max_rc_ps):
+    """The gate on rc_bound: (net, R x C in ps) of its largest R x C (worst_rc) when that is at
+    most max_rc_ps (tech/spec.yaml pex.max_rc_ps); a ToolError naming the net and both figures
+    when it is past it, or when the limit is not a positive number."""
+    try:
+        limit = float(max_rc_ps)
+    except (TypeError, ValueError):
+        raise ToolError(f"max_rc_ps {max_rc_ps!r} is not a number") from None
+    if not (math.isfinite(limit) and limit > 0):
+        raise ToolError(f"max_rc_ps {max_rc_ps!r} is not a positive number")
+    net, ps = worst_rc(bound)
+    if ps > limit:
+        r, c, _ = bound[net]
+        raise ToolError(f"net {net}: R x C {r:.4g} ohm x {c * 1e15:.4g} fF = {ps:.4g} ps, past "
+                        f"the limit {limit:g} ps (pex.max_rc_ps)")
+    return net, ps
