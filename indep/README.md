@@ -323,6 +323,81 @@ strike's time constants, the upset check 10 ns after it, the two storing edges) 
 made under others.  Our flops' pins from their cell.yaml, the kit's sg13g2_dfrbp_1 from its own
 table (KIT).  About 1.5 s a flop and corner on one core (9 s for three flops at both corners).
 
+## Parasitic capacitance (pexcheck.py)
+
+    python3 -m indep.pexcheck CELL... [--gds-dir D] [--netlist-dir D]
+
+A second opinion on the cells' extracted capacitance (Magic, capacitance only): each net's total
+from its own extractor, beside the total of build/pex/<cell>.spice (every capacitor on the net, a
+coupler on both its nets).  Nets come from KLayout's LayoutToNetlist on the flattened
+build/gds/<cell>.gds with the kit's connectivity (Activ less GatPoly as source/drain, GatPoly,
+Cont, Metal1, Via1, Metal2; labels on the Metal1 and Metal2 text layers; layer numbers read from
+the kit's KLayout LVS layer definitions).  Capacitance uses the coefficients of the kit's Magic
+rules, read from the extract style's `variants ()` section (defaultareacap, defaultperimeter,
+defaultsidewall, defaultoverlap, defaultsideoverlap, sidehalo):
+
+- **area** of field poly (GatPoly outside Activ: the gate is the device model's), Metal1 and
+  Metal2, over the nearest conductor below (Metal1, poly - the gate too -, source/drain) with the
+  pair's overlap coefficient, else over NWell (VDD) or the substrate (VSS);
+- **fringe** of each edge (poly's outside Activ): the perimeter coefficient spread outwards as
+  (2/pi) atan(k d) up to the nearest shape of the same layer within the side halo (blocked
+  beyond), k = 0.02 x the pair's overlap coefficient (the spread law of Magic's fringe halo as its
+  source states it; gate.yaml `fringe_k`); the parts over conductors below go to them with the
+  side-overlap coefficient and leave the substrate, the parts under conductors above go to them,
+  the rest to NWell or the substrate;
+- **sidewall** between facing edges of one layer on different nets within the side halo,
+  coefficient x length / (spacing + offset).
+
+Ports are matched by name; unlabelled nets by the devices they touch (type, terminal, the named
+nets at the device's other terminals), refined until every net is matched; a net on one side only
+is an error.  The table gives, per net, Magic's total, this one, the difference and `gate fF`, the
+term below.  Pass when |mine - Magic| <= 5 % of Magic (gate.yaml `pex.tolerance`).
+
+What it found (hvinv_1, hvnand2_1; every net compared: A, Y, VDD, VSS and A, B, Y, VDD, VSS,
+a_202_68#):
+
+| cell | net | Magic fF | this fF | diff | gate term fF |
+|---|---|---|---|---|---|
+| hvinv_1 | A | 0.8516 | 0.7774 | -8.71 % | 0.0816 |
+| hvinv_1 | VDD | 0.5696 | 0.5227 | -8.23 % | 0.0525 |
+| hvinv_1 | VSS | 0.8850 | 0.8627 | -2.51 % | 0.0291 |
+| hvinv_1 | Y | 0.5622 | 0.5695 | +1.31 % | 0 |
+| hvnand2_1 | A | 0.8838 | 0.8026 | -9.19 % | 0.0997 |
+| hvnand2_1 | B | 0.8493 | 0.7633 | -10.12 % | 0.0997 |
+| hvnand2_1 | VDD | 1.0006 | 0.9062 | -9.43 % | 0.1049 |
+| hvnand2_1 | VSS | 1.1103 | 1.0257 | -7.62 % | 0.0944 |
+| hvnand2_1 | Y | 0.9810 | 1.0066 | +2.62 % | 0 |
+| hvnand2_1 | a_202_68# | 0.2818 | 0.2895 | +2.74 % | 0 |
+
+- Magic 8.3.629 applies the sidewall offsets truncated to 0.01 um (Metal1 -0.05 for the rule's
+  -0.057): its couplings read 2.8 % (0.3 um spacing) to 5.4 % (0.18 um) below the rule's, and this
+  model, which takes the rule, reads the nets' totals 0.8 - 2.7 % above Magic.  That is what the
+  tolerance covers.
+- The kit's rules give the poly area coefficient to `allpoly`, which holds the fet types (its own
+  comment says the poly rules ignore them): Magic adds every gate's area x 87.433 aF/um^2 from the
+  gate's net to its body well, on top of the device model's gate capacitance.  This model leaves
+  it out (the gate is the device model's); the gate nets and the rails fail by 7.6 - 10.1 %.
+  With this term added and Magic's truncated offsets, the model reads every net of both cells
+  within 0.011 % of Magic: the rest of the extraction (area, fringe, shielding, coupling) agrees.
+- On the other cells (not in the test), with the gate term added and Magic's truncated offsets,
+  every net of hvbuf_2 agrees within 0.002 % and every net of the three flops (which use Metal2)
+  within 1.3 %, but two internal nets of hvdetffr_1 of 0.03 fF (+3.2 %, +6.1 %) and hvtap's rails
+  (+0.5 %); not analysed further.  hvfill_1 stops with an error: its netlist keeps the well
+  nodes `sub` and `w_0_420#` untied (no device ties them), nets this check does not have.
+
+Tests (tests/test_pex_indep.py, cases in tests/cases/pex2nd/damages.yaml): every net of both
+cells within the tolerance (the six nets above fail on the gate term); the old RC extraction
+(coupling counted twice, upstream magic issue #550; through lurdet's net_caps and through this
+reading) fails on every signal net (this model 41 - 50 % below it); a netlist copy with one net's
+capacitors halved, and one doubled, fails on that net, for every net; Magic's figure at rel -
+0.2 points passes and at rel + 0.2 points fails, on each side, on the comparison function and
+through the whole check; a net on one side only (a net's capacitors dropped, a net renamed, a
+GDS label removed), a garbled netlist (bad value, short line, no `.ends`, truncated file, another
+cell, an unknown line, a continuation line, an empty file), a missing GDS or netlist, a missing or
+garbled kit rule or layer fail with a clear error (CLI exit 2); an isolated Metal1 bar and two
+parallel ones against the rules by hand.  About 4 s on one core (one Magic run per cell for the
+RC text).
+
 ## Exit status and reports
 
 Exit status: 0 pass, 1 a check failed, 2 bad input (missing or unreadable Liberty or netlist,
