@@ -14,6 +14,17 @@ net's own node (its pin, for a pin) to any of its points; times the net's whole 
 the capacitance-only run, that bounds the Elmore delay the resistors would add.  `tech/spec.yaml` pex.max_rc_ps holds
 the largest of these below what the Liberty resolves; tests/test_pex.py checks it on every cell.
 
+Gate area counted once.  The kit's Magic rules give poly's area capacitance to `allpoly`, which
+the kit's tech file defines to include the transistor types (`allpoly allpolynonfet,allfets`), so
+Magic adds each channel's area x poly's area coefficient (87.433 aF/um^2 at the nominal variant)
+between the gate net and the device's body, on top of the device model's own gate capacitance
+(a second opinion, indep/pexcheck.py, found it: 7.6-10.1 % of hvinv_1's and hvnand2_1's gate
+nets and rails).  `drop_gate_area` takes that term off again, device by device (W x L from the
+device line, the coefficient read from the kit's extraction rules), from the capacitor between
+the gate net and the body node; a capacitor too small to hold it is an error, never a negative
+value.  The channel's edges get no perimeter or fringe term from Magic (tests/test_pex.py), so
+nothing else is left over the gate.
+
 The block's wires are extracted by OpenROAD (openrcx with the kit's rules, block/flow.tcl), not
 by Magic: the doubling above does not reach them; the cells' part of the block's timing is
 their Liberty, made from this extraction."""
@@ -99,7 +110,10 @@ def canonical_caps(text):
 
 def flatten(gds, top, out):
     lay = db.Layout()
-    lay.read(str(gds))
+    try:
+        lay.read(str(gds))
+    except RuntimeError as e:
+        raise ToolError(f"cannot read {gds}: {e}") from None
     c = lay.cell(top)
     if c is None:
         raise ToolError(f"{gds} has no cell '{top}'")
@@ -138,12 +152,69 @@ def _magic(gds, top, run_dir, resistance):
     return net, net.read_text()
 
 
+def poly_area_cap():
+    """Poly's area capacitance to substrate in F/um^2: `defaultareacap allpoly active X` of the
+    `variants ()` section of the kit's Magic extraction rules (X in aF/um^2)."""
+    f = Path(kit().magicrc).parent / "ihp-sg13g2-extract.tech"
+    if not f.is_file():
+        raise ToolError(f"the kit's Magic extraction rules {f} are missing")
+    section, found = None, []
+    for line in f.read_text().splitlines():
+        tok = line.split("#")[0].split()
+        if tok[:1] == ["variants"]:
+            section = " ".join(tok[1:])
+        elif section == "()" and tok[:3] == ["defaultareacap", "allpoly", "active"]:
+            found.append(tok)
+    if len(found) != 1 or len(found[0]) != 4:
+        raise ToolError(f"{f}: expected one 'defaultareacap allpoly active X' in variants (), "
+                        f"found {found}")
+    try:
+        return float(found[0][3]) * 1e-18
+    except ValueError:
+        raise ToolError(f"{f}: cannot read {found[0]}") from None
+
+
+def drop_gate_area(text, cap_per_um2):
+    """Take each device's channel area x `cap_per_um2` (F/um^2) off the capacitor between its gate
+    net and its body node (module docstring).  Device lines: X<name> D G S B model ... w=Wu l=Lu.
+    Returns (text, {(gate, body): F taken off})."""
+    take = {}
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][:1] in "Xx" and len(tok) >= 6 and tok[5] in MODEL_BODY:
+            par = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+            if "w" not in par or "l" not in par or set(par) - {"w", "l", "ad", "as", "pd", "ps"}:
+                raise ToolError(f"cannot read the device line '{line}'")
+            area_um2 = value(par["w"]) * value(par["l"]) * 1e12
+            if area_um2 <= 0:
+                raise ToolError(f"device line '{line}' has no channel area")
+            key = tuple(sorted((tok[2], tok[4])))
+            take[key] = take.get(key, 0.0) + area_um2 * cap_per_um2
+    lines = text.splitlines()
+    left = dict(take)
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) == 4 and tok[0][:1] in "Cc" and tok[0][1:].isdigit():
+            key = tuple(sorted(tok[1:3]))
+            if key in left:
+                v = value(tok[3]) - left.pop(key)
+                if v < -1e-21:
+                    raise ToolError(f"'{line}' is smaller than the gate area term of "
+                                    f"{key[0]}-{key[1]} ({value(tok[3]) - v:.4e} F)")
+                lines[i] = f"{tok[0]} {tok[1]} {tok[2]} {max(v, 0.0) * 1e15:.6g}f"
+    if left:
+        raise ToolError(f"no capacitor between gate and body for {sorted(left)}")
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else ""), take
+
+
 def pex(gds, top, run_dir, tie=True):
-    """The capacitance-only extraction of `top` (module docstring): devices and capacitors,
-    bodies tied to their rails, capacitors in canonical order.  Returns the netlist's Path."""
+    """The capacitance-only extraction of `top` (module docstring): devices and capacitors, the
+    gate area counted once, bodies tied to their rails, capacitors in canonical order.  Returns
+    the netlist's Path."""
     net, text = _magic(gds, top, run_dir, resistance=False)
     if re.search(r"(?m)^R", text):
         raise ToolError(f"capacitance-only extraction of {top} wrote resistors; see {net}")
+    text, _ = drop_gate_area(text, poly_area_cap())
     if tie:
         text, _ = tie_bodies(text)
     net.write_text(canonical_caps(text))
