@@ -21,6 +21,7 @@ BUILD = ["gds", "pex", "cdl", "lef", "lib", "verilog", "block", "reports", "radi
 GROUPS = {
     "physical": [
         "tests/test_kit.py",
+        "tests/test_pex.py",
         "tests/test_drc.py",
         "tests/test_lvs.py",
         "tests/test_spacing.py",
@@ -36,6 +37,8 @@ GROUPS = {
         "tests/test_docs.py",
     ],
     "simulation": [
+        "tests/test_pex_indep.py",
+        "tests/test_extremes.py",
         "tests/test_sim.py",
         "tests/test_sim_edges.py",
         "tests/test_schmitt.py",

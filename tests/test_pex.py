@@ -25,8 +25,9 @@ c_o / c_so: defaultoverlap / defaultsideoverlap of a layer over another, halo: s
   once per pair (defaultsidewall c_sw offset), none at s >= halo; Magic keeps the offset as
   whole nm ((int)(0.5 + 1000 x offset)) and then as whole steps of its 10 nm tech grid
   (cifoutput scalefactor), truncated towards zero: -0.057 um acts as -0.050 um.
-- a MOSFET's gate (a fet type in allpoly) has poly's area capacitance, but its edges along the
-  diffusion no perimeter or fringe; diffusion has no capacitance of its own (the device models
+- a MOSFET's gate (a fet type in allpoly) has poly's area capacitance, which pex() takes off
+  again (drop_gate_area: the device model holds the channel's capacitance), and its edges along
+  the diffusion no perimeter or fringe; diffusion has no capacitance of its own (the device models
   hold it), only what lines above it couple.
 Must-fail cases: the old doubled (resistance) extraction of the coupled case, hand values from
 a coefficient table with one coefficient 10 % off, and the tolerance just past each side.
@@ -173,10 +174,12 @@ def _driven_line(k):
 
 def _gate(k, width, length, ext):
     """A gate `length` long across an Activ `width` wide with end caps `ext`: poly's area
-    capacitance over all of it, perimeter only along the end caps (the edges along the
-    diffusion carry none)."""
+    capacitance over the end caps only (Magic gives it over the channel too, and
+    lurdet.verify.pex.drop_gate_area takes that off: the device model holds the channel's
+    capacitance), perimeter only along the end caps (the edges along the diffusion carry
+    none).  `width` is the channel's: it enters no term."""
     ca, cp = k["areacap"][POLY], k["perimeter"][POLY]
-    return ca * length * (width + 2 * ext) + cp * 2 * (2 * ext + length)
+    return ca * length * 2 * ext + cp * 2 * (2 * ext + length)
 
 
 def hand_coupled(k):
@@ -491,3 +494,88 @@ def test_rc_bad_limit_is_an_error(limit):
 def test_rc_bound_of_a_garbled_gds_is_an_error(tmp_path):
     with pytest.raises(ToolError):
         P.rc_bound(damage.garbled_gds(tmp_path / "g.gds"), L.CELL, tmp_path / "run")
+
+
+# ---------------------------------------------------------------- the channel area counted once
+
+def test_gate_area_left_in_fails_on_the_device_case(rules):
+    """Magic's own text (before drop_gate_area) carries poly's area capacitance over the channel
+    on top of the device model's: on the device case's gate net and its body rail it must miss
+    the hand value; with drop_gate_area (pex()) test_closed_form passes."""
+    hand = HAND["device"](rules)
+    _, raw = P._magic(RUN / "device.gds", L.CELL, RUN / "device_raw", resistance=False)
+    raw, _ = P.tie_bodies(raw)
+    magic = P.net_caps(raw)
+    assert not within(magic["G"], hand["G"]) and not within(magic["VSS"], hand["VSS"])
+    channel = 10.0 * 0.45 * P.poly_area_cap()               # the device's W x L (see above)
+    assert magic["G"] - hand["G"] == pytest.approx(channel, rel=REL)
+
+
+def test_poly_area_cap_is_the_kits():
+    assert P.poly_area_cap() == pytest.approx(rules_areacap_poly() * 1e-18, rel=1e-12)
+
+
+def rules_areacap_poly():
+    return kit_rules()["areacap"][POLY]
+
+
+NET = """.subckt c A Y VDD VSS
+X0 Y A VSS sub sg13_hv_nmos ad=0p pd=0u as=0p ps=0u w=2u l=0.5u
+X1 Y A VDD w_1# sg13_hv_pmos ad=0p pd=0u as=0p ps=0u w=1u l=0.5u
+C0 A sub 0.2f
+C1 A w_1# 0.1f
+C2 A Y 0.3f
+.ends
+"""
+
+
+def test_drop_gate_area_takes_w_times_l_off_the_gate_body_capacitor():
+    k = 10e-18                                               # 10 aF/um^2
+    text, took = P.drop_gate_area(NET, k)
+    caps = {tuple(l.split()[1:3]): P.value(l.split()[3]) for l in text.splitlines()
+            if l.startswith("C")}
+    assert caps[("A", "sub")] == pytest.approx(0.2e-15 - 1.0 * k)      # 2 x 0.5 um^2
+    assert caps[("A", "w_1#")] == pytest.approx(0.1e-15 - 0.5 * k)     # 1 x 0.5 um^2
+    assert caps[("A", "Y")] == pytest.approx(0.3e-15)                   # not a gate-body pair
+    assert took == {("A", "sub"): pytest.approx(1.0 * k), ("A", "w_1#"): pytest.approx(0.5 * k)}
+
+
+@pytest.mark.parametrize("bad, match", [
+    (NET.replace("C0 A sub 0.2f", "C0 A sub 0.005f"), "smaller than the gate area"),
+    (NET.replace("C1 A w_1# 0.1f\n", ""), "no capacitor between gate and body"),
+    (NET.replace("w=2u", "w=2u m=2"), "cannot read the device line"),
+    (NET.replace("l=0.5u\nX1", "\nX1"), "cannot read the device line"),
+    (NET.replace("w=2u", "w=0u"), "no channel area"),
+    (NET.replace("0.2f", "0.2ff"), "cannot read the value"),
+])
+def test_drop_gate_area_errors(bad, match):
+    with pytest.raises(ToolError, match=match):
+        P.drop_gate_area(bad, 10e-18)
+
+
+def test_drop_gate_area_just_inside_and_just_past():
+    """A capacitor exactly the gate term goes to zero (inside); one 1 % under it is an error."""
+    k = 10e-18
+    exact = NET.replace("0.2f", f"{1.0 * k * 1e15:.6g}f")
+    text, _ = P.drop_gate_area(exact, k)
+    assert "C0 A sub 0f" in text
+    under = NET.replace("0.2f", f"{0.99 * k * 1e15:.6g}f")
+    with pytest.raises(ToolError, match="smaller"):
+        P.drop_gate_area(under, k)
+
+
+def test_poly_area_cap_of_garbled_rules_is_an_error(tmp_path, monkeypatch):
+    src = Path(kit().magicrc).parent / "ihp-sg13g2-extract.tech"
+    (tmp_path / "ihp-sg13g2.magicrc").write_text("")
+    text = src.read_text()
+    for bad in (text.replace("defaultareacap     allpoly active 87.433", "", 1),
+                text.replace("defaultareacap     allpoly active 87.433",
+                             "defaultareacap     allpoly active x87", 1)):
+        assert bad != text
+        (tmp_path / "ihp-sg13g2-extract.tech").write_text(bad)
+        monkeypatch.setattr(kit(), "magicrc", tmp_path / "ihp-sg13g2.magicrc")
+        with pytest.raises(ToolError):
+            P.poly_area_cap()
+    (tmp_path / "ihp-sg13g2-extract.tech").unlink()
+    with pytest.raises(ToolError, match="missing"):
+        P.poly_area_cap()
