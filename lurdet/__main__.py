@@ -1,4 +1,7 @@
-"""python -m lurdet kitcheck | pex CELL OUT"""
+"""python -m lurdet kitcheck | pex CELL OUT | rc-bound CELL...
+
+rc-bound: per cell, the net with the largest R x C that the capacitance-only extraction leaves
+out (lurdet.verify.pex.rc_bound), against tech/spec.yaml pex.max_rc_ps; exit 1 past it."""
 import sys
 
 from .kit import KitError, kit
@@ -21,6 +24,26 @@ def main(argv):
             out.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(net, out)
             return 0
+        if argv[:1] == ["rc-bound"] and len(argv) >= 2:
+            from . import REPO, tech
+            from .verify.pex import check_rc_bound, rc_bound
+            limit, fail = tech.spec()["pex"]["max_rc_ps"], 0
+            for cell in argv[1:]:
+                b = rc_bound(REPO / "build" / "gds" / f"{cell}.gds", cell,
+                             REPO / "build" / "run" / "rc_bound" / cell)
+                try:
+                    net, ps = check_rc_bound(b, limit)
+                except ToolError as e:
+                    print(f"{cell}: FAIL {e}")
+                    fail = 1
+                    continue
+                if net is None:
+                    print(f"{cell}: no gates, no resistance run")
+                else:
+                    r, c, _ = b[net]
+                    print(f"{cell}: largest R x C on {net}: {r:.1f} ohm x {c * 1e15:.3f} fF = "
+                          f"{ps:.4f} ps (limit {limit} ps)")
+            return fail
     except (KitError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

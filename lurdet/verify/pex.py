@@ -292,8 +292,10 @@ def net_resistance(text):
 
 def rc_bound(gds, top, run_dir):
     """{net: (R ohm, C F, R x C s)} for every net with resistors: R its largest resistance from
-    its own node (net_resistance) in a resistance run, C its capacitance from the capacitance-only run (module docstring).  A
-    cell without devices has no resistance run and gives {}."""
+    its own node (net_resistance) in a resistance run, C its capacitance from Magic's
+    capacitance-only run as Magic writes it (the channel areas still in: a little more than
+    pex() keeps, so the bound stays an upper one).  A cell without devices has no resistance run
+    and gives {}."""
     run_dir = Path(run_dir)
     _, ctext = _magic(gds, top, run_dir / "c", resistance=False)
     if not _has_gates(run_dir / "c" / f"{top}.flat.gds"):
