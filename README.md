@@ -139,6 +139,35 @@ and checks every sample a model of the register knows (a reset flop at 0 while `
 `build/reports/block.txt` gives the figures.
 
 
+## Extraction (every figure stands on it)
+
+`lurdet/verify/pex.py` extracts each cell with Magic from its flattened GDS, **capacitance only**,
+each capacitance counted once:
+
+- no resistance extraction: Magic's `extresist` adds every coupling capacitor again to the
+  ground capacitance of the nodes it makes, and `ext2spice` keeps the coupler too (upstream
+  RTimothyEdwards/magic issue #550, open), so each signal net carried its coupling twice
+  (hvnand2_1's Y read 1.851 fF with it, 0.981 fF without).  What leaving the resistors out costs is
+  bounded per net: the largest resistance from the net's own node to any of its points (a
+  resistance run of the same GDS) times its capacitance, at most 0.25 ps (hvdetffs_1's VSS) against
+  `tech/spec.yaml` pex.max_rc_ps = 0.5 ps (`python3 -m lurdet rc-bound $(cat tech/cells.txt)`);
+- the channel area once: the kit's Magic rules give poly's area capacitance to `allpoly`, which
+  the kit's tech file defines to include the transistors, so Magic also puts W x L x 87.433 aF/um^2
+  between each gate and its body, on top of the device model's gate capacitance; the extraction
+  takes it off again, device by device (`drop_gate_area`; 7.6-10.1 % of hvinv_1's and hvnand2_1's
+  gate nets and rails).
+
+`tests/test_pex.py` holds the extraction to closed forms: five layouts of `tests/cases/pex/` (an
+isolated Metal1 line, two coupled Metal1 lines, a poly line over field, a contacted diffusion, a
+Metal1 line over an nMOS) extracted by the same code, each net against a value computed from the
+case's dimensions and the coefficients of the kit's extraction rules, within 1 % (they agree to
+0.002 %: `python3 -m pytest -s tests/test_pex.py -k closed_form`); the old doubled extraction, a
+coefficient 10 % off and the channel area left in each miss.  A second opinion, `indep/pexcheck.py`
+(KLayout's netlist extraction with the same rule coefficients, code of its own), gives every net
+of hvinv_1 and hvnand2_1 within 5 % of ours (`python3 -m indep.pexcheck hvinv_1 hvnand2_1`).
+The block's wires are extracted by OpenROAD's openrcx with the kit's rules (`block/flow.tcl`),
+not by Magic.
+
 ## Abutment gate
 
 `tests/test_drc.py` runs the kit DRC on layouts that `lurdet/abutment.py` builds from the cells

@@ -353,21 +353,26 @@ nets at the device's other terminals), refined until every net is matched; a net
 is an error.  The table gives, per net, Magic's total, this one, the difference and `gate fF`, the
 term below.  Pass when |mine - Magic| <= 5 % of Magic (gate.yaml `pex.tolerance`).
 
-What it found (hvinv_1, hvnand2_1; every net compared: A, Y, VDD, VSS and A, B, Y, VDD, VSS,
-a_202_68#):
+What it gives (hvinv_1, hvnand2_1; every net compared: A, Y, VDD, VSS and A, B, Y, VDD, VSS,
+a_202_68#), `python3 -m indep.pexcheck hvinv_1 hvnand2_1`, on the extraction as it stands (the
+channel areas taken off, lurdet/verify/pex.py):
 
 | cell | net | Magic fF | this fF | diff | gate term fF |
 |---|---|---|---|---|---|
-| hvinv_1 | A | 0.8516 | 0.7774 | -8.71 % | 0.0816 |
-| hvinv_1 | VDD | 0.5696 | 0.5227 | -8.23 % | 0.0525 |
-| hvinv_1 | VSS | 0.8850 | 0.8627 | -2.51 % | 0.0291 |
+| hvinv_1 | A | 0.7700 | 0.7774 | +0.96 % | 0.0816 |
+| hvinv_1 | VDD | 0.5172 | 0.5227 | +1.08 % | 0.0525 |
+| hvinv_1 | VSS | 0.8558 | 0.8627 | +0.80 % | 0.0291 |
 | hvinv_1 | Y | 0.5622 | 0.5695 | +1.31 % | 0 |
-| hvnand2_1 | A | 0.8838 | 0.8026 | -9.19 % | 0.0997 |
-| hvnand2_1 | B | 0.8493 | 0.7633 | -10.12 % | 0.0997 |
-| hvnand2_1 | VDD | 1.0006 | 0.9062 | -9.43 % | 0.1049 |
-| hvnand2_1 | VSS | 1.1103 | 1.0257 | -7.62 % | 0.0944 |
+| hvnand2_1 | A | 0.7842 | 0.8026 | +2.36 % | 0.0997 |
+| hvnand2_1 | B | 0.7496 | 0.7633 | +1.83 % | 0.0997 |
+| hvnand2_1 | VDD | 0.8957 | 0.9062 | +1.18 % | 0.1049 |
+| hvnand2_1 | VSS | 1.0159 | 1.0257 | +0.97 % | 0.0944 |
 | hvnand2_1 | Y | 0.9810 | 1.0066 | +2.62 % | 0 |
 | hvnand2_1 | a_202_68# | 0.2818 | 0.2895 | +2.74 % | 0 |
+
+When it was written, the extraction still held Magic's gate term (below) and the gate nets and
+rails failed by 7.6 - 10.1 % (hvinv_1 A 0.8516 fF against 0.7774); the extraction now takes the
+term off, and every net passes.
 
 - Magic 8.3.629 applies the sidewall offsets truncated to 0.01 um (Metal1 -0.05 for the rule's
   -0.057): its couplings read 2.8 % (0.3 um spacing) to 5.4 % (0.18 um) below the rule's, and this
@@ -376,7 +381,7 @@ a_202_68#):
 - The kit's rules give the poly area coefficient to `allpoly`, which holds the fet types (its own
   comment says the poly rules ignore them): Magic adds every gate's area x 87.433 aF/um^2 from the
   gate's net to its body well, on top of the device model's gate capacitance.  This model leaves
-  it out (the gate is the device model's); the gate nets and the rails fail by 7.6 - 10.1 %.
+  it out (the gate is the device model's); so does the extraction now (`drop_gate_area`).
   With this term added and Magic's truncated offsets, the model reads every net of both cells
   within 0.011 % of Magic: the rest of the extraction (area, fringe, shielding, coupling) agrees.
 - On the other cells (not in the test), with the gate term added and Magic's truncated offsets,
