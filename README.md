@@ -10,7 +10,9 @@ The kit's `sg13g2_stdcell` is 1.2 V only. This library is for 3.3 V control logi
 cells are two double-edge flip-flops, the port of a keeperless Schmitt-trigger DETFF and its
 keeper-and-inverted-clock rival, set beside the kit's flop in `reports/detff.md`.  What is not
 yet met is in `GAPS.md`.  The flop a user should pick is the third, **hvdetffr_1**: static, full swing,
-with an asynchronous reset, and hardened (every storage node above 37 fC at slow, 45 fC at typ; `reports/radiation.md`).
+with an asynchronous reset, and hardened: every named storage node above 37 fC at slow and 44 fC at
+typ for a strike 2.58 ns after the edge (`reports/radiation.md`); nearer the edge, with a faster
+pulse and on its unnamed stack nodes a review measured less (GAPS.md G11).
 
 ## Two commands
 
