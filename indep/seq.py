@@ -470,6 +470,12 @@ class SearchResult:
     search: Search
 
 
+def pushout_allowed(ref_delay, floor):
+    """How far (s) a probe's CLK->Q may exceed its reference's: the larger of PUSH_OUT x
+    |reference| and `floor`."""
+    return max(PUSH_OUT * abs(ref_delay), floor)
+
+
 def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_lib, run_dir,
            floor=0.0):
     """Run every search: both ends, then `steps` halvings; {key: SearchResult}; a search whose
@@ -517,7 +523,7 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
             return True, "ignored"
         if dl is None:
             return False, "no CLK->Q"
-        if dl > ref_delay + max(PUSH_OUT * abs(ref_delay), floor):
+        if dl > ref_delay + pushout_allowed(ref_delay, floor):
             return False, (f"CLK->Q {dl * 1e12:.1f} ps > reference {ref_delay * 1e12:.1f} ps + "
                            f"max({PUSH_OUT:g} x its magnitude, {floor * 1e12:g} ps)")
         return True, f"CLK->Q {dl * 1e12:.1f} ps"

@@ -970,6 +970,12 @@ def _outcome(m, k, p, sc, V, where, log):
     return ok, d
 
 
+def within_pushout(d, ref, spec):
+    """A probe's CLK->Q `d` (s) passes when it is at most the larger of spec.pushout x |ref| and
+    spec.floor (ns) above its reference `ref` (s)."""
+    return d <= ref + max(spec.pushout * abs(ref), spec.floor * 1e-9)
+
+
 def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=None):
     """One bisection chain (1 + steps runs) of the group's probes, or of its probe number
     `probe` alone (each run then one instance per deck: the chain of one search); returns
@@ -1002,7 +1008,7 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=
         ok, d = _outcome(r.measures, k, p, sc, V, where, r.log)
         if p.mode in ("mpw", "rpw", "removal"):
             return ok
-        return ok and d <= p.ref + max(spec.pushout * abs(p.ref), spec.floor * 1e-9)
+        return ok and within_pushout(d, p.ref, spec)
 
     # run 0: references, then both ends of every range
     jobs = []

@@ -650,6 +650,13 @@ def band_exit(t, v, t0, t1, want, vdd):
     return float(tt[j]), float(vv[j])
 
 
+def excursion(t, v, t0, t1, old_v):
+    """The largest distance of v from old_v over the points in [t0, t1] (a removal case's peak,
+    V); None when no point lies there."""
+    m = (t >= t0) & (t <= t1)
+    return float(np.max(np.abs(v[m] - old_v))) if m.any() else None
+
+
 def value_at(t, v, t0):
     return float(np.interp(t0, t, v))
 
@@ -912,9 +919,7 @@ def edges(cell, corner_key, netlist=None, run_dir=None, setups=None, margin=SETU
                                 f"{bx[0] * 1e9:.3f} ns ({bx[1]:.3f} V): {what}")
         for e in rem:
             # the removal case: how far the output moved from its old level after the edge
-            m = (t >= e.t) & (t <= t_next)
-            old_v = vdd * int(rstate)
-            peak = float(np.max(np.abs(q[m] - old_v))) if m.any() else None
+            peak = excursion(t, q, e.t, t_next, vdd * int(rstate))
             res.reset_cases.append(ResetCaseRow(key=e.key, applied_s=e.release,
                                                 liberty_s=librst[e.key], peak=peak,
                                                 ok=not bx and not any(
