@@ -409,9 +409,9 @@ def _case(name):
 
 def test_net_caps_on_a_hand_netlist():
     c = P.net_caps(_case("mesh"))
-    assert c == pytest.approx({"N": 3.5e-15, "M": 2.5e-15, "GND": 2e-15}, rel=1e-12)
+    assert c == pytest.approx({"N": 3.5e-15, "M": 2.5e-15, "GND": 2e-15}, rel=1e-12, abs=0)
     s = P.net_caps(_case("self_cap"))                  # A-A.t0 on neither net
-    assert s == pytest.approx({"A": 3e-15, "B": 4e-15, "VSS": 1e-15}, rel=1e-12)
+    assert s == pytest.approx({"A": 3e-15, "B": 4e-15, "VSS": 1e-15}, rel=1e-12, abs=0)
 
 
 def test_net_resistance_takes_the_shorter_path_and_the_farthest_node():
@@ -508,11 +508,11 @@ def test_gate_area_left_in_fails_on_the_device_case(rules):
     magic = P.net_caps(raw)
     assert not within(magic["G"], hand["G"]) and not within(magic["VSS"], hand["VSS"])
     channel = 10.0 * 0.45 * P.poly_area_cap()               # the device's W x L (see above)
-    assert magic["G"] - hand["G"] == pytest.approx(channel, rel=REL)
+    assert magic["G"] - hand["G"] == pytest.approx(channel, rel=REL, abs=0)
 
 
 def test_poly_area_cap_is_the_kits():
-    assert P.poly_area_cap() == pytest.approx(rules_areacap_poly() * 1e-18, rel=1e-12)
+    assert P.poly_area_cap() == pytest.approx(rules_areacap_poly() * 1e-18, rel=1e-12, abs=0)
 
 
 def rules_areacap_poly():
@@ -534,10 +534,10 @@ def test_drop_gate_area_takes_w_times_l_off_the_gate_body_capacitor():
     text, took = P.drop_gate_area(NET, k)
     caps = {tuple(l.split()[1:3]): P.value(l.split()[3]) for l in text.splitlines()
             if l.startswith("C")}
-    assert caps[("A", "sub")] == pytest.approx(0.2e-15 - 1.0 * k)      # 2 x 0.5 um^2
-    assert caps[("A", "w_1#")] == pytest.approx(0.1e-15 - 0.5 * k)     # 1 x 0.5 um^2
-    assert caps[("A", "Y")] == pytest.approx(0.3e-15)                   # not a gate-body pair
-    assert took == {("A", "sub"): pytest.approx(1.0 * k), ("A", "w_1#"): pytest.approx(0.5 * k)}
+    assert caps[("A", "sub")] == pytest.approx(0.2e-15 - 1.0 * k, abs=0)      # 2 x 0.5 um^2
+    assert caps[("A", "w_1#")] == pytest.approx(0.1e-15 - 0.5 * k, abs=0)     # 1 x 0.5 um^2
+    assert caps[("A", "Y")] == pytest.approx(0.3e-15, abs=0)                   # not a gate-body pair
+    assert took == {("A", "sub"): pytest.approx(1.0 * k, abs=0), ("A", "w_1#"): pytest.approx(0.5 * k, abs=0)}
 
 
 @pytest.mark.parametrize("bad, match", [

@@ -135,7 +135,7 @@ def test_doubled_rc_extraction_fails(rc_texts, cell):
 def test_one_net_scaled_fails(cell, net, factor):
     got = run_copy(cell, scale_net(spice(cell), net, factor), f"scaled_{cell}_{net}_{factor}")
     r = got[net]
-    assert r.magic == pytest.approx(rows(cell)[net].magic * factor, rel=1e-6)
+    assert r.magic == pytest.approx(rows(cell)[net].magic * factor, rel=1e-6, abs=0)
     assert not r.ok
     assert (r.diff > REL) if factor < 1 else (r.diff < -REL)
 
@@ -305,7 +305,7 @@ def test_isolated_metal1_bar_by_hand():
     r = P.read_rules()
     g, caps = P.my_totals(bars("bar", [(0, 0, 10, 0.5)], [("A", 5, 0.25)]), "bar", CFG)
     want = (r.area["m1"] * 10 * 0.5 + r.perim["m1"] * 21) * 1e-18      # 35.015 x 5 + 39.585 x 21
-    assert caps.c == {("A", "VSS"): pytest.approx(want, rel=1e-9)}
+    assert caps.c == {("A", "VSS"): pytest.approx(want, rel=1e-9, abs=0)}
 
 
 def test_parallel_metal1_bars_by_hand():
@@ -317,6 +317,6 @@ def test_parallel_metal1_bars_by_hand():
     k = CFG["fringe_k"] * r.area["m1"]
     shielded = 2 / math.pi * math.atan(k * s)            # the facing edge's fringe reaches B
     sub = (r.area["m1"] * L * 0.5 + r.perim["m1"] * (L + 1.0) + r.perim["m1"] * L * shielded)
-    assert caps.c[("A", "B")] == pytest.approx(c * L / (s + off) * 1e-18, rel=1e-9)
-    assert caps.c[("A", "VSS")] == pytest.approx(sub * 1e-18, rel=1e-9)
-    assert caps.c[("B", "VSS")] == pytest.approx(sub * 1e-18, rel=1e-9)
+    assert caps.c[("A", "B")] == pytest.approx(c * L / (s + off) * 1e-18, rel=1e-9, abs=0)
+    assert caps.c[("A", "VSS")] == pytest.approx(sub * 1e-18, rel=1e-9, abs=0)
+    assert caps.c[("B", "VSS")] == pytest.approx(sub * 1e-18, rel=1e-9, abs=0)
