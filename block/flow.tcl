@@ -13,6 +13,13 @@ proc step {name} {
   puts "LURDET-STEP $name [clock milliseconds]"
 }
 
+# the worst (least) of a list of slacks; an empty list is an error (tests/test_extremes.py runs
+# this proc in tclsh on unequal slacks in both orders)
+proc lurdet_worst {slacks} {
+  if {![llength $slacks]} { error "lurdet_worst: no slack" }
+  return [tcl::mathfunc::min {*}$slacks]
+}
+
 # ---- design in ------------------------------------------------------------------------------
 step read
 read_lef $tech_lef
@@ -175,7 +182,7 @@ foreach c $corners {
         # one path per path group (clk, and asynchronous: the reset's recovery / removal): the
         # worst of them
         if {[llength $pes]} {
-          set worst [tcl::mathfunc::min {*}[lmap pe $pes {$pe slack}]]
+          set worst [lurdet_worst [lmap pe $pes {$pe slack}]]
           puts "LURDET-EDGE $c $mm $l $k [format %.4f [expr {$worst * 1e9}]]"
         }
       }

@@ -7,13 +7,14 @@ code line a swap would break.  Pure Python: no simulator runs (the functions tha
 are handed synthetic results through monkeypatch, or their pure selection is a small function
 of the same module).  Runs in seconds.
 """
+import re
 from pathlib import Path
 from types import SimpleNamespace as NS
 
 import numpy as np
 import pytest
 
-from lurdet import tech
+from lurdet import REPO, tech
 from lurdet.char import CharError
 from lurdet.char import build
 from lurdet.char import compare
@@ -1021,3 +1022,47 @@ def test_flow_cts_root_buffer_is_widest(order, monkeypatch):
     monkeypatch.setattr(fcfg, "rc_rules", lambda c: f"{c}.rules")
     s = fcfg.settings()
     assert s["cts_root_buffer"] == ("hvbuf_4" if order == 0 else "hvbuf_1")
+
+
+# ---- the block flow's worst slack per edge pair (Tcl, block/flow.tcl) ------------------------
+
+def _tcl_proc(name):
+    """The text of proc `name` in block/flow.tcl (from 'proc name' to its closing brace at the
+    start of a line)."""
+    text = (REPO / "block" / "flow.tcl").read_text()
+    m = re.search(rf"(?ms)^proc {name} .*?^}}$", text)
+    assert m, f"block/flow.tcl has no proc {name}"
+    return m.group(0)
+
+
+def _tclsh(script):
+    import shutil
+    import subprocess
+    tclsh = shutil.which("tclsh")
+    assert tclsh, "tclsh is not on PATH"
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        f = Path(d) / "t.tcl"                  # a script file: tclsh exits 1 on an error in it
+        f.write_text(script)
+        r = subprocess.run([tclsh, str(f)], capture_output=True, text=True, timeout=60)
+    return r.returncode, r.stdout.strip(), r.stderr
+
+
+@pytest.mark.parametrize("slacks", [[0.3, -0.1, 0.2], [0.2, -0.1, 0.3], [-0.1, 0.3], [0.3, -0.1]])
+def test_flow_edge_worst_slack_is_the_least_in_either_order(slacks):
+    """LURDET-EDGE reports the least slack of an edge pair's path groups: on unequal slacks in
+    both orders the proc gives the least (the greatest, were min and max swapped, is 0.3)."""
+    rc, out, err = _tclsh(_tcl_proc("lurdet_worst") + f"\nputs [lurdet_worst {{{' '.join(map(str, slacks))}}}]\n")
+    assert rc == 0, err
+    assert float(out) == -0.1
+
+
+def test_flow_edge_worst_slack_refuses_no_slack():
+    rc, _, err = _tclsh(_tcl_proc("lurdet_worst") + "\nputs [lurdet_worst {}]\n")
+    assert rc != 0 and "no slack" in err
+
+
+def test_flow_edge_lines_use_the_proc():
+    text = (REPO / "block" / "flow.tcl").read_text()
+    assert "set worst [lurdet_worst [lmap pe $pes {$pe slack}]]" in text
+    assert "tcl::mathfunc::min" not in text.replace(_tcl_proc("lurdet_worst"), "")
