@@ -28,7 +28,7 @@ module hvinv_1 (A, Y
 `endif
   not (Y, A);
   specify
-    (A => Y) = (0.15875, 0.13908);
+    (A => Y) = (0.15653, 0.13681);
   endspecify
 endmodule
 `endcelldefine
@@ -77,8 +77,8 @@ module hvnand2_1 (A, B, Y
 `endif
   nand (Y, A, B);
   specify
-    (A => Y) = (0.17138, 0.13635);
-    (B => Y) = (0.18508, 0.12614);
+    (A => Y) = (0.16714, 0.13195);
+    (B => Y) = (0.18084, 0.12185);
   endspecify
 endmodule
 `endcelldefine
@@ -98,7 +98,7 @@ module hvbuf_2 (A, Y
 `endif
   buf (Y, A);
   specify
-    (A => Y) = (0.1959, 0.21484);
+    (A => Y) = (0.19228, 0.21136);
   endspecify
 endmodule
 `endcelldefine
@@ -123,8 +123,8 @@ module hvdetffk_1 (CLK, D, Q
   always @(posedge CLK or negedge CLK) IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.29602, 0.40576);
-    (negedge CLK => (Q +: D)) = (0.4164, 0.49474);
+    (posedge CLK => (Q +: D)) = (0.28572, 0.39111);
+    (negedge CLK => (Q +: D)) = (0.40495, 0.47898);
     $setup(posedge D, posedge CLK, 0.17969);
     $setup(negedge D, posedge CLK, 0.078125);
     $hold(posedge CLK, posedge D, 0.16406);
@@ -157,10 +157,10 @@ module hvdetffs_1 (CLK, D, Q_N
   always @(posedge CLK or negedge CLK) IQ <= D;
   assign Q_N = ~IQ;
   specify
-    (posedge CLK => (Q_N : D)) = (0.40075, 0.33147);
-    (negedge CLK => (Q_N : D)) = (0.40372, 1.0126);
+    (posedge CLK => (Q_N : D)) = (0.39354, 0.32482);
+    (negedge CLK => (Q_N : D)) = (0.39665, 0.99925);
     $setup(posedge D, posedge CLK, 0.28906);
-    $setup(negedge D, posedge CLK, 1.5859);
+    $setup(negedge D, posedge CLK, 1.5781);
     $hold(posedge CLK, posedge D, 0);
     $hold(posedge CLK, negedge D, 0);
     $setup(posedge D, negedge CLK, 0.48438);
@@ -195,15 +195,15 @@ module hvdetffr_1 (CLK, D, RESET_B, Q
     else IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.27897, 0.40337);
-    (negedge CLK => (Q +: D)) = (0.41415, 0.34978);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.44062, 0.44062);
+    (posedge CLK => (Q +: D)) = (0.27437, 0.3976);
+    (negedge CLK => (Q +: D)) = (0.40815, 0.34499);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.4349, 0.4349);
     $setup(posedge D, posedge CLK, 0.28125);
-    $setup(negedge D, posedge CLK, 0.20312);
+    $setup(negedge D, posedge CLK, 0.19531);
     $hold(posedge CLK, posedge D, 0);
     $hold(posedge CLK, negedge D, 0);
     $setup(posedge D, negedge CLK, 0.14844);
-    $setup(negedge D, negedge CLK, 0.3125);
+    $setup(negedge D, negedge CLK, 0.30469);
     $hold(negedge CLK, posedge D, 0);
     $hold(negedge CLK, negedge D, 0);
     $recovery(posedge RESET_B, posedge CLK, 0.17188);
