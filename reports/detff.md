@@ -10,19 +10,19 @@ Timing from the typ Liberty at a CLK and D transition of 0.2 ns (20-80 %) and a 
 |---|---|---|---|---|
 | transistors | 20 | 15 | 28 | 34 |
 | area (um2) | 68.75 | 57.66 | 70.96 | 52.62 |
-| CLK->Q, rising edge, Q rise / fall (ps) | 374 / 307 | 265 / 357 | 245 / 365 | 284 / 262 |
-| CLK->Q, falling edge, Q rise / fall (ps) | 379 / 970 | 385 / 447 | 379 / 315 | n/a |
-| setup, rising edge, D rise / fall (ps) | 289 / 1586 | 180 / 78 | 281 / 203 | 142 / 134 |
-| hold, rising edge, D rise / fall (ps) | -172 / -195 | 164 / 0 | -102 / -31 | -85 / -53 |
-| setup, falling edge, D rise / fall (ps) | 484 / 180 | 219 / 172 | 148 / 312 | n/a |
+| CLK->Q, rising edge, Q rise / fall (ps) | 366 / 301 | 254 / 342 | 241 / 359 | 284 / 262 |
+| CLK->Q, falling edge, Q rise / fall (ps) | 372 / 956 | 373 / 431 | 373 / 311 | n/a |
+| setup, rising edge, D rise / fall (ps) | 289 / 1578 | 180 / 78 | 281 / 195 | 142 / 134 |
+| hold, rising edge, D rise / fall (ps) | -164 / -188 | 164 / 0 | -102 / -31 | -85 / -53 |
+| setup, falling edge, D rise / fall (ps) | 484 / 180 | 219 / 172 | 148 / 305 | n/a |
 | hold, falling edge, D rise / fall (ps) | -148 / -125 | -164 / -148 | -8 / -172 | n/a |
-| min pulse width, CLK high / low (ps) | 473 / 1297 | 277 / 223 | 238 / 316 | 382 / 394 |
-| energy per cycle at 50 MHz, D toggling (fJ) | 1746.6 | 693.2 | 648.9 | 54.5 |
-| energy per cycle at 50 MHz, D steady (fJ) | 1554.4 | 105.2 | 143.2 | 19.4 |
-| energy per bit, D toggling (fJ) | 873.3 | 346.6 | 324.5 | 54.5 |
-| leakage, mean over states (pW) | 1.17e+07 | 4.07 | 6.03 | 567 |
-| retention at slow, CLK stopped high or low (us) | > 640 | 481 | > 640 | n/a |
-| clear, RESET_B falls -> Q falls (ps) | n/a | n/a | 402 | 351 |
+| min pulse width, CLK high / low (ps) | 477 / 1305 | 277 / 223 | 238 / 316 | 382 / 394 |
+| energy per cycle at 50 MHz, D toggling (fJ) | 1732.6 | 672.7 | 641.6 | 54.5 |
+| energy per cycle at 50 MHz, D steady (fJ) | 1557.2 | 104.4 | 142.4 | 19.4 |
+| energy per bit, D toggling (fJ) | 866.3 | 336.3 | 320.8 | 54.5 |
+| leakage, mean over states (pW) | 1.17e+07 | 3.86 | 5.97 | 567 |
+| retention at slow, CLK stopped high or low (us) | > 640 | 476 | > 640 | n/a |
+| clear, RESET_B falls -> Q falls (ps) | n/a | n/a | 396 | 351 |
 | recovery, rising / falling edge (ps) | n/a | n/a | 172 / 31 | 148 / n/a |
 | removal, rising / falling edge (ps) | n/a | n/a | -31 / 86 | -133 / n/a |
 | min pulse width, RESET_B low (ps) | n/a | n/a | 336 | 382 |
@@ -42,17 +42,17 @@ Eq. (1) and (2) with VTHP 0.600 V and VTHN 0.532 V (constant current, 100 nA x W
 
 | claim (port against the conventional DETFF) | paper (40 nm, 0.9 V, 32-bit register, 60 pF) | here (one flop, typ, 10 fF) |
 |---|---|---|
-| power | -31.71 % | +152.0 % (energy per cycle, D toggling) |
-| Tc-q | -43.57 % | +39.6 % (CLK->Q, mean of both edges and senses: 508 ps against 364 ps) |
+| power | -31.71 % | +157.6 % (energy per cycle, D toggling) |
+| Tc-q | -43.57 % | +42.5 % (CLK->Q, mean of both edges and senses: 499 ps against 350 ps) |
 
 ## hvdetffr_1: why this topology
 
-The port (hvdetffs_1) keeps its state as charge behind pass devices that leave degraded levels: it draws a static current (11.7 uA mean over states at typ), its timing depends on its history, and its floating nodes 1 and 3 hold no restoring drive against a strike. The rival (hvdetffk_1) restores only the high level (pMOS keepers), its low levels float behind nMOS pass devices (retention 481 us at slow), and its keepers fight every write. hvdetffr_1 keeps both latches static with full CMOS levels: a transmission gate into a NAND with RESET_B and a clocked inverter closing the loop in each latch, one latch holding in each clock phase, and a clocked transmission-gate mux into the output inverter. Every storage node is driven by a full CMOS stage in its holding phase (a strike must overcome a restoring current, not only a node capacitance), no node floats (retention: the cell holds with CLK stopped), nothing fights, and RESET_B clears both latches at once whatever CLK.
+The port (hvdetffs_1) keeps its state as charge behind pass devices that leave degraded levels: it draws a static current (11.7 uA mean over states at typ), its timing depends on its history, and its floating nodes 1 and 3 hold no restoring drive against a strike. The rival (hvdetffk_1) restores only the high level (pMOS keepers), its low levels float behind nMOS pass devices (retention 476 us at slow), and its keepers fight every write. hvdetffr_1 keeps both latches static with full CMOS levels: a transmission gate into a NAND with RESET_B and a clocked inverter closing the loop in each latch, one latch holding in each clock phase, and a clocked transmission-gate mux into the output inverter. Every storage node is driven by a full CMOS stage in its holding phase (a strike must overcome a restoring current, not only a node capacitance), no node floats (retention: the cell holds with CLK stopped), nothing fights, and RESET_B clears both latches at once whatever CLK.
 
 | figure | hvdetffr_1 | hvdetffk_1 | hvdetffr_1 against hvdetffk_1 |
 |---|---|---|---|
-| CLK->Q, mean of both edges and senses (ps) | 326 | 364 | -10.3 % (met: no worse than the rival) |
-| energy per bit, D toggling (fJ) | 324.5 | 346.6 | -6.4 % (met: no worse than the rival) |
+| CLK->Q, mean of both edges and senses (ps) | 321 | 350 | -8.3 % (met: no worse than the rival) |
+| energy per bit, D toggling (fJ) | 320.8 | 336.3 | -4.6 % (met: no worse than the rival) |
 | area (um2) | 70.96 | 57.66 | +23.1 % |
 | transistors | 28 | 15 | |
 
