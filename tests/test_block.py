@@ -4,8 +4,9 @@ merged GDS as placed (build/block/chain.gds: every library cell an instance) aga
 build/block/chain.cdl (the cells' hand-written subcircuits, then write_cdl's netlist).  The block
 is the double-edge shift register of lurdet.flow.chain, clocked through the tree OpenROAD built;
 its gate-level simulation (lurdet.flow.gls) runs on the routed netlist.  Cost on 2 cores: about
-36 s for `make block` (DRC 23 s, LVS 6 s, OpenROAD 6 s), about 70 s for this module (seven
-deep LVS runs on damaged copies, a DRC, four Icarus runs of under a second)."""
+36 s for `make block` (DRC 23 s, LVS 6 s, OpenROAD 6 s), about 110 s for this module (thirteen
+deep LVS runs on copies, one stopped by a garbled schematic, a DRC, four Icarus runs of under a
+second)."""
 import json
 import re
 import shutil
@@ -21,6 +22,7 @@ from lurdet.flow.run import body_tie_problems, clock_failures, def_components, t
 from lurdet.verify.common import ToolError
 from lurdet.kit import kit
 from lurdet.verify import drc, lvs
+from tests.cases import damage
 
 RUN = BUILD / "run" / "block" / "flow"
 GDS = BUILD / "block" / "chain.gds"
@@ -491,6 +493,81 @@ def test_lvs_catches_a_renamed_input_pin():
         ".SUBCKT hvinv_1 A Y VDD VSS VNW VPW", ".SUBCKT hvinv_1 B Y VDD VSS VNW VPW"))
     lay, t, p = _gds_copy("renamed_pin.gds")
     assert _lvs(lay, p, bad) == "FAIL"
+
+
+def _circuit_status(path):
+    """{circuit name in upper case: the deep LVS cross-reference's status} of the copy at
+    `path`."""
+    l2s = db.LayoutVsSchematic()
+    l2s.read(str(next(path.with_suffix("").glob("*.lvsdb"))))
+    x = l2s.xref()
+    return {(cp.second() or cp.first()).name.upper(): str(cp.status())
+            for cp in x.each_circuit_pair()}
+
+
+def _device_differences(path):
+    """The devices the deep LVS of the copy at `path` did not match cleanly, with the circuit
+    name in upper case (damage.lvs_device_differences)."""
+    return [(c.upper(), *rest) for c, *rest in damage.lvs_device_differences(path.with_suffix(""))]
+
+
+@pytest.mark.parametrize("w", ["745.00n", "735.00n"])
+def test_lvs_catches_one_grid_step_in_a_cell_schematic(w):
+    """hvinv_1's MN0 given w=745.00n (or 735.00n) in the block's schematic, one grid step (5 nm)
+    wider (narrower) than every placed hvinv_1 draws it: the deep LVS fails, on that device of
+    the hvinv_1 circuit alone."""
+    bad = _cdl_copy(f"w_{w}.cdl", lambda s: damage.cdl_device_param(s, "hvinv_1", "MN0", "w", w))
+    lay, t, p = _gds_copy(f"w_{w}.gds")
+    assert _lvs(lay, p, bad) == "FAIL"
+    # in the deep run the two stay unpaired: the layout's nMOS of W 740 and the schematic's N0
+    # of W 745 (735), each 'Mismatch'; no other device of any circuit differs
+    diff = _device_differences(p)
+    assert {d[0] for d in diff} == {"HVINV_1"}, diff
+    assert sorted(d[3] for d in diff if d[3]) == [(740.0, 450.0)], diff
+    assert [(d[1][-2:], d[4]) for d in diff if d[4]] == [("N0", (float(w[:-1]), 450.0))], diff
+
+
+def test_lvs_passes_the_same_w_written_another_way():
+    """The step just inside the one above: MN0's w=0.74u written as w=740.00n passes, as the kit
+    deck matches W and L exactly (tests/test_lvs.py: test_kit_deck_matches_mos_w_and_l_exactly)
+    and no drawn value lies between."""
+    same = _cdl_copy("w_same_value.cdl", lambda s: damage.cdl_device_param(
+        s, "hvinv_1", "MN0", "w", "740.00n"))
+    lay, t, p = _gds_copy("w_same_value.gds")
+    assert _lvs(lay, p, same) == "PASS"
+    assert _device_differences(p) == []
+
+
+@pytest.mark.parametrize("cell, a, b", [("hvnand2_1", "A", "B"), ("hvinv_1", "A", "Y")])
+def test_lvs_catches_signal_ports_swapped_on_a_subckt_line(result, cell, a, b):
+    """Two signal ports of one cell swapped on its .SUBCKT line in the block's schematic (the
+    devices keep their nets): write_cdl's instance lines connect by position, so every placed
+    instance of the cell then has its nets on the other ports, and the deep LVS must fail.  The
+    cell LVS passes this swap (its context connects the cell by pin name) and lurdet.cdl.pins
+    refuses it (tests/test_lvs.py: test_ports_swapped_on_the_subckt_line_...)."""
+    assert result["cells"].get(cell, 0) >= 1, cell        # placed in the block
+    bad = _cdl_copy(f"ports_{cell}_{a}{b}.cdl", lambda s: damage.cdl_ports_swapped(s, cell, a, b))
+    lay, t, p = _gds_copy(f"ports_{cell}_{a}{b}.gds")
+    assert _lvs(lay, p, bad) == "FAIL"
+    # the cell itself still matches (its pins pair up by the nets inside it); the top, where
+    # the instances' nets meet the cell's ports by position, does not
+    st = _circuit_status(p)
+    assert st[cell.upper()] == "Match" and st["CHAIN"] == "NoMatch", st
+    assert _device_differences(p) == []
+
+
+def test_lvs_of_a_garbled_or_missing_block_schematic_is_an_error():
+    """hvinv_1's .SUBCKT line in the block's schematic cut short (VPW dropped: the definition
+    then has five pins, its instances six): the deck's netlist reader stops and lvs() raises,
+    no verdict; a schematic that is not there raises before the deck runs."""
+    bad = _cdl_copy("garbled.cdl", lambda s: s.replace(
+        ".SUBCKT hvinv_1 A Y VDD VSS VNW VPW\n", ".SUBCKT hvinv_1 A Y VDD VSS VNW\n"))
+    lay, t, p = _gds_copy("garbled.gds")
+    with pytest.raises(ToolError, match="could not run"):
+        _lvs(lay, p, bad)
+    assert "Pin count mismatch" in (NEG / "garbled" / "run_lvs.out").read_text(errors="replace")
+    with pytest.raises(ToolError, match="does not exist"):
+        lvs(p, NEG / "no_such.cdl", "chain", NEG / "no_schematic", deep=True)
 
 
 def test_a_well_pin_tied_to_the_wrong_rail_is_caught():
