@@ -43,22 +43,38 @@ def lvs_context_gds(cell, gds_dir=GDS, out_dir=CTX):
     return out, f"lvs_{cell}"
 
 
+def library_pins(cell, got):
+    """The pins a user's netlist connects `cell` by, in the library's order (its cell.yaml
+    signal pins, VDD, VSS, then VNW VPW where the schematic `got` has well pins): an instance
+    line is positional, so a schematic whose .SUBCKT line swaps two pins is connected wrongly
+    and LVS fails on it, as in a block.  A pin count of neither form keeps the schematic's own
+    names (the deck then reports the mismatch)."""
+    signal = list(tech.cell(cell).get("pins") or {})
+    rails = [tech.row()["rails"]["vdd"], tech.row()["rails"]["vss"]]
+    for form in (signal + rails, signal + rails + list(tech.body_ties())):
+        if len(got) == len(form):
+            return form
+    return got
+
+
 def context_cdl(cell, out_dir=CTX, cdl=None):
     """The hand-written schematics of the LVS context of `cell`, instantiated as it is laid out.
     Each cell's own subcircuit is included verbatim; `cdl` replaces the schematic of `cell`.
     A body pin (VNW, VPW) of a cell is tied to its rail (VDD, VSS), as the block ties it and as
     the context's taps tie the wells in the layout; the context's ports are the logic cell's
-    other pins."""
+    other pins.  Each instance connects its cell by position in the library's pin order
+    (library_pins), as a block's netlist does."""
     names = lvs_context(cell)
     texts = {}
     for n in dict.fromkeys(names):
         texts[n] = (Path(cdl) if (cdl and n == cell) else REPO / "cells" / n / f"{n}.cdl").read_text()
     ties = tech.body_ties()
     logic = [n for n in names if tech.cell(n)["kind"] in SIGNAL_KINDS][0]
-    ports = [p for p in subckt_pins(texts[logic], logic) if p not in ties]
+    ports = [p for p in library_pins(logic, subckt_pins(texts[logic], logic)) if p not in ties]
     body = [f".SUBCKT lvs_{cell} {' '.join(ports)}"]
     for i, n in enumerate(names):
-        body.append(f"X{i} {' '.join(ties.get(p, p) for p in subckt_pins(texts[n], n))} {n}")
+        pins = library_pins(n, subckt_pins(texts[n], n))
+        body.append(f"X{i} {' '.join(ties.get(p, p) for p in pins)} {n}")
     body += [f".ENDS lvs_{cell}", ""]
     out = Path(out_dir) / f"lvs_{cell}.cdl"
     out.parent.mkdir(parents=True, exist_ok=True)

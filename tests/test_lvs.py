@@ -278,19 +278,18 @@ def test_kit_deck_matches_mos_w_and_l_exactly():
     assert "RBA::DeviceClassMOS4Transistor.new" in code["custom_reader.lvs"]
 
 
-def test_ports_swapped_on_the_subckt_line_pass_cell_lvs_and_the_pin_check_catches_them(
+def test_ports_swapped_on_the_subckt_line_fail_cell_lvs_and_the_pin_check(
         results, tmp_path, monkeypatch):
     """hvinv_1's schematic copy with A and Y swapped on its .SUBCKT line, and hvnand2_1's with A
-    and B: the cell LVS PASSES both, because the context schematic (cellcheck.context_cdl)
-    connects the cell by its own .SUBCKT pin names (X1 Y A ... for '.SUBCKT hvinv_1 Y A ...')
-    and the deck pairs the context's top-level ports by name, so nothing in that run depends on
-    the order.  The order is the library's interface: the pin check (lurdet.cdl.pins, run on
-    every cell by test_schematic_pins_have_the_library_form and by `python -m lurdet.cdl`, which
-    writes the library CDL) refuses both, and in the block, where write_cdl connects instances
-    by position, the deep LVS fails on them (test_block: ..._ports_swapped_...)."""
+    and B: the cell LVS FAILS both.  The deck pairs the context's top-level ports by name, but
+    the context schematic (cellcheck.context_cdl) connects each cell by position in the
+    library's pin order (cellcheck.library_pins), as a block's netlist does, so the swapped
+    pins meet the wrong nets.  The pin check (lurdet.cdl.pins, run on every cell by
+    test_schematic_pins_have_the_library_form and by `python -m lurdet.cdl`, which writes the
+    library CDL) refuses both too, and in the block the deep LVS fails on them (test_block:
+    ..._ports_swapped_...)."""
     for tag in ("schematic_inv_a_y_swapped", "schematic_nand2_a_b_swapped"):
-        assert results[tag].status == "PASS", tag
-        assert damage.lvs_device_differences(results[tag].run_dir) == []
+        assert results[tag].status == "FAIL", tag
     cells = tmp_path / "cells"
     for c in tech.cells():
         (cells / c).mkdir(parents=True)
