@@ -26,23 +26,17 @@ def main(argv):
             return 0
         if argv[:1] == ["rc-bound"] and len(argv) >= 2:
             from . import REPO, tech
-            from .verify.pex import check_rc_bound, rc_bound
+            from .verify.pex import check_rc_bound, rc_bound, rc_line
             limit, fail = tech.spec()["pex"]["max_rc_ps"], 0
             for cell in argv[1:]:
                 b = rc_bound(REPO / "build" / "gds" / f"{cell}.gds", cell,
                              REPO / "build" / "run" / "rc_bound" / cell)
+                print(rc_line(cell, b, limit))
                 try:
-                    net, ps = check_rc_bound(b, limit)
+                    check_rc_bound(b, limit)
                 except ToolError as e:
                     print(f"{cell}: FAIL {e}")
                     fail = 1
-                    continue
-                if net is None:
-                    print(f"{cell}: no gates, no resistance run")
-                else:
-                    r, c, _ = b[net]
-                    print(f"{cell}: largest R x C on {net}: {r:.1f} ohm x {c * 1e15:.3f} fF = "
-                          f"{ps:.4f} ps (limit {limit} ps)")
             return fail
     except (KitError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -441,13 +441,7 @@ def test_cell_has_no_resistor_and_rc_within_limit(cell):
     assert ".subckt" in text.lower()
     assert not re.search(r"(?m)^[Rr]", text), f"{spice} has a resistor line"
     bound = P.rc_bound(gds, cell, RUN / "rc" / cell)
-    net, ps = P.worst_rc(bound)
-    if net is None:
-        print(f"{cell}: no gates, no resistance run")
-    else:
-        r, c, _ = bound[net]
-        print(f"{cell}: largest R x C {net} {r:.2f} ohm x {c * 1e15:.3f} fF = {ps:.4f} ps "
-              f"(limit {MAX_RC_PS} ps)")
+    print(P.rc_line(cell, bound, MAX_RC_PS))
     P.check_rc_bound(bound, MAX_RC_PS)
 
 

@@ -346,3 +346,14 @@ def check_rc_bound(bound, max_rc_ps):
         raise ToolError(f"net {net}: R x C {r:.4g} ohm x {c * 1e15:.4g} fF = {ps:.4g} ps, past "
                         f"the limit {limit:g} ps (pex.max_rc_ps)")
     return net, ps
+
+
+def rc_line(cell, bound, max_rc_ps):
+    """One line on a cell's rc_bound: its net of largest R x C against the limit, or that it has
+    no resistance run (the `rc-bound` command and tests/test_pex.py print it)."""
+    net, ps = worst_rc(bound)
+    if net is None:
+        return f"{cell}: no gates, no resistance run"
+    r, c, _ = bound[net]
+    return (f"{cell}: largest R x C on {net}: {r:.1f} ohm x {c * 1e15:.3f} fF = {ps:.4f} ps "
+            f"(limit {max_rc_ps} ps)")
