@@ -528,10 +528,10 @@ def test_drop_gate_area_takes_w_times_l_off_the_gate_body_capacitor():
     text, took = P.drop_gate_area(NET, k)
     caps = {tuple(l.split()[1:3]): P.value(l.split()[3]) for l in text.splitlines()
             if l.startswith("C")}
-    assert caps[("A", "sub")] == pytest.approx(0.2e-15 - 1.0 * k, abs=0)      # 2 x 0.5 um^2
-    assert caps[("A", "w_1#")] == pytest.approx(0.1e-15 - 0.5 * k, abs=0)     # 1 x 0.5 um^2
-    assert caps[("A", "Y")] == pytest.approx(0.3e-15, abs=0)                   # not a gate-body pair
-    assert took == {("A", "sub"): pytest.approx(1.0 * k, abs=0), ("A", "w_1#"): pytest.approx(0.5 * k, abs=0)}
+    assert caps[("A", "sub")] == pytest.approx(0.2e-15 - 1.0 * k, rel=1e-9, abs=0)      # 2 x 0.5 um^2
+    assert caps[("A", "w_1#")] == pytest.approx(0.1e-15 - 0.5 * k, rel=1e-9, abs=0)     # 1 x 0.5 um^2
+    assert caps[("A", "Y")] == pytest.approx(0.3e-15, rel=1e-9, abs=0)                   # not a gate-body pair
+    assert took == {("A", "sub"): pytest.approx(1.0 * k, rel=1e-9, abs=0), ("A", "w_1#"): pytest.approx(0.5 * k, rel=1e-9, abs=0)}
 
 
 @pytest.mark.parametrize("bad, match", [

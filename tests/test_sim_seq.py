@@ -110,7 +110,7 @@ def test_band_is_checked_at_every_point(want):
     edge = LOW_FRAC * vdd if want == "0" else HIGH_FRAC * vdd
     g[j] = edge + (1e-3 if want == "0" else -1e-3)
     x = seq.band_exit(t, g, 0, 10e-9, want, vdd)
-    assert x is not None and x[0] == pytest.approx(t[j])
+    assert x is not None and x[0] == pytest.approx(t[j], rel=1e-9, abs=0)
     # just inside the band at that point passes
     g[j] = edge - (1e-3 if want == "0" else -1e-3)
     assert seq.band_exit(t, g, 0, 10e-9, want, vdd) is None
@@ -122,7 +122,7 @@ def test_band_is_checked_at_every_point(want):
 def test_crossing():
     t = np.linspace(0, 1e-9, 101)
     v = 3.0 * t / 1e-9
-    assert seq.crossing(t, v, 0, 1e-9, 1.5, rising=True) == pytest.approx(0.5e-9)
+    assert seq.crossing(t, v, 0, 1e-9, 1.5, rising=True) == pytest.approx(0.5e-9, rel=1e-9, abs=0)
     assert seq.crossing(t, v, 0, 1e-9, 1.5, rising=False) is None
     assert seq.crossing(t, v, 0.6e-9, 1e-9, 1.5, rising=True) is None
 
@@ -133,7 +133,7 @@ def test_retention_bound():
     assert not seq.retention_fails(10e-6)
     assert not seq.retention_fails(10.001e-6)
     assert seq.retention_fails(9.999e-6)
-    assert seq.RETENTION_MIN_S * 2 ** seq.RETENTION_DOUBLINGS == pytest.approx(640e-6)
+    assert seq.RETENTION_MIN_S * 2 ** seq.RETENTION_DOUBLINGS == pytest.approx(640e-6, rel=1e-9, abs=0)
 
 
 def test_supply_bound():
@@ -149,7 +149,7 @@ def test_supply_bound():
 def test_liberty_setups_are_read_and_interpolated(tmp_path):
     lib = CASES / "seq_setup.lib"
     s = seq.liberty_setups("hvdetffs_1", "typ", lib)
-    assert seq.bench()[0] == pytest.approx(0.2e-9)
+    assert seq.bench()[0] == pytest.approx(0.2e-9, rel=1e-9, abs=0)
     # bilinear at D transition 0.2 ns, CLK transition 0.2 ns between the grid points 0.05, 0.6
     f = (0.2 - 0.05) / 0.55
     lin = lambda a, b: a + (b - a) * f   # noqa: E731
@@ -233,9 +233,9 @@ def test_program():
             # the old state was written with D settled a long setup before
             assert prev.role == "init" and d_at(prev.t - seq.LONG_SETUP_S + 1e-15) == 1 - new
             want = seq.LONG_SETUP_S if role == "ref" else setups[e.key] + seq.SETUP_MARGIN_S
-            assert e.setup == pytest.approx(want)
+            assert e.setup == pytest.approx(want, rel=1e-9, abs=0)
             td = [tt for tt, v in d_ev if prev.t < tt < e.t + 1e-9 and v == new]
-            assert td == [pytest.approx(e.t - want)]
+            assert td == [pytest.approx(e.t - want, rel=1e-9, abs=0)]
     holds = [(e.edge, e.state, len(e.toggles)) for e in edges if e.toggles]
     assert sorted(holds) == sorted([("rise", 0, seq.TOGGLES), ("fall", 1, seq.TOGGLES),
                                     ("rise", 1, seq.TOGGLES), ("fall", 0, seq.TOGGLES)])
@@ -259,7 +259,7 @@ def test_reset_program():
     edges, d_ev, t0 = seq.program(setups)
     base = len(edges)
     r_ev, rst, tstop = seq.reset_program(edges, d_ev, t0, resets, margin=seq.SETUP_MARGIN_S)
-    assert edges[base].t == pytest.approx(t0) and tstop > edges[-1].t
+    assert edges[base].t == pytest.approx(t0, rel=1e-9, abs=0) and tstop > edges[-1].t
     assert [e.edge for e in edges] == (["rise", "fall"] * len(edges))[:len(edges)]
     assert [a for _, a in r_ev] == [1, 0] * (len(r_ev) // 2)      # asserted, released, ...
     assert [x.t for x in rst] == sorted(x.t for x in rst) == [t for t, _ in r_ev]
@@ -281,7 +281,7 @@ def test_reset_program():
         assert sorted(e.key for e in rows) == sorted(keys)
         for e in rows:
             want = seq.LONG_SETUP_S if role == "rec_ref" else resets[e.key] + seq.SETUP_MARGIN_S
-            assert e.edge == e.key[1] and e.release == pytest.approx(want)
+            assert e.edge == e.key[1] and e.release == pytest.approx(want, rel=1e-9, abs=0)
             assert d_at(e.t - seq.LONG_SETUP_S + 1e-15) == 1          # D = 1 settled
             tr = e.t - want if role != "rem" else e.t + want
             assert any(abs(t - tr) < 1e-15 and a == 0 for t, a in r_ev)
@@ -388,7 +388,7 @@ def test_retention(cell, corner):
     print(r.summary())
     assert r.ok, r.summary()
     assert len(r.rows) == 4 and {(x.clock, x.stored) for x in r.rows} == {(0, 0), (0, 1), (1, 0), (1, 1)}
-    assert r.bound_s == pytest.approx(640e-6)
+    assert r.bound_s == pytest.approx(640e-6, rel=1e-9, abs=0)
     assert r.retention_s is None or r.retention_s >= seq.RETENTION_MIN_S
 
 
