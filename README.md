@@ -243,7 +243,8 @@ dbu either way), junctions grown towards each other in damaged copies, every flo
 - `indep/` an independent re-simulation bench that shares no code with the characterizer
   (timing, internal power, leakage and input capacitance of every logic cell; CLK->Q per edge,
   setup and hold per edge and pulse widths of every seq cell; a reset's clear delay, recovery
-  and removal per edge and pulse width).
+  and removal per edge and pulse width), and a second extractor of the cells' capacitance
+  (`pexcheck.py`: KLayout nets with the kit's Magic rule coefficients).
 - `lurdet/schmitt.py` the port's Schmitt sizing (Eq. (1), (2)) and switching points;
   `lurdet/simgate/` the simulation gates; `lurdet/detff_report.py` `reports/detff.md`;
   `lurdet/radiation/` critical charge (`qcrit.py`), sensitive node spacing (`spacing.py`) and
