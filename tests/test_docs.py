@@ -47,11 +47,12 @@ def test_documents_are_cited_by_subject():
                            check=True).stdout.split()
     assert files, "git ls-files listed nothing"
     bad = {f: cites_by_name((REPO / f).read_text(errors="replace"))
-           for f in files if (REPO / f).is_file() and f != "tests/test_docs.py"}
+           for f in files if (REPO / f).is_file()}
     assert not {f: l for f, l in bad.items() if l}
 
 
 def test_citation_check_catches_a_file_name_and_a_number():
-    assert cites_by_name("the port (refs 000, Fig. 3)")
-    assert cites_by_name("see keeperless-schmitt-detff.txt, Sec. II")
+    number = "0" * 3                  # built here, so that this file itself cites nothing
+    assert cites_by_name(f"the port (refs {number}, Fig. 3)")
+    assert cites_by_name("see keeperless-schmitt-detff" + ".txt, Sec. II")
     assert not cites_by_name("the keeperless Schmitt-trigger DETFF paper, Sec. II.B")
