@@ -10,8 +10,12 @@ coupling capacitor to the ground capacitance of the nodes it makes (A.t0, Y.n0, 
 hvnand2_1 that read A 1.589 fF, B 1.476 fF, Y 1.851 fF against 0.884, 0.849 and 0.981 fF without
 it.  The resistances inside a cell are tens of ohms; what leaving them out costs is bounded by
 `rc_bound`: a resistance run of the same GDS gives, for each net, the largest resistance from the
-net's own node (its pin, for a pin) to any of its points; times the net's whole capacitance from
-the capacitance-only run, that bounds the Elmore delay the resistors would add.  `tech/spec.yaml` pex.max_rc_ps holds
+net's own node (its pin, for a pin) to any of its points; times the net's whole capacitance, that
+bounds the Elmore delay the resistors would add.  The whole capacitance is the parasitic one and
+the devices' own (gates, junctions, overlaps, which the models hold and which outweigh the wiring:
+hvinv_1's A has 0.77 fF of wiring and 5.8 fF in all): `net_capacitance` measures it in ngspice,
+the small-signal capacitance of the net with every other net held, the largest over its bias
+points and both corners.  `tech/spec.yaml` pex.max_rc_ps holds
 the largest of these below what the Liberty resolves; tests/test_pex.py checks it on every cell.
 
 Gate area counted once.  The kit's Magic rules give poly's area capacitance to `allpoly`, which
@@ -290,20 +294,82 @@ def net_resistance(text):
     return out
 
 
+def device_lines(text):
+    """The device and capacitor lines of a capacitance-only subcircuit text, and its nets
+    (sorted).  Anything else inside the subcircuit but its header and end is an error."""
+    lines, nets = [], set()
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*") or tok[0].lower() in (".subckt", ".ends"):
+            continue
+        if tok[0][:1] in "Xx" and len(tok) >= 6 and tok[5] in MODEL_BODY:
+            nets.update(tok[1:5])
+        elif tok[0][:1] in "Cc" and len(tok) == 4:
+            value(tok[3])
+            nets.update(tok[1:3])
+        else:
+            raise ToolError(f"cannot read the line '{line}' of a capacitance-only netlist")
+        lines.append(line)
+    if not lines:
+        raise ToolError("the netlist has no device and no capacitor")
+    return lines, sorted(nets)
+
+
+FREQ = 1e6          # Hz: the ac probe's frequency, far below every cell's RC corners
+
+
+def net_capacitance(text, run_dir):
+    """{net: F}: each net's whole small-signal capacitance (parasitic and device) in the
+    capacitance-only netlist `text` (pex()'s, bodies tied): an ac source of 1 V on the net, every
+    other net held by a source at 0 V ac, -Im(I) / (2 pi f) at FREQ; the largest over the
+    net's bias at 0, VDD / 2 and VDD with the others all at 0 or all at VDD, at every corner of
+    tech/row.yaml (one ngspice run per corner)."""
+    from .. import tech
+    from .sim import sim
+    lines, nets = device_lines(text)
+    src = {n: f"vp{i}" for i, n in enumerate(nets)}
+    out = {}
+    for key, c in tech.corners().items():
+        v = float(c["vdd"])
+        deck = [f"* lurdet.verify.pex net_capacitance ({key})", f".lib cornerMOShv.lib {c['models']}",
+                f".temp {float(c['temp']):g}", *lines]
+        deck += [f"{src[n]} {n} 0 dc 0 ac 0" for n in nets]
+        deck += [".control"]
+        names = {}
+        for i, n in enumerate(nets):
+            for j, (bn, bo) in enumerate((b, o) for b in (0.0, v / 2, v) for o in (0.0, v)):
+                deck += [f"alter {src[m]} dc={bn if m == n else bo:g}" for m in nets]
+                deck += [f"alter @{src[m]}[acmag]={1 if m == n else 0}" for m in nets]
+                k = f"cap_{i}_{j}"
+                names[k] = n
+                deck += [f"ac lin 1 {FREQ:g} {FREQ:g}",
+                         f"let {k} = -imag({src[n]}#branch) / (2 * pi * {FREQ:g})",
+                         f"print {k}", "destroy all"]
+        deck += [".endc", ".end", ""]
+        r = sim("\n".join(deck), Path(run_dir) / key, name="netcap")
+        missing = sorted(set(names) - set(r.measures))
+        if missing:
+            raise ToolError(f"net_capacitance ({key}): no value for {missing[:3]}; see {r.log}")
+        for k, n in names.items():
+            if not r.measures[k] > 0:
+                raise ToolError(f"net_capacitance ({key}): {n} reads {r.measures[k]} F; "
+                                f"see {r.log}")
+            out[n] = max(out.get(n, 0.0), r.measures[k])
+    return out
+
+
 def rc_bound(gds, top, run_dir):
     """{net: (R ohm, C F, R x C s)} for every net with resistors: R its largest resistance from
-    its own node (net_resistance) in a resistance run, C its capacitance from Magic's
-    capacitance-only run as Magic writes it (the channel areas still in: a little more than
-    pex() keeps, so the bound stays an upper one).  A cell without devices has no resistance run
+    its own node (net_resistance) in a resistance run, C its whole capacitance, parasitic and
+    device (net_capacitance on pex()'s netlist).  A cell without devices has no resistance run
     and gives {}."""
     run_dir = Path(run_dir)
-    _, ctext = _magic(gds, top, run_dir / "c", resistance=False)
+    ctext = pex(gds, top, run_dir / "c").read_text()
     if not _has_gates(run_dir / "c" / f"{top}.flat.gds"):
         return {}
     _, rtext = _magic(gds, top, run_dir / "rc", resistance=True)
-    ctext, _ = tie_bodies(ctext)
     rtext, _ = tie_bodies(rtext)
-    caps, res = net_caps(ctext), net_resistance(rtext)
+    caps, res = net_capacitance(ctext, run_dir / "netcap"), net_resistance(rtext)
     if not res:
         raise ToolError(f"the resistance run of {top} wrote no resistor; see {run_dir / 'rc'}")
     missing = sorted(set(res) - set(caps))

@@ -151,8 +151,11 @@ each capacitance counted once:
   RTimothyEdwards/magic issue #550, open), so each signal net carried its coupling twice
   (hvnand2_1's Y read 1.851 fF with it, 0.981 fF without).  What leaving the resistors out costs is
   bounded per net: the largest resistance from the net's own node to any of its points (a
-  resistance run of the same GDS) times its capacitance, at most 0.25 ps (hvdetffs_1's VSS) against
-  `tech/spec.yaml` pex.max_rc_ps = 0.5 ps (`python3 -m lurdet rc-bound $(cat tech/cells.txt)`);
+  resistance run of the same GDS) times its whole capacitance, wiring and devices (ngspice's
+  small-signal capacitance of the net, the largest over its bias points and both corners), against
+  `tech/spec.yaml` pex.max_rc_ps = 0.5 ps (`python3 -m lurdet rc-bound $(cat tech/cells.txt)`):
+  at most 0.38 ps (hvdetffr_1's VDD) on every cell but the port, whose VSS reads 0.65 ps (GAPS.md
+  G12);
 - the channel area once: the kit's Magic rules give poly's area capacitance to `allpoly`, which
   the kit's tech file defines to include the transistors, so Magic also puts W x L x 87.433 aF/um^2
   between each gate and its body, on top of the device model's gate capacitance; the extraction
