@@ -1,0 +1,15 @@
+* hvinv_4: Y = !A, drive 4.  Hand-written schematic (never derived from the layout).
+* Four fingers of hvinv_1's devices per type, in parallel (W is per device: the layout's two
+* two-finger Magic devices of each type give one finger each).
+* Tapless: the pMOS bodies are the NWell (pin VNW), the nMOS bodies the p-substrate (pin VPW); the
+* block ties VNW to VDD and VPW to VSS (global_connect), the row's hvtap cells do it in silicon.
+.SUBCKT hvinv_4 A Y VDD VSS VNW VPW
+MN0 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN1 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN2 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN3 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP0 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP1 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP2 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP3 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+.ENDS hvinv_4
