@@ -21,7 +21,7 @@ from ..verify.sim import limit
 from . import CharError
 from .build import GDS_DIR, area, kind, library, text
 from . import seq
-from .measure import RUN, Corner, Grid, characterize
+from .measure import RUN, Corner, Grid, characterize, characterize_tie, tie_value
 from .netlist import PEX_DIR, check
 
 MAX_JOBS = 8
@@ -66,6 +66,9 @@ def main(argv=None):
             areas[c] = area(c, a.gds_dir)
         logic = [c for c in cells if kind(c) == "logic"]
         flops = [c for c in cells if kind(c) == "seq"]
+        ties = [c for c in cells if kind(c) == "tie"]
+        for c in ties:
+            tie_value(c)
         grid = Grid.from_spec()
         if flops:
             seq.SeqSpec.from_spec()
@@ -87,6 +90,7 @@ def main(argv=None):
                 jobs.append((("leak", k, c), seq.run_leak, (c, k), {}))
         for k in corners:
             jobs += [(("logic", k, c), characterize, (c, k), {}) for c in logic]
+            jobs += [(("logic", k, c), characterize_tie, (c, k), {}) for c in ties]
         t0 = time.time()
         # every job a thread of its own; at most a.jobs ngspice processes at once over all of
         # them (a run of independent instances is one process per instance: sim_split)
@@ -106,7 +110,7 @@ def main(argv=None):
                         cons.update(v)
                 res[(k, c)] = seq.SeqResult(c, Corner.get(k), seq.seq_cell(c), arcs, cons)
         for (k, out) in zip(corners, (o for _, o in pairs)):
-            lib = library(k, {c: res[(k, c)] for c in logic + flops}, areas, cells)
+            lib = library(k, {c: res[(k, c)] for c in logic + flops + ties}, areas, cells)
             out = Path(out)
             out.parent.mkdir(parents=True, exist_ok=True)
             tmp = out.with_name(out.name + ".tmp")
@@ -114,9 +118,9 @@ def main(argv=None):
             tmp.replace(out)
             print(f"wrote {out} ({len(cells)} cells, corner {Corner.get(k).name})")
         n_seq = len(corners) * sum(seq.simulations(sp, grid, sc) for sp, sc in specs.values())
-        print(f"characterized {len(logic)} logic and {len(flops)} seq cell(s) x {len(corners)} "
-              f"corner(s) in {time.time() - t0:.0f} s ({len(logic) * len(corners)} + {n_seq} "
-              f"ngspice runs)")
+        print(f"characterized {len(logic)} logic, {len(ties)} tie and {len(flops)} seq cell(s) x "
+              f"{len(corners)} corner(s) in {time.time() - t0:.0f} s "
+              f"({(len(logic) + len(ties)) * len(corners)} + {n_seq} ngspice runs)")
     except (CharError, KitError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

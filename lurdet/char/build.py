@@ -12,7 +12,7 @@ from .. import REPO, cdl, tech
 from . import CharError
 from .liberty import Group, fmt, table
 from .logic import when
-from .measure import Corner, Grid
+from .measure import LEAK_RESOLUTION_PW, Corner, Grid
 from .netlist import cell_pins
 from . import seq as seqchar
 
@@ -22,7 +22,7 @@ POWER_TEMPLATE = "power_template_{n}x{m}"
 GDS_DIR = REPO / "build" / "gds"
 CONSTRAINT_TEMPLATE = "constraint_template_{n}x{n}"
 PASSIVE_TEMPLATE = "passive_power_template_{n}"
-KINDS = ("logic", "seq", "tap", "fill")
+KINDS = ("logic", "seq", "tie", "tap", "fill")
 
 
 def area(cell, gds_dir=GDS_DIR):
@@ -76,7 +76,13 @@ RESET_COMMENT = (
     "to it the clear event (the mean of both CLK levels); leakage also from the reset pin")
 
 
-def header(corner, grid, seq=False, reset=False):
+TIE_COMMENT = (
+    "; tie cells (one output, a constant through a device): leakage the power VDD delivers at "
+    "the operating point with the output open, written as 0 within {res:g} pW of zero (what the "
+    "operating point resolves: they have no DC path)")
+
+
+def header(corner, grid, seq=False, reset=False, tie=False, grids=None):
     spec = tech.spec()
     lim = spec["limits"]
     # one name per corner, as the kit's: OpenSTA warns "library already exists" when two
@@ -87,14 +93,20 @@ def header(corner, grid, seq=False, reset=False):
                         f"ngspice on Magic capacitance-only extraction (lurdet.char); internal_power per output "
                         f"edge = (E_VDD + E_VSS) / 2 - C_load * VDD^2 / 2 (the split of the kit's "
                         f"sg13g2_stdcell), E_VDD and E_VSS = VDD x the charge through each rail pin "
-                        f"less leakage" + (SEQ_COMMENT.format(
+                        f"less leakage; a cell of drive d (2, 4) has the loads of the grid and "
+                        f"then 2x, 4x ... its largest, up to d x it (a template per grid), so its "
+                        f"max_capacitance can grow with its drive; a non-unate input (a mux's "
+                        f"select) has a conditional arc per sensitizing state and a default arc "
+                        f"without when whose tables are their largest value at each point"
+                        + (SEQ_COMMENT.format(
                             pct=seqchar.SeqSpec.from_spec().pushout * 100,
                             floor=seqchar.SeqSpec.from_spec().floor,
                             mpw=seqchar.SeqSpec.from_spec().mpw_slew,
                             steps=seqchar.SeqSpec.from_spec().steps,
                             load=seqchar.SeqSpec.from_spec().load) if seq else "")
                         + (RESET_COMMENT.format(rpw=seqchar.SeqSpec.from_spec().with_reset().rpw_slew)
-                           if reset else ""), quote=True)
+                           if reset else "")
+                        + (TIE_COMMENT.format(res=LEAK_RESOLUTION_PW) if tie else ""), quote=True)
     lib.attr("delay_model", "table_lookup")
     lib.attr("time_unit", "1ns", quote=True)
     lib.attr("voltage_unit", "1V", quote=True)
@@ -131,17 +143,27 @@ def header(corner, grid, seq=False, reset=False):
     lib.attr("default_inout_pin_cap", 0)
     n, m = len(grid.slews), len(grid.loads)
     i1 = '"' + ", ".join(fmt(x) for x in grid.slews) + '"'
-    i2 = '"' + ", ".join(fmt(x) for x in grid.loads) + '"'
-    t = lib.group("lu_table_template", DELAY_TEMPLATE.format(n=n, m=m))
-    t.attr("variable_1", "input_net_transition")
-    t.attr("variable_2", "total_output_net_capacitance")
-    t.cplx("index_1", i1)
-    t.cplx("index_2", i2)
-    p = lib.group("power_lut_template", POWER_TEMPLATE.format(n=n, m=m))
-    p.attr("variable_1", "input_transition_time")
-    p.attr("variable_2", "total_output_net_capacitance")
-    p.cplx("index_1", i1)
-    p.cplx("index_2", i2)
+    # one delay and one power template per load grid (a cell of a larger drive has more loads:
+    # measure.Grid.for_cell); the name holds the size, and a size has one grid
+    seen = {}
+    for g_ in [grid] + list(grids or []):
+        mm = len(g_.loads)
+        if mm in seen:
+            if seen[mm] != g_.loads:
+                raise CharError(f"two load grids of {mm} points: {seen[mm]} and {g_.loads}")
+            continue
+        seen[mm] = g_.loads
+        i2 = '"' + ", ".join(fmt(x) for x in g_.loads) + '"'
+        t = lib.group("lu_table_template", DELAY_TEMPLATE.format(n=n, m=mm))
+        t.attr("variable_1", "input_net_transition")
+        t.attr("variable_2", "total_output_net_capacitance")
+        t.cplx("index_1", i1)
+        t.cplx("index_2", i2)
+        p = lib.group("power_lut_template", POWER_TEMPLATE.format(n=n, m=mm))
+        p.attr("variable_1", "input_transition_time")
+        p.attr("variable_2", "total_output_net_capacitance")
+        p.cplx("index_1", i1)
+        p.cplx("index_2", i2)
     if seq:
         s = seqchar.SeqSpec.from_spec()
         k = len(s.slews)
@@ -177,6 +199,12 @@ def pg_pins(c):
             g.attr("pg_type", kind)
             g.attr("physical_connection", "device_layer")
             g.attr("voltage_name", name)
+
+
+def sdf_cond(side):
+    """The SDF condition of a conditional arc's side state, as the kit writes it:
+    'A0 == 1'b0 && A1 == 1'b1'."""
+    return " && ".join(f"{p} == 1'b{v}" for p, v in side.items())
 
 
 def logic_cell(lib, res, grid, a):
@@ -218,7 +246,7 @@ def logic_cell(lib, res, grid, a):
         g.attr("related_ground_pin", "VSS", quote=True)
         mine = [ar for ar in res.arcs if ar.arc.pin == o]
         caps = []
-        for ar in mine:
+        for ar in (x for x in mine if x.arc.simulated):
             caps.append(max_capacitance(grid.loads, [ar.tables["rise_transition"][-1],
                                                      ar.tables["fall_transition"][-1]],
                                         lim["max_transition_ns"]))
@@ -227,13 +255,21 @@ def logic_cell(lib, res, grid, a):
         for ar in mine:
             t = g.group("timing")
             t.attr("related_pin", ar.arc.related, quote=True)
+            if ar.arc.when:
+                t.attr("sdf_cond", sdf_cond(ar.arc.side), quote=True)
             t.attr("timing_sense", ar.arc.sense)
             t.attr("timing_type", "combinational")
+            if ar.arc.when:
+                t.attr("when", ar.arc.when, quote=True)
             for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 table(t, k, dt, grid.slews, grid.loads, ar.tables[k])
         for ar in mine:
+            if not ar.arc.simulated:
+                continue                    # the default arc: its power is in the conditional ones
             ip = g.group("internal_power")
             ip.attr("related_pin", ar.arc.related, quote=True)
+            if ar.arc.when:
+                ip.attr("when", ar.arc.when, quote=True)
             for k in ("rise_power", "fall_power"):
                 table(ip, k, pt, grid.slews, grid.loads, ar.tables[k])
     return c
@@ -379,6 +415,21 @@ def reset_pin(c, res, grid, s, lim, ct, qt):
             table1(ip, k, qt, grid.slews, arcs.reset_power[lvl][k])
 
 
+def tie_cell(lib, res, a):
+    """A tie cell: its one output with the constant function, driven through a device (the
+    cell's schematic); leakage with the output open."""
+    c = lib.group("cell", res.cell)
+    c.attr("area", fmt(a, 6))
+    c.attr("cell_leakage_power", fmt(res.leakage))
+    pg_pins(c)
+    g = c.group("pin", res.pin)
+    g.attr("direction", "output")
+    g.attr("function", str(res.value), quote=True)
+    g.attr("related_power_pin", "VDD", quote=True)
+    g.attr("related_ground_pin", "VSS", quote=True)
+    return c
+
+
 def physical_cell(lib, cell, a):
     c = lib.group("cell", cell)
     c.attr("area", fmt(a, 6))
@@ -398,12 +449,16 @@ def library(corner_key, results, areas, cells):
     corner = Corner.get(corner_key)
     grid = Grid.from_spec()
     flops = [seqchar.seq_cell(c) for c in cells if kind(c) == "seq"]
-    lib = header(corner, grid, seq=bool(flops), reset=any(f.reset for f in flops))
+    grids = {c: Grid.for_cell(c) for c in cells if kind(c) == "logic"}
+    lib = header(corner, grid, seq=bool(flops), reset=any(f.reset for f in flops),
+                 tie=any(kind(c) == "tie" for c in cells), grids=list(grids.values()))
     for c in cells:
         if kind(c) == "logic":
-            logic_cell(lib, results[c], grid, areas[c])
+            logic_cell(lib, results[c], grids[c], areas[c])
         elif kind(c) == "seq":
             seq_cell(lib, results[c], grid, areas[c])
+        elif kind(c) == "tie":
+            tie_cell(lib, results[c], areas[c])
         else:
             physical_cell(lib, c, areas[c])
     return lib

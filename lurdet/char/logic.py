@@ -2,6 +2,13 @@
 and derive the timing arcs with their timing_sense and the side-input state that sensitizes
 each arc.
 
+An input the output is unate in has one arc, simulated in the first side state (binary order)
+that sensitizes it.  An input it is not unate in (a mux's select) has, as the kit writes its
+mux, one arc per sensitizing side state, each unate and conditional (`when`, e.g. S's
+positive_unate arc when "!A0&A1" and negative_unate arc when "A0&!A1"), and a default
+non_unate arc without `when`, whose tables are the largest of the conditional arcs' (measure.
+default_tables): a tool that does not know the side state takes the worst.
+
 Grammar: or := xor (('|'|'+') xor)* ; xor := and ('^' and)* ; and := unary (('&'|'*') unary)* ;
 unary := '!' unary | atom "'"* ; atom := NAME | '0' | '1' | '(' or ')'.
 """
@@ -120,8 +127,14 @@ class Expr:
 class Arc:
     related: str        # input pin
     pin: str            # output pin
-    sense: str          # positive_unate | negative_unate
-    side: dict          # other inputs held at these levels while `related` switches
+    sense: str          # positive_unate | negative_unate | non_unate (the default arc)
+    side: dict          # other inputs held at these levels while `related` switches (None:
+                        # the default arc of a non-unate input, not simulated)
+    when: str = None    # Liberty `when` of a conditional arc (a non-unate input's), else None
+
+    @property
+    def simulated(self):
+        return self.side is not None
 
 
 def states(inputs):
@@ -147,19 +160,21 @@ def arcs(cell, inputs, outputs, functions):
             raise CharError(f"cells/{cell}/cell.yaml: function of {o} names {unknown}, "
                             f"which are not input pins {inputs}")
         for p in inputs:
-            rises, falls, side = False, False, None
             others = [q for q in inputs if q != p]
+            sens = []                       # (side state, rises) where the output follows p
             for st in states(others):
                 lo, hi = e.eval({**st, p: 0}), e.eval({**st, p: 1})
                 if lo != hi:
-                    rises |= hi > lo
-                    falls |= hi < lo
-                    if side is None:
-                        side = st
-            if side is None:
+                    sens.append((st, hi > lo))
+            if not sens:
                 continue
-            if rises and falls:
-                raise CharError(f"cell {cell}: {o} is not unate in {p} (non_unate arcs are not "
-                                f"characterized yet)")
-            out.append(Arc(p, o, "positive_unate" if rises else "negative_unate", side))
+            kinds = {r for _, r in sens}
+            if len(kinds) == 1:
+                out.append(Arc(p, o, "positive_unate" if kinds == {True} else "negative_unate",
+                               sens[0][0]))
+                continue
+            for st, r in sens:
+                out.append(Arc(p, o, "positive_unate" if r else "negative_unate", st,
+                               when=when(st)))
+            out.append(Arc(p, o, "non_unate", None))
     return out

@@ -25,7 +25,7 @@ from pathlib import Path
 
 from .. import REPO, tech
 from ..verify import ToolError
-from ..verify.sim import sim_split
+from ..verify.sim import sim, sim_split
 from . import CharError
 from .logic import arcs as find_arcs
 from .logic import states, when
@@ -60,6 +60,28 @@ class Grid:
             if not v or any(b <= a for a, b in zip(v, v[1:])) or v[0] <= 0:
                 raise CharError(f"tech/spec.yaml char.{name} must be positive and increasing: {v}")
         return g
+
+    @classmethod
+    def for_cell(cls, cell):
+        """The grid of one cell: the spec's, its loads extended for a cell of drive d
+        (cell.yaml `drive`, a power of two, 1 when absent) by the largest load times 2, 4, ...
+        up to d times it, as the kit scales its load index with the drive: a drive-d output's
+        max_capacitance can then grow to d times drive 1's."""
+        g = cls.from_spec()
+        d = drive(cell)
+        k, extra = 2, []
+        while k <= d:
+            extra.append(round(g.loads[-1] * k, 9))
+            k *= 2
+        return cls(g.slews, g.loads + extra, g.lower, g.upper, g.mid)
+
+
+def drive(cell):
+    """A cell's drive (cell.yaml `drive`): a power of two, 1 when absent."""
+    d = tech.cell(cell).get("drive", 1)
+    if isinstance(d, bool) or not isinstance(d, int) or d < 1 or d & (d - 1):
+        raise CharError(f"cells/{cell}/cell.yaml: drive {d!r} is not a power of two (1, 2, 4, ...)")
+    return d
 
 
 @dataclass
@@ -165,16 +187,41 @@ def deck(cell, sub, corner, grid, arcs, inputs, outputs, window):
     return "\n".join(lines)
 
 
+DEFAULT_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def default_tables(tables):
+    """The default (non_unate, no `when`) arc's timing tables from its conditional arcs' tables
+    [{kind: [[slew][load]]}]: the largest value of each point, so that a tool that does not know
+    the side state takes the worst.  No power tables: the conditional arcs' internal_power
+    groups carry their `when`."""
+    if not tables:
+        raise CharError("a default arc needs at least one conditional arc")
+    out = {}
+    for k in DEFAULT_TABLES:
+        rows = [t[k] for t in tables]
+        out[k] = [[max(vals) for vals in zip(*row)] for row in zip(*rows)]
+    return out
+
+
+def default_arc(arc, results):
+    """ArcResult of the default arc `arc` from the simulated arcs of the same pins."""
+    mine = [r.tables for r in results if r.arc.simulated and r.arc.related == arc.related
+            and r.arc.pin == arc.pin]
+    return ArcResult(arc, default_tables(mine))
+
+
 def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
     """Simulate one logic cell at one corner; return its CellResult."""
     corner = Corner.get(corner_key)
-    grid = Grid.from_spec()
+    grid = Grid.for_cell(cell)
     sub = check(cell, pex_dir) if pex_dir else check(cell)
     inputs, outputs = cell_pins(cell)
     functions = tech.cell(cell).get("function") or {}
-    arcs = find_arcs(cell, inputs, outputs, functions)
-    if not arcs:
+    all_arcs = find_arcs(cell, inputs, outputs, functions)
+    if not all_arcs:
         raise CharError(f"cell {cell}: no timing arc (check its function in cell.yaml)")
+    arcs = [a for a in all_arcs if a.simulated]
     V = corner.vdd
     window = max(grid.slews) * 1e-9 / (grid.upper - grid.lower) + SETTLE
     run_dir = Path(run_root) / corner.key / cell
@@ -237,6 +284,9 @@ def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
                 cap[arc.related]["rise"].append(-m[f"q1_{k}"] / V * 1e12)
                 cap[arc.related]["fall"].append(m[f"q2_{k}"] / V * 1e12)
         results.append(ArcResult(arc, tabs))
+    for arc in all_arcs:
+        if not arc.simulated:
+            results.append(default_arc(arc, results))
     # delays may be negative (a slow input and a light load); transitions may not
     bad = [(a.arc.related, t) for a in results for t in a.tables
            if any(v is None or not math.isfinite(v) or (t.endswith("transition") and v <= 0)
@@ -247,4 +297,73 @@ def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
     return CellResult(cell, corner, results, cap, leak, window, r.log)
 
 
-__all__ = ["Grid", "Corner", "CellResult", "characterize", "deck", "RAILS", "when"]
+@dataclass
+class TieResult:
+    cell: str
+    corner: Corner
+    pin: str                # the output
+    value: int              # its function: 1 (tie high) or 0 (tie low)
+    leakage: float          # pW: the power VDD delivers, output open
+    log: Path = None
+
+
+def tie_value(cell):
+    """(output pin, 0 | 1) of a tie cell (cell.yaml kind: tie): one output, no input, its
+    function the constant."""
+    ins, outs = cell_pins(cell)
+    func = (tech.cell(cell).get("function") or {})
+    if ins or len(outs) != 1 or str(func.get(outs[0] if outs else None, "")).strip() not in ("0", "1"):
+        raise CharError(f"cells/{cell}/cell.yaml: a tie cell has one output whose function is "
+                        f"\"0\" or \"1\" and no input (pins {ins + outs}, function {func})")
+    return outs[0], int(str(func[outs[0]]).strip())
+
+
+def tie_deck(cell, sub, corner):
+    V = corner.vdd
+    conn = {"VDD": "vdd", "VSS": "0"}
+    nodes = " ".join(conn.get(p, f"nc_{p}") for p in sub.ports)
+    return "\n".join([
+        f"* lurdet.char: tie cell {cell} at {corner.name} ({corner.models}, {V} V, {corner.temp} C)",
+        f".lib cornerMOShv.lib {corner.models}",
+        f".include {sub.path.resolve()}",
+        f".temp {corner.temp:g}",
+        f"xt {nodes} {cell}",
+        f"vl vdd 0 {V:g}",
+        f".tran {TSTEP:.3e} {10 * TSTEP:.3e}",
+        ".meas tran l0 find i(vl) at=0",
+        ".end", ""])
+
+
+def characterize_tie(cell, corner_key, pex_dir=None, run_root=RUN):
+    """A tie cell at one corner: its leakage (the output open)."""
+    corner = Corner.get(corner_key)
+    sub = check(cell, pex_dir) if pex_dir else check(cell)
+    pin, value = tie_value(cell)
+    try:
+        r = sim(tie_deck(cell, sub, corner), Path(run_root) / corner.key / cell, name=cell)
+    except ToolError as e:
+        raise CharError(str(e)) from e
+    if "l0" not in r.measures:
+        raise CharError(f"{cell} at {corner.key}: ngspice gave no leakage; see {r.log}")
+    return TieResult(cell, corner, pin, value,
+                     tie_leakage(-r.measures["l0"] * corner.vdd * 1e12, cell, corner.key), r.log)
+
+
+LEAK_RESOLUTION_PW = 1e-3   # 1 fW: a tie cell's operating point reads its supply current to
+                            # about 1e-5 pW either side of zero (no DC path: a diode-connected
+                            # device at Vgs = Vds = 0 and an output device with nothing to drive)
+
+
+def tie_leakage(p_pw, cell, corner_key):
+    """A tie cell's leakage (pW) as the Liberty writes it: the measured power; within
+    LEAK_RESOLUTION_PW of zero, 0 (below what the operating point resolves); more negative than
+    that, an error (a supply delivering power back is no leakage)."""
+    if p_pw >= LEAK_RESOLUTION_PW:
+        return p_pw
+    if p_pw > -LEAK_RESOLUTION_PW:
+        return 0.0
+    raise CharError(f"{cell} at {corner_key}: the supply delivers {p_pw:.4g} pW back, below "
+                    f"-{LEAK_RESOLUTION_PW:g} pW: not a leakage")
+
+
+__all__ = ["Grid", "Corner", "CellResult", "characterize", "characterize_tie", "TieResult", "deck", "RAILS", "when"]

@@ -4,7 +4,10 @@
 Writes build/verilog/lurdet_hv.v from the functional models cells/<cell>/<cell>.v of every
 cell of tech/cells.txt, adding to each logic cell a `specify` block whose path delays
 (A => Y) = (rise, fall) are cell_rise / cell_fall of the typ Liberty at one table point:
-input transition SLEW_NS and load LOAD_PF (both must be points of the grid).  A double-edge flop
+input transition SLEW_NS and load LOAD_PF (both must be points of the grid).  A conditional
+arc (Liberty `when`, a mux's select) is a state-dependent path, `if (A0 == 1'b0 && A1 == 1'b1)
+(S => Y) = (rise, fall);` (the condition is the arc's sdf_cond), and the default arc of the same
+pins `ifnone (S => Y) = ...`, as the kit writes its mux.  A double-edge flop
 (kind seq) gets `(posedge CLK => (Q +: D)) = (rise, fall);` from its rising_edge arc and
 `(negedge CLK => ...)` from its falling_edge arc at the same point (`(Q_N : D)`, no polarity, for
 an inverted output, as the kit writes it: yosys cannot read `-:`),
@@ -38,7 +41,9 @@ OUT = REPO / "build" / "verilog" / "lurdet_hv.v"
 SOURCE = re.compile(r"^// specify source: (\S+) input_net_transition_ns=(\S+) "
                     r"total_output_net_capacitance_pf=(\S+)\s*$", re.M)
 MODULE = re.compile(r"\bmodule\s+(\w+)\b(.*?)\bendmodule\b", re.S)
-PATH = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;")
+PATH = re.compile(r"(?:(ifnone)\s+|\bif\s*\(([^()]*)\)\s*)?"
+                  r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;")
+COND_TERM = re.compile(r"^\s*(\w+)\s*==\s*1'b([01])\s*$")
 EDGE_PATH = re.compile(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([+-]?):\s*([\w']+)\s*\)\s*\)"
                        r"\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;")
 TCHECK = re.compile(r"\$(setup|hold|recovery|removal)\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)"
@@ -56,8 +61,39 @@ def _index(values, x, what):
     raise CharError(f"{what} {x} is not a point of the Liberty grid {values}")
 
 
+def condition(when):
+    """Verilog condition of a Liberty `when` of the form 'A&!B' (lurdet.char.logic.when):
+    "A == 1'b1 && B == 1'b0"."""
+    terms = []
+    for t in when.split("&"):
+        t = t.strip()
+        name = t.lstrip("!").strip()
+        if not re.fullmatch(r"[A-Za-z_]\w*", name) or t.count("!") > 1:
+            raise CharError(f"when '{when}': only a conjunction of pins and negated pins is written")
+        terms.append(f"{name} == 1'b{0 if t.startswith('!') else 1}")
+    return " && ".join(terms)
+
+
+def when_of(cond):
+    """The Liberty `when` ('A&!B') of a Verilog condition "A == 1'b1 && B == 1'b0"; None when the
+    condition is not of that form."""
+    out = []
+    for t in cond.split("&&"):
+        m = COND_TERM.match(t)
+        if not m:
+            return None
+        out.append(m.group(1) if m.group(2) == "1" else f"!{m.group(1)}")
+    return "&".join(out)
+
+
+def _path_key(cell, rel, pin, when, default):
+    return (cell, rel, pin, "ifnone" if default else (when or ""))
+
+
 def arcs_at(lib, slew, load):
-    """{(cell, related, pin): (rise text, fall text)} of every combinational arc at the point."""
+    """{(cell, related, pin, cond): (rise text, fall text)} of every combinational arc at the
+    point; cond is '' (an unconditional arc), the arc's `when` (a conditional one) or 'ifnone'
+    (a non_unate arc without `when` beside conditional arcs of the same pins)."""
     out = {}
     for cell in lib.groups("cell"):
         for pin in cell.groups("pin"):
@@ -76,8 +112,21 @@ def arcs_at(lib, slew, load):
                     vals[k] = [s.strip() for s in row_text.split(",")][j]
                     if float(vals[k]) != rows[i][j]:
                         raise CharError("internal: table text and value differ")
-                out[(cell.name, rel, pin.name)] = (vals["cell_rise"], vals["cell_fall"])
+                w = unquote(t.get("when")) if t.get("when") is not None else ""
+                conds = any(x.get("when") is not None and unquote(x.get("related_pin")) == rel
+                            for x in pin.groups("timing"))
+                key = _path_key(cell.name, rel, pin.name, w, not w and conds)
+                if key in out:
+                    raise CharError(f"cell {cell.name} {rel}->{pin.name}: two arcs of the same "
+                                    f"condition '{key[3]}'")
+                out[key] = (vals["cell_rise"], vals["cell_fall"])
     return out
+
+
+def path_line(rel, pin, cond, r, f):
+    """One specify path line."""
+    pre = "ifnone " if cond == "ifnone" else (f"if ({condition(cond)}) " if cond else "")
+    return f"    {pre}({rel} => {pin}) = ({r}, {f});"
 
 
 def _point(g, x, y):
@@ -228,8 +277,8 @@ def generate(lib_path=TYP_LIB):
         spec = []
         if mine:
             spec = ["  specify"]
-            for (_, rel, pin), (r, f) in mine:
-                spec.append(f"    ({rel} => {pin}) = ({r}, {f});")
+            for (_, rel, pin, cond), (r, f) in mine:
+                spec.append(path_line(rel, pin, cond, r, f))
             spec.append("  endspecify")
         elif kind == "seq":
             spec = seq_specify(seqs[cell])
@@ -256,23 +305,30 @@ def check(v_path, lib_path):
     for mod in MODULE.finditer(text):
         cell = mod.group(1)
         for p in PATH.finditer(mod.group(2)):
-            key = (cell, p.group(1), p.group(2))
-            seen.add(key)
-            if key not in arcs:
-                misses.append(f"{cell}: path ({key[1]} => {key[2]}) has no arc in the Liberty")
+            if p.group(2) is not None and when_of(p.group(2)) is None:
+                misses.append(f"{cell}: path ({p.group(3)} => {p.group(4)}) has a condition "
+                              f"'{p.group(2)}' that is not of the form \"A == 1'b0 && B == 1'b1\"")
                 continue
-            for what, got, want in (("rise", p.group(3), arcs[key][0]), ("fall", p.group(4), arcs[key][1])):
+            cond = "ifnone" if p.group(1) else (when_of(p.group(2)) if p.group(2) is not None else "")
+            key = (cell, p.group(3), p.group(4), cond)
+            seen.add(key)
+            label = f"{'ifnone ' if cond == 'ifnone' else (f'if ({cond}) ' if cond else '')}"
+            if key not in arcs:
+                misses.append(f"{cell}: path {label}({key[1]} => {key[2]}) has no arc in the Liberty")
+                continue
+            for what, got, want in (("rise", p.group(5), arcs[key][0]), ("fall", p.group(6), arcs[key][1])):
                 try:
                     g = float(got)
                 except ValueError:
-                    misses.append(f"{cell} ({key[1]} => {key[2]}) {what}: '{got}' is not a number")
+                    misses.append(f"{cell} {label}({key[1]} => {key[2]}) {what}: '{got}' is not a number")
                     continue
                 if abs(g - float(want)) > 1e-9 * abs(float(want)):
-                    misses.append(f"{cell} ({key[1]} => {key[2]}) {what}: Verilog {got} ns, "
+                    misses.append(f"{cell} {label}({key[1]} => {key[2]}) {what}: Verilog {got} ns, "
                                   f"Liberty {want} ns")
     for key in arcs:
         if key not in seen:
-            misses.append(f"{key[0]}: Liberty arc {key[1]} -> {key[2]} has no specify path")
+            cond = f" ({'no when' if key[3] == 'ifnone' else 'when ' + key[3]})" if key[3] else ""
+            misses.append(f"{key[0]}: Liberty arc {key[1]} -> {key[2]}{cond} has no specify path")
     misses += _check_seq(text, seqs)
     return misses
 
