@@ -21,7 +21,8 @@ def context_gds(cell, gds_dir=GDS, out_dir=CTX):
     return out, f"ctx_{cell}"
 
 
-SIGNAL_KINDS = ("logic", "seq")   # cells with signal pins and tapless bodies (the flops are seq)
+SIGNAL_KINDS = ("logic", "seq", "tie")   # cells with signal pins and tapless bodies (the flops
+                                         # are seq, the tie cells tie)
 PROBE = "hvinv_1"  # the logic cell whose device bodies show what a tap or fill cell does
 
 

@@ -35,8 +35,22 @@ from ..verify.common import ToolError
 from .layers import LAYERS
 
 GDS_DIR = REPO / "build" / "gds"
-CLASS = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
-SIGNAL_KINDS = ("logic", "seq")    # cells with devices on their signal pins (antenna areas)
+CLASS = {"logic": "CORE", "seq": "CORE", "tie": "CORE TIE", "tap": "CORE WELLTAP",
+         "fill": "CORE SPACER"}
+SIGNAL_KINDS = ("logic", "seq", "tie")    # cells with devices on their signal pins (antenna areas)
+
+
+def macro_class(meta):
+    """LEF CLASS of a cell from its cell.yaml: a tie cell (kind tie) is CORE TIEHIGH or CORE
+    TIELOW by the constant its one output's function holds."""
+    kind = meta.get("kind")
+    if kind != "tie":
+        return CLASS[kind]
+    funcs = [str(v).strip() for v in (meta.get("function") or {}).values()]
+    if funcs not in (["1"], ["0"]):
+        raise ToolError(f"cell '{meta.get('name')}': a tie cell has one output whose function is "
+                        f"\"1\" or \"0\" (function {meta.get('function')!r})")
+    return "CORE TIEHIGH" if funcs == ["1"] else "CORE TIELOW"
 DBU = 0.001
 
 
@@ -211,7 +225,7 @@ def macro(name, gds_dir=GDS_DIR):
     if clash:
         raise ToolError(f"cell '{name}': body pin(s) {sorted(clash)} are labelled on Metal1")
     L = [f"MACRO {name}",
-         f"  CLASS {CLASS[kind]} ;",
+         f"  CLASS {macro_class(meta)} ;",
          "  ORIGIN 0.000 0.000 ;",
          f"  FOREIGN {name} 0.000 0.000 ;",
          f"  SIZE {f3(W)} BY {f3(H)} ;",

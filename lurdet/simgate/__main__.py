@@ -1,9 +1,11 @@
-"""python -m lurdet.simgate [functional|ties|leakage|seq|all] [--cells C1,C2] [--corners typ,slow]
-                          [--report FILE]
+"""python -m lurdet.simgate [functional|ties|leakage|tielevel|seq|all] [--cells C1,C2]
+                          [--corners typ,slow] [--report FILE]
 
 Runs the simulation gates on build/pex (and, for ties, on build/gds) and prints one line per
 check; exits 1 when any check fails, 2 on bad input or a missing tool or input.  functional,
-ties and leakage take the logic cells; seq takes the seq cells (lurdet.simgate.seq: the four
+ties (the body ties of the tap context) and leakage take the logic cells; tielevel the tie cells
+(kind: tie: the output's level with tech/spec.yaml tie.current_a drawn, lurdet.simgate.dc.
+tie_level); seq takes the seq cells (lurdet.simgate.seq: the four
 D-before-edge cases, transparency, a reset's clear, hold, recovery and removal cases, retention,
 supply current per state, the Verilog model on the same edges)."""
 import argparse
@@ -53,6 +55,15 @@ def run_leakage(corners, out):
     return ok
 
 
+def run_tielevel(cells, corners, out):
+    ok = True
+    for k in corners:
+        r = dc.tie_level(k, cells)
+        ok &= r.ok
+        out.append(r.summary())
+    return ok
+
+
 def run_seq(cells, corners, out, figures):
     """Every seq gate of every seq cell at every corner; retention is measured to its bound at
     every corner (the slow figure is the one reports/detff.md names).  `figures` gains the
@@ -96,9 +107,9 @@ def run_seq(cells, corners, out, figures):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m lurdet.simgate", description=__doc__.split("\n\n")[0])
     ap.add_argument("what", nargs="?", default="all",
-                    choices=["functional", "ties", "leakage", "seq", "all"])
-    ap.add_argument("--cells", help="comma-separated logic or seq cells (default: every logic "
-                                    "and every seq cell of tech/cells.txt)")
+                    choices=["functional", "ties", "leakage", "tielevel", "seq", "all"])
+    ap.add_argument("--cells", help="comma-separated logic, tie or seq cells (default: every "
+                                    "logic, tie and seq cell of tech/cells.txt)")
     ap.add_argument("--corners", help="comma-separated corners (default: every corner of row.yaml)")
     ap.add_argument("--report", default=str(REPO / "build" / "reports" / "simgate.txt"))
     a = ap.parse_args(argv)
@@ -111,24 +122,29 @@ def main(argv=None):
         if a.cells:
             cells = a.cells.split(",")
             for c in cells:
-                if tech.cell(c).get("kind") not in ("logic", "seq"):
-                    raise ToolError(f"'{c}' is neither a logic nor a seq cell")
+                if tech.cell(c).get("kind") not in ("logic", "tie", "seq"):
+                    raise ToolError(f"'{c}' is neither a logic, a tie nor a seq cell")
             logic = [c for c in cells if tech.cell(c).get("kind") == "logic"]
+            ties = [c for c in cells if tech.cell(c).get("kind") == "tie"]
             seqs = [c for c in cells if tech.cell(c).get("kind") == "seq"]
         else:
-            logic, seqs = functional.logic_cells(), seq.seq_cells()
+            logic, ties, seqs = functional.logic_cells(), dc.tie_cells(), seq.seq_cells()
         if a.what == "seq" and not seqs:
             raise ToolError("no seq cell to check (tech/cells.txt lists none, or --cells named none)")
+        if a.what == "tielevel" and not ties:
+            raise ToolError("no tie cell to check (tech/cells.txt lists none, or --cells named none)")
         if a.what in ("functional", "ties") and not logic:
             raise ToolError(f"no logic cell to check for '{a.what}'")
         cells = logic
         out, ok, figures = [], True, {}
         if a.what in ("functional", "all") and cells:
             ok &= run_functional(cells, corners, out)
-        if a.what in ("ties", "all") and cells:
-            ok &= run_ties(cells, out)
+        if a.what in ("ties", "all") and cells + ties:
+            ok &= run_ties(cells + ties, out)
         if a.what in ("leakage", "all"):
             ok &= run_leakage(corners, out)
+        if a.what in ("tielevel", "all") and ties:
+            ok &= run_tielevel(ties, corners, out)
         if a.what in ("seq", "all") and seqs:
             ok &= run_seq(seqs, corners, out, figures)
     except (KitError, ToolError, ModelError, NetlistError, SeqError, KeyError) as e:

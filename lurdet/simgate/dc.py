@@ -19,7 +19,15 @@ leakage(corner):
     between the rails that extraction finds; a merged VDD/VSS fails as a missing port.
     The operating point must converge by itself: a gmin or source stepping failure fails.
     Seq cells (kind: seq) are left out: their state is written by clock edges, not found by an
-    operating point, and lurdet.simgate.seq.supply measures their current per state.
+    operating point, and lurdet.simgate.seq.supply measures their current per state.  A tie
+    cell (kind: tie) is measured once, its output open.
+
+tie_level(corner):
+    Each tie cell (kind: tie) at one corner, on its extraction: the output's level at the
+    operating point with tech/spec.yaml tie.current_a drawn from a tie-high output (pushed into a
+    tie-low one) by a DC current source.  It passes when the output stays within
+    tie.max_drop_v of its rail (VDD for a function "1", 0 V for "0") and its net is no rail net
+    of the extraction (the output is driven through a device).
 """
 import itertools
 from dataclasses import dataclass, field
@@ -111,7 +119,7 @@ def _cases(cells):
             # a flop's state is not a DC solution (its storage nodes float at some phases):
             # its supply current per state is measured by transients in lurdet.simgate.seq.supply
             continue
-        if kind in ("tap", "fill"):
+        if kind in ("tap", "fill", "tie"):
             out.append((c, f"{c}", {}))
         elif kind == "logic":
             ins, _ = pins_of(c)
@@ -148,7 +156,7 @@ def leakage(corner_key, cells=None, netlists=None, run_dir=None):
         nodes = {"VDD": f"vdd_{t}", "VSS": f"vss_{t}"}
         lines.append(f"Vdd_{t} vdd_{t} 0 {vdd}")
         lines.append(f"Vss_{t} vss_{t} 0 0")
-        if tech.cell(c).get("kind") == "logic":
+        if tech.cell(c).get("kind") in ("logic", "tie"):
             ins, outs = pins_of(c)
             for p in ins:
                 nodes[p] = f"{p.lower()}_{t}"
@@ -180,3 +188,114 @@ def leakage(corner_key, cells=None, netlists=None, run_dir=None):
         if leak_fails(idd, iss):
             res.failures.append(f"{tag}: rail current {worst:.3e} A >= {LEAK_BOUND_A:g} A")
     return res
+
+
+def tie_cells():
+    return [c for c in tech.cells() if tech.cell(c).get("kind") == "tie"]
+
+
+def tie_spec():
+    t = tech.spec().get("tie")
+    if not isinstance(t, dict) or not all(isinstance(t.get(k), (int, float)) and t[k] > 0
+                                          for k in ("current_a", "max_drop_v")):
+        raise ToolError("tech/spec.yaml tie: needs positive current_a and max_drop_v")
+    return float(t["current_a"]), float(t["max_drop_v"])
+
+
+@dataclass
+class TieLevelResult:
+    corner: str
+    current_a: float
+    max_drop_v: float
+    rows: list = field(default_factory=list)       # (cell, output, rail value 0/1, V, drop)
+    failures: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.failures and bool(self.rows)
+
+    def summary(self):
+        out = [f"tie level @ {self.corner} ({self.current_a * 1e6:g} uA drawn from a tie-high, "
+               f"pushed into a tie-low; drop bound {self.max_drop_v:g} V): "
+               + ("PASS" if self.ok else f"FAIL ({len(self.failures)})")]
+        for cell, pin, val, v, drop in self.rows:
+            out.append(f"  {cell:10s} {pin} = {val}: {v:.4f} V, {drop * 1e3:.2f} mV from the rail")
+        out += ["  " + f for f in self.failures]
+        return "\n".join(out)
+
+
+def tie_level(corner_key, cells=None, netlists=None, run_dir=None, current_a=None,
+              max_drop_v=None):
+    """Output level of each tie cell with the stated current (tie_spec(), or the arguments)."""
+    corner = tech.corners()[corner_key]
+    vdd = float(corner["vdd"])
+    cur, bound = tie_spec()
+    cur = cur if current_a is None else current_a
+    bound = bound if max_drop_v is None else max_drop_v
+    cells = tie_cells() if cells is None else list(cells)
+    if not cells:
+        raise ToolError("no tie cell (cell.yaml kind: tie) to check")
+    netlists = dict(netlists or {})
+    run_dir = Path(run_dir or REPO / "build" / "run" / "sim" / "tie" / corner_key)
+    res = TieLevelResult(corner=corner["name"], current_a=cur, max_drop_v=bound)
+    lines = [f"* lurdet simgate tie level at {corner['name']}",
+             f".lib cornerMOShv.lib {corner['models']}",
+             f".option rshunt={RSHUNT:g}",
+             f".temp {corner['temp']}",
+             f"Vdd vdd 0 {vdd}"]
+    outs = {}
+    for c in cells:
+        if tech.cell(c).get("kind") != "tie":
+            raise ToolError(f"{c}: not a tie cell (kind: {tech.cell(c).get('kind')})")
+        ins, o = pins_of(c)
+        func = str((tech.cell(c).get("function") or {}).get(o[0] if o else None, "")).strip()
+        if ins or len(o) != 1 or func not in ("0", "1"):
+            raise ToolError(f"cells/{c}/cell.yaml: a tie cell has one output of function "
+                            f"\"0\" or \"1\" and no input")
+        path = Path(netlists.get(c, REPO / "build" / "pex" / f"{c}.spice"))
+        text, ports = nl.read(path, c)
+        rails = [tech.row()["rails"]["vdd"], tech.row()["rails"]["vss"]]
+        missing = [p for p in rails if p not in ports]
+        if missing:
+            raise ToolError(f"{path}: subcircuit {c} has no port {missing} (ports {ports})")
+        if o[0] not in ports:
+            # Magic names a net that holds two labels once: an output drawn onto a rail is
+            # extracted as the rail, and the output's port is gone
+            res.failures.append(f"{c}: output {o[0]} is no net of its own in the extraction "
+                                f"(ports {ports}): it is a rail net, not driven through a device")
+            continue
+        drains = [d for d in nl.devices(text, c) if o[0] in (d["d"].split(".")[0],
+                                                              d["s"].split(".")[0])]
+        if not drains:
+            res.failures.append(f"{c}: output {o[0]} is the channel terminal of no device")
+            continue
+        lines.append(f".include {path.resolve()}")
+        t = c.lower()
+        node = f"out_{t}"
+        lines.append(nl.instance(c, ports, {"VDD": "vdd", "VSS": "0", o[0]: node}, inst=f"X_{t}"))
+        # a current source from n+ to n- through itself: out of a tie-high, into a tie-low
+        lines.append(f"I_{t} {node} 0 {cur:g}" if func == "1" else f"I_{t} 0 {node} {cur:g}")
+        outs[c] = (o[0], int(func), node)
+    if not outs:
+        return res
+    lines += [".control", "set num_threads=1", "op"]
+    for _, _, n in outs.values():
+        lines.append(f"let lvl_{n} = v({n})")
+    lines.append("print " + " ".join(f"lvl_{n}" for _, _, n in outs.values()))
+    lines += [".endc", ".end", ""]
+    r = sim("\n".join(lines), run_dir, name=f"tie_{corner_key}")
+    log = r.log.read_text(errors="replace").lower()
+    for bad in NOT_CONVERGED:
+        if bad in log:
+            res.failures.append(f"ngspice operating point: '{bad}' (see {r.log})")
+    for c, (pin, val, node) in outs.items():
+        v = r.measures.get(f"lvl_{node}")
+        if v is None:
+            res.failures.append(f"{c}: ngspice printed no level for {pin}")
+            continue
+        drop = (vdd - v) if val else v
+        res.rows.append((c, pin, val, v, drop))
+        if not drop <= bound:
+            res.failures.append(f"{c}: {pin} = {v:.4f} V, {drop:.4f} V from its rail > {bound:g} V")
+    return res
+
