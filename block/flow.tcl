@@ -41,6 +41,13 @@ foreach t $tracks {
 }
 set_routing_layers -signal [lindex $routing_layers 0]-[lindex $routing_layers 1]
 
+step tiecells
+# the netlist's constants (lurdet.flow.chain: a tied input where the library has a tie cell)
+# each get a tie cell, as from a user's synthesis; repair_tie_fanout spreads them after placement
+foreach {tie_cell tie_pin} $tie_cells {
+  insert_tiecells $tie_cell/$tie_pin -prefix "TIE_${tie_cell}_"
+}
+
 step tapcell
 # tap_distance (lurdet.tech.tap_distance) is the largest centre-to-centre tap spacing in a row.
 # tapcell's -distance is its checkerboard pitch: alternate rows are offset by it and each row
@@ -76,6 +83,11 @@ set_io_pin_constraint -pin_names [get_ports -filter "direction == output"] -regi
 place_pins -hor_layers $pin_layer_hor -ver_layers $pin_layer_ver
 step global_placement
 global_placement -skip_io
+step tie_fanout
+# at most max_fanout loads a tie cell, each tie placed near its loads (legalized next)
+foreach {tie_cell tie_pin} $tie_cells {
+  repair_tie_fanout -max_fanout $max_fanout $tie_cell/$tie_pin
+}
 step detailed_placement
 detailed_placement
 check_placement -verbose

@@ -39,7 +39,8 @@ FLOPS = 11           # flip-flops in the register (each seq cell in turn): 11 cl
 DEPTH = 5            # logic stages between two flops: (FLOPS - 1) x DEPTH = 50 logic stages
 MODULE = "chain"
 IN, OUT = "in", "out"
-TIE_PORTS = {1: "en", 0: "en_n"}      # block input port held at each value
+TIE_PORTS = {1: "en", 0: "en_n"}      # block input port held at each value (no tie cell)
+CONST = {1: "1'b1", 0: "1'b0"}        # the constant a tied input gets where a tie cell exists
 RESET_PORTS = {"low": "rst_n", "high": "rst"}   # block input port of the flops' reset pins
 VERILOG = REPO / "block" / "chain.v"
 
@@ -68,6 +69,35 @@ def logic_cells():
 def seq_cells():
     """{name: cell.yaml} of the seq cells of tech/cells.txt, in its order."""
     return {c: tech.cell(c) for c in tech.cells() if tech.cell(c).get("kind") == "seq"}
+
+
+def tie_cells():
+    """{value: (cell, output pin)} of the tie cells of tech/cells.txt (cell.yaml kind: tie, one
+    output whose function is "1" or "0"), the first of each value."""
+    out = {}
+    for c in tech.cells():
+        meta = tech.cell(c)
+        if meta.get("kind") != "tie":
+            continue
+        pins = [p for p, d in (meta.get("pins") or {}).items() if d == "output"]
+        funcs = meta.get("function") or {}
+        if len(pins) != 1 or str(funcs.get(pins[0], "")).strip() not in ("0", "1") or \
+                any(d == "input" for d in (meta.get("pins") or {}).values()):
+            raise ValueError(f"cell {c}: a tie cell has one output of function \"0\" or \"1\" "
+                             f"and no input (pins {meta.get('pins')}, function {funcs})")
+        out.setdefault(int(str(funcs[pins[0]]).strip()), (c, pins[0]))
+    return out
+
+
+def _tie_lib(cells, tiecells):
+    """The tie cells a register uses: those given, else the library's when its cells are."""
+    if tiecells is not None:
+        return tiecells
+    return tie_cells() if cells is None else {}
+
+
+def is_const(net):
+    return net in CONST.values()
 
 
 def stage(name, meta):
@@ -169,10 +199,12 @@ def inverting(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
     return sum(s.inverting for s in plan(flops, depth, cells, seq)) % 2 == 1
 
 
-def ties(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
-    """Per stage, {input: block port} of its tied inputs: each value's pins in stage order, at
-    most max_fanout to a port (one port keeps the plain name, more are numbered)."""
+def ties(flops=FLOPS, depth=DEPTH, cells=None, seq=None, tiecells=None):
+    """Per stage, {input: block port or constant} of its tied inputs: the constant (CONST) where
+    a tie cell of the value exists (_tie_lib), else each value's pins in stage order, at most
+    max_fanout to a port (one port keeps the plain name, more are numbered)."""
     st = plan(flops, depth, cells, seq)
+    tl = _tie_lib(cells, tiecells)
     fan = tech.spec()["limits"]["max_fanout"]
     n = {v: sum(list(s.ties.values()).count(v) for s in st) for v in TIE_PORTS}
     seen = {v: 0 for v in TIE_PORTS}
@@ -180,6 +212,9 @@ def ties(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
     for s in st:
         conn = {}
         for q, v in s.ties.items():
+            if v in tl:
+                conn[q] = CONST[v]
+                continue
             k = seen[v] // fan
             conn[q] = TIE_PORTS[v] if n[v] <= fan else f"{TIE_PORTS[v]}{k}"
             seen[v] += 1
@@ -213,18 +248,19 @@ def reset_ports(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
             for port in c.values()}
 
 
-def ports(flops=FLOPS, depth=DEPTH, cells=None, seq=None):
+def ports(flops=FLOPS, depth=DEPTH, cells=None, seq=None, tiecells=None):
     """The block's ports in order: the clock, `in`, the reset ports it uses, the tie ports it
     uses (held 1, then 0), `out`."""
     rst = list(reset_ports(flops, depth, cells, seq))
-    used = list(dict.fromkeys(p for c in ties(flops, depth, cells, seq) for p in c.values()))
+    used = list(dict.fromkeys(p for c in ties(flops, depth, cells, seq, tiecells)
+                              for p in c.values() if not is_const(p)))
     order = {TIE_PORTS[1]: 0, TIE_PORTS[0]: 1}
     used.sort(key=lambda p: (order[p.rstrip("0123456789")] if p.rstrip("0123456789") in order
                              else 2, int(p[len(p.rstrip("0123456789")):] or 0)))
     return [clock_port(), IN] + rst + used + [OUT]
 
 
-def verilog(flops=FLOPS, depth=DEPTH, module=MODULE, cells=None, seq=None):
+def verilog(flops=FLOPS, depth=DEPTH, module=MODULE, cells=None, seq=None, tiecells=None):
     st = plan(flops, depth, cells, seq)
     n = len(st)
     clk = clock_port()
@@ -236,9 +272,11 @@ def verilog(flops=FLOPS, depth=DEPTH, module=MODULE, cells=None, seq=None):
          f"clocked by {clk},",
          f"// {depth} logic stage(s) between two flops ({', '.join(logic) or 'none'} in turn, "
          f"{nlogic} in all); written by lurdet.flow.chain, do not edit"]
-    tied = ties(flops, depth, cells, seq)
-    p = ports(flops, depth, cells, seq)
-    value = {q: v for c, s in zip(tied, st) for q, v in ((c[x], s.ties[x]) for x in c)}
+    tied = ties(flops, depth, cells, seq, tiecells)
+    tl = _tie_lib(cells, tiecells)
+    p = ports(flops, depth, cells, seq, tiecells)
+    value = {q: v for c, s in zip(tied, st) for q, v in ((c[x], s.ties[x]) for x in c)
+             if not is_const(q)}
     for s in dict((s.cell, s) for s in st).values():
         if s.clock:
             L.append(f"// {s.cell}: {s.inputs[0]} -> {s.output} on both edges of {s.clock} "
@@ -248,8 +286,9 @@ def verilog(flops=FLOPS, depth=DEPTH, module=MODULE, cells=None, seq=None):
                         f"{s.reset['active']}: state {s.reset['state']} whatever {s.clock})"
                         if s.reset else ""))
             continue
-        tx = ", ".join(f"{q} = {TIE_PORTS[v]}{'*' if TIE_PORTS[v] not in p else ''} "
-                       f"(held at {v})" for q, v in s.ties.items())
+        tx = ", ".join((f"{q} = {CONST[v]} (tie cell {tl[v][0]}, inserted by the flow)" if v in tl else
+                        f"{q} = {TIE_PORTS[v]}{'*' if TIE_PORTS[v] not in p else ''} "
+                        f"(held at {v})") for q, v in s.ties.items())
         L.append(f"// {s.cell}: {s.inputs[0]} -> {s.output} "
                  f"({'inverting' if s.inverting else 'non-inverting'})"
                  + (f"; {tx}" if tx else ""))

@@ -163,6 +163,8 @@ def settings():
         "tap_distance": tech.tap_distance(),
         "tap_master": tech.row()["tap"]["cell"],
         "fill_masters": [c for c in tech.cells() if tech.cell(c)["kind"] == "fill"],
+        # the tie cells the register's constants get (insert_tiecells): {cell pin ...}
+        "tie_cells": [x for v in sorted(chain.tie_cells()) for x in chain.tie_cells()[v]],
         "clock_port": chain.clock_port(),
         "cts_buffers": bufs,
         "cts_root_buffer": max(bufs, key=lambda c: _cell_area(c)[0]),

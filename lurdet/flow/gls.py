@@ -154,7 +154,8 @@ def chain_held():
     out = {}
     for conn, s in zip(chain.ties(), chain.plan()):
         for pin, port in conn.items():
-            out[port] = s.ties[pin]
+            if not chain.is_const(port):          # a constant: a tie cell drives it
+                out[port] = s.ties[pin]
     return out
 
 
