@@ -9,7 +9,9 @@
       a state group), CLK->Q of both edges, the four constraints, both pulse widths, every
       leakage_power state and cell_leakage_power.
   python -m indep check LIB CELL PIN RELATED --corner typ|slow [--point=0,0 --point=-1,-1 ...]
-      one timing arc of one Liberty file.
+                 [--when W]
+      one timing arc of one Liberty file (a non-unate input's conditional arc by its when, else
+      its default arc, held to the largest over its sensitizing states).
   python -m indep energy LIB CELL --corner typ|slow
       the energy and charge figures of one cell of one Liberty file.
   python -m indep seq LIB CELL --corner typ|slow [--netlist N]
@@ -26,7 +28,7 @@ from pathlib import Path
 import yaml
 
 from . import bench, energy, seq
-from .boolfn import FunctionError, depends
+from .boolfn import FunctionError, depends, expected_arcs
 from . import libread
 from .libread import LibertyError
 
@@ -79,8 +81,9 @@ def signal_ports(cfg, cell):
 
 
 def timing_arcs(lib_path, cell):
-    """(output, related input) of every arc the functions ask for: each input an output's
-    function depends on."""
+    """(output, related input, when) of every arc the functions ask for: each input an output's
+    function depends on, one arc (when None) where the output is unate in it, else one per
+    sensitizing state (its when) and the default (when None) (boolfn.expected_arcs)."""
     lib = libread.read(lib_path)
     ins, outs, funcs = libread.directions(libread.cell(lib, cell))
     if not outs:
@@ -88,7 +91,29 @@ def timing_arcs(lib_path, cell):
     for o in outs:
         if not funcs[o]:
             raise LibertyError(f"{lib_path}: {cell}/{o} has no function")
-    return [(o, r) for o in outs for r in ins if depends(funcs[o], ins, r)]
+    return [(o, r, w) for o in outs for r in ins if depends(funcs[o], ins, r)
+            for w, _ in expected_arcs(funcs[o], ins, r)]
+
+
+def arc_count_misses(lib_path, cell):
+    """Timing groups of the Liberty beyond or short of those the functions ask for, per
+    (output, related input)."""
+    lib = libread.read(lib_path)
+    c = libread.cell(lib, cell)
+    ins, outs, funcs = libread.directions(c)
+    out = []
+    for p in c.get_groups("pin"):
+        o = libread.text(p.args[0]) if p.args else None
+        if o not in outs:
+            continue
+        for r in ins:
+            have = sum(1 for t in p.get_groups("timing")
+                       if libread.text(t.get("related_pin")) == r)
+            want = len(expected_arcs(funcs[o], ins, r))
+            if have != want:
+                out.append(f"{cell}: {have} timing group(s) {r}->{o} in the Liberty, the "
+                           f"function asks for {want}")
+    return out
 
 
 def gate_jobs(cfg):
@@ -122,8 +147,11 @@ def gate_jobs(cfg):
                             f"{cell} has only rails in its netlist but signal pins in the "
                             f"Liberty"]))
                     continue
-                for o, r in timing_arcs(lib, cell):
-                    jobs.append(("timing", lib, cell, c, (o, r)))
+                miss = arc_count_misses(lib, cell)
+                if miss:
+                    fails.append(energy.Result(lib, cell, cname, failures=miss))
+                for o, r, w in timing_arcs(lib, cell):
+                    jobs.append(("timing", lib, cell, c, (o, r, w)))
                 jobs.append(("energy", lib, cell, c, None))
     return jobs, fails
 
@@ -141,10 +169,10 @@ def run_job(cfg, kind, lib, cell, c, arc):
                             cfg["energy_tolerance"], netlist=netlist(cfg, cell),
                             run_dir=rd.parent / f"energy_{c['name']}_{cell}", model_lib=ml)
     tol = cfg["tolerance"]
-    o, r = arc
+    o, r, w = arc
     return bench.check(lib, cell, o, r, c, [tuple(p) for p in cfg["points"]],
                        tables=cfg["tables"], netlist=netlist(cfg, cell), run_dir=rd,
-                       model_lib=ml, rel=float(tol["rel"]), abs_s=float(tol["abs_s"]))
+                       model_lib=ml, rel=float(tol["rel"]), abs_s=float(tol["abs_s"]), when=w)
 
 
 def gate(cfg):
@@ -185,6 +213,8 @@ def main(argv=None):
                         "indices (default: gate.yaml's points)")
     c.add_argument("--config", default=str(CONFIG))
     c.add_argument("--netlist")
+    c.add_argument("--when", help="a conditional arc's when (e.g. '!A0&A1'); without it a "
+                                  "non-unate input's default arc")
     e = sub.add_parser("energy")
     e.add_argument("lib")
     e.add_argument("cell")
@@ -220,7 +250,8 @@ def main(argv=None):
             results = [bench.check(a.lib, a.cell, a.pin, a.related, cfg["corners"][a.corner], pts,
                                    tables=cfg["tables"], netlist=a.netlist,
                                    model_lib=cfg.get("model_lib", "cornerMOShv.lib"),
-                                   rel=float(tol["rel"]), abs_s=float(tol["abs_s"]))]
+                                   rel=float(tol["rel"]), abs_s=float(tol["abs_s"]),
+                                   when=a.when)]
     except (bench.BenchError, LibertyError, FunctionError, ValueError) as e:
         print(f"indep: error: {e}", file=sys.stderr)
         return 2

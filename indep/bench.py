@@ -130,11 +130,13 @@ def ramp_time(slew, lib, edge):
     return slew * lib.slew_derate / ((hi - lo) / 100.0)
 
 
-def deck(cell, netlist, ports, arc, lib, corner, points, model_lib, wave=None):
-    """The deck text and the side-input values; `wave` names a file for the waveforms
-    (wrdata, one time column) for a check by hand."""
+def deck(cell, netlist, ports, arc, lib, corner, points, model_lib, wave=None, side=None):
+    """The deck text and the side-input values (`side`, or the first that sensitizes the arc
+    under its `when`); `wave` names a file for the waveforms (wrdata, one time column) for a
+    check by hand."""
     vdd = float(corner["vdd"])
-    side = boolfn.sensitizing(arc.function, arc.inputs, arc.related, arc.when)
+    if side is None:
+        side = boolfn.sensitizing(arc.function, arc.inputs, arc.related, arc.when)
     th = lib.thresholds
     tr_max = max(max(ramp_time(p.slew, lib, "rise"), ramp_time(p.slew, lib, "fall")) for p in points)
     win = WINDOW_MIN + tr_max + WINDOW_PER_F * max(p.load for p in points)
@@ -251,21 +253,28 @@ def corner_mismatch(lib, corner):
 
 
 def check(lib_path, cell, pin, related, corner, points, tables=None, netlist=None, run_dir=None,
-          model_lib="cornerMOShv.lib", rel=0.05, abs_s=2e-12):
-    """Re-simulate one arc at the given (slew index, load index) points and compare."""
+          model_lib="cornerMOShv.lib", rel=0.05, abs_s=2e-12, when=None):
+    """Re-simulate one arc at the given (slew index, load index) points and compare.  `when`
+    picks a conditional arc of a non-unate input; without it, an input with several arcs gives
+    its default (non_unate) arc, which is held to the largest of every sensitizing side
+    state's simulated value at each point."""
     tables = tables or ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
     lib = libread.read(lib_path)
-    arc = libread.arc(lib, cell, pin, related, tables)
+    arc = libread.arc(lib, cell, pin, related, tables, when=when)
     netlist = Path(netlist or REPO / "build" / "pex" / f"{cell}.spice")
     if not netlist.exists():
         raise BenchError(f"extracted netlist {netlist} does not exist (run `make pex`)")
     ports = subckt_ports(netlist.read_text(), cell)
-    res = Result(lib=Path(lib_path), cell=cell, arc=f"{related}->{pin}", corner=corner["name"],
+    name_ = f"{related}->{pin}" + (f" when {arc.when}" if arc.when else "")
+    res = Result(lib=Path(lib_path), cell=cell, arc=name_, corner=corner["name"],
                  liberty_sense=arc.sense)
     vdd = float(corner["vdd"])
     res.failures += corner_mismatch(lib, corner)
     if arc.timing_type != "combinational":
         res.failures.append(f"timing_type {arc.timing_type}: the bench checks combinational arcs")
+    default = arc.sense == "non_unate" and not arc.when
+    sides = ([env for env, _ in boolfn.all_sensitizing(arc.function, arc.inputs, related)]
+             if default else [None])
     # the (slew, load) values each table holds at each asked index point
     want = []
     for name, t in arc.tables.items():
@@ -276,25 +285,31 @@ def check(lib_path, cell, pin, related, corner, points, tables=None, netlist=Non
                          float(t.values[ii, jj])))
     uniq = sorted({(s, c) for _, _, s, c, _ in want})
     pts = [Point(s, c) for s, c in uniq]
-    text, res.side = deck(cell, netlist, ports, arc, lib, corner, pts, model_lib)
     run_dir = Path(run_dir or REPO / "build" / "run" / "resim" / f"{cell}_{corner['name']}")
-    meas, _ = run_ngspice(text, run_dir, f"{cell}_{related}_{pin}")
-    senses = set()
-    for k, p in enumerate(pts):
-        lv = [meas.get(f"lv{n}_{k}") for n in range(3)]
-        if None in lv:
-            raise BenchError(f"ngspice did not measure the levels of point {k}")
-        lv = "".join(level(x, vdd) for x in lv)
-        s = {"101": "negative_unate", "010": "positive_unate"}.get(lv)
-        if s is None:
-            res.failures.append(f"slew {p.slew * 1e9:g} ns load {p.load * 1e12:g} pF: output "
-                                f"levels {lv} (before rise, before fall, end) are neither sense "
-                                f"(not settled, or not following {related})")
-        senses.add(s)
-    res.observed_sense = "/".join(sorted(str(s) for s in senses))
-    if len(senses) == 1 and None not in senses:
+    sims, senses_all = {}, set()      # (table, idx) -> [simulated value per side]
+    for n, side in enumerate(sides):
+        text, res.side = deck(cell, netlist, ports, arc, lib, corner, pts, model_lib, side=side)
+        tag = "" if side is None else "_" + "".join(f"{q}{b}" for q, b in side.items())
+        meas, _ = run_ngspice(text, run_dir, f"{cell}_{related}_{pin}"
+                              + (f"_w{_tag(arc.when)}" if arc.when else "") + tag)
+        senses = set()
+        for k, p in enumerate(pts):
+            lv = [meas.get(f"lv{m}_{k}") for m in range(3)]
+            if None in lv:
+                raise BenchError(f"ngspice did not measure the levels of point {k}")
+            lv = "".join(level(x, vdd) for x in lv)
+            s_ = {"101": "negative_unate", "010": "positive_unate"}.get(lv)
+            if s_ is None:
+                res.failures.append(f"slew {p.slew * 1e9:g} ns load {p.load * 1e12:g} pF"
+                                    + (f" side {side}" if side else "") + f": output "
+                                    f"levels {lv} (before rise, before fall, end) are neither "
+                                    f"sense (not settled, or not following {related})")
+            senses.add(s_)
+        if len(senses) != 1 or None in senses:
+            continue
         sense = senses.pop()
-        if arc.sense != sense and arc.sense != "non_unate":
+        senses_all.add(sense)
+        if not default and arc.sense != sense:
             res.failures.append(f"timing_sense {arc.sense} in the Liberty, but the output "
                                 f"{'falls' if sense == 'negative_unate' else 'rises'} when "
                                 f"{related} rises ({sense})")
@@ -308,17 +323,35 @@ def check(lib_path, cell, pin, related, corner, points, tables=None, netlist=Non
             k = uniq.index((s, c))
             key = f"{src[name]}_{k}"
             if key not in meas:
-                res.failures.append(f"{name}[{idx[0]}][{idx[1]}]: ngspice could not measure it")
+                res.failures.append(f"{name}[{idx[0]}][{idx[1]}]"
+                                    + (f" side {side}" if side else "")
+                                    + ": ngspice could not measure it")
                 continue
-            sv = meas[key] / derate.get(name, lib.slew_derate)
-            ok = within(sv, tv, rel, abs_s)
-            res.checks.append(Check(name, idx, s, c, tv, sv, ok))
-            if not ok:
-                res.failures.append(f"{name}[{idx[0]}][{idx[1]}]: table {tv * 1e12:.2f} ps, "
-                                    f"simulated {sv * 1e12:.2f} ps (off by "
-                                    f"{(sv - tv) * 1e12:+.2f} ps, allowed "
-                                    f"{max(rel * abs(tv), abs_s) * 1e12:.2f} ps)")
+            sims.setdefault((name, idx), []).append(meas[key] / derate.get(name, lib.slew_derate))
+    res.observed_sense = "/".join(sorted(senses_all)) or "None"
+    if default and len(senses_all) == 2:
+        res.observed_sense = "non_unate"
+    elif default:
+        res.failures.append(f"a default non_unate arc, but the sensitizing states gave the "
+                            f"senses {sorted(senses_all)} (both expected)")
+    for name, idx, s, c, tv in want:
+        vals = sims.get((name, idx), [])
+        if len(vals) != len(sides):
+            continue                       # a failure is already listed
+        sv = max(vals)
+        ok = within(sv, tv, rel, abs_s)
+        res.checks.append(Check(name, idx, s, c, tv, sv, ok))
+        if not ok:
+            res.failures.append(f"{name}[{idx[0]}][{idx[1]}]: table {tv * 1e12:.2f} ps, "
+                                f"simulated {sv * 1e12:.2f} ps"
+                                + (f" (the largest of {len(vals)} side states)" if default else "")
+                                + f" (off by {(sv - tv) * 1e12:+.2f} ps, allowed "
+                                f"{max(rel * abs(tv), abs_s) * 1e12:.2f} ps)")
     return res
+
+
+def _tag(when):
+    return re.sub(r"[^A-Za-z0-9]+", "_", when.replace("!", "n"))
 
 
 def simulate_grid(lib_path, cell, pin, related, corner, slews, loads, netlist=None, run_dir=None,

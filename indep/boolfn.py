@@ -132,6 +132,34 @@ def sensitizing(function, inputs, related, when=None):
                         + (f" under when '{when}'" if when else ""))
 
 
+def all_sensitizing(function, inputs, related):
+    """Every assignment of the other inputs (binary count) under which the output follows
+    `related`, each with its sense: [(env, 'positive_unate' | 'negative_unate')]."""
+    f = parse(function)
+    others = [p for p in inputs if p != related]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        env = dict(zip(others, bits))
+        e0, e1 = evaluate(f, dict(env, **{related: 0})), evaluate(f, dict(env, **{related: 1}))
+        if e0 != e1:
+            out.append((env, "positive_unate" if e1 > e0 else "negative_unate"))
+    return out
+
+
+def expected_arcs(function, inputs, related):
+    """The timing arcs a library user expects for `related`, from the function alone: one arc
+    without `when` when the output is unate in it; otherwise one conditional arc per sensitizing
+    state (its `when` the state, written here as 'A&!B') and a default arc without `when`.
+    [(when or None, sense)]; the default's sense is 'non_unate'."""
+    sens = all_sensitizing(function, inputs, related)
+    if not sens:
+        return []
+    if len({s for _, s in sens}) == 1:
+        return [(None, sens[0][1])]
+    out = [("&".join(q if b else f"!{q}" for q, b in env.items()), s) for env, s in sens]
+    return out + [(None, "non_unate")]
+
+
 def depends(function, inputs, pin):
     """True when some assignment of the other inputs makes the function follow `pin`."""
     try:

@@ -347,9 +347,10 @@ def check(lib_path, cell, corner, points, tolerance, netlist=None, run_dir=None,
     res.failures += bench.corner_mismatch(lib, corner)
     inputs, outputs, functions, switches, grids, entries, fails = plan(lib, cell, points)
     res.failures += fails
-    if not switches:
+    if not switches and inputs:
         res.failures.append(f"{cell}: no switching arc to simulate")
         return res
+    # a cell without inputs (a tie cell) has its leakage checked only: one static state
     run_dir = Path(run_dir or bench.REPO / "build" / "run" / "resim" / f"energy_{cell}_{corner['name']}")
     sim = simulate(cell, netlist, ports, inputs, outputs, functions, corner, lib, switches,
                    model_lib, run_dir)
@@ -372,11 +373,12 @@ def check(lib_path, cell, corner, points, tolerance, netlist=None, run_dir=None,
             float(t.values[i, j]), sim.energy[sw][n.split("_")[0]])
     # leakage
     clp, states = libread.leakage(lib, cell)
-    for w, v, key in match_leakage(
+    for w, v, key in ([] if not inputs and not states else match_leakage(
             cell, states, sim.leakage,
             lambda w: [_state_key(x) for x in boolfn.states_where(w, inputs, functions)],
             res.failures, "input state", "input states (the bench checks one state per group)",
-            lambda key: str(dict(key))):
+            lambda key: str(dict(key)))):
+        # (a cell without inputs, a tie cell, has one state: its cell_leakage_power alone)
         add("leakage_power", f"when {w}", v, sim.leakage[key])
     if clp is None:
         res.failures.append(f"{cell} has no cell_leakage_power")

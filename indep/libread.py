@@ -162,7 +162,18 @@ def table(lib, tgroup, name, power=False):
                  values=vals * (lib.energy_j if power else lib.time_s))
 
 
-def arc(lib, cell, pin, related, names):
+def same_when(a, b, inputs):
+    """True when two `when` strings (None: none) hold in the same input states."""
+    if not a or not b:
+        return not a and not b
+    from .boolfn import states_where
+    return states_where(a, inputs, {}) == states_where(b, inputs, {})
+
+
+def arc(lib, cell, pin, related, names, when=None):
+    """The timing group of cell/pin with this related_pin: the only one, or (a non-unate input's
+    conditional arcs beside a default one) the one whose `when` holds in the same states as
+    `when` (None: the group without `when`)."""
     cells = [c for c in lib.group.get_groups("cell") if c.args and text(c.args[0]) == cell]
     if len(cells) != 1:
         raise LibertyError(f"{lib.path}: {len(cells)} cells named '{cell}'")
@@ -175,9 +186,12 @@ def arc(lib, cell, pin, related, names):
     if related not in inputs:
         raise LibertyError(f"{lib.path}: {related} is not an input pin of {cell} ({inputs})")
     groups = [t for t in pins[pin].get_groups("timing") if text(t.get("related_pin")) == related]
+    if len(groups) > 1 or when:
+        groups = [t for t in groups if same_when(text(t.get("when")), when, inputs)]
     if len(groups) != 1:
         raise LibertyError(f"{lib.path}: {cell}/{pin} has {len(groups)} timing groups for "
-                           f"related_pin {related} (one expected)")
+                           f"related_pin {related}" + (f" when '{when}'" if when else
+                                                        " without when") + " (one expected)")
     t = groups[0]
     a = Arc(cell=cell, pin=pin, related=related, sense=text(t.get("timing_sense")),
             timing_type=text(t.get("timing_type")) or "combinational", when=text(t.get("when")),
