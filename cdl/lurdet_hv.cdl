@@ -163,3 +163,92 @@ MPMB LBB CLK QB VNW sg13_hv_pmos w=0.60u l=0.40u
 MNQ Q QB VSS VPW sg13_hv_nmos w=0.60u l=0.45u
 MPQ Q QB VDD VNW sg13_hv_pmos w=1.20u l=0.40u
 .ENDS hvdetffr_1
+
+* hvinv_2: Y = !A, drive 2.  Hand-written schematic (never derived from the layout).
+* Two fingers of hvinv_1's devices per type, in parallel (W is per device: the layout's two
+* single-finger Magic devices of each type share one drain diffusion).
+* Tapless: the pMOS bodies are the NWell (pin VNW), the nMOS bodies the p-substrate (pin VPW); the
+* block ties VNW to VDD and VPW to VSS (global_connect), the row's hvtap cells do it in silicon.
+.SUBCKT hvinv_2 A Y VDD VSS VNW VPW
+MN0 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN1 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP0 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP1 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+.ENDS hvinv_2
+
+* hvinv_4: Y = !A, drive 4.  Hand-written schematic (never derived from the layout).
+* Four fingers of hvinv_1's devices per type, in parallel (W is per device: the layout's two
+* two-finger Magic devices of each type give one finger each).
+* Tapless: the pMOS bodies are the NWell (pin VNW), the nMOS bodies the p-substrate (pin VPW); the
+* block ties VNW to VDD and VPW to VSS (global_connect), the row's hvtap cells do it in silicon.
+.SUBCKT hvinv_4 A Y VDD VSS VNW VPW
+MN0 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN1 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN2 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN3 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP0 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP1 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP2 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP3 Y A VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+.ENDS hvinv_4
+
+* hvnor2_1: Y = !(A | B).  Hand-written schematic (never derived from the layout).
+* Stack order: MP0 (gate A) sits next to the output Y, MP1 (gate B) next to VDD; p1 is the
+* node between them.  The nMOS are in parallel.  W is per device (the layout draws each device
+* as one finger of its own, in two inverter-like frames).
+* Tapless: the pMOS bodies are the NWell (pin VNW), the nMOS bodies the p-substrate (pin VPW);
+* the block ties VNW to VDD and VPW to VSS (global_connect), the row's hvtap cells do it in silicon.
+.SUBCKT hvnor2_1 A B Y VDD VSS VNW VPW
+MN0 Y A VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN1 Y B VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP0 Y A p1 VNW sg13_hv_pmos w=1.50u l=0.40u
+MP1 p1 B VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+.ENDS hvnor2_1
+
+* hvmux2_1: Y = S ? A1 : A0.  Hand-written schematic (never derived from the layout).
+* MNI/MPI make SB = !S.  Two clocked (tri-state) inverters drive the internal node YB:
+*   A0 branch, on while S = 0: MN0A (gate A0) next to VSS, MN0B (gate SB) next to YB, n0 between;
+*                              MP0A (gate A0) next to VDD, MP0B (gate S) next to YB, p0 between.
+*   A1 branch, on while S = 1: MN1A (gate A1) next to VSS, MN1B (gate S) next to YB, n1 between;
+*                              MP1A (gate A1) next to VDD, MP1B (gate SB) next to YB, p1 between.
+* So in every stack the data device sits at the rail and the select device next to the output
+* YB = !(S ? A1 : A0), and the two branches take SB and S on opposite polarities (A0 and A1
+* are not interchangeable).  MNO/MPO (hvinv_1's sizes) drive Y = !YB.
+* W is per device (the layout's four-finger Magic devices give one finger each).
+* Tapless: pMOS bodies on the NWell (VNW), nMOS bodies on the p-substrate (VPW).
+.SUBCKT hvmux2_1 A0 A1 S Y VDD VSS VNW VPW
+MNI SB S VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MPI SB S VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MN0A n0 A0 VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN0B YB SB n0 VPW sg13_hv_nmos w=0.74u l=0.45u
+MP0A p0 A0 VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP0B YB S p0 VNW sg13_hv_pmos w=1.50u l=0.40u
+MN1A n1 A1 VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MN1B YB S n1 VPW sg13_hv_nmos w=0.74u l=0.45u
+MP1A p1 A1 VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+MP1B YB SB p1 VNW sg13_hv_pmos w=1.50u l=0.40u
+MNO Y YB VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MPO Y YB VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+.ENDS hvmux2_1
+
+* hvtiehi: L_HI = 1.  Hand-written schematic (never derived from the layout).
+* MN0 is diode-connected (gate = drain = n, source VSS): it holds n at VSS, so MP0 (gate n,
+* source VDD) is on and drives L_HI to VDD.  L_HI is a device's drain, never a rail net: a
+* gate tied through the cell is not on the rail itself.
+* Tapless: the pMOS body is the NWell (pin VNW), the nMOS body the p-substrate (pin VPW); the
+* block ties VNW to VDD and VPW to VSS (global_connect), the row's hvtap cells do it in silicon.
+.SUBCKT hvtiehi L_HI VDD VSS VNW VPW
+MN0 n n VSS VPW sg13_hv_nmos w=0.74u l=0.45u
+MP0 L_HI n VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+.ENDS hvtiehi
+
+* hvtielo: L_LO = 0.  Hand-written schematic (never derived from the layout).
+* MP0 is diode-connected (gate = drain = m, source VDD): it holds m at VDD, so MN0 (gate m,
+* source VSS) is on and drives L_LO to VSS.  L_LO is a device's drain, never a rail net: a
+* gate tied through the cell is not on the rail itself.
+* Tapless: the pMOS body is the NWell (pin VNW), the nMOS body the p-substrate (pin VPW); the
+* block ties VNW to VDD and VPW to VSS (global_connect), the row's hvtap cells do it in silicon.
+.SUBCKT hvtielo L_LO VDD VSS VNW VPW
+MN0 L_LO m VSS VPW sg13_hv_nmos w=1.08u l=0.45u
+MP0 m m VDD VNW sg13_hv_pmos w=1.50u l=0.40u
+.ENDS hvtielo

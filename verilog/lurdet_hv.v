@@ -214,3 +214,124 @@ module hvdetffr_1 (CLK, D, RESET_B, Q
   endspecify
 endmodule
 `endcelldefine
+
+// hvinv_2: functional model (the library Verilog adds specify delays from the Liberty).
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW (no function).
+`celldefine
+module hvinv_2 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
+  not (Y, A);
+  specify
+    (A => Y) = (0.11177, 0.092451);
+  endspecify
+endmodule
+`endcelldefine
+
+// hvinv_4: functional model (the library Verilog adds specify delays from the Liberty).
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW (no function).
+`celldefine
+module hvinv_4 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
+  not (Y, A);
+  specify
+    (A => Y) = (0.084953, 0.065437);
+  endspecify
+endmodule
+`endcelldefine
+
+// hvnor2_1: functional model (the library Verilog adds specify delays from the Liberty).
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW (no function).
+`celldefine
+module hvnor2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
+  input A;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
+  nor (Y, A, B);
+  specify
+    (A => Y) = (0.23813, 0.14335);
+    (B => Y) = (0.23427, 0.15721);
+  endspecify
+endmodule
+`endcelldefine
+
+// hvmux2_1: functional model, Y = S ? A1 : A0 (with S unknown, Y is A0 where A0 == A1, else x).
+// The library Verilog adds specify delays from the Liberty.
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW (no function).
+`celldefine
+module hvmux2_1 (A0, A1, S, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
+  input A0;
+  input A1;
+  input S;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
+  assign Y = S ? A1 : A0;
+  specify
+    (A0 => Y) = (0.25478, 0.28675);
+    (A1 => Y) = (0.25453, 0.28921);
+    if (A0 == 1'b0 && A1 == 1'b1) (S => Y) = (0.22952, 0.25735);
+    if (A0 == 1'b1 && A1 == 1'b0) (S => Y) = (0.32307, 0.32193);
+    ifnone (S => Y) = (0.32307, 0.32193);
+  endspecify
+endmodule
+`endcelldefine
+
+// hvtiehi: functional model, a constant 1 (a tie cell has no timing arc).
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW (no function).
+`celldefine
+module hvtiehi (L_HI
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
+  output L_HI;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
+  buf (L_HI, 1'b1);
+endmodule
+`endcelldefine
+
+// hvtielo: functional model, a constant 0 (a tie cell has no timing arc).
+// With USE_POWER_PINS: the schematic's power pins VDD, VSS and the wells VNW, VPW (no function).
+`celldefine
+module hvtielo (L_LO
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VNW, VPW
+`endif
+  );
+  output L_LO;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VNW, VPW;
+`endif
+  buf (L_LO, 1'b0);
+endmodule
+`endcelldefine
