@@ -91,7 +91,8 @@ def _logic_arc(related, rise_last, fall_last):
               "rise_transition": [small, list(rise_last)],
               "fall_transition": [small, list(fall_last)],
               "rise_power": _const(0.01), "fall_power": _const(0.01)}
-    return ArcResult(NS(pin="Y", related=related, sense="negative_unate"), tables)
+    return ArcResult(NS(pin="Y", related=related, sense="negative_unate", when=None,
+                        simulated=True), tables)
 
 
 # arc A: worst [1.0, 2.0, 3.0] -> crosses LIMIT 2.5 at 0.01 + 0.5 / 1.0 * 0.09 = 0.055 pF
@@ -625,7 +626,7 @@ def _lib_text(r, f, tr, tf):
     area : 2.0;
     cell_leakage_power : 7.0;
     pin (A) {{ direction : input; capacitance : 0.002; }}
-    pin (Y) {{ direction : output;
+    pin (Y) {{ direction : output; max_capacitance : 0.2;
       timing () {{ related_pin : "A";
         {tbl("cell_rise", r)} {tbl("cell_fall", f)}
         {tbl("rise_transition", tr)} {tbl("fall_transition", tf)} }} }}
@@ -647,6 +648,88 @@ def test_cell_report_fo4_mean_of_rise_and_fall(order, tmp_path):
     assert fig["fo4_slew_ps.A"] == same(500.0)
     assert fig["fo4_rise_ps.A"] == same(r * 1e3)
     assert fig["leak_pw"] == same(7.0)
+
+
+@ORDERS
+def test_default_arc_tables_largest_of_conditional_arcs(order):
+    """A non-unate input's default arc (a mux's select, no `when`) carries at each point the
+    largest of its conditional arcs' values (measure.default_tables `max(vals)`; min would give
+    the faster arc's), table by table: the larger comes from a different arc at each point."""
+    from lurdet.char.measure import default_tables
+    a = {k: [[1.0, 4.0], [2.0, 3.0]] for k in ("cell_rise", "rise_transition", "cell_fall",
+                                                 "fall_transition")}
+    b = {k: [[2.0, 3.0], [1.0, 5.0]] for k in a}
+    a["cell_fall"] = [[9.0, 0.5], [0.5, 0.5]]
+    got = default_tables(both(order, a, b))
+    assert got["cell_rise"] == [[2.0, 4.0], [2.0, 5.0]]
+    assert got["cell_fall"] == [[9.0, 3.0], [1.0, 5.0]]
+    assert set(got) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+
+
+@ORDERS
+def test_indep_default_arc_largest_over_side_states(order, monkeypatch, tmp_path):
+    """indep's default-arc check holds the Liberty to the largest simulated value over the
+    sensitizing side states (bench.check `max(vals)`): with the states' delays 1 ns and 3 ns in
+    either order, a table of 3 ns passes and one of 1 ns fails."""
+    from indep import bench
+    from indep import libread as lr
+    lib = tmp_path / "m.lib"
+    lib.write_text(_mux_lib_text(3.0))
+    seen = []
+
+    def fake_run(text, run_dir, name):
+        side = re.search(r"_A0(\d)A1(\d)$", name)
+        k = len(seen)
+        seen.append(name)
+        d = both(order, 1e-9, 3e-9)[k]
+        pos = side.group(1) == "0"         # !A0&A1: the output follows S (positive)
+        lv = {"lv0_0": 0.0, "lv1_0": 3.3, "lv2_0": 0.0} if pos else \
+            {"lv0_0": 3.3, "lv1_0": 0.0, "lv2_0": 3.3}
+        m = dict(lv)
+        for e in ("r", "f"):
+            for o in ("r", "f"):
+                m[f"d{e}{o}_0"] = d
+                m[f"s{e}{o}_0"] = d
+        return m, ""
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    monkeypatch.setattr(bench, "subckt_ports", lambda t, n: ["A0", "A1", "S", "Y", "VDD", "VSS"])
+    net = tmp_path / "m.spice"
+    net.write_text("* stub\n")
+    corner = {"vdd": 3.3, "temp": 25, "models": "mos_tt", "name": "typ"}
+    r = bench.check(lib, "m", "Y", "S", corner, [(0, 0)], tables=["cell_rise"], netlist=net,
+                    run_dir=tmp_path / "run")
+    assert len(seen) == 2 and r.ok, r.summary()
+    lib.write_text(_mux_lib_text(1.0))
+    seen.clear()
+    r = bench.check(lib, "m", "Y", "S", corner, [(0, 0)], tables=["cell_rise"], netlist=net,
+                    run_dir=tmp_path / "run")
+    assert not r.ok and "largest of 2 side states" in " ".join(r.failures)
+    assert lr.same_when("!A0&A1", "A1&!A0", ["A0", "A1", "S"])
+
+
+def _mux_lib_text(default_ns):
+    def arc(when, sense, v):
+        w = f'when : "{when}";' if when else ""
+        return (f'timing () {{ related_pin : "S"; timing_sense : {sense}; {w} '
+                f'cell_rise (t1) {{ index_1 ("0.1"); index_2 ("0.01"); values ("{v}"); }} }}')
+    return f"""library (m) {{
+  time_unit : "1ns"; capacitive_load_unit (1, pf); leakage_power_unit : "1pW";
+  voltage_unit : "1V"; nom_voltage : 3.3; nom_temperature : 25; slew_derate_from_library : 1;
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80;
+  lu_table_template (t1) {{ variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance; index_1 ("0.1"); index_2 ("0.01"); }}
+  cell (m) {{
+    pin (A0) {{ direction : input; }} pin (A1) {{ direction : input; }}
+    pin (S) {{ direction : input; }}
+    pin (Y) {{ direction : output; function : "(!S&A0)|(S&A1)";
+      {arc("!A0&A1", "positive_unate", 1.0)} {arc("A0&!A1", "negative_unate", 3.0)}
+      {arc(None, "non_unate", default_ns)} }}
+  }}
+}}
+"""
 
 
 # ================================================================ lurdet.simgate

@@ -57,7 +57,11 @@ def id_problems(rows, used):
 
 def test_ids_are_never_reused():
     assert id_problems(rows(), used_ids()) == []
-    assert len(used_ids()) >= 11
+    assert len(used_ids()) >= 12
+    # every id ever given stays in the list: G1 up to the highest, none missing (a met row's id
+    # is kept there, so that it is never given again)
+    nums = sorted(int(k[1:]) for k in used_ids())
+    assert nums == list(range(1, nums[-1] + 1)), nums
 
 
 def test_a_reused_id_is_caught():

@@ -84,9 +84,14 @@ def test_site_and_macros(text):
             f"  SIZE {site['width']:.3f} BY {site['height']:.3f} ;") in text
     m = lef.parse(text)
     assert sorted(m) == sorted(tech.cells())
-    want = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+    want = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER",
+            "tie": {"1": "CORE TIEHIGH", "0": "CORE TIELOW"}}
+    assert {tech.cell(c)["kind"] for c in tech.cells()} == set(want)
     for c in tech.cells():
-        assert m[c]["class"] == want[tech.cell(c)["kind"]], c
+        w = want[tech.cell(c)["kind"]]
+        if isinstance(w, dict):               # a tie cell: by the constant it holds
+            w = w[str(list(tech.cell(c)["function"].values())[0])]
+        assert m[c]["class"] == w, c
         assert m[c]["size"][1] == pytest.approx(site["height"])
         n = m[c]["size"][0] / site["width"]
         assert n == pytest.approx(round(n)) and round(n) >= 1
@@ -191,7 +196,8 @@ def test_body_pins_carry_no_geometry(text):
     assert list(tech.body_ties()) == list(BODY)
     for c in tech.cells():
         body = cdl.body_pins(c)
-        assert body == (list(BODY) if tech.cell(c)["kind"] in ("logic", "seq", "fill") else []), c
+        assert body == (list(BODY) if tech.cell(c)["kind"] in ("logic", "seq", "tie", "fill")
+                        else []), c
         for p in body:
             assert m[c]["pins"][p] == [] and m[c]["use"][p] == BODY[p], (c, p)
             block = text[text.index(f"MACRO {c}\n"):text.index(f"END {c}\n")]

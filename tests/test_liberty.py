@@ -201,10 +201,19 @@ def test_liberty_follows_the_spec(k):
         assert lib.num(f"slew_upper_threshold_pct_{e}") == grid["slew_upper_pct"]
         assert lib.num(f"input_threshold_pct_{e}") == grid["delay_pct"]
         assert lib.num(f"output_threshold_pct_{e}") == grid["delay_pct"]
-    templates = [g for g in lib.groups("lu_table_template") if g.name.startswith("delay_template")]
-    assert len(templates) == 1
-    assert templates[0].complex("index_1").numbers() == pytest.approx(grid["slew_ns"])
-    assert templates[0].complex("index_2").numbers() == pytest.approx(grid["load_pf"])
+    # one delay template per load grid: the spec's, and for a cell of drive d its loads then
+    # 2x, 4x ... the largest up to d x it (measure.Grid.for_cell)
+    templates = {g.name: g for g in lib.groups("lu_table_template")
+                 if g.name.startswith("delay_template")}
+    drives = sorted({tech.cell(c).get("drive", 1) for c in tech.cells()
+                     if tech.cell(c)["kind"] == "logic"})
+    assert len(templates) == len(drives)
+    base = [float(x) for x in grid["load_pf"]]
+    for d in drives:
+        loads = base + [base[-1] * 2 ** k for k in range(1, d.bit_length())]
+        t = templates[f"delay_template_{len(grid['slew_ns'])}x{len(loads)}"]
+        assert t.complex("index_1").numbers() == pytest.approx(grid["slew_ns"])
+        assert t.complex("index_2").numbers() == pytest.approx(loads)
     site = tech.site()
     assert [c.name for c in lib.groups("cell")] == tech.cells()
     for c in lib.groups("cell"):
@@ -214,6 +223,8 @@ def test_liberty_follows_the_spec(k):
         meta = tech.cell(c.name)
         if meta["kind"] == "seq":
             continue            # test_seq_cells_follow_the_contract
+        if meta["kind"] == "tie":
+            continue            # test_tie_cells_hold_their_constant
         if meta["kind"] != "logic":
             assert not c.groups("pin"), f"{c.name}: a {meta['kind']} cell has no signal pin"
             continue
@@ -333,6 +344,128 @@ def test_timing_sense_follows_the_function():
     t = _timing(lib)
     assert t.get("timing_sense") == "negative_unate"      # hvinv_1: Y = !A
     assert t.get("timing_type") == "combinational"
+
+
+INVERTERS = ("hvinv_1", "hvinv_2", "hvinv_4")
+
+
+@pytest.mark.parametrize("k", CORNERS)
+def test_inverter_drive_shows_in_the_liberty(k):
+    """hvinv_1, hvinv_2, hvinv_4 (drive 1, 2, 4): at one load of every grid (40 fF) and each
+    input slew, the delays and the output transitions fall with the drive; max_capacitance
+    grows in proportion to it (each the largest load of its grid, where the transition at the
+    largest slew stays within max_transition: 1 : 2 : 4, within 25 %); the input capacitance
+    grows with it (1.6 to 2.4 x per step)."""
+    lib = liberty.read(committed(k))
+    cells = [lib.find("cell", c) for c in INVERTERS]
+    drives = [tech.cell(c).get("drive", 1) for c in INVERTERS]
+    assert drives == [1, 2, 4]
+    vals = []
+    for c in cells:
+        t = c.find("pin", "Y").groups("timing")[0]
+        row = {}
+        for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            _, loads, v = liberty.table_values(t.groups(n)[0])
+            j = min(range(len(loads)), key=lambda i: abs(loads[i] - 0.04))
+            assert loads[j] == pytest.approx(0.04)
+            row[n] = [r[j] for r in v]
+        vals.append(row)
+    for a, b in zip(vals, vals[1:]):
+        for n in a:
+            assert all(y < x for x, y in zip(a[n], b[n])), n
+    caps = [c.find("pin", "Y").num("max_capacitance") for c in cells]
+    for cap, d in zip(caps, drives):
+        assert cap / caps[0] == pytest.approx(d, rel=0.25)
+    cin = [c.find("pin", "A").num("capacitance") for c in cells]
+    for a, b in zip(cin, cin[1:]):
+        assert 1.6 <= b / a <= 2.4
+
+
+def test_arcs_of_a_non_unate_input_as_the_kit_writes_its_mux():
+    """The characterizer's arcs from the function alone: a mux's data inputs one unate arc each;
+    its select one positive_unate arc when !A0&A1, one negative_unate when A0&!A1 and a default
+    non_unate arc (not simulated); an XOR's inputs the same form; a NOR's inputs unate."""
+    from lurdet.char.logic import arcs
+    got = [(a.related, a.sense, a.when, a.simulated)
+           for a in arcs("m", ["A0", "A1", "S"], ["Y"], {"Y": "(!S&A0)|(S&A1)"})]
+    assert got == [("A0", "positive_unate", None, True), ("A1", "positive_unate", None, True),
+                   ("S", "positive_unate", "!A0&A1", True),
+                   ("S", "negative_unate", "A0&!A1", True), ("S", "non_unate", None, False)]
+    got = [(a.related, a.sense, a.when) for a in arcs("x", ["A", "B"], ["Y"], {"Y": "A^B"})]
+    assert got[:3] == [("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
+                       ("A", "non_unate", None)]
+    got = [(a.related, a.sense, a.when) for a in arcs("n", ["A", "B"], ["Y"], {"Y": "!(A|B)"})]
+    assert got == [("A", "negative_unate", None), ("B", "negative_unate", None)]
+
+
+def _groups(cell, pin, kind):
+    return cell.find("pin", pin).groups(kind)
+
+
+@pytest.mark.parametrize("k", CORNERS)
+def test_mux_liberty_as_the_kit_writes_its_mux(k):
+    """hvmux2_1 in both committed Liberty files: A0->Y and A1->Y positive_unate without `when`;
+    S->Y a positive_unate arc when "!A0&A1" (sdf_cond "A0 == 1'b0 && A1 == 1'b1"), a
+    negative_unate arc when "A0&!A1" and a default non_unate arc, each with its four tables;
+    the default's tables the largest of the two at every point; S's internal_power once per
+    `when`; leakage in all eight input states."""
+    lib = liberty.read(committed(k))
+    c = lib.find("cell", "hvmux2_1")
+    ts = _groups(c, "Y", "timing")
+    by = {}
+    for t in ts:
+        by[(liberty.unquote(t.get("related_pin")), t.get("timing_sense"),
+            liberty.unquote(t.get("when")) if t.get("when") is not None else None)] = t
+    assert set(by) == {("A0", "positive_unate", None), ("A1", "positive_unate", None),
+                       ("S", "positive_unate", "!A0&A1"), ("S", "negative_unate", "A0&!A1"),
+                       ("S", "non_unate", None)}
+    assert liberty.unquote(by[("S", "positive_unate", "!A0&A1")].get("sdf_cond")) == \
+        "A0 == 1'b0 && A1 == 1'b1"
+    assert liberty.unquote(by[("S", "negative_unate", "A0&!A1")].get("sdf_cond")) == \
+        "A0 == 1'b1 && A1 == 1'b0"
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    for t in by.values():
+        assert [g.type for g in t.items if hasattr(g, "type") and g.type in names] == list(names)
+    for n in names:
+        d = liberty.table_values(by[("S", "non_unate", None)].groups(n)[0])[2]
+        a = liberty.table_values(by[("S", "positive_unate", "!A0&A1")].groups(n)[0])[2]
+        b = liberty.table_values(by[("S", "negative_unate", "A0&!A1")].groups(n)[0])[2]
+        assert d == [[max(x, y) for x, y in zip(ra, rb)] for ra, rb in zip(a, b)], n
+    ips = [(liberty.unquote(g.get("related_pin")),
+            liberty.unquote(g.get("when")) if g.get("when") is not None else None)
+           for g in _groups(c, "Y", "internal_power")]
+    assert sorted(ips, key=str) == sorted([("A0", None), ("A1", None), ("S", "!A0&A1"),
+                                           ("S", "A0&!A1")], key=str)
+    assert len(c.groups("leakage_power")) == 8
+
+
+def test_tie_leakage_resolution_just_either_side():
+    """A tie cell's measured leakage: at or just above the resolution as measured; just inside
+    it on either side 0; just past it below zero an error (never a negative leakage)."""
+    from lurdet.char import CharError
+    from lurdet.char.measure import LEAK_RESOLUTION_PW as R, tie_leakage
+    assert tie_leakage(R * 1.01, "t", "typ") == R * 1.01
+    assert tie_leakage(R, "t", "typ") == R
+    assert tie_leakage(R * 0.99, "t", "typ") == 0.0
+    assert tie_leakage(-R * 0.99, "t", "typ") == 0.0
+    with pytest.raises(CharError, match="not a leakage"):
+        tie_leakage(-R * 1.01, "t", "typ")
+
+
+@pytest.mark.parametrize("k", CORNERS)
+@pytest.mark.parametrize("cell,pin,value", [("hvtiehi", "L_HI", "1"), ("hvtielo", "L_LO", "0")])
+def test_tie_cells_hold_their_constant(k, cell, pin, value):
+    """A tie cell: one output pin of the constant function, no input, no timing; its leakage
+    (no DC path: at most the operating point's resolution, written as 0 below it, never
+    negative) and its rails."""
+    c = liberty.read(committed(k)).find("cell", cell)
+    pins = c.groups("pin")
+    assert [p.name for p in pins] == [pin]
+    assert pins[0].get("direction") == "output"
+    assert liberty.unquote(pins[0].get("function")) == value
+    assert not pins[0].groups("timing")
+    assert c.num("cell_leakage_power") >= 0
+    assert {g.name for g in c.groups("pg_pin")} >= {"VDD", "VSS"}
 
 
 # ------------------------------------------------------------------ OpenSTA

@@ -39,7 +39,16 @@ SCHEMATIC_EDITS = {
         s, "hvinv_1", "A", "Y")),
     "schematic_nand2_a_b_swapped": ("hvnand2_1", lambda s: damage.cdl_ports_swapped(
         s, "hvnand2_1", "A", "B")),
+    "schematic_nor2_a_b_swapped": ("hvnor2_1", lambda s: damage.cdl_ports_swapped(
+        s, "hvnor2_1", "A", "B")),
+    "schematic_mux2_a0_a1_swapped": ("hvmux2_1", lambda s: damage.cdl_ports_swapped(
+        s, "hvmux2_1", "A0", "A1")),
 }
+# asymmetric cells whose two inputs exchanged in a layout copy LVS must catch: the stack order
+# (hvnand2_1's nMOS, hvnor2_1's pMOS) or the select's polarity (hvmux2_1's A0 and A1)
+SWAPPED = {"nand2_inputs_swapped": ("hvnand2_1", "A", "B"),
+           "nor2_inputs_swapped": ("hvnor2_1", "A", "B"),
+           "mux2_data_swapped": ("hvmux2_1", "A0", "A1")}
 
 
 def _schematic(tag, cell, edit):
@@ -79,9 +88,9 @@ def results():
         g, top, counts[tag] = _damaged(
             tag, cell, lambda a, b, on=on: damage.remove_contacts(a, b, on)[1])
         jobs[tag] = (g, cellcheck.context_cdl(cell, out_dir=RUN / "in"), top)
-    g, top, _ = _damaged("nand2_inputs_swapped", "hvnand2_1",
-                         lambda a, b: damage.swap_labels(a, b, "A", "B"))
-    jobs["nand2_inputs_swapped"] = (g, cellcheck.context_cdl("hvnand2_1", out_dir=RUN / "in"), top)
+    for tag, (cell, x, y) in SWAPPED.items():
+        g, top, _ = _damaged(tag, cell, lambda a, b, x=x, y=y: damage.swap_labels(a, b, x, y))
+        jobs[tag] = (g, cellcheck.context_cdl(cell, out_dir=RUN / "in"), top)
     for c in SEQ:
         g, top, _ = _damaged(f"{c}_d_clk_swapped", c, damage.d_clk_swapped)
         jobs[f"{c}_d_clk_swapped"] = (g, cellcheck.context_cdl(c, out_dir=RUN / "in"), top)
@@ -127,10 +136,14 @@ def test_tap_without_ties_is_caught(results):
     assert results["tap_without_ties"].status == "FAIL"
 
 
-def test_nand2_inputs_swapped_is_caught(results):
-    # A and B exchanged in the layout: its stack has B next to the output where the hand
-    # schematic states A (the mission's "two inputs of an asymmetric cell swapped")
-    assert results["nand2_inputs_swapped"].status == "FAIL"
+@pytest.mark.parametrize("tag", sorted(SWAPPED))
+def test_asymmetric_inputs_swapped_is_caught(results, tag):
+    # two inputs exchanged in the layout: hvnand2_1's stack (hvnor2_1's) has B next to the
+    # output where the hand schematic states A; hvmux2_1 passes A1 where it states A0 (the
+    # mission's "two inputs of an asymmetric cell swapped"); the good layout passes above
+    cell = SWAPPED[tag][0]
+    assert results[cell].ok
+    assert results[tag].status == "FAIL"
 
 
 @pytest.mark.parametrize("cell", SEQ)
@@ -280,15 +293,16 @@ def test_kit_deck_matches_mos_w_and_l_exactly():
 
 def test_ports_swapped_on_the_subckt_line_fail_cell_lvs_and_the_pin_check(
         results, tmp_path, monkeypatch):
-    """hvinv_1's schematic copy with A and Y swapped on its .SUBCKT line, and hvnand2_1's with A
-    and B: the cell LVS FAILS both.  The deck pairs the context's top-level ports by name, but
+    """hvinv_1's schematic copy with A and Y swapped on its .SUBCKT line, hvnand2_1's and
+    hvnor2_1's with A and B, hvmux2_1's with A0 and A1: the cell LVS FAILS each.  The deck pairs the context's top-level ports by name, but
     the context schematic (cellcheck.context_cdl) connects each cell by position in the
     library's pin order (cellcheck.library_pins), as a block's netlist does, so the swapped
     pins meet the wrong nets.  The pin check (lurdet.cdl.pins, run on every cell by
     test_schematic_pins_have_the_library_form and by `python -m lurdet.cdl`, which writes the
-    library CDL) refuses both too, and in the block the deep LVS fails on them (test_block:
+    library CDL) refuses each too, and in the block the deep LVS fails on them (test_block:
     ..._ports_swapped_...)."""
-    for tag in ("schematic_inv_a_y_swapped", "schematic_nand2_a_b_swapped"):
+    for tag in ("schematic_inv_a_y_swapped", "schematic_nand2_a_b_swapped",
+                "schematic_nor2_a_b_swapped", "schematic_mux2_a0_a1_swapped"):
         assert results[tag].status == "FAIL", tag
     cells = tmp_path / "cells"
     for c in tech.cells():
@@ -297,7 +311,9 @@ def test_ports_swapped_on_the_subckt_line_fail_cell_lvs_and_the_pin_check(
     monkeypatch.setattr(cdl, "REPO", tmp_path)
     assert cdl.library_cdl() == (tech.REPO / "cdl" / "lurdet_hv.cdl").read_text()  # control
     for tag, want in (("schematic_inv_a_y_swapped", "Y A VDD VSS VNW VPW"),
-                      ("schematic_nand2_a_b_swapped", "B A Y VDD VSS VNW VPW")):
+                      ("schematic_nand2_a_b_swapped", "B A Y VDD VSS VNW VPW"),
+                      ("schematic_nor2_a_b_swapped", "B A Y VDD VSS VNW VPW"),
+                      ("schematic_mux2_a0_a1_swapped", "A1 A0 S Y VDD VSS VNW VPW")):
         cell = SCHEMATIC_EDITS[tag][0]
         good = (cells / cell / f"{cell}.cdl").read_text()
         (cells / cell / f"{cell}.cdl").write_text((RUN / "in" / tag / f"{cell}.cdl").read_text())

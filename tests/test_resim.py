@@ -273,7 +273,7 @@ def test_gate_covers_every_logic_cell():
             need(REPO / libdir / c["lib"])
     jobs, fails = gate_jobs(CFG)
     assert not fails, [f.summary() for f in fails]
-    logic = [c for c in tech.cells() if tech.cell(c)["kind"] == "logic"]
+    logic = [c for c in tech.cells() if tech.cell(c)["kind"] in ("logic", "tie")]
     n = len(CFG["corners"]) * len(CFG["lib_dirs"])
     for cell in tech.cells():
         mine = [j for j in jobs if j[2] == cell]
@@ -284,12 +284,19 @@ def test_gate_covers_every_logic_cell():
             assert not mine, cell
             continue
         meta = tech.cell(cell)
-        ins = [p for p, d in meta["pins"].items() if d == "input"]
-        arcs = {(o, r) for o, f in meta["function"].items() for r in ins
-                if boolfn.depends(f, sorted(ins), r)}
+        ins = sorted(p for p, d in meta["pins"].items() if d == "input")
+        # a unate input one arc (no when); a non-unate one (a mux's select) one per sensitizing
+        # state and the default: S of hvmux2_1 three; a tie cell (no input) none, its leakage
+        # in the energy job
+        arcs = {(o, r, w) for o, f in meta["function"].items() for r in ins
+                if boolfn.depends(f, ins, r) for w, _ in boolfn.expected_arcs(f, ins, r)}
         assert len([j for j in mine if j[0] == "energy"]) == n, cell
         timing = [j[4] for j in mine if j[0] == "timing"]
         assert len(timing) == n * len(arcs) and set(timing) == arcs, (cell, timing)
+    mux = {j[4] for j in jobs if j[2] == "hvmux2_1" and j[0] == "timing"}
+    assert mux == {("Y", "A0", None), ("Y", "A1", None), ("Y", "S", "!A0&A1"),
+                   ("Y", "S", "A0&!A1"), ("Y", "S", None)}
+    assert not [j for j in jobs if j[2] in ("hvtiehi", "hvtielo") and j[0] == "timing"]
 
 
 def test_gate_names_a_cell_the_liberty_lacks(tmp_path):
@@ -321,6 +328,98 @@ def test_indep_shares_no_code_with_lurdet():
             names = ([a.name for a in node.names] if isinstance(node, ast.Import)
                      else [node.module or ""] if isinstance(node, ast.ImportFrom) else [])
             assert not any(n.split(".")[0] == "lurdet" for n in names), f"{py.name} imports lurdet"
+
+
+# ---- the mux's select: its conditional arcs and its default, each re-simulated -------------
+
+MUX = "hvmux2_1"
+MUX_ARCS = [("S", "!A0&A1"), ("S", "A0&!A1"), ("S", None), ("A0", None), ("A1", None)]
+
+
+def _mux_timing(g, related, when):
+    c = [x for x in g.get_groups("cell") if libread.text(x.args[0]) == MUX][0]
+    y = [p for p in c.get_groups("pin") if libread.text(p.args[0]) == "Y"][0]
+    ts = [t for t in y.get_groups("timing") if libread.text(t.get("related_pin")) == related
+          and (libread.text(t.get("when")) or None) == when]
+    assert len(ts) == 1, (related, when)
+    return ts[0]
+
+
+def _mux_damaged(src, what, out):
+    """A copy of a Liberty with hvmux2_1's S arcs damaged: 'cond_halved' (the positive
+    conditional arc's four tables x 0.5), 'default_min' (the default arc's tables the smaller of
+    the two conditional arcs' at each point, where the larger is right), 'whens_swapped' (the
+    two conditional arcs' `when`s exchanged, each then names the other sense's state)."""
+    g = parse_liberty(Path(src).read_text())
+    pos, neg = _mux_timing(g, "S", "!A0&A1"), _mux_timing(g, "S", "A0&!A1")
+    dft = _mux_timing(g, "S", None)
+    tabs = lambda t: {x.group_name: x for x in t.groups if x.group_name in TABLES}
+    if what == "cond_halved":
+        for x in tabs(pos).values():
+            x.set_array("values", x.get_array("values") * 0.5)
+    elif what == "default_min":
+        for n, x in tabs(dft).items():
+            x.set_array("values", np.minimum(tabs(pos)[n].get_array("values"),
+                                             tabs(neg)[n].get_array("values")))
+    elif what == "whens_swapped":
+        pos["when"], neg["when"] = neg["when"], pos["when"]
+    else:
+        raise AssertionError(what)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(str(g) + "\n")
+    return out
+
+
+def _wtag(when):
+    return {None: "default", "!A0&A1": "pos", "A0&!A1": "neg"}[when]
+
+
+def _mux_check(lib, corner, related, when, name):
+    return bench.check(lib, MUX, "Y", related, CFG["corners"][corner], POINTS, tables=TABLES,
+                       run_dir=RUN / "mux" / name, when=when)
+
+
+@pytest.fixture(scope="module")
+def mux_runs():
+    """Every arc of hvmux2_1 at both corners on the committed Liberty, and the damaged copies'
+    S arcs; two ngspice runs at a time (each distinct deck runs once)."""
+    need(REPO / "build" / "pex" / f"{MUX}.spice")
+    jobs = {}
+    for corner in CFG["corners"]:
+        lib = need(REPO / "lib" / CFG["corners"][corner]["lib"])
+        for r, w in MUX_ARCS:
+            jobs[("good", corner, r, w)] = (lib, corner, r, w, f"good_{corner}_{r}_{_wtag(w)}")
+        for what in ("cond_halved", "default_min", "whens_swapped"):
+            bad = _mux_damaged(lib, what, RUN / "mux" / f"{what}_{corner}.lib")
+            for w in ("!A0&A1", "A0&!A1", None):
+                jobs[(what, corner, "S", w)] = (bad, corner, "S", w,
+                                                f"{what}_{corner}_S_{_wtag(w)}")
+    return pool(jobs, _mux_check)
+
+
+@pytest.mark.parametrize("corner", list(CFG["corners"]))
+@pytest.mark.parametrize("related,when", MUX_ARCS)
+def test_mux_arcs_resimulated(mux_runs, corner, related, when):
+    """Each of hvmux2_1's arcs, the select's two conditional ones (both senses) and its default
+    (the larger of both side states at each point), and A0, A1, agree with the bench."""
+    r = mux_runs[("good", corner, related, when)]
+    print(r.summary())
+    assert r.ok, r.summary()
+    assert len(r.checks) == len(TABLES) * len(POINTS)
+    want = {"!A0&A1": "positive_unate", "A0&!A1": "negative_unate"}.get(
+        when, "non_unate" if related == "S" else "positive_unate")
+    assert r.observed_sense == r.liberty_sense == want
+
+
+@pytest.mark.parametrize("corner", list(CFG["corners"]))
+@pytest.mark.parametrize("what,fails", [("cond_halved", {"!A0&A1"}),
+                                        ("default_min", {None}),
+                                        ("whens_swapped", {"!A0&A1", "A0&!A1"})])
+def test_mux_damaged_select_arcs_are_caught(mux_runs, corner, what, fails):
+    """Each damage fails exactly the arcs it touches; the select's other arcs still pass."""
+    got = {w for w in ("!A0&A1", "A0&!A1", None) if not mux_runs[(what, corner, "S", w)].ok}
+    assert got == fails, {w: mux_runs[(what, corner, "S", w)].summary() for w in got ^ fails}
 
 
 # ---- the reference Liberty passes; each damaged copy fails ----------------------------------

@@ -150,6 +150,30 @@ def test_slow_pullup_is_caught_by_the_settle_bound(corner):
     assert r.max_settle_s > functional.SETTLE_BOUND_S
 
 
+@pytest.fixture(scope="module")
+def mux_swapped():
+    """hvmux2_1's layout with A0 and A1 exchanged (damages.yaml mux_data_swapped), extracted."""
+    from lurdet.verify.pex import pex
+    from tests.cases import damage
+    d = DAMAGES["mux_data_swapped"]
+    cell, (a, b) = d["cell"], d["swap_labels"]
+    out = RUN / "damaged" / "mux_data_swapped"
+    out.mkdir(parents=True, exist_ok=True)
+    gds = damage.swap_labels(REPO / "build" / "gds" / f"{cell}.gds", out / f"{cell}.gds", a, b)
+    return cell, pex(gds, cell, out / "pex")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_mux_data_inputs_swapped_is_caught(mux_swapped, corner):
+    """The simulation gate fails the mux whose A0 and A1 are exchanged in its layout, at a held
+    vector (a state with A0 != A1), at each corner; the good cell passes (test_functional)."""
+    cell, net = mux_swapped
+    r = functional.check(cell, corner, netlist=net, run_dir=RUN / "func" / f"mux_swap_{corner}")
+    print(r.summary())
+    assert not r.ok
+    assert any(f.startswith("vector") and "model" in f for f in r.failures), r.failures
+
+
 def test_wrong_model_is_caught(tmp_path):
     d = DAMAGES["wrong_model"]
     cell = d["cell"]
@@ -219,6 +243,96 @@ def test_rail_leak_is_caught(corner):
     i = {c: idd for c, s, idd, _ in r.rows}[cell]
     v = tech.corners()[corner]["vdd"]
     assert i == pytest.approx(v / float(DAMAGES["rail_leak"]["ohm"]), rel=0.01)
+
+
+# ---- 2c. tie cells: the output's level with a stated current -----------------------------------
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tie_level(corner):
+    """Each tie cell holds its output within tech/spec.yaml tie.max_drop_v of its rail with
+    tie.current_a drawn from (pushed into) it, at typ and slow."""
+    r = dc.tie_level(corner, run_dir=RUN / "tie" / corner)
+    print(r.summary())
+    assert r.ok, r.summary()
+    assert sorted(c for c, *_ in r.rows) == sorted(dc.tie_cells()) and len(r.rows) >= 2
+    assert {v for _, _, v, _, _ in r.rows} == {0, 1}
+    cur, bound = dc.tie_spec()
+    assert r.current_a == cur and all(0 < d <= bound for *_, d in r.rows)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tie_level_bound_just_either_side(corner):
+    """The drop bound just above the larger cell's drop passes both; between the two cells' drops
+    only the larger one fails (one item fails, the rest pass); just below the smaller one both
+    fail.  The same with the current: the bound held, a current that pushes the larger cell
+    just past it fails that cell alone."""
+    r = dc.tie_level(corner, run_dir=RUN / "tie" / f"b_{corner}")
+    drops = sorted((d, c) for c, _, _, _, d in r.rows)
+    (lo, c_lo), (hi, c_hi) = drops[0], drops[-1]
+    assert lo < hi
+    run = lambda **kw: dc.tie_level(corner, run_dir=RUN / "tie" / f"b_{corner}", **kw)
+    assert run(max_drop_v=hi * 1.01).ok
+    mid = run(max_drop_v=(lo + hi) / 2)
+    assert not mid.ok and [f.split(":")[0] for f in mid.failures] == [c_hi]
+    low = run(max_drop_v=lo * 0.99)
+    assert sorted(f.split(":")[0] for f in low.failures) == sorted([c_lo, c_hi])
+    # the larger drop is nearly linear in the current: 1.2x the current at a bound 1.1x its drop
+    cur, _ = dc.tie_spec()
+    past = run(current_a=cur * 1.2, max_drop_v=hi * 1.1)
+    assert [f.split(":")[0] for f in past.failures] == [c_hi]
+    assert run(current_a=cur * 0.9, max_drop_v=hi * 1.0).ok
+
+
+def test_tie_output_on_a_rail_is_caught(tmp_path):
+    """A tie cell whose output is drawn onto its rail (damages.yaml tie_output_on_rail) fails the
+    gate by name, though its level would pass."""
+    from lurdet.verify.pex import pex
+    from tests.cases import damage
+    d = DAMAGES["tie_output_on_rail"]
+    cell, (pin, rail) = d["cell"], d["pin_to_rail"]
+    gds = damage.pin_to_rail(REPO / "build" / "gds" / f"{cell}.gds", tmp_path / f"{cell}.gds",
+                             pin, rail)
+    net = pex(gds, cell, tmp_path / "pex")
+    r = dc.tie_level("typ", netlists={cell: net}, run_dir=RUN / "tie" / "rail")
+    print(r.summary())
+    assert not r.ok
+    assert [f.split(":")[0] for f in r.failures] == [cell]
+    assert "no net of its own" in r.failures[0]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_weak_tie_is_caught(corner):
+    """A tie-low with 20 kOhm behind its output device (damages.yaml tie_weak) fails; the
+    tie-high beside it passes."""
+    d = DAMAGES["tie_weak"]
+    good = (REPO / "build" / "pex" / f"{d['cell']}.spice").read_text()
+    out = RUN / "damaged" / "tie_weak.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(series_drain(good, d["device_type"], float(d["series_ohm"])))
+    r = dc.tie_level(corner, netlists={d["cell"]: out}, run_dir=RUN / "tie" / f"weak_{corner}")
+    print(r.summary())
+    assert [f.split(":")[0] for f in r.failures] == [d["cell"]]
+    assert {c for c, *_ in r.rows} == set(dc.tie_cells())
+
+
+def test_tie_gate_inputs_missing_or_garbled(monkeypatch):
+    """A missing netlist, a netlist without the cell, a spec without tie: clear errors, never a
+    verdict; a cell that is no tie is refused."""
+    with pytest.raises(NetlistError, match="does not exist"):
+        dc.tie_level("typ", netlists={"hvtiehi": RUN / "no_such.spice"},
+                     run_dir=RUN / "tie" / "missing")
+    bad = RUN / "tie" / "garbled.spice"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(".subckt other L_HI VDD VSS\n.ends\n")
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        dc.tie_level("typ", netlists={"hvtiehi": bad}, run_dir=RUN / "tie" / "garbled")
+    with pytest.raises(dc.ToolError, match="not a tie cell"):
+        dc.tie_level("typ", cells=["hvinv_1"], run_dir=RUN / "tie" / "notie")
+    spec = dict(tech.spec())
+    spec.pop("tie")
+    monkeypatch.setattr(tech, "spec", lambda: spec)
+    with pytest.raises(dc.ToolError, match="tie"):
+        dc.tie_level("typ", run_dir=RUN / "tie" / "nospec")
 
 
 # ---- the extraction is the same text every time ------------------------------------------------

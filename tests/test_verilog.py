@@ -83,9 +83,9 @@ def test_a_changed_delay_fails_the_check(which, tmp_path):
     text = v_committed().read_text()
     m = verilog.PATH.search(text)
     assert m, "no specify path in the Verilog"
-    old = m.group(3 + which)
+    old = m.group(5 + which)
     new = f"{float(old) * 1.02:.5g}"
-    start, end = m.span(3 + which)
+    start, end = m.span(5 + which)
     bad = tmp_path / "lurdet_hv.v"
     bad.write_text(text[:start] + new + text[end:])
     code, out = check(bad, lib_committed())
@@ -101,12 +101,89 @@ def test_a_changed_table_point_is_checked_against_that_point(tmp_path):
     assert code == 1, out
 
 
+MUX = "hvmux2_1"
+MUX_DAMAGE = {
+    # the condition of S's positive arc written for the other state
+    "condition_flipped": ("if (A0 == 1'b0 && A1 == 1'b1) (S => Y)",
+                          "if (A0 == 1'b1 && A1 == 1'b1) (S => Y)"),
+    # the default path dropped
+    "ifnone_dropped": ("ifnone (S => Y)", "(S => Y)"),
+    # a condition not of the form the check reads
+    "condition_garbled": ("if (A0 == 1'b0 && A1 == 1'b1) (S => Y)", "if (A0 & !A1) (S => Y)"),
+}
+
+
+def _mux_module(text):
+    return {m.group(1): m.group(2) for m in verilog.MODULE.finditer(text)}[MUX]
+
+
+def test_mux_paths_are_conditional_as_the_kit_writes_them():
+    """hvmux2_1: A0 => Y and A1 => Y unconditional; S => Y once per condition (the Liberty's
+    sdf_cond) and once `ifnone` (the default arc), each with its own delays."""
+    body = _mux_module(v_committed().read_text())
+    got = sorted((m.group(1) or "", m.group(2) or "", m.group(3)) for m in verilog.PATH.finditer(body))
+    assert got == [("", "", "A0"), ("", "", "A1"), ("", "A0 == 1'b0 && A1 == 1'b1", "S"),
+                   ("", "A0 == 1'b1 && A1 == 1'b0", "S"), ("ifnone", "", "S")]
+    lib = liberty.read(lib_committed())
+    arcs = verilog.arcs_at(lib, verilog.SLEW_NS, verilog.LOAD_PF)
+    pos, neg, dft = (arcs[(MUX, "S", "Y", w)] for w in ("!A0&A1", "A0&!A1", "ifnone"))
+    assert pos != neg
+    assert [float(x) for x in dft] == [max(float(a), float(b)) for a, b in zip(pos, neg)]
+
+
+@pytest.mark.parametrize("what", sorted(MUX_DAMAGE))
+def test_a_damaged_mux_path_fails_the_check(what, tmp_path):
+    text = v_committed().read_text()
+    old, new = MUX_DAMAGE[what]
+    assert text.count(old) == 1, what
+    bad = tmp_path / "lurdet_hv.v"
+    bad.write_text(text.replace(old, new))
+    code, out = check(bad, lib_committed())
+    assert code == 1 and MUX in out, out
+
+
+def test_icarus_takes_the_mux_select_delays_per_condition(tmp_path):
+    """With -gspecify, S rising with A0=0 A1=1 moves Y up after the positive arc's cell_rise;
+    with A0=1 A1=0 Y falls after the negative arc's cell_fall."""
+    iv = shutil.which("iverilog")
+    assert iv, "iverilog is not on PATH"
+    lib = liberty.read(lib_committed())
+    arcs = verilog.arcs_at(lib, verilog.SLEW_NS, verilog.LOAD_PF)
+    rise = float(arcs[(MUX, "S", "Y", "!A0&A1")][0])
+    fall = float(arcs[(MUX, "S", "Y", "A0&!A1")][1])
+    tb = tmp_path / "tb.v"
+    tb.write_text(f"""`timescale 1ns / 1ps
+module tb;
+  reg a0, a1, s;
+  wire y;
+  realtime t0;
+  {MUX} dut (.A0(a0), .A1(a1), .S(s), .Y(y));
+  initial begin
+    a0 = 0; a1 = 1; s = 0;
+    #5 s = 1; t0 = $realtime; @(y); $display("POS %0.4f %b", $realtime - t0, y);
+    #5 s = 0; a0 = 1; a1 = 0;
+    #5 s = 1; t0 = $realtime; @(y); $display("NEG %0.4f %b", $realtime - t0, y);
+    $finish;
+  end
+endmodule
+""")
+    vvp = tmp_path / "tb.vvp"
+    p = subprocess.run([iv, "-g2012", "-gspecify", "-o", str(vvp), str(v_committed()), str(tb)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and not icarus_noise(p.stderr), p.stdout + p.stderr
+    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    got = dict((m[0], (float(m[1]), m[2])) for m in re.findall(r"(POS|NEG) ([\d.]+) (\w)", p.stdout))
+    assert got["POS"][1] == "1" and got["NEG"][1] == "0", p.stdout
+    assert got["POS"][0] == pytest.approx(rise, abs=0.0006)
+    assert got["NEG"][0] == pytest.approx(fall, abs=0.0006)
+
+
 def test_icarus_compiles_and_simulates_the_delays(tmp_path):
     iv = shutil.which("iverilog")
     assert iv, "iverilog is not on PATH"
     lib = liberty.read(lib_committed())
     arcs = verilog.arcs_at(lib, verilog.SLEW_NS, verilog.LOAD_PF)
-    rise, fall = (float(x) for x in arcs[("hvinv_1", "A", "Y")])
+    rise, fall = (float(x) for x in arcs[("hvinv_1", "A", "Y", "")])
     tb = tmp_path / "tb.v"
     tb.write_text("""`timescale 1ns / 1ps
 module tb;

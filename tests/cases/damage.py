@@ -44,6 +44,21 @@ def metal1_gap(gds, out, cell, gap_um):
     return out
 
 
+def pin_to_rail(gds, out, pin, rail):
+    """The simulation gate's tie check: Metal1 from pin `pin`'s shape straight up (or down) to
+    the rail `rail`, as wide as the pin: the output is then drawn onto the rail's net (a tie
+    cell whose output is the rail, not driven through a device)."""
+    lay, top = _load(gds)
+    texts = {s.text.string: s.text.trans.disp for s in top.shapes(_li(lay, "Metal1.text")).each()}
+    boxes = _boxes(top, _li(lay, "Metal1.pin"))
+    pb = [b for b in boxes if b.contains(texts[pin])][0]
+    rb = [b for b in boxes if b.contains(texts[rail])][0]
+    y0, y1 = (pb.top, rb.bottom) if rb.bottom >= pb.top else (rb.top, pb.bottom)
+    top.shapes(_li(lay, "Metal1")).insert(db.Box(pb.left, y0, pb.right, y1))
+    lay.write(str(out))
+    return out
+
+
 def remove_contacts(gds, out, on):
     """LVS: delete contacts.  on='all': every Cont (for hvtap: the ties are cut off the rails);
     on='gate': every Cont on GatPoly outside Activ (for hvinv_1, the

@@ -77,3 +77,29 @@ reset_gate_cut:
     The rising edge then cannot take D = 1: the case released at the Liberty's recovery before
     a rising edge fails (and so do the four cases' D rises before CLK rises).  Until the layout
     gives tests/cases/damage.py a cut of its own, the cut is made in the netlist.
+mux_data_swapped:
+  gate: functional            # lurdet.simgate.functional.check must FAIL at each corner
+  cell: hvmux2_1
+  swap_labels: [A0, A1]       # tests/cases/damage.py swap_labels on the layout, then extracted
+  recipe: >-
+    A copy of hvmux2_1's layout with its A0 and A1 pin labels exchanged (the LVS gate's damaged
+    copy, tests/test_lvs.py mux2_data_swapped), extracted by lurdet.verify.pex: the netlist's
+    port A0 then reaches the branch that S = 1 selects.  Of the eight input states, those with
+    A0 != A1 give Y = !(the model's), so the held-vector comparison must fail.
+tie_output_on_rail:
+  gate: tielevel              # lurdet.simgate.dc.tie_level must FAIL for the cell
+  cell: hvtiehi
+  pin_to_rail: [L_HI, VDD]    # tests/cases/damage.py pin_to_rail on the layout, then extracted
+  recipe: >-
+    A copy of hvtiehi's layout with Metal1 from the L_HI pin up to the VDD rail: the output is
+    the rail, not driven through a device.  Magic names the merged net once (VDD), so L_HI is
+    no port of the extraction, and the gate must say so (the level alone would pass).
+tie_weak:
+  gate: tielevel              # lurdet.simgate.dc.tie_level must FAIL for this cell only
+  cell: hvtielo
+  device_type: n              # the nMOS output device ...
+  series_ohm: 20000           # ... gets 20 kOhm in series with its drain: 10 uA x 20 kOhm = 0.2 V
+  recipe: >-
+    The nMOS drain terminal is moved to a new node behind a resistor of series_ohm (as
+    slow_pullup does): the output with tie.current_a pushed in sits about 0.2 V above VSS,
+    past tie.max_drop_v, while hvtiehi beside it still passes.
