@@ -39,7 +39,7 @@ build/pex/%.spice: build/gds/%.gds lurdet/verify/pex.py | kitcheck
 # reports/<cell>.md (lurdet.report REPORTS) and their pictures, from the committed Liberty (the routed block's picture
 # comes from `make block`); reports/detff.md (lurdet.detff_report: our DETFFs (the seq cells) beside the kit's flop,
 # from the committed Liberty, the extractions and ngspice)
-reports: build/gds/hvinv_1.gds build/gds/hvnand2_1.gds lib/lurdet_hv_typ_3p30V_25C.lib lurdet/report.py \
+reports: $(CELLS:%=build/gds/%.gds) lib/lurdet_hv_typ_3p30V_25C.lib lurdet/report.py \
          $(SEQ_CELLS:%=build/pex/%.spice) lurdet/detff_report.py | kitcheck
 	$(PY) -m lurdet.report build/reports
 	$(PY) -m lurdet.detff_report build/reports

@@ -1,7 +1,12 @@
-"""reports/<cell>.md: area, input capacitance per input, FO4 delay per input and leakage of a
-cell at typical, beside the kit's cell of the same function (1.2 V, from its Liberty), with small
-pictures of the cell and the routed block.  python -m lurdet.report OUT_DIR  (figures from the
-committed Liberty in lib/; one report per entry of REPORTS)."""
+"""reports/<cell>.md: area, input capacitance per input, FO4 delay per input, the delay and
+output transition at one fixed point (DRIVE_SLEW_NS, DRIVE_LOAD_PF), max_capacitance and leakage
+of a cell at typical, beside the kit's cell of the same function and drive (1.2 V, from its
+Liberty), with small pictures of the cell and the routed block; a cell of a drive family (DRIVES:
+hvinv_2 and hvinv_4 beside hvinv_1) also says by how much its delay, output transition and
+max_capacitance at that point differ from drive 1, ours and the kit's.  A tie cell (no input)
+has area and leakage only.  python -m lurdet.report OUT_DIR  (figures from the committed Liberty
+in lib/; one report per entry of REPORTS).  Where a non-unate input has several arcs (a mux's
+select), its figures come from its default arc (no `when`: the worst of the conditional ones)."""
 import shutil
 import sys
 from pathlib import Path
@@ -12,8 +17,16 @@ from liberty.parser import parse_liberty
 from . import REPO, tech
 from .kit import KitError, kit
 
-# our cell -> the kit's cell of the same function and pin names
-REPORTS = {"hvinv_1": "sg13g2_inv_1", "hvnand2_1": "sg13g2_nand2_1"}
+# our cell -> the kit's cell of the same function and drive (input pin names alike; OUTPUTS
+# names the kit's output where it differs from ours)
+REPORTS = {"hvinv_1": "sg13g2_inv_1", "hvinv_2": "sg13g2_inv_2", "hvinv_4": "sg13g2_inv_4",
+           "hvnand2_1": "sg13g2_nand2_1", "hvnor2_1": "sg13g2_nor2_1",
+           "hvmux2_1": "sg13g2_mux2_1", "hvtiehi": "sg13g2_tiehi", "hvtielo": "sg13g2_tielo"}
+OUTPUTS = {"sg13g2_mux2_1": "X"}
+# a drive family: each cell's figures at the fixed point beside drive 1's (ours and the kit's)
+DRIVES = {"hvinv_2": "hvinv_1", "hvinv_4": "hvinv_1"}
+DRIVE_SLEW_NS = 0.2      # the clock input_transition of tech/spec.yaml, a grid point
+DRIVE_LOAD_PF = 0.04     # a grid point: about seven hvinv_1 inputs
 
 
 def _unit_scale(lib, key, base):
@@ -58,18 +71,32 @@ def inputs(lib_path, cell):
                   if str(p["direction"]).strip('"') == "input")
 
 
+def timing_group(c, out, inp):
+    """The timing group of out from inp: the only one, or the one without `when` (the default
+    arc of a non-unate input)."""
+    ts = [t for t in c.get_group("pin", out).get_groups("timing")
+          if str(t["related_pin"]).strip('"') == inp]
+    if len(ts) > 1:
+        ts = [t for t in ts if t["when"] is None]
+    if len(ts) != 1:
+        raise ValueError(f"{c.args[0]}: {len(ts)} timing groups {inp}->{out} (one expected)")
+    return ts[0]
+
+
 def figures(lib_path, cell, out="Y"):
-    """Area and leakage of the cell; per input X: its capacitance and the FO4 delay from X (the
-    output drives four copies of X's capacitance)."""
+    """Area, leakage and max_capacitance of the cell; per input X: its capacitance, the FO4
+    delay from X (the output drives four copies of X's capacitance), and the delay and output
+    transition at (DRIVE_SLEW_NS, DRIVE_LOAD_PF)."""
     lib = parse_liberty(Path(lib_path).read_text())
     c = lib.get_group("cell", cell)
     cap = _unit_scale(lib, "capacitive_load_unit", "pf")
     pw = _unit_scale(lib, "leakage_power_unit", "pW")
     f = {"area_um2": float(c["area"]), "leak_pw": float(c["cell_leakage_power"]) * pw}
+    if inputs(lib_path, cell):
+        f["maxcap_ff"] = float(c.get_group("pin", out)["max_capacitance"]) * cap * 1e3
     for inp in inputs(lib_path, cell):
         cin = float(c.get_group("pin", inp)["capacitance"]) * cap          # pF
-        t = [t for t in c.get_group("pin", out).get_groups("timing")
-             if str(t["related_pin"]).strip('"') == inp][0]
+        t = timing_group(c, out, inp)
         tabs = {n: _table(t, n) for n in ("cell_rise", "cell_fall", "rise_transition",
                                           "fall_transition")}
         load = 4 * cin / cap                                               # library units
@@ -78,6 +105,10 @@ def figures(lib_path, cell, out="Y"):
             s = (lookup(tabs["rise_transition"], s, load)
                  + lookup(tabs["fall_transition"], s, load)) / 2
         rise, fall = lookup(tabs["cell_rise"], s, load), lookup(tabs["cell_fall"], s, load)
+        x, y = DRIVE_SLEW_NS, DRIVE_LOAD_PF / cap                          # library units
+        for k in ("rise", "fall"):
+            f[f"pt_{k}_ps.{inp}"] = lookup(tabs[f"cell_{k}"], x, y) * 1e3
+            f[f"pt_{k}_tr_ps.{inp}"] = lookup(tabs[f"{k}_transition"], x, y) * 1e3
         f.update({f"cin_ff.{inp}": cin * 1e3, f"fo4_rise_ps.{inp}": rise * 1e3,
                   f"fo4_fall_ps.{inp}": fall * 1e3, f"fo4_ps.{inp}": (rise + fall) / 2 * 1e3,
                   f"fo4_slew_ps.{inp}": s * 1e3})
@@ -93,11 +124,36 @@ def rows(pins):
                 (f"FO4 delay from {p}, output rise (ps)", f"fo4_rise_ps.{p}", "{:.1f}"),
                 (f"FO4 delay from {p}, output fall (ps)", f"fo4_fall_ps.{p}", "{:.1f}"),
                 (f"FO4 input/output slew from {p}, 20-80% (ps)", f"fo4_slew_ps.{p}", "{:.1f}")]
-    out.append(("leakage, mean over input states (pW)", "leak_pw", "{:.3f}"))
+        at = f"{DRIVE_SLEW_NS:g} ns / {DRIVE_LOAD_PF * 1e3:g} fF"
+        for k in ("rise", "fall"):
+            out += [(f"delay from {p} at {at}, output {k} (ps)", f"pt_{k}_ps.{p}", "{:.1f}"),
+                    (f"output {k} transition from {p} at {at} (ps)", f"pt_{k}_tr_ps.{p}",
+                     "{:.1f}")]
+    if pins:
+        out.append(("max_capacitance of the output (fF)", "maxcap_ff", "{:.1f}"))
+    out.append(("leakage, mean over input states (pW)" if pins else "leakage (pW)", "leak_pw",
+                "{:.3f}"))
     return out
 
 
-def markdown(cell, kit_cell, pins, ours, theirs, corner):
+def drive_rows(cell, base, ours, ours1, theirs, theirs1, pins):
+    """How a drive-family cell's figures at the fixed point compare with drive 1's: ours
+    against base, the kit's against its drive 1."""
+    keys = []
+    for p in pins:
+        for k in ("rise", "fall"):
+            keys += [(f"delay from {p}, output {k}", f"pt_{k}_ps.{p}"),
+                     (f"output {k} transition from {p}", f"pt_{k}_tr_ps.{p}")]
+    keys.append(("max_capacitance of the output", "maxcap_ff"))
+    out = ["", f"## Drive: {cell} against {base} at input transition {DRIVE_SLEW_NS:g} ns, "
+               f"load {DRIVE_LOAD_PF * 1e3:g} fF", "",
+           f"| figure | {cell} / {base} | the kit's, same drives |", "|---|---|---|"]
+    for label, k in keys:
+        out.append(f"| {label} | {ours[k] / ours1[k]:.3f} | {theirs[k] / theirs1[k]:.3f} |")
+    return out
+
+
+def markdown(cell, kit_cell, pins, ours, theirs, corner, drive=None):
     out = [f"# {cell} at typical, beside the kit's {kit_cell}", "",
            "Generated by `python -m lurdet.report` from the committed Liberty; do not edit.", "",
            f"| figure | {cell} ({corner['name']}, {corner['vdd']:.2f} V) | {kit_cell} (typ_1p20V_25C, 1.20 V) | ratio |",
@@ -105,14 +161,37 @@ def markdown(cell, kit_cell, pins, ours, theirs, corner):
     for label, key, fmt in rows(pins):
         a, b = ours[key], theirs[key]
         out.append(f"| {label} | {fmt.format(a)} | {fmt.format(b)} | {a / b:.2f} |")
+    out += drive or []
+    if not pins:
+        out += ["", "A tie cell: its output is driven through a device (its schematic); its "
+                    "level under load is the simulation gate's (`python -m lurdet.simgate "
+                    "tielevel`).", "", f"![{cell}]({cell}.png)", ""]
+        return "\n".join(out)
     out += ["",
             "FO4 from an input: the cell drives four copies of that input's capacitance, its other",
             "inputs held at the value that lets the output follow; the input slew is the output slew",
             "of the same stage (iterated), delays are 50%-50% from the NLDM tables.",
+            f"The fixed point: input transition {DRIVE_SLEW_NS:g} ns (20-80%), load "
+            f"{DRIVE_LOAD_PF * 1e3:g} fF, from the same tables.  max_capacitance: ours is the "
+            "largest load whose output transition stays within the spec's max_transition at "
+            "the largest input transition (the characterizer's rule); the kit's is its Liberty's "
+            "own figure, quoted.",
+            "Where an input has conditional arcs (a mux's select), its figures are its default "
+            "arc's: at each table point the worse of the conditional arcs.",
             "The thick-oxide cell trades speed for its 3.3 V swing: compare energy and noise margin,",
             "not delay alone.", "",
             f"![{cell}]({cell}.png) ![routed block](block.png)", ""]
     return "\n".join(out)
+
+
+def _out(lib_path, cell):
+    """The cell's one output pin in the Liberty."""
+    c = parse_liberty(Path(lib_path).read_text()).get_group("cell", cell)
+    outs = [str(p.args[0]).strip('"') for p in c.get_groups("pin")
+            if str(p["direction"]).strip('"') == "output"]
+    if len(outs) != 1:
+        raise ValueError(f"{cell}: {len(outs)} output pins (one expected)")
+    return outs[0]
 
 
 def main(argv):
@@ -136,8 +215,16 @@ def main(argv):
             print(f"error: {kit_cell} has inputs {inputs(k.stdcell_lib_typ, kit_cell)}, "
                   f"{cell} has {pins}", file=sys.stderr)
             return 2
-        ours, theirs = figures(lib, cell), figures(k.stdcell_lib_typ, kit_cell)
-        (out / f"{cell}.md").write_text(markdown(cell, kit_cell, pins, ours, theirs, corner))
+        ours = figures(lib, cell, _out(lib, cell))
+        theirs = figures(k.stdcell_lib_typ, kit_cell, OUTPUTS.get(kit_cell, _out(lib, cell)))
+        drive = None
+        if cell in DRIVES:
+            base = DRIVES[cell]
+            drive = drive_rows(cell, base, ours, figures(lib, base, _out(lib, base)), theirs,
+                               figures(k.stdcell_lib_typ, REPORTS[base],
+                                       OUTPUTS.get(REPORTS[base], _out(lib, base))), pins)
+        (out / f"{cell}.md").write_text(markdown(cell, kit_cell, pins, ours, theirs, corner,
+                                                 drive))
         gds = REPO / "build" / "gds" / f"{cell}.gds"
         w = round(float(ours["area_um2"]) / site["height"] / site["width"])   # sites
         png(gds, out / f"{cell}.png", 55 * w, 480)
