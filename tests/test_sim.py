@@ -81,6 +81,25 @@ def series_drain(text, device_type, ohm):
     return "\n".join(out) + "\n"
 
 
+def longer(text, device_type, factor):
+    """Every device of `device_type`: its l times `factor`."""
+    model = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}[device_type]
+    out, n = [], 0
+    for line in text.splitlines():
+        tok = line.split(" ")
+        if _device_line(line) and len(tok) > 5 and tok[5] == model:
+            for i, t in enumerate(tok):
+                if t.startswith("l="):
+                    v = t[2:]
+                    um = float(v[:-1]) if v.endswith("u") else float(v) * 1e6
+                    tok[i] = f"l={um * factor:g}u"
+                    n += 1
+            line = " ".join(tok)
+        out.append(line)
+    assert n, f"no {model} device to damage"
+    return "\n".join(out) + "\n"
+
+
 def rail_leak(text, cell, ohm):
     out = []
     for line in text.splitlines():
@@ -302,13 +321,13 @@ def test_tie_output_on_a_rail_is_caught(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_weak_tie_is_caught(corner):
-    """A tie-low with 20 kOhm behind its output device (damages.yaml tie_weak) fails; the
+    """A tie-low whose output device is ten times longer (damages.yaml tie_weak) fails; the
     tie-high beside it passes."""
     d = DAMAGES["tie_weak"]
     good = (REPO / "build" / "pex" / f"{d['cell']}.spice").read_text()
     out = RUN / "damaged" / "tie_weak.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(series_drain(good, d["device_type"], float(d["series_ohm"])))
+    out.write_text(longer(good, d["device_type"], float(d["length_factor"])))
     r = dc.tie_level(corner, netlists={d["cell"]: out}, run_dir=RUN / "tie" / f"weak_{corner}")
     print(r.summary())
     assert [f.split(":")[0] for f in r.failures] == [d["cell"]]

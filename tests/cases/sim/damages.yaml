@@ -98,8 +98,8 @@ tie_weak:
   gate: tielevel              # lurdet.simgate.dc.tie_level must FAIL for this cell only
   cell: hvtielo
   device_type: n              # the nMOS output device ...
-  series_ohm: 20000           # ... gets 20 kOhm in series with its drain: 10 uA x 20 kOhm = 0.2 V
+  length_factor: 10           # ... ten times longer (l=0.45u -> 4.5u): a tenth of its drive
   recipe: >-
-    The nMOS drain terminal is moved to a new node behind a resistor of series_ohm (as
-    slow_pullup does): the output with tie.current_a pushed in sits about 0.2 V above VSS,
-    past tie.max_drop_v, while hvtiehi beside it still passes.
+    The nMOS output device's l is multiplied by length_factor in the extracted netlist: with
+    tie.current_a pushed in, the output sits 144 mV (typ) and 257 mV (slow) above VSS, where the
+    good cell sits at 13.7 and 21.5 mV: past tie.max_drop_v, while hvtiehi beside it passes.

@@ -6,9 +6,8 @@ with its reason.
 
 | id | what | target | now | since |
 |---|---|---|---|---|
-| G1 | cells of the mission not yet built: hvinv_2, hvinv_4, hvnor2_1, hvmux2_1, tie (hvtiehi, hvtielo) | built and signed off like the cells in | not built: issue 14, taken after the extraction (issue 13) so that they are characterized on it (in: hvinv_1, hvnand2_1, hvbuf_2, hvtap, hvfill_1, and the three DETFFs hvdetffs_1, hvdetffk_1 and hvdetffr_1) | spine |
 | G8 | hvdetffs_1 static supply current (was G3 until issue 13: an id names one item for good): the pass devices leave node 1 at the pMOS threshold and node 3 at VDD - Vtn (the Schmitt stages then conduct through their feedback devices) and nq at a degraded level (MN9/MP9 ratioed); its clock-pin internal power with D steady has negative entries (energy the states' leakage counts) | at most 1 nA in every state, as every other cell (hvdetffk_1: under 6 pW of leakage per state at typ) | 25.2 uA at typ (CLK=0 D=0 IQ=1), 9.7 uA at slow, in 5 and 6 of its 8 (CLK, D, IQ) states; energy per cycle at 50 MHz with D steady 1.55 pJ against the rival's 0.11 pJ (reports/detff.md); the seq gate holds it to its own 50 uA bound (tech/spec.yaml seq) | simseq |
-| G9 | phase 2, the clock-gated double-edge flop hvdetffcg_1 (the clock-gated DETFF shift-register paper, Sec. II.A, II.C, III.A, Fig. 4): not built | built on the row and signed off like hvdetffr_1 (its Liberty with the clock pin's power split by `when` D = Q / D != Q, the asynchronous-sampling and gated-then-changed cases, radiation) | not built: the issues are taken in order, extraction (issue 13) and the first release's cells (issue 14) before it (issue 15) | issue 13 |
+| G9 | phase 2, the clock-gated double-edge flop hvdetffcg_1 (the clock-gated DETFF shift-register paper, Sec. II.A, II.C, III.A, Fig. 4): not built | built on the row and signed off like hvdetffr_1 (its Liberty with the clock pin's power split by `when` D = Q / D != Q, the asynchronous-sampling and gated-then-changed cases, radiation) | not built: the issues are taken in order, the extraction (issue 13) and the first release's cells (issue 14) before it (issue 15) | issue 13 |
 | G10 | phase 2, the shift-register block of the clock-gated flop (the same paper, Sec. III.A): not built | a shift register of hvdetffcg_1 placed, routed and signed off as the block of `make block` is, its gate-level simulation with D held for stretches so that gated edges are exercised | not built: needs hvdetffcg_1 (G9); the routed block of today shifts through hvdetffs_1, hvdetffk_1 and hvdetffr_1 | issue 13 |
 | G11 | radiation method: state-holding nets that are not named storage nodes, strike time and pulse shape | every net that holds state in some phase (from the extraction: no conducting path to a rail, or held only by feedback) struck; strike time swept over the phase, edge included, tf 20, 50 and 100 ps, the weakest the least over all; the spacing table over every pair of state-holding or clock nets | the strike comes 2.58 ns after the edge with tf 50 ps on the nodes of each cell.yaml `storage:` list only; a review's bench (issue 15) read hvdetffr_1's weakest node at 31.2 fC typ and 24.3 fC slow 0.05 ns after the edge, 41 fC at tf 20 ps, the stack node under LA at 44.6 fC typ, and CKB/LBB 0.21 um, CKB/LAB 0.26 um closer than any listed pair: reports/radiation.md's figures hold for that strike only | issue 13 (the review's finds, to be built with issue 15) |
 | G12 | hvdetffs_1 extraction: largest R x C the capacitance-only extraction leaves out, past tech/spec.yaml pex.max_rc_ps | at most 0.5 ps on every net (the Liberty comparison's time floor: below what the tables resolve) | VSS 0.65 ps: 39.8 ohm from its pin to its farthest point x 16.45 fF of wiring and devices (`python3 -m lurdet rc-bound hvdetffs_1`); every other cell within it (hvdetffr_1's VDD 0.38 ps at most). The bound is loose (the farthest point's resistance times all of the net's capacitance), but until a tighter one or the rail's resistors show the effect below the limit, the port's Liberty may miss up to that much | issue 13 |
@@ -20,7 +19,7 @@ another item.  Used so far (tests/test_gaps.py holds the table to this list):
 
 | id | item |
 |---|---|
-| G1 | cells of the mission not yet built |
+| G1 | cells of the mission not yet built (met: issue 14 built hvinv_2, hvinv_4, hvnor2_1, hvmux2_1, hvtiehi, hvtielo) |
 | G2 | DETFF tests, then DETFF radiation figures (met; the one id that was given to two items before this list) |
 | G3 | deep LVS of the routed block (met), then the port's static supply current (now G8) |
 | G4 | hvdetffs_1 min_pulse_width_low at slow, against the independent bench (met) |

@@ -62,6 +62,12 @@ Why 4.62 um: 3.78 um (9 tracks) fits an hv inverter with Wn+Wp <= 1.8 um.  The h
 | hvinv_1 | inverter, Wn 0.74 / L 0.45 um, Wp 1.50 / L 0.40 um | 3 |
 | hvnand2_1 | 2-input NAND: nMOS in series (A next to Y, B next to VSS), Wn 1.20 / L 0.45 um each; pMOS in parallel, Wp 1.50 / L 0.40 um each | 5 |
 | hvbuf_2 | buffer, drive 2: an hvinv_1-sized stage into two in parallel (the clock tree's buffer) | 9 |
+| hvinv_2 | inverter, drive 2: two fingers of hvinv_1's devices per type, one drain shared | 5 |
+| hvinv_4 | inverter, drive 4: four fingers of hvinv_1's devices per type | 9 |
+| hvnor2_1 | 2-input NOR: pMOS in series (A next to Y, B next to VDD), Wp 1.50 / L 0.40 um each; nMOS in parallel, Wn 0.74 / L 0.45 um each | 6 |
+| hvmux2_1 | 2-input mux, Y = S ? A1 : A0: an inverter makes SB, two tri-state inverters (data device at the rail, select device next to the shared node) drive YB, an hvinv_1-sized inverter drives Y; inputs on gates only (why this topology: its recipe's docstring) | 12 |
+| hvtiehi | tie-high: L_HI is the drain of a pMOS held on by a diode-connected nMOS (never the rail itself) | 3 |
+| hvtielo | tie-low: L_LO is the drain of an nMOS held on by a diode-connected pMOS | 3 |
 | hvdetffs_1 | double-edge flip-flop, the port of the keeperless Schmitt-trigger DETFF (below); CLK, D -> Q_N | 31 |
 | hvdetffk_1 | double-edge flip-flop, the rival: keepers and an inverted clock (below); CLK, D -> Q | 26 |
 | hvdetffr_1 | double-edge flip-flop with asynchronous active-low reset, the production flop: two static latches and a clocked mux (below); CLK, D, RESET_B -> Q | 32 |
@@ -254,7 +260,8 @@ dbu either way), junctions grown towards each other in damaged copies, every flo
   `reports/radiation.md` (`report.py`); `indep/qcrit.py` the independent strike bench.
 - Committed views: `lef/lurdet_hv.lef`, `lib/lurdet_hv_typ_3p30V_25C.lib`,
   `lib/lurdet_hv_slow_3p00V_125C.lib`, `verilog/lurdet_hv.v`, `cdl/lurdet_hv.cdl`;
-  reports `reports/hvinv_1.md`, `reports/hvnand2_1.md`, `reports/detff.md`, `reports/radiation.md`.
+  reports `reports/<cell>.md` (each logic and tie cell beside the kit's cell of the same
+  function and drive), `reports/detff.md`, `reports/radiation.md`.
 - `tests/` the gates (pytest), `tests/cases/` inputs the project writes (damaged copies),
   `tests/fixtures/` files taken from elsewhere.
 
