@@ -7,6 +7,7 @@ max_capacitance at that point differ from drive 1, ours and the kit's.  A tie ce
 has area and leakage only.  python -m lurdet.report OUT_DIR  (figures from the committed Liberty
 in lib/; one report per entry of REPORTS).  Where a non-unate input has several arcs (a mux's
 select), its figures come from its default arc (no `when`: the worst of the conditional ones)."""
+import functools
 import shutil
 import sys
 from pathlib import Path
@@ -64,9 +65,15 @@ def lookup(tab, slew, load):
     return (v00 * (1 - fa) * (1 - fb) + v01 * (1 - fa) * fb + v10 * fa * (1 - fb) + v11 * fa * fb)
 
 
+@functools.lru_cache(maxsize=None)
+def parsed(lib_path):
+    """The parsed Liberty file (once per path: the kit's is large)."""
+    return parse_liberty(Path(lib_path).read_text())
+
+
 def inputs(lib_path, cell):
     """The cell's input pins in the Liberty, sorted."""
-    c = parse_liberty(Path(lib_path).read_text()).get_group("cell", cell)
+    c = parsed(str(lib_path)).get_group("cell", cell)
     return sorted(str(p.args[0]).strip('"') for p in c.get_groups("pin")
                   if str(p["direction"]).strip('"') == "input")
 
@@ -87,7 +94,7 @@ def figures(lib_path, cell, out="Y"):
     """Area, leakage and max_capacitance of the cell; per input X: its capacitance, the FO4
     delay from X (the output drives four copies of X's capacitance), and the delay and output
     transition at (DRIVE_SLEW_NS, DRIVE_LOAD_PF)."""
-    lib = parse_liberty(Path(lib_path).read_text())
+    lib = parsed(str(lib_path))
     c = lib.get_group("cell", cell)
     cap = _unit_scale(lib, "capacitive_load_unit", "pf")
     pw = _unit_scale(lib, "leakage_power_unit", "pW")
@@ -173,9 +180,11 @@ def markdown(cell, kit_cell, pins, ours, theirs, corner, drive=None):
             "of the same stage (iterated), delays are 50%-50% from the NLDM tables.",
             f"The fixed point: input transition {DRIVE_SLEW_NS:g} ns (20-80%), load "
             f"{DRIVE_LOAD_PF * 1e3:g} fF, from the same tables.  max_capacitance: ours is the "
-            "largest load whose output transition stays within the spec's max_transition at "
-            "the largest input transition (the characterizer's rule); the kit's is its Liberty's "
-            "own figure, quoted.",
+            "largest load of the cell's grid whose output transition stays within the spec's "
+            "max_transition at the largest input transition (the characterizer's rule); where "
+            "even the grid's largest load (100 fF x the cell's drive) stays within, it is that "
+            "load, as for every cell here: then it follows the grid, which grows with the drive, "
+            "not a measured limit.  The kit's is its Liberty's own figure, quoted.",
             "Where an input has conditional arcs (a mux's select), its figures are its default "
             "arc's: at each table point the worse of the conditional arcs.",
             "The thick-oxide cell trades speed for its 3.3 V swing: compare energy and noise margin,",
@@ -186,7 +195,7 @@ def markdown(cell, kit_cell, pins, ours, theirs, corner, drive=None):
 
 def _out(lib_path, cell):
     """The cell's one output pin in the Liberty."""
-    c = parse_liberty(Path(lib_path).read_text()).get_group("cell", cell)
+    c = parsed(str(lib_path)).get_group("cell", cell)
     outs = [str(p.args[0]).strip('"') for p in c.get_groups("pin")
             if str(p["direction"]).strip('"') == "output"]
     if len(outs) != 1:
