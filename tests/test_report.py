@@ -452,6 +452,8 @@ def test_our_max_capacitance_is_the_characterizer_rule(cell):
     cap = reported(cell)["maxcap_ff"][0]
     limit = float(SPEC["limits"]["max_transition_ns"])
     tr = ours["maxcap_tr_ns"]
+    print(f"{cell}: max_capacitance {cap:g} fF: output transition {tr:.3f} ns at "
+          f"{SPEC['char']['slew_ns'][-1]} ns input transition")
     assert maxcap_rule_ok(cap, tr, grid_loads(cell)[-1] * 1e3, limit), \
         f"{cell}: max_capacitance {cap} fF gives {tr:.3f} ns at {SPEC['char']['slew_ns'][-1]} " \
         f"ns (limit {limit} ns; the grid's largest load {grid_loads(cell)[-1] * 1e3:g} fF)"

@@ -200,6 +200,28 @@ tap edges the spine drew, in the diagonal corner across a shared VDD rail (pSD.a
 those corners only), also as the whole corner layout built from them.  Layouts, case counts,
 DRC counts and wall times: `build/reports/abutment.txt`.
 
+## Logic and tie cells
+
+- **A mux's select** (and any input the output is not unate in) has, as the kit writes its
+  mux, a positive_unate arc `when "!A0&A1"`, a negative_unate arc `when "A0&!A1"` (each with
+  its `sdf_cond`) and a default non_unate arc without `when` whose tables are the larger of the
+  two at every point; the library Verilog writes them as `if (A0 == 1'b0 && A1 == 1'b1) (S => Y)`
+  paths and `ifnone (S => Y)` (`lurdet/char/logic.py`, `lurdet/char/verilog.py`).  The
+  independent bench re-simulates each conditional arc and holds the default to the largest over
+  both side states (`python3 -m indep check lib/lurdet_hv_typ_3p30V_25C.lib hvmux2_1 Y S
+  --corner typ [--when '!A0&A1']`).
+- **Drive**: a cell of drive 2 or 4 (`drive:` in its `cell.yaml`) has the grid's loads and then
+  2x, 4x the largest (the kit scales its load index with the drive too), so its tables reach the
+  loads it is meant for.  Every max_capacitance of the library is the largest load of its grid
+  (100 fF x the drive): the output transition there, at 2.5 ns input transition, is 0.71 to
+  1.51 ns, within the 2.5 ns limit (`python3 -m pytest -s tests/test_report.py -k
+  characterizer_rule` prints each).
+- **Tie cells** (`kind: tie`): `python3 -m lurdet.simgate tielevel` puts each tie's output under
+  `tech/spec.yaml` tie.current_a (10 uA) drawn from a tie-high, pushed into a tie-low, and
+  holds it within tie.max_drop_v (0.1 V) of its rail at typ and slow; an output that is a rail
+  net of the extraction fails by name.  The block's constants get tie cells from the flow
+  (`insert_tiecells`, `repair_tie_fanout`), as a user's synthesis leaves them.
+
 ## Sequential gate (the double-edge flops)
 
 `make simgate` (and `tests/test_sim_seq.py`) runs every `kind: seq` cell's extraction at typ
