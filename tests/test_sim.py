@@ -84,20 +84,19 @@ def series_drain(text, device_type, ohm):
 def longer(text, device_type, factor):
     """Every device of `device_type`: its l times `factor`."""
     model = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}[device_type]
-    out, n = [], 0
+    out = []
     for line in text.splitlines():
         tok = line.split(" ")
         if _device_line(line) and len(tok) > 5 and tok[5] == model:
-            for i, t in enumerate(tok):
-                if t.startswith("l="):
-                    v = t[2:]
-                    um = float(v[:-1]) if v.endswith("u") else float(v) * 1e6
-                    tok[i] = f"l={um * factor:g}u"
-                    n += 1
-            line = " ".join(tok)
-        out.append(line)
-    assert n, f"no {model} device to damage"
+            tok = [f"l={_um(t[2:]) * factor:g}u" if t.startswith("l=") else t for t in tok]
+        out.append(" ".join(tok))
+    assert out != text.splitlines(), f"no {model} device to damage"
     return "\n".join(out) + "\n"
+
+
+def _um(v):
+    """A SPICE length ('0.45u' or '4.5e-07') in um."""
+    return float(v[:-1]) if v.endswith("u") else float(v) * 1e6
 
 
 def rail_leak(text, cell, ohm):

@@ -131,6 +131,17 @@ def _cases(cells):
     return out
 
 
+def operating_point(lines, run_dir, name, failures):
+    """Run the deck `lines`; an operating point that did not converge by itself (gmin or source
+    stepping, a singular matrix) is a failure in `failures`."""
+    r = sim("\n".join(lines), run_dir, name=name)
+    log = r.log.read_text(errors="replace").lower()
+    for bad in NOT_CONVERGED:
+        if bad in log:
+            failures.append(f"ngspice operating point: '{bad}' (see {r.log})")
+    return r
+
+
 def leakage(corner_key, cells=None, netlists=None, run_dir=None):
     """DC rail currents at one corner.  netlists: {cell: path} overriding build/pex/<cell>.spice."""
     corner = tech.corners()[corner_key]
@@ -172,11 +183,7 @@ def leakage(corner_key, cells=None, netlists=None, run_dir=None):
         lines.append(f"let iss_{t} = i(vss_{t})")
     lines.append("print " + " ".join(f"idd_{t} iss_{t}" for _, _, t in probes))
     lines += [".endc", ".end", ""]
-    r = sim("\n".join(lines), run_dir, name=f"leak_{corner_key}")
-    log = r.log.read_text(errors="replace").lower()
-    for bad in NOT_CONVERGED:
-        if bad in log:
-            res.failures.append(f"ngspice operating point: '{bad}' (see {r.log})")
+    r = operating_point(lines, run_dir, f"leak_{corner_key}", res.failures)
     for c, tag, t in probes:
         idd, iss = r.measures.get(f"idd_{t}"), r.measures.get(f"iss_{t}")
         state = tag[len(c) + 1:] or "-"
@@ -283,11 +290,7 @@ def tie_level(corner_key, cells=None, netlists=None, run_dir=None, current_a=Non
         lines.append(f"let lvl_{n} = v({n})")
     lines.append("print " + " ".join(f"lvl_{n}" for _, _, n in outs.values()))
     lines += [".endc", ".end", ""]
-    r = sim("\n".join(lines), run_dir, name=f"tie_{corner_key}")
-    log = r.log.read_text(errors="replace").lower()
-    for bad in NOT_CONVERGED:
-        if bad in log:
-            res.failures.append(f"ngspice operating point: '{bad}' (see {r.log})")
+    r = operating_point(lines, run_dir, f"tie_{corner_key}", res.failures)
     for c, (pin, val, node) in outs.items():
         v = r.measures.get(f"lvl_{node}")
         if v is None:
