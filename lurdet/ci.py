@@ -4,20 +4,21 @@ cells after), with the wall time of each stage and the list of figures not yet m
 import os
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from . import REPO
 
 # build stages: make targets, in order
 BUILD = ["gds", "pex", "cdl", "lef", "lib", "verilog", "block", "reports", "radiation"]
 
-# test stages: pytest modules, in order, in two groups that run side by side (one pytest
-# process each, with its own JUnit file and temporary folder): most gates run one tool process at
-# a time, and on a 2-core machine one group alone leaves a core idle.  The groups share no run
-# folder (each module writes under build/run/<its own>): the physical views, the block and the
-# seq cells' simulation gate (about 22 min of tests on 2 cores, one group at a time: DRC 8,
-# simulation gate 11, block 2), and the other simulations (Liberty, Verilog, the independent
-# bench, the reports: about 18 min).
+# test stages: pytest modules, in order (the groups name where each belongs), each its own pytest
+# process with its own JUnit file and temporary folder, up to workers() of them at a time,
+# started in this order: the modules share no run folder (each writes under build/run/<its own>),
+# and most run at most two tool processes at a time, so half the cores' count of modules keeps
+# every core busy (on a 2-core machine two at a time, as the two groups ran before).
 GROUPS = {
     "physical": [
         "tests/test_kit.py",
@@ -52,22 +53,37 @@ GROUPS = {
     ],
 }
 TESTS = [t for g in GROUPS.values() for t in g]
+# the longest modules start first, so that the pool does not end on one of them (wall times of
+# a 6-core run of issue 14, two groups side by side: resim_seq 940 s, drc 800, sim_seq 647,
+# detff_report 488, report 416, resim 368)
+FIRST = ["tests/test_resim_seq.py", "tests/test_drc.py", "tests/test_sim_seq.py",
+         "tests/test_detff_report.py", "tests/test_report.py", "tests/test_resim.py"]
+LOCK = threading.Lock()
 
 
-def junit(group):
-    return REPO / "build" / f"test-results-{group}.xml"
+def run_order():
+    """TESTS with FIRST at the front (each verdict is its own: the order is wall time only)."""
+    missing = [m for m in FIRST if m not in TESTS]
+    if missing:
+        raise ValueError(f"lurdet.ci FIRST names modules not in GROUPS: {missing}")
+    return FIRST + [m for m in TESTS if m not in FIRST]
+
+
+def junit(module):
+    """The JUnit file of one test module (tests/test_x.py -> build/test-results/test_x.xml)."""
+    return REPO / "build" / "test-results" / f"{Path(module).stem}.xml"
 
 
 def counts():
-    """(passed, failed) from the groups' JUnit reports; a group that did not reach its tests
+    """(passed, failed) from the modules' JUnit reports; a module that did not reach its tests
     counts as one failure."""
     import xml.etree.ElementTree as ET
     n = f = 0
-    for g in GROUPS:
-        if not junit(g).exists():
+    for m in TESTS:
+        if not junit(m).exists():
             f += 1
             continue
-        for ts in ET.parse(junit(g)).getroot().iter("testsuite"):
+        for ts in ET.parse(junit(m)).getroot().iter("testsuite"):
             n += int(ts.get("tests", 0))
             f += int(ts.get("failures", 0)) + int(ts.get("errors", 0)) + int(ts.get("skipped", 0))
     return n - f, f
@@ -88,32 +104,43 @@ def stage(name, cmd, times):
     return rc
 
 
+def workers():
+    """Test modules at a time: half the cores this process may use, at least two."""
+    return max(2, int(jobs()) // 2)
+
+
 def tests(times):
-    """Both groups side by side: the first one's output to the terminal as it comes, the
-    second's to build/tests-<group>.log, printed when it ends; one stage time for both."""
-    print(f"\n=== stage tests: {len(GROUPS)} pytest groups side by side: "
-          + "; ".join(f"{g} ({len(m)} modules)" for g, m in GROUPS.items()), flush=True)
+    """Every module in its own pytest process, workers() at a time, in TESTS order; each one's
+    output to build/tests/<module>.log, printed when it ends; one stage time for all."""
+    print(f"\n=== stage tests: {len(TESTS)} pytest modules, {workers()} at a time", flush=True)
     t = time.time()
-    procs = {}
+    logs = REPO / "build" / "tests"
+    logs.mkdir(parents=True, exist_ok=True)
     (REPO / "build" / "pytest").mkdir(parents=True, exist_ok=True)
-    for n, (g, mods) in enumerate(GROUPS.items()):
-        junit(g).unlink(missing_ok=True)
+
+    def one(mod):
+        name = Path(mod).stem
+        junit(mod).parent.mkdir(parents=True, exist_ok=True)
+        junit(mod).unlink(missing_ok=True)
         cmd = [sys.executable, "-m", "pytest", "-v", "-p", "no:cacheprovider",
-               f"--junitxml={junit(g)}", f"--basetemp={REPO / 'build' / 'pytest' / g}", *mods]
-        log = REPO / "build" / f"tests-{g}.log"
-        out = None if n == 0 else open(log, "w")
-        procs[g] = (subprocess.Popen(cmd, cwd=REPO, stdout=out, stderr=subprocess.STDOUT
-                                     if out else None), out, log)
-    rcs = {}
-    for g, (p, out, log) in procs.items():
-        rcs[g] = p.wait()
-        if out:
-            out.close()
-            print(f"\n=== tests of group {g} (build/tests-{g}.log)", flush=True)
+               f"--junitxml={junit(mod)}", f"--basetemp={REPO / 'build' / 'pytest' / name}", mod]
+        log = logs / f"{name}.log"
+        t0 = time.time()
+        with open(log, "w") as out:
+            rc = subprocess.run(cmd, cwd=REPO, stdout=out, stderr=subprocess.STDOUT).returncode
+        with LOCK:
+            print(f"\n=== tests {mod}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in "
+                  f"{time.time() - t0:.0f} s (build/tests/{name}.log)", flush=True)
             print(log.read_text(errors="replace"), flush=True)
+        return rc
+
+    order = run_order()
+    with ThreadPoolExecutor(workers()) as ex:
+        rcs = dict(zip(order, ex.map(one, order)))
     rc = max(rcs.values())
     times.append(("tests", time.time() - t, rc))
-    print(f"=== stage tests: {'ok' if rc == 0 else 'FAILED ' + str(rcs)} in {time.time() - t:.0f} s",
+    bad = [m for m, r in rcs.items() if r]
+    print(f"=== stage tests: {'ok' if rc == 0 else 'FAILED ' + str(bad)} in {time.time() - t:.0f} s",
           flush=True)
     return rc
 
@@ -125,8 +152,8 @@ def print_gaps():
 
 def main():
     times = []
-    for g in GROUPS:
-        junit(g).unlink(missing_ok=True)
+    for m in TESTS:
+        junit(m).unlink(missing_ok=True)
     print_gaps()
     make = os.environ.get("MAKE", "make")
     for target in BUILD:
