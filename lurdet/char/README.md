@@ -38,6 +38,18 @@ slew); side inputs sit at the first state that sensitizes the arc.  Per edge:
 - leakage: VDD x the supply current of the static instance at its operating point (t = 0), one
   `when` per input state;
   `cell_leakage_power` is their mean;
+- a cell of drive d (`drive:` in its cell.yaml, a power of two: hvinv_2, hvinv_4, hvbuf_2) has
+  the grid's loads and then 2x, 4x ... the largest, up to d x it (`Grid.for_cell`), as the kit
+  scales its load index with the drive; each load grid has its own `delay_template_5xM` and
+  `power_template_5xM`;
+- an input the output is not unate in (hvmux2_1's S) has one arc per sensitizing side state,
+  each unate with its `when` and `sdf_cond` (`"!A0&A1"` positive, `"A0&!A1"` negative), and a
+  default `non_unate` arc without `when`, not simulated: at each point the largest of the
+  conditional arcs' values (`default_tables`), as the kit writes its mux; internal power only
+  on the conditional arcs;
+- a tie cell (`kind: tie`): one instance, output open, its leakage at the operating point; it
+  has no DC path, and the operating point reads it within 1e-5 pW of zero, so a value within
+  `LEAK_RESOLUTION_PW` (1e-3 pW) of zero is written 0 and one below -1e-3 pW is an error;
 - the window (ramp of the slowest slew + 8 ns) is doubled, at most 3 times, until every output
   ends within 0.1 % of VDD of its rail.
 
