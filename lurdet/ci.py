@@ -78,15 +78,15 @@ def counts():
     """(passed, failed) from the modules' JUnit reports; a module that did not reach its tests
     counts as one failure."""
     import xml.etree.ElementTree as ET
-    n = f = 0
+    n = f = missing = 0
     for m in TESTS:
         if not junit(m).exists():
-            f += 1
+            missing += 1
             continue
         for ts in ET.parse(junit(m)).getroot().iter("testsuite"):
             n += int(ts.get("tests", 0))
             f += int(ts.get("failures", 0)) + int(ts.get("errors", 0)) + int(ts.get("skipped", 0))
-    return n - f, f
+    return n - f, f + missing
 
 
 def jobs():
