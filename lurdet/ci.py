@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import REPO
+from .verify.common import waited
 
 # build stages: make targets, in order
 BUILD = ["gds", "pex", "cdl", "lef", "lib", "verilog", "block", "reports", "radiation"]
@@ -94,13 +95,29 @@ def jobs():
     return str(max(1, len(os.sched_getaffinity(0))))
 
 
+COST = REPO / "build" / "cost"
+
+
+def timed(cmd, cost_name, **kw):
+    """Run cmd (subprocess.Popen keywords kw) with its tool processes' cost ledger at
+    build/cost/<cost_name>.jsonl; return (exit code, wall s, CPU s of it and its descendants)."""
+    COST.mkdir(parents=True, exist_ok=True)
+    led = COST / f"{cost_name}.jsonl"
+    led.unlink(missing_ok=True)
+    env = dict(kw.pop("env", None) or os.environ)
+    env["LURDET_COST_LOG"] = str(led)
+    t = time.time()
+    p = subprocess.Popen(cmd, cwd=REPO, env=env, **kw)
+    rc, cpu = waited(p)
+    return rc, time.time() - t, cpu
+
+
 def stage(name, cmd, times):
     print(f"\n=== stage {name}: {' '.join(cmd)}", flush=True)
-    t = time.time()
-    rc = subprocess.run(cmd, cwd=REPO).returncode
-    times.append((name, time.time() - t, rc))
-    print(f"=== stage {name}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in {time.time() - t:.0f} s",
-          flush=True)
+    rc, wall, cpu = timed(cmd, "stage-" + name.replace(" ", "-"))
+    times.append((name, wall, rc, cpu))
+    print(f"=== stage {name}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in {wall:.0f} s "
+          f"({cpu:.0f} CPU s)", flush=True)
     return rc
 
 
@@ -109,7 +126,7 @@ def workers():
     return max(2, int(jobs()) // 2)
 
 
-def tests(times):
+def tests(times, modules):
     """Every module in its own pytest process, workers() at a time, in TESTS order; each one's
     output to build/tests/<module>.log, printed when it ends; one stage time for all."""
     print(f"\n=== stage tests: {len(TESTS)} pytest modules, {workers()} at a time", flush=True)
@@ -125,12 +142,12 @@ def tests(times):
         cmd = [sys.executable, "-m", "pytest", "-v", "-p", "no:cacheprovider",
                f"--junitxml={junit(mod)}", f"--basetemp={REPO / 'build' / 'pytest' / name}", mod]
         log = logs / f"{name}.log"
-        t0 = time.time()
         with open(log, "w") as out:
-            rc = subprocess.run(cmd, cwd=REPO, stdout=out, stderr=subprocess.STDOUT).returncode
+            rc, wall, cpu = timed(cmd, "test-" + name, stdout=out, stderr=subprocess.STDOUT)
         with LOCK:
+            modules.append((mod, wall, rc, cpu))
             print(f"\n=== tests {mod}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in "
-                  f"{time.time() - t0:.0f} s (build/tests/{name}.log)", flush=True)
+                  f"{wall:.0f} s, {cpu:.0f} CPU s (build/tests/{name}.log)", flush=True)
             print(log.read_text(errors="replace"), flush=True)
         return rc
 
@@ -138,7 +155,7 @@ def tests(times):
     with ThreadPoolExecutor(workers()) as ex:
         rcs = dict(zip(order, ex.map(one, order)))
     rc = max(rcs.values())
-    times.append(("tests", time.time() - t, rc))
+    times.append(("tests", time.time() - t, rc, sum(m[3] for m in modules)))
     bad = [m for m, r in rcs.items() if r]
     print(f"=== stage tests: {'ok' if rc == 0 else 'FAILED ' + str(bad)} in {time.time() - t:.0f} s",
           flush=True)
@@ -151,7 +168,8 @@ def print_gaps():
 
 
 def main():
-    times = []
+    times, modules = [], []
+    t_start = time.time()
     for m in TESTS:
         junit(m).unlink(missing_ok=True)
     print_gaps()
@@ -163,17 +181,26 @@ def main():
         missing = [t for t in TESTS if not (REPO / t).exists()]
         if missing:
             print(f"test modules missing: {missing}")
-            times.append(("tests present", 0.0, 1))
+            times.append(("tests present", 0.0, 1, 0.0))
         else:
-            tests(times)
-    print("\n=== wall time per stage")
-    for name, t, rc in times:
-        print(f"  {name:<20} {t:7.0f} s  {'ok' if rc == 0 else 'FAILED'}")
-    print(f"  {'total':<20} {sum(t for _, t, _ in times):7.0f} s")
+            tests(times, modules)
+    print("\n=== wall and CPU time per stage")
+    for name, t, rc, cpu in times:
+        print(f"  {name:<20} {t:7.0f} s {cpu:8.0f} CPU s  {'ok' if rc == 0 else 'FAILED'}")
+    print(f"  {'total':<20} {sum(x[1] for x in times):7.0f} s {sum(x[3] for x in times):8.0f} CPU s")
+    from . import cicost
+    try:
+        out = cicost.write_run(times, modules, time.time() - t_start, int(jobs()))
+        print(f"cost profile: {out}")
+        cost_rc = cicost.main(["--json", str(out)])
+    except (cicost.CostError, OSError) as e:
+        print(f"error: the cost profile: {e}")
+        cost_rc = 1
+    times.append(("cost profile", 0.0, cost_rc, 0.0))
     print_gaps()
     passed, failed = counts()
     print(f"\ntests: {passed} passed, {failed} failed")
-    return 0 if failed == 0 and times and all(rc == 0 for _, _, rc in times) else 1
+    return 0 if failed == 0 and times and all(x[2] == 0 for x in times) else 1
 
 
 if __name__ == "__main__":

@@ -992,7 +992,7 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=
     tag = f"c{group}"
     if probe is not None:
         ps = [ps[probe]]
-        tag = f"c{group}p{probe:02d}"
+        tag = f"c{group}p{probe:02d}-{ps[0].mode}"     # the mode names the table kind in the cost ledger
 
     def run(step, jobs):
         try:

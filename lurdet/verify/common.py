@@ -16,16 +16,53 @@ def require(tool):
     return path
 
 
+def waited(p):
+    """(exit code, CPU seconds) of a started process: user + system time of it and of every
+    descendant it waited for (os.wait4's rusage)."""
+    _, status, ru = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    return p.returncode, ru.ru_utime + ru.ru_stime
+
+
+def ledger(tool, cwd, name, cpu, wall):
+    """One line of the cost ledger (LURDET_COST_LOG, a JSON-lines file; nothing without it):
+    a tool process, its run folder and deck or log name, its CPU and wall seconds.  One write
+    of one short line in append mode: lines of concurrent writers do not interleave."""
+    path = os.environ.get("LURDET_COST_LOG")
+    if not path:
+        return
+    import json
+    line = json.dumps({"tool": tool, "dir": str(cwd), "name": name,
+                       "cpu": round(cpu, 3), "wall": round(wall, 3)}) + "\n"
+    fd = os.open(path, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)
+    try:
+        os.write(fd, line.encode())
+    finally:
+        os.close(fd)
+
+
 def run(cmd, cwd, log, env=None, stdin=None):
-    """Run cmd in cwd, stdout+stderr to log; return the exit code."""
+    """Run cmd in cwd, stdout+stderr to log; return the exit code.  Its CPU and wall time go to
+    the cost ledger (ledger())."""
+    import time
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     e = dict(env or os.environ)
     e.setdefault("OMP_NUM_THREADS", "1")
+    t0 = time.time()
     with open(log, "w") as f:
-        p = subprocess.run([str(c) for c in cmd], cwd=cwd, stdout=f, stderr=subprocess.STDOUT,
-                           env=e, input=stdin, text=True if stdin is not None else None)
-    return p.returncode
+        p = subprocess.Popen([str(c) for c in cmd], cwd=cwd, stdout=f, stderr=subprocess.STDOUT,
+                             env=e, stdin=subprocess.PIPE if stdin is not None else None,
+                             text=True if stdin is not None else None)
+        if stdin is not None:
+            try:
+                p.stdin.write(stdin)
+                p.stdin.close()
+            except BrokenPipeError:     # the tool exited before reading it all: its code says why
+                pass
+        rc, cpu = waited(p)
+    ledger(Path(str(cmd[0])).name, cwd, Path(log).name, cpu, time.time() - t0)
+    return rc
 
 
 def python():
