@@ -46,6 +46,8 @@ GROUPS = {
         "tests/test_schmitt.py",
         "tests/test_qcrit.py",
         "tests/test_liberty.py",
+        "tests/test_char_search.py",
+        "tests/test_char_window.py",
         "tests/test_verilog.py",
         "tests/test_resim.py",
         "tests/test_resim_seq.py",

@@ -17,7 +17,7 @@ from pathlib import Path
 from .. import tech
 from ..kit import KitError, kit
 from ..verify.common import ToolError
-from ..verify.sim import limit
+from ..verify.sim import limit, runs
 from . import CharError
 from .build import GDS_DIR, area, kind, library, text
 from . import seq
@@ -42,6 +42,9 @@ def main(argv=None):
     ap.add_argument("--pex-dir", default=str(PEX_DIR), help="folder of the extracted <cell>.spice")
     ap.add_argument("--gds-dir", default=str(GDS_DIR), help="folder of <cell>.gds (area)")
     ap.add_argument("--run-root", default=str(RUN), help="ngspice run folders")
+    ap.add_argument("--seed-dir", default=str(seq.SEED_DIR),
+                    help="folder of the Liberty files whose constraints seed the searches (their "
+                         "cost only, README: constraint searches); 'none': plain bisections")
     a = ap.parse_args(argv)
     try:
         if len(a.pairs) % 2:
@@ -82,7 +85,8 @@ def main(argv=None):
         jobs = []
         for c in big:
             for k in corners:
-                jobs += [(("cons", k, c, g, n), seq.run_constraints, (c, k, g), {"probe": n})
+                jobs += [(("cons", k, c, g, n), seq.run_constraints, (c, k, g),
+                          {"probe": n, "seed_dir": None if a.seed_dir == "none" else a.seed_dir})
                          for g, n in searches[c]]
         for c in big:
             for k in corners:
@@ -117,10 +121,8 @@ def main(argv=None):
             tmp.write_text(text(lib))
             tmp.replace(out)
             print(f"wrote {out} ({len(cells)} cells, corner {Corner.get(k).name})")
-        n_seq = len(corners) * sum(seq.simulations(sp, grid, sc) for sp, sc in specs.values())
         print(f"characterized {len(logic)} logic, {len(ties)} tie and {len(flops)} seq cell(s) x "
-              f"{len(corners)} corner(s) in {time.time() - t0:.0f} s "
-              f"({(len(logic) + len(ties)) * len(corners)} + {n_seq} ngspice runs)")
+              f"{len(corners)} corner(s) in {time.time() - t0:.0f} s ({runs()} ngspice runs)")
     except (CharError, KitError, ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

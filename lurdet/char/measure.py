@@ -25,7 +25,7 @@ from pathlib import Path
 
 from .. import REPO, tech
 from ..verify import ToolError
-from ..verify.sim import sim, sim_split
+from ..verify.sim import sim, sim_many
 from . import CharError
 from .logic import arcs as find_arcs
 from .logic import states, when
@@ -122,69 +122,122 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def deck(cell, sub, corner, grid, arcs, inputs, outputs, window):
+def _head(cell, sub, corner):
+    V = corner.vdd
+    return [f"* lurdet.char: {cell} at {corner.name} ({corner.models}, {V} V, {corner.temp} C)",
+            f".lib cornerMOShv.lib {corner.models}",
+            f".include {sub.path.resolve()}",
+            f".temp {corner.temp:g}",
+            f"vhi hi 0 {V:g}",
+            ""]
+
+
+def _inst(cell, sub, name, nodes, vdd_node, vss_node):
+    conn = {**nodes, "VDD": vdd_node, "VSS": vss_node}
+    for p in sub.ports:
+        conn.setdefault(p, f"nc_{name}_{p}")
+    return f"x{name} " + " ".join(conn[p] for p in sub.ports) + f" {cell}"
+
+
+def _arc_instance(cell, sub, corner, grid, arc, a, i, j, window):
+    """(lines, measures, end time) of the instance of arc number a at grid point (slew i, load
+    j): the related input rises at T1 and falls at T1 + window, each edge measured over its
+    window."""
     V = corner.vdd
     T2 = T1 + window
-    T3 = T2 + window
-    lines = [f"* lurdet.char: {cell} at {corner.name} ({corner.models}, {V} V, {corner.temp} C)",
-             f".lib cornerMOShv.lib {corner.models}",
-             f".include {sub.path.resolve()}",
-             f".temp {corner.temp:g}",
-             f"vhi hi 0 {V:g}",
-             ""]
+    o_first = "rise" if arc.sense == "positive_unate" else "fall"
+    o_second = "fall" if o_first == "rise" else "rise"
+    ramp = grid.slews[i] * 1e-9 / (grid.upper - grid.lower)
+    c = grid.loads[j]
+    k = f"{a}_{i}_{j}"
+    # side inputs on the instance's own rails: their share of the charge is the cell's
+    nodes = {q: (f"vdd_{k}" if arc.side[q] else f"vss_{k}") for q in arc.side}
+    nodes[arc.related] = f"in_{k}"
+    nodes[arc.pin] = f"out_{k}"
+    lines = [_inst(cell, sub, k, nodes, f"vdd_{k}", f"vss_{k}"),
+             f"vs_{k} vdd_{k} 0 {V:g}",
+             f"vg_{k} vss_{k} 0 0",
+             f"vi_{k} in_{k} 0 " + _pwl([(0, 0), (T1, 0), (T1 + ramp, V), (T2, V), (T2 + ramp, 0)]),
+             f"cl_{k} out_{k} 0 {c:g}p"]
     meas = []
+    for e, (t0, idir, odir) in enumerate(((T1, "rise", o_first), (T2, "fall", o_second)), 1):
+        t_end = t0 + window
+        lo, hi = (grid.lower, grid.upper) if odir == "rise" else (grid.upper, grid.lower)
+        meas += [
+            f".meas tran d{e}_{k} trig v(in_{k}) val={grid.mid * V:.6g} td={t0:.6e} {idir}=1"
+            f" targ v(out_{k}) val={grid.mid * V:.6g} td={t0:.6e} {odir}=1",
+            f".meas tran t{e}_{k} trig v(out_{k}) val={lo * V:.6g} td={t0:.6e} {odir}=1"
+            f" targ v(out_{k}) val={hi * V:.6g} td={t0:.6e} {odir}=1",
+            f".meas tran q{e}_{k} integ i(vi_{k}) from={t0:.6e} to={t0 + ramp:.6e}",
+            f".meas tran e{e}_{k} integ i(vs_{k}) from={t0:.6e} to={t_end:.6e}",
+            f".meas tran g{e}_{k} integ i(vg_{k}) from={t0:.6e} to={t_end:.6e}",
+            f".meas tran v{e}_{k} find v(out_{k}) at={t_end - 1e-12:.6e}",
+        ]
+    return lines, meas, T2 + window
 
-    def inst(name, nodes, vdd_node, vss_node):
-        conn = {**nodes, "VDD": vdd_node, "VSS": vss_node}
-        for p in sub.ports:
-            conn.setdefault(p, f"nc_{name}_{p}")
-        return f"x{name} " + " ".join(conn[p] for p in sub.ports) + f" {cell}"
 
+def deck(cell, sub, corner, grid, arcs, inputs, outputs, window):
+    """Every arc instance and every leakage instance of a cell in one deck, one window for all
+    (the form lurdet.verify.sim.split_instances cuts into one deck per instance; tests hold the
+    split run to the combined one)."""
+    V = corner.vdd
+    lines = _head(cell, sub, corner)
+    meas = []
+    t3 = T1 + 2 * window
     for a, arc in enumerate(arcs):
-        o_first = "rise" if arc.sense == "positive_unate" else "fall"
-        o_second = "fall" if o_first == "rise" else "rise"
-        for i, s in enumerate(grid.slews):
-            ramp = s * 1e-9 / (grid.upper - grid.lower)
-            for j, c in enumerate(grid.loads):
-                k = f"{a}_{i}_{j}"
-                # side inputs on the instance's own rails: their share of the charge is the cell's
-                nodes = {q: (f"vdd_{k}" if arc.side[q] else f"vss_{k}") for q in arc.side}
-                nodes[arc.related] = f"in_{k}"
-                nodes[arc.pin] = f"out_{k}"
-                lines.append(inst(k, nodes, f"vdd_{k}", f"vss_{k}"))
-                lines.append(f"vs_{k} vdd_{k} 0 {V:g}")
-                lines.append(f"vg_{k} vss_{k} 0 0")
-                lines.append(f"vi_{k} in_{k} 0 " + _pwl([(0, 0), (T1, 0), (T1 + ramp, V), (T2, V),
-                                                          (T2 + ramp, 0)]))
-                lines.append(f"cl_{k} out_{k} 0 {c:g}p")
-                for e, (t0, idir, odir) in enumerate(((T1, "rise", o_first), (T2, "fall", o_second)), 1):
-                    t_end = t0 + window
-                    lo, hi = (grid.lower, grid.upper) if odir == "rise" else (grid.upper, grid.lower)
-                    meas += [
-                        f".meas tran d{e}_{k} trig v(in_{k}) val={grid.mid * V:.6g} td={t0:.6e} {idir}=1"
-                        f" targ v(out_{k}) val={grid.mid * V:.6g} td={t0:.6e} {odir}=1",
-                        f".meas tran t{e}_{k} trig v(out_{k}) val={lo * V:.6g} td={t0:.6e} {odir}=1"
-                        f" targ v(out_{k}) val={hi * V:.6g} td={t0:.6e} {odir}=1",
-                        f".meas tran q{e}_{k} integ i(vi_{k}) from={t0:.6e} to={t0 + ramp:.6e}",
-                        f".meas tran e{e}_{k} integ i(vs_{k}) from={t0:.6e} to={t_end:.6e}",
-                        f".meas tran g{e}_{k} integ i(vg_{k}) from={t0:.6e} to={t_end:.6e}",
-                        f".meas tran v{e}_{k} find v(out_{k}) at={t_end - 1e-12:.6e}",
-                    ]
+        for i in range(len(grid.slews)):
+            for j in range(len(grid.loads)):
+                ln, me, t3 = _arc_instance(cell, sub, corner, grid, arc, a, i, j, window)
+                lines += ln
+                meas += me
     for n, st in enumerate(states(inputs)):
-        nodes = {q: ("hi" if v else "0") for q, v in st.items()}
-        k = f"leak{n}"
-        lines.append(inst(k, nodes, f"vdd_{k}", f"vss_{k}"))
-        lines.append(f"vl_{k} vdd_{k} 0 {V:g}")
-        lines.append(f"vm_{k} vss_{k} 0 0")
-        # at the operating point (t = 0): the state of a logic cell is its inputs'.  Averaged
-        # over the run, one instance a deck read hvinv_1's 0.292 pW (A = 0) as -0.084 pW: the
-        # Newton noise of the extraction's rail resistors at 1 ps steps
-        meas.append(f".meas tran l{n} find i(vl_{k}) at=0")
-        meas.append(f".meas tran m{n} find i(vm_{k}) at=0")
+        ln, me = _leak_lines(cell, sub, V, n, st)
+        lines += ln
+        meas += me
     if OPTIONS:
         lines.append(f".option {OPTIONS}")
-    lines += ["", f".tran {TSTEP:.3e} {T3:.6e}"] + meas + [".end", ""]
+    lines += ["", f".tran {TSTEP:.3e} {t3:.6e}"] + meas + [".end", ""]
     return "\n".join(lines)
+
+
+def _leak_lines(cell, sub, V, n, st):
+    """(lines, measures) of the leakage instance of input state number n: its rails' currents
+    at the operating point (t = 0): the state of a logic cell is its inputs'.  Averaged over
+    the run, one instance a deck read hvinv_1's 0.292 pW (A = 0) as -0.084 pW: the Newton noise
+    of the extraction's rail resistors at 1 ps steps."""
+    nodes = {q: ("hi" if v else "0") for q, v in st.items()}
+    k = f"leak{n}"
+    return ([_inst(cell, sub, k, nodes, f"vdd_{k}", f"vss_{k}"),
+             f"vl_{k} vdd_{k} 0 {V:g}",
+             f"vm_{k} vss_{k} 0 0"],
+            [f".meas tran l{n} find i(vl_{k}) at=0",
+             f".meas tran m{n} find i(vm_{k}) at=0"])
+
+
+def instance_deck(cell, sub, corner, lines, meas, t_end):
+    """One instance's deck: the head, its lines, the transient to t_end at the fixed step."""
+    opts = [f".option {OPTIONS}"] if OPTIONS else []
+    return "\n".join(_head(cell, sub, corner) + lines + opts +
+                      ["", f".tran {TSTEP:.3e} {t_end:.6e}"] + meas + [".end", ""])
+
+
+# The window of an arc instance (each edge: from its input ramp's start): the ramp, then
+# SETTLE_BASE plus SETTLE_PER_PF x the load over the drive, doubled (at most MAX_TRIES times)
+# for an instance whose output is not within SETTLE_TOL of its rail at the end of either edge's
+# window.  The window only bounds the run: the delays and transitions are those of any longer
+# window (the input's second edge comes after the first edge's output has settled), the
+# energies differ by what flows after the output is within SETTLE_TOL of its rail.  Before
+# issue 16 every instance had the slowest ramp + SETTLE (12.2 ns): 2.4 times the mean of these.
+SETTLE_BASE = 1.5e-9
+SETTLE_PER_PF = 60e-9
+LEAK_T = 10 * TSTEP         # a leakage instance's run: its operating point is what it measures
+
+
+def window_for(grid, i, j, drive_=1):
+    """The first window of the instance at grid point (slew i, load j) of a cell of drive
+    drive_."""
+    ramp = grid.slews[i] * 1e-9 / (grid.upper - grid.lower)
+    return ramp + SETTLE_BASE + SETTLE_PER_PF * grid.loads[j] / drive_
 
 
 DEFAULT_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -223,40 +276,61 @@ def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
         raise CharError(f"cell {cell}: no timing arc (check its function in cell.yaml)")
     arcs = [a for a in all_arcs if a.simulated]
     V = corner.vdd
-    window = max(grid.slews) * 1e-9 / (grid.upper - grid.lower) + SETTLE
     run_dir = Path(run_root) / corner.key / cell
+    d = drive(cell)
+    # one deck per instance, each arc instance with its own window (window_for), the leakage
+    # instances with a run of LEAK_T (they read the operating point)
+    keys = [(a, i, j) for a in range(len(arcs)) for i in range(len(grid.slews))
+            for j in range(len(grid.loads))]
+    windows = {key: window_for(grid, key[1], key[2], d) for key in keys}
+    decks = {}
+    for n, st in enumerate(states(inputs)):
+        ln, me = _leak_lines(cell, sub, V, n, st)
+        decks[f"leak{n}"] = instance_deck(cell, sub, corner, ln, me, LEAK_T)
+    m = {}
+    todo = list(keys)
     for attempt in range(MAX_TRIES):
-        text = deck(cell, sub, corner, grid, arcs, inputs, outputs, window)
-        try:
-            r = sim_split(text, run_dir, name=cell)
-        except ToolError as e:
-            raise CharError(str(e)) from e
-        m = r.measures
-        need = []
-        for a in range(len(arcs)):
-            for i in range(len(grid.slews)):
-                for j in range(len(grid.loads)):
-                    need += [f"{x}{e}_{a}_{i}_{j}" for x in "dtqegv" for e in (1, 2)]
-        need += [f"{x}{n}" for x in "lm" for n in range(2 ** len(inputs))]
-        missing = [k for k in need if k not in m]
-        if missing:
-            raise CharError(f"{cell} at {corner.key}: ngspice gave no value for {len(missing)} "
-                            f"measure(s), e.g. {missing[:6]}; see {r.log}")
-        short = []
-        for a, arc in enumerate(arcs):
-            first_high = arc.sense == "positive_unate"
-            for i in range(len(grid.slews)):
-                for j in range(len(grid.loads)):
-                    k = f"{a}_{i}_{j}"
-                    for e, high in ((1, first_high), (2, not first_high)):
-                        if abs(m[f"v{e}_{k}"] - (V if high else 0.0)) > SETTLE_TOL * V:
-                            short.append(k)
+        for (a, i, j) in todo:
+            ln, me, t_end = _arc_instance(cell, sub, corner, grid, arcs[a], a, i, j, windows[(a, i, j)])
+            decks[f"{a}_{i}_{j}"] = instance_deck(cell, sub, corner, ln, me, t_end)
+        r = _run_decks(decks, run_dir, cell, attempt)
+        m.update(r.measures)
+        decks = {}
+        if attempt == 0:
+            missing = [f"{x}{n}" for x in "lm" for n in range(2 ** len(inputs))
+                       if f"{x}{n}" not in m]
+            if missing:
+                raise CharError(f"{cell} at {corner.key}: ngspice gave no leakage value for "
+                                f"{missing}; see {r.log}")
+        # an instance whose window ended before its output crossed a threshold (a measure ngspice
+        # could not take) or settled is run again with the window doubled
+        short, lacking = [], []
+        for (a, i, j) in todo:
+            first_high = arcs[a].sense == "positive_unate"
+            k = f"{a}_{i}_{j}"
+            gone = [f"{x}{e}_{k}" for x in "dtqegv" for e in (1, 2) if f"{x}{e}_{k}" not in m]
+            if gone:
+                lacking += gone
+                short.append((a, i, j))
+            elif any(abs(m[f"v{e}_{k}"] - (V if high else 0.0)) > SETTLE_TOL * V
+                     for e, high in ((1, first_high), (2, not first_high))):
+                short.append((a, i, j))
         if not short:
             break
-        window *= 2
+        for key in short:
+            windows[key] *= 2
+            for x in "dtqegv":
+                for e in (1, 2):
+                    m.pop(f"{x}{e}_{key[0]}_{key[1]}_{key[2]}", None)
+        todo = short
     else:
+        k = "_".join(map(str, short[0]))
+        if lacking:
+            raise CharError(f"{cell} at {corner.key}: ngspice gave no value for {len(lacking)} "
+                            f"measure(s) after {MAX_TRIES} windows, e.g. {lacking[:6]}; see {r.log}")
         raise CharError(f"{cell} at {corner.key}: outputs not settled after {MAX_TRIES} windows "
-                        f"(last {window / 2 * 1e9:.1f} ns), e.g. instance {short[0]}; see {r.log}")
+                        f"(last {windows[short[0]] / 2 * 1e9:.1f} ns), e.g. instance {k}; see {r.log}")
+    window = max(windows.values())
 
     leak = []
     leak_vss = {}           # static power through the ground pin, per state (pW)
@@ -275,8 +349,9 @@ def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
                 k = f"{a}_{i}_{j}"
                 for e, odir, rel in ((1, first, 1), (2, second, 0)):
                     st = tuple(sorted({**arc.side, arc.related: rel}.items()))
-                    e_vdd = -m[f"e{e}_{k}"] * V - leak_of[st] * 1e-12 * window
-                    e_vss = m[f"g{e}_{k}"] * V - leak_vss[st] * 1e-12 * window
+                    w = windows[(a, i, j)]
+                    e_vdd = -m[f"e{e}_{k}"] * V - leak_of[st] * 1e-12 * w
+                    e_vss = m[f"g{e}_{k}"] * V - leak_vss[st] * 1e-12 * w
                     e_load = c * 1e-12 * V * V
                     tabs[f"cell_{odir}"][i][j] = m[f"d{e}_{k}"] * 1e9
                     tabs[f"{odir}_transition"][i][j] = m[f"t{e}_{k}"] * 1e9
@@ -295,6 +370,16 @@ def characterize(cell, corner_key, pex_dir=None, run_root=RUN):
         raise CharError(f"{cell} at {corner.key}: missing, infinite or non-positive figures in {bad}; "
                         f"see {r.log}")
     return CellResult(cell, corner, results, cap, leak, window, r.log)
+
+
+def _run_decks(decks, run_dir, cell, attempt):
+    """Every deck of {instance key: text} its own ngspice run `<cell>_<key>` (a later attempt:
+    `<cell>_w<attempt>_<key>`), at most lurdet.verify.sim.limit() at once."""
+    name = cell if attempt == 0 else f"{cell}_w{attempt}"
+    try:
+        return sim_many({f"{name}_{k}": t for k, t in decks.items()}, run_dir, failed_meas_ok=True)
+    except ToolError as e:
+        raise CharError(str(e)) from e
 
 
 @dataclass

@@ -11,8 +11,8 @@ arcs, one run per CLK slew of the grid: per Q load an instance that sees an init
   instance per (CLK, D, state) for leakage.
 constraints, one chain of 1 + N runs per D slew of the constraint grid (the first one also
   holds the pulse widths): setup and hold per clock edge and D direction, min_pulse_width high and low, all
-  found at once by bisection: run 0 holds the long-setup references and both ends of every
-  range, each of the N runs then one mid point per instance.
+  found by a search on the bisection grid from the committed Liberty's figure (GridSearch),
+  one instance a deck with its own timeline.
 A flop with an asynchronous reset (cell.yaml `reset:`, lurdet/char/RESET-CONTRACT.md) gets more
   instances in the same runs, never more runs: in each arcs run two per load (CLK held low /
   high) that store 1 - state, see the reset asserted (the clear arc at this slew), released,
@@ -26,7 +26,7 @@ from pathlib import Path
 
 from .. import tech
 from ..verify import ToolError
-from ..verify.sim import sim_split
+from ..verify.sim import sim_many, sim_split
 from . import CharError
 from .measure import T1, Corner, Grid, _pwl
 from .netlist import cell_pins, check
@@ -976,10 +976,179 @@ def within_pushout(d, ref, spec):
     return d <= ref + max(spec.pushout * abs(ref), spec.floor * 1e-9)
 
 
-def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=None):
-    """One bisection chain (1 + steps runs) of the group's probes, or of its probe number
-    `probe` alone (each run then one instance per deck: the chain of one search); returns
-    {probe key: value in ns}."""
+class SearchError(ValueError):
+    """A search's range does not hold its boundary (message: which end)."""
+
+
+class GridSearch:
+    """The least passing point of one probe's range on its bisection grid x(k) = lo + k h,
+    h = (hi - lo) / 2**steps, k = 0 .. 2**steps, as the plain bisection finds it (its figure is
+    the passing end after `steps` halvings: a grid point x(k) that passes with x(k - 1) failing).
+
+    Without a seed it is that bisection: both ends first (the failing end must fail, the passing
+    end pass), then one mid point a run.  With a seed (the figure the committed Liberty holds)
+    it asks first for x(k0) and x(k0 - 1), k0 the seed's grid point, and is done when the first
+    passes and the second fails; otherwise it gallops away from the known side in steps of
+    2, 4, 8 ... grid points (never past an end: an end reached must fail or pass as in the plain
+    bisection) and halves the bracket so found.  Where outcomes rise and fall along x (a point
+    passes below one that fails) it falls back to the plain bisection, reusing every outcome
+    it has: its figure is then the plain bisection's.  Where pass(x) is monotone both give the
+    same grid point, whatever the seed; only the number of runs differs (tests/test_char_search.py).
+
+    zero_ok: a pulse width, whose narrowest pulse (lo <= 0) may already capture: the figure is
+    then lo (the plain bisection's rule)."""
+
+    def __init__(self, lo, hi, steps, seed=None, zero_ok=False):
+        if not hi > lo:
+            raise SearchError(f"empty range [{lo}, {hi}]")
+        self.lo, self.hi, self.n = lo, hi, 2 ** steps
+        self.h = (hi - lo) / self.n
+        self.zero_ok = zero_ok and lo <= 0
+        self.known = {}
+        self.full = seed is None
+        self.k0 = None if seed is None else min(self.n, max(1, round((seed - lo) / self.h)))
+        self.g = 2
+        self.value = None
+        self.flo, self.fhi = 0, self.n      # the plain bisection's bracket
+
+    def x(self, k):
+        return self.lo + k * self.h
+
+    def tell(self, k, ok):
+        self.known[k] = bool(ok)
+
+    def _ends(self):
+        """The plain bisection's end checks on what is known; True when the figure is lo."""
+        if self.known.get(0) is True:
+            if self.zero_ok:
+                self.value = self.lo
+                return True
+            raise SearchError(f"passes at the failing end {self.lo * 1e9:g} ns")
+        if self.known.get(self.n) is False:
+            raise SearchError(f"fails at the passing end {self.hi * 1e9:g} ns")
+        return False
+
+    def asks(self):
+        """Grid indices to simulate next (all at once); [] once `value` is set."""
+        if self.value is not None:
+            return []
+        if self._ends():
+            return []
+        if self.full:
+            want = [k for k in (0, self.n) if k not in self.known]
+            if want:
+                return want
+            while self.fhi - self.flo > 1:
+                m = (self.flo + self.fhi) // 2
+                if m not in self.known:
+                    return [m]
+                if self.known[m]:
+                    self.fhi = m
+                else:
+                    self.flo = m
+            self.value = self.x(self.fhi)
+            return []
+        if not self.known:
+            return [self.k0, self.k0 - 1]
+        passing = [k for k, ok in self.known.items() if ok]
+        failing = [k for k, ok in self.known.items() if not ok]
+        P = min(passing) if passing else None
+        F = max(failing) if failing else None
+        if P is not None and F is not None and P < F:
+            self.full = True                # not monotone here: the plain bisection decides
+            return self.asks()
+        if P is not None and F is not None:
+            if P - F == 1:
+                self.value = self.x(P)
+                return []
+            return [(F + P) // 2]
+        g, self.g = self.g, self.g * 2
+        if P is None:
+            return [min(self.n, F + g)]
+        return [max(0, P - g)]
+
+
+# the committed Liberty: where a constraint search starts (its cost only: GridSearch)
+SEED_DIR = Path(__file__).resolve().parents[2] / "lib"
+
+
+def committed_seeds(cell, corner_key, sc, spec, seed_dir=SEED_DIR):
+    """{probe key: s} from the committed Liberty of the corner (tech/spec.yaml corners.<k>.lib in
+    seed_dir): each setup / hold / recovery / removal table entry at its (D or reset slew, CLK
+    slew) point, min_pulse_width for both data values (the Liberty keeps their larger), the
+    reset pin's for both CLK levels.  {} (plain bisections) where the file, the cell or a table
+    is missing or its index is not the spec's grid; an unreadable file says so on stderr."""
+    import sys
+    from .liberty import LibertyError, read, table_values
+    if seed_dir is None:
+        return {}
+    path = Path(seed_dir) / tech.spec()["corners"][corner_key]["lib"]
+    lib = _read_cached(path, read, LibertyError)
+    if lib is None:
+        return {}
+    cells = [c for c in lib.groups("cell") if c.args and c.args[0].strip('"') == cell]
+    if not cells:
+        return {}
+    c = cells[0]
+    out = {}
+    slews = [round(x, 9) for x in spec.slews]
+    try:
+        for pin in c.groups("pin"):
+            name = pin.args[0].strip('"')
+            if name == sc.clock:
+                for pulse in ("high", "low"):
+                    v = pin.get(f"min_pulse_width_{pulse}")
+                    if v is not None:
+                        for new in (0, 1):
+                            out[("mpw", pulse, new)] = float(v) * 1e-9
+            if sc.reset and name == sc.reset:
+                pulse = "low" if sc.reset_on == 0 else "high"
+                v = pin.get(f"min_pulse_width_{pulse}")
+                if v is not None:
+                    for lvl in (0, 1):
+                        out[("rpw", pulse, lvl)] = float(v) * 1e-9
+            for t in pin.groups("timing"):
+                typ = t.get("timing_type")
+                if typ not in TYPES + RESET_TYPES:
+                    continue
+                for ddir in ("rise", "fall"):
+                    for g in t.groups(f"{ddir}_constraint"):
+                        i1, i2, v = table_values(g)
+                        if [round(x, 9) for x in i1] != slews or [round(x, 9) for x in i2] != slews:
+                            continue
+                        for i in range(len(slews)):
+                            for j in range(len(slews)):
+                                out[(typ, ddir, i, j)] = v[i][j] * 1e-9
+    except (LibertyError, ValueError, IndexError) as e:
+        print(f"note: {path}: no seeds for {cell} ({e}): plain bisections", file=sys.stderr)
+        return {}
+    return out
+
+
+_LIBS = {}
+
+
+def _read_cached(path, read, err):
+    import sys
+    import threading
+    key = str(path)
+    with _LIBS.setdefault("lock", threading.Lock()):
+        if key not in _LIBS:
+            try:
+                _LIBS[key] = read(path) if Path(path).exists() else None
+            except err as e:
+                print(f"note: {path} is unreadable ({e}): plain bisections", file=sys.stderr)
+                _LIBS[key] = None
+        return _LIBS[key]
+
+
+def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=None,
+                    seed_dir=SEED_DIR):
+    """The searches of the group's probes, or of its probe number `probe` alone (a chain of its
+    own); returns {probe key: value in ns}.  Each instance is a deck of its own with its own
+    timeline (timeline([job])), so a probe's outcome at x depends on x alone; the searches are
+    GridSearch, seeded from the committed Liberty (committed_seeds; seed_dir None: plain
+    bisections)."""
     corner = Corner.get(corner_key)
     grid = Grid.from_spec()
     sc = seq_cell(cell)
@@ -993,11 +1162,13 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=
     if probe is not None:
         ps = [ps[probe]]
         tag = f"c{group}p{probe:02d}-{ps[0].mode}"     # the mode names the table kind in the cost ledger
+    seeds = committed_seeds(cell, corner_key, sc, spec, seed_dir)
 
     def run(step, jobs):
+        # one deck per instance, each with its own timeline
         try:
-            return sim_split(constraint_deck(sc, sub, corner, grid, jobs), run_dir,
-                             name=f"{tag}_{step:02d}", failed_meas_ok=True)
+            return sim_many({f"{tag}_{step:02d}_{j[0]}": constraint_deck(sc, sub, corner, grid, [j])
+                             for j in jobs}, run_dir, failed_meas_ok=True)
         except ToolError as e:
             raise CharError(str(e)) from e
 
@@ -1010,50 +1181,39 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=
             return ok
         return ok and within_pushout(d, p.ref, spec)
 
-    # run 0: references, then both ends of every range
-    jobs = []
-    for n, p in enumerate(ps):
-        # removal has no reference (no CLK->Q: the edge is ignored)
-        jobs += ([] if p.mode == "removal" else [(f"r{n}", p, None)]) + \
-            [(f"a{n}", p, p.lo), (f"b{n}", p, p.hi)]
-    r = run(0, jobs)
-    for n, p in enumerate(ps):
-        if p.mode == "removal":
-            continue
-        ok, d = _outcome(r.measures, f"r{n}", p, sc, V, where, r.log)
-        if not ok:
-            raise CharError(f"{where}: the reference of {p.key} does not capture; see {r.log}")
-        p.ref = d
-    done = set()
-    for n, p in enumerate(ps):
-        for end, x, want in (("a", p.lo, False), ("b", p.hi, True)):
-            ok = passed(r, f"{end}{n}", p)
-            if ok and not want and p.mode in ("mpw", "rpw") and x <= 0:
-                # a pulse of no width already captures (the port's nMOS pass device follows D
-                # within a triangle to VDD/2): the narrowest pulse is the range's end, 0
-                p.hi = p.lo
-                done.add(n)
-                break
-            if ok != want:
-                raise CharError(f"{where}: {p.key} {'passes' if ok else 'fails'} at the "
-                                f"{'failing' if end == 'a' else 'passing'} end {x * 1e9:g} ns of its "
-                                f"range (tech/spec.yaml char_seq); see {r.log}")
-    for step in range(1, spec.steps + 1):
-        jobs = [(f"m{n}", p, (p.lo + p.hi) / 2) for n, p in enumerate(ps) if n not in done]
-        if not jobs:
+    search = [GridSearch(p.lo, p.hi, spec.steps, seeds.get(p.key), zero_ok=p.mode in ("mpw", "rpw"))
+              for p in ps]
+    step = 0
+    refs = [(f"r{n}", p, None) for n, p in enumerate(ps) if p.mode != "removal"]
+    while True:
+        try:
+            asks = [(n, k) for n, s in enumerate(search) for k in s.asks()]
+        except SearchError as e:
+            bad = next(n for n, s in enumerate(search) if _fails(s))
+            raise CharError(f"{where}: {ps[bad].key} {e} of its range (tech/spec.yaml char_seq); "
+                            f"see {run_dir / (tag + '_*.out')}") from e
+        if not asks:
             break
+        jobs = refs + [(f"k{n}x{k}", ps[n], search[n].x(k)) for n, k in asks]
         r = run(step, jobs)
-        for n, p in enumerate(ps):
-            if n in done:
-                continue
-            x = (p.lo + p.hi) / 2
-            ok = passed(r, f"m{n}", p)
-            p.trace.append((x, ok))
-            if ok:
-                p.hi = x
-            else:
-                p.lo = x
-    return {p.key: p.hi * 1e9 for p in ps}
+        for name, p, _ in refs:
+            ok, d = _outcome(r.measures, name, p, sc, V, where, r.log)
+            if not ok:
+                raise CharError(f"{where}: the reference of {p.key} does not capture; see {r.log}")
+            p.ref = d
+        refs = []
+        for n, k in asks:
+            search[n].tell(k, passed(r, f"k{n}x{k}", ps[n]))
+        step += 1
+    return {p.key: s.value * 1e9 for p, s in zip(ps, search)}
+
+
+def _fails(s):
+    try:
+        s.asks()
+    except SearchError:
+        return True
+    return False
 
 
 @dataclass
@@ -1081,7 +1241,8 @@ def searches(spec, grid, sc):
 
 
 def simulations(spec, grid, sc):
-    """ngspice runs per cell and corner: arcs runs + leakage + searches x (1 + steps)."""
+    """ngspice runs per cell and corner at the most of plain bisections: arcs runs + leakage +
+    searches x (1 + steps) (a seeded search needs fewer, GridSearch)."""
     return len(grid.slews) + 1 + len(searches(spec, grid, sc)) * (1 + spec.steps)
 
 

@@ -26,6 +26,13 @@ MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
 FAILED_MEAS = re.compile(r"^error: measure\s+\S+\s", re.I)
 
 _SLOTS = None       # limit(): at most this many ngspice processes at once, over all threads
+_RUNS = [0]         # ngspice processes started by sim() in this process (runs())
+_RUNS_LOCK = threading.Lock()
+
+
+def runs():
+    """How many ngspice processes sim() has started in this process."""
+    return _RUNS[0]
 
 
 def limit(n):
@@ -58,6 +65,8 @@ def sim(deck_text, run_dir, name="deck", failed_meas_ok=False):
     env = k.env()
     env["OMP_NUM_THREADS"] = "1"
     slots = _SLOTS
+    with _RUNS_LOCK:
+        _RUNS[0] += 1
     if slots is None:
         rc = run(["ngspice", "-b", deck.name], run_dir, log, env=env)
     else:
@@ -127,17 +136,25 @@ def split_instances(deck_text):
     return {k: "\n".join(ln for ln, t in zip(lines, tags) if t in (None, k)) + "\n" for k in keys}
 
 
+def sim_many(decks, run_dir, failed_meas_ok=False):
+    """sim() of each deck of {name: text}, at most limit() of them at once (one after the
+    other without a limit); the measures of all of them in one result, whose log names the
+    runs' logs (the common prefix of their names, then *)."""
+    workers = 1 if _SLOTS is None else max(1, len(decks))
+    with ThreadPoolExecutor(workers) as ex:
+        futs = {k: ex.submit(sim, t, run_dir, k, failed_meas_ok) for k, t in decks.items()}
+        res = {k: f.result() for k, f in futs.items()}
+    m = {}
+    for r in res.values():
+        m.update(r.measures)
+    stem = os.path.commonprefix(list(decks)) if decks else ""
+    return SimResult(rc=0, log=Path(run_dir).resolve() / f"{stem}*.out", measures=m)
+
+
 def sim_split(deck_text, run_dir, name="deck", failed_meas_ok=False):
     """sim() of a deck of independent instances (split_instances), each instance its own run
     `<name>_<key>`, at most limit() of them at once (one after the other without a limit);
     the measures of all of them in one result, whose log names the runs' logs."""
     decks = split_instances(deck_text)
-    workers = 1 if _SLOTS is None else max(1, len(decks))
-    with ThreadPoolExecutor(workers) as ex:
-        futs = {k: ex.submit(sim, t, run_dir, f"{name}_{k}", failed_meas_ok)
-                for k, t in decks.items()}
-        res = {k: f.result() for k, f in futs.items()}
-    m = {}
-    for r in res.values():
-        m.update(r.measures)
-    return SimResult(rc=0, log=Path(run_dir).resolve() / f"{name}_*.out", measures=m)
+    r = sim_many({f"{name}_{k}": t for k, t in decks.items()}, run_dir, failed_meas_ok)
+    return SimResult(rc=0, log=Path(run_dir).resolve() / f"{name}_*.out", measures=r.measures)

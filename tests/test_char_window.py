@@ -1,0 +1,130 @@
+"""The logic cells' per-instance window (lurdet.char.measure.window_for, issue 16) against the window
+every instance had before it (the slowest ramp + 8 ns): delays, transitions, input charge and edge
+energies within the Liberty gate's tolerance (lurdet.char.compare: 1 %, 0.5 ps for times) at the
+grid's corners of the arcs with the longest tails (hvmux2_1's S, hvnor2_1's rising output), and
+the settle criterion that doubles a window: a window just too short fails it, the rule's passes."""
+import pytest
+
+from lurdet import REPO, tech
+from lurdet.char import compare, measure
+from lurdet.char.logic import arcs as find_arcs
+from lurdet.char.netlist import cell_pins, check
+from lurdet.verify.sim import sim
+
+TYP = "typ"
+# (cell, related input): the S arcs of the mux (three stages, the longest internal settling) and
+# the NOR's A (its series pMOS: the slowest rise of the library)
+ARCS = [("hvmux2_1", "S"), ("hvnor2_1", "A"), ("hvinv_4", "A")]
+POINTS = [(0, 0), (0, -1), (-1, 0), (-1, -1)]     # slew x load: the grid's corners
+
+
+def _arcs(cell, related):
+    inputs, outputs = cell_pins(cell)
+    arcs = [a for a in find_arcs(cell, inputs, outputs, tech.cell(cell).get("function") or {})
+            if a.simulated and a.related == related]
+    assert arcs, (cell, related)
+    return arcs
+
+
+def _run(cell, arc, a, i, j, window, run_dir, name):
+    sub = check(cell, REPO / "build" / "pex")
+    corner = measure.Corner.get(TYP)
+    grid = measure.Grid.for_cell(cell)
+    ln, me, t_end = measure._arc_instance(cell, sub, corner, grid, arc, a, i, j, window)
+    return sim(measure.instance_deck(cell, sub, corner, ln, me, t_end), run_dir, name).measures
+
+
+def _energy(m, e, k, window, V):
+    """The edge's rail charges as energies less nothing (the static part is pW x ns: below
+    1e-6 of these)."""
+    return (-m[f"e{e}_{k}"] * V + m[f"g{e}_{k}"] * V) / 2
+
+
+def _close(new, ref, time):
+    tol = max(compare.REL * abs(ref), compare.TIME_FLOOR_PS * 1e-12 if time else 0.0)
+    return abs(new - ref) <= tol
+
+
+@pytest.mark.parametrize("cell,related", ARCS)
+def test_rule_window_agrees_with_the_long_window(cell, related, tmp_path):
+    grid = measure.Grid.for_cell(cell)
+    V = measure.Corner.get(TYP).vdd
+    long_w = max(grid.slews) * 1e-9 / (grid.upper - grid.lower) + measure.SETTLE
+    d = measure.drive(cell)
+    worst = []
+    for a, arc in enumerate(_arcs(cell, related)):
+        for i, j in POINTS:
+            i, j = i % len(grid.slews), j % len(grid.loads)
+            k = f"{a}_{i}_{j}"
+            w = measure.window_for(grid, i, j, d)
+            assert w < long_w
+            new = _run(cell, arc, a, i, j, w, tmp_path / "rule", f"r{k}")
+            ref = _run(cell, arc, a, i, j, long_w, tmp_path / "long", f"l{k}")
+            first_high = arc.sense == "positive_unate"
+            for e, high in ((1, first_high), (2, not first_high)):
+                # the rule's window settles (else the characterizer doubles it)
+                assert abs(new[f"v{e}_{k}"] - (V if high else 0)) <= measure.SETTLE_TOL * V, (k, e)
+                for x in "dt":
+                    assert _close(new[f"{x}{e}_{k}"], ref[f"{x}{e}_{k}"], True), (k, x, e)
+                assert _close(new[f"q{e}_{k}"], ref[f"q{e}_{k}"], False), (k, "q", e)
+                en, er = _energy(new, e, k, w, V), _energy(ref, e, k, long_w, V)
+                assert _close(en, er, False), (k, "energy", e, en, er)
+                worst.append(abs(en - er) / abs(er))
+    print(f"{cell} {related}: largest energy difference {max(worst) * 100:.3f} %")
+
+
+def test_settle_criterion_rejects_a_window_just_too_short(tmp_path):
+    """hvnor2_1's A at the slowest ramp and the largest load: a window ending while the output
+    is still moving fails the criterion that makes the characterizer double it; the rule's
+    window passes it."""
+    cell = "hvnor2_1"
+    grid = measure.Grid.for_cell(cell)
+    V = measure.Corner.get(TYP).vdd
+    arc = _arcs(cell, "A")[0]
+    i, j = len(grid.slews) - 1, len(grid.loads) - 1
+    k = f"0_{i}_{j}"
+    ramp = grid.slews[i] * 1e-9 / (grid.upper - grid.lower)
+    first_high = arc.sense == "positive_unate"
+
+    def settled(m):
+        return all(abs(m[f"v{e}_{k}"] - (V if high else 0)) <= measure.SETTLE_TOL * V
+                   for e, high in ((1, first_high), (2, not first_high)))
+
+    short = _run(cell, arc, 0, i, j, ramp + 0.5e-9, tmp_path, "short")
+    assert not settled(short)
+    rule = _run(cell, arc, 0, i, j, measure.window_for(grid, i, j, measure.drive(cell)), tmp_path, "rule")
+    assert settled(rule)
+
+
+def test_characterizer_doubles_or_fails_an_unsettled_window(monkeypatch, tmp_path):
+    """With no settle allowance and one try, hvinv_1's characterization stops with a clear
+    error (an output that did not cross its thresholds within the window: no value; one that
+    crossed and did not settle: not settled); it never writes figures from such a window.  With
+    the tries the characterizer has, the windows are doubled until every output settles."""
+    from lurdet.char import CharError
+    from lurdet.verify.sim import limit
+    monkeypatch.setattr(measure, "SETTLE_BASE", 0.0)
+    monkeypatch.setattr(measure, "SETTLE_PER_PF", 0.0)
+    monkeypatch.setattr(measure, "MAX_TRIES", 1)
+    limit(2)
+    try:
+        with pytest.raises(CharError, match="no value for .* after 1 windows|not settled after 1"):
+            measure.characterize("hvinv_1", TYP, REPO / "build" / "pex", tmp_path / "one")
+        monkeypatch.setattr(measure, "SETTLE_BASE", 0.3e-9)
+        monkeypatch.setattr(measure, "SETTLE_PER_PF", 1e-9)
+        monkeypatch.setattr(measure, "MAX_TRIES", 5)
+        r = measure.characterize("hvinv_1", TYP, REPO / "build" / "pex", tmp_path / "four")
+        # some instance needed its window doubled at least once
+        assert r.window >= 2 * measure.window_for(measure.Grid.for_cell("hvinv_1"), 4, 4) * (1 - 1e-12)
+    finally:
+        limit(None)
+
+
+def test_window_rule_grows_with_ramp_and_load_over_drive():
+    g = measure.Grid.from_spec()
+    w = measure.window_for
+    assert w(g, 1, 0) > w(g, 0, 0) and w(g, 0, 1) > w(g, 0, 0)
+    assert w(g, 0, 4, 4) < w(g, 0, 4, 1)
+    ramp = g.slews[0] * 1e-9 / (g.upper - g.lower)
+    assert w(g, 0, 0) == pytest.approx(ramp + measure.SETTLE_BASE + measure.SETTLE_PER_PF * g.loads[0],
+                                       rel=1e-12, abs=0)

@@ -50,8 +50,17 @@ slew); side inputs sit at the first state that sensitizes the arc.  Per edge:
 - a tie cell (`kind: tie`): one instance, output open, its leakage at the operating point; it
   has no DC path, and the operating point reads it within 1e-5 pW of zero, so a value within
   `LEAK_RESOLUTION_PW` (1e-3 pW) of zero is written 0 and one below -1e-3 pW is an error;
-- the window (ramp of the slowest slew + 8 ns) is doubled, at most 3 times, until every output
-  ends within 0.1 % of VDD of its rail.
+- the window of each edge, per instance (`window_for`, issue 16): the instance's own ramp plus
+  1.5 ns plus 60 ns/pF x its load / the cell's drive, doubled (at most 3 times) for an instance
+  whose output has not crossed its thresholds or does not end within 0.1 % of VDD of its rail;
+  every instance is a deck of its own, with the transient as long as its own two windows.  Before
+  issue 16 every instance had the slowest ramp + 8 ns (12.2 ns), 2.4 times this rule's mean: the
+  delays and transitions are the same (the input's second edge comes after the first edge's
+  output settled), the energies differ by what flows after the output is within 0.1 % of its
+  rail (`tests/test_char_window.py`: hvmux2_1's S, hvnor2_1's A and hvinv_4's A at the grid's
+  corners within the Liberty gate's 1 % / 0.5 ps of the long window; a window that ends while
+  the output still moves fails the settle criterion).  The leakage instances read the operating
+  point and run 10 ps.
 
 `max_capacitance`: the largest load whose worst output transition at the largest slew stays within
 `limits.max_transition_ns`, linear between grid loads (the largest grid load when all stay within;
@@ -164,10 +173,25 @@ before the capturing ramp starts): D
   shrinks with D settled 2 ns, its pass devices pull nodes 1 and 3 on sub-threshold), the widest
   pulse (pulse width).  A pulse-width instance has no push-out test: it passes when both edges
   of the pulse capture (Q correct after each), as the contract says; a pulse that captures at
-  no width (the port's nMOS pass device follows a falling D within a triangle to VDD/2) gives 0.  Run 0 holds every reference and both ends of every range (the passing end must
-  pass, the failing end fail, else a clear error names the range); each later run holds one mid
-  point per instance, whose outcome halves the range; the figure is the passing end after 10
-  steps.  The runs' timeline follows the instances: the capturing edge is as early as every
+  no width (the port's nMOS pass device follows a falling D within a triangle to VDD/2) gives 0.  The figure is a point of the bisection grid lo + k (hi - lo) / 2^10 that passes
+  while the grid point below it fails: the plain bisection's figure (the passing end after 10
+  halvings).  The search (`GridSearch`, issue 16) starts where the committed Liberty
+  (`lib/`, the `--seed-dir`) puts the figure: its first run holds the reference and the seed's
+  grid point and the one below; when the first passes and the second fails that is the figure
+  (three ngspice runs where the plain bisection took thirteen), else it gallops away from the
+  known side in 2, 4, 8 ... grid points, an end reached judged as the plain bisection judges
+  it (the passing end must pass, the failing end fail, else a clear error names the range), and
+  halves the bracket it found.  Where outcomes are monotone in x the figure is the plain
+  bisection's whatever the seed (only the cost depends on it: a halved or garbled committed
+  figure costs a gallop, never a wrong table); where a point passes below one that fails the
+  search falls back to the plain bisection, reusing what it ran (`tests/test_char_search.py`
+  holds both to the plain bisection, every boundary of the grid, seeds on and off it, the
+  ends, a pulse that captures at no width, outcomes that are not monotone; and one probe per
+  flop and corner seeded and plain on ngspice).  A cell or table the committed Liberty lacks
+  (a new cell) gets plain bisections.  Every instance is a deck of its own with its own
+  timeline: the capturing edge is as early as its own D allows, so an instance's outcome at x
+  depends on x alone (before issue 16 a run's instances shared one timeline, and the
+  reference of a hold search at the slow D slew sat as late as the range's far end needed).
   instance's D allows.  Setup and hold are per D direction (rise_constraint: D rises, before the
   edge for setup, after it, returning, for hold); the Liberty's min_pulse_width is the larger of
   the two data directions.  Largest time step 20 ps; every node gets 1000 Tohm to ground
@@ -180,10 +204,11 @@ before the capturing ramp starts): D
   near 0 V (through MN2 a phase earlier, as a held state has it) and its 'D falls before CLK
   rises' setup read 1.42 ns instead of 1.58-1.62 ns, CLK->Q 0.398 ns instead of 0.418 ns.
 
-Cost (2 flops x 2 corners, `--jobs 2` on 2 cores, before one instance a deck): per cell and corner 5 arcs runs + 1 leakage
-run + 2 chains x 11 runs = 28 ngspice runs, 112 in all, about 12 minutes with the logic cells.
-Each constraint search is now a chain of its own (its reference and ends, then its 10 steps),
-and every deck runs one instance a deck.
+Cost: `reports/ci-cost.md` (runs and CPU per cell, corner and table kind, from the run it
+names).  Before one instance a deck (2 flops x 2 corners, `--jobs 2` on 2 cores): per cell and
+corner 5 arcs runs + 1 leakage run + 2 chains x 11 runs = 28 ngspice runs, 112 in all, about 12
+minutes with the logic cells.  Before the seeded search (issue 16) each constraint search was a
+chain of thirteen runs (its reference and ends, then its 10 steps).
 
 ### The flop with a reset (cell.yaml `reset:`, hvdetffr_1)
 
