@@ -12,9 +12,13 @@ from lurdet.char.netlist import cell_pins, check
 from lurdet.verify.sim import sim
 
 TYP = "typ"
-# (cell, related input): the S arcs of the mux (three stages, the longest internal settling) and
-# the NOR's A (its series pMOS: the slowest rise of the library)
-ARCS = [("hvmux2_1", "S"), ("hvnor2_1", "A"), ("hvinv_4", "A")]
+# (cell, related input): the S arcs of the mux (three stages), the NOR's A (its series pMOS: the
+# slowest rise of the library) and B, the NAND's B (the stacks' inner nodes move below threshold
+# long after the output settled: the largest differences, measure.SETTLE_MIN), the inverter of
+# the largest drive
+ARCS = [("hvmux2_1", "S", "typ"), ("hvnor2_1", "A", "typ"), ("hvnor2_1", "B", "typ"),
+        ("hvnor2_1", "B", "slow"), ("hvnand2_1", "B", "typ"), ("hvnand2_1", "B", "slow"),
+        ("hvinv_4", "A", "slow")]
 POINTS = [(0, 0), (0, -1), (-1, 0), (-1, -1)]     # slew x load: the grid's corners
 
 
@@ -26,9 +30,9 @@ def _arcs(cell, related):
     return arcs
 
 
-def _run(cell, arc, a, i, j, window, run_dir, name):
+def _run(cell, arc, a, i, j, window, run_dir, name, corner=TYP):
     sub = check(cell, REPO / "build" / "pex")
-    corner = measure.Corner.get(TYP)
+    corner = measure.Corner.get(corner)
     grid = measure.Grid.for_cell(cell)
     ln, me, t_end = measure._arc_instance(cell, sub, corner, grid, arc, a, i, j, window)
     return sim(measure.instance_deck(cell, sub, corner, ln, me, t_end), run_dir, name).measures
@@ -45,10 +49,10 @@ def _close(new, ref, time):
     return abs(new - ref) <= tol
 
 
-@pytest.mark.parametrize("cell,related", ARCS)
-def test_rule_window_agrees_with_the_long_window(cell, related, tmp_path):
+@pytest.mark.parametrize("cell,related,corner", ARCS)
+def test_rule_window_agrees_with_the_long_window(cell, related, corner, tmp_path):
     grid = measure.Grid.for_cell(cell)
-    V = measure.Corner.get(TYP).vdd
+    V = measure.Corner.get(corner).vdd
     long_w = max(grid.slews) * 1e-9 / (grid.upper - grid.lower) + measure.SETTLE
     d = measure.drive(cell)
     worst = []
@@ -57,20 +61,27 @@ def test_rule_window_agrees_with_the_long_window(cell, related, tmp_path):
             i, j = i % len(grid.slews), j % len(grid.loads)
             k = f"{a}_{i}_{j}"
             w = measure.window_for(grid, i, j, d)
-            assert w < long_w
-            new = _run(cell, arc, a, i, j, w, tmp_path / "rule", f"r{k}")
-            ref = _run(cell, arc, a, i, j, long_w, tmp_path / "long", f"l{k}")
             first_high = arc.sense == "positive_unate"
+            # as the characterizer does: the window doubled while the output does not settle
+            for _ in range(measure.MAX_TRIES):
+                new = _run(cell, arc, a, i, j, w, tmp_path / "rule", f"r{k}_{w * 1e12:.0f}", corner)
+                if all(abs(new[f"v{e}_{k}"] - (V if high else 0)) <= measure.SETTLE_TOL * V
+                       for e, high in ((1, first_high), (2, not first_high))):
+                    break
+                w *= 2
+            ref = _run(cell, arc, a, i, j, long_w, tmp_path / "long", f"l{k}", corner)
             for e, high in ((1, first_high), (2, not first_high)):
-                # the rule's window settles (else the characterizer doubles it)
+                # the window the characterizer would keep settles
                 assert abs(new[f"v{e}_{k}"] - (V if high else 0)) <= measure.SETTLE_TOL * V, (k, e)
                 for x in "dt":
                     assert _close(new[f"{x}{e}_{k}"], ref[f"{x}{e}_{k}"], True), (k, x, e)
                 assert _close(new[f"q{e}_{k}"], ref[f"q{e}_{k}"], False), (k, "q", e)
-                en, er = _energy(new, e, k, w, V), _energy(ref, e, k, long_w, V)
+                # the Liberty's figure: the edge's energy less the load's C V^2 / 2
+                load = grid.loads[j] * 1e-12 * V * V / 2
+                en, er = _energy(new, e, k, w, V) - load, _energy(ref, e, k, long_w, V) - load
                 assert _close(en, er, False), (k, "energy", e, en, er)
                 worst.append(abs(en - er) / abs(er))
-    print(f"{cell} {related}: largest energy difference {max(worst) * 100:.3f} %")
+    print(f"{cell} {related} {corner}: largest internal energy difference {max(worst) * 100:.3f} %")
 
 
 def test_settle_criterion_rejects_a_window_just_too_short(tmp_path):
@@ -103,6 +114,7 @@ def test_characterizer_doubles_or_fails_an_unsettled_window(monkeypatch, tmp_pat
     the tries the characterizer has, the windows are doubled until every output settles."""
     from lurdet.char import CharError
     from lurdet.verify.sim import limit
+    monkeypatch.setattr(measure, "SETTLE_MIN", 0.0)
     monkeypatch.setattr(measure, "SETTLE_BASE", 0.0)
     monkeypatch.setattr(measure, "SETTLE_PER_PF", 0.0)
     monkeypatch.setattr(measure, "MAX_TRIES", 1)
@@ -123,8 +135,9 @@ def test_characterizer_doubles_or_fails_an_unsettled_window(monkeypatch, tmp_pat
 def test_window_rule_grows_with_ramp_and_load_over_drive():
     g = measure.Grid.from_spec()
     w = measure.window_for
-    assert w(g, 1, 0) > w(g, 0, 0) and w(g, 0, 1) > w(g, 0, 0)
+    assert w(g, 1, 0) > w(g, 0, 0) and w(g, 0, 4) > w(g, 0, 0)
     assert w(g, 0, 4, 4) < w(g, 0, 4, 1)
     ramp = g.slews[0] * 1e-9 / (g.upper - g.lower)
-    assert w(g, 0, 0) == pytest.approx(ramp + measure.SETTLE_BASE + measure.SETTLE_PER_PF * g.loads[0],
+    assert w(g, 0, 0) == pytest.approx(ramp + measure.SETTLE_MIN, rel=1e-12, abs=0)
+    assert w(g, 0, 4) == pytest.approx(ramp + measure.SETTLE_BASE + measure.SETTLE_PER_PF * g.loads[4],
                                        rel=1e-12, abs=0)

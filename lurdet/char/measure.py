@@ -221,15 +221,22 @@ def instance_deck(cell, sub, corner, lines, meas, t_end):
                       ["", f".tran {TSTEP:.3e} {t_end:.6e}"] + meas + [".end", ""])
 
 
-# The window of an arc instance (each edge: from its input ramp's start): the ramp, then
-# SETTLE_BASE plus SETTLE_PER_PF x the load over the drive, doubled (at most MAX_TRIES times)
-# for an instance whose output is not within SETTLE_TOL of its rail at the end of either edge's
-# window.  The window only bounds the run: the delays and transitions are those of any longer
-# window (the input's second edge comes after the first edge's output has settled), the
-# energies differ by what flows after the output is within SETTLE_TOL of its rail.  Before
-# issue 16 every instance had the slowest ramp + SETTLE (12.2 ns): 2.4 times the mean of these.
+# The window of an arc instance (each edge: from its input ramp's start): the ramp, then the
+# larger of SETTLE_MIN and SETTLE_BASE plus SETTLE_PER_PF x the load over the drive, doubled (at
+# most MAX_TRIES times) for an instance whose output has not crossed its thresholds or is not
+# within SETTLE_TOL of its rail at the end of either edge's window.  The window only bounds the
+# run, but a stack's inner node (hvnor2_1's pMOS pair, hvnand2_1's nMOS pair) goes on moving
+# below threshold for tens of ns after the output has settled: its charge counts in the edge's
+# energy and its level moves the next edge's delay.  On hvnor2_1's B at slew 0.05 ns, 1 fF, slow,
+# the output-falling energy against the window of before issue 16 (the slowest ramp + 8 ns,
+# 12.2 ns): -1.5 % of its fall_power at 1.6 ns after the ramp, -1.0 % at 3 ns, -0.6 % at 5 ns
+# (and +0.4 % more at 24 ns); SETTLE_MIN keeps every figure within the Liberty gate's 1 % of the
+# long window (tests/test_char_window.py).  SETTLE_PER_PF: hvnor2_1's rise at 0.1 pF, slow, needs
+# about 8 ns after the ramp.  Mean window over the 5 x 5 grid at drive 1: 7.5 ns, 1.6 times less
+# than 12.2 ns.
+SETTLE_MIN = 5e-9
 SETTLE_BASE = 1.5e-9
-SETTLE_PER_PF = 60e-9
+SETTLE_PER_PF = 80e-9
 LEAK_T = 10 * TSTEP         # a leakage instance's run: its operating point is what it measures
 
 
@@ -237,7 +244,7 @@ def window_for(grid, i, j, drive_=1):
     """The first window of the instance at grid point (slew i, load j) of a cell of drive
     drive_."""
     ramp = grid.slews[i] * 1e-9 / (grid.upper - grid.lower)
-    return ramp + SETTLE_BASE + SETTLE_PER_PF * grid.loads[j] / drive_
+    return ramp + max(SETTLE_MIN, SETTLE_BASE + SETTLE_PER_PF * grid.loads[j] / drive_)
 
 
 DEFAULT_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
