@@ -1,8 +1,10 @@
-"""The logic cells' per-instance window (lurdet.char.measure.window_for, issue 16) against the window
-every instance had before it (the slowest ramp + 8 ns): delays, transitions, input charge and edge
-energies within the Liberty gate's tolerance (lurdet.char.compare: 1 %, 0.5 ps for times) at the
-grid's corners of the arcs with the longest tails (hvmux2_1's S, hvnor2_1's rising output), and
-the settle criterion that doubles a window: a window just too short fails it, the rule's passes."""
+"""The logic cells' per-instance window (lurdet.char.measure.window_for) and largest time step
+(measure.TSTEP, 2 ps), both issue 16, against what every instance had before (the slowest ramp +
+8 ns, 1 ps): delays, transitions, input charge and edge energies within the Liberty gate's
+tolerance (lurdet.char.compare: 1 %, 0.5 ps for times) at the grid's corners of the arcs with the
+longest tails (hvmux2_1's S, hvnor2_1's A and B, hvnand2_1's B) and of the largest drive; a step
+of 5 ps misses it; and the settle criterion that doubles a window: a window just too short fails
+it, the rule's passes."""
 import pytest
 
 from lurdet import REPO, tech
@@ -30,7 +32,23 @@ def _arcs(cell, related):
     return arcs
 
 
-def _run(cell, arc, a, i, j, window, run_dir, name, corner=TYP):
+REF_TSTEP = 1e-12       # the reference: the characterizer's step before issue 16
+
+
+def _run(cell, arc, a, i, j, window, run_dir, name, corner=TYP, tstep=None):
+    """One arc instance's measures with the window and step given (step: the characterizer's)."""
+    import importlib
+    m_ = importlib.import_module("lurdet.char.measure")
+    keep = m_.TSTEP
+    if tstep is not None:
+        m_.TSTEP = tstep
+    try:
+        return _run1(cell, arc, a, i, j, window, run_dir, name, corner)
+    finally:
+        m_.TSTEP = keep
+
+
+def _run1(cell, arc, a, i, j, window, run_dir, name, corner):
     sub = check(cell, REPO / "build" / "pex")
     corner = measure.Corner.get(corner)
     grid = measure.Grid.for_cell(cell)
@@ -69,7 +87,7 @@ def test_rule_window_agrees_with_the_long_window(cell, related, corner, tmp_path
                        for e, high in ((1, first_high), (2, not first_high))):
                     break
                 w *= 2
-            ref = _run(cell, arc, a, i, j, long_w, tmp_path / "long", f"l{k}", corner)
+            ref = _run(cell, arc, a, i, j, long_w, tmp_path / "long", f"l{k}", corner, REF_TSTEP)
             for e, high in ((1, first_high), (2, not first_high)):
                 # the window the characterizer would keep settles
                 assert abs(new[f"v{e}_{k}"] - (V if high else 0)) <= measure.SETTLE_TOL * V, (k, e)
@@ -82,6 +100,30 @@ def test_rule_window_agrees_with_the_long_window(cell, related, corner, tmp_path
                 assert _close(en, er, False), (k, "energy", e, en, er)
                 worst.append(abs(en - er) / abs(er))
     print(f"{cell} {related} {corner}: largest internal energy difference {max(worst) * 100:.3f} %")
+
+
+# Just past: the step at which a figure leaves the tolerance.  On hvinv_1's A at typ, the worst
+# point (slew 0.05 ns, 1 fF; its transitions) against 1 ps, the largest share of the tolerance:
+# 3 ps 0.24, 5 ps 0.66, 6 ps 0.83, 7 ps 0.81, 8 ps 1.42, 9 ps 1.58, 10 ps 2.11 (over the whole
+# grid of hvnor2_1's B and hvmux2_1's A0 alike: 0.18 / 0.64 / 2.0 and 0.23 / 0.62 / 2.6 at 3, 5
+# and 10 ps).  The characterizer's 2 ps: 0.09 at most.
+PAST_TSTEP = 8e-12
+
+
+def test_a_coarser_step_misses_the_reference(tmp_path):
+    """Just past: hvinv_1 at PAST_TSTEP misses the gate's tolerance against the 1 ps reference at
+    its worst grid point, at the rule's window; the characterizer's step there does not."""
+    cell = "hvinv_1"
+    grid = measure.Grid.for_cell(cell)
+    arc = _arcs(cell, "A")[0]
+    k = "0_0_0"
+    w = measure.window_for(grid, 0, 0)
+    ref = _run(cell, arc, 0, 0, 0, w, tmp_path / "r", f"r{k}", TYP, REF_TSTEP)
+    for step, misses in ((measure.TSTEP, False), (PAST_TSTEP, True)):
+        m = _run(cell, arc, 0, 0, 0, w, tmp_path / f"s{step * 1e12:.0f}", f"s{k}", TYP, step)
+        miss = [(x, e) for x in "dt" for e in (1, 2)
+                if not _close(m[f"{x}{e}_{k}"], ref[f"{x}{e}_{k}"], True)]
+        assert bool(miss) == misses, (step, miss)
 
 
 def test_settle_criterion_rejects_a_window_just_too_short(tmp_path):

@@ -36,7 +36,11 @@ RUN = REPO / "build" / "run" / "char"
 T1 = 0.1e-9            # first edge (the transient starts from the DC operating point)
 SETTLE = 8e-9          # window after the slowest ramp; doubled (at most MAX_TRIES times) if short
 MAX_TRIES = 3
-TSTEP = 1e-12          # = ngspice's largest time step (see README: accuracy of the grid)
+TSTEP = 2e-12          # = ngspice's largest time step (README: accuracy of the time step): against
+                       # 1 ps at the same windows, delays and transitions move by at most 0.09 of the
+                       # Liberty gate's tolerance, the rail charges by 0.26 % (hvinv_1, hvnor2_1 B,
+                       # hvnand2_1 A, hvmux2_1 S, six grid points each, typ); half the steps of 1 ps.
+                       # tests/test_char_window.py holds it with the windows to 1 ps and 12.2 ns
 SETTLE_TOL = 0.001     # output within this fraction of VDD of its rail at the end of a window
 OPTIONS = ""           # extra .option line (none: ngspice defaults)
 
