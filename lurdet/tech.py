@@ -24,6 +24,26 @@ def spec():
     return yaml.safe_load((TECH / "spec.yaml").read_text())
 
 
+class SpecError(ValueError):
+    """tech/spec.yaml lacks an entry a bench reads (no bench has a default of its own)."""
+
+
+def spec_entry(section, key):
+    """tech/spec.yaml `section`.`key`; a missing section or key is a SpecError naming it."""
+    sec = spec().get(section)
+    if not isinstance(sec, dict):
+        raise SpecError(f"tech/spec.yaml has no '{section}' section (wanted: {section}.{key})")
+    if key not in sec:
+        raise SpecError(f"tech/spec.yaml {section} has no '{key}'")
+    return sec[key]
+
+
+def seq_contract(key):
+    """An entry of tech/spec.yaml seq_contract: the double-edge flops' Liberty contract that the
+    characterizer, the independent bench and the sequential gate share."""
+    return spec_entry("seq_contract", key)
+
+
 def rule(name):
     return rules()[name]
 

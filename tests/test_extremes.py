@@ -329,8 +329,8 @@ class _Measures(dict):
 @ORDERS
 def test_output_internal_power_mean_of_both_edges(order):
     """arcs_result: the output's rise_power (fall_power) is the mean of the rising-edge and
-    falling-edge events that raise (lower) Q (SWITCH: Q rises on edges 1 and 4, falls on 2 and
-    5), not the least or the greatest."""
+    falling-edge events that raise (lower) Q (the contract's clkq_edges: Q rises on edges 1 and
+    4, falls on 2 and 5), not the least or the greatest."""
     V = Corner.get("typ").vdd
     E = dict(zip((1, 4), both(order, 2.0, 6.0)))
     E.update(zip((2, 5), both(order, 1.0, 9.0)))
@@ -367,9 +367,10 @@ def test_constraint_run_timeline_latest_need_and_last_event(order):
     slow = cseq.Probe(("setup_rising", "rise", 0, 0), "R", 0, 1, "setup", 2e-9, 3e-9, 0, 1e-9)
     fast = cseq.Probe(("setup_rising", "rise", 1, 0), "R", 0, 1, "setup", 0.1e-9, 0.2e-9, 0, 1e-9)
     jobs = [(f"r{n}", p, None) for n, p in enumerate(both(order, slow, fast))]
-    t_c, t_end = cseq.timeline(jobs)
-    assert t_c == same(cseq.T_READY + 2e-9 + cseq.REF_LEAD)
-    assert t_end == same(t_c + 3e-9 / 2 + cseq.CONSTRAINT_SETTLE)
+    spec = cseq.SeqSpec.from_spec()
+    t_c, t_end = cseq.timeline(jobs, spec)
+    assert t_c == same(spec.history_times()[1] + 2e-9 + spec.long_setup)
+    assert t_end == same(t_c + 3e-9 / 2 + spec.watch)
 
 
 # ================================================================ lurdet.char: compare, verilog

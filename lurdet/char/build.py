@@ -64,14 +64,14 @@ SEQ_COMMENT = (
     "in {steps} steps over a stated range, both ends simulated first (Q load {load:g} pF); "
     "CLK internal_power with D steady, D internal_power with CLK steady, the output's "
     "internal_power the mean of the rising- and falling-edge events; leakage: the power VDD, CLK "
-    "and D deliver, averaged 95-100 us after the state is set")
+    "and D deliver, averaged {leak_from:g}-{leak_to:g} us after the state is set")
 RESET_COMMENT = (
     "; flops with an asynchronous reset: clear = reset 50 % to Q 50 %, Q at 1 before, CLK steady, "
     "the larger of the CLK-low and CLK-high values; recovery = the least time from the release's "
     "50 % to CLK's 50 % at which the edge takes D = 1 with CLK->Q within the push-out of the "
-    "release 5 ns before; removal = the least time from CLK's 50 % to the release's 50 % at which "
-    "the edge is ignored; the reset pin's min_pulse_width (transition {rpw:g} ns) = the narrowest "
-    "pulse that leaves Q = 0 from Q = 1, CLK steady, the larger of both CLK levels; by the same "
+    "release {lead:g} ns before; removal = the least time from CLK's 50 % to the release's 50 % "
+    "at which the edge is ignored; the reset pin's min_pulse_width (transition {rpw:g} ns) = the "
+    "narrowest pulse that leaves Q = 0 from Q = 1, CLK steady, the larger of both CLK levels; by the same "
     "bisection; the reset pin's internal_power with CLK steady and the state kept, Q's related "
     "to it the clear event (the mean of both CLK levels); leakage also from the reset pin")
 
@@ -103,8 +103,13 @@ def header(corner, grid, seq=False, reset=False, tie=False, grids=None):
                             floor=seqchar.SeqSpec.from_spec().floor,
                             mpw=seqchar.SeqSpec.from_spec().mpw_slew,
                             steps=seqchar.SeqSpec.from_spec().steps,
-                            load=seqchar.SeqSpec.from_spec().load) if seq else "")
-                        + (RESET_COMMENT.format(rpw=seqchar.SeqSpec.from_spec().with_reset().rpw_slew)
+                            load=seqchar.SeqSpec.from_spec().load,
+                            leak_from=seqchar.SeqSpec.from_spec().leak_window[0] * 1e6,
+                            leak_to=seqchar.SeqSpec.from_spec().leak_window[1] * 1e6)
+                           if seq else "")
+                        + (RESET_COMMENT.format(
+                            rpw=seqchar.SeqSpec.from_spec().with_reset().rpw_slew,
+                            lead=seqchar.SeqSpec.from_spec().long_setup * 1e9)
                            if reset else "")
                         + (TIE_COMMENT.format(res=LEAK_RESOLUTION_PW) if tie else ""), quote=True)
     lib.attr("delay_model", "table_lookup")

@@ -4,11 +4,12 @@ Each instance of the extracted cell has its own sources; the runs of one cell an
 independent ngspice processes (README: "Sequential cells"):
 
 arcs, one run per CLK slew of the grid: per Q load an instance that sees an initial falling
-  edge (D = 0) and then five edges, D moving half a period before each (SWITCH below): Q rises
-  and falls on both edges; one more instance (STEADY, the smallest load) whose CLK edges leave
-  the state as it was, for CLK's energy with D steady; two instances with CLK held low / high
-  while D rises and falls at this slew (D's energy and capacitance); in the first run, one
-  instance per (CLK, D, state) for leakage.
+  edge (D = 0) and then five edges, D moving half a period before each (SeqSpec.clkq: the
+  contract's program, tech/spec.yaml seq_contract.clkq_edges): Q rises and falls on both edges;
+  one more instance (STEADY, the smallest load) whose CLK edges leave the state as it was, for
+  CLK's energy with D steady; two instances with CLK held low / high while D rises and falls at
+  this slew (D's energy and capacitance); in the first run, one instance per (CLK, D, state)
+  for leakage.
 constraints, one chain of 1 + N runs per D slew of the constraint grid (the first one also
   holds the pulse widths): setup and hold per clock edge and D direction, min_pulse_width high and low, all
   found at once by bisection: run 0 holds the long-setup references and both ends of every
@@ -31,27 +32,25 @@ from . import CharError
 from .measure import T1, Corner, Grid, _pwl
 from .netlist import cell_pins, check
 
-# (CLK edge, D at the edge); the first edge sets the state (from D = 0)
-SWITCH = (("F", 0), ("R", 1), ("F", 0), ("R", 0), ("F", 1), ("R", 0))   # R up, F down, F up, R down
+# (CLK edge, D at the edge) of the arcs runs: the switching instances follow the contract's
+# program (tech/spec.yaml seq_contract.clkq_edges, SeqSpec.clkq: R up, F down, F up, R down);
+# STEADY, the same edges with the state kept, is the characterizer's own (CLK's energy)
 STEADY = (("F", 0), ("R", 0), ("F", 0), ("R", 1), ("F", 1), ("R", 1))   # R0, F0, (R up), F1, R1
 ARCS_TMAX = 10e-12      # largest time step of the arcs runs (README: accuracy of the time steps)
 CONSTRAINT_TMAX = 20e-12    # of the constraint runs
 EDGE_WINDOW = 4e-9      # after a CLK ramp: energy window, output settled (doubled if not)
-D_LEAD = 5.0e-9         # D settled this long before the next CLK edge in the arcs runs (the
-                        # contract's long setup: the port's CLK->Q still shrinks at 1.5 ns)
+# D settled before the next CLK edge in the arcs runs, and before the edge of a constraint
+# reference: the contract's long setup (seq_contract.long_setup_ns, SeqSpec.long_setup)
 MAX_TRIES = 3
 SETTLE_TOL = 0.01       # output within 1 % of VDD of its rail at the end of an edge's window
 R_INIT = 0.05e-9 / 0.6  # ramp of the state-setting first CLK edge of a constraint run
 INIT_SETTLE = 2.5e-9    # after it, before any D change (the port's falling-edge CLK->Q is ~1 ns)
-REF_LEAD = 5.0e-9       # the long-setup reference: D settled this long before the edge (the
-                        # port's CLK->Q still shrinks with D settled 2 ns: its pass devices
-                        # pull nodes 1 and 3 on sub-threshold; the gates and indep use 5 ns)
-CONSTRAINT_SETTLE = 5.0e-9  # after the last event of a constraint run (a pulse at the port's limit
-                            # can flip its output again 5 ns after: its Schmitt stage resolves slowly)
+# the long-setup reference (D settled SeqSpec.long_setup before the edge) and the watch after a
+# constraint run's last event (SeqSpec.watch) are the contract's: tech/spec.yaml seq_contract
 FINAL_TOL = 0.05        # Q "correct": within this fraction of VDD of its rail at the end
-LEAK_WINDOW = (95e-6, 100e-6)   # leakage: the power every source delivers, averaged over 95-100 us after
-                                # the state is set (nodes the setting edge boosts past VDD discharge into
-                                # it for tens of us: at 5-10 us the keeper flop still read -18 pW)
+# leakage: the power every source delivers, averaged over SeqSpec.leak_window after the state is
+# set (seq_contract.leak_window_us: nodes the setting edge boosts past VDD discharge into it for
+# tens of us: at 5-10 us the keeper flop still read -18 pW), its edges at SeqSpec.leak_slew
 LEAK_TMAX = 20e-9       # the leakage run's largest step (the window is steady state)
 # 1000 Tohm from every node to ground in the arcs and constraint runs: the initial operating point
 # of a flop (storage nodes behind open pass devices) then converges; 3.3 fA a node.  Not 1 Tohm:
@@ -63,8 +62,8 @@ RSHUNT = "rshunt=1e15"
 # (ngspice's default tolerances leave microvolts, tens of nA through them, and the window's mean
 # of that noise does not vanish); alone, each instance reads 0.4-4.7 pW, as the eight-instance
 # deck does at reltol 1e-6, vntol 1e-12, abstol 1e-15 (hvdetffr_1 alone: the same to 0.01 pW at
-# either tolerance).  Those tolerances are not used: the port's operating point fails under them
-LEAK_RSHUNT = "rshunt=1e15"
+# either tolerance).  Those tolerances are not used: the port's operating point fails under them.
+# The shunt is the contract's (seq_contract.leak_shunt_ohm, SeqSpec.leak_shunt)
 STATIC_TAIL = 0.5e-9    # energy of an edge less the static current of the window's last 0.5 ns
 TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 RESET_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
@@ -89,6 +88,14 @@ class SeqSpec:
     removal: tuple = None
     rpw: tuple = None       # the reset pin's pulse width
     rpw_slew: float = None  # ns, the reset pin's transition in its pulse-width runs
+    # the contract (tech/spec.yaml seq_contract), set by from_spec
+    long_setup: float = None    # s: D settled this long before an edge (reference, arcs runs)
+    history: int = None     # storing edges before a constraint instance's measured edge
+    watch: float = None     # s: a constraint run ends this long after its last event
+    clkq: tuple = None      # ((CLK edge R|F, D at the edge), ...) of the arcs runs' switching
+    leak_window: tuple = None   # s (from, to) of the leakage average
+    leak_slew: float = None     # ns: the leakage runs' edges
+    leak_shunt: float = None    # ohm: the leakage runs' rshunt
 
     @classmethod
     def from_spec(cls):
@@ -101,6 +108,19 @@ class SeqSpec:
                     tuple(float(x) for x in c["mpw_range_ns"]), int(c["bisection_steps"]))
         except (KeyError, TypeError, ValueError) as e:
             raise CharError(f"tech/spec.yaml char_seq: missing or bad entry ({e})") from None
+        try:
+            k = tech.seq_contract
+            s.long_setup = float(k("long_setup_ns")) / 1e9
+            s.history = k("history_edges")
+            s.watch = float(k("watch_ns")) / 1e9
+            s.clkq = tuple((str(e), d) for e, d in k("clkq_edges"))
+            s.leak_window = tuple(float(x) / 1e6 for x in k("leak_window_us"))
+            s.leak_slew = float(k("leak_edge_slew_ns"))
+            s.leak_shunt = float(k("leak_shunt_ohm"))
+        except (tech.SpecError, TypeError, ValueError) as e:
+            raise CharError(f"{e} (the double-edge flops' contract)"
+                            if isinstance(e, tech.SpecError)
+                            else f"tech/spec.yaml seq_contract: bad entry ({e})") from None
         return s._checked()
 
     def with_reset(self):
@@ -135,13 +155,46 @@ class SeqSpec:
             raise CharError("tech/spec.yaml char_seq.bisection_steps must be 1..40")
         if not 0 < s.pushout < 1:
             raise CharError("tech/spec.yaml char_seq.pushout must be a fraction (0.10 = 10 %)")
+        k = "tech/spec.yaml seq_contract"
+        if not s.long_setup > 0 or not s.watch > 0:
+            raise CharError(f"{k}: long_setup_ns and watch_ns must be positive")
+        if isinstance(s.history, bool) or not isinstance(s.history, int) or s.history < 2:
+            raise CharError(f"{k}.history_edges must be a whole number, 2 or more (edges of "
+                            f"both kinds store the old value), not {s.history!r}")
+        if (len(s.clkq) != len(STEADY) or [e for e, _ in s.clkq] != [e for e, _ in STEADY]
+                or any(d not in (0, 1) or isinstance(d, bool) for _, d in s.clkq)):
+            raise CharError(f"{k}.clkq_edges must be {len(STEADY)} edges "
+                            f"{' '.join(e for e, _ in STEADY)} (the characterizer's steady "
+                            f"instance and clear instances share that timeline), each with D 0 "
+                            f"or 1, not {s.clkq}")
+        ch = {(e, d) for (e, d), (_, p) in zip(s.clkq[1:], s.clkq) if d != p}
+        if ch != {("R", 0), ("R", 1), ("F", 0), ("F", 1)}:
+            raise CharError(f"{k}.clkq_edges must switch the output both ways on both edges "
+                            f"(it does {sorted(ch)})")
+        if len(s.leak_window) != 2 or not 0 < s.leak_window[0] < s.leak_window[1] \
+                or not s.leak_slew > 0 or not s.leak_shunt > 0:
+            raise CharError(f"{k}: leak_window_us must be [from, to], 0 < from < to, "
+                            f"leak_edge_slew_ns and leak_shunt_ohm positive")
         return s
 
     @classmethod
     def for_cell(cls, sc):
         """The spec a cell needs: with the reset ranges for a reset flop."""
         s = cls.from_spec()
+        if sc.reset and s.history != 2:
+            raise CharError(f"{sc.name}: tech/spec.yaml seq_contract.history_edges {s.history}: "
+                            f"the clear instances store the state by the arcs runs' first two "
+                            f"edges (their timeline has six), so a flop with a reset needs 2")
         return s.with_reset() if sc.reset else s
+
+    def history_times(self):
+        """([start of each storing CLK edge of a constraint run], the earliest start of a D
+        ramp after them): the first at T_PRE, each R_INIT + INIT_SETTLE after the one before."""
+        t, out = T_PRE, []
+        for _ in range(self.history):
+            out.append(t)
+            t = t + R_INIT + INIT_SETTLE
+        return out, t
 
 
 @dataclass
@@ -284,8 +337,9 @@ def arcs_deck(sc, sub, corner, grid, spec, i, window):
     V = corner.vdd
     rc = _ramp(grid.slews[i], grid)
     rd = _ramp(spec.data_slew, grid)
-    H = rc + window + rd + D_LEAD
-    n_edges = len(SWITCH)
+    H = rc + window + rd + spec.long_setup
+    switch = spec.clkq
+    n_edges = len(switch)
     edge_t = [T1 + k * H for k in range(n_edges)]
     t_end = T1 + n_edges * H
     mid, lo, hi = grid.mid * V, grid.lower * V, grid.upper * V
@@ -309,7 +363,8 @@ def arcs_deck(sc, sub, corner, grid, spec, i, window):
 
     def clocked(k, load, sequence):
         own(k, load)
-        lines.append(f"vc_{k} clk_{k} 0 " + _edge_pwl(V, 1, [(t, rc) for t in edge_t]))
+        lines.append(f"vc_{k} clk_{k} 0 " + _edge_pwl(V, int(sequence[0][0] == "F"),
+                                                     [(t, rc) for t in edge_t]))
         dedges = [(edge_t[e - 1] + rc + window, rd) for e in range(1, n_edges)
                   if sequence[e][1] != sequence[e - 1][1]]
         lines.append(f"vd_{k} d_{k} 0 " + _edge_pwl(V, sequence[0][1], dedges))
@@ -331,7 +386,7 @@ def arcs_deck(sc, sub, corner, grid, spec, i, window):
             iq = new
 
     for j, c in enumerate(grid.loads):
-        clocked(f"c{j}", c, SWITCH)
+        clocked(f"c{j}", c, switch)
     clocked("s", grid.loads[0], STEADY)
     # D with CLK held: the first CLK edge sets the level (D = 0), then D rises and falls
     rdi = _ramp(grid.slews[i], grid)
@@ -442,14 +497,14 @@ def clear_checks(sc, grid):
 
 def leak_deck(sc, sub, corner, grid, spec):
     """One instance per (CLK, D, state): a CLK edge to its level with D = state, then D to its
-    level; the currents of VDD, CLK and D averaged over LEAK_WINDOW (leakage = the power all
+    level; the currents of VDD, CLK and D averaged over spec.leak_window (leakage = the power all
     three deliver) (the keeperless flop's floating nodes
     drift for microseconds, the keeper flop's nodes settle as slowly).  A reset flop's reset pin
     has its own source, released, or asserted 1 ns after D moved in the states that have it
     asserted; its power counts with the others'."""
     V = corner.vdd
-    rd = _ramp(spec.data_slew, grid)
-    a, b = LEAK_WINDOW
+    rd = _ramp(spec.leak_slew, grid)
+    a, b = spec.leak_window
     lines = _head(sc, sub, corner, "seq leakage")
     meas = []
     for n, st in enumerate(leak_states(sc)):
@@ -469,7 +524,9 @@ def leak_deck(sc, sub, corner, grid, spec):
                  f".meas tran c{n} avg i(vc_{k}) from={a:.6e} to={b:.6e}",
                  f".meas tran i{n} avg i(vd_{k}) from={a:.6e} to={b:.6e}",
                  f".meas tran v_{k} find v(q_{k}) at={b - 1e-9:.9e}"]
-    lines += ["", f".option {LEAK_RSHUNT}", f".tran 1e-12 {b:.6e} 0 {LEAK_TMAX:.3e}"] + meas + [".end", ""]
+    shunt = format(spec.leak_shunt, "g").replace("e+", "e")
+    lines += ["", f".option rshunt={shunt}", f".tran 1e-12 {b:.6e} 0 {LEAK_TMAX:.3e}"] + meas \
+        + [".end", ""]
     return "\n".join(lines)
 
 
@@ -495,7 +552,7 @@ def run_leak(cell, corner_key, pex_dir=None, run_root=None):
         if abs(v - sc.level(st[2]) * V) > FINAL_TOL * V:
             raise CharError(f"{cell} at {corner_key}: the leakage instance of state "
                             f"{sc.when(*st)} does not hold its output ({v:.3g} V at "
-                            f"{LEAK_WINDOW[1] * 1e6:g} us); see {r.log}")
+                            f"{spec.leak_window[1] * 1e6:g} us); see {r.log}")
         # the power every source delivers (an input held at VDD can feed the cell through a pass
         # device, which then returns part of it to VDD: VDD's current alone can read negative)
         i_c, i_d = r.measures.get(f"c{n}"), r.measures.get(f"i{n}")
@@ -542,7 +599,7 @@ def run_arcs(cell, corner_key, i, pex_dir=None, run_root=None):
             raise CharError(str(e)) from e
         m = r.measures
         short = []
-        for k, seq in [(f"c{j}", SWITCH) for j in range(len(grid.loads))] + [("s", STEADY)]:
+        for k, seq in [(f"c{j}", spec.clkq) for j in range(len(grid.loads))] + [("s", STEADY)]:
             for e in range(1, len(seq)):
                 v = m.get(f"v{e}_{k}")
                 if v is None:
@@ -589,6 +646,7 @@ def arcs_result(cell, corner_key, runs, leak):
     corner = Corner.get(corner_key)
     grid = Grid.from_spec()
     sc = seq_cell(cell)
+    spec = SeqSpec.for_cell(sc)
     V = corner.vdd
     runs = sorted(runs, key=lambda r: r.i)
     if [r.i for r in runs] != list(range(len(grid.slews))):
@@ -630,7 +688,7 @@ def arcs_result(cell, corner_key, runs, leak):
         i = run.i
         rc = _ramp(grid.slews[i], grid)
         w = rc + run.window
-        for k, load, seq in [(f"c{j}", c, SWITCH) for j, c in enumerate(grid.loads)] + \
+        for k, load, seq in [(f"c{j}", c, spec.clkq) for j, c in enumerate(grid.loads)] + \
                             [("s", grid.loads[0], STEADY)]:
             iq = seq[0][1]
             for e in range(1, len(seq)):
@@ -799,93 +857,105 @@ def groups(spec):
     return list(range(len(spec.slews)))
 
 
-HISTORY = 2.0e-9        # D comes to the old value this long before the first of two edges that
-                        # store it, from the new one: the operating point would leave the port's
-                        # pass-device nodes at the rail, where no data stream leaves them; two
-                        # edges (one of each kind) store the old value, as a held state is
-                        # stored in operation: the port's nq then sits where the pass device of
-                        # the other phase left it (through MN2 a full low, through MP2 |Vtp|),
-                        # which moves its CLK->Q and setup by up to 150 ps
-T_PRE = T1 + HISTORY    # the first storing edge of a constraint run (D moved at T1)
-T_STATE = T_PRE + R_INIT + INIT_SETTLE  # the second: the state-setting edge
-T_READY = T_STATE + R_INIT + INIT_SETTLE      # the earliest start of a D ramp
+HISTORY = 2.0e-9        # D comes to the old value this long before the first of the edges that
+                        # store it (seq_contract.history_edges, of alternate kinds), from the
+                        # new one: the operating point would leave the port's pass-device nodes
+                        # at the rail, where no data stream leaves them; the storing edges store
+                        # the old value as a held state is stored in operation: the port's nq
+                        # then sits where the pass device of the other phase left it (through
+                        # MN2 a full low, through MP2 |Vtp|), which moves its CLK->Q and setup
+                        # by up to 150 ps
+T_PRE = T1 + HISTORY    # the first storing edge of a constraint run (D moved at T1); the others
+                        # and the earliest D ramp after them: SeqSpec.history_times
 
 
-def timeline(jobs):
+def _storing(spec, before):
+    """([(start, ramp)] of a constraint run's storing CLK edges, the CLK level before the first):
+    the last one leaves CLK at `before`, the level before the measured edge."""
+    times, _ = spec.history_times()
+    return [(t, R_INIT) for t in times], before ^ (len(times) % 2)
+
+
+def timeline(jobs, spec):
     """(t_c, t_end) of a constraint run: t_c the capturing edge's 50 % (all instances), as early
-    as every instance allows; t_end after every instance's last event."""
-    need = [T_READY + REF_LEAD]
+    as every instance allows; t_end the contract's watch (spec.watch) after every instance's
+    last event."""
+    _, t_ready = spec.history_times()
+    lead = spec.long_setup
+    need = [t_ready + lead]
     last = []
     for _, p, x in jobs:
         rc, rd = p.c_ramp, p.d_ramp
-        need.append(T_READY + rc / 2)
+        need.append(t_ready + rc / 2)
         if p.mode == "setup":
-            need.append(T_READY + rd + REF_LEAD if x is None else T_READY + x + rd / 2)
+            need.append(t_ready + rd + lead if x is None else t_ready + x + rd / 2)
             last.append(rc / 2)
         elif p.mode == "hold":
-            need.append(T_READY + rd + REF_LEAD)
+            need.append(t_ready + rd + lead)
             if x is not None:
-                need.append(T_READY + 1.5 * rd + 0.1e-9 - x)
+                need.append(t_ready + 1.5 * rd + 0.1e-9 - x)
             last.append(max(rc / 2, (x or 0) + rd / 2))
         elif p.mode == "recovery":         # the release starts at t_c - x - rd / 2
-            need.append(T_READY + rd + REF_LEAD if x is None else T_READY + x + rd / 2)
+            need.append(t_ready + rd + lead if x is None else t_ready + x + rd / 2)
             last.append(max(rc / 2, 0 if x is None else rd / 2 - x))
         elif p.mode == "removal":          # the release starts at t_c + x - rd / 2
-            need.append(T_READY + rd / 2 - x)
+            need.append(t_ready + rd / 2 - x)
             last.append(max(rc / 2, x + rd / 2))
         elif p.mode == "rpw":              # the pulse's first edge at t_c (50 %)
-            need.append(T_READY + rd / 2)
+            need.append(t_ready + rd / 2)
             last.append((p.hi if x is None else x) + rd / 2)
         else:
-            need.append(T_READY + rd + REF_LEAD + rc / 2)
+            need.append(t_ready + rd + lead + rc / 2)
             last.append((p.hi if x is None else x) + rc / 2)
     t_c = max(need)
-    return t_c, t_c + max(last) + CONSTRAINT_SETTLE
+    return t_c, t_c + max(last) + spec.watch
 
 
-def constraint_deck(sc, sub, corner, grid, jobs):
+def constraint_deck(sc, sub, corner, grid, jobs, spec):
     """jobs: [(name, probe, x)]: x the offset (setup/hold) or width (mpw) in s, None = reference
     (setup and hold: D settled long before and never returning; mpw: the range's widest pulse)."""
     V = corner.vdd
-    t_c, t_end = timeline(jobs)
-    t_count = T_READY - 0.01e-9
+    t_c, t_end = timeline(jobs, spec)
+    _, t_ready = spec.history_times()
+    t_count = t_ready - 0.01e-9
     mid = grid.mid * V
     lines = _head(sc, sub, corner, "seq constraints")
     lines += [f"vdd vdd 0 {V:g}", f"vss vss 0 0", ""]
     meas = []
     for k, p, x in jobs:
         if p.mode in RESET_MODES:
-            meas += _reset_instance(sc, sub, V, mid, k, p, x, t_c, t_end, t_count, lines)
+            meas += _reset_instance(sc, sub, V, mid, k, p, x, t_c, t_end, t_count, lines, spec)
             continue
         lines.append(_inst(sc, sub, k, "vdd", "vss"))
         rc, rd = p.c_ramp, p.d_ramp
-        start = 1 if p.edge == "R" else 0               # before the state-setting edge
-        # the first storing edge, the state-setting edge, the capturing edge
-        clk = [(T_PRE, R_INIT), (T_STATE, R_INIT), (t_c - rc / 2, rc)]
-        start = 1 - start                               # before the first storing edge
-        hist = [(T1, R_INIT)]                            # D: new -> old before the state edge
+        lvl = 0 if p.edge == "R" else 1                 # CLK before the capturing edge
+        # the storing edges (the last one the state-setting edge), the capturing edge
+        store, start = _storing(spec, lvl)
+        clk = store + [(t_c - rc / 2, rc)]
+        hist = [(T1, R_INIT)]                            # D: new -> old before the storing edges
         if p.mode == "mpw":
             w = p.hi if x is None else x
             if w >= rc:
                 clk.append((t_c + w - rc / 2, rc))
                 cpwl = _edge_pwl(V, start, clk)
             else:                                       # narrower than its ramps: a triangle
-                lvl = start                              # the level the pulse leaves
-                peak = V / 2 + (V / rc) * (w / 2)
+                peak = V / 2 + (V / rc) * (w / 2)      # (lvl: the level the pulse leaves)
                 peak = peak if lvl == 0 else V - peak
-                cpwl = _pwl([(0, start * V), (T_PRE, start * V), (T_PRE + R_INIT, (1 - start) * V),
-                             (T_STATE, (1 - start) * V), (T_STATE + R_INIT, lvl * V),
-                             (t_c - rc / 2, lvl * V), (t_c + w / 2, peak),
-                             (t_c + w + rc / 2, lvl * V)])
-            dpwl = _edge_pwl(V, p.new, hist + [(T_READY, rd)])
+                pts, cur = [(0, start * V)], start
+                for t, r in store:
+                    pts += [(t, cur * V), (t + r, (1 - cur) * V)]
+                    cur = 1 - cur
+                cpwl = _pwl(pts + [(t_c - rc / 2, lvl * V), (t_c + w / 2, peak),
+                                   (t_c + w + rc / 2, lvl * V)])
+            dpwl = _edge_pwl(V, p.new, hist + [(t_ready, rd)])
         else:
             cpwl = _edge_pwl(V, start, clk)
             if p.mode == "setup":
-                t_d = T_READY if x is None else t_c - x - rd / 2
+                t_d = t_ready if x is None else t_c - x - rd / 2
                 dpwl = _edge_pwl(V, p.new, hist + [(t_d, rd)])
             else:
                 back = [] if x is None else [(t_c + x - rd / 2, rd)]
-                dpwl = _edge_pwl(V, p.new, hist + [(T_READY, rd)] + back)
+                dpwl = _edge_pwl(V, p.new, hist + [(t_ready, rd)] + back)
         lines.append(f"vc_{k} clk_{k} 0 {cpwl}")
         lines.append(f"vd_{k} d_{k} 0 {dpwl}")
         lines.append(f"cl_{k} q_{k} 0 {p.load:g}p")
@@ -903,20 +973,22 @@ def constraint_deck(sc, sub, corner, grid, jobs):
 RESET_MODES = ("recovery", "removal", "rpw")
 
 
-def _reset_instance(sc, sub, V, mid, k, p, x, t_c, t_end, t_count, lines):
+def _reset_instance(sc, sub, V, mid, k, p, x, t_c, t_end, t_count, lines, spec):
     """A reset flop's recovery, removal or reset-pulse instance (its own reset source rb_k; D
     steady at 1 - state); appends its lines, returns its .meas lines.  recovery / removal: the
-    reset asserted from the start, CLK as a setup instance's (two edges while the reset holds
-    the state, then the capturing edge at t_c), the release's 50 % x before (recovery; the
-    reference: the release ends REF_LEAD before) or x after (removal) the edge's 50 %; rpw: two
-    CLK edges store 1 - state with the reset released and leave CLK at its level, the reset
-    pulse's first 50 % at t_c, its second x later (narrower than its ramps: a triangle)."""
+    reset asserted from the start, CLK as a setup instance's (the storing edges while the reset
+    holds the state, then the capturing edge at t_c), the release's 50 % x before (recovery; the
+    reference: the release ends spec.long_setup before) or x after (removal) the edge's 50 %;
+    rpw: the storing CLK edges store 1 - state with the reset released and leave CLK at its
+    level, the reset pulse's first 50 % at t_c, its second x later (narrower than its ramps: a
+    triangle)."""
     rc, rd = p.c_ramp, p.d_ramp
     on, off = sc.reset_on, sc.reset_off
+    _, t_ready = spec.history_times()
     lines.append(_inst(sc, sub, k, "vdd", "vss", f"rb_{k}"))
     if p.mode == "rpw":
-        lvl = LH.index(p.edge)
-        cpwl = _edge_pwl(V, lvl, [(T_PRE, R_INIT), (T_STATE, R_INIT)])
+        store, start = _storing(spec, LH.index(p.edge))
+        cpwl = _edge_pwl(V, start, store)
         w = p.hi if x is None else x
         if w >= rd:
             rpwl = _edge_pwl(V, off, [(t_c - rd / 2, rd), (t_c + w - rd / 2, rd)])
@@ -926,10 +998,10 @@ def _reset_instance(sc, sub, V, mid, k, p, x, t_c, t_end, t_count, lines):
             rpwl = _pwl([(0, off * V), (t_c - rd / 2, off * V), (t_c + w / 2, peak),
                          (t_c + w + rd / 2, off * V)])
     else:
-        start = 0 if p.edge == "R" else 1
-        cpwl = _edge_pwl(V, start, [(T_PRE, R_INIT), (T_STATE, R_INIT), (t_c - rc / 2, rc)])
+        store, start = _storing(spec, 0 if p.edge == "R" else 1)
+        cpwl = _edge_pwl(V, start, store + [(t_c - rc / 2, rc)])
         if p.mode == "recovery":
-            t_rel = T_READY if x is None else t_c - x - rd / 2
+            t_rel = t_ready if x is None else t_c - x - rd / 2
         else:
             t_rel = t_c + x - rd / 2
         rpwl = _edge_pwl(V, on, [(t_rel, rd)])
@@ -996,7 +1068,7 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=
 
     def run(step, jobs):
         try:
-            return sim_split(constraint_deck(sc, sub, corner, grid, jobs), run_dir,
+            return sim_split(constraint_deck(sc, sub, corner, grid, jobs, spec), run_dir,
                              name=f"{tag}_{step:02d}", failed_meas_ok=True)
         except ToolError as e:
             raise CharError(str(e)) from e
