@@ -231,8 +231,8 @@ def test_program():
             new = 1 if ddir == "rise" else 0
             assert e.edge == edge and e.state == new and prev.state == 1 - new
             # the old state was written with D settled a long setup before
-            assert prev.role == "init" and d_at(prev.t - seq.LONG_SETUP_S + 1e-15) == 1 - new
-            want = seq.LONG_SETUP_S if role == "ref" else setups[e.key] + seq.SETUP_MARGIN_S
+            assert prev.role == "init" and d_at(prev.t - seq.long_setup_s() + 1e-15) == 1 - new
+            want = seq.long_setup_s() if role == "ref" else setups[e.key] + seq.SETUP_MARGIN_S
             assert e.setup == pytest.approx(want, rel=1e-9, abs=0)
             td = [tt for tt, v in d_ev if prev.t < tt < e.t + 1e-9 and v == new]
             assert td == [pytest.approx(e.t - want, rel=1e-9, abs=0)]
@@ -243,7 +243,7 @@ def test_program():
         if e.toggles:
             t_next = edges[k + 1].t if k + 1 < len(edges) else tstop
             assert e.t + seq.SETTLE_BOUND_S <= e.toggles[0] and e.toggles[-1] < t_next
-            assert d_at(t_next - seq.LONG_SETUP_S - 1e-12) == e.state   # D came back
+            assert d_at(t_next - seq.long_setup_s() - 1e-12) == e.state   # D came back
     # a setup so long that D would change before the previous edge is a clear error
     with pytest.raises(seq.SeqError, match="not after the previous edge"):
         seq.program({k: seq.PERIOD_S for k in seq.CASE_KEYS})
@@ -280,9 +280,9 @@ def test_reset_program():
         rows = [e for e in edges if e.role == role]
         assert sorted(e.key for e in rows) == sorted(keys)
         for e in rows:
-            want = seq.LONG_SETUP_S if role == "rec_ref" else resets[e.key] + seq.SETUP_MARGIN_S
+            want = seq.long_setup_s() if role == "rec_ref" else resets[e.key] + seq.SETUP_MARGIN_S
             assert e.edge == e.key[1] and e.release == pytest.approx(want, rel=1e-9, abs=0)
-            assert d_at(e.t - seq.LONG_SETUP_S + 1e-15) == 1          # D = 1 settled
+            assert d_at(e.t - seq.long_setup_s() + 1e-15) == 1          # D = 1 settled
             tr = e.t - want if role != "rem" else e.t + want
             assert any(abs(t - tr) < 1e-15 and a == 0 for t, a in r_ev)
             # a removal case's edge is one the reset holds (its release may come just before
@@ -293,11 +293,11 @@ def test_reset_program():
             ta = max(t for t, a in r_ev if a == 1 and t < min(tr, e.t))
             assert min(tr, e.t) - ta >= seq.RST_LOW_S - 1e-15
             assert e.state == (1 if role != "rem" else 0)
-    # a removal case's output is watched RST_WATCH_S after its release before the next event
+    # a removal case's output is watched rst_watch_s() after its release before the next event
     for e in (e for e in edges if e.role == "rem"):
         nxt = min([x.t for x in rst if x.t > e.t + e.release + 1e-15]
                   + [x.t for x in edges if x.t > e.t])
-        assert nxt - (e.t + e.release) >= seq.RST_WATCH_S - 1e-15
+        assert nxt - (e.t + e.release) >= seq.rst_watch_s() - 1e-15
     # a recovery so long that the release would come before the assertion is a clear error
     big = dict(resets)
     big[("recovery", "rise")] = 7e-9

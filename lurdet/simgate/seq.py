@@ -10,15 +10,21 @@ transition of tech/spec.yaml clock.input_transition_ns (a linear ramp of SLEW / 
 the load of bench() on the output, every node RSHUNT to ground (as the functional
 gate), the output read as 0 below LOW_FRAC * VDD and 1 above HIGH_FRAC * VDD.
 
+The Liberty contract's numbers are tech/spec.yaml's (seq_contract: the long setup, the storing
+edges before a case, the watch after a removal's release; char_seq: the push-out and the load),
+read by long_setup_s(), history_edges(), watch_s(), pushout() and bench(): the gate has no value
+of its own for them, and a missing entry is a SeqError.
+
 1. edges(cell, corner): one transient of a fixed edge program (PERIOD_S between clock edges):
-   - the long-setup reference: each of the four cases below with D changed LONG_SETUP_S before
-     the edge; its CLK->Q (50 % to 50 %) is the reference delay of that case;
+   - the long-setup reference: each of the four cases below with D changed long_setup_s()
+     before the edge; its CLK->Q (50 % to 50 %) is the reference delay of that case; every
+     reference and case after history_edges() edges that store the old value;
    - the four D-before-edge cases: D rises / falls, its 50 % crossing SETUP + SETUP_MARGIN_S
      before the 50 % crossing of a rising / falling clock edge; SETUP is the Liberty's
      setup_rising / setup_falling rise_constraint / fall_constraint of the cell's D pin at the
      bench's D and CLK transitions (build/lib, else lib/).  Each passes when the output takes
      the new value (in its band from SETTLE_BOUND_S after the edge to the next edge) with a
-     CLK->Q at most max(PUSHOUT x, PUSHOUT_FLOOR_S) above the case's reference (the Liberty's
+     CLK->Q at most max(fraction x |ref|, floor) above the case's reference (the Liberty's
      setup criterion, pushout()),
      and did not move before the edge (in the old value's band up to the edge's 50 %);
    - no transparency: after the cases, with the clock held high and held low, each with the
@@ -26,17 +32,17 @@ gate), the output read as 0 below LOW_FRAC * VDD and 1 above HIGH_FRAC * VDD.
    Every band check covers every time point ngspice wrote over the whole interval.
    - a cell with a reset (cell.yaml `reset: {pin, active, state}`, the reset contract): the
      four cases and the windows run with the reset held released, and the same deck goes on
-     with the reset segment (reset_program): the reset asserted with 1 stored by two edges and
-     the clock steady low and high, D at 1 and at 0 (the output must clear: in the reset
-     state's band from SETTLE_BOUND_S after the assertion; its clear delay, reset 50 % to
+     with the reset segment (reset_program): the reset asserted with 1 stored by the storing
+     edges and the clock steady low and high, D at 1 and at 0 (the output must clear: in the
+     reset state's band from SETTLE_BOUND_S after the assertion; its clear delay, reset 50 % to
      output 50 %, is reported), held across a rising and a falling edge with D = 1 (the output
      stays in its band through both), released the Liberty's recovery_rising / _falling
      (the reset pin's groups, related to the clock) + SETUP_MARGIN_S before an edge (the edge
      takes D = 1 with CLK->Q within the push-out of a long-recovery reference released
-     LONG_SETUP_S before), and its removal_rising / _falling + SETUP_MARGIN_S after an edge
+     long_setup_s() before), and its removal_rising / _falling + SETUP_MARGIN_S after an edge
      (the edge is ignored: the output stays in the reset state's band to the next event,
-     RST_WATCH_S after the release at least).  With margin -SETUP_MARGIN_S each of these four
-     cases must fail, as the setup cases do.
+     rst_watch_s() after the release at least: the contract's watch + RST_WATCH_MARGIN_S).
+     With margin -SETUP_MARGIN_S each of these four cases must fail, as the setup cases do.
 2. retention(cell, corner): the state is written with the clock at each level (0 and 1 stored),
    the clock stops, and D turns to the other value (the worst case: the off pass device leaks
    toward D).  The output must stay in its band for RETENTION_MIN_S; the transient runs on to
@@ -75,24 +81,47 @@ from .model import ModelError
 
 PEX = REPO / "build" / "pex"    # the extracted netlists <cell>.spice
 PERIOD_S = 10e-9            # between two clock edges of the program
-LONG_SETUP_S = 5e-9         # the reference cases: D changed 5 ns before the edge
 SETUP_MARGIN_S = 0.05e-9    # the four cases: D at the Liberty's setup plus 50 ps
-PUSHOUT = 0.10              # CLK->Q at most 10 % above the long-setup reference (libcontract) ...
-PUSHOUT_FLOOR_S = 0.0       # ... or this much above it if more; both from tech/spec.yaml
-                            # char_seq (pushout, pushout_floor_ns) when it has them: the setup
-                            # criterion of the Liberty the gate reads
 
 
-def _char_seq():
-    return tech.spec().get("char_seq") or {}
+# ---- the Liberty contract of the flops: tech/spec.yaml, no value of the gate's own --------------
+
+def _spec(section, key):
+    """tech/spec.yaml section.key; a missing entry is a SeqError (the gate has no default)."""
+    try:
+        return tech.spec_entry(section, key)
+    except tech.SpecError as e:
+        raise SeqError(f"{e} (the double-edge flops' Liberty contract the sequential gate "
+                       f"checks)") from None
 
 
 def pushout():
-    """(fraction, floor in s) of the CLK->Q push-out a case may have: the characterizer's
-    (tech/spec.yaml char_seq) when the spec gives it, else PUSHOUT and PUSHOUT_FLOOR_S."""
-    c = _char_seq()
-    return (float(c.get("pushout", PUSHOUT)),
-            float(c["pushout_floor_ns"]) * 1e-9 if "pushout_floor_ns" in c else PUSHOUT_FLOOR_S)
+    """(fraction, floor in s) of the CLK->Q push-out a case may have: the Liberty's setup
+    criterion, tech/spec.yaml char_seq pushout and pushout_floor_ns (as the characterizer's)."""
+    return (float(_spec("char_seq", "pushout")),
+            float(_spec("char_seq", "pushout_floor_ns")) * 1e-9)
+
+
+def long_setup_s():
+    """The reference cases' lead: D changed this long before the edge (and before every 'init'
+    edge; a long-recovery reference's release): tech/spec.yaml seq_contract.long_setup_ns."""
+    return float(_spec("seq_contract", "long_setup_ns")) / 1e9
+
+
+def history_edges():
+    """Edges (of alternate kinds) that store a value before a case: seq_contract.history_edges."""
+    n = _spec("seq_contract", "history_edges")
+    if isinstance(n, bool) or not isinstance(n, int) or n < 2:
+        raise SeqError(f"tech/spec.yaml seq_contract.history_edges must be a whole number, 2 or "
+                       f"more (edges of both kinds store the value), not {n!r}")
+    return n
+
+
+def watch_s():
+    """The contract's watch after an instance's last event: seq_contract.watch_ns."""
+    return float(_spec("seq_contract", "watch_ns")) / 1e9
+
+
 TOGGLES = 4                 # D toggles between two edges in the transparency windows
 TOGGLE_GAP_S = 2.5e-9       # ... this far apart, the first SETTLE_BOUND_S after the edge
 TMAX_S = 10e-12             # ngspice's largest time step in the edge program
@@ -208,12 +237,11 @@ def pins_of(cell):
 def bench():
     """(20-80 % slew in s, 0-100 % ramp in s, output load in F) from tech/spec.yaml: the
     clock's input_transition for CLK and D, and the output load of the characterizer's
-    constraint runs (char_seq.constraint_load_pf) when the spec gives it, else the clock's
-    output_load: the conditions of the Liberty's setup."""
+    constraint runs (char_seq.constraint_load_pf): the conditions of the Liberty's setup."""
     sp = tech.spec()
     slew = float(sp["clock"]["input_transition_ns"]) * 1e-9
     frac = (float(sp["char"]["slew_upper_pct"]) - float(sp["char"]["slew_lower_pct"])) / 100
-    load = _char_seq().get("constraint_load_pf", sp["clock"]["output_load_pf"])
+    load = _spec("char_seq", "constraint_load_pf")
     return slew, slew / frac, float(load) * 1e-12
 
 
@@ -386,8 +414,8 @@ def program(setups, margin=SETUP_MARGIN_S):
     each case puts D at setups[key] + margin before its edge.
 
     Every reference and every case starts from a state written by the edges before it with
-    D set LONG_SETUP_S ahead ('init' edges, two or three, one of each kind at least, so that the
-    clock is at the right level),
+    D set long_setup_s() ahead ('init' edges: history_edges() of alternate kinds, one more
+    where the clock must come to the right level first),
     so that a failed case cannot make the next one fail.  The transparency windows follow:
     clock held high with 0 stored, low with 1, high with 1, low with 0, each after an edge that
     wrote the state, D toggling TOGGLES times and coming back."""
@@ -400,14 +428,19 @@ def program(setups, margin=SETUP_MARGIN_S):
         clk ^= 1
         steps.append(("rise" if clk else "fall", dv, role, key, hold))
 
+    n_hist = history_edges()
+    lead = long_setup_s()
+
     def write(level, value, hold=False):
-        """Edges (long setup) that leave the clock at `level` with `value` stored by two edges
-        or more, one of each kind (as a held state is stored: the port's timing depends on where
-        the other phase's pass device left its nodes; the characterizer stores it the same way)."""
-        if clk != level:
+        """Edges (long setup) that leave the clock at `level` with `value` stored by
+        history_edges() edges or more, of both kinds (as a held state is stored: the port's
+        timing depends on where the other phase's pass device left its nodes; the
+        characterizer and the independent bench store it the same way)."""
+        if clk ^ (n_hist % 2) != level:
             add(value, "init")
-        add(value, "init")
-        add(value, "hold" if hold else "init", hold=hold)
+        for j in range(n_hist):
+            last = j == n_hist - 1
+            add(value, "hold" if hold and last else "init", hold=hold and last)
 
     for role in ("ref", "case"):
         for key in CASE_KEYS:
@@ -419,9 +452,9 @@ def program(setups, margin=SETUP_MARGIN_S):
         write(level, value, hold=True)
     edges, d_ev, d, t = [], [], 0, PERIOD_S
     for edge, dv, role, key, hold in steps:
-        s = {"ref": LONG_SETUP_S, "case": setups[key] + margin if key else None}.get(role)
+        s = {"ref": lead, "case": setups[key] + margin if key else None}.get(role)
         if dv != d:
-            td = t - (s if s is not None else LONG_SETUP_S)
+            td = t - (s if s is not None else lead)
             last = edges[-1].toggles[-1] if edges and edges[-1].toggles else \
                 (edges[-1].t if edges else 0.0)
             if td <= last + bench()[1]:
@@ -434,11 +467,11 @@ def program(setups, margin=SETUP_MARGIN_S):
         edges.append(e)
         gap = PERIOD_S
         if hold:
-            # no transparency: D toggles and comes back; its next change comes LONG_SETUP_S
+            # no transparency: D toggles and comes back; its next change comes long_setup_s()
             # before the next edge
             e.toggles = [t + SETTLE_BOUND_S + j * TOGGLE_GAP_S for j in range(TOGGLES)]
             d_ev += [(tj, d ^ ((j + 1) & 1)) for j, tj in enumerate(e.toggles)]
-            gap = SETTLE_BOUND_S + TOGGLES * TOGGLE_GAP_S + LONG_SETUP_S
+            gap = SETTLE_BOUND_S + TOGGLES * TOGGLE_GAP_S + lead
         t += gap
     return edges, d_ev, t
 
@@ -447,13 +480,25 @@ def program(setups, margin=SETUP_MARGIN_S):
 RST_ASSERT_S = SETTLE_BOUND_S + 1e-9    # the reset asserts 6 ns after an edge (its output checked
                                         # in band for 1 ns first)
 RST_LOW_S = 2e-9            # the chain's shortest assertion before a release (the long-recovery
-                            # reference: asserted 2 ns, released LONG_SETUP_S before the edge)
+                            # reference: asserted 2 ns, released long_setup_s() before the edge)
 RST_HOLD_S = SETTLE_BOUND_S + 1e-9      # a clear case's assertion: its output checked 1 ns
-RST_NEXT_S = LONG_SETUP_S + 1e-9        # a release this long before the next edge outside a case
 RST_PERIOD_S = SETTLE_BOUND_S + 1e-9    # between two edges of the reset segment (D changed
-                                        # LONG_SETUP_S before each, the output checked 1 ns)
-RST_WATCH_S = 6e-9          # a removal case: the output watched this long after the release
-                            # (the contract: 5 ns after the last event) before the next event
+                                        # long_setup_s() before each, the output checked 1 ns)
+RST_NEXT_MARGIN_S = 1e-9    # a release comes long_setup_s() + this before the next edge outside
+                            # a case
+RST_WATCH_MARGIN_S = 1e-9   # a removal case: the output watched the contract's watch (watch_s(),
+                            # 5 ns after the last event, the release) and this 1 ns more before the
+                            # next event (6 ns: the gate's own margin, as its other reset events
+                            # leave the output 1 ns in band past their bound)
+
+
+def rst_next_s():
+    return long_setup_s() + RST_NEXT_MARGIN_S
+
+
+def rst_watch_s():
+    """A removal case's output is watched this long after its release before the next event."""
+    return watch_s() + RST_WATCH_MARGIN_S
 
 
 def reset_program(edges, d_ev, t, resets, margin=SETUP_MARGIN_S):
@@ -465,11 +510,11 @@ def reset_program(edges, d_ev, t, resets, margin=SETUP_MARGIN_S):
     - clear cases: 1 stored by two edges, the clock steady low (D 1, then D 0) and high (D 1,
       then D 0), the reset asserts, is held RST_HOLD_S and released; the first one stays
       asserted across a rising and a falling clock edge with D = 1 (the state stays 0);
-    - recovery per edge: a long-recovery reference (released LONG_SETUP_S before the edge) and
+    - recovery per edge: a long-recovery reference (released long_setup_s() before the edge) and
       the case, each after an edge that stored 1 and the reset asserted RST_ASSERT_S after it;
     - removal per edge: the reset asserted before the edge and released after it; the output
-      must not move until the next assertion (RST_WATCH_S after the release) or the next edge.
-    Edges come RST_PERIOD_S apart; every edge after a release outside a case comes RST_NEXT_S
+      must not move until the next assertion (rst_watch_s() after the release) or the next edge.
+    Edges come RST_PERIOD_S apart; every edge after a release outside a case comes rst_next_s()
     after it."""
     clk = 1 if edges[-1].edge == "rise" else 0
     d = d_ev[-1][1] if d_ev else 0
@@ -477,6 +522,7 @@ def reset_program(edges, d_ev, t, resets, margin=SETUP_MARGIN_S):
     r_ev, rst = [], []
     ramp = bench()[1]
     cur = {"t": t}
+    lead, n_hist = long_setup_s(), history_edges()
 
     def set_d(tv, v):
         nonlocal d
@@ -490,19 +536,19 @@ def reset_program(edges, d_ev, t, resets, margin=SETUP_MARGIN_S):
         d = v
 
     def add(dv, role, key=None, after=RST_PERIOD_S, release=None):
-        """The next clock edge, D set LONG_SETUP_S before it; the state after it: D (the reset
+        """The next clock edge, D set long_setup_s() before it; the state after it: D (the reset
         released at the edge) or the reset's (asserted); a recovery case's is D (what it must
         take), a removal case's the reset's (what it must keep)."""
         nonlocal clk, state
         clk ^= 1
         te = cur["t"]
-        set_d(te - LONG_SETUP_S, dv)
+        set_d(te - lead, dv)
         before = [x for x in rst if x.t < te]
         low = bool(before) and before[-1].asserted
         if role in ("rec", "rec_ref") or (role != "rem" and not low):
             state = dv
         e = Edge(t=te, edge="rise" if clk else "fall", state=state, role=role, key=key,
-                 setup=LONG_SETUP_S, reset_low=low, release=release)
+                 setup=lead, reset_low=low, release=release)
         edges.append(e)
         cur["t"] = te + after
         return e
@@ -520,11 +566,12 @@ def reset_program(edges, d_ev, t, resets, margin=SETUP_MARGIN_S):
             state = 0
 
     def write(level, value):
-        """Edges (long setup) that leave the clock at `level` with `value` stored by two."""
-        if clk != level:
+        """Edges (long setup) that leave the clock at `level` with `value` stored by
+        history_edges() edges."""
+        if clk ^ (n_hist % 2) != level:
             add(value, "init")
-        add(value, "init")
-        add(value, "init")
+        for _ in range(n_hist):
+            add(value, "init")
 
     def clear(dv, across=False):
         """A clear case after the last edge (which stored 1): D to dv, the reset asserts,
@@ -540,14 +587,14 @@ def reset_program(edges, d_ev, t, resets, margin=SETUP_MARGIN_S):
             add(1, "rst_hold")
             tr = cur["t"]
         reset(tr, False, "release")
-        cur["t"] = tr + RST_NEXT_S + 1e-9
+        cur["t"] = tr + rst_next_s() + 1e-9
 
     def chain(x):
         """The reset asserted RST_ASSERT_S after the last edge and released x before the next
-        edge, which comes at least RST_LOW_S + LONG_SETUP_S after the assertion."""
+        edge, which comes at least RST_LOW_S + long_setup_s() after the assertion."""
         ta = edges[-1].t + RST_ASSERT_S
         reset(ta, True, "chain")
-        cur["t"] = ta + RST_LOW_S + LONG_SETUP_S
+        cur["t"] = ta + RST_LOW_S + lead
         reset(cur["t"] - x, False, "release")
 
     for level, dv, across in ((0, 1, True), (0, 0, False), (1, 1, False), (1, 0, False)):
@@ -558,7 +605,7 @@ def reset_program(edges, d_ev, t, resets, margin=SETUP_MARGIN_S):
     for role in ("rec_ref", "rec"):
         for edge in ("rise", "fall"):
             key = ("recovery", edge)
-            x = LONG_SETUP_S if role == "rec_ref" else resets[key] + margin
+            x = lead if role == "rec_ref" else resets[key] + margin
             chain(x)
             e = add(1, role, key, release=x)
             if e.edge != edge:
@@ -574,8 +621,8 @@ def reset_program(edges, d_ev, t, resets, margin=SETUP_MARGIN_S):
         if e.edge != edge or not e.reset_low:
             raise SeqError("internal: the reset program's clock is out of step")
         reset(e.t + x, False, "release")
-        ta = max(e.t + x + RST_WATCH_S, e.t + RST_ASSERT_S)
-    cur["t"] = max(ta, rst[-1].t + RST_NEXT_S)
+        ta = max(e.t + x + rst_watch_s(), e.t + RST_ASSERT_S)
+    cur["t"] = max(ta, rst[-1].t + rst_next_s())
     add(1, "init")
     return r_ev, rst, cur["t"]
 
@@ -729,7 +776,7 @@ class EdgesResult:
         head = (f"{self.cell} @ {self.corner}: four D-before-edge cases at the Liberty setup + "
                 f"{self.margin_s * 1e12:.0f} ps, CLK->Q within {pushout()[0]:.0%} "
                 f"(at least {pushout()[1] * 1e12:.0f} ps) of the "
-                f"{LONG_SETUP_S * 1e9:g} ns-setup reference; {self.hold_windows} windows of "
+                f"{long_setup_s() * 1e9:g} ns-setup reference; {self.hold_windows} windows of "
                 f"{TOGGLES} D toggles with the clock held; output bands < {LOW_FRAC:.0%} / "
                 f"> {HIGH_FRAC:.0%} of VDD at every point from {SETTLE_BOUND_S * 1e9:g} ns "
                 f"after each edge to the next")
