@@ -33,6 +33,15 @@ from . import libread
 from .libread import LibertyError
 
 CONFIG = bench.REPO / "indep" / "gate.yaml"
+# gate.yaml seq keys that the bench reads from tech/spec.yaml (seq_contract, char_seq) now: a
+# copy here would be a second statement of the contract that the bench ignores
+REMOVED_SEQ_KEYS = {"pushout_floor_ns": "char_seq.pushout_floor_ns",
+                    "load_pf": "char_seq.constraint_load_pf",
+                    "clkq_d_slew_ns": "char_seq.data_slew_ns",
+                    "pulse_clk_slew_ns": "char_seq.mpw_clock_slew_ns",
+                    "leak_window_us": "seq_contract.leak_window_us",
+                    "leak_edge_slew_ns": "seq_contract.leak_edge_slew_ns",
+                    "leak_shunt_ohm": "seq_contract.leak_shunt_ohm"}
 
 
 def load_config(path):
@@ -46,6 +55,11 @@ def load_config(path):
             raise bench.BenchError(f"{path}: no '{k}'")
     for name, c in cfg["corners"].items():
         c["name"] = name
+    stale = [k for k in (cfg["seq"] or {}) if k in REMOVED_SEQ_KEYS]
+    if stale:
+        raise bench.BenchError(f"{path}: seq {', '.join(stale)}: the bench reads "
+                               + ", ".join(f"tech/spec.yaml {REMOVED_SEQ_KEYS[k]}" for k in stale)
+                               + " (the one statement of the flops' contract); remove the copy")
     t = cfg["seq_leakage"]
     if not isinstance(t, dict) or not {"rel", "floor", "floor_default_tol"} <= set(t):
         raise bench.BenchError(f"{path}: seq_leakage needs rel, floor and floor_default_tol")

@@ -25,9 +25,11 @@ import shutil
 import subprocess
 import threading
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
+import yaml
 
 from . import boolfn
 from . import libread
@@ -45,6 +47,28 @@ LOW, HIGH = 0.10, 0.90   # levels: below 10 % of VDD is 0, above 90 % is 1
 
 class BenchError(RuntimeError):
     """The bench could not run (missing tool, kit, netlist, bad input)."""
+
+
+# The flops' Liberty contract (seq_contract) and the conditions its figures are made in
+# (char_seq): tech/spec.yaml, read here as data, the one statement the characterizer and the
+# sequential gate read too (this bench shares no code with them)
+SPEC = REPO / "tech" / "spec.yaml"
+
+
+@lru_cache(None)
+def spec():
+    if not SPEC.exists():
+        raise BenchError(f"{SPEC} does not exist (the flops' Liberty contract)")
+    return yaml.safe_load(SPEC.read_text()) or {}
+
+
+def spec_entry(section, key):
+    """tech/spec.yaml section.key; a missing section or key is a BenchError (no default)."""
+    sec = spec().get(section)
+    if not isinstance(sec, dict) or key not in sec:
+        raise BenchError(f"tech/spec.yaml has no {section}.{key} (the double-edge flops' Liberty "
+                         f"contract the bench checks against)")
+    return sec[key]
 
 
 def within(sim, table, rel=0.05, abs_s=2e-12):

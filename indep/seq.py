@@ -6,34 +6,42 @@ against ngspice on the extracted netlist with the bench's own decks and measures
 Every instance of a deck has its own CLK and D sources (linear PWL ramps whose time between the
 Liberty's slew thresholds is the slew asked, as bench.py) and its own load on the output.
 
-CLK->Q (one deck per (CLK slew, load) point asked, D at gate.yaml's D slew): six CLK edges,
-falling first, one phase apart, CLK high and D low as the supply ramps up (the characterizer's
-order: the port's CLK->Q depends on what the edges before left in its nodes); D changes a
-window after an edge (the output has settled) and T_LONG before the next one (the contract's
-'long setup'), so that the edges take
+The contract's numbers are tech/spec.yaml's, read as data (Contract.from_spec: seq_contract,
+and char_seq for the conditions the figures are made in), the one statement that the
+characterizer and the sequential gate read too; below, 'the long setup' is seq_contract
+long_setup_ns (5 ns), 'the storing edges' history_edges (2), 'the watch' watch_ns (5 ns) and
+'the push-out' char_seq pushout and pushout_floor_ns (max(10 %, 20 ps)).
+
+CLK->Q (one deck per (CLK slew, load) point asked, D at char_seq's data_slew_ns): the
+contract's program seq_contract.clkq_edges, six CLK edges, falling first, one phase apart, CLK
+high and D low as the supply ramps up (the characterizer's order: the port's CLK->Q depends on
+what the edges before left in its nodes); D changes a window after an edge (the output has
+settled) and the long setup before the next one, so that the edges take
     D = 0, 1, 0, 0, 1, 0.
-Edge 0 sets the state; edges 1 (rising, D=1), 2 (falling, D=0), 4 (falling, D=1) and 5 (rising,
-D=0) are measured: delay from CLK's to the output's threshold crossing, the output's
-transition between the slew thresholds (divided by slew_derate_from_library), and its levels
-before the edge and a window after (below 10 % / above 90 % of VDD).  With the state function
+Edge 0 sets the state; the edges whose D differs from the one before, 1 (rising, D=1), 2
+(falling, D=0), 4 (falling, D=1) and 5 (rising, D=0), are measured: delay from CLK's to the
+output's threshold crossing, the output's transition between the slew thresholds (divided by
+slew_derate_from_library), and its levels before the edge and a window after (below 10 % /
+above 90 % of VDD).  With the state function
 (IQ or !IQ) they give cell_rise, cell_fall, rise_transition and fall_transition of the
 rising_edge and falling_edge groups.
 
 Constraints and pulse widths (the Liberty contract of issue 6) are found by bisection, every
 search of a cell and corner stepped together (both ends of every range first, then a fixed
 number of steps), each instance of a step in a deck of its own.  An
-instance starts with CLK at the level the measured edge leaves, and two CLK edges a phase apart
-(the measured kind, then the opposite one a phase before the measured edge) store D's old value
-in both paths, as a held state is stored (the port's timing depends on where the other phase's
-pass device left its output node), then:
+instance's storing edges (two: the measured kind, then the opposite one a phase before the
+measured edge; in general of alternate kinds, a phase apart, the last one the opposite kind)
+store D's old value in both paths, as a held state is stored (the port's timing depends on where
+the other phase's pass device left its output node), then:
   setup (edge, D direction): D goes old -> new with its 50 % point `x` before CLK's 50 %;
-  hold  (edge, D direction): D goes old -> new T_LONG before CLK and back to old `x` after it;
+  hold  (edge, D direction): D goes old -> new the long setup before CLK and back to old `x`
+    after it;
   passes when the output shows the old value before the edge, the new one a window after, and
-  its CLK->Q is at most PUSH_OUT (10 %) above the reference instance's (D changed T_LONG before
-  the edge and held).  The constraint's rise/fall is the direction of the D transition that is
-  timed: the one before the edge for setup, the one after the edge (back to the old value) for
-  hold.  The least passing `x` (the upper end of the last bracket) is the figure.
-  min_pulse_width_high / _low: D takes the new value T_LONG before a CLK pulse of width `x`
+  its CLK->Q is within the push-out above the reference instance's (D changed the long setup
+  before the edge and held).  The constraint's rise/fall is the direction of the D transition
+  that is timed: the one before the edge for setup, the one after the edge (back to the old
+  value) for hold.  The least passing `x` (the upper end of the last bracket) is the figure.
+  min_pulse_width_high / _low: D takes the new value the long setup before a CLK pulse of width `x`
   (50 % to 50 %, at least a full ramp); passes when the output shows the old value before the
   pulse, crosses its threshold once after the pulse starts, and shows the new value a window
   after the pulse.  Both data values are searched; the figure is the larger.
@@ -42,20 +50,20 @@ A flop with an asynchronous reset (the reset contract: a third input with recove
 groups or a clear arc, a statetable reset row) gets, with the reset released in every instance
 above:
   clear (RESET_B -> Q, the output's `clear` arc) at the CLK->Q points, in the CLK->Q deck of the
-    point: two more instances whose CLK ends low / high after two edges that store D = 1, then
+    point: two more instances whose CLK ends low / high after the storing edges (D = 1), then
     the reset asserts with the point's slew (its load the point's); cell_fall and
     fall_transition, each the larger of the two (the contract);
   recovery_rising / _falling, removal_rising / _falling (the release's rise_constraint) at the
     constraint points and the reset's min_pulse_width_low, in the same bisection decks as the
-    other searches.  Their instances store D = 1 with two CLK edges as above; the reset asserts
-    T_ASSERT after the second and is released `x` before (recovery) or after (removal) the
+    other searches.  Their instances store D = 1 with the storing edges as above; the reset
+    asserts T_ASSERT after the last and is released `x` before (recovery) or after (removal) the
     measured edge's threshold crossing.  Recovery passes as setup does (the edge takes D, CLK->Q
-    at most PUSH_OUT above the long-recovery reference, released T_LONG before the edge);
-    removal passes when the output shows the reset state before the edge and T_WATCH after the
-    release and never crosses its threshold after the edge (the edge is ignored).  The pulse:
-    CLK steady (low, then high: both searched, the wider counts), the reset pulses `x` wide from
-    released to asserted and back; passes when the output crosses once and stays at the reset
-    state.
+    within the push-out above the long-recovery reference, released the long setup before the
+    edge); removal passes when the output shows the reset state before the edge and the watch
+    after the release and never crosses its threshold after the edge (the edge is ignored).
+    The pulse: CLK steady (low, then high: both searched, the wider counts), the reset pulses
+    `x` wide from released to asserted and back; passes when the output crosses once and stays
+    at the reset state.
 
 A figure passes when |sim - table| <= max(rel * |table|, abs): CLK->Q with gate.yaml's
 `tolerance` (5 %, 2 ps); constraints and pulse widths with `seq_tolerance`, whose abs adds both
@@ -73,8 +81,6 @@ from . import seqleak
 
 T_PU = 0.1e-9            # the supply and every source's start level ramp up from 0 V over this
 T0 = 1e-9                # first edge
-T_LONG = 5e-9            # 'long setup' / 'long hold': D settled this long before / after CLK
-PUSH_OUT = 0.10          # CLK->Q at most 10 % above the long-setup (long-hold) reference
 # ngspice's largest step, and the next ones when a run stops on 'timestep too small' (seen at CLK
 # edges with D on a pass device's drain, at one step size and not at the next).  CLK->Q decks:
 # 5 ps (delays within 0.3 ps and transitions within 1.1 ps of a 2 ps run on hvdetffk_1, typ, at
@@ -82,13 +88,85 @@ PUSH_OUT = 0.10          # CLK->Q at most 10 % above the long-setup (long-hold) 
 # same deck: 20 ps (delays within 0.5 ps of the 2 ps run)
 TMAX_CLKQ = (5e-12, 4e-12, 3e-12)
 TMAX_BISECT = (20e-12, 15e-12, 10e-12)
-# the characterizer's order of edges and data (its README: the port's CLK->Q depends on what
-# the edges before left in its nodes, so the two benches give the edges the same history):
-# CLK starts high; edge 0 (falling, D=0) sets the state
-EDGES = ("fall", "rise") * 3
-CAPTURE = (0, 1, 0, 0, 1, 0)           # D taken by each edge of a CLK->Q instance
-MEASURED = (1, 2, 4, 5)
 EPS = 1e-12
+
+
+@dataclass(frozen=True)
+class Contract:
+    """The double-edge flops' Liberty contract (tech/spec.yaml seq_contract) and the conditions
+    its figures are made in (char_seq), read as data from the one statement that the
+    characterizer and the sequential gate read too: no value of the bench's own."""
+    long_setup: float      # s: 'long setup' / 'long hold': D settled this long before / after CLK
+    watch: float           # s: a removal instance's output watched this long after the release
+    history: int           # CLK edges (alternate kinds) that store the old value first
+    edges: tuple           # the CLK->Q program (the characterizer's order: the port's CLK->Q
+    capture: tuple         # depends on what the edges before left in its nodes): each edge's
+                           # kind ("fall" | "rise", CLK at the other level first) and the D it takes
+    pushout: float         # CLK->Q at most this fraction of the reference's magnitude above it ...
+    floor: float           # s: ... or this much if more
+    load: float            # F: the output load of the constraint and pulse-width runs
+    d_slew: float          # s: D in the CLK->Q and pulse-width runs
+    mpw_slew: float        # s: CLK in the pulse-width runs
+    rpw_slew: float        # s: the reset's pulse
+
+    @property
+    def measured(self):
+        """The CLK->Q edges measured: those whose D differs from the previous edge's."""
+        return tuple(n for n in range(1, len(self.capture))
+                     if self.capture[n] != self.capture[n - 1])
+
+    @classmethod
+    def from_spec(cls):
+        k = lambda key: bench.spec_entry("seq_contract", key)       # noqa: E731
+        c = lambda key: bench.spec_entry("char_seq", key)           # noqa: E731
+        try:
+            prog = [(str(e), d) for e, d in k("clkq_edges")]
+            ct = cls(float(k("long_setup_ns")) * 1e-9, float(k("watch_ns")) * 1e-9,
+                     k("history_edges"),
+                     tuple({"R": "rise", "F": "fall"}.get(e, e) for e, _ in prog),
+                     tuple(d for _, d in prog), float(c("pushout")),
+                     float(c("pushout_floor_ns")) * 1e-9, float(c("constraint_load_pf")) * 1e-12,
+                     float(c("data_slew_ns")) * 1e-9, float(c("mpw_clock_slew_ns")) * 1e-9,
+                     float(c("reset_pulse_slew_ns")) * 1e-9)
+        except (TypeError, ValueError) as e:
+            raise bench.BenchError(f"tech/spec.yaml seq_contract / char_seq: bad entry ({e})") \
+                from None
+        bad = []
+        if not ct.long_setup > 0 or not ct.watch > 0:
+            bad.append("long_setup_ns and watch_ns must be positive")
+        if isinstance(ct.history, bool) or not isinstance(ct.history, int) or ct.history < 2:
+            bad.append(f"history_edges must be a whole number, 2 or more, not {ct.history!r}")
+        if any(e not in ("rise", "fall") for e in ct.edges) or \
+                any(a == b for a, b in zip(ct.edges, ct.edges[1:])) or \
+                any(d not in (0, 1) or isinstance(d, bool) for d in ct.capture):
+            bad.append(f"clkq_edges must be [R|F, 0|1] pairs, the edges of alternate kinds: "
+                       f"{list(zip(ct.edges, ct.capture))}")
+        elif {(ct.edges[n], ct.capture[n]) for n in ct.measured} != \
+                {(e, d) for e in ("rise", "fall") for d in (0, 1)}:
+            bad.append("clkq_edges must switch the output both ways on both edges")
+        if not 0 < ct.pushout < 1 or ct.floor < 0:
+            bad.append("char_seq pushout must be a fraction, pushout_floor_ns 0 or more")
+        if not min(ct.load, ct.d_slew, ct.mpw_slew, ct.rpw_slew) > 0:
+            bad.append("char_seq constraint_load_pf and the slews must be positive")
+        if bad:
+            raise bench.BenchError("tech/spec.yaml: " + "; ".join(bad))
+        return ct
+
+
+def _storing(clk, lvl, first, edge, rc, n, phase):
+    """n CLK edges a phase apart from T0, of alternate kinds, the last one bringing CLK to
+    lvl[first] (the other kind is `edge`): the storing edges of an instance (a held state is
+    stored by edges of both kinds: the port's timing depends on where the other phase's pass
+    device left its output node).  clk: a Wave; returns it."""
+    kinds = [first if (n - 1 - j) % 2 == 0 else edge for j in range(n)]
+    for j, e in enumerate(kinds):
+        clk.ramp(T0 + j * phase, lvl[e], rc[e])
+    return clk
+
+
+def _start(first, edge, n):
+    """The level name CLK starts at before n storing edges that end at `first`."""
+    return first if n % 2 == 0 else edge
 
 
 class Wave:
@@ -254,38 +332,41 @@ def outval(sc, d):
     return d ^ 1 if sc.invert else d
 
 
-def _clear_inst(k, lv, sc, lib, vdd, load, rc, rr, win, phase):
-    """A clear instance: CLK ends at level lv after two edges a phase apart that store D = the
-    opposite of the reset state, then the reset asserts (its ramp `rr`) a phase later; its
-    output's delay and transition from the reset's threshold crossing ('x<lv>' measures)."""
-    lvl = {0: 0.0, 1: vdd}
-    clk = Wave(lvl[lv])
-    clk.ramp(T0, lvl[1 - lv], rc["rise" if lv == 0 else "fall"])
-    clk.ramp(T0 + phase, lvl[lv], rc["fall" if lv == 0 else "rise"])
+def _clear_inst(k, lv, sc, lib, vdd, load, rc, rr, win, phase, ct):
+    """A clear instance: CLK ends at level lv after the storing edges (ct.history, a phase
+    apart) that store D = the opposite of the reset state, then the reset asserts (its ramp
+    `rr`) a phase later; its output's delay and transition from the reset's threshold crossing
+    ('x<lv>' measures)."""
+    lvl = {"rise": vdd, "fall": 0.0}
+    first, edge = ("fall", "rise") if lv == 0 else ("rise", "fall")    # first: to level lv
+    clk = _storing(Wave(lvl[_start(first, edge, ct.history)]), lvl, first, edge, rc,
+                   ct.history, phase)
     dv = 1 - sc.reset_state
     ins = Inst(clk, Wave(vdd * dv), load, rst=Wave(vdd * (1 - sc.reset_active)))
     on = "rise" if sc.reset_active else "fall"
-    ts = T0 + 2 * phase
+    ts = T0 + ct.history * phase
     ins.rst.ramp(ts, vdd * sc.reset_active, rr[on])
     up = outval(sc, sc.reset_state) == 1
     ins.meas = _meas_edge(k, f"x{lv}", lib, vdd, on, up, ts, ts + rr[on] + win, trig=f"r{k}")
     return ins, (outval(sc, dv), outval(sc, sc.reset_state))
 
 
-def clk_q(cell, netlist, ports, sc, lib, corner, points, d_slew, model_lib, run_dir, clear=()):
+def clk_q(cell, netlist, ports, sc, lib, corner, points, ct, model_lib, run_dir, clear=()):
     """{(slew, load): {(clk edge, out dir): {"delay": s, "trans": s, "levels": (b, a),
-    "want": (level before, level after)}}}, one deck per point; for the points in `clear` (a
-    cell with a reset) the same deck holds two clear instances (the clock steady low and high,
-    the reset's ramp at the point's slew), whose figures are under ("clear", 0 | 1)."""
+    "want": (level before, level after)}}}, one deck per point (the contract's program
+    ct.edges / ct.capture, D at ct.d_slew); for the points in `clear` (a cell with a reset) the
+    same deck holds two clear instances (the clock steady low and high, the reset's ramp at the
+    point's slew), whose figures are under ("clear", 0 | 1)."""
     vdd = float(corner["vdd"])
+    EDGES, CAPTURE, MEASURED = ct.edges, ct.capture, ct.measured
     out = {}
     for s, c in points:
         rc = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
-        rd = {e: bench.ramp_time(d_slew, lib, e) for e in ("rise", "fall")}
+        rd = {e: bench.ramp_time(ct.d_slew, lib, e) for e in ("rise", "fall")}
         ramp = max(list(rc.values()) + list(rd.values()))
         win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * c
-        phase = win + ramp + T_LONG
-        clk, d = Wave(vdd if EDGES[0] == "fall" else 0.0), Wave(0.0)
+        phase = win + ramp + ct.long_setup
+        clk, d = Wave(vdd if EDGES[0] == "fall" else 0.0), Wave(vdd * CAPTURE[0])
         ins = Inst(clk, d, c)
         for n, e in enumerate(EDGES):
             t = T0 + n * phase
@@ -298,9 +379,14 @@ def clk_q(cell, netlist, ports, sc, lib, corner, points, d_slew, model_lib, run_
         t_end = T0 + len(EDGES) * phase
         insts, wants = [ins], {}
         if (s, c) in clear:
+            if ct.history >= len(EDGES):
+                raise bench.BenchError(f"{cell}: a clear instance's {ct.history} storing edges "
+                                       f"and its reset do not fit the CLK->Q deck's "
+                                       f"{len(EDGES)} phases")
             rr = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
             for lv in (0, 1):
-                x, wants[lv] = _clear_inst(len(insts), lv, sc, lib, vdd, c, rc, rr, win, phase)
+                x, wants[lv] = _clear_inst(len(insts), lv, sc, lib, vdd, c, rc, rr, win, phase,
+                                           ct)
                 insts.append(x)
         meas = run(lambda tm: deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tm),
                    netlist, run_dir, f"clkq_{cell}_{s * 1e12:.0f}ps_{c * 1e15:.1f}fF", TMAX_CLKQ)
@@ -354,18 +440,18 @@ class Search:
 # the reset's searches: ("recovery" | "removal", clock edge, "rise" | "fall": the release's
 # direction), ("rmpw", "low" | "high": the reset's active level, clock level 0 | 1)
 RESET_KINDS = ("recovery", "removal", "rmpw")
-T_ASSERT = 1e-9          # the reset asserts this long after the second storing edge's ramp
-T_WATCH = 5e-9           # a removal instance's output is watched at least this long after the
-                         # release (the contract: 5 ns after the last event)
+T_ASSERT = 1e-9          # the reset asserts this long after the last storing edge's ramp
+# a removal instance's output is watched at least ct.watch after the release (the contract:
+# 5 ns after the last event, tech/spec.yaml seq_contract.watch_ns)
 
 
-def _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
+def _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode, ct):
     """An instance of a reset search at value x (mode 'test', or 'ref': the long-recovery
-    reference, released T_LONG before the edge).  Two CLK edges a phase apart store D = the
-    opposite of the reset state, then:
-      recovery / removal: the reset asserts T_ASSERT after the second edge's ramp and is
+    reference, released ct.long_setup before the edge).  The storing CLK edges (ct.history, a
+    phase apart) store D = the opposite of the reset state, then:
+      recovery / removal: the reset asserts T_ASSERT after the last storing edge's ramp and is
         released x before (recovery) / after (removal) the measured edge's threshold crossing;
-      rmpw: CLK stays at the level the second edge leaves (key[2]); the reset pulses from
+      rmpw: CLK stays at the level the last storing edge leaves (key[2]); the reset pulses from
         released to asserted and back, x wide (threshold to threshold).
     Returns (Inst, t_chk)."""
     kind = s.key[0]
@@ -381,16 +467,14 @@ def _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
     else:
         edge = s.edge
     first = "fall" if edge == "rise" else "rise"
-    clk = Wave(lvl[first])
-    clk.ramp(T0, lvl[edge], rc[edge])
-    clk.ramp(T0 + phase, lvl[first], rc[first])
-    ts = T0 + 2 * phase
+    n = ct.history
+    clk = _storing(Wave(lvl[_start(first, edge, n)]), lvl, first, edge, rc, n, phase)
+    ts = T0 + n * phase
     ins = Inst(clk, Wave(vdd * dv), load, rst=Wave(off))
     if kind == "rmpw":
-        # CLK ends at the pulse's level: it starts there, the second edge brings it back
-        ins.clk = clk = Wave(lvl[edge])
-        clk.ramp(T0, lvl[first], rc[first])
-        clk.ramp(T0 + phase, lvl[edge], rc[edge])
+        # CLK ends at the pulse's level: the last storing edge brings it there
+        ins.clk = clk = _storing(Wave(lvl[_start(edge, first, n)]), lvl, edge, first, rc, n,
+                                 phase)
         ins.rst.pulse(ts, on, x, rr[on_d], rr[off_d], cross_time(lib, on_d, 1.0),
                       cross_time(lib, off_d, 1.0))
         t_chk = ts + x + rr[off_d] + win
@@ -400,39 +484,38 @@ def _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
         return ins, t_chk
     clk.ramp(ts, lvl[edge], rc[edge])
     tc = ts + cross_time(lib, edge, rc[edge])
-    ins.rst.ramp(T0 + phase + rc[first] + T_ASSERT, on, rr[on_d])
+    ins.rst.ramp(T0 + (n - 1) * phase + rc[first] + T_ASSERT, on, rr[on_d])
     if mode == "ref":
-        t50 = tc - T_LONG
+        t50 = tc - ct.long_setup
     else:
         t50 = tc - x if kind == "recovery" else tc + x
     ins.rst.ramp(t50 - cross_time(lib, off_d, rr[off_d]), off, rr[off_d])
-    t_chk = ts + win if kind == "recovery" else max(ts + win, t50 + T_WATCH)
+    t_chk = ts + win if kind == "recovery" else max(ts + win, t50 + ct.watch)
     up = outval(sc, dv) == 1
     ins.meas = _meas_edge(k, tag, lib, vdd, edge, up, ts, t_chk,
                           crossings=(kind == "removal"))
     return ins, t_chk
 
 
-def _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
-    """An instance for search s at value x; mode 'test' or 'ref' (D changed T_LONG before the
-    edge and held).  Returns (Inst, t_start of the measured edge)."""
+def _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode, ct):
+    """An instance for search s at value x; mode 'test' or 'ref' (D changed ct.long_setup
+    before the edge and held).  Returns (Inst, t_start of the measured edge)."""
     if s.key[0] in RESET_KINDS:
-        return _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode)
+        return _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode, ct)
     edge = s.edge
     first = "fall" if edge == "rise" else "rise"
     rc = {e: bench.ramp_time(s.clk_slew, lib, e) for e in ("rise", "fall")}
     rd = {e: bench.ramp_time(s.d_slew, lib, e) for e in ("rise", "fall")}
     lvl = {"rise": vdd, "fall": 0.0}
     new, old = s.new, 1 - s.new
-    # CLK starts at the level before the measured edge; two edges a phase apart (the measured
-    # kind at T0, the opposite one a phase later) store D's old value in both paths, as a held
-    # state is stored (the port's timing depends on where the other phase's pass device left
-    # its output node); then the measured edge (or the pulse)
-    clk = Wave(lvl[first])
+    # the storing edges (ct.history of alternate kinds, a phase apart from T0, the last one
+    # leaving CLK at the level before the measured edge) store D's old value in both paths, as
+    # a held state is stored (the port's timing depends on where the other phase's pass device
+    # left its output node); then the measured edge (or the pulse)
+    clk = _storing(Wave(lvl[_start(first, edge, ct.history)]), lvl, first, edge, rc, ct.history,
+                   phase)
     d = Wave(vdd * old)
-    clk.ramp(T0, lvl[edge], rc[edge])
-    clk.ramp(T0 + phase, lvl[first], rc[first])
-    ts = T0 + 2 * phase
+    ts = T0 + ct.history * phase
     if s.key[0] != "mpw":
         clk.ramp(ts, lvl[edge], rc[edge])
     tc = ts + cross_time(lib, edge, rc[edge])
@@ -441,7 +524,7 @@ def _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
     if kind == "setup" and mode == "test":
         t50 = tc - x
     else:
-        t50 = tc - T_LONG
+        t50 = tc - ct.long_setup
     d.ramp(t50 - cross_time(lib, dn, rd[dn]), vdd * new, rd[dn])
     t_chk = ts + win
     if kind == "hold" and mode == "test":
@@ -470,29 +553,32 @@ class SearchResult:
     search: Search
 
 
-def pushout_allowed(ref_delay, floor):
-    """How far (s) a probe's CLK->Q may exceed its reference's: the larger of PUSH_OUT x
-    |reference| and `floor`."""
-    return max(PUSH_OUT * abs(ref_delay), floor)
+def pushout_allowed(ref_delay, fraction, floor):
+    """How far (s) a probe's CLK->Q may exceed its reference's: the larger of fraction x
+    |reference| and `floor` (the contract's push-out: tech/spec.yaml char_seq pushout,
+    pushout_floor_ns)."""
+    return max(fraction * abs(ref_delay), floor)
 
 
-def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_lib, run_dir,
-           floor=0.0):
+def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, model_lib, run_dir, ct):
     """Run every search: both ends, then `steps` halvings; {key: SearchResult}; a search whose
     ends do not bracket the figure has .error set (its result value is None).  A constraint
-    probe's CLK->Q may exceed the reference's by max(PUSH_OUT x |reference|, floor)."""
+    probe's CLK->Q may exceed the reference's by max(ct.pushout x |reference|, ct.floor); the
+    output carries ct.load."""
     vdd = float(corner["vdd"])
+    load = ct.load
     ramp = max(max(bench.ramp_time(s.clk_slew, lib, e), bench.ramp_time(s.d_slew, lib, e))
                for s in searches for e in ("rise", "fall"))
     win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * load
     hi_x = max(max(s.hi for s in searches), 0.0)
-    phase = win + ramp + T_LONG
-    if hi_x + ramp > T_LONG:
-        raise bench.BenchError(f"search range end {hi_x * 1e9:g} ns plus a ramp reaches T_LONG")
-    t_end = T0 + 2 * phase + hi_x + ramp + win
+    phase = win + ramp + ct.long_setup
+    if hi_x + ramp > ct.long_setup:
+        raise bench.BenchError(f"search range end {hi_x * 1e9:g} ns plus a ramp reaches the long "
+                               f"setup ({ct.long_setup * 1e9:g} ns)")
+    t_end = T0 + ct.history * phase + hi_x + ramp + win
     if any(s.key[0] == "removal" for s in searches):
-        # a removal instance is watched T_WATCH after its release, at the range's end as well
-        t_end = max(t_end, T0 + 2 * phase + ramp + hi_x + T_WATCH + EPS)
+        # a removal instance is watched ct.watch after its release, at the range's end as well
+        t_end = max(t_end, T0 + ct.history * phase + ramp + hi_x + ct.watch + EPS)
     refs = sorted({(s.edge, s.new) for s in searches if s.key[0] in ("setup", "hold")})
     rrefs = sorted({s.edge for s in searches if s.key[0] == "recovery"})
 
@@ -523,9 +609,9 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
             return True, "ignored"
         if dl is None:
             return False, "no CLK->Q"
-        if dl > ref_delay + pushout_allowed(ref_delay, floor):
+        if dl > ref_delay + pushout_allowed(ref_delay, ct.pushout, ct.floor):
             return False, (f"CLK->Q {dl * 1e12:.1f} ps > reference {ref_delay * 1e12:.1f} ps + "
-                           f"max({PUSH_OUT:g} x its magnitude, {floor * 1e12:g} ps)")
+                           f"max({ct.pushout:g} x its magnitude, {ct.floor * 1e12:g} ps)")
         return True, f"CLK->Q {dl * 1e12:.1f} ps"
 
     def step(probes, name, ref=None):
@@ -533,7 +619,7 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
         in this deck unless given)."""
         insts = []
         for k, (s, x) in enumerate(probes):
-            ins, _ = _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", "test")
+            ins, _ = _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", "test", ct)
             insts.append(ins)
         base = len(insts)
         ds, cs = next(q.d_slew for q in searches), next(q.clk_slew for q in searches)
@@ -541,7 +627,8 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
                     for edge, new in refs]
                    + [Search(("recovery", edge, "rise"), 0, 0, ds, cs) for edge in rrefs])
         for n, s in enumerate(rsearch if ref is None else []):
-            ins, _ = _constraint_inst(base + n, s, 0.0, sc, lib, vdd, load, win, phase, "p", "ref")
+            ins, _ = _constraint_inst(base + n, s, 0.0, sc, lib, vdd, load, win, phase, "p", "ref",
+                                      ct)
             insts.append(ins)
         # one instance a deck: in one deck every instance takes every time step any of them
         # needs (a step of 30 searches: 62 s in one deck, about 1.4 s an instance alone)
@@ -747,6 +834,7 @@ class Measured:
 def measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints):
     ports = bench.subckt_ports(Path(netlist).read_text(), cell)
     scfg = cfg["seq"]
+    ct = Contract.from_spec()
     sc, cq, cons, mpw, fails = plan(lib, cell, points, cpoints)
     out = Measured(cell=sc, failures=list(fails))
     ml = cfg.get("model_lib", "cornerMOShv.lib")
@@ -754,8 +842,7 @@ def measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints):
     # CLK->Q, and the reset's clear arc in the same decks
     pts = sorted({(s, c) for _, _, _, s, c, _ in cq})
     clr = {(s, c) for tt, _, _, s, c, _ in cq if tt not in EDGE_TYPES}
-    dsl = float(scfg["clkq_d_slew_ns"]) * 1e-9
-    sim = clk_q(cell, netlist, ports, sc, lib, corner, pts, dsl, ml, run_dir,
+    sim = clk_q(cell, netlist, ports, sc, lib, corner, pts, ct, ml, run_dir,
                 clear=clr) if pts else {}
     for tt, name, idx, s, c, tv in cq:
         if tt in EDGE_TYPES:
@@ -783,11 +870,11 @@ def measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints):
             sv = v if sv is None else max(sv, v)
         out.clk_q.append((tt, name, idx, s, c, tv, None if problem else sv, problem))
     # constraints and pulse widths: one set of bisection decks per (D slew, CLK slew) point
+    # (the bench's own search: its ranges and steps; the conditions are the contract's, ct)
     steps = int(scfg["steps"])
-    load = float(scfg["load_pf"]) * 1e-12
     crange = [float(x) * 1e-9 for x in scfg["constraint_range_ns"]]
     mrange = [float(x) * 1e-9 for x in scfg["pulse_range_ns"]]
-    mslew = float(scfg["pulse_clk_slew_ns"]) * 1e-9
+    mslew = ct.mpw_slew
     groups = {}
     for tt, name, idx, ds, cs, tv in cons:
         kind, edge = tt.split("_")
@@ -796,20 +883,20 @@ def measure(lib, cell, corner, cfg, netlist, run_dir, points, cpoints):
                     crange[0], crange[1], ds, cs), (tt, name, idx, tv)))
     for k in ("high", "low"):
         for dv in (0, 1):
-            groups.setdefault((mslew, mslew), []).append(
-                (Search(("mpw", k, dv), mrange[0], mrange[1], mslew, mslew),
+            groups.setdefault((ct.d_slew, mslew), []).append(
+                (Search(("mpw", k, dv), mrange[0], mrange[1], ct.d_slew, mslew),
                  ("mpw", k, None, mpw.get(k))))
     if sc.reset:
-        # the reset's pulse (its ramps at the pulse runs' slew), with CLK steady low and high
+        # the reset's pulse (its ramps at the contract's reset pulse slew, the storing CLK
+        # edges at the pulse runs' slew), with CLK steady low and high
         k = "low" if sc.reset_active == 0 else "high"
         for lv in (0, 1):
-            groups.setdefault((mslew, mslew), []).append(
-                (Search(("rmpw", k, lv), mrange[0], mrange[1], mslew, mslew),
+            groups.setdefault((ct.rpw_slew, mslew), []).append(
+                (Search(("rmpw", k, lv), mrange[0], mrange[1], ct.rpw_slew, mslew),
                  ("mpw", f"{sc.reset} {k}", None, mpw.get(f"{sc.reset} {k}"))))
     for n, ((ds, cs), items) in enumerate(sorted(groups.items())):
         found, _ = bisect(cell, netlist, ports, sc, lib, corner, [s for s, _ in items], steps,
-                          load, ml, Path(run_dir) / f"bisect{n}",
-                          float(scfg.get("pushout_floor_ns", 0.0)) * 1e-9)
+                          ml, Path(run_dir) / f"bisect{n}", ct)
         for s, (tt, name, idx, tv) in items:
             r = found[s.key]
             if tt == "mpw":
@@ -934,7 +1021,7 @@ def simulate_grid(lib_path, cell, corner, cfg, netlist, run_dir):
         out["pulse"][k] = max(r.value for r in rs)
     # leakage of every state {seqleak.State: W}
     ports = bench.subckt_ports(Path(netlist).read_text(), cell)
-    sim = seqleak.simulate(cell, netlist, ports, sc, corner, lib, seqleak.Cond.from_cfg(cfg),
+    sim = seqleak.simulate(cell, netlist, ports, sc, corner, lib, seqleak.Cond.from_spec(),
                            cfg.get("model_lib", "cornerMOShv.lib"), Path(run_dir) / "leak")
     out["leakage"] = {st: f.power for st, f in sim.items()}
     return out

@@ -11,17 +11,18 @@ figures.
 
 Stimulus: one deck per state, one instance in it, its own sources.  The transient starts from
 the operating point with CLK at the level opposite the state's, D at IQ and the reset released
-(the flop held there indefinitely: the definition of the figure, gate.yaml `seq`), then
+(the flop held there indefinitely: the definition of the figure, the characterizer's), then
   one CLK edge to the state's level at T0 (IQ taken),
   the reset asserted PHASE later (states that have it asserted),
   D moved to the state's value PHASE later,
-every edge a linear ramp whose time between the Liberty's slew thresholds is gate.yaml's
-`leak_edge_slew_ns`.  Every node has gate.yaml's `leak_shunt_ohm` to ground (ngspice rshunt:
-without it the port's operating point fails).  The output must show the state (below 10 % /
-above 90 % of VDD) at the end of the window.
+every edge a linear ramp whose time between the Liberty's slew thresholds is the contract's
+`leak_edge_slew_ns` (tech/spec.yaml seq_contract, read as data: the statement the
+characterizer reads too).  Every node has seq_contract's `leak_shunt_ohm` to ground (ngspice
+rshunt: without it the port's operating point fails).  The output must show the state (below
+10 % / above 90 % of VDD) at the end of the window.
 
-Figure: the power every source delivers, averaged over gate.yaml's `leak_window_us` after the
-last event: VDD x the current out of the VDD source plus VDD x the current out of every input
+Figure: the power every source delivers, averaged over seq_contract's `leak_window_us` after
+the last event: VDD x the current out of the VDD source plus VDD x the current out of every input
 held high (an input at VDD may feed the cell through a pass device, which returns part of it to
 VDD: VDD's current alone can read negative); the VSS source (0 V) and inputs held low deliver
 none.
@@ -99,23 +100,30 @@ def label(sc, st):
 
 @dataclass(frozen=True)
 class Cond:
-    """The conditions of the figure (gate.yaml seq): edge slew (s), window after the last event
-    (s, s), node shunt (ohm)."""
+    """The conditions of the figure, the contract's (tech/spec.yaml seq_contract, the statement
+    the characterizer reads too): edge slew (s), window after the last event (s, s), node shunt
+    (ohm)."""
     edge_slew: float
     window: tuple
     shunt: float
 
     @classmethod
-    def from_cfg(cls, cfg):
-        s = cfg["seq"]
-        for k in ("leak_edge_slew_ns", "leak_window_us", "leak_shunt_ohm"):
-            if k not in s:
-                raise bench.BenchError(f"gate.yaml seq has no '{k}'")
-        a, b = (float(x) * 1e-6 for x in s["leak_window_us"])
+    def from_spec(cls):
+        k = lambda key: bench.spec_entry("seq_contract", key)       # noqa: E731
+        w = k("leak_window_us")
+        try:
+            a, b = (float(x) * 1e-6 for x in w)
+            c = cls(float(k("leak_edge_slew_ns")) * 1e-9, (a, b), float(k("leak_shunt_ohm")))
+        except (TypeError, ValueError) as e:
+            raise bench.BenchError(f"tech/spec.yaml seq_contract: bad leakage entry ({e})") \
+                from None
         if not 0 <= a < b:
-            raise bench.BenchError(f"gate.yaml seq leak_window_us {s['leak_window_us']} is not "
+            raise bench.BenchError(f"tech/spec.yaml seq_contract.leak_window_us {w} is not "
                                    f"[start, end] after the last event")
-        return cls(float(s["leak_edge_slew_ns"]) * 1e-9, (a, b), float(s["leak_shunt_ohm"]))
+        if not c.edge_slew > 0 or not c.shunt > 0:
+            raise bench.BenchError("tech/spec.yaml seq_contract: leak_edge_slew_ns and "
+                                   "leak_shunt_ohm must be positive")
+        return c
 
 
 def deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, options):
@@ -218,7 +226,7 @@ def check_into(res, check_cls, lib, cell, corner, cfg, netlist, run_dir, model_l
     kind 'leakage' (check_cls: indep.seq.Check), failures and notes."""
     sc = libread.seq_cell(lib, cell)
     ports = bench.subckt_ports(Path(netlist).read_text(), cell)
-    cond = Cond.from_cfg(cfg)
+    cond = Cond.from_spec()
     tol = cfg["seq_leakage"]
     rel, floor = float(tol["rel"]), float(tol["floor"])
     floor_def = float(tol["floor_default_tol"])

@@ -914,9 +914,9 @@ def test_indep_tolerances_larger_of_relative_and_floor():
         assert not within(1e-9 * 1.051, 1e-9, 0.05, 2e-12)
         assert within(10e-12 + 1.9e-12, 10e-12, 0.05, 2e-12)    # floor 2 ps > rel 0.5 ps
         assert not within(10e-12 + 2.1e-12, 10e-12, 0.05, 2e-12)
-    assert iseq.pushout_allowed(1e-9, 2e-11) == same(iseq.PUSH_OUT * 1e-9)
-    assert iseq.pushout_allowed(-1e-9, 2e-11) == same(iseq.PUSH_OUT * 1e-9)
-    assert iseq.pushout_allowed(1e-11, 2e-11) == 2e-11
+    assert iseq.pushout_allowed(1e-9, 0.1, 2e-11) == same(0.1 * 1e-9)
+    assert iseq.pushout_allowed(-1e-9, 0.1, 2e-11) == same(0.1 * 1e-9)
+    assert iseq.pushout_allowed(1e-11, 0.1, 2e-11) == 2e-11
 
 
 @ORDERS
@@ -952,9 +952,7 @@ def test_indep_seq_clear_larger_of_clk_levels(order, tmp_path, monkeypatch):
     monkeypatch.setattr(iseq, "bisect", lambda cell, net, ports, sc, lib, corner, searches, *a:
                         ({s.key: iseq.SearchResult(1e-10, 1e-12, s) for s in searches}, None))
     monkeypatch.setattr(ib, "subckt_ports", lambda text, cell: [])
-    cfg = {"seq": {"clkq_d_slew_ns": 0.2, "steps": 4, "load_pf": 0.01,
-                   "constraint_range_ns": [-1, 1], "pulse_range_ns": [0, 1],
-                   "pulse_clk_slew_ns": 0.2}}
+    cfg = {"seq": {"steps": 4, "constraint_range_ns": [-1, 1], "pulse_range_ns": [0, 1]}}
     m = iseq.measure(None, "c", {"vdd": vdd}, cfg, _net(tmp_path, "c"), tmp_path, [], [])
     got = {name: sv for tt, name, idx, s, c, tv, sv, problem in m.clk_q}
     assert got == {"cell_fall": same(0.6e-9), "fall_transition": same(0.5e-9)}
@@ -1006,7 +1004,7 @@ def test_indep_seq_grid_pulse_widest_and_coarsest_resolution(order, tmp_path, mo
     monkeypatch.setattr(iseq, "measure", lambda *a: m)
     monkeypatch.setattr(ib, "subckt_ports", lambda text, cell: [])
     monkeypatch.setattr(isl, "simulate", lambda *a: {})
-    monkeypatch.setattr(isl.Cond, "from_cfg", classmethod(lambda cls, cfg: None))
+    monkeypatch.setattr(isl.Cond, "from_spec", classmethod(lambda cls: None))
     out = iseq.simulate_grid("x.lib", "c", {"vdd": 3.3}, {}, _net(tmp_path, "c"), tmp_path)
     assert out["pulse"]["high"] == 0.7e-9
     assert out["resolution"] == 4e-12
@@ -1024,7 +1022,7 @@ def test_indep_seqleak_mean_and_looser_floor(order, mixed, tmp_path, monkeypatch
     monkeypatch.setattr(isl.libread, "seq_cell", lambda lib, cell: NS(invert=False, reset=None,
                                                                       clock="CLK", data="D"))
     monkeypatch.setattr(ib, "subckt_ports", lambda text, cell: [])
-    monkeypatch.setattr(isl.Cond, "from_cfg", classmethod(lambda cls, cfg: None))
+    monkeypatch.setattr(isl.Cond, "from_spec", classmethod(lambda cls: None))
     monkeypatch.setattr(isl.libread, "leakage", lambda lib, cell: (6e-12, []))
     monkeypatch.setattr(isl, "simulate", lambda *a: sim)
     monkeypatch.setattr(isl, "label", lambda sc, st: str(st))

@@ -738,15 +738,16 @@ def test_stimulus_and_meas_by_hand():
     vdd, sl, load = float(c["vdd"]), 0.2e-9, 0.015e-12
     ramp = bench.ramp_time(sl, lib, "rise")
     win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * load
-    phase = win + ramp + seq.T_LONG
+    ct = seq.Contract.from_spec()
+    phase = win + ramp + ct.long_setup
     probes = [(seq.Search(("setup", "rise", "rise"), 0, 0, sl, sl), 150e-12, "test"),
               (seq.Search(("hold", "fall", "fall"), 0, 0, sl, sl), 60e-12, "test"),
               (seq.Search(("mpw", "high", 1), 0, 0, sl, sl), 120e-12, "test"),
               (seq.Search(("mpw", "low", 0), 0, 0, sl, sl), 400e-12, "test"),
               (seq.Search(("setup", "rise", "rise"), 0, 0, sl, sl), 0.0, "ref")]
-    insts = [seq._constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", mode)[0]
+    insts = [seq._constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", mode, ct)[0]
              for k, (s, x, mode) in enumerate(probes)]
-    t_end = seq.T0 + 2 * phase + ramp + 2 * win       # two storing edges, then the measured one
+    t_end = seq.T0 + ct.history * phase + ramp + 2 * win   # the storing edges, the measured one
     text = seq.deck(cell, net, ports, sc, c, insts, t_end, "cornerMOShv.lib", 2e-12,
                     wave="wave.txt")
     meas, _ = bench.run_ngspice(text, RUN / "hand", "hand")
