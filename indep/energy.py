@@ -42,9 +42,21 @@ SETTLE = 0.001             # output within 0.1 % of VDD of its rail at the end o
 KINDS = ("internal_power", "leakage_power", "capacitance")
 
 
+def allowance(table, rel, floor):
+    """How far a simulated figure may be from the table's: max(rel * |table|, floor)."""
+    return max(rel * abs(table), floor)
+
+
 def within(sim, table, rel, floor):
-    """The energy gate's comparison: |sim - table| <= max(rel * |table|, floor)."""
-    return abs(sim - table) <= max(rel * abs(table), floor)
+    """The energy gate's comparison: |sim - table| <= max(rel * |table|, floor); the one the
+    logic cells' energy figures and the flops' leakage (seqleak.py) are held to."""
+    return abs(sim - table) <= allowance(table, rel, floor)
+
+
+def miss(entry, table, sim, allowed, unit, scale):
+    """The failure line of a figure past its allowance, values shown in `unit` (SI / scale)."""
+    return (f"{entry}: table {table / scale:.5g} {unit}, simulated {sim / scale:.5g} {unit} "
+            f"(off by {(sim - table) / scale:+.4g} {unit}, allowed {allowed / scale:.4g} {unit})")
 
 
 # ---- the deck ----------------------------------------------------------------------------------
@@ -357,13 +369,12 @@ def check(lib_path, cell, corner, points, tolerance, netlist=None, run_dir=None,
 
     def add(kind, entry, tv, sv):
         tol = tolerance[kind]
-        allowed = max(float(tol["rel"]) * abs(tv), float(tol["floor"]))
-        ok = within(sv, tv, float(tol["rel"]), float(tol["floor"]))
+        rel, floor = float(tol["rel"]), float(tol["floor"])
+        allowed = allowance(tv, rel, floor)
+        ok = within(sv, tv, rel, floor)
         res.checks.append(Check(kind, entry, tv, sv, allowed, ok, UNITS[kind][0]))
         if not ok:
-            u, f = UNITS[kind]
-            res.failures.append(f"{kind} {entry}: table {tv / f:.5g} {u}, simulated {sv / f:.5g} "
-                                f"{u} (off by {(sv - tv) / f:+.4g} {u}, allowed {allowed / f:.4g} {u})")
+            res.failures.append(miss(f"{kind} {entry}", tv, sv, allowed, *UNITS[kind]))
 
     # internal power
     for pa, n, (i, j), sw in entries:

@@ -322,6 +322,12 @@ class SeqCell:
     reset_state: int = 0       # the state it forces
 
 
+def outval(sc, iq):
+    """The output's level (0 / 1) in state iq of a flop sc (its state_function IQ or !IQ): the one
+    function the flop's timing (seq.py) and leakage (seqleak.py) checks read it with."""
+    return iq ^ 1 if sc.invert else iq
+
+
 RESET_TYPES = ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
 
 

@@ -78,6 +78,7 @@ from pathlib import Path
 from . import bench
 from . import libread
 from . import seqleak
+from .libread import outval
 
 T_PU = 0.1e-9            # the supply and every source's start level ramp up from 0 V over this
 T0 = 1e-9                # first edge
@@ -327,10 +328,6 @@ def run(make_deck, netlist, run_dir, name, tries):
 
 
 # ---- CLK->Q ------------------------------------------------------------------------------------
-
-def outval(sc, d):
-    return d ^ 1 if sc.invert else d
-
 
 def _clear_inst(k, lv, sc, lib, vdd, load, rc, rr, win, phase, ct):
     """A clear instance: CLK ends at level lv after the storing edges (ct.history, a phase

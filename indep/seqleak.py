@@ -48,6 +48,7 @@ from . import bench
 from . import boolfn
 from . import energy
 from . import libread
+from .libread import outval
 
 T0 = 1e-9                # the state-setting CLK edge
 PHASE = 5e-9             # between the state-setting events
@@ -82,8 +83,7 @@ def states(sc):
 
 def env(sc, st):
     """The values a `when` may name in state st: the inputs, the output pin, the state."""
-    e = {sc.clock: st.clk, sc.data: st.d, sc.state: st.iq,
-         sc.out: st.iq ^ 1 if sc.invert else st.iq}
+    e = {sc.clock: st.clk, sc.data: st.d, sc.state: st.iq, sc.out: outval(sc, st.iq)}
     if sc.reset:
         e[sc.reset] = st.rst
     return e
@@ -235,15 +235,13 @@ def check_into(res, check_cls, lib, cell, corner, cfg, netlist, run_dir, model_l
     sim = simulate(cell, netlist, ports, sc, corner, lib, cond, model_lib, Path(run_dir) / "leak")
 
     def add(entry, tv, fig):
+        # the energy gate's comparison and failure line (energy.within, allowance, miss)
         fl = floor if fig.tolerances == "tight" else floor_def
-        allowed = max(rel * abs(tv), fl)
-        ok = abs(fig.power - tv) <= allowed
+        allowed = energy.allowance(tv, rel, fl)
+        ok = energy.within(fig.power, tv, rel, fl)
         res.checks.append(check_cls("leakage", entry, tv, fig.power, allowed, ok, fl))
         if not ok:
-            res.failures.append(f"{entry}: table {tv * 1e12:.5g} pW, simulated "
-                                f"{fig.power * 1e12:.5g} pW (off by "
-                                f"{(fig.power - tv) * 1e12:+.4g} pW, allowed "
-                                f"{allowed * 1e12:.4g} pW)")
+            res.failures.append(energy.miss(entry, tv, fig.power, allowed, "pW", 1e-12))
 
     for st, fig in sim.items():
         want = outval(sc, st.iq)
@@ -266,7 +264,3 @@ def check_into(res, check_cls, lib, cell, corner, cfg, netlist, run_dir, model_l
         worst = "tight" if all(f.tolerances == "tight" for f in sim.values()) else "default"
         add("cell_leakage_power (mean of states)", clp, Figure(mean, worst, 0.0))
     return sim
-
-
-def outval(sc, iq):
-    return iq ^ 1 if sc.invert else iq
