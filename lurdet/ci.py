@@ -33,6 +33,7 @@ GROUPS = {
         "tests/test_sta_edges.py",
         "tests/test_edges.py",
         "tests/test_spec.py",
+        "tests/test_contract.py",
         "tests/test_xor.py",
         "tests/test_sim_seq.py",
         "tests/test_gaps.py",
