@@ -227,8 +227,8 @@ DRC counts and wall times: `build/reports/abutment.txt`.
 `make simgate` (and `tests/test_sim_seq.py`) runs every `kind: seq` cell's extraction at typ
 and slow (`lurdet/simgate/seq.py`): the four D-before-edge cases (D rises / falls before a
 rising / falling CLK edge) with D at the Liberty's setup plus 50 ps, each against a 5 ns-setup
-reference (CLK->Q within the Liberty's push-out criterion), and each failing at the setup
-minus 50 ps; D toggling with CLK held high and low (the output stays in its band); retention
+reference (CLK->Q within the Liberty's push-out criterion; the old value stored by two edges
+first), and each failing at the setup minus 50 ps; D toggling with CLK held high and low (the output stays in its band); retention
 with CLK stopped high and low (at least 10 us, measured to 640 us); the supply current in
 each (CLK, D, IQ) state; and the same edges on the library Verilog in Icarus, compared with
 the SPICE levels.  A flop with a reset (hvdetffr_1) runs all of it with RESET_B released, and
@@ -238,8 +238,11 @@ Liberty's recovery + 50 ps before each edge (the edge takes D) and at its remova
 each edge (the edge is ignored); at recovery - 50 ps and removal - 50 ps each of these fails;
 its supply states include RESET_B low.  Damaged copies: node 4 of hvdetffs_1 cut from MP2, a leaky input pass
 device, a rail leak at the supply bound, a single-edge Verilog model, hvdetffr_1 with the gate of
-latch A's reset nMOS cut off RESET_B.  Figures:
-`build/reports/simgate.txt` and `simgate.json`.
+latch A's reset nMOS cut off RESET_B.  The contract's numbers (the 5 ns long setup, the two
+storing edges, the 5 ns watch after a removal's release, to which the gate adds 1 ns of its own,
+the push-out and the load) are `tech/spec.yaml`'s `seq_contract` and `char_seq`, where the
+characterizer and the independent bench read them too; the gate has no default for them
+(`tests/test_contract.py`).  Figures: `build/reports/simgate.txt` and `simgate.json`.
 
 ## Radiation gate (every flop)
 
@@ -265,7 +268,10 @@ dbu either way), junctions grown towards each other in damaged copies, every flo
 
 - `tech/` the row (`row.yaml`), every rule number by its kit rule name (`rules.yaml`), the
   sign-off spec (`spec.yaml`: SDC clock, derates, limits, characterization grid, corner-RC
-  pairs) and the cell list.
+  pairs, and `seq_contract`, the double-edge flops' Liberty contract: the long setup, the
+  storing edges before a constraint instance, the watch after its last event, the CLK->Q
+  program, the leakage window, edges and shunt; the characterizer, the independent bench and the
+  sequential gate each read it there, and stop on a missing entry) and the cell list.
 - `cells/<cell>/` every source of a cell side by side: layout recipe (`<cell>.py`),
   hand-written schematic (`<cell>.cdl`), functional Verilog (`<cell>.v`), `cell.yaml`.
 - `lurdet/layout/` layout (Magic devices, placement, LEF, XOR); `lurdet/char/`

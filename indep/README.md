@@ -6,7 +6,11 @@ on the extracted netlist and compares them. It shares no code with `lurdet/` (ch
 and ngspice invocation (`subprocess`, the kit `.spiceinit` copied into its run folder with
 `set num_threads=1`), its own statement of the corners (`gate.yaml`, whose models, supply and
 temperature the Liberty's `nom_voltage` and `nom_temperature` must match). Of `tech/` it reads
-only the list of cell names (`tech/cells.txt`, gate.yaml's `cells_file`).
+the list of cell names (`tech/cells.txt`, gate.yaml's `cells_file`) and, as data (its own YAML
+reading, `bench.spec`), `tech/spec.yaml`'s `seq_contract` and `char_seq`: the double-edge flops'
+Liberty contract and the conditions its figures are made in, the one statement that the
+characterizer and the sequential gate read too, so that the three cannot drift apart.  A missing
+entry there is an error; gate.yaml refuses a copy of one (`REMOVED_SEQ_KEYS`).
 
     python3 -m indep gate                      # gate.yaml: every cell, corner, Liberty directory
     python3 -m indep check LIB CELL PIN RELATED --corner typ [--point=0,0 --point=-1,-1 ...]
@@ -100,10 +104,12 @@ For a seq cell (the Liberty contract of issue 6: clock pin `clock : true`, data 
   rising_edge and one falling_edge group on the output, the four constraint groups on D;
 - **CLK->Q** of the rising_edge and falling_edge groups (cell_rise, cell_fall, rise_transition,
   fall_transition) at gate.yaml's `points` (CLK slew index, load index: [0][0], [-1][-1], [2][1]),
-  within max(5 %, 2 ps) as the logic arcs.  One deck per point: six CLK edges one phase apart
-  (D at the slew `clkq_d_slew_ns`, changed a window after an edge and T_LONG = 5 ns before the
-  next: the 'long setup'), taking D = 0, 1, 0, 0, 1, 0; edges 1 (falling), 2 (rising), 4
-  (rising) and 5 (falling) give each edge with each output direction.  The output's levels
+  within max(5 %, 2 ps) as the logic arcs.  One deck per point: the contract's program
+  (`seq_contract.clkq_edges`, the characterizer's order), six CLK edges one phase apart (D at
+  `char_seq.data_slew_ns`, changed a window after an edge and the long setup,
+  `seq_contract.long_setup_ns` = 5 ns, before the next), taking D = 0, 1, 0, 0, 1, 0; the edges
+  whose D differs from the one before, 1 (rising), 2 (falling), 4 (falling) and 5 (rising), give
+  each edge with each output direction.  The output's levels
   before and after each measured edge must be the old and the new value (an edge that does not
   capture fails the check, whatever the table says);
 - **setup_rising, hold_rising, setup_falling, hold_falling** (rise_constraint and
@@ -113,24 +119,32 @@ For a seq cell (the Liberty contract of issue 6: clock pin `clock : true`, data 
   time step any of them needs: a step of 30 searches took 62 s in one deck, about 1.4 s an
   instance alone), both ends of each range first (the low end must fail and the high end pass, else the
   check fails naming the range), then `steps` halvings (11: 2.4 ps over the constraint range of
-  5 ns, 1.5 ps over the pulse range of 3 ns).  Criteria as the contract: setup passes when the
-  output shows the new value a window after the edge and CLK->Q is at most 10 % above the
-  long-setup reference (D changed T_LONG before CLK and held, same step; gate.yaml
-  `pushout_floor_ns` would allow max(10 % of the reference's magnitude, the floor): 0, as the
-  contract); hold the same with D
-  set T_LONG before and returned to the old value x after CLK's 50 %.  rise/fall_constraint is
+  5 ns, 1.5 ps over the pulse range of 3 ns).  Every instance first stores the old value by the
+  contract's storing edges (`seq_contract.history_edges`: two, of alternate kinds, a phase
+  apart).  Criteria as the contract: setup passes when the output shows the new value a window
+  after the edge and CLK->Q is within the push-out above the long-setup reference (D changed
+  the long setup before CLK and held, same step): at most max(10 % of the reference's
+  magnitude, 20 ps), `char_seq.pushout` and `pushout_floor_ns`, the characterizer's and the
+  sequential gate's criterion (until issue 16 gate.yaml held a floor of 0 of its own; every
+  reference at `constraint_points` is 275 ps or more, where 10 % is above 20 ps, so the
+  verdicts did not change); hold the same with D set the long setup before and returned to the
+  old value x after CLK's 50 %.  rise/fall_constraint is
   the direction of the D transition that is timed (before the edge for setup, after it for
   hold).  A pulse passes when the output shows the old value before the pulse, crosses its
-  threshold once after the pulse starts and shows the new value a window after (D set T_LONG
-  before, both data values searched, the wider counts); a pulse narrower than a full swing at
-  `pulse_clk_slew_ns` is a triangle with the same slopes.  The figure is the least passing
+  threshold once after the pulse starts and shows the new value a window after (D set the long
+  setup before at `char_seq.data_slew_ns`, both data values searched, the wider counts); a
+  pulse narrower than a full swing at `char_seq.mpw_clock_slew_ns` is a triangle with the same
+  slopes.  The figure is the least passing
   value (the upper end of the last bracket).  Tolerance: max(5 %, 2 ps + the bench's resolution
   + the characterizer's stated resolution `resolution_s`): both figures are upper ends of
   brackets around the same boundary.
 
-The conditions the contract leaves open (the load of the constraint and pulse runs, D's slew in
-the CLK->Q runs, CLK's slew in the pulse runs) are set in gate.yaml `seq` to the
-characterizer's, so that a figure is compared under the conditions it was made in.
+The conditions the contract leaves open (the load of the constraint and pulse runs,
+`constraint_load_pf`; D's slew in the CLK->Q and pulse runs, `data_slew_ns`; CLK's slew in the
+pulse runs, `mpw_clock_slew_ns`; the reset pulse's, `reset_pulse_slew_ns`) are read from
+`tech/spec.yaml` `char_seq`, the characterizer's, so that a figure is compared under the
+conditions it was made in.  gate.yaml `seq` keeps the bench's own search: its points, ranges and
+steps.
 
 ### A flop with a reset (hvdetffr_1, the reset contract)
 
@@ -144,16 +158,17 @@ other instance holds the reset released.  Beside the figures above:
   timing types recovery_rising / _falling and removal_rising / _falling on the reset related to
   CLK, and its min_pulse_width_low;
 - **clear** (cell_fall and fall_transition of the clear arc) at `points`, within max(5 %, 2 ps):
-  two more instances in each CLK->Q deck (no deck of their own), CLK ending low / high after two
-  edges that store D = 1, then RESET_B falls at the point's slew into the point's load; the
+  two more instances in each CLK->Q deck (no deck of their own), CLK ending low / high after the
+  storing edges (D = 1), then RESET_B falls at the point's slew into the point's load; the
   table must hold the larger of the two (the contract), and both must clear Q;
 - **recovery_rising / _falling, removal_rising / _falling** (the release's rise_constraint) at
   `constraint_points` and **min_pulse_width_low** of RESET_B, by bisection in the same decks as
   the other searches (six instances more per deck, two more long-recovery references in the
-  first): D = 1 stored by two edges, RESET_B falls 1 ns after the second edge's ramp and rises
-  `x` before (recovery: the edge must take D within the push-out of the reference released
-  T_LONG before) or after (removal: the output stays 0 T_WATCH = 5 ns after the release, with no
-  threshold crossing after the edge) the measured edge; the pulse: CLK steady low and high, a
+  first): D = 1 stored by the storing edges, RESET_B falls 1 ns after the last one's ramp and
+  rises `x` before (recovery: the edge must take D within the push-out of the reference released
+  the long setup before) or after (removal: the output stays 0 the contract's watch,
+  `seq_contract.watch_ns` = 5 ns, after the release, with no threshold crossing after the edge)
+  the measured edge; the pulse: CLK steady low and high, a
   low pulse `x` wide (50 % to 50 %) that must bring Q to 0 with one crossing.  Tolerances as the
   constraints and pulse widths above.
 
@@ -215,19 +230,22 @@ check (`python -m indep seq`, the gate's seq jobs, tests/test_resim_seq.py).
   CLK&D&RESET_B&Q: 3.6 pW at a 50 ns step, 9.3 pW at 20 ns, 9.4 pW tight): the bench runs at
   reltol 1e-6, vntol 1e-12, abstol 1e-15, where the figure moves by at most 0.1 pW with the
   largest step (10, 20, 50 ns) or a 1 fF load.
-- **Stimulus** (the figure's definition, the characterizer's, stated in gate.yaml `seq`): the
+- **Stimulus** (the figure's definition, the characterizer's, `tech/spec.yaml` `seq_contract`): the
   transient starts from the operating point with CLK at the level opposite the state's, D at IQ
   and the reset released (the flop held there indefinitely); one CLK edge to the state's level,
   5 ns later the reset asserted (where the `when` says so), 5 ns later D to the state's value
   (the characterizer moves D before it asserts the reset); every edge at `leak_edge_slew_ns`
-  (0.2 ns); every node 1e15 ohm to ground (`leak_shunt_ohm`, ngspice rshunt).  The output must
+  (0.2 ns); every node 1e15 ohm to ground (`leak_shunt_ohm`, ngspice rshunt).  The three
+  entries are the contract's, read from `seq_contract` as the characterizer reads them.  The output must
   show the state at the window's end.
 - **Figure**: the power all sources deliver (VDD x the current out of VDD, plus VDD x the
   current out of each input held high), averaged over `leak_window_us` (95 - 100 us) after the
   last event.  `cell_leakage_power`: the mean over the states.
 - **Tolerance** (gate.yaml `seq_leakage`): max(20 % of the table, 1.5 pW); 20 pW for a state
   whose operating point fails at tight tolerances and is simulated at the default ones (the
-  port at typ with CLK high before the edge).
+  port at typ with CLK high before the edge).  The comparison and its failure line are the
+  energy check's (`energy.within`, `allowance`, `miss`), the output's level in a state the flop
+  timing check's (`libread.outval`): one function each, no copy in seqleak.py.
 
 Why these conditions: the figure is not a steady state.  The setting edge boosts held nodes
 past the rails and they discharge for milliseconds (hvdetffr_1 at typ, !CLK&!D&!RESET_B&!Q:

@@ -115,8 +115,10 @@ corners:
 
 - **arcs, one run per CLK slew (5)**: per load an instance that sees a first falling edge
   (D = 0) and five more, D moving half a period before each (R: 0->1, F: 1->0, R: steady,
-  F: 0->1, R: 1->0), so both edges switch the output both ways with D settled long before (the
-  half period is the ramp + 4 ns window + D's ramp + 1.5 ns); one instance (smallest load) whose
+  F: 0->1, R: 1->0: the contract's program, `tech/spec.yaml` `seq_contract.clkq_edges`, which
+  the independent bench reads too), so both edges switch the output both ways with D settled
+  long before (the half period is the ramp + 4 ns window + D's ramp + the long setup,
+  `seq_contract.long_setup_ns` = 5 ns); one instance (smallest load) whose
   edges leave the state (D steady, both levels) for CLK's energy; two instances with CLK held low
   / high while D rises and falls at this slew (D's energy and capacitance).  Delay CLK 50 % to
   output 50 %, transition 20-80 %; the window is doubled (at most 3 times) until the output is
@@ -137,7 +139,9 @@ corners:
 - **leakage, one run**: one instance per (CLK, D, state), set by a CLK edge at 0.1 ns and D
   moving 2 ns later, then simulated to 100 us (largest step 20 ns), the power that VDD, CLK and D
   deliver together (an input held at VDD can feed the cell through a pass device, which returns
-  part of it to VDD), averaged over 95-100 us.  Why so late: the state-setting edge boosts
+  part of it to VDD), averaged over 95-100 us (`seq_contract.leak_window_us`; its edges at
+  `leak_edge_slew_ns`, 0.2 ns, every node `leak_shunt_ohm`, 1e15 ohm, to ground: the
+  contract's, which the independent bench reads too).  Why so late: the state-setting edge boosts
   pass-device nodes past VDD and they discharge into VDD for tens of microseconds (the keeper
   flop read -18 pW over 5-10 us and -2 pW over 45-50 us, every state positive over 95-100 us);
   the keeperless flop's floating nodes drift all the while (its figure is the 95-100 us mean).
@@ -153,14 +157,15 @@ corners:
   had the pulse been too short to sample it, the old value comes back): the pulse is `x` wide
   at 50 %, a triangle narrower than its ramps.  An instance passes when the output crosses 50 %
   towards the new value after the edge, never crosses back (watched to 5 ns after the run's
-  last event: at its pulse-width limit the port's output can flip again 5 ns after the pulse,
+  last event, `seq_contract.watch_ns`: at its pulse-width limit the port's output can flip again 5 ns after the pulse,
   its Schmitt stage resolving slowly; 2 ns missed that and gave 1.60 ns against the independent
   bench's 1.69 ns at slow), ends within 5 % of VDD of the new rail, and its CLK->Q (CLK 50 % to output 50 %) is at most 10 % above the reference's (10 % of
 the reference's magnitude, and at least 20 ps, `pushout_floor_ns`: a slow CLK ramp opens the
 port's nMOS pass device well before its 50 %, its CLK->Q is then near zero or negative (-45 ps at
 typ), and a slow D arriving 4 ns early already costs it 10 ps; the output may never cross
-before the capturing ramp starts): D
-  settled 5 ns or more before the edge and never returning (setup, hold: the port's CLK->Q still
+before the capturing ramp starts; `char_seq.pushout`, `pushout_floor_ns`, the criterion the
+independent bench and the sequential gate read too): D
+  settled 5 ns or more before the edge (`seq_contract.long_setup_ns`) and never returning (setup, hold: the port's CLK->Q still
   shrinks with D settled 2 ns, its pass devices pull nodes 1 and 3 on sub-threshold), the widest
   pulse (pulse width).  A pulse-width instance has no push-out test: it passes when both edges
   of the pulse capture (Q correct after each), as the contract says; a pulse that captures at
@@ -174,8 +179,11 @@ before the capturing ramp starts): D
   (`.option rshunt=1e15`), which lets the initial operating point converge.  (1 Tohm, tried
   first, moved the port's floating nodes 1 and 3 enough to shift its setup by 60 ps.)
 - **history of a constraint instance**: D starts at the new value (the operating point), comes
-  to the old one at 0.1 ns, and two CLK edges (one of each kind, 2 ns and 4.6 ns later) store
-  it before D moves.  The port's timing depends on where the other phase's pass device left its
+  to the old one at 0.1 ns, and two CLK edges (`seq_contract.history_edges`, of alternate
+  kinds, 2 ns and 4.6 ns later, each a ramp + 2.5 ns after the one before) store it before D
+  moves; the independent bench and the sequential gate store the old value by the same count of
+  edges (their own timing).  The clear instances of the arcs runs store it by the runs' first two
+  edges: a flop with a reset needs `history_edges` 2 here (another count is a clear error).  The port's timing depends on where the other phase's pass device left its
   nodes: with the old value stored by one edge only, nq sat at |Vtp| (through MP2) instead of
   near 0 V (through MN2 a phase earlier, as a held state has it) and its 'D falls before CLK
   rises' setup read 1.42 ns instead of 1.58-1.62 ns, CLK->Q 0.398 ns instead of 0.418 ns.
@@ -225,9 +233,9 @@ VDD (released).
   (the two history edges of the chain see the reset hold Q at 0), CLK has the setup instances'
   waveform.  recovery: RESET_B's 50 % rise `x` before CLK's 50 %; passes as a setup does (Q
   rises after the edge, never crosses back, ends at VDD, CLK->Q at most the push-out above the
-  reference, whose release ends 5 ns before the edge); removal: the rise `x` after the edge;
+  reference, whose release ends the long setup, 5 ns, before the edge); removal: the rise `x` after the edge;
   passes when Q never crosses VDD/2 after the history and ends at 0 (watched to 5 ns after the
-  last event); no reference.  Ranges `recovery_range_ns`, `removal_range_ns` ([-4, 4] ns, both
+  last event, the contract's watch); no reference.  Ranges `recovery_range_ns`, `removal_range_ns` ([-4, 4] ns, both
   ends simulated in run 0).
 - **RESET_B pulse width** (`min_pulse_width_low`): in the first chain one probe per CLK level:
   two CLK edges store 1 (D = 1, RESET_B high) and leave CLK there; RESET_B's low pulse (transition

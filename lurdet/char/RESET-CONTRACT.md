@@ -8,7 +8,8 @@ rising/falling on D, min_pulse_width_high/low on CLK, internal power, leakage pe
   F H H : - : H, L - H : - : N, H - H : - : N"; }   (reset row first; rows L/H for "no edge", as now)
 - pin (Q): timing () { related_pin : "RESET_B"; timing_sense : positive_unate; timing_type : clear;
   cell_fall (...) fall_transition (...) }  tables over RESET_B transition x Q load (the CLK->Q template);
-  measured RESET_B 50 % falling -> Q 50 % falling, Q at 1 before (state 1 stored by two edges), CLK steady; the table
+  measured RESET_B 50 % falling -> Q 50 % falling, Q at 1 before (state 1 stored by two edges, seq_contract
+  history_edges), CLK steady; the table
   holds the larger of the CLK-low and CLK-high values (both simulated).
 - pin (RESET_B): direction input; capacitance / rise_ / fall_capacitance (as D's); min_pulse_width_low : X;
   timing () { related_pin : "CLK"; timing_type : recovery_rising;  rise_constraint (constraint template) }
@@ -19,12 +20,15 @@ rising/falling on D, min_pulse_width_high/low on CLK, internal power, leakage pe
   RESET_B pin this way for the rising edge); internal_power with CLK steady.
 - leakage_power per state gains RESET_B in `when` (states with RESET_B low: IQ = 0 only).
 Definitions (the same push-out criterion and bisection as setup/hold: tech/spec.yaml char_seq pushout,
-pushout_floor_ns, bisection_steps; D = 1 opposite the reset state; state 0 held by reset before):
+pushout_floor_ns, bisection_steps; D = 1 opposite the reset state; state 0 held by reset before; the numbers of
+the flops' contract are tech/spec.yaml seq_contract's, which the characterizer, indep/ and lurdet/simgate each
+read: long_setup_ns, history_edges, watch_ns):
 - recovery_{rising,falling}: least time from RESET_B's 50 % rise (release) to CLK's 50 % edge such that the edge
-  takes D = 1 (Q rises) with CLK->Q at most the push-out criterion above its long-recovery reference (release 5 ns
-  before the edge).
+  takes D = 1 (Q rises) with CLK->Q at most the push-out criterion above its long-recovery reference (release the
+  long setup, seq_contract.long_setup_ns = 5 ns, before the edge).
 - removal_{rising,falling}: least time from CLK's 50 % edge to RESET_B's 50 % rise such that the edge is ignored
-  (Q stays 0 until the next edge; watched as the seq contract watches, 5 ns after the last event).
+  (Q stays 0 until the next edge; watched as the seq contract watches, seq_contract.watch_ns = 5 ns after the last
+  event; the simulation gate watches its removal cases 1 ns longer, 6 ns after the release, its own margin).
 - min_pulse_width_low (RESET_B): narrowest low pulse of RESET_B (50 % to 50 %) that leaves Q = 0 (from Q = 1), with CLK
   steady; the larger of the CLK-low and CLK-high values.
 Verilog (build/verilog/lurdet_hv.v, lurdet/char/verilog.py): the model of cells/hvdetffr_1/hvdetffr_1.v plus specify:
