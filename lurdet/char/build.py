@@ -71,8 +71,8 @@ RESET_COMMENT = (
     "50 % to CLK's 50 % at which the edge takes D = 1 with CLK->Q within the push-out of the "
     "release {lead:g} ns before; removal = the least time from CLK's 50 % to the release's 50 % "
     "at which the edge is ignored; the reset pin's min_pulse_width (transition {rpw:g} ns) = the "
-    "narrowest pulse that leaves Q = 0 from Q = 1, CLK steady, the larger of both CLK levels; by the same "
-    "bisection; the reset pin's internal_power with CLK steady and the state kept, Q's related "
+    "narrowest pulse that leaves Q = 0 from Q = 1, CLK steady, the larger of both CLK levels; "
+    "by the same bisection; the reset pin's internal_power with CLK steady and the state kept, Q's related "
     "to it the clear event (the mean of both CLK levels); leakage also from the reset pin")
 
 
