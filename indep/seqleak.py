@@ -11,17 +11,18 @@ figures.
 
 Stimulus: one deck per state, one instance in it, its own sources.  The transient starts from
 the operating point with CLK at the level opposite the state's, D at IQ and the reset released
-(the flop held there indefinitely: the definition of the figure, gate.yaml `seq`), then
+(the flop held there indefinitely: the definition of the figure, the characterizer's), then
   one CLK edge to the state's level at T0 (IQ taken),
   the reset asserted PHASE later (states that have it asserted),
   D moved to the state's value PHASE later,
-every edge a linear ramp whose time between the Liberty's slew thresholds is gate.yaml's
-`leak_edge_slew_ns`.  Every node has gate.yaml's `leak_shunt_ohm` to ground (ngspice rshunt:
-without it the port's operating point fails).  The output must show the state (below 10 % /
-above 90 % of VDD) at the end of the window.
+every edge a linear ramp whose time between the Liberty's slew thresholds is the contract's
+`leak_edge_slew_ns` (tech/spec.yaml seq_contract, read as data: the statement the
+characterizer reads too).  Every node has seq_contract's `leak_shunt_ohm` to ground (ngspice
+rshunt: without it the port's operating point fails).  The output must show the state (below
+10 % / above 90 % of VDD) at the end of the window.
 
-Figure: the power every source delivers, averaged over gate.yaml's `leak_window_us` after the
-last event: VDD x the current out of the VDD source plus VDD x the current out of every input
+Figure: the power every source delivers, averaged over seq_contract's `leak_window_us` after
+the last event: VDD x the current out of the VDD source plus VDD x the current out of every input
 held high (an input at VDD may feed the cell through a pass device, which returns part of it to
 VDD: VDD's current alone can read negative); the VSS source (0 V) and inputs held low deliver
 none.
@@ -47,6 +48,7 @@ from . import bench
 from . import boolfn
 from . import energy
 from . import libread
+from .libread import outval
 
 T0 = 1e-9                # the state-setting CLK edge
 PHASE = 5e-9             # between the state-setting events
@@ -81,8 +83,7 @@ def states(sc):
 
 def env(sc, st):
     """The values a `when` may name in state st: the inputs, the output pin, the state."""
-    e = {sc.clock: st.clk, sc.data: st.d, sc.state: st.iq,
-         sc.out: st.iq ^ 1 if sc.invert else st.iq}
+    e = {sc.clock: st.clk, sc.data: st.d, sc.state: st.iq, sc.out: outval(sc, st.iq)}
     if sc.reset:
         e[sc.reset] = st.rst
     return e
@@ -99,23 +100,30 @@ def label(sc, st):
 
 @dataclass(frozen=True)
 class Cond:
-    """The conditions of the figure (gate.yaml seq): edge slew (s), window after the last event
-    (s, s), node shunt (ohm)."""
+    """The conditions of the figure, the contract's (tech/spec.yaml seq_contract, the statement
+    the characterizer reads too): edge slew (s), window after the last event (s, s), node shunt
+    (ohm)."""
     edge_slew: float
     window: tuple
     shunt: float
 
     @classmethod
-    def from_cfg(cls, cfg):
-        s = cfg["seq"]
-        for k in ("leak_edge_slew_ns", "leak_window_us", "leak_shunt_ohm"):
-            if k not in s:
-                raise bench.BenchError(f"gate.yaml seq has no '{k}'")
-        a, b = (float(x) * 1e-6 for x in s["leak_window_us"])
+    def from_spec(cls):
+        k = lambda key: bench.spec_entry("seq_contract", key)       # noqa: E731
+        w = k("leak_window_us")
+        try:
+            a, b = (float(x) * 1e-6 for x in w)
+            c = cls(float(k("leak_edge_slew_ns")) * 1e-9, (a, b), float(k("leak_shunt_ohm")))
+        except (TypeError, ValueError) as e:
+            raise bench.BenchError(f"tech/spec.yaml seq_contract: bad leakage entry ({e})") \
+                from None
         if not 0 <= a < b:
-            raise bench.BenchError(f"gate.yaml seq leak_window_us {s['leak_window_us']} is not "
+            raise bench.BenchError(f"tech/spec.yaml seq_contract.leak_window_us {w} is not "
                                    f"[start, end] after the last event")
-        return cls(float(s["leak_edge_slew_ns"]) * 1e-9, (a, b), float(s["leak_shunt_ohm"]))
+        if not c.edge_slew > 0 or not c.shunt > 0:
+            raise bench.BenchError("tech/spec.yaml seq_contract: leak_edge_slew_ns and "
+                                   "leak_shunt_ohm must be positive")
+        return c
 
 
 def deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, options):
@@ -218,7 +226,7 @@ def check_into(res, check_cls, lib, cell, corner, cfg, netlist, run_dir, model_l
     kind 'leakage' (check_cls: indep.seq.Check), failures and notes."""
     sc = libread.seq_cell(lib, cell)
     ports = bench.subckt_ports(Path(netlist).read_text(), cell)
-    cond = Cond.from_cfg(cfg)
+    cond = Cond.from_spec()
     tol = cfg["seq_leakage"]
     rel, floor = float(tol["rel"]), float(tol["floor"])
     floor_def = float(tol["floor_default_tol"])
@@ -227,15 +235,13 @@ def check_into(res, check_cls, lib, cell, corner, cfg, netlist, run_dir, model_l
     sim = simulate(cell, netlist, ports, sc, corner, lib, cond, model_lib, Path(run_dir) / "leak")
 
     def add(entry, tv, fig):
+        # the energy gate's comparison and failure line (energy.within, allowance, miss)
         fl = floor if fig.tolerances == "tight" else floor_def
-        allowed = max(rel * abs(tv), fl)
-        ok = abs(fig.power - tv) <= allowed
+        allowed = energy.allowance(tv, rel, fl)
+        ok = energy.within(fig.power, tv, rel, fl)
         res.checks.append(check_cls("leakage", entry, tv, fig.power, allowed, ok, fl))
         if not ok:
-            res.failures.append(f"{entry}: table {tv * 1e12:.5g} pW, simulated "
-                                f"{fig.power * 1e12:.5g} pW (off by "
-                                f"{(fig.power - tv) * 1e12:+.4g} pW, allowed "
-                                f"{allowed * 1e12:.4g} pW)")
+            res.failures.append(energy.miss(entry, tv, fig.power, allowed, "pW", 1e-12))
 
     for st, fig in sim.items():
         want = outval(sc, st.iq)
@@ -258,7 +264,3 @@ def check_into(res, check_cls, lib, cell, corner, cfg, netlist, run_dir, model_l
         worst = "tight" if all(f.tolerances == "tight" for f in sim.values()) else "default"
         add("cell_leakage_power (mean of states)", clp, Figure(mean, worst, 0.0))
     return sim
-
-
-def outval(sc, iq):
-    return iq ^ 1 if sc.invert else iq
