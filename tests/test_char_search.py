@@ -235,13 +235,14 @@ def test_a_table_on_another_grid_seeds_nothing(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", FLOPS)
-def test_seeded_search_gives_the_plain_bisections_figure_on_ngspice(cell, corner, tmp_path):
+def test_seeded_search_gives_the_plain_bisections_figure_on_ngspice(cell, corner, tmp_path, monkeypatch):
     """One probe per flop and corner (hold_falling, D falling, at the slow D slew and the fast
     CLK slew: the reference whose timeline moved with issue 16), characterized seeded from the
     committed Liberty and by the plain bisection: the same figure; the seeded one in fewer
-    ngspice runs."""
+    ngspice runs (the deck cache off: every run counted is a run)."""
     import importlib
     vsim = importlib.import_module("lurdet.verify.sim")
+    monkeypatch.setenv("LURDET_SIM_CACHE", "0")
     sc = seq.seq_cell(cell)
     spec = seq.SeqSpec.for_cell(sc)
     grid = Grid.from_spec()

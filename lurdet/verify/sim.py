@@ -31,8 +31,72 @@ _RUNS_LOCK = threading.Lock()
 
 
 def runs():
-    """How many ngspice processes sim() has started in this process."""
+    """How many ngspice processes sim() has started in this process (not its cache's hits)."""
     return _RUNS[0]
+
+
+def hits():
+    """How many decks sim() took from its cache in this process."""
+    return _HITS[0]
+
+
+# ---- the deck cache: one runs a deck, every later sim() of the same deck reads its log ----------
+# Key: the deck's text, the .spiceinit, the ngspice binary (path, size, time), the content of every
+# file the deck includes (.include / .lib, found as ngspice finds them: by path, else in the kit's
+# model folder, whose every file's size and time count too).  A deck whose included file cannot be
+# found is not cached.  Only runs that exited 0 are kept; each caller parses the log as if it had
+# run it (its own error rules).  LURDET_SIM_CACHE=0 turns the cache off; the folder is
+# build/cache/ngspice of the checkout (build/ is never committed, and a fresh clone starts empty).
+CACHE = Path(__file__).resolve().parents[2] / "build" / "cache" / "ngspice"
+_HITS = [0]
+_DIGESTS = {}
+INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\S+)", re.I | re.M)
+
+
+def _digest(path):
+    st = path.stat()
+    key = (str(path), st.st_size, st.st_mtime_ns)
+    if key not in _DIGESTS:
+        import hashlib
+        _DIGESTS[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _DIGESTS[key]
+
+
+def _folder_print(folder):
+    key = ("dir", str(folder))
+    if key not in _DIGESTS:
+        _DIGESTS[key] = ";".join(f"{q.name}:{q.stat().st_size}:{q.stat().st_mtime_ns}"
+                                 for q in sorted(folder.iterdir()) if q.is_file())
+    return _DIGESTS[key]
+
+
+def cache_key(deck_text, run_dir, init_text, models):
+    """The deck's cache key, or None when it cannot be made (an included file not found)."""
+    import hashlib
+    import shutil
+    exe = shutil.which("ngspice")
+    if not exe:
+        return None
+    st = os.stat(exe)
+    h = hashlib.sha256()
+    for part in (deck_text, init_text, f"{exe}:{st.st_size}:{st.st_mtime_ns}"):
+        h.update(part.encode())
+        h.update(b"\0")
+    for m in INCLUDE.finditer(deck_text):
+        name = m.group(2).strip("'\"")
+        p = Path(name) if os.path.isabs(name) else Path(run_dir) / name
+        if not p.is_file():
+            p = Path(models) / name
+        if not p.is_file():
+            return None
+        h.update(_digest(p).encode())
+        if m.group(1).lower() == "lib":         # a corner library includes the folder's model files
+            h.update(_folder_print(p.parent).encode())
+    return h.hexdigest()
+
+
+def _cache_on():
+    return os.environ.get("LURDET_SIM_CACHE", "1") != "0"
 
 
 def limit(n):
@@ -64,15 +128,29 @@ def sim(deck_text, run_dir, name="deck", failed_meas_ok=False):
     log = run_dir / f"{name}.out"
     env = k.env()
     env["OMP_NUM_THREADS"] = "1"
-    slots = _SLOTS
-    with _RUNS_LOCK:
-        _RUNS[0] += 1
-    if slots is None:
-        rc = run(["ngspice", "-b", deck.name], run_dir, log, env=env)
+    key = cache_key(deck_text, run_dir, init, k.tech / "ngspice" / "models") if _cache_on() else None
+    cached = CACHE / f"{key}.out" if key else None
+    if cached is not None and cached.is_file():
+        text = cached.read_text(errors="replace")
+        log.write_text(text)
+        rc = 0
+        with _RUNS_LOCK:
+            _HITS[0] += 1
     else:
-        with slots:
+        slots = _SLOTS
+        with _RUNS_LOCK:
+            _RUNS[0] += 1
+        if slots is None:
             rc = run(["ngspice", "-b", deck.name], run_dir, log, env=env)
-    text = log.read_text(errors="replace")
+        else:
+            with slots:
+                rc = run(["ngspice", "-b", deck.name], run_dir, log, env=env)
+        text = log.read_text(errors="replace")
+        if rc == 0 and cached is not None:
+            cached.parent.mkdir(parents=True, exist_ok=True)
+            tmp_c = cached.with_name(f"{cached.name}.{os.getpid()}.{threading.get_ident()}")
+            tmp_c.write_text(text)
+            tmp_c.replace(cached)
     if rc != 0:
         raise ToolError(f"ngspice failed on {deck} (exit {rc}); see {log}")
     errors = [ln for ln in text.splitlines() if ln.lower().startswith(("error", "fatal"))
