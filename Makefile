@@ -11,7 +11,7 @@ CELLS := $(shell cat tech/cells.txt)
 # the flops (cell.yaml kind: seq)
 SEQ_CELLS := $(shell for c in $(CELLS); do grep -q '^kind: *seq' cells/$$c/cell.yaml && echo $$c; done)
 
-.PHONY: all kitcheck deps gds pex cdl reports test clean
+.PHONY: all kitcheck deps gds pex cdl reports test ci-cost clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -52,6 +52,12 @@ deps:
 # every view from source, then every gate, with stage times and the gaps list
 test: deps | kitcheck
 	$(PY) -m lurdet.ci
+
+# reports/ci-cost.md: the cost profile of the last `make test` (build/reports/ci-cost.json, written at
+# its end with build/reports/ci-cost.md): wall and CPU per stage and test module, the characterizer's
+# ngspice runs and CPU per cell, corner and table kind
+ci-cost:
+	$(PY) -m lurdet.cicost --out reports/ci-cost.md
 
 clean:
 	rm -rf build

@@ -50,6 +50,7 @@ GROUPS = {
         "tests/test_char_search.py",
         "tests/test_char_window.py",
         "tests/test_simcache.py",
+        "tests/test_cicost.py",
         "tests/test_verilog.py",
         "tests/test_resim.py",
         "tests/test_resim_seq.py",
