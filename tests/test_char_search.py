@@ -235,14 +235,14 @@ def test_a_table_on_another_grid_seeds_nothing(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", FLOPS)
-def test_seeded_search_gives_the_plain_bisections_figure_on_ngspice(cell, corner, tmp_path, monkeypatch):
+def test_seeded_search_gives_the_plain_bisections_figure_on_ngspice(cell, corner, tmp_path):
     """One probe per flop and corner (hold_falling, D falling, at the slow D slew and the fast
     CLK slew: the reference whose timeline moved with issue 16), characterized seeded from the
     committed Liberty and by the plain bisection: the same figure; the seeded one in fewer
-    ngspice runs (the deck cache off: every run counted is a run)."""
+    ngspice runs (runs and the deck cache's hits counted alike: a deck the plain search ran is
+    read back by the seeded one)."""
     import importlib
     vsim = importlib.import_module("lurdet.verify.sim")
-    monkeypatch.setenv("LURDET_SIM_CACHE", "0")
     sc = seq.seq_cell(cell)
     spec = seq.SeqSpec.for_cell(sc)
     grid = Grid.from_spec()
@@ -250,14 +250,15 @@ def test_seeded_search_gives_the_plain_bisections_figure_on_ngspice(cell, corner
     ps = seq.probes(spec, grid, group, sc)
     n = next(i for i, p in enumerate(ps) if p.key == ("hold_falling", "fall", group, 0))
     vsim.limit(2)
+    count = lambda: vsim.runs() + vsim.hits()
     try:
-        r0 = vsim.runs()
+        r0 = count()
         plain = seq.run_constraints(cell, corner, group, REPO / "build" / "pex", tmp_path / "plain",
                                     probe=n, seed_dir=None)
-        r1 = vsim.runs()
+        r1 = count()
         seeded = seq.run_constraints(cell, corner, group, REPO / "build" / "pex", tmp_path / "seeded",
                                      probe=n)
-        r2 = vsim.runs()
+        r2 = count()
     finally:
         vsim.limit(None)
     assert plain == seeded
