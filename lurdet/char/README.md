@@ -76,10 +76,15 @@ which the characterizer runs ngspice through, appends `set num_threads=1` to its
 
 ## Accuracy of the time step
 
-The largest time step is 1 ps.  Against a run at 0.25 ps (hvinv_1, typ) the worst differences are
-0.075 % on transitions (0.045 ps), 0.061 % on delays, 0.03 % on energies and 0.02 % on input
-capacitance.  2 ps would give 0.24 %, 5 ps 1.1 % (over the gate's tolerance); trtol / reltol
-tightening with a large step did worse.  Leakage is read at the operating point (t = 0): the
+The largest time step is 2 ps (issue 16; 1 ps before).  Against 1 ps at the same windows, on
+hvinv_1's A, hvnor2_1's B, hvnand2_1's A and hvmux2_1's S at six grid points each (typ), delays and
+transitions move by at most 0.09 of the Liberty gate's tolerance (1 % or 0.5 ps) and the rail
+charges by 0.26 %; over whole grids (hvinv_1's A, hvnor2_1's B, hvmux2_1's A0) the largest share of
+the tolerance is 0.24 at 3 ps, 0.66 at 5 ps, 1.42 at 8 ps and 2.1-2.6 at 10 ps, the transitions at
+the fastest slew and smallest load each time (`tests/test_char_window.py` holds 2 ps and the
+windows to 1 ps and the old 12.2 ns window, and 8 ps just past).  Before, against a run at 0.25 ps
+(hvinv_1, typ), 1 ps gave 0.075 % on transitions (0.045 ps), 0.061 % on delays, 0.03 % on energies
+and 0.02 % on input capacitance; trtol / reltol tightening with a large step did worse.  Leakage is read at the operating point (t = 0): the
 run's average agreed with an `.op` to 0.2 % only while the leakage instances shared a deck with
 the arcs' instances; one instance a deck, the average read hvinv_1's A = 0 state as -0.084 pW
 (Newton noise of the rail resistors), the operating point 0.292 pW (`.op` 0.29237).
