@@ -28,7 +28,7 @@ module hvinv_1 (A, Y
 `endif
   not (Y, A);
   specify
-    (A => Y) = (0.15653, 0.13681);
+    (A => Y) = (0.15653, 0.1368);
   endspecify
 endmodule
 `endcelldefine
@@ -77,8 +77,8 @@ module hvnand2_1 (A, B, Y
 `endif
   nand (Y, A, B);
   specify
-    (A => Y) = (0.16714, 0.13195);
-    (B => Y) = (0.18084, 0.12185);
+    (A => Y) = (0.16714, 0.13194);
+    (B => Y) = (0.18085, 0.12185);
   endspecify
 endmodule
 `endcelldefine
@@ -98,7 +98,7 @@ module hvbuf_2 (A, Y
 `endif
   buf (Y, A);
   specify
-    (A => Y) = (0.19228, 0.21136);
+    (A => Y) = (0.19229, 0.21136);
   endspecify
 endmodule
 `endcelldefine
@@ -130,7 +130,7 @@ module hvdetffk_1 (CLK, D, Q
     $hold(posedge CLK, posedge D, 0.16406);
     $hold(posedge CLK, negedge D, 0);
     $setup(posedge D, negedge CLK, 0.21875);
-    $setup(negedge D, negedge CLK, 0.17188);
+    $setup(negedge D, negedge CLK, 0.17187);
     $hold(negedge CLK, posedge D, 0);
     $hold(negedge CLK, negedge D, 0);
   endspecify
@@ -206,10 +206,10 @@ module hvdetffr_1 (CLK, D, RESET_B, Q
     $setup(negedge D, negedge CLK, 0.30469);
     $hold(negedge CLK, posedge D, 0);
     $hold(negedge CLK, negedge D, 0);
-    $recovery(posedge RESET_B, posedge CLK, 0.17188);
+    $recovery(posedge RESET_B, posedge CLK, 0.17187);
     $recovery(posedge RESET_B, negedge CLK, 0.03125);
     $removal(posedge RESET_B, posedge CLK, 0);
-    $removal(posedge RESET_B, negedge CLK, 0.085938);
+    $removal(posedge RESET_B, negedge CLK, 0.085937);
     $width(negedge RESET_B, 0.33594);
   endspecify
 endmodule
@@ -230,7 +230,7 @@ module hvinv_2 (A, Y
 `endif
   not (Y, A);
   specify
-    (A => Y) = (0.11177, 0.092451);
+    (A => Y) = (0.11177, 0.092447);
   endspecify
 endmodule
 `endcelldefine
@@ -250,7 +250,7 @@ module hvinv_4 (A, Y
 `endif
   not (Y, A);
   specify
-    (A => Y) = (0.084953, 0.065437);
+    (A => Y) = (0.084951, 0.065431);
   endspecify
 endmodule
 `endcelldefine
@@ -272,7 +272,7 @@ module hvnor2_1 (A, B, Y
   nor (Y, A, B);
   specify
     (A => Y) = (0.23813, 0.14335);
-    (B => Y) = (0.23427, 0.15721);
+    (B => Y) = (0.23414, 0.15721);
   endspecify
 endmodule
 `endcelldefine
@@ -295,11 +295,11 @@ module hvmux2_1 (A0, A1, S, Y
 `endif
   assign Y = S ? A1 : A0;
   specify
-    (A0 => Y) = (0.25478, 0.28675);
-    (A1 => Y) = (0.25453, 0.28921);
+    (A0 => Y) = (0.25479, 0.28668);
+    (A1 => Y) = (0.25454, 0.28915);
     if (A0 == 1'b0 && A1 == 1'b1) (S => Y) = (0.22952, 0.25735);
-    if (A0 == 1'b1 && A1 == 1'b0) (S => Y) = (0.32307, 0.32193);
-    ifnone (S => Y) = (0.32307, 0.32193);
+    if (A0 == 1'b1 && A1 == 1'b0) (S => Y) = (0.32308, 0.32194);
+    ifnone (S => Y) = (0.32308, 0.32194);
   endspecify
 endmodule
 `endcelldefine
