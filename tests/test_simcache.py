@@ -105,3 +105,14 @@ def test_a_kit_model_file_counts(case, tmp_path):
     assert vsim.cache_key(deck, tmp_path / "run", "init", models) != k1
     assert vsim.cache_key(deck, tmp_path / "run", "other init", models) != \
         vsim.cache_key(deck, tmp_path / "run", "init", models)
+
+
+@pytest.mark.parametrize("cmd", ["wrdata wave.txt v(b)", "write out.raw", "print v(b) > out.txt",
+                                 "echo done > flag"])
+def test_a_deck_that_writes_a_file_is_not_cached(case, cmd):
+    """Its log is not all it leaves: run again every time (the file is written again)."""
+    tmp, inc = case
+    deck = DECK.format(inc=inc).replace(".end", f".control\nrun\n{cmd}\n.endc\n.end")
+    assert vsim.cache_key(deck, tmp, "", tmp) is None
+    plain = DECK.format(inc=inc).replace(".end", ".control\nrun\nprint v(b)\n.endc\n.end")
+    assert vsim.cache_key(plain, tmp, "", tmp) is not None

@@ -44,13 +44,16 @@ def hits():
 # Key: the deck's text, the .spiceinit, the ngspice binary (path, size, time), the content of every
 # file the deck includes (.include / .lib, found as ngspice finds them: by path, else in the kit's
 # model folder, whose every file's size and time count too).  A deck whose included file cannot be
-# found is not cached.  Only runs that exited 0 are kept; each caller parses the log as if it had
+# found, or whose .control block writes a file (wrdata, write, ... or a redirection), is not cached:
+# its log is not all it leaves.  Only runs that exited 0 are kept; each caller parses the log as if it had
 # run it (its own error rules).  LURDET_SIM_CACHE=0 turns the cache off; the folder is
 # build/cache/ngspice of the checkout (build/ is never committed, and a fresh clone starts empty).
 CACHE = Path(__file__).resolve().parents[2] / "build" / "cache" / "ngspice"
 _HITS = [0]
 _DIGESTS = {}
 INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\S+)", re.I | re.M)
+WRITES = re.compile(r"^[ \t]*(wrdata|write|wrs2p|wrnodev|hardcopy|gnuplot|shell|sh|fprintf|"
+                    r"plot|asciiplot|print[^\n]*>|echo[^\n]*>)", re.I | re.M)
 
 
 def _digest(path):
@@ -76,6 +79,9 @@ def cache_key(deck_text, run_dir, init_text, models):
     import shutil
     exe = shutil.which("ngspice")
     if not exe:
+        return None
+    low = deck_text.lower()
+    if ".control" in low and WRITES.search(deck_text[low.index(".control"):]):
         return None
     st = os.stat(exe)
     h = hashlib.sha256()
