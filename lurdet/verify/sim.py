@@ -30,7 +30,11 @@ _SLOTS = None       # limit(): at most this many ngspice processes at once, over
 
 def limit(n):
     """At most n ngspice processes at once from this process's threads (None: no limit, and
-    sim_split runs a deck's instances one after the other)."""
+    sim_split runs a deck's instances one after the other).  This is a cap of this process
+    only (the characterizer's --jobs); every run also takes a tool slot in common.run
+    (toolslots: the bound over every process of the build or test run).  A thread takes this
+    semaphore first and the slot second, and holds neither while it waits for anything else:
+    the two never wait on each other."""
     global _SLOTS
     _SLOTS = threading.BoundedSemaphore(n) if n else None
 
