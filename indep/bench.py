@@ -29,6 +29,8 @@ from pathlib import Path
 
 import numpy as np
 
+import toolslots     # the run's bound on tool processes (standalone: no lurdet code)
+
 from . import boolfn
 from . import libread
 
@@ -98,8 +100,11 @@ def run_ngspice(deck, run_dir, name):
     (run_dir / ".spiceinit").write_text(spiceinit().read_text() + "\nset num_threads=1\n")
     (run_dir / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    p = subprocess.run([exe, "-b", f"{name}.sp"], cwd=run_dir, env=env, capture_output=True,
-                       text=True)
+    try:        # under a tool slot: at most JOBS / make's -jN / nproc tools at once in the run
+        p = toolslots.run([exe, "-b", f"{name}.sp"], cwd=run_dir, env=env, capture_output=True,
+                          text=True)
+    except toolslots.SlotError as e:
+        raise BenchError(str(e)) from e
     log = p.stdout + p.stderr
     (run_dir / f"{name}.log").write_text(log)
     if p.returncode != 0:

@@ -10,11 +10,11 @@ second)."""
 import json
 import re
 import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
 
+import toolslots
 from conftest import BUILD, REPO, need
 from lurdet import tech
 from lurdet.flow import chain, config, gls, minarea
@@ -258,12 +258,12 @@ def test_chain_is_generic_over_the_cells(tmp_path):
         tb.append(f'    #3 $display("S{k} %b", out);')
     tb += ["    #1 $finish;", "  end", "endmodule"]
     (tmp_path / "tb.v").write_text("\n".join(tb) + "\n")
-    p = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), str(tmp_path / "tb.v"),
+    p = toolslots.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), str(tmp_path / "tb.v"),
                         str(tmp_path / "chain.v"), str(tmp_path / "models.v")]
                        + [str(REPO / "cells" / c / f"{c}.v") for c in ("hvinv_1", *seq)],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
-    p = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
+    p = toolslots.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
     got = dict(re.findall(r"^S(\d+) ([01xz])$", p.stdout, re.M))
     for k in range(flops - 1, len(bits)):
         assert got[str(k)] == str(bits[k - (flops - 1)]), (k, p.stdout)   # out = in[k - 2]
@@ -272,13 +272,13 @@ def test_chain_is_generic_over_the_cells(tmp_path):
         "always @(posedge CLK or negedge CLK)", "always @(posedge CLK)")
     assert one != (REPO / "cells" / "hvdetffk_1" / "hvdetffk_1.v").read_text()
     (tmp_path / "one.v").write_text(one)
-    p = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "one.vvp"), str(tmp_path / "tb.v"),
+    p = toolslots.run(["iverilog", "-g2012", "-o", str(tmp_path / "one.vvp"), str(tmp_path / "tb.v"),
                         str(tmp_path / "chain.v"), str(tmp_path / "models.v"), str(tmp_path / "one.v"),
                         str(REPO / "cells" / "hvinv_1" / "hvinv_1.v"),
                         str(REPO / "cells" / "hvdetffs_1" / "hvdetffs_1.v")],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
-    p = subprocess.run(["vvp", "-n", str(tmp_path / "one.vvp")], capture_output=True, text=True)
+    p = toolslots.run(["vvp", "-n", str(tmp_path / "one.vvp")], capture_output=True, text=True)
     bad = dict(re.findall(r"^S(\d+) ([01xz])$", p.stdout, re.M))
     assert any(bad[str(k)] != str(bits[k - (flops - 1)]) for k in range(flops - 1, len(bits)))
 

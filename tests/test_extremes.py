@@ -1120,14 +1120,14 @@ def _tcl_proc(name):
 
 def _tclsh(script):
     import shutil
-    import subprocess
+    import toolslots
     tclsh = shutil.which("tclsh")
     assert tclsh, "tclsh is not on PATH"
     import tempfile
     with tempfile.TemporaryDirectory() as d:
         f = Path(d) / "t.tcl"                  # a script file: tclsh exits 1 on an error in it
         f.write_text(script)
-        r = subprocess.run([tclsh, str(f)], capture_output=True, text=True, timeout=60)
+        r = toolslots.run([tclsh, str(f)], capture_output=True, text=True, timeout=60)
     return r.returncode, r.stdout.strip(), r.stderr
 
 

@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+import toolslots
 from conftest import BUILD, REPO, need
 from lurdet import cdl, tech
 from lurdet.layout import lef
@@ -167,7 +168,7 @@ def test_openroad_reads_it_cleanly(tmp_path):
     from lurdet.kit import kit
     script = tmp_path / "read.tcl"
     script.write_text(f"read_lef {kit().tech_lef}\nread_lef {COMMITTED}\n")
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+    p = toolslots.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
                        capture_output=True, text=True, cwd=tmp_path)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
@@ -245,7 +246,7 @@ def test_openroad_ties_and_writes_the_body_pins(tmp_path):
                       "add_global_connection -net VSS -pin_pattern {^VSS$} -ground\n"
                       + ties + "global_connect\n"
                       f"write_cdl -include_fillers -masters {{{masters}}} t.cdl\n")
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+    p = toolslots.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                         str(script)], capture_output=True, text=True, cwd=tmp_path)
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "ERROR" not in out and "WARNING" not in out, out

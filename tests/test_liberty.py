@@ -8,6 +8,7 @@ import sys
 
 import pytest
 
+import toolslots
 from conftest import BUILD, REPO, need
 from lurdet import cdl, tech
 from lurdet.char import compare, liberty
@@ -500,7 +501,7 @@ def _sta(script, tmp_path, name):
     assert sta, "OpenSTA (`sta`) is not on PATH"
     f = tmp_path / f"{name}.tcl"
     f.write_text(script)
-    p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
+    p = toolslots.run([sta, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
                        capture_output=True, text=True)
     out = p.stdout + p.stderr
     bad = [ln for ln in out.splitlines() if "error" in ln.lower() or "warning" in ln.lower()]
@@ -784,7 +785,7 @@ def test_yosys_reads_the_liberty_with_lib():
     ys = shutil.which("yosys")
     assert ys, "yosys is not on PATH"
     for k in CORNERS:
-        p = subprocess.run([ys, "-q", "-p", f"read_liberty -lib {committed(k)}; stat"],
+        p = toolslots.run([ys, "-q", "-p", f"read_liberty -lib {committed(k)}; stat"],
                            capture_output=True, text=True)
         assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
 
@@ -850,7 +851,7 @@ def test_openroad_does_not_pair_a_detff_with_a_single_edge_flop(cell, tmp_path):
         f.write_text(EQUIV.format(lib=lib, cell=c, tech_lef=kit().tech_lef,
                                   lef=REPO / "lef" / "lurdet_hv.lef", copies=copies, top=top)
                      + "exit\n")
-        p = subprocess.run([orr, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
+        p = toolslots.run([orr, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
                            capture_output=True, text=True)
         outs[c] = p.stdout + p.stderr
         assert p.returncode == 0, outs[c]
@@ -1106,7 +1107,7 @@ def test_opensta_sees_the_swapped_recovery(tmp_path):
 def test_yosys_reads_the_built_liberty_with_lib(k):
     ys = shutil.which("yosys")
     assert ys, "yosys is not on PATH"
-    p = subprocess.run([ys, "-q", "-p", f"read_liberty -lib {built(k)}; stat"],
+    p = toolslots.run([ys, "-q", "-p", f"read_liberty -lib {built(k)}; stat"],
                        capture_output=True, text=True)
     assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
 

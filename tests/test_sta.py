@@ -4,8 +4,8 @@ included): both edges launch and capture (a path from a rising edge to the next 
 back, each over the half period), and the slow corner is the slower one."""
 import re
 import shutil
-import subprocess
 
+import toolslots
 from conftest import REPO
 from lurdet import tech
 
@@ -44,7 +44,7 @@ def test_opensta_reads_liberty_block_and_sdc(tmp_path):
     f = tmp_path / "chain.tcl"
     f.write_text(SCRIPT.format(typ=libs["typ"], slow=libs["slow"], v=REPO / "block" / "chain.v",
                                sdc=REPO / "block" / "chain.sdc"))
-    p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
+    p = toolslots.run([sta, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
                        capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out

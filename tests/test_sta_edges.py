@@ -8,10 +8,10 @@ with every figure interpolated from the Liberty's tables as OpenSTA does (biline
 whose falling_edge arc is called rising_edge (a single-edge flop) gives no rise-to-fall path."""
 import re
 import shutil
-import subprocess
 
 import pytest
 
+import toolslots
 from conftest import REPO
 from lurdet import tech
 from lurdet.char import liberty
@@ -101,7 +101,7 @@ def run_sta(tmp_path, launch, capture, lib=None):
     net.write_text(RING.format(launch=launch, capture=capture, out1=o1, out2=o2))
     f = tmp_path / "ring.tcl"
     f.write_text(SCRIPT.format(lib=lib or lib_path(), net=net, period=PERIOD, slew=CLK_SLEW))
-    p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
+    p = toolslots.run([sta, "-no_init", "-no_splash", "-exit", str(f)], cwd=tmp_path,
                        capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out

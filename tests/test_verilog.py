@@ -8,6 +8,7 @@ import sys
 
 import pytest
 
+import toolslots
 from conftest import BUILD, REPO, need
 from lurdet import cdl, tech
 from lurdet.char import liberty, verilog
@@ -168,10 +169,10 @@ module tb;
 endmodule
 """)
     vvp = tmp_path / "tb.vvp"
-    p = subprocess.run([iv, "-g2012", "-gspecify", "-o", str(vvp), str(v_committed()), str(tb)],
+    p = toolslots.run([iv, "-g2012", "-gspecify", "-o", str(vvp), str(v_committed()), str(tb)],
                        capture_output=True, text=True)
     assert p.returncode == 0 and not icarus_noise(p.stderr), p.stdout + p.stderr
-    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    p = toolslots.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     got = dict((m[0], (float(m[1]), m[2])) for m in re.findall(r"(POS|NEG) ([\d.]+) (\w)", p.stdout))
     assert got["POS"][1] == "1" and got["NEG"][1] == "0", p.stdout
     assert got["POS"][0] == pytest.approx(rise, abs=0.0006)
@@ -202,13 +203,13 @@ module tb;
 endmodule
 """)
     vvp = tmp_path / "tb.vvp"
-    p = subprocess.run([iv, "-g2012", "-o", str(tmp_path / "plain.vvp"), str(v_committed())],
+    p = toolslots.run([iv, "-g2012", "-o", str(tmp_path / "plain.vvp"), str(v_committed())],
                        capture_output=True, text=True)
     assert p.returncode == 0 and not p.stderr.strip(), p.stdout + p.stderr
-    p = subprocess.run([iv, "-g2012", "-gspecify", "-o", str(vvp), str(v_committed()), str(tb)],
+    p = toolslots.run([iv, "-g2012", "-gspecify", "-o", str(vvp), str(v_committed()), str(tb)],
                        capture_output=True, text=True)
     assert p.returncode == 0 and not icarus_noise(p.stderr), p.stdout + p.stderr
-    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    p = toolslots.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     got = dict((m[0], (float(m[1]), m[2])) for m in re.findall(r"(FALL|RISE) ([\d.]+) (\w)", p.stdout))
     assert set(got) == {"FALL", "RISE"}, p.stdout + p.stderr
     assert got["FALL"][1] == "0" and got["RISE"][1] == "1"
@@ -289,10 +290,10 @@ module tb;
 endmodule
 """)
     vvp = tmp_path / "tb.vvp"
-    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(v_committed()), str(tb)],
+    p = toolslots.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(v_committed()), str(tb)],
                        capture_output=True, text=True)
     assert p.returncode == 0 and not icarus_noise(p.stderr), p.stdout + p.stderr
-    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    p = toolslots.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
     got = re.findall(r"E (\d) (\d) ([\d.]+)", p.stdout)
     seen = set()
     for clk, q, dt in got:
@@ -306,7 +307,7 @@ def test_yosys_reads_the_library_verilog():
     ys = shutil.which("yosys")
     assert ys, "yosys is not on PATH"
     v = v_committed()
-    p = subprocess.run([ys, "-q", "-p", f"read_verilog {v}; hierarchy -check; stat"],
+    p = toolslots.run([ys, "-q", "-p", f"read_verilog {v}; hierarchy -check; stat"],
                        capture_output=True, text=True)
     assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
 
@@ -316,7 +317,7 @@ def _ports(v, tmp_path, defines=()):
     import json
     js = tmp_path / "ports.json"
     d = " ".join(f"-D{x}" for x in defines)
-    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog -lib {d} {v}; write_json {js}"],
+    p = toolslots.run(["yosys", "-q", "-p", f"read_verilog -lib {d} {v}; write_json {js}"],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     mods = json.loads(js.read_text())["modules"]
@@ -358,10 +359,10 @@ module tb;
 endmodule
 """)
     vvp = tmp_path / "tb.vvp"
-    p = subprocess.run(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", str(vvp), str(v_committed()),
+    p = toolslots.run(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", str(vvp), str(v_committed()),
                         str(tb)], capture_output=True, text=True)
     assert p.returncode == 0 and not p.stderr.strip(), p.stdout + p.stderr
-    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    p = toolslots.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     assert "A0 1" in p.stdout and "A1 0" in p.stdout, p.stdout + p.stderr
 
 
@@ -467,10 +468,10 @@ module tb;
 endmodule
 """)
     vvp = tmp_path / "tb.vvp"
-    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(v_built()), str(tb)],
+    p = toolslots.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(v_built()), str(tb)],
                        capture_output=True, text=True)
     assert p.returncode == 0 and not icarus_noise(p.stderr), p.stdout + p.stderr
-    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    p = toolslots.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
     got = re.findall(r"C (\d) (\d) ([\d.]+)", p.stdout)
     assert [(g[0], g[1]) for g in got] == [("0", "0"), ("1", "0")], p.stdout
     for g in got:
@@ -486,7 +487,7 @@ def test_yosys_reads_the_built_verilog_with_lib(tmp_path):
     assert ys, "yosys is not on PATH"
     v = v_built()
     for cmd in (f"read_verilog -lib {v}; stat", f"read_verilog {v}; hierarchy -check; stat"):
-        p = subprocess.run([ys, "-q", "-p", cmd], capture_output=True, text=True)
+        p = toolslots.run([ys, "-q", "-p", cmd], capture_output=True, text=True)
         assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
     ports = _ports(v, tmp_path)
     assert ports["hvdetffr_1"] == ["CLK", "D", "RESET_B", "Q"]

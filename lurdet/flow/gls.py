@@ -21,12 +21,11 @@ value is not yet known is None; every sample the model knows is checked."""
 import argparse
 import random
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .. import tech
-from ..verify.common import ToolError, require
+from ..verify.common import ToolError, require, tool_run
 from . import chain, config
 
 EDGES = 64           # clock edges simulated (32 rising, 32 falling)
@@ -172,11 +171,11 @@ def simulate(netlist, library, run_dir, inputs=None):
     tb = run_dir / f"{TB}.v"
     tb.write_text(testbench(inputs))
     vvp = run_dir / f"{TB}.vvp"
-    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), "-s", TB,
-                        str(library), str(netlist), str(tb)], capture_output=True, text=True)
+    p = tool_run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), "-s", TB,
+                  str(library), str(netlist), str(tb)], capture_output=True, text=True)
     if p.returncode != 0:
         raise ToolError(f"iverilog failed on {netlist}:\n{(p.stdout + p.stderr)[-2000:]}")
-    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=run_dir)
+    p = tool_run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=run_dir)
     (run_dir / "gls.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise ToolError(f"vvp failed:\n{(p.stdout + p.stderr)[-2000:]}")

@@ -29,7 +29,7 @@ from pathlib import Path
 
 from .. import REPO, cdl, tech
 from ..kit import KitError, kit
-from ..verify.common import ToolError, require
+from ..verify.common import ToolError, require, tool_run
 from . import chain, config, gls, merge
 
 FLOW_TCL = REPO / "block" / "flow.tcl"
@@ -46,9 +46,8 @@ def run_openroad(s, run_dir):
     log = run_dir / "flow.log"
     t0 = time.monotonic()
     with open(log, "w") as f:
-        p = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
-                            str(FLOW_TCL)], cwd=run_dir, stdout=f, stderr=subprocess.STDOUT,
-                           env=env)
+        p = tool_run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                      str(FLOW_TCL)], cwd=run_dir, stdout=f, stderr=subprocess.STDOUT, env=env)
     dt = time.monotonic() - t0
     text = log.read_text(errors="replace")
     if p.returncode != 0 or "LURDET-STEP done" not in text:

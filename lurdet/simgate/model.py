@@ -1,10 +1,9 @@
 """The cell's Verilog model evaluated by Icarus (iverilog -g2012) on a sequence of input vectors:
 a small generated testbench applies each vector, waits, and prints the outputs."""
 import shutil
-import subprocess
 from pathlib import Path
 
-from ..verify.common import ToolError, require
+from ..verify.common import ToolError, require, tool_run
 
 
 class ModelError(RuntimeError):
@@ -48,13 +47,13 @@ def evaluate(cell, model_v, inputs, outputs, seq, run_dir):
     run_dir.mkdir(parents=True)
     tb = run_dir / "tb.v"
     tb.write_text(testbench(cell, inputs, outputs, seq))
-    comp = subprocess.run(["iverilog", "-g2012", "-s", "lurdet_simgate_tb", "-o", "tb.vvp",
-                           tb.name, str(model_v.resolve())],
-                          cwd=run_dir, capture_output=True, text=True)
+    comp = tool_run(["iverilog", "-g2012", "-s", "lurdet_simgate_tb", "-o", "tb.vvp",
+                     tb.name, str(model_v.resolve())],
+                    cwd=run_dir, capture_output=True, text=True)
     (run_dir / "iverilog.out").write_text(comp.stdout + comp.stderr)
     if comp.returncode != 0:
         raise ModelError(f"iverilog failed on {model_v.name}: {comp.stderr.strip()[:400]}")
-    run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    run = tool_run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
     (run_dir / "vvp.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ModelError(f"vvp failed on the testbench of {cell}: {run.stderr.strip()[:400]}")

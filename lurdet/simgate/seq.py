@@ -58,7 +58,6 @@ gate), the output read as 0 below LOW_FRAC * VDD and 1 above HIGH_FRAC * VDD.
    takes that edge).
 """
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
@@ -68,7 +67,7 @@ import numpy as np
 from .. import REPO, tech
 from ..char.liberty import LibertyError, read as read_liberty, table_values, unquote
 from ..verify import sim
-from ..verify.common import ToolError, require
+from ..verify.common import ToolError, require, tool_run
 from . import netlist as nl
 from .functional import HIGH_FRAC, LOW_FRAC, RSHUNT, SETTLE_BOUND_S, level, read_wave
 from .model import ModelError
@@ -1272,12 +1271,12 @@ def verilog(res, model_v=None, run_dir=None):
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     (run_dir / "tb.v").write_text(verilog_testbench(cell, pins, res))
-    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-s", "lurdet_seq_tb", "-o", "tb.vvp",
-                           "tb.v", str(model_v.resolve())], cwd=run_dir, capture_output=True, text=True)
+    comp = tool_run(["iverilog", "-g2012", "-gspecify", "-s", "lurdet_seq_tb", "-o", "tb.vvp",
+                     "tb.v", str(model_v.resolve())], cwd=run_dir, capture_output=True, text=True)
     (run_dir / "iverilog.out").write_text(comp.stdout + comp.stderr)
     if comp.returncode != 0:
         raise ModelError(f"iverilog failed on {model_v.name}: {comp.stderr.strip()[:400]}")
-    run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    run = tool_run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
     (run_dir / "vvp.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ModelError(f"vvp failed on the testbench of {cell}: {run.stderr.strip()[:400]}")
