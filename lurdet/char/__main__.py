@@ -4,15 +4,17 @@ Characterize every cell of tech/cells.txt at each CORNER (typ | slow, tech/row.y
 extracted netlist build/pex/<cell>.spice and write the Liberty OUT.lib: logic cells (one run per
 cell and corner), seq cells (the double-edge flops: leakage, one arcs run per CLK slew and one
 bisection chain per constraint group, lurdet/char/seq.py).  Every input is checked before any
-simulation; runs go in parallel, one ngspice process per core this process may use (nproc), at
-most MAX_JOBS.
+simulation; runs go in parallel, at most --jobs ngspice processes at once (default: the run's
+bound on tool processes, JOBS, else make's -jN, else the cores this process may use; at most
+MAX_JOBS), and never more than that bound over every process of the run (toolslots).
 """
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import toolslots
 
 from .. import tech
 from ..kit import KitError, kit
@@ -28,22 +30,25 @@ MAX_JOBS = 8
 
 
 def default_jobs():
-    """The cores this process may use (nproc, not the machine's count), at most MAX_JOBS: on a
-    2-core machine 2 ngspice processes, as before."""
-    return max(1, min(MAX_JOBS, len(os.sched_getaffinity(0))))
+    """The run's bound on tool processes (toolslots.bound(): JOBS, else make's -jN, else nproc),
+    at most MAX_JOBS: `make -j3 lib` runs 3 ngspice processes at most, a 2-core machine 2."""
+    return min(MAX_JOBS, toolslots.bound())
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m lurdet.char", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("pairs", nargs="+", metavar="CORNER OUT.lib")
-    ap.add_argument("--jobs", type=int, default=default_jobs(),
-                    help=f"ngspice processes (1..{MAX_JOBS}; default: the cores this process may use)")
+    ap.add_argument("--jobs", type=int, default=None,
+                    help=f"ngspice processes (1..{MAX_JOBS}; default: JOBS, else make's -jN, else "
+                         "the cores this process may use)")
     ap.add_argument("--pex-dir", default=str(PEX_DIR), help="folder of the extracted <cell>.spice")
     ap.add_argument("--gds-dir", default=str(GDS_DIR), help="folder of <cell>.gds (area)")
     ap.add_argument("--run-root", default=str(RUN), help="ngspice run folders")
     a = ap.parse_args(argv)
     try:
+        if a.jobs is None:
+            a.jobs = default_jobs()
         if len(a.pairs) % 2:
             raise CharError("arguments come in pairs: CORNER OUT.lib [CORNER OUT.lib ...]")
         if not 1 <= a.jobs <= MAX_JOBS:
@@ -121,7 +126,7 @@ def main(argv=None):
         print(f"characterized {len(logic)} logic, {len(ties)} tie and {len(flops)} seq cell(s) x "
               f"{len(corners)} corner(s) in {time.time() - t0:.0f} s "
               f"({(len(logic) + len(ties)) * len(corners)} + {n_seq} ngspice runs)")
-    except (CharError, KitError, ToolError) as e:
+    except (CharError, KitError, ToolError, toolslots.SlotError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 0
