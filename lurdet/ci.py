@@ -9,6 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import toolslots
+
 from . import REPO
 from .verify.common import waited
 
@@ -18,8 +20,8 @@ BUILD = ["gds", "pex", "cdl", "lef", "lib", "verilog", "block", "reports", "radi
 # test stages: pytest modules, in order (the groups name where each belongs), each its own pytest
 # process with its own JUnit file and temporary folder, up to workers() of them at a time,
 # started in this order: the modules share no run folder (each writes under build/run/<its own>),
-# and most run at most two tool processes at a time, so half the cores' count of modules keeps
-# every core busy (on a 2-core machine two at a time, as the two groups ran before).
+# and every tool process of every module takes one of the run's N tool slots (toolslots), so N
+# modules at a time keep the cores busy without more than N tools at once.
 GROUPS = {
     "physical": [
         "tests/test_kit.py",
@@ -37,6 +39,7 @@ GROUPS = {
         "tests/test_sim_seq.py",
         "tests/test_gaps.py",
         "tests/test_docs.py",
+        "tests/test_jobs.py",
     ],
     "simulation": [
         "tests/test_pex_indep.py",
@@ -91,8 +94,44 @@ def counts():
 
 
 def jobs():
-    """The cores this process may use (nproc), not the machine's count."""
-    return str(max(1, len(os.sched_getaffinity(0))))
+    """N, the run's bound on tool processes (toolslots.bound(): JOBS, else the -jN of the make
+    that started this run (`make -j3 test`), else the cores this process may use), as text."""
+    return str(toolslots.bound())
+
+
+def child_env(n, env=None):
+    """The environment of every build stage and test module: JOBS=n, so that every process of
+    the run reads the same bound whatever -j the stages' own make gets, and MAKEFLAGS without the
+    outer make's -j and jobserver (the stage's `make -j n` starts a jobserver of its own; left in,
+    each stage warns "-jN forced in submake")."""
+    env = dict(os.environ if env is None else env)
+    env["JOBS"] = str(n)
+    words = env.get("MAKEFLAGS", "").split()
+    keep, skip = [], False
+    for i, w in enumerate(words):
+        if skip:
+            skip = False
+            continue
+        if w == "--":
+            keep += words[i:]
+            break
+        if w in ("-j", "--jobs"):
+            skip = i + 1 < len(words) and words[i + 1].isdigit()
+            continue
+        if w.startswith(("-j", "--jobs=", "--jobserver-auth=", "--jobserver-fds=")):
+            continue
+        keep.append(w)
+    if keep:
+        env["MAKEFLAGS"] = " ".join(keep)
+    else:
+        env.pop("MAKEFLAGS", None)
+    env.pop("MFLAGS", None)
+    return env
+
+
+def make_cmd(target, n):
+    """A build stage: make of one target with the run's bound as its -j."""
+    return [os.environ.get("MAKE", "make"), "-j", str(n), target]
 
 
 COST = REPO / "build" / "cost"
@@ -122,8 +161,8 @@ def stage(name, cmd, times):
 
 
 def workers():
-    """Test modules at a time: half the cores this process may use, at least two."""
-    return max(2, int(jobs()) // 2)
+    """Test modules at a time: N (jobs()); their tools share the run's N slots."""
+    return int(jobs())
 
 
 def tests(times, modules):
@@ -170,12 +209,21 @@ def print_gaps():
 def main():
     times, modules = [], []
     t_start = time.time()
+    try:
+        n = int(jobs())
+    except toolslots.SlotError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    # every stage and module, and every process they start, reads this N (child_env)
+    os.environ.clear()
+    os.environ.update(child_env(n))
     for m in TESTS:
         junit(m).unlink(missing_ok=True)
     print_gaps()
-    make = os.environ.get("MAKE", "make")
+    print(f"\n=== at most {n} tool processes at once (JOBS={n}; tool slots in "
+          f"{toolslots.folder()}), {toolslots.nproc()} cores", flush=True)
     for target in BUILD:
-        if stage(f"build {target}", [make, "-j", jobs(), target], times) != 0:
+        if stage(f"build {target}", make_cmd(target, n), times) != 0:
             break
     else:
         missing = [t for t in TESTS if not (REPO / t).exists()]
@@ -190,7 +238,7 @@ def main():
     print(f"  {'total':<20} {sum(x[1] for x in times):7.0f} s {sum(x[3] for x in times):8.0f} CPU s")
     from . import cicost
     try:
-        out = cicost.write_run(times, modules, time.time() - t_start, int(jobs()))
+        out = cicost.write_run(times, modules, time.time() - t_start, toolslots.nproc())
         print(f"cost profile: {out}")
         cost_rc = cicost.main(["--json", str(out)])
     except (cicost.CostError, OSError) as e:
