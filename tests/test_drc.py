@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import toolslots
 from conftest import BUILD, need
 from lurdet import abutment, cellcheck, tech
 from lurdet.layout import array
@@ -18,7 +19,9 @@ from tests.cases import damage
 
 RUN = BUILD / "run" / "test_drc"
 REPORT = BUILD / "reports" / "abutment.txt"
-WORKERS = 2
+# DRC runs at a time: the run's bound (toolslots: JOBS, make's -jN, nproc), whose slots each run
+# takes, so that the modules beside this one share the same cores without oversubscribing them
+WORKERS = toolslots.bound()
 PSD_RULES = {"pSD.a", "pSD.b"}
 
 

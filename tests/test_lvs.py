@@ -7,13 +7,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import toolslots
 from conftest import BUILD, need
 from lurdet import cdl, cellcheck, tech
 from lurdet.verify import ToolError, lvs
 from tests.cases import damage
 
 RUN = BUILD / "run" / "test_lvs"
-WORKERS = 2
+WORKERS = toolslots.bound()      # LVS runs at a time; each takes one of the run's tool slots
 SEQ = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]     # the flops
 PORT = "hvdetffs_1"                                                   # the Schmitt-trigger DETFF
 RESET = "hvdetffr_1"                                                  # the DETFF with reset

@@ -38,6 +38,7 @@ import pytest
 import yaml
 from liberty.parser import parse_liberty
 
+import toolslots
 from lurdet import REPO, tech
 from indep import bench, boolfn, energy, libread
 from indep.__main__ import gate_jobs, load_config
@@ -76,8 +77,9 @@ def run_energy(lib, corner, name):
 
 
 def pool(jobs, fn=run_check):
-    """{key: Result} of fn(*args) for {key: args}, two ngspice runs at a time."""
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    """{key: Result} of fn(*args) for {key: args}, up to the run's bound of ngspice runs at a
+    time (toolslots.bound(); each run takes one of the run's tool slots)."""
+    with ThreadPoolExecutor(max_workers=toolslots.bound()) as ex:
         futs = {k: ex.submit(fn, *a) for k, a in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
 
