@@ -6,7 +6,7 @@ with its reason.
 
 | id | what | target | now | since |
 |---|---|---|---|---|
-| G6 | CI's wall time on a 2-core machine (met at 8 cells: 3324 s; open again: the 14 cells of issue 14 doubled the characterization) | `.ci/run` within 60 minutes on 2 cores, every gate kept (CONTRIBUTING.md) | 6913 s (115 min) on 2 cores: `.ci/run` on a fresh clone of commit ca92dfd with an empty HOME, pinned by `taskset -c 6,7` while other runs used the other six cores; its stages: lib 3238 s (the characterizer's ngspice: 113 CPU-minutes for 7 logic, 2 tie and 3 seq cells at 2 corners, the new logic cells' per-instance decks as costly as the flops' bisections), tests 3170 s (two fixed groups), reports 259 s, radiation 136 s, block 90 s. The same run on 6 cores (commit ec71a4d, green): 3906 s, lib 1110 s, tests 2398 s; the test stage now runs a module per process, half the cores at a time. Cutting the cost per cell (the characterizer's runs, tests that re-simulate) is issue 16 | issue 14 |
+| G6 | CI's wall time on a 2-core machine (met at 8 cells: 3324 s; open again: the 14 cells of issue 14 doubled the characterization) | `.ci/run` within 60 minutes on 2 cores, every gate kept (CONTRIBUTING.md) | 6913 s (115 min) on 2 cores: `.ci/run` on a fresh clone of commit ca92dfd with an empty HOME, pinned by `taskset -c 6,7` while other runs used the other six cores; its stages: lib 3238 s (the characterizer's ngspice: 113 CPU-minutes for 7 logic, 2 tie and 3 seq cells at 2 corners, the new logic cells' per-instance decks as costly as the flops' bisections), tests 3170 s (two fixed groups), reports 259 s, radiation 136 s, block 90 s. The same run on 6 cores (commit ec71a4d, green): 3906 s, lib 1110 s, tests 2398 s; the test stage now runs a module per process, N at a time (N: JOBS, make -jN or nproc), their tools under the run's N tool slots (toolslots.py). Cutting the cost per cell (the characterizer's runs, tests that re-simulate) is issue 16 | issue 14 |
 | G8 | hvdetffs_1 static supply current (was G3 until issue 13: an id names one item for good): the pass devices leave node 1 at the pMOS threshold and node 3 at VDD - Vtn (the Schmitt stages then conduct through their feedback devices) and nq at a degraded level (MN9/MP9 ratioed); its clock-pin internal power with D steady has negative entries (energy the states' leakage counts) | at most 1 nA in every state, as every other cell (hvdetffk_1: under 6 pW of leakage per state at typ) | 25.2 uA at typ (CLK=0 D=0 IQ=1), 9.7 uA at slow, in 5 and 6 of its 8 (CLK, D, IQ) states; energy per cycle at 50 MHz with D steady 1.55 pJ against the rival's 0.11 pJ (reports/detff.md); the seq gate holds it to its own 50 uA bound (tech/spec.yaml seq) | simseq |
 | G9 | phase 2, the clock-gated double-edge flop hvdetffcg_1 (the clock-gated DETFF shift-register paper, Sec. II.A, II.C, III.A, Fig. 4): not built | built on the row and signed off like hvdetffr_1 (its Liberty with the clock pin's power split by `when` D = Q / D != Q, the asynchronous-sampling and gated-then-changed cases, radiation) | not built: the issues are taken in order, the extraction (issue 13) and the first release's cells (issue 14) before it (issue 15) | issue 13 |
 | G10 | phase 2, the shift-register block of the clock-gated flop (the same paper, Sec. III.A): not built | a shift register of hvdetffcg_1 placed, routed and signed off as the block of `make block` is, its gate-level simulation with D held for stretches so that gated edges are exercised | not built: needs hvdetffcg_1 (G9); the routed block of today shifts through hvdetffs_1, hvdetffk_1 and hvdetffr_1 | issue 13 |

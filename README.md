@@ -25,6 +25,15 @@ environment variable (another kit) is ignored. An unknown kit (`make PDK=nokit`)
 `make test` installs the Python packages of `requirements.txt` if one is missing;
 `.ci/run` installs everything (Debian and Python packages) and calls `make test`.
 
+How many tools at once: `make -jN` or `JOBS=N` (in the environment or on make's command line;
+JOBS first) bounds every tool process (ngspice, Magic, KLayout, OpenROAD, OpenSTA, Icarus, Yosys)
+that the build and the tests start, over all their processes together, to N at once; without
+either, N is the count of cores the command may use (`nproc`).  `make -j3 lib` runs at most 3
+ngspice; `make -j3 test` builds each stage with `make -j 3` and runs 3 test modules at a time,
+whose tools share the same 3.  The bound is N lock files in `build/run/slots` (`toolslots.py`):
+a tool starts only while it holds one, and a killed or crashed one frees its own.  A JOBS or -j
+that is not a whole number stops with an error before any tool starts.
+
 Single cells: `make build/gds/hvinv_1.gds`, `make build/pex/hvinv_1.spice`.
 
 ## The row

@@ -3,8 +3,9 @@
 Re-simulates Liberty timing tables, internal power, leakage and input capacitance with ngspice
 on the extracted netlist and compares them. It shares no code with `lurdet/` (checked by
 `tests/test_resim.py`): its own Liberty reading (the liberty-parser package), its own deck text
-and ngspice invocation (`subprocess`, the kit `.spiceinit` copied into its run folder with
-`set num_threads=1`), its own statement of the corners (`gate.yaml`, whose models, supply and
+and ngspice invocation (`subprocess` under one of the run's tool slots, the standalone
+`toolslots.py` at the top of the repository, which holds no measuring code; the kit `.spiceinit`
+copied into its run folder with `set num_threads=1`), its own statement of the corners (`gate.yaml`, whose models, supply and
 temperature the Liberty's `nom_voltage` and `nom_temperature` must match). Of `tech/` it reads
 only the list of cell names (`tech/cells.txt`, gate.yaml's `cells_file`).
 

@@ -1,7 +1,8 @@
 # lurdet.char: characterization, Liberty and Verilog views
 
     make lib verilog                        # both corners + the library Verilog (about 20 s)
-    python -m lurdet.char typ OUT.lib [slow OUT2.lib] [--jobs 2] [--pex-dir D] [--gds-dir D]
+    python -m lurdet.char typ OUT.lib [slow OUT2.lib] [--jobs N] [--pex-dir D] [--gds-dir D]
+                                            # --jobs: JOBS, else make's -jN, else nproc (at most 8)
     python -m lurdet.char.verilog [--lib TYP.lib] [--out OUT.v]
     python -m lurdet.char.verilog --check OUT.v TYP.lib
     python -m lurdet.char.compare COMMITTED.lib REGENERATED.lib   # exit 0 pass, 1 misses, 2 unreadable
