@@ -410,3 +410,46 @@ def lvs_device_differences(run_dir):
                 s = dp.second()
                 out.append((name, s.name if s else None, str(dp.status()), wl(dp.first()), wl(s)))
     return out
+
+
+def stray_metal1_gap(gds, out, top, at_um, gap_um):
+    """Deliberate test fault (the merged DRC run, lurdet.drcmerge): two Metal1 squares of 0.5 um
+    `gap_um` apart (M1.b when below it), drawn in the top cell of a copy of a merged layout at
+    (x, y) = at_um, where no region is: a marker outside every region, which the merged run's
+    verdicts must refuse."""
+    lay, _ = _load(gds)
+    t = lay.cell(top)
+    li = _li(lay, "Metal1")
+    x, y = (int(round(v * 1000)) for v in at_um)
+    g = int(round(gap_um * 1000))
+    t.shapes(li).insert(db.Box(x, y, x + 500, y + 500))
+    t.shapes(li).insert(db.Box(x + 500 + g, y, x + 1000 + g, y + 500))
+    lay.write(str(out))
+    return out
+
+
+def region_moved(gds, out, top, name, dx_um):
+    """Deliberate test fault (lurdet.drcmerge.check): in a copy of a merged layout, the region
+    of case `name` moved dx_um along x (towards its left neighbour when negative)."""
+    lay, _ = _load(gds)
+    t = lay.cell(top)
+    for inst in t.each_inst():
+        if inst.cell.name == "region__" + name:
+            tr = inst.trans
+            inst.trans = db.Trans(tr.rot, tr.is_mirror(), tr.disp.x + int(round(dx_um * 1000)),
+                                  tr.disp.y)
+            break
+    else:
+        raise ValueError(f"{gds}: no region {name}")
+    lay.write(str(out))
+    return out
+
+
+def chip_layer_drawn(gds, out, cell, layer):
+    """Deliberate test fault (lurdet.drcmerge.build): a copy of a layout with one box on
+    `layer` ((layer, datatype), e.g. MIM 36/0, a layer of a rule per chip) in cell `cell`."""
+    lay, _ = _load(gds)
+    c = lay.cell(cell)
+    c.shapes(lay.layer(*layer)).insert(db.Box(0, 0, 1000, 1000))
+    lay.write(str(out))
+    return out

@@ -200,6 +200,18 @@ tap edges the spine drew, in the diagonal corner across a shared VDD rail (pSD.a
 those corners only), also as the whole corner layout built from them.  Layouts, case counts,
 DRC counts and wall times: `build/reports/abutment.txt`.
 
+The small layouts (each cell between two taps, the Metal1 spacing pair m1b_under/m1b_at, the
+spine's corners, `abut_random`) share one kit DRC run (`lurdet/drcmerge.py`): each is placed
+in its own region of one layout, regions 200 um apart, further than any check of the kit deck
+measures between two shapes (LBE.d, 150 um; on the layers the cells draw, LU.a/LU.b, 20 um).
+A case is clean when no marker falls in its region; a marker outside every region fails the
+run.  The merged layout is refused when two regions are closer (checked on the written GDS),
+when a case draws a layer of a rule per chip (MIM, emitters, pads, seal ring), or when it
+would exceed 1 mm2 (the kit deck tiles larger layouts); a test holds every number of the kit
+deck above 150 um to a list of areas, counts and polygon sizes.  Planted layouts (the
+Metal1 fault in the place of one cell, in a middle and in the last region, and a fault
+outside every region) hold each verdict to its own region.
+
 ## Logic and tie cells
 
 - **A mux's select** (and any input the output is not unate in) has, as the kit writes its
