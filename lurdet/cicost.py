@@ -125,10 +125,15 @@ def write_run(times, modules, wall, cores, out=JSON):
         "char": [{"cell": k[0], "corner": k[1], "kind": k[2], "runs": v[0], "cpu": round(v[1], 1)}
                  for k, v in sorted(char_rows(ledger("stage-build-lib")).items())],
     }
+    return _write(out, json.dumps(data, indent=1) + "\n")
+
+
+def _write(out, text):
+    """Write text to out through a temporary file and a rename (a reader never sees half)."""
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(json.dumps(data, indent=1) + "\n")
+    tmp.write_text(text)
     tmp.replace(out)
     return out
 
@@ -200,12 +205,7 @@ def main(argv=None):
     except CostError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    out = Path(a.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
-    print(f"wrote {out}")
+    print(f"wrote {_write(a.out, text)}")
     return 0
 
 
