@@ -104,6 +104,14 @@ def jobs():
     return str(toolslots.bound())
 
 
+def enter_env(n):
+    """This process's environment becomes child_env(n), so that every stage and module, and
+    every process they start, reads this N; every other variable (PDK_ROOT, PATH ...) is kept."""
+    env = child_env(n)
+    os.environ.clear()
+    os.environ.update(env)
+
+
 def child_env(n, env=None):
     """The environment of every build stage and test module: JOBS=n, so that every process of
     the run reads the same bound whatever -j the stages' own make gets, and MAKEFLAGS without the
@@ -219,9 +227,7 @@ def main():
     except toolslots.SlotError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    # every stage and module, and every process they start, reads this N (child_env)
-    os.environ.clear()
-    os.environ.update(child_env(n))
+    enter_env(n)
     for m in TESTS:
         junit(m).unlink(missing_ok=True)
     print_gaps()

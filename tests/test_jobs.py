@@ -481,3 +481,18 @@ def test_char_with_a_bad_jobs_is_an_error(tmp_path):
                        capture_output=True, text=True, env=clean_env(JOBS="2x"))
     assert r.returncode == 2 and "error: JOBS: '2x' is not a job count" in r.stderr, r.stderr
     assert not (tmp_path / "x.lib").exists()
+
+
+def test_ci_keeps_the_callers_environment(monkeypatch):
+    """lurdet.ci's own environment becomes child_env(N) with every other variable kept: a
+    stage that lost PDK_ROOT stopped the whole run (0 passed, 33 failed) before this test."""
+    from lurdet import ci
+    monkeypatch.setenv("PDK_ROOT", "/some/pdk/root")
+    monkeypatch.setenv("LURDET_TEST_MARK", "kept")
+    monkeypatch.setenv("MAKEFLAGS", " -j5 --jobserver-auth=fifo:/tmp/x")
+    ci.enter_env(3)
+    import os
+    assert os.environ["PDK_ROOT"] == "/some/pdk/root"
+    assert os.environ["LURDET_TEST_MARK"] == "kept"
+    assert os.environ["JOBS"] == "3" and "MAKEFLAGS" not in os.environ
+    assert "PATH" in os.environ
