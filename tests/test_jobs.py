@@ -490,9 +490,14 @@ def test_ci_keeps_the_callers_environment(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/some/pdk/root")
     monkeypatch.setenv("LURDET_TEST_MARK", "kept")
     monkeypatch.setenv("MAKEFLAGS", " -j5 --jobserver-auth=fifo:/tmp/x")
-    ci.enter_env(3)
     import os
-    assert os.environ["PDK_ROOT"] == "/some/pdk/root"
-    assert os.environ["LURDET_TEST_MARK"] == "kept"
-    assert os.environ["JOBS"] == "3" and "MAKEFLAGS" not in os.environ
-    assert "PATH" in os.environ
+    before = dict(os.environ)
+    try:
+        ci.enter_env(3)
+        assert os.environ["PDK_ROOT"] == "/some/pdk/root"
+        assert os.environ["LURDET_TEST_MARK"] == "kept"
+        assert os.environ["JOBS"] == "3" and "MAKEFLAGS" not in os.environ
+        assert "PATH" in os.environ
+    finally:
+        os.environ.clear()
+        os.environ.update(before)
