@@ -19,8 +19,10 @@ onto one frame (the corner at the origin, the cell in +x +y).  A group stands fo
 in a window; the groups come from the GDS, never from a list.
 
 Every row begins and ends with the tap cell (tech/row.yaml tap.row_ends) and holds taps at most
-tech.tap_distance() apart, centre to centre.  A separate seeded random block places rows as a
-placer does (taps on a checkerboard pitch, random cells in random allowed orientations)."""
+tech.tap_distance() apart, centre to centre (each row of a corner row pair keeps its own tap
+distance, so that a wide cell showing both its corners is not split around a tap).  A separate
+seeded random block places rows as a placer does (taps on a checkerboard pitch, random cells in
+random allowed orientations)."""
 import argparse
 import math
 import random
@@ -113,6 +115,8 @@ class Library:
             raise ValueError("the abutment layouts pad with a one-site fill cell; tech/cells.txt "
                              "has none")
         self.fill = fills[0][1]
+        self.row_opts = {}     # RowPair's (left corner, right corner) -> widths of a row
+        self.column_fits = {}  # RowPair's (4 corners) -> width of a column without a tap
         self.D = int(round(tech.tap_distance() / DBU))
         self.reach = int(round(reach() / DBU))
         self.sig = {}          # (cell, side, rail) -> signature
@@ -364,16 +368,36 @@ def side_blocks(lib):
     return blocks
 
 
+def _fit(ob, ot):
+    """The least width W of a column that both rows fit, each row given as (its single copy's
+    width or None, its least two-part width): W equal to the single copy or at least the two
+    parts (the two parts are always wider than the single copy)."""
+    (s1, t1), (s2, t2) = ob, ot
+    W = t1 if t1 > t2 else t2
+    if s1 is not None and s1 < W and (s1 == s2 or s1 >= t2):
+        W = s1
+    if s2 is not None and s2 < W and (s2 == s1 or s2 >= t1):
+        W = s2
+    return W
+
+
 class RowPair:
-    """Two rows sharing `rail`, built column by column; every column spans both rows."""
+    """Two rows sharing `rail`, built column by column; every column spans both rows.  Each row
+    keeps its own tap distance: a column puts a tap into the row that needs one (between the
+    row's two cells), so that a row showing one wide cell's two corners stays one cell wide
+    while the other row takes its tap."""
 
     def __init__(self, lib, rail):
         self.lib, self.rail = lib, rail
         self.fb, self.ft = row_kinds(rail)
         self.rows = ([], [])
         self.x = 0
-        self.last = None        # centre of the last tap (dbu)
+        self.last = [None, None]     # centre of each row's last tap (dbu)
         self.wmax = max(lib.w.values())
+        self.opts = lib.row_opts           # (left, right) -> _row_options untapped
+        self.fits = lib.column_fits        # (lb, lt, rb, rt) -> width without a tap
+        if 2 * self.wmax + lib.w[lib.tap] > lib.D:
+            raise ValueError("the tap distance holds no two widest cells and a tap")
         self.tap_column()
 
     def tap_column(self):
@@ -384,55 +408,82 @@ class RowPair:
                 raise ValueError(f"the tap '{t}' has no orientation in a "
                                  f"{'flipped' if f else 'unflipped'} row")
             r.append((t, False))
-        self.last = self.x + wt / 2
+        self.last = [self.x + wt / 2] * 2
         self.x += wt
+        self._limits()
 
     def _row_options(self, left, right, tapped):
         """(single-copy width or None, least two-part width) of one row of a column."""
-        (c1, s1), (c2, s2) = left, right
-        m1, m2 = _mirrored_for("left", s1), _mirrored_for("right", s2)
-        single = self.lib.w[c1] if (not tapped and c1 == c2 and m1 == m2) else None
-        return single, self.lib.w[c1] + self.lib.w[c2]
-
-    def width(self, lb, lt, rb, rt, tapped=False):
-        """Least width of a column whose bottom shows corners lb | rb and top lt | rt."""
-        if tapped:
-            return (max(self.lib.w[lb[0]], self.lib.w[lt[0]]) + self.lib.w[self.lib.tap]
-                    + max(self.lib.w[rb[0]], self.lib.w[rt[0]]))
-        ob, ot = self._row_options(lb, rb, False), self._row_options(lt, rt, False)
-        for W in sorted({v for v in ob + ot if v is not None}):
-            if all(W == s or W >= two for s, two in (ob, ot)):
-                return W
-        raise AssertionError("unreachable")
-
-    def needs_tap(self, W):
-        """True if a column of width W here would leave the next tap too far."""
-        return self.x + W + self.wmax + self.lib.w[self.lib.tap] / 2 - self.last > self.lib.D
-
-    def column(self, lb, lt, rb, rt):
-        """Append the column (tapped when the tap distance asks for it); returns its width."""
-        lib = self.lib
-        tapped = self.needs_tap(self.width(lb, lt, rb, rt))
-        W = self.width(lb, lt, rb, rt, tapped)
-        first = max(lib.w[lb[0]], lib.w[lt[0]])
-        for r, left, right in ((self.rows[0], lb, rb), (self.rows[1], lt, rt)):
+        opt = self.opts.get((left, right))
+        if opt is None:
             (c1, s1), (c2, s2) = left, right
             m1, m2 = _mirrored_for("left", s1), _mirrored_for("right", s2)
-            single, _ = self._row_options(left, right, tapped)
-            if W == single:
-                r.append((c1, m1))
-                continue
+            opt = self.opts[(left, right)] = (
+                self.lib.w[c1] if (c1 == c2 and m1 == m2) else None,
+                self.lib.w[c1] + self.lib.w[c2])
+        return (None, opt[1] + self.lib.w[self.lib.tap]) if tapped else opt
+
+    def _limits(self):
+        """The widest column each row takes here without a tap (needs_tap)."""
+        lib = self.lib
+        self.lim = [lib.D + last - self.x - self.wmax - lib.w[lib.tap] / 2 for last in self.last]
+
+    def needs_tap(self, row, W):
+        """True if a column of width W here would leave the next tap of `row` (0 bottom, 1 top)
+        too far: that tap, after one more column of the widest cell, would lie more than the
+        tap distance from the row's last one."""
+        return W > self.lim[row]
+
+    def plan(self, lb, lt, rb, rt):
+        """(width, (bottom tapped, top tapped)) of the column whose bottom shows corners
+        lb | rb and top lt | rt: the least width, a tap in each row that needs one."""
+        key = (lb, lt, rb, rt)
+        W = self.fits.get(key)
+        if W is None:
+            W = self.fits[key] = _fit(self._row_options(lb, rb, False),
+                                      self._row_options(lt, rt, False))
+        if W <= self.lim[0] and W <= self.lim[1]:
+            return W, (False, False)
+        taps = (False, False)
+        while True:
+            W = _fit(self._row_options(lb, rb, taps[0]), self._row_options(lt, rt, taps[1]))
+            need = (taps[0] or W > self.lim[0], taps[1] or W > self.lim[1])
+            if need == taps:
+                return W, taps
+            taps = need
+
+    def width(self, lb, lt, rb, rt):
+        return self.plan(lb, lt, rb, rt)[0]
+
+    def column(self, lb, lt, rb, rt):
+        """Append the column (a tap in each row whose tap distance asks for it); returns its
+        width."""
+        lib = self.lib
+        W, taps = self.plan(lb, lt, rb, rt)
+        wt = lib.w[lib.tap]
+        for k, (r, left, right) in enumerate(((self.rows[0], lb, rb), (self.rows[1], lt, rt))):
+            (c1, s1), (c2, s2) = left, right
+            m1, m2 = _mirrored_for("left", s1), _mirrored_for("right", s2)
+            single, _ = self._row_options(left, right, taps[k])
             r.append((c1, m1))
+            if W == single:
+                continue
             x = lib.w[c1]
-            if tapped:
-                r += [(lib.fill, False)] * ((first - x) // lib.site)
+            if taps[k]:
+                # the tap as far right as the row's tap distance lets it (the next column
+                # then finds room for its own)
+                p = min(W - lib.w[c2] - wt, lib.D + self.last[k] - wt / 2 - self.x)
+                p = int(p) // lib.site * lib.site
+                if p < x:
+                    raise AssertionError("no room for a tap within the tap distance")
+                r += [(lib.fill, False)] * ((p - x) // lib.site)
                 r.append((lib.tap, False))
-                x = first + lib.w[lib.tap]
+                self.last[k] = self.x + p + wt / 2
+                x = p + wt
             r += [(lib.fill, False)] * ((W - x - lib.w[c2]) // lib.site)
             r.append((c2, m2))
-        if tapped:
-            self.last = self.x + first + lib.w[lib.tap] / 2
         self.x += W
+        self._limits()
         return W
 
     def close(self):
@@ -451,7 +502,7 @@ def vertical_blocks(lib):
         rp = RowPair(lib, rail)
         for (a, ma), (b, mb) in product(bot, top):
             W = max(lib.w[a], lib.w[b])
-            if rp.needs_tap(W) or rp.x + W > MAX_ROW_SITES * lib.site:
+            if rp.needs_tap(0, W) or rp.needs_tap(1, W) or rp.x + W > MAX_ROW_SITES * lib.site:
                 if rp.x + W > MAX_ROW_SITES * lib.site:
                     blocks.append(rp.close())
                     rp = RowPair(lib, rail)
@@ -461,6 +512,7 @@ def vertical_blocks(lib):
                 r.append((c, m))
                 r += [(lib.fill, False)] * ((W - lib.w[c]) // lib.site)
             rp.x += W
+            rp._limits()
         blocks.append(rp.close())
     return blocks
 
@@ -502,11 +554,15 @@ def corner_blocks(lib, rails=RAILS):
                                 key=lambda r: (max(lib.w[r[0][0]], lib.w[r[1][0]]),
                                                -len(todo[(g[r[0]], g[r[1]])]), r))[:RIGHTS]
                 best = None
+                fits, lim0, lim1 = rp.fits, rp.lim[0], rp.lim[1]
                 for lb, lt in lefts:
                     single = ((lb[0], opp[lb[1]]), (lt[0], opp[lt[1]]))
                     for rb, rt in [single] + rights:
                         nxt = len(todo.get((g[rb], g[rt]), ()))
-                        cost = (nxt == 0, rp.width(lb, lt, rb, rt), -nxt)
+                        W = fits.get((lb, lt, rb, rt))      # rp.width(), its common case inline
+                        if W is None or W > lim0 or W > lim1:
+                            W = rp.width(lb, lt, rb, rt)
+                        cost = (nxt == 0, W, -nxt)
                         if best is None or cost < best[0]:
                             best = (cost, lb, lt, rb, rt)
                 _, lb, lt, rb, rt = best
