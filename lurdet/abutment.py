@@ -8,7 +8,9 @@ flipped row MX and R180; rows flipped alternately so that each pair shares a rai
   side     every ordered pair of cells side by side, in every orientation pair, in unflipped and
            in flipped rows (a de Bruijn sequence of (cell, orientation) per row kind);
   vertical every cell below every cell across the VDD rail and across the VSS rail, in every
-           orientation pair, left-aligned (the right-aligned case is its mirror image);
+           orientation pair, left-aligned (the right-aligned case is its mirror image); built
+           as stacks of rows in which each cell meets the cell above and the cell below it
+           (vertical_columns: one Euler circuit of the cases per width of their wider cell);
   corner   every 2x2 window around a shared rail (VDD and VSS): the four cell corners that
            meet at one point, each of them any corner group of that rail (all 4-tuples, so
            each corner faces each corner on the diagonal with every pair on the other diagonal).
@@ -491,29 +493,97 @@ class RowPair:
         return (self.fb, [list(self.rows[0]), list(self.rows[1])])
 
 
-def vertical_blocks(lib):
-    """Per rail, row pairs of left-aligned columns: every (cell, orientation) of the lower row
-    under every (cell, orientation) of the upper row, the narrower padded with fill."""
+VERTICAL_ROWS = 9   # rows of a stack of the vertical cases: 8 cases per column
+
+
+def _euler(adj, start):
+    """A closed walk from `start` through every edge of adj ({node: [next nodes]}, emptied on
+    the way) once (Hierholzer): the graph must have in-degree = out-degree at every node and
+    its edges one connected part."""
+    stack, walk = [start], []
+    while stack:
+        v = stack[-1]
+        if adj[v]:
+            stack.append(adj[v].pop())
+        else:
+            walk.append(stack.pop())
+    if any(adj.values()):
+        raise ValueError("the vertical cases of one width are not one connected circuit")
+    return walk[::-1]
+
+
+def vertical_columns(lib, rows=VERTICAL_ROWS):
+    """[(width, [(cell, orientation) per row, bottom up])]: columns of a stack of `rows` rows
+    (an unflipped row at the bottom, flipped alternately), each cell left-aligned on the cell
+    below it, so that it meets that cell across a VDD rail (unflipped under flipped) or a VSS
+    rail (flipped under unflipped).  The cases, every (cell, orientation) of an unflipped row
+    under every one of a flipped row and the other way round, are walked as one Euler circuit
+    per width of the wider cell of a case (each node has as many cases above as below it at
+    that width), cut every rows - 1 cases: every case of a column has a cell as wide as the
+    column.  The last column of a width may hold fewer cells than rows."""
+    if rows < 3 or rows % 2 == 0:
+        raise ValueError("a vertical stack has an odd number of rows, at least 3")
+    U = [("U", c, o) for c in lib.cells for o in lib.allowed(c, False)]
+    F = [("F", c, o) for c in lib.cells for o in lib.allowed(c, True)]
+    w = {n: lib.w[n[1]] for n in U + F}
+    out = []
+    for W in sorted({max(w[u], w[f]) for u in U for f in F}, reverse=True):
+        adj = defaultdict(list)
+        for u in U:
+            for f in F:
+                if max(w[u], w[f]) == W:
+                    adj[u].append(f)       # u under f: across VDD
+                    adj[f].append(u)       # f under u: across VSS
+        for v in adj:
+            adj[v].reverse()               # popped from the end: walked in list order
+        walk = _euler(adj, next(u for u in U if adj[u]))
+        for k in range(0, len(walk) - 1, rows - 1):
+            out.append((W, [n[1:] for n in walk[k:k + rows]]))
+    return out
+
+
+def vertical_blocks(lib, rows=VERTICAL_ROWS):
+    """Stacks of `rows` rows of the columns of vertical_columns(), side by side from a tap
+    column to a tap column, a tap column wherever the tap distance asks for one; a cell
+    narrower than its column is padded with fill on its right, a column with fewer cells than
+    rows with fill above them."""
+    wt = lib.w[lib.tap]
+    wmax = max(lib.w.values())
     blocks = []
-    for rail in RAILS:
-        fb, ft = row_kinds(rail)
-        bot = [(c, ORIENT[(fb, True)] == o) for c in lib.cells for o in lib.allowed(c, fb)]
-        top = [(c, ORIENT[(ft, True)] == o) for c in lib.cells for o in lib.allowed(c, ft)]
-        rp = RowPair(lib, rail)
-        for (a, ma), (b, mb) in product(bot, top):
-            W = max(lib.w[a], lib.w[b])
-            if rp.needs_tap(0, W) or rp.needs_tap(1, W) or rp.x + W > MAX_ROW_SITES * lib.site:
-                if rp.x + W > MAX_ROW_SITES * lib.site:
-                    blocks.append(rp.close())
-                    rp = RowPair(lib, rail)
-                else:
-                    rp.tap_column()
-            for r, c, m in ((rp.rows[0], a, ma), (rp.rows[1], b, mb)):
-                r.append((c, m))
-                r += [(lib.fill, False)] * ((W - lib.w[c]) // lib.site)
-            rp.x += W
-            rp._limits()
-        blocks.append(rp.close())
+    cur = x = last = None
+
+    def tap_column():
+        nonlocal x, last
+        for k, r in enumerate(cur):
+            if not lib.can(lib.tap, k % 2 == 1, False):
+                raise ValueError(f"the tap '{lib.tap}' has no orientation in a "
+                                 f"{'flipped' if k % 2 else 'unflipped'} row")
+            r.append((lib.tap, False))
+        last = x + wt / 2
+        x += wt
+
+    for W, cells in vertical_columns(lib, rows):
+        if cur is not None and x + W + wt > MAX_ROW_SITES * lib.site:
+            tap_column()
+            blocks.append((False, cur))
+            cur = None
+        if cur is None:
+            cur, x = [[] for _ in range(rows)], 0
+            tap_column()
+        if x + W + wmax + wt / 2 - last > lib.D:
+            tap_column()
+        for k, r in enumerate(cur):
+            flipped = k % 2 == 1
+            if k < len(cells):
+                c, o = cells[k]
+                r.append((c, o != ORIENT[(flipped, False)]))
+                pad = W - lib.w[c]
+            else:
+                pad = W
+            r += [(lib.fill, False)] * (pad // lib.site)
+        x += W
+    tap_column()
+    blocks.append((False, cur))
     return blocks
 
 

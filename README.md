@@ -187,7 +187,8 @@ of `tech/cells.txt` (`python -m lurdet.abutment DIR` writes them and prints thei
 - `abut_pairs`: every ordered pair of cells side by side in every orientation pair (R0/MY in
   unflipped rows, MX/R180 in flipped rows, as the LEF's SYMMETRY allows; a de Bruijn sequence
   per row kind), and every cell over every cell across the VDD and the VSS rail, in every
-  orientation pair;
+  orientation pair (stacks of nine rows, each cell meeting the one above and the one below it;
+  a column as wide as the wider cell of each of its cases);
 - `abut_corners`: every 2x2 window around a shared rail, both rails: all 4-tuples of corner
   groups.  Cell corners are one group when they draw the same shapes on every layer within the
   widest width or space rule of `tech/rules.yaml` of the corner, found from the GDS;
