@@ -8,7 +8,9 @@ flipped row MX and R180; rows flipped alternately so that each pair shares a rai
   side     every ordered pair of cells side by side, in every orientation pair, in unflipped and
            in flipped rows (a de Bruijn sequence of (cell, orientation) per row kind);
   vertical every cell below every cell across the VDD rail and across the VSS rail, in every
-           orientation pair, left-aligned (the right-aligned case is its mirror image);
+           orientation pair, left-aligned (the right-aligned case is its mirror image); built
+           as stacks of rows in which each cell meets the cell above and the cell below it
+           (vertical_columns: one Euler circuit of the cases per width of their wider cell);
   corner   every 2x2 window around a shared rail (VDD and VSS): the four cell corners that
            meet at one point, each of them any corner group of that rail (all 4-tuples, so
            each corner faces each corner on the diagonal with every pair on the other diagonal).
@@ -19,8 +21,10 @@ onto one frame (the corner at the origin, the cell in +x +y).  A group stands fo
 in a window; the groups come from the GDS, never from a list.
 
 Every row begins and ends with the tap cell (tech/row.yaml tap.row_ends) and holds taps at most
-tech.tap_distance() apart, centre to centre.  A separate seeded random block places rows as a
-placer does (taps on a checkerboard pitch, random cells in random allowed orientations)."""
+tech.tap_distance() apart, centre to centre (each row of a corner row pair keeps its own tap
+distance, so that a wide cell showing both its corners is not split around a tap).  A separate
+seeded random block places rows as a placer does (taps on a checkerboard pitch, random cells in
+random allowed orientations)."""
 import argparse
 import math
 import random
@@ -113,6 +117,8 @@ class Library:
             raise ValueError("the abutment layouts pad with a one-site fill cell; tech/cells.txt "
                              "has none")
         self.fill = fills[0][1]
+        self.row_opts = {}     # RowPair's (left corner, right corner) -> widths of a row
+        self.column_fits = {}  # RowPair's (4 corners) -> width of a column without a tap
         self.D = int(round(tech.tap_distance() / DBU))
         self.reach = int(round(reach() / DBU))
         self.sig = {}          # (cell, side, rail) -> signature
@@ -364,16 +370,36 @@ def side_blocks(lib):
     return blocks
 
 
+def _fit(ob, ot):
+    """The least width W of a column that both rows fit, each row given as (its single copy's
+    width or None, its least two-part width): W equal to the single copy or at least the two
+    parts (the two parts are always wider than the single copy)."""
+    (s1, t1), (s2, t2) = ob, ot
+    W = t1 if t1 > t2 else t2
+    if s1 is not None and s1 < W and (s1 == s2 or s1 >= t2):
+        W = s1
+    if s2 is not None and s2 < W and (s2 == s1 or s2 >= t1):
+        W = s2
+    return W
+
+
 class RowPair:
-    """Two rows sharing `rail`, built column by column; every column spans both rows."""
+    """Two rows sharing `rail`, built column by column; every column spans both rows.  Each row
+    keeps its own tap distance: a column puts a tap into the row that needs one (between the
+    row's two cells), so that a row showing one wide cell's two corners stays one cell wide
+    while the other row takes its tap."""
 
     def __init__(self, lib, rail):
         self.lib, self.rail = lib, rail
         self.fb, self.ft = row_kinds(rail)
         self.rows = ([], [])
         self.x = 0
-        self.last = None        # centre of the last tap (dbu)
+        self.last = [None, None]     # centre of each row's last tap (dbu)
         self.wmax = max(lib.w.values())
+        self.opts = lib.row_opts           # (left, right) -> _row_options untapped
+        self.fits = lib.column_fits        # (lb, lt, rb, rt) -> width without a tap
+        if 2 * self.wmax + lib.w[lib.tap] > lib.D:
+            raise ValueError("the tap distance holds no two widest cells and a tap")
         self.tap_column()
 
     def tap_column(self):
@@ -384,55 +410,82 @@ class RowPair:
                 raise ValueError(f"the tap '{t}' has no orientation in a "
                                  f"{'flipped' if f else 'unflipped'} row")
             r.append((t, False))
-        self.last = self.x + wt / 2
+        self.last = [self.x + wt / 2] * 2
         self.x += wt
+        self._limits()
 
     def _row_options(self, left, right, tapped):
         """(single-copy width or None, least two-part width) of one row of a column."""
-        (c1, s1), (c2, s2) = left, right
-        m1, m2 = _mirrored_for("left", s1), _mirrored_for("right", s2)
-        single = self.lib.w[c1] if (not tapped and c1 == c2 and m1 == m2) else None
-        return single, self.lib.w[c1] + self.lib.w[c2]
-
-    def width(self, lb, lt, rb, rt, tapped=False):
-        """Least width of a column whose bottom shows corners lb | rb and top lt | rt."""
-        if tapped:
-            return (max(self.lib.w[lb[0]], self.lib.w[lt[0]]) + self.lib.w[self.lib.tap]
-                    + max(self.lib.w[rb[0]], self.lib.w[rt[0]]))
-        ob, ot = self._row_options(lb, rb, False), self._row_options(lt, rt, False)
-        for W in sorted({v for v in ob + ot if v is not None}):
-            if all(W == s or W >= two for s, two in (ob, ot)):
-                return W
-        raise AssertionError("unreachable")
-
-    def needs_tap(self, W):
-        """True if a column of width W here would leave the next tap too far."""
-        return self.x + W + self.wmax + self.lib.w[self.lib.tap] / 2 - self.last > self.lib.D
-
-    def column(self, lb, lt, rb, rt):
-        """Append the column (tapped when the tap distance asks for it); returns its width."""
-        lib = self.lib
-        tapped = self.needs_tap(self.width(lb, lt, rb, rt))
-        W = self.width(lb, lt, rb, rt, tapped)
-        first = max(lib.w[lb[0]], lib.w[lt[0]])
-        for r, left, right in ((self.rows[0], lb, rb), (self.rows[1], lt, rt)):
+        opt = self.opts.get((left, right))
+        if opt is None:
             (c1, s1), (c2, s2) = left, right
             m1, m2 = _mirrored_for("left", s1), _mirrored_for("right", s2)
-            single, _ = self._row_options(left, right, tapped)
-            if W == single:
-                r.append((c1, m1))
-                continue
+            opt = self.opts[(left, right)] = (
+                self.lib.w[c1] if (c1 == c2 and m1 == m2) else None,
+                self.lib.w[c1] + self.lib.w[c2])
+        return (None, opt[1] + self.lib.w[self.lib.tap]) if tapped else opt
+
+    def _limits(self):
+        """The widest column each row takes here without a tap (needs_tap)."""
+        lib = self.lib
+        self.lim = [lib.D + last - self.x - self.wmax - lib.w[lib.tap] / 2 for last in self.last]
+
+    def needs_tap(self, row, W):
+        """True if a column of width W here would leave the next tap of `row` (0 bottom, 1 top)
+        too far: that tap, after one more column of the widest cell, would lie more than the
+        tap distance from the row's last one."""
+        return W > self.lim[row]
+
+    def plan(self, lb, lt, rb, rt):
+        """(width, (bottom tapped, top tapped)) of the column whose bottom shows corners
+        lb | rb and top lt | rt: the least width, a tap in each row that needs one."""
+        key = (lb, lt, rb, rt)
+        W = self.fits.get(key)
+        if W is None:
+            W = self.fits[key] = _fit(self._row_options(lb, rb, False),
+                                      self._row_options(lt, rt, False))
+        if W <= self.lim[0] and W <= self.lim[1]:
+            return W, (False, False)
+        taps = (False, False)
+        while True:
+            W = _fit(self._row_options(lb, rb, taps[0]), self._row_options(lt, rt, taps[1]))
+            need = (taps[0] or W > self.lim[0], taps[1] or W > self.lim[1])
+            if need == taps:
+                return W, taps
+            taps = need
+
+    def width(self, lb, lt, rb, rt):
+        return self.plan(lb, lt, rb, rt)[0]
+
+    def column(self, lb, lt, rb, rt):
+        """Append the column (a tap in each row whose tap distance asks for it); returns its
+        width."""
+        lib = self.lib
+        W, taps = self.plan(lb, lt, rb, rt)
+        wt = lib.w[lib.tap]
+        for k, (r, left, right) in enumerate(((self.rows[0], lb, rb), (self.rows[1], lt, rt))):
+            (c1, s1), (c2, s2) = left, right
+            m1, m2 = _mirrored_for("left", s1), _mirrored_for("right", s2)
+            single, _ = self._row_options(left, right, taps[k])
             r.append((c1, m1))
+            if W == single:
+                continue
             x = lib.w[c1]
-            if tapped:
-                r += [(lib.fill, False)] * ((first - x) // lib.site)
+            if taps[k]:
+                # the tap as far right as the row's tap distance lets it (the next column
+                # then finds room for its own)
+                p = min(W - lib.w[c2] - wt, lib.D + self.last[k] - wt / 2 - self.x)
+                p = int(p) // lib.site * lib.site
+                if p < x:
+                    raise AssertionError("no room for a tap within the tap distance")
+                r += [(lib.fill, False)] * ((p - x) // lib.site)
                 r.append((lib.tap, False))
-                x = first + lib.w[lib.tap]
+                self.last[k] = self.x + p + wt / 2
+                x = p + wt
             r += [(lib.fill, False)] * ((W - x - lib.w[c2]) // lib.site)
             r.append((c2, m2))
-        if tapped:
-            self.last = self.x + first + lib.w[lib.tap] / 2
         self.x += W
+        self._limits()
         return W
 
     def close(self):
@@ -440,28 +493,97 @@ class RowPair:
         return (self.fb, [list(self.rows[0]), list(self.rows[1])])
 
 
-def vertical_blocks(lib):
-    """Per rail, row pairs of left-aligned columns: every (cell, orientation) of the lower row
-    under every (cell, orientation) of the upper row, the narrower padded with fill."""
+VERTICAL_ROWS = 9   # rows of a stack of the vertical cases: 8 cases per column
+
+
+def _euler(adj, start):
+    """A closed walk from `start` through every edge of adj ({node: [next nodes]}, emptied on
+    the way) once (Hierholzer): the graph must have in-degree = out-degree at every node and
+    its edges one connected part."""
+    stack, walk = [start], []
+    while stack:
+        v = stack[-1]
+        if adj[v]:
+            stack.append(adj[v].pop())
+        else:
+            walk.append(stack.pop())
+    if any(adj.values()):
+        raise ValueError("the vertical cases of one width are not one connected circuit")
+    return walk[::-1]
+
+
+def vertical_columns(lib, rows=VERTICAL_ROWS):
+    """[(width, [(cell, orientation) per row, bottom up])]: columns of a stack of `rows` rows
+    (an unflipped row at the bottom, flipped alternately), each cell left-aligned on the cell
+    below it, so that it meets that cell across a VDD rail (unflipped under flipped) or a VSS
+    rail (flipped under unflipped).  The cases, every (cell, orientation) of an unflipped row
+    under every one of a flipped row and the other way round, are walked as one Euler circuit
+    per width of the wider cell of a case (each node has as many cases above as below it at
+    that width), cut every rows - 1 cases: every case of a column has a cell as wide as the
+    column.  The last column of a width may hold fewer cells than rows."""
+    if rows < 3 or rows % 2 == 0:
+        raise ValueError("a vertical stack has an odd number of rows, at least 3")
+    U = [("U", c, o) for c in lib.cells for o in lib.allowed(c, False)]
+    F = [("F", c, o) for c in lib.cells for o in lib.allowed(c, True)]
+    w = {n: lib.w[n[1]] for n in U + F}
+    out = []
+    for W in sorted({max(w[u], w[f]) for u in U for f in F}, reverse=True):
+        adj = defaultdict(list)
+        for u in U:
+            for f in F:
+                if max(w[u], w[f]) == W:
+                    adj[u].append(f)       # u under f: across VDD
+                    adj[f].append(u)       # f under u: across VSS
+        for v in adj:
+            adj[v].reverse()               # popped from the end: walked in list order
+        walk = _euler(adj, next(u for u in U if adj[u]))
+        for k in range(0, len(walk) - 1, rows - 1):
+            out.append((W, [n[1:] for n in walk[k:k + rows]]))
+    return out
+
+
+def vertical_blocks(lib, rows=VERTICAL_ROWS):
+    """Stacks of `rows` rows of the columns of vertical_columns(), side by side from a tap
+    column to a tap column, a tap column wherever the tap distance asks for one; a cell
+    narrower than its column is padded with fill on its right, a column with fewer cells than
+    rows with fill above them."""
+    wt = lib.w[lib.tap]
+    wmax = max(lib.w.values())
     blocks = []
-    for rail in RAILS:
-        fb, ft = row_kinds(rail)
-        bot = [(c, ORIENT[(fb, True)] == o) for c in lib.cells for o in lib.allowed(c, fb)]
-        top = [(c, ORIENT[(ft, True)] == o) for c in lib.cells for o in lib.allowed(c, ft)]
-        rp = RowPair(lib, rail)
-        for (a, ma), (b, mb) in product(bot, top):
-            W = max(lib.w[a], lib.w[b])
-            if rp.needs_tap(W) or rp.x + W > MAX_ROW_SITES * lib.site:
-                if rp.x + W > MAX_ROW_SITES * lib.site:
-                    blocks.append(rp.close())
-                    rp = RowPair(lib, rail)
-                else:
-                    rp.tap_column()
-            for r, c, m in ((rp.rows[0], a, ma), (rp.rows[1], b, mb)):
-                r.append((c, m))
-                r += [(lib.fill, False)] * ((W - lib.w[c]) // lib.site)
-            rp.x += W
-        blocks.append(rp.close())
+    cur = x = last = None
+
+    def tap_column():
+        nonlocal x, last
+        for k, r in enumerate(cur):
+            if not lib.can(lib.tap, k % 2 == 1, False):
+                raise ValueError(f"the tap '{lib.tap}' has no orientation in a "
+                                 f"{'flipped' if k % 2 else 'unflipped'} row")
+            r.append((lib.tap, False))
+        last = x + wt / 2
+        x += wt
+
+    for W, cells in vertical_columns(lib, rows):
+        if cur is not None and x + W + wt > MAX_ROW_SITES * lib.site:
+            tap_column()
+            blocks.append((False, cur))
+            cur = None
+        if cur is None:
+            cur, x = [[] for _ in range(rows)], 0
+            tap_column()
+        if x + W + wmax + wt / 2 - last > lib.D:
+            tap_column()
+        for k, r in enumerate(cur):
+            flipped = k % 2 == 1
+            if k < len(cells):
+                c, o = cells[k]
+                r.append((c, o != ORIENT[(flipped, False)]))
+                pad = W - lib.w[c]
+            else:
+                pad = W
+            r += [(lib.fill, False)] * (pad // lib.site)
+        x += W
+    tap_column()
+    blocks.append((False, cur))
     return blocks
 
 
@@ -502,11 +624,15 @@ def corner_blocks(lib, rails=RAILS):
                                 key=lambda r: (max(lib.w[r[0][0]], lib.w[r[1][0]]),
                                                -len(todo[(g[r[0]], g[r[1]])]), r))[:RIGHTS]
                 best = None
+                fits, lim0, lim1 = rp.fits, rp.lim[0], rp.lim[1]
                 for lb, lt in lefts:
                     single = ((lb[0], opp[lb[1]]), (lt[0], opp[lt[1]]))
                     for rb, rt in [single] + rights:
                         nxt = len(todo.get((g[rb], g[rt]), ()))
-                        cost = (nxt == 0, rp.width(lb, lt, rb, rt), -nxt)
+                        W = fits.get((lb, lt, rb, rt))      # rp.width(), its common case inline
+                        if W is None or W > lim0 or W > lim1:
+                            W = rp.width(lb, lt, rb, rt)
+                        cost = (nxt == 0, W, -nxt)
                         if best is None or cost < best[0]:
                             best = (cost, lb, lt, rb, rt)
                 _, lb, lt, rb, rt = best
