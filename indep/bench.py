@@ -290,8 +290,8 @@ def check(lib_path, cell, pin, related, corner, points, tables=None, netlist=Non
     for n, side in enumerate(sides):
         text, res.side = deck(cell, netlist, ports, arc, lib, corner, pts, model_lib, side=side)
         tag = "" if side is None else "_" + "".join(f"{q}{b}" for q, b in side.items())
-        meas, _ = run_ngspice(text, run_dir, f"{cell}_{related}_{pin}"
-                              + (f"_w{_tag(arc.when)}" if arc.when else "") + tag)
+        meas = _run(text, netlist, run_dir, f"{cell}_{related}_{pin}"
+                    + (f"_w{_tag(arc.when)}" if arc.when else "") + tag)
         senses = set()
         for k, p in enumerate(pts):
             lv = [meas.get(f"lv{m}_{k}") for m in range(3)]
@@ -350,6 +350,16 @@ def check(lib_path, cell, pin, related, corner, points, tables=None, netlist=Non
     return res
 
 
+def _run(text, netlist, run_dir, name):
+    """run_once's measures, or its BenchError raised: a deck text runs once per process (the
+    Liberty copies of one cell whose indices, thresholds and functions agree share it: the deck
+    depends on those, not on the table values)."""
+    r = run_once(text, netlist, run_dir, name)
+    if isinstance(r, BenchError):
+        raise r
+    return r
+
+
 def _tag(when):
     return re.sub(r"[^A-Za-z0-9]+", "_", when.replace("!", "n"))
 
@@ -365,7 +375,7 @@ def simulate_grid(lib_path, cell, pin, related, corner, slews, loads, netlist=No
     pts = [Point(s, c) for s in slews for c in loads]
     text, _ = deck(cell, netlist, ports, arc, lib, corner, pts, model_lib)
     run_dir = Path(run_dir or REPO / "build" / "run" / "resim" / f"grid_{cell}_{corner['name']}")
-    meas, _ = run_ngspice(text, run_dir, f"grid_{cell}")
+    meas = _run(text, netlist, run_dir, f"grid_{cell}")
     vdd = float(corner["vdd"])
     lv = {"".join(level(meas[f"lv{n}_{k}"], vdd) for n in range(3)) for k in range(len(pts))}
     if lv not in ({"101"}, {"010"}):

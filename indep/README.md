@@ -31,7 +31,10 @@ table's capacitance, ties the other inputs so that the output follows (from the 
 `function`), and measures with `.meas` the 50 % delay and 20 - 80 % output transition after the
 rising and after the falling input edge, and the settled output levels.  The levels give the
 simulated sense (negative_unate: output 1, 0, 1), which must be the Liberty's `timing_sense`.
-A table value passes when |sim - table| <= max(5 % of table, 2 ps).
+A table value passes when |sim - table| <= max(5 % of table, 2 ps).  The deck depends on the
+Liberty's indices, thresholds and functions, not its values: each deck text runs once per process
+(bench.run_once), so the built Liberty, its committed copy and the tests' damaged copies share
+the runs.
 
 ## Energy and charge (energy.py)
 
