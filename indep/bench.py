@@ -1,7 +1,7 @@
 """The independent re-simulation bench: one Liberty arc against ngspice on the extracted netlist.
 
-For each (slew, load) point asked, the deck holds one instance of the cell (ports matched by name
-from the netlist's .subckt line), side inputs tied so that the output follows the related pin
+Each (slew, load) point asked has a deck of its own: one instance of the cell (ports matched by
+name from the netlist's .subckt line), side inputs tied so that the output follows the related pin
 (from the Liberty function, and its `when` if any), a capacitor of the table's load on the
 output, and on the related pin a linear PWL ramp whose time between the Liberty slew thresholds
 equals the table's slew index (times slew_derate_from_library):
@@ -288,10 +288,11 @@ def check(lib_path, cell, pin, related, corner, points, tables=None, netlist=Non
     run_dir = Path(run_dir or REPO / "build" / "run" / "resim" / f"{cell}_{corner['name']}")
     sims, senses_all = {}, set()      # (table, idx) -> [simulated value per side]
     for n, side in enumerate(sides):
-        text, res.side = deck(cell, netlist, ports, arc, lib, corner, pts, model_lib, side=side)
         tag = "" if side is None else "_" + "".join(f"{q}{b}" for q, b in side.items())
-        meas = _run(text, netlist, run_dir, f"{cell}_{related}_{pin}"
-                    + (f"_w{_tag(arc.when)}" if arc.when else "") + tag)
+        meas = point_meas(cell, netlist, ports, arc, lib, corner, pts, model_lib, side, run_dir,
+                          f"{cell}_{related}_{pin}_p{{k}}"
+                          + (f"_w{_tag(arc.when)}" if arc.when else "") + tag)
+        res.side = meas.pop("side")
         senses = set()
         for k, p in enumerate(pts):
             lv = [meas.get(f"lv{m}_{k}") for m in range(3)]
@@ -350,6 +351,20 @@ def check(lib_path, cell, pin, related, corner, points, tables=None, netlist=Non
     return res
 
 
+def point_meas(cell, netlist, ports, arc, lib, corner, pts, model_lib, side, run_dir, name):
+    """The measures of every point of `pts`, each from a deck of its own whose window is the
+    point's own (its ramp and load: in one deck every point takes the slowest point's window
+    and every time step any point needs), renamed to the point's number k (lv0_k, drf_k, ...);
+    "side": the side-input values.  `name` holds {k}, the point's number in the file names."""
+    meas = {}
+    for k, p in enumerate(pts):
+        text, meas["side"] = deck(cell, netlist, ports, arc, lib, corner, [p], model_lib,
+                                  side=side)
+        got = _run(text, netlist, run_dir, name.format(k=k))
+        meas.update({re.sub(r"_0$", f"_{k}", m): v for m, v in got.items()})
+    return meas
+
+
 def _run(text, netlist, run_dir, name):
     """run_once's measures, or its BenchError raised: a deck text runs once per process (the
     Liberty copies of one cell whose indices, thresholds and functions agree share it: the deck
@@ -373,9 +388,9 @@ def simulate_grid(lib_path, cell, pin, related, corner, slews, loads, netlist=No
     netlist = Path(netlist or REPO / "build" / "pex" / f"{cell}.spice")
     ports = subckt_ports(netlist.read_text(), cell)
     pts = [Point(s, c) for s in slews for c in loads]
-    text, _ = deck(cell, netlist, ports, arc, lib, corner, pts, model_lib)
     run_dir = Path(run_dir or REPO / "build" / "run" / "resim" / f"grid_{cell}_{corner['name']}")
-    meas = _run(text, netlist, run_dir, f"grid_{cell}")
+    meas = point_meas(cell, netlist, ports, arc, lib, corner, pts, model_lib, None, run_dir,
+                      f"grid_{cell}_p{{k}}")
     vdd = float(corner["vdd"])
     lv = {"".join(level(meas[f"lv{n}_{k}"], vdd) for n in range(3)) for k in range(len(pts))}
     if lv not in ({"101"}, {"010"}):

@@ -431,6 +431,69 @@ def test_reference_liberty_passes(selfref, corner):
     assert r.ok, r.summary()
 
 
+# ---- one deck per point, held to the one-deck form ------------------------------------------
+
+AGREE = 0.1     # a figure of the per-point decks agrees with its one-deck reference within this
+                # share of the gate's tolerance (max(5 %, 2 ps) of the reference)
+
+
+def share(sim, ref):
+    """|sim - ref| as a share of the gate's tolerance of ref."""
+    return abs(sim - ref) / max(float(CFG["tolerance"]["rel"]) * abs(ref),
+                                float(CFG["tolerance"]["abs_s"]))
+
+
+def _one_deck_meas(cell, netlist, ports, arc, lib, corner, pts, model_lib, side, run_dir, name):
+    """bench.point_meas's measures from the former form: every point in one deck, whose window
+    is the longest of the points' (their slowest ramp and largest load)."""
+    text, side = bench.deck(cell, netlist, ports, arc, lib, corner, pts, model_lib, side=side)
+    got = bench.run_once(text, netlist, run_dir, name.format(k="all"))
+    if isinstance(got, bench.BenchError):
+        raise got
+    return dict(got, side=side)
+
+
+# (cell, related pin, corner): hvinv_1 at both corners; hvmux2_1 A0 at slow, of the arcs and
+# corners measured the one where the two forms differ most (0.026 of the tolerance)
+FORMS = [("hvinv_1", "A", "typ"), ("hvinv_1", "A", "slow"), (MUX, "A0", "slow")]
+
+
+@pytest.mark.parametrize("cell,related,corner", FORMS)
+def test_point_decks_agree_with_one_deck(selfref, mux_runs, monkeypatch, cell, related, corner):
+    """bench.check simulates each point in a deck of its own, its window from its own ramp and
+    load; the former form, the three points in one deck (each with the longest window of the
+    three, every time step any of them needs), is the reference: every figure the gate compares
+    (each table at each point) agrees with it within AGREE of the tolerance."""
+    if cell == MUX:
+        new = mux_runs[("good", corner, related, None)]
+        run = lambda: _mux_check(need(REPO / "lib" / CFG["corners"][corner]["lib"]),  # noqa: E731
+                                 corner, related, None, f"one_deck_{corner}_{related}")
+    else:
+        new = run_check(selfref[corner], corner, f"ref_{corner}")
+        run = lambda: run_check(selfref[corner], corner, f"one_deck_{corner}")  # noqa: E731
+    monkeypatch.setattr(bench, "point_meas", _one_deck_meas)
+    old = run()
+    assert new.ok and old.ok, (new.summary(), old.summary())
+    assert len(new.checks) == len(TABLES) * len(POINTS)
+    ref = {(c.table, c.index): c.sim_value for c in old.checks}
+    assert sorted(ref) == sorted((c.table, c.index) for c in new.checks)
+    got = max(share(c.sim_value, ref[(c.table, c.index)]) for c in new.checks)
+    print(f"{cell} {related} {corner}: per-point decks against one deck, worst {got:.4f} of the "
+          f"tolerance")
+    assert got <= AGREE
+
+
+def test_a_coarser_step_is_caught_by_the_agreement(selfref, monkeypatch):
+    """The agreement test can fail: the per-point decks at a step of 5 ps (2.5 x the bench's)
+    move hvinv_1's rise_transition at [0][0] (typ) by 0.14 of its tolerance from the reference
+    Liberty (the bench's figures at its 2 ps step), past AGREE."""
+    monkeypatch.setattr(bench, "TMAX", 5e-12)
+    r = run_check(selfref["typ"], "typ", "coarse_step_typ")
+    got = max(share(c.sim_value, c.table_value) for c in r.checks)
+    print(f"hvinv_1 typ at a 5 ps step: worst {got:.4f} of the tolerance")
+    assert got > AGREE
+
+
 @pytest.fixture(scope="module")
 def damaged_selfref(selfref):
     return pool({(name, corner): (damage(selfref[corner], name,

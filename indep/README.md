@@ -25,16 +25,26 @@ list that the Liberty lacks fails the gate.
 
 ## Timing (bench.py)
 
-Per point the deck drives the related pin with a linear PWL ramp whose time between the
+Per point a deck of its own drives the related pin with a linear PWL ramp whose time between the
 Liberty's slew thresholds (20 % - 80 %) equals the table's slew index, loads the output with the
 table's capacitance, ties the other inputs so that the output follows (from the pin's
 `function`), and measures with `.meas` the 50 % delay and 20 - 80 % output transition after the
 rising and after the falling input edge, and the settled output levels.  The levels give the
 simulated sense (negative_unate: output 1, 0, 1), which must be the Liberty's `timing_sense`.
-A table value passes when |sim - table| <= max(5 % of table, 2 ps).  The deck depends on the
-Liberty's indices, thresholds and functions, not its values: each deck text runs once per process
-(bench.run_once), so the built Liberty, its committed copy and the tests' damaged copies share
-the runs.
+A table value passes when |sim - table| <= max(5 % of table, 2 ps).
+
+The window after each input ramp (3 ns + the ramp + 30 ns per pF of the load; the largest step
+2 ps) is the point's own: in one deck of the three points every point took the slowest point's
+window and every time step any point needed (hvmux2_1: 10 s a deck of three, 5 s for the three
+decks of one).  tests/test_resim.py holds the per-point decks to that form: hvinv_1 at both
+corners and hvmux2_1 A0 at slow, each against one deck of its three points, every compared figure
+within 0.1 of its tolerance (at most 0.026: hvmux2_1 cell_fall [0][0] at slow, 0.36 ps; of
+hvmux2_1's A0 and S and hvinv_1 at both corners measured, the largest); a 5 ps step moves
+hvinv_1's rise_transition [0][0] by 0.14 of its tolerance, past it.  The reference Liberty of
+those tests (bench.simulate_grid, the 25 points of the grid) comes from the same per-point decks.
+The deck depends on the Liberty's indices, thresholds and functions, not its values: each deck
+text runs once per process (bench.run_once), so the built Liberty, its committed copy and the
+tests' damaged copies share the runs.
 
 ## Energy and charge (energy.py)
 
