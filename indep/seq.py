@@ -89,6 +89,10 @@ EDGES = ("fall", "rise") * 3
 CAPTURE = (0, 1, 0, 0, 1, 0)           # D taken by each edge of a CLK->Q instance
 MEASURED = (1, 2, 4, 5)
 EPS = 1e-12
+# a deck runs this long past its instance's last measure (one instance a deck): the time points
+# up to the measures are those of a longer run (the end is a breakpoint, which moves only the
+# last steps before it)
+T_TAIL = 0.1e-9
 
 
 class Wave:
@@ -209,7 +213,8 @@ def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax, wave=N
     L.append(f".tran {tmax / 2:.3g} {t_end:.12g} 0 {tmax:.3g} uic")
     if wave:
         vecs = " ".join(f"v(c{k}) v(d{k}) v(q{k})" + (f" v(r{k})" if sc.reset else "")
-                        for k in range(len(insts)))
+                        for k in (n if ins.k is None else ins.k
+                                  for n, ins in enumerate(insts)))
         M += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               f"wrdata {wave} {vecs}", ".endc"]
     return "\n".join(L + M + [".end", ""])
@@ -257,7 +262,8 @@ def outval(sc, d):
 def _clear_inst(k, lv, sc, lib, vdd, load, rc, rr, win, phase):
     """A clear instance: CLK ends at level lv after two edges a phase apart that store D = the
     opposite of the reset state, then the reset asserts (its ramp `rr`) a phase later; its
-    output's delay and transition from the reset's threshold crossing ('x<lv>' measures)."""
+    output's delay and transition from the reset's threshold crossing ('x<lv>' measures).
+    Returns the instance, its wanted levels (before, after) and the time of its last measure."""
     lvl = {0: 0.0, 1: vdd}
     clk = Wave(lvl[lv])
     clk.ramp(T0, lvl[1 - lv], rc["rise" if lv == 0 else "fall"])
@@ -269,55 +275,77 @@ def _clear_inst(k, lv, sc, lib, vdd, load, rc, rr, win, phase):
     ins.rst.ramp(ts, vdd * sc.reset_active, rr[on])
     up = outval(sc, sc.reset_state) == 1
     ins.meas = _meas_edge(k, f"x{lv}", lib, vdd, on, up, ts, ts + rr[on] + win, trig=f"r{k}")
-    return ins, (outval(sc, dv), outval(sc, sc.reset_state))
+    return ins, (outval(sc, dv), outval(sc, sc.reset_state)), ts + rr[on] + win
+
+
+def clkq_insts(sc, lib, corner, s, c, d_slew, clear):
+    """The instances of CLK->Q point (s, c): [(Inst, time of its last measure)] (the CLK->Q
+    instance, number 0; with `clear`, the two clear instances, 1 and 2), the clear instances'
+    wanted levels {CLK level: (before, after)}, and the end of the six edges' timeline."""
+    vdd = float(corner["vdd"])
+    rc = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
+    rd = {e: bench.ramp_time(d_slew, lib, e) for e in ("rise", "fall")}
+    ramp = max(list(rc.values()) + list(rd.values()))
+    win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * c
+    phase = win + ramp + T_LONG
+    clk, d = Wave(vdd if EDGES[0] == "fall" else 0.0), Wave(0.0)
+    ins = Inst(clk, d, c, k=0)
+    last = 0.0
+    for n, e in enumerate(EDGES):
+        t = T0 + n * phase
+        clk.ramp(t, vdd if e == "rise" else 0.0, rc[e])
+        if n + 1 < len(EDGES) and CAPTURE[n + 1] != CAPTURE[n]:
+            d.ramp(t + win, vdd * CAPTURE[n + 1], rd["rise" if CAPTURE[n + 1] else "fall"])
+        if n in MEASURED:
+            up = outval(sc, CAPTURE[n]) == 1
+            ins.meas += _meas_edge(0, f"e{n}", lib, vdd, e, up, t, t + win - EPS)
+            last = t + win - EPS
+    insts, wants = [(ins, last)], {}
+    if clear:
+        rr = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
+        for lv in (0, 1):
+            x, wants[lv], t_x = _clear_inst(len(insts), lv, sc, lib, vdd, c, rc, rr, win, phase)
+            x.k = len(insts)
+            insts.append((x, t_x))
+    return insts, wants, T0 + len(EDGES) * phase
 
 
 def clk_q(cell, netlist, ports, sc, lib, corner, points, d_slew, model_lib, run_dir, clear=()):
     """{(slew, load): {(clk edge, out dir): {"delay": s, "trans": s, "levels": (b, a),
-    "want": (level before, level after)}}}, one deck per point; for the points in `clear` (a
-    cell with a reset) the same deck holds two clear instances (the clock steady low and high,
-    the reset's ramp at the point's slew), whose figures are under ("clear", 0 | 1)."""
-    vdd = float(corner["vdd"])
+    "want": (level before, level after)}}}; for the points in `clear` (a cell with a reset) two
+    clear instances more (the clock steady low and high, the reset's ramp at the point's slew),
+    whose figures are under ("clear", 0 | 1).  Each instance in a deck of its own that ends
+    T_TAIL after the instance's last measure (in one deck every instance takes every time step
+    any of them needs, and runs to the end of the longest: the CLK->Q instance's six edges)."""
     out = {}
     for s, c in points:
-        rc = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
-        rd = {e: bench.ramp_time(d_slew, lib, e) for e in ("rise", "fall")}
-        ramp = max(list(rc.values()) + list(rd.values()))
-        win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * c
-        phase = win + ramp + T_LONG
-        clk, d = Wave(vdd if EDGES[0] == "fall" else 0.0), Wave(0.0)
-        ins = Inst(clk, d, c)
-        for n, e in enumerate(EDGES):
-            t = T0 + n * phase
-            clk.ramp(t, vdd if e == "rise" else 0.0, rc[e])
-            if n + 1 < len(EDGES) and CAPTURE[n + 1] != CAPTURE[n]:
-                d.ramp(t + win, vdd * CAPTURE[n + 1], rd["rise" if CAPTURE[n + 1] else "fall"])
-            if n in MEASURED:
-                up = outval(sc, CAPTURE[n]) == 1
-                ins.meas += _meas_edge(0, f"e{n}", lib, vdd, e, up, t, t + win - EPS)
-        t_end = T0 + len(EDGES) * phase
-        insts, wants = [ins], {}
-        if (s, c) in clear:
-            rr = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
-            for lv in (0, 1):
-                x, wants[lv] = _clear_inst(len(insts), lv, sc, lib, vdd, c, rc, rr, win, phase)
-                insts.append(x)
-        meas = run(lambda tm: deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tm),
-                   netlist, run_dir, f"clkq_{cell}_{s * 1e12:.0f}ps_{c * 1e15:.1f}fF", TMAX_CLKQ)
-        r = {}
-        for n in MEASURED:
-            up = outval(sc, CAPTURE[n]) == 1
-            get = lambda x: meas.get(f"e{n}{x}_0")
-            r[(EDGES[n], "rise" if up else "fall")] = {
-                "delay": get("d"), "trans": None if get("s") is None else get("s") / lib.slew_derate,
-                "levels": (get("b"), get("a")), "want": (1 - int(up), int(up))}
-        for n, lv in enumerate(sorted(wants), start=1):
-            get = lambda x: meas.get(f"x{lv}{x}_{n}")     # noqa: E731
-            r[("clear", lv)] = {"delay": get("d"), "levels": (get("b"), get("a")),
-                                "trans": None if get("s") is None else get("s") / lib.slew_derate,
-                                "want": wants[lv]}
-        out[(s, c)] = r
+        insts, wants, _ = clkq_insts(sc, lib, corner, s, c, d_slew, (s, c) in clear)
+        meas = {}
+        for ins, last in insts:
+            meas.update(run(lambda tm, ins=ins, last=last: deck(
+                cell, netlist, ports, sc, corner, [ins], last + T_TAIL, model_lib, tm),
+                netlist, run_dir, f"clkq_{cell}_{s * 1e12:.0f}ps_{c * 1e15:.1f}fF"
+                + (f"_{ins.k}" if ins.k else ""), TMAX_CLKQ))
+        out[(s, c)] = clkq_figures(meas, sc, lib, wants)
     return out
+
+
+def clkq_figures(meas, sc, lib, wants):
+    """A CLK->Q point's figures from its instances' measures: {(clk edge, out dir) | ("clear",
+    CLK level): {"delay", "trans", "levels", "want"}}."""
+    r = {}
+    for n in MEASURED:
+        up = outval(sc, CAPTURE[n]) == 1
+        get = lambda x: meas.get(f"e{n}{x}_0")     # noqa: E731
+        r[(EDGES[n], "rise" if up else "fall")] = {
+            "delay": get("d"), "trans": None if get("s") is None else get("s") / lib.slew_derate,
+            "levels": (get("b"), get("a")), "want": (1 - int(up), int(up))}
+    for n, lv in enumerate(sorted(wants), start=1):
+        get = lambda x: meas.get(f"x{lv}{x}_{n}")     # noqa: E731
+        r[("clear", lv)] = {"delay": get("d"), "levels": (get("b"), get("a")),
+                            "trans": None if get("s") is None else get("s") / lib.slew_derate,
+                            "want": wants[lv]}
+    return r
 
 
 # ---- constraints and pulse widths: bisection -------------------------------------------------

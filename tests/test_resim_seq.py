@@ -718,6 +718,85 @@ def test_damaged_built_liberty_is_caught(corner):
                 assert_leakage_caught(good, bad, recipe)
 
 
+# ---- the decks' forms, held to longer and finer references -------------------------------------
+
+AGREE = 0.1     # a figure of the bench's deck form agrees with its reference's within this share
+                # of the bench's tolerance of it
+
+
+def share(sim, ref, rel, floor):
+    """|sim - ref| as a share of the tolerance max(rel |ref|, floor)."""
+    return abs(sim - ref) / max(rel * abs(ref), floor)
+
+
+def _setup(refs, cell, corner):
+    """(corner, Liberty, SeqCell, netlist, ports, model_lib) of a flop's reference Liberty."""
+    lib = libread.read(refs[(cell, corner)][0])
+    net = netlist(cell)
+    return (CFG["corners"][corner], lib, libread.seq_cell(lib, cell), net,
+            bench.subckt_ports(net.read_text(), cell), CFG.get("model_lib", "cornerMOShv.lib"))
+
+
+def _clkq_share(got, ref, vdd):
+    """The largest share of the CLK->Q tolerance between two clkq_figures of one point (levels
+    on the same side of the thresholds, delays and transitions); inf where a figure is
+    missing."""
+    rel, floor = float(CFG["tolerance"]["rel"]), float(CFG["tolerance"]["abs_s"])
+    worst = 0.0
+    assert set(got) == set(ref)
+    for key, r in ref.items():
+        g = got[key]
+        if [bench.level(x, vdd) if x is not None else None for x in g["levels"]] != \
+                [bench.level(x, vdd) if x is not None else None for x in r["levels"]]:
+            return float("inf")
+        for f in ("delay", "trans"):
+            if g[f] is None or r[f] is None:
+                return float("inf")
+            worst = max(worst, share(g[f], r[f], rel, floor))
+    return worst
+
+
+def test_clkq_instances_in_decks_of_their_own_agree_with_one_deck(refs):
+    """The CLK->Q instance and the two clear instances of a point each run in a deck of their
+    own that ends T_TAIL after the instance's last measure; the former form (the three in one
+    deck, running to the end of the six edges' timeline) is the reference: hvdetffr_1 at typ,
+    [0][0] (CLK 0.05 ns, 1 fF), every figure within AGREE of the tolerance."""
+    cell, corner = "hvdetffr_1", "typ"
+    c, lib, sc, net, ports, ml = _setup(refs, cell, corner)
+    _, cq, _, _, _ = seq.plan(lib, cell, [(0, 0)], REF_CPOINTS)
+    s, load = cq[0][3], cq[0][4]
+    dsl = float(CFG["seq"]["clkq_d_slew_ns"]) * 1e-9
+    new = seq.clk_q(cell, net, ports, sc, lib, c, [(s, load)], dsl, ml, RUN / f"{cell}_{corner}",
+                    clear={(s, load)})[(s, load)]
+    insts, wants, t_end = seq.clkq_insts(sc, lib, c, s, load, dsl, True)
+    assert all(last + seq.T_TAIL < t_end for _, last in insts)
+    meas = seq.run(lambda tm: seq.deck(cell, net, ports, sc, c, [i for i, _ in insts], t_end,
+                                       ml, tm), net, RUN / "forms", f"clkq_one_deck_{cell}",
+                   seq.TMAX_CLKQ)
+    old = seq.clkq_figures(meas, sc, lib, wants)
+    assert len(old) == 6
+    got = _clkq_share(new, old, float(c["vdd"]))
+    print(f"{cell} {corner} CLK->Q and clear, decks of their own against one deck: worst "
+          f"{got:.4f} of the tolerance")
+    assert got <= AGREE
+
+
+def test_a_coarser_clkq_step_is_caught_by_the_agreement(refs, monkeypatch):
+    """The CLK->Q agreement can fail: hvdetffk_1 at typ, [0][0], at a 20 ps step (4 x the
+    bench's) moves a figure past AGREE of its tolerance."""
+    cell, corner = "hvdetffk_1", "typ"
+    c, lib, sc, net, ports, ml = _setup(refs, cell, corner)
+    _, cq, _, _, _ = seq.plan(lib, cell, [(0, 0)], REF_CPOINTS)
+    s, load = cq[0][3], cq[0][4]
+    dsl = float(CFG["seq"]["clkq_d_slew_ns"]) * 1e-9
+    good = seq.clk_q(cell, net, ports, sc, lib, c, [(s, load)], dsl, ml, RUN / f"{cell}_{corner}")
+    monkeypatch.setattr(seq, "TMAX_CLKQ", (20e-12, 15e-12, 10e-12))
+    coarse = seq.clk_q(cell, net, ports, sc, lib, c, [(s, load)], dsl, ml, RUN / "forms")
+    got = _clkq_share(coarse[(s, load)], good[(s, load)], float(c["vdd"]))
+    print(f"{cell} {corner} CLK->Q at a 20 ps step: worst {got:.4f} of the tolerance")
+    assert got > AGREE
+
+
 # ---- by hand: the waveforms against the deck's intent and ngspice's .meas ----------------------
 
 def test_stimulus_and_meas_by_hand():

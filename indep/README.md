@@ -113,7 +113,7 @@ For a seq cell (the Liberty contract of issue 6: clock pin `clock : true`, data 
   rising_edge and one falling_edge group on the output, the four constraint groups on D;
 - **CLK->Q** of the rising_edge and falling_edge groups (cell_rise, cell_fall, rise_transition,
   fall_transition) at gate.yaml's `points` (CLK slew index, load index: [0][0], [-1][-1], [2][1]),
-  within max(5 %, 2 ps) as the logic arcs.  One deck per point: six CLK edges one phase apart
+  within max(5 %, 2 ps) as the logic arcs.  One instance per point: six CLK edges one phase apart
   (D at the slew `clkq_d_slew_ns`, changed a window after an edge and T_LONG = 5 ns before the
   next: the 'long setup'), taking D = 0, 1, 0, 0, 1, 0; edges 1 (falling), 2 (rising), 4
   (rising) and 5 (falling) give each edge with each output direction.  The output's levels
@@ -157,9 +157,9 @@ other instance holds the reset released.  Beside the figures above:
   timing types recovery_rising / _falling and removal_rising / _falling on the reset related to
   CLK, and its min_pulse_width_low;
 - **clear** (cell_fall and fall_transition of the clear arc) at `points`, within max(5 %, 2 ps):
-  two more instances in each CLK->Q deck (no deck of their own), CLK ending low / high after two
-  edges that store D = 1, then RESET_B falls at the point's slew into the point's load; the
-  table must hold the larger of the two (the contract), and both must clear Q;
+  two more instances per CLK->Q point, CLK ending low / high after two edges that store D = 1,
+  then RESET_B falls at the point's slew into the point's load; the table must hold the larger
+  of the two (the contract), and both must clear Q;
 - **recovery_rising / _falling, removal_rising / _falling** (the release's rise_constraint) at
   `constraint_points` and **min_pulse_width_low** of RESET_B, by bisection in the same decks as
   the other searches (six instances more per deck, two more long-recovery references in the
@@ -198,6 +198,19 @@ deck (delays within 0.5 ps of 2 ps runs).  A run that stops on 'timestep too sma
 CLK edge with D on a pass device's drain, at one step size and not the next) is run again at the
 next step size of a fixed list (5, 4, 3 ps; 20, 15, 10 ps).  Each deck text runs once per
 process: the built Liberty, its copy and the tests' damaged copies share the decks.
+
+Every instance runs in a deck of its own (in one deck every instance takes every time step any of
+them needs, and runs to the end of the longest), which ends T_TAIL = 0.1 ns after the
+instance's last measure; the end is a breakpoint, which moves only the last steps before it:
+
+- the CLK->Q instance after its sixth edge's window (not a phase later);
+- each clear instance after its reset edge's window, three phases into the CLK->Q instance's
+  six (hvdetffr_1 at [0][0], typ: 13.9 s for the three instances in one deck, 7.9 s for their
+  three decks, every figure within 0.001 ps).
+
+tests/test_resim_seq.py holds them to the former form: hvdetffr_1's CLK->Q and clear instances
+at [0][0], typ, against one deck of the three that runs to the end of the six edges, every
+figure within 0.1 of its tolerance (a 20 ps step moves one past it).
 
 Cost per seq cell and corner: one CLK->Q deck per point (3) and the bisection decks (both ends,
 then 11 steps: 12) = 15 ngspice runs (a run stopped on 'timestep too small' adds one); on one
