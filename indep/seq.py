@@ -443,7 +443,7 @@ def _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
 
 def _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode):
     """An instance for search s at value x; mode 'test' or 'ref' (D changed T_LONG before the
-    edge and held).  Returns (Inst, t_start of the measured edge)."""
+    edge and held).  Returns (Inst, t_chk: when its output is checked after the edge)."""
     if s.key[0] in RESET_KINDS:
         return _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode)
     edge = s.edge
@@ -498,18 +498,26 @@ class SearchResult:
     search: Search
 
 
+def inst_end(s, t_chk, t_end):
+    """Where the deck of a bisection instance of search s ends: T_TAIL after its check time
+    t_chk for setup, hold and recovery (and their references), whose judge reads only the
+    output before the edge, at t_chk, and its first threshold crossing after the edge (before
+    t_chk when the levels pass); at the searches' common end t_end for a pulse width and a
+    removal, whose judge counts the output's crossings over the whole run."""
+    if s.key[0] in ("setup", "hold", "recovery"):
+        return min(t_end, t_chk + T_TAIL)
+    return t_end
+
+
 def pushout_allowed(ref_delay, floor):
     """How far (s) a probe's CLK->Q may exceed its reference's: the larger of PUSH_OUT x
     |reference| and `floor`."""
     return max(PUSH_OUT * abs(ref_delay), floor)
 
 
-def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_lib, run_dir,
-           floor=0.0):
-    """Run every search: both ends, then `steps` halvings; {key: SearchResult}; a search whose
-    ends do not bracket the figure has .error set (its result value is None).  A constraint
-    probe's CLK->Q may exceed the reference's by max(PUSH_OUT x |reference|, floor)."""
-    vdd = float(corner["vdd"])
+def bisect_timeline(searches, lib, load):
+    """The bisection instances' window (after the measured edge), phase (between the storing
+    edges and the measured one) and common end (the searches' widest value, a removal's watch)."""
     ramp = max(max(bench.ramp_time(s.clk_slew, lib, e), bench.ramp_time(s.d_slew, lib, e))
                for s in searches for e in ("rise", "fall"))
     win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * load
@@ -521,6 +529,16 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
     if any(s.key[0] == "removal" for s in searches):
         # a removal instance is watched T_WATCH after its release, at the range's end as well
         t_end = max(t_end, T0 + 2 * phase + ramp + hi_x + T_WATCH + EPS)
+    return win, phase, t_end
+
+
+def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_lib, run_dir,
+           floor=0.0):
+    """Run every search: both ends, then `steps` halvings; {key: SearchResult}; a search whose
+    ends do not bracket the figure has .error set (its result value is None).  A constraint
+    probe's CLK->Q may exceed the reference's by max(PUSH_OUT x |reference|, floor)."""
+    vdd = float(corner["vdd"])
+    win, phase, t_end = bisect_timeline(searches, lib, load)
     refs = sorted({(s.edge, s.new) for s in searches if s.key[0] in ("setup", "hold")})
     rrefs = sorted({s.edge for s in searches if s.key[0] == "recovery"})
 
@@ -561,23 +579,24 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, load, model_l
         in this deck unless given)."""
         insts = []
         for k, (s, x) in enumerate(probes):
-            ins, _ = _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", "test")
-            insts.append(ins)
+            ins, t_chk = _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", "test")
+            insts.append((ins, inst_end(s, t_chk, t_end)))
         base = len(insts)
         ds, cs = next(q.d_slew for q in searches), next(q.clk_slew for q in searches)
         rsearch = ([Search(("setup", edge, "rise" if new else "fall"), 0, 0, ds, cs)
                     for edge, new in refs]
                    + [Search(("recovery", edge, "rise"), 0, 0, ds, cs) for edge in rrefs])
         for n, s in enumerate(rsearch if ref is None else []):
-            ins, _ = _constraint_inst(base + n, s, 0.0, sc, lib, vdd, load, win, phase, "p", "ref")
-            insts.append(ins)
+            ins, t_chk = _constraint_inst(base + n, s, 0.0, sc, lib, vdd, load, win, phase, "p",
+                                          "ref")
+            insts.append((ins, inst_end(s, t_chk, t_end)))
         # one instance a deck: in one deck every instance takes every time step any of them
         # needs (a step of 30 searches: 62 s in one deck, about 1.4 s an instance alone)
         meas = {}
-        for k, ins in enumerate(insts):
+        for k, (ins, end) in enumerate(insts):
             ins.k = k
-            meas.update(run(lambda tm, ins=ins: deck(cell, netlist, ports, sc, corner, [ins],
-                                                     t_end, model_lib, tm),
+            meas.update(run(lambda tm, ins=ins, end=end: deck(cell, netlist, ports, sc, corner,
+                                                              [ins], end, model_lib, tm),
                             netlist, run_dir, f"{name}_{k}", TMAX_BISECT))
         if ref is None:
             ref = {}

@@ -797,6 +797,64 @@ def test_a_coarser_clkq_step_is_caught_by_the_agreement(refs, monkeypatch):
     assert got > AGREE
 
 
+def _bisect_probe(cell, c, lib, sc, net, ports, ml, s, x, mode, win, phase, end, name):
+    """One bisection instance of search s at x (mode test or ref) in a deck ending at `end`:
+    its measures."""
+    ins, _ = seq._constraint_inst(0, s, x, sc, lib, float(c["vdd"]),
+                                  float(CFG["seq"]["load_pf"]) * 1e-12, win, phase, "p", mode)
+    ins.k = 0
+    return seq.run(lambda tm: seq.deck(cell, net, ports, sc, c, [ins], end, ml, tm), net,
+                   RUN / "forms", name, seq.TMAX_BISECT)
+
+
+def test_bisection_decks_end_after_their_check(refs):
+    """A setup, hold or recovery instance (and its reference) ends T_TAIL after its check time
+    (pulse widths and removal, whose crossings are counted over the run, keep the searches'
+    common end).  What the judge reads (the output before the edge and at the check, CLK->Q)
+    agrees within AGREE of the tolerance with the common end's, for hvdetffr_1 at typ at both
+    ends of the last bracket of setup_rising, hold_falling and recovery_rising (rise or fall as
+    the search found them) and for the long-setup and long-recovery references; a deck that
+    ends 1 ns before its check time loses the check (the comparison fails)."""
+    cell, corner = "hvdetffr_1", "typ"
+    c, lib, sc, net, ports, ml = _setup(refs, cell, corner)
+    m = seq.measure(lib, cell, c, CFG, net, RUN / f"{cell}_{corner}", REF_POINTS, REF_CPOINTS)
+    assert not m.failures, m.failures
+    searches = [r.search for *_, r in m.constraints] + \
+        [r.search for _, rs in m.pulse.values() for r in rs]
+    win, phase, t_end = seq.bisect_timeline(searches, lib, float(CFG["seq"]["load_pf"]) * 1e-12)
+    rel, floor = float(CFG["tolerance"]["rel"]), float(CFG["tolerance"]["abs_s"])
+    vdd, load = float(c["vdd"]), float(CFG["seq"]["load_pf"]) * 1e-12
+    probes = []
+    for tt, name, _, _, _, _, r in m.constraints:
+        if (tt, name) in (("setup_rising", "rise_constraint"), ("hold_falling", "fall_constraint"),
+                          ("recovery_rising", "rise_constraint")):
+            probes += [(r.search, r.value - r.resolution, "test"), (r.search, r.value, "test")]
+    ds = cs = probes[0][0].d_slew
+    probes += [(seq.Search(("setup", "rise", "rise"), 0, 0, ds, cs), 0.0, "ref"),
+               (seq.Search(("recovery", "rise", "rise"), 0, 0, ds, cs), 0.0, "ref")]
+    assert len(probes) == 8
+    worst = 0.0
+    for n, (s, x, mode) in enumerate(probes):
+        _, t_chk = seq._constraint_inst(0, s, x, sc, lib, vdd, load, win, phase, "p", mode)
+        own = seq.inst_end(s, t_chk, t_end)
+        assert own < t_end - 1e-9, (s.key, own, t_end)
+        a, b = (_bisect_probe(cell, c, lib, sc, net, ports, ml, s, x, mode, win, phase, e,
+                              f"bisect_end_{n}_{w}") for e, w in ((own, "own"), (t_end, "common")))
+        assert [bench.level(a[f"p{k}_0"], vdd) for k in "ba"] == \
+            [bench.level(b[f"p{k}_0"], vdd) for k in "ba"], (s.key, x, a, b)
+        assert ("pd_0" in a) == ("pd_0" in b), (s.key, x)
+        if "pd_0" in b:
+            worst = max(worst, share(a["pd_0"], b["pd_0"], rel, floor))
+    print(f"{cell} {corner}: bisection decks ending after their check against the common end: "
+          f"worst CLK->Q {worst:.4f} of the tolerance")
+    assert worst <= AGREE
+    s, x, mode = probes[0]
+    _, t_chk = seq._constraint_inst(0, s, x, sc, lib, vdd, load, win, phase, "p", mode)
+    short = _bisect_probe(cell, c, lib, sc, net, ports, ml, s, x, mode, win, phase, t_chk - 1e-9,
+                          "bisect_end_short")
+    assert "pa_0" not in short
+
+
 # ---- by hand: the waveforms against the deck's intent and ngspice's .meas ----------------------
 
 def test_stimulus_and_meas_by_hand():

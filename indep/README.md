@@ -206,11 +206,20 @@ instance's last measure; the end is a breakpoint, which moves only the last step
 - the CLK->Q instance after its sixth edge's window (not a phase later);
 - each clear instance after its reset edge's window, three phases into the CLK->Q instance's
   six (hvdetffr_1 at [0][0], typ: 13.9 s for the three instances in one deck, 7.9 s for their
-  three decks, every figure within 0.001 ps).
+  three decks, every figure within 0.001 ps);
+- a setup, hold or recovery instance, and a long-setup or long-recovery reference, after its
+  check time (a window after the measured edge; the searches' common end is up to 3.3 ns later,
+  4.5 ns on a flop with a removal search): the judge reads only the output before the edge, at
+  the check, and its first threshold crossing after the edge, which comes before the check when
+  the levels pass.  A pulse-width or removal instance keeps the searches' common end: its judge
+  counts the output's threshold crossings over the whole run.
 
-tests/test_resim_seq.py holds them to the former form: hvdetffr_1's CLK->Q and clear instances
-at [0][0], typ, against one deck of the three that runs to the end of the six edges, every
-figure within 0.1 of its tolerance (a 20 ps step moves one past it).
+tests/test_resim_seq.py holds both to the former forms: hvdetffr_1's CLK->Q and clear instances
+at [0][0], typ, against one deck of the three that runs to the end of the six edges, and
+hvdetffr_1's setup_rising, hold_falling and recovery_rising probes at both ends of their last
+bracket and the long-setup and long-recovery references against the searches' common end: every
+figure within 0.1 of its tolerance (CLK->Q at a 20 ps step moves one past it; a deck that ends
+before its check loses the check).
 
 Cost per seq cell and corner: one CLK->Q deck per point (3) and the bisection decks (both ends,
 then 11 steps: 12) = 15 ngspice runs (a run stopped on 'timestep too small' adds one); on one
