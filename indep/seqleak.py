@@ -34,11 +34,15 @@ read 550 - 620 pW per state, against 0.3 - 6 pW alone at tight tolerances; and a
 default tolerances, one instance still reads up to 13.5 pW away from its tight figure at typ
 (hvdetffk_1, hvdetffr_1: -9.8 against 0.34 pW, 0.30 against 9.44 pW, moving with the largest
 step).  At tight tolerances the figure moves by 0.1 pW at most with the largest step (10, 20,
-50 ns) or a 1 fF load.  Where the operating point fails at tight tolerances (the port
-hvdetffs_1 at typ, CLK high before the edge: gmin and source stepping fail, and ngspice's
-transient fallback finds another operating point), the deck runs again at ngspice's default
-tolerances, and its figure is compared with the wider floor `floor_default_tol` (that
-resolution).
+50 ns) or a 1 fF load; the step is 100 ns there (every such state of the three flops at both
+corners within 0.006 of its tolerance of a 10 ns run, the worst hvdetffk_1's !CLK&D&!Q at slow,
+696.1 against 695.2 pW; tests/test_resim_seq.py holds hvdetffk_1 at slow to a 20 ns run).
+Where the operating point fails at tight tolerances (the port hvdetffs_1 at typ, CLK high
+before the edge: gmin and source stepping fail, and ngspice's transient fallback finds another
+operating point), the deck runs again at ngspice's default tolerances, and its figure is
+compared with the wider floor `floor_default_tol` (that resolution); there the figure moves
+with the step (hvdetffs_1 at slow, !CLK&!D&!Q_N: 15.48, 15.44, 14.72 uW at 10, 20, 50 ns),
+which stays 20 ns.
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -50,9 +54,9 @@ from . import libread
 
 T0 = 1e-9                # the state-setting CLK edge
 PHASE = 5e-9             # between the state-setting events
-TMAX = 20e-9             # the largest step (the window is steady state or a slow drift)
-# (name, ngspice options): tight first; the defaults where the operating point fails
-TOLERANCES = (("tight", "reltol=1e-6 vntol=1e-12 abstol=1e-15"), ("default", ""))
+# (name, ngspice options, the largest step): tight first; the defaults where the operating point
+# fails.  The window is steady state or a slow drift: the step is set by the tolerances
+TOLERANCES = (("tight", "reltol=1e-6 vntol=1e-12 abstol=1e-15", 100e-9), ("default", "", 20e-9))
 OP_FAILS = ("gmin stepping failed", "source stepping failed")
 
 
@@ -118,8 +122,9 @@ class Cond:
         return cls(float(s["leak_edge_slew_ns"]) * 1e-9, (a, b), float(s["leak_shunt_ohm"]))
 
 
-def deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, options):
-    """The deck of one state; returns (text, window start, window end)."""
+def deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, options, tmax):
+    """The deck of one state (ngspice `options`, the largest step `tmax`); returns (text,
+    window start, window end)."""
     vdd = float(corner["vdd"])
     bench.check_seq_ports(cell, netlist, ports, sc)
     ramp = {e: bench.ramp_time(cond.edge_slew, lib, e) for e in ("rise", "fall")}
@@ -166,7 +171,7 @@ def deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, options):
     if options:
         L.append(f".options {options}")
     L.append(f".options rshunt={cond.shunt:.6g}")
-    L.append(f".tran {TMAX / 10:.3g} {b:.12g} 0 {TMAX:.3g}")
+    L.append(f".tran {tmax / 10:.3g} {b:.12g} 0 {tmax:.3g}")
     M = [f".meas tran isup AVG i(vsup) FROM={a:.12g} TO={b:.12g}"]
     M += [f".meas tran i{name} AVG i({name}) FROM={a:.12g} TO={b:.12g}"
           for name, _, _, _, high in src if high]
@@ -191,8 +196,9 @@ def simulate(cell, netlist, ports, sc, corner, lib, cond, model_lib, run_dir):
         name = f"leak_{''.join(str(x) for x in (st.clk, st.d, st.iq))}" + \
             ("" if st.rst is None else f"_r{st.rst}")
         last = None
-        for tn, opts in TOLERANCES:
-            text, a, b = deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, opts)
+        for tn, opts, tmax in TOLERANCES:
+            text, a, b = deck(cell, netlist, ports, sc, corner, lib, st, cond, model_lib, opts,
+                              tmax)
             got = bench.run_once(text, netlist, Path(run_dir), name + ("" if tn == "tight" else f"_{tn}"))
             if isinstance(got, bench.BenchError):
                 last = got

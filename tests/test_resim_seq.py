@@ -855,6 +855,40 @@ def test_bisection_decks_end_after_their_check(refs):
     assert "pa_0" not in short
 
 
+def test_leakage_step_agrees_with_a_finer_step(refs, monkeypatch):
+    """seqleak's tight-tolerance decks take a largest step of 100 ns; at 20 ns every state of
+    hvdetffk_1 at slow (whose states drift the most: one current grows towards a lost 0) gives
+    the same figures within AGREE of the leakage tolerance; at 5 us a figure moves past it."""
+    cell, corner = "hvdetffk_1", "slow"
+    c, lib, sc, net, ports, ml = _setup(refs, cell, corner)
+    cond = seqleak.Cond.from_cfg(CFG)
+    tol = CFG["seq_leakage"]
+    assert seqleak.TOLERANCES[0][0] == "tight" and seqleak.TOLERANCES[0][2] == 100e-9
+    mine = seqleak.simulate(cell, net, ports, sc, c, lib, cond, ml,
+                            RUN / f"{cell}_{corner}" / "leak")
+
+    orig = seqleak.TOLERANCES
+
+    def at(step):
+        monkeypatch.setattr(seqleak, "TOLERANCES", (("tight", orig[0][1], step),) + orig[1:])
+        return seqleak.simulate(cell, net, ports, sc, c, lib, cond, ml,
+                                RUN / "forms" / f"leak_{step * 1e9:g}ns")
+
+    fine = at(20e-9)
+    coarse = at(5e-6)
+    assert set(mine) == set(fine) == set(coarse) and len(mine) == 8
+    assert all(f.tolerances == "tight" for f in list(mine.values()) + list(fine.values()))
+
+    def worst(figs):
+        return max(share(figs[st].power, fine[st].power, float(tol["rel"]), float(tol["floor"]))
+                   for st in fine)
+
+    print(f"{cell} {corner} leakage: 100 ns step against 20 ns: worst {worst(mine):.4f} of the "
+          f"tolerance; 5 us: {worst(coarse):.4f}")
+    assert worst(mine) <= AGREE
+    assert worst(coarse) > AGREE
+
+
 # ---- by hand: the waveforms against the deck's intent and ngspice's .meas ----------------------
 
 def test_stimulus_and_meas_by_hand():

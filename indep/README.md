@@ -263,6 +263,12 @@ check (`python -m indep seq`, the gate's seq jobs, tests/test_resim_seq.py).
 - **Tolerance** (gate.yaml `seq_leakage`): max(20 % of the table, 1.5 pW); 20 pW for a state
   whose operating point fails at tight tolerances and is simulated at the default ones (the
   port at typ with CLK high before the edge).
+- **Step**: the largest step is 100 ns at the tight tolerances (every such state of the three
+  flops at both corners within 0.006 of its tolerance of a 10 ns run; the worst hvdetffk_1's
+  !CLK&D&!Q at slow, 696.1 against 695.2 pW) and 20 ns at the default ones, where the figure
+  moves with the step (hvdetffs_1 at slow, !CLK&!D&!Q_N: 15.48, 15.44, 14.72 uW at 10, 20,
+  50 ns).  tests/test_resim_seq.py holds the 100 ns step to 20 ns on every state of hvdetffk_1
+  at slow (within 0.006 of the tolerance, AGREE 0.1; a 5 us step moves one by 0.23).
 
 Why these conditions: the figure is not a steady state.  The setting edge boosts held nodes
 past the rails and they discharge for milliseconds (hvdetffr_1 at typ, !CLK&!D&!RESET_B&!Q:
@@ -306,8 +312,9 @@ another point, 690 pW) and is held to their 20 pW resolution only; its three sib
 draw 2.3 to 52 uW.  The committed Liberty of this issue (leakage from eight instances a deck)
 fails at every hvdetffk_1 figure (555 - 701 pW at typ against 0.37 - 6.1 pW simulated).
 
-Cost: 8 or 12 decks of one instance per cell and corner, about 1 - 3 s each on one core (130 s
-for the three flops at both corners); build/lib, lib and the tests' copies share them.
+Cost: 8 or 12 decks of one instance per cell and corner, about 0.4 - 1.8 s each on one core
+(about 70 s for the three flops at both corners; 140 s at the former 20 ns step of the
+tight-tolerance decks); build/lib, lib and the tests' copies share them.
 tests/test_resim_seq.py with them took 1588 s on one core (three flops, both corners; two
 ngspice runs at a time on the one core).
 
