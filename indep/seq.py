@@ -12,7 +12,8 @@ characterizer and the sequential gate read too; below, 'the long setup' is seq_c
 long_setup_ns (5 ns), 'the storing edges' history_edges (2), 'the watch' watch_ns (5 ns) and
 'the push-out' char_seq pushout and pushout_floor_ns (max(10 %, 20 ps)).
 
-CLK->Q (one deck per (CLK slew, load) point asked, D at char_seq's data_slew_ns): the
+CLK->Q (one instance per (CLK slew, load) point asked, in a deck of its own that ends T_TAIL
+after its last measure; D at char_seq's data_slew_ns): the
 contract's program seq_contract.clkq_edges, six CLK edges, falling first, one phase apart, CLK
 high and D low as the supply ramps up (the characterizer's order: the port's CLK->Q depends on
 what the edges before left in its nodes); D changes a window after an edge (the output has
@@ -49,8 +50,9 @@ the other phase's pass device left its output node), then:
 A flop with an asynchronous reset (the reset contract: a third input with recovery / removal
 groups or a clear arc, a statetable reset row) gets, with the reset released in every instance
 above:
-  clear (RESET_B -> Q, the output's `clear` arc) at the CLK->Q points, in the CLK->Q deck of the
-    point: two more instances whose CLK ends low / high after the storing edges (D = 1), then
+  clear (RESET_B -> Q, the output's `clear` arc) at the CLK->Q points: two more instances a
+    point, each in a deck of its own that ends T_TAIL after its measure, whose CLK ends low /
+    high after the storing edges (D = 1), then
     the reset asserts with the point's slew (its load the point's); cell_fall and
     fall_transition, each the larger of the two (the contract);
   recovery_rising / _falling, removal_rising / _falling (the release's rise_constraint) at the
@@ -90,6 +92,10 @@ T0 = 1e-9                # first edge
 TMAX_CLKQ = (5e-12, 4e-12, 3e-12)
 TMAX_BISECT = (20e-12, 15e-12, 10e-12)
 EPS = 1e-12
+# a deck runs this long past its instance's last measure (one instance a deck): the time points
+# up to the measures are those of a longer run (the end is a breakpoint, which moves only the
+# last steps before it)
+T_TAIL = 0.1e-9
 
 
 @dataclass(frozen=True)
@@ -288,7 +294,8 @@ def deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tmax, wave=N
     L.append(f".tran {tmax / 2:.3g} {t_end:.12g} 0 {tmax:.3g} uic")
     if wave:
         vecs = " ".join(f"v(c{k}) v(d{k}) v(q{k})" + (f" v(r{k})" if sc.reset else "")
-                        for k in range(len(insts)))
+                        for k in (n if ins.k is None else ins.k
+                                  for n, ins in enumerate(insts)))
         M += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               f"wrdata {wave} {vecs}", ".endc"]
     return "\n".join(L + M + [".end", ""])
@@ -333,7 +340,8 @@ def _clear_inst(k, lv, sc, lib, vdd, load, rc, rr, win, phase, ct):
     """A clear instance: CLK ends at level lv after the storing edges (ct.history, a phase
     apart) that store D = the opposite of the reset state, then the reset asserts (its ramp
     `rr`) a phase later; its output's delay and transition from the reset's threshold crossing
-    ('x<lv>' measures)."""
+    ('x<lv>' measures).  Returns the instance, its wanted levels (before, after) and the time
+    of its last measure."""
     lvl = {"rise": vdd, "fall": 0.0}
     first, edge = ("fall", "rise") if lv == 0 else ("rise", "fall")    # first: to level lv
     clk = _storing(Wave(lvl[_start(first, edge, ct.history)]), lvl, first, edge, rc,
@@ -345,62 +353,86 @@ def _clear_inst(k, lv, sc, lib, vdd, load, rc, rr, win, phase, ct):
     ins.rst.ramp(ts, vdd * sc.reset_active, rr[on])
     up = outval(sc, sc.reset_state) == 1
     ins.meas = _meas_edge(k, f"x{lv}", lib, vdd, on, up, ts, ts + rr[on] + win, trig=f"r{k}")
-    return ins, (outval(sc, dv), outval(sc, sc.reset_state))
+    return ins, (outval(sc, dv), outval(sc, sc.reset_state)), ts + rr[on] + win
+
+
+def clkq_insts(sc, lib, corner, s, c, ct, clear):
+    """The instances of CLK->Q point (s, c): [(Inst, time of its last measure)] (the CLK->Q
+    instance, number 0, on the contract's program ct.edges / ct.capture with D at ct.d_slew;
+    with `clear`, the two clear instances, 1 and 2), the clear instances' wanted levels
+    {CLK level: (before, after)}, and the end of the program's timeline."""
+    vdd = float(corner["vdd"])
+    EDGES, CAPTURE, MEASURED = ct.edges, ct.capture, ct.measured
+    rc = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
+    rd = {e: bench.ramp_time(ct.d_slew, lib, e) for e in ("rise", "fall")}
+    ramp = max(list(rc.values()) + list(rd.values()))
+    win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * c
+    phase = win + ramp + ct.long_setup
+    clk, d = Wave(vdd if EDGES[0] == "fall" else 0.0), Wave(vdd * CAPTURE[0])
+    ins = Inst(clk, d, c, k=0)
+    last = 0.0
+    for n, e in enumerate(EDGES):
+        t = T0 + n * phase
+        clk.ramp(t, vdd if e == "rise" else 0.0, rc[e])
+        if n + 1 < len(EDGES) and CAPTURE[n + 1] != CAPTURE[n]:
+            d.ramp(t + win, vdd * CAPTURE[n + 1], rd["rise" if CAPTURE[n + 1] else "fall"])
+        if n in MEASURED:
+            up = outval(sc, CAPTURE[n]) == 1
+            ins.meas += _meas_edge(0, f"e{n}", lib, vdd, e, up, t, t + win - EPS)
+            last = t + win - EPS
+    insts, wants = [(ins, last)], {}
+    if clear:
+        rr = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
+        for lv in (0, 1):
+            x, wants[lv], t_x = _clear_inst(len(insts), lv, sc, lib, vdd, c, rc, rr, win, phase,
+                                            ct)
+            x.k = len(insts)
+            insts.append((x, t_x))
+    return insts, wants, T0 + len(EDGES) * phase
 
 
 def clk_q(cell, netlist, ports, sc, lib, corner, points, ct, model_lib, run_dir, clear=()):
     """{(slew, load): {(clk edge, out dir): {"delay": s, "trans": s, "levels": (b, a),
-    "want": (level before, level after)}}}, one deck per point (the contract's program
-    ct.edges / ct.capture, D at ct.d_slew); for the points in `clear` (a cell with a reset) the
-    same deck holds two clear instances (the clock steady low and high, the reset's ramp at the
-    point's slew), whose figures are under ("clear", 0 | 1)."""
-    vdd = float(corner["vdd"])
-    EDGES, CAPTURE, MEASURED = ct.edges, ct.capture, ct.measured
+    "want": (level before, level after)}}} (the contract's program ct.edges / ct.capture, D at
+    ct.d_slew); for the points in `clear` (a cell with a reset) two clear instances more (the
+    clock steady low and high, the reset's ramp at the point's slew), whose figures are under
+    ("clear", 0 | 1).  Each instance in a deck of its own that ends T_TAIL after the instance's
+    last measure (in one deck every instance takes every time step any of them needs, and runs
+    to the end of the longest: the CLK->Q instance's edges)."""
     out = {}
     for s, c in points:
-        rc = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
-        rd = {e: bench.ramp_time(ct.d_slew, lib, e) for e in ("rise", "fall")}
-        ramp = max(list(rc.values()) + list(rd.values()))
-        win = bench.WINDOW_MIN + ramp + bench.WINDOW_PER_F * c
-        phase = win + ramp + ct.long_setup
-        clk, d = Wave(vdd if EDGES[0] == "fall" else 0.0), Wave(vdd * CAPTURE[0])
-        ins = Inst(clk, d, c)
-        for n, e in enumerate(EDGES):
-            t = T0 + n * phase
-            clk.ramp(t, vdd if e == "rise" else 0.0, rc[e])
-            if n + 1 < len(EDGES) and CAPTURE[n + 1] != CAPTURE[n]:
-                d.ramp(t + win, vdd * CAPTURE[n + 1], rd["rise" if CAPTURE[n + 1] else "fall"])
-            if n in MEASURED:
-                up = outval(sc, CAPTURE[n]) == 1
-                ins.meas += _meas_edge(0, f"e{n}", lib, vdd, e, up, t, t + win - EPS)
-        t_end = T0 + len(EDGES) * phase
-        insts, wants = [ins], {}
-        if (s, c) in clear:
-            if ct.history >= len(EDGES):
-                raise bench.BenchError(f"{cell}: a clear instance's {ct.history} storing edges "
-                                       f"and its reset do not fit the CLK->Q deck's "
-                                       f"{len(EDGES)} phases")
-            rr = {e: bench.ramp_time(s, lib, e) for e in ("rise", "fall")}
-            for lv in (0, 1):
-                x, wants[lv] = _clear_inst(len(insts), lv, sc, lib, vdd, c, rc, rr, win, phase,
-                                           ct)
-                insts.append(x)
-        meas = run(lambda tm: deck(cell, netlist, ports, sc, corner, insts, t_end, model_lib, tm),
-                   netlist, run_dir, f"clkq_{cell}_{s * 1e12:.0f}ps_{c * 1e15:.1f}fF", TMAX_CLKQ)
-        r = {}
-        for n in MEASURED:
-            up = outval(sc, CAPTURE[n]) == 1
-            get = lambda x: meas.get(f"e{n}{x}_0")
-            r[(EDGES[n], "rise" if up else "fall")] = {
-                "delay": get("d"), "trans": None if get("s") is None else get("s") / lib.slew_derate,
-                "levels": (get("b"), get("a")), "want": (1 - int(up), int(up))}
-        for n, lv in enumerate(sorted(wants), start=1):
-            get = lambda x: meas.get(f"x{lv}{x}_{n}")     # noqa: E731
-            r[("clear", lv)] = {"delay": get("d"), "levels": (get("b"), get("a")),
-                                "trans": None if get("s") is None else get("s") / lib.slew_derate,
-                                "want": wants[lv]}
-        out[(s, c)] = r
+        if (s, c) in clear and ct.history >= len(ct.edges):
+            raise bench.BenchError(f"{cell}: a clear instance's {ct.history} storing edges "
+                                   f"and its reset do not fit the CLK->Q program's "
+                                   f"{len(ct.edges)} phases")
+        insts, wants, _ = clkq_insts(sc, lib, corner, s, c, ct, (s, c) in clear)
+        meas = {}
+        for ins, last in insts:
+            meas.update(run(lambda tm, ins=ins, last=last: deck(
+                cell, netlist, ports, sc, corner, [ins], last + T_TAIL, model_lib, tm),
+                netlist, run_dir, f"clkq_{cell}_{s * 1e12:.0f}ps_{c * 1e15:.1f}fF"
+                + (f"_{ins.k}" if ins.k else ""), TMAX_CLKQ))
+        out[(s, c)] = clkq_figures(meas, sc, lib, wants, ct)
     return out
+
+
+def clkq_figures(meas, sc, lib, wants, ct):
+    """A CLK->Q point's figures from its instances' measures (the contract's program ct: its
+    measured edges): {(clk edge, out dir) | ("clear", CLK level): {"delay", "trans", "levels",
+    "want"}}."""
+    r = {}
+    for n in ct.measured:
+        up = outval(sc, ct.capture[n]) == 1
+        get = lambda x: meas.get(f"e{n}{x}_0")     # noqa: E731
+        r[(ct.edges[n], "rise" if up else "fall")] = {
+            "delay": get("d"), "trans": None if get("s") is None else get("s") / lib.slew_derate,
+            "levels": (get("b"), get("a")), "want": (1 - int(up), int(up))}
+    for n, lv in enumerate(sorted(wants), start=1):
+        get = lambda x: meas.get(f"x{lv}{x}_{n}")     # noqa: E731
+        r[("clear", lv)] = {"delay": get("d"), "levels": (get("b"), get("a")),
+                            "trans": None if get("s") is None else get("s") / lib.slew_derate,
+                            "want": wants[lv]}
+    return r
 
 
 # ---- constraints and pulse widths: bisection -------------------------------------------------
@@ -496,7 +528,8 @@ def _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode, ct):
 
 def _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode, ct):
     """An instance for search s at value x; mode 'test' or 'ref' (D changed ct.long_setup
-    before the edge and held).  Returns (Inst, t_start of the measured edge)."""
+    before the edge and held).  Returns (Inst, t_chk: when its output is checked after the
+    edge)."""
     if s.key[0] in RESET_KINDS:
         return _reset_inst(k, s, x, sc, lib, vdd, load, win, phase, tag, mode, ct)
     edge = s.edge
@@ -550,6 +583,17 @@ class SearchResult:
     search: Search
 
 
+def inst_end(s, t_chk, t_end):
+    """Where the deck of a bisection instance of search s ends: T_TAIL after its check time
+    t_chk for setup, hold and recovery (and their references), whose judge reads only the
+    output before the edge, at t_chk, and its first threshold crossing after the edge (before
+    t_chk when the levels pass); at the searches' common end t_end for a pulse width and a
+    removal, whose judge counts the output's crossings over the whole run."""
+    if s.key[0] in ("setup", "hold", "recovery"):
+        return min(t_end, t_chk + T_TAIL)
+    return t_end
+
+
 def pushout_allowed(ref_delay, fraction, floor):
     """How far (s) a probe's CLK->Q may exceed its reference's: the larger of fraction x
     |reference| and `floor` (the contract's push-out: tech/spec.yaml char_seq pushout,
@@ -557,12 +601,10 @@ def pushout_allowed(ref_delay, fraction, floor):
     return max(fraction * abs(ref_delay), floor)
 
 
-def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, model_lib, run_dir, ct):
-    """Run every search: both ends, then `steps` halvings; {key: SearchResult}; a search whose
-    ends do not bracket the figure has .error set (its result value is None).  A constraint
-    probe's CLK->Q may exceed the reference's by max(ct.pushout x |reference|, ct.floor); the
-    output carries ct.load."""
-    vdd = float(corner["vdd"])
+def bisect_timeline(searches, lib, ct):
+    """The bisection instances' window (after the measured edge), phase (between the storing
+    edges and the measured one) and common end (the searches' widest value, a removal's watch),
+    the output carrying ct.load."""
     load = ct.load
     ramp = max(max(bench.ramp_time(s.clk_slew, lib, e), bench.ramp_time(s.d_slew, lib, e))
                for s in searches for e in ("rise", "fall"))
@@ -576,6 +618,17 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, model_lib, ru
     if any(s.key[0] == "removal" for s in searches):
         # a removal instance is watched ct.watch after its release, at the range's end as well
         t_end = max(t_end, T0 + ct.history * phase + ramp + hi_x + ct.watch + EPS)
+    return win, phase, t_end
+
+
+def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, model_lib, run_dir, ct):
+    """Run every search: both ends, then `steps` halvings; {key: SearchResult}; a search whose
+    ends do not bracket the figure has .error set (its result value is None).  A constraint
+    probe's CLK->Q may exceed the reference's by max(ct.pushout x |reference|, ct.floor); the
+    output carries ct.load."""
+    vdd = float(corner["vdd"])
+    load = ct.load
+    win, phase, t_end = bisect_timeline(searches, lib, ct)
     refs = sorted({(s.edge, s.new) for s in searches if s.key[0] in ("setup", "hold")})
     rrefs = sorted({s.edge for s in searches if s.key[0] == "recovery"})
 
@@ -616,24 +669,25 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, model_lib, ru
         in this deck unless given)."""
         insts = []
         for k, (s, x) in enumerate(probes):
-            ins, _ = _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", "test", ct)
-            insts.append(ins)
+            ins, t_chk = _constraint_inst(k, s, x, sc, lib, vdd, load, win, phase, "p", "test",
+                                          ct)
+            insts.append((ins, inst_end(s, t_chk, t_end)))
         base = len(insts)
         ds, cs = next(q.d_slew for q in searches), next(q.clk_slew for q in searches)
         rsearch = ([Search(("setup", edge, "rise" if new else "fall"), 0, 0, ds, cs)
                     for edge, new in refs]
                    + [Search(("recovery", edge, "rise"), 0, 0, ds, cs) for edge in rrefs])
         for n, s in enumerate(rsearch if ref is None else []):
-            ins, _ = _constraint_inst(base + n, s, 0.0, sc, lib, vdd, load, win, phase, "p", "ref",
-                                      ct)
-            insts.append(ins)
+            ins, t_chk = _constraint_inst(base + n, s, 0.0, sc, lib, vdd, load, win, phase, "p",
+                                          "ref", ct)
+            insts.append((ins, inst_end(s, t_chk, t_end)))
         # one instance a deck: in one deck every instance takes every time step any of them
         # needs (a step of 30 searches: 62 s in one deck, about 1.4 s an instance alone)
         meas = {}
-        for k, ins in enumerate(insts):
+        for k, (ins, end) in enumerate(insts):
             ins.k = k
-            meas.update(run(lambda tm, ins=ins: deck(cell, netlist, ports, sc, corner, [ins],
-                                                     t_end, model_lib, tm),
+            meas.update(run(lambda tm, ins=ins, end=end: deck(cell, netlist, ports, sc, corner,
+                                                              [ins], end, model_lib, tm),
                             netlist, run_dir, f"{name}_{k}", TMAX_BISECT))
         if ref is None:
             ref = {}

@@ -284,8 +284,8 @@ def test_history_edges_move_every_bench(spec, n):
     lib = ilr.read(LIB)
     rc = {e: 0.1e-9 for e in ("rise", "fall")}
     for lv in (0, 1):
-        ins, _ = iseq._clear_inst(0, lv, ilr.seq_cell(lib, RFLOP), lib, 3.3, 5e-15, rc, rc,
-                                  3e-9, 20e-9, iseq.Contract.from_spec())
+        ins, _, _ = iseq._clear_inst(0, lv, ilr.seq_cell(lib, RFLOP), lib, 3.3, 5e-15, rc, rc,
+                                     3e-9, 20e-9, iseq.Contract.from_spec())
         r = ramps(ins.clk.pts)
         assert len(r) == n and r[-1][1][1] == 3.3 * lv
     # the gate: every reference and case after n (or n + 1) edges that store the old value
@@ -436,7 +436,8 @@ def indep_leak_deck(cell=FLOP):
     net = PEX / f"{cell}.spice"
     return isl.deck(cell, net, ib.subckt_ports(net.read_text(), cell), sc,
                     {"vdd": 3.3, "models": "mos_tt", "temp": 25}, lib, isl.states(sc)[1],
-                    isl.Cond.from_spec(), "cornerMOShv.lib", "")
+                    isl.Cond.from_spec(), "cornerMOShv.lib",
+                    *next(t[1:] for t in isl.TOLERANCES if t[0] == "default"))
 
 
 def char_leak_deck(cell=FLOP):

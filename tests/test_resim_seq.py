@@ -720,6 +720,179 @@ def test_damaged_built_liberty_is_caught(corner):
                 assert_leakage_caught(good, bad, recipe)
 
 
+# ---- the decks' forms, held to longer and finer references -------------------------------------
+
+AGREE = 0.1     # a figure of the bench's deck form agrees with its reference's within this share
+                # of the bench's tolerance of it
+
+
+def share(sim, ref, rel, floor):
+    """|sim - ref| as a share of the tolerance max(rel |ref|, floor)."""
+    return abs(sim - ref) / max(rel * abs(ref), floor)
+
+
+def _setup(refs, cell, corner):
+    """(corner, Liberty, SeqCell, netlist, ports, model_lib) of a flop's reference Liberty."""
+    lib = libread.read(refs[(cell, corner)][0])
+    net = netlist(cell)
+    return (CFG["corners"][corner], lib, libread.seq_cell(lib, cell), net,
+            bench.subckt_ports(net.read_text(), cell), CFG.get("model_lib", "cornerMOShv.lib"))
+
+
+def _clkq_share(got, ref, vdd):
+    """The largest share of the CLK->Q tolerance between two clkq_figures of one point (levels
+    on the same side of the thresholds, delays and transitions); inf where a figure is
+    missing."""
+    rel, floor = float(CFG["tolerance"]["rel"]), float(CFG["tolerance"]["abs_s"])
+    worst = 0.0
+    assert set(got) == set(ref)
+    for key, r in ref.items():
+        g = got[key]
+        if [bench.level(x, vdd) if x is not None else None for x in g["levels"]] != \
+                [bench.level(x, vdd) if x is not None else None for x in r["levels"]]:
+            return float("inf")
+        for f in ("delay", "trans"):
+            if g[f] is None or r[f] is None:
+                return float("inf")
+            worst = max(worst, share(g[f], r[f], rel, floor))
+    return worst
+
+
+def test_clkq_instances_in_decks_of_their_own_agree_with_one_deck(refs):
+    """The CLK->Q instance and the two clear instances of a point each run in a deck of their
+    own that ends T_TAIL after the instance's last measure; the former form (the three in one
+    deck, running to the end of the six edges' timeline) is the reference: hvdetffr_1 at typ,
+    [0][0] (CLK 0.05 ns, 1 fF), every figure within AGREE of the tolerance."""
+    cell, corner = "hvdetffr_1", "typ"
+    c, lib, sc, net, ports, ml = _setup(refs, cell, corner)
+    _, cq, _, _, _ = seq.plan(lib, cell, [(0, 0)], REF_CPOINTS)
+    s, load = cq[0][3], cq[0][4]
+    ct = seq.Contract.from_spec()
+    new = seq.clk_q(cell, net, ports, sc, lib, c, [(s, load)], ct, ml, RUN / f"{cell}_{corner}",
+                    clear={(s, load)})[(s, load)]
+    insts, wants, t_end = seq.clkq_insts(sc, lib, c, s, load, ct, True)
+    assert all(last + seq.T_TAIL < t_end for _, last in insts)
+    meas = seq.run(lambda tm: seq.deck(cell, net, ports, sc, c, [i for i, _ in insts], t_end,
+                                       ml, tm), net, RUN / "forms", f"clkq_one_deck_{cell}",
+                   seq.TMAX_CLKQ)
+    old = seq.clkq_figures(meas, sc, lib, wants, ct)
+    assert len(old) == 6
+    got = _clkq_share(new, old, float(c["vdd"]))
+    print(f"{cell} {corner} CLK->Q and clear, decks of their own against one deck: worst "
+          f"{got:.4f} of the tolerance")
+    assert got <= AGREE
+
+
+def test_a_coarser_clkq_step_is_caught_by_the_agreement(refs, monkeypatch):
+    """The CLK->Q agreement can fail: hvdetffk_1 at typ, [0][0], at a 20 ps step (4 x the
+    bench's) moves a figure past AGREE of its tolerance."""
+    cell, corner = "hvdetffk_1", "typ"
+    c, lib, sc, net, ports, ml = _setup(refs, cell, corner)
+    _, cq, _, _, _ = seq.plan(lib, cell, [(0, 0)], REF_CPOINTS)
+    s, load = cq[0][3], cq[0][4]
+    ct = seq.Contract.from_spec()
+    good = seq.clk_q(cell, net, ports, sc, lib, c, [(s, load)], ct, ml, RUN / f"{cell}_{corner}")
+    monkeypatch.setattr(seq, "TMAX_CLKQ", (20e-12, 15e-12, 10e-12))
+    coarse = seq.clk_q(cell, net, ports, sc, lib, c, [(s, load)], ct, ml, RUN / "forms")
+    got = _clkq_share(coarse[(s, load)], good[(s, load)], float(c["vdd"]))
+    print(f"{cell} {corner} CLK->Q at a 20 ps step: worst {got:.4f} of the tolerance")
+    assert got > AGREE
+
+
+def _bisect_probe(cell, c, lib, sc, net, ports, ml, s, x, mode, win, phase, end, name):
+    """One bisection instance of search s at x (mode test or ref) in a deck ending at `end`:
+    its measures."""
+    ct = seq.Contract.from_spec()
+    ins, _ = seq._constraint_inst(0, s, x, sc, lib, float(c["vdd"]), ct.load, win, phase, "p",
+                                  mode, ct)
+    ins.k = 0
+    return seq.run(lambda tm: seq.deck(cell, net, ports, sc, c, [ins], end, ml, tm), net,
+                   RUN / "forms", name, seq.TMAX_BISECT)
+
+
+def test_bisection_decks_end_after_their_check(refs):
+    """A setup, hold or recovery instance (and its reference) ends T_TAIL after its check time
+    (pulse widths and removal, whose crossings are counted over the run, keep the searches'
+    common end).  What the judge reads (the output before the edge and at the check, CLK->Q)
+    agrees within AGREE of the tolerance with the common end's, for hvdetffr_1 at typ at both
+    ends of the last bracket of setup_rising, hold_falling and recovery_rising (rise or fall as
+    the search found them) and for the long-setup and long-recovery references; a deck that
+    ends 1 ns before its check time loses the check (the comparison fails)."""
+    cell, corner = "hvdetffr_1", "typ"
+    c, lib, sc, net, ports, ml = _setup(refs, cell, corner)
+    m = seq.measure(lib, cell, c, CFG, net, RUN / f"{cell}_{corner}", REF_POINTS, REF_CPOINTS)
+    assert not m.failures, m.failures
+    searches = [r.search for *_, r in m.constraints] + \
+        [r.search for _, rs in m.pulse.values() for r in rs]
+    ct = seq.Contract.from_spec()
+    win, phase, t_end = seq.bisect_timeline(searches, lib, ct)
+    rel, floor = float(CFG["tolerance"]["rel"]), float(CFG["tolerance"]["abs_s"])
+    vdd, load = float(c["vdd"]), ct.load
+    probes = []
+    for tt, name, _, _, _, _, r in m.constraints:
+        if (tt, name) in (("setup_rising", "rise_constraint"), ("hold_falling", "fall_constraint"),
+                          ("recovery_rising", "rise_constraint")):
+            probes += [(r.search, r.value - r.resolution, "test"), (r.search, r.value, "test")]
+    ds = cs = probes[0][0].d_slew
+    probes += [(seq.Search(("setup", "rise", "rise"), 0, 0, ds, cs), 0.0, "ref"),
+               (seq.Search(("recovery", "rise", "rise"), 0, 0, ds, cs), 0.0, "ref")]
+    assert len(probes) == 8
+    worst = 0.0
+    for n, (s, x, mode) in enumerate(probes):
+        _, t_chk = seq._constraint_inst(0, s, x, sc, lib, vdd, load, win, phase, "p", mode, ct)
+        own = seq.inst_end(s, t_chk, t_end)
+        assert own < t_end - 1e-9, (s.key, own, t_end)
+        a, b = (_bisect_probe(cell, c, lib, sc, net, ports, ml, s, x, mode, win, phase, e,
+                              f"bisect_end_{n}_{w}") for e, w in ((own, "own"), (t_end, "common")))
+        assert [bench.level(a[f"p{k}_0"], vdd) for k in "ba"] == \
+            [bench.level(b[f"p{k}_0"], vdd) for k in "ba"], (s.key, x, a, b)
+        assert ("pd_0" in a) == ("pd_0" in b), (s.key, x)
+        if "pd_0" in b:
+            worst = max(worst, share(a["pd_0"], b["pd_0"], rel, floor))
+    print(f"{cell} {corner}: bisection decks ending after their check against the common end: "
+          f"worst CLK->Q {worst:.4f} of the tolerance")
+    assert worst <= AGREE
+    s, x, mode = probes[0]
+    _, t_chk = seq._constraint_inst(0, s, x, sc, lib, vdd, load, win, phase, "p", mode, ct)
+    short = _bisect_probe(cell, c, lib, sc, net, ports, ml, s, x, mode, win, phase, t_chk - 1e-9,
+                          "bisect_end_short")
+    assert "pa_0" not in short
+
+
+def test_leakage_step_agrees_with_a_finer_step(refs, monkeypatch):
+    """seqleak's tight-tolerance decks take a largest step of 100 ns; at 20 ns every state of
+    hvdetffk_1 at slow (whose states drift the most: one current grows towards a lost 0) gives
+    the same figures within AGREE of the leakage tolerance; at 5 us a figure moves past it."""
+    cell, corner = "hvdetffk_1", "slow"
+    c, lib, sc, net, ports, ml = _setup(refs, cell, corner)
+    cond = seqleak.Cond.from_spec()
+    tol = CFG["seq_leakage"]
+    assert seqleak.TOLERANCES[0][0] == "tight" and seqleak.TOLERANCES[0][2] == 100e-9
+    mine = seqleak.simulate(cell, net, ports, sc, c, lib, cond, ml,
+                            RUN / f"{cell}_{corner}" / "leak")
+
+    orig = seqleak.TOLERANCES
+
+    def at(step):
+        monkeypatch.setattr(seqleak, "TOLERANCES", (("tight", orig[0][1], step),) + orig[1:])
+        return seqleak.simulate(cell, net, ports, sc, c, lib, cond, ml,
+                                RUN / "forms" / f"leak_{step * 1e9:g}ns")
+
+    fine = at(20e-9)
+    coarse = at(5e-6)
+    assert set(mine) == set(fine) == set(coarse) and len(mine) == 8
+    assert all(f.tolerances == "tight" for f in list(mine.values()) + list(fine.values()))
+
+    def worst(figs):
+        return max(share(figs[st].power, fine[st].power, float(tol["rel"]), float(tol["floor"]))
+                   for st in fine)
+
+    print(f"{cell} {corner} leakage: 100 ns step against 20 ns: worst {worst(mine):.4f} of the "
+          f"tolerance; 5 us: {worst(coarse):.4f}")
+    assert worst(mine) <= AGREE
+    assert worst(coarse) > AGREE
+
+
 # ---- by hand: the waveforms against the deck's intent and ngspice's .meas ----------------------
 
 def test_stimulus_and_meas_by_hand():

@@ -30,13 +30,26 @@ list that the Liberty lacks fails the gate.
 
 ## Timing (bench.py)
 
-Per point the deck drives the related pin with a linear PWL ramp whose time between the
+Per point a deck of its own drives the related pin with a linear PWL ramp whose time between the
 Liberty's slew thresholds (20 % - 80 %) equals the table's slew index, loads the output with the
 table's capacitance, ties the other inputs so that the output follows (from the pin's
 `function`), and measures with `.meas` the 50 % delay and 20 - 80 % output transition after the
 rising and after the falling input edge, and the settled output levels.  The levels give the
 simulated sense (negative_unate: output 1, 0, 1), which must be the Liberty's `timing_sense`.
 A table value passes when |sim - table| <= max(5 % of table, 2 ps).
+
+The window after each input ramp (3 ns + the ramp + 30 ns per pF of the load; the largest step
+2 ps) is the point's own: in one deck of the three points every point took the slowest point's
+window and every time step any point needed (hvmux2_1: 10 s a deck of three, 5 s for the three
+decks of one).  tests/test_resim.py holds the per-point decks to that form: hvinv_1 at both
+corners and hvmux2_1 A0 at slow, each against one deck of its three points, every compared figure
+within 0.1 of its tolerance (at most 0.026: hvmux2_1 cell_fall [0][0] at slow, 0.36 ps; of
+hvmux2_1's A0 and S and hvinv_1 at both corners measured, the largest); a 5 ps step moves
+hvinv_1's rise_transition [0][0] by 0.14 of its tolerance, past it.  The reference Liberty of
+those tests (bench.simulate_grid, the 25 points of the grid) comes from the same per-point decks.
+The deck depends on the Liberty's indices, thresholds and functions, not its values: each deck
+text runs once per process (bench.run_once), so the built Liberty, its committed copy and the
+tests' damaged copies share the runs.
 
 ## Energy and charge (energy.py)
 
@@ -105,7 +118,7 @@ For a seq cell (the Liberty contract of issue 6: clock pin `clock : true`, data 
   rising_edge and one falling_edge group on the output, the four constraint groups on D;
 - **CLK->Q** of the rising_edge and falling_edge groups (cell_rise, cell_fall, rise_transition,
   fall_transition) at gate.yaml's `points` (CLK slew index, load index: [0][0], [-1][-1], [2][1]),
-  within max(5 %, 2 ps) as the logic arcs.  One deck per point: the contract's program
+  within max(5 %, 2 ps) as the logic arcs.  One instance per point: the contract's program
   (`seq_contract.clkq_edges`, the characterizer's order), six CLK edges one phase apart (D at
   `char_seq.data_slew_ns`, changed a window after an edge and the long setup,
   `seq_contract.long_setup_ns` = 5 ns, before the next), taking D = 0, 1, 0, 0, 1, 0; the edges
@@ -159,9 +172,9 @@ other instance holds the reset released.  Beside the figures above:
   timing types recovery_rising / _falling and removal_rising / _falling on the reset related to
   CLK, and its min_pulse_width_low;
 - **clear** (cell_fall and fall_transition of the clear arc) at `points`, within max(5 %, 2 ps):
-  two more instances in each CLK->Q deck (no deck of their own), CLK ending low / high after the
-  storing edges (D = 1), then RESET_B falls at the point's slew into the point's load; the
-  table must hold the larger of the two (the contract), and both must clear Q;
+  two more instances per CLK->Q point, CLK ending low / high after the storing edges (D = 1),
+  then RESET_B falls at the point's slew into the point's load; the table must hold the larger
+  of the two (the contract), and both must clear Q;
 - **recovery_rising / _falling, removal_rising / _falling** (the release's rise_constraint) at
   `constraint_points` and **min_pulse_width_low** of RESET_B, by bisection in the same decks as
   the other searches (six instances more per deck, two more long-recovery references in the
@@ -201,6 +214,28 @@ deck (delays within 0.5 ps of 2 ps runs).  A run that stops on 'timestep too sma
 CLK edge with D on a pass device's drain, at one step size and not the next) is run again at the
 next step size of a fixed list (5, 4, 3 ps; 20, 15, 10 ps).  Each deck text runs once per
 process: the built Liberty, its copy and the tests' damaged copies share the decks.
+
+Every instance runs in a deck of its own (in one deck every instance takes every time step any of
+them needs, and runs to the end of the longest), which ends T_TAIL = 0.1 ns after the
+instance's last measure; the end is a breakpoint, which moves only the last steps before it:
+
+- the CLK->Q instance after its sixth edge's window (not a phase later);
+- each clear instance after its reset edge's window, a phase after its storing edges (three
+  phases into the CLK->Q instance's six with the spec's two storing edges; hvdetffr_1 at [0][0], typ: 13.9 s for the three instances in one deck, 7.9 s for their
+  three decks, every figure within 0.001 ps);
+- a setup, hold or recovery instance, and a long-setup or long-recovery reference, after its
+  check time (a window after the measured edge; the searches' common end is up to 3.3 ns later,
+  4.5 ns on a flop with a removal search): the judge reads only the output before the edge, at
+  the check, and its first threshold crossing after the edge, which comes before the check when
+  the levels pass.  A pulse-width or removal instance keeps the searches' common end: its judge
+  counts the output's threshold crossings over the whole run.
+
+tests/test_resim_seq.py holds both to the former forms: hvdetffr_1's CLK->Q and clear instances
+at [0][0], typ, against one deck of the three that runs to the end of the six edges, and
+hvdetffr_1's setup_rising, hold_falling and recovery_rising probes at both ends of their last
+bracket and the long-setup and long-recovery references against the searches' common end: every
+figure within 0.1 of its tolerance (CLK->Q at a 20 ps step moves one past it; a deck that ends
+before its check loses the check).
 
 Cost per seq cell and corner: one CLK->Q deck per point (3) and the bisection decks (both ends,
 then 11 steps: 12) = 15 ngspice runs (a run stopped on 'timestep too small' adds one); on one
@@ -247,6 +282,12 @@ check (`python -m indep seq`, the gate's seq jobs, tests/test_resim_seq.py).
   port at typ with CLK high before the edge).  The comparison and its failure line are the
   energy check's (`energy.within`, `allowance`, `miss`), the output's level in a state the flop
   timing check's (`libread.outval`): one function each, no copy in seqleak.py.
+- **Step**: the largest step is 100 ns at the tight tolerances (every such state of the three
+  flops at both corners within 0.006 of its tolerance of a 10 ns run; the worst hvdetffk_1's
+  !CLK&D&!Q at slow, 696.1 against 695.2 pW) and 20 ns at the default ones, where the figure
+  moves with the step (hvdetffs_1 at slow, !CLK&!D&!Q_N: 15.48, 15.44, 14.72 uW at 10, 20,
+  50 ns).  tests/test_resim_seq.py holds the 100 ns step to 20 ns on every state of hvdetffk_1
+  at slow (within 0.006 of the tolerance, AGREE 0.1; a 5 us step moves one by 0.23).
 
 Why these conditions: the figure is not a steady state.  The setting edge boosts held nodes
 past the rails and they discharge for milliseconds (hvdetffr_1 at typ, !CLK&!D&!RESET_B&!Q:
@@ -290,8 +331,9 @@ another point, 690 pW) and is held to their 20 pW resolution only; its three sib
 draw 2.3 to 52 uW.  The committed Liberty of this issue (leakage from eight instances a deck)
 fails at every hvdetffk_1 figure (555 - 701 pW at typ against 0.37 - 6.1 pW simulated).
 
-Cost: 8 or 12 decks of one instance per cell and corner, about 1 - 3 s each on one core (130 s
-for the three flops at both corners); build/lib, lib and the tests' copies share them.
+Cost: 8 or 12 decks of one instance per cell and corner, about 0.4 - 1.8 s each on one core
+(about 70 s for the three flops at both corners; 140 s at the former 20 ns step of the
+tight-tolerance decks); build/lib, lib and the tests' copies share them.
 tests/test_resim_seq.py with them took 1588 s on one core (three flops, both corners; two
 ngspice runs at a time on the one core).
 
