@@ -44,7 +44,11 @@ hvinv_1's rise_transition [0][0] by 0.14 of its tolerance, past it.  The referen
 those tests (bench.simulate_grid, the 25 points of the grid) comes from the same per-point decks.
 The deck depends on the Liberty's indices, thresholds and functions, not its values: each deck
 text runs once per process (bench.run_once), so the built Liberty, its committed copy and the
-tests' damaged copies share the runs.
+tests' damaged copies share the runs (a default arc's side states share the conditional arcs'
+decks too).  tests/test_resim.py took 140 s of CPU (user + sys; ngspice 109 s) against 488 s
+before the per-point decks and the shared runs (ngspice 459 s, of it 350 s in hvmux2_1's 36
+decks of three points, 24 of them the damaged copies' repeats), measured side by side on the
+same two cores.
 
 ## Energy and charge (energy.py)
 
@@ -161,8 +165,8 @@ other instance holds the reset released.  Beside the figures above:
   then RESET_B falls at the point's slew into the point's load; the table must hold the larger
   of the two (the contract), and both must clear Q;
 - **recovery_rising / _falling, removal_rising / _falling** (the release's rise_constraint) at
-  `constraint_points` and **min_pulse_width_low** of RESET_B, by bisection in the same decks as
-  the other searches (six instances more per deck, two more long-recovery references in the
+  `constraint_points` and **min_pulse_width_low** of RESET_B, by bisection in the same steps as
+  the other searches (six instances more per step, two more long-recovery references in the
   first): D = 1 stored by two edges, RESET_B falls 1 ns after the second edge's ramp and rises
   `x` before (recovery: the edge must take D within the push-out of the reference released
   T_LONG before) or after (removal: the output stays 0 T_WATCH = 5 ns after the release, with no
@@ -194,9 +198,13 @@ Decks start without an operating point (`uic`; the supply and every source ramp 
 0.1 ns): with many bistable instances ngspice's gmin and source stepping fail on some decks.  The
 largest step is 5 ps in the CLK->Q decks (delays within 0.3 ps and transitions within 1.1 ps of
 2 ps runs) and 20 ps in the bisection decks, which compare delays against a reference of the same
-deck (delays within 0.5 ps of 2 ps runs).  A run that stops on 'timestep too small' (seen at a
-CLK edge with D on a pass device's drain, at one step size and not the next) is run again at the
-next step size of a fixed list (5, 4, 3 ps; 20, 15, 10 ps).  Each deck text runs once per
+deck (delays within 0.5 ps of 2 ps runs).  Neither is coarser than it needs: at a 20 ps step
+hvdetffk_1's CLK->Q figures at [0][0], typ, move by up to 0.93 of their tolerance; at 50 ps half
+the bisection figures of the three flops at both corners move by one step (2.4 or 1.5 ps: 0.2 of
+the tolerance) and one by two (hvdetffs_1 hold_rising fall_constraint at typ, 4.9 ps: 0.39).  A
+run that stops on 'timestep too small' (seen at a CLK edge with D on a pass device's drain, at
+one step size and not the next) is run again at the next step size of a fixed list (5, 4, 3 ps;
+20, 15, 10 ps).  Each deck text runs once per
 process: the built Liberty, its copy and the tests' damaged copies share the decks.
 
 Every instance runs in a deck of its own (in one deck every instance takes every time step any of
@@ -221,12 +229,17 @@ bracket and the long-setup and long-recovery references against the searches' co
 figure within 0.1 of its tolerance (CLK->Q at a 20 ps step moves one past it; a deck that ends
 before its check loses the check).
 
-Cost per seq cell and corner: one CLK->Q deck per point (3) and the bisection decks (both ends,
-then 11 steps: 12) = 15 ngspice runs (a run stopped on 'timestep too small' adds one); on one
-core 45 s (hvdetffk_1, typ) to 87 s (hvdetffs_1, slow) on the schematic: about 4 min on one core
-for both flops at both corners.  build/lib and lib share the runs.  tests/test_resim_seq.py takes
-about 5 min on one core (304 s on the extraction: four reference runs, the damaged copies reuse
-their decks).
+Cost per seq cell and corner: a CLK->Q instance per point (with a reset, two clear instances
+more) and the bisection instances (both ends of every search and the references, then 11 steps:
+160 for hvdetffk_1 and hvdetffs_1, 240 for hvdetffr_1; about 0.15 s of each is ngspice reading
+the kit's models and the netlist), besides the leakage decks below; build/lib, lib and the
+tests' copies share the runs.  tests/test_resim_seq.py took 1049 s of CPU (user + sys; ngspice
+998 s: the bisection 675 s in 1109 runs, CLK->Q and clear 202 s in 50, leakage 46 s in 62, the
+deck by hand 32 s, the tests holding the decks' forms 43 s) against 1231 s with the former
+decks (the clear instances in the CLK->Q deck, every deck to its common end, the leakage at a
+20 ns step: bisection 704 s, CLK->Q 306 s in 30, leakage 137 s), the two measured side by side
+on the same two cores of a shared machine (one deck's CPU time varies by up to 60 % with the
+machine's load).
 
 Not covered for seq cells: internal power and pin capacitance (the energy bench runs on logic
 cells only).
@@ -334,7 +347,11 @@ NOT CAUGHT; the leakage damages must besides miss at cell_leakage_power, at ever
 every listed flop.  Structural damages (an ff group, a single-edge statetable, no
 min_pulse_width_low, no falling_edge group, a `when` that holds in two states or names an
 unknown pin, a state no group names, no cell_leakage_power) and bad input (no
-leakage_power_unit among them) fail with clear messages.
+leakage_power_unit among them) fail with clear messages.  The decks' forms are held to longer and
+finer references (within 0.1 of the tolerance, and a coarser step or shorter run shown to miss):
+the CLK->Q and clear instances in decks of their own and the bisection decks that end after
+their check (above), and the leakage decks' 100 ns step against 20 ns on every state of
+hvdetffk_1 at slow (a 5 us step moves one past it).
 
 On the extraction (the reference Liberty's own figures; CLK->Q at CLK 0.05 ns / 5 fF, constraints
 at D = CLK = 0.2 ns and 15 fF, ps):
