@@ -22,6 +22,7 @@ A flop with an asynchronous reset (cell.yaml `reset:`, lurdet/char/RESET-CONTRAC
   its reset slew, in the first also the reset pulse width (CLK low, CLK high).
 """
 import math
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -1197,14 +1198,14 @@ def committed_seeds(cell, corner_key, sc, spec, seed_dir=SEED_DIR):
     return out
 
 
-_LIBS = {}
+_LIBS = {}                      # committed Liberty path -> parsed tree (None: missing or unreadable)
+_LIBS_LOCK = threading.Lock()
 
 
 def _read_cached(path, read, err):
     import sys
-    import threading
     key = str(path)
-    with _LIBS.setdefault("lock", threading.Lock()):
+    with _LIBS_LOCK:
         if key not in _LIBS:
             try:
                 _LIBS[key] = read(path) if Path(path).exists() else None
@@ -1258,12 +1259,13 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=
     step = 0
     refs = [(f"r{n}", p, None) for n, p in enumerate(ps) if p.mode != "removal"]
     while True:
-        try:
-            asks = [(n, k) for n, s in enumerate(search) for k in s.asks()]
-        except SearchError as e:
-            bad = next(n for n, s in enumerate(search) if _fails(s))
-            raise CharError(f"{where}: {ps[bad].key} {e} of its range (tech/spec.yaml char_seq); "
-                            f"see {run_dir / (tag + '_*.out')}") from e
+        asks = []
+        for n, srch in enumerate(search):
+            try:
+                asks += [(n, k) for k in srch.asks()]
+            except SearchError as e:
+                raise CharError(f"{where}: {ps[n].key} {e} of its range (tech/spec.yaml char_seq); "
+                                f"see {run_dir / (tag + '_*.out')}") from e
         if not asks:
             break
         jobs = refs + [(f"k{n}x{k}", ps[n], search[n].x(k)) for n, k in asks]
@@ -1278,14 +1280,6 @@ def run_constraints(cell, corner_key, group, pex_dir=None, run_root=None, probe=
             search[n].tell(k, passed(r, f"k{n}x{k}", ps[n]))
         step += 1
     return {p.key: s.value * 1e9 for p, s in zip(ps, search)}
-
-
-def _fails(s):
-    try:
-        s.asks()
-    except SearchError:
-        return True
-    return False
 
 
 @dataclass

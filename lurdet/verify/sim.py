@@ -168,9 +168,9 @@ def sim(deck_text, run_dir, name="deck", failed_meas_ok=False):
     if errors:
         raise ToolError(f"ngspice reported errors on {deck}: {errors[:3]}; see {log}")
     m = {}
-    for key, val in MEAS.findall(text):
+    for name_, val in MEAS.findall(text):
         try:
-            m[key.lower()] = float(val)
+            m[name_.lower()] = float(val)
         except ValueError:
             pass
     return SimResult(rc=rc, log=log, measures=m)
