@@ -86,15 +86,15 @@ MPPF1 FPP PHB VDD VNW sg13_hv_pmos w=0.45u l=0.40u
 MPPF2 PH ENB FPP VNW sg13_hv_pmos w=0.45u l=0.40u
 * clock latch: CL = CLK xor PH while EN = 1, held while EN = 0; CB = !CL, C = !CB
 MNC1 XC1 EN CLK VPW sg13_hv_nmos w=0.50u l=0.45u
-MNC2 CL PHB XC1 VPW sg13_hv_nmos w=0.50u l=0.45u
+MNC2 CL PHB XC1 VPW sg13_hv_nmos w=0.35u l=0.45u
 MPC1 XC2 ENB CLK VNW sg13_hv_pmos w=0.74u l=0.40u
-MPC2 CL PH XC2 VNW sg13_hv_pmos w=0.74u l=0.40u
+MPC2 CL PH XC2 VNW sg13_hv_pmos w=0.45u l=0.40u
 MPC3 YC1 CLK VDD VNW sg13_hv_pmos w=0.74u l=0.40u
 MPC4 YC2 ENB YC1 VNW sg13_hv_pmos w=0.74u l=0.40u
-MPC5 CL PHB YC2 VNW sg13_hv_pmos w=0.74u l=0.40u
+MPC5 CL PHB YC2 VNW sg13_hv_pmos w=0.45u l=0.40u
 MNC3 ZC1 CLK VSS VPW sg13_hv_nmos w=0.50u l=0.45u
 MNC4 ZC2 EN ZC1 VPW sg13_hv_nmos w=0.50u l=0.45u
-MNC5 CL PH ZC2 VPW sg13_hv_nmos w=0.50u l=0.45u
+MNC5 CL PH ZC2 VPW sg13_hv_nmos w=0.35u l=0.45u
 MNCF1 FNC CB VSS VPW sg13_hv_nmos w=0.35u l=0.45u
 MNCF2 CL ENB FNC VPW sg13_hv_nmos w=0.35u l=0.45u
 MPCF1 FPC CB VDD VNW sg13_hv_pmos w=0.45u l=0.40u
