@@ -159,6 +159,31 @@ def test_ports_are_labelled_where_the_kit_lvs_reads(result):
         assert all(l.endswith("/25") for l in labels[port]), labels[port]
 
 
+def _runs(seq):
+    """[(value, length)] of the runs of equal values in seq, in order."""
+    out = []
+    for v in seq:
+        if out and out[-1][0] == v:
+            out[-1] = (v, out[-1][1] + 1)
+        else:
+            out.append((v, 1))
+    return out
+
+
+def test_gls_input_holds_d_for_stretches():
+    """The gate-level simulation's input holds D for stretches longer than the register (every flop,
+    the clock-gated one included, sees D equal to Q through several edges in turn, for both values),
+    and alternates (every edge captures); both are fixed, not drawn."""
+    b = gls.bits()
+    assert b == gls.bits() and len(b) == gls.EDGES
+    runs = _runs(b)
+    for v in (0, 1):
+        assert max(n for w, n in runs if w == v) >= chain.FLOPS + 2, (v, runs)
+    assert sum(1 for _, n in runs if n == 1) >= 6, runs
+    # the helper itself, on unequal inputs in both orders
+    assert _runs([1, 1, 0]) == [(1, 2), (0, 1)] and _runs([0, 1, 1]) == [(0, 1), (1, 2)]
+
+
 def test_netlist_is_the_generated_chain():
     text = (REPO / "block" / "chain.v").read_text()
     assert text == chain.verilog(), "block/chain.v is stale: run `make block-src`"

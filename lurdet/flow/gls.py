@@ -4,13 +4,14 @@
 
     python -m lurdet.flow.gls [--netlist V] [--library V] [--run-dir DIR]
 
-The testbench runs CLK at the spec's period, starting low (edge 0 rises); `in` takes a seeded
-pseudo-random bit for each edge, input_delay_ns after the edge before it; the tie ports are held
-at their values (lurdet.flow.chain); `out` is sampled output_delay_ns before each next edge (the
-SDC's own margins).  Every edge, rising and falling, shifts the register by one stage, so the
-sample after edge k must be in[k - (FLOPS - 1)] (complemented when the register inverts) for
-every k from FLOPS - 1 on: EDGES edges, both kinds counted, none skipped.  A flop model that took
-only one edge, a stage lost or added, or a polarity flipped gives other samples.
+The testbench runs CLK at the spec's period, starting low (edge 0 rises); `in` takes a bit for
+each edge (`bits`: seeded pseudo-random bits, then runs of ones and zeros that hold every flop's D
+equal to its Q for edges on end, then alternation), input_delay_ns after the edge before it; the
+tie ports are held at their values (lurdet.flow.chain); `out` is sampled output_delay_ns before
+each next edge (the SDC's own margins).  Every edge, rising and falling, shifts the register by
+one stage, so the sample after edge k must be in[k - (FLOPS - 1)] (complemented when the register
+inverts) for every k from FLOPS - 1 on: EDGES edges, both kinds counted, none skipped.  A flop model that
+took only one edge, a stage lost or added, or a polarity flipped gives other samples.
 
 A register with reset flops (lurdet.flow.chain: port rst_n) is reset in RESET_WINDOWS: from the
 start until a quarter period after an early edge, and again for three edges in mid-run (asserted and
@@ -36,10 +37,25 @@ TB = "tb_chain"
 RESET_WINDOWS = ((None, 1), (40, 43))
 
 
+# in's stretches after the seeded bits: (value, edges) in turn.  Runs of ones and zeros hold every
+# flop's D equal to its Q for edges on end (a clock-gated flop's gated edges: its internal clock
+# holds), alternation changes D at every edge (every edge captures); the runs are longer than the
+# register so that each flop in turn sees D held through several edges, and D then changes
+# mid-phase (input_delay_ns after an edge) and the next edge of either kind must take it.
+STRETCHES = ((1, 14), (0, 13), (1, 1), (0, 1), (1, 1), (0, 1), (1, 1), (0, 1))
+RANDOM_EDGES = 31    # the seeded bits first (the register fills, resets in RESET_WINDOWS[0])
+
+
 def bits(edges=EDGES, seed=SEED):
-    """in[k] for each edge k: a fixed pseudo-random sequence."""
+    """in[k] for each edge k: a fixed sequence, RANDOM_EDGES seeded pseudo-random bits and then
+    STRETCHES (cut or padded with the seeded bits to `edges`)."""
     r = random.Random(seed)
-    return [r.randint(0, 1) for _ in range(edges)]
+    out = [r.randint(0, 1) for _ in range(min(edges, RANDOM_EDGES))]
+    for v, n in STRETCHES:
+        out += [v] * n
+    while len(out) < edges:
+        out.append(r.randint(0, 1))
+    return out[:edges]
 
 
 def expected(inputs, latency=None, invert=None):
