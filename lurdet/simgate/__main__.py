@@ -7,7 +7,9 @@ ties (the body ties of the tap context) and leakage take the logic cells; tielev
 (kind: tie: the output's level with tech/spec.yaml tie.current_a drawn, lurdet.simgate.dc.
 tie_level); seq takes the seq cells (lurdet.simgate.seq: the four
 D-before-edge cases, transparency, a reset's clear, hold, recovery and removal cases, retention,
-supply current per state, the Verilog model on the same edges)."""
+supply current per state, the Verilog model on the same edges; lurdet.simgate.seqcases: the
+asynchronous sampling grid, gated then changed, the reset near each edge and with the clock
+gated, and for a clock-gated cell the energy per gated edge)."""
 import argparse
 import json
 import sys
@@ -17,7 +19,7 @@ from pathlib import Path
 from .. import REPO, tech
 from ..kit import KitError, kit
 from ..verify.common import ToolError
-from . import dc, functional, seq
+from . import dc, functional, seq, seqcases
 from .model import ModelError
 from .netlist import NetlistError
 from .seq import SeqError
@@ -75,9 +77,15 @@ def run_seq(cells, corners, out, figures):
             v = seq.verilog(e)
             r = seq.retention(c, k)
             s = seq.supply(c, k)
-            for res in (e, v, r, s):
+            dcs = seqcases.cases(c, k)
+            more = [seqcases.gated_energy(c, k)] if tech.cell(c).get("clock_gated") else []
+            for res in (e, v, r, s, dcs, *more):
                 ok &= res.ok
                 out.append(res.summary())
+            for g in more:
+                figures.setdefault("gated_energy", {}).setdefault(c, {})[k] = {
+                    "taking_fj": g.taking_fj, "limit_fj": g.limit_fj,
+                    "gated_fj": {f"Q={x.q} C={x.c_level}": x.fj_per_edge for x in g.rows}}
             rt = r.retention_s
             figures.setdefault("retention", {}).setdefault(c, {}).update({
                 f"{k}_us": (rt if rt is not None else r.bound_s) * 1e6,

@@ -15,9 +15,10 @@ check of a clock-gated flop (cell.yaml `clock_gated:`).
    - a cell with a reset: the reset asserted RST_NEAR_S before and after a rising and a falling
      edge with D = Q = 1 (the clock gated), held to mid-phase of the next half-period and released
      with D = 1 (D != Q: the clock enabled by the release): Q clears and stays at the reset state
-     to the next edge, which takes D; and the reset asserted mid-phase and released mid-phase in
-     each CLK level with D = Q = 0 (the clock gated through the release): the next edge keeps Q,
-     D then rises mid-phase and the edge after takes it.
+     to the next edge, which takes D; and the reset asserted after an edge storing 1, held through
+     the next edge and released mid-phase in each CLK level with D = Q = 0 (the clock gated
+     through the release): the next edge keeps Q, D then rises mid-phase and the edge after takes
+     it.
    Between the cases, filler edges (D = Q, or D changed lead() before the edge) bring the clock
    level, the state and the run of edges taken with D = Q to what the next case needs.
    Verdict (judge(), at every point ngspice wrote): after each event that sets Q (an edge with the
@@ -54,8 +55,11 @@ MID_S = HALF_S / 2              # 'mid-phase': D changes, the reset asserts / re
                                 # the edge
 RST_NEAR_S = 0.1e-9             # the reset's 50 % 100 ps before / after the clock's 50 % (inside
                                 # both ramps: 0.33 ns 0-100 %)
-RST_MID_ASSERT_S = 2e-9         # the D = Q = 0 reset cases: asserted 2 ns after an edge storing
-                                # 1, D to 0 1 ns later, released mid-phase of the next half-period
+RST_MID_ASSERT_S = 2e-9         # gated_energy: the reset asserted 2 ns after an edge storing 1,
+                                # D to 0 1 ns later, released mid-phase
+RST_GATED_ASSERT_S = 6e-9       # the D = Q = 0 reset cases: asserted 6 ns after an edge storing 1
+                                # (past the settle bound), D to 0 1 ns later, held through the
+                                # next edge, released mid-phase of the half-period after it
 TMAX_S = 50e-12                 # ngspice's largest step: no delay is measured here, only bands;
                                 # every source ramp is a breakpoint, and its truncation-error
                                 # control shortens the steps wherever a node switches
@@ -135,7 +139,7 @@ class PEdge:
 class Event:
     t: float            # 50 % of the clock edge or the reset's assertion
     want: int           # the state after it
-    owner: str
+    owner: tuple        # the cases (names) whose event this is, or ('filler',) / ('init',)
     what: str           # 'CLK rise' | 'CLK fall' | 'reset asserts'
 
 
@@ -197,7 +201,7 @@ def program(with_reset, cases=None):
             changed = st["d"] != st["q"]
             st["q"] = st["d"]
             st["run"] = 0 if changed else st["run"] + 1
-            p.events.append(Event(t, st["q"], owner, f"CLK {e.edge}"))
+            p.events.append(Event(t, st["q"], (owner,), f"CLK {e.edge}"))
         st["t"] = t + HALF_S
         return e
 
@@ -210,7 +214,7 @@ def program(with_reset, cases=None):
         if asserted:
             st["q"] = 0
             st["run"] = 0
-            p.events.append(Event(t, 0, owner, "reset asserts"))
+            p.events.append(Event(t, 0, (owner,), "reset asserts"))
 
     def fill(target):
         for kind in _fill(st["level"], st["q"], st["run"], target):
@@ -221,8 +225,10 @@ def program(with_reset, cases=None):
         """Case `c` from a state meeting need(c) (the filler edges are in)."""
         if c.kind in ("async", "gated_changed"):
             t0 = p.edges[-1].t
-            # the case owns the edge before the move (its level and run were checked) ...
-            p.events[-1] = Event(t0, p.events[-1].want, c.name, p.events[-1].what)
+            # the case owns the edge before the move (its level and run were checked; the edge
+            # that took the previous case's D may be this one's as well) ...
+            e = p.events[-1]
+            p.events[-1] = Event(t0, e.want, e.owner + (c.name,), e.what)
             set_d(t0 + c.x, c.new)
             edge(c.name)                      # ... and the edge that must take D
         elif c.kind == "reset_near":
@@ -236,12 +242,14 @@ def program(with_reset, cases=None):
             reset(te + MID_S, False, c.name)    # released with D = 1 != Q
             edge(c.name)                         # takes D = 1
         elif c.kind == "reset_gated":
-            # after an edge storing 1: the reset asserted RST_MID_ASSERT_S after it, D to 0,
-            # released mid-phase in CLK level c.level with D = Q = 0
+            # after an edge storing 1: the reset asserted RST_GATED_ASSERT_S after it (Q settled),
+            # D to 0, held through the next edge, released mid-phase of the half-period after
+            # it (CLK level c.level) with D = Q = 0
             t0 = p.edges[-1].t
-            reset(t0 + RST_MID_ASSERT_S, True, c.name)
-            set_d(t0 + RST_MID_ASSERT_S + 1e-9, 0)
-            reset(t0 + MID_S, False, c.name)
+            reset(t0 + RST_GATED_ASSERT_S, True, c.name)
+            set_d(t0 + RST_GATED_ASSERT_S + 1e-9, 0)
+            edge(c.name)                         # the reset held: ignored
+            reset(p.edges[-1].t + MID_S, False, c.name)
             edge(c.name)                         # D = Q = 0: keeps 0 (the clock gated)
             set_d(p.edges[-1].t + MID_S, 1)      # D rises mid-phase
             edge(c.name)                         # takes D = 1
@@ -254,12 +262,12 @@ def program(with_reset, cases=None):
             return lambda lv, q, r: lv == c.level and q == 1 - c.new and r == c.gated
         if c.kind == "reset_near":
             return lambda lv, q, r: lv == 1 - c.level and q == 1 and r >= 1
-        return lambda lv, q, r: lv == c.level and q == 1
+        return lambda lv, q, r: lv == 1 - c.level and q == 1
 
-    # the start: two edges with D = 0 (the state, and the run of D = Q edges, from here on known)
+    # the start: an edge taking D = 1, one taking D = 0 (the state, and the run of D = Q edges,
+    # from here on known)
+    edge("init", 1)
     edge("init", 0)
-    edge("init", 0)
-    st["run"] = 1
     # the order: from the list's first case on, the next one is the remaining case that needs the
     # fewest filler edges from where the program stands (the earliest in the list on a tie)
     todo, order = list(cases), []
@@ -328,8 +336,9 @@ def judge(p, t, q, vdd, out_inverted=False):
     """(rows, failures) of program `p` on the output waveform (t, q): after each event Q enters
     the band of its new value within SETTLE_BOUND_S (at once where the value does not change) and
     stays in it, at every point, up to the next event; the first event (the program's first edge)
-    sets the state, its band is checked from its settle bound."""
-    failures = []
+    sets the state, its band is checked from its settle bound.  A failure fails every case that
+    owns its event (an edge may end one case and start the next)."""
+    failures, whose = [], []
     ev = p.events
     bounds = [e.t for e in ev[1:]] + [p.tstop]
     prev_want = None
@@ -345,7 +354,8 @@ def judge(p, t, q, vdd, out_inverted=False):
             inside = np.nonzero(_in_band(q[m], want, vdd))[0]
             if not len(inside) or t[m][inside[0]] > e.t + SETTLE_BOUND_S:
                 when = f"{(t[m][inside[0]] - e.t) * 1e9:.3f} ns" if len(inside) else "never"
-                failures.append(f"{e.owner}: {e.what} at {e.t * 1e9:.3f} ns: Q entered its "
+                whose.append(set(e.owner))
+                failures.append(f"{' | '.join(e.owner)}: {e.what} at {e.t * 1e9:.3f} ns: Q entered its "
                                 f"'{want}' band {when} after (bound {SETTLE_BOUND_S * 1e9:g} ns)")
                 prev_want = want
                 continue
@@ -354,11 +364,12 @@ def judge(p, t, q, vdd, out_inverted=False):
         bad = np.nonzero(~_in_band(q[m], want, vdd))[0]
         if len(bad):
             j = bad[0]
-            failures.append(f"{e.owner}: {e.what} at {e.t * 1e9:.3f} ns: Q left its '{want}' band "
+            whose.append(set(e.owner))
+            failures.append(f"{' | '.join(e.owner)}: {e.what} at {e.t * 1e9:.3f} ns: Q left its '{want}' band "
                             f"at {t[m][j] * 1e9:.3f} ns ({q[m][j]:.3f} V) before the next event "
                             f"at {t1 * 1e9:.3f} ns")
         prev_want = want
-    rows = [CaseRow(c, not any(f.startswith(c.name + ":") for f in failures)) for c in p.cases]
+    rows = [CaseRow(c, not any(c.name in w for w in whose)) for c in p.cases]
     return rows, failures
 
 
@@ -474,8 +485,8 @@ class EnergyResult:
 def energy_program(with_reset):
     """(segments [(Q, t of the edge or release that set it, window start, window end)], CLK
     events, D events, reset events [(t50, asserted)], tstop).  A segment: Q set, then
-    ENERGY_LEAD_EDGES + ENERGY_EDGES edges with D = Q; the energy window runs from the middle of
-    the last lead half-period over ENERGY_EDGES half-periods.  An edge taking D moves Q and C
+    ENERGY_LEAD_EDGES + ENERGY_EDGES edges with D = Q; the energy window runs from a quarter into
+    the last lead half-period over ENERGY_EDGES half-periods (clear of the next D change).  An edge taking D moves Q and C
     together, so Q xor C is the same in every segment set by an edge: Q = 1 then Q = 0 by edges;
     with a reset, one more edge takes 1, the reset clears Q mid-phase with C held (D turned to 0
     meanwhile): Q = 0 with the other C, and an edge then takes 1: Q = 1 with the other C."""
@@ -490,7 +501,7 @@ def energy_program(with_reset):
     def segment(q, t_set):
         for _ in range(ENERGY_LEAD_EDGES + ENERGY_EDGES):
             edge()
-        w0 = t_set + (ENERGY_LEAD_EDGES + 0.5) * HALF_S
+        w0 = t_set + (ENERGY_LEAD_EDGES + 0.25) * HALF_S
         segs.append((q, t_set, w0, w0 + ENERGY_EDGES * HALF_S))
 
     def take(q):
@@ -518,7 +529,7 @@ def energy_program(with_reset):
     for _ in range(ENERGY_LEAD_EDGES + ENERGY_EDGES):
         q ^= 1
         take(q)
-    w0 = t0 + (ENERGY_LEAD_EDGES - 0.5) * HALF_S
+    w0 = t0 + (ENERGY_LEAD_EDGES - 0.75) * HALF_S   # each edge's D change and the edge
     taking = (None, t0, w0, w0 + ENERGY_EDGES * HALF_S)
     return segs, taking, clk, d_ev, r_ev, st["t"]
 

@@ -103,3 +103,23 @@ tie_weak:
     The nMOS output device's l is multiplied by length_factor in the extracted netlist: with
     tie.current_a pushed in, the output sits 144 mV (typ) and 257 mV (slow) above VSS, where the
     good cell sits at 13.7 and 21.5 mV: past tie.max_drop_v, while hvtiehi beside it passes.
+comparator_stuck_disabling:
+  gate: seq data cases        # lurdet.simgate.seqcases.cases must FAIL
+  cells: clock_gated          # every cell with cell.yaml clock_gated:
+  rail: VDD
+  recipe: >-
+    tests/cases/sim/comparator.py stuck: the comparator's output ENB (the AOI22's, found by its
+    devices: of the two nets gating the transmission gates on CLK, the one the other is not
+    driven from) has every device gate on it moved to VDD, the inverter making EN among them:
+    EN = 0, ENB = 1 whatever D and Q are.  The clock latch holds, C never moves, no edge takes D:
+    the data cases whose edge must take D fail.  The copy's first lines say it is a deliberate
+    test bug.
+comparator_stuck_enabling:
+  gate: seq gated energy      # lurdet.simgate.seqcases.gated_energy must FAIL
+  cells: clock_gated
+  rail: VSS
+  recipe: >-
+    As comparator_stuck_disabling with VSS: EN = 1, ENB = 0 whatever D and Q are.  The flop still
+    takes D at every edge (the data cases pass: a plain double-edge flop), but C follows CLK at
+    every edge with D = Q: the energy check's 'C must not move' fails.  (The LVS side of the same
+    damage is the layout's.)
