@@ -292,6 +292,19 @@ the push-out and the load) are `tech/spec.yaml`'s `seq_contract` and `char_seq`,
 characterizer and the independent bench read them too; the gate has no default for them
 (`tests/test_contract.py`).  Figures: `build/reports/simgate.txt` and `simgate.json`.
 
+The data cases (`lurdet/simgate/seqcases.py`, `tests/test_sim_seqcases.py`), every flop, in one
+deck per corner: D moved once while CLK is steady, 1, 2.5, 4, 5.5 and 7 ns into the 10 ns
+half-period, in each CLK level, D rising and falling, after an edge taken with D = Q and after
+one taking D (40 cases: Q must not move before the next edge, which must take D); gated then
+changed (D = Q through 2 and 3 edges, then D changed mid-phase; 8 cases); with a reset, the reset
+asserted 100 ps before and after each edge with D = Q = 1 and released mid-phase with D = 1 (4),
+and released mid-phase in each CLK level with D = Q = 0 (2).  A clock-gated flop (cell.yaml
+`clock_gated:`) also has D held equal to Q through 8 edges with Q = 0 and 1 and C at each level:
+C must not move and the energy from VDD per gated edge must be at most `tech/spec.yaml`
+`seq.gated_edge_energy.max_fraction` (0.5) of that of an edge taking new data in the same deck.
+Damaged copies: the comparator's output ENB stuck at VDD (the clock never enabled: the data cases
+fail) and at VSS (never gated: C moves, the energy check fails).
+
 ## Radiation gate (every flop)
 
 `make radiation` (`python -m lurdet.radiation.qcrit`) finds the critical charge of every storage
