@@ -305,3 +305,55 @@ def test_comparator_stuck_enabling_fails_the_energy_check(cell, corner):
     # C moves at every gated edge, in every segment
     assert len(r.rows) == len(good.rows) and all(x.c_moved is not None for x in r.rows)
     assert r.worst() > good.worst()
+
+
+# ---- 5. inputs removed or garbled: a clear error, never a pass -------------------------------------
+
+def test_missing_or_garbled_inputs_fail(tmp_path, monkeypatch):
+    from lurdet.simgate.netlist import NetlistError
+    cell = SEQ[0]
+    with pytest.raises(NetlistError, match="does not exist"):
+        sc.cases(cell, "typ", netlist=tmp_path / "none.spice", run_dir=tmp_path / "r")
+    bad = tmp_path / "garbled.spice"
+    bad.write_text(pex(cell).read_text().replace(".ends", "", 1).replace(".ENDS", "", 1))
+    with pytest.raises(NetlistError):
+        sc.cases(cell, "typ", netlist=bad, run_dir=tmp_path / "r")
+    # the energy check of a cell that is not clock-gated, or of an extraction without C
+    with pytest.raises(seq.SeqError, match="not a clock-gated cell"):
+        sc.gated_energy(cell, "typ", netlist=pex(cell), run_dir=tmp_path / "r")
+    for g in GATED:
+        noc = tmp_path / f"{g}_noc.spice"
+        text = pex(g).read_text()
+        import re
+        noc.write_text(re.sub(r"(?<=[ (])C(?=[ .)\n])", "C_unnamed", text))
+        with pytest.raises(seq.SeqError, match="does not name the internal clock C"):
+            sc.gated_energy(g, "typ", netlist=noc, run_dir=tmp_path / "r")
+    # the spec entry removed or garbled
+    spec = tech.spec()
+    for entry in (None, {"max_fraction": 0.5}, {"max_fraction": 1.5, "why": "x"}):
+        s = dict(spec)
+        s["seq"] = dict(spec["seq"])
+        if entry is None:
+            s["seq"].pop("gated_edge_energy")
+        else:
+            s["seq"]["gated_edge_energy"] = entry
+        monkeypatch.setattr(tech, "spec", lambda s=s: s)
+        with pytest.raises(seq.SeqError):
+            sc.energy_limit()
+
+
+def test_an_unreadable_wave_fails(tmp_path, monkeypatch):
+    """ngspice writes no waveform (a crash): a ToolError, never a pass."""
+    from lurdet.verify.common import ToolError
+    import lurdet.simgate.seqcases as mod
+    real = mod.sim
+
+    def no_wave(deck, run_dir, name="deck"):
+        r = real(deck.replace("wrdata wave.txt", "* wrdata wave.txt"), run_dir, name=name)
+        (r.log.parent / "wave.txt").unlink(missing_ok=True)
+        return r
+    monkeypatch.setattr(mod, "sim", no_wave)
+    cell = SEQ[0]
+    short = [c for c in sc.case_list(bool(seq.pins_of(cell).reset)) if c.kind == "async"][:1]
+    with pytest.raises(ToolError, match="no waveform"):
+        sc.cases(cell, "typ", netlist=pex(cell), run_dir=tmp_path / "r", case_subset=short)
