@@ -245,6 +245,13 @@ def energy_result(cell, corner):
 
 
 def test_there_is_a_clock_gated_cell():
+    """Every cell folder whose cell.yaml has clock_gated: is in tech/cells.txt (else its energy
+    check and its damaged copies would not run), and there is one."""
+    folders = sorted(p.parent.name for p in (REPO / "cells").glob("*/cell.yaml")
+                     if yaml.safe_load(p.read_text()).get("clock_gated"))
+    missing = [c for c in folders if c not in GATED]
+    assert not missing, f"clock-gated cells {missing} are not in tech/cells.txt (no layout yet?): " \
+                        f"their energy check and damaged copies do not run"
     assert GATED, "no clock-gated cell (cell.yaml clock_gated:) in tech/cells.txt"
 
 
