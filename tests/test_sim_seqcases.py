@@ -98,7 +98,7 @@ def test_program(rst):
 # ---- 2. the verdict on numbers ----------------------------------------------------------------------
 
 VDD = 3.0
-STEP = 5e-12
+STEP = 10e-12
 ENTRY = 0.5e-9          # the ideal output enters its new band this long after an event
 
 
