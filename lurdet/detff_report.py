@@ -37,8 +37,11 @@ PROD = "hvdetffr_1"         # the production flop (static, reset), once it is in
 
 
 def ours():
-    """Our DETFFs in the report, in column order: the port, the rival, the production flop."""
-    return tuple(c for c in (PORT, RIVAL, PROD) if c in tech.cells())
+    """Our DETFFs in the report (the seq cells of tech/cells.txt), in column order: the port,
+    the rival, the production flop, then any other in the order of tech/cells.txt."""
+    seq = [c for c in tech.cells() if tech.cell(c).get("kind") == "seq"]
+    first = [c for c in (PORT, RIVAL, PROD) if c in seq]
+    return tuple(first + [c for c in seq if c not in first])
 
 
 def columns():
@@ -166,6 +169,13 @@ def liberty_figures(lib, cell, out_pin, edges):
                 f[f"{kind}_{e}_{sense}_ps"] = (_at(lib, g[0].get_group(f"{sense}_constraint"), s, s)
                                                * lib.time_ps)
     clk = c.get_group("pin", "CLK")
+    # the CLK pin's rise capacitance: the charge a clock driver delivers from its supply at the
+    # rising edge / VDD (the falling edge returns it to ground), and its range over the states
+    rc, rng = clk.get("rise_capacitance"), clk.get("rise_capacitance_range")
+    if rc is None or rng is None or len(rng) != 2:
+        raise ToolError(f"{lib.path.name}: {cell}.CLK has no rise_capacitance and its range")
+    f["clk_cap_ff"] = float(_s(rc)) * lib.cap_pf * 1e3
+    f["clk_cap_range_ff"] = tuple(float(_s(x)) * lib.cap_pf * 1e3 for x in rng)
     for hl in ("high", "low"):
         v = clk.get(f"min_pulse_width_{hl}")
         if v is not None:
@@ -222,57 +232,243 @@ def transistors_kit(spice, name):
 
 # ---- energy -----------------------------------------------------------------------------------
 
-def energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges, toggle,
-                level=0):
-    """One ngspice deck: the flop clocked at CLOCK_HZ, D toggling before every capturing edge
-    (or steady at `level`, reached by one move in the settling cycle: a level held since the
-    operating point would leave the port's pass-device nodes at the rail, which no data stream
-    does), the energy drawn from VDD per cycle over N_CYCLES after one settling cycle."""
+def activity_spec():
+    """(edges, {activity: [capturing edges before which D changes]}) from tech/spec.yaml
+    detff_energy; activity 0 and 1 are the D steady and D toggling runs."""
+    n = int(tech.spec_entry("detff_energy", "activity_edges"))
+    ch = tech.spec_entry("detff_energy", "activity_changes")
+    out = {}
+    for a, pos in ch.items():
+        pos = [int(x) for x in pos]
+        if sorted(set(pos)) != pos or not pos or pos[0] < 1 or pos[-1] > n:
+            raise ToolError(f"tech/spec.yaml detff_energy.activity_changes {a}: {pos} is not a "
+                            f"rising list of edges 1..{n}")
+        if abs(len(pos) / n - float(a)) > 1e-9:
+            raise ToolError(f"tech/spec.yaml detff_energy.activity_changes {a}: {len(pos)} "
+                            f"changes over {n} edges is not activity {a}")
+        out[float(a)] = pos
+    return n, out
+
+
+def clock_gated(cell):
+    """A clock-gated flop (cell.yaml clock_gated): its energy depends on its internal clock C."""
+    return cell != KIT and "clock_gated" in tech.cell(cell)
+
+
+def d_moves(T, both_edges, n_edges, changes, d0):
+    """D's moves [(time, level)] and its level at 0: D starts at 1 - d0 and moves to d0 at T/4
+    (before the settling cycle's first capturing edge, T/2); then it changes a quarter period
+    before capturing edge j (j in `changes`, 1..n_edges): a DETFF's edge j at T + j T/2 (edge 0,
+    at T, the window's start: D changes before it when before edge n_edges, so the window holds
+    one edge's response and one D change per edge), the kit's flop's edge j at T/2 + j T."""
+    moves, lvl = [(T / 4, d0)], d0
+    if both_edges:
+        edge = [T + j * T / 2 for j in range(n_edges + 1)]
+        which = ([0] if n_edges in changes else []) + sorted(changes)
+    else:
+        edge = [T / 2 + j * T for j in range(n_edges + 1)]
+        which = sorted(changes)
+    for j in which:
+        lvl = 1 - lvl
+        moves.append((edge[j] - T / 4, lvl))
+    return 1 - d0, moves
+
+
+def energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, cycles, d_start, moves,
+                reset_pulse=None, watch_c=False, what=""):
+    """One ngspice deck: the flop clocked at CLOCK_HZ (CLK rises at T/2 + k T, falls at k T),
+    D at d_start and then moving as `moves` [(time, level)] gives, the energy drawn from VDD per
+    cycle over `cycles` cycles after one settling cycle.  reset_pulse (t0, t1): RESET_B low
+    from t0 to t1 (else tied to VDD) and the window one cycle later; watch_c: measure the
+    internal clock C (a clock-gated flop) at the window's start and end."""
     ports = subckt_ports(Path(netlist).read_text(), sub)
     T = 1.0 / CLOCK_HZ
     tr = slew_ns() * 1e-9 / 0.6                       # 20-80 % slew -> 0-100 % ramp
-    total = (N_CYCLES + 1) * T
-    # CLK rises at T/2 + k T, falls at k T (k >= 1); D changes half-way between edges
-    changes = []
-    start = 0 if toggle else 1 - level
-    if toggle:
-        step = T / 2 if both_edges else T
-        t, v = T / 4, 1
-        while t < total:
-            changes.append((t, v))
-            t, v = t + step, 1 - v
-    else:
-        changes.append((T / 4, level))
-    pts = [f"0 {start * vdd}"]
-    cur = start
-    for t, v in changes:
+    t0 = T if reset_pulse is None else 2 * T
+    total = t0 + cycles * T
+    pts = [f"0 {d_start * vdd}"]
+    cur = d_start
+    for t, v in moves:
+        if v == cur:
+            continue
         pts += [f"{t:.6e} {cur * vdd}", f"{t + tr:.6e} {v * vdd}"]
         cur = v
     conn = {"CLK": "clk", "D": "d", "VDD": "vdd", "VSS": "0", "VNW": "vdd", "VPW": "0",
-            "RESET_B": "vdd", "Q": "q", "Q_N": "qn"}
+            "RESET_B": "vdd" if reset_pulse is None else "rb", "Q": "q", "Q_N": "qn"}
     inst = f"Xdut {' '.join(conn.get(p, p.lower()) for p in ports)} {sub}"
-    lines = [f"* lurdet detff_report: energy of {sub}, D {'toggling' if toggle else 'steady'}",
+    lines = [f"* lurdet detff_report: energy of {sub}, D {what}",
              f".lib {models_lib} {models}", f".include {Path(netlist).resolve()}",
              f".temp {temp}", f"Vvdd vdd 0 {vdd}",
              f"Vclk clk 0 PULSE(0 {vdd} {T / 2 - tr / 2:.6e} {tr:.6e} {tr:.6e} "
              f"{T / 2 - tr:.6e} {T:.6e})",
-             f"Vd d 0 PWL({' '.join(pts)})", inst,
-             f"Cload {conn[out_pin]} 0 {LOAD_PF}p",
-             f".tran 5p {total:.6e}",
-             f".meas tran qvdd integ i(Vvdd) from={T:.6e} to={total:.6e}",
-             ".end", ""]
-    return "\n".join(lines)
+             f"Vd d 0 PWL({' '.join(pts)})", inst]
+    if reset_pulse is not None:
+        a, b = reset_pulse
+        lines.append(f"Vrb rb 0 PWL(0 {vdd} {a:.6e} {vdd} {a + tr:.6e} 0 {b:.6e} 0 "
+                     f"{b + tr:.6e} {vdd})")
+    lines += [f"Cload {conn[out_pin]} 0 {LOAD_PF}p",
+              f".tran 5p {total:.6e}",
+              f".meas tran qvdd integ i(Vvdd) from={t0:.6e} to={total:.6e}"]
+    if watch_c:
+        lines += [f".meas tran cstart find v(xdut.c) at={t0:.6e}",
+                  f".meas tran cend find v(xdut.c) at={total:.6e}"]
+    return "\n".join(lines + [".end", ""])
 
 
-def energy_fj(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges, toggle, run_dir):
-    """Energy per cycle (fJ); D steady: the mean of D held at 0 and at 1."""
-    out = []
+def _run_energy(deck, run_dir, vdd, cycles, watch_c):
+    """(energy per cycle in fJ, (C at the window's start, at its end) or None)."""
+    m = sim(deck, run_dir, "energy").measures
+    e = -m["qvdd"] * vdd / cycles * 1e15
+    if not watch_c:
+        return e, None
+    lv = []
+    for k in ("cstart", "cend"):
+        v = m[k] / vdd
+        if not (v < 0.1 or v > 0.9):
+            raise ToolError(f"{run_dir}: the internal clock C at {v * vdd:.3g} V ({k}), not a level")
+        lv.append(int(v > 0.5))
+    return e, tuple(lv)
+
+
+def _cycles(n_edges, both_edges):
+    return n_edges // 2 if both_edges else n_edges
+
+
+def energy_fj(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges, toggle, run_dir,
+              watch_c=False):
+    """Energy per cycle (fJ) over N_CYCLES: D toggling before every capturing edge, or steady
+    (the mean of D held at 0 and at 1).  With watch_c also [(D, (C at the window's start, end),
+    fJ)] per run."""
+    T = 1.0 / CLOCK_HZ
+    n = 2 * N_CYCLES if both_edges else N_CYCLES
+    out, runs = [], []
     for level in ((0,) if toggle else (0, 1)):
-        deck = energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges,
-                           toggle, level)
-        m = sim(deck, Path(run_dir) / f"level{level}", "energy").measures
-        out.append(-m["qvdd"] * vdd / N_CYCLES * 1e15)
-    return sum(out) / len(out)
+        start, mv = d_moves(T, both_edges, n, list(range(1, n + 1)) if toggle else [],
+                            1 if toggle else level)
+        deck = energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, N_CYCLES, start,
+                           mv, watch_c=watch_c, what="toggling" if toggle else "steady")
+        e, c = _run_energy(deck, Path(run_dir) / f"level{level}", vdd, N_CYCLES, watch_c)
+        out.append(e)
+        runs.append((level, c, e))
+    mean = sum(out) / len(out)
+    return (mean, runs) if watch_c else mean
+
+
+def activity_fj(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges, run_dir,
+                watch_c=False):
+    """{activity: energy per cycle (fJ)} of the partial activities (tech/spec.yaml
+    detff_energy), one run each, D 0 before the first change; with watch_c also
+    {activity: (C at the window's start, at its end)}."""
+    T = 1.0 / CLOCK_HZ
+    n, pats = activity_spec()
+    cycles = _cycles(n, both_edges)
+    out, cl = {}, {}
+    for a, pos in sorted(pats.items()):
+        start, mv = d_moves(T, both_edges, n, pos, 0)
+        deck = energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, cycles, start,
+                           mv, watch_c=watch_c,
+                           what=f"activity {a:g} ({len(pos)} changes over {n} edges)")
+        out[a], cl[a] = _run_energy(deck, Path(run_dir) / f"activity{a:g}", vdd, cycles,
+                                    watch_c)
+    return (out, cl) if watch_c else out
+
+
+def steady_other_c(netlist, sub, models, vdd, temp, out_pin, run_dir):
+    """The gated flop's D steady runs that reach the internal clock's other level: D starts at
+    1 - level as in the D steady run (the same operating point), is 1 at the first edge (T/2),
+    RESET_B is low from 0.6 T to 0.65 T (Q = 0 with C kept: C xor Q, which every edge keeps,
+    flips), D is at its level from 0.75 T, the edge at T takes it, and the N_CYCLES window
+    starts at 2 T.  [(D, (C at the window's start, end), fJ)]."""
+    T = 1.0 / CLOCK_HZ
+    out = []
+    for level in (0, 1):
+        deck = energy_deck(netlist, sub, "cornerMOShv.lib", models, vdd, temp, out_pin, N_CYCLES,
+                           1 - level, [(T / 4, 1), (0.75 * T, level)],
+                           reset_pulse=(0.6 * T, 0.65 * T), watch_c=True,
+                           what="steady, the internal clock's other level")
+        e, c = _run_energy(deck, Path(run_dir) / f"otherc{level}", vdd, N_CYCLES, True)
+        out.append((level, c, e))
+    return out
+
+
+def clk_cap_deck(netlist, sub, models, vdd, temp, out_pin):
+    """The gated flop's CLK pin at a rising edge (ramp at the spec's transition), one instance
+    per (history, gated / enabled), each on its own CLK source.  All start at the same
+    operating point (CLK 0, D 0, RESET_B 1); edges at 5 ns (rising, takes D), 15 ns (falling,
+    takes D) and 25 ns (rising, measured).  Histories: h0 D 0 (Q 0); h1 D 1 at 5 ns, RESET_B
+    low 8-9 ns, D 0 at 15 ns (Q 0, C at h0's other level: the reset clears Q and keeps C);
+    h2 D 1 (Q 1); h3 D 1, RESET_B low 8-9 ns, D 1 at 15 ns (Q 1, C at h2's other level).  At the
+    measured edge D equals Q (gated) or D moved to the other value at 20 ns (enabled).
+    Returns (deck, [(key, Q before, gated)])."""
+    ports = subckt_ports(Path(netlist).read_text(), sub)
+    tr = slew_ns() / 0.6                                # ns, 0-100 % ramp
+    hist = {"h0": (0, 0, False), "h1": (1, 0, True), "h2": (1, 1, False), "h3": (1, 1, True)}
+    lines = [f"* lurdet detff_report: CLK pin charge of {sub} at a rising edge",
+             f".lib cornerMOShv.lib {models}", f".include {Path(netlist).resolve()}",
+             f".temp {temp}", f"Vvdd vdd 0 {vdd}"]
+    keys = []
+    for h, (d1, d2, rst) in hist.items():
+        for gated in (True, False):
+            k = f"{h}{'g' if gated else 'e'}"
+            q = d2
+            dm = d2 if gated else 1 - d2
+            conn = {"CLK": f"c{k}", "D": f"d{k}", "VDD": "vdd", "VSS": "0", "VNW": "vdd",
+                    "VPW": "0", "RESET_B": f"r{k}", "Q": f"q{k}"}
+            pts, cur = ["0 0"], 0
+            for t, v in ((2, d1), (11, d2), (20, dm)):
+                if v != cur:
+                    pts += [f"{t}n {cur * vdd}", f"{t + tr:.4f}n {v * vdd}"]
+                    cur = v
+            r = (f"PWL(0 {vdd} 8n {vdd} {8 + tr:.4f}n 0 9n 0 {9 + tr:.4f}n {vdd})" if rst
+                 else f"{vdd}")
+            lines += [f"X{k} {' '.join(conn[p] for p in ports)} {sub}",
+                      f"Vc{k} c{k} 0 PWL(0 0 {5 - tr / 2:.4f}n 0 {5 + tr / 2:.4f}n {vdd} "
+                      f"{15 - tr / 2:.4f}n {vdd} {15 + tr / 2:.4f}n 0 {25 - tr / 2:.4f}n 0 "
+                      f"{25 + tr / 2:.4f}n {vdd})",
+                      f"Vd{k} d{k} 0 PWL({' '.join(pts)})", f"Vr{k} r{k} 0 {r}",
+                      f"Cl{k} q{k} 0 {LOAD_PF}p",
+                      f".meas tran qc_{k} integ i(Vc{k}) from={25 - tr / 2:.4f}n "
+                      f"to={25 + tr / 2:.4f}n",
+                      f".meas tran c_{k} find v(x{k}.c) at={25 - tr / 2 - 0.1:.4f}n",
+                      f".meas tran qa_{k} find v(q{k}) at=29.5n"]
+            keys.append((k, q, gated))
+    lines += [".tran 5p 30n", ".end", ""]
+    return "\n".join(lines), keys
+
+
+def clk_cap_ff(netlist, sub, models, vdd, temp, out_pin, run_dir):
+    """{"gated": {C level: [fF]}, "enabled": {C level: [fF]}}: the charge the CLK source delivers
+    over the rising ramp / VDD, by whether the edge finds D = Q (gated) or not, and by the
+    internal clock's level before the edge; every level of each kind must occur."""
+    deck, keys = clk_cap_deck(netlist, sub, models, vdd, temp, out_pin)
+    m = sim(deck, Path(run_dir) / "clkcap", "clkcap").measures
+    out = {"gated": {0: [], 1: []}, "enabled": {0: [], 1: []}}
+    for k, q, gated in keys:
+        c, qa = m[f"c_{k}"] / vdd, m[f"qa_{k}"] / vdd
+        want = q if gated else 1 - q
+        if not (c < 0.1 or c > 0.9) or not (qa < 0.1 if want == 0 else qa > 0.9):
+            raise ToolError(f"{sub}: CLK capacitance instance {k}: C at {c * vdd:.3g} V, Q at "
+                            f"{qa * vdd:.3g} V after the edge (expected Q {want})")
+        out["gated" if gated else "enabled"][int(c > 0.5)].append(-m[f"qc_{k}"] / vdd * 1e15)
+    for kind, d in out.items():
+        if not d[0] or not d[1]:
+            raise ToolError(f"{sub}: the CLK capacitance instances reached only one internal "
+                            f"clock level with the clock {kind}")
+    return out
+
+
+def spread(values):
+    """(least, greatest) of a list of numbers."""
+    vals = list(values)
+    if not vals:
+        raise ToolError("spread of no values")
+    return min(vals), max(vals)
+
+
+def aim(value, ref, max_ratio):
+    """(value / ref, met): met while the ratio is at most max_ratio."""
+    r = value / ref
+    return r, r <= max_ratio
 
 
 # ---- retention --------------------------------------------------------------------------------
@@ -290,6 +486,32 @@ def retention_us(cell, run_dir):
 
 # ---- report -----------------------------------------------------------------------------------
 
+def energies(f, net, sub, models_lib, models, vdd, temp, pin, both_edges, run_dir, gated):
+    """The energy figures of one flop into f: D toggling, D steady, the partial activities,
+    the clock driver's energy on CLK (its Liberty rise capacitance x VDD^2) per cycle; a
+    clock-gated flop also its runs' internal-clock levels and the D steady runs at the other
+    level."""
+    rd = Path(run_dir)
+    f["energy_toggle_fj"] = energy_fj(net, sub, models_lib, models, vdd, temp, pin, both_edges,
+                                      True, rd / "toggle")
+    if gated:
+        f["energy_steady_fj"], runs = energy_fj(net, sub, models_lib, models, vdd, temp, pin,
+                                                both_edges, False, rd / "steady", watch_c=True)
+        f["steady_runs"] = runs + steady_other_c(net, sub, models, vdd, temp, pin,
+                                                 rd / "steady")
+        f["energy_activity_fj"], f["activity_c"] = activity_fj(
+            net, sub, models_lib, models, vdd, temp, pin, both_edges, rd / "activity",
+            watch_c=True)
+    else:
+        f["energy_steady_fj"] = energy_fj(net, sub, models_lib, models, vdd, temp, pin,
+                                          both_edges, False, rd / "steady")
+        f["energy_activity_fj"] = activity_fj(net, sub, models_lib, models, vdd, temp, pin,
+                                              both_edges, rd / "activity")
+    f["energy_activity_fj"][0.0] = f["energy_steady_fj"]
+    f["energy_activity_fj"][1.0] = f["energy_toggle_fj"]
+    f["clk_pin_fj"] = f["clk_cap_ff"] * vdd ** 2
+
+
 def figures(run_dir):
     k = kit()
     typ = tech.corners()["typ"]
@@ -302,20 +524,19 @@ def figures(run_dir):
         f = liberty_figures(mine, cell, pin, ("rising", "falling"))
         f["transistors"] = transistors_ours(cell)
         net = REPO / "build" / "pex" / f"{cell}.spice"
-        for tog in (True, False):
-            f[f"energy_{'toggle' if tog else 'steady'}_fj"] = energy_fj(
-                net, cell, "cornerMOShv.lib", typ["models"], typ["vdd"], typ["temp"], pin, True,
-                tog, Path(run_dir) / cell / ("toggle" if tog else "steady"))
+        energies(f, net, cell, "cornerMOShv.lib", typ["models"], typ["vdd"], typ["temp"], pin,
+                 True, Path(run_dir) / cell, clock_gated(cell))
+        if clock_gated(cell):
+            f["clk_cap_sim_ff"] = clk_cap_ff(net, cell, typ["models"], typ["vdd"], typ["temp"],
+                                             pin, Path(run_dir) / cell)
         f["energy_bit_fj"] = f["energy_toggle_fj"] / 2
         f["retention_us"], f["retention_held"] = retention_us(cell, run_dir)
         f["out_pin"] = pin
         out[cell] = f
     f = liberty_figures(theirs, KIT, "Q", ("rising",))
     f["transistors"] = transistors_kit(kspice, KIT)
-    for tog in (True, False):
-        f[f"energy_{'toggle' if tog else 'steady'}_fj"] = energy_fj(
-            kspice, KIT, "cornerMOSlv.lib", "mos_tt", 1.2, 25, "Q", False, tog,
-            Path(run_dir) / KIT / ("toggle" if tog else "steady"))
+    energies(f, kspice, KIT, "cornerMOSlv.lib", "mos_tt", 1.2, 25, "Q", False,
+             Path(run_dir) / KIT, False)
     f["energy_bit_fj"] = f["energy_toggle_fj"]
     f["retention_us"], f["retention_held"] = None, False
     f["out_pin"] = "Q"
@@ -341,6 +562,9 @@ ROWS = [
     ("energy per cycle at 50 MHz, D toggling (fJ)", "energy_toggle_fj", "{:.1f}"),
     ("energy per cycle at 50 MHz, D steady (fJ)", "energy_steady_fj", "{:.1f}"),
     ("energy per bit, D toggling (fJ)", "energy_bit_fj", "{:.1f}"),
+    ("CLK pin, rise capacitance (fF)", "clk_cap_ff", "{:.2f}"),
+    ("clock driver's energy on CLK per cycle, rise capacitance x VDD^2 (fJ)", "clk_pin_fj",
+     "{:.1f}"),
     ("leakage, mean over states (pW)", "leak_pw", "{:.3g}"),
     ("retention at slow, CLK stopped high or low (us)", "retention_us", "{:.0f}"),
     ("clear, RESET_B falls -> Q falls (ps)", "clear_ps", "{:.0f}"),
@@ -371,7 +595,13 @@ def markdown(figs, sp):
     cols = columns()
     prod = f"{PROD}: the production flop (static, asynchronous active-low reset, output " \
         f"{figs[PROD]['out_pin']}). " if PROD in figs else ""
-    out = ["# The DETFFs: port, rival, production flop and the kit's flop", "",
+    for c in ours():
+        if c not in (PORT, RIVAL, PROD):
+            prod += (f"{c}: {str(tech.cell(c)['description']).split(':')[0].strip()}, output "
+                     f"{figs[c]['out_pin']}. ")
+    gated = [c for c in ours() if clock_gated(c)]
+    title = "port, rival, production flop" + (", clock-gated flop" if gated else "")
+    out = [f"# The DETFFs: {title} and the kit's flop", "",
            "Generated by `python -m lurdet.detff_report` (`make reports`); do not edit.", "",
            f"{PORT}: the keeperless Schmitt-trigger DETFF (its paper, Fig. 3), output "
            f"{port['out_pin']}. {RIVAL}: the keeper-and-CKB DETFF (Fig. 2), output "
@@ -414,7 +644,169 @@ def markdown(figs, sp):
             ""]
     if PROD in figs:
         out += why_production(figs)
+    out += activity_section(figs)
+    for g in gated:
+        out += gated_section(figs, g)
     return "\n".join(out)
+
+
+def _edges_text(pos):
+    return ", ".join(str(x) for x in pos)
+
+
+def activity_section(figs):
+    typ = tech.corners()["typ"]
+    n, pats = activity_spec()
+    cols = columns()
+    acts = [0.0] + sorted(pats) + [1.0]
+    what = {0.0: "none (the D steady figure)", 1.0: "every edge (the D toggling figure)"}
+    what.update({a: f"before edges {_edges_text(p)}" for a, p in pats.items()})
+    head = ("| data activity | D changes | " + " | ".join(
+        f"{c} ({typ['vdd']:.1f} V)" for c in ours()) + f" | {KIT} (1.2 V) |")
+    rule = "|---|---" + "|---" * len(cols) + "|"
+    out = ["## Energy against data activity", "",
+           f"Data activity: the fraction of capturing edges at which D differs from Q. Over {n} "
+           f"capturing edges (a DETFF: both edges, {n // 2} cycles, numbered from the start of "
+           f"the window, odd edges rising, even edges falling; the kit's flop: rising edges, {n} "
+           "cycles) D changes a quarter period before the edges listed (half-way between "
+           "edges), 0 before the first change; the edges listed keep the clock-gated flop's "
+           "gated edges about even over its internal clock's two levels. Activity 0 and 1 are "
+           f"the D steady and D toggling figures of the table above ({N_CYCLES} cycles: both "
+           f"periodic). Energy from VDD at {CLOCK_HZ / 1e6:g} MHz, typ, {LOAD_PF * 1e3:g} fF on "
+           "the output, as above.", "",
+           "The clock driver's energy: the bench's CLK is an ideal source, which takes back at "
+           "the falling edge most of the charge it gave at the rising edge, so its own energy is "
+           "not what a clock tree pays. A driver draws the pin's charge from its supply at each "
+           "rising edge and dumps it to ground at the falling one: the Liberty's CLK "
+           "rise_capacitance x VDD^2 per cycle (its mean over the states it characterizes).", "",
+           "Energy per cycle from VDD (fJ):", "", head, rule]
+    for a in acts:
+        out.append(f"| {a:g} | {what[a]} | " + " | ".join(
+            f"{figs[c]['energy_activity_fj'][a]:.1f}" for c in cols) + " |")
+    out += ["", "With the clock driver's energy on CLK (fJ per cycle):", "", head, rule]
+    for a in acts:
+        out.append(f"| {a:g} | {what[a]} | " + " | ".join(
+            f"{figs[c]['energy_activity_fj'][a] + figs[c]['clk_pin_fj']:.1f}" for c in cols)
+            + " |")
+    return out + [""]
+
+
+def _worst(f, kind, edges=("rising", "falling")):
+    return max(f[f"{kind}_{e}_{x}_ps"] for e in edges for x in ("rise", "fall"))
+
+
+def gated_section(figs, g):
+    """The clock-gated flop beside the production flop and the rival: area, timing, the CLK
+    pin with the clock gated and not, the energy's dependence on the internal clock's level,
+    and the aims (tech/spec.yaml detff_energy)."""
+    f = figs[g]
+    others = [c for c in (PROD, RIVAL) if c in figs]
+    cols = [g] + others
+    vdd = tech.corners()["typ"]["vdd"]
+    sim_c = f["clk_cap_sim_ff"]
+
+    def lv(d):
+        return " / ".join(f"{np.mean(d[x]):.2f}" for x in (0, 1))
+
+    gat = [v for lv in (0, 1) for v in sim_c["gated"][lv]]
+    ena = [v for lv in (0, 1) for v in sim_c["enabled"][lv]]
+    rows = [
+        ("area (um2)", lambda c: f"{figs[c]['area_um2']:.2f}"),
+        ("transistors", lambda c: f"{figs[c]['transistors']}"),
+        ("CLK->Q, mean of both edges and senses (ps)", lambda c: f"{_tcq(figs[c]):.0f}"),
+        ("CLK->Q, largest over edges and senses (ps)",
+         lambda c: f"{_worst(figs[c], 'clkq'):.0f}"),
+        ("setup, largest over edges and D senses (ps)",
+         lambda c: f"{_worst(figs[c], 'setup'):.0f}"),
+        ("hold, largest over edges and D senses (ps)",
+         lambda c: f"{_worst(figs[c], 'hold'):.0f}"),
+        ("CLK pin, Liberty rise capacitance (range) (fF)",
+         lambda c: f"{figs[c]['clk_cap_ff']:.2f} ({figs[c]['clk_cap_range_ff'][0]:.2f}-"
+                   f"{figs[c]['clk_cap_range_ff'][1]:.2f})"),
+        ("CLK pin, simulated, clock gated (D = Q), C 0 / C 1 (fF)",
+         lambda c: lv(sim_c["gated"]) if c == g else "n/a"),
+        ("CLK pin, simulated, clock enabled (D != Q), C 0 / C 1 (fF)",
+         lambda c: lv(sim_c["enabled"]) if c == g else "n/a"),
+        ("CLK pin, simulated, gated / enabled, mean over states (fF)",
+         lambda c: f"{np.mean(gat):.2f} / {np.mean(ena):.2f}" if c == g else "n/a"),
+        ("energy per cycle, D steady / D toggling (fJ)",
+         lambda c: f"{figs[c]['energy_steady_fj']:.1f} / {figs[c]['energy_toggle_fj']:.1f}"),
+        ("with the clock driver's energy on CLK, D steady / D toggling (fJ)",
+         lambda c: f"{figs[c]['energy_steady_fj'] + figs[c]['clk_pin_fj']:.1f} / "
+                   f"{figs[c]['energy_toggle_fj'] + figs[c]['clk_pin_fj']:.1f}"),
+    ]
+    out = [f"## {g}: the clock-gated flop", "",
+           f"{g} clocks {PROD}'s latches with an internal clock C that moves at an edge of CLK "
+           "only while D differs from Q: with D = Q the edge moves only the phase latch and the "
+           "clock devices at the CLK pin. Timing from the typ Liberty as above. The CLK pin "
+           "simulated: the charge the CLK source delivers over a rising ramp (the spec's "
+           f"transition, {slew_ns():g} ns 20-80 %) / VDD, one instance per state: Q 0 and 1 with "
+           "C at each of its levels before the edge (reached through a RESET_B pulse, which "
+           "clears Q and keeps C), D equal to Q at the edge (gated) or not (enabled); a figure "
+           "per C level is the mean over Q 0 and 1. The Liberty's figure is the mean over the "
+           "characterizer's edges, gated and enabled.", "",
+           "| figure | " + " | ".join(cols) + " |", "|---" * (len(cols) + 1) + "|"]
+    for label, fn in rows:
+        out.append(f"| {label} | " + " | ".join(fn(c) for c in cols) + " |")
+    # D steady by the internal clock's level
+    runs = f["steady_runs"]
+    base = runs[:2]
+    out += ["", f"D steady: the energy also depends on the internal clock's level (C holds "
+            "through the gated edges; the phase latch follows CLK from C's side). The D steady "
+            f"figure is the mean of its two runs (D held 0 and 1, C at the level the run reached "
+            f"from the operating point); the other level through a RESET_B pulse in the "
+            f"settling cycle (one more settling cycle, the same {N_CYCLES}-cycle window):", "",
+            "| D held | C | energy per cycle (fJ) | run |", "|---|---|---|---|"]
+    for i, (lvl, c, e) in enumerate(runs):
+        if c[0] != c[1]:
+            raise ToolError(f"{g}: C moved in a D steady run (D {lvl}: {c[0]} -> {c[1]})")
+        out.append(f"| {lvl} | {c[0]} | {e:.1f} | "
+                   f"{'the D steady figure' if i < 2 else 'RESET_B pulse, the other level'} |")
+    for lvl in (0, 1):
+        lv = {c[0] for d, c, e in runs if d == lvl}
+        if lv != {0, 1}:
+            raise ToolError(f"{g}: the D steady runs with D {lvl} reached C {sorted(lv)} only")
+    lo, hi = spread(e for _, _, e in runs)
+    out += ["", f"Spread over D and C: {lo:.1f}-{hi:.1f} fJ (the D steady figure "
+            f"{f['energy_steady_fj']:.1f} fJ, the mean of all four "
+            f"{np.mean([e for _, _, e in runs]):.1f} fJ). The partial activities' runs (D 0 "
+            "before the first change) start with C at "
+            + ", ".join(f"{f['activity_c'][a][0]} (activity {a:g})"
+                        for a in sorted(f["activity_c"])) + ".", ""]
+    if PROD in figs:
+        out += aims_rows(figs, g, hi)
+    return out
+
+
+def aims_rows(figs, g, steady_worst):
+    """The issue's aims for the clock-gated flop against the production flop, met or not with
+    the figures: D steady at most gated_steady_max_ratio of hvdetffr_1's energy per cycle, D
+    toggling every edge at most gated_toggle_max_ratio of it; from VDD and with the clock
+    driver's energy on CLK."""
+    f, r = figs[g], figs[PROD]
+    ks = float(tech.spec_entry("detff_energy", "gated_steady_max_ratio"))
+    kt = float(tech.spec_entry("detff_energy", "gated_toggle_max_ratio"))
+    cases = [
+        ("D steady, from VDD", f["energy_steady_fj"], r["energy_steady_fj"], ks),
+        ("D steady at the internal clock's costlier level (the spread's greatest), from VDD",
+         steady_worst, r["energy_steady_fj"], ks),
+        ("D steady, with the clock driver's energy on CLK", f["energy_steady_fj"] + f["clk_pin_fj"],
+         r["energy_steady_fj"] + r["clk_pin_fj"], ks),
+        ("D steady at the costlier level, with the clock driver's energy on CLK",
+         steady_worst + f["clk_pin_fj"], r["energy_steady_fj"] + r["clk_pin_fj"], ks),
+        ("D toggling every edge, from VDD", f["energy_toggle_fj"], r["energy_toggle_fj"], kt),
+        ("D toggling every edge, with the clock driver's energy on CLK",
+         f["energy_toggle_fj"] + f["clk_pin_fj"], r["energy_toggle_fj"] + r["clk_pin_fj"], kt),
+    ]
+    out = [f"### {g} against {PROD}: the aims", "",
+           f"Energy per cycle at {CLOCK_HZ / 1e6:g} MHz (tech/spec.yaml detff_energy: D steady "
+           f"at most {ks:g} x, D toggling every edge at most {kt:g} x {PROD}'s).", "",
+           f"| aim | {g} (fJ) | {PROD} (fJ) | ratio | limit | |", "|---|---|---|---|---|---|"]
+    for label, v, ref, k in cases:
+        ratio, ok = aim(v, ref, k)
+        out.append(f"| {label} | {v:.1f} | {ref:.1f} | {ratio:.3f} | <= {k:g} | "
+                   f"{'met' if ok else 'not met'} |")
+    return out + [""]
 
 
 def _tcq(f):

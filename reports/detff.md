@@ -20,6 +20,8 @@ Timing from the typ Liberty at a CLK and D transition of 0.2 ns (20-80 %) and a 
 | energy per cycle at 50 MHz, D toggling (fJ) | 1732.6 | 672.7 | 641.6 | 54.5 |
 | energy per cycle at 50 MHz, D steady (fJ) | 1557.2 | 104.4 | 142.4 | 19.4 |
 | energy per bit, D toggling (fJ) | 866.3 | 336.3 | 320.8 | 54.5 |
+| CLK pin, rise capacitance (fF) | 8.39 | 11.17 | 16.53 | 2.97 |
+| clock driver's energy on CLK per cycle, rise capacitance x VDD^2 (fJ) | 91.4 | 121.7 | 180.0 | 4.3 |
 | leakage, mean over states (pW) | 1.17e+07 | 3.86 | 5.97 | 567 |
 | retention at slow, CLK stopped high or low (us) | > 640 | 476 | > 640 | n/a |
 | clear, RESET_B falls -> Q falls (ps) | n/a | n/a | 396 | 351 |
@@ -57,3 +59,29 @@ The port (hvdetffs_1) keeps its state as charge behind pass devices that leave d
 | transistors | 28 | 15 | |
 
 Critical charge of every storage node: reports/radiation.md.
+
+## Energy against data activity
+
+Data activity: the fraction of capturing edges at which D differs from Q. Over 20 capturing edges (a DETFF: both edges, 10 cycles, numbered from the start of the window, odd edges rising, even edges falling; the kit's flop: rising edges, 20 cycles) D changes a quarter period before the edges listed (half-way between edges), 0 before the first change; the edges listed keep the clock-gated flop's gated edges about even over its internal clock's two levels. Activity 0 and 1 are the D steady and D toggling figures of the table above (4 cycles: both periodic). Energy from VDD at 50 MHz, typ, 10 fF on the output, as above.
+
+The clock driver's energy: the bench's CLK is an ideal source, which takes back at the falling edge most of the charge it gave at the rising edge, so its own energy is not what a clock tree pays. A driver draws the pin's charge from its supply at each rising edge and dumps it to ground at the falling one: the Liberty's CLK rise_capacitance x VDD^2 per cycle (its mean over the states it characterizes).
+
+Energy per cycle from VDD (fJ):
+
+| data activity | D changes | hvdetffs_1 (3.3 V) | hvdetffk_1 (3.3 V) | hvdetffr_1 (3.3 V) | sg13g2_dfrbp_1 (1.2 V) |
+|---|---|---|---|---|---|
+| 0 | none (the D steady figure) | 1557.2 | 104.4 | 142.4 | 19.4 |
+| 0.1 | before edges 5, 15 | 1749.9 | 168.5 | 197.5 | 22.9 |
+| 0.25 | before edges 1, 5, 10, 14, 18 | 2216.2 | 258.4 | 273.7 | 28.5 |
+| 0.5 | before edges 1, 2, 3, 4, 6, 7, 10, 13, 15, 18 | 2534.0 | 408.9 | 410.9 | 37.0 |
+| 1 | every edge (the D toggling figure) | 1732.6 | 672.7 | 641.6 | 54.5 |
+
+With the clock driver's energy on CLK (fJ per cycle):
+
+| data activity | D changes | hvdetffs_1 (3.3 V) | hvdetffk_1 (3.3 V) | hvdetffr_1 (3.3 V) | sg13g2_dfrbp_1 (1.2 V) |
+|---|---|---|---|---|---|
+| 0 | none (the D steady figure) | 1648.5 | 226.1 | 322.4 | 23.7 |
+| 0.1 | before edges 5, 15 | 1841.3 | 290.2 | 377.5 | 27.2 |
+| 0.25 | before edges 1, 5, 10, 14, 18 | 2307.5 | 380.1 | 453.8 | 32.8 |
+| 0.5 | before edges 1, 2, 3, 4, 6, 7, 10, 13, 15, 18 | 2625.4 | 530.5 | 590.9 | 41.3 |
+| 1 | every edge (the D toggling figure) | 1824.0 | 794.3 | 821.6 | 58.8 |
