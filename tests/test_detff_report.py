@@ -588,3 +588,29 @@ def test_spread_orders(vals):
     assert rep.spread(vals) == (min(vals), max(vals))
     with pytest.raises(Exception):
         rep.spread([])
+
+
+@pytest.mark.parametrize("garble", [
+    {"0.1": [5]},                      # 1 change over 20 edges is not activity 0.1
+    {"0.1": [15, 5]},                  # not rising
+    {"0.1": [0, 15]},                  # edge 0 is before the window
+    {"0.1": [5, 21]},                  # past the last edge
+    {"0.1": [5, 5]},                   # twice the same edge
+])
+def test_activity_spec_garbled_fails(monkeypatch, garble):
+    """A garbled activity pattern in tech/spec.yaml stops the report (never a figure)."""
+    real = tech.spec_entry
+
+    def fake(section, key):
+        if (section, key) == ("detff_energy", "activity_changes"):
+            return garble
+        return real(section, key)
+    monkeypatch.setattr(tech, "spec_entry", fake)
+    with pytest.raises(rep.ToolError):
+        rep.activity_spec()
+
+
+def test_activity_spec_missing_fails(monkeypatch):
+    monkeypatch.setattr(tech, "spec", lambda: {})
+    with pytest.raises(tech.SpecError):
+        rep.activity_spec()
