@@ -748,7 +748,7 @@ def bisect(cell, netlist, ports, sc, lib, corner, searches, steps, model_lib, ru
 
 @dataclass
 class Check:
-    kind: str          # clk_q | clear | constraint | pulse_width | leakage
+    kind: str          # clk_q | clear | constraint | pulse_width | leakage | clock_power
     entry: str
     table_value: float
     sim_value: float
@@ -779,7 +779,7 @@ class Result:
         rows = []
         for c in self.checks:
             pct = 100 * (c.sim_value / c.table_value - 1) if c.table_value else float("nan")
-            u = "pW" if c.kind == "leakage" else "ps"      # both figures x 1e12
+            u = {"leakage": "pW", "clock_power": "pJ"}.get(c.kind, "ps")    # figures x 1e12
             rows.append(f"  {c.entry:44s} table {c.table_value * 1e12:9.5g} {u}  sim "
                         f"{c.sim_value * 1e12:9.5g} {u}  {pct:+7.2f} %  allowed "
                         f"{c.allowed * 1e12:6.3g} {u}  {'ok' if c.ok else 'MISS'}")
@@ -1029,6 +1029,11 @@ def check(lib_path, cell, corner, cfg, netlist=None, run_dir=None, points=None, 
     # leakage: every leakage_power state and cell_leakage_power (indep/seqleak.py)
     seqleak.check_into(res, Check, lib, cell, corner, cfg, netlist, run_dir,
                        cfg.get("model_lib", "cornerMOShv.lib"))
+    # a clock-gated flop (its cell.yaml's clock_gated:): the CLK pin's D = Q and D != Q groups
+    from . import seqpower
+    if seqpower.clock_gated(cell):
+        seqpower.check_into(res, Check, lib, cell, corner, cfg, netlist, run_dir,
+                            cfg.get("model_lib", "cornerMOShv.lib"), Contract.from_spec())
     return res
 
 

@@ -31,14 +31,14 @@ from lurdet.char import CharError
 from lurdet.char import seq as cseq
 from lurdet.char.measure import Corner, Grid
 from lurdet.simgate import seq as sg
-from indep import bench as ib, energy as ie, libread as ilr, seq as iseq, seqleak as isl
+from indep import bench as ib, energy as ie, libread as ilr, seq as iseq, seqleak as isl, seqpower as isp
 from indep.__main__ import REMOVED_SEQ_KEYS, load_config
 
 PEX = BUILD / "pex"
 FLOP, RFLOP = "hvdetffk_1", "hvdetffr_1"
 LIB = REPO / "lib" / "lurdet_hv_typ_3p30V_25C.lib"
 KEYS = ("long_setup_ns", "history_edges", "watch_ns", "clkq_edges", "leak_window_us",
-        "leak_edge_slew_ns", "leak_shunt_ohm")
+        "leak_edge_slew_ns", "leak_shunt_ohm", "clock_steady_edges", "clock_power_load_pf")
 SETUPS = {k: (0.1 + 0.2 * i) * 1e-9 for i, k in enumerate(sg.CASE_KEYS)}
 RESETS = {("recovery", "rise"): 0.13e-9, ("recovery", "fall"): 0.01e-9,
           ("removal", "rise"): -0.06e-9, ("removal", "fall"): 0.05e-9}
@@ -140,6 +140,11 @@ def test_each_bench_holds_the_spec_values():
     assert [list(x) for x in ch.clkq] == c["clkq_edges"]
     assert ch.leak_window == pytest.approx([x * 1e-6 for x in c["leak_window_us"]], rel=1e-12)
     assert (ch.leak_slew, ch.leak_shunt) == (c["leak_edge_slew_ns"], c["leak_shunt_ohm"])
+    assert [list(x) for x in ch.steady] == c["clock_steady_edges"]
+    assert ch.clk_power_load == c["clock_power_load_pf"]
+    assert isp.clock_load() == pytest.approx(c["clock_power_load_pf"] * 1e-12, rel=1e-12)
+    assert list(isp.steady_program(iseq.Contract.from_spec())) == \
+        [d for _, d in c["clock_steady_edges"]]
     ct = iseq.Contract.from_spec()
     assert ct.long_setup == pytest.approx(c["long_setup_ns"] * 1e-9, rel=1e-12)
     assert ct.watch == pytest.approx(c["watch_ns"] * 1e-9, rel=1e-12)
@@ -168,13 +173,15 @@ def test_each_bench_holds_the_spec_values():
 
 READERS = {
     "char": (lambda: cseq.SeqSpec.from_spec(), CharError),
-    "indep": (lambda: (iseq.Contract.from_spec(), isl.Cond.from_spec()), ib.BenchError),
+    "indep": (lambda: (iseq.Contract.from_spec(), isl.Cond.from_spec(), isp.clock_load(),
+                       isp.steady_program(iseq.Contract.from_spec())), ib.BenchError),
     "simgate": (gate_reads, sg.SeqError),
 }
 USES = [("seq_contract", k, b) for k in ("long_setup_ns", "history_edges", "watch_ns")
         for b in ("char", "indep", "simgate")] \
     + [("seq_contract", k, b) for k in ("clkq_edges", "leak_window_us", "leak_edge_slew_ns",
-                                        "leak_shunt_ohm") for b in ("char", "indep")] \
+                                        "leak_shunt_ohm", "clock_steady_edges",
+                                        "clock_power_load_pf") for b in ("char", "indep")] \
     + [("char_seq", k, b) for k in ("pushout", "pushout_floor_ns", "constraint_load_pf")
        for b in ("indep", "simgate")] \
     + [("char_seq", k, "indep") for k in ("data_slew_ns", "mpw_clock_slew_ns",

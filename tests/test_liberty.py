@@ -1144,3 +1144,56 @@ def test_characterizer_needs_the_reset_ranges(monkeypatch):
     seq.SeqSpec.for_cell(seq.seq_cell("hvdetffk_1"))
     with pytest.raises(CharError, match="removal_range_ns"):
         seq.SeqSpec.for_cell(seq.seq_cell("hvdetffr_1"))
+
+
+# ---- a clock-gated flop's CLK internal_power (cell.yaml clock_gated:) -------------------------
+
+def test_clock_gated_whens_are_d_equal_and_unequal_to_q():
+    from lurdet.char import seq as cseq
+    sc = cseq.seq_cell("hvdetffcg_1")
+    assert sc.gated and not cseq.seq_cell("hvdetffr_1").gated
+    assert sc.clock_whens() == ("(D&RESET_B&Q)|(!D&RESET_B&!Q)", "(D&RESET_B&!Q)|(!D&RESET_B&Q)")
+
+
+@pytest.mark.parametrize("value", [{"gated": "D = Q"}, {"gated": "D != Q", "enabled": "D = Q"},
+                                   "D = Q", {"gated": "D = Q", "enabled": "D != Q_N"}])
+def test_clock_gated_must_name_both_conditions(value, monkeypatch):
+    from lurdet.char import CharError, seq as cseq
+    meta = dict(tech.cell("hvdetffcg_1"), clock_gated=value)
+    monkeypatch.setattr(cseq.tech, "cell", lambda c: meta)
+    with pytest.raises(CharError, match="clock_gated must be"):
+        cseq.seq_cell("hvdetffcg_1")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_clock_gated_power_on_unequal_inputs(order):
+    """D = Q: per edge kind the mean of the two kept edges (state 0, state 1); D != Q: the edge
+    kind's mean capture less the mean of every capture (what the output's arc holds), on unequal
+    figures in both orders of the states and of the captures."""
+    from lurdet.char import seq as cseq
+    a, b = (10.0, 30.0) if order == 0 else (30.0, 10.0)
+    clkp = {0: {"rise_power": [a], "fall_power": [a + 1]},
+            1: {"rise_power": [b], "fall_power": [b + 1]}}
+    r, f = ([300.0, 340.0], [310.0, 330.0]) if order == 0 else ([340.0, 300.0], [330.0, 310.0])
+    g = cseq.clock_gated_power(clkp, [{"rise_power": r, "fall_power": f}])
+    assert g["gated"] == {"rise_power": [20.0], "fall_power": [21.0]}
+    assert g["enabled"]["rise_power"][0] == pytest.approx(0.0)
+    r2 = [v + 4.0 for v in r]       # the rising edge's captures 4 above: +2 / -2 about the mean
+    g = cseq.clock_gated_power(clkp, [{"rise_power": r2, "fall_power": f}])
+    assert g["enabled"]["rise_power"][0] == pytest.approx(2.0)
+    assert g["enabled"]["fall_power"][0] == pytest.approx(-2.0)
+    # a power tool's sum for a capture (D != Q entry + the output's mean) is that edge's mean
+    every = (sum(r2) + sum(f)) / 4
+    assert g["enabled"]["rise_power"][0] + every == pytest.approx(sum(r2) / 2)
+    with pytest.raises(cseq.CharError, match="miss an edge kind"):
+        cseq.clock_gated_power(clkp, [{"rise_power": r, "fall_power": []}])
+
+
+def test_clock_power_load_is_a_grid_load(monkeypatch):
+    from lurdet.char import CharError, seq as cseq
+    from lurdet.char.measure import Grid
+    s, grid = cseq.SeqSpec.from_spec(), Grid.from_spec()
+    assert s.clk_power_index(grid) == 0
+    s.clk_power_load = 0.002
+    with pytest.raises(CharError, match="clock_power_load_pf"):
+        s.clk_power_index(grid)

@@ -42,7 +42,7 @@ from liberty.parser import parse_liberty
 
 import toolslots
 from lurdet import REPO, tech
-from indep import bench, libread, seq, seqleak
+from indep import bench, libread, seq, seqleak, seqpower
 from indep.__main__ import gate_jobs, load_config
 
 CASES = REPO / "tests" / "cases" / "resim"
@@ -67,11 +67,13 @@ DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 RESET = [c for c in SEQ if tech.cell(c).get("reset")]     # flops with a reset (the reset contract)
+GATED = [c for c in SEQ if tech.cell(c).get("clock_gated")]   # CLK's power split by D = Q / D != Q
 
 
 def test_there_are_seq_cells():
-    assert SEQ == ["hvdetffk_1", "hvdetffr_1", "hvdetffs_1"], SEQ
-    assert RESET == ["hvdetffr_1"], RESET
+    assert SEQ == ["hvdetffcg_1", "hvdetffk_1", "hvdetffr_1", "hvdetffs_1"], SEQ
+    assert RESET == ["hvdetffcg_1", "hvdetffr_1"], RESET
+    assert GATED == ["hvdetffcg_1"], GATED
 
 
 def netlist(cell):
@@ -161,6 +163,9 @@ def _zero(cell):
         z["clk_q"]["clear"] = {n: np.zeros((2, 2)) for n in CLEAR}
         z["constraint"].update({tt: {"rise_constraint": np.zeros((1, 1))} for tt in RST_TT})
         z["pulse"][f"{r['pin']} low"] = 0.0
+    if cell in GATED:
+        k = {"rise_power": 0.0, "fall_power": 0.0}
+        z["clock_power"] = {s * 1e-9: {"gated": k, "enabled": k, "out": k} for s in REF_SLEWS}
     return z
 
 
@@ -200,6 +205,61 @@ def _leakage_parts(cell, leak):
                 leakage_groups=groups)
 
 
+def _gated_whens(cell):
+    """(`when` D = Q, `when` D != Q) of a clock-gated flop's CLK pin, written here from cell.yaml
+    (the reset released): sums of the states' products."""
+    out, _ = _out_pin(cell)
+    r = tech.cell(cell).get("reset")
+    rel = f"&{r['pin']}" if r else ""
+    return (f"(D{rel}&{out})|(!D{rel}&!{out})", f"(D{rel}&!{out})|(!D{rel}&{out})")
+
+
+def _power_parts(cell, figs):
+    """A clock-gated flop's CLK internal_power (D = Q, D != Q) over the reference's slews and the
+    output's internal_power related to CLK (rise: the mean of the rising-output captures, fall of
+    the falling ones, the same at both loads: the bench reads the clock power load's column),
+    from figs["clock_power"] {slew s: seqpower.simulate's figures}; nothing for another flop."""
+    if cell not in GATED:
+        return dict(power_template="", clock_power="", out_power="")
+    cp = figs["clock_power"]
+    sl = [cp[s] for s in sorted(cp)]
+    one = lambda key, k: '"' + ", ".join(f"{x[key][k] * 1e12:.9g}" for x in sl) + '"'  # noqa
+    groups = "".join(f"""      internal_power () {{
+        when : "{w}";
+        rise_power (power_1d) {{
+          values ({one(key, "rise_power")});
+        }}
+        fall_power (power_1d) {{
+          values ({one(key, "fall_power")});
+        }}
+      }}
+""" for w, key in zip(_gated_whens(cell), ("gated", "enabled")))
+    q = {k: [x["out"][k] * 1e12 for x in sl] for k in ("rise_power", "fall_power")}
+    rows = lambda v: ", ".join('"' + f"{x:.9g}, {x:.9g}" + '"' for x in v)  # noqa: E731
+    out = f"""      internal_power () {{
+        related_pin : "CLK";
+        rise_power (power_2d) {{
+          values ({rows(q["rise_power"])});
+        }}
+        fall_power (power_2d) {{
+          values ({rows(q["fall_power"])});
+        }}
+      }}
+"""
+    tpl = f"""  power_lut_template (power_1d) {{
+    variable_1 : input_transition_time;
+    index_1 ("{", ".join(map(str, REF_SLEWS))}");
+  }}
+  power_lut_template (power_2d) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{", ".join(map(str, REF_SLEWS))}");
+    index_2 ("{", ".join(map(str, REF_LOADS))}");
+  }}
+"""
+    return dict(power_template=tpl, clock_power=groups, out_power=out)
+
+
 def _write_ref(cell, corner, figs, path):
     c = CFG["corners"][corner]
     out, sf = _out_pin(cell)
@@ -210,6 +270,7 @@ def _write_ref(cell, corner, figs, path):
              mpw_low=f"{figs['pulse']['low'] * 1e9:.6f}")
     d.update(_reset_parts(cell, figs))
     d.update(_leakage_parts(cell, figs["leakage"]))
+    d.update(_power_parts(cell, figs))
     for tt in EDGE_TT:
         for n in DELAYS:
             d[f"{tt}_{n}"] = _rows(figs["clk_q"][tt][n])
@@ -225,7 +286,26 @@ def _reference(cell, corner):
     empty = _write_ref(cell, corner, _zero(cell), RUN / "ref" / f"empty_{cell}_{corner}.lib")
     figs = seq.simulate_grid(empty, cell, CFG["corners"][corner], CFG, netlist(cell),
                              RUN / f"{cell}_{corner}")
+    if cell in GATED:
+        figs["clock_power"] = clock_power_figs(empty, cell, corner, netlist(cell),
+                                               RUN / f"{cell}_{corner}")
     return _write_ref(cell, corner, figs, RUN / "ref" / f"ref_{cell}_{corner}.lib"), figs
+
+
+def clock_power_figs(lib_path, cell, corner, net, run_dir):
+    """seqpower.simulate's figures at the reference's slews, with "out": the output's arc a
+    power tool adds for a capture (its mean over rise and fall is the mean capture; rise and fall
+    written as that mean, the bench reads only the mean)."""
+    lib = libread.read(lib_path)
+    sc = libread.seq_cell(lib, cell)
+    ports = bench.subckt_ports(Path(net).read_text(), cell)
+    sim = seqpower.simulate(cell, net, ports, sc, CFG["corners"][corner] | {"name": corner}, lib,
+                            [s * 1e-9 for s in REF_SLEWS], seq.Contract.from_spec(),
+                            CFG.get("model_lib", "cornerMOShv.lib"), Path(run_dir) / "clkpow")
+    for r in sim.values():
+        m = (r["capture"]["rise_power"] + r["capture"]["fall_power"]) / 2
+        r["out"] = {"rise_power": m, "fall_power": m}
+    return sim
 
 
 def run_ref(lib, cell, corner):
@@ -948,3 +1028,139 @@ def test_stimulus_and_meas_by_hand():
     print(f"reference CLK->Q: waveform {ref * 1e12:.3f} ps, .meas {meas['pd_4'] * 1e12:.3f} ps; "
           f"setup probe D at {(dat[0][-1] - te) * 1e12:+.2f} ps")
     assert abs(ref - meas["pd_4"]) < 0.05e-12
+
+
+# ---- a clock-gated flop's CLK internal_power (indep/seqpower.py) ------------------------------
+
+def clock_check(lib_path, cell, corner, net=None):
+    """The CLK pin's D = Q and D != Q checks alone (seqpower.check_into) on a Liberty, the
+    reference's decks shared (one deck text runs once per process)."""
+    lib = libread.read(lib_path)
+    res = seq.Result(lib=Path(lib_path), cell=cell, corner=corner)
+    seqpower.check_into(res, seq.Check, lib, cell, CFG["corners"][corner] | {"name": corner},
+                        CFG, net or netlist(cell), RUN / f"{cell}_{corner}",
+                        CFG.get("model_lib", "cornerMOShv.lib"), seq.Contract.from_spec())
+    return res
+
+
+def _drop_group(text, when):
+    """The Liberty text without the internal_power group whose `when` is `when`."""
+    import re
+    pat = re.compile(r"      internal_power \(\) \{\n        when : \"" + re.escape(when)
+                     + r"\";\n(?:.*\n)*?      \}\n")
+    out, n = pat.subn("", text, count=1)
+    assert n == 1, when
+    return out
+
+
+def gated_damage(figs, recipe):
+    """figs with the clock power damaged: the two `when`s' values swapped, or one group halved
+    (a deliberate test damage of a copy)."""
+    import copy
+    f = copy.deepcopy(figs)
+    for r in f["clock_power"].values():
+        if recipe == "when_swapped":
+            r["gated"], r["enabled"] = r["enabled"], r["gated"]
+        elif recipe in ("gated_halved", "enabled_halved"):
+            key = recipe.split("_")[0]
+            r[key] = {k: v * 0.5 for k, v in r[key].items()}
+        else:
+            raise ValueError(recipe)
+    return f
+
+
+GATED_RECIPES = ("when_swapped", "gated_halved", "enabled_halved")
+
+
+@pytest.fixture(scope="module")
+def gated_refs():
+    return pool({(c, k): (c, k) for c in GATED for k in CORNERS}, _gated_reference)
+
+
+def _gated_reference(cell, corner, net=None):
+    """A reference Liberty whose CLK power and output arc are the bench's own figures (the rest
+    zeros: only the clock power is checked here) and its figures."""
+    net = net or netlist(cell)
+    empty = _write_ref(cell, corner, _zero(cell), RUN / "ref" / f"cpempty_{cell}_{corner}.lib")
+    figs = _zero(cell)
+    figs["clock_power"] = clock_power_figs(empty, cell, corner, net, RUN / f"{cell}_{corner}")
+    return _write_ref(cell, corner, figs, RUN / "ref" / f"cpref_{cell}_{corner}.lib"), figs
+
+
+def gated_cases(cell, corner, ref, figs, net=None):
+    """Every planted case of the clock power on one reference: {name: (Result, expected)}; the
+    expectation is derived from the good copy's simulated values and allowances."""
+    good = clock_check(ref, cell, corner, net)
+    out = {"reference": (good, "pass")}
+    for recipe in GATED_RECIPES:
+        p = RUN / "ref" / f"cp_{recipe}_{cell}_{corner}.lib"
+        _write_ref(cell, corner, gated_damage(figs, recipe), p)
+        out[recipe] = (clock_check(p, cell, corner, net), "predicted")
+    for key, w in zip(("gated", "enabled"), _gated_whens(cell)):
+        p = RUN / "ref" / f"cp_{key}_missing_{cell}_{corner}.lib"
+        p.write_text(_drop_group(Path(ref).read_text(), w))
+        out[f"{key}_missing"] = (clock_check(p, cell, corner, net), "structure")
+    for frac in (0.9, -0.9, 1.1, -1.1):
+        # every D = Q entry moved by frac of its allowance from the simulated value (the
+        # reference holds the simulation); a D != Q entry (checked through the sum with the
+        # output's arc) likewise by frac of the sum's allowance
+        import copy
+        f = copy.deepcopy(figs)
+        for s, r in f["clock_power"].items():
+            for key in ("gated", "enabled"):
+                for k in ("rise_power", "fall_power"):
+                    base = r[key][k] + (0.0 if key == "gated" else r["out"][k])
+                    tol = CFG["energy_tolerance"]["internal_power"]
+                    r[key][k] += frac * max(float(tol["rel"]) * abs(base), float(tol["floor"]))
+        p = RUN / "ref" / f"cp_edge{frac:+.1f}_{cell}_{corner}.lib"
+        _write_ref(cell, corner, f, p)
+        out[f"edge{frac:+.1f}"] = (clock_check(p, cell, corner, net),
+                                   "pass" if abs(frac) < 1 else "every")
+    return out
+
+
+def assert_gated_cases(cases):
+    good = cases["reference"][0]
+    print(good.summary())
+    assert good.ok, good.summary()
+    assert [c.kind for c in good.checks].count("clock_power") == 2 * 2 * 2   # groups x kinds x slews
+    assert all(abs(c.sim_value - c.table_value) <= 1e-21 for c in good.checks), good.summary()
+    for name, (r, expect) in cases.items():
+        print(r.summary())
+        if expect == "pass":
+            assert r.ok, (name, r.summary())
+        elif expect == "every":
+            assert len(r.missed("clock_power")) == len(good.checks), (name, r.summary())
+        elif expect == "structure":
+            assert not r.ok and any("has no internal_power group when" in f
+                                    for f in r.failures), (name, r.summary())
+        else:
+            # a damage: caught at every entry it moves past its allowance (predicted from the good
+            # copy's simulated values), at no other; the others printed as NOT CAUGHT
+            bad = {c.entry: c for c in r.checks}
+            want = set()
+            for c in good.checks:
+                d = bad.get(c.entry)
+                assert d is not None, (name, c.entry)
+                if abs(d.table_value - c.sim_value) > d.allowed:
+                    want.add(c.entry)
+                else:
+                    print(f"NOT CAUGHT ({name}): {c.entry}: table {d.table_value * 1e15:.3f} fJ, "
+                          f"simulated {c.sim_value * 1e15:.3f} fJ, allowed {d.allowed * 1e15:.3f}")
+            assert {c.entry for c in r.missed("clock_power")} == want, (name, r.summary())
+            eq = _gated_whens(good.cell)[0]
+            if name == "when_swapped":          # both groups' values under the other `when`
+                assert want == {c.entry for c in good.checks}, (name, want)
+            elif name == "gated_halved":        # every D = Q entry
+                assert {c.entry for c in good.checks if f" when {eq} " in c.entry} <= want, \
+                    (name, want)
+            # enabled_halved: the D != Q entry is the difference of the two edge kinds'
+            # captures (about 1 fJ); halved, it moves the capture's sum by about 0.5 fJ of
+            # 1.5 % of 300 fJ: predicted and printed, not resolved (seqpower's docstring)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", GATED)
+def test_clock_power_planted_cases(gated_refs, cell, corner):
+    ref, figs = gated_refs[(cell, corner)]
+    assert_gated_cases(gated_cases(cell, corner, ref, figs))

@@ -76,13 +76,21 @@ RESET_COMMENT = (
     "to it the clear event (the mean of both CLK levels); leakage also from the reset pin")
 
 
+GATED_COMMENT = (
+    "; clock-gated flops: CLK internal_power when D = Q the mean of the edges that keep the state "
+    "(both states, so both levels of the internal clock), when D != Q the capture's energy of "
+    "that edge less the mean of the output's internal_power related to CLK (the capture's whole "
+    "energy stays in the output's arc as for every flop; the two groups a power tool adds give "
+    "that edge's capture), both at the output load {load:g} pF")
+
+
 TIE_COMMENT = (
     "; tie cells (one output, a constant through a device): leakage the power VDD delivers at "
     "the operating point with the output open, written as 0 within {res:g} pW of zero (what the "
     "operating point resolves: they have no DC path)")
 
 
-def header(corner, grid, seq=False, reset=False, tie=False, grids=None):
+def header(corner, grid, seq=False, reset=False, tie=False, grids=None, gated=False):
     spec = tech.spec()
     lim = spec["limits"]
     # one name per corner, as the kit's: OpenSTA warns "library already exists" when two
@@ -111,6 +119,8 @@ def header(corner, grid, seq=False, reset=False, tie=False, grids=None):
                             rpw=seqchar.SeqSpec.from_spec().with_reset().rpw_slew,
                             lead=seqchar.SeqSpec.from_spec().long_setup * 1e9)
                            if reset else "")
+                        + (GATED_COMMENT.format(load=seqchar.SeqSpec.from_spec().clk_power_load)
+                           if gated else "")
                         + (TIE_COMMENT.format(res=LEAK_RESOLUTION_PW) if tie else ""), quote=True)
     lib.attr("delay_model", "table_lookup")
     lib.attr("time_unit", "1ns", quote=True)
@@ -329,11 +339,20 @@ def seq_cell(lib, res, grid, a):
     g.attr("max_transition", fmt(lim["max_transition_ns"]))
     g.attr("min_pulse_width_high", fmt(res.mpw("high")))
     g.attr("min_pulse_width_low", fmt(res.mpw("low")))
-    for iq in (0, 1):
-        ip = g.group("internal_power")
-        ip.attr("when", sc.when(d=iq, iq=iq, rst=on), quote=True)
-        for k in ("rise_power", "fall_power"):
-            table1(ip, k, qt, grid.slews, arcs.clk_power[iq][k])
+    if sc.gated:
+        # a clock-gated flop: D = Q (the gated edge) and D != Q (the capture, less what the
+        # output's arc holds), tech/spec.yaml seq_contract clock_power_load_pf
+        for w, key in zip(sc.clock_whens(), ("gated", "enabled")):
+            ip = g.group("internal_power")
+            ip.attr("when", w, quote=True)
+            for k in ("rise_power", "fall_power"):
+                table1(ip, k, qt, grid.slews, arcs.clk_gated[key][k])
+    else:
+        for iq in (0, 1):
+            ip = g.group("internal_power")
+            ip.attr("when", sc.when(d=iq, iq=iq, rst=on), quote=True)
+            for k in ("rise_power", "fall_power"):
+                table1(ip, k, qt, grid.slews, arcs.clk_power[iq][k])
     # D
     g = c.group("pin", sc.data)
     g.attr("direction", "input")
@@ -456,6 +475,7 @@ def library(corner_key, results, areas, cells):
     flops = [seqchar.seq_cell(c) for c in cells if kind(c) == "seq"]
     grids = {c: Grid.for_cell(c) for c in cells if kind(c) == "logic"}
     lib = header(corner, grid, seq=bool(flops), reset=any(f.reset for f in flops),
+                 gated=any(f.gated for f in flops),
                  tie=any(kind(c) == "tie" for c in cells), grids=list(grids.values()))
     for c in cells:
         if kind(c) == "logic":

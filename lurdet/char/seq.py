@@ -35,7 +35,9 @@ from .netlist import cell_pins, check
 
 # (CLK edge, D at the edge) of the arcs runs: the switching instances follow the contract's
 # program (tech/spec.yaml seq_contract.clkq_edges, SeqSpec.clkq: R up, F down, F up, R down);
-# STEADY, the same edges with the state kept, is the characterizer's own (CLK's energy)
+# the steady instance (CLK's energy with the state kept) the contract's clock_steady_edges
+# (SeqSpec.steady), which must be STEADY's edge kinds and states (the clear instances share the
+# timeline)
 STEADY = (("F", 0), ("R", 0), ("F", 0), ("R", 1), ("F", 1), ("R", 1))   # R0, F0, (R up), F1, R1
 ARCS_TMAX = 10e-12      # largest time step of the arcs runs (README: accuracy of the time steps)
 CONSTRAINT_TMAX = 20e-12    # of the constraint runs
@@ -97,6 +99,8 @@ class SeqSpec:
     leak_window: tuple = None   # s (from, to) of the leakage average
     leak_slew: float = None     # ns: the leakage runs' edges
     leak_shunt: float = None    # ohm: the leakage runs' rshunt
+    clk_power_load: float = None    # pF: the output load of the CLK pin's internal_power
+    steady: tuple = None    # ((CLK edge, D), ...) of the steady instance (CLK's energy)
 
     @classmethod
     def from_spec(cls):
@@ -118,6 +122,8 @@ class SeqSpec:
             s.leak_window = tuple(float(x) / 1e6 for x in k("leak_window_us"))
             s.leak_slew = float(k("leak_edge_slew_ns"))
             s.leak_shunt = float(k("leak_shunt_ohm"))
+            s.clk_power_load = float(k("clock_power_load_pf"))
+            s.steady = tuple((str(e), d) for e, d in k("clock_steady_edges"))
         except (tech.SpecError, TypeError, ValueError) as e:
             raise CharError(f"{e} (the double-edge flops' contract)"
                             if isinstance(e, tech.SpecError)
@@ -176,7 +182,23 @@ class SeqSpec:
                 or not s.leak_slew > 0 or not s.leak_shunt > 0:
             raise CharError(f"{k}: leak_window_us must be [from, to], 0 < from < to, "
                             f"leak_edge_slew_ns and leak_shunt_ohm positive")
+        if not s.clk_power_load > 0:
+            raise CharError(f"{k}.clock_power_load_pf must be positive")
+        if s.steady != STEADY:
+            raise CharError(f"{k}.clock_steady_edges must be {[list(x) for x in STEADY]} (edges "
+                            f"1, 2 keep state 0, 3 captures, 4, 5 keep state 1: the "
+                            f"characterizer's steady instance), not {s.steady}")
         return s
+
+    def clk_power_index(self, grid):
+        """The grid load index of the CLK pin's internal_power (seq_contract
+        clock_power_load_pf): the steady instance's load and the captures a clock-gated flop's
+        D != Q group is made from."""
+        for j, c in enumerate(grid.loads):
+            if abs(c - self.clk_power_load) <= 1e-9 * c:
+                return j
+        raise CharError(f"tech/spec.yaml seq_contract.clock_power_load_pf "
+                        f"{self.clk_power_load:g} is not a load of the grid {grid.loads}")
 
     @classmethod
     def for_cell(cls, sc):
@@ -208,6 +230,7 @@ class SeqCell:
     reset: str = None       # the asynchronous reset pin (cell.yaml reset:), or None
     reset_on: int = 0       # its asserted level (active low: 0)
     reset_state: int = 0    # the state while it is asserted
+    gated: bool = False     # cell.yaml clock_gated: CLK's internal_power split by D = Q / D != Q
 
     def level(self, iq):
         """Output level (0/1) for a state."""
@@ -230,6 +253,16 @@ class SeqCell:
         if iq is not None:
             parts.append(self.out if self.level(iq) else f"!{self.out}")
         return "&".join(parts)
+
+    def clock_whens(self):
+        """(`when` D = Q, `when` D != Q) of a clock-gated flop's CLK pin, the reset released:
+        sums of the states' products, e.g. "(D&RESET_B&Q)|(!D&RESET_B&!Q)"."""
+        on = None if not self.reset else self.reset_off
+        eq = "|".join(f"({self.when(d=v, iq=v if not self.inverted else 1 - v, rst=on)})"
+                      for v in (1, 0))
+        ne = "|".join(f"({self.when(d=v, iq=1 - v if not self.inverted else v, rst=on)})"
+                      for v in (1, 0))
+        return eq, ne
 
     @property
     def statetable(self):
@@ -289,7 +322,16 @@ def seq_cell(cell):
     f = str((meta.get("function") or {}).get(outs[0], "")).replace(" ", "")
     if f not in ("IQ", "!IQ"):
         raise CharError(f"{where}: function of {outs[0]} must be 'IQ' or '!IQ', not '{f}'")
-    return SeqCell(cell, clk, data[0], outs[0], f == "!IQ", rpin, ron, rstate)
+    gated = meta.get("clock_gated")
+    if gated is not None:
+        want = {"gated": f"{data[0]} = {outs[0]}", "enabled": f"{data[0]} != {outs[0]}"}
+        got = {k: " ".join(str(v).split()) for k, v in gated.items()} \
+            if isinstance(gated, dict) else gated
+        if got != want:
+            raise CharError(f"{where}: clock_gated must be {want} (the CLK pin's internal_power "
+                            f"split by D = Q and D != Q), not {gated!r}")
+    return SeqCell(cell, clk, data[0], outs[0], f == "!IQ", rpin, ron, rstate,
+                   gated is not None)
 
 
 def _ramp(slew_ns, grid):
@@ -388,7 +430,7 @@ def arcs_deck(sc, sub, corner, grid, spec, i, window):
 
     for j, c in enumerate(grid.loads):
         clocked(f"c{j}", c, switch)
-    clocked("s", grid.loads[0], STEADY)
+    clocked("s", grid.loads[spec.clk_power_index(grid)], spec.steady)
     # D with CLK held: the first CLK edge sets the level (D = 0), then D rises and falls
     rdi = _ramp(grid.slews[i], grid)
     for lvl in (0, 1):
@@ -600,7 +642,7 @@ def run_arcs(cell, corner_key, i, pex_dir=None, run_root=None):
             raise CharError(str(e)) from e
         m = r.measures
         short = []
-        for k, seq in [(f"c{j}", spec.clkq) for j in range(len(grid.loads))] + [("s", STEADY)]:
+        for k, seq in [(f"c{j}", spec.clkq) for j in range(len(grid.loads))] + [("s", spec.steady)]:
             for e in range(1, len(seq)):
                 v = m.get(f"v{e}_{k}")
                 if v is None:
@@ -640,6 +682,8 @@ class ArcsResult:
     clear: dict = None      # reset flop: (kind) -> [[slew][load]] ns, the larger of both CLK levels
     clear_power: dict = None    # "<odir>_power" -> [[slew][load]] pJ, the mean of both CLK levels
     reset_power: dict = None    # clk level -> {"rise_power": [slew], "fall_power": [slew]} pJ
+    clk_gated: dict = None      # clock-gated flop: "gated" (D = Q) | "enabled" (D != Q) ->
+                                # {"rise_power": [slew], "fall_power": [slew]} pJ
 
 
 def arcs_result(cell, corner_key, runs, leak):
@@ -684,13 +728,15 @@ def arcs_result(cell, corner_key, runs, leak):
             "fall_power": [[[] for _ in range(nl)] for _ in range(n)]}
     clkp = {iq: {"rise_power": [None] * n, "fall_power": [None] * n} for iq in (0, 1)}
     datap = {lvl: {"rise_power": [None] * n, "fall_power": [None] * n} for lvl in (0, 1)}
+    capt = [{"rise_power": [], "fall_power": []} for _ in range(n)]   # captures at clk_power_load
     cap = {sc.clock: {"rise": [], "fall": []}, sc.data: {"rise": [], "fall": []}}
     for run in runs:
         i = run.i
         rc = _ramp(grid.slews[i], grid)
         w = rc + run.window
+        jp = spec.clk_power_index(grid)
         for k, load, seq in [(f"c{j}", c, spec.clkq) for j, c in enumerate(grid.loads)] + \
-                            [("s", grid.loads[0], STEADY)]:
+                            [("s", grid.loads[jp], spec.steady)]:
             iq = seq[0][1]
             for e in range(1, len(seq)):
                 edge = "rising_edge" if seq[e][0] == "R" else "falling_edge"
@@ -705,6 +751,9 @@ def arcs_result(cell, corner_key, runs, leak):
                     tables[(edge, f"cell_{odir}")][i][j] = get(run, f"d{e}_{k}") * 1e9
                     tables[(edge, f"{odir}_transition")][i][j] = get(run, f"t{e}_{k}") * 1e9
                     outp[f"{odir}_power"][i][j].append(energy(run, f"{e}_{k}", st, w, load, rc))
+                    if j == jp:
+                        capt[i]["rise_power" if clk_after else "fall_power"].append(
+                            outp[f"{odir}_power"][i][j][-1])
                 elif new == iq and k == "s":
                     clkp[new]["rise_power" if clk_after else "fall_power"][i] = \
                         energy(run, f"{e}_{k}", st, w, 0.0, rc)
@@ -717,6 +766,7 @@ def arcs_result(cell, corner_key, runs, leak):
                 q = get(run, f"q{e}_d{lvl}") / V * 1e12
                 cap[sc.data][kind].append(-q if kind == "rise" else q)
     out_power = {kind: [[sum(x) / len(x) for x in row] for row in rows] for kind, rows in outp.items()}
+    gated = clock_gated_power(clkp, capt) if sc.gated else None
     clear = clear_power = reset_power = None
     if sc.reset:
         clear, clear_power, reset_power = _clear_tables(sc, grid, V, runs, get, energy, cap)
@@ -731,7 +781,33 @@ def arcs_result(cell, corner_key, runs, leak):
     for key in list(tables):
         if key[0] == "clear":
             del tables[key]
-    return ArcsResult(tables, out_power, clkp, datap, cap, leak, clear, clear_power, reset_power)
+    return ArcsResult(tables, out_power, clkp, datap, cap, leak, clear, clear_power, reset_power,
+                      gated)
+
+
+def clock_gated_power(clkp, capt):
+    """A clock-gated flop's CLK internal_power (tech/spec.yaml seq_contract
+    clock_power_load_pf): `gated` (D = Q), per edge kind the mean of the steady instance's two
+    edges that keep the state (state 0 before its capture, state 1 after it: one at each level of
+    the internal clock C, which moves only at a capture); `enabled` (D != Q), per edge kind and
+    CLK slew the mean of that edge's captures (both output directions) less the mean of every
+    capture of both edges, which is what the output's internal_power related to CLK holds
+    (the mean of its rise and fall tables at that load): a power tool adds the CLK pin's group
+    and the output's arc for a capture, and the two give that edge's capture energy, which stays
+    in the output's arc as for every flop.  clkp: {iq: {kind: [slew]}}; capt: [{kind:
+    [energies]}] per slew, pJ."""
+    n = len(capt)
+    out = {"gated": {k: [(clkp[0][k][i] + clkp[1][k][i]) / 2 for i in range(n)]
+                     for k in ("rise_power", "fall_power")},
+           "enabled": {"rise_power": [None] * n, "fall_power": [None] * n}}
+    for i, c in enumerate(capt):
+        if not c["rise_power"] or not c["fall_power"]:
+            raise CharError(f"the captures at CLK slew index {i} miss an edge kind ({c})")
+        every = (sum(c["rise_power"]) + sum(c["fall_power"])) / \
+            (len(c["rise_power"]) + len(c["fall_power"]))
+        for k in ("rise_power", "fall_power"):
+            out["enabled"][k][i] = sum(c[k]) / len(c[k]) - every
+    return out
 
 
 def _clear_tables(sc, grid, V, runs, get, energy, cap):

@@ -7,7 +7,9 @@
    (recovery and removal per edge, min_pulse_width) and the output's clear arc, from the same
    simulation; a flop without one gets none of them.  The leakage of every state (a `when` over
    CLK, D, the reset and the output) and cell_leakage_power, their mean, from the same
-   simulation (indep/seqleak.py).
+   simulation (indep/seqleak.py).  A clock-gated flop (cell.yaml clock_gated:) gets its CLK pin's
+   internal_power when D = Q and when D != Q over the CLK->Q grid's slews, from the same
+   simulation (indep/seqpower.py); another flop gets no power group.
    Placeholders (dollar names) are filled with string.Template. */
 library ($libname) {
   delay_model : table_lookup;
@@ -40,7 +42,7 @@ library ($libname) {
     index_1 ("$d_slews");
     index_2 ("$clk_slews");
   }
-  cell ($cell) {
+$power_template  cell ($cell) {
     cell_leakage_power : $cell_leakage;
 $leakage_groups    statetable ($statetable) {
       table : "$statetable_rows";
@@ -51,7 +53,7 @@ $leakage_groups    statetable ($statetable) {
       capacitance : 0.002;
       min_pulse_width_high : $mpw_high;
       min_pulse_width_low : $mpw_low;
-    }
+$clock_power    }
     pin (D) {
       direction : input;
       capacitance : 0.002;
@@ -131,6 +133,6 @@ $clear_arc      timing () {
           values ($falling_edge_fall_transition);
         }
       }
-    }
+$out_power    }
   }
 }

@@ -258,7 +258,38 @@ on the same two cores of a shared machine (one deck's CPU time varies by up to 6
 machine's load).
 
 Not covered for seq cells: internal power and pin capacitance (the energy bench runs on logic
-cells only).
+cells only), but the clock pin's two groups of a clock-gated flop (below).
+
+### The clock pin's power of a clock-gated flop (seqpower.py)
+
+For a cell whose `cells/<cell>/cell.yaml` has `clock_gated:` (read as data: the cell's statement
+that its CLK power is split), in the same check: the CLK pin must hold exactly one
+internal_power group whose `when` names the reset-released states with D equal to the output
+and one with D different (the bench's own Boolean reader); a missing, doubled or other group
+fails.  At gate.yaml `power_points`' slew indices, with the output loaded with
+`seq_contract.clock_power_load_pf`, two instances in decks of their own (own VDD and VSS sources,
+the reset on the instance's VDD, 5 ps step, the window bench.WINDOW_MIN + the slowest ramp +
+30 ns per pF, doubled up to twice until the output ends within 0.1 % of its rail): the contract's
+steady program (`clock_steady_edges`) and its CLK->Q program (`clkq_edges`).  Energy of an edge:
+(E_VDD + E_VSS) / 2 less each rail's static current (its mean over the window's last 0.5 ns) x
+the window, less C VDD^2 / 2 when the output switches.  D = Q: per edge kind the mean of the two
+kept edges, against the table; D != Q: the table plus the mean of the output's internal_power
+related to CLK (rise and fall) at that slew and load, against the edge kind's mean capture (what
+a power tool adds for a capture).  Tolerance: gate.yaml energy_tolerance.internal_power (1.5 %,
+0.1 fJ).  The D != Q entry alone (the difference of the two edge kinds' captures, about 1 fJ) is
+not resolved: halved it moves the sum by about 0.5 fJ of an allowance of about 5 fJ, and the
+characterizer's 10 ps step moves it by up to 0.12 fJ.
+
+On the stand-in of hvdetffcg_1 (its schematic, no wiring: a development netlist, not the cell's
+figures) the bench's figures at 0.05 ns, typ, agree with the characterizer's within 0.08 % (D =
+Q) and 0.14 % (the capture sums).  tests/test_resim_seq.py (test_clock_power_planted_cases, per
+clock-gated flop and corner, on a reference Liberty filled from the bench's own figures): the
+reference passes; every entry moved by 0.9 of its allowance either way passes and by 1.1 fails;
+the two `when`s' values swapped are caught at all 8 entries; the D = Q group halved at its 4;
+the D != Q group halved is predicted and printed (not resolved, above); a copy without either
+group fails naming it.  Cost: 4 ngspice runs per cell and corner (two slews x two programs), about
+10 s each on the stand-in; the damaged copies share them.
+
 
 ### Leakage of the flops (seqleak.py)
 

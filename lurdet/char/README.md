@@ -310,6 +310,37 @@ constraints at RESET_B / D and CLK transition 0.2 ns; ns), typ / slow:
 | Q internal energy on a CLK edge, Q rise / fall (fJ) | 216.7 / 202.4 | 163.8 / 153.5 |
 | Q internal energy of the clear (fJ) | 276.2 | 212.4 |
 
+### The clock-gated flop (cell.yaml `clock_gated:`, hvdetffcg_1)
+
+`clock_gated: {gated: "D = Q", enabled: "D != Q"}` (any other value is an error) replaces the CLK
+pin's two per-state groups (`when` D&Q, !D&!Q from the steady instance) by two groups, every
+other table and every deck as for any flop (no new run, no new instance): with the reset
+released, `when "(D&RESET_B&Q)|(!D&RESET_B&!Q)"` and `when "(D&RESET_B&!Q)|(!D&RESET_B&Q)"`, each
+a rise_power and a fall_power table over the CLK transition (`tech/spec.yaml` seq_contract
+`clock_power_load_pf`, the output load both are made at, a grid load, and `clock_steady_edges`,
+the steady instance's program: the independent bench reads both):
+
+- **D = Q** (the gated edge): per edge kind the mean of the steady instance's two edges that
+  keep the state, state 0 before its capture and state 1 after it.  The internal clock C moves
+  only at a capture, so the two are at C's two levels: a power tool, which cannot see C, gets
+  their mean.  On the stand-in the two differ by a factor of 2 to 3 at 0.05 ns (C's level, and
+  the falling edge right after a capture costs more than after a kept edge: the program is the
+  contract's for that reason).
+- **D != Q** (the edge that captures): as for every flop the capture's whole energy (less the
+  load's C VDD^2 / 2) is in the output's `internal_power` related to CLK, the mean of both
+  edges' captures of each output direction; the kit writes 0 on the clock pin for the edge that
+  captures (its `sg13g2_dfrbp_1`).  With two capturing edges the output's arc cannot tell them
+  apart, so the D != Q group holds, per edge kind, that kind's mean capture (both directions, at
+  `clock_power_load_pf`) less the mean of every capture (the mean of the output's rise and fall
+  at that load): a power tool adds the two for a capture and gets that edge's energy, and the
+  sum over a cycle is unchanged.  The figure is small (about +-1 fJ of 320 fJ on the stand-in,
+  rise = -fall by construction) and the arcs runs' 10 ps step moves it by up to 0.12 fJ at typ
+  (5 ps and 2 ps agree within 0.004 fJ); the independent bench checks it through that sum.
+
+The library comment gains the definition when a clock-gated flop is in it.  Cells without
+`clock_gated:` get the same decks (the 30 arcs decks of the three flops, both corners, hashed
+against the characterizer before the change: identical) and the same cell groups.
+
 ### Accuracy of the time steps
 
 A 1 ps step on the flops costs about 10 us per transistor per step (PSP through OSDI): a full
