@@ -29,6 +29,7 @@ reset's entries to its reference (tests/cases/resim/seq_template.lib), its damag
 its two reference runs (16 ngspice runs each, its clear instances in the CLK->Q decks, its reset
 searches in the bisection decks): about 400 s per corner on one core on the stand-in netlist.
 """
+import re
 import string
 import subprocess
 import sys
@@ -1164,3 +1165,37 @@ def assert_gated_cases(cases):
 def test_clock_power_planted_cases(gated_refs, cell, corner):
     ref, figs = gated_refs[(cell, corner)]
     assert_gated_cases(gated_cases(cell, corner, ref, figs))
+
+
+@pytest.mark.parametrize("garbled", [False, True])
+@pytest.mark.parametrize("cell", GATED)
+def test_opensta_reads_the_clock_gated_whens(cell, garbled, tmp_path):
+    """OpenSTA reads the CLK pin's `when` D = Q / D != Q groups (the reference's form, zeros: no
+    simulation) without an error or a warning, and report_power evaluates the cell; a copy whose
+    D != Q `when` is cut short (a deliberate test damage) is reported."""
+    import shutil
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (`sta`) is not on PATH"
+    lib = _write_ref(cell, "typ", _zero(cell), tmp_path / "ref.lib")
+    assert all(f'when : "{w}"' in lib.read_text() for w in _gated_whens(cell))
+    if garbled:
+        w = _gated_whens(cell)[1]
+        lib.write_text(lib.read_text().replace(f'when : "{w}"', f'when : "{w[:-4]}"'))
+    ins = [p for p, d in tech.cell(cell)["pins"].items() if d == "input"]
+    out, _ = _out_pin(cell)
+    (tmp_path / "top.v").write_text(
+        f"module top ({', '.join(ins + [out])});\n  input {', '.join(ins)};\n  output {out};\n"
+        f"  {cell} u0 ({', '.join(f'.{p}({p})' for p in ins + [out])});\nendmodule\n")
+    (tmp_path / "p.tcl").write_text(
+        f"read_liberty {lib}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+        f"create_clock -name clk -period 10 [get_ports CLK]\nreport_power -instances "
+        f"[get_cells u0]\n")
+    p = toolslots.run([sta, "-no_init", "-no_splash", "-exit", str(tmp_path / "p.tcl")],
+                      cwd=tmp_path, capture_output=True, text=True)
+    txt = p.stdout + p.stderr
+    if garbled:
+        assert p.returncode != 0 or re.search(r"\b(Error|Warning)\b", txt), txt
+        return
+    assert p.returncode == 0, txt
+    assert not re.search(r"\b(Error|Warning)\b", txt), txt
+    assert re.search(r"^\s*\S+\s+\S+\s+\S+\s+\S+\s+u0$", txt, re.M), txt
