@@ -38,6 +38,7 @@ GROUPS = {
         "tests/test_contract.py",
         "tests/test_xor.py",
         "tests/test_sim_seq.py",
+        "tests/test_sim_seqcases.py",
         "tests/test_gaps.py",
         "tests/test_docs.py",
         "tests/test_jobs.py",

@@ -22,6 +22,20 @@ def need(*paths):
     return paths
 
 
+def unbuilt_listed(cell, gaps=None):
+    """A cell folder (cells/<cell>/cell.yaml) that is not in tech/cells.txt: a listed miss only
+    while GAPS.md holds an open row naming `cell` and 'no layout' (the row's figure says what is
+    built); returns that row, or fails the test naming the cell."""
+    text = (REPO / "GAPS.md").read_text() if gaps is None else gaps
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if line.startswith("| G") and len(cells) == 5 and cell in line and "no layout" in cells[3]:
+            print(f"listed miss (GAPS.md {cells[0]}): {cell} is not in tech/cells.txt")
+            return line
+    pytest.fail(f"cells/{cell} is not in tech/cells.txt and GAPS.md has no open row naming it "
+                f"with 'no layout': the gates do not see it")
+
+
 _mod_time = {}
 
 

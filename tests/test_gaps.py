@@ -81,3 +81,18 @@ def test_phase_2_is_listed_while_not_built():
     text = " ".join(r[1] for r in rows())
     if "hvdetffcg_1" not in tech.cells():
         assert "hvdetffcg_1" in text and "shift-register block" in text
+
+
+def test_an_unbuilt_cell_is_a_listed_miss_only_while_gaps_names_it():
+    """conftest.unbuilt_listed: a cell folder not in tech/cells.txt passes only while an open row
+    names it with 'no layout' in its 'now' column; without the row, or with the words elsewhere, it
+    fails."""
+    import pytest
+    from conftest import unbuilt_listed
+    row = "| G99 | the flop hvdetffzz_1 | built | no layout: a recipe in progress | issue 0 |"
+    assert unbuilt_listed("hvdetffzz_1", gaps=row) == row
+    for text in ("", row.replace("hvdetffzz_1", "hvdetffyy_1"),
+                 "| G99 | the flop hvdetffzz_1, no layout | built | a recipe | issue 0 |",
+                 row.replace("| issue 0 |", "")):
+        with pytest.raises(pytest.fail.Exception, match="hvdetffzz_1"):
+            unbuilt_listed("hvdetffzz_1", gaps=text)

@@ -501,3 +501,11 @@ def test_ci_keeps_the_callers_environment(monkeypatch):
     finally:
         os.environ.clear()
         os.environ.update(before)
+
+
+def test_every_test_module_runs_in_ci():
+    """Each tests/test_*.py is a module of lurdet.ci's GROUPS (a module left out would never run)."""
+    mods = sorted(f"tests/{p.name}" for p in (REPO / "tests").glob("test_*.py"))
+    missing = [m for m in mods if m not in ci.TESTS]
+    assert not missing, f"test modules not in lurdet.ci GROUPS: {missing}"
+    assert len(set(ci.TESTS)) == len(ci.TESTS)

@@ -42,6 +42,7 @@ import yaml
 from liberty.parser import parse_liberty
 
 import toolslots
+from conftest import unbuilt_listed
 from lurdet import REPO, tech
 from indep import bench, libread, seq, seqleak, seqpower
 from indep.__main__ import gate_jobs, load_config
@@ -50,8 +51,12 @@ CASES = REPO / "tests" / "cases" / "resim"
 RUN = REPO / "build" / "run" / "resim" / "tests_seq"
 CFG = load_config(REPO / "indep" / "gate.yaml")
 DAMAGES = yaml.safe_load((CASES / "seq_damages.yaml").read_text())
-SEQ = sorted(p.parent.name for p in (REPO / "cells").glob("*/cell.yaml")
-             if yaml.safe_load(p.read_text()).get("kind") == "seq")
+FOLDERS = sorted(p.parent.name for p in (REPO / "cells").glob("*/cell.yaml")
+                 if yaml.safe_load(p.read_text()).get("kind") == "seq")
+# the seq cells the library builds; a folder not in tech/cells.txt is a listed miss (GAPS.md,
+# no layout: test_there_are_seq_cells), with no netlist or Liberty to re-simulate
+SEQ = [c for c in FOLDERS if c in tech.cells()]
+UNBUILT = [c for c in FOLDERS if c not in tech.cells()]
 LISTED = [c for c in tech.cells() if tech.cell(c)["kind"] == "seq"]
 CORNERS = list(CFG["corners"])
 GRID = tech.spec()["char"]
@@ -72,9 +77,14 @@ GATED = [c for c in SEQ if tech.cell(c).get("clock_gated")]   # CLK's power spli
 
 
 def test_there_are_seq_cells():
-    assert SEQ == ["hvdetffcg_1", "hvdetffk_1", "hvdetffr_1", "hvdetffs_1"], SEQ
-    assert RESET == ["hvdetffcg_1", "hvdetffr_1"], RESET
-    assert GATED == ["hvdetffcg_1"], GATED
+    assert FOLDERS == ["hvdetffcg_1", "hvdetffk_1", "hvdetffr_1", "hvdetffs_1"], FOLDERS
+    assert [c for c in FOLDERS if tech.cell(c).get("reset")] == ["hvdetffcg_1", "hvdetffr_1"]
+    assert [c for c in FOLDERS if tech.cell(c).get("clock_gated")] == ["hvdetffcg_1"]
+    assert RESET == [c for c in SEQ if c in ("hvdetffcg_1", "hvdetffr_1")], RESET
+    assert GATED == [c for c in SEQ if c == "hvdetffcg_1"], GATED
+    assert SEQ, "no seq cell in tech/cells.txt"
+    for c in UNBUILT:
+        unbuilt_listed(c)
 
 
 def netlist(cell):

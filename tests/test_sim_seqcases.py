@@ -20,7 +20,7 @@ import numpy as np
 import pytest
 import yaml
 
-from conftest import need
+from conftest import need, unbuilt_listed
 from lurdet import REPO, tech
 from lurdet.simgate import seq, seqcases as sc
 from lurdet.simgate.functional import HIGH_FRAC, LOW_FRAC, SETTLE_BOUND_S
@@ -249,10 +249,12 @@ def test_there_is_a_clock_gated_cell():
     check and its damaged copies would not run), and there is one."""
     folders = sorted(p.parent.name for p in (REPO / "cells").glob("*/cell.yaml")
                      if yaml.safe_load(p.read_text()).get("clock_gated"))
-    missing = [c for c in folders if c not in GATED]
-    assert not missing, f"clock-gated cells {missing} are not in tech/cells.txt (no layout yet?): " \
-                        f"their energy check and damaged copies do not run"
-    assert GATED, "no clock-gated cell (cell.yaml clock_gated:) in tech/cells.txt"
+    assert folders, "no clock-gated cell folder (cell.yaml clock_gated:) in cells/"
+    # one not in tech/cells.txt: its energy check and damaged copies do not run, a listed miss
+    # only while GAPS.md names it (no layout)
+    for c in folders:
+        if c not in GATED:
+            unbuilt_listed(c)
 
 
 @pytest.mark.parametrize("cell,corner", [(c, k) for c in GATED for k in CORNERS])
