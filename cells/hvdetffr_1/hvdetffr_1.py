@@ -424,6 +424,17 @@ def draw(b, dev):
                        ("LBB", (c1 + c2) / 2, L[5] + hl / 2),
                        ("QB", (g["GM2"] + g["GI"]) / 2, L[1] + hl / 2)):
         b.label(name, x, y)
+    # the series nodes of the stacks (shared diffusion, no contact, no Metal1): texts on Activ
+    # (1/0), which Magic reads as labels of the diffusion under them.  FNA / FPA (FA's stacks)
+    # and FNB / FPB (FB's) hold the state in their latch's holding level (their clocked device
+    # joins them to LA / LB; lurdet.radiation.holding); XA / XB (the NANDs' n stacks) sit on
+    # VSS through the reset device.  x: midway between the stack's two gates; y: inside the
+    # narrowest device's Activ (n from its bottom, p from its top)
+    for name, ga, gb, row in (("XB", "G1", "G2", "n"), ("FNA", "G3", "G4", "n"),
+                              ("FPB", "G3", "G4", "p"), ("FPA", "G7", "G8", "p"),
+                              ("FNB", "G7", "G8", "n"), ("XA", "G9", "G10", "n")):
+        b.label(name, (g[ga] + g[gb]) / 2, ny0 + 0.15 if row == "n" else py1 - 0.15,
+                layer="Activ")
 
     # ---- corners: only the row's own layers --------------------------------------------------
     b.finish()
