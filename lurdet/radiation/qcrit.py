@@ -69,7 +69,7 @@ from . import RadError
 
 # ---- the strike and the criterion -----------------------------------------------------------
 TR = 5e-12                  # rise time constant of the double exponential
-TF = 50e-12                 # fall time constant
+TFS = (20e-12, 50e-12, 100e-12)     # fall time constants swept (s)
 CHECK_S = 10e-9             # the output is read this long after the strike starts.  Not 2 ns:
                             # the port's Schmitt stages resolve a floating node the strike left
                             # near their switching point slowly (its output flips 2 to 10 ns
@@ -88,13 +88,24 @@ HOLD_G = 1e-2               # ... that follows the node through this conductance
 BREAKS_PS = (0, 2, 5, 10, 15, 20, 30, 40, 60, 80, 120, 160, 240, 320, 480, 640, 1000, 1500)
 TAIL = 50e-12               # the run ends this long after the check (a .meas AT the stop time
                             # itself can fall just outside the last time point)
-PHASE = R_INIT + INIT_SETTLE    # from one CLK edge to the next, and from the last to the strike
+PHASE = R_INIT + INIT_SETTLE    # from one CLK edge to the next; the latest strike time
+# strike times swept: from the start of the last storing edge (its ramp is R_INIT, 83 ps: the
+# first two strike while CLK is still switching) to PHASE, just before the next edge would come
+T_AFTER = (0.02e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1.0e-9, PHASE)
+SEED_INDEX = 1              # the seed of each (node, CLK level, IQ): T_AFTER[1] (0.05 ns), where a
+                            # review found hvdetffr_1's weakest figure
+DESCENT = 0.85             # the survivors of a probe are searched downwards by this factor
+TF_TIME = 1                 # the time sweep's tf: TFS[1] (50 ps); the others only at each
+                            # node's weakest time(s) (run_cell, step 4)
 T_PU = T1                   # no operating point (uic): the supply and every source's start level
                             # ramp up from 0 V over this (with a dozen bistable instances ngspice's
                             # gmin and source stepping fail and its transient op costs more than
                             # the run); the storing edges write every state after it
 MIN_SPLIT = 0.10            # a storage node's levels with 0 and with 1 stored differ by at least
                             # this fraction of VDD (else it holds no state in that CLK level)
+CHUNK = 20                  # instances per deck at most: ngspice's time grows faster than the
+                            # instance count (400 instances in one deck: 646 s, 20: 2.4 s), and
+                            # one instance's step trouble stops only its own deck
 JOBS = 2                    # at most two ngspice processes at a time
 
 # ---- the kit's flop, the reference ------------------------------------------------------------
@@ -292,39 +303,66 @@ def load_pf():
     """The output load: the characterizer's constraint-run load (tech/spec.yaml)."""
     return float(tech.spec()["char_seq"]["constraint_load_pf"])
 
-
 # ---- one search -------------------------------------------------------------------------------
+
+def check_sweep(times, tfs):
+    """The strike times (s after the last storing edge starts) and fall times (s): each list
+    non-empty, strictly increasing, every time in (0, PHASE] (the next edge comes PHASE after)
+    and every tf above TR.  Anything else is an error, never a shorter sweep."""
+    try:
+        ts = [float(t) for t in times]
+        fs = [float(t) for t in tfs]
+    except (TypeError, ValueError):
+        raise RadError(f"strike times {times!r} / fall times {tfs!r}: not lists of numbers") from None
+    if not ts or not fs:
+        raise RadError(f"strike times {times!r} and fall times {tfs!r} must not be empty")
+    for name, xs in (("strike times", ts), ("fall times", fs)):
+        if any(not math.isfinite(x) for x in xs) or any(b <= a for a, b in zip(xs, xs[1:])):
+            raise RadError(f"{name} {xs!r} must be finite and strictly increasing")
+    if ts[0] <= 0 or ts[-1] > PHASE * (1 + 1e-9):
+        raise RadError(f"strike times {ts!r} must lie in (0, {PHASE:.4g}] s after the edge")
+    if fs[0] <= TR:
+        raise RadError(f"fall times {fs!r} must exceed the rise time {TR:g} s")
+    return tuple(ts), tuple(fs)
+
 
 @dataclass
 class Search:
     node: str
     phase: str                  # 'high' | 'low': CLK's level while the node holds
     stored: int                 # IQ
-    lo: float                   # C: the bracket (no upset at lo, an upset at hi)
-    hi: float
+    t_after: float              # s: the strike starts this long after the last edge starts
+    tf: float                   # s: the strike's fall time constant
+    lo: float                   # C: no upset seen at lo (or nothing known below it) ...
+    hi: float                   # ... an upset at hi (or none seen up to it)
     vdd: float
-    bound: str = None           # None while bisecting or done, '<' or '>' when an end failed
-    level_v: float = None       # the node's level held just before the strike
-    other_v: float = None       # ... and its sibling's (the other value stored), same run
+    role: str = "candidate"     # 'seed' (bisected on its own) | 'candidate'
+    state: str = "open"         # 'open' | 'figure' | 'pruned' | 'below' | 'above'
     trace: list = field(default_factory=list)       # (Q in C, upset)
 
     @property
     def key(self):
-        return (self.node, self.phase, self.stored)
-
-    def record(self):
-        q = {"<": self.lo, ">": self.hi}.get(self.bound, self.hi)
-        return {"node": self.node, "phase": self.phase, "stored": self.stored,
-                "qcrit_fc": round(q * 1e15, 4), "bound": self.bound or "",
-                "bracket_fc": [round(self.lo * 1e15, 4), round(self.hi * 1e15, 4)],
-                "level_v": None if self.level_v is None else round(self.level_v, 4),
-                "other_v": None if self.other_v is None else round(self.other_v, 4),
-                "pull": None if self.level_v is None else self.pull,
-                "trace": [[round(x * 1e15, 4), u] for x, u in self.trace]}
+        return (self.node, self.phase, self.stored, self.t_after, self.tf)
 
     @property
-    def pull(self):
-        return "down" if self.level_v > self.other_v else "up"
+    def base(self):
+        return (self.node, self.phase, self.stored)
+
+    def where(self):
+        return {"phase": self.phase, "stored": self.stored,
+                "t_after_ns": round(self.t_after * 1e9, 6), "tf_ps": round(self.tf * 1e12, 6)}
+
+    def record(self):
+        """state 'figure': Qcrit in (lo, hi], qcrit_fc = hi; 'pruned': no upset at lo, which
+        lies at or above the node's least (its own Qcrit was not searched further: bound '>',
+        qcrit_fc = lo); 'above': no upset at the range's top (bound '>', qcrit_fc = hi);
+        'below': an upset at the range's bottom (bound '<', qcrit_fc = lo)."""
+        bound = {"pruned": ">", "above": ">", "below": "<"}.get(self.state, "")
+        q = {"pruned": self.lo, "below": self.lo}.get(self.state, self.hi)
+        return dict(node=self.node, **self.where(), role=self.role, state=self.state,
+                    qcrit_fc=round(q * 1e15, 4), bound=bound,
+                    bracket_fc=[round(self.lo * 1e15, 4), round(self.hi * 1e15, 4)],
+                    trace=[[round(x * 1e15, 4), u] for x, u in self.trace])
 
 
 def searches(f, only=None):
@@ -345,28 +383,26 @@ def _pwl(points):
 
 
 def timeline(f, jobs):
-    """(first edge time, strike time) of a deck: every instance's last CLK edge lands at the same
-    time, PHASE before the strike; the instance with the most edges has its first one
-    HISTORY after D moved, T1 after the supply came up."""
-    n = max(len(f.clock_levels(LEVELS[s.phase])) for s, _ in jobs)
+    """(first edge time, strike time) of a deck: every strike starts at the same time ts, each
+    instance's last CLK edge `t_after` before it; the instance with the most edges and the
+    longest t_after has its first edge HISTORY after D moved, T1 after the supply came up."""
+    n = max(len(f.clock_levels(LEVELS[j["phase"]])) for j in jobs)
     t0 = T_PU + T1 + R_INIT + HISTORY
-    return t0, t0 + n * PHASE
+    return t0, t0 + (n - 1) * PHASE + max(j["t_after"] for j in jobs)
 
 
 def deck(f, corner, jobs, tmax=None):
-    """One ngspice deck: jobs [(Search, Q in C or None)], one instance each; a search with a
-    charge is struck, one with None (a finished search whose sibling is still bisected) only
-    stores its state: every struck search has its sibling (same node and CLK level, the other
-    stored value) in the deck, and is pulled towards the level the sibling's node holds.
-    Returns (text, t_strike)."""
+    """One ngspice deck of independent instances of the cell.  jobs: dicts with node, phase,
+    stored, t_after, and for a struck instance q (C), tf (s) and pull (+1: out of the node,
+    down; -1: into it, up); without q the instance is a reference whose node level is measured
+    SAMPLE_LEAD before the strike time.  Returns (text, t_strike)."""
     name, models, V, temp = corner
     t0, ts = timeline(f, jobs)
     t_check = ts + CHECK_S
     t_stop = t_check + TAIL
     load = load_pf()
-    index = {s.key: k for k, (s, _) in enumerate(jobs)}
     L = [f"* lurdet.radiation.qcrit: {f.name} at {name} ({models}, {V:g} V, {temp:g} C), "
-         f"{sum(q is not None for _, q in jobs)} strike(s), {len(jobs)} instance(s)",
+         f"{sum(j.get('q') is not None for j in jobs)} strike(s), {len(jobs)} instance(s)",
          f".lib {f.model_lib} {models}",
          f".include {Path(f.netlist).resolve()}",
          f".temp {temp:g}",
@@ -375,17 +411,18 @@ def deck(f, corner, jobs, tmax=None):
          "vbp bp 0 " + _pwl([(ts - SAMPLE_LEAD, 0)] + [(ts + b * 1e-12, 0) for b in BREAKS_PS]),
          "rbp bp 0 1", ""]
     M = []
-    for k, (s, q) in enumerate(jobs):
-        levels = f.clock_levels(LEVELS[s.phase])
-        first = ts - PHASE * len(levels)        # every instance's last edge at ts - PHASE
+    for k, j in enumerate(jobs):
+        levels = f.clock_levels(LEVELS[j["phase"]])
+        last = ts - j["t_after"]                # this instance's last edge starts here
+        first = last - PHASE * (len(levels) - 1)
         pts, cur = [(0, 0), (T_PU, (1 - levels[0]) * V)], 1 - levels[0]
         for e, lvl in enumerate(levels):
             t = first + e * PHASE
             pts += [(t, cur * V), (t + R_INIT, lvl * V)]
             cur = lvl
+        iq = j["stored"]
         td = first - HISTORY - R_INIT           # D: the other value, then IQ HISTORY before
-        dpts = [(0, 0), (T_PU, (1 - s.stored) * V), (td, (1 - s.stored) * V),
-                (td + R_INIT, s.stored * V)]
+        dpts = [(0, 0), (T_PU, (1 - iq) * V), (td, (1 - iq) * V), (td + R_INIT, iq * V)]
         nodes = {f.clock: f"clk_{k}", f.data: f"d_{k}", f.out: f"q_{k}", "VDD": "vdd", "VSS": "vss"}
         for p in f.ports:
             if p in f.rails:
@@ -395,29 +432,26 @@ def deck(f, corner, jobs, tmax=None):
                 L.append(f"vt_{k}_{p} t_{k}_{p} 0 {_pwl([(0, 0), (T_PU, f.ties[p] * V)])}")
             else:
                 nodes.setdefault(p, f"nc_{k}_{p}")
-        node = nodes[s.node] if s.node in f.ports else f"x{k}.{s.node}"
-        L += [f"* instance {k}: {s.node}, CLK {s.phase}, IQ {s.stored}, "
-              + (f"Q {q * 1e15:.6g} fC" if q is not None else "no strike (the sibling's reference)"),
+        node = nodes[j["node"]] if j["node"] in f.ports else f"x{k}.{j['node']}"
+        q = j.get("q")
+        L += [f"* instance {k}: {j['node']}, CLK {j['phase']}, IQ {iq}, strike "
+              f"{j['t_after'] * 1e9:g} ns after the edge, "
+              + (f"Q {q * 1e15:.6g} fC, tf {j['tf'] * 1e12:g} ps" if q is not None
+                 else "no strike (the level's reference)"),
               f"vc_{k} clk_{k} 0 {_pwl(pts)}",
               f"vd_{k} d_{k} 0 {_pwl(dpts)}",
               f"x{k} " + " ".join(nodes[p] for p in f.ports) + f" {f.name}",
-              f"cl_{k} q_{k} 0 {load:g}p",
-              # sample-and-hold of the node's level, frozen SAMPLE_LEAD before the strike
-              f"ch_{k} h_{k} 0 {HOLD_C:g}",
-              f"bh_{k} 0 h_{k} I=(v({node})-v(h_{k}))*{HOLD_G:g}*(time < {ts - SAMPLE_LEAD:.6e} ? 1 : 0)"]
+              f"cl_{k} q_{k} 0 {load:g}p"]
         if q is not None:
-            j = index.get((s.node, s.phase, 1 - s.stored))
-            if j is None:
-                raise RadError(f"deck: the strike on {s.node} (CLK {s.phase}, IQ {s.stored}) has no "
-                               f"sibling instance storing the other value")
-            i0 = q / (TF - TR)              # the EXP source's amplitude for charge q
-            L += [f"ie_{k} 0 e_{k} EXP(0 1 {ts:.6e} {TR:.6e} {ts:.6e} {TF:.6e})",
-                  f"re_{k} e_{k} 0 1",
-                  # out of the node (down) when it sits above the sibling's level, else into it
-                  f"bs_{k} {node} 0 I={i0:.6e}*v(e_{k})*(v(h_{k}) > v(h_{j}) ? 1 : -1)"]
-        M += [f".meas tran lv_{k} find v(h_{k}) at={ts:.6e}",
-              f".meas tran ob_{k} find v(q_{k}) at={ts - 1e-12:.6e}",
-              f".meas tran oa_{k} find v(q_{k}) at={t_check:.6e}"]
+            i0 = q / (j["tf"] - TR)             # the EXP source's amplitude for charge q
+            # out of the node (pull +1, down) or into it (-1, up): the direction of the level
+            # it holds with the other value stored (the levels run)
+            L.append(f"ie_{k} {node} 0 EXP(0 {i0 * j['pull']:.6e} {ts:.6e} {TR:.6e} {ts:.6e} "
+                     f"{j['tf']:.6e})")
+            M.append(f".meas tran oa_{k} find v(q_{k}) at={t_check:.6e}")
+        else:
+            M.append(f".meas tran lv_{k} find v({node}) at={ts - SAMPLE_LEAD:.6e}")
+        M.append(f".meas tran ob_{k} find v(q_{k}) at={ts - 1e-12:.6e}")
     tran = f".tran {t_stop / 50:.4e} {t_stop:.6e}" + (f" 0 {tmax:.3e}" if tmax else "") + " uic"
     L += ["", f".option {RSHUNT}", tran] + M + [".end", ""]
     return "\n".join(L), ts
@@ -433,19 +467,57 @@ class CellCorner:
     temp: float
     netlist: str
     searches: list
+    levels: dict = field(default_factory=dict)      # (node, phase, iq) -> (level, other)
+    least: list = field(default_factory=list)       # per node: its least record
     runs: int = 0
+    instance_runs: int = 0
     seconds: float = 0.0
+    split_runs: list = field(default_factory=list)  # decks ngspice stopped on, run again in halves
 
     def to_json(self):
         return {"corner_name": self.corner_name, "models": self.models, "vdd": self.vdd,
                 "temp": self.temp, "netlist": self.netlist, "ngspice_runs": self.runs,
-                "seconds": round(self.seconds, 2),
+                "instance_runs": self.instance_runs, "seconds": round(self.seconds, 2),
+                "split_runs": self.split_runs,
+                "levels": [{"node": n, "phase": p, "stored": iq, "level_v": round(a, 4),
+                            "other_v": round(b, 4), "pull": "down" if a > b else "up"}
+                           for (n, p, iq), (a, b) in self.levels.items()],
+                "least": self.least,
                 "nodes": [s.record() for s in self.searches]}
 
 
+def least_of(group, resolution):
+    """The node's least record over its searches (seeds and candidates): a '<' bound first
+    ('below'), else the least figure, else (every search above the range or pruned) a '>'
+    bound at the least lower bound; `at`: every search whose figure lies within one bracket
+    (factor 1 + resolution) of the least, its phase, stored value, time and tf."""
+    recs = [s.record() for s in group]
+    below = [r for r in recs if r["state"] == "below"]
+    figs = [r for r in recs if r["state"] == "figure"]
+    if below:
+        best, pick = below[0], below
+    elif figs:
+        best = min(figs, key=lambda r: r["qcrit_fc"])
+        pick = [r for r in figs if r["qcrit_fc"] <= best["qcrit_fc"] * (1 + resolution) + 1e-9]
+        pick.sort(key=lambda r: r["qcrit_fc"])
+        best = pick[0]
+    else:
+        best = min(recs, key=lambda r: r["qcrit_fc"])
+        pick = [best]
+    keys = ("phase", "stored", "t_after_ns", "tf_ps")
+    return {"node": best["node"], "qcrit_fc": best["qcrit_fc"], "bound": best["bound"],
+            "bracket_fc": best["bracket_fc"], "phase": best["phase"], "stored": best["stored"],
+            "t_after_ns": best["t_after_ns"], "tf_ps": best["tf_ps"],
+            "at": [{k: r[k] for k in keys} for r in pick],
+            "searches": len(recs), "pruned": sum(r["state"] == "pruned" for r in recs)}
+
+
 def run_cell(cell, corner_key, netlist=None, run_root=RUN, q_range=Q_RANGE, steps=STEPS,
-             only=None, tmax=None):
-    """Every search of one cell at one corner: both ends, then `steps` bisection decks."""
+             only=None, tmax=None, times=None, tfs=None):
+    """Every search of one cell at one corner (module docstring: the levels run, the seeds'
+    bisection, the candidates at the seed's last charge without an upset, the survivors'
+    common bisection)."""
+    times, tfs = check_sweep(T_AFTER if times is None else times, TFS if tfs is None else tfs)
     f = flop(cell, netlist)
     corner = corner_of(cell, corner_key)
     V = corner[2]
@@ -454,90 +526,226 @@ def run_cell(cell, corner_key, netlist=None, run_root=RUN, q_range=Q_RANGE, step
         raise RadError(f"charge range must be 0 < lo < hi, got {lo:g}, {hi:g} C")
     if not (0 <= int(steps) <= 30):
         raise RadError(f"bisection steps must be 0..30, got {steps}")
-    ss = [Search(n, p, iq, lo, hi, V) for n, p, iq in searches(f, only)]
-    if not ss:
+    bases = searches(f, only)
+    if not bases:
         raise RadError(f"{cell}: no storage node to strike (selection {only})")
+    seed_t = times[min(SEED_INDEX, len(times) - 1)]
+    tf0 = tfs[min(TF_TIME, len(tfs) - 1)]          # the time sweep's tf
+    ss = [Search(n, p, iq, t, tf0, lo, hi, V, role="seed" if t == seed_t else "candidate")
+          for n, p, iq in bases for t in times]
     run_dir = Path(run_root) / corner_key / cell
-    res = CellCorner(cell, corner_key, corner[0], corner[1], V, corner[3],
-                     _rel(f.netlist), ss)
+    res = CellCorner(cell, corner_key, corner[0], corner[1], V, corner[3], _rel(f.netlist), ss)
     t_start = time.time()
+    ratio = (hi / lo) ** (1 / 2 ** int(steps))      # the seeds' last bracket: every figure's
 
     def run(tag, jobs):
-        """Upsets of the struck instances of `jobs` (in order); every instance's levels checked."""
+        """Results of `jobs` in their order; the decks take them sorted by strike time (a deck
+        whose instances share their edge times takes fewer time points)."""
+        order = sorted(range(len(jobs)), key=lambda i: (jobs[i]["t_after"], i))
+        got = []
+        for c in range(0, len(order), CHUNK):
+            part = [jobs[i] for i in order[c:c + CHUNK]]
+            got += run_chunk(tag if len(jobs) <= CHUNK else f"{tag}_c{c // CHUNK:02d}", part)
+        out = [None] * len(jobs)
+        for i, v in zip(order, got):
+            out[i] = v
+        return out
+
+    def run_chunk(tag, jobs):
+        """One deck; when ngspice stops on it (a time step too small: the instances share
+        its step control, and one struck hard can stall all), each half again on its own, down
+        to one instance, whose failure is the search's error."""
         text, ts = deck(f, corner, jobs, tmax)
+        res.runs += 1
+        res.instance_runs += len(jobs)
         try:
             r = sim(text, run_dir, name=tag)
         except ToolError as e:
-            raise RadError(str(e)) from None
-        res.runs += 1
-        lv = {}
+            if len(jobs) == 1 or "ngspice failed" not in str(e):
+                raise RadError(str(e)) from None
+            res.split_runs.append(tag)
+            h = len(jobs) // 2
+            return run_chunk(tag + "a", jobs[:h]) + run_chunk(tag + "b", jobs[h:])
         out = []
-        for k, (s, q) in enumerate(jobs):
-            m = [r.measures.get(f"{x}_{k}") for x in ("lv", "ob", "oa")]
-            if None in m:
-                raise RadError(f"{cell} at {corner_key}: ngspice gave no level for instance {k} "
-                               f"({s.node}, CLK {s.phase}, IQ {s.stored}); see {r.log}")
-            level, before, after = m
-            want = f.out_level(s.stored) * V
+        for k, j in enumerate(jobs):
+            what = (f"{j['node']}, CLK {j['phase']}, IQ {j['stored']}, "
+                    f"{j['t_after'] * 1e9:g} ns after the edge")
+            before = r.measures.get(f"ob_{k}")
+            if before is None:
+                raise RadError(f"{cell} at {corner_key}: ngspice gave no output level for "
+                               f"instance {k} ({what}); see {r.log}")
+            want = f.out_level(j["stored"]) * V
             if abs(before - want) > V / 2:
-                raise RadError(f"{cell} at {corner_key}: {s.node}, CLK {s.phase}, IQ {s.stored}: "
-                               f"the output reads {before:.3f} V before the strike, not the state "
-                               f"written ({want:g} V); see {r.log}")
-            lv[s.key] = level
-            if q is not None:
-                upset = abs(after - want) > V / 2
-                s.trace.append((q, upset))
-                out.append(upset)
-        for s, q in jobs:
-            other = lv[(s.node, s.phase, 1 - s.stored)] if (s.node, s.phase, 1 - s.stored) in lv \
-                else None
-            if other is None:
-                continue
-            if abs(lv[s.key] - other) < MIN_SPLIT * V:
-                raise RadError(f"{cell} at {corner_key}: {s.node} holds {lv[s.key]:.3f} V with IQ "
-                               f"{s.stored} and {other:.3f} V with IQ {1 - s.stored} (CLK {s.phase}): "
-                               f"it does not hold the state there (check the storage map); "
-                               f"see {r.log}")
-            if s.level_v is None:
-                s.level_v, s.other_v = lv[s.key], other
-            elif (lv[s.key] > other) != (s.level_v > s.other_v):
-                raise RadError(f"{cell} at {corner_key}: {s.node} (CLK {s.phase}, IQ {s.stored}) "
-                               f"changed sides against its sibling between runs; see {r.log}")
+                raise RadError(f"{cell} at {corner_key}: {what}: the output reads {before:.3f} V "
+                               f"before the strike, not the state written ({want:g} V); see {r.log}")
+            m = r.measures.get(f"oa_{k}" if j.get("q") is not None else f"lv_{k}")
+            if m is None:
+                raise RadError(f"{cell} at {corner_key}: ngspice gave no level for instance {k} "
+                               f"({what}); see {r.log}")
+            out.append(abs(m - want) > V / 2 if j.get("q") is not None else m)
         return out
 
-    def jobs_of(active, charge):
-        """The struck searches and, for each, its sibling (struck too, or a reference)."""
-        keys = {s.key for s in active}
-        jobs = []
-        for s in ss:
-            if s.key in keys:
-                jobs.append((s, charge(s)))
-            elif (s.node, s.phase, 1 - s.stored) in keys:
-                jobs.append((s, None))
-        return jobs
+    # 1. the levels: each (node, CLK level, stored value) unstruck, the latest strike time
+    ref = [dict(node=n, phase=p, stored=iq, t_after=times[-1]) for n, p, iq in bases]
+    lv = dict(zip(bases, run("levels", ref)))
+    pull = {}
+    for (n, p, iq), v in lv.items():
+        other = lv[(n, p, 1 - iq)]
+        if abs(v - other) < MIN_SPLIT * V:
+            raise RadError(f"{cell} at {corner_key}: {n} holds {v:.3f} V with IQ {iq} and "
+                           f"{other:.3f} V with IQ {1 - iq} (CLK {p}): it does not hold the state "
+                           f"there (check the storage map); see {run_dir}/levels.out")
+        res.levels[(n, p, iq)] = (v, other)
+        pull[(n, p, iq)] = 1 if v > other else -1
 
-    # both ends, then the bisection (the geometric mean of each bracket)
-    for tag, q, want in (("lo", lo, False), ("hi", hi, True)):
-        active = [s for s in ss if s.bound is None]
-        if not active:
-            break
-        jobs = jobs_of(active, lambda s: q)
-        for (s, _), up in zip([j for j in jobs if j[1] is not None], run(tag, jobs)):
-            if up != want:
-                s.bound = "<" if tag == "lo" else ">"
+    def strike(tag, pairs):
+        """Upsets of [(Search, Q)], recorded in each search's trace."""
+        jobs = [dict(node=s.node, phase=s.phase, stored=s.stored, t_after=s.t_after, tf=s.tf,
+                     q=qq, pull=pull[s.base]) for s, qq in pairs]
+        ups = run(tag, jobs)
+        for (s, qq), u in zip(pairs, ups):
+            s.trace.append((qq, u))
+        return ups
+
+    # 2. the seeds: both ends, then `steps` bisection steps each (as one search each)
+    seeds = [s for s in ss if s.role == "seed"]
+    for tag, qq, want in (("seed_lo", lo, False), ("seed_hi", hi, True)):
+        act = [s for s in seeds if s.state == "open"]
+        if act:
+            for s, u in zip(act, strike(tag, [(s, qq) for s in act])):
+                if u != want:
+                    s.state = "below" if tag == "seed_lo" else "above"
     for step in range(1, int(steps) + 1):
-        active = [s for s in ss if s.bound is None]
-        if not active:
+        act = [s for s in seeds if s.state == "open"]
+        if not act:
             break
-        jobs = jobs_of(active, lambda s: math.sqrt(s.lo * s.hi))
-        for (s, q), up in zip([j for j in jobs if j[1] is not None], run(f"s{step:02d}", jobs)):
-            if up:
-                s.hi = q
+        pairs = [(s, math.sqrt(s.lo * s.hi)) for s in act]
+        for (s, qq), u in zip(pairs, strike(f"seed_s{step:02d}", pairs)):
+            if u:
+                s.hi = qq
             else:
-                s.lo = q
+                s.lo = qq
+    for s in seeds:
+        if s.state == "open":
+            s.state = "figure"
+    nodes = list(dict.fromkeys(s.node for s in ss))
+
+    def narrow(tag, cands, probe):
+        """cands {node: [open searches]}, probe {node: Q}: every search at its node's Q; no
+        upset there: pruned (its Qcrit lies above Q, at or above the node's least within one
+        bracket); the upsets: the range's bottom, then one common bisection per node (a step's
+        upsets remain; when none upsets, all remain with a raised bottom) to the seeds'
+        bracket."""
+        pairs = [(s, probe[n]) for n in probe for s in cands.get(n, [])]
+        surv = {n: [] for n in probe}
+        if pairs:
+            for (s, qq), u in zip(pairs, strike(f"{tag}_probe", pairs)):
+                if u:
+                    s.hi = qq
+                    surv[s.node].append(s)
+                else:
+                    s.state, s.lo = "pruned", qq
+        # descent: the survivors at DESCENT x the last charge until one step sees no upset
+        # (that charge is the bottom) or the range's bottom is reached (an upset there: '<')
+        ghi = {n: probe[n] for n in surv if surv[n]}
+        glo = {}
+        down = list(ghi)
+        k = 0
+        while down:
+            k += 1
+            qs = {n: max(lo, ghi[n] * DESCENT) for n in down}
+            pairs = [(s, qs[n]) for n in down for s in surv[n]]
+            ups = strike(f"{tag}_d{k:02d}", pairs)
+            nxt = []
+            for n in down:
+                hit = [s for (s, _), u in zip(pairs, ups) if s.node == n and u]
+                if not hit:
+                    glo[n] = qs[n]
+                    continue
+                for s in surv[n]:
+                    if s not in hit:
+                        s.state, s.lo = "pruned", qs[n]
+                for s in hit:
+                    s.hi = qs[n]
+                surv[n] = hit
+                ghi[n] = qs[n]
+                if qs[n] <= lo:
+                    for s in hit:
+                        s.state, s.lo = "below", lo
+                else:
+                    nxt.append(n)
+            down = nxt
+        step = 0
+        while True:
+            open_ = [n for n in glo if ghi[n] / glo[n] > ratio * (1 + 1e-9)]
+            if not open_:
+                break
+            step += 1
+            if step > 60:
+                raise RadError(f"{cell} at {corner_key}: the candidates' bisection did not close")
+            pairs = [(s, math.sqrt(glo[n] * ghi[n])) for n in open_ for s in surv[n]]
+            ups = strike(f"{tag}_s{step:02d}", pairs)
+            for n in open_:
+                mid = math.sqrt(glo[n] * ghi[n])
+                hit = [s for (s, _), u in zip(pairs, ups) if s.node == n and u]
+                if hit:
+                    for s in surv[n]:
+                        if s not in hit:
+                            s.state, s.lo = "pruned", mid
+                    for s in hit:
+                        s.hi = mid
+                    surv[n] = hit
+                    ghi[n] = mid
+                else:
+                    glo[n] = mid
+        for n in glo:
+            for s in surv[n]:
+                s.lo, s.hi, s.state = glo[n], ghi[n], "figure"
+
+    def probes(group_of):
+        """{node: Q}: the charge the node's weakest figure last did not upset at (the range's
+        top when nothing upset); no entry for a node already '< lo'."""
+        out = {}
+        for n in nodes:
+            g = [s for s in group_of(n) if s.state in ("figure", "below", "above")]
+            if any(s.state == "below" for s in g):
+                continue
+            figs = [s for s in g if s.state == "figure"]
+            out[n] = min(figs, key=lambda s: s.hi).lo if figs else hi
+        return out
+
+    # 3. the time sweep (tf TFS[TF_TIME]): per node, every other time at its seeds' probe charge
+    pr = probes(lambda n: [s for s in ss if s.node == n])
+    for s in ss:
+        if s.role != "seed" and s.node not in pr:
+            s.state, s.lo = "pruned", lo    # nothing is reported below '< lo'
+    narrow("time", {n: [s for s in ss if s.node == n and s.role != "seed"] for n in pr}, pr)
+    # 4. the fall times: the other tfs at each node's weakest time(s) (every stored value and
+    #    CLK level of the node there), probed at the node's least so far
+    groups = {n: [s for s in ss if s.node == n] for n in nodes}
+    more = {}
+    for n in nodes:
+        best = least_of(groups[n], ratio - 1)
+        if best["bound"] == "<":
+            continue
+        t_star = sorted({a["t_after_ns"] for a in best["at"]})
+        for (bn, p, iq) in bases:
+            if bn != n:
+                continue
+            for t in times:
+                if round(t * 1e9, 6) not in t_star:
+                    continue
+                for tf in tfs:
+                    if tf != tf0:
+                        more.setdefault(n, []).append(
+                            Search(n, p, iq, t, tf, lo, hi, V, role="tf"))
+    ss += [s for v in more.values() for s in v]
+    groups = {n: [s for s in ss if s.node == n] for n in nodes}
+    pr = {n: q_ for n, q_ in probes(lambda n: groups[n]).items() if n in more}
+    narrow("tf", {n: more[n] for n in pr}, pr)
+    res.least = [least_of(groups[n], ratio - 1) for n in nodes]
     res.seconds = time.time() - t_start
     return res
-
 
 def _rel(p):
     p = Path(p).resolve()
@@ -550,11 +758,16 @@ def _rel(p):
 # ---- the whole set ------------------------------------------------------------------------------
 
 def settings(q_range=Q_RANGE, steps=STEPS, tmax=None):
-    return {"strike": f"I0 (exp(-t/tf) - exp(-t/tr)), tr {TR * 1e12:g} ps, tf {TF * 1e12:g} ps, "
+    return {"strike": f"I0 (exp(-t/tf) - exp(-t/tr)), tr {TR * 1e12:g} ps, tf swept, "
                       f"Q = I0 (tf - tr); towards the level the node holds with the other value "
-                      f"stored (its sibling instance, same run), both held "
-                      f"{SAMPLE_LEAD * 1e12:g} ps before the strike",
-            "tr_ps": TR * 1e12, "tf_ps": TF * 1e12,
+                      f"stored (the levels run: both read {SAMPLE_LEAD * 1e12:g} ps before the "
+                      f"latest strike time)",
+            "tr_ps": TR * 1e12, "tf_ps": [round(t * 1e12, 6) for t in TFS],
+            "strike_times_ns": [round(t * 1e9, 6) for t in T_AFTER],
+            "seed": {"t_after_ns": round(T_AFTER[SEED_INDEX] * 1e9, 6),
+                     "tf_ps": round(TFS[TF_TIME] * 1e12, 6)},
+            "tf_sweep": "the time sweep at the seed's tf; the other tfs at each node's weakest "
+                        "time(s) only",
             "upset": f"the output not within VDD/2 of its expected rail {CHECK_S * 1e9:g} ns after "
                      f"the strike",
             "check_ns": CHECK_S * 1e9,
@@ -562,10 +775,12 @@ def settings(q_range=Q_RANGE, steps=STEPS, tmax=None):
             "resolution": round((q_range[1] / q_range[0]) ** (1 / 2 ** int(steps)) - 1, 5),
             "write": f"two storing CLK edges {PHASE * 1e9:.3f} ns apart (ramps {R_INIT * 1e12:.1f} "
                      f"ps), D at the stored value {HISTORY * 1e9:g} ns before the first; the strike "
-                     f"{PHASE * 1e9:.3f} ns after the last edge",
+                     f"starts at each of {', '.join(f'{t * 1e9:g}' for t in T_AFTER)} ns after the "
+                     f"last edge starts",
             "ngspice": f".tran TSTOP/50 TSTOP{f' 0 {tmax:g}' if tmax else ''} (ngspice picks its "
                        f"steps), .option {RSHUNT}, breakpoints at "
-                       f"{', '.join(str(b) for b in BREAKS_PS)} ps after the strike",
+                       f"{', '.join(str(b) for b in BREAKS_PS)} ps after the strike (every "
+                       f"instance of a deck struck at the same time, its edges shifted)",
             "load_pf": load_pf(),
             # the numbers of the write and the strike, for a bench that re-creates them
             "supply_ramp_ns": T_PU * 1e9, "d_settle_ns": T1 * 1e9, "ramp_ps": R_INIT * 1e12,
@@ -597,17 +812,19 @@ def to_json(results, q_range=Q_RANGE, steps=STEPS, wall=None, tmax=None):
         f_kind = "kit" if c == KIT_REF else "ours"
         cells[c] = {"kind": f_kind, "corners": {k: r.to_json() for k, r in per.items()}}
     runs = sum(r.runs for per in results.values() for r in per.values())
+    inst = sum(r.instance_runs for per in results.values() for r in per.values())
     cpu = sum(r.seconds for per in results.values() for r in per.values())
     return {"generated_by": "python -m lurdet.radiation.qcrit",
             "settings": settings(q_range, steps, tmax),
-            "cost": {"ngspice_runs": runs, "seconds_summed": round(cpu, 1),
+            "cost": {"ngspice_runs": runs, "instance_runs": inst, "seconds_summed": round(cpu, 1),
                      "wall_s": None if wall is None else round(wall, 1)},
             "cells": cells}
 
 
 def weakest(nodes):
-    """The weakest record of a list (qcrit.json 'nodes'): a '<' bound first, then the least
-    value, a '>' bound only when nothing else is there."""
+    """The weakest record of a list (qcrit.json 'least' or 'nodes'): a '<' bound first, then
+    the least value, a '>' bound only when nothing else is there (the least of those); ties
+    keep the list's order."""
     rank = {"<": 0, "": 1, ">": 2}
     return min(nodes, key=lambda n: (rank[n["bound"]], n["qcrit_fc"])) if nodes else None
 
@@ -652,16 +869,18 @@ def main(argv=None):
     out.write_text(json.dumps(data, indent=1) + "\n")
     for c, per in data["cells"].items():
         for k, r in per["corners"].items():
-            w = weakest(r["nodes"])
+            w = weakest(r["least"])
             print(f"{c} @ {k} ({r['vdd']:g} V): weakest {w['node']} (CLK {w['phase']}, IQ "
-                  f"{w['stored']}) {w['bound']}{w['qcrit_fc']:.2f} fC; "
-                  f"{r['ngspice_runs']} runs, {r['seconds']:.1f} s")
-            for n in r["nodes"]:
-                print(f"    {n['node']:<6} CLK {n['phase']:<4} IQ {n['stored']}  "
-                      f"{n['bound'] or ' '}{n['qcrit_fc']:8.2f} fC  (node {n['level_v']:.2f} V, "
-                      f"pulled {n['pull']})")
+                  f"{w['stored']}, {w['t_after_ns']:g} ns, tf {w['tf_ps']:g} ps) "
+                  f"{w['bound']}{w['qcrit_fc']:.2f} fC; {r['ngspice_runs']} runs "
+                  f"({r['instance_runs']} instance runs), {r['seconds']:.1f} s")
+            for n in r["least"]:
+                print(f"    {n['node']:<6} {n['bound'] or ' '}{n['qcrit_fc']:8.2f} fC at CLK "
+                      f"{n['phase']:<4} IQ {n['stored']} {n['t_after_ns']:g} ns tf "
+                      f"{n['tf_ps']:g} ps ({n['pruned']} of {n['searches']} pruned)")
     cost = data["cost"]
-    print(f"cost: {cost['ngspice_runs']} ngspice runs, {cost['seconds_summed']:.0f} s summed, "
+    print(f"cost: {cost['ngspice_runs']} ngspice runs ({cost['instance_runs']} instance runs), "
+          f"{cost['seconds_summed']:.0f} s summed, "
           f"{cost['wall_s']:.0f} s wall on {a.jobs} job(s); {out}")
     return 0
 
