@@ -1,5 +1,6 @@
 """The independent check of the flops' critical charges (build/reports/qcrit.json, made by
-lurdet.radiation.qcrit): for one storage node per flop and corner (the weakest with a figure),
+lurdet.radiation.qcrit): for one storage node per flop and corner (the weakest per-node least with a figure, at its
+strike time and tf),
 a strike of FACTORS[0] x Qcrit must not upset the flop and one of FACTORS[1] x Qcrit must.
 
     python3 -m indep.qcrit [--json build/reports/qcrit.json] [--cells C1,C2] [--corners typ,slow]
@@ -14,10 +15,10 @@ One deck per flop and corner, three instances of the cell, each with its own sou
     point: `uic`); D starts at the other value, comes to the stored one over a linear ramp
     and stays; CLK's storing edges (a double-edge flop: two, one of each kind, the last leaving
     CLK at the node's level; a rising-edge flop: rising, falling, rising and, for CLK low, a last
-    falling edge) follow `history` after D's ramp ends, `phase` apart; the strike comes `phase`
-    after the last edge starts;
+    falling edge) follow `history` after D's ramp ends, `phase` apart; the strike comes the record's
+    t_after_ns after the last edge starts (one of SWEEP's times);
   - the strike: an independent EXP current source (V1 0, V2 I0, TD1 = TD2 = the strike, TAU1 tr,
-    TAU2 tf: I0 (exp(-t/tf) - exp(-t/tr)), charge I0 (tf - tr)) between the node and ground,
+    TAU2 tf, the record's tf_ps: I0 (exp(-t/tf) - exp(-t/tr)), charge I0 (tf - tr)) between the node and ground,
     out of the node when `pull` is down, into it when up;
   - a third instance stores the other value with no strike: the node's level there and in the
     struck ones, read `sample_lead` before the strike, must lie on the sides `pull` says (the
@@ -45,9 +46,12 @@ JSON = bench.REPO / "build" / "reports" / "qcrit.json"
 CONFIG = bench.REPO / "indep" / "gate.yaml"
 # the conditions of the figures (lurdet.radiation.qcrit's docstring), stated again here; the
 # file's settings must equal them
-COND = {"tr_ps": 5.0, "tf_ps": 50.0, "check_ns": 10.0, "supply_ramp_ns": 0.1, "d_settle_ns": 0.1,
+COND = {"tr_ps": 5.0, "check_ns": 10.0, "supply_ramp_ns": 0.1, "d_settle_ns": 0.1,
         "ramp_ps": 50.0 / 0.6, "history_ns": 2.0, "phase_ns": 0.05 / 0.6 + 2.5,
         "sample_lead_ps": 10.0, "load_pf": 0.015}
+# the sweep: strike times after the last edge starts (ns) and fall times (ps) of the figures
+SWEEP = {"strike_times_ns": [0.02, 0.05, 0.1, 0.2, 0.5, 1.0, round(0.05 / 0.6 + 2.5, 6)],
+         "tf_ps": [20.0, 50.0, 100.0]}
 # the kit's flop (its 1.2 V library): netlist, models and the inputs other than CLK and D
 KIT = {"sg13g2_dfrbp_1": {
     "netlist": "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
@@ -118,10 +122,20 @@ def clock_levels(f, level):
     raise bench.BenchError(f"{f.name}: edges '{f.edges}'")
 
 
-def pick(nodes):
-    """The weakest record that has a figure (bound ''), or None."""
-    fig = [n for n in nodes if n.get("bound", "") == ""]
-    return min(fig, key=lambda n: n["qcrit_fc"]) if fig else None
+def pick(corner_rec):
+    """The weakest per-node least that has a figure (bound ''), with the direction of its
+    (node, CLK level, stored value) from the file's levels, or None."""
+    fig = [n for n in corner_rec.get("least") or [] if n.get("bound", "") == ""]
+    if not fig:
+        return None
+    rec = dict(min(fig, key=lambda n: n["qcrit_fc"]))
+    lv = [x for x in corner_rec.get("levels") or [] if (x["node"], x["phase"], x["stored"])
+          == (rec["node"], rec["phase"], rec["stored"])]
+    if len(lv) != 1:
+        raise bench.BenchError(f"no level record of {rec['node']} (CLK {rec['phase']}, IQ "
+                               f"{rec['stored']})")
+    rec["pull"] = lv[0]["pull"]
+    return rec
 
 
 @dataclass
@@ -154,6 +168,12 @@ def _pwl(pts):
 def check_settings(data, path):
     s = data.get("settings") or {}
     bad = [k for k, v in COND.items() if k not in s or abs(float(s[k]) - v) > 1e-6 * max(1, v)]
+    for k, v in SWEEP.items():
+        got = s.get(k)
+        if not isinstance(got, list) or len(got) != len(v) or any(
+                abs(float(a) - b) > 1e-6 * max(1, b) for a, b in zip(got, v)):
+            raise bench.BenchError(f"{path}: made under other conditions than the bench's "
+                                   f"({k} {got}, bench {v})")
     if bad:
         raise bench.BenchError(f"{path}: made under other conditions than the bench's "
                                f"({', '.join(f'{k} {s.get(k)} (bench {COND[k]:g})' for k in bad)})")
@@ -168,10 +188,13 @@ def deck(f, corner, rec, factors):
     lv = 1 if rec["phase"] == "high" else 0
     levels = clock_levels(f, lv)
     t_first = tpu + c["d_settle_ns"] * 1e-9 + r + c["history_ns"] * 1e-9
-    ts = t_first + len(levels) * ph
+    t_after = float(rec["t_after_ns"]) * 1e-9
+    if not any(abs(t_after - x * 1e-9) < 1e-15 for x in SWEEP["strike_times_ns"]):
+        raise bench.BenchError(f"strike time {rec['t_after_ns']} ns is not one of the sweep's")
+    ts = t_first + (len(levels) - 1) * ph + t_after     # the last edge, then t_after
     t_chk = ts + c["check_ns"] * 1e-9
     t_end = t_chk + 0.1e-9
-    tr, tf = c["tr_ps"] * 1e-12, c["tf_ps"] * 1e-12
+    tr, tf = c["tr_ps"] * 1e-12, float(rec["tf_ps"]) * 1e-12
     ports = bench.subckt_ports(f.netlist.read_text(errors="replace"), f.name)
     want = {f.clock, f.data, f.out, "VDD", "VSS", *f.ties}
     missing = sorted(want - set(ports))
@@ -276,7 +299,7 @@ def check(json_path=JSON, cells=None, corners=None, factors=FACTORS, netlists=No
             if abs(float(corner["vdd"]) - float(r["vdd"])) > 1e-9:
                 raise bench.BenchError(f"{path}: {cell} @ {cn} at {r['vdd']} V, the bench's "
                                        f"corner at {corner['vdd']} V")
-            rec = pick(r["nodes"])
+            rec = pick(r)
             if rec is None:
                 out.append(Result(cell, cn, failures=["no storage node with a figure"]))
                 continue

@@ -20,8 +20,10 @@ cell's GDS, not on the schematic:
    and any junction of the other, computed exactly on the integer database units (segment to
    segment), with the kinds (N+/P+) of the closest two pieces.
 
-The pairs: every pair of storage nodes (cell.yaml `storage:`, the CLK levels in which each node
-holds the state; until a cell has that map, the keys of its `nodes:` table) and each storage
+The pairs: every pair of state-holding or clock nets (cell.yaml `storage:`, the CLK levels in
+which each node holds the state, which lurdet.radiation.holding checks against the extraction;
+until a cell has that map, the keys of its `nodes:` table; and the clock pin with every net the
+switch-level walk finds constant at different values in the two CLK levels, CKB) and each storage
 node with its complement where the cell has one (COMPLEMENTS below, or a `complements:` list of
 pairs in cell.yaml): hvdetffs_1 n1/n2 and n3/n4 (each Schmitt stage's input and output), nq/nqb
 (the output inverter); hvdetffk_1 N21/N22 and N23/N24 (I21, I22), N25/Q (I23); hvdetffr_1
@@ -74,6 +76,34 @@ def cell_info(cell):
         return tech.cell(cell)
     except KeyError:
         raise SpacingError(f"unknown cell '{cell}' (no cells/{cell}/cell.yaml)") from None
+
+
+def clock_nets(cell):
+    """The cell's clock nets: its clock pin and every net that the switch-level walk of
+    lurdet.radiation.holding finds constant in each CLK level, at different values (CKB), on
+    its extraction."""
+    from . import holding, qcrit
+    from ..simgate import netlist as nl
+    y = cell_info(cell)
+    if y.get("kind") != "seq":
+        return []
+    f = qcrit.flop(cell)
+    devs = nl.devices(Path(f.netlist).read_text(errors="replace"), f.name)
+    const = {}
+    for lvl in ("high", "low"):
+        term = {"VDD": 1, "VSS": 0, f.clock: qcrit.LEVELS[lvl]}
+        term.update({p: 1 if r == "VDD" else 0 for p, r in f.rails.items()})
+        term.update(f.ties)
+        const[lvl] = holding.structure(devs, term, inputs_x=[f.data])[0]
+    derived = sorted(n for n in const["high"] if n in const["low"]
+                     and const["high"][n] != const["low"][n])
+    return [f.clock] + derived
+
+
+def sensitive_nets(cell):
+    """Every state-holding net (the storage map) and every clock net of the cell."""
+    st = storage_nodes(cell)
+    return st + [n for n in clock_nets(cell) if n not in st]
 
 
 def storage_nodes(cell):
@@ -173,11 +203,13 @@ class Extraction:
         l2n.extract_netlist()
         self.metal1 = m1
 
-        # names: every text on Metal1 (8/0) and Metal1.text (8/25), probed on Metal1
+        # names: every text on Metal1 (8/0) and Metal1.text (8/25), probed on Metal1, and on
+        # Activ (1/0: a stack's series node, which has no Metal1), probed on its N+ / P+ piece
         self.names = {}            # name -> net cluster id
-        self.unplaced = []         # texts on no Metal1
+        self.unplaced = []         # texts on no Metal1 (or, on Activ, no source/drain)
         self._nets = {}
-        for ld in (LAYERS["Metal1"], LAYERS["Metal1.text"]):
+        for ld, probe in ((LAYERS["Metal1"], [m1]), (LAYERS["Metal1.text"], [m1]),
+                          (LAYERS["Activ"], [nsd, psd_fet])):
             li = lay.find_layer(*ld)
             if li is None:
                 continue
@@ -187,7 +219,9 @@ class Extraction:
                 if s.is_text():
                     name = s.text.string
                     pt = it.trans() * s.text.trans.disp
-                    net = l2n.probe_net(m1, db.Point(pt.x, pt.y))
+                    net = None
+                    for reg in probe:
+                        net = net or l2n.probe_net(reg, db.Point(pt.x, pt.y))
                     if net is None:
                         self.unplaced.append(name)
                     else:
@@ -295,16 +329,26 @@ def pairs(cell, gds_path=None, storage=None, comps=None):
     'P+', the closest two junctions; box_a / box_b: their bounding boxes (um); why: 'storage' or
     'complement'.  storage / comps (the storage nodes, the complement pairs) default to the
     cell's cell.yaml and COMPLEMENTS; given, cell.yaml is not read (a test layout)."""
+    clocks = []
     if storage is None:
         storage = storage_nodes(cell)
+        clocks = [n for n in clock_nets(cell) if n not in storage]
     if comps is None:
         comps = complements(cell) if (REPO / "cells" / cell / "cell.yaml").exists() else []
+    if clocks:
+        # a clock net that only drives gates here (CLK: its junctions are its driver's, outside
+        # the cell) collects no charge in this layout: it makes no pair
+        ex0 = Extraction(gds_path or default_gds(cell), cell)
+        clocks = [n for n in clocks if ex0.junctions(n)]
+        storage = list(storage) + clocks
     np_ = node_pairs(storage, comps)
     want = list(dict.fromkeys(list(storage) + [n for a, b, _ in np_ for n in (a, b)]))
     J, ex = junctions(cell, gds_path, want)
     out = []
     for a, b, why in np_:
         d, (ka, pa), (kb, pb) = closest(J[a], J[b])
+        if why == "storage" and (a in clocks or b in clocks):
+            why = "clock"
         out.append(dict(a=a, b=b, um=round(d * ex.dbu, 6), dbu=round(d, 3), kind_a=ka, kind_b=kb,
                         why=why, box_a=_box_um(pa, ex.dbu), box_b=_box_um(pb, ex.dbu)))
     out.sort(key=lambda r: (r["um"], r["a"], r["b"]))
@@ -343,7 +387,7 @@ def main(argv=None):
         for c in args.cells or flops():
             rows = pairs(c)
             report[c] = {"gds": str(default_gds(c).relative_to(REPO)),
-                         "storage": storage_nodes(c),
+                         "storage": storage_nodes(c), "clock": clock_nets(c),
                          "nodes": node_table(c),
                          "pairs": rows}
             print(table(c, rows))
