@@ -52,7 +52,7 @@ def data():
 
 
 def figure(data, cell, corner):
-    return q.weakest(data["cells"][cell]["corners"][corner]["nodes"])
+    return q.weakest(data["cells"][cell]["corners"][corner]["least"])
 
 
 # ---- 1. complete ---------------------------------------------------------------------------------
@@ -72,6 +72,8 @@ def test_settings_are_the_engines(data):
     now = q.settings()
     assert s == json.loads(json.dumps(now)), "qcrit.json is stale: run `make radiation`"
     assert s["range_fc"] == [0.5, 200.0] and s["steps"] == 8 and s["scale"] == "log"
+    assert s["strike_times_ns"][0] < 0.083 and s["strike_times_ns"][-1] == pytest.approx(2.5833, abs=1e-3)
+    assert s["tf_ps"] == [20.0, 50.0, 100.0]
     # the bench states the same conditions on its own
     iq.check_settings(data, JSON)
 
@@ -82,34 +84,50 @@ def test_every_storage_node_has_a_figure(data, cell, corner):
     assert cell in data["cells"], f"{cell} is not in qcrit.json"
     r = data["cells"][cell]["corners"][corner]
     f = q.flop(cell)
-    want = sorted(q.searches(f))
-    got = sorted((n["node"], n["phase"], n["stored"]) for n in r["nodes"])
-    assert got == want
-    res = data["settings"]["resolution"]
-    lo, hi = (x * 1e-15 for x in data["settings"]["range_fc"])
+    s = data["settings"]
+    bases = sorted(q.searches(f))
+    assert sorted((x["node"], x["phase"], x["stored"]) for x in r["levels"]) == bases
+    for x in r["levels"]:
+        assert abs(x["level_v"] - x["other_v"]) >= q.MIN_SPLIT * r["vdd"]
+        assert x["pull"] == ("down" if x["level_v"] > x["other_v"] else "up")
+    # every (node, CLK level, IQ) at every strike time with the time sweep's tf
+    got = {(n["node"], n["phase"], n["stored"], n["t_after_ns"], n["tf_ps"]) for n in r["nodes"]}
+    tf0 = s["seed"]["tf_ps"]
+    want = {(n, p, iq, t, tf0) for n, p, iq in bases for t in s["strike_times_ns"]}
+    assert want <= got
+    res = s["resolution"]
     for n in r["nodes"]:
-        assert n["bound"] in ("", "<", ">")
+        assert n["state"] in ("figure", "pruned", "below", "above"), n
         a, b = n["bracket_fc"]
-        if n["bound"] == "":
+        if n["state"] == "figure":
             assert n["qcrit_fc"] == b and b / a <= 1 + res + 1e-4, n
-            assert n["trace"][0] == [round(lo * 1e15, 4), False]       # both ends first
-            assert n["trace"][1] == [round(hi * 1e15, 4), True]
-            assert len(n["trace"]) == 2 + data["settings"]["steps"]
-        assert n["level_v"] is not None and n["other_v"] is not None
-        assert n["pull"] == ("down" if n["level_v"] > n["other_v"] else "up")
-        assert abs(n["level_v"] - n["other_v"]) >= q.MIN_SPLIT * r["vdd"]
-    assert r["ngspice_runs"] <= 2 + data["settings"]["steps"]
-    w = q.weakest(r["nodes"])
+        if n["role"] == "seed" and n["state"] == "figure":
+            assert n["trace"][0] == [s["range_fc"][0], False] and n["trace"][1] == [s["range_fc"][1], True]
+    # per node: the least is no more than one bracket above any figure or pruned bound
+    nodes = sorted({n["node"] for n in r["nodes"]})
+    assert sorted(x["node"] for x in r["least"]) == nodes
+    for x in r["least"]:
+        mine = [n for n in r["nodes"] if n["node"] == x["node"]]
+        if x["bound"] == "":
+            for n in mine:
+                if n["state"] == "figure":
+                    assert n["qcrit_fc"] >= x["qcrit_fc"] - 1e-9
+                if n["state"] == "pruned":
+                    assert n["qcrit_fc"] * (1 + res) >= x["qcrit_fc"] - 1e-6, (x, n)
+    w = q.weakest(r["least"])
     assert w["bound"] == "", f"{cell} @ {corner}: the weakest node has no figure ({w})"
     print(f"{cell} @ {corner}: weakest {w['node']} CLK {w['phase']} IQ {w['stored']} "
-          f"{w['qcrit_fc']:.2f} fC; {r['ngspice_runs']} runs, {r['seconds']:.1f} s")
+          f"{w['t_after_ns']} ns tf {w['tf_ps']} ps {w['qcrit_fc']:.2f} fC; "
+          f"{r['ngspice_runs']} runs, {r['seconds']:.1f} s")
 
 
 def test_cost_is_bounded(data):
+    """The stage's instance runs: at most the seeds' (2 + steps each), one probe of every other
+    search, and the survivors' descent and bisection (counted, printed)."""
     runs = data["cost"]["ngspice_runs"]
-    assert runs <= len(data["cells"]) * len(CORNERS) * (2 + data["settings"]["steps"])
-    print(f"qcrit.json: {runs} ngspice runs, {data['cost']['seconds_summed']} s summed, "
-          f"{data['cost']['wall_s']} s wall")
+    print(f"qcrit.json: {runs} ngspice runs, {data['cost']['instance_runs']} instance runs, "
+          f"{data['cost']['seconds_summed']} s summed, {data['cost']['wall_s']} s wall")
+    assert data["cost"]["instance_runs"] <= 6000
 
 
 # ---- 2. the bisection's limits and bad input --------------------------------------------------------
@@ -131,7 +149,8 @@ def test_bisection_limits(weakest_port, case):
     rng = {"inside": (0.9 * Q, 1.1 * Q), "past_hi": (0.5e-15, 0.9 * Q),
            "past_lo": (1.1 * Q, 200e-15)}[case]
     r = q.run_cell(PORT, "typ", run_root=RUN / f"limits_{case}", q_range=rng, steps=0,
-                   only={(w["node"], w["phase"])})
+                   only={(w["node"], w["phase"])}, times=[w["t_after_ns"] * 1e-9],
+                   tfs=[w["tf_ps"] * 1e-12])
     s = [x for x in r.searches if x.stored == w["stored"]][0]
     rec = s.record()
     print(case, rec)
@@ -232,7 +251,7 @@ def test_indep_catches_a_damaged_figure(data, what, factor, tmp_path):
     the weakest: a bench that checks one node per flop and corner checks another one then.)"""
     cell, corner = "hvdetffk_1", "typ"
     bad = copy.deepcopy(data)
-    nodes = bad["cells"][cell]["corners"][corner]["nodes"]
+    nodes = bad["cells"][cell]["corners"][corner]["least"]
     w = q.weakest(nodes)
     for n in (nodes if what == "all" else [w]):
         n["qcrit_fc"] = round(n["qcrit_fc"] * factor, 4)
@@ -274,17 +293,18 @@ def test_node4_cut_changes_the_figures(data):
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(bad)
     sel = {("n3", "low"), ("nq", "low")}
-    r = q.run_cell(PORT, "typ", netlist=p, run_root=RUN / "n4_cut", steps=3, only=sel)
-    was = {(n["node"], n["phase"], n["stored"]): n
-           for n in data["cells"][PORT]["corners"]["typ"]["nodes"]}
+    kw = dict(steps=3, only=sel, times=[q.PHASE], tfs=[50e-12])
+    r = q.run_cell(PORT, "typ", netlist=p, run_root=RUN / "n4_cut", **kw)
+    good = q.run_cell(PORT, "typ", run_root=RUN / "n4_good", **kw)
+    was = {s.base: s.record() for s in good.searches}
     differ = []
     for s in r.searches:
-        g, b = was[s.key], s.record()
+        g, b = was[s.base], s.record()
         print(s.key, "good", rep.fig(g), "cut", rep.fig(b), b["bracket_fc"])
         lo, hi = b["bracket_fc"]
         inside = b["bound"] == "" and g["bound"] == "" and lo <= g["qcrit_fc"] <= hi * 1.001
         if g["bound"] != b["bound"] or (b["bound"] == "" and not inside):
-            differ.append(s.key)
+            differ.append(s.base)
     # n3 reaches nq only through n4 and MP2: a strike that flips it no longer reaches Q_N; nq,
     # undriven while CLK is low, flips at a small charge
     assert {("n3", "low", 0), ("n3", "low", 1), ("nq", "low", 0), ("nq", "low", 1)} <= set(differ)
@@ -343,3 +363,99 @@ def test_report_regenerates(tmp_path):
     fresh = (tmp_path / "radiation.md").read_text()
     committed = (REPO / "reports" / "radiation.md").read_text()
     assert same_within(fresh, committed, 2 * q.settings()["resolution"])
+
+
+# ---- 6. the sweep's search, planted (no ngspice: a model of Qcrit answers the decks) -----------
+
+INST = re.compile(r"^\* instance (\d+): (\S+), CLK (\w+), IQ (\d), strike ([\d.e+-]+) ns after "
+                  r"the edge, (?:Q ([\d.e+-]+) fC, tf ([\d.e+-]+) ps|no strike)", re.M)
+
+
+def fake_sim(model, V=3.3):
+    """sim() for run_cell: every instance's output shows the state; a struck one is upset when
+    its charge exceeds model(node, phase, iq, t_ns, tf_ps) (fC); a node's level is V x IQ."""
+    calls = []
+
+    def sim(text, run_dir, name="deck"):
+        calls.append((name, len(INST.findall(text))))
+        m = {}
+        for k, node, ph, iq, t, qq, tf in INST.findall(text):
+            k, iq = int(k), int(iq)
+            out = iq * V
+            m[f"ob_{k}"] = out
+            if qq:
+                up = float(qq) > model(node, ph, iq, float(t), float(tf))
+                m[f"oa_{k}"] = V - out if up else out
+            else:
+                m[f"lv_{k}"] = iq * V
+        return type("R", (), {"measures": m, "log": "fake"})()
+    return sim, calls
+
+
+TIMES = [0.02e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9, q.PHASE]
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_sweep_finds_the_least_in_the_middle(monkeypatch, mirror):
+    """Qcrit of LA falls to 20 fC at 0.2 ns (the middle of the list) and rises on both sides;
+    mirrored, the profile runs the other way over the list (the least at the same middle time,
+    the seed's neighbours now the strongest).  tf 100 ps is the weakest there (x 0.9)."""
+    ts = [round(t * 1e9, 6) for t in TIMES]
+    prof = [40, 33, 26, 20, 27, 35, 45]
+    if mirror:
+        prof = prof[::-1]
+
+    def model(node, ph, iq, t, tf):
+        i = min(range(len(ts)), key=lambda j: abs(ts[j] - t))
+        base = prof[i] * (1.0 if iq else 1.3)
+        return base * {20: 1.05, 50: 1.0, 100: 0.9}[round(tf)]
+    sim, calls = fake_sim(model)
+    monkeypatch.setattr(q, "sim", sim)
+    r = q.run_cell("hvdetffr_1", "typ", only={("LA", "high")}, times=TIMES, tfs=q.TFS)
+    best = r.least[0]
+    want_t = ts[prof.index(min(prof))]
+    assert best["bound"] == "" and best["t_after_ns"] == want_t and best["tf_ps"] == 100
+    assert best["stored"] == 1
+    exact = min(prof) * 0.9
+    assert exact <= best["qcrit_fc"] <= exact * (1 + q.settings()["resolution"]) + 1e-6
+    print(mirror, best, len(calls), sum(n for _, n in calls))
+
+
+def test_sweep_seed_already_least(monkeypatch):
+    """The least at the seed itself: every other search is pruned by its one probe."""
+    def model(node, ph, iq, t, tf):
+        return 15.0 if (round(t, 4), round(tf), iq) == (0.05, 50, 0) else 60.0
+    sim, calls = fake_sim(model)
+    monkeypatch.setattr(q, "sim", sim)
+    r = q.run_cell("hvdetffr_1", "typ", only={("LA", "high")}, times=TIMES, tfs=q.TFS)
+    best = r.least[0]
+    assert (best["t_after_ns"], best["tf_ps"], best["stored"]) == (0.05, 50, 0)
+    assert 15.0 <= best["qcrit_fc"] <= 15.0 * (1 + q.settings()["resolution"])
+    assert all(s.state == "pruned" for s in r.searches if s.role != "seed")
+
+
+@pytest.mark.parametrize("times,tfs", [
+    ([], q.TFS), (TIMES, []), (TIMES[::-1], q.TFS), (TIMES[:3] + TIMES[2:], q.TFS),
+    ([-1e-12] + TIMES[1:], q.TFS), (TIMES[:-1] + [q.PHASE * 1.5], q.TFS),
+    (TIMES, [50e-12, 20e-12]), (TIMES, [2e-12, 50e-12]), (["0.1n"], q.TFS),
+    ([float("nan")], q.TFS)])
+def test_garbled_sweep_lists_fail(times, tfs):
+    with pytest.raises(RadError):
+        q.check_sweep(times, tfs)
+    with pytest.raises(RadError):
+        q.run_cell("hvdetffr_1", "typ", times=times, tfs=tfs)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_of_and_weakest_on_unequal_inputs(order):
+    """least_of: the least figure wins whatever the order; a '<' bound before any figure;
+    weakest: the same over per-node records."""
+    ss = [q.Search("N", "high", 0, t, 50e-12, 1e-15, 1e-15 * v, 3.3, state="figure")
+          for t, v in ((0.1e-9, 30.0), (0.2e-9, 20.0), (0.5e-9, 40.0))][::order]
+    best = q.least_of(ss, 0.0237)
+    assert best["qcrit_fc"] == 20.0 and best["t_after_ns"] == 0.2
+    ss2 = ss + [q.Search("N", "low", 1, 1e-9, 20e-12, 0.5e-15, 200e-15, 3.3, state="below")]
+    assert q.least_of(ss2[::order], 0.0237)["bound"] == "<"
+    recs = [{"node": "A", "bound": "", "qcrit_fc": 12.0}, {"node": "B", "bound": "", "qcrit_fc": 9.0},
+            {"node": "C", "bound": ">", "qcrit_fc": 5.0}][::order]
+    assert q.weakest(recs)["node"] == "B"
