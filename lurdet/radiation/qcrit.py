@@ -766,8 +766,8 @@ def settings(q_range=Q_RANGE, steps=STEPS, tmax=None):
             "strike_times_ns": [round(t * 1e9, 6) for t in T_AFTER],
             "seed": {"t_after_ns": round(T_AFTER[SEED_INDEX] * 1e9, 6),
                      "tf_ps": round(TFS[TF_TIME] * 1e12, 6)},
-            "tf_sweep": "the time sweep at the seed's tf; the other tfs at each node's weakest "
-                        "time(s) only",
+            "tf_sweep": "the other tfs at each node's weakest time(s) only (the time sweep is at "
+                        "the seed's tf)",
             "upset": f"the output not within VDD/2 of its expected rail {CHECK_S * 1e9:g} ns after "
                      f"the strike",
             "check_ns": CHECK_S * 1e9,

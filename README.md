@@ -10,9 +10,11 @@ The kit's `sg13g2_stdcell` is 1.2 V only. This library is for 3.3 V control logi
 cells are two double-edge flip-flops, the port of a keeperless Schmitt-trigger DETFF and its
 keeper-and-inverted-clock rival, set beside the kit's flop in `reports/detff.md`.  What is not
 yet met is in `GAPS.md`.  The flop a user should pick is the third, **hvdetffr_1**: static, full swing,
-with an asynchronous reset, and hardened: every named storage node above 37 fC at slow and 44 fC at
-typ for a strike 2.58 ns after the edge (`reports/radiation.md`); nearer the edge, with a faster
-pulse and on its unnamed stack nodes a review measured less (GAPS.md G11).
+with an asynchronous reset, and hardened: every state-holding net (its stack nodes FNA FPA FNB FPB
+included) at or above 23.4 fC at slow and 28.8 fC at typ over strike times 0.02-2.58 ns after the
+edge and tf 20-100 ps (its weakest, LB, 0.02-0.05 ns after the edge; `python -m
+lurdet.radiation.qcrit`, `reports/radiation.md`; the tf sweep runs at each node's weakest time
+only: GAPS.md G11).
 
 ## Two commands
 
@@ -145,7 +147,8 @@ kit's `sg13g2_dfrbp_1`.
   the spacing of its sensitive junctions: `reports/radiation.md`.
 
 Internal nodes carry their schematic names (n1-n4, nq, nqb; N21-N25, CKB; CKB, LA, LAB, LB, LBB, QB) as Metal1 texts
-that Magic's extraction takes and the kit LVS ignores, so the gates find them in the extraction.
+that Magic's extraction takes and the kit LVS ignores, so the gates find them in the extraction;
+hvdetffr_1's stack nodes (FNA, FPA, FNB, FPB, XA, XB: shared diffusion, no Metal1) as texts on Activ.
 
 ### Cells stay cells: the body pins
 
@@ -294,19 +297,29 @@ characterizer and the independent bench read them too; the gate has no default f
 
 ## Radiation gate (every flop)
 
-`make radiation` (`python -m lurdet.radiation.qcrit`) finds the critical charge of every storage
-node of every flop at typ and slow, on the extraction (ours) or the kit's netlist
-(`sg13g2_dfrbp_1` at 1.2 V, the reference): the storage nodes and the CLK level in which each holds
-are listed in each `cell.yaml` (`storage:`); for each node, level and stored value a
-double-exponential current I0 (exp(-t/50 ps) - exp(-t/5 ps)) pulls the node towards the level it
-holds with the other value stored; an upset is the output off its rail 10 ns after the strike;
-Qcrit by bisection on a log scale over 0.5-200 fC, both ends first, then 8 steps.  Every search of
-one cell and corner is an instance of one deck per step: 10 ngspice runs per cell and corner, 80
-in all (about 130 s on 2 cores).  `python -m lurdet.radiation.spacing` measures, from each flop's
+`make radiation` (`python -m lurdet.radiation.qcrit`) finds the critical charge of every
+state-holding net of every flop at typ and slow, on the extraction (ours) or the kit's netlist
+(`sg13g2_dfrbp_1` at 1.2 V, the reference): the nets and the CLK level in which each holds are
+listed in each `cell.yaml` (`storage:`), and `python -m lurdet.radiation.holding` checks the list
+against the extraction (a switch-level rule: a net held only through devices gated by nets that
+depend on it, or with no conducting path to a rail or an input, confirmed by its levels with 0
+and 1 stored, one ngspice run per cell); for each net, level and stored value a double-exponential
+current I0 (exp(-t/tf) - exp(-t/5 ps)) pulls the net towards the level it holds with the other
+value stored; an upset is the output off its rail 10 ns after the strike.  The strike starts
+0.02, 0.05, 0.1, 0.2, 0.5, 1 or 2.58 ns after the last edge starts (the first two while CLK is
+still switching), tf 50 ps; then tf 20 and 100 ps at each net's weakest time.  A seed per net,
+level and value (0.05 ns) is bisected on a log scale over 0.5-200 fC (both ends, then 8 steps);
+every other combination is struck once at the charge the weakest seed last survived and pruned if
+it survives; the upsets are searched downwards and bisected to the same 2.4 % bracket.  The least
+per net and where it occurs go to the report.  Decks of at most 20 instances: 226 ngspice runs,
+about 570 CPU s (290 s wall on 2 cores) for the four flops.  `python -m lurdet.radiation.spacing` measures, from each flop's
 GDS (nets extracted by `klayout.db`, N+ and P+ source/drain as the kit's LVS deck derives them,
-named by the Metal1 texts), the least distance between the junctions of every pair of storage
-nodes and of each node and its complement.  `reports/radiation.md` puts both together
-(`make radiation-report`).  `tests/test_qcrit.py`: every node at both corners, the bisection just
+named by the Metal1 texts and, for stack nodes, Activ texts), the least distance between the
+junctions of every pair of state-holding or clock nets (CKB; CLK drives only gates in the cells)
+and of each node and its complement.  `reports/radiation.md` puts both together
+(`make radiation-report`).  `tests/test_holding.py`: the rule against every flop's map, planted
+maps and netlists.  `tests/test_qcrit.py`: every node at both corners, the sweep's search on
+planted Qcrit models (the least in the middle of the list, both ways), garbled sweep lists, the bisection just
 inside and past its range, an independent injection bench (`indep/qcrit.py`) that sees no upset at
 0.9 x and an upset at 1.1 x each flop's weakest Qcrit, damaged figures caught, hvdetffs_1's node 4
 cut giving other figures; `tests/test_spacing.py`: layouts with known distances (to the dbu, one
