@@ -2,6 +2,7 @@
 each pair of sensitive nodes, from the layout.  Test layouts with known distances
 (tests/cases/spacing/layouts.py, written into build/run/test_spacing), one database unit either
 way, damaged copies of the real flops, and every flop of tech/cells.txt.  About 1 s on one core."""
+import itertools
 import json
 import math
 import re
@@ -178,7 +179,7 @@ def test_storage_nodes_fall_back_to_the_node_table():
         y = tech.cell(c)
         assert spacing.storage_nodes(c) == list(y.get("storage") or y["nodes"])
     st = spacing.storage_nodes("hvdetffr_1")           # has its storage map: CKB holds nothing
-    assert st == ["LA", "LAB", "LB", "LBB", "QB"]
+    assert st == ["LA", "LAB", "LB", "LBB", "QB", "FNA", "FPA", "FNB", "FPB"]
     assert ("LA", "LAB", "storage") in spacing.node_pairs(st, spacing.complements("hvdetffr_1"))
     assert ("QB", "Q", "complement") in spacing.node_pairs(st, spacing.complements("hvdetffr_1"))
 
@@ -217,3 +218,40 @@ def test_hand_checked_distances():
     for a, b, dev in (("n2", "nq", "MN2"), ("n4", "nq", "MP2")):
         r = spacing.pairs("hvdetffs_1", _flop_gds("hvdetffs_1"), storage=[a, b], comps=[])[0]
         assert r["um"] == L[dev], (a, b, dev)
+
+
+@pytest.mark.parametrize("cell,clocks", [("hvdetffr_1", ["CLK", "CKB"]), ("hvdetffk_1", ["CLK", "CKB"]),
+                                         ("hvdetffs_1", ["CLK"])])
+def test_clock_nets_and_their_pairs(cell, clocks):
+    """The clock nets from the switch-level walk (CKB: constant at opposite values in the two
+    CLK levels); every pair of state-holding or clock nets is measured, CLK (gates only in the
+    cells) makes none.  hvdetffr_1's closest pairs are CKB's: LBB 0.21 um (N+), LAB 0.26 um (P+)."""
+    assert spacing.clock_nets(cell) == clocks
+    rows = spacing.pairs(cell)
+    names = spacing.storage_nodes(cell) + [c for c in clocks if c != "CLK"]
+    have = {frozenset((r["a"], r["b"])) for r in rows}
+    for a, b in itertools.combinations(names, 2):
+        assert frozenset((a, b)) in have, (a, b)
+    assert not any("CLK" in (r["a"], r["b"]) for r in rows)
+    if cell == "hvdetffr_1":
+        p = {frozenset((r["a"], r["b"])): r for r in rows}
+        assert p[frozenset(("LBB", "CKB"))]["um"] == 0.21 and p[frozenset(("LBB", "CKB"))]["why"] == "clock"
+        assert p[frozenset(("LAB", "CKB"))]["um"] == 0.26
+        assert rows[0]["um"] == 0.21
+
+
+def test_an_activ_text_off_the_diffusion_is_unplaced(tmp_path):
+    """A stack node's Activ text moved off its source/drain names nothing: the node is missing."""
+    lay = db.Layout()
+    lay.read(str(_flop_gds("hvdetffr_1")))
+    top = lay.top_cell()
+    li = lay.find_layer(1, 0)
+    for sh in list(top.shapes(li).each()):
+        if sh.is_text() and sh.text.string == "FNA":
+            t = sh.text.dup()
+            t.trans = db.Trans(db.Point(t.trans.disp.x, 0))   # on the VSS rail's row edge
+            sh.text = t
+    p = tmp_path / "hvdetffr_1.gds"
+    lay.write(str(p))
+    with pytest.raises(spacing.SpacingError, match="FNA"):
+        spacing.pairs("hvdetffr_1", p)
