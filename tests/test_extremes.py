@@ -449,56 +449,64 @@ def test_qcrit_weakest_least_charge(order):
 
 def test_qcrit_record_is_upper_end_of_bracket():
     """A search's figure is the upper end of its last bracket (the least charge seen to upset);
-    a '<' bound reports the range's low end, a '>' bound its high end."""
-    s = rq.Search("n1", "high", 0, 2e-15, 3e-15, 3.3)
-    assert s.record()["qcrit_fc"] == 3.0
-    s.bound = "<"
-    assert s.record()["qcrit_fc"] == 2.0
-    s.bound = ">"
-    assert s.record()["qcrit_fc"] == 3.0
+    'below' reports the range's low end ('<'), 'above' its high end ('>'), 'pruned' the charge
+    it survived ('>')."""
+    s = rq.Search("n1", "high", 0, 0.05e-9, 50e-12, 2e-15, 3e-15, 3.3, state="figure")
+    assert (s.record()["qcrit_fc"], s.record()["bound"]) == (3.0, "")
+    s.state = "below"
+    assert (s.record()["qcrit_fc"], s.record()["bound"]) == (2.0, "<")
+    s.state = "above"
+    assert (s.record()["qcrit_fc"], s.record()["bound"]) == (3.0, ">")
+    s.state = "pruned"
+    assert (s.record()["qcrit_fc"], s.record()["bound"]) == (2.0, ">")
 
 
 @ORDERS
 def test_qcrit_pull_towards_sibling_level(order):
     """The strike pulls a node down when it sits above its sibling's level, else up."""
     hi, lo = 2.5, 0.4
-    s = rq.Search("n1", "high", 0, 1e-15, 2e-15, 3.3)
-    s.level_v, s.other_v = both(order, hi, lo)
-    assert s.pull == ("down" if order == 0 else "up")
+    cc = rq.CellCorner("c", "typ", "typ", "m", 3.3, 25, "n", [])
+    cc.levels[("n1", "high", 0)] = both(order, hi, lo)
+    assert cc.to_json()["levels"][0]["pull"] == ("down" if order == 0 else "up")
 
 
 @ORDERS
 def test_qcrit_timeline_most_edges(order):
     """timeline(): the deck's first edge leaves room for the instance with the most CLK edges
-    (`max`): the strike comes that many phases after it."""
+    and the longest strike time (`max` of each): the strike comes that many phases less one,
+    and that time, after it."""
     f = NS(clock_levels=lambda level: [1, 0, 1] if level else [1, 0, 1, 0])
-    jobs = [(rq.Search("n1", ph, 0, 1e-15, 2e-15, 3.3), None)
-            for ph in both(order, "high", "low")]
+    jobs = [dict(phase=ph, t_after=t) for ph, t in
+            both(order, ("high", 0.5e-9), ("low", 0.1e-9))]
     t0, ts = rq.timeline(f, jobs)
-    assert ts - t0 == same(4 * rq.PHASE)
+    assert ts - t0 == same(3 * rq.PHASE + 0.5e-9)
 
 
 def _qcrit_data(order):
-    nodes = [_rec("LA", "high", 0, 7.5), _rec("LB", "low", 1, 3.2), _rec("LA", "high", 1, 5.0),
-             _rec("LB", "low", 0, 9.0)]
+    def least(node, phase, stored, q, bound=""):
+        return {"node": node, "phase": phase, "stored": stored, "qcrit_fc": q, "bound": bound,
+                "t_after_ns": 0.05, "tf_ps": 20.0, "at": [{}], "searches": 4, "pruned": 2}
+    recs = [least("LA", "high", 1, 5.0), least("LB", "low", 1, 3.2)]
     s = {"write": "w", "load_pf": 0.015, "strike": "s", "upset": "u", "scale": "log",
-         "range_fc": [0.5, 200], "steps": 8, "resolution": 0.024, "ngspice": "n"}
+         "range_fc": [0.5, 200], "steps": 8, "resolution": 0.024, "ngspice": "n",
+         "tf_ps": [20, 50, 100], "seed": {"t_after_ns": 0.05, "tf_ps": 50}, "tf_sweep": "t"}
     return {"settings": s, "cells": {"hvdetffr_1": {"kind": "ours", "corners": {
-        "typ": {"vdd": 3.3, "ngspice_runs": 10, "nodes": nodes if order == 0 else nodes[::-1]}}}}}
+        "typ": {"vdd": 3.3, "ngspice_runs": 10, "instance_runs": 40,
+                "least": recs if order == 0 else recs[::-1]}}}}}
 
 
 @ORDERS
 def test_radiation_report_weakest_node_and_closest_pair_first(order):
     """reports/radiation.md: the weakest node of the flop is the least figure (LB, 3.20 fC); the
-    pairs are listed closest first; each pair's Qcrit is each node's weakest figure."""
-    pairs = [dict(a="LA", b="LAB", um=0.5, kind_a="N+", kind_b="N+"),
-             dict(a="LB", b="LBB", um=0.3, kind_a="P+", kind_b="N+")]
+    pairs are listed closest first; each pair's Qcrit is each node's least."""
+    pairs = [dict(a="LA", b="LAB", um=0.5, kind_a="N+", kind_b="N+", why="storage"),
+             dict(a="LB", b="LBB", um=0.3, kind_a="P+", kind_b="N+", why="storage")]
     text = rrep.markdown(_qcrit_data(order), {"hvdetffr_1": both(order, *pairs)})
-    assert "| hvdetffr_1 | Q | 3.30 V, LB (low, 1) | 3.20 |" in text
+    assert "| hvdetffr_1 | Q | 3.30 V, LB (low, 1, 0.05 ns, 20 ps) | 3.20 |" in text
     rows = [ln for ln in text.splitlines() if ln.startswith("| LA | N+") or
             ln.startswith("| LB | P+")]
-    assert rows == ["| LB | P+ | LBB | N+ | 0.300 | 3.20 / - |",
-                    "| LA | N+ | LAB | N+ | 0.500 | 5.00 / - |"]
+    assert rows == ["| LB | P+ | LBB | N+ | 0.300 | storage | 3.20 / - |",
+                    "| LA | N+ | LAB | N+ | 0.500 | storage | 5.00 / - |"]
     assert rrep.node_weakest(_qcrit_data(order), "hvdetffr_1", "typ", "LB")["qcrit_fc"] == 3.2
 
 
@@ -924,8 +932,11 @@ def test_indep_qcrit_pick_least_figure(order):
     """indep.qcrit.pick: the weakest record with a figure (`min`), bounds left out."""
     a, b = _rec("n1", "high", 0, 7.5), _rec("n2", "low", 1, 3.2)
     lt = _rec("n3", "low", 0, 0.5, "<")
-    assert iq.pick(both(order, a, b) + [lt]) is b
-    assert iq.pick([lt]) is None
+    levels = [{"node": n, "phase": p, "stored": st, "pull": "up"}
+              for n, p, st in (("n1", "high", 0), ("n2", "low", 1), ("n3", "low", 0))]
+    got = iq.pick({"least": both(order, a, b) + [lt], "levels": levels})
+    assert got["node"] == "n2" and got["qcrit_fc"] == 3.2 and got["pull"] == "up"
+    assert iq.pick({"least": [lt], "levels": levels}) is None
 
 
 def _net(tmp_path, cell):

@@ -113,7 +113,8 @@ def test_every_storage_node_has_a_figure(data, cell, corner):
                 if n["state"] == "figure":
                     assert n["qcrit_fc"] >= x["qcrit_fc"] - 1e-9
                 if n["state"] == "pruned":
-                    assert n["qcrit_fc"] * (1 + res) >= x["qcrit_fc"] - 1e-6, (x, n)
+                    # (figures are stored to 1e-4 fC: the bound's rounding)
+                    assert n["qcrit_fc"] * (1 + res) >= x["qcrit_fc"] - 1e-3, (x, n)
     w = q.weakest(r["least"])
     assert w["bound"] == "", f"{cell} @ {corner}: the weakest node has no figure ({w})"
     print(f"{cell} @ {corner}: weakest {w['node']} CLK {w['phase']} IQ {w['stored']} "
@@ -154,7 +155,7 @@ def test_bisection_limits(weakest_port, case):
     s = [x for x in r.searches if x.stored == w["stored"]][0]
     rec = s.record()
     print(case, rec)
-    assert r.runs <= 2
+    assert r.runs <= 3                      # the levels, then both ends
     if case == "inside":
         assert rec["bound"] == "" and rec["qcrit_fc"] == pytest.approx(1.1 * Q * 1e15, rel=1e-3)
     elif case == "past_hi":
