@@ -186,6 +186,17 @@ def test_cell_without_storage_map_is_an_error(monkeypatch):
         q.flop(PORT)
 
 
+def test_storage_of_an_internal_clock_is_refused(monkeypatch):
+    """A flop whose storage levels are of an internal clock (hvdetffcg_1: storage_clock: C):
+    the bench sets CLK only, so it refuses rather than strike in the wrong phase."""
+    meta = copy.deepcopy(tech.cell(PORT))
+    meta["storage_clock"] = "C"
+    real = tech.cell
+    monkeypatch.setattr(tech, "cell", lambda c: meta if c == PORT else real(c))
+    with pytest.raises(RadError, match="internal clock C"):
+        q.flop(PORT)
+
+
 def test_node_that_holds_no_state_is_an_error(monkeypatch):
     """A wrong map: the rival's CKB (the inverted clock) holds the same level whatever is stored."""
     cell = "hvdetffk_1"

@@ -8,7 +8,8 @@ the CLK levels, `high` / `low`, in which the node holds the state), on its extra
 (build/pex/<cell>.spice, ports matched by name), and the kit's sg13g2_dfrbp_1 (KIT_REF: its
 schematic netlist, cornerMOSlv.lib, 1.2 V 25 C typ and the kit's slow 1.08 V 125 C).
 
-A search = (cell, corner, node, CLK level, stored value IQ).  Its instance of the cell:
+A search = (cell, corner, node, CLK level, stored value IQ, strike time, tf).  Its instance of
+the cell:
   - no operating point (`uic`): the supply and the sources' start levels ramp up over T_PU;
     D starts at the other value and comes to IQ HISTORY before the first storing edge; two
     storing edges write IQ (a double-edge flop: one of each kind, the second leaving CLK at the
@@ -16,37 +17,42 @@ A search = (cell, corner, node, CLK level, stored value IQ).  Its instance of th
     PHASE apart (lurdet.char.seq's R_INIT ramps and INIT_SETTLE after each edge, as the
     characterizer stores an old state); CLK then stays at its level and D at IQ; RESET_B (the
     cell.yaml `reset:` pin) is held inactive;
-  - the strike comes PHASE after the last edge: a current I0 (exp(-t/TF) - exp(-t/TR)) into or out
-    of the node (an ngspice EXP source with TD1 = TD2 gives that waveform; its charge is
-    Q = I0 (TF - TR)), a behavioural source on the node named in the netlist (x<k>.<node>);
-  - its direction is read in the same run: every struck instance has its sibling in the deck
-    (same node and CLK level, the other value stored: struck as well, or a reference without a
-    strike once its own search is done); a sample-and-hold on each (a 1 pF capacitor that a
-    behavioural source makes follow the node with a 100 ps time constant until SAMPLE_LEAD before
-    the strike, then holds) gives the node's level just before the strike, and the strike pulls
-    the node towards the level its sibling holds: down when it sits above it, up when below.
-    (Not VDD / 2: the port's node 1 holds a low of |Vtp|, 1.4 - 1.6 V, above VDD / 2 at slow.)
-    The two levels must differ by MIN_SPLIT x VDD, else the node holds no state in that CLK
-    level and the storage map is wrong (an error);
+  - the strike starts t_after (T_AFTER: 0.02 ns, while CLK is still switching, to PHASE) after
+    the last edge starts: a current I0 (exp(-t/tf) - exp(-t/TR)) out of or into the node (an
+    ngspice EXP current source with TD1 = TD2; its charge is Q = I0 (tf - TR)), on the node
+    named in the netlist (x<k>.<node>).  Every instance of a deck is struck at the same time;
+    each one's edges are shifted by its t_after;
+  - its direction, from one levels run per cell and corner (every (node, CLK level, IQ)
+    unstruck, read SAMPLE_LEAD before the latest strike time): towards the level the node holds
+    with the other value stored.  The two levels must differ by MIN_SPLIT x VDD, else the node
+    holds no state in that CLK level and the storage map is wrong (an error);
   - upset: CHECK_S after the strike the output is not within VDD / 2 of the rail the state gives
     it (Q = IQ or Q_N = !IQ).  Before the strike the output must show the state written (else the
     run is an error, not an upset).
-Qcrit is found by bisection on a log scale (the geometric mean of the bracket) over Q_RANGE with
-STEPS steps after both ends: the low end must not upset and the high end must; a search that
-already upsets at the low end is reported "< lo", one that does not upset at the high end "> hi".
-The figure is the upper end of the last bracket (the least charge seen to upset); the bracket's
-width is (hi / lo) ** (1 / 2**STEPS) (2.4 % for 0.5 - 200 fC and 8 steps).
-
-Cost: every search of one cell and corner is an instance of one deck (its own CLK, D, tie and
-strike sources); a deck per end and one per bisection step, so (2 + STEPS) ngspice runs per cell
-and corner (fewer when no search is left to bisect).  ngspice picks its own steps
-(`.tran TSTOP/50 TSTOP`: its largest step is TSTOP / 50, 0.35 ns; 0.45 ns for the kit's flop);
-only the strike gets fine steps, from breakpoints (a 0 V PWL source with corners at BREAKS_PS
-after the strike).  Checked against runs whose largest step is 1 ps over the whole transient
-(the port's n1 and n3, the rival's N21 and N25, both stored values, typ): 5 of the 8 figures
-equal, 3 one bracket (2.4 %) apart; the 1 ps runs took 264 s and 220 s for 4 searches, these
-about 12 s and 27 s for all 12.  The strike's charge: the EXP source integrates to 45.08 ps x I0
-in these runs (45 ps exact).
+The search (run_cell), per node (over its CLK levels, stored values, times and tfs):
+  1. seeds: each (node, CLK level, IQ) at T_AFTER[SEED_INDEX] and TFS[TF_TIME] is bisected on a
+     log scale over Q_RANGE, both ends first, then STEPS steps (a seed that upsets at the low end
+     is "< lo", one that does not at the high end "> hi"); the figure is the upper end of the
+     last bracket, (hi / lo) ** (1 / 2**STEPS) wide (2.4 % for 0.5 - 200 fC and 8 steps);
+  2. every other strike time (at TFS[TF_TIME]) is struck once at the charge the node's weakest
+     seed last did not upset at (the range's top if no seed upset): no upset there, it is pruned:
+     its Qcrit lies above that charge, so at or above the node's least within one bracket, and it
+     cannot be the least; the upsets are searched downwards (x DESCENT a step, pruning those that
+     stop upsetting, to the range's bottom at most) and bisected together to the seeds' bracket;
+  3. the other tfs at each node's weakest time(s) (every CLK level and IQ of the node there),
+     the same way from the node's least so far.  This step can miss a lower figure at another
+     time with another tf (a node whose weakest time at tf 50 ps is not its weakest at 20 ps).
+The node's least (least_of) is the least over all; a node reported "< lo" is not searched on.
+Cost: decks of at most CHUNK instances (a deck that ngspice stops on is run again in halves);
+the levels run, the seeds' 2 + STEPS runs, one probe per other search, the survivors' few.  For
+the four flops at typ and slow: 226 ngspice runs, about 570 CPU s (the sweep at the latest time
+alone, before: 80 runs, 152 s).  ngspice picks its own steps (`.tran TSTOP/50 TSTOP`); only the
+strike gets fine steps, from breakpoints (a 0 V PWL source with corners at BREAKS_PS after the
+strike).  Checked against runs whose largest step is 1 ps over the whole transient (the port's n1
+and n3, the rival's N21 and N25, both stored values, typ, at the latest time): 5 of the 8 figures
+equal, 3 one bracket (2.4 %) apart.  Instances that share a deck share its time steps: the same
+search in another deck can move by a few % (hvdetffr_1's LB at 0.02 ns, tf 20 ps: 27.4 fC in one
+grouping, no upset at 28.2 fC in another).
 """
 import argparse
 import json
@@ -238,6 +244,10 @@ def flop(cell, netlist=None):
             raise RadError(f"{cell}: {where} has no `storage:` map (node -> CLK levels in which it "
                            f"holds the state)")
         storage = check_storage(cell, meta["storage"], where)
+        if meta.get("storage_clock", meta.get("clock")) != meta.get("clock"):
+            raise RadError(f"{where}: its storage levels are of the internal clock "
+                           f"{meta['storage_clock']}, not of the pin {meta.get('clock')}: this "
+                           f"bench sets CLK's level only and cannot strike it yet")
         pins = meta.get("pins") or {}
         clock, data = meta.get("clock"), str(meta.get("next_state"))
         ins = [p for p, d in pins.items() if d == "input"]
