@@ -50,6 +50,7 @@ GROUPS = {
         "tests/test_sim_edges.py",
         "tests/test_schmitt.py",
         "tests/test_qcrit.py",
+        "tests/test_holding.py",
         "tests/test_liberty.py",
         "tests/test_char_search.py",
         "tests/test_char_window.py",
