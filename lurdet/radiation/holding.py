@@ -211,15 +211,7 @@ def levels_deck(f, corner, cands):
         td = first - q.HISTORY - q.R_INIT
         dpts = [(0, 0), (q.T_PU, (1 - iq) * V), (td, (1 - iq) * V), (td + q.R_INIT, iq * V),
                 (te + SETTLE_D, iq * V), (te + SETTLE_D + q.R_INIT, d * V)]
-        nodes = {f.clock: f"clk_{k}", f.data: f"d_{k}", f.out: f"q_{k}", "VDD": "vdd", "VSS": "vss"}
-        for p in f.ports:
-            if p in f.rails:
-                nodes[p] = nodes[f.rails[p]]
-            elif p in f.ties:
-                nodes[p] = f"t_{k}_{p}"
-                L.append(f"vt_{k}_{p} t_{k}_{p} 0 {q._pwl([(0, 0), (q.T_PU, f.ties[p] * V)])}")
-            else:
-                nodes.setdefault(p, f"nc_{k}_{p}")
+        nodes = q.instance_nodes(f, k, L, V)
         L += [f"* instance {k}: CLK {lvl}, IQ {iq}, D {d} after the edges",
               f"vc_{k} clk_{k} 0 {q._pwl(pts)}", f"vd_{k} d_{k} 0 {q._pwl(dpts)}",
               f"x{k} " + " ".join(nodes[p] for p in f.ports) + f" {f.name}",

@@ -392,6 +392,22 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
+def instance_nodes(f, k, lines, vdd):
+    """{port: node} of instance k of flop f in a deck: CLK, D and the output on nodes of its own,
+    the rails shared, each tie on a source of its own (appended to `lines`), any other port left
+    open on a node of its own."""
+    nodes = {f.clock: f"clk_{k}", f.data: f"d_{k}", f.out: f"q_{k}", "VDD": "vdd", "VSS": "vss"}
+    for p in f.ports:
+        if p in f.rails:
+            nodes[p] = nodes[f.rails[p]]
+        elif p in f.ties:
+            nodes[p] = f"t_{k}_{p}"
+            lines.append(f"vt_{k}_{p} t_{k}_{p} 0 {_pwl([(0, 0), (T_PU, f.ties[p] * vdd)])}")
+        else:
+            nodes.setdefault(p, f"nc_{k}_{p}")
+    return nodes
+
+
 def timeline(f, jobs):
     """(first edge time, strike time) of a deck: every strike starts at the same time ts, each
     instance's last CLK edge `t_after` before it; the instance with the most edges and the
@@ -433,15 +449,7 @@ def deck(f, corner, jobs, tmax=None):
         iq = j["stored"]
         td = first - HISTORY - R_INIT           # D: the other value, then IQ HISTORY before
         dpts = [(0, 0), (T_PU, (1 - iq) * V), (td, (1 - iq) * V), (td + R_INIT, iq * V)]
-        nodes = {f.clock: f"clk_{k}", f.data: f"d_{k}", f.out: f"q_{k}", "VDD": "vdd", "VSS": "vss"}
-        for p in f.ports:
-            if p in f.rails:
-                nodes[p] = nodes[f.rails[p]]
-            elif p in f.ties:
-                nodes[p] = f"t_{k}_{p}"
-                L.append(f"vt_{k}_{p} t_{k}_{p} 0 {_pwl([(0, 0), (T_PU, f.ties[p] * V)])}")
-            else:
-                nodes.setdefault(p, f"nc_{k}_{p}")
+        nodes = instance_nodes(f, k, L, V)
         node = nodes[j["node"]] if j["node"] in f.ports else f"x{k}.{j['node']}"
         q = j.get("q")
         L += [f"* instance {k}: {j['node']}, CLK {j['phase']}, IQ {iq}, strike "
