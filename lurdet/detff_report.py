@@ -280,7 +280,8 @@ def energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, cycles, d_
     D at d_start and then moving as `moves` [(time, level)] gives, the energy drawn from VDD per
     cycle over `cycles` cycles after one settling cycle.  reset_pulse (t0, t1): RESET_B low
     from t0 to t1 (else tied to VDD) and the window one cycle later; watch_c: measure the
-    internal clock C (a clock-gated flop) at the window's start and end."""
+    internal clock C (a clock-gated flop) T/8 after the window's first and last falling CLK
+    edges (CLK low)."""
     ports = subckt_ports(Path(netlist).read_text(), sub)
     T = 1.0 / CLOCK_HZ
     tr = slew_ns() * 1e-9 / 0.6                       # 20-80 % slew -> 0-100 % ramp
@@ -309,9 +310,9 @@ def energy_deck(netlist, sub, models_lib, models, vdd, temp, out_pin, cycles, d_
     lines += [f"Cload {conn[out_pin]} 0 {LOAD_PF}p",
               f".tran 5p {total:.6e}",
               f".meas tran qvdd integ i(Vvdd) from={t0:.6e} to={total:.6e}"]
-    if watch_c:
-        lines += [f".meas tran cstart find v(xdut.c) at={t0:.6e}",
-                  f".meas tran cend find v(xdut.c) at={total:.6e}"]
+    if watch_c:     # T/8 after a falling CLK edge (C settled, CLK low)
+        lines += [f".meas tran cstart find v(xdut.c) at={t0 + T / 8:.6e}",
+                  f".meas tran cend find v(xdut.c) at={total - T + T / 8:.6e}"]
     return "\n".join(lines + [".end", ""])
 
 
@@ -373,19 +374,29 @@ def activity_fj(netlist, sub, models_lib, models, vdd, temp, out_pin, both_edges
     return (out, cl) if watch_c else out
 
 
-def steady_other_c(netlist, sub, models, vdd, temp, out_pin, run_dir):
-    """The gated flop's D steady runs that reach the internal clock's other level: D starts at
-    1 - level as in the D steady run (the same operating point), is 1 at the first edge (T/2),
-    RESET_B is low from 0.6 T to 0.65 T (Q = 0 with C kept: C xor Q, which every edge keeps,
-    flips), D is at its level from 0.75 T, the edge at T takes it, and the N_CYCLES window
-    starts at 2 T.  [(D, (C at the window's start, end), fJ)]."""
+def other_c(netlist, sub, models, vdd, temp, out_pin, run_dir, toggle):
+    """The gated flop's D steady (toggle False) or D toggling runs at the internal clock's other
+    level: D starts as in the run of the figure (the same operating point), is 1 at the first
+    edge (T/2), RESET_B is low from 0.6 T to 0.65 T (Q 0 with C kept: C xor Q, which every edge
+    keeps, flips), D is at its level (steady) or 0 (toggling) from 0.75 T and toggling changes
+    before every edge from then on; the N_CYCLES window starts at 2 T.  D steady: C holds, so
+    the level is C's; D toggling: C moves with CLK and the level is C's with CLK low (then
+    C = CLK xor PH, the phase latch's).  [(D, (C at the window's start, end), fJ)]."""
     T = 1.0 / CLOCK_HZ
+    total = (2 + N_CYCLES) * T
     out = []
-    for level in (0, 1):
+    for level in ((0,) if toggle else (0, 1)):
+        moves = [(T / 4, 1), (0.75 * T, 0 if toggle else level)]
+        if toggle:
+            t, v = 1.25 * T, 1
+            while t < total:
+                moves.append((t, v))
+                t, v = t + T / 2, 1 - v
         deck = energy_deck(netlist, sub, "cornerMOShv.lib", models, vdd, temp, out_pin, N_CYCLES,
-                           1 - level, [(T / 4, 1), (0.75 * T, level)],
+                           0 if toggle else 1 - level, moves,
                            reset_pulse=(0.6 * T, 0.65 * T), watch_c=True,
-                           what="steady, the internal clock's other level")
+                           what=f"{'toggling' if toggle else 'steady'}, the internal clock's "
+                                "other level")
         e, c = _run_energy(deck, Path(run_dir) / f"otherc{level}", vdd, N_CYCLES, True)
         out.append((level, c, e))
     return out
@@ -492,17 +503,20 @@ def energies(f, net, sub, models_lib, models, vdd, temp, pin, both_edges, run_di
     clock-gated flop also its runs' internal-clock levels and the D steady runs at the other
     level."""
     rd = Path(run_dir)
-    f["energy_toggle_fj"] = energy_fj(net, sub, models_lib, models, vdd, temp, pin, both_edges,
-                                      True, rd / "toggle")
     if gated:
+        f["energy_toggle_fj"], runs = energy_fj(net, sub, models_lib, models, vdd, temp, pin,
+                                                both_edges, True, rd / "toggle", watch_c=True)
+        f["toggle_runs"] = runs + other_c(net, sub, models, vdd, temp, pin, rd / "toggle", True)
         f["energy_steady_fj"], runs = energy_fj(net, sub, models_lib, models, vdd, temp, pin,
                                                 both_edges, False, rd / "steady", watch_c=True)
-        f["steady_runs"] = runs + steady_other_c(net, sub, models, vdd, temp, pin,
-                                                 rd / "steady")
+        f["steady_runs"] = runs + other_c(net, sub, models, vdd, temp, pin, rd / "steady",
+                                          False)
         f["energy_activity_fj"], f["activity_c"] = activity_fj(
             net, sub, models_lib, models, vdd, temp, pin, both_edges, rd / "activity",
             watch_c=True)
     else:
+        f["energy_toggle_fj"] = energy_fj(net, sub, models_lib, models, vdd, temp, pin,
+                                          both_edges, True, rd / "toggle")
         f["energy_steady_fj"] = energy_fj(net, sub, models_lib, models, vdd, temp, pin,
                                           both_edges, False, rd / "steady")
         f["energy_activity_fj"] = activity_fj(net, sub, models_lib, models, vdd, temp, pin,
@@ -748,37 +762,47 @@ def gated_section(figs, g):
            "| figure | " + " | ".join(cols) + " |", "|---" * (len(cols) + 1) + "|"]
     for label, fn in rows:
         out.append(f"| {label} | " + " | ".join(fn(c) for c in cols) + " |")
-    # D steady by the internal clock's level
-    runs = f["steady_runs"]
-    base = runs[:2]
-    out += ["", f"D steady: the energy also depends on the internal clock's level (C holds "
-            "through the gated edges; the phase latch follows CLK from C's side). The D steady "
-            f"figure is the mean of its two runs (D held 0 and 1, C at the level the run reached "
-            f"from the operating point); the other level through a RESET_B pulse in the "
-            f"settling cycle (one more settling cycle, the same {N_CYCLES}-cycle window):", "",
-            "| D held | C | energy per cycle (fJ) | run |", "|---|---|---|---|"]
-    for i, (lvl, c, e) in enumerate(runs):
-        if c[0] != c[1]:
-            raise ToolError(f"{g}: C moved in a D steady run (D {lvl}: {c[0]} -> {c[1]})")
-        out.append(f"| {lvl} | {c[0]} | {e:.1f} | "
-                   f"{'the D steady figure' if i < 2 else 'RESET_B pulse, the other level'} |")
-    for lvl in (0, 1):
-        lv = {c[0] for d, c, e in runs if d == lvl}
-        if lv != {0, 1}:
-            raise ToolError(f"{g}: the D steady runs with D {lvl} reached C {sorted(lv)} only")
-    lo, hi = spread(e for _, _, e in runs)
-    out += ["", f"Spread over D and C: {lo:.1f}-{hi:.1f} fJ (the D steady figure "
+    # D steady and D toggling by the internal clock's level
+    out += ["", "The energy also depends on the internal clock's level, which a run reaches from "
+            "its operating point: with D steady C holds through the gated edges (the level is "
+            "C's), with D toggling C moves at every edge (the level is C's while CLK is low, "
+            "C xor CLK being the phase latch's). The figures of the tables above are the runs "
+            "marked as theirs (D steady: the mean of D held 0 and 1); the other level is reached "
+            "through a RESET_B pulse in the settling cycle (one more settling cycle, the same "
+            f"{N_CYCLES}-cycle window; C read T/8 after a falling CLK edge):", "",
+            "| D | C (CLK low) | energy per cycle (fJ) | run |", "|---|---|---|---|"]
+    worst = {}
+    for kind, key, fig in (("held", "steady_runs", "the D steady figure"),
+                           ("toggling", "toggle_runs", "the D toggling figure")):
+        runs = f[key]
+        nown = 2 if kind == "held" else 1
+        for i, (lvl, c, e) in enumerate(runs):
+            if c[0] != c[1]:
+                raise ToolError(f"{g}: C with CLK low moved in a D {kind} run (D {lvl}: "
+                                f"{c[0]} -> {c[1]})")
+            d = f"{lvl} held" if kind == "held" else "toggling"
+            out.append(f"| {d} | {c[0]} | {e:.1f} | "
+                       f"{fig if i < nown else 'RESET_B pulse, the other level'} |")
+        for lvl in {d for d, _, _ in runs}:
+            lv = {c[0] for d, c, e in runs if d == lvl}
+            if lv != {0, 1}:
+                raise ToolError(f"{g}: the D {kind} runs (D {lvl}) reached C {sorted(lv)} only")
+        worst[kind] = spread(e for _, _, e in runs)
+    lo, hi = worst["held"]
+    tlo, thi = worst["toggling"]
+    out += ["", f"Spread over D and C: D steady {lo:.1f}-{hi:.1f} fJ (the D steady figure "
             f"{f['energy_steady_fj']:.1f} fJ, the mean of all four "
-            f"{np.mean([e for _, _, e in runs]):.1f} fJ). The partial activities' runs (D 0 "
-            "before the first change) start with C at "
+            f"{np.mean([e for _, _, e in f['steady_runs']]):.1f} fJ); D toggling {tlo:.1f}-"
+            f"{thi:.1f} fJ (the D toggling figure {f['energy_toggle_fj']:.1f} fJ). The partial "
+            "activities' runs (D 0 before the first change) start with C at "
             + ", ".join(f"{f['activity_c'][a][0]} (activity {a:g})"
-                        for a in sorted(f["activity_c"])) + ".", ""]
+                        for a in sorted(f["activity_c"])) + " (CLK low).", ""]
     if PROD in figs:
-        out += aims_rows(figs, g, hi)
+        out += aims_rows(figs, g, hi, thi)
     return out
 
 
-def aims_rows(figs, g, steady_worst):
+def aims_rows(figs, g, steady_worst, toggle_worst):
     """The issue's aims for the clock-gated flop against the production flop, met or not with
     the figures: D steady at most gated_steady_max_ratio of hvdetffr_1's energy per cycle, D
     toggling every edge at most gated_toggle_max_ratio of it; from VDD and with the clock
@@ -795,8 +819,12 @@ def aims_rows(figs, g, steady_worst):
         ("D steady at the costlier level, with the clock driver's energy on CLK",
          steady_worst + f["clk_pin_fj"], r["energy_steady_fj"] + r["clk_pin_fj"], ks),
         ("D toggling every edge, from VDD", f["energy_toggle_fj"], r["energy_toggle_fj"], kt),
+        ("D toggling every edge at the costlier level, from VDD", toggle_worst,
+         r["energy_toggle_fj"], kt),
         ("D toggling every edge, with the clock driver's energy on CLK",
          f["energy_toggle_fj"] + f["clk_pin_fj"], r["energy_toggle_fj"] + r["clk_pin_fj"], kt),
+        ("D toggling every edge at the costlier level, with the clock driver's energy on CLK",
+         toggle_worst + f["clk_pin_fj"], r["energy_toggle_fj"] + r["clk_pin_fj"], kt),
     ]
     out = [f"### {g} against {PROD}: the aims", "",
            f"Energy per cycle at {CLOCK_HZ / 1e6:g} MHz (tech/spec.yaml detff_energy: D steady "

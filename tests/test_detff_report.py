@@ -140,12 +140,15 @@ def bench(cell):
               *([f"Vr r 0 {vdd}"] if reset else []),        # the reset released throughout
               f".tran 5p {5 * T:.5e}",
               f".meas tran iavg avg i(Vv) from={2 * T:.5e} to={5 * T:.5e}",
-              *([f".meas tran cl find v(x1.c) at={5 * T:.5e}"] if gated(cell) else []),
+              # the internal clock T/8 after a falling CLK edge (CLK low)
+              *([f".meas tran cl find v(x1.c) at={4 * T + T / 8:.5e}"] if gated(cell) else []),
               ".end", ""]
         mm = sim("\n".join(ls), RUN / cell / f"energy_{tog}_{hold}", "energy").measures
         e = -mm["iavg"] * vdd * T * 1e15
         if tog:
             res["toggle"] = e
+            if gated(cell):
+                res["toggle_c"] = int(mm["cl"] > vdd / 2)
         else:
             res["steady"] = res.get("steady", 0) + e / 2
             if gated(cell):         # the internal clock's level the run held
@@ -199,19 +202,20 @@ def test_clear_matches_independent_sim(sims):
 
 def test_energy_matches_independent_sim(sims):
     """D toggling and D steady.  A clock-gated flop's D steady energy depends on its internal
-    clock's level, which a D steady run reaches from its operating point: there each run of
-    this bench is held to the report's figure for the same D and C (test_gated_steady_levels
-    holds all four and the table's figure to their mean)."""
+    clock's level, which a run reaches from its operating point: there each run of this bench
+    is held to the report's figure for the same D and C (test_gated_levels holds every level
+    and the table's figures to their runs)."""
     cell, s = sims
     got = reported()[cell]
     tol = TOL["energy"]
-    label = "energy per cycle at 50 MHz, D toggling (fJ)"
-    assert within(got[label][0], s["toggle"], tol), (cell, got[label][0], s["toggle"])
-    label = "energy per cycle at 50 MHz, D steady (fJ)"
+    tog = "energy per cycle at 50 MHz, D toggling (fJ)"
+    st = "energy per cycle at 50 MHz, D steady (fJ)"
     if not gated(cell):
-        assert within(got[label][0], s["steady"], tol), (cell, got[label][0], s["steady"])
+        assert within(got[tog][0], s["toggle"], tol), (cell, got[tog][0], s["toggle"])
+        assert within(got[st][0], s["steady"], tol), (cell, got[st][0], s["steady"])
         return
-    rows = gated_steady_rows(cell)
+    rows = gated_level_rows(cell)
+    assert within(rows[("toggling", s["toggle_c"])][0], s["toggle"], tol), (cell, rows, s)
     for (d, c), e in s["steady_dc"].items():
         assert within(rows[(d, c)][0], e, tol), (cell, d, c, rows[(d, c)], e)
 
@@ -311,10 +315,16 @@ def activity_table(with_clk):
             for r in table_after(marker)}
 
 
-def gated_steady_rows(cell):
-    """{(D, C): (fJ, run)} of the clock-gated flop's D steady table."""
-    rows = table_after("| D held |", start=f"## {cell}: the clock-gated flop")
-    return {(int(r[0]), int(r[1])): (float(r[2]), r[3]) for r in rows}
+def gated_level_rows(cell):
+    """{(D held 0 / 1 or "toggling", C with CLK low): (fJ, run)} of the clock-gated flop's
+    table of internal-clock levels."""
+    rows = table_after("| D | C (CLK low) |", start=f"## {cell}: the clock-gated flop")
+    out = {}
+    for r in rows:
+        d = "toggling" if r[0] == "toggling" else int(r[0].split()[0])
+        assert (d, int(r[1])) not in out, r
+        out[(d, int(r[1]))] = (float(r[2]), r[3])
+    return out
 
 
 def activity_bench(cell):
@@ -420,65 +430,77 @@ def test_gated_sections_are_the_gated_cells():
     assert found == gated_cells(), (found, gated_cells())
 
 
-def steady_levels_bench(cell):
-    """The gated flop with D held, at both internal-clock levels: four instances on their own
-    VDD and RESET_B sources, CLK starting high (falls at 0, edges every half period).  D is 1
-    before the first edge (T/2, Q 1); in two instances RESET_B is low from T/2 + 3 ns to + 4 ns
-    (Q 0, C kept, so C xor Q, which every edge keeps, differs between the pairs); D moves to its
-    level before the second edge; the window: 4 cycles from 2.5 T (3/8 period before an edge).
-    {(D, C): fJ} with C measured at the window's start and end (it must hold)."""
+def levels_bench(cell):
+    """The gated flop at both internal-clock levels, D held and D toggling: six instances on
+    their own VDD and RESET_B sources, CLK starting high (falls at 0, edges every half period).
+    D is 1 before the first edges (0 and T/2: Q 1); in one of each pair RESET_B is low from
+    T/2 + 3 ns to + 4 ns (Q 0, C kept, so C xor Q, which every edge keeps, differs between the
+    pair); D moves to its level (held) or to 0 (toggling, then before every edge) a quarter
+    period before T; the window: 4 cycles from 3/8 period before the edge at 2.5 T; C read at
+    its start and end, T/8 after a falling CLK edge.  {(D held 0 / 1 or "toggling", C): fJ}."""
     net, lib, models, vdd, temp, out = setup_of(cell)
     need(net)
     ports = subckt_ports(Path(net).read_text(), cell)
     T = 1 / rep.CLOCK_HZ
     ramp = float(tech.spec()["clock"]["input_transition_ns"]) * 1e-9 / 0.6
     t_from, t_to = 2.5 * T - 3 * T / 8 + ramp / 2, 6.5 * T - 3 * T / 8 + ramp / 2
-    ls = [f"* independent D steady levels bench: {cell}", f".lib {lib} {models}",
-          f".include {Path(net).resolve()}", f".temp {temp}", f"Vv v 0 {vdd}",
+    ls = [f"* independent levels bench: {cell}", f".lib {lib} {models}",
+          f".include {Path(net).resolve()}", f".temp {temp}",
           f"Vc c 0 PULSE({vdd} 0 0 {ramp:.5e} {ramp:.5e} {T / 2 - ramp:.5e} {T:.5e})"]
-    inst = [(d, r) for d in (0, 1) for r in (False, True)]
+    inst = [(d, r) for d in (0, 1, "toggling") for r in (False, True)]
     for k, (d, r) in enumerate(inst):
         conn = {"CLK": "c", "D": f"d{k}", "VDD": f"v{k}", "VSS": "0", "VNW": f"v{k}",
                 "VPW": "0", "RESET_B": f"r{k}", "Q": f"q{k}", "Q_N": f"qn{k}"}
         td = T - T / 4
-        dp = f"PWL(0 {vdd} {td:.5e} {vdd} {td + ramp:.5e} {d * vdd})"
+        lvl = 0 if d == "toggling" else d
+        pts = [f"0 {vdd}", f"{td:.5e} {vdd}", f"{td + ramp:.5e} {lvl * vdd}"]
+        t = td + T / 2
+        while d == "toggling" and t < t_to:
+            pts += [f"{t:.5e} {lvl * vdd}", f"{t + ramp:.5e} {(1 - lvl) * vdd}"]
+            lvl, t = 1 - lvl, t + T / 2
         t1 = T / 2 + 3e-9
         rp = (f"PWL(0 {vdd} {t1:.5e} {vdd} {t1 + ramp:.5e} 0 {t1 + 1e-9:.5e} 0 "
               f"{t1 + 1e-9 + ramp:.5e} {vdd})" if r else f"{vdd}")
         ls += [f"X{k} {' '.join(conn[p] for p in ports)} {cell}", f"Vv{k} v{k} 0 {vdd}",
-               f"Vd{k} d{k} 0 {dp}", f"Vr{k} r{k} 0 {rp}", f"Cl{k} {conn[out]} 0 {rep.LOAD_PF}p",
+               f"Vd{k} d{k} 0 PWL({' '.join(pts)})", f"Vr{k} r{k} 0 {rp}",
+               f"Cl{k} {conn[out]} 0 {rep.LOAD_PF}p",
                f".meas tran e{k} integ i(Vv{k}) from={t_from:.5e} to={t_to:.5e}",
                f".meas tran ca{k} find v(x{k}.c) at={t_from:.5e}",
                f".meas tran cb{k} find v(x{k}.c) at={t_to:.5e}"]
     ls += [f".tran 5p {t_to + T / 8:.5e}", ".end", ""]
-    m = sim("\n".join(ls), RUN / cell / "steady_levels", "steady_levels").measures
+    m = sim("\n".join(ls), RUN / cell / "levels", "levels").measures
     res = {}
     for k, (d, r) in enumerate(inst):
         ca, cb = int(m[f"ca{k}"] > vdd / 2), int(m[f"cb{k}"] > vdd / 2)
-        assert ca == cb, (cell, d, r, "C moved with D held")
+        assert ca == cb, (cell, d, r, "C with CLK low moved")
         res[(d, ca)] = -m[f"e{k}"] * vdd / 4 * 1e15
-    assert len(res) == 4, (cell, sorted(res), "both C levels not reached for each D")
+    assert len(res) == 6, (cell, sorted(res, key=str), "both C levels not reached for each D")
     return res
 
 
-def test_gated_steady_levels():
-    """Each (D, C) figure against the bench; the spread's least and greatest; the D steady
-    figure = the mean of the two runs marked as its own."""
+def test_gated_levels():
+    """Each (D, C) figure against the bench; the spreads' least and greatest; the D steady
+    figure = the mean of the two runs marked as its own, the D toggling figure its run."""
     import re
     for cell in gated_cells():
-        rows = gated_steady_rows(cell)
-        s = steady_levels_bench(cell)
-        assert set(rows) == set(s), (cell, sorted(rows), sorted(s))
+        rows = gated_level_rows(cell)
+        s = levels_bench(cell)
+        assert set(rows) == set(s), (cell, sorted(rows, key=str), sorted(s, key=str))
         bad = [(k, rows[k][0], v) for k, v in s.items() if not within(rows[k][0], v, TOL["energy"])]
         assert not bad, f"{cell}: (D, C), report, simulation: {bad}"
         text = (REPO / "reports" / "detff.md").read_text()
-        m = re.search(r"Spread over D and C: ([\d.]+)-([\d.]+) fJ", text)
-        assert within(float(m.group(1)), min(s.values()), TOL["energy"]), (cell, m.group(0))
-        assert within(float(m.group(2)), max(s.values()), TOL["energy"]), (cell, m.group(0))
-        own = [v[0] for v in rows.values() if v[1] == "the D steady figure"]
-        assert sorted(d for (d, c), v in rows.items() if v[1] == "the D steady figure") == [0, 1]
-        main = reported()[cell]["energy per cycle at 50 MHz, D steady (fJ)"][0]
-        assert abs(main - sum(own) / 2) <= 0.1, (cell, main, own)
+        for kind, keys in (("D steady", [k for k in s if k[0] != "toggling"]),
+                           ("D toggling", [k for k in s if k[0] == "toggling"])):
+            m = re.search(kind + r" ([\d.]+)-([\d.]+) fJ", text)
+            assert within(float(m.group(1)), min(s[k] for k in keys), TOL["energy"]), m.group(0)
+            assert within(float(m.group(2)), max(s[k] for k in keys), TOL["energy"]), m.group(0)
+        main = reported()[cell]
+        own = {k: v[0] for k, v in rows.items() if v[1] == "the D steady figure"}
+        assert sorted(d for d, c in own) == [0, 1], own
+        assert abs(main["energy per cycle at 50 MHz, D steady (fJ)"][0]
+                   - sum(own.values()) / 2) <= 0.1, (cell, own)
+        own = [v[0] for k, v in rows.items() if v[1] == "the D toggling figure"]
+        assert own == [main["energy per cycle at 50 MHz, D toggling (fJ)"][0]], own
 
 
 def clk_cap_bench(cell):
@@ -560,10 +582,12 @@ def test_gated_aims():
         pin = lambda f: f["clock driver's energy on CLK per cycle, rise capacitance x VDD^2 (fJ)"][0]
         st = lambda f: f["energy per cycle at 50 MHz, D steady (fJ)"][0]
         tg = lambda f: f["energy per cycle at 50 MHz, D toggling (fJ)"][0]
-        worst = max(v[0] for v in gated_steady_rows(cell).values())
+        lv = gated_level_rows(cell)
+        worst = max(v[0] for k, v in lv.items() if k[0] != "toggling")
+        tworst = max(v[0] for k, v in lv.items() if k[0] == "toggling")
         want = [(st(g), st(r), ks), (worst, st(r), ks), (st(g) + pin(g), st(r) + pin(r), ks),
-                (worst + pin(g), st(r) + pin(r), ks), (tg(g), tg(r), kt),
-                (tg(g) + pin(g), tg(r) + pin(r), kt)]
+                (worst + pin(g), st(r) + pin(r), ks), (tg(g), tg(r), kt), (tworst, tg(r), kt),
+                (tg(g) + pin(g), tg(r) + pin(r), kt), (tworst + pin(g), tg(r) + pin(r), kt)]
         rows = table_after("| aim |", start=f"### {cell} against {rep.PROD}")
         assert len(rows) == len(want), rows
         for row, (v, ref, k) in zip(rows, want):
