@@ -132,6 +132,10 @@ MP10 Q_N nqb VDD VNW sg13_hv_pmos w=1.50u l=0.40u
 * each NAND next to VSS.  Minimum hv lengths.
 * Widths for the energy per bit (GAPS G5): gates on CKB, LAB and LBB narrow, the feedback
 * inverters' CLK devices (MNFA1, MPFB1) wide; the reasons in hvdetffr_1.py.
+* State-holding stack nodes (lurdet.radiation.holding on the extraction): FNA and FPA, the series
+* nodes of FA's stacks, hold the state while CLK is high (MNFA1 / MPFA1 join them to LA); FNB and
+* FPB, FB's, while CLK is low.  XA / XB (the NANDs' n stacks) sit on VSS through the reset
+* device.  The layout labels all six (texts on Activ), so the extraction keeps these names.
 * Tapless: pMOS bodies on the NWell (VNW), nMOS bodies on the p-substrate (VPW).
 .SUBCKT hvdetffr_1 CLK D RESET_B Q VDD VSS VNW VPW
 MN0 CKB CLK VSS VPW sg13_hv_nmos w=0.50u l=0.45u

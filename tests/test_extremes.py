@@ -578,7 +578,9 @@ def _detff_figs(order, prod_fast):
     figs = {}
     for c in dr.columns():
         figs[c] = {"out_pin": "Q", "energy_toggle_fj": 50.0, "energy_bit_fj": 25.0,
-                   "area_um2": 40.0, "transistors": 30, "leak_pw": 1e6, "retention_us": 100.0}
+                   "area_um2": 40.0, "transistors": 30, "leak_pw": 1e6, "retention_us": 100.0,
+                   "energy_activity_fj": {a: 10.0 + 40.0 * a for a in [0.0, 1.0, *dr.activity_spec()[1]]},
+                   "clk_pin_fj": 5.0, "clk_pin_ff": 1.0}
     figs[dr.PORT].update(port)
     figs[dr.RIVAL].update(rival)
     if dr.PROD in figs:
@@ -806,6 +808,9 @@ def test_simgate_figures_supply_states_and_retention(order, monkeypatch):
     monkeypatch.setattr(sgseq, "verilog", lambda e: ok)
     monkeypatch.setattr(sgseq, "retention", lambda c, k: ret)
     monkeypatch.setattr(sgseq, "supply", lambda c, k: _supply(order))
+    monkeypatch.setattr(sg_main.seqcases, "cases", lambda c, k: ok)
+    real_cell = sg_main.tech.cell
+    monkeypatch.setattr(sg_main.tech, "cell", lambda c: {"kind": "seq"} if c == "c" else real_cell(c))
     figs = {}
     assert sg_main.run_seq(["c"], ["typ"], [], figs)
     sup = figs["supply"]["c"]["typ"]
@@ -987,6 +992,8 @@ def test_indep_seq_pulse_width_the_wider_counts(order, tmp_path, monkeypatch):
     monkeypatch.setattr(ib, "corner_mismatch", lambda lib, corner: [])
     monkeypatch.setattr(iseq, "measure", lambda *a: m)
     monkeypatch.setattr(isl, "check_into", lambda *a: None)
+    import indep.seqpower as isp
+    monkeypatch.setattr(isp, "clock_gated", lambda cell: False)
     cfg = {"tolerance": {"rel": 0.05, "abs_s": 2e-12},
            "seq_tolerance": {"resolution_s": 1e-12, "rel": 0.01, "abs_s": 1e-12}}
     res = iseq.check("x.lib", "c", {"name": "typ", "vdd": 3.3}, cfg, netlist=_net(tmp_path, "c"),

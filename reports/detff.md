@@ -18,7 +18,7 @@ Timing from the typ Liberty at a CLK and D transition of 0.2 ns (20-80 %) and a 
 | hold, falling edge, D rise / fall (ps) | -148 / -125 | -164 / -148 | -8 / -172 | n/a |
 | min pulse width, CLK high / low (ps) | 477 / 1305 | 277 / 223 | 238 / 316 | 382 / 394 |
 | energy per cycle at 50 MHz, D toggling (fJ) | 1732.6 | 672.7 | 641.6 | 54.5 |
-| energy per cycle at 50 MHz, D steady (fJ) | 1557.2 | 104.4 | 142.4 | 19.4 |
+| energy per cycle at 50 MHz, D steady (fJ) | 1557.2 | 104.4 | 142.1 | 19.4 |
 | energy per bit, D toggling (fJ) | 866.3 | 336.3 | 320.8 | 54.5 |
 | CLK pin, rise capacitance (fF) | 8.39 | 11.17 | 16.53 | 2.97 |
 | clock driver's energy on CLK per cycle, rise capacitance x VDD^2 (fJ) | 91.4 | 121.7 | 180.0 | 4.3 |
@@ -70,18 +70,18 @@ Energy per cycle from VDD (fJ):
 
 | data activity | D changes | hvdetffs_1 (3.3 V) | hvdetffk_1 (3.3 V) | hvdetffr_1 (3.3 V) | sg13g2_dfrbp_1 (1.2 V) |
 |---|---|---|---|---|---|
-| 0 | none (the D steady figure) | 1557.2 | 104.4 | 142.4 | 19.4 |
-| 0.1 | before edges 5, 15 | 1749.9 | 168.5 | 197.5 | 22.9 |
-| 0.25 | before edges 1, 5, 10, 14, 18 | 2216.2 | 258.4 | 273.7 | 28.5 |
-| 0.5 | before edges 1, 2, 3, 4, 6, 7, 10, 13, 15, 18 | 2534.0 | 408.9 | 410.9 | 37.0 |
+| 0 | none (the D steady figure) | 1557.2 | 104.4 | 142.1 | 19.4 |
+| 0.1 | before edges 5, 15 | 1749.9 | 168.5 | 197.3 | 22.9 |
+| 0.25 | before edges 1, 5, 10, 14, 18 | 2216.2 | 258.4 | 273.5 | 28.5 |
+| 0.5 | before edges 1, 2, 3, 4, 6, 7, 10, 13, 15, 18 | 2534.0 | 408.9 | 410.7 | 37.0 |
 | 1 | every edge (the D toggling figure) | 1732.6 | 672.7 | 641.6 | 54.5 |
 
 With the clock driver's energy on CLK (fJ per cycle):
 
 | data activity | D changes | hvdetffs_1 (3.3 V) | hvdetffk_1 (3.3 V) | hvdetffr_1 (3.3 V) | sg13g2_dfrbp_1 (1.2 V) |
 |---|---|---|---|---|---|
-| 0 | none (the D steady figure) | 1648.5 | 226.1 | 322.4 | 23.7 |
-| 0.1 | before edges 5, 15 | 1841.3 | 290.2 | 377.5 | 27.2 |
-| 0.25 | before edges 1, 5, 10, 14, 18 | 2307.5 | 380.1 | 453.8 | 32.8 |
-| 0.5 | before edges 1, 2, 3, 4, 6, 7, 10, 13, 15, 18 | 2625.4 | 530.5 | 590.9 | 41.3 |
+| 0 | none (the D steady figure) | 1648.5 | 226.1 | 322.1 | 23.7 |
+| 0.1 | before edges 5, 15 | 1841.3 | 290.2 | 377.3 | 27.2 |
+| 0.25 | before edges 1, 5, 10, 14, 18 | 2307.5 | 380.1 | 453.6 | 32.8 |
+| 0.5 | before edges 1, 2, 3, 4, 6, 7, 10, 13, 15, 18 | 2625.4 | 530.5 | 590.7 | 41.3 |
 | 1 | every edge (the D toggling figure) | 1824.0 | 794.3 | 821.6 | 58.8 |
