@@ -74,6 +74,8 @@ DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 RESET = [c for c in SEQ if tech.cell(c).get("reset")]     # flops with a reset (the reset contract)
 GATED = [c for c in SEQ if tech.cell(c).get("clock_gated")]   # CLK's power split by D = Q / D != Q
+# every clock-gated folder: an unbuilt one is a listed miss in each test over it, never an empty set
+GATED_ALL = [c for c in FOLDERS if tech.cell(c).get("clock_gated")]
 
 
 def test_there_are_seq_cells():
@@ -1171,15 +1173,22 @@ def assert_gated_cases(cases):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", GATED)
-def test_clock_power_planted_cases(gated_refs, cell, corner):
+@pytest.mark.parametrize("cell", GATED_ALL)
+def test_clock_power_planted_cases(request, cell, corner):
+    if cell not in GATED:
+        unbuilt_listed(cell)
+        return
+    gated_refs = request.getfixturevalue("gated_refs")
     ref, figs = gated_refs[(cell, corner)]
     assert_gated_cases(gated_cases(cell, corner, ref, figs))
 
 
 @pytest.mark.parametrize("garbled", [False, True])
-@pytest.mark.parametrize("cell", GATED)
+@pytest.mark.parametrize("cell", GATED_ALL)
 def test_opensta_reads_the_clock_gated_whens(cell, garbled, tmp_path):
+    if cell not in GATED:
+        unbuilt_listed(cell)
+        return
     """OpenSTA reads the CLK pin's `when` D = Q / D != Q groups (the reference's form, zeros: no
     simulation) without an error or a warning, and report_power evaluates the cell; a copy whose
     D != Q `when` is cut short (a deliberate test damage) is reported."""

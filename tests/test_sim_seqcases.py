@@ -32,6 +32,10 @@ DAMAGES = yaml.safe_load((CASES / "damages.yaml").read_text())
 CORNERS = list(tech.corners())
 SEQ = seq.seq_cells()
 GATED = sc.clock_gated_cells()
+# every clock-gated cell folder: one not in tech/cells.txt (no layout) is a listed miss in each
+# test below (conftest.unbuilt_listed), never an empty parameter set
+GATED_ALL = sorted(p.parent.name for p in (REPO / "cells").glob("*/cell.yaml")
+                   if yaml.safe_load(p.read_text()).get("clock_gated"))
 
 
 def pex(cell):
@@ -257,8 +261,11 @@ def test_there_is_a_clock_gated_cell():
             unbuilt_listed(c)
 
 
-@pytest.mark.parametrize("cell,corner", [(c, k) for c in GATED for k in CORNERS])
+@pytest.mark.parametrize("cell,corner", [(c, k) for c in GATED_ALL for k in CORNERS])
 def test_gated_energy(cell, corner):
+    if cell not in GATED:
+        unbuilt_listed(cell)
+        return
     r = energy_result(cell, corner)
     print(r.summary())
     assert r.ok, r.summary()
@@ -291,8 +298,11 @@ def _damaged(name, cell, corner):
     return p
 
 
-@pytest.mark.parametrize("cell,corner", [(c, k) for c in GATED for k in CORNERS])
+@pytest.mark.parametrize("cell,corner", [(c, k) for c in GATED_ALL for k in CORNERS])
 def test_comparator_stuck_disabling_fails_the_data_cases(cell, corner):
+    if cell not in GATED:
+        unbuilt_listed(cell)
+        return
     p = _damaged("comparator_stuck_disabling", cell, corner)
     r = sc.cases(cell, corner, netlist=p, run_dir=RUN / f"stuck_dis_{cell}_{corner}")
     print(r.summary())
@@ -303,8 +313,11 @@ def test_comparator_stuck_disabling_fails_the_data_cases(cell, corner):
     assert any("entered its" in f for f in r.failures)
 
 
-@pytest.mark.parametrize("cell,corner", [(c, k) for c in GATED for k in CORNERS])
+@pytest.mark.parametrize("cell,corner", [(c, k) for c in GATED_ALL for k in CORNERS])
 def test_comparator_stuck_enabling_fails_the_energy_check(cell, corner):
+    if cell not in GATED:
+        unbuilt_listed(cell)
+        return
     p = _damaged("comparator_stuck_enabling", cell, corner)
     r = sc.gated_energy(cell, corner, netlist=p, run_dir=RUN / f"stuck_en_{cell}_{corner}")
     good = energy_result(cell, corner)
